@@ -1,0 +1,42 @@
+# shuntpeak — IR-UWB receive front end on IHP SG13G2.
+# `make` runs every milestone bench and writes the design notes; `make test` runs the tests.
+SHELL := /bin/bash
+PY_BOOT ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+export PDK_ROOT ?= /opt/pdk
+# Tools must see the IHP kit, whatever PDK the machine sets globally.
+export PDK := ihp-sg13g2
+export MPLBACKEND := Agg
+
+.PHONY: all venv test test-long lna comparator clean
+
+all: lna comparator
+
+$(STAMP): requirements.txt
+	$(PY_BOOT) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	touch $(STAMP)
+
+venv: $(STAMP)
+
+lna: $(STAMP)
+	$(PY) -m shuntpeak size lna
+	$(PY) -m shuntpeak report lna
+	$(PY) -m shuntpeak check lna
+
+comparator: $(STAMP)
+	$(PY) -m shuntpeak check comparator
+
+# Short form of every bench (CI).
+test: $(STAMP)
+	$(PY) -m pytest -q tests
+
+# Long form: full corner sweeps and full Monte Carlo.
+test-long: $(STAMP)
+	SHUNTPEAK_LONG=1 $(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

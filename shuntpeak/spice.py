@@ -1,0 +1,112 @@
+"""Render ngspice decks from jinja2 templates, run them in build/, read results.
+
+Results are written by the decks themselves with `wrdata` (plain ASCII columns), so
+reading them needs nothing but numpy.
+"""
+from __future__ import annotations
+
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import pdk
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+
+_env = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(Path(__file__).parent)),
+    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+    keep_trailing_newline=True)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def render(template: str, **ctx) -> str:
+    """Render a template given by its path relative to the package."""
+    return _env.get_template(template).render(**ctx)
+
+
+def fmt(x: float) -> str:
+    """A number as ngspice reads it (plain exponent form)."""
+    return f"{x:.6g}"
+
+
+_env.filters["sp"] = fmt
+
+
+def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600) -> Path:
+    """Write deck to run_dir/name.cir and run ngspice in batch mode there.
+
+    Returns run_dir. Raises SimError with the log tail on a failed run.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    pdk.lay_spiceinit(run_dir)
+    cir = run_dir / f"{name}.cir"
+    cir.write_text(deck)
+    log = run_dir / f"{name}.log"
+    t0 = time.time()
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, env=pdk.tool_env(),
+                              stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
+           or "no such vector" in ln.lower() or "cannot open" in ln.lower()]
+    if proc.returncode != 0 or bad:
+        tail = "\n".join(text.splitlines()[-25:])
+        raise SimError(f"ngspice failed in {run_dir} ({name}, rc={proc.returncode}):\n{tail}")
+    (run_dir / f"{name}.time").write_text(f"{time.time() - t0:.3f}\n")
+    return run_dir
+
+
+def run_many(jobs, workers: int | None = None):
+    """Run (deck, run_dir, name) jobs in parallel ngspice processes (one thread each)."""
+    import os
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as ex:
+        return list(ex.map(lambda j: run(*j), jobs))
+
+
+def read_wrdata(path: Path) -> np.ndarray:
+    """Read a `wrdata` file: pairs of (x, y) columns; return [x, y1, y2, ...].
+
+    Complex vectors written by wrdata come as (x, re, im) triples; use read_wrdata_complex.
+    """
+    a = np.loadtxt(path, ndmin=2)
+    x = a[:, 0]
+    ys = a[:, 1::2]
+    return np.column_stack([x, ys])
+
+
+def read_wrdata_complex(path: Path) -> np.ndarray:
+    """wrdata of complex vectors writes x, re, im per vector; return x and complex columns."""
+    a = np.loadtxt(path, ndmin=2)
+    x = a[:, 0]
+    n = a.shape[1] // 3
+    cols = [a[:, 3 * k + 1] + 1j * a[:, 3 * k + 2] for k in range(n)]
+    return x, np.column_stack(cols)
+
+
+def read_meas(log: Path) -> dict:
+    """Pick `name = value` lines that `meas`/`print` leave in a batch log."""
+    out = {}
+    for ln in Path(log).read_text(errors="replace").splitlines():
+        if "=" in ln and not ln.startswith(("*", "Note", "Warning")):
+            k, _, v = ln.partition("=")
+            k = k.strip()
+            tok = v.split()
+            if not tok or " " in k:
+                continue
+            try:
+                out[k] = float(tok[0])
+            except ValueError:
+                pass
+    return out
