@@ -1,0 +1,42 @@
+* shuntpeak LNA, 3.1-10.6 GHz: resistive double-feedback CS cascode (Khavari et al., Fig. 4)
+* generated from shuntpeak/blocks/lna/lna.cir.j2 and {{ sizing_file }}; every value traces to the sizing.
+* MOS devices are written one finger per instance (m = fingers) so that the kit's rfmode=1
+* gate resistance (one-side contacted finger) divides by the finger count as in the layout.
+* pins: in (50 ohm RF in) out (50 ohm RF out) vdd gnd iref (reference current from the bias cell, sunk into the block)
+{% for sp in spirals %}
+{{ sp.subckt() }}
+{% endfor %}
+
+.subckt lna in out vdd gnd iref
+* --- bias: iref into a diode-connected replica of M1 / M5 ---
+XMb  iref iref gnd gnd sg13_lv_nmos w={{ m.Mb.wf }}u l={{ m.Mb.l }}u ng=1 m={{ m.Mb.ng }}{{ rf }}
+* --- input: DC block, series Lg, M1 gate; Rb1 carries the bias ---
+XCc1 in n_cc cap_cmim w={{ c.Cc1.w }}u l={{ c.Cc1.l }}u
+XLg  n_cc g1 gnd {{ L.Lg.subckt_name }}
+XRb1 iref g1 gnd rppd w={{ r.Rb1.w }}u l={{ r.Rb1.l }}u
+* --- cascode M1-M2 with the pi-section Lds ---
+XM1  d1 g1 gnd gnd sg13_lv_nmos w={{ m.M1.wf }}u l={{ m.M1.l }}u ng=1 m={{ m.M1.ng }}{{ rf }}
+XLds d1 s2 gnd {{ L.Lds.subckt_name }}
+XM2  d2 vdd s2 gnd sg13_lv_nmos w={{ m.M2.wf }}u l={{ m.M2.l }}u ng=1 m={{ m.M2.ng }}{{ rf }}
+* --- shunt peaking Rd1 + L1 ---
+XL1  vdd n_l1 gnd {{ L.L1.subckt_name }}
+XRd1 n_l1 d2 gnd rsil w={{ r.Rd1.w }}u l={{ r.Rd1.l }}u
+* --- double feedback: RF1, and RF2 in series with CF2, from the cascode output to the M1 gate ---
+XRF1 d2 g1 gnd rppd w={{ r.RF1.w }}u l={{ r.RF1.l }}u
+XRF2 d2 n_f2 gnd rppd w={{ r.RF2.w }}u l={{ r.RF2.l }}u
+XCF2 n_f2 g1 cap_cmim w={{ c.CF2.w }}u l={{ c.CF2.l }}u
+* --- T-section series peaking L2/L3 into the gain stage M3 ---
+XL2  d2 t1 gnd {{ L.L2.subckt_name }}
+XL3  t1 g3 gnd {{ L.L3.subckt_name }}
+XM3  d3 g3 gnd gnd sg13_lv_nmos w={{ m.M3.wf }}u l={{ m.M3.l }}u ng=1 m={{ m.M3.ng }}{{ rf }}
+XRd2 vdd d3 gnd rppd w={{ r.Rd2.w }}u l={{ r.Rd2.l }}u
+* --- series peaking L4 and Cc2 into the source follower M4; Rb2 biases its gate ---
+XL4  d3 n_l4 gnd {{ L.L4.subckt_name }}
+XCc2 n_l4 g4 cap_cmim w={{ c.Cc2.w }}u l={{ c.Cc2.l }}u
+XRb2 vdd g4 gnd rppd w={{ r.Rb2.w }}u l={{ r.Rb2.l }}u
+XM4  vdd g4 s4 gnd sg13_lv_nmos w={{ m.M4.wf }}u l={{ m.M4.l }}u ng=1 m={{ m.M4.ng }}{{ rf }}
+* --- one-transistor bias M5 (mirror of Mb) ---
+XM5  s4 iref gnd gnd sg13_lv_nmos w={{ m.M5.wf }}u l={{ m.M5.l }}u ng=1 m={{ m.M5.ng }}{{ rf }}
+* --- output DC block ---
+XCo  s4 out cap_cmim w={{ c.Co.w }}u l={{ c.Co.l }}u
+.ends lna

@@ -1,0 +1,138 @@
+"""RF benches for any LNA subcircuit with pins (in out vdd gnd iref), from templates.
+
+- sp: S11, S21, S12, S22 over 0.1–30 GHz with 50 Ω ports; Rollett K, |Δ|, μ; group delay;
+  Touchstone export (scikit-rf); the sp noise figure (nf) as a cross-check.
+- noise: .noise against an explicit 50 Ω source and a noiseless 50 Ω load over the band,
+  converted to the IEEE noise figure (source noise at 290 K) whatever the circuit temperature;
+  an `ac` run in the same deck gives the internal transfer functions for hand-vs-simulation.
+- op: supply current from 1.2 V (the reference current is drawn from the same supply).
+- iip3: two-tone transient at 4.0/4.1 GHz, FFT over one beat period.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import pdk, spice
+
+K_B = 1.380649e-23
+T0 = 290.0
+BAND = (3.1e9, 10.6e9)
+Z0 = 50.0
+
+
+def _deck(template: str, dut: str, dut_name: str, corner: pdk.Corner, iref: float, **kw) -> str:
+    return spice.render(template, corner=corner, libs=corner.lib_lines(), dut=dut,
+                        dut_name=dut_name, iref=iref, vdd=kw.pop("vdd", 1.2), **kw)
+
+
+def in_band(f, lo=BAND[0], hi=BAND[1]):
+    return (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
+
+
+def stability(S):
+    s11, s21, s12, s22 = S[:, 0, 0], S[:, 1, 0], S[:, 0, 1], S[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    return k, abs(delta), mu
+
+
+def nf_ieee(inoise_v2, temp_c: float):
+    """IEEE noise figure (dB) from the input-referred noise PSD (V²/Hz) with a 50 Ω source
+    at the circuit temperature: F = 1 + (S − 4kT·Rs)/(4k·T0·Rs)."""
+    T = temp_c + 273.15
+    F = 1 + (inoise_v2 - 4 * K_B * T * Z0) / (4 * K_B * T0 * Z0)
+    return 10 * np.log10(F)
+
+
+def sp_from_files(run_dir: Path):
+    f, cols = spice.read_wrdata_complex(run_dir / "sp.txt")
+    S = np.empty((len(f), 2, 2), complex)
+    S[:, 0, 0], S[:, 1, 0], S[:, 0, 1], S[:, 1, 1] = cols[:, 0], cols[:, 1], cols[:, 2], cols[:, 3]
+    nf_sp = spice.read_wrdata(run_dir / "nf.txt")[:, 1]
+    return f, S, nf_sp
+
+
+def iip3_from_tran(t, v, f1, f2, p_in_dbm, t0):
+    """IIP3 (dBm) from an output waveform over a whole beat period starting at t0."""
+    period = 1.0 / abs(f2 - f1)
+    m = (t >= t0) & (t < t0 + period)
+    tt, vv = t[m], v[m]
+    n = len(tt)
+    spec = 2 * np.abs(np.fft.rfft(vv - vv.mean())) / n
+    df = 1.0 / (tt[1] - tt[0]) / n
+    amp = lambda f: spec[int(round(f / df))]
+    a_f = 0.5 * (amp(f1) + amp(f2))
+    a_im = 0.5 * (amp(2 * f1 - f2) + amp(2 * f2 - f1))
+    p = lambda a: 10 * math.log10(a * a / (2 * Z0) / 1e-3)
+    return p_in_dbm + (p(a_f) - p(a_im)) / 2, p(a_f), p(a_im)
+
+
+def measure(dut: str, dut_name: str, corner: pdk.Corner, run_dir: Path, iref: float,
+            quick: bool = False, iip3: bool = True, probes=()) -> dict:
+    """Run sp, noise/ac and (optionally) the two-tone bench in parallel; return the figures.
+
+    probes: internal DUT nodes whose ac voltages (source EMF 1 V, 50 Ω) are written to ac.txt.
+    """
+    run_dir = Path(run_dir).resolve()
+    npts_sp = 150 if quick else 300
+    nf_pts = 16 if quick else 76
+    jobs = [(_deck("rf/sp.cir.j2", dut, dut_name, corner, iref, npts=npts_sp, out=run_dir / "sp"),
+             run_dir / "sp", "sp"),
+            (_deck("rf/noise.cir.j2", dut, dut_name, corner, iref, nf_pts=nf_pts, probes=probes,
+                   out=run_dir / "noise"), run_dir / "noise", "noise")]
+    f1, f2, p_in = 4.0e9, 4.1e9, -30.0
+    if iip3:
+        amp = math.sqrt(8 * Z0 * 10 ** (p_in / 10) * 1e-3)
+        jobs.append((_deck("rf/tone2.cir.j2", dut, dut_name, corner, iref, f1=f1, f2=f2, amp=amp,
+                           tstep=2e-12, tstop=15e-9, out=run_dir / "tone2"), run_dir / "tone2", "tone2"))
+    spice.run_many(jobs)
+
+    f, S, nf_sp = sp_from_files(run_dir / "sp")
+    k, delta, mu = stability(S)
+    b = in_band(f)
+    db = lambda x: 20 * np.log10(np.abs(x))
+    s21 = db(S[:, 1, 0])
+    phase = np.unwrap(np.angle(S[:, 1, 0]))
+    gd = -np.gradient(phase, 2 * np.pi * f)
+    nz = np.loadtxt(run_dir / "noise" / "inoise.txt", ndmin=2)
+    fn, inoise = nz[:, 0], nz[:, 1] ** 2
+    nf = nf_ieee(inoise, corner.temp)
+    idd = float(np.loadtxt(run_dir / "sp" / "op.txt", ndmin=2)[0, 1])
+    # sp's nf references the source noise to the circuit temperature: convert to IEEE
+    T = corner.temp + 273.15
+    nf_sp_ieee = 10 * np.log10(1 + (10 ** (nf_sp / 10) - 1) * T / T0)
+    res = {
+        "s21_min_db": float(s21[b].min()), "s21_max_db": float(s21[b].max()),
+        "s21_flat_db": float(s21[b].max() - s21[b].min()),
+        "s11_max_db": float(db(S[b, 0, 0]).max()), "s22_max_db": float(db(S[b, 1, 1]).max()),
+        "s12_max_db": float(db(S[b, 0, 1]).max()),
+        "nf_max_db": float(nf.max()), "nf_min_db": float(nf.min()),
+        "nf_flat_db": float(nf.max() - nf.min()),
+        "nf_sp_max_db": float(nf_sp_ieee[b].max()),
+        "k_min": float(k.min()), "delta_max": float(delta.max()), "mu_min": float(mu.min()),
+        "idd_ma": idd * 1e3, "pdc_mw": idd * 1e3 * 1.2,
+        "gd_mean_ps": float(gd[b].mean() * 1e12), "gd_spread_ps": float((gd[b].max() - gd[b].min()) * 1e12),
+        "arrays": {"f": f, "S": S, "nf_sp": nf_sp_ieee, "f_nf": fn, "nf": nf, "k": k, "mu": mu,
+                   "delta": delta, "gd": gd},
+    }
+    if iip3:
+        tv = np.loadtxt(run_dir / "tone2" / "out.txt", ndmin=2)
+        res["iip3_dbm"], res["p_fund_dbm"], res["p_im3_dbm"] = iip3_from_tran(
+            tv[:, 0], tv[:, 1], f1, f2, p_in, t0=5e-9)
+    if probes:
+        res["arrays"]["ac"] = spice.read_wrdata_complex(run_dir / "noise" / "ac.txt")
+    return res
+
+
+def touchstone(res: dict, path: Path, name: str = "lna"):
+    import skrf
+    a = res["arrays"]
+    net = skrf.Network(frequency=skrf.Frequency.from_f(a["f"], unit="hz"), s=a["S"], z0=Z0, name=name)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    net.write_touchstone(str(path.with_suffix("")))
+    return path.with_suffix(".s2p")
