@@ -1,0 +1,160 @@
+"""rppd and rsil poly resistors: straight segments in series, with a substrate tie.
+
+Each segment is a body of width w and length l between two contacted GatPoly heads, in
+the way the kit's LVS deck recognises the device:
+
+* rppd: body on PolyRes, SalBlock over the body (extension Sal.c), pSD over everything
+  (enclosure Rppd.b), EXTBlock; heads of GatPoly whose contacts sit exactly Rppd.c from
+  the SalBlock edge.  Deck: PolyRes ∧ EXTBlock ∧ pSD ∧ SalBlock, no nSD.
+* rsil: body on PolyRes and RES, EXTBlock enclosing all poly by Rsil.e, contacts Rsil.b
+  from the body, no pSD / SalBlock.
+
+Segments stand side by side and are joined in series by Metal1 links, alternately at the
+top and the bottom heads.  A ptap column on the left, labelled `sub`, names the substrate
+(the third terminal).  Pins A, B (Metal1), sub.
+CDL: one line per segment ``R<k> a b sub rppd w=… l=…`` (series nets n1, n2, …).
+
+fault: "short" Metal1 strap from A to B across the resistor -> LVS must fail;
+       "open"  the first series link cut (needs segments >= 2) -> LVS must fail;
+       "space" the first link drawn one grid step closer than M1.b to the next head's
+               Metal1 -> DRC must report M1.b (needs segments >= 3).
+"""
+from __future__ import annotations
+
+from . import tech
+from .common import Cell, LayoutError, Rect, contacts, tap
+from .tech import rule, snap, snap_up
+
+FAULTS = (None, "short", "open", "space")
+
+
+def _fmt(x):
+    return f"{x:.6g}"
+
+
+def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
+             fault: str | None = None, name: str | None = None) -> Cell:
+    if kind not in ("rppd", "rsil"):
+        raise LayoutError("kind must be rppd or rsil")
+    if fault not in FAULTS:
+        raise LayoutError(f"unknown fault {fault!r}")
+    s = int(s)
+    wmin, lmin = tech.param(f"{kind}_minW"), tech.param(f"{kind}_minL")
+    for v, vmin, nm in ((w, wmin, "w"), (l, lmin, "l")):
+        if not tech.on_grid(v) or v < vmin - 1e-9:
+            raise LayoutError(f"{kind}: {nm} = {v:g} µm must be on grid and >= {vmin:g} µm")
+    if s < 1:
+        raise LayoutError("segments >= 1")
+    if fault == "open" and s < 2 or fault == "space" and s < 3:
+        raise LayoutError(f"fault {fault} needs more segments")
+    name = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_s{s}" + (f"_fault-{fault}" if fault else "")
+    c = Cell(name, ports=["A", "B", "sub"])
+    nets = ["A"] + [f"n{k}" for k in range(1, s)] + ["B"]
+    for k in range(s):
+        c.cdl_lines.append(f"R{k + 1} {nets[k]} {nets[k + 1]} sub {kind} w={_fmt(w)}u l={_fmt(l)}u")
+    c.info.update(kind=kind, w=w, l=l, s=s, fault=fault)
+
+    cs, cd = rule("Cnt_a"), rule("Cnt_d")
+    m1_end = max(tech.cut_rules("Cont")["enc_above"])
+    if kind == "rppd":
+        c2b = rule("Rppd_c")               # SalBlock edge (= body end) to contact
+        ext = max(rule("Rppd_b"), rule("Sal_c"))
+        met_over = max(tech.param("rppd_met_over_cont"), m1_end)
+        gap = snap_up(max(2 * rule("Sal_c") + rule("Sal_b"), 2 * rule("Rppd_b") + rule("pSD_b"),
+                          2 * rule("EXTB_a") if False else 0, rule("Gat_b")))
+    else:
+        c2b = rule("Rsil_b")
+        ext = rule("Rsil_e")
+        met_over = max(tech.param("rsil_met_over_cont"), m1_end)
+        gap = snap_up(max(2 * ext + rule("EXTB_b"), rule("Gat_b")))
+    head = c2b + cs + cd                   # head poly length beyond the body
+    m1_sp = rule("M1_b")
+    # the heads' Metal1 is as wide as the body; neighbours must keep M1.b
+    gap = max(gap, snap_up(m1_sp + 2 * 0.0))
+    pitch = snap(w + gap)
+
+    heads_m1 = []   # (bottom M1, top M1) per segment
+    for k in range(s):
+        x0 = k * pitch
+        body = Rect(x0, 0, x0 + w, l)
+        c.rect("PolyRes", body)
+        hb = Rect(x0, -head, x0 + w, 0)
+        ht = Rect(x0, l, x0 + w, l + head)
+        ms = []
+        for h, cy in ((hb, -c2b - cs / 2), (ht, l + c2b + cs / 2)):
+            c.rect("GatPoly", h)
+            row = Rect(x0, cy - cs / 2 - cd, x0 + w, cy + cs / 2 + cd)
+            m = contacts(c, row, cd, metal=False)
+            m = Rect(m.x0, m.y0 + m1_end - met_over, m.x1, m.y1 - m1_end + met_over)
+            ms.append(m)
+        heads_m1.append(tuple(ms))
+        if kind == "rppd":
+            c.rect("SalBlock", Rect(x0 - rule("Sal_c"), 0, x0 + w + rule("Sal_c"), l))
+            c.rect("RES", body) if False else None
+        else:
+            c.rect("RES", body)
+    allp = Rect(0, -head, (s - 1) * pitch + w, l + head)
+    if kind == "rppd":
+        c.rect("pSD", allp.grow(rule("Rppd_b")))
+        c.rect("EXTBlock", allp.grow(ext))
+    else:
+        c.rect("EXTBlock", allp.grow(ext))
+
+    # Metal1: heads, series links, pins
+    link_h = None
+    for k, (mb, mt) in enumerate(heads_m1):
+        c.rect("Metal1", mb)
+        c.rect("Metal1", mt)
+    for k in range(s - 1):
+        top = (k % 2 == 0)   # segment k's top joins k+1's top, then bottoms, ...
+        a = heads_m1[k][1 if top else 0]
+        b = heads_m1[k + 1][1 if top else 0]
+        if fault == "open" and k == 0:
+            continue
+        if fault == "space" and k == 0:
+            # link over a taller span on the outside so it reaches towards head k+2
+            r = Rect(a.x0, a.y0, b.x1 + (pitch - w) - (m1_sp - tech.grid()) - (b.x1 - b.x0) * 0
+                     - 0, a.y1)
+            r = Rect(a.x0, a.y0, heads_m1[k + 2][1].x0 - (m1_sp - tech.grid()), a.y1)
+            c.rect("Metal1", r)
+            continue
+        c.rect("Metal1", Rect(a.x0, a.y0, b.x1, a.y1))
+    # terminals: A at the bottom of segment 0, B at the far end of the last segment
+    a_m = heads_m1[0][0]
+    last_top = (s % 2 == 1)  # an odd count ends at a top head
+    b_m = heads_m1[-1][1 if last_top else 0]
+    c.pin("A", "Metal1", a_m)
+    c.pin("B", "Metal1", b_m)
+    if fault == "short":
+        # a Metal1 strap up the left side joining A to the far terminal
+        xl = snap(a_m.x0 - m1_sp - 0.3)
+        strap_w = 0.3
+        yb = b_m.cy
+        c.rect("Metal1", Rect(xl - strap_w, a_m.y0, xl, b_m.y1))
+        c.rect("Metal1", Rect(xl - strap_w, a_m.y0, a_m.x0 + 0.01, a_m.y1))
+        c.rect("Metal1", Rect(xl - strap_w, b_m.y0, b_m.x1, b_m.y1)) if s == 1 else \
+            c.rect("Metal1", Rect(xl - strap_w, max(b_m.y0, a_m.y1 + 0), xl, b_m.y1))
+        if s > 1:
+            # run over the top, clear of the heads
+            ytop = snap(max(m.y1 for _, m in heads_m1) + m1_sp + 0.05)
+            c.rect("Metal1", Rect(xl - strap_w, ytop, b_m.x1 + m1_sp + 0.3 + strap_w, ytop + strap_w))
+            xr = b_m.x1 + m1_sp + 0.3
+            c.rect("Metal1", Rect(xr, min(b_m.y0, ytop), xr + strap_w, ytop + strap_w))
+            c.rect("Metal1", Rect(b_m.x0, b_m.y0, xr + strap_w, b_m.y1))
+            c.rect("Metal1", Rect(xl - strap_w, a_m.y0, xl, ytop + strap_w))
+
+    # substrate tie, left
+    bb = c.bbox()
+    tgap = snap_up(max(rule("pSD_b"), rule("Act_b"), m1_sp, rule("Sal_d"))) + 0.5
+    tw = snap_up(2 * rule("Cnt_c") + cs)
+    t = Rect(bb.x0 - tgap - tw, -head, bb.x0 - tgap, max(l + head, -head + tech.param("ptap_minLW")))
+    tap(c, t, "p", net="sub")
+    return c
+
+
+def rppd(w=1.0, l=5.0, s=1, **kw):
+    return resistor("rppd", w, l, s, **kw)
+
+
+def rsil(w=1.0, l=5.0, s=1, **kw):
+    return resistor("rsil", w, l, s, **kw)
