@@ -37,6 +37,8 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
     if fault not in FAULTS:
         raise LayoutError(f"unknown fault {fault!r}; known: {FAULTS[1:]}")
     ng = int(ng)
+    if fault == "open" and ng < 3:
+        raise LayoutError("fault 'open' cuts the drain bus between drain fingers: needs ng >= 3")
     model = f"sg13_lv_{kind}mos"
     pre = "nmos" if kind == "n" else "pmos"
     wmin, lmin = tech.param(f"{pre}_minW"), tech.param(f"{pre}_minL")

@@ -85,7 +85,11 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
             c.rect("GatPoly", h)
             row = Rect(x0, cy - cs / 2 - cd, x0 + w, cy + cs / 2 + cd)
             m = contacts(c, row, cd, metal=False)
-            m = Rect(m.x0, m.y0 + m1_end - met_over, m.x1, m.y1 - m1_end + met_over)
+            # as wide as the head allows (as the kit draws it), met_over above/below
+            m = Rect(x0 + cd - m1_end, m.y0 + m1_end - met_over, x0 + w - cd + m1_end,
+                     m.y1 - m1_end + met_over)
+            if m.w * m.h < rule("M1_d"):
+                raise LayoutError(f"{kind}: head Metal1 below M1.d")
             ms.append(m)
         heads_m1.append(tuple(ms))
         if kind == "rppd":

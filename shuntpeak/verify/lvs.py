@@ -133,7 +133,7 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path, timeout: float = 3600) -> LvsRe
         raise RuntimeError(f"LVS did not compare (rc={proc.returncode}) in {run_dir}:\n{tail}")
     res = LvsResult(gds.stem, ok and not bad and proc.returncode == 0, dt, run_dir)
     ext = sorted(run_dir.glob("*_extracted.cir"))
-    if ext:
+    if ext and not res.match:
         sch = parse_netlist(cdl.read_text())
         lay = parse_netlist(ext[0].read_text())
         res.differences = compare(sch, lay, gds.stem)
