@@ -219,6 +219,7 @@ def refine(s0: dict, run_dir: Path, evals: int = 300, log=print, method: str = "
     if method == "de":
         bounds = [(math.log(v[3]), math.log(v[4])) for v in VARS]
         pop = 8
+        x0 = np.clip(x0, [b[0] + 1e-9 for b in bounds], [b[1] - 1e-9 for b in bounds])
         with ThreadPoolExecutor(workers) as ex:
             differential_evolution(scalar, bounds, x0=x0, popsize=pop, seed=seed, polish=False,
                                    maxiter=max(1, evals // (pop * len(VARS))), tol=1e-4,
