@@ -1,0 +1,328 @@
+"""`python -m shuntpeak report lna`: hand analysis vs ngspice, plots, and the design note.
+
+Writes docs/img/lna_*.png (small) and docs/lna.md. The measured corner table comes from a
+fresh `check lna` run (tt, slow, fast) made here.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ... import opinfo, pdk, rfbench, spec, spice  # noqa: E402
+from . import check, netlist  # noqa: E402
+from .hand import Hand  # noqa: E402
+
+REPO = spice.REPO
+DOCS = REPO / "docs"
+IMG = DOCS / "img"
+PROBES = ("g1", "d2", "g3", "g4")
+DEVICES = ["M1", "M2", "M3", "M4", "M5", "Mb"]
+
+
+def res_values(nl) -> dict:
+    return {k: netlist.res_value(g["kind"], g["w"], g["l"]) for k, g in nl.geometry["res"].items()}
+
+
+def hand_and_sim(nl, corner=pdk.TT, run_dir=None):
+    """Operating point, Hand object, and the simulated ac/noise of the same netlist."""
+    run_dir = Path(run_dir or spice.BUILD / "lna" / "report").resolve()
+    op = opinfo.measure(nl.text, "lna", DEVICES, ["g1", "d1", "s2", "d2", "g3", "d3", "g4", "s4"],
+                        corner, run_dir / "op", nl.sizing["iref"])
+    h = Hand(op, nl.sizing, nl.spirals, res_values(nl), corner.temp)
+    sim = rfbench.measure(nl.text, "lna", corner, run_dir / "sim", nl.sizing["iref"], iip3=False,
+                          probes=PROBES)
+    return op, h, sim
+
+
+def transfer_curves(h, sim):
+    fa, V = sim["arrays"]["ac"]
+    v = {"in": V[:, 0], "out": V[:, 1], **{p: V[:, 2 + i] for i, p in enumerate(PROBES)}}
+    w = 2 * np.pi * fa
+    return fa, {
+        "vo/vg4": (np.array([h.vo_vg4(x) for x in w]), v["out"] / v["g4"]),
+        "vg4/vg3": (np.array([h.vg4_vg3(x) for x in w]), v["g4"] / v["g3"]),
+        "vg3/vd2": (np.array([h.vg3_vd2(x) for x in w]), v["g3"] / v["d2"]),
+        "vd2/vin": (np.array([h.vd2_vin(x) for x in w]), v["d2"]),   # vin: 1 V source EMF
+    }, np.array([h.vg3_vd2_paper(x) for x in w])
+
+
+def plot_hand_vs_sim(fa, curves, paper4, h, sim, path):
+    fig, axs = plt.subplots(2, 3, figsize=(11, 6))
+    db = lambda x: 20 * np.log10(np.abs(x))
+    for ax, (name, (hd, sm)) in zip(axs.flat, curves.items()):
+        ax.plot(fa / 1e9, db(sm), "k-", label="ngspice")
+        ax.plot(fa / 1e9, db(hd), "r--", label="hand")
+        if name == "vg3/vd2":
+            ax.plot(fa / 1e9, db(paper4), "b:", label="eq. (4) as printed")
+        ax.set_title(name)
+        ax.set_xlabel("GHz")
+        ax.set_ylabel("dB")
+        ax.axvspan(3.1, 10.6, color="0.93")
+        ax.legend(fontsize=7)
+    fn = sim["arrays"]["f_nf"]
+    nf_hand = [10 * math.log10(h.nf_first_stage(2 * math.pi * f)["F"]) for f in fn]
+    nfmin = [10 * math.log10(h.nf_first_stage(2 * math.pi * f)["Fmin"]) for f in fn]
+    ax = axs.flat[4]
+    ax.plot(fn / 1e9, sim["arrays"]["nf"], "k-", label="ngspice .noise (whole LNA)")
+    f, nfsp = sim["arrays"]["f"], sim["arrays"]["nf_sp"]
+    b = rfbench.in_band(f)
+    ax.plot(f[b] / 1e9, nfsp[b], "g:", label="ngspice sp nf")
+    ax.plot(fn / 1e9, nf_hand, "r--", label="hand eq. (25), first stage")
+    ax.plot(fn / 1e9, nfmin, "m-.", label="hand NFmin eq. (30)")
+    ax.set_title("NF")
+    ax.set_xlabel("GHz")
+    ax.set_ylabel("dB")
+    ax.legend(fontsize=7)
+    ax = axs.flat[5]
+    w = 2 * np.pi * fa
+    zin = np.array([h.z_in(x) for x in w])
+    s11h = (zin - 50) / (zin + 50)
+    S = sim["arrays"]["S"]
+    ax.plot(f / 1e9, db(S[:, 0, 0]), "k-", label="ngspice S11")
+    ax.plot(fa / 1e9, db(s11h), "r--", label="hand eq. (8)")
+    ax.set_xlim(1, 20)
+    ax.set_title("S11")
+    ax.set_xlabel("GHz")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=70)
+    plt.close(fig)
+
+
+def plot_corners(res: dict, path_s, path_nf, path_k, path_smith):
+    db = lambda x: 20 * np.log10(np.abs(x))
+    fig, axs = plt.subplots(1, 2, figsize=(10, 3.6))
+    for name, r in res.items():
+        f, S = r["arrays"]["f"], r["arrays"]["S"]
+        axs[0].plot(f / 1e9, db(S[:, 1, 0]), label=f"S21 {name}")
+        axs[1].plot(f / 1e9, db(S[:, 0, 0]), label=f"S11 {name}")
+        axs[1].plot(f / 1e9, db(S[:, 1, 1]), "--", label=f"S22 {name}")
+        axs[1].plot(f / 1e9, db(S[:, 0, 1]), ":", label=f"S12 {name}")
+    for ax in axs:
+        ax.axvspan(3.1, 10.6, color="0.93")
+        ax.set_xlim(0, 20)
+        ax.set_xlabel("GHz")
+        ax.set_ylabel("dB")
+        ax.legend(fontsize=6)
+    axs[0].axhline(12, color="r", lw=0.8)
+    axs[1].axhline(-9, color="r", lw=0.8)
+    axs[1].set_ylim(-60, 0)
+    fig.tight_layout()
+    fig.savefig(path_s, dpi=70)
+    plt.close(fig)
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for name, r in res.items():
+        ax.plot(r["arrays"]["f_nf"] / 1e9, r["arrays"]["nf"], label=name)
+    ax.axhline(5, color="r", lw=0.8)
+    ax.set_xlabel("GHz")
+    ax.set_ylabel("NF (dB, IEEE)")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path_nf, dpi=70)
+    plt.close(fig)
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for name, r in res.items():
+        ax.semilogy(r["arrays"]["f"] / 1e9, r["arrays"]["k"], label=f"K {name}")
+        ax.semilogy(r["arrays"]["f"] / 1e9, r["arrays"]["mu"], "--", label=f"μ {name}")
+    ax.axhline(1, color="r", lw=0.8)
+    ax.set_xlabel("GHz")
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path_k, dpi=70)
+    plt.close(fig)
+    import skrf
+    fig, ax = plt.subplots(figsize=(4.2, 4.2))
+    for name, r in res.items():
+        f = r["arrays"]["f"]
+        b = rfbench.in_band(f)
+        net = skrf.Network(frequency=skrf.Frequency.from_f(f[b], unit="hz"), s=r["arrays"]["S"][b])
+        net.plot_s_smith(m=0, n=0, ax=ax, label=f"S11 {name}")
+        net.plot_s_smith(m=1, n=1, ax=ax, label=f"S22 {name}", ls="--")
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path_smith, dpi=70)
+    plt.close(fig)
+
+
+def plot_spirals(spirals, path):
+    f = np.logspace(8, 11, 300)
+    fig, axs = plt.subplots(1, 2, figsize=(10, 3.4))
+    for n, sp in spirals.items():
+        axs[0].semilogx(f / 1e9, sp.L_eff(f) * 1e9, label=n)
+        axs[1].semilogx(f / 1e9, sp.Q(f), label=n)
+    axs[0].set_ylim(0, 8)
+    axs[0].set_ylabel("L_eff (nH)")
+    axs[1].set_ylim(0, 15)
+    axs[1].set_ylabel("Q")
+    for ax in axs:
+        ax.set_xlabel("GHz")
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=70)
+    plt.close(fig)
+
+
+def md_table(header, rows):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+    return "\n".join(out)
+
+
+def err_db(h, s, fa, lo=3.1e9, hi=10.6e9):
+    b = (fa >= lo) & (fa <= hi)
+    return float(np.max(np.abs(20 * np.log10(np.abs(h[b]) / np.abs(s[b])))))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="shuntpeak report lna")
+    ap.parse_args(argv)
+    pdk.pdk_root()
+    IMG.mkdir(parents=True, exist_ok=True)
+    nl = netlist.build()
+    op, h, sim = hand_and_sim(nl)
+    fa, curves, paper4 = transfer_curves(h, sim)
+    plot_hand_vs_sim(fa, curves, paper4, h, sim, IMG / "lna_hand_vs_sim.png")
+    plot_spirals(nl.spirals, IMG / "lna_spirals.png")
+    res, _ = check.run_corners([pdk.TT, pdk.SLOW_HOT, pdk.FAST_COLD])
+    plot_corners(res, IMG / "lna_sparams.png", IMG / "lna_nf.png", IMG / "lna_stability.png",
+                 IMG / "lna_smith.png")
+    sp = spec.load(check.SPEC)
+    verdicts = spec.evaluate(sp, {k: {r.id: v.get(r.id, float("nan")) for r in sp.rows}
+                                  for k, v in res.items()})
+    errs = {k: err_db(hd, sm, fa) for k, (hd, sm) in curves.items()}
+    (spice.BUILD / "lna").mkdir(parents=True, exist_ok=True)
+    (spice.BUILD / "lna" / "hand_errors.json").write_text(json.dumps(errs, indent=1))
+    nf_h = [10 * math.log10(h.nf_first_stage(2 * math.pi * f)["F"]) for f in sim["arrays"]["f_nf"]]
+    write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res)
+    print(f"wrote {DOCS / 'lna.md'} and plots in {IMG}")
+    return 0
+
+
+def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res):
+    d = op["dev"]
+    devrows = [[k, f"{nl.sizing['mos'][k]['w']:g}/{nl.sizing['mos'][k]['l']:g}", nl.sizing['mos'][k]['ng'],
+                f"{v['ids']*1e3:.2f}", f"{v['vgs']:.3f}", f"{v['vds']:.3f}", f"{v['gm']*1e3:.1f}",
+                f"{1/v['gds']:.0f}", f"{(v['cgs']+v['cgb']+v['cgsol'])*1e15:.1f}", f"{v['fug']/1e9:.0f}",
+                f"{v['rg']:.1f}"] for k, v in d.items()]
+    rv = res_values(nl)
+    resrows = [[k, f"{nl.sizing['res'][k]:g}", g["kind"], f"{g['w']:g}", f"{g['l']:g}", f"{rv[k]:.1f}"]
+               for k, g in nl.geometry["res"].items()]
+    caprows = [[k, f"{nl.sizing['cap'][k]*1e12:.3g}", f"{g['w']:g}", f"{g['l']:g}"]
+               for k, g in nl.geometry["cap"].items()]
+    sprows = []
+    for k, s in nl.spirals.items():
+        m = s.summary()
+        sprows.append([k, f"{nl.sizing['ind'][k]*1e9:.3g}", m["n"], m["w_um"], m["s_um"], m["d_in_um"],
+                       m["d_out_um"], f"{m['L_nH']:.3f}", f"{m['L_wheeler_nH']:.3f}", f"{m['Rdc_ohm']:.2f}",
+                       f"{m['R7G_ohm']:.2f}", f"{m['Cs_fF']:.2f}", f"{m['Cox_fF']:.1f}", f"{m['Csub_fF']:.1f}",
+                       f"{m['Rsub_ohm']:.0f}", f"{m['Q_at_7GHz']:.1f}", f"{m['SRF_GHz']:.0f}"])
+    summary = md_table(["figure"] + list(res), [[r.figure] + [
+        next(f"{v.value:.2f} ({'pass' if v.passed else 'FAIL'}, {v.margin:+.2f})" for v in verdicts
+             if v.corner == c and v.row.id == r.id) for c in res] for r in sp.rows])
+    nfmid = h.nf_first_stage(2 * math.pi * 7e9)
+    comp = DOCS / "lna_comparison.md"
+    text = f"""# LNA, 3.1–10.6 GHz — milestone 1 design note
+
+Generated by `python -m shuntpeak report lna` (part of `make`); edit the generator, not this file.
+Topology: Khavari et al. (`../shared/references/000_4e540066421512f1.txt`, Fig. 4) on IHP SG13G2,
+1.2 V, sg13_lv_nmos only, rppd/rsil, cap_cmim and drawn spirals.
+
+## Schematic netlist
+
+The subcircuit (`lna in out vdd gnd iref`) is generated from `shuntpeak/blocks/lna/lna.cir.j2`
+and `sizing.yaml` by `shuntpeak/blocks/lna/netlist.py`; spiral models are included above it.
+
+```spice
+{'.subckt lna ' + nl.text.split('.subckt lna ')[1].strip()}
+```
+
+Bias: `iref` (100 µA from the shared bias cell) flows into the diode Mb; M5 mirrors it
+(×{nl.sizing['mos']['M5']['w']/nl.sizing['mos']['Mb']['w']:.0f}) for the buffer; Rb1 brings the same gate voltage to M1, where
+RF1 (DC path from the cascode output) closes a negative DC feedback loop that sets M1's current;
+M3's gate takes the cascode output DC level through L2/L3; Rb2 pulls M4's gate to VDD. No ideal
+element is inside the block. MOS devices are written one finger per instance (`m` = fingers) so
+that the kit's `rfmode=1` gate resistance (that of a finger contacted on one side) divides by the
+finger count, as it does in a layout.
+
+## Sizing (`python -m shuntpeak size lna`)
+
+{(Path(__file__).parent / 'sizing.py').read_text().split('"""')[1].strip()}
+
+Operating point at tt/27 °C (ngspice, PSP):
+
+{md_table(["device", "W/L µm", "fingers", "Id mA", "Vgs", "Vds", "gm mS", "ro Ω", "Cg fF", "fT GHz", "Rg Ω"], devrows)}
+
+Resistors (value → kit device; the value column is the resistance the kit model gives at that w/l):
+
+{md_table(["R", "target Ω", "device", "w µm", "l µm", "model Ω"], resrows)}
+
+Capacitors (cap_cmim, square):
+
+{md_table(["C", "pF", "w µm", "l µm"], caprows)}
+
+## Spirals
+
+Symmetric octagonal TopMetal2 spirals with TopMetal1 underpasses (kit `inductor2` form); lumped
+model `shuntpeak/spiral.py` (series L by current sheet, skin-effect R, underpass C, oxide C,
+substrate R‖C; stack from the kit's ITF, substrate 50 Ω·cm from the process spec). `d` is the
+inner diameter as the kit's LVS uses it.
+
+{md_table(["L", "target nH", "turns", "w µm", "s µm", "d_in µm", "d_out µm", "L cs nH", "L Wheeler nH", "Rdc Ω", "R(7 GHz) Ω", "Cs fF", "Cox fF", "Csub fF", "Rsub Ω", "Q(7 GHz)", "SRF GHz"], sprows)}
+
+![spiral L and Q](img/lna_spirals.png)
+
+## Hand analysis vs ngspice (tt, 27 °C)
+
+`shuntpeak/blocks/lna/hand.py` codes eqs (1)–(33) with the PSP operating point above.
+The stage gains are taken from an `ac` run with a 1 V source behind 50 Ω (vin = source EMF)
+and a 50 Ω load. Largest in-band difference hand vs simulation:
+{md_table(["transfer", "max |error| 3.1–10.6 GHz (dB)"], [[k, f"{v:.2f}"] for k, v in errs.items()])}
+
+First-stage NF by eq. (25) at 7 GHz: {10*math.log10(nfmid['F']):.2f} dB (NF_min eq. (30) {10*math.log10(nfmid['Fmin']):.2f} dB,
+R_opt {nfmid['Ropt']:.0f} Ω, γ = {nfmid['gamma']:.2f} from PSP's S_id); the whole LNA by `.noise`:
+{sim['nf_min_db']:.2f}–{sim['nf_max_db']:.2f} dB (sp's nf, converted to the IEEE figure, agrees: max {sim['nf_sp_max_db']:.2f} dB).
+
+![hand vs simulation](img/lna_hand_vs_sim.png)
+
+Where they differ, and why:
+- vo/vg4 (eqs 1–2) follows the simulation closely: the follower is nearly the ideal of eq. (2);
+  the DC block Co (our extension) is in both.
+- vg4/vg3 (eq. 3) omits M3's drain capacitance (C_jd3 + C_gd3) and the spiral L4's shunt
+  capacitance; both lower the simulated gain at the top of the band.
+- vg3/vd2: eq. (4) as printed (dotted) is not the voltage ratio of the T-section; it contains L1
+  and Rd1 and tends to 1 only at DC. We plot it, and compare the ladder d2–L2–L3–C_g3 (dashed)
+  with the simulation; the remaining error is C_g3's Miller term, which eq. (4) takes at a fixed A.
+- vd2/vin (eqs 5–8) uses the simplified Z_x of eq. (7) and treats Z_F2 with an open-loop A_vc;
+  with RF1 below 1 kΩ the feedback is stronger than the paper's "pretty large R_F" assumption, so
+  the hand gain is higher than simulated at low frequency.
+- NF: eq. (25) counts M1 and the feedback resistors only; the simulation also has Rd1, M2, M3,
+  Rb1, the spiral loss of Lg and the 50 Ω-loaded buffer, which add ≈ 0.5–1.5 dB, most at the band
+  edges where the first-stage gain falls.
+
+## Specification and measured results
+
+Every row of the brief stays; the brief's figure is printed beside the limit in force.
+
+{spec.limits_table_md(sp)}
+
+Measured (`python -m shuntpeak check lna`, value (pass/fail, margin)):
+
+{summary}
+
+![S-parameters](img/lna_sparams.png)
+![NF](img/lna_nf.png)
+![K and mu](img/lna_stability.png)
+![Smith](img/lna_smith.png)
+
+## Comparison with the noise-cancelling common-gate LNA
+
+{comp.read_text() if comp.exists() else '(see docs/lna_nc.md)'}
+"""
+    (DOCS / "lna.md").write_text(text)

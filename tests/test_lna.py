@@ -1,0 +1,101 @@
+"""LNA (issue 2): netlist rules, the spec check through the real benches, planted faults,
+hand analysis against simulation. Short forms; SHUNTPEAK_LONG=1 runs the long sweeps."""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from shuntpeak import pdk, rfbench, spec, spice
+from shuntpeak.blocks.lna import check, netlist, report
+
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+
+
+def block_lines(text):
+    body = text.split(".subckt lna ")[1].split(".ends lna")[0]
+    return [l for l in body.splitlines()[1:] if l.strip() and not l.startswith("*")]
+
+
+def test_block_has_only_kit_devices_and_spirals():
+    nl = netlist.build()
+    for line in block_lines(nl.text):
+        assert line.startswith("X"), f"non-instance element inside the block: {line}"
+        toks = line.split()
+        model = next(t for t in toks[1:] if "=" not in t and (t in KIT_MODELS or t.startswith("spiral_")))
+        assert model, line
+    # every spiral is a drawn geometry meeting its target inductance
+    for name, sp in nl.spirals.items():
+        assert sp.L_current_sheet() == pytest.approx(nl.sizing["ind"][name], rel=0.02)
+
+
+def test_resistor_geometry_round_trip():
+    for kind, R, w in [("rppd", 1800, 1.0), ("rsil", 120, 2.0), ("rppd", 5000, 0.5)]:
+        g = netlist.res_geometry(kind, R, w)
+        assert netlist.res_value(kind, g["w"], g["l"]) == pytest.approx(R, rel=0.01)
+    g = netlist.cap_geometry(5.2e-12)
+    assert 1.5e-15 * g["w"] * g["l"] + 40e-18 * 2 * (g["w"] + g["l"]) == pytest.approx(5.2e-12, rel=0.01)
+
+
+def run_check(*args):
+    return subprocess.run([sys.executable, "-m", "shuntpeak", "check", "lna", *args],
+                          capture_output=True, text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+
+
+def failed_rows(out_dir):
+    data = json.loads((out_dir / "lna_results.json").read_text())
+    return {d["id"] for d in data if not d["pass"]}
+
+
+def test_check_lna_passes_at_tt_and_extremes():
+    corners = "tt,slow,fast" + (",sf,fs" if LONG else "")
+    r = run_check("--corners", corners, *([] if LONG else ["--quick"]))
+    print(r.stdout)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "PASS" in r.stdout
+    rows = failed_rows(spice.BUILD / "lna" / "check" / "nominal")
+    assert rows == set()
+
+
+@pytest.mark.parametrize("fault,rows", [("m1_half_width", {"s21_min_db", "s11_max_db"}),
+                                        ("m5_double_length", {"s22_max_db", "s21_min_db"})])
+def test_planted_faults_fail_the_named_rows(fault, rows):
+    r = run_check("--corners", "tt", "--quick", "--fault", fault)
+    assert r.returncode == 1, r.stdout
+    got = failed_rows(spice.BUILD / "lna" / "check" / fault)
+    assert rows <= got, f"{fault}: failed rows {got}, expected at least {rows}"
+
+
+def test_unknown_corner_is_one_clear_message():
+    r = run_check("--corners", "xx,typ,typ,27")
+    assert r.returncode == 2 and "unknown MOS corner" in r.stderr and "Traceback" not in r.stderr
+
+
+def test_sp_noise_figure_agrees_with_dot_noise(tmp_path):
+    nl = netlist.build()
+    res = rfbench.measure(nl.text, "lna", pdk.TT, tmp_path, nl.sizing["iref"], iip3=False)
+    a = res["arrays"]
+    nf_sp = np.interp(a["f_nf"], a["f"], a["nf_sp"])
+    assert np.max(np.abs(nf_sp - a["nf"])) < 0.1
+
+
+def test_hand_analysis_tracks_simulation(tmp_path):
+    """Stage gains by the paper's equations within stated bounds of ngspice in band."""
+    nl = netlist.build()
+    op, h, sim = report.hand_and_sim(nl, run_dir=tmp_path)
+    fa, curves, _ = report.transfer_curves(h, sim)
+    errs = {k: report.err_db(hd, sm, fa) for k, (hd, sm) in curves.items()}
+    print(errs)
+    assert errs["vo/vg4"] < 1.0
+    assert errs["vg4/vg3"] < 3.0
+    assert errs["vg3/vd2"] < 3.0
+    assert errs["vd2/vin"] < 4.0
+    # first-stage NF (eq. 25) is below the whole LNA's and within 2.5 dB of it at mid-band
+    nf_mid = 10 * math.log10(h.nf_first_stage(2 * math.pi * 7e9)["F"])
+    nf_sim = float(np.interp(7e9, sim["arrays"]["f_nf"], sim["arrays"]["nf"]))
+    assert nf_mid < nf_sim < nf_mid + 2.5
