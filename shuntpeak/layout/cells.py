@@ -79,13 +79,20 @@ def parse_name(name: str) -> tuple[str, dict]:
     return prefix, params
 
 
+PROVIDER_ERRORS: dict[str, str] = {}
+
+
 def _load_providers():
+    """Import the provider modules; one that is missing is skipped, one that fails to
+    import is recorded (PROVIDER_ERRORS) so that the other cells still build."""
     for mod in PROVIDERS:
         try:
             importlib.import_module(mod)
         except ModuleNotFoundError as e:
             if e.name != mod:
-                raise
+                PROVIDER_ERRORS[mod] = f"{type(e).__name__}: {e}"
+        except Exception as e:  # noqa: BLE001 - another engineer's module, report it
+            PROVIDER_ERRORS[mod] = f"{type(e).__name__}: {e}"
 
 
 def names() -> list[str]:
@@ -100,7 +107,8 @@ def build(name: str):
     else:
         prefix, params = parse_name(name)
         if prefix not in _FAMILIES:
-            raise UnknownCell(f"unknown cell {name!r}; known: {', '.join(names())}")
+            errs = "".join(f"\n  provider {m} failed: {e}" for m, e in PROVIDER_ERRORS.items())
+            raise UnknownCell(f"unknown cell {name!r}; known: {', '.join(names())}{errs}")
         cell = _FAMILIES[prefix](**params)
     cell.rename(name)
     return cell

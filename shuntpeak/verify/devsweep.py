@@ -1,0 +1,127 @@
+"""Device sweep: DRC and LVS of many registry cells in parallel processes, with timings.
+
+Used by tests/test_layout_devices.py and to measure the flow's times
+(``python -m shuntpeak.verify.devsweep [--long]`` writes build/verify/devsweep.json).
+Each job is (cell, checks) with checks a subset of {"drc", "lvs"}.
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from ..spice import BUILD
+
+# Sizes the blocks need (LNA sizing.yaml, comparator sizing.yaml) and the corners of each
+# generator's range.
+SHORT = [
+    "nmos_w0.15_l0.13_ng1",          # minimum W, L
+    "pmos_w0.15_l0.13_ng1_guard",    # minimum, guard ring
+    "nmos_w16_l0.2_ng8",             # comparator input pair
+    "pmos_w3_l0.13_ng2",             # comparator latch PMOS
+    "nmos_w120_l0.13_ng30",          # LNA M1 (wf 4 µm)
+    "pmos_w60_l0.13_ng4_guard",      # wf 15 µm: gate contacted on both sides, ring
+    "nmos_w4_l1_ng4",                # long L
+    "rppd_w0.5_l1_s1",               # rppd minimum
+    "rppd_w1_l5_s3",                 # 3 segments in series
+    "rsil_w0.5_l0.5_s1",             # rsil minimum
+    "cmim_w5_l5",
+    "cmim_w30_l30",
+]
+
+
+def _long():
+    out = []
+    for k in "np":
+        for w, ng in ((0.15, 1), (1, 1), (2, 1), (10, 4), (16, 8), (20, 4), (32, 8), (60, 4),
+                      (60, 16), (28, 7), (72, 18), (96, 24), (120, 30)):
+            for l in (0.13, 1):
+                out.append(f"{k}mos_w{w:g}_l{l:g}_ng{ng}")
+        for w, ng in ((0.15, 1), (10, 4), (60, 16)):
+            out.append(f"{k}mos_w{w:g}_l0.13_ng{ng}_guard")
+        out.append(f"{k}mos_w16_l0.2_ng8")
+    for kind in ("rppd", "rsil"):
+        for w in (0.5, 1, 2):
+            for l in ((0.5, 5, 20) if kind == "rsil" else (1, 5, 20)):
+                for s in (1, 3):
+                    out.append(f"{kind}_w{w:g}_l{l:g}_s{s}")
+    for w, l in ((5, 5), (10, 10), (20, 20), (30, 30), (5, 30), (59, 59)):
+        out.append(f"cmim_w{w:g}_l{l:g}")
+    return out
+
+
+LONG = sorted(set(_long()) | set(SHORT))
+
+# Planted faults: (cell, check that must catch it, what it must say)
+FAULTS = [
+    ("rppd_w1_l5_s3_fault-short", "lvs", None),     # metal strap across the resistor
+    ("rppd_w1_l5_s3_fault-open", "lvs", None),      # series link cut
+    ("nmos_w4_l1_ng4_fault-open", "lvs", None),     # drain bus cut
+    ("nmos_w4_l1_ng4_fault-size", "lvs", None),     # W drawn 10 % larger than the CDL
+    ("nmos_w4_l1_ng4_fault-space", "drc", "M1.b"),  # strips one grid step too close
+    ("rppd_w1_l5_s3_fault-space", "drc", "M1.b"),   # link too close to a head
+]
+
+
+def control(fault_cell: str) -> str:
+    """The same cell without its fault (must pass: the fault alone makes the check fail)."""
+    return fault_cell.split("_fault-")[0]
+
+
+def check_one(job):
+    """Run the requested checks of one cell; returns a plain dict (picklable)."""
+    name, checks = job
+    from . import drc, lvs
+    from ..layout import cells
+    out = {"cell": name}
+    t0 = time.time()
+    gds, cdl = cells.write(name)
+    out["build_s"] = time.time() - t0
+    if "drc" in checks:
+        r = drc.run_drc(gds, BUILD / "drc" / gds.stem)
+        out["drc"] = {"violations": r.violations, "seconds": r.seconds, "summary": r.summary()}
+    if "lvs" in checks:
+        r = lvs.run_lvs(gds, cdl, BUILD / "lvs" / gds.stem)
+        out["lvs"] = {"match": r.match, "seconds": r.seconds, "summary": r.summary(),
+                      "differences": r.differences}
+    return out
+
+
+def workers() -> int:
+    n = int(os.environ.get("SHUNTPEAK_JOBS", "0")) or (os.cpu_count() or 2)
+    return max(1, n)
+
+
+def run(jobs, n: int | None = None) -> dict:
+    """jobs: [(cell, {"drc","lvs"})] -> {cell: result}; longest-first for a short tail."""
+    n = n or workers()
+    with ProcessPoolExecutor(min(n, len(jobs))) as ex:
+        return {r["cell"]: r for r in ex.map(check_one, jobs)}
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    names = LONG if "--long" in argv else SHORT
+    t0 = time.time()
+    res = run([(n, ("drc", "lvs")) for n in names] + [(f, (c,)) for f, c, _ in FAULTS])
+    wall = time.time() - t0
+    out = BUILD / "verify"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "devsweep.json").write_text(json.dumps({"wall_s": wall, "workers": workers(),
+                                                   "results": res}, indent=1))
+    bad = 0
+    for n, r in res.items():
+        d, l = r.get("drc"), r.get("lvs")
+        ds = f"{'clean' if d and not d['violations'] else d['violations'] if d else '-'}"
+        ls = f"{('match' if l['match'] else 'MISMATCH') if l else '-'}"
+        print(f"{n:34s} DRC {ds!s:24s} {d['seconds'] if d else 0:6.1f} s   "
+              f"LVS {ls:8s} {l['seconds'] if l else 0:5.1f} s")
+    print(f"{len(res)} cells, {workers()} workers, wall {wall:.0f} s")
+    return bad
+
+
+if __name__ == "__main__":
+    sys.exit(main())
