@@ -16,6 +16,8 @@ model); the extracted netlist comes from `python -m shuntpeak pex composite`.
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 from ..spiral import Spiral
 from . import cells
 from .cap import cmim
@@ -25,7 +27,7 @@ from .res import resistor
 from .spiral import spiral_cell
 
 SPIRAL = Spiral("L1", 3, 4.0, 2.1, 60.0)
-MOS = dict(kind="n", w=10.0, l=0.13, ng=4, gate_both=True)
+MOS = dict(kind="n", w=10.0, l=0.13, ng=8, gate_both=True)
 RES = dict(w=2.0, l=4.0)
 CAP = dict(w=15.0, l=15.0)
 
@@ -61,12 +63,15 @@ def build(name: str = "composite") -> Cell:
     top.pin("in", "Metal1", Rect(38.0, pg.y0 - 0.5, 40.0, pg.y1 + 0.5), draw_metal=True)
 
     # --- ground: Metal2 bus, substrate tie with pin gnd -------------------------------------
-    gy0, gy1 = y0 - 53.0, y0 - 51.0
-    top.rect("Metal2", Rect(-40.0, gy0, 24.0, gy1))
+    gy0, gy1 = y0 - 57.0, y0 - 51.0
+    top.rect("Metal2", Rect(-40.0, gy0, 30.0, gy1))
     top.rect("Metal2", Rect(ps.x0, gy0, ps.x1, ps.y1))                # source down to the bus
     top.rect("Metal1", Rect(pb.x0, gy0, pb.x1, pb.y0 + 0.5))           # body down to the bus
     via(top, "Metal1", "Metal2", Rect(pb.x0, gy0, pb.x1, gy1))
-    t = tap(top, Rect(-38.0, gy0 - 3.0, -36.0, gy0 - 1.0), "p", "gnd")
+    # the gnd pin sits where the source current leaves the cell (the reference node of
+    # the extracted netlist is the labelled point); the tap ties the substrate to the bus
+    top.pin("gnd", "Metal2", Rect(ps.x0, gy0, ps.x1, gy1))
+    t = tap(top, Rect(-38.0, gy0 - 3.0, -36.0, gy0 - 1.0), "p")
     top.rect("Metal1", Rect(t.x0, t.y0, t.x1, gy1))
     via(top, "Metal1", "Metal2", Rect(t.x0, gy0, t.x1, gy1))
 
@@ -75,9 +80,10 @@ def build(name: str = "composite") -> Cell:
     cx, cy = 10.0, y0 - 46.0
     top.place(cc, cx, cy, inst="X3", nets={"T": "out", "Bt": "gnd"})
     pt, pbt = cc.pins["T"].rect.shift(cx, cy), cc.pins["Bt"].rect.shift(cx, cy)
-    via(top, "TopMetal1", "TopMetal2", Rect(14.0, y0 - 24.0, 18.0, y0 - 20.0))
-    top.rect("TopMetal1", Rect(14.0, pt.y1 - 1.0, 18.0, y0 - 20.0))
-    vb = via(top, "Metal2", "Metal5", Rect(pbt.x0 + 2.0, pbt.y0, pbt.x0 + 6.0, pbt.y1))
+    via(top, "TopMetal1", "TopMetal2", Rect(12.0, y0 - 24.0, 24.0, y0 - 20.0))
+    top.rect("TopMetal1", Rect(12.0, pt.y1 - 1.0, 24.0, y0 - 20.0))
+    # wide, many-cut return from the bottom plate: it is in series with the tank
+    vb = via(top, "Metal2", "Metal5", Rect(pbt.x0 + 0.5, pbt.y0, pbt.x1 - 0.5, pbt.y1))
     top.rect("Metal2", Rect(vb.x0, gy0, vb.x1, vb.y1))
 
     # --- resistor across the spiral: B to vdd, A to out -----------------------------------
@@ -114,6 +120,45 @@ def schematic() -> str:
         f"XL1 vdd out gnd {SPIRAL.subckt_name}",
         ".ends composite",
     ]) + "\n"
+
+
+VDD, VG = 1.2, 0.75
+
+
+def ac_bench(netlist: str, run_dir, name: str = "ac", corner=None) -> dict:
+    """Gain |v(out)/v(in)| of the cell (subckt `composite in out vdd gnd` in `netlist`)
+    from 1 to 30 GHz, gate biased at VG, drain supply VDD: peak frequency and gain (dB)."""
+    import numpy as np
+    from .. import pdk, spice
+    corner = corner or pdk.TT
+    deck = "\n".join([
+        f"* composite ac bench ({name})",
+        corner.lib_lines(),
+        netlist,
+        "Xdut in out vdd 0 composite",
+        f"Vdd vdd 0 {VDD}",
+        f"Vin in 0 dc {VG} ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac dec 400 1e9 30e9",
+        "let g = v(out)",
+        f"wrdata {name}.dat g",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    spice.run(deck, run_dir, name)
+    x, y = spice.read_wrdata_complex(Path(run_dir) / f"{name}.dat")
+    g = np.abs(y[:, 0])
+    i = int(np.argmax(g))
+    # parabolic refinement of the peak on log f
+    if 0 < i < len(g) - 1:
+        lf = np.log(x[i - 1:i + 2])
+        a, b, c = np.polyfit(lf, 20 * np.log10(g[i - 1:i + 2]), 2)
+        f_pk = float(np.exp(-b / (2 * a)))
+        g_pk = float(c - b * b / (4 * a))
+    else:
+        f_pk, g_pk = float(x[i]), float(20 * np.log10(g[i]))
+    return {"f_peak": f_pk, "gain_db": g_pk, "f": x, "g": g}
 
 
 cells.register("composite", build)

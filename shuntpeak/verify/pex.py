@@ -1,0 +1,249 @@
+"""python -m shuntpeak pex CELL — post-layout netlist for ngspice with the kit's models.
+
+Neither Magic nor klayout-pex extracts the kit's `inductor2`: Magic treats a winding as
+plain metal (LA shorted to LB) and its extresist fails on it; kpex stops on the IND pin
+layer. So every spiral is black-boxed and its lumped model stitched in:
+
+1. The cell is built from the registry and written (GDS + CDL) to build/pex/CELL/.
+2. geomcheck runs first: the lumped model is only valid if the drawing is the geometry the
+   model was computed from (turns, w, s, d); a mismatch stops the extraction.
+3. A copy of the layout is made in which each spiral cell (a cell with IND shapes) keeps only
+   what lies outside its IND marker: the TopMetal2 lead stubs, which belong to the wiring;
+   everything under IND (winding, underpasses, vias, markers, pins and texts) is removed.
+   The copy is flattened.
+4. Magic (kit magicrc) extracts it: devices as X-calls of the kit models
+   (sg13_lv_nmos w= l= ad= as= pd= ps=, rppd, cap_cmim), `extresist` for the wiring
+   resistance (tolerance 10), and all capacitance to substrate and between nets
+   (`ext2spice cthresh 0`).
+5. For each spiral instance of the CDL (an X-call of a spiral subcircuit in the top cell),
+   the call `XL… <LA net> <LB net> <sub net> spiral_<name>` and the Spiral.subckt()
+   definition are added; the nets are the top cell's nets of the same name, so every net at
+   a spiral port must carry a label (a pin) in the layout.
+
+Output: build/pex/CELL/CELL.pex.spice with `.subckt CELL <ports>`.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import pdk
+from ..spice import BUILD
+from . import geomcheck
+
+PEX_DIR = BUILD / "pex"
+L_IND = (27, 0)
+
+
+class PexError(RuntimeError):
+    pass
+
+
+@dataclass
+class PexResult:
+    cell: str
+    netlist: Path
+    seconds: dict = field(default_factory=dict)
+    counts: dict = field(default_factory=dict)
+    spirals: list = field(default_factory=list)
+
+
+def blackbox_spirals(gds_in: Path, gds_out: Path) -> list:
+    """Write a flat copy of gds_in without anything under each spiral's IND marker;
+    return the names of the spiral cells that were emptied."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds_in))
+    li_ind = ly.find_layer(*L_IND)
+    emptied = []
+    if li_ind is not None:
+        for cell in list(ly.each_cell()):
+            if cell.shapes(li_ind).is_empty():
+                continue
+            ind = db.Region(cell.shapes(li_ind)).merged()
+            for li in ly.layer_indexes():
+                shapes = cell.shapes(li)
+                if shapes.is_empty():
+                    continue
+                keep = db.Region(shapes) - ind
+                shapes.clear()
+                # texts (pins' names, IND texts) of the spiral are dropped with it
+                shapes.insert(keep)
+            emptied.append(cell.name)
+    top = ly.top_cell()
+    # only the top cell's labels name nets: the device cells' pin texts (D, G, S, T, ...)
+    # would become extra ports of the flat cell
+    for cell in ly.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for li in ly.layer_indexes():
+            sh = cell.shapes(li)
+            texts = [s for s in sh.each() if s.is_text()]
+            for s in texts:
+                sh.erase(s)
+    top.flatten(-1, True)
+    ly.write(str(gds_out))
+    return emptied
+
+
+MAGIC_SCRIPT = """\
+gds read {gds}
+load {top}
+select top cell
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def run_magic(gds: Path, top: str, run_dir: Path) -> Path:
+    magicrc = pdk.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    out = run_dir / f"{top}.magic.spice"
+    script = run_dir / "extract.tcl"
+    script.write_text(MAGIC_SCRIPT.format(gds=gds.name, top=top, out=out.name))
+    log = run_dir / "magic.log"
+    with open(log, "w") as fh:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
+                           cwd=run_dir, env=pdk.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
+                           timeout=1200)
+    if p.returncode != 0 or not out.is_file():
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
+        raise PexError(f"magic failed (rc={p.returncode}); see {log}\n{tail}")
+    return out
+
+
+def _lines(text):
+    """SPICE lines with continuations joined."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln.rstrip())
+    return out
+
+
+def spiral_calls(cdl_text: str, top: str, spiral_cells: list) -> list:
+    """[(inst, la, lb, sub, subckt)] of the spiral subcircuit calls in the top cell's CDL."""
+    calls, cur = [], None
+    for ln in _lines(cdl_text):
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].upper() == ".SUBCKT":
+            cur = tok[1]
+        elif tok[0].upper().startswith(".ENDS"):
+            cur = None
+        elif cur is not None and tok[0][0] in "Xx" and tok[-1] in spiral_cells:
+            if cur != top:
+                raise PexError(f"spiral {tok[-1]} is placed inside {cur}, not in the top cell "
+                               f"{top}: stitching handles spirals placed in the top cell only")
+            calls.append((tok[0], tok[1], tok[2], tok[3], tok[-1]))
+    return calls
+
+
+def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
+           ports: list | None = None) -> tuple[str, dict]:
+    """Add the spiral models to the Magic netlist (ports put in the cell's CDL order);
+    count its elements."""
+    lines = _lines(magic_spice)
+    try:
+        i_sub = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} "))
+        i_end = next(i for i in range(i_sub, len(lines)) if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise PexError(f"no .subckt {top} in the Magic netlist") from None
+    if ports is not None:
+        got = lines[i_sub].split()[2:]
+        if sorted(got) != sorted(ports):
+            raise PexError(f"extracted ports {got} differ from the cell's ports {ports}")
+        lines[i_sub] = f".subckt {top} {' '.join(ports)}"
+    body = lines[i_sub + 1:i_end]
+    nets = set(lines[i_sub].split()[2:])
+    for l in body:
+        nets.update(t for t in l.split()[1:] if "=" not in t)
+    add, defs = [], []
+    for inst, la, lb, sub, subckt in calls:
+        for n in (la, lb, sub):
+            if n not in nets:
+                raise PexError(f"net {n!r} at spiral {inst} is not in the extracted netlist: "
+                               f"label it (a pin) in the layout so the model can be stitched")
+        sp = spirals[subckt]
+        add.append(f"XL{inst} {la} {lb} {sub} {sp.subckt_name}")
+        if sp.subckt() not in defs:
+            defs.append(sp.subckt())
+    counts = {"devices": sum(1 for l in body if l[:1] in "Xx"),
+              "R": sum(1 for l in body if l[:1] in "Rr"),
+              "C": sum(1 for l in body if l[:1] in "Cc"),
+              "spirals": len(add)}
+    head = [f"* post-layout netlist of {top}: Magic (kit magicrc) R and C of the wiring and",
+            "* devices, spirals black-boxed and replaced by their lumped models (Spiral.subckt())"]
+    out = head + lines[:i_end] + ["* spiral lumped models stitched at their ports"] + add + \
+        lines[i_end:] + [""] + defs
+    return "\n".join(out) + "\n", counts
+
+
+def extract(cell_name: str, run_dir: Path | None = None) -> PexResult:
+    from ..layout import cells
+    t0 = time.time()
+    run_dir = Path(run_dir or PEX_DIR / cell_name.replace(".", "p"))
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cell = cells.build(cell_name)
+    gds, cdl = cell.write(run_dir)
+    spirals = geomcheck.spirals_of(cell)
+    ok, rows = geomcheck.check_files(gds, cdl, spirals)
+    if not ok:
+        raise PexError("geomcheck failed: the drawn spirals are not their models\n"
+                       + geomcheck.report(rows))
+    t1 = time.time()
+    bb = run_dir / f"{cell.name}_bb.gds"
+    emptied = blackbox_spirals(gds, bb)
+    if set(emptied) != set(spirals):
+        raise PexError(f"spiral cells in the layout {sorted(emptied)} differ from the cells "
+                       f"with a Spiral model {sorted(spirals)}")
+    t2 = time.time()
+    mag = run_magic(bb, cell.name, run_dir)
+    t3 = time.time()
+    calls = spiral_calls(cdl.read_text(), cell.name, emptied)
+    text, counts = stitch(mag.read_text(), cell.name, calls, spirals, cell.ports)
+    out = run_dir / f"{cell.name}.pex.spice"
+    out.write_text(text)
+    t4 = time.time()
+    return PexResult(cell.name, out, {"build+geomcheck": t1 - t0, "blackbox": t2 - t1,
+                                      "magic": t3 - t2, "stitch": t4 - t3, "total": t4 - t0},
+                     counts, [c[0] for c in calls])
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak pex")
+    ap.add_argument("cell")
+    a = ap.parse_args(argv)
+    try:
+        r = extract(a.cell)
+    except PexError as e:
+        print(f"pex {a.cell}: FAILED\n{e}", file=sys.stderr)
+        return 1
+    print(f"pex {r.cell}: {r.netlist}")
+    print(f"  devices {r.counts['devices']}, R {r.counts['R']}, C {r.counts['C']}, "
+          f"spirals stitched {r.counts['spirals']} ({', '.join(r.spirals) or '-'})")
+    print("  time: " + ", ".join(f"{k} {v:.1f} s" for k, v in r.seconds.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
