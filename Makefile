@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long lna comparator clean
+.PHONY: all venv test test-long lna comparator clean kpex
 
 all: lna comparator
 
@@ -40,3 +40,14 @@ test-long: $(STAMP)
 
 clean:
 	rm -rf build
+
+# klayout-pex (second extraction engine: python -m shuntpeak pex CELL --engine kpex).
+# It needs Python >= 3.12, so it gets its own venv.
+KPEX_PY ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV := .venv-kpex
+$(KPEX_VENV)/.installed: requirements-kpex.txt
+	$(KPEX_PY) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q -r requirements-kpex.txt
+	touch $@
+
+kpex: $(KPEX_VENV)/.installed

@@ -71,8 +71,11 @@ def blackbox_spirals(gds_in: Path, gds_out: Path) -> list:
                 shapes = cell.shapes(li)
                 if shapes.is_empty():
                     continue
+                info = ly.get_info(li)
                 keep = db.Region(shapes) - ind
                 shapes.clear()
+                if info.layer == L_IND[0]:
+                    continue        # IND pins (27/2) straddle the marker edge: drop all of 27/*
                 # texts (pins' names, IND texts) of the spiral are dropped with it
                 shapes.insert(keep)
             emptied.append(cell.name)
@@ -124,6 +127,30 @@ def run_magic(gds: Path, top: str, run_dir: Path) -> Path:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise PexError(f"magic failed (rc={p.returncode}); see {log}\n{tail}")
     return out
+
+
+KPEX = Path(__file__).resolve().parents[2] / ".venv-kpex" / "bin" / "kpex"
+
+
+def run_kpex(gds: Path, top: str, run_dir: Path) -> Path:
+    """klayout-pex 2.5D RC extraction (installed by `make kpex`), devices black-boxed as
+    their kit models. The dummy-schematic LVS kpex runs internally reports a mismatch by
+    design; only its connectivity is used."""
+    if not KPEX.is_file():
+        raise PexError(f"klayout-pex not installed ({KPEX}); run `make kpex`")
+    out_dir = run_dir / "kpex"
+    log = run_dir / "kpex.log"
+    with open(log, "w") as fh:
+        p = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds),
+                            "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "True",
+                            "--threads", "2", "--out-dir", str(out_dir)],
+                           cwd=run_dir, env=pdk.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
+                           timeout=1200)
+    found = sorted(out_dir.rglob(f"{top}_k25d_pex_netlist.spice"))
+    if p.returncode != 0 or not found:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
+        raise PexError(f"kpex failed (rc={p.returncode}); see {log}\n{tail}")
+    return found[0]
 
 
 def _lines(text):
@@ -189,17 +216,20 @@ def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
               "R": sum(1 for l in body if l[:1] in "Rr"),
               "C": sum(1 for l in body if l[:1] in "Cc"),
               "spirals": len(add)}
-    head = [f"* post-layout netlist of {top}: Magic (kit magicrc) R and C of the wiring and",
+    head = [f"* post-layout netlist of {top}: R and C of the wiring and",
             "* devices, spirals black-boxed and replaced by their lumped models (Spiral.subckt())"]
     out = head + lines[:i_end] + ["* spiral lumped models stitched at their ports"] + add + \
         lines[i_end:] + [""] + defs
     return "\n".join(out) + "\n", counts
 
 
-def extract(cell_name: str, run_dir: Path | None = None) -> PexResult:
+def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic") -> PexResult:
     from ..layout import cells
     t0 = time.time()
-    run_dir = Path(run_dir or PEX_DIR / cell_name.replace(".", "p"))
+    if engine not in ("magic", "kpex"):
+        raise PexError(f"unknown engine {engine!r} (magic, kpex)")
+    run_dir = Path(run_dir or PEX_DIR / (cell_name.replace(".", "p") +
+                                         ("" if engine == "magic" else f"_{engine}")))
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -217,7 +247,7 @@ def extract(cell_name: str, run_dir: Path | None = None) -> PexResult:
         raise PexError(f"spiral cells in the layout {sorted(emptied)} differ from the cells "
                        f"with a Spiral model {sorted(spirals)}")
     t2 = time.time()
-    mag = run_magic(bb, cell.name, run_dir)
+    mag = (run_magic if engine == "magic" else run_kpex)(bb, cell.name, run_dir)
     t3 = time.time()
     calls = spiral_calls(cdl.read_text(), cell.name, emptied)
     text, counts = stitch(mag.read_text(), cell.name, calls, spirals, cell.ports)
@@ -225,16 +255,18 @@ def extract(cell_name: str, run_dir: Path | None = None) -> PexResult:
     out.write_text(text)
     t4 = time.time()
     return PexResult(cell.name, out, {"build+geomcheck": t1 - t0, "blackbox": t2 - t1,
-                                      "magic": t3 - t2, "stitch": t4 - t3, "total": t4 - t0},
+                                      engine: t3 - t2, "stitch": t4 - t3, "total": t4 - t0},
                      counts, [c[0] for c in calls])
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak pex")
     ap.add_argument("cell")
+    ap.add_argument("--engine", choices=("magic", "kpex"), default="magic",
+                    help="magic (default) or kpex (klayout-pex 2.5D; `make kpex` installs it)")
     a = ap.parse_args(argv)
     try:
-        r = extract(a.cell)
+        r = extract(a.cell, engine=a.engine)
     except PexError as e:
         print(f"pex {a.cell}: FAILED\n{e}", file=sys.stderr)
         return 1

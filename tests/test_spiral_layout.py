@@ -1,0 +1,141 @@
+"""Spiral generator and geomcheck.
+
+Fast (no external tools): layer numbers against the kit's DRC deck, drawn geometry read back
+from the GDS by geomcheck equals the model over the size matrix, impossible sizes refused,
+planted faults (one turn fewer, a wider trace) caught by geomcheck.
+With the kit's KLayout decks: DRC 0 (full deck, antenna, no density) and LVS match with the
+extracted inductor2 parameters equal to the model for the short list (all sizes with
+SHUNTPEAK_LONG=1), and the one-turn-fewer spiral: kit LVS must fail too.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from shuntpeak import pdk
+from shuntpeak.layout import spiral as L
+from shuntpeak.spice import BUILD
+from shuntpeak.spiral import GeometryError, Spiral
+from shuntpeak.verify import drc, geomcheck, lvs
+
+CASES = json.loads((Path(__file__).parent / "cases" / "spirals.json").read_text())
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+TOOLS = Path(drc.KLAYOUT_PY).exists()
+need_tools = pytest.mark.skipif(not TOOLS, reason="KLayout decks not installed")
+OUT = BUILD / "test_spiral"
+
+
+def _name(n, w, s, d, fault=None):
+    return f"spiral_n{n}_w{w:g}_s{s:g}_d{d:g}" + (f"_fault-{fault}" if fault else "")
+
+
+def _write(n, w, s, d, fault=None):
+    from shuntpeak.layout import cells
+    cell = cells.build(_name(n, w, s, d, fault))
+    gds, cdl = cell.write(OUT / cell.name)
+    return cell, gds, cdl
+
+
+def test_layers_are_the_kits():
+    deck = (pdk.klayout_tech_dir() / "tech/drc/rule_decks/layers_def.drc").read_text()
+    table = {m.group(1): (int(m.group(2)), int(m.group(3))) for m in
+             re.finditer(r"^(\w+)\s*=\s*(?:get_polygons|labels)\((\d+),\s*(\d+)\)", deck, re.M)}
+    names = {"TopMetal2": "topmetal2_drw", "TopMetal2.pin": "topmetal2_pin",
+             "TopMetal2.text": "topmetal2_text", "TopMetal1": "topmetal1_drw",
+             "TopVia2": "topvia2_drw", "IND": "ind_drw", "IND.pin": "ind_pin",
+             "IND.text": "ind_text", "TEXT": "text_drw", "PWell.block": "pwell_block",
+             "NoRCX": "norcx_drw"}
+    for ours, kit in names.items():
+        assert L.LAYERS[ours] == table[kit], ours
+    for ours, (l, d) in L.LAYERS.items():
+        if ours.endswith(".nofill"):
+            assert (l, d) in table.values() and d == 23
+
+
+@pytest.mark.parametrize("n,w,s,d", CASES["geometry"])
+def test_drawn_geometry_is_the_model(n, w, s, d):
+    cell, gds, cdl = _write(n, w, s, d)
+    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
+    assert len(rows) == 1 and ok, geomcheck.report(rows)
+    dr = rows[0].drawn
+    assert dr.turns == n and dr.crossings == n - 1 and dr.tm2_pieces == n
+    assert abs(dr.d_out - Spiral("x", n, w, s, d).d_out) < 0.02
+
+
+@pytest.mark.parametrize("n,w,s,d", CASES["too_small"] + CASES["too_big"])
+def test_impossible_sizes_are_refused(n, w, s, d):
+    with pytest.raises(GeometryError):
+        L.draw(Spiral("x", n, w, s, d))
+
+
+def test_min_d_is_drawable_and_tight():
+    for n, w, s in ((2, 4.0, 2.1), (3, 8.0, 5.0)):
+        d = L.min_d(n, w, s)
+        L.draw(Spiral("x", n, w, s, d))
+        with pytest.raises(GeometryError):
+            L.draw(Spiral("x", n, w, s, round(d - 0.1, 2)))
+
+
+def test_geomcheck_catches_one_turn_fewer():
+    cell, gds, cdl = _write(3, 4.0, 2.1, 60.0, "turn")
+    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
+    assert not ok
+    text = " ".join(rows[0].problems)
+    assert "turns drawn 2 != model 3" in text and "outer diameter" in text
+
+
+def test_geomcheck_catches_a_wrong_width(tmp_path):
+    """The CDL says w=4.5 while the drawing has w=4: the width check must fire alone."""
+    cell, gds, cdl = _write(3, 4.0, 2.1, 60.0)
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(cdl.read_text().replace("w=4.0u", "w=4.5u"))
+    ok, rows = geomcheck.check_files(gds, bad)
+    assert not ok
+    probs = rows[0].problems
+    assert any(p.startswith("widths") for p in probs)
+    assert not any(p.startswith("turns") for p in probs)
+    # and a spiral without a model line is an error too
+    nomodel = tmp_path / "nomodel.cdl"
+    nomodel.write_text("\n".join(l for l in cdl.read_text().splitlines() if " inductor " not in l))
+    ok, rows = geomcheck.check_files(gds, nomodel)
+    assert not ok
+
+
+def _tool_run(job):
+    kind, n, w, s, d, fault = job
+    cell, gds, cdl = _write(n, w, s, d, fault)
+    if kind == "drc":
+        return job, drc.run_drc(gds, OUT / cell.name / "drc")
+    return job, lvs.run_lvs(gds, cdl, OUT / cell.name / "lvs")
+
+
+@need_tools
+def test_kit_drc_lvs_and_planted_fault():
+    sizes = CASES["geometry"] if LONG else CASES["short"]
+    jobs = [(k, *c, None) for c in sizes for k in ("drc", "lvs")]
+    jobs.append(("lvs", 3, 4.0, 2.1, 60.0, "turn"))
+    with ThreadPoolExecutor(max(2, min(8, os.cpu_count() or 2))) as ex:
+        results = dict(ex.map(_tool_run, jobs))
+    for job, res in results.items():
+        kind, n, w, s, d, fault = job
+        if fault:
+            assert not res.match, f"kit LVS missed the one-turn-fewer spiral {job}"
+            ext = next(res.run_dir.glob("*_extracted.cir")).read_text()
+            assert "nr_r=2" in ext          # the kit counts the drawn turns
+            continue
+        if kind == "drc":
+            assert res.clean, res.summary()
+        else:
+            assert res.match, res.summary()
+            ext = next(res.run_dir.glob("*_extracted.cir")).read_text()
+            m = re.search(r"inductor w=([\d.]+)u s=([\d.]+)u d=([\d.]+)u nr_r=(\d+)", ext)
+            assert m, ext
+            ew, es, ed, en = (float(m.group(i)) for i in range(1, 5))
+            assert int(en) == n
+            for got, want in ((ew, w), (es, s), (ed, d)):
+                assert abs(got - want) <= 0.05 * want
