@@ -1,0 +1,299 @@
+"""Benches of the StrongARM comparator: deck builders and result readers.
+
+Every deck is one ngspice process (`set num_threads=1`); many decks run in parallel
+through spice.run_many. Decks and results live under build/comparator/.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from ... import pdk, spice
+
+HERE = Path(__file__).resolve().parent
+BUILD = spice.BUILD / "comparator"
+
+# Operating assumptions (also stated in spec.yaml)
+VDD = 1.2
+VCM = 0.70          # input common mode delivered by the gm-C integrate-and-dump
+FCLK = 1.0e9        # clock rate: 1 ns period, 0.5 ns evaluation
+TCLK = 1.0 / FCLK
+TR = 20e-12         # clock edge 10-90 %
+CLOAD = 5e-15       # load on q and qb (next digital stage)
+# Integrator output model (until the gm-C integrator exists): each output node is the
+# integration capacitor to ground driven through the OTA's output resistance.
+C_INT = 300e-15
+R_OUT = 20e3
+LATCH_NFET = "M3"   # the device the planted fault enlarges
+
+
+def sizing(path: Path | None = None) -> dict:
+    return yaml.safe_load(Path(path or HERE / "sizing.yaml").read_text())
+
+
+def core(nomm: bool = False, fault_scale: dict | None = None, sz: dict | None = None) -> str:
+    return spice.render("blocks/comparator/comparator.spice.j2", sz=sz or sizing(),
+                        nomm=nomm, fault_scale=fault_scale or {})
+
+
+def header(corner: pdk.Corner, seed: int | None = None, nomm: bool = False,
+           fault_scale: dict | None = None, sz: dict | None = None, title: str = "comparator") -> str:
+    lines = [f"* {title} at {corner.name}" + (f" seed {seed}" if seed is not None else ""),
+             corner.lib_lines()]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(core(nomm, fault_scale, sz))
+    lines.append(f"Vdd vdd 0 {VDD}")
+    return "\n".join(lines) + "\n"
+
+
+def clock(t0: float = 0.5e-9) -> str:
+    """Clock low (reset) until t0, then a 50 % square wave at FCLK."""
+    return (f"Vclk clk 0 pulse(0 {VDD} {spice.fmt(t0 - TR / 2)} {spice.fmt(TR)} {spice.fmt(TR)} "
+            f"{spice.fmt(TCLK / 2 - TR)} {spice.fmt(TCLK)})\n")
+
+
+def dut(inp="inp", inn="inn") -> str:
+    return (f"Xc {inp} {inn} clk q qb outp outn vdd 0 sacomp\n"
+            f"Cq q 0 {spice.fmt(CLOAD)}\nCqb qb 0 {spice.fmt(CLOAD)}\n")
+
+
+def ideal_inputs(vd_src: str) -> str:
+    """inp/inn = VCM ± vd/2 from the differential source node vd (ideal, test bench only)."""
+    return (f"{vd_src}\n"
+            f"Ep inp 0 vol='{VCM} + 0.5*v(vd)'\n"
+            f"En inn 0 vol='{VCM} - 0.5*v(vd)'\n")
+
+
+def _sign_list(vals) -> str:
+    return " ".join(spice.fmt(v) for v in vals)
+
+
+# ---------------------------------------------------------------- decision time
+def decision_deck(corner: pdk.Corner, vod: float, fault_scale=None, center: float = 0.0) -> str:
+    """Cycle 1 decides -vod (q = 0), the input steps to +vod during the reset phase, and the
+    time from the second clock edge (50 %) to q crossing VDD/2 is the decision time.
+    The overdrive is taken about `center` (the systematic offset)."""
+    lo, hi = spice.fmt(center - vod), spice.fmt(center + vod)
+    return (header(corner, nomm=True, fault_scale=fault_scale, title="decision time")
+            + clock()
+            + ideal_inputs(f"Vd vd 0 pwl(0 {lo} 1.05n {lo} 1.07n {hi})")
+            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+tran 1p 2.05n
+meas tran tclk when v(clk)={VDD / 2} rise=2
+meas tran tq when v(q)={VDD / 2} rise=1 td=1.5n
+meas tran tqb when v(qb)={VDD / 2} fall=1 td=1.5n
+let tdec = tq - tclk
+let tdecb = tqb - tclk
+print tdec tdecb
+.endc
+.end
+""")
+
+
+# ---------------------------------------------------------------- offset by bisection
+def offset_deck(corner: pdk.Corner, seed: int | None, nomm: bool, fault_scale=None,
+                span: float = 0.04, steps: int = 14) -> str:
+    """One clock cycle per trial, bisection on the DC differential input: after `steps`
+    trials the decision threshold is bracketed to 2*span/2**steps. The mismatch draws are
+    made once when the deck is read (seeded), so every trial sees the same devices."""
+    return (header(corner, seed=seed, nomm=nomm, fault_scale=fault_scale, title="offset")
+            + clock() + ideal_inputs("Vd vd 0 dc 0") + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+let lo = {-span}
+let hi = {span}
+let n = 0
+while n < {steps}
+  let mid = (lo + hi) / 2
+  alter vd dc = $&mid
+  tran 2p 0.98n
+  meas tran dq find v(q) at=0.97n
+  if dq > {VDD / 2}
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let n = n + 1
+end
+let vos = (lo + hi) / 2
+print vos lo hi
+.endc
+.end
+""")
+
+
+# ---------------------------------------------------------------- kickback
+def kickback_deck(corner: pdk.Corner, vd: float, wave: Path | None = None) -> str:
+    """Each input is the integrator's output node: C_INT to ground, driven through R_OUT from
+    an ideal source at VCM ± vd/2. The disturbance of v(inp,inn) and of the common mode
+    ((inp+inn)/2) is taken from the last instant before the clock edge over one full period."""
+    wr = f"wrdata {wave} v(inp) v(inn) v(clk) v(q) v(qb)\n" if wave else ""
+    return (header(corner, nomm=True, title="kickback") + clock()
+            + f"Vsp srcp 0 dc {spice.fmt(VCM + vd / 2)}\nVsn srcn 0 dc {spice.fmt(VCM - vd / 2)}\n"
+            + f"Rop srcp inp {spice.fmt(R_OUT)}\nRon srcn inn {spice.fmt(R_OUT)}\n"
+            + f"Cip inp 0 {spice.fmt(C_INT)}\nCin inn 0 {spice.fmt(C_INT)}\n"
+            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+tran 1p 1.5n
+let vdi = v(inp) - v(inn)
+let vcm = (v(inp) + v(inn)) / 2
+meas tran d0 find vdi at=0.48n
+meas tran c0 find vcm at=0.48n
+let ed = abs(vdi - d0)
+let ec = abs(vcm - c0)
+meas tran kdiff max ed from=0.48n to=1.48n
+meas tran kcm max ec from=0.48n to=1.48n
+meas tran dend find vdi at=1.48n
+let kleft = abs(dend - d0)
+print kdiff kcm kleft
+{wr}.endc
+.end
+""")
+
+
+# ---------------------------------------------------------------- energy per decision
+def energy_deck(corner: pdk.Corner, vod: float = 10e-3, ncyc: int = 8) -> str:
+    """The input alternates ±vod every cycle (q toggles each decision: the costliest case).
+    Energy per decision = VDD × supply charge over ncyc periods / ncyc."""
+    t0 = 1.05e-9
+    return (header(corner, nomm=True, title="energy") + clock()
+            + ideal_inputs(f"Vd vd 0 pulse({spice.fmt(-vod)} {spice.fmt(vod)} {spice.fmt(t0)} 20p 20p "
+                           f"{spice.fmt(TCLK - 20e-12)} {spice.fmt(2 * TCLK)})")
+            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+tran 2p {spice.fmt(1e-9 + (ncyc + 1) * TCLK)}
+meas tran qdd integ i(vdd) from=1n to={spice.fmt(1e-9 + ncyc * TCLK)}
+let edec = -qdd * {VDD} / {ncyc}
+print edec
+.endc
+.end
+""")
+
+
+# ---------------------------------------------------------------- noise
+def noise_deck(corner: pdk.Corner, vdrain: float, out: Path) -> str:
+    """Input stage in its amplification phase: tail on (clk = VDD), the input pair's drains
+    held at vdrain by ideal sources whose currents are read by noiseless CCVS (1 kΩ).
+    Input-referred differential noise PSD from a .noise analysis (V²/Hz)."""
+    sz = sizing()
+    nm = lambda key, d, g, s: (lambda p: f"X{key}{d} {d} {g} {s} 0 sg13_lv_nmos w={p['w']}u "
+                                         f"l={p['l']}u ng={p['ng']}\n")(sz["devices"][key])
+    return (f"* input stage noise at {corner.name}\n{corner.lib_lines()}\n"
+            f"Vclk clk 0 {VDD}\n" + ideal_inputs("Vd vd 0 dc 0 ac 1")
+            + nm("tail", "tail", "clk", "0") + nm("inpair", "dip", "inp", "tail")
+            + nm("inpair", "din", "inn", "tail")
+            + f"Vdp dip 0 {vdrain}\nVdn din 0 {vdrain}\n"
+            + "Hp op 0 Vdp 1k\nHn on 0 Vdn 1k\nRlp op 0 1meg\nRln on 0 1meg\n" + f"""
+.control
+set num_threads=1
+set sqrnoise
+noise v(op,on) Vd dec 20 1e6 1e11
+setplot noise1
+wrdata {out} inoise_spectrum
+.endc
+.end
+""")
+
+
+def scurve_deck(corner: pdk.Corner, vd: float, sigma_src: float, nt: float, ncyc: int,
+                seed: int, out: Path, vos_ref: float = 0.0) -> str:
+    """Many decisions at a static differential input vd with a white noise source (sampled
+    Gaussian, step nt, σ = sigma_src) in series with inp; q is written for post-processing."""
+    tstop = 0.5e-9 + ncyc * TCLK
+    return (header(corner, seed=seed, nomm=True, title="noise S-curve") + clock()
+            + f"Vd vd 0 dc {spice.fmt(vd)}\n"
+            + f"Ep inpx 0 vol='{VCM} + 0.5*v(vd)'\nEn inn 0 vol='{VCM} - 0.5*v(vd)'\n"
+            + f"Vnoise inp inpx dc 0 trrandom(2 {spice.fmt(nt)} 0 {spice.fmt(sigma_src)} 0)\n"
+            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+tran {spice.fmt(nt)} {spice.fmt(tstop)} 0 {spice.fmt(nt)}
+linearize v(q) v(qb)
+wrdata {out} v(q) v(qb)
+.endc
+.end
+""")
+
+
+def vtp_deck(corner: pdk.Corner, out: Path) -> str:
+    """|VTP| of the latch PMOS by the constant-current rule (I = 100 nA · W/L, |VDS| = VDD/2)."""
+    p = sizing()["devices"]["latp"]
+    return (f"* vtp at {corner.name}\n{corner.lib_lines()}\n"
+            f"Vs s 0 {VDD}\nVg g 0 0\nVd d 0 {VDD / 2}\n"
+            f"X1 d g s s sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}\n" + f"""
+.control
+set num_threads=1
+dc Vg {VDD} 0 -2m
+let id = abs(i(Vd))
+meas dc vgx when id={100e-9 * p['w'] / p['l']:.6g}
+let vtp = {VDD} - vgx
+print vtp
+.endc
+.end
+""")
+
+
+def tint_deck(corner: pdk.Corner, vtp: float) -> str:
+    """Integration window of the amplification phase at zero input: from the clock edge (50 %)
+    until the output common mode (outp+outn)/2 has fallen by |VTP| (regeneration takes over)."""
+    return (header(corner, nomm=True, title="integration window") + clock()
+            + ideal_inputs("Vd vd 0 dc 0") + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+tran 1p 1n
+let ocm = (v(outp) + v(outn)) / 2
+meas tran tc when v(clk)={VDD / 2} rise=1
+meas tran te when ocm={spice.fmt(VDD - vtp)} fall=1
+let tint = te - tc
+print tint
+.endc
+.end
+""")
+
+
+def window_deck(corner: pdk.Corner, v0: float, t_on: float, width: float,
+                span: float = 0.2, steps: int = 12) -> str:
+    """Weighting function of the comparator at one instant: a DC input v0 (above threshold)
+    plus a pulse of amplitude -a over [t_on, t_on + width] after the clock edge; bisection on
+    a finds the pulse that cancels v0. Linear time-varying view: w(t_on)·width = v0_eff / a."""
+    t_edge = 0.5e-9
+    return (header(corner, nomm=True, title="weighting function") + clock()
+            + "Vd vd 0 dc 0\nVamp amp 0 dc 0\n"
+            + f"Vpls pls 0 pwl(0 0 {spice.fmt(t_edge + t_on)} 0 {spice.fmt(t_edge + t_on + 1e-12)} 1 "
+              f"{spice.fmt(t_edge + t_on + width)} 1 {spice.fmt(t_edge + t_on + width + 1e-12)} 0)\n"
+            + f"Ep inp 0 vol='{VCM} + 0.5*(v(vd) - v(amp)*v(pls))'\n"
+            + f"En inn 0 vol='{VCM} - 0.5*(v(vd) - v(amp)*v(pls))'\n"
+            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+alter vd dc = {spice.fmt(v0)}
+let lo = 0
+let hi = {span}
+let n = 0
+while n < {steps}
+  let mid = (lo + hi) / 2
+  alter vamp dc = $&mid
+  tran 1p 0.98n 0 2p
+  meas tran dq find v(q) at=0.97n
+  if dq > {VDD / 2}
+    let lo = mid
+  else
+    let hi = mid
+  end
+  destroy all
+  let n = n + 1
+end
+let acancel = (lo + hi) / 2
+print acancel
+.endc
+.end
+""")

@@ -1,0 +1,38 @@
+* StrongARM comparator with inverter buffers into a NOR SR latch (shuntpeak issue 4)
+* Ports: inp inn clk q qb outp outn vdd vss
+*   clk low  : reset, outp/outn and the input-pair drains dip/din precharged to vdd
+*   clk high : evaluate; inp > inn pulls outn low -> sn high -> q = 1
+*   sn/sp are inverter buffers (identical loads on outp/outn whatever the latch holds);
+*   q/qb hold the decision from one evaluation to the next (full clock period).
+{% macro dev(name, d, g, s, b, key, extra='') -%}
+{% set p = sz.devices[key] -%}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ 'nmos' if p.type == 'n' else 'pmos' }} w={{ (p.w * (fault_scale[name] if name in fault_scale else 1.0)) | sp }}u l={{ p.l | sp }}u ng={{ p.ng }}{{ ' mm_ok=0' if nomm else '' }}
+{%- endmacro %}
+.subckt sacomp inp inn clk q qb outp outn vdd vss
+* tail switch and input pair
+{{ dev('M0', 'tail', 'clk', 'vss', 'vss', 'tail') }}
+{{ dev('M1', 'dip', 'inp', 'tail', 'vss', 'inpair') }}
+{{ dev('M2', 'din', 'inn', 'tail', 'vss', 'inpair') }}
+* cross-coupled latch
+{{ dev('M3', 'outn', 'outp', 'dip', 'vss', 'latn') }}
+{{ dev('M4', 'outp', 'outn', 'din', 'vss', 'latn') }}
+{{ dev('M5', 'outn', 'outp', 'vdd', 'vdd', 'latp') }}
+{{ dev('M6', 'outp', 'outn', 'vdd', 'vdd', 'latp') }}
+* reset devices
+{{ dev('M7', 'outn', 'clk', 'vdd', 'vdd', 'rstout') }}
+{{ dev('M8', 'outp', 'clk', 'vdd', 'vdd', 'rstout') }}
+{{ dev('M9', 'dip', 'clk', 'vdd', 'vdd', 'rstint') }}
+{{ dev('M10', 'din', 'clk', 'vdd', 'vdd', 'rstint') }}
+* identical inverter buffers: each StrongARM output sees the same load whatever the latch state
+{{ dev('M11', 'sn', 'outn', 'vss', 'vss', 'bufn') }}
+{{ dev('M12', 'sn', 'outn', 'vdd', 'vdd', 'bufp') }}
+{{ dev('M13', 'sp', 'outp', 'vss', 'vss', 'bufn') }}
+{{ dev('M14', 'sp', 'outp', 'vdd', 'vdd', 'bufp') }}
+* SR latch: sn pulls qb down, sp pulls q down; a cross-coupled inverter pair holds the state
+{{ dev('M15', 'qb', 'sn', 'vss', 'vss', 'pdn') }}
+{{ dev('M16', 'q', 'sp', 'vss', 'vss', 'pdn') }}
+{{ dev('M17', 'q', 'qb', 'vss', 'vss', 'keepn') }}
+{{ dev('M18', 'q', 'qb', 'vdd', 'vdd', 'keepp') }}
+{{ dev('M19', 'qb', 'q', 'vss', 'vss', 'keepn') }}
+{{ dev('M20', 'qb', 'q', 'vdd', 'vdd', 'keepp') }}
+.ends sacomp

@@ -1,0 +1,274 @@
+"""Run every comparator bench at a set of corners (parallel ngspice processes) and reduce
+the results to the spec rows. Used by check.py, report.py and the tests."""
+from __future__ import annotations
+
+import json
+import math
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, stats
+
+from ... import pdk, spice
+from . import bench as b
+
+OVERDRIVES = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3]
+KICK_VD = [1e-3, 10e-3, 100e-3]
+FAULTS = {"none": None, "latch": {b.LATCH_NFET: 1.4}}
+
+
+@dataclass
+class Plan:
+    """How much to run. quick = the CI form, long = SHUNTPEAK_LONG form."""
+    corners: list
+    seeds: list
+    scurve_levels: int = 11
+    scurve_cycles: int = 300
+    window_step: float = 10e-12
+    pvt: bool = True
+    fault: str = "none"
+    workers: int | None = None
+
+    @classmethod
+    def make(cls, corners, quick=False, long=False, fault="none", workers=None):
+        if long:
+            return cls(corners, list(range(1, 61)), 11, 500, 20e-12, True, fault, workers)
+        if quick:
+            return cls(corners, list(range(1, 11)), 7, 150, 20e-12, False, fault, workers)
+        return cls(corners, list(range(1, 31)), 11, 300, 20e-12, True, fault, workers)
+
+
+def _mm(c: pdk.Corner) -> pdk.Corner:
+    return pdk.Corner(c.mos, c.res, c.cap, c.temp, mismatch=True)
+
+
+def _run(jobs, workers):
+    """Run decks in parallel; a failed deck leaves its log, and its missing measurements
+    become NaN (so the row fails) instead of stopping the whole check."""
+    from concurrent.futures import ThreadPoolExecutor
+    t0 = time.time()
+    workers = workers or os.cpu_count() or 1
+
+    def one(j):
+        try:
+            spice.run(*j)
+            return None
+        except spice.SimError as e:
+            return str(e)
+    with ThreadPoolExecutor(workers) as ex:
+        errs = [e for e in ex.map(one, jobs) if e]
+    _run.errors.extend(errs)
+    return time.time() - t0
+
+
+_run.errors = []
+
+
+def _meas(log: Path, key: str) -> float:
+    try:
+        return spice.read_meas(log).get(key, float("nan"))
+    except FileNotFoundError:
+        return float("nan")
+
+
+def probit_fit(x, k, n):
+    """Maximum-likelihood fit of P(q=1) = Φ((x - μ)/σ); returns μ, σ and their std errors."""
+    x, k, n = map(np.asarray, (x, k, n))
+    s0 = max(np.ptp(x) / 4, 1e-6)
+
+    def nll(p):
+        mu, ls = p
+        pr = np.clip(stats.norm.cdf((x - mu) / math.exp(ls)), 1e-12, 1 - 1e-12)
+        return -np.sum(k * np.log(pr) + (n - k) * np.log(1 - pr))
+    r = optimize.minimize(nll, [float(np.mean(x)), math.log(s0)], method="Nelder-Mead",
+                          options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 4000})
+    mu, ls = r.x
+    sig = math.exp(ls)
+    # Fisher information for the std errors
+    z = (x - mu) / sig
+    pdf, cdf = stats.norm.pdf(z), np.clip(stats.norm.cdf(z), 1e-12, 1 - 1e-12)
+    wgt = n * pdf ** 2 / (cdf * (1 - cdf))
+    dmu, dsig = -1 / sig, -z / sig
+    info = np.array([[np.sum(wgt * dmu * dmu), np.sum(wgt * dmu * dsig)],
+                     [np.sum(wgt * dmu * dsig), np.sum(wgt * dsig * dsig)]])
+    cov = np.linalg.inv(info)
+    return mu, sig, math.sqrt(cov[0, 0]), math.sqrt(cov[1, 1])
+
+
+def probit_hyst_fit(x, prev, cur):
+    """Per-decision fit of P(q=1) = Φ((x + h·(2·prev - 1) - μ)/σ): a threshold that moves by ±h
+    with the previous decision (memory), and σ the noise. Returns μ, h, σ, σ's std error."""
+    x, prev, cur = (np.asarray(a, float) for a in (x, prev, cur))
+    sgn = 2 * prev - 1
+
+    def nll(p):
+        mu, h, ls = p
+        pr = np.clip(stats.norm.cdf((x + h * sgn - mu) / math.exp(ls)), 1e-12, 1 - 1e-12)
+        return -np.sum(cur * np.log(pr) + (1 - cur) * np.log(1 - pr))
+    s0 = max(np.std(x), 1e-6)
+    r = optimize.minimize(nll, [float(np.mean(x)), 0.0, math.log(s0)], method="Nelder-Mead",
+                          options={"xatol": 1e-10, "fatol": 1e-9, "maxiter": 6000})
+    mu, h, ls = r.x
+    # std error of log σ from a numerical second derivative
+    e = 1e-3
+    d2 = (nll([mu, h, ls + e]) - 2 * nll([mu, h, ls]) + nll([mu, h, ls - e])) / e ** 2
+    sig = math.exp(ls)
+    return mu, h, sig, sig / math.sqrt(d2) if d2 > 0 else float("nan")
+
+
+def measure(plan: Plan, out: Path | None = None) -> dict:
+    """Returns {'rows': {corner: {row: value}}, 'extra': {...}, 'times': {...}}."""
+    fs = FAULTS[plan.fault]
+    root = Path(out or b.BUILD / ("run_" + plan.fault))
+    times = {}
+    res = {c.name: {} for c in plan.corners}
+    extra = {c.name: {} for c in plan.corners}
+    extra_pvt = {}
+
+    # ---------------- phase 1: everything that needs no earlier result
+    jobs, post = [], []
+    for c in plan.corners:
+        d = root / c.name
+        jobs.append((b.offset_deck(c, None, True, fs), d / "vos_sys", "vos"))
+        for s in plan.seeds:
+            jobs.append((b.offset_deck(_mm(c), s, False, fs), d / "mc" / f"seed{s}", "vos"))
+        for vd in KICK_VD:
+            jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None),
+                         d / f"kick_{vd:g}", "kick"))
+        jobs.append((b.energy_deck(c), d / "energy", "energy"))
+        jobs.append((b.noise_deck(c, b.VDD - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
+    if plan.pvt:
+        for m in pdk.MOS_CORNERS:
+            for t in pdk.TEMPS:
+                c = pdk.Corner(m, "typ", "typ", t)
+                jobs.append((b.decision_deck(c, 10e-3, fs), root / "pvt" / c.name, "tdec"))
+    times["phase1_s"] = _run(jobs, plan.workers)
+    times["phase1_jobs"] = len(jobs)
+
+    for c in plan.corners:
+        d = root / c.name
+        r, x = res[c.name], extra[c.name]
+        r["offset_sys"] = _meas(d / "vos_sys" / "vos.log", "vos") * 1e3
+        vos = [_meas(d / "mc" / f"seed{s}" / "vos.log", "vos") * 1e3 for s in plan.seeds]
+        x["mc_seeds"], x["mc_vos_mV"] = plan.seeds, vos
+        r["offset_sigma"] = float(np.std(vos, ddof=1))
+        r["offset_mean"] = float(np.mean(vos))
+        kd, kc, kl = [], [], []
+        for vd in KICK_VD:
+            lg = d / f"kick_{vd:g}" / "kick.log"
+            kd.append(_meas(lg, "kdiff") * 1e3)
+            kc.append(_meas(lg, "kcm") * 1e3)
+            kl.append(_meas(lg, "kleft") * 1e3)
+        # the differential error matters where the decision is in doubt: |vd| <= 10 mV;
+        # at 100 mV it is recorded (kick_by_vd) but cannot change the decision
+        r["kick_diff"], r["kick_cm"] = max(kd[:2]), max(kc)
+        x["kick_left_mV"] = max(kl)
+        x["kick_by_vd"] = {f"{vd:g}": [a, bb, cc] for vd, a, bb, cc in zip(KICK_VD, kd, kc, kl)}
+        r["energy"] = _meas(d / "energy" / "energy.log", "edec") * 1e15
+        psd = np.loadtxt(d / "noise" / "psd.txt", ndmin=2)
+        f, sv = psd[:, 0], psd[:, 1]
+        # ngspice writes inoise_spectrum in V²/Hz with `set sqrnoise`
+        x["psd_f"], x["psd"] = f.tolist(), sv.tolist()
+        band = (f >= 1e9) & (f <= 1e10)
+        x["S_white"] = float(np.mean(sv[band]))
+    if plan.pvt:
+        for m in pdk.MOS_CORNERS:
+            for t in pdk.TEMPS:
+                c = pdk.Corner(m, "typ", "typ", t)
+                extra_pvt[c.name] = _meas(root / "pvt" / c.name / "tdec.log", "tdec") * 1e12
+
+    # ---------------- phase 2: noise prediction (weighting function) and S-curve
+    jobs = []
+    wts = np.arange(-40e-12, 200e-12 + 1e-15, plan.window_step)
+    for c in plan.corners:
+        d = root / c.name
+        v0 = res[c.name]["offset_sys"] * 1e-3 + 2e-3
+        for i, tw in enumerate(wts):
+            jobs.append((b.window_deck(c, v0, tw, plan.window_step), d / "win" / f"w{i}", "win"))
+        vs = res[c.name]["offset_sys"] * 1e-3
+        jobs.append((b.decision_deck(c, 10e-3, fs, vs), d / "tdec", "tdec"))
+        for vod in OVERDRIVES:
+            jobs.append((b.decision_deck(c, vod, fs, vs), d / "vod" / f"{vod:g}", "tdec"))
+    times["phase2a_s"] = _run(jobs, plan.workers)
+    for c in plan.corners:
+        d, r, x = root / c.name, res[c.name], extra[c.name]
+        r["t_dec"] = _meas(d / "tdec" / "tdec.log", "tdec") * 1e12
+        x["t_dec_qb_ps"] = _meas(d / "tdec" / "tdec.log", "tdecb") * 1e12
+        tv = []
+        for vod in OVERDRIVES:
+            tv.append(_meas(d / "vod" / f"{vod:g}" / "tdec.log", "tdec") * 1e12)
+        x["vod_mV"], x["tdec_vs_vod_ps"] = [v * 1e3 for v in OVERDRIVES], tv
+        # metastability: t_d = t0 - tau*ln(V) from the three smallest overdrives, solved for
+        # t_d = T/2 (the decision must reach q before the evaluation phase ends)
+        ok = [i for i, t in enumerate(tv) if math.isfinite(t)][:3]
+        x["vmeta_fit_mV"] = [OVERDRIVES[i] * 1e3 for i in ok]
+        if len(ok) == 3:
+            lv = np.log(np.array([OVERDRIVES[i] for i in ok]))
+            slope, icpt = np.polyfit(lv, np.array([tv[i] for i in ok]), 1)
+            x["tau_ps"] = -slope
+            r["v_meta"] = float(math.exp((b.TCLK / 2 * 1e12 - icpt) / slope)) * 1e3
+        else:   # the smallest overdrive did not resolve in time: no extrapolation possible
+            x["tau_ps"] = float("nan")
+            r["v_meta"] = float("nan")
+    for c in plan.corners:
+        d, x = root / c.name, extra[c.name]
+        a = np.array([_meas(d / "win" / f"w{i}" / "win.log", "acancel") for i in range(len(wts))])
+        w = 2e-3 / (a * plan.window_step)
+        w[a > 0.199] = 0.0   # the pulse cannot cancel the input at this instant: weight ~ 0
+        x["win_t_ps"], x["win_w"] = (wts * 1e12).tolist(), w.tolist()
+        x["win_integral"] = float(np.sum(w) * plan.window_step)
+        x["sigma_pred_mV"] = math.sqrt(x["S_white"] / 2 * np.sum(w ** 2) * plan.window_step) * 1e3
+        res[c.name]["noise_sigma"] = x["sigma_pred_mV"]
+
+    # the noise source holds a Gaussian sample for nt = the weighting-function step, on the
+    # same grid (clock edges at multiples of nt), so σ_pred = σ_src·sqrt(Σ(w·Δ)²) exactly
+    jobs, nt = [], plan.window_step
+    for c in plan.corners:
+        d, x = root / c.name, extra[c.name]
+        sp = x["sigma_pred_mV"] * 1e-3
+        x["sc_nt"] = nt
+        x["sc_src_sigma_mV"] = math.sqrt(x["S_white"] / (2 * nt)) * 1e3
+        lv = res[c.name]["offset_sys"] * 1e-3 + np.linspace(-2.2, 2.2, plan.scurve_levels) * sp
+        x["sc_vd_mV"] = (lv * 1e3).tolist()
+        for i, v in enumerate(lv):
+            jobs.append((b.scurve_deck(c, float(v), x["sc_src_sigma_mV"] * 1e-3, nt, plan.scurve_cycles,
+                                       1000 + i, d / "sc" / f"l{i}" / "q.txt"), d / "sc" / f"l{i}", "sc"))
+    times["phase2b_s"] = _run(jobs, plan.workers)
+    for c in plan.corners:
+        d, x = root / c.name, extra[c.name]
+        ks, ns, X, P, C = [], [], [], [], []
+        for i in range(plan.scurve_levels):
+            try:
+                a = np.loadtxt(d / "sc" / f"l{i}" / "q.txt", ndmin=2)
+            except (FileNotFoundError, ValueError):
+                ks.append(0); ns.append(0)
+                continue
+            ts = 0.5e-9 + np.arange(0, plan.scurve_cycles) * b.TCLK + 0.45e-9
+            dec = (np.interp(ts, a[:, 0], a[:, 1]) > b.VDD / 2).astype(int)
+            prev = np.concatenate([[0], dec[:-1]])     # q starts at 0 (.ic)
+            ks.append(int(dec[1:].sum())); ns.append(len(dec) - 1)
+            X += [x["sc_vd_mV"][i]] * (len(dec) - 1); P += list(prev[1:]); C += list(dec[1:])
+        x["sc_k"], x["sc_n"] = ks, ns
+        if sum(ns) == 0:
+            res[c.name]["noise_agree"] = res[c.name]["hysteresis"] = float("nan")
+            continue
+        mu0, sig0, _, esig0 = probit_fit(np.array(x["sc_vd_mV"]), np.array(ks), np.array(ns))
+        x["sc_plain_mu_mV"], x["sc_plain_sigma_mV"], x["sc_plain_sigma_err_mV"] = mu0, sig0, esig0
+        mu, h, sig, esig = probit_hyst_fit(X, P, C)
+        x["sc_mu_mV"], x["sc_sigma_mV"], x["sc_sigma_err_mV"] = mu, sig, esig
+        x["p_same_as_prev"] = float(np.mean(np.array(P) == np.array(C)))
+        res[c.name]["hysteresis"] = abs(h)
+        res[c.name]["noise_agree"] = sig / x["sigma_pred_mV"]
+    res = {c: {k: float(v) for k, v in r.items()} for c, r in res.items()}
+    times["total_s"] = times["phase1_s"] + times["phase2a_s"] + times["phase2b_s"]
+    data = {"plan": {"corners": [c.name for c in plan.corners], "seeds": plan.seeds,
+                     "fault": plan.fault, "scurve_levels": plan.scurve_levels,
+                     "scurve_cycles": plan.scurve_cycles, "window_step": plan.window_step},
+            "rows": res, "extra": extra, "pvt_tdec_ps": extra_pvt, "times": times,
+            "workers": plan.workers or os.cpu_count()}
+    root.mkdir(parents=True, exist_ok=True)
+    (root / "measured.json").write_text(json.dumps(data, indent=1))
+    return data
