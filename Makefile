@@ -10,9 +10,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long lna comparator clean kpex
+.PHONY: all venv test test-long lna lna_nc comparator size-lna clean kpex
 
-all: lna comparator
+all: lna lna_nc comparator
 
 $(STAMP): requirements.txt
 	$(PY_BOOT) -m venv $(VENV)
@@ -22,13 +22,21 @@ $(STAMP): requirements.txt
 
 venv: $(STAMP)
 
+# LNA milestone 1: corner check (exit status is the verdict), then plots and docs/lna.md
 lna: $(STAMP)
-	$(PY) -m shuntpeak size lna
+	$(PY) -m shuntpeak report lna_nc
 	$(PY) -m shuntpeak report lna
-	$(PY) -m shuntpeak check lna
+	$(PY) -m shuntpeak check lna --corners tt,slow,fast,sf,fs
+
+lna_nc: $(STAMP)
+	$(PY) -m shuntpeak report lna_nc
 
 comparator: $(STAMP)
 	$(PY) -m shuntpeak check comparator
+
+# Re-derive the LNA sizing (hand start, then scipy over three corners); rewrites sizing.yaml.
+size-lna: $(STAMP)
+	$(PY) -m shuntpeak size lna --from-hand
 
 # Short form of every bench (CI).
 test: $(STAMP)
@@ -37,9 +45,6 @@ test: $(STAMP)
 # Long form: full corner sweeps and full Monte Carlo.
 test-long: $(STAMP)
 	SHUNTPEAK_LONG=1 $(PY) -m pytest -q tests
-
-clean:
-	rm -rf build
 
 # klayout-pex (second extraction engine: python -m shuntpeak pex CELL --engine kpex).
 # It needs Python >= 3.12, so it gets its own venv.
@@ -51,3 +56,6 @@ $(KPEX_VENV)/.installed: requirements-kpex.txt
 	touch $@
 
 kpex: $(KPEX_VENV)/.installed
+
+clean:
+	rm -rf build

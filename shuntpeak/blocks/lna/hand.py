@@ -32,6 +32,7 @@ class Hand:
         self.R = res_values          # ohm, the kit resistor values as drawn
         self.C = sizing["cap"]
         self.T = temp_c + 273.15
+        self.extended = True   # False: the paper's expressions exactly as printed
 
     # spiral series impedance (L and skin-effect R) at ω
     def zl(self, name, w):
@@ -51,9 +52,11 @@ class Hand:
         return par(50 + 1 / (1j * w * self.C["Co"]), 1 / d4["gds"], zbias)
 
     def vo_vg4(self, w):
-        """eq. (2), v_o taken at the 50 Ω load (after Co)."""
+        """eq. (2), v_o taken at the 50 Ω load (after Co). Extension: M4's bulk is at ground,
+        so its source sees the body transconductance g_mb4 as a conductance in parallel
+        with Z_L (eq. 2 leaves it out; it costs ≈ 1 dB here)."""
         d4 = self.d["M4"]
-        ZL = self.z_load_out(w)
+        ZL = par(self.z_load_out(w), 1 / d4["gmb"])
         y = d4["gm"] + 1j * w * self.cg("M4")
         a = ZL * y / (ZL * y + 1)
         return a * 50 / (50 + 1 / (1j * w * self.C["Co"]))
@@ -74,15 +77,36 @@ class Hand:
         """eq. (3): −g_m3·R_d2·Z/(R_d2 + jωL4 + Z), Z the follower's gate impedance; extended
         with Cc2 in series with L4 and Rb2 across the gate (both in our circuit)."""
         zg = par(self.z_in_sf(w), self.R["Rb2"])
-        rd = par(self.R["Rd2"], 1 / self.d["M3"]["gds"])
+        if self.extended:
+            # extension: M4's gate-drain capacitance goes to VDD, an AC ground, in parallel
+            d4 = self.d["M4"]
+            zg = par(zg, 1 / (1j * w * (d4["cgd"] + d4["cgdol"])))
+        d3 = self.d["M3"]
+        rd = par(self.R["Rd2"], 1 / d3["gds"])
+        if self.extended:
+            # extension: M3's drain capacitance and L4's oxide capacitance load d3
+            cd3 = d3["cjd"] + d3["cgdol"] + d3["cgd"] + self.cox2("L4")
+            rd = par(rd, 1 / (1j * w * cd3))
         zser = self.zl("L4", w) + 1 / (1j * w * self.C["Cc2"])
         return -self.d["M3"]["gm"] * rd * zg / (rd + zser + zg)
 
     # ---- (4) peaking network --------------------------------------------------------
-    def cg3(self, w):
-        """C_g3 = C_gs3 + C_gb3 + (1 + A)·C_gd3, A = |v_d3/v_g3| (Miller)."""
+    def vd3_vg3(self, w):
+        """M3's own voltage gain into its drain load (Rd2 ‖ r_ds3 ‖ C_d3 ‖ the L4 branch)."""
         d3 = self.d["M3"]
-        A = abs(self.d["M3"]["gm"] * par(self.R["Rd2"], 1 / d3["gds"]))
+        zg = par(self.z_in_sf(w), self.R["Rb2"])
+        zser = self.zl("L4", w) + 1 / (1j * w * self.C["Cc2"])
+        cd3 = d3["cjd"] + d3["cgdol"] + d3["cgd"] + self.cox2("L4")
+        return -d3["gm"] * par(self.R["Rd2"], 1 / d3["gds"], 1 / (1j * w * cd3), zser + zg)
+
+    def cg3(self, w):
+        """C_g3 = C_gs3 + C_gb3 + (1 + A)·C_gd3 (Miller). The paper takes A as a fixed gain;
+        with `extended`, A = |v_d3/v_g3| at ω, which falls across the band."""
+        d3 = self.d["M3"]
+        if self.extended:
+            A = abs(self.vd3_vg3(w))
+        else:
+            A = abs(d3["gm"] * par(self.R["Rd2"], 1 / d3["gds"]))
         return self.cg("M3") + (1 + A) * (d3["cgd"] + d3["cgdol"])
 
     def vg3_vd2_paper(self, w):
@@ -93,10 +117,19 @@ class Hand:
         den = Rd1 * (1 - w ** 2 * C * (L2 + L3)) + 1j * w * (L2 + L1 - w ** 2 * C * (L1 * L2 + L2 * L3 + L1 * L3))
         return num / den
 
+    def cox2(self, name):
+        """Half the oxide capacitance of a spiral (its shunt element at each port)."""
+        return self.sp[name].elements()["Cox"] / 2
+
     def vg3_vd2(self, w):
-        """The T-section ladder itself: d2 –L2– t1 –L3– g3 with C_g3 at g3 (lossy spirals)."""
-        zc = 1 / (1j * w * self.cg3(w))
-        return zc / (zc + self.zl("L2", w) + self.zl("L3", w))
+        """The T-section itself: d2 –L2– t1 –L3– g3 with C_g3 at g3, lossy spirals, and (our
+        extension) each spiral's half oxide capacitance at t1 and g3: the T's shunt arm."""
+        # M3's gate resistance (PSP rg, one-side contacted fingers) damps the resonance
+        zc = self.d["M3"]["rg"] + 1 / (1j * w * (self.cg3(w) + self.cox2("L3")))
+        zt = 1 / (1j * w * (self.cox2("L2") + self.cox2("L3")))
+        z3 = self.zl("L3", w) + zc
+        zt3 = par(zt, z3)
+        return zt3 / (zt3 + self.zl("L2", w)) * zc / z3
 
     # ---- (5) pi-section -------------------------------------------------------------
     def cd1(self):
@@ -134,9 +167,17 @@ class Hand:
         return (self.R["RF2"] + 1 / (1j * w * self.C["CF2"])) / (1 - self.avc(w))
 
     def z_x(self, w):
-        """eq. (7), simplified form: 1/(jω(C_gb1 + C_gs1)) ‖ R_F1/(1 + g_m1/g_m2)."""
+        """eq. (7), simplified form: 1/(jω(C_gb1 + C_gs1)) ‖ R_F1/(1 + g_m1/g_m2).
+
+        R_F1/(1 + g_m1/g_m2) is the Miller-divided R_F1 of a resistor returned to M1's own
+        drain (gain −g_m1/g_m2). Our RF1 returns from the cascode output, as the brief draws it,
+        so with `extended` the Miller factor is (1 − A_vc), the same treatment eq. (6) gives R_F2."""
         d1, d2 = self.d["M1"], self.d["M2"]
-        return par(1 / (1j * w * self.cg("M1")), self.R["RF1"] / (1 + d1["gm"] / d2["gm"]))
+        if self.extended:
+            rf1 = self.R["RF1"] / (1 - self.avc(w))
+        else:
+            rf1 = self.R["RF1"] / (1 + d1["gm"] / d2["gm"])
+        return par(1 / (1j * w * self.cg("M1")), rf1)
 
     def z_in(self, w):
         """eq. (8), with Cc1 in series and Rb1 (to the bias diode) across the gate."""
@@ -150,7 +191,15 @@ class Hand:
         return self.d["M1"]["gm"] * zp / (zp + zs)
 
     def vd2_vin(self, w):
-        return -self.id1_vin(w) * self.is2_id1(w) * self.z_d2(w)
+        """v_d2 = −i_d1·(i_s2/i_d1)·Z_d2; extension: the feedback branches also load d2 (their
+        output-side Miller part, R_F·A/(A − 1) ≈ R_F), in parallel with eq. (4)'s load."""
+        zd2 = self.z_d2(w)
+        if self.extended:
+            a = self.avc(w)
+            zf1 = self.R["RF1"] * a / (a - 1)
+            zf2 = (self.R["RF2"] + 1 / (1j * w * self.C["CF2"])) * a / (a - 1)
+            zd2 = par(zd2, zf1, zf2)
+        return -self.id1_vin(w) * self.is2_id1(w) * zd2
 
     def q_in(self, w, Rs=50.0):
         """eq. (9)."""
