@@ -285,47 +285,6 @@ def library(*cells) -> gdstk.Library:
     return lib
 
 
-def test_cell(sp: Spiral, turns_drawn: int | None = None):
-    """A top cell holding one spiral subcell and TopMetal2 stubs with LA/LB pins outside IND,
-    plus the CDL that describes it: the unit a spiral is verified as."""
-    sl = draw(sp, turns_drawn=turns_drawn)
-    top = gdstk.Cell(f"top_{sp.name}")
-    top.add(gdstk.Reference(sl.cell))
-    w = sp.w
-    y1 = sl.ind_bottom - 10.0 + 2.0     # inside the lead, below IND
-    l2, _ = LAYERS["TopMetal2"]
-    for name, xc in zip(("LA", "LB"), sl.port_x):
-        x0, x1 = snap(xc - w / 2), snap(xc + w / 2)
-        top.add(gdstk.rectangle((x0, snap(y1 - 2.0)), (x1, snap(y1)), layer=l2, datatype=2))
-        top.add(gdstk.Label(name, (snap(xc), snap(y1 - 1.0)), layer=l2, texttype=25))
-    (x0, y0), _ = _bbox([p for p in sl.cell.polygons if (p.layer, p.datatype) == LAYERS["IND"]])
-    ptap(top, x0, y1 - 2.0, "sub")
-    cdl = (f".SUBCKT {top.name} LA LB sub\n{sp.cdl('L1', 'LA', 'LB', 'sub')}\n.ENDS\n")
-    return library(top, sl.cell), top.name, cdl, sl
-
-
-def ptap(cell: gdstk.Cell, x: float, y: float, net: str, size: float = 1.0):
-    """A substrate tie (Activ+pSD, one Cont, Metal1 with pin and label `net`) with its
-    lower-left Activ corner at (x, y); rule values from the kit's drc_rules."""
-    from . import tech
-    r = tech.rules()
-    x, y = snap(x), snap(y)
-    c = r["Cnt_a"]
-    ps = r["pSD_c"]
-    m1 = max(c + 2 * r["M1_c1"], math.sqrt(r["M1_d"]), r["M1_a"]) + 0.2
-    m1 = up(m1)
-    cx, cy = snap(x + size / 2), snap(y + size / 2)
-    def box(lay, hx, hy=None, cx=cx, cy=cy):
-        hy = hx if hy is None else hy
-        l, dt = tech.layer(*lay)
-        return gdstk.rectangle((snap(cx - hx), snap(cy - hy)), (snap(cx + hx), snap(cy + hy)),
-                               layer=l, datatype=dt)
-    cell.add(box(("Activ",), size / 2), box(("pSD",), size / 2 + ps), box(("Cont",), c / 2),
-             box(("Metal1",), m1 / 2), box(("Metal1", "pin"), m1 / 2))
-    l, dt = tech.layer("Metal1", "text")
-    cell.add(gdstk.Label(net, (cx, cy), layer=l, texttype=dt))
-
-
 def min_d(n: int, w: float, s: float) -> float:
     """The smallest inner diameter (on the 10 nm grid of d/2) this generator can draw for
     n turns of width w and spacing s (crossover room), by bisection."""

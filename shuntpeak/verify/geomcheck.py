@@ -257,7 +257,7 @@ def main(argv=None) -> int:
     ok, rows = check_files(gds, cdl, spirals)
     print(f"geomcheck {a.cell}: {gds}")
     print(report(rows) if rows else "no spiral (IND) and no inductor model found")
-    print("PASS" if ok else "FAIL")
+    print(("PASS" if rows else "PASS (no spiral to check)") if ok else "FAIL")
     return 0 if ok else 1
 
 

@@ -209,6 +209,6 @@ As ratios to LVS (composite): DRC 4.7×, LVS 1, Magic pex 0.11×, kpex 2.4×, ge
 (schematic) to 0.4 s (kpex netlist).
 
 CI: `tests/test_spiral_layout.py` (geometry matrix, refusals, faults, kit DRC+LVS of three
-spirals and the fault LVS in parallel) ≈ 40 s; `tests/test_pex.py` (composite DRC, LVS,
-geomcheck, pex and two ac runs, two threads) ≈ 35–60 s on this machine; on 2 cores the sum
-stays within a few minutes (DRC runs dominate: ~20 s each).
+spirals and the fault LVS, in parallel) and `tests/test_pex.py` (composite DRC, LVS,
+geomcheck, Magic pex and the ac comparison; kpex vs Magic when `make kpex` was run)
+together: 78 s restricted to 2 cores (`taskset -c 0,1`), 31 tests.
