@@ -20,14 +20,17 @@ XLds d1 s2 gnd {{ L.Lds.subckt_name }}
 XM2  d2 vdd s2 gnd sg13_lv_nmos w={{ m.M2.wf }}u l={{ m.M2.l }}u ng=1 m={{ m.M2.ng }}{{ rf }}
 * --- shunt peaking Rd1 + L1 ---
 XL1  vdd n_l1 gnd {{ L.L1.subckt_name }}
-XRd1 n_l1 d2 gnd rsil w={{ r.Rd1.w }}u l={{ r.Rd1.l }}u
+XRd1 n_l1 d2 gnd rppd w={{ r.Rd1.w }}u l={{ r.Rd1.l }}u
 * --- double feedback: RF1, and RF2 in series with CF2, from the cascode output to the M1 gate ---
 XRF1 d2 g1 gnd rppd w={{ r.RF1.w }}u l={{ r.RF1.l }}u
 XRF2 d2 n_f2 gnd rppd w={{ r.RF2.w }}u l={{ r.RF2.l }}u
 XCF2 n_f2 g1 cap_cmim w={{ c.CF2.w }}u l={{ c.CF2.l }}u
 * --- T-section series peaking L2/L3 into the gain stage M3 ---
 XL2  d2 t1 gnd {{ L.L2.subckt_name }}
-XL3  t1 g3 gnd {{ L.L3.subckt_name }}
+XL3  t1 n_c3 gnd {{ L.L3.subckt_name }}
+* DC block and mirror bias for M3 (Rb3 from the iref diode): its current follows iref, not VD2
+XCc3 n_c3 g3 cap_cmim w={{ c.Cc3.w }}u l={{ c.Cc3.l }}u
+XRb3 iref g3 gnd rppd w={{ r.Rb3.w }}u l={{ r.Rb3.l }}u
 XM3  d3 g3 gnd gnd sg13_lv_nmos w={{ m.M3.wf }}u l={{ m.M3.l }}u ng=1 m={{ m.M3.ng }}{{ rf }}
 XRd2 vdd d3 gnd rppd w={{ r.Rd2.w }}u l={{ r.Rd2.l }}u
 * --- series peaking L4 and Cc2 into the source follower M4; Rb2 biases its gate ---

@@ -27,7 +27,9 @@ CAREA = 1.5e-15    # F/µm²
 CPERIM = 40e-18    # F/µm
 GRID = 0.005       # µm
 # which resistor uses which kit device and width (µm)
-RES_KIND = {"Rd1": ("rsil", 2.0), "Rd2": ("rppd", 2.0), "RF1": ("rppd", 1.0), "RF2": ("rppd", 1.0),
+# Rd1 is rppd, not rsil: rsil's TC (+3100 ppm/K) and ±14 % corner spread moved the
+# self-biased first stage's current by ±30 % over the corners; rppd's TC is 170 ppm/K.
+RES_KIND = {"Rd1": ("rppd", 4.0), "Rb3": ("rppd", 0.5), "Rd2": ("rppd", 2.0), "RF1": ("rppd", 1.0), "RF2": ("rppd", 1.0),
             "Rb1": ("rppd", 0.5), "Rb2": ("rppd", 0.5)}
 # spiral width / spacing (µm): wide for the input (noise), 4 µm elsewhere
 SPIRAL_WS = {"Lg": (5.0, 2.1), "Lds": (5.0, 2.1), "L1": (4.0, 2.1), "L2": (4.0, 2.1),

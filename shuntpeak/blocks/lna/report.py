@@ -248,7 +248,11 @@ and `sizing.yaml` by `shuntpeak/blocks/lna/netlist.py`; spiral models are includ
 Bias: `iref` (100 µA from the shared bias cell) flows into the diode Mb; M5 mirrors it
 (×{nl.sizing['mos']['M5']['w']/nl.sizing['mos']['Mb']['w']:.0f}) for the buffer; Rb1 brings the same gate voltage to M1, where
 RF1 (DC path from the cascode output) closes a negative DC feedback loop that sets M1's current;
-M3's gate takes the cascode output DC level through L2/L3; Rb2 pulls M4's gate to VDD. No ideal
+M3 is AC-coupled (Cc3 after the T-section) and mirror-biased from the same diode through Rb3,
+so its current follows iref; Rb2 pulls M4's gate to VDD. Rd1 is rppd rather than rsil: rsil's
++3100 ppm/K and ±14 % corner spread moved the self-biased first stage's current by ±30 % over the
+corners (measured: 7.1 mA at ss/85 °C, 11.0 mA at ff/−40 °C with rsil and a DC-coupled M3; 8.1 and
+9.4 mA now). No ideal
 element is inside the block. MOS devices are written one finger per instance (`m` = fingers) so
 that the kit's `rfmode=1` gate resistance (that of a finger contacted on one side) divides by the
 finger count, as it does in a layout.

@@ -1,12 +1,14 @@
 """LNA sizing: derive starting sizes from the specification and the paper's equations, then
 refine them in simulation (scipy differential evolution) and write sizing.yaml.
 
-Objective (stated): at tt/27 °C, meet every spec row with margin for the corners —
+Objective (stated): at tt/27 °C, meet every spec row with margin —
   S21 ≥ 12 + 2 dB, NF ≤ 5 − 0.7 dB, S11 ≤ −9 − 1.5 dB, S22 ≤ −10 − 1.5 dB,
   K ≥ 1.5, current ≤ 10 − 1.5 mA, S21 ripple ≤ 3 dB —
-and among the sizings that do, favour higher minimum in-band S21 and lower maximum NF.
-The margins are what the slow-hot and fast-cold corners were seen to take (≈1.5–2 dB of
-gain, ≈0.6 dB of NF); `check lna` then verifies them at the corners.
+and at the slow-hot (ss/wcs/wcs/85 °C) and fast-cold (ff/bcs/bcs/−40 °C) corners meet the
+limits themselves with a small guard band (0.4 dB of gain and S11, 0.2 dB of NF, 0.4 mA);
+among the sizings that do, favour higher minimum in-band S21 and lower maximum NF.
+Every evaluation runs the three corners (quick sweeps, no two-tone test);
+`check lna` then measures every row with the full benches.
 
 Run: python -m shuntpeak size lna [--quick] [--maxiter N]
 """
@@ -32,13 +34,17 @@ F_HI = 10.6e9
 TARGET = {"s21_min_db": ("min", 14.0), "nf_max_db": ("max", 4.3), "s11_max_db": ("max", -10.5),
           "s22_max_db": ("max", -11.5), "k_min": ("min", 1.5), "idd_ma": ("max", 8.5),
           "s21_flat_db": ("max", 3.0)}
+# at the extreme corners: the spec limits themselves, less a small guard band
+CORNER_TARGET = {"s21_min_db": ("min", 12.4), "nf_max_db": ("max", 4.8), "s11_max_db": ("max", -9.4),
+                 "s22_max_db": ("max", -10.5), "k_min": ("min", 1.2), "idd_ma": ("max", 9.6),
+                 "s21_flat_db": ("max", 3.0)}
 SCALE = {"s21_min_db": 1.0, "nf_max_db": 2.0, "s11_max_db": 1.0, "s22_max_db": 1.0,
          "k_min": 5.0, "idd_ma": 2.0, "s21_flat_db": 0.5}
 
 # the variables the optimiser moves: (section, name, kind) — kind 'w' for a MOS width
 VARS = [("mos", "M1", "w"), ("mos", "M2", "w"), ("mos", "M3", "w"), ("mos", "M4", "w"),
         ("mos", "M5", "w"), ("res", "Rd1", None), ("res", "RF1", None), ("res", "RF2", None),
-        ("res", "Rd2", None), ("res", "Rb1", None), ("res", "Rb2", None), ("cap", "CF2", None),
+        ("res", "Rd2", None), ("res", "Rb1", None), ("res", "Rb2", None), ("res", "Rb3", None), ("cap", "CF2", None),
         ("cap", "Cc2", None), ("ind", "Lg", None), ("ind", "Lds", None), ("ind", "L1", None),
         ("ind", "L2", None), ("ind", "L3", None), ("ind", "L4", None)]
 FINGER = 4.0   # µm per finger
@@ -99,9 +105,9 @@ def hand_start(run_dir: Path) -> dict:
     return s
 
 
-def cost(res: dict) -> float:
+def cost(res: dict, target=TARGET) -> float:
     c = 0.0
-    for k, (kind, lim) in TARGET.items():
+    for k, (kind, lim) in target.items():
         v = res[k]
         short = (lim - v) if kind == "min" else (v - lim)
         c += (max(0.0, short) * SCALE[k]) ** 2 * 10
@@ -111,6 +117,15 @@ def cost(res: dict) -> float:
 def evaluate(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
     nl = netlist.build(s)
     return rfbench.measure(nl.text, "lna", corner, run_dir, s["iref"], quick=True, iip3=False)
+
+
+def corner_cost(s: dict, run_dir: Path) -> float:
+    """tt against TARGET, the slow-hot and fast-cold corners against CORNER_TARGET."""
+    c = cost(evaluate(s, run_dir / "tt"))
+    for corner in (pdk.SLOW_HOT, pdk.FAST_COLD):
+        r = evaluate(s, run_dir / corner.name, corner)
+        c += cost(r, CORNER_TARGET) + 0.3 * min(r["s21_min_db"], 17.0) - 0.5 * r["nf_max_db"]
+    return c
 
 
 def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1):
@@ -125,7 +140,7 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1)
         counter["n"] += 1
         rd = run_dir / f"eval_{os.getpid()}_{counter['n']}_{np.random.randint(1 << 30)}"
         try:
-            return cost(evaluate(s, rd))
+            return corner_cost(s, rd)
         except Exception:
             return 1e4
 
@@ -162,14 +177,17 @@ def main(argv=None) -> int:
     t0 = time.time()
     s0 = hand_start(run_dir) if a.from_hand else netlist.load_sizing()
     before = evaluate(s0, run_dir / "start")
-    print(f"start: cost {cost(before):.3f}  " + "  ".join(f"{k}={before[k]:.2f}" for k in TARGET))
+    c_before = corner_cost(s0, run_dir / "start_c")
+    print(f"start: cost {c_before:.3f}  " + "  ".join(f"{k}={before[k]:.2f}" for k in TARGET))
     if a.dry:
         return 0
     s, r, n = optimise(s0, run_dir, a.maxiter, a.popsize)
     after = evaluate(s, run_dir / "final")
-    print(f"final: cost {cost(after):.3f}  " + "  ".join(f"{k}={after[k]:.2f}" for k in TARGET))
-    if cost(after) < cost(before):
-        write_sizing(s, note=f"optimised: {n} evaluations, {time.time()-t0:.0f} s, cost {cost(after):.3f}")
+    c_after = corner_cost(s, run_dir / "final_c")
+    print(f"final: cost {c_after:.3f}  " + "  ".join(f"{k}={after[k]:.2f}" for k in TARGET))
+    if c_after < c_before:
+        write_sizing(s, note=f"optimised: {n} evaluations (3 corners each), {time.time()-t0:.0f} s, "
+                             f"cost {c_after:.3f}")
         print(f"wrote {netlist.SIZING}")
     else:
         print("no improvement; sizing left as it was")
