@@ -184,11 +184,21 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
     tw = snap_up(act_min)                     # tap Activ width
     tkind = "p" if kind == "n" else "n"
     tap_len_min = tech.param(f"{'ptap' if kind == 'n' else 'ntap'}_minLW")
+    # latch-up: every diffusion within LU.a (P+ in NWell to ntap) / LU.b (N+ to ptap)
+    lu = rule("LU_a") if kind == "p" else rule("LU_b")
+    span = dev.w + gap
+    if not guard and span > 2 * lu:
+        guard = True              # too wide for side taps: a ring keeps LU
+        c.info["guard_forced_by_LU"] = True
     if not guard:
         y0, y1 = dev.y0, max(dev.y1, dev.y0 + tap_len_min)
         t = Rect(dev.x0 - gap - tw, y0, dev.x0 - gap, y1)
         tap(c, t, tkind, net="B")
         taps = [t]
+        if span > lu:             # a second column on the right (joined by well/substrate)
+            t2 = Rect(dev.x1 + gap, y0, dev.x1 + gap + tw, y1)
+            tap(c, t2, tkind)
+            taps.append(t2)
     else:
         ox0, oy0 = dev.x0 - gap - tw, dev.y0 - gap - tw
         ox1, oy1 = dev.x1 + gap + tw, dev.y1 + gap + tw

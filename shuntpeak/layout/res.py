@@ -23,7 +23,7 @@ from __future__ import annotations
 
 from . import tech
 from .common import Cell, LayoutError, Rect, contacts, tap
-from .tech import rule, snap, snap_up
+from .tech import rule, snap, snap_down, snap_up
 
 FAULTS = (None, "short", "open", "space")
 
@@ -61,7 +61,7 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
         ext = max(rule("Rppd_b"), rule("Sal_c"))
         met_over = max(tech.param("rppd_met_over_cont"), m1_end)
         gap = snap_up(max(2 * rule("Sal_c") + rule("Sal_b"), 2 * rule("Rppd_b") + rule("pSD_b"),
-                          2 * rule("EXTB_a") if False else 0, rule("Gat_b")))
+                          rule("Gat_b")))
     else:
         c2b = rule("Rsil_b")
         ext = rule("Rsil_e")
@@ -69,8 +69,8 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
         gap = snap_up(max(2 * ext + rule("EXTB_b"), rule("Gat_b")))
     head = c2b + cs + cd                   # head poly length beyond the body
     m1_sp = rule("M1_b")
-    # the heads' Metal1 is as wide as the body; neighbours must keep M1.b
-    gap = max(gap, snap_up(m1_sp + 2 * 0.0))
+    # the heads' Metal1 lies inside the head poly, so M1.b follows from the poly gap
+    gap = max(gap, snap_up(m1_sp))
     pitch = snap(w + gap)
 
     heads_m1 = []   # (bottom M1, top M1) per segment
@@ -94,7 +94,6 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
         heads_m1.append(tuple(ms))
         if kind == "rppd":
             c.rect("SalBlock", Rect(x0 - rule("Sal_c"), 0, x0 + w + rule("Sal_c"), l))
-            c.rect("RES", body) if False else None
         else:
             c.rect("RES", body)
     allp = Rect(0, -head, (s - 1) * pitch + w, l + head)
@@ -105,8 +104,7 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
         c.rect("EXTBlock", allp.grow(ext))
 
     # Metal1: heads, series links, pins
-    link_h = None
-    for k, (mb, mt) in enumerate(heads_m1):
+    for mb, mt in heads_m1:
         c.rect("Metal1", mb)
         c.rect("Metal1", mt)
     for k in range(s - 1):
@@ -117,8 +115,6 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
             continue
         if fault == "space" and k == 0:
             # link over a taller span on the outside so it reaches towards head k+2
-            r = Rect(a.x0, a.y0, b.x1 + (pitch - w) - (m1_sp - tech.grid()) - (b.x1 - b.x0) * 0
-                     - 0, a.y1)
             r = Rect(a.x0, a.y0, heads_m1[k + 2][1].x0 - (m1_sp - tech.grid()), a.y1)
             c.rect("Metal1", r)
             continue
@@ -130,22 +126,18 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
     c.pin("A", "Metal1", a_m)
     c.pin("B", "Metal1", b_m)
     if fault == "short":
-        # a Metal1 strap up the left side joining A to the far terminal
-        xl = snap(a_m.x0 - m1_sp - 0.3)
-        strap_w = 0.3
-        yb = b_m.cy
-        c.rect("Metal1", Rect(xl - strap_w, a_m.y0, xl, b_m.y1))
-        c.rect("Metal1", Rect(xl - strap_w, a_m.y0, a_m.x0 + 0.01, a_m.y1))
-        c.rect("Metal1", Rect(xl - strap_w, b_m.y0, b_m.x1, b_m.y1)) if s == 1 else \
-            c.rect("Metal1", Rect(xl - strap_w, max(b_m.y0, a_m.y1 + 0), xl, b_m.y1))
-        if s > 1:
-            # run over the top, clear of the heads
-            ytop = snap(max(m.y1 for _, m in heads_m1) + m1_sp + 0.05)
-            c.rect("Metal1", Rect(xl - strap_w, ytop, b_m.x1 + m1_sp + 0.3 + strap_w, ytop + strap_w))
-            xr = b_m.x1 + m1_sp + 0.3
-            c.rect("Metal1", Rect(xr, min(b_m.y0, ytop), xr + strap_w, ytop + strap_w))
-            c.rect("Metal1", Rect(b_m.x0, b_m.y0, xr + strap_w, b_m.y1))
-            c.rect("Metal1", Rect(xl - strap_w, a_m.y0, xl, ytop + strap_w))
+        # a Metal1 strap from A round the outside of the resistor into B
+        mr = tech.metal_rules("Metal1")
+        sw = snap_up(2 * mr["width"])
+        sp = mr["wide_space"] if sw > mr["wide_w"] else m1_sp   # M1.e for a wide strap
+        xl = snap_down(a_m.x0 - sp - sw)
+        xr = snap_up(b_m.x1 + sp)
+        ytop = snap_up(max(m.y1 for _, m in heads_m1) + sp)
+        c.rect("Metal1", Rect(xl, a_m.y0, a_m.x1, a_m.y1))                # A westwards
+        c.rect("Metal1", Rect(xl, a_m.y0, xl + sw, ytop + sw))            # up the left
+        c.rect("Metal1", Rect(xl, ytop, xr + sw, ytop + sw))              # over the top
+        c.rect("Metal1", Rect(xr, min(b_m.y0, ytop), xr + sw, ytop + sw))  # down the right
+        c.rect("Metal1", Rect(b_m.x0, b_m.y0, xr + sw, b_m.y1))           # into B
 
     # substrate tie, left
     bb = c.bbox()
