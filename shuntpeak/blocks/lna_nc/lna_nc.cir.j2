@@ -46,8 +46,24 @@ XM3  ng vdd nc gnd sg13_lv_nmos w={{ m.M3.wf }}u l={{ m.M3.l }}u ng=1 m={{ m.M3.
 * ---------------- summing node G: LL parallel RL to vdd ----------------
 XLL  vdd ng gnd {{ L.LL.subckt_name }}
 XRL  vdd ng gnd {{ r.RL.kind }} w={{ r.RL.w }}u l={{ r.RL.l }}u
+{% if buffer == "cs" %}
+* ---------------- output buffer: common source M5 (gate AC-coupled from G, biased as a mirror of Mb0),
+* ---------------- drain load Ro + Lo to vdd sets the 50 ohm output match
+{% if "Lp" in L %}
+* series peaking Lp: splits the drain capacitance at G from the M5 gate capacitance (pi section)
+XLp  ng n_p gnd {{ L.Lp.subckt_name }}
+XCc5 n_p g5 cap_cmim w={{ c.Cc5.w }}u l={{ c.Cc5.l }}u
+{% else %}
+XCc5 ng g5 cap_cmim w={{ c.Cc5.w }}u l={{ c.Cc5.l }}u
+{% endif %}
+XRb5 iref g5 gnd {{ r.Rb5.kind }} w={{ r.Rb5.w }}u l={{ r.Rb5.l }}u
+XM5  n_o g5 gnd gnd sg13_lv_nmos w={{ m.M5.wf }}u l={{ m.M5.l }}u ng=1 m={{ m.M5.m }}{{ rf }}
+XRo  vdd n_ro gnd {{ r.Ro.kind }} w={{ r.Ro.w }}u l={{ r.Ro.l }}u
+XLo  n_ro n_o gnd {{ L.Lo.subckt_name }}
+{% else %}
 * ---------------- output buffer: source follower M5, sink M6 (mirror of Mb0) ----------------
 XM5  vdd ng n_o gnd sg13_lv_nmos w={{ m.M5.wf }}u l={{ m.M5.l }}u ng=1 m={{ m.M5.m }}{{ rf }}
 XM6  n_o iref gnd gnd sg13_lv_nmos w={{ m.M6.wf }}u l={{ m.M6.l }}u ng=1 m={{ m.M6.m }}
+{% endif %}
 XCo  n_o out cap_cmim w={{ c.Co.w }}u l={{ c.Co.l }}u
 .ends lna_nc

@@ -31,10 +31,12 @@ CPERIM = 40e-18    # F/um
 GRID = 0.005       # um
 
 # resistor -> (kit device, drawn width um)
-RES_KIND = {"Rs": ("rsil", 4.0), "Rr1": ("rppd", 1.0), "R1": ("rsil", 1.0), "RL": ("rppd", 2.0),
-            "Rf2": ("rppd", 0.5), "Rb1": ("rppd", 0.5), "Rb4": ("rppd", 0.5)}
+RES_KIND = {"Rs": ("rsil", 4.0), "Rr1": ("rppd", 1.0), "R1": ("rsil", 1.0), "RL": ("rsil", 1.0),
+            "Rf2": ("rppd", 0.5), "Rb1": ("rppd", 0.5), "Rb4": ("rppd", 0.5),
+            "Ro": ("rsil", 1.0), "Rb5": ("rppd", 0.5)}
 # spiral -> (width, spacing) um; the input spirals wide for low loss (noise)
-SPIRAL_WS = {"L1": (5.0, 2.1), "Ls": (5.0, 2.1), "La": (4.0, 2.1), "Lg": (4.0, 2.1), "LL": (4.0, 2.1)}
+SPIRAL_WS = {"L1": (5.0, 2.1), "Ls": (5.0, 2.1), "La": (4.0, 2.1), "Lg": (4.0, 2.1), "LL": (4.0, 2.1),
+             "Lo": (4.0, 2.1), "Lp": (4.0, 2.1)}
 
 
 def snap(x: float) -> float:
@@ -90,7 +92,7 @@ def build(sizing: dict | None = None, rfmode: bool = True) -> Netlist:
     mos = {k: {"wf": v["wf"], "l": v["l"], "m": int(v["m"])} for k, v in s["mos"].items()}
     text = spice.render("blocks/lna_nc/lna_nc.cir.j2", sizing_file="shuntpeak/blocks/lna_nc/sizing.yaml",
                         spirals=list(spir.values()), m=mos, r=res, c=cap, L=spir,
-                        rf=" rfmode=1" if rfmode else "")
+                        rf=" rfmode=1" if rfmode else "", buffer=s.get("buffer", "sf"))
     return Netlist(text, spir, s, {"mos": mos, "res": res, "cap": cap})
 
 

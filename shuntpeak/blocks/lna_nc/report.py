@@ -120,7 +120,8 @@ def _sizing_table(s: dict) -> str:
     rows = ["| device | size | role |", "|---|---|---|"]
     roles = {"M1": "common gate input (T-match)", "M2": "common source, current reused with M1",
              "M3": "cascode of M4", "M4": "noise-cancelling CS from node B",
-             "M5": "output source follower (50 ohm buffer)", "M6": "buffer current sink (mirror of Mb0)",
+             "M5": "output buffer (CS, 50 ohm)" if s.get("buffer") == "cs" else "output source follower",
+             "M6": "buffer current sink (mirror of Mb0)",
              "Mb0": "iref diode (mirror reference)", "Mn1": "NMOS mirror into the PMOS diode",
              "Mp0": "PMOS diode", "Mp1": "PMOS mirror into the M1 replica", "Mr1": "M1 replica (sets vb1)"}
     for k, v in s["mos"].items():
@@ -134,7 +135,7 @@ def _sizing_table(s: dict) -> str:
         sm = sp.summary()
         rows.append(f"| {k} | spiral {s['ind'][k] * 1e9:.3g} nH: n={sp.n}, w={sp.w} um, s={sp.s} um, "
                     f"d={sp.d} um (d_out {sm['d_out_um']} um), Q(7 GHz) {sm['Q_at_7GHz']:.1f}, "
-                    f"SRF {sm['SRF_GHz']:.0f} GHz | |")
+                    + ("SRF > 300 GHz" if math.isinf(sm["SRF_GHz"]) else f"SRF {sm['SRF_GHz']:.0f} GHz") + " | |")
     return "\n".join(rows)
 
 
@@ -216,8 +217,12 @@ Reference 001 describes, in words, the circuit of its Fig. 1; the figure itself 
   at A and B, so after the two inverting paths (M2, M4) it cancels at G, while the signal adds.
 - Summing node **G**: spiral **LL** in parallel with **RL** to vdd (the paper's L_L "to improve the
   gain flatness"); parallel, not series, so G sits at vdd and M1+M2 have headroom at 1.2 V.
-- **Buffer**: the paper's LNA uses an output buffer (9.6 mW with it, 1.548 mW without). Here a source
-  follower **M5** with sink **M6** drives 50 Ω through Co. Its current is counted in P_D.
+- **Buffer**: the paper's LNA needs an output buffer to drive 50 Ω (9.6 mW with it, 1.548 mW
+  without; the buffer circuit is not described). Here it is a **common-source stage M5** (gate
+  AC-coupled from G through the series-peaking spiral **Lp** and Cc5, biased as a mirror of Mb0),
+  with drain load **Ro + Lo** (rsil + spiral) to vdd that sets the 50 Ω output match; DC-blocked by
+  Co. A source follower was tried first: it loses ~6-7 dB into 50 Ω at this current (S21 min
+  6.1 dB at tt), the CS stage gains gm5·(Ro ∥ 50 Ω). Its current is counted in P_D.
 - Not reproduced: the paper's self-body-bias of M1 (SG13G2's lv NMOS has no isolated p-well here).
 
 **Bias**: one reference current `iref` = {iref:.0f} µA, fed by the bench from vdd *into* the pin
@@ -235,10 +240,24 @@ Hand sizing (`sizing.hand`) from the characterised unit device (ngspice DC/AC of
 the paper's equations: eq. (2) for the CG input resistance, eqs. (3)-(4) for Ls (resonant with the
 capacitance at B at f0 = √(3.1·10.6) GHz) and Rs (Rp ∥ R_M1 = 50 Ω), a constant-k half section for
 L1, the noise-cancelling balance gm4·R_B = gm2·|Z_A|, Lg-Cg resonant at f0, LL ∥ RL ∥ C_G with
-Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking). That hand point reaches only about 0.5-5.7 dB S21 and
-8 dB NF on the bench (fT of SG13G2 lv NMOS at the ~50 µA/µm the mirrors set is only ~20-30 GHz);
-the scipy refinement (Nelder-Mead, then differential evolution over 17 log-scaled variables,
-cost on S21 min, NF max, S11, S22, K and I_DD) gives the committed sizing:
+Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking), Ro ≈ 60 Ω for the output match. The hand point alone
+reaches only about −3..+2 dB S21 and 8-11 dB NF on the bench: the fT of SG13G2 lv NMOS at the
+~50 µA/µm the mirrors set is only ~20-30 GHz (measured: Cgg ≈ 1.8 fF/µm, gm ≈ 0.2-0.35 mS/µm),
+and the hand estimate of the summing-node capacitance is crude.
+
+How the committed sizing was reached (all runs on the same bench, tt, `quick=True`, no two-tone):
+1. scipy Nelder-Mead from the hand point with a source-follower buffer: S21 6.2..14.1 dB,
+   NF ≤ 5.4 dB, 9.5 mA (commit fde23e8). The node voltages showed the SF losing ~7 dB and the
+   summing node G (parallel LL ∥ RL ∥ C_G) limiting the top of the band; the `.noise`
+   contributions showed M1's noise cancelled (< 1 %) and M4, R1, M2 and the source dominating.
+2. Two changes of circuit, for those reasons: CS output stage instead of the SF, and the series
+   spiral Lp between G and the buffer gate (π section). That gave S21 12.4..19.1 dB, NF ≤ 5.2 dB.
+3. Nelder-Mead again from there (`python -m shuntpeak size lna_nc --start <that yaml> --method nm
+   --evals 1500`; the cost rewards S21 min, penalises S21 < 12.5 dB, NF > 4.8 dB, S11/S22 > −10 dB,
+   K < 1.05, I_DD > 9.5 mA). `--method de` (differential evolution, parallel) was run alongside
+   and did not do better in the time available.
+
+Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 
 {sizing}
 

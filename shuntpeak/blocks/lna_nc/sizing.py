@@ -104,10 +104,14 @@ def hand(ch: dict) -> dict:
     La = 0.4 * R1 ** 2 * C_A
     Cg = 4 * cg * W2
     Lg = 1 / (W0 ** 2 * Cg)
-    # buffer: gm5 ~ 17 mS (gmb adds the rest of 20 mS) at 3 mA
-    W5 = 60.0
-    W6 = 3.0e-3 / j_ref
-    C_G = cg * (0.3 * W5 + 0.4 * W2 + 0.4 * W4)
+    # buffer: common source M5 at 4 mA (mirror of Mb0) with drain load Ro + Lo to vdd;
+    # Ro ~ 60 ohm (|| ro5) matches 50 ohm, Lo shunt-peaks Ro with the drain capacitance.
+    # (A source follower loses ~6 dB into 50 ohm; this stage gains gm5*(Ro || 50).)
+    W5 = 4.0e-3 / j_ref
+    Ro = 60.0
+    Lo = 0.4 * Ro ** 2 * (0.5 * cg * W5)
+    Cc5 = 5 * cg * W5
+    C_G = cg * (1.5 * W5 + 0.4 * W2 + 0.4 * W4)
     LL = 1 / (W0 ** 2 * C_G)
     RL = F0 / (BW * W0 * C_G)
     n = lambda W: max(1, int(round(W / WF)))
@@ -122,26 +126,34 @@ def hand(ch: dict) -> dict:
             "Mr1": {"wf": WF, "l": LMIN, "m": mr1},
             "M1": {"wf": WF, "l": LMIN, "m": m1}, "M2": {"wf": WF, "l": LMIN, "m": n(W2)},
             "M3": {"wf": WF, "l": LMIN, "m": n(W4)}, "M4": {"wf": WF, "l": LMIN, "m": n(W4)},
-            "M5": {"wf": WF, "l": LMIN, "m": n(W5)}, "M6": {"wf": WF, "l": LMIN, "m": n(W6)}},
+            "M5": {"wf": WF, "l": LMIN, "m": n(W5)}},
+        "buffer": "cs",
         "res": {"Rs": round(Rs, 2), "Rr1": round(Rs * m1 / mr1, 1), "R1": R1, "RL": round(RL, 1),
-                "Rf2": 10e3, "Rb1": 5e3, "Rb4": 5e3},
+                "Rf2": 10e3, "Rb1": 5e3, "Rb4": 5e3, "Ro": Ro, "Rb5": 5e3},
         "cap": {"Cbr": 1e-12, "Cb1": 4e-12, "Cin": 2e-12, "Cd": 8e-12, "Cg": float(f"{Cg:.3g}"),
-                "Cc4": 1.5e-12, "Co": 3e-12},
+                "Cc4": 1.5e-12, "Co": 3e-12, "Cc5": float(f"{Cc5:.3g}")},
         "ind": {"L1": float(f"{L1:.3g}"), "Ls": float(f"{Ls:.3g}"), "La": float(f"{La:.3g}"),
-                "Lg": float(f"{Lg:.3g}"), "LL": float(f"{LL:.3g}")},
+                "Lg": float(f"{Lg:.3g}"), "LL": float(f"{LL:.3g}"), "Lo": float(f"{Lo:.3g}")},
         "hand": {"gm1_mS": gm1 * 1e3, "R_M1": R_M1, "Rp": Rp, "C_B_fF": C_B * 1e15,
                  "gm2_mS": gm2 * 1e3, "gm4_mS": gm4 * 1e3, "C_G_fF": C_G * 1e15, "R_B": R_B},
     }
 
 
 # refinement variables: (section, name, field, lo, hi)
-VARS = [("mos", "Mb0", "m", 1, 4), ("mos", "M1", "m", 8, 80), ("mos", "Mp1", "m", 2, 12), ("mos", "M2", "m", 4, 60),
-        ("mos", "M4", "m", 10, 160), ("mos", "M5", "m", 20, 100), ("mos", "M6", "m", 10, 120),
+VARS = [("mos", "Mb0", "m", 1, 4), ("mos", "M1", "m", 8, 80), ("mos", "Mp1", "m", 1, 12), ("mos", "M2", "m", 4, 60),
+        ("mos", "M4", "m", 10, 160), ("mos", "M5", "m", 10, 140),
         ("res", "Rs", None, 3, 60), ("res", "R1", None, 40, 300), ("res", "RL", None, 80, 600),
         ("ind", "L1", None, 0.2e-9, 2e-9), ("ind", "Ls", None, 0.5e-9, 5e-9),
         ("ind", "La", None, 0.3e-9, 4e-9), ("ind", "Lg", None, 0.3e-9, 4e-9),
         ("ind", "LL", None, 0.5e-9, 8e-9), ("cap", "Cg", None, 0.2e-12, 3e-12),
         ("cap", "Cc4", None, 0.3e-12, 3e-12)]
+VARS_SF = [("mos", "M6", "m", 10, 120)]
+VARS_CS = [("res", "Ro", None, 30, 200), ("ind", "Lo", None, 0.3e-9, 4e-9), ("ind", "Lp", None, 0.3e-9, 5e-9),
+           ("cap", "Cc5", None, 0.3e-12, 3e-12)]
+
+
+def vars_for(s: dict) -> list:
+    return VARS + (VARS_CS if s.get("buffer", "sf") == "cs" else VARS_SF)
 
 
 def get(s, v):
@@ -180,16 +192,33 @@ def evaluate(s: dict, run_dir: Path, corner=pdk.TT, quick=True) -> dict:
     return rfbench.measure(nl.text, NAME, corner, run_dir, s["iref"], quick=quick, iip3=False)
 
 
-def _objective(s0, run_dir):
+WORST = {"s21_min_db": min, "s21_max_db": max, "nf_max_db": max, "s11_max_db": max,
+         "s22_max_db": max, "k_min": min, "idd_ma": max}
+
+
+def worst_case(rs: list) -> dict:
+    """Worst figure of each kind over corners (flatness: the widest spread)."""
+    w = {k: fn(r[k] for r in rs) for k, fn in WORST.items()}
+    w["s21_flat_db"] = max(r["s21_flat_db"] for r in rs)
+    return w
+
+
+def _objective(s0, run_dir, corners=(pdk.TT,)):
     import threading
+    from concurrent.futures import ThreadPoolExecutor
 
     def f(x):
         s = copy.deepcopy(s0)
-        for v, xi in zip(VARS, x):
+        for v, xi in zip(vars_for(s0), x):
             put(s, v, math.exp(xi))
         consistent(s)
+        d = run_dir / f"t{threading.get_ident()}"
         try:
-            r = evaluate(s, run_dir / f"t{threading.get_ident()}")
+            if len(corners) == 1:
+                r = evaluate(s, d, corners[0])
+            else:
+                with ThreadPoolExecutor(len(corners)) as ex:
+                    r = worst_case(list(ex.map(lambda c: evaluate(s, d / c.name, c), corners)))
         except Exception:            # a geometry or simulation failure scores as very bad
             return 1e3, s, None
         return cost(r), s, r
@@ -197,12 +226,12 @@ def _objective(s0, run_dir):
 
 
 def refine(s0: dict, run_dir: Path, evals: int = 300, log=print, method: str = "de",
-           workers: int = 4, seed: int = 1) -> dict:
+           workers: int = 4, seed: int = 1, corners=(pdk.TT,)) -> dict:
     """Refine the sizing with scipy: differential evolution (global, parallel) or Nelder-Mead."""
     from concurrent.futures import ThreadPoolExecutor
     from scipy.optimize import differential_evolution, minimize
     run_dir = Path(run_dir).resolve()
-    f = _objective(s0, run_dir)
+    f = _objective(s0, run_dir, corners)
     best = {"c": float("inf"), "s": s0, "n": 0}
 
     def scalar(x):
@@ -215,14 +244,15 @@ def refine(s0: dict, run_dir: Path, evals: int = 300, log=print, method: str = "
                 f"K {r['k_min']:.2f}  Idd {r['idd_ma']:.2f}", flush=True) if r else None
         return c
 
-    x0 = np.array([math.log(min(max(get(s0, v), v[3]), v[4])) for v in VARS])
+    V = vars_for(s0)
+    x0 = np.array([math.log(min(max(get(s0, v), v[3]), v[4])) for v in V])
     if method == "de":
-        bounds = [(math.log(v[3]), math.log(v[4])) for v in VARS]
+        bounds = [(math.log(v[3]), math.log(v[4])) for v in V]
         pop = 8
         x0 = np.clip(x0, [b[0] + 1e-9 for b in bounds], [b[1] - 1e-9 for b in bounds])
         with ThreadPoolExecutor(workers) as ex:
             differential_evolution(scalar, bounds, x0=x0, popsize=pop, seed=seed, polish=False,
-                                   maxiter=max(1, evals // (pop * len(VARS))), tol=1e-4,
+                                   maxiter=max(1, evals // (pop * len(V))), tol=1e-4,
                                    mutation=(0.5, 0.9), recombination=0.7,
                                    workers=ex.map, updating="deferred")
     else:
@@ -254,8 +284,10 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="shuntpeak size lna_nc")
     ap.add_argument("--evals", type=int, default=300)
     ap.add_argument("--no-refine", action="store_true")
-    ap.add_argument("--start", choices=["hand", "current"], default="hand")
+    ap.add_argument("--start", default="hand", help="hand | current | PATH of a sizing YAML")
     ap.add_argument("--method", choices=["de", "nm"], default="de")
+    ap.add_argument("--out", default=str(SIZING))
+    ap.add_argument("--corners", default="tt", help="comma list of tt, slow, fast: refine the worst case")
     ap.add_argument("--workers", type=int, default=4)
     a = ap.parse_args(argv)
     run = spice.BUILD / "lna_nc" / "sizing"
@@ -265,8 +297,11 @@ def main(argv=None) -> int:
     print("hand sizing:", yaml.safe_dump(plain(s), sort_keys=False))
     if a.start == "current":
         s = load_sizing()
+    elif a.start != "hand":
+        s = load_sizing(Path(a.start))
     if not a.no_refine:
-        s = refine(consistent(s), run / "opt", a.evals, method=a.method, workers=a.workers)
-    write(s)
-    print(f"wrote {SIZING} in {time.time() - t0:.0f} s")
+        s = refine(consistent(s), run / f"opt_{a.method}", a.evals, method=a.method, workers=a.workers,
+                   corners=tuple(pdk.parse_corner(c) for c in a.corners.split(",")))
+    write(s, Path(a.out))
+    print(f"wrote {a.out} in {time.time() - t0:.0f} s")
     return 0

@@ -22,8 +22,12 @@ Reference 001 describes, in words, the circuit of its Fig. 1; the figure itself 
   at A and B, so after the two inverting paths (M2, M4) it cancels at G, while the signal adds.
 - Summing node **G**: spiral **LL** in parallel with **RL** to vdd (the paper's L_L "to improve the
   gain flatness"); parallel, not series, so G sits at vdd and M1+M2 have headroom at 1.2 V.
-- **Buffer**: the paper's LNA uses an output buffer (9.6 mW with it, 1.548 mW without). Here a source
-  follower **M5** with sink **M6** drives 50 Ω through Co. Its current is counted in P_D.
+- **Buffer**: the paper's LNA needs an output buffer to drive 50 Ω (9.6 mW with it, 1.548 mW
+  without; the buffer circuit is not described). Here it is a **common-source stage M5** (gate
+  AC-coupled from G through the series-peaking spiral **Lp** and Cc5, biased as a mirror of Mb0),
+  with drain load **Ro + Lo** (rsil + spiral) to vdd that sets the 50 Ω output match; DC-blocked by
+  Co. A source follower was tried first: it loses ~6-7 dB into 50 Ω at this current (S21 min
+  6.1 dB at tt), the CS stage gains gm5·(Ro ∥ 50 Ω). Its current is counted in P_D.
 - Not reproduced: the paper's self-body-bias of M1 (SG13G2's lv NMOS has no isolated p-well here).
 
 **Bias**: one reference current `iref` = 100 µA, fed by the bench from vdd *into* the pin
@@ -41,43 +45,61 @@ Hand sizing (`sizing.hand`) from the characterised unit device (ngspice DC/AC of
 the paper's equations: eq. (2) for the CG input resistance, eqs. (3)-(4) for Ls (resonant with the
 capacitance at B at f0 = √(3.1·10.6) GHz) and Rs (Rp ∥ R_M1 = 50 Ω), a constant-k half section for
 L1, the noise-cancelling balance gm4·R_B = gm2·|Z_A|, Lg-Cg resonant at f0, LL ∥ RL ∥ C_G with
-Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking). That hand point reaches only about 0.5-5.7 dB S21 and
-8 dB NF on the bench (fT of SG13G2 lv NMOS at the ~50 µA/µm the mirrors set is only ~20-30 GHz);
-the scipy refinement (Nelder-Mead, then differential evolution over 17 log-scaled variables,
-cost on S21 min, NF max, S11, S22, K and I_DD) gives the committed sizing:
+Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking), Ro ≈ 60 Ω for the output match. The hand point alone
+reaches only about −3..+2 dB S21 and 8-11 dB NF on the bench: the fT of SG13G2 lv NMOS at the
+~50 µA/µm the mirrors set is only ~20-30 GHz (measured: Cgg ≈ 1.8 fF/µm, gm ≈ 0.2-0.35 mS/µm),
+and the hand estimate of the summing-node capacitance is crude.
+
+How the committed sizing was reached (all runs on the same bench, tt, `quick=True`, no two-tone):
+1. scipy Nelder-Mead from the hand point with a source-follower buffer: S21 6.2..14.1 dB,
+   NF ≤ 5.4 dB, 9.5 mA (commit fde23e8). The node voltages showed the SF losing ~7 dB and the
+   summing node G (parallel LL ∥ RL ∥ C_G) limiting the top of the band; the `.noise`
+   contributions showed M1's noise cancelled (< 1 %) and M4, R1, M2 and the source dominating.
+2. Two changes of circuit, for those reasons: CS output stage instead of the SF, and the series
+   spiral Lp between G and the buffer gate (π section). That gave S21 12.4..19.1 dB, NF ≤ 5.2 dB.
+3. Nelder-Mead again from there (`python -m shuntpeak size lna_nc --start <that yaml> --method nm
+   --evals 1500`; the cost rewards S21 min, penalises S21 < 12.5 dB, NF > 4.8 dB, S11/S22 > −10 dB,
+   K < 1.05, I_DD > 9.5 mA). `--method de` (differential evolution, parallel) was run alongside
+   and did not do better in the time available.
+
+Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 
 | device | size | role |
 |---|---|---|
 | Mb0 | sg13_lv_nmos 1 x 2.0 um / 0.13 um (W = 2 um) | iref diode (mirror reference) |
 | Mn1 | sg13_lv_nmos 1 x 2.0 um / 0.13 um (W = 2 um) | NMOS mirror into the PMOS diode |
 | Mp0 | sg13_lv_pmos 4 x 2.0 um / 0.13 um (W = 8 um) | PMOS diode |
-| Mp1 | sg13_lv_pmos 10 x 2.0 um / 0.13 um (W = 20 um) | PMOS mirror into the M1 replica |
-| Mr1 | sg13_lv_nmos 2 x 2.0 um / 0.13 um (W = 4 um) | M1 replica (sets vb1) |
-| M1 | sg13_lv_nmos 16 x 2.0 um / 0.13 um (W = 32 um) | common gate input (T-match) |
-| M2 | sg13_lv_nmos 15 x 2.0 um / 0.13 um (W = 30 um) | common source, current reused with M1 |
-| M3 | sg13_lv_nmos 49 x 2.0 um / 0.13 um (W = 98 um) | cascode of M4 |
-| M4 | sg13_lv_nmos 49 x 2.0 um / 0.13 um (W = 98 um) | noise-cancelling CS from node B |
-| M5 | sg13_lv_nmos 28 x 2.0 um / 0.13 um (W = 56 um) | output source follower (50 ohm buffer) |
-| M6 | sg13_lv_nmos 38 x 2.0 um / 0.13 um (W = 76 um) | buffer current sink (mirror of Mb0) |
-| Rs | rsil 49.21 ohm (w 4.0 um, l 26.905 um) | |
-| Rr1 | rppd 393.7 ohm (w 1.0 um, l 1.255 um) | |
-| R1 | rsil 151.9 ohm (w 1.0 um, l 20.63 um) | |
-| RL | rppd 309 ohm (w 2.0 um, l 2.115 um) | |
+| Mp1 | sg13_lv_pmos 5 x 2.0 um / 0.13 um (W = 10 um) | PMOS mirror into the M1 replica |
+| Mr1 | sg13_lv_nmos 1 x 2.0 um / 0.13 um (W = 2 um) | M1 replica (sets vb1) |
+| M1 | sg13_lv_nmos 15 x 2.0 um / 0.13 um (W = 30 um) | common gate input (T-match) |
+| M2 | sg13_lv_nmos 16 x 2.0 um / 0.13 um (W = 32 um) | common source, current reused with M1 |
+| M3 | sg13_lv_nmos 51 x 2.0 um / 0.13 um (W = 102 um) | cascode of M4 |
+| M4 | sg13_lv_nmos 51 x 2.0 um / 0.13 um (W = 102 um) | noise-cancelling CS from node B |
+| M5 | sg13_lv_nmos 30 x 2.0 um / 0.13 um (W = 60 um) | output buffer (CS, 50 ohm) |
+| Rs | rsil 42.33 ohm (w 4.0 um, l 22.965 um) | |
+| Rr1 | rppd 634.9 ohm (w 1.0 um, l 2.185 um) | |
+| R1 | rsil 223.2 ohm (w 1.0 um, l 30.92 um) | |
+| RL | rsil 311.9 ohm (w 1.0 um, l 43.715 um) | |
 | Rf2 | rppd 1e+04 ohm (w 0.5 um, l 19.19 um) | |
 | Rb1 | rppd 5000 ohm (w 0.5 um, l 9.46 um) | |
 | Rb4 | rppd 5000 ohm (w 0.5 um, l 9.46 um) | |
+| Ro | rsil 37.54 ohm (w 1.0 um, l 4.13 um) | |
+| Rb5 | rppd 5000 ohm (w 0.5 um, l 9.46 um) | |
 | Cbr | cap_cmim 1 pF (25.765 x 25.765 um) | |
 | Cb1 | cap_cmim 4 pF (51.585 x 51.585 um) | |
 | Cin | cap_cmim 2 pF (36.46 x 36.46 um) | |
 | Cd | cap_cmim 8 pF (72.975 x 72.975 um) | |
-| Cg | cap_cmim 1.25 pF (28.85 x 28.85 um) | |
-| Cc4 | cap_cmim 3 pF (44.67 x 44.67 um) | |
+| Cg | cap_cmim 0.371 pF (15.68 x 15.68 um) | |
+| Cc4 | cap_cmim 2.25 pF (38.66 x 38.66 um) | |
 | Co | cap_cmim 3 pF (44.67 x 44.67 um) | |
-| L1 | spiral 0.745 nH: n=4, w=5.0 um, s=2.1 um, d=20.78 um (d_out 73.38 um), Q(7 GHz) 7.2, SRF 113 GHz | |
+| Cc5 | cap_cmim 0.793 pF (22.935 x 22.935 um) | |
+| L1 | spiral 0.896 nH: n=4, w=5.0 um, s=2.1 um, d=26.6 um (d_out 79.2 um), Q(7 GHz) 7.6, SRF 99 GHz | |
 | Ls | spiral 5 nH: n=6, w=5.0 um, s=2.1 um, d=70.46 um (d_out 151.46 um), Q(7 GHz) 11.3, SRF 27 GHz | |
 | La | spiral 4 nH: n=6, w=4.0 um, s=2.1 um, d=56.18 um (d_out 125.18 um), Q(7 GHz) 10.1, SRF 36 GHz | |
-| Lg | spiral 0.576 nH: n=4, w=4.0 um, s=2.1 um, d=15.48 um (d_out 60.08 um), Q(7 GHz) 5.0, SRF 165 GHz | |
-| LL | spiral 3.76 nH: n=6, w=4.0 um, s=2.1 um, d=52.63 um (d_out 121.63 um), Q(7 GHz) 10.1, SRF 38 GHz | |
+| Lg | spiral 0.3 nH: n=3, w=4.0 um, s=2.1 um, d=15.69 um (d_out 48.09 um), Q(7 GHz) 3.5, SRF > 300 GHz | |
+| LL | spiral 8 nH: n=6, w=4.0 um, s=2.1 um, d=110.7 um (d_out 179.7 um), Q(7 GHz) 9.8, SRF 22 GHz | |
+| Lo | spiral 1.27 nH: n=5, w=4.0 um, s=2.1 um, d=22.66 um (d_out 79.46 um), Q(7 GHz) 7.2, SRF 86 GHz | |
+| Lp | spiral 3.46 nH: n=6, w=4.0 um, s=2.1 um, d=47.91 um (d_out 116.91 um), Q(7 GHz) 9.2, SRF 41 GHz | |
 
 ## Measured figures (project bench `shuntpeak.rfbench.measure`, quick=False)
 
@@ -86,20 +108,20 @@ the circuit temperature. K and μ over the bench's 0.1-30 GHz sweep.
 
 | figure | aim | tt (tt_typ_typ_27C) | slow_hot (ss_wcs_wcs_85C) | fast_cold (ff_bcs_bcs_m40C) |
 |---|---|---|---|---|
-| S21 min / max in 3.1-10.6 GHz (dB) | ≥ 12 | 6.13 / 14.06 | 4.62 / 12.66 | 7.24 / 15.48 |
-| S21 mean (dB) |  | 10.57 | 9.14 | 11.85 |
-| S11 max (dB) | ≤ −9 | -10.09 | -8.93 | -11.64 |
-| S22 max (dB) |  | -10.17 | -11.58 | -9.03 |
-| S12 max (dB) |  | -44.53 | -42.99 | -46.15 |
-| NF min / max, IEEE, .noise (dB) | ≤ 5 | 3.96 / 5.36 | 4.93 / 6.25 | 2.96 / 4.49 |
-| K min, mu min (0.1-30 GHz) | > 1 | 21.35, 1.012 | 20.05, 1.017 | 22.09, 1.009 |
-| I_DD (mA) / P_D (mW) at 1.2 V, iref included | ≤ 10 mA | 9.51 / 11.41 | 9.07 / 10.88 | 10.02 / 12.03 |
-| group-delay spread in band (ps) |  | 88 | 85 | 94 |
-| IIP3 at 4.0/4.1 GHz (dBm) |  | -6.07 | -6.04 | -6.06 |
+| S21 min / max in 3.1-10.6 GHz (dB) | ≥ 12 | 14.29 / 15.70 | 12.56 / 15.71 | 13.31 / 17.01 |
+| S21 mean (dB) |  | 14.87 | 13.50 | 15.80 |
+| S11 max (dB) | ≤ −9 | -10.08 | -9.24 | -10.17 |
+| S22 max (dB) |  | -10.12 | -9.75 | -9.70 |
+| S12 max (dB) |  | -42.76 | -41.16 | -45.24 |
+| NF min / max, IEEE, .noise (dB) | ≤ 5 | 4.00 / 4.79 | 4.89 / 5.53 | 3.05 / 4.07 |
+| K min, mu min (0.1-30 GHz) | > 1 | 10.61, 1.013 | 10.40, 1.020 | 11.53, 1.008 |
+| I_DD (mA) / P_D (mW) at 1.2 V, iref included | ≤ 10 mA | 9.45 / 11.34 | 9.03 / 10.83 | 9.90 / 11.88 |
+| group-delay spread in band (ps) |  | 97 | 118 | 71 |
+| IIP3 at 4.0/4.1 GHz (dBm) |  | -8.73 | -9.95 | -7.92 |
 
 ![S21, S11/S22, NF](img/lna_nc.png)
 
-Run times (three benches in parallel per corner, including the two-tone transient): tt 10.2 s, slow_hot 5.8 s, fast_cold 5.4 s.
+Run times (three benches in parallel per corner, including the two-tone transient): tt 2.5 s, slow_hot 2.3 s, fast_cold 2.7 s.
 
 ## Comparison with paper 001 (its Table 1) and FOM
 
@@ -119,25 +141,25 @@ given; compare like with like.
 |---|---|---|
 | technology | IHP SG13G2 0.13 um, 1.2 V | 0.13 um, 1.2 V |
 | BW (GHz) | 3.1-10.6 (band of the figures) | 3.1-10.6 |
-| S21 (dB) | 10.57 mean, 6.13..14.06 | 22.297 ± 1.487 (> 20.81) |
-| NF (dB) | 3.96..5.36 | 2.169 ± 0.448 (NFmin 1.721) |
-| S11 (dB) | < -10.09 | < -14.933 |
-| S22 (dB) | < -10.17 | < -16.151 |
-| S12 (dB) | < -44.53 | < -48.929 |
-| K | > 21.35 | > 5.954 |
-| P_D (mW) | 11.41 (with buffer and bias) | 9.6 with buffer (1.548 without) |
-| FOM I, \|S21\| as power gain (GHz/mW) | 5.02 | 272.65 |
-| FOM II, \|S21\| as power gain (GHz/(V·mW)) | 4.18 | 227.21 |
-| FOM I, \|S21\| as voltage ratio (GHz/mW) | 1.49 | 20.93 (its Table 1: 14.9) |
-| FOM II, \|S21\| as voltage ratio (GHz/(V·mW)) | 1.24 | 17.44 |
+| S21 (dB) | 14.87 mean, 14.29..15.70 | 22.297 ± 1.487 (> 20.81) |
+| NF (dB) | 4.00..4.79 | 2.169 ± 0.448 (NFmin 1.721) |
+| S11 (dB) | < -10.08 | < -14.933 |
+| S22 (dB) | < -10.12 | < -16.151 |
+| S12 (dB) | < -42.76 | < -48.929 |
+| K | > 10.61 | > 5.954 |
+| P_D (mW) | 11.34 (with buffer and bias) | 9.6 with buffer (1.548 without) |
+| FOM I, \|S21\| as power gain (GHz/mW) | 13.45 | 272.65 |
+| FOM II, \|S21\| as power gain (GHz/(V·mW)) | 11.21 | 227.21 |
+| FOM I, \|S21\| as voltage ratio (GHz/mW) | 2.43 | 20.93 (its Table 1: 14.9) |
+| FOM II, \|S21\| as voltage ratio (GHz/(V·mW)) | 2.02 | 17.44 |
 
 FOM at the corners:
 
 | corner | FOM I (power) | FOM II (power) | FOM I (voltage ratio) | FOM II (voltage ratio) |
 |---|---|---|---|---|
-| tt | 5.02 | 4.18 | 1.49 | 1.24 |
-| slow_hot | 2.68 | 2.23 | 0.93 | 0.78 |
-| fast_cold | 9.76 | 8.13 | 2.49 | 2.08 |
+| tt | 13.45 | 11.21 | 2.43 | 2.02 |
+| slow_hot | 7.44 | 6.20 | 1.57 | 1.31 |
+| fast_cold | 23.57 | 19.64 | 3.83 | 3.19 |
 
 Paper 001's numbers are ADS simulations with the foundry's RF models and, judging from the text,
 without layout parasitics; ours are ngspice with SG13G2 PSP models and drawn-spiral models (with
