@@ -74,20 +74,20 @@ def _sign_list(vals) -> str:
 
 # ---------------------------------------------------------------- decision time
 def decision_deck(corner: pdk.Corner, vod: float, fault_scale=None, center: float = 0.0) -> str:
-    """Cycle 1 decides -vod (q = 0), the input steps to +vod during the reset phase, and the
-    time from the second clock edge (50 %) to q crossing VDD/2 is the decision time.
-    The overdrive is taken about `center` (the systematic offset)."""
-    lo, hi = spice.fmt(center - vod), spice.fmt(center + vod)
+    """q starts at 0 (the opposite decision, set by .ic after a clean reset); the input is
+    center + vod; the time from the first clock edge (50 %) to q crossing VDD/2 is the decision
+    time. The overdrive is taken about `center` (the systematic offset). A decision that has
+    not reached q 0.55 ns after the edge reads NaN."""
     return (header(corner, nomm=True, fault_scale=fault_scale, title="decision time")
             + clock()
-            + ideal_inputs(f"Vd vd 0 pwl(0 {lo} 1.05n {lo} 1.07n {hi})")
+            + ideal_inputs(f"Vd vd 0 dc {spice.fmt(center + vod)}")
             + dut() + f""".ic v(q)=0 v(qb)={VDD}
 .control
 set num_threads=1
-tran 1p 2.05n
-meas tran tclk when v(clk)={VDD / 2} rise=2
-meas tran tq when v(q)={VDD / 2} rise=1 td=1.5n
-meas tran tqb when v(qb)={VDD / 2} fall=1 td=1.5n
+tran 1p 1.05n
+meas tran tclk when v(clk)={VDD / 2} rise=1
+meas tran tq when v(q)={VDD / 2} rise=1
+meas tran tqb when v(qb)={VDD / 2} fall=1
 let tdec = tq - tclk
 let tdecb = tqb - tclk
 print tdec tdecb
@@ -294,6 +294,42 @@ while n < {steps}
 end
 let acancel = (lo + hi) / 2
 print acancel
+.endc
+.end
+""")
+
+
+def memory_deck(corner: pdk.Corner, prev: float, fault_scale=None, span: float = 0.004,
+                steps: int = 14, sz: dict | None = None) -> str:
+    """Threshold of the second decision after a first decision at input `prev` (e.g. ±50 mV),
+    by bisection; the difference between prev = +50 mV and -50 mV is the decision memory."""
+    return (header(corner, nomm=True, fault_scale=fault_scale, sz=sz, title="memory") + clock()
+            + "Vt vt 0 dc 0\n"
+            + f"Vpv pv 0 pwl(0 {spice.fmt(prev)} 1.05n {spice.fmt(prev)} 1.07n 0)\n"
+            + f"Vps ps 0 pwl(0 0 1.05n 0 1.07n 1)\n"
+            + f"Ep inp 0 vol='{VCM} + 0.5*(v(pv) + v(vt)*v(ps))'\n"
+            + f"En inn 0 vol='{VCM} - 0.5*(v(pv) + v(vt)*v(ps))'\n"
+            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+.control
+set num_threads=1
+let lo = {-span}
+let hi = {span}
+let n = 0
+while n < {steps}
+  let mid = (lo + hi) / 2
+  alter vt dc = $&mid
+  tran 2p 1.98n
+  meas tran dq find v(q) at=1.97n
+  if dq > {VDD / 2}
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let n = n + 1
+end
+let vth = (lo + hi) / 2
+print vth
 .endc
 .end
 """)

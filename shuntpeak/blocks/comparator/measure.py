@@ -139,6 +139,8 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
             jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None),
                          d / f"kick_{vd:g}", "kick"))
         jobs.append((b.energy_deck(c), d / "energy", "energy"))
+        for pv in (-50e-3, 50e-3):
+            jobs.append((b.memory_deck(c, pv, fs), d / f"mem_{pv:+g}", "mem"))
         jobs.append((b.noise_deck(c, b.VDD - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
     if plan.pvt:
         for m in pdk.MOS_CORNERS:
@@ -168,6 +170,9 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
         x["kick_left_mV"] = max(kl)
         x["kick_by_vd"] = {f"{vd:g}": [a, bb, cc] for vd, a, bb, cc in zip(KICK_VD, kd, kc, kl)}
         r["energy"] = _meas(d / "energy" / "energy.log", "edec") * 1e15
+        vm, vp = (_meas(d / f"mem_{pv:+g}" / "mem.log", "vth") * 1e3 for pv in (-50e-3, 50e-3))
+        x["mem_vth_after_minus_plus_mV"] = [vm, vp]
+        r["hysteresis"] = abs(vm - vp) / 2
         psd = np.loadtxt(d / "noise" / "psd.txt", ndmin=2)
         f, sv = psd[:, 0], psd[:, 1]
         # ngspice writes inoise_spectrum in V²/Hz with `set sqrnoise`
@@ -253,14 +258,14 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
             X += [x["sc_vd_mV"][i]] * (len(dec) - 1); P += list(prev[1:]); C += list(dec[1:])
         x["sc_k"], x["sc_n"] = ks, ns
         if sum(ns) == 0:
-            res[c.name]["noise_agree"] = res[c.name]["hysteresis"] = float("nan")
+            res[c.name]["noise_agree"] = float("nan")
             continue
         mu0, sig0, _, esig0 = probit_fit(np.array(x["sc_vd_mV"]), np.array(ks), np.array(ns))
         x["sc_plain_mu_mV"], x["sc_plain_sigma_mV"], x["sc_plain_sigma_err_mV"] = mu0, sig0, esig0
         mu, h, sig, esig = probit_hyst_fit(X, P, C)
         x["sc_mu_mV"], x["sc_sigma_mV"], x["sc_sigma_err_mV"] = mu, sig, esig
         x["p_same_as_prev"] = float(np.mean(np.array(P) == np.array(C)))
-        res[c.name]["hysteresis"] = abs(h)
+        x["sc_hysteresis_mV"] = abs(h)
         res[c.name]["noise_agree"] = sig / x["sigma_pred_mV"]
     res = {c: {k: float(v) for k, v in r.items()} for c, r in res.items()}
     times["total_s"] = times["phase1_s"] + times["phase2a_s"] + times["phase2b_s"]

@@ -1,0 +1,83 @@
+"""`python -m shuntpeak report comparator [--run build/comparator/run_none]`: plots for
+docs/comparator.md from the last measured.json (MC histogram, decision time vs overdrive,
+noise S-curve, weighting function and PSD, kickback waveform)."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from scipy import stats  # noqa: E402
+
+from ... import spice  # noqa: E402
+from . import bench as b  # noqa: E402
+
+IMG = spice.REPO / "docs" / "img"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="shuntpeak report comparator")
+    ap.add_argument("--run", default=str(b.BUILD / "run_none"))
+    a = ap.parse_args(argv)
+    run = Path(a.run)
+    data = json.loads((run / "measured.json").read_text())
+    IMG.mkdir(parents=True, exist_ok=True)
+    ex, rows = data["extra"], data["rows"]
+    corners = list(ex)
+
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    bins = np.arange(-12, 12.5, 1.0)
+    for c in corners:
+        v = ex[c]["mc_vos_mV"]
+        ax.hist(v, bins=bins, histtype="step", lw=1.5,
+                label=f"{c}: μ={np.mean(v):+.2f}, σ={np.std(v, ddof=1):.2f} mV (N={len(v)})")
+    ax.set_xlabel("offset (mV)"); ax.set_ylabel("seeds"); ax.legend(fontsize=7)
+    ax.set_title("Offset, Monte Carlo (mismatch sections), seeds " +
+                 f"{data['plan']['seeds'][0]}..{data['plan']['seeds'][-1]}", fontsize=9)
+    fig.tight_layout(); fig.savefig(IMG / "comparator_mc_hist.png", dpi=90); plt.close(fig)
+
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    for c in corners:
+        ax.semilogx(ex[c]["vod_mV"], ex[c]["tdec_vs_vod_ps"], "o-", ms=3, label=c)
+    ax.axhline(300, color="r", ls="--", lw=0.8, label="limit at 10 mV (300 ps)")
+    ax.axhline(500, color="k", ls=":", lw=0.8, label="end of evaluation (500 ps)")
+    ax.set_xlabel("overdrive (mV)"); ax.set_ylabel("clock edge → q (ps)"); ax.legend(fontsize=7)
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout(); fig.savefig(IMG / "comparator_tdec_vs_vod.png", dpi=90); plt.close(fig)
+
+    fig, axs = plt.subplots(1, 2, figsize=(8, 3.2))
+    for c in corners:
+        x = ex[c]
+        v = np.array(x["sc_vd_mV"]); k = np.array(x["sc_k"]); n = np.maximum(np.array(x["sc_n"]), 1)
+        l, = axs[0].plot(v - x["sc_mu_mV"], k / n, "o", ms=3, label=f"{c} (σ={x['sc_sigma_mV']:.3f} mV)")
+        xx = np.linspace(v.min(), v.max(), 200) - x["sc_mu_mV"]
+        axs[0].plot(xx, stats.norm.cdf(xx / x["sigma_pred_mV"]), "-", color=l.get_color(), lw=0.8)
+    axs[0].set_xlabel("input - fitted threshold (mV)"); axs[0].set_ylabel("P(q = 1)")
+    axs[0].set_title("S-curve (dots) vs .noise prediction (lines)", fontsize=8); axs[0].legend(fontsize=6)
+    for c in corners:
+        axs[1].step(ex[c]["win_t_ps"], np.array(ex[c]["win_w"]) * 1e-9, where="post", label=c)
+    axs[1].set_xlabel("time after clock edge (ps)"); axs[1].set_ylabel("weight w (1/ns)")
+    axs[1].set_title("measured weighting function", fontsize=8); axs[1].legend(fontsize=6)
+    fig.tight_layout(); fig.savefig(IMG / "comparator_scurve.png", dpi=90); plt.close(fig)
+
+    c0 = corners[0]
+    wave = run / c0 / "kick_0.01" / "wave.txt"
+    if wave.is_file():
+        w = np.loadtxt(wave)
+        t = w[:, 0] * 1e9
+        vp, vn = w[:, 1], w[:, 3]
+        i0 = np.searchsorted(t, 0.48)
+        fig, ax = plt.subplots(figsize=(6, 3.2))
+        ax.plot(t, ((vp - vn) - (vp[i0] - vn[i0])) * 1e3, label="Δ differential (mV)")
+        ax.plot(t, ((vp + vn) / 2 - (vp[i0] + vn[i0]) / 2) * 1e3, label="Δ common mode (mV)")
+        ax.plot(t, w[:, 5] * 20, "k:", lw=0.7, label="clk (scaled)")
+        ax.set_xlabel("time (ns)"); ax.legend(fontsize=7); ax.grid(lw=0.3)
+        ax.set_title(f"Kickback at the integrator nodes, {c0}, vd = 10 mV", fontsize=9)
+        fig.tight_layout(); fig.savefig(IMG / "comparator_kickback.png", dpi=90); plt.close(fig)
+    print(f"plots in {IMG}")
+    return 0
