@@ -1,0 +1,101 @@
+# Device layout generators and physical verification
+
+Part of issue 3. Code: `shuntpeak/layout/` (tech, common, mos, res, cap, cells,
+devices_registry), `shuntpeak/verify/drc.py`, `lvs.py`, `devsweep.py`;
+tests: `tests/test_layout_devices.py`.
+
+## What is drawn
+
+All geometry is our own gdstk drawing; the kit's PCell scripts were read only to learn
+what the LVS deck recognises. Layer numbers come from the kit DRC deck's
+`layers_def.drc`, rule values from `sg13g2_tech_mod.json` (`drc_rules`, the table the DRC
+deck reads) and device limits from `sg13g2_tech.json` (`techParams`). Everything is on the
+5 nm grid (checked by a test).
+
+| generator | device | CDL line | pins |
+|---|---|---|---|
+| `mos.mos("n"/"p", w, l, ng, guard, gate_both, fault)` | sg13_lv_nmos / sg13_lv_pmos | `M1 D G S B sg13_lv_nmos W=…u L=…u ng=… m=1` | D (Metal2 bus), G (Metal1), S (Metal1 bus, or Metal2 with gate_both), B (tap Metal1) |
+| `res.resistor("rppd"/"rsil", w, l, s, fault)` | rppd / rsil, s segments in series | `R<k> a b sub rppd w=…u l=…u` per segment | A, B, sub (ptap) |
+| `cap.cmim(w, l)` | cap_cmim | `C1 T Bt cap_cmim w=…u l=…u` | T (TopMetal1), Bt (Metal5 tab) |
+
+MOS: vertical fingers, S/D contact columns alternate S,D,S…; minimum-width fingers
+(W/ng < 2·Cnt.c + Cnt.a) get dog-bone S/D pads. Gates join a contacted GatPoly bar above the
+Activ; with `gate_both` (default when W/ng ≥ 5 µm) a second bar below, both Metal1 straps
+joined at both ends (half the gate resistance). Drains: Via1 on each drain strip and Metal2
+stubs to a Metal2 bus above the gate strap; sources: Metal1 bus below (or Metal2 with
+gate_both). Body: a tap column at the left (ptap Activ+pSD for nmos; ntap in the NWell for
+pmos); a second column at the right when the device is wider than the latch-up distance
+LU.a/LU.b, and a closed ring (`guard`) when it is wider than twice that (found by the long
+sweep: pmos W=120 L=1 ng=30 failed LU.a with one column).
+
+rppd: PolyRes body, SalBlock (Sal.c over the body), pSD (Rppd.b), EXTBlock; GatPoly heads
+whose contacts sit exactly Rppd.c from the SalBlock edge. rsil: PolyRes + RES body,
+EXTBlock (Rsil.e), contacts Rsil.b from the body. Segments are joined by Metal1 links.
+cmim: MIM on a Metal5 plate (MIM.c), Vmim array MIM.d inside the MIM edge at twice the
+TopVia1 space (as the kit's cmim does), TopMetal1 over the cuts (TV1.d).
+
+## Cell names and commands
+
+`python -m shuntpeak drc CELL`, `python -m shuntpeak lvs CELL`. CELL is a registry name
+(`shuntpeak/layout/cells.py`): a family with tokens, e.g. `nmos_w10_l0.13_ng4`,
+`pmos_w60_l0.13_ng4_guard`, `nmos_w4_l0.13_ng1_gb1`, `rppd_w1_l5_s3`, `rsil_w0.5_l2_s1`,
+`cmim_w30_l30`, `nmos_w4_l1_ng4_fault-size`; or a fixed name registered with
+`cells.register(name, fn)`. Files go to `build/layout/<cell>.gds/.cdl` (cell name with
+`.`→`p`), runs to `build/drc/<cell>/` and `build/lvs/<cell>/`.
+
+- DRC: kit `run_drc.py` with its default tables (main + extra rules), `--antenna`,
+  `--no_density` (density/fill belong to the finished tile). Violations read from the
+  `_full.lyrdb` (antenna merged into it) and printed by rule; exit 0 only when there are none.
+  No rule is waived or switched off.
+- LVS: kit `run_lvs.py --run_mode=deep` against our CDL. Pass only on the deck's
+  "Netlists match"; on a mismatch the extracted netlist is compared with the CDL and the
+  differing ports, device counts and sizes are listed. Note: the deck merges series
+  resistors on both sides before comparing, so for resistors these lists compare the raw CDL
+  with the merged extraction (e.g. "rppd: CDL 3 vs layout 2" for a 3-segment cell with one
+  segment shorted); the verdict itself is the deck's.
+
+## Tests (`tests/test_layout_devices.py`)
+
+- Fast: rule values and layer numbers equal the kit files; name parsing; every port has a
+  pin shape and a /25 text; all vertices on grid; CDL lines; illegal sizes refused
+  (W < 0.15, L < 0.13, W/ng off grid, rppd w < 0.5, rsil l < 0.5, cmim < 1.14 µm or above
+  MIM.g area, unknown fault).
+- Sweep (DRC 0 and LVS match per cell), short form `devsweep.SHORT` (12 cells: minimum
+  nmos/pmos, guard ring, comparator input pair 16/0.2 ng8 and latch PMOS 3/0.13 ng2, LNA M1
+  120/0.13 ng30, 60/0.13 ng4 (15 µm fingers, gate on both sides), long L 4/1 ng4,
+  rppd 0.5×1 and 1×5×3 segments, rsil 0.5×0.5, cmim 5×5 and 30×30). `SHUNTPEAK_LONG=1`:
+  `devsweep.LONG`, 105 cells (nmos/pmos W 0.15–120 µm, ng 1–30, L 0.13/1, with rings; every
+  LNA and comparator size; rppd/rsil w 0.5/1/2 × l 3 values × 1/3 segments; cmim 5×5 to
+  30×30, 5×30 and 59×59 for the LNA's 5.2 pF).
+- Planted faults (generator parameters; each test also requires the same cell without the
+  fault to pass DRC and LVS, so the failure is the fault's):
+  1. `rppd_w1_l5_s3_fault-short` Metal1 strap A→B round the resistor: LVS fails (ports A|B merged).
+  2. `rppd_w1_l5_s3_fault-open` series link cut, `nmos_w4_l1_ng4_fault-open` drain bus cut: LVS fails.
+  3. `nmos_w4_l1_ng4_fault-space` S/D strips one grid step inside M1.b of the gate strap,
+     `rppd_w1_l5_s3_fault-space` a link one grid step inside M1.b of the next head:
+     DRC fails and reports exactly {M1.b}.
+  4. `nmos_w4_l1_ng4_fault-size` Activ drawn 10 % wider than the CDL's W: LVS fails
+     (W 4.4 vs 4.0 listed).
+
+## Measured times (this machine, 8 cores, KLayout decks from PDK 0.3.0)
+
+Per cell, one run at a time (`build/verify/sequential_times.json`):
+
+| cell | DRC s | LVS s |
+|---|---|---|
+| nmos_w0.15_l0.13_ng1 | 14.2 | 3.4 |
+| pmos_w60_l0.13_ng4_guard | 15.9 | 3.3 |
+| nmos_w120_l0.13_ng30 | 14.0 | 3.2 |
+| pmos_w120_l1_ng30 | 12.8 | 2.9 |
+| rppd_w2_l20_s3 | 11.8 | 3.1 |
+| rsil_w0.5_l0.5_s1 | 11.5 | 3.1 |
+| cmim_w30_l30 | 11.9 | 2.8 |
+| cmim_w59_l59 | 11.4 | 2.8 |
+
+DRC is 11–16 s for every device cell, almost all of it the deck's fixed cost (≈ 900 rule
+categories with extra + antenna rules); the device size hardly matters. LVS is ≈ 3 s.
+DRC/LVS ≈ 4–5. In parallel processes: 2 workers pinned to 2 cores, DRC 15–23 s and LVS
+4–7 s per cell; 6 workers on a shared 8-core machine, DRC 35–80 s per cell.
+
+CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 46 tests, 152 s wall (12 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells). Budget 6 min.
+Long form: 111 jobs (105 cells DRC+LVS and the faults) with 6 workers: 1283 s wall.
