@@ -97,7 +97,8 @@ def test_planted_latch_fault_fails_the_offset_limit(nominal, faulty):
     assert "offset_sys" in bad
     nom = nominal[1]["rows"]["tt_typ_typ_27C"]
     flt = data["rows"]["tt_typ_typ_27C"]
-    assert abs(flt["offset_sys"] - nom["offset_sys"]) > 2.0
+    lim = SPEC.row("offset_sys").limit
+    assert abs(flt["offset_sys"] - nom["offset_sys"]) > 1.5 * lim["max"]  # the shift alone exceeds the budget
     # paired Monte Carlo: the same seeds shift the same way by about the systematic shift,
     # while σ barely moves -- which is why σ alone cannot catch a one-sided sizing error
     a = np.array(nominal[1]["extra"]["tt_typ_typ_27C"]["mc_vos_mV"])

@@ -130,12 +130,12 @@ print vos lo hi
 
 
 # ---------------------------------------------------------------- kickback
-def kickback_deck(corner: pdk.Corner, vd: float, wave: Path | None = None) -> str:
+def kickback_deck(corner: pdk.Corner, vd: float, wave: Path | None = None, fault_scale=None) -> str:
     """Each input is the integrator's output node: C_INT to ground, driven through R_OUT from
     an ideal source at VCM ± vd/2. The disturbance of v(inp,inn) and of the common mode
     ((inp+inn)/2) is taken from the last instant before the clock edge over one full period."""
     wr = f"wrdata {wave} v(inp) v(inn) v(clk) v(q) v(qb)\n" if wave else ""
-    return (header(corner, nomm=True, title="kickback") + clock()
+    return (header(corner, nomm=True, fault_scale=fault_scale, title="kickback") + clock()
             + f"Vsp srcp 0 dc {spice.fmt(VCM + vd / 2)}\nVsn srcn 0 dc {spice.fmt(VCM - vd / 2)}\n"
             + f"Rop srcp inp {spice.fmt(R_OUT)}\nRon srcn inn {spice.fmt(R_OUT)}\n"
             + f"Cip inp 0 {spice.fmt(C_INT)}\nCin inn 0 {spice.fmt(C_INT)}\n"
@@ -160,11 +160,11 @@ print kdiff kcm kleft
 
 
 # ---------------------------------------------------------------- energy per decision
-def energy_deck(corner: pdk.Corner, vod: float = 10e-3, ncyc: int = 8) -> str:
+def energy_deck(corner: pdk.Corner, vod: float = 10e-3, ncyc: int = 8, fault_scale=None) -> str:
     """The input alternates ±vod every cycle (q toggles each decision: the costliest case).
     Energy per decision = VDD × supply charge over ncyc periods / ncyc."""
     t0 = 1.05e-9
-    return (header(corner, nomm=True, title="energy") + clock()
+    return (header(corner, nomm=True, fault_scale=fault_scale, title="energy") + clock()
             + ideal_inputs(f"Vd vd 0 pulse({spice.fmt(-vod)} {spice.fmt(vod)} {spice.fmt(t0)} 20p 20p "
                            f"{spice.fmt(TCLK - 20e-12)} {spice.fmt(2 * TCLK)})")
             + dut() + f""".ic v(q)=0 v(qb)={VDD}
@@ -205,11 +205,11 @@ wrdata {out} inoise_spectrum
 
 
 def scurve_deck(corner: pdk.Corner, vd: float, sigma_src: float, nt: float, ncyc: int,
-                seed: int, out: Path, vos_ref: float = 0.0) -> str:
+                seed: int, out: Path, fault_scale=None) -> str:
     """Many decisions at a static differential input vd with a white noise source (sampled
     Gaussian, step nt, σ = sigma_src) in series with inp; q is written for post-processing."""
     tstop = 0.5e-9 + ncyc * TCLK
-    return (header(corner, seed=seed, nomm=True, title="noise S-curve") + clock()
+    return (header(corner, seed=seed, nomm=True, fault_scale=fault_scale, title="noise S-curve") + clock()
             + f"Vd vd 0 dc {spice.fmt(vd)}\n"
             + f"Ep inpx 0 vol='{VCM} + 0.5*v(vd)'\nEn inn 0 vol='{VCM} - 0.5*v(vd)'\n"
             + f"Vnoise inp inpx dc 0 trrandom(2 {spice.fmt(nt)} 0 {spice.fmt(sigma_src)} 0)\n"
@@ -261,12 +261,12 @@ print tint
 
 
 def window_deck(corner: pdk.Corner, v0: float, t_on: float, width: float,
-                span: float = 0.2, steps: int = 12) -> str:
+                span: float = 0.2, steps: int = 12, fault_scale=None) -> str:
     """Weighting function of the comparator at one instant: a DC input v0 (above threshold)
     plus a pulse of amplitude -a over [t_on, t_on + width] after the clock edge; bisection on
     a finds the pulse that cancels v0. Linear time-varying view: w(t_on)·width = v0_eff / a."""
     t_edge = 0.5e-9
-    return (header(corner, nomm=True, title="weighting function") + clock()
+    return (header(corner, nomm=True, fault_scale=fault_scale, title="weighting function") + clock()
             + "Vd vd 0 dc 0\nVamp amp 0 dc 0\n"
             + f"Vpls pls 0 pwl(0 0 {spice.fmt(t_edge + t_on)} 0 {spice.fmt(t_edge + t_on + 1e-12)} 1 "
               f"{spice.fmt(t_edge + t_on + width)} 1 {spice.fmt(t_edge + t_on + width + 1e-12)} 0)\n"

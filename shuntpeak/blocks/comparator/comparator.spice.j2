@@ -1,4 +1,4 @@
-* StrongARM comparator with inverter buffers into a NOR SR latch (shuntpeak issue 4)
+* StrongARM comparator: inverter buffers into an SR latch (pull-downs + cross-coupled inverters), shuntpeak issue 4
 * Ports: inp inn clk q qb outp outn vdd vss
 *   clk low  : reset, outp/outn and the input-pair drains dip/din precharged to vdd
 *   clk high : evaluate; inp > inn pulls outn low -> sn high -> q = 1

@@ -50,7 +50,7 @@ def _run(jobs, workers):
     become NaN (so the row fails) instead of stopping the whole check."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
 
     def one(j):
         try:
@@ -136,9 +136,9 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
         for s in plan.seeds:
             jobs.append((b.offset_deck(_mm(c), s, False, fs), d / "mc" / f"seed{s}", "vos"))
         for vd in KICK_VD:
-            jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None),
+            jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None, fs),
                          d / f"kick_{vd:g}", "kick"))
-        jobs.append((b.energy_deck(c), d / "energy", "energy"))
+        jobs.append((b.energy_deck(c, fault_scale=fs), d / "energy", "energy"))
         for pv in (-50e-3, 50e-3):
             jobs.append((b.memory_deck(c, pv, fs), d / f"mem_{pv:+g}", "mem"))
         jobs.append((b.noise_deck(c, b.VDD - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
@@ -192,7 +192,7 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
         d = root / c.name
         v0 = res[c.name]["offset_sys"] * 1e-3 + 2e-3
         for i, tw in enumerate(wts):
-            jobs.append((b.window_deck(c, v0, tw, plan.window_step), d / "win" / f"w{i}", "win"))
+            jobs.append((b.window_deck(c, v0, tw, plan.window_step, fault_scale=fs), d / "win" / f"w{i}", "win"))
         vs = res[c.name]["offset_sys"] * 1e-3
         jobs.append((b.decision_deck(c, 10e-3, fs, vs), d / "tdec", "tdec"))
         for vod in OVERDRIVES:
@@ -240,7 +240,7 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
         x["sc_vd_mV"] = (lv * 1e3).tolist()
         for i, v in enumerate(lv):
             jobs.append((b.scurve_deck(c, float(v), x["sc_src_sigma_mV"] * 1e-3, nt, plan.scurve_cycles,
-                                       1000 + i, d / "sc" / f"l{i}" / "q.txt"), d / "sc" / f"l{i}", "sc"))
+                                       1000 + i, d / "sc" / f"l{i}" / "q.txt", fs), d / "sc" / f"l{i}", "sc"))
     times["phase2b_s"] = _run(jobs, plan.workers)
     for c in plan.corners:
         d, x = root / c.name, extra[c.name]
@@ -273,7 +273,7 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
                      "fault": plan.fault, "scurve_levels": plan.scurve_levels,
                      "scurve_cycles": plan.scurve_cycles, "window_step": plan.window_step},
             "rows": res, "extra": extra, "pvt_tdec_ps": extra_pvt, "times": times,
-            "workers": plan.workers or os.cpu_count()}
+            "workers": plan.workers or len(os.sched_getaffinity(0))}
     root.mkdir(parents=True, exist_ok=True)
     (root / "measured.json").write_text(json.dumps(data, indent=1))
     return data
