@@ -89,7 +89,7 @@ def test_illegal_sizes_refused(name):
 def results():
     if not TOOLS:
         pytest.skip("KLayout decks not installed")
-    jobs = [(n, ("drc", "lvs")) for n in NAMES]
+    jobs = [(n, ("drc", "lvs")) for n in NAMES] + [(v, ("drc",)) for v in devsweep.VIAS]
     have = set(NAMES)
     for f, check, _ in devsweep.FAULTS:
         jobs.append((f, (check,)))
@@ -117,6 +117,13 @@ def test_drc_clean(results, name):
 def test_lvs_clean(results, name):
     r = results[name]["lvs"]
     assert r["match"], r["summary"]
+
+
+@need_tools
+@pytest.mark.parametrize("name", devsweep.VIAS)
+def test_via_stack_drc_clean(results, name):
+    d = results[name]["drc"]
+    assert d["violations"] == {}, d["summary"]
 
 
 def _fault(results, kind, cell_part):

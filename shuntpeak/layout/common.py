@@ -226,11 +226,14 @@ def _enc_pair(pair, region: Rect):
     return (side, big) if region.w <= region.h else (big, side)
 
 
-def via(cell: Cell, lower: str, upper: str, region: Rect, draw_metals: bool = True) -> Rect:
+def via(cell: Cell, lower: str, upper: str, region: Rect, draw_metals: bool = True,
+        min_area: bool = True) -> Rect:
     """Vias from metal `lower` up to metal `upper` (Metal1..TopMetal2) inside region.
 
     Each level's metal is drawn as `region` (grown to the level's minimum width where
-    needed), cuts keep each level's enclosure rules. Returns the region actually used."""
+    needed, and with min_area to its minimum area; pass min_area=False when the caller's
+    own wires make up the area). Cuts keep each level's enclosure rules. Returns the
+    region actually used."""
     i0, i1 = tech.METALS.index(lower), tech.METALS.index(upper)
     if i1 <= i0:
         raise LayoutError(f"via: {upper} is not above {lower}")
@@ -249,7 +252,8 @@ def via(cell: Cell, lower: str, upper: str, region: Rect, draw_metals: bool = Tr
     region = region.grow(gx, gy).snapped()
     for k in range(i0, i1 + 1):
         if draw_metals:
-            cell.rect(tech.METALS[k], region)
+            m = tech.METALS[k]
+            cell.rect(m, min_area_rect(region, m) if min_area else region)
     for k in range(i0, i1):
         cr = tech.cut_rules(tech.CUTS[k])
         eb = _enc_pair(cr["enc_below"], region)

@@ -20,3 +20,18 @@ cells.register_family("pmos", _mos("p"))
 cells.register_family("rppd", lambda **p: res.resistor("rppd", **p))
 cells.register_family("rsil", lambda **p: res.resistor("rsil", **p))
 cells.register_family("cmim", lambda **p: cap.cmim(**p))
+
+
+def _viastack(b: int = 1, t: int = 7, w: float = 3.0, h: float = 3.0, **_):
+    """A via stack from METALS[b-1] to METALS[t-1] over w × h µm, a pin on the top
+    metal (DRC check of common.via)."""
+    from . import tech
+    from .common import Cell, Rect, via
+    lo, hi = tech.METALS[int(b) - 1], tech.METALS[int(t) - 1]
+    c = Cell(f"viastack_b{b}_t{t}_w{w:g}_h{h:g}", ports=["A"])
+    r = via(c, lo, hi, Rect(0, 0, w, h))
+    c.pin("A", hi, r)
+    return c
+
+
+cells.register_family("viastack", _viastack)

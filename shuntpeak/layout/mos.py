@@ -126,7 +126,7 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
     drains = [s for j, s in enumerate(strips) if j % 2]
     sources = [s for j, s in enumerate(strips) if not j % 2]
     for s in drains:
-        vr = via(c, "Metal1", "Metal2", Rect(s.x0, s.y1 - v_h, s.x1, s.y1))
+        vr = via(c, "Metal1", "Metal2", Rect(s.x0, s.y1 - v_h, s.x1, s.y1), min_area=False)
         c.rect("Metal2", Rect(vr.x0, vr.y0, vr.x1, d_bus.y1))
     if fault == "open" and len(drains) > 1:
         cut_x = (drains[0].x1 + drains[1].x0) / 2
@@ -154,7 +154,7 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
         s_bus_y1 = snap_down(g_bot.y0 - m2_sp)
         s_bus = Rect(strips[0].x0, s_bus_y1 - bus_w, strips[-1].x1, s_bus_y1)
         for s in sources:
-            vr = via(c, "Metal1", "Metal2", Rect(s.x0, s.y0, s.x1, s.y0 + v_h))
+            vr = via(c, "Metal1", "Metal2", Rect(s.x0, s.y0, s.x1, s.y0 + v_h), min_area=False)
             c.rect("Metal2", Rect(vr.x0, s_bus.y0, vr.x1, vr.y1))
         c.rect("Metal2", s_bus)
         c.pin("S", "Metal2", s_bus)

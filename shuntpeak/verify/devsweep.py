@@ -31,6 +31,8 @@ SHORT = [
     "cmim_w5_l5",
     "cmim_w30_l30",
 ]
+# DRC only (no devices): via stacks of common.via
+VIAS = ["viastack_b1_t7_w3_h3", "viastack_b1_t5_w0.3_h0.3", "viastack_b5_t6_w1_h8"]
 
 
 def _long():
@@ -106,7 +108,8 @@ def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     names = LONG if "--long" in argv else SHORT
     t0 = time.time()
-    res = run([(n, ("drc", "lvs")) for n in names] + [(f, (c,)) for f, c, _ in FAULTS])
+    res = run([(n, ("drc", "lvs")) for n in names] + [(f, (c,)) for f, c, _ in FAULTS]
+              + [(v, ("drc",)) for v in VIAS])
     wall = time.time() - t0
     out = BUILD / "verify"
     out.mkdir(parents=True, exist_ok=True)
