@@ -184,7 +184,20 @@ def write_doc(out: dict, s: dict | None = None) -> str:
         corner_fom.append(f"| {k} | {fo[k + '_power']['fom1']:.2f} | {fo[k + '_power']['fom2']:.2f} | "
                           f"{fo[k + '_amplitude']['fom1']:.2f} | {fo[k + '_amplitude']['fom2']:.2f} |")
     rt = out["runtime_s"]
-    text = DOC_TEMPLATE.format(
+    from .sizing import get, vars_for
+    at_bound = [f"{v[1]} at its {'upper' if get(s, v) >= v[4] * 0.999 else 'lower'} bound ({get(s, v):.3g})"
+                for v in vars_for(s) if get(s, v) >= v[4] * 0.999 or get(s, v) <= v[3] * 1.001]
+    misses = []
+    for k in cols:
+        r = c[k]
+        for ok, what in ((r["s21_min_db"] >= 12, f"S21 min {r['s21_min_db']:.2f} dB < 12"),
+                         (r["nf_max_db"] <= 5, f"NF max {r['nf_max_db']:.2f} dB > 5"),
+                         (r["s11_max_db"] <= -9, f"S11 max {r['s11_max_db']:.2f} dB > -9"),
+                         (r["k_min"] > 1, f"K min {r['k_min']:.2f} < 1"),
+                         (r["idd_ma"] <= 10, f"I_DD {r['idd_ma']:.2f} mA > 10")):
+            if not ok:
+                misses.append(f"{what} at {k}")
+    text = DOC_TEMPLATE.format(misses="; ".join(misses) or "none at tt, slow_hot or fast_cold", bounds="; ".join(at_bound) or "none",
         corners="\n".join(tab), compare="\n".join(cmp), corner_fom="\n".join(corner_fom),
         sizing=_sizing_table(s), iref=s["iref"] * 1e6,
         runtimes=", ".join(f"{k} {v} s" for k, v in rt.items()))
@@ -226,7 +239,7 @@ Reference 001 describes, in words, the circuit of its Fig. 1; the figure itself 
 - Not reproduced: the paper's self-body-bias of M1 (SG13G2's lv NMOS has no isolated p-well here).
 
 **Bias**: one reference current `iref` = {iref:.0f} µA, fed by the bench from vdd *into* the pin
-(diode-connected NMOS Mb0). M4 and M6 mirror Mb0; an NMOS→PMOS mirror (Mn1, Mp0, Mp1) feeds the
+(diode-connected NMOS Mb0). M4 and the buffer M5 mirror Mb0 (gates fed through Rb4, Rb5); an NMOS→PMOS mirror (Mn1, Mp0, Mp1) feeds the
 M1 replica Mr1 + Rr1 (Rr1 = Rs × M1/Mr1) that sets M1's gate. The bench's iref is drawn from the
 1.2 V supply and is included in I_DD.
 
@@ -256,6 +269,9 @@ How the committed sizing was reached (all runs on the same bench, tt, `quick=Tru
    --evals 1500`; the cost rewards S21 min, penalises S21 < 12.5 dB, NF > 4.8 dB, S11/S22 > −10 dB,
    K < 1.05, I_DD > 9.5 mA). `--method de` (differential evolution, parallel) was run alongside
    and did not do better in the time available.
+4. A short corner-aware polish: `python -m shuntpeak size lna_nc --start current --method nm
+   --evals 400 --corners tt,slow,fast` (cost at tt plus guards on the worst corner: S21 ≥ 12 dB,
+   S11/S22 ≤ −9.5 dB, K > 1.05, NF ≤ 5.5 dB). It moved slow_hot S11 from −9.24 to −9.50 dB.
 
 Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 
@@ -282,9 +298,10 @@ lowest in-band NF (paper 001: its NFmin 1.721 dB); BW = 7.5 GHz (3.1-10.6) for b
 
 Units check: paper 000 does not say whether |S21| is a voltage ratio or a power ratio. Its own
 Table 1 entry (18.08 dB, 1-12.2 GHz, NF 3.6 dB, 11.3 mW → 6.3) is reproduced only with |S21| as a
-*voltage* ratio (8.02·11.2/(1.29·11.3) = 6.2); as a power ratio it would be 49. Paper 001's 14.9 is
-likewise close to the voltage-ratio reading. The brief asks for the linear power gain, so both are
-given; compare like with like.
+*voltage* ratio (8.02·11.2/(1.29·11.3) = 6.2); as a power ratio it would be 49. Paper 001's own
+FOM (its eq. 6) uses the *average* NF: 13.0·7.5/((1.647 − 1)·9.6) = 15.7 ≈ its 14.9, again the
+voltage-ratio reading. The brief asks for the linear power gain, so both readings are given, each
+with NF_abs_min as eqs. (34)-(35) say, for both designs; compare like with like.
 
 {compare}
 
@@ -298,8 +315,12 @@ substrate loss) — no layout parasitics either.
 
 ## Not done / caveats
 
-- No layout, no post-layout figures.
+- No layout, no post-layout figures; the spirals' area is large (see the sizing table).
+- Refinement variables that ended on a bound of the search box: {bounds}. The inductors at the
+  upper bound mean more inductance would still help (at more area and lower SRF); Lg at its lower
+  bound means the Lg-Cg series resonance of the paper does little here (Cg acts as a coupling cap).
 - The paper's self-body-bias of M1 is not reproduced.
-- The aim S21 ≥ 12 dB across the band is not met where the table says so; these are the
-  figures the sizing reaches, not adjusted.
+- Aims missed: {misses}. These are the figures the sizing reaches, not adjusted.
+- μ stays just above 1 (1.01-1.02): its minimum is at the ends of the 0.1-30 GHz sweep where
+  |S11| and |S22| approach 1 (DC blocks, spirals); K stays above 10.
 """

@@ -216,17 +216,25 @@ def _objective(s0, run_dir, corners=(pdk.TT,)):
         try:
             if len(corners) == 1:
                 r = evaluate(s, d, corners[0])
-            else:
-                with ThreadPoolExecutor(len(corners)) as ex:
-                    r = worst_case(list(ex.map(lambda c: evaluate(s, d / c.name, c), corners)))
+                return cost(r), s, r
+            with ThreadPoolExecutor(len(corners)) as ex:
+                rs = list(ex.map(lambda c: evaluate(s, d / c.name, c), corners))
         except Exception:            # a geometry or simulation failure scores as very bad
             return 1e3, s, None
-        return cost(r), s, r
+        return cost_corners(rs[0], worst_case(rs)), s, rs[0]
     return f
 
 
+def cost_corners(r_first: dict, w: dict) -> float:
+    """The aims hold at the first corner (tt); at the other corners, guard the limits that must
+    not break: S21 >= 12 dB, S11 and S22 <= -9.5 dB (0.5 dB margin to the -9 dB aim), K > 1."""
+    h = lambda x: max(0.0, x)
+    return (cost(r_first) + 3 * h(12.0 - w["s21_min_db"]) + 2 * h(w["s11_max_db"] + 9.5)
+            + 2 * h(w["s22_max_db"] + 9.5) + 10 * h(1.05 - w["k_min"]) + 1.0 * h(w["nf_max_db"] - 5.5))
+
+
 def refine(s0: dict, run_dir: Path, evals: int = 300, log=print, method: str = "de",
-           workers: int = 4, seed: int = 1, corners=(pdk.TT,)) -> dict:
+           workers: int = 4, seed: int = 1, corners=(pdk.TT,), checkpoint: Path | None = None) -> dict:
     """Refine the sizing with scipy: differential evolution (global, parallel) or Nelder-Mead."""
     from concurrent.futures import ThreadPoolExecutor
     from scipy.optimize import differential_evolution, minimize
@@ -239,6 +247,8 @@ def refine(s0: dict, run_dir: Path, evals: int = 300, log=print, method: str = "
         best["n"] += 1
         if c < best["c"]:
             best.update(c=c, s=s, r=r)
+            if checkpoint and r:
+                write(s, checkpoint)
             log(f"[{best['n']:5d}] cost {c:7.3f}  S21 {r['s21_min_db']:.2f}..{r['s21_max_db']:.2f}  "
                 f"NF {r['nf_max_db']:.2f}  S11 {r['s11_max_db']:.1f}  S22 {r['s22_max_db']:.1f}  "
                 f"K {r['k_min']:.2f}  Idd {r['idd_ma']:.2f}", flush=True) if r else None
@@ -301,7 +311,8 @@ def main(argv=None) -> int:
         s = load_sizing(Path(a.start))
     if not a.no_refine:
         s = refine(consistent(s), run / f"opt_{a.method}", a.evals, method=a.method, workers=a.workers,
-                   corners=tuple(pdk.parse_corner(c) for c in a.corners.split(",")))
+                   corners=tuple(pdk.parse_corner(c) for c in a.corners.split(",")),
+                   checkpoint=Path(a.out + ".best"))
     write(s, Path(a.out))
     print(f"wrote {a.out} in {time.time() - t0:.0f} s")
     return 0

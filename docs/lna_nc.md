@@ -31,7 +31,7 @@ Reference 001 describes, in words, the circuit of its Fig. 1; the figure itself 
 - Not reproduced: the paper's self-body-bias of M1 (SG13G2's lv NMOS has no isolated p-well here).
 
 **Bias**: one reference current `iref` = 100 µA, fed by the bench from vdd *into* the pin
-(diode-connected NMOS Mb0). M4 and M6 mirror Mb0; an NMOS→PMOS mirror (Mn1, Mp0, Mp1) feeds the
+(diode-connected NMOS Mb0). M4 and the buffer M5 mirror Mb0 (gates fed through Rb4, Rb5); an NMOS→PMOS mirror (Mn1, Mp0, Mp1) feeds the
 M1 replica Mr1 + Rr1 (Rr1 = Rs × M1/Mr1) that sets M1's gate. The bench's iref is drawn from the
 1.2 V supply and is included in I_DD.
 
@@ -61,6 +61,9 @@ How the committed sizing was reached (all runs on the same bench, tt, `quick=Tru
    --evals 1500`; the cost rewards S21 min, penalises S21 < 12.5 dB, NF > 4.8 dB, S11/S22 > −10 dB,
    K < 1.05, I_DD > 9.5 mA). `--method de` (differential evolution, parallel) was run alongside
    and did not do better in the time available.
+4. A short corner-aware polish: `python -m shuntpeak size lna_nc --start current --method nm
+   --evals 400 --corners tt,slow,fast` (cost at tt plus guards on the worst corner: S21 ≥ 12 dB,
+   S11/S22 ≤ −9.5 dB, K > 1.05, NF ≤ 5.5 dB). It moved slow_hot S11 from −9.24 to −9.50 dB.
 
 Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 
@@ -72,34 +75,34 @@ Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 | Mp1 | sg13_lv_pmos 5 x 2.0 um / 0.13 um (W = 10 um) | PMOS mirror into the M1 replica |
 | Mr1 | sg13_lv_nmos 1 x 2.0 um / 0.13 um (W = 2 um) | M1 replica (sets vb1) |
 | M1 | sg13_lv_nmos 15 x 2.0 um / 0.13 um (W = 30 um) | common gate input (T-match) |
-| M2 | sg13_lv_nmos 16 x 2.0 um / 0.13 um (W = 32 um) | common source, current reused with M1 |
+| M2 | sg13_lv_nmos 17 x 2.0 um / 0.13 um (W = 34 um) | common source, current reused with M1 |
 | M3 | sg13_lv_nmos 51 x 2.0 um / 0.13 um (W = 102 um) | cascode of M4 |
 | M4 | sg13_lv_nmos 51 x 2.0 um / 0.13 um (W = 102 um) | noise-cancelling CS from node B |
 | M5 | sg13_lv_nmos 30 x 2.0 um / 0.13 um (W = 60 um) | output buffer (CS, 50 ohm) |
-| Rs | rsil 42.33 ohm (w 4.0 um, l 22.965 um) | |
-| Rr1 | rppd 634.9 ohm (w 1.0 um, l 2.185 um) | |
-| R1 | rsil 223.2 ohm (w 1.0 um, l 30.92 um) | |
-| RL | rsil 311.9 ohm (w 1.0 um, l 43.715 um) | |
+| Rs | rsil 43.6 ohm (w 4.0 um, l 23.69 um) | |
+| Rr1 | rppd 654 ohm (w 1.0 um, l 2.26 um) | |
+| R1 | rsil 221.6 ohm (w 1.0 um, l 30.69 um) | |
+| RL | rsil 313.3 ohm (w 1.0 um, l 43.92 um) | |
 | Rf2 | rppd 1e+04 ohm (w 0.5 um, l 19.19 um) | |
 | Rb1 | rppd 5000 ohm (w 0.5 um, l 9.46 um) | |
 | Rb4 | rppd 5000 ohm (w 0.5 um, l 9.46 um) | |
-| Ro | rsil 37.54 ohm (w 1.0 um, l 4.13 um) | |
+| Ro | rsil 35.7 ohm (w 1.0 um, l 3.865 um) | |
 | Rb5 | rppd 5000 ohm (w 0.5 um, l 9.46 um) | |
 | Cbr | cap_cmim 1 pF (25.765 x 25.765 um) | |
 | Cb1 | cap_cmim 4 pF (51.585 x 51.585 um) | |
 | Cin | cap_cmim 2 pF (36.46 x 36.46 um) | |
 | Cd | cap_cmim 8 pF (72.975 x 72.975 um) | |
-| Cg | cap_cmim 0.371 pF (15.68 x 15.68 um) | |
-| Cc4 | cap_cmim 2.25 pF (38.66 x 38.66 um) | |
+| Cg | cap_cmim 0.379 pF (15.835 x 15.835 um) | |
+| Cc4 | cap_cmim 2.78 pF (43.015 x 43.015 um) | |
 | Co | cap_cmim 3 pF (44.67 x 44.67 um) | |
-| Cc5 | cap_cmim 0.793 pF (22.935 x 22.935 um) | |
-| L1 | spiral 0.896 nH: n=4, w=5.0 um, s=2.1 um, d=26.6 um (d_out 79.2 um), Q(7 GHz) 7.6, SRF 99 GHz | |
+| Cc5 | cap_cmim 0.736 pF (22.095 x 22.095 um) | |
+| L1 | spiral 0.886 nH: n=4, w=5.0 um, s=2.1 um, d=26.23 um (d_out 78.83 um), Q(7 GHz) 7.6, SRF 100 GHz | |
 | Ls | spiral 5 nH: n=6, w=5.0 um, s=2.1 um, d=70.46 um (d_out 151.46 um), Q(7 GHz) 11.3, SRF 27 GHz | |
 | La | spiral 4 nH: n=6, w=4.0 um, s=2.1 um, d=56.18 um (d_out 125.18 um), Q(7 GHz) 10.1, SRF 36 GHz | |
 | Lg | spiral 0.3 nH: n=3, w=4.0 um, s=2.1 um, d=15.69 um (d_out 48.09 um), Q(7 GHz) 3.5, SRF > 300 GHz | |
 | LL | spiral 8 nH: n=6, w=4.0 um, s=2.1 um, d=110.7 um (d_out 179.7 um), Q(7 GHz) 9.8, SRF 22 GHz | |
-| Lo | spiral 1.27 nH: n=5, w=4.0 um, s=2.1 um, d=22.66 um (d_out 79.46 um), Q(7 GHz) 7.2, SRF 86 GHz | |
-| Lp | spiral 3.46 nH: n=6, w=4.0 um, s=2.1 um, d=47.91 um (d_out 116.91 um), Q(7 GHz) 9.2, SRF 41 GHz | |
+| Lo | spiral 1.25 nH: n=5, w=4.0 um, s=2.1 um, d=22.41 um (d_out 79.21 um), Q(7 GHz) 7.2, SRF 87 GHz | |
+| Lp | spiral 3.48 nH: n=6, w=4.0 um, s=2.1 um, d=48.24 um (d_out 117.24 um), Q(7 GHz) 9.2, SRF 41 GHz | |
 
 ## Measured figures (project bench `shuntpeak.rfbench.measure`, quick=False)
 
@@ -108,20 +111,20 @@ the circuit temperature. K and μ over the bench's 0.1-30 GHz sweep.
 
 | figure | aim | tt (tt_typ_typ_27C) | slow_hot (ss_wcs_wcs_85C) | fast_cold (ff_bcs_bcs_m40C) |
 |---|---|---|---|---|
-| S21 min / max in 3.1-10.6 GHz (dB) | ≥ 12 | 14.29 / 15.70 | 12.56 / 15.71 | 13.31 / 17.01 |
-| S21 mean (dB) |  | 14.87 | 13.50 | 15.80 |
-| S11 max (dB) | ≤ −9 | -10.08 | -9.24 | -10.17 |
-| S22 max (dB) |  | -10.12 | -9.75 | -9.70 |
-| S12 max (dB) |  | -42.76 | -41.16 | -45.24 |
-| NF min / max, IEEE, .noise (dB) | ≤ 5 | 4.00 / 4.79 | 4.89 / 5.53 | 3.05 / 4.07 |
-| K min, mu min (0.1-30 GHz) | > 1 | 10.61, 1.013 | 10.40, 1.020 | 11.53, 1.008 |
-| I_DD (mA) / P_D (mW) at 1.2 V, iref included | ≤ 10 mA | 9.45 / 11.34 | 9.03 / 10.83 | 9.90 / 11.88 |
-| group-delay spread in band (ps) |  | 97 | 118 | 71 |
-| IIP3 at 4.0/4.1 GHz (dBm) |  | -8.73 | -9.95 | -7.92 |
+| S21 min / max in 3.1-10.6 GHz (dB) | ≥ 12 | 14.26 / 15.60 | 12.53 / 15.58 | 13.25 / 17.02 |
+| S21 mean (dB) |  | 14.84 | 13.45 | 15.78 |
+| S11 max (dB) | ≤ −9 | -10.07 | -9.50 | -10.12 |
+| S22 max (dB) |  | -10.05 | -9.77 | -9.51 |
+| S12 max (dB) |  | -42.78 | -41.10 | -45.30 |
+| NF min / max, IEEE, .noise (dB) | ≤ 5 | 3.98 / 4.76 | 4.87 / 5.49 | 3.03 / 4.04 |
+| K min, mu min (0.1-30 GHz) | > 1 | 10.61, 1.013 | 10.37, 1.019 | 11.53, 1.008 |
+| I_DD (mA) / P_D (mW) at 1.2 V, iref included | ≤ 10 mA | 9.47 / 11.36 | 9.04 / 10.85 | 9.92 / 11.90 |
+| group-delay spread in band (ps) |  | 97 | 118 | 70 |
+| IIP3 at 4.0/4.1 GHz (dBm) |  | -8.69 | -9.89 | -7.94 |
 
 ![S21, S11/S22, NF](img/lna_nc.png)
 
-Run times (three benches in parallel per corner, including the two-tone transient): tt 2.5 s, slow_hot 2.3 s, fast_cold 2.7 s.
+Run times (three benches in parallel per corner, including the two-tone transient): tt 2.6 s, slow_hot 2.4 s, fast_cold 2.5 s.
 
 ## Comparison with paper 001 (its Table 1) and FOM
 
@@ -133,23 +136,24 @@ lowest in-band NF (paper 001: its NFmin 1.721 dB); BW = 7.5 GHz (3.1-10.6) for b
 
 Units check: paper 000 does not say whether |S21| is a voltage ratio or a power ratio. Its own
 Table 1 entry (18.08 dB, 1-12.2 GHz, NF 3.6 dB, 11.3 mW → 6.3) is reproduced only with |S21| as a
-*voltage* ratio (8.02·11.2/(1.29·11.3) = 6.2); as a power ratio it would be 49. Paper 001's 14.9 is
-likewise close to the voltage-ratio reading. The brief asks for the linear power gain, so both are
-given; compare like with like.
+*voltage* ratio (8.02·11.2/(1.29·11.3) = 6.2); as a power ratio it would be 49. Paper 001's own
+FOM (its eq. 6) uses the *average* NF: 13.0·7.5/((1.647 − 1)·9.6) = 15.7 ≈ its 14.9, again the
+voltage-ratio reading. The brief asks for the linear power gain, so both readings are given, each
+with NF_abs_min as eqs. (34)-(35) say, for both designs; compare like with like.
 
 | | this design, SG13G2 (tt, 27 °C) | paper 001, Table 1 (TSMC 0.13 um, ADS simulation) |
 |---|---|---|
 | technology | IHP SG13G2 0.13 um, 1.2 V | 0.13 um, 1.2 V |
 | BW (GHz) | 3.1-10.6 (band of the figures) | 3.1-10.6 |
-| S21 (dB) | 14.87 mean, 14.29..15.70 | 22.297 ± 1.487 (> 20.81) |
-| NF (dB) | 4.00..4.79 | 2.169 ± 0.448 (NFmin 1.721) |
-| S11 (dB) | < -10.08 | < -14.933 |
-| S22 (dB) | < -10.12 | < -16.151 |
-| S12 (dB) | < -42.76 | < -48.929 |
+| S21 (dB) | 14.84 mean, 14.26..15.60 | 22.297 ± 1.487 (> 20.81) |
+| NF (dB) | 3.98..4.76 | 2.169 ± 0.448 (NFmin 1.721) |
+| S11 (dB) | < -10.07 | < -14.933 |
+| S22 (dB) | < -10.05 | < -16.151 |
+| S12 (dB) | < -42.78 | < -48.929 |
 | K | > 10.61 | > 5.954 |
-| P_D (mW) | 11.34 (with buffer and bias) | 9.6 with buffer (1.548 without) |
-| FOM I, \|S21\| as power gain (GHz/mW) | 13.45 | 272.65 |
-| FOM II, \|S21\| as power gain (GHz/(V·mW)) | 11.21 | 227.21 |
+| P_D (mW) | 11.36 (with buffer and bias) | 9.6 with buffer (1.548 without) |
+| FOM I, \|S21\| as power gain (GHz/mW) | 13.39 | 272.65 |
+| FOM II, \|S21\| as power gain (GHz/(V·mW)) | 11.16 | 227.21 |
 | FOM I, \|S21\| as voltage ratio (GHz/mW) | 2.43 | 20.93 (its Table 1: 14.9) |
 | FOM II, \|S21\| as voltage ratio (GHz/(V·mW)) | 2.02 | 17.44 |
 
@@ -157,9 +161,9 @@ FOM at the corners:
 
 | corner | FOM I (power) | FOM II (power) | FOM I (voltage ratio) | FOM II (voltage ratio) |
 |---|---|---|---|---|
-| tt | 13.45 | 11.21 | 2.43 | 2.02 |
-| slow_hot | 7.44 | 6.20 | 1.57 | 1.31 |
-| fast_cold | 23.57 | 19.64 | 3.83 | 3.19 |
+| tt | 13.39 | 11.16 | 2.43 | 2.02 |
+| slow_hot | 7.38 | 6.15 | 1.57 | 1.31 |
+| fast_cold | 23.61 | 19.67 | 3.84 | 3.20 |
 
 Paper 001's numbers are ADS simulations with the foundry's RF models and, judging from the text,
 without layout parasitics; ours are ngspice with SG13G2 PSP models and drawn-spiral models (with
@@ -167,7 +171,11 @@ substrate loss) — no layout parasitics either.
 
 ## Not done / caveats
 
-- No layout, no post-layout figures.
+- No layout, no post-layout figures; the spirals' area is large (see the sizing table).
+- Refinement variables that ended on a bound of the search box: Mb0 at its lower bound (1); Ls at its upper bound (5e-09); La at its upper bound (4e-09); Lg at its lower bound (3e-10); LL at its upper bound (8e-09). The inductors at the
+  upper bound mean more inductance would still help (at more area and lower SRF); Lg at its lower
+  bound means the Lg-Cg series resonance of the paper does little here (Cg acts as a coupling cap).
 - The paper's self-body-bias of M1 is not reproduced.
-- The aim S21 ≥ 12 dB across the band is not met where the table says so; these are the
-  figures the sizing reaches, not adjusted.
+- Aims missed: NF max 5.49 dB > 5 at slow_hot. These are the figures the sizing reaches, not adjusted.
+- μ stays just above 1 (1.01-1.02): its minimum is at the ends of the 0.1-30 GHz sweep where
+  |S11| and |S22| approach 1 (DC blocks, spirals); K stays above 10.
