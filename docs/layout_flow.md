@@ -34,6 +34,26 @@ EXTBlock (Rsil.e), contacts Rsil.b from the body. Segments are joined by Metal1 
 cmim: MIM on a Metal5 plate (MIM.c), Vmim array MIM.d inside the MIM edge at twice the
 TopVia1 space (as the kit's cmim does), TopMetal1 over the cuts (TV1.d).
 
+Shared helpers (`common.py`): `Cell` (gdstk cell + pins + CDL lines; `place()` adds a
+subcell and its X line), `via(cell, lower, upper, region)` for any stack Metal1…TopMetal2
+(enclosures, array spacing Vn.b1/Cnt.b1 for big arrays, minimum width and area per level),
+`contacts()` (Cont on Activ/GatPoly with Metal1), `tap()`, `wire()` (straight/L on one
+metal), `pin()` (shape on <metal>/2 and text on <metal>/25). Via stacks are DRC-checked as
+`viastack_b<lower>_t<upper>_w<µm>_h<µm>` cells (1 = Metal1 … 7 = TopMetal2).
+
+## Registry API (for other generators)
+
+```python
+from shuntpeak.layout import cells
+cells.register_family("spiral", make_spiral)   # "spiral_n3_w6_s2.1_d60" -> make_spiral(n=3, w=6, s=2.1, d=60)
+cells.register("composite", build_composite)  # fixed name
+cells.write("composite")                       # build/layout/composite.gds + .cdl
+```
+A generator returns a `common.Cell` with `ports`, pins for every port and `cdl_lines`.
+Modules named in `cells.PROVIDERS` (`shuntpeak.layout.spiral`, `shuntpeak.layout.composite`)
+are imported on lookup, so registering at import time makes `python -m shuntpeak drc NAME`
+work; a provider that fails to import is reported, not fatal for other cells.
+
 ## Cell names and commands
 
 `python -m shuntpeak drc CELL`, `python -m shuntpeak lvs CELL`. CELL is a registry name
@@ -97,5 +117,5 @@ categories with extra + antenna rules); the device size hardly matters. LVS is �
 DRC/LVS ≈ 4–5. In parallel processes: 2 workers pinned to 2 cores, DRC 15–23 s and LVS
 4–7 s per cell; 6 workers on a shared 8-core machine, DRC 35–80 s per cell.
 
-CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 46 tests, 152 s wall (12 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells). Budget 6 min.
+CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 49 tests, 166 s wall (12 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells, 3 DRC-only via stacks). Budget 6 min.
 Long form: 111 jobs (105 cells DRC+LVS and the faults) with 6 workers: 1283 s wall.
