@@ -35,3 +35,16 @@ def _viastack(b: int = 1, t: int = 7, w: float = 3.0, h: float = 3.0, **_):
 
 
 cells.register_family("viastack", _viastack)
+
+
+@cells.register("demo_hier")
+def _demo_hier():
+    """A cell holding a MOS as a subcell (X line in the CDL): proves Cell.place works
+    hierarchically with the deep LVS."""
+    from .common import Cell
+    child = mos.mos("n", 2, 0.13, 2)
+    top = Cell("demo_hier", ports=["D", "G", "S", "B"])
+    top.place(child, 0, 0, inst="X1", nets={p: p for p in child.ports})
+    for p in child.pins.values():
+        top.pin(p.name, p.metal, p.rect, draw_metal=True)
+    return top

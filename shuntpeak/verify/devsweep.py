@@ -30,6 +30,7 @@ SHORT = [
     "rsil_w0.5_l0.5_s1",             # rsil minimum
     "cmim_w5_l5",
     "cmim_w30_l30",
+    "demo_hier",                     # a MOS as a subcell (X line), deep LVS
 ]
 # DRC only (no devices): via stacks of common.via
 VIAS = ["viastack_b1_t7_w3_h3", "viastack_b1_t5_w0.3_h0.3", "viastack_b5_t6_w1_h8"]
