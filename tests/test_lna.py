@@ -65,14 +65,15 @@ def test_check_lna_passes_at_tt_and_extremes():
 @pytest.mark.parametrize("fault,rows", [("m1_half_width", {"s21_min_db", "s11_max_db"}),
                                         ("m5_double_length", {"s22_max_db", "s21_min_db"})])
 def test_planted_faults_fail_the_named_rows(fault, rows):
-    r = run_check("--corners", "tt", "--quick", "--fault", fault)
+    """The fault must fail `check lna` (tt and the two extreme corners) on the named rows."""
+    r = run_check("--corners", "tt,slow,fast", "--quick", "--fault", fault)
     assert r.returncode == 1, r.stdout
     got = failed_rows(spice.BUILD / "lna" / "check" / fault)
     assert rows <= got, f"{fault}: failed rows {got}, expected at least {rows}"
 
 
 def test_unknown_corner_is_one_clear_message():
-    r = run_check("--corners", "xx,typ,typ,27")
+    r = run_check("--corners", "xx/typ/typ/27")
     assert r.returncode == 2 and "unknown MOS corner" in r.stderr and "Traceback" not in r.stderr
 
 

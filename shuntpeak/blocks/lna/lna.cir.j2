@@ -38,8 +38,15 @@ XL4  d3 n_l4 gnd {{ L.L4.subckt_name }}
 XCc2 n_l4 g4 cap_cmim w={{ c.Cc2.w }}u l={{ c.Cc2.l }}u
 XRb2 vdd g4 gnd rppd w={{ r.Rb2.w }}u l={{ r.Rb2.l }}u
 XM4  vdd g4 s4 gnd sg13_lv_nmos w={{ m.M4.wf }}u l={{ m.M4.l }}u ng=1 m={{ m.M4.ng }}{{ rf }}
-* --- one-transistor bias M5 (mirror of Mb) ---
-XM5  s4 iref gnd gnd sg13_lv_nmos w={{ m.M5.wf }}u l={{ m.M5.l }}u ng=1 m={{ m.M5.ng }}{{ rf }}
+* --- buffer bias: Mc copies iref into the PMOS mirror Mp0/Mp1, which feeds the diode Mb5 of the
+*     buffer's current source; Mb5 and M5 share a long L (rds, matching, and above the halo
+*     region where Vth falls with L) ---
+XMc  np0 iref gnd gnd sg13_lv_nmos w={{ m.Mc.wf }}u l={{ m.Mc.l }}u ng=1 m={{ m.Mc.ng }}
+XMp0 np0 np0 vdd vdd sg13_lv_pmos w={{ m.Mp0.wf }}u l={{ m.Mp0.l }}u ng=1 m={{ m.Mp0.ng }}
+XMp1 vb5 np0 vdd vdd sg13_lv_pmos w={{ m.Mp1.wf }}u l={{ m.Mp1.l }}u ng=1 m={{ m.Mp1.ng }}
+XMb5 vb5 vb5 gnd gnd sg13_lv_nmos w={{ m.Mb5.wf }}u l={{ m.Mb5.l }}u ng=1 m={{ m.Mb5.ng }}
+* --- one-transistor bias M5 of the source follower (mirror of Mb5) ---
+XM5  s4 vb5 gnd gnd sg13_lv_nmos w={{ m.M5.wf }}u l={{ m.M5.l }}u ng=1 m={{ m.M5.ng }}{{ rf }}
 * --- output DC block ---
 XCo  s4 out cap_cmim w={{ c.Co.w }}u l={{ c.Co.l }}u
 .ends lna

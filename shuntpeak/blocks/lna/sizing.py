@@ -3,9 +3,10 @@ refine them in simulation (scipy differential evolution) and write sizing.yaml.
 
 Objective (stated): at tt/27 °C, meet every spec row with margin —
   S21 ≥ 12 + 2 dB, NF ≤ 5 − 0.7 dB, S11 ≤ −9 − 1.5 dB, S22 ≤ −10 − 1.5 dB,
-  K ≥ 1.5, current ≤ 10 − 1.5 mA, S21 ripple ≤ 3 dB —
+  K ≥ 1.5, current ≤ 10 − 1.5 mA, S21 ripple ≤ 2.4 dB —
 and at the slow-hot (ss/wcs/wcs/85 °C) and fast-cold (ff/bcs/bcs/−40 °C) corners meet the
-limits themselves with a small guard band (0.4 dB of gain and S11, 0.2 dB of NF, 0.4 mA);
+limits themselves with a guard band (0.5 dB of gain, 0.8 dB of S11, 0.6 dB of S22, 0.4 dB of NF and of ripple, 0.4 mA: the
+quick sweeps used here miss the worst frequency point by up to ≈ 0.2 dB);
 among the sizings that do, favour higher minimum in-band S21 and lower maximum NF.
 Every evaluation runs the three corners (quick sweeps, no two-tone test);
 `check lna` then measures every row with the full benches.
@@ -33,11 +34,11 @@ F0 = 7e9                     # narrowband design centre (paper §6: 7 GHz)
 F_HI = 10.6e9
 TARGET = {"s21_min_db": ("min", 14.0), "nf_max_db": ("max", 4.3), "s11_max_db": ("max", -10.5),
           "s22_max_db": ("max", -11.5), "k_min": ("min", 1.5), "idd_ma": ("max", 8.5),
-          "s21_flat_db": ("max", 3.0)}
+          "s21_flat_db": ("max", 2.4)}
 # at the extreme corners: the spec limits themselves, less a small guard band
-CORNER_TARGET = {"s21_min_db": ("min", 12.4), "nf_max_db": ("max", 4.8), "s11_max_db": ("max", -9.4),
-                 "s22_max_db": ("max", -10.5), "k_min": ("min", 1.2), "idd_ma": ("max", 9.6),
-                 "s21_flat_db": ("max", 3.0)}
+CORNER_TARGET = {"s21_min_db": ("min", 12.5), "nf_max_db": ("max", 4.6), "s11_max_db": ("max", -9.8),
+                 "s22_max_db": ("max", -10.6), "k_min": ("min", 1.2), "idd_ma": ("max", 9.6),
+                 "s21_flat_db": ("max", 2.6)}
 SCALE = {"s21_min_db": 1.0, "nf_max_db": 2.0, "s11_max_db": 1.0, "s22_max_db": 1.0,
          "k_min": 5.0, "idd_ma": 2.0, "s21_flat_db": 0.5}
 
