@@ -97,6 +97,11 @@ def main(argv=None) -> int:
         out["corners"][name] = {"corner": c.name, **figures(r)}
         arrays[name] = r["arrays"]
         print(name, out["corners"][name], f"{out['runtime_s'][name]} s")
+    # the hand point of sizing.hand (paper equations only), on the same bench at tt
+    from . import sizing as sz
+    hs = sz.consistent(sz.hand(sz.characterise(run / "char")))
+    hr = measure(pdk.TT, run / "hand", iip3=False, sizing=hs)
+    out["hand_point"] = {"derived": {k: round(float(v), 3) for k, v in hs["hand"].items()}, **figures(hr)}
     tt = out["corners"]["tt"]
     out["fom"] = {}
     for cname, fg in out["corners"].items():
@@ -197,7 +202,11 @@ def write_doc(out: dict, s: dict | None = None) -> str:
                          (r["idd_ma"] <= 10, f"I_DD {r['idd_ma']:.2f} mA > 10")):
             if not ok:
                 misses.append(f"{what} at {k}")
-    text = DOC_TEMPLATE.format(misses="; ".join(misses) or "none at tt, slow_hot or fast_cold", bounds="; ".join(at_bound) or "none",
+    hp = out.get("hand_point")
+    hand = (f"S21 {hp['s21_min_db']:.2f}..{hp['s21_max_db']:.2f} dB, NF ≤ {hp['nf_max_db']:.2f} dB, "
+            f"S11 ≤ {hp['s11_max_db']:.2f} dB, S22 ≤ {hp['s22_max_db']:.2f} dB, {hp['idd_ma']:.2f} mA "
+            f"(derived: " + ", ".join(f"{k} {v:g}" for k, v in hp["derived"].items()) + ")") if hp else "not run"
+    text = DOC_TEMPLATE.format(hand=hand, misses="; ".join(misses) or "none at tt, slow_hot or fast_cold", bounds="; ".join(at_bound) or "none",
         corners="\n".join(tab), compare="\n".join(cmp), corner_fom="\n".join(corner_fom),
         sizing=_sizing_table(s), iref=s["iref"] * 1e6,
         runtimes=", ".join(f"{k} {v} s" for k, v in rt.items()))
@@ -253,10 +262,11 @@ Hand sizing (`sizing.hand`) from the characterised unit device (ngspice DC/AC of
 the paper's equations: eq. (2) for the CG input resistance, eqs. (3)-(4) for Ls (resonant with the
 capacitance at B at f0 = √(3.1·10.6) GHz) and Rs (Rp ∥ R_M1 = 50 Ω), a constant-k half section for
 L1, the noise-cancelling balance gm4·R_B = gm2·|Z_A|, Lg-Cg resonant at f0, LL ∥ RL ∥ C_G with
-Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking), Ro ≈ 60 Ω for the output match. The hand point alone
-reaches only about −3..+2 dB S21 and 8-11 dB NF on the bench: the fT of SG13G2 lv NMOS at the
-~50 µA/µm the mirrors set is only ~20-30 GHz (measured: Cgg ≈ 1.8 fF/µm, gm ≈ 0.2-0.35 mS/µm),
-and the hand estimate of the summing-node capacitance is crude.
+Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking), Ro ≈ 60 Ω for the output match, Lp resonant with
+Cgs5 at 10.6 GHz. The hand point, measured on the same bench at tt: {hand}.
+It falls short mainly because the fT of SG13G2 lv NMOS at the ~50 µA/µm the mirrors set is only
+~20-30 GHz (measured: Cgg ≈ 1.8 fF/µm, gm ≈ 0.2-0.35 mS/µm) and the hand estimates of the node
+capacitances are crude; the refinement fixes the values, not the topology.
 
 How the committed sizing was reached (all runs on the same bench, tt, `quick=True`, no two-tone):
 1. scipy Nelder-Mead from the hand point with a source-follower buffer: S21 6.2..14.1 dB,
@@ -272,6 +282,11 @@ How the committed sizing was reached (all runs on the same bench, tt, `quick=Tru
 4. A short corner-aware polish: `python -m shuntpeak size lna_nc --start current --method nm
    --evals 400 --corners tt,slow,fast` (cost at tt plus guards on the worst corner: S21 ≥ 12 dB,
    S11/S22 ≤ −9.5 dB, K > 1.05, NF ≤ 5.5 dB). It moved slow_hot S11 from −9.24 to −9.50 dB.
+
+Reproducibility check: in the final topology, `python -m shuntpeak size lna_nc --start hand
+--method nm --evals 2000 --out <file>` (hand point straight into Nelder-Mead, about 10 min here)
+reached S21 14.36..18.54 dB, NF ≤ 4.80 dB, S11 ≤ −10.7 dB, S22 ≤ −10.1 dB, 9.30 mA at tt: the same
+class of result, less flat than the committed sizing (not committed).
 
 Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 

@@ -1,6 +1,7 @@
 """Size the comparison LNA (reference 001): hand equations first, then simulation refinement.
 
-    python -m shuntpeak size lna_nc [--evals N] [--no-refine]
+    python -m shuntpeak size lna_nc [--start hand|current|PATH] [--method nm|de] [--evals N]
+                                    [--corners tt,slow,fast] [--out PATH] [--no-refine]
 
 1. Characterise the unit device (sg13_lv_nmos, wf = 2 um, L = 0.13 um, rfmode=1) in ngspice:
    current density, gm and Cgg per um at the bias the mirrors set (iref into Mb0).
@@ -14,11 +15,13 @@
      B (source); it cancels at G when gm4 * R_B = gm2 * |Z_A|, R_B = 50 || Rp;
    - Sec. 2.3: Lg-Cg series resonant at f0; the summing node G is LL || RL resonant with C_G
      at f0 with Q = f0/BW; La shunt-peaks R1 with m = 0.4 (La = 0.4 R1^2 C_A);
-   - buffer: source follower with (gm5 + gmb5) = 1/50 for S22 (stated: the paper's design
-     uses a buffer too, 9.6 mW with it).
-3. Refine with scipy (Nelder-Mead on log-parameters) against the project bench
-   (shuntpeak.rfbench, quick sp + noise at tt/27 C): a cost that penalises S21 below 12 dB,
-   NF above 5 dB, S11/S22 above -10 dB, K below 1 and supply current above 9.5 mA.
+   - buffer (the paper's design uses one too, 9.6 mW with it): common-source M5 with a drain load
+     Ro ~ 60 ohm (|| ro5 -> 50 ohm) shunt-peaked by Lo; series-peaking Lp between the summing node
+     and M5's gate, resonant with Cgs5 at 10.6 GHz.
+3. Refine with scipy (Nelder-Mead or differential evolution on log-parameters) against the
+   project bench (shuntpeak.rfbench, quick sp + noise, tt/27 C; --corners adds guards at the
+   extreme corners): a cost that rewards S21 min and penalises S21 below 12.5 dB, NF above
+   4.8 dB, S11/S22 above -10 dB, K below 1.05 and supply current above 9.5 mA.
 4. Write sizing.yaml.
 """
 from __future__ import annotations
@@ -111,7 +114,10 @@ def hand(ch: dict) -> dict:
     Ro = 60.0
     Lo = 0.4 * Ro ** 2 * (0.5 * cg * W5)
     Cc5 = 5 * cg * W5
-    C_G = cg * (1.5 * W5 + 0.4 * W2 + 0.4 * W4)
+    # series peaking Lp (pi section): M5's gate capacitance behind Lp resonates at the top band edge
+    Lp = 1 / ((2 * math.pi * 10.6e9) ** 2 * (cg * W5))
+    C_G = cg * (0.4 * W2 + 0.4 * W4) + 50e-15      # drains of M2, M3 and the spiral LL
+
     LL = 1 / (W0 ** 2 * C_G)
     RL = F0 / (BW * W0 * C_G)
     n = lambda W: max(1, int(round(W / WF)))
@@ -133,7 +139,8 @@ def hand(ch: dict) -> dict:
         "cap": {"Cbr": 1e-12, "Cb1": 4e-12, "Cin": 2e-12, "Cd": 8e-12, "Cg": float(f"{Cg:.3g}"),
                 "Cc4": 1.5e-12, "Co": 3e-12, "Cc5": float(f"{Cc5:.3g}")},
         "ind": {"L1": float(f"{L1:.3g}"), "Ls": float(f"{Ls:.3g}"), "La": float(f"{La:.3g}"),
-                "Lg": float(f"{Lg:.3g}"), "LL": float(f"{LL:.3g}"), "Lo": float(f"{Lo:.3g}")},
+                "Lg": float(f"{Lg:.3g}"), "LL": float(f"{LL:.3g}"), "Lo": float(f"{Lo:.3g}"),
+                "Lp": float(f"{Lp:.3g}")},
         "hand": {"gm1_mS": gm1 * 1e3, "R_M1": R_M1, "Rp": Rp, "C_B_fF": C_B * 1e15,
                  "gm2_mS": gm2 * 1e3, "gm4_mS": gm4 * 1e3, "C_G_fF": C_G * 1e15, "R_B": R_B},
     }

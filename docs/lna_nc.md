@@ -45,10 +45,11 @@ Hand sizing (`sizing.hand`) from the characterised unit device (ngspice DC/AC of
 the paper's equations: eq. (2) for the CG input resistance, eqs. (3)-(4) for Ls (resonant with the
 capacitance at B at f0 = √(3.1·10.6) GHz) and Rs (Rp ∥ R_M1 = 50 Ω), a constant-k half section for
 L1, the noise-cancelling balance gm4·R_B = gm2·|Z_A|, Lg-Cg resonant at f0, LL ∥ RL ∥ C_G with
-Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking), Ro ≈ 60 Ω for the output match. The hand point alone
-reaches only about −3..+2 dB S21 and 8-11 dB NF on the bench: the fT of SG13G2 lv NMOS at the
-~50 µA/µm the mirrors set is only ~20-30 GHz (measured: Cgg ≈ 1.8 fF/µm, gm ≈ 0.2-0.35 mS/µm),
-and the hand estimate of the summing-node capacitance is crude.
+Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking), Ro ≈ 60 Ω for the output match, Lp resonant with
+Cgs5 at 10.6 GHz. The hand point, measured on the same bench at tt: S21 5.38..7.87 dB, NF ≤ 8.70 dB, S11 ≤ -13.23 dB, S22 ≤ -12.05 dB, 9.47 mA (derived: gm1_mS 10.889, R_M1 94.393, Rp 106.315, C_B_fF 184.799, gm2_mS 8.229, gm4_mS 29.038, C_G_fF 133.802, R_B 34.007).
+It falls short mainly because the fT of SG13G2 lv NMOS at the ~50 µA/µm the mirrors set is only
+~20-30 GHz (measured: Cgg ≈ 1.8 fF/µm, gm ≈ 0.2-0.35 mS/µm) and the hand estimates of the node
+capacitances are crude; the refinement fixes the values, not the topology.
 
 How the committed sizing was reached (all runs on the same bench, tt, `quick=True`, no two-tone):
 1. scipy Nelder-Mead from the hand point with a source-follower buffer: S21 6.2..14.1 dB,
@@ -64,6 +65,11 @@ How the committed sizing was reached (all runs on the same bench, tt, `quick=Tru
 4. A short corner-aware polish: `python -m shuntpeak size lna_nc --start current --method nm
    --evals 400 --corners tt,slow,fast` (cost at tt plus guards on the worst corner: S21 ≥ 12 dB,
    S11/S22 ≤ −9.5 dB, K > 1.05, NF ≤ 5.5 dB). It moved slow_hot S11 from −9.24 to −9.50 dB.
+
+Reproducibility check: in the final topology, `python -m shuntpeak size lna_nc --start hand
+--method nm --evals 2000 --out <file>` (hand point straight into Nelder-Mead, about 10 min here)
+reached S21 14.36..18.54 dB, NF ≤ 4.80 dB, S11 ≤ −10.7 dB, S22 ≤ −10.1 dB, 9.30 mA at tt: the same
+class of result, less flat than the committed sizing (not committed).
 
 Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 
@@ -124,7 +130,7 @@ the circuit temperature. K and μ over the bench's 0.1-30 GHz sweep.
 
 ![S21, S11/S22, NF](img/lna_nc.png)
 
-Run times (three benches in parallel per corner, including the two-tone transient): tt 2.6 s, slow_hot 2.4 s, fast_cold 2.5 s.
+Run times (three benches in parallel per corner, including the two-tone transient): tt 2.4 s, slow_hot 2.5 s, fast_cold 2.8 s.
 
 ## Comparison with paper 001 (its Table 1) and FOM
 
