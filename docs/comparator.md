@@ -151,10 +151,20 @@ margin +35.4 ps. The named slow corner (ss/wcs/wcs/85 °C) gives 261.4 ps.
 
 Run time, this machine (8 cores): default check 581 s (phase 1, 129 decks, 161 s; weighting
 function and decision sweeps 41 s; S-curves 378 s). Quick form at three corners ≈ 146 s on 6
-cores. CI tests (`pytest tests/test_comparator.py`, tt only, nominal and planted fault) 4 min 15 s
-restricted to 2 cores (`taskset -c 0,1`).
+cores. CI tests (`pytest tests/test_comparator.py`, tt only, nominal and planted fault) restricted to
+2 cores (`taskset -c 0,1`): 4 min 15 s with the rest of the machine idle, 6 min 20 s while a
+long check ran on the other 6 cores (budget 8 min).
 
-### Offset Monte Carlo
+Long form (`SHUNTPEAK_LONG=1 python -m shuntpeak check comparator`, 60 seeds, 500-cycle
+S-curves; 448 s on 6 processes): all rows pass. Offset σ 3.49 mV (tt), 3.45 mV (slow),
+3.54 mV (fast), margin ≥ +4.46 mV; MC mean +0.38/+0.38/+0.43 mV; range −9.3…+7.2 mV (fast);
+noise check 1.010/1.005/1.000 (S-curve σ 0.258 ± 0.006, 0.302 ± 0.007, 0.196 ± 0.004 mV).
+Other rows as above (they do not depend on the seed count).
+
+Reproducibility: seeds 1..30 give bit-identical offsets in the default and the long run,
+and seeds 1..10 the same again in the CI run (three separate invocations).
+
+### Offset Monte Carlo (plots below are from the long run)
 
 ![MC histogram](img/comparator_mc_hist.png)
 
