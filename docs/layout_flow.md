@@ -83,7 +83,10 @@ work; a provider that fails to import is reported, not fatal for other cells.
 - Sweep (DRC 0 and LVS match per cell), short form `devsweep.SHORT` (12 cells: minimum
   nmos/pmos, guard ring, comparator input pair 16/0.2 ng8 and latch PMOS 3/0.13 ng2, LNA M1
   120/0.13 ng30, 60/0.13 ng4 (15 µm fingers, gate on both sides), long L 4/1 ng4,
-  rppd 0.5×1 and 1×5×3 segments, rsil 0.5×0.5, cmim 5×5 and 30×30). `SHUNTPEAK_LONG=1`:
+  rppd 0.5×1 and 1×5×3 segments, rsil 0.5×0.5, cmim 5×5 and 30×30, and `demo_hier`, a MOS
+  placed as a subcell with an X line, for the hierarchical path of `Cell.place`); plus
+  DRC of three via stacks (Metal1→TopMetal2 3×3 µm, Metal1→Metal5 at minimum size,
+  Metal5→TopMetal1). `SHUNTPEAK_LONG=1`:
   `devsweep.LONG`, 105 cells (nmos/pmos W 0.15–120 µm, ng 1–30, L 0.13/1, with rings; every
   LNA and comparator size; rppd/rsil w 0.5/1/2 × l 3 values × 1/3 segments; cmim 5×5 to
   30×30, 5×30 and 59×59 for the LNA's 5.2 pF).
@@ -118,4 +121,8 @@ DRC/LVS ≈ 4–5. In parallel processes: 2 workers pinned to 2 cores, DRC 15–
 4–7 s per cell; 6 workers on a shared 8-core machine, DRC 35–80 s per cell.
 
 CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 49 tests, 166 s wall (12 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells, 3 DRC-only via stacks). Budget 6 min.
-Long form: 111 jobs (105 cells DRC+LVS and the faults) with 6 workers: 1283 s wall.
+Long form (`python -m shuntpeak.verify.devsweep --long`, 6 workers): 114 jobs (105 cells
+DRC+LVS, 6 fault cells, 3 via stacks), all device cells DRC 0 and LVS match, faults caught;
+552 s wall; per job DRC 16–30 s (mean 23.7 s), LVS 4.1–9.5 s (mean 6.1 s). A first long run
+on a busier machine took 1283 s and found LU.a on four wide pmos with L = 1 µm (one tap
+column more than 20 µm from the far diffusion): fixed by the second tap column / ring.
