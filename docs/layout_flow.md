@@ -120,7 +120,7 @@ categories with extra + antenna rules); the device size hardly matters. LVS is �
 DRC/LVS ≈ 4–5. In parallel processes: 2 workers pinned to 2 cores, DRC 15–23 s and LVS
 4–7 s per cell; 6 workers on a shared 8-core machine, DRC 35–80 s per cell.
 
-CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 49 tests, 166 s wall (12 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells, 3 DRC-only via stacks). Budget 6 min.
+CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 51 tests, 126–166 s wall over three runs (13 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells, 3 DRC-only via stacks). Budget 6 min.
 Long form (`python -m shuntpeak.verify.devsweep --long`, 6 workers): 114 jobs (105 cells
 DRC+LVS, 6 fault cells, 3 via stacks), all device cells DRC 0 and LVS match, faults caught;
 552 s wall; per job DRC 16–30 s (mean 23.7 s), LVS 4.1–9.5 s (mean 6.1 s). A first long run
