@@ -10,9 +10,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long lna lna_nc comparator size-lna clean kpex
+.PHONY: all venv test test-long lna lna_nc comparator layout size-lna clean kpex
 
-all: lna lna_nc comparator
+all: lna_nc lna comparator layout
 
 $(STAMP): requirements.txt
 	$(PY_BOOT) -m venv $(VENV)
@@ -24,7 +24,6 @@ venv: $(STAMP)
 
 # LNA milestone 1: corner check (exit status is the verdict), then plots and docs/lna.md
 lna: $(STAMP)
-	$(PY) -m shuntpeak report lna_nc
 	$(PY) -m shuntpeak report lna
 	$(PY) -m shuntpeak check lna --corners tt,slow,fast,sf,fs
 
@@ -33,6 +32,14 @@ lna_nc: $(STAMP)
 
 comparator: $(STAMP)
 	$(PY) -m shuntpeak check comparator
+
+# Physical verification of the composite cell (nmos, rppd, cap_cmim, spiral): DRC, LVS,
+# spiral geometry check, extraction with the spiral models stitched in.
+layout: $(STAMP)
+	$(PY) -m shuntpeak drc composite
+	$(PY) -m shuntpeak lvs composite
+	$(PY) -m shuntpeak geomcheck composite
+	$(PY) -m shuntpeak pex composite
 
 # Re-derive the LNA sizing (hand start, then scipy over three corners); rewrites sizing.yaml.
 size-lna: $(STAMP)

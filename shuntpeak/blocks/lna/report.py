@@ -169,6 +169,45 @@ def plot_spirals(spirals, path):
     plt.close(fig)
 
 
+# paper 000 (Khavari et al.), Table 1 "This work"; FOM by its eqs (34)-(35) uses BW = 11.2 GHz
+PAPER_000 = {"tech": "180 nm, 1.8 V", "bw": "1–12.2", "bw_ghz": 11.2, "s21_db": 18.08, "s11": "< −9.1",
+             "nf": "3.6–4.1", "nf_min_db": 3.6, "pd_mw": 11.3, "iip3": "−9.2", "fom1": 6.3, "fom2": 3.5}
+
+
+def comparison_md(res_tt: dict) -> str:
+    """Both designs on the same benches (tt) beside both papers' reported figures, FOM by (34)-(35)."""
+    from ..lna_nc import report as nc
+    a = res_tt["arrays"]
+    b = rfbench.in_band(a["f"])
+    s21_mean = float(np.mean(20 * np.log10(np.abs(a["S"][b, 1, 0]))))
+    f1, f2 = nc.fom(s21_mean, res_tt["nf_min_db"], res_tt["pdc_mw"])
+    ncr = json.loads(nc.RESULTS.read_text())["corners"]["tt"]
+    g1, g2 = nc.fom(ncr["s21_mean_db"], ncr["nf_min_db"], ncr["pdc_mw"])
+    p1 = nc.PAPER_001
+    q1, q2 = nc.fom(p1["s21_mean_db"], p1["nf_min_db"], p1["pd_mw"])
+    rows = [
+        ["process, supply", "SG13G2 130 nm, 1.2 V", "SG13G2 130 nm, 1.2 V", PAPER_000["tech"], "130 nm, 1.2 V"],
+        ["band measured (GHz)", "3.1–10.6", "3.1–10.6", PAPER_000["bw"], p1["bw"]],
+        ["S21 (dB), min/mean in band", f"{res_tt['s21_min_db']:.2f} / {s21_mean:.2f}",
+         f"{ncr['s21_min_db']:.2f} / {ncr['s21_mean_db']:.2f}", f"{PAPER_000['s21_db']} (max)", p1["s21"]],
+        ["S11 (dB), max in band", f"{res_tt['s11_max_db']:.2f}", f"{ncr['s11_max_db']:.2f}", PAPER_000["s11"], p1["s11"]],
+        ["S22 (dB), max in band", f"{res_tt['s22_max_db']:.2f}", f"{ncr['s22_max_db']:.2f}", "−10.8 to −12.6", p1["s22"]],
+        ["NF (dB), min–max (.noise)", f"{res_tt['nf_min_db']:.2f}–{res_tt['nf_max_db']:.2f}",
+         f"{ncr['nf_min_db']:.2f}–{ncr['nf_max_db']:.2f}", PAPER_000["nf"], p1["nf"]],
+        ["P_D (mW), incl. buffer", f"{res_tt['pdc_mw']:.2f}", f"{ncr['pdc_mw']:.2f}", f"{PAPER_000['pd_mw']} (no buffer)", p1["pd_mw"]],
+        ["IIP3 (dBm) @ 4 GHz", f"{res_tt['iip3_dbm']:.1f}", f"{ncr['iip3_dbm']:.1f}", PAPER_000["iip3"], "—"],
+        ["K, min", f"{res_tt['k_min']:.1f}", f"{ncr['k_min']:.1f}", "—", p1["k"]],
+        ["FOM I (GHz/mW), eq. (34)", f"{f1:.2f}", f"{g1:.2f}", f"{PAPER_000['fom1']} (table)", f"{q1:.2f} (table 14.9)"],
+        ["FOM II (GHz/(V·mW)), eq. (35)", f"{f2:.2f}", f"{g2:.2f}", f"{PAPER_000['fom2']} (table)", f"{q2:.2f}"],
+    ]
+    return ("FOM: |S21| as a linear voltage ratio (mean in band), BW = 7.5 GHz for the 3.1–10.6 GHz designs, "
+            "NF_abs_min from the lowest in-band NF, P_D from 1.2 V including the output buffer and iref "
+            "(this reading reproduces paper 000's own 6.3). Both SG13G2 designs on the same benches "
+            "(`shuntpeak.rfbench`), tt/27 °C; `docs/lna_nc.md` has the comparison design's corners.\n\n"
+            + md_table(["", "this LNA (000 topology)", "lna_nc (001 topology)", "paper 000 reported",
+                        "paper 001 reported"], rows))
+
+
 def md_table(header, rows):
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
@@ -227,7 +266,6 @@ def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res):
         next(f"{v.value:.2f} ({'pass' if v.passed else 'FAIL'}, {v.margin:+.2f})" for v in verdicts
              if v.corner == c and v.row.id == r.id) for c in res] for r in sp.rows])
     nfmid = h.nf_first_stage(2 * math.pi * 7e9)
-    comp = DOCS / "lna_comparison.md"
     from . import sizing as sizing_mod
     sizing_doc = (sizing_mod.__doc__ or "").strip()
     text = f"""# LNA, 3.1–10.6 GHz — milestone 1 design note
@@ -329,6 +367,6 @@ Measured (`python -m shuntpeak check lna`, value (pass/fail, margin)):
 
 ## Comparison with the noise-cancelling common-gate LNA
 
-{comp.read_text() if comp.exists() else '(see docs/lna_nc.md)'}
+{comparison_md(res['tt_typ_typ_27C'])}
 """
     (DOCS / "lna.md").write_text(text)

@@ -4,11 +4,11 @@ refine them in simulation (scipy differential evolution) and write sizing.yaml.
 Objective (stated): at tt/27 °C, meet every spec row with margin —
   S21 ≥ 12 + 2 dB, NF ≤ 5 − 0.7 dB, S11 ≤ −9 − 1.5 dB, S22 ≤ −10 − 1.5 dB,
   K ≥ 1.5, current ≤ 10 − 1.5 mA, S21 ripple ≤ 2.4 dB —
-and at the slow-hot (ss/wcs/wcs/85 °C) and fast-cold (ff/bcs/bcs/−40 °C) corners meet the
+and at the slow-hot (ss/wcs/wcs/85 °C), fast-cold (ff/bcs/bcs/−40 °C), sf and fs corners meet the
 limits themselves with a guard band (0.5 dB of gain, 0.8 dB of S11, 0.6 dB of S22, 0.4 dB of NF and of ripple, 0.4 mA: the
 quick sweeps used here miss the worst frequency point by up to ≈ 0.2 dB);
 among the sizings that do, favour higher minimum in-band S21 and lower maximum NF.
-Every evaluation runs the three corners (quick sweeps, no two-tone test);
+Every evaluation runs the five corners (quick sweeps, no two-tone test);
 `check lna` then measures every row with the full benches.
 
 Run: python -m shuntpeak size lna [--quick] [--maxiter N]
@@ -36,9 +36,9 @@ TARGET = {"s21_min_db": ("min", 14.0), "nf_max_db": ("max", 4.3), "s11_max_db": 
           "s22_max_db": ("max", -11.5), "k_min": ("min", 1.5), "idd_ma": ("max", 8.5),
           "s21_flat_db": ("max", 2.4)}
 # at the extreme corners: the spec limits themselves, less a small guard band
-CORNER_TARGET = {"s21_min_db": ("min", 12.5), "nf_max_db": ("max", 4.6), "s11_max_db": ("max", -9.8),
+CORNER_TARGET = {"s21_min_db": ("min", 12.6), "nf_max_db": ("max", 4.6), "s11_max_db": ("max", -9.8),
                  "s22_max_db": ("max", -10.6), "k_min": ("min", 1.2), "idd_ma": ("max", 9.6),
-                 "s21_flat_db": ("max", 2.6)}
+                 "s21_flat_db": ("max", 2.5)}
 SCALE = {"s21_min_db": 1.0, "nf_max_db": 2.0, "s11_max_db": 1.0, "s22_max_db": 1.0,
          "k_min": 5.0, "idd_ma": 2.0, "s21_flat_db": 0.5}
 
@@ -121,11 +121,11 @@ def evaluate(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
 
 
 def corner_cost(s: dict, run_dir: Path) -> float:
-    """tt against TARGET, the slow-hot and fast-cold corners against CORNER_TARGET."""
+    """tt against TARGET; slow-hot, fast-cold, sf and fs against CORNER_TARGET."""
     c = cost(evaluate(s, run_dir / "tt"))
-    for corner in (pdk.SLOW_HOT, pdk.FAST_COLD):
+    for corner in (pdk.SLOW_HOT, pdk.FAST_COLD, pdk.NAMED["sf"], pdk.NAMED["fs"]):
         r = evaluate(s, run_dir / corner.name, corner)
-        c += cost(r, CORNER_TARGET) + 0.3 * min(r["s21_min_db"], 17.0) - 0.5 * r["nf_max_db"]
+        c += cost(r, CORNER_TARGET)
     return c
 
 
@@ -187,7 +187,7 @@ def main(argv=None) -> int:
     c_after = corner_cost(s, run_dir / "final_c")
     print(f"final: cost {c_after:.3f}  " + "  ".join(f"{k}={after[k]:.2f}" for k in TARGET))
     if c_after < c_before:
-        write_sizing(s, note=f"optimised: {n} evaluations (3 corners each), {time.time()-t0:.0f} s, "
+        write_sizing(s, note=f"optimised: {n} evaluations (5 corners each), {time.time()-t0:.0f} s, "
                              f"cost {c_after:.3f}")
         print(f"wrote {netlist.SIZING}")
     else:
