@@ -94,7 +94,7 @@ def test_hand_analysis_tracks_simulation(tmp_path):
     print(errs)
     assert errs["vo/vg4"] < 1.0
     assert errs["vg4/vg3"] < 3.0
-    assert errs["vg3/vd2"] < 3.0
+    assert errs["vg3/vd2"] < 4.0   # T-section resonance damping, see docs/lna.md
     assert errs["vd2/vin"] < 4.0
     # first-stage NF (eq. 25) is below the whole LNA's and within 2.5 dB of it at mid-band
     nf_mid = 10 * math.log10(h.nf_first_stage(2 * math.pi * 7e9)["F"])

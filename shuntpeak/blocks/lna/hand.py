@@ -159,9 +159,17 @@ class Hand:
         return par(self.R["Rd1"] + self.zl("L1", w), self.zl("L2", w) + self.zl("L3", w) + zc,
                    1 / (1j * w * cd2))
 
+    def z_d2_loaded(self, w):
+        """Z_d2, and (extension) the feedback branches seen from d2: R_F1 and R_F2 + 1/jωC_F2
+        return to g1, which for |A_vc| ≫ 1 is a virtual AC ground from d2's side."""
+        zd2 = self.z_d2(w)
+        if self.extended:
+            zd2 = par(zd2, self.R["RF1"], self.R["RF2"] + 1 / (1j * w * self.C["CF2"]))
+        return zd2
+
     def avc(self, w):
-        """A_vc = v_d2/v_g1 (open loop through the cascode), used in Z_F2 = R_F2/(1 − A_vc)."""
-        return -self.d["M1"]["gm"] * self.is2_id1(w) * self.z_d2(w)
+        """A_vc = v_d2/v_g1 through the cascode, used in Z_F2 = R_F2/(1 − A_vc)."""
+        return -self.d["M1"]["gm"] * self.is2_id1(w) * self.z_d2_loaded(w)
 
     def z_f2(self, w):
         return (self.R["RF2"] + 1 / (1j * w * self.C["CF2"])) / (1 - self.avc(w))
@@ -191,15 +199,8 @@ class Hand:
         return self.d["M1"]["gm"] * zp / (zp + zs)
 
     def vd2_vin(self, w):
-        """v_d2 = −i_d1·(i_s2/i_d1)·Z_d2; extension: the feedback branches also load d2 (their
-        output-side Miller part, R_F·A/(A − 1) ≈ R_F), in parallel with eq. (4)'s load."""
-        zd2 = self.z_d2(w)
-        if self.extended:
-            a = self.avc(w)
-            zf1 = self.R["RF1"] * a / (a - 1)
-            zf2 = (self.R["RF2"] + 1 / (1j * w * self.C["CF2"])) * a / (a - 1)
-            zd2 = par(zd2, zf1, zf2)
-        return -self.id1_vin(w) * self.is2_id1(w) * zd2
+        """v_d2 = −i_d1·(i_s2/i_d1)·Z_d2, with Z_d2 loaded by the feedback branches (extension)."""
+        return -self.id1_vin(w) * self.is2_id1(w) * self.z_d2_loaded(w)
 
     def q_in(self, w, Rs=50.0):
         """eq. (9)."""

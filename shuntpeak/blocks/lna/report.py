@@ -336,19 +336,30 @@ R_opt {nfmid['Ropt']:.0f} Ω, γ = {nfmid['gamma']:.2f} from PSP's S_id); the wh
 ![hand vs simulation](img/lna_hand_vs_sim.png)
 
 Where they differ, and why:
-- vo/vg4 (eqs 1–2) follows the simulation closely: the follower is nearly the ideal of eq. (2);
-  the DC block Co (our extension) is in both.
-- vg4/vg3 (eq. 3) omits M3's drain capacitance (C_jd3 + C_gd3) and the spiral L4's shunt
-  capacitance; both lower the simulated gain at the top of the band.
-- vg3/vd2: eq. (4) as printed (dotted) is not the voltage ratio of the T-section; it contains L1
-  and Rd1 and tends to 1 only at DC. We plot it, and compare the ladder d2–L2–L3–C_g3 (dashed)
-  with the simulation; the remaining error is C_g3's Miller term, which eq. (4) takes at a fixed A.
-- vd2/vin (eqs 5–8) uses the simplified Z_x of eq. (7) and treats Z_F2 with an open-loop A_vc;
-  with RF1 below 1 kΩ the feedback is stronger than the paper's "pretty large R_F" assumption, so
-  the hand gain is higher than simulated at low frequency.
-- NF: eq. (25) counts M1 and the feedback resistors only; the simulation also has Rd1, M2, M3,
-  Rb1, the spiral loss of Lg and the 50 Ω-loaded buffer, which add ≈ 0.5–1.5 dB, most at the band
-  edges where the first-stage gain falls.
+- vo/vg4 (eqs 1–2) is within ≈ 0.5 dB once M4's body transconductance g_mb4 is put beside Z_L
+  (M4's bulk is at ground; eq. 2 leaves it out and reads ≈ 1 dB high without it).
+- vg4/vg3 (eq. 3) needs three additions to come within ≈ 2 dB: Cc2 in series with L4, Rb2 and
+  M4's gate-drain capacitance (to VDD, an AC ground) across the follower's gate, and M3's drain
+  capacitance with L4's oxide capacitance at d3. The hand value is still high at the top of the
+  band: what is left out is the substrate branch of L4 and Rd2's own capacitance.
+- vg3/vd2: eq. (4) as printed (dotted) is not the voltage ratio of the T-section: it contains L1
+  and Rd1 and resonates at the wrong frequency. The dashed curve is the T-section itself
+  (L2, L3 with their skin-effect R and half oxide capacitances, C_g3 with a frequency-dependent
+  Miller factor and M3's gate resistance). Its resonance is less damped than the simulated one
+  (up to ≈ 3 dB high near the band top): M3's input, loaded by a complex drain impedance, has a
+  resistive Miller part that a capacitance cannot carry.
+- vd2/vin (eqs 5–8) is within ≈ 2 dB in band once the feedback resistors also load d2 and RF1
+  is Miller-divided by (1 − A_vc): our RF1 returns from the cascode output as the brief draws
+  it, where eq. (7)'s R_F1/(1 + g_m1/g_m2) is the form for a resistor returned to M1's own drain.
+- S11 by eq. (8): below ≈ 5 GHz the hand input impedance is real and near 50 Ω as simulated;
+  above, it turns inductive (≈ +90 j Ω at 7 GHz against ≈ +5 j Ω simulated) because the one
+  complex A_vc of eq. (8) is ≈ 1.7× the simulated v_d2/v_g1 there, so the Miller-transformed
+  feedback is over-weighted. Eq. (8) is a sizing guide below the T-section's resonance only.
+- NF: eq. (25) is the first stage alone (M1 with γ from PSP's drain-noise PSD, the feedback
+  conductance); it is below the whole LNA's simulated NF over most of the band, the difference
+  being Rd1, M2, M3, Rb1/Rb3, the Lg spiral's loss and the buffer. At the top of the band eq. (25)
+  rises above the simulation: it takes the source reactance as Lg and Cc1 alone, while in the
+  circuit the feedback network's reactance partly tunes X_s towards X_opt.
 
 ## Specification and measured results
 
