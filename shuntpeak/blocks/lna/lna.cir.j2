@@ -8,7 +8,7 @@
 {% endfor %}
 
 .subckt lna in out vdd gnd iref
-* --- bias: iref into a diode-connected replica of M1 / M5 ---
+* --- bias: iref into the diode Mb; its gate voltage biases M1 (Rb1), M3 (Rb3) and Mc ---
 XMb  iref iref gnd gnd sg13_lv_nmos w={{ m.Mb.wf }}u l={{ m.Mb.l }}u ng=1 m={{ m.Mb.ng }}{{ rf }}
 * --- input: DC block, series Lg, M1 gate; Rb1 carries the bias ---
 XCc1 in n_cc cap_cmim w={{ c.Cc1.w }}u l={{ c.Cc1.l }}u

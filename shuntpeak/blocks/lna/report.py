@@ -283,14 +283,18 @@ and `sizing.yaml` by `shuntpeak/blocks/lna/netlist.py`; spiral models are includ
 {'.subckt lna ' + nl.text.split('.subckt lna ')[1].strip()}
 ```
 
-Bias: `iref` (100 µA from the shared bias cell) flows into the diode Mb; M5 mirrors it
-(×{nl.sizing['mos']['M5']['w']/nl.sizing['mos']['Mb']['w']:.0f}) for the buffer; Rb1 brings the same gate voltage to M1, where
+Bias: `iref` (100 µA from the shared bias cell) flows into the diode Mb. Mc copies it into the
+PMOS mirror Mp0/Mp1, which feeds the diode Mb5; M5 mirrors Mb5
+(×{nl.sizing['mos']['M5']['w']/nl.sizing['mos']['Mb5']['w']:.1f}, both L = {nl.sizing['mos']['M5']['l']:g} µm) for the buffer. M5 and Mb5 are long: in this
+kit Vth falls from 0.44 V at L = 0.13 µm to 0.25 V at 0.5 µm (halo implants), so a minimum-length
+current source gains current when lengthened; at 0.5 µm and above, length behaves as W/L says.
+Rb1 brings Mb's gate voltage to M1, where
 RF1 (DC path from the cascode output) closes a negative DC feedback loop that sets M1's current;
 M3 is AC-coupled (Cc3 after the T-section) and mirror-biased from the same diode through Rb3,
 so its current follows iref; Rb2 pulls M4's gate to VDD. Rd1 is rppd rather than rsil: rsil's
 +3100 ppm/K and ±14 % corner spread moved the self-biased first stage's current by ±30 % over the
-corners (measured: 7.1 mA at ss/85 °C, 11.0 mA at ff/−40 °C with rsil and a DC-coupled M3; 8.1 and
-9.4 mA now). No ideal
+corners (measured: 7.1 mA at ss/85 °C, 11.0 mA at ff/−40 °C with rsil and a DC-coupled M3;
+{res[pdk.SLOW_HOT.name]['idd_ma']:.1f} and {res[pdk.FAST_COLD.name]['idd_ma']:.1f} mA now). No ideal
 element is inside the block. MOS devices are written one finger per instance (`m` = fingers) so
 that the kit's `rfmode=1` gate resistance (that of a finger contacted on one side) divides by the
 finger count, as it does in a layout.
