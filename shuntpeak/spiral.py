@@ -248,11 +248,18 @@ class Spiral:
 
 
 def design(name: str, L_target: float, w: float = 4.0, s: float = 2.1, n_max: int = 6,
-           d_max: float = 300.0) -> Spiral:
-    """The smallest-footprint spiral of width w giving L_target (H) by current sheet."""
+           d_max: float = 300.0, d_floor=None) -> Spiral:
+    """The smallest-footprint spiral of width w giving L_target (H) by current sheet.
+
+    d_floor(n, w, s), if given, is the smallest inner diameter the layout generator can draw
+    (room for the underpass crossovers); the search never goes below it."""
     best = None
     for n in range(1, n_max + 1):
         lo, hi = rules()["d_min"], d_max
+        if d_floor is not None:
+            lo = max(lo, d_floor(n, w, s))
+            if lo >= hi:
+                continue
         if Spiral(name, n, w, s, hi).L_current_sheet() < L_target:
             continue
         if Spiral(name, n, w, s, lo).L_current_sheet() > 1.01 * L_target:

@@ -100,3 +100,12 @@ def test_hand_analysis_tracks_simulation(tmp_path):
     nf_mid = 10 * math.log10(h.nf_first_stage(2 * math.pi * 7e9)["F"])
     nf_sim = float(np.interp(7e9, sim["arrays"]["f_nf"], sim["arrays"]["nf"]))
     assert nf_mid < nf_sim < nf_mid + 2.5
+
+
+def test_every_lna_spiral_is_drawable_by_our_generator():
+    """The model's geometry must be one the layout generator can draw (crossover room)."""
+    from shuntpeak.layout.spiral import draw, min_d
+    nl = netlist.build()
+    for name, sp in nl.spirals.items():
+        assert sp.d >= min_d(sp.n, sp.w, sp.s), name
+        draw(sp)   # raises GeometryError if it cannot be laid out

@@ -53,3 +53,10 @@ def test_design_hits_target():
 def test_subckt_is_spice():
     txt = Spiral("t", 2, 4, 2.1, 40).subckt()
     assert ".subckt spiral_t la lb sub" in txt and ".ends" in txt
+
+
+def test_design_respects_a_drawable_floor():
+    floor = lambda n, w, s: 30.0 + 5 * n
+    sp = design("t", 1.2e-9, d_floor=floor)
+    assert sp.d >= floor(sp.n, sp.w, sp.s)
+    assert sp.L_current_sheet() == pytest.approx(1.2e-9, rel=0.01)

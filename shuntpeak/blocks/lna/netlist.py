@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import copy
 import math
+from functools import lru_cache
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -80,11 +81,19 @@ class Netlist:
     geometry: dict
 
 
+@lru_cache(maxsize=None)
+def drawable_d(n: int, w: float, s: float) -> float:
+    """Smallest inner diameter our spiral generator can draw (crossover room)."""
+    from ...layout.spiral import min_d
+    return min_d(n, w, s)
+
+
 def spirals_for(sizing: dict) -> dict:
+    """Each inductance as a drawable spiral: the smallest footprint our generator can lay out."""
     out = {}
     for name, Lval in sizing["ind"].items():
         w, s = SPIRAL_WS[name]
-        out[name] = design(name, Lval, w=w, s=s)
+        out[name] = design(name, Lval, w=w, s=s, d_floor=drawable_d)
     return out
 
 

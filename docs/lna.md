@@ -97,7 +97,7 @@ Operating point at tt/27 °C (ngspice, PSP):
 | M3 | 24/0.13 | 6 | 1.15 | 0.689 | 0.425 | 8.7 | 1649 | 17.0 | 47 | 12.3 |
 | M4 | 44/0.13 | 11 | 2.40 | 0.738 | 0.738 | 17.0 | 1129 | 30.5 | 52 | 6.7 |
 | M5 | 220/0.5 | 55 | 2.40 | 0.453 | 0.462 | 23.0 | 983 | 332.4 | 8 | 0.9 |
-| Mb | 2/0.13 | 1 | 0.10 | 0.689 | 0.689 | 0.7 | 27269 | 1.6 | 43 | 95.1 |
+| Mb | 2/0.13 | 1 | 0.10 | 0.689 | 0.689 | 0.7 | 27270 | 1.6 | 43 | 95.1 |
 
 Resistors (value → kit device; the value column is the resistance the kit model gives at that w/l):
 
@@ -130,12 +130,12 @@ inner diameter as the kit's LVS uses it.
 
 | L | target nH | turns | w µm | s µm | d_in µm | d_out µm | L cs nH | L Wheeler nH | Rdc Ω | R(7 GHz) Ω | Cs fF | Cox fF | Csub fF | Rsub Ω | Q(7 GHz) | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Lg | 1.33 | 5 | 5.0 | 2.1 | 22.73 | 89.53 | 1.335 | 1.275 | 2.05 | 6.00 | 0.95 | 10.2 | 21.5 | 2407 | 8.3 | 72 |
-| Lds | 0.383 | 3 | 5.0 | 2.1 | 20.43 | 58.83 | 0.383 | 0.371 | 0.87 | 2.54 | 0.57 | 4.3 | 13.9 | 3733 | 5.3 | 200 |
+| Lg | 1.33 | 4 | 5.0 | 2.1 | 42.15 | 94.75 | 1.335 | 1.310 | 2.00 | 5.86 | 0.76 | 9.9 | 19.8 | 2611 | 8.5 | 75 |
+| Lds | 0.383 | 2 | 5.0 | 2.1 | 46.79 | 70.99 | 0.383 | 0.385 | 0.86 | 2.52 | 0.38 | 4.3 | 11.4 | 4547 | 5.3 | 214 |
 | L1 | 5.76 | 6 | 4.0 | 2.1 | 81.31 | 150.31 | 5.764 | 5.729 | 6.33 | 18.58 | 0.73 | 20.2 | 25.4 | 2040 | 10.3 | 28 |
-| L2 | 0.53 | 3 | 4.0 | 2.1 | 29.91 | 62.31 | 0.530 | 0.522 | 1.26 | 3.70 | 0.36 | 4.0 | 12.2 | 4248 | 5.0 | 185 |
-| L3 | 1.28 | 5 | 4.0 | 2.1 | 23.07 | 79.87 | 1.281 | 1.230 | 2.35 | 6.88 | 0.61 | 7.5 | 17.7 | 2927 | 7.2 | 86 |
-| L4 | 1.6 | 6 | 4.0 | 2.1 | 16.24 | 85.24 | 1.599 | 1.513 | 2.77 | 8.14 | 0.73 | 8.8 | 19.6 | 2640 | 7.5 | 71 |
+| L2 | 0.53 | 2 | 4.0 | 2.1 | 60.73 | 80.93 | 0.530 | 0.532 | 1.29 | 3.79 | 0.24 | 4.1 | 9.6 | 5388 | 4.9 | 195 |
+| L3 | 1.28 | 4 | 4.0 | 2.1 | 40.69 | 85.29 | 1.281 | 1.263 | 2.30 | 6.74 | 0.48 | 7.3 | 16.2 | 3192 | 7.3 | 89 |
+| L4 | 1.6 | 4 | 4.0 | 2.1 | 50.8 | 95.4 | 1.599 | 1.588 | 2.66 | 7.82 | 0.48 | 8.5 | 16.8 | 3077 | 7.7 | 76 |
 
 ![spiral L and Q](img/lna_spirals.png)
 
@@ -147,13 +147,13 @@ and a 50 Ω load. Largest in-band difference hand vs simulation:
 | transfer | max |error| 3.1–10.6 GHz (dB) |
 |---|---|
 | vo/vg4 | 0.51 |
-| vg4/vg3 | 2.17 |
-| vg3/vd2 | 3.08 |
-| vd2/vin | 1.96 |
+| vg4/vg3 | 2.16 |
+| vg3/vd2 | 3.10 |
+| vd2/vin | 1.97 |
 
 First-stage NF by eq. (25) at 7 GHz: 2.90 dB (NF_min eq. (30) 1.55 dB,
 R_opt 77 Ω, γ = 0.65 from PSP's S_id); the whole LNA by `.noise`:
-3.66–4.06 dB (sp's nf, converted to the IEEE figure, agrees: max 4.06 dB).
+3.65–4.04 dB (sp's nf, converted to the IEEE figure, agrees: max 4.04 dB).
 
 ![hand vs simulation](img/lna_hand_vs_sim.png)
 
@@ -214,19 +214,19 @@ Measured (`python -m shuntpeak check lna`, value (pass/fail, margin)):
 
 | figure | tt_typ_typ_27C | ss_wcs_wcs_85C | ff_bcs_bcs_m40C |
 |---|---|---|---|
-| S21 across band (minimum over 3.1–10.6 GHz) | 14.78 (pass, +2.78) | 12.57 (pass, +0.57) | 16.05 (pass, +4.05) |
-| NF from .noise (maximum over band) | 4.06 (pass, +0.94) | 4.97 (pass, +0.03) | 3.33 (pass, +1.67) |
-| S11 (maximum over band) | -11.65 (pass, +2.65) | -9.95 (pass, +0.95) | -12.03 (pass, +3.03) |
-| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | 6.31 (pass, +5.31) | 8.07 (pass, +7.07) | 5.72 (pass, +4.72) |
+| S21 across band (minimum over 3.1–10.6 GHz) | 14.83 (pass, +2.83) | 12.63 (pass, +0.63) | 16.09 (pass, +4.09) |
+| NF from .noise (maximum over band) | 4.04 (pass, +0.96) | 4.97 (pass, +0.03) | 3.31 (pass, +1.69) |
+| S11 (maximum over band) | -11.71 (pass, +2.71) | -9.94 (pass, +0.94) | -12.08 (pass, +3.08) |
+| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | 6.08 (pass, +5.08) | 7.77 (pass, +6.77) | 5.51 (pass, +4.51) |
 | Current from 1.2 V (including iref) | 8.81 (pass, +1.19) | 8.04 (pass, +1.96) | 9.62 (pass, +0.38) |
 | Rollett |Δ| (maximum over 0.1–30 GHz) | 0.86 (pass, +0.14) | 0.82 (pass, +0.18) | 0.89 (pass, +0.11) |
 | Edwards–Sinsky μ (minimum over 0.1–30 GHz) | 1.05 (pass, +0.05) | 1.07 (pass, +0.07) | 1.04 (pass, +0.04) |
-| S22 (maximum over band) | -11.29 (pass, +1.29) | -10.11 (pass, +0.11) | -11.98 (pass, +1.98) |
-| S12 (maximum over band) | -43.84 (pass, +13.84) | -43.61 (pass, +13.61) | -44.11 (pass, +14.11) |
-| Gain flatness (max − min S21 over band) | 1.84 (pass, +1.16) | 2.28 (pass, +0.72) | 1.74 (pass, +1.26) |
-| NF flatness (max − min NF over band) | 0.40 (pass, +1.10) | 0.56 (pass, +0.94) | 0.40 (pass, +1.10) |
-| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | -18.08 (pass, +1.92) | -17.21 (pass, +2.79) | -18.53 (pass, +1.47) |
-| Group delay variation (max − min over band) | 18.08 (pass, +81.92) | 16.42 (pass, +83.58) | 18.37 (pass, +81.63) |
+| S22 (maximum over band) | -11.27 (pass, +1.27) | -10.10 (pass, +0.10) | -11.96 (pass, +1.96) |
+| S12 (maximum over band) | -43.79 (pass, +13.79) | -43.55 (pass, +13.55) | -44.07 (pass, +14.07) |
+| Gain flatness (max − min S21 over band) | 1.80 (pass, +1.20) | 2.24 (pass, +0.76) | 1.71 (pass, +1.29) |
+| NF flatness (max − min NF over band) | 0.39 (pass, +1.11) | 0.57 (pass, +0.93) | 0.39 (pass, +1.11) |
+| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | -18.09 (pass, +1.91) | -17.22 (pass, +2.78) | -18.54 (pass, +1.46) |
+| Group delay variation (max − min over band) | 18.02 (pass, +81.98) | 16.38 (pass, +83.62) | 18.25 (pass, +81.75) |
 
 ![S-parameters](img/lna_sparams.png)
 ![NF](img/lna_nf.png)
@@ -241,12 +241,12 @@ FOM: |S21| as a linear voltage ratio (mean in band), BW = 7.5 GHz for the 3.1–
 |---|---|---|---|---|
 | process, supply | SG13G2 130 nm, 1.2 V | SG13G2 130 nm, 1.2 V | 180 nm, 1.8 V | 130 nm, 1.2 V |
 | band measured (GHz) | 3.1–10.6 | 3.1–10.6 | 1–12.2 | 3.1-10.6 |
-| S21 (dB), min/mean in band | 14.78 / 16.00 | 14.26 / 14.84 | 18.08 (max) | 22.297 ± 1.487 |
-| S11 (dB), max in band | -11.65 | -10.07 | < −9.1 | < -14.933 |
-| S22 (dB), max in band | -11.29 | -10.05 | −10.8 to −12.6 | < -16.151 |
-| NF (dB), min–max (.noise) | 3.66–4.06 | 3.98–4.76 | 3.6–4.1 | 2.169 ± 0.448 |
+| S21 (dB), min/mean in band | 14.83 / 16.02 | 14.26 / 14.84 | 18.08 (max) | 22.297 ± 1.487 |
+| S11 (dB), max in band | -11.71 | -10.07 | < −9.1 | < -14.933 |
+| S22 (dB), max in band | -11.27 | -10.05 | −10.8 to −12.6 | < -16.151 |
+| NF (dB), min–max (.noise) | 3.65–4.04 | 3.98–4.76 | 3.6–4.1 | 2.169 ± 0.448 |
 | P_D (mW), incl. buffer | 10.57 | 11.36 | 11.3 (no buffer) | 9.6 |
 | IIP3 (dBm) @ 4 GHz | -18.1 | -8.7 | −9.2 | — |
-| K, min | 6.3 | 10.6 | — | > 5.954 |
-| FOM I (GHz/mW), eq. (34) | 3.38 | 2.43 | 6.3 (table) | 20.93 (table 14.9) |
-| FOM II (GHz/(V·mW)), eq. (35) | 2.82 | 2.02 | 3.5 (table) | 17.44 |
+| K, min | 6.1 | 10.6 | — | > 5.954 |
+| FOM I (GHz/mW), eq. (34) | 3.41 | 2.43 | 6.3 (table) | 20.93 (table 14.9) |
+| FOM II (GHz/(V·mW)), eq. (35) | 2.84 | 2.02 | 3.5 (table) | 17.44 |
