@@ -3,15 +3,14 @@ hand analysis against simulation. Short forms; SHUNTPEAK_LONG=1 runs the long sw
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from shuntpeak import pdk, rfbench, spec, spice
-from shuntpeak.blocks.lna import check, netlist, report
+from shuntpeak import passives, pdk, rfbench, spice
+from shuntpeak.blocks.lna import netlist, report
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
@@ -36,9 +35,9 @@ def test_block_has_only_kit_devices_and_spirals():
 
 def test_resistor_geometry_round_trip():
     for kind, R, w in [("rppd", 1800, 1.0), ("rsil", 120, 2.0), ("rppd", 5000, 0.5)]:
-        g = netlist.res_geometry(kind, R, w)
-        assert netlist.res_value(kind, g["w"], g["l"]) == pytest.approx(R, rel=0.01)
-    g = netlist.cap_geometry(5.2e-12)
+        g = passives.res_geometry(kind, R, w)
+        assert passives.res_value(kind, g["w"], g["l"]) == pytest.approx(R, rel=0.01)
+    g = passives.cap_geometry(5.2e-12)
     assert 1.5e-15 * g["w"] * g["l"] + 40e-18 * 2 * (g["w"] + g["l"]) == pytest.approx(5.2e-12, rel=0.01)
 
 

@@ -7,7 +7,6 @@ become drawn spirals (shuntpeak.spiral) whose lumped model is included.
 from __future__ import annotations
 
 import copy
-import math
 from functools import lru_cache
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,18 +14,12 @@ from pathlib import Path
 import yaml
 
 from ... import spice
-from ...spiral import Spiral, design
+from ...passives import cap_geometry, res_geometry, snap
+from ...spiral import design
 
 HERE = Path(__file__).parent
 SIZING = HERE / "sizing.yaml"
 
-# Kit model constants (resistors_mod.lib / cornerRES.lib res_typ, capacitors_mod.lib / cornerCAP.lib cap_typ)
-RSH = {"rppd": 260.0, "rsil": 7.0}
-RZSPEC = {"rppd": 35e-6, "rsil": 4.5e-6}   # contact (head) resistance × width, ohm·m, each end
-DW = {"rppd": 0.006, "rsil": 0.01}           # weff = w + dw (µm)
-CAREA = 1.5e-15    # F/µm²
-CPERIM = 40e-18    # F/µm
-GRID = 0.005       # µm
 # which resistor uses which kit device and width (µm)
 # Rd1 is rppd, not rsil: rsil's TC (+3100 ppm/K) and ±14 % corner spread moved the
 # self-biased first stage's current by ±30 % over the corners; rppd's TC is 170 ppm/K.
@@ -41,32 +34,6 @@ FAULTS = {
     "m1_half_width": lambda s: s["mos"]["M1"].update(w=s["mos"]["M1"]["w"] / 2),
     "m5_double_length": lambda s: s["mos"]["M5"].update(l=s["mos"]["M5"]["l"] * 2),
 }
-
-
-def snap(x: float) -> float:
-    return round(round(x / GRID) * GRID, 4)
-
-
-def res_geometry(kind: str, R: float, w: float) -> dict:
-    """w, l (µm) of a kit resistor of value R: R = rsh·l/weff + 2·rz/weff."""
-    weff = w + DW[kind]
-    rz = RZSPEC[kind] / (weff * 1e-6)
-    l = (R - 2 * rz) * weff / RSH[kind]
-    if l < 0.5:
-        raise ValueError(f"{kind} {R} ohm at w={w} µm is shorter than 0.5 µm: use a narrower width")
-    return {"w": w, "l": snap(l), "kind": kind}
-
-
-def res_value(kind: str, w: float, l: float) -> float:
-    weff = w + DW[kind]
-    return RSH[kind] * l / weff + 2 * RZSPEC[kind] / (weff * 1e-6)
-
-
-def cap_geometry(C: float) -> dict:
-    """Square cap_cmim of value C: C = carea·a² + cperim·4a."""
-    a = (-4 * CPERIM + math.sqrt(16 * CPERIM ** 2 + 4 * CAREA * C)) / (2 * CAREA)
-    a = snap(a)
-    return {"w": a, "l": a}
 
 
 def load_sizing(path: Path = SIZING) -> dict:

@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from ... import opinfo, pdk, rfbench, spec, spice  # noqa: E402
+from ... import opinfo, passives, pdk, rfbench, spec, spice  # noqa: E402
 from . import check, netlist  # noqa: E402
 from .hand import Hand  # noqa: E402
 
@@ -27,7 +27,7 @@ DEVICES = ["M1", "M2", "M3", "M4", "M5", "Mb"]
 
 
 def res_values(nl) -> dict:
-    return {k: netlist.res_value(g["kind"], g["w"], g["l"]) for k, g in nl.geometry["res"].items()}
+    return {k: passives.res_value(g["kind"], g["w"], g["l"]) for k, g in nl.geometry["res"].items()}
 
 
 def hand_and_sim(nl, corner=pdk.TT, run_dir=None):
