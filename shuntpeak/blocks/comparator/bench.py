@@ -97,23 +97,20 @@ print tdec tdecb
 
 
 # ---------------------------------------------------------------- offset by bisection
-def offset_deck(corner: pdk.Corner, seed: int | None, nomm: bool, fault_scale=None,
-                span: float = 0.04, steps: int = 14) -> str:
-    """One clock cycle per trial, bisection on the DC differential input: after `steps`
-    trials the decision threshold is bracketed to 2*span/2**steps. The mismatch draws are
-    made once when the deck is read (seeded), so every trial sees the same devices."""
-    return (header(corner, seed=seed, nomm=nomm, fault_scale=fault_scale, title="offset")
-            + clock() + ideal_inputs("Vd vd 0 dc 0") + dut() + f""".ic v(q)=0 v(qb)={VDD}
-.control
+def bisect_control(src: str, tstop: str, tmeas: str, span: float, steps: int, result: str,
+                   printline: str) -> str:
+    """Control block: bisect the DC value of source `src` over ±span in `steps` one-cycle
+    transients, deciding on v(q) at `tmeas`; leaves the bracket midpoint in `result`."""
+    return f""".control
 set num_threads=1
 let lo = {-span}
 let hi = {span}
 let n = 0
 while n < {steps}
   let mid = (lo + hi) / 2
-  alter vd dc = $&mid
-  tran 2p 0.98n
-  meas tran dq find v(q) at=0.97n
+  alter {src} dc = $&mid
+  tran 2p {tstop}
+  meas tran dq find v(q) at={tmeas}
   if dq > {VDD / 2}
     let hi = mid
   else
@@ -122,11 +119,21 @@ while n < {steps}
   destroy all
   let n = n + 1
 end
-let vos = (lo + hi) / 2
-print vos lo hi
+let {result} = (lo + hi) / 2
+{printline}
 .endc
 .end
-""")
+"""
+
+
+def offset_deck(corner: pdk.Corner, seed: int | None, nomm: bool, fault_scale=None,
+                span: float = 0.04, steps: int = 14) -> str:
+    """One clock cycle per trial, bisection on the DC differential input: after `steps`
+    trials the decision threshold is bracketed to 2*span/2**steps. The mismatch draws are
+    made once when the deck is read (seeded), so every trial sees the same devices."""
+    return (header(corner, seed=seed, nomm=nomm, fault_scale=fault_scale, title="offset")
+            + clock() + ideal_inputs("Vd vd 0 dc 0") + dut() + f".ic v(q)=0 v(qb)={VDD}\n"
+            + bisect_control("vd", "0.98n", "0.97n", span, steps, "vos", "print vos lo hi"))
 
 
 # ---------------------------------------------------------------- kickback
@@ -309,27 +316,5 @@ def memory_deck(corner: pdk.Corner, prev: float, fault_scale=None, span: float =
             + f"Vps ps 0 pwl(0 0 1.05n 0 1.07n 1)\n"
             + f"Ep inp 0 vol='{VCM} + 0.5*(v(pv) + v(vt)*v(ps))'\n"
             + f"En inn 0 vol='{VCM} - 0.5*(v(pv) + v(vt)*v(ps))'\n"
-            + dut() + f""".ic v(q)=0 v(qb)={VDD}
-.control
-set num_threads=1
-let lo = {-span}
-let hi = {span}
-let n = 0
-while n < {steps}
-  let mid = (lo + hi) / 2
-  alter vt dc = $&mid
-  tran 2p 1.98n
-  meas tran dq find v(q) at=1.97n
-  if dq > {VDD / 2}
-    let hi = mid
-  else
-    let lo = mid
-  end
-  destroy all
-  let n = n + 1
-end
-let vth = (lo + hi) / 2
-print vth
-.endc
-.end
-""")
+            + dut() + f".ic v(q)=0 v(qb)={VDD}\n"
+            + bisect_control("vt", "1.98n", "1.97n", span, steps, "vth", "print vth"))
