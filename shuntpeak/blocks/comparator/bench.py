@@ -5,10 +5,8 @@ through spice.run_many. Decks and results live under build/comparator/.
 """
 from __future__ import annotations
 
-import math
 from pathlib import Path
 
-import numpy as np
 import yaml
 
 from ... import pdk, spice
@@ -313,7 +311,7 @@ def memory_deck(corner: pdk.Corner, prev: float, fault_scale=None, span: float =
     return (header(corner, nomm=True, fault_scale=fault_scale, sz=sz, title="memory") + clock()
             + "Vt vt 0 dc 0\n"
             + f"Vpv pv 0 pwl(0 {spice.fmt(prev)} 1.05n {spice.fmt(prev)} 1.07n 0)\n"
-            + f"Vps ps 0 pwl(0 0 1.05n 0 1.07n 1)\n"
+            + "Vps ps 0 pwl(0 0 1.05n 0 1.07n 1)\n"
             + f"Ep inp 0 vol='{VCM} + 0.5*(v(pv) + v(vt)*v(ps))'\n"
             + f"En inn 0 vol='{VCM} - 0.5*(v(pv) + v(vt)*v(ps))'\n"
             + dut() + f".ic v(q)=0 v(qb)={VDD}\n"
