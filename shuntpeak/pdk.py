@@ -8,8 +8,10 @@ from __future__ import annotations
 import itertools
 import os
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+from .errors import UsageError
 
 PDK_NAME = "ihp-sg13g2"
 
@@ -19,8 +21,8 @@ CAP_CORNERS = ("typ", "bcs", "wcs")
 TEMPS = (-40.0, 27.0, 85.0)
 
 
-class PDKError(RuntimeError):
-    """Raised for a missing kit or an unknown corner; the CLI prints it plainly."""
+class PDKError(UsageError):
+    """Raised for a missing kit or an unknown corner; the CLI prints it plainly (exit 2)."""
 
 
 def pdk_root() -> Path:
@@ -63,13 +65,20 @@ def lay_spiceinit(run_dir: Path) -> Path:
     return dst
 
 
+VDD_NOM = 1.2
+VDD_RANGE = (1.14, 1.26)      # ±5 % supply variation of the sign-off
+
+
 @dataclass(frozen=True)
 class Corner:
+    """One PVT point: MOS/RES/CAP model sections, temperature (°C), supply (V); mismatch
+    loads the kit's mismatch sections (Monte Carlo, one seed per deck)."""
     mos: str = "tt"
     res: str = "typ"
     cap: str = "typ"
     temp: float = 27.0
     mismatch: bool = False
+    vdd: float = VDD_NOM
 
     def __post_init__(self):
         if self.mos not in MOS_CORNERS:
@@ -80,12 +89,31 @@ class Corner:
             raise PDKError(f"unknown CAP corner {self.cap!r}; known: {', '.join(CAP_CORNERS)}")
         if not -55.0 <= self.temp <= 150.0:
             raise PDKError(f"temperature {self.temp} °C outside the models' range")
+        if not 0.9 <= self.vdd <= 1.5:
+            raise PDKError(f"supply {self.vdd} V outside 0.9–1.5 V (1.2 V devices)")
 
     @property
     def name(self) -> str:
+        """File-safe name, e.g. ss_wcs_bcs_85C or tt_typ_typ_27C_1p14V."""
         t = f"{self.temp:g}".replace("-", "m")
         mm = "_mm" if self.mismatch else ""
-        return f"{self.mos}{mm}_{self.res}_{self.cap}_{t}C"
+        v = "" if abs(self.vdd - VDD_NOM) < 1e-9 else f"_{self.vdd:g}V".replace(".", "p")
+        return f"{self.mos}{mm}_{self.res}_{self.cap}_{t}C{v}"
+
+    @property
+    def spec(self) -> str:
+        """The command-line form: mos/res/cap/temp[/vdd], e.g. ss/wcs/bcs/85 or tt/typ/typ/27/1.14."""
+        v = "" if abs(self.vdd - VDD_NOM) < 1e-9 else f"/{self.vdd:g}"
+        return f"{self.mos}/{self.res}/{self.cap}/{self.temp:g}{v}"
+
+    def nominal(self) -> "Corner":
+        return replace(self, mismatch=False)
+
+    def with_mismatch(self) -> "Corner":
+        return replace(self, mismatch=True)
+
+    def at_vdd(self, vdd: float) -> "Corner":
+        return replace(self, vdd=vdd)
 
     def lib_lines(self) -> str:
         """The .lib lines that load this corner's model sections."""
@@ -100,31 +128,64 @@ class Corner:
 
 
 TT = Corner()
-# The two extreme corners: slow devices, high resistance, large caps, hot; and the reverse, cold.
+# The milestone-1 hand-picked corners (slow devices, high R, large C, hot; and the reverse,
+# cold). They are not the sign-off: each block's worst corners come from the full matrix and
+# are recorded in its spec.yaml (`extremes`). Kept because milestone-1 records name them.
 SLOW_HOT = Corner("ss", "wcs", "wcs", 85.0)
 FAST_COLD = Corner("ff", "bcs", "bcs", -40.0)
-
-NAMED = {"tt": TT, "slow": SLOW_HOT, "fast": FAST_COLD,
-         "sf": Corner("sf", "typ", "typ", 27.0), "fs": Corner("fs", "typ", "typ", 27.0)}
+CORNER_HELP = ("a corner set: tt, extremes (the block's recorded worst corners), pvt (all 135), "
+               "vdd (tt and each extreme at 1.14 and 1.26 V), or single corners "
+               "mos/res/cap/temp[/vdd] such as ss/wcs/bcs/85 or tt/typ/typ/27/1.14; "
+               "comma-separated")
 
 
 def parse_corner(text: str) -> Corner:
-    """'tt', 'slow', 'fast', or 'mos,res,cap,temp' such as 'ss,wcs,wcs,85'."""
+    """'tt' or 'mos/res/cap/temp[/vdd]' such as 'ss/wcs/bcs/85' or 'tt/typ/typ/27/1.14'."""
     text = text.strip()
-    if text in NAMED:
-        return NAMED[text]
-    parts = text.split(",")
-    if len(parts) != 4:
-        raise PDKError(f"unknown corner {text!r}: use one of {', '.join(NAMED)} "
-                       "or 'mos,res,cap,temp' e.g. 'ss,wcs,wcs,85'")
-    try:
-        temp = float(parts[3])
-    except ValueError:
-        raise PDKError(f"corner {text!r}: temperature {parts[3]!r} is not a number") from None
-    return Corner(parts[0], parts[1], parts[2], temp)
+    if text == "tt":
+        return TT
+    parts = text.split("/")
+    if len(parts) not in (4, 5):
+        raise PDKError(f"unknown corner {text!r}: use tt or mos/res/cap/temp[/vdd], "
+                       "e.g. ss/wcs/bcs/85 or tt/typ/typ/27/1.14")
+    nums = []
+    for what, tok in zip(("temperature", "supply"), parts[3:]):
+        try:
+            nums.append(float(tok))
+        except ValueError:
+            raise PDKError(f"corner {text!r}: {what} {tok!r} is not a number") from None
+    return Corner(parts[0], parts[1], parts[2], nums[0], vdd=nums[1] if len(nums) > 1 else VDD_NOM)
 
 
 def all_corners():
-    """The full set: 5 MOS × 3 RES × 3 CAP × 3 temperatures (135 corners)."""
+    """The full set: 5 MOS × 3 RES × 3 CAP × 3 temperatures (135 corners) at 1.2 V."""
     for m, r, c, t in itertools.product(MOS_CORNERS, RES_CORNERS, CAP_CORNERS, TEMPS):
         yield Corner(m, r, c, t)
+
+
+def corner_set(text: str, extremes=()) -> list:
+    """Expand a comma list of sets and corners into distinct corners, in order.
+
+    extremes: the block's recorded worst corners (Corner list, from its spec.yaml)."""
+    out = []
+    extremes = list(extremes)
+    for tok in (t.strip() for t in text.split(",")):
+        if not tok:
+            continue
+        if tok == "pvt":
+            add = list(all_corners())
+        elif tok == "extremes":
+            if not extremes:
+                raise PDKError("this block records no worst corners yet (spec.yaml 'extremes'); "
+                               "run its pvt set first")
+            add = extremes
+        elif tok == "vdd":
+            add = [c.at_vdd(v) for c in [TT] + extremes for v in VDD_RANGE]
+        else:
+            add = [parse_corner(tok)]
+        for c in add:
+            if c not in out:
+                out.append(c)
+    if not out:
+        raise PDKError("no corner given; " + CORNER_HELP)
+    return out

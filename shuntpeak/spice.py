@@ -14,6 +14,7 @@ import jinja2
 import numpy as np
 
 from . import pdk
+from .errors import ShuntpeakError
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
@@ -24,7 +25,7 @@ _env = jinja2.Environment(
     keep_trailing_newline=True)
 
 
-class SimError(RuntimeError):
+class SimError(ShuntpeakError):
     pass
 
 

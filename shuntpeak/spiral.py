@@ -40,6 +40,7 @@ from functools import lru_cache
 import numpy as np
 
 from . import pdk
+from .errors import UsageError
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
@@ -49,7 +50,7 @@ RHO_SUB = 0.50     # Ω·m (50 Ω·cm, SG13G2 process spec RSBLK typical)
 TAN = math.tan(math.pi / 8)
 
 
-class GeometryError(ValueError):
+class GeometryError(UsageError, ValueError):
     """An impossible or rule-breaking spiral geometry."""
 
 

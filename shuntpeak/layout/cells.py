@@ -26,6 +26,7 @@ import re
 from pathlib import Path
 from typing import Callable
 
+from ..errors import UsageError
 from ..spice import BUILD
 
 LAYOUT_DIR = BUILD / "layout"
@@ -37,7 +38,7 @@ PROVIDERS = ["shuntpeak.layout.devices_registry", "shuntpeak.layout.spiral",
              "shuntpeak.layout.composite"]
 
 
-class UnknownCell(KeyError):
+class UnknownCell(UsageError, KeyError):
     pass
 
 

@@ -15,9 +15,10 @@ import gdstk
 
 from . import tech
 from .tech import snap, snap_down, snap_up
+from ..errors import UsageError
 
 
-class LayoutError(ValueError):
+class LayoutError(UsageError, ValueError):
     """Parameters a generator cannot draw legally."""
 
 

@@ -35,13 +35,14 @@ from pathlib import Path
 
 from .. import pdk
 from ..spice import BUILD
+from ..errors import CheckFailed
 from . import geomcheck
 
 PEX_DIR = BUILD / "pex"
 L_IND = (27, 0)
 
 
-class PexError(RuntimeError):
+class PexError(CheckFailed):
     pass
 
 

@@ -123,7 +123,7 @@ def evaluate(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
 def corner_cost(s: dict, run_dir: Path) -> float:
     """tt against TARGET; slow-hot, fast-cold, sf and fs against CORNER_TARGET."""
     c = cost(evaluate(s, run_dir / "tt"))
-    for corner in (pdk.SLOW_HOT, pdk.FAST_COLD, pdk.NAMED["sf"], pdk.NAMED["fs"]):
+    for corner in (pdk.SLOW_HOT, pdk.FAST_COLD, pdk.Corner("sf"), pdk.Corner("fs")):
         r = evaluate(s, run_dir / corner.name, corner)
         c += cost(r, CORNER_TARGET)
     return c
