@@ -1,49 +1,82 @@
-"""Command line: python -m shuntpeak COMMAND TARGET [options].
+"""shuntpeak — IR-UWB receive front end on IHP SG13G2.
 
-  check BLOCK [--corners tt,slow,fast] [--quick]   spec table; non-zero exit on any miss
-  size BLOCK                                      run the block's sizing script
-  report BLOCK                                    hand-vs-simulation plots and design note
-  drc CELL | lvs CELL | geomcheck CELL | pex CELL physical verification of a layout cell
+usage: python -m shuntpeak COMMAND TARGET [options]      (COMMAND --help for its options)
 
-Each command is a module `main(argv)` in the block's package or in shuntpeak.verify.
+  check BLOCK [--corners SET] [--source schematic|extracted] [--quick] [--fault NAME]
+              [--seeds N] [--workers N]
+                       run the block's benches, judge its spec table; exit 1 on any miss
+  report BLOCK         design note docs/BLOCK.md and plots from the last `check` results
+  size BLOCK           re-derive the block's sizing (writes its sizing.yaml)
+  drc CELL | lvs CELL | geomcheck CELL | pex CELL
+                       physical verification of a layout cell of the registry
+
+Exit status: 0 pass, 1 a check ran and failed (spec, DRC, LVS, geomcheck), 2 a refusal
+(unknown block, cell, corner or fault, impossible geometry, missing kit, missing results).
 """
 from __future__ import annotations
 
 import importlib
 import sys
 
-from .pdk import PDKError
+from . import block as blk
+from .errors import ShuntpeakError
 
-BLOCK_COMMANDS = {"check": "check", "size": "sizing", "report": "report"}
-VERIFY_COMMANDS = {"drc": "drc", "lvs": "lvs", "geomcheck": "geomcheck", "pex": "pex"}
+VERIFY = {"drc": "drc", "lvs": "lvs", "geomcheck": "geomcheck", "pex": "pex"}
+BLOCK_PARTS = {"report": "report", "size": "sizing"}
+
+
+def blocks_help() -> str:
+    lines = ["blocks and the commands each supports:"]
+    for b in blk.blocks():
+        cmds = ["check"] + [c for c, part in BLOCK_PARTS.items() if blk.has_part(b, part)]
+        if blk.has_part(b, "layout"):
+            cmds.append("check --source extracted")
+        lines.append(f"  {b:<12} {', '.join(cmds)}")
+    return "\n".join(lines)
+
+
+def usage() -> str:
+    return __doc__ + "\n" + blocks_help() + "\n"
+
+
+def dispatch(argv) -> int:
+    if not argv or argv[0] in ("-h", "--help", "help"):
+        print(usage())
+        return 0 if argv else 2
+    cmd, rest = argv[0], argv[1:]
+    if cmd == "check":
+        from . import check
+        return int(check.main(rest) or 0)
+    if cmd in BLOCK_PARTS:
+        if not rest or rest[0].startswith("-"):
+            print(f"usage: python -m shuntpeak {cmd} BLOCK [options]\n\n{blocks_help()}")
+            return 0 if rest and rest[0] in ("-h", "--help") else 2
+        b = rest[0]
+        if b not in blk.blocks():
+            raise blk.UsageError(f"unknown block {b!r}; blocks: {', '.join(blk.blocks())}")
+        if not blk.has_part(b, BLOCK_PARTS[cmd]):
+            raise blk.UsageError(f"block {b} has no `{cmd}` (no {BLOCK_PARTS[cmd]}.py)")
+        return int(blk.module(b, BLOCK_PARTS[cmd]).main(rest[1:]) or 0)
+    if cmd in VERIFY:
+        mod = importlib.import_module(f"shuntpeak.verify.{VERIFY[cmd]}")
+        return int(mod.main(rest) or 0)
+    raise blk.UsageError(f"unknown command {cmd!r}; commands: check, report, size, "
+                         f"{', '.join(VERIFY)} (python -m shuntpeak --help)")
 
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    if len(argv) < 2 or argv[0] in ("-h", "--help"):
-        print(__doc__)
-        return 0 if argv and argv[0] in ("-h", "--help") else 2
-    cmd, target, rest = argv[0], argv[1], argv[2:]
-    if cmd in BLOCK_COMMANDS:
-        modname = f"shuntpeak.blocks.{target}.{BLOCK_COMMANDS[cmd]}"
-    elif cmd in VERIFY_COMMANDS:
-        modname = f"shuntpeak.verify.{VERIFY_COMMANDS[cmd]}"
-        rest = [target] + rest
-    else:
-        print(f"unknown command {cmd!r}\n{__doc__}", file=sys.stderr)
-        return 2
     try:
-        mod = importlib.import_module(modname)
-    except ModuleNotFoundError as e:
-        if e.name and e.name.startswith("shuntpeak"):
-            print(f"no such block or command: {cmd} {target}", file=sys.stderr)
-            return 2
-        raise
-    try:
-        return int(mod.main(rest) or 0)
-    except PDKError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
+        return dispatch(argv)
+    except ShuntpeakError as e:
+        msg = str(e).strip()
+        first, _, more = msg.partition("\n")
+        print(f"error: {first}", file=sys.stderr)
+        if more and e.exit_code == 1:
+            print(more, file=sys.stderr)
+        return e.exit_code
+    except SystemExit as e:          # argparse: --help (0) and bad options (2)
+        return int(e.code or 0)
 
 
 if __name__ == "__main__":

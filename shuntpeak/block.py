@@ -21,7 +21,7 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import UsageError
+from .errors import UsageError  # noqa: F401  (re-exported)
 
 BLOCKS_PKG = "shuntpeak.blocks"
 

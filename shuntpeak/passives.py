@@ -8,16 +8,22 @@ from __future__ import annotations
 
 import math
 
+from .layout.tech import snap  # noqa: F401  (the kit grid; used by the netlists)
+
 RSH = {"rppd": 260.0, "rsil": 7.0}          # ohm/sq
 RZSPEC = {"rppd": 35e-6, "rsil": 4.5e-6}    # head resistance × width, ohm·m, each end
 DW = {"rppd": 0.006, "rsil": 0.01}           # weff = w + dw (µm)
 CAREA = 1.5e-15    # F/µm²
 CPERIM = 40e-18    # F/µm
-GRID = 0.005       # µm
 
 
-def snap(x: float) -> float:
-    return round(round(x / GRID) * GRID, 4)
+def spirals_for(sizing: dict, widths: dict, d_floor=None) -> dict:
+    """Each inductance of sizing['ind'] as a drawn spiral of the given (w, s) in µm: the
+    smallest footprint meeting the value; d_floor(n, w, s) bounds the inner diameter below
+    (what our generator can draw), None leaves only the kit's minimum."""
+    from .spiral import design
+    return {name: design(name, L, w=widths[name][0], s=widths[name][1], d_floor=d_floor)
+            for name, L in sizing["ind"].items()}
 
 
 def res_geometry(kind: str, R: float, w: float) -> dict:

@@ -25,7 +25,7 @@ Z0 = 50.0
 
 def _deck(template: str, dut: str, dut_name: str, corner: pdk.Corner, iref: float, **kw) -> str:
     return spice.render(template, corner=corner, libs=corner.lib_lines(), dut=dut,
-                        dut_name=dut_name, iref=iref, vdd=kw.pop("vdd", 1.2), **kw)
+                        dut_name=dut_name, iref=iref, vdd=kw.pop("vdd", corner.vdd), **kw)
 
 
 def in_band(f, lo=BAND[0], hi=BAND[1]):
@@ -114,7 +114,7 @@ def measure(dut: str, dut_name: str, corner: pdk.Corner, run_dir: Path, iref: fl
         "nf_flat_db": float(nf.max() - nf.min()),
         "nf_sp_max_db": float(nf_sp_ieee[b].max()),
         "k_min": float(k.min()), "delta_max": float(delta.max()), "mu_min": float(mu.min()),
-        "idd_ma": idd * 1e3, "pdc_mw": idd * 1e3 * 1.2,
+        "idd_ma": idd * 1e3, "pdc_mw": idd * 1e3 * corner.vdd,
         "gd_mean_ps": float(gd[b].mean() * 1e12), "gd_spread_ps": float((gd[b].max() - gd[b].min()) * 1e12),
         "arrays": {"f": f, "S": S, "nf_sp": nf_sp_ieee, "f_nf": fn, "nf": nf, "k": k, "mu": mu,
                    "delta": delta, "gd": gd},
@@ -136,3 +136,32 @@ def touchstone(res: dict, path: Path, name: str = "lna"):
     path.parent.mkdir(parents=True, exist_ok=True)
     net.write_touchstone(str(path.with_suffix("")))
     return path.with_suffix(".s2p")
+
+
+def measure_corners(netlist, corners, opts, post=None) -> dict:
+    """The block-interface `measure` for any LNA-like block (pins in out vdd gnd iref):
+    sp, noise and two-tone benches at each corner (corners in parallel, three ngspice
+    processes each), Touchstone per corner under opts.out; {corner name: {row: value}}.
+
+    post(res) may add block-specific rows from the arrays before they are dropped."""
+    from concurrent.futures import ThreadPoolExecutor
+    import time
+    out = Path(opts.out or spice.BUILD / netlist.subckt / "check").resolve()
+    iref = netlist.sizing["iref"]
+    t0, done = time.time(), []
+
+    def one(c):
+        r = measure(netlist.text, netlist.subckt, c, out / c.name, iref, quick=opts.quick)
+        touchstone(r, out / c.name / f"{netlist.subckt}_{c.name}.s2p", netlist.subckt)
+        if post:
+            post(r)
+        done.append(c.name)
+        if opts.progress:
+            print(f"  [{len(done)}/{len(corners)}] {c.spec:<22} S21 {r['s21_min_db']:6.2f} dB  "
+                  f"NF {r['nf_max_db']:5.2f} dB  S11 {r['s11_max_db']:6.2f} dB  "
+                  f"{r['idd_ma']:5.2f} mA  ({time.time() - t0:.0f} s)", flush=True)
+        return c.name, {k: v for k, v in r.items() if k != "arrays"}
+
+    workers = max(1, opts.n_workers() // 3)
+    with ThreadPoolExecutor(min(workers, len(corners))) as ex:
+        return dict(ex.map(one, corners))

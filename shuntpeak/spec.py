@@ -24,6 +24,7 @@ class Row:
     brief: dict | None = None
     reason: str = ""
     conditions: str = ""
+    typ: float | None = None
 
     def limit_text(self, lim: dict | None) -> str:
         if not lim:
@@ -61,12 +62,26 @@ class Spec:
                 return r
         raise KeyError(rid)
 
+    def extremes(self) -> list:
+        """The recorded worst corners (spec key `extremes`), as pdk.Corner, in order."""
+        from . import pdk
+        out = []
+        for e in self.meta.get("extremes") or []:
+            c = pdk.parse_corner(str(e["corner"]))
+            if c not in out:
+                out.append(c)
+        return out
+
 
 def load(path: Path) -> Spec:
     d = yaml.safe_load(Path(path).read_text())
+    if "rows_from" in d:
+        # a comparison design judged against another block's table (same rows, same reasons)
+        other = yaml.safe_load((Path(path).parent.parent / d["rows_from"] / "spec.yaml").read_text())
+        d["rows"] = other["rows"] + d.get("rows", [])
     rows = [Row(id=r["id"], figure=r["figure"], unit=r.get("unit", ""), limit=r["limit"],
                 brief=r.get("brief"), reason=r.get("reason", ""),
-                conditions=r.get("conditions", "")) for r in d["rows"]]
+                conditions=r.get("conditions", ""), typ=r.get("typ")) for r in d["rows"]]
     ids = [r.id for r in rows]
     if len(set(ids)) != len(ids):
         raise ValueError(f"{path}: duplicate row ids")
@@ -128,8 +143,11 @@ def limits_table_md(spec: Spec) -> str:
     return "\n".join(out)
 
 
-def write_results(spec: Spec, verdicts, out_dir: Path, extra_md: str = "") -> tuple[Path, Path]:
-    """JSON of every verdict and a Markdown datasheet, into out_dir."""
+def write_results(spec: Spec, verdicts, out_dir: Path, extra_md: str = "",
+                  source: str = "schematic") -> tuple[Path, Path]:
+    """JSON of every verdict and a Markdown datasheet of this run into out_dir; then the
+    block's datasheet (build/<block>/<block>_datasheet.md/.json), which puts the latest
+    schematic and extracted runs side by side, is regenerated."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     js = out_dir / f"{spec.block}_results.json"
@@ -137,9 +155,118 @@ def write_results(spec: Spec, verdicts, out_dir: Path, extra_md: str = "") -> tu
         {"corner": v.corner, "id": v.row.id, "figure": v.row.figure, "unit": v.row.unit,
          "value": None if math.isnan(v.value) else v.value, "limit": v.row.limit,
          "brief": v.row.brief, "margin": None if math.isnan(v.margin) else v.margin,
-         "pass": v.passed} for v in verdicts], indent=1))
+         "pass": v.passed, "source": source} for v in verdicts], indent=1))
     md = out_dir / f"{spec.block}_datasheet.md"
-    md.write_text(f"# {spec.block} datasheet (generated from measured results)\n\n"
-                  f"## Limits\n\n{limits_table_md(spec)}\n\n## Measured\n\n{table(verdicts, 'md')}\n\n"
-                  f"{extra_md}\n")
+    md.write_text(f"# {spec.block} — {source} run (generated from measured results)\n\n"
+                  f"## Worst corner per row\n\n{summary_md(verdicts)}\n\n"
+                  f"## Every corner\n\n{table(verdicts, 'md')}\n\n{extra_md}\n")
+    if out_dir.parent.name == source:       # build/<block>/<source>/<run>
+        datasheet(spec, out_dir.parent.parent)
     return js, md
+
+
+def _latest(block_dir: Path, source: str, block: str):
+    """The newest nominal (no planted fault) result file of a source, or None."""
+    runs = [p for p in (block_dir / source).glob(f"nominal_*/{block}_results.json")]
+    return max(runs, key=lambda p: p.stat().st_mtime) if runs else None
+
+
+def datasheet(spec: Spec, block_dir: Path) -> Path | None:
+    """build/<block>/<block>_datasheet.md/.json: limits with the brief's figure, then per row
+    the worst value over the latest schematic and extracted runs side by side, with the
+    difference (extracted − schematic) where both ran at the same corners."""
+    runs = {src: _latest(block_dir, src, spec.block) for src in ("schematic", "extracted")}
+    runs = {k: v for k, v in runs.items() if v}
+    if not runs:
+        return None
+    data = {k: json.loads(v.read_text()) for k, v in runs.items()}
+    rows = []
+    for r in spec.rows:
+        row = {"id": r.id, "figure": r.figure, "unit": r.unit, "brief": r.brief,
+               "limit": r.limit, "typ": r.typ}
+        for src, recs in data.items():
+            rr = [x for x in recs if x["id"] == r.id]
+            corners = sorted({x["corner"] for x in rr})
+            vals = [x for x in rr if x["margin"] is not None]
+            w = min(vals, key=lambda x: x["margin"]) if vals else None
+            row[src] = {"worst": w and w["value"], "corner": w and w["corner"],
+                        "margin": w and w["margin"], "corners": corners,
+                        "passed": all(x["pass"] for x in rr) and bool(rr), "run": str(runs[src])}
+        rows.append(row)
+    (block_dir / f"{spec.block}_datasheet.json").write_text(json.dumps(rows, indent=1))
+    fmt = lambda v: "—" if v is None else f"{v:.4g}"
+    hdr = "| row | brief | limit | " + " | ".join(
+        f"{src}: worst (corner) | margin" for src in data) +         (" | Δ extracted − schematic |" if len(data) == 2 else " |")
+    out = [f"# {spec.block} datasheet (generated from measured results)", "",
+           spec.meta.get("conditions", "").strip(), "",
+           "Worst value of each row over the corners of the latest run of each source "
+           "(runs: " + ", ".join(f"{k} `{v.parent.name}`" for k, v in runs.items()) + ").", "",
+           hdr, "|" + "---|" * (hdr.count("|") - 1)]
+    for row in rows:
+        r = spec.row(row["id"])
+        cells = [r.figure, r.limit_text(r.brief), r.limit_text(r.limit)]
+        for src in data:
+            x = row[src]
+            flag = "" if x["passed"] else " **FAIL**"
+            cells += [f"{fmt(x['worst'])} {r.unit} ({x['corner']}){flag}", fmt(x["margin"])]
+        if len(data) == 2:
+            a, b = row["schematic"], row["extracted"]
+            same = a["corners"] == b["corners"] and a["worst"] is not None and b["worst"] is not None
+            cells.append(f"{b['worst'] - a['worst']:+.3g}" if same else "(different corners)")
+        out.append("| " + " | ".join(cells) + " |")
+    out += ["", "## Limits and reasons", "", limits_table_md(spec), ""]
+    path = block_dir / f"{spec.block}_datasheet.md"
+    path.write_text("\n".join(out))
+    return path
+
+
+def worst_corners(verdicts) -> dict:
+    """{row id: Verdict at the corner of least margin} (a NaN margin counts as the worst)."""
+    out = {}
+    for v in verdicts:
+        cur = out.get(v.row.id)
+        m = -math.inf if math.isnan(v.margin) else v.margin
+        if cur is None or m < (-math.inf if math.isnan(cur.margin) else cur.margin):
+            out[v.row.id] = v
+    return out
+
+
+def extremes(verdicts) -> list:
+    """The corners that bound each row: the corner of least margin, and for a row with both a
+    min and a max limit also the corner at the other end of its range. Returns
+    [{'corner', 'rows', 'evidence'}] merged by corner — the `extremes` record of a spec.yaml."""
+    by_row = {}
+    for v in verdicts:
+        by_row.setdefault(v.row.id, []).append(v)
+    found = {}
+    for rid, vs in by_row.items():
+        w = worst_corners(vs)[rid]
+        picks = [w]
+        ok = [x for x in vs if not math.isnan(x.value)]
+        if {"min", "max"} <= set(w.row.limit) and ok:
+            lo, hi = min(ok, key=lambda x: x.value), max(ok, key=lambda x: x.value)
+            picks.append(hi if abs(w.value - lo.value) < abs(w.value - hi.value) else lo)
+        for x in picks:
+            e = found.setdefault(x.corner, {"corner": x.corner, "rows": [], "evidence": []})
+            if rid not in e["rows"]:
+                e["rows"].append(rid)
+                e["evidence"].append(f"{rid} {x.value:.4g} {x.row.unit} (margin {x.margin:+.3g})".replace("  ", " "))
+    return [dict(e, evidence="; ".join(e["evidence"])) for e in found.values()]
+
+
+def summary_md(verdicts, names: dict | None = None) -> str:
+    """One line per row over all corners: worst value, its corner, margin, passes/corners.
+    names maps corner file names to the command-line form."""
+    names = names or {}
+    by_row = {}
+    for v in verdicts:
+        by_row.setdefault(v.row.id, []).append(v)
+    out = ["| row | brief | limit | worst | at corner | margin | pass |", "|---|---|---|---|---|---|---|"]
+    for rid, vs in by_row.items():
+        w = worst_corners(vs)[rid]
+        r = w.row
+        npass = sum(x.passed for x in vs)
+        out.append(f"| {r.figure} | {r.limit_text(r.brief)} | {r.limit_text(r.limit)} | "
+                   f"{w.value:.4g} {r.unit} | {names.get(w.corner, w.corner)} | {w.margin:+.3g} | "
+                   f"{npass}/{len(vs)} |")
+    return "\n".join(out)

@@ -136,7 +136,7 @@ def ac_bench(netlist: str, run_dir, name: str = "ac", corner=None) -> dict:
         corner.lib_lines(),
         netlist,
         "Xdut in out vdd 0 composite",
-        f"Vdd vdd 0 {VDD}",
+        f"Vdd vdd 0 {corner.vdd:g}",
         f"Vin in 0 dc {VG} ac 1",
         ".control",
         "set num_threads=1",

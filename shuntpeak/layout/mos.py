@@ -31,7 +31,9 @@ def _fmt(x: float) -> str:
 
 def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bool = False,
         gate_both: bool | None = None, bus_w: float | None = None, fault: str | None = None,
-        name: str | None = None) -> Cell:
+        name: str | None = None, taps: bool = True) -> Cell:
+    """taps=False draws no body tie at all (no tap column, no ring, no B pin): the caller
+    ties the body, e.g. with its own guard ring around several devices (RF MOS)."""
     if kind not in ("n", "p"):
         raise LayoutError("kind must be 'n' or 'p'")
     if fault not in FAULTS:
@@ -187,10 +189,14 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
     # latch-up: every diffusion within LU.a (P+ in NWell to ntap) / LU.b (N+ to ptap)
     lu = rule("LU_a") if kind == "p" else rule("LU_b")
     span = dev.w + gap
-    if not guard and span > 2 * lu:
+    if not taps:
+        guard = False
+    if taps and not guard and span > 2 * lu:
         guard = True              # too wide for side taps: a ring keeps LU
         c.info["guard_forced_by_LU"] = True
-    if not guard:
+    if not taps:
+        taps = []
+    elif not guard:
         y0, y1 = dev.y0, max(dev.y1, dev.y0 + tap_len_min)
         t = Rect(dev.x0 - gap - tw, y0, dev.x0 - gap, y1)
         tap(c, t, tkind, net="B")

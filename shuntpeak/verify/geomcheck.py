@@ -27,7 +27,6 @@ here). Anything beyond fails with a non-zero exit.
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -35,7 +34,11 @@ from pathlib import Path
 TOL_WS = 0.010      # µm
 TOL_D = 0.020       # µm
 
-L_IND, L_TM2, L_TM1, L_TV2 = (27, 0), (134, 0), (126, 0), (133, 0)
+from ..layout.tech import layer
+from .cdl import parse_netlist
+
+# layer numbers from the kit's DRC deck (shuntpeak.layout.tech), none typed here
+L_IND, L_TM2, L_TM1, L_TV2 = (layer(n) for n in ("IND", "TopMetal2", "TopMetal1", "TopVia2"))
 
 
 @dataclass
@@ -140,31 +143,13 @@ def measure(gds: Path) -> dict:
     return out
 
 
-_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
-
-
-def _um(v: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([unmp]?)", v.strip().lower())
-    if not m:
-        raise ValueError(f"cannot read length {v!r}")
-    return float(m.group(1)) * _SCALE[m.group(2)]
-
-
 def models_from_cdl(text: str) -> dict:
-    """{subckt: [(inst, {n, w, s, d})]} of every `inductor` line in a CDL."""
-    out, cur = {}, None
-    for ln in text.splitlines():
-        tok = ln.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].upper() == ".SUBCKT":
-            cur = out.setdefault(tok[1], [])
-        elif tok[0].upper().startswith(".ENDS"):
-            cur = None
-        elif cur is not None and tok[0][0] in "Ll" and len(tok) >= 5 and tok[4].lower() == "inductor":
-            p = dict(t.split("=", 1) for t in tok[5:] if "=" in t)
-            cur.append((tok[0], {"n": int(float(p["nr_r"])), "w": _um(p["w"]), "s": _um(p["s"]),
-                                 "d": _um(p["d"])}))
+    """{subckt: [(inst, {n, w, s, d})]} of every `inductor` line in a CDL (µm)."""
+    out = {}
+    for sub, d in parse_netlist(text).items():
+        out[sub] = [(name, {"n": int(p["nr_r"]), "w": round(p["w"] * 1e6, 6),
+                            "s": round(p["s"] * 1e6, 6), "d": round(p["d"] * 1e6, 6)})
+                    for model, p, _, name in d["devices"] if model.lower() == "inductor"]
     return out
 
 

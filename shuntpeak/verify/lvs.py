@@ -19,6 +19,7 @@ from pathlib import Path
 
 from .. import pdk
 from ..spice import BUILD
+from .cdl import parse_netlist
 
 KLAYOUT_PY = "/opt/eda/bin/python"
 
@@ -36,54 +37,6 @@ class LvsResult:
         return "\n".join([head] + [f"  {d}" for d in self.differences])
 
 
-def _spice_lines(text: str):
-    out, cur = [], None
-    for ln in text.splitlines():
-        s = ln.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and cur is not None:
-            cur += " " + s[1:]
-            continue
-        if cur is not None:
-            out.append(cur)
-        cur = s
-    if cur is not None:
-        out.append(cur)
-    return out
-
-
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1}
-
-
-def _num(v: str) -> float | None:
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk]?)", v.strip().lower())
-    if not m:
-        return None
-    try:
-        return float(m.group(1)) * _SCALE[m.group(2)]
-    except ValueError:
-        return None
-
-
-def parse_netlist(text: str) -> dict:
-    """{subckt: {'ports': [...], 'devices': [(model, {param: value})]}} of a SPICE/CDL text."""
-    subs, cur = {}, None
-    for ln in _spice_lines(text):
-        tok = ln.split()
-        kw = tok[0].upper()
-        if kw == ".SUBCKT":
-            cur = subs.setdefault(tok[1], {"ports": tok[2:], "devices": []})
-        elif kw.startswith(".ENDS"):
-            cur = None
-        elif cur is not None and kw[0] in "MRCLQDX":
-            params = {k.lower(): _num(v) for k, v in
-                      (t.split("=", 1) for t in tok if "=" in t)}
-            plain = [t for t in tok[1:] if "=" not in t]
-            cur["devices"].append((plain[-1], params))
-    return subs
-
-
 def compare(sch: dict, lay: dict, top: str) -> list[str]:
     """What differs between the schematic (CDL) and extracted netlists of subckt top."""
     diffs = []
@@ -92,7 +45,7 @@ def compare(sch: dict, lay: dict, top: str) -> list[str]:
         return [f"subcircuit {top} missing from the {'CDL' if s is None else 'layout'}"]
     if sorted(s["ports"]) != sorted(l["ports"]):
         diffs.append(f"ports: CDL {sorted(s['ports'])} vs layout {sorted(l['ports'])}")
-    cs, cl = Counter(m for m, _ in s["devices"]), Counter(m for m, _ in l["devices"])
+    cs, cl = Counter(d[0] for d in s["devices"]), Counter(d[0] for d in l["devices"])
     for m in sorted(set(cs) | set(cl)):
         if cs[m] != cl[m]:
             diffs.append(f"devices {m}: CDL {cs[m]} vs layout {cl[m]}")
@@ -103,8 +56,8 @@ def compare(sch: dict, lay: dict, top: str) -> list[str]:
                     "L", round((p.get("l") or 0) * 1e6, 4))
         return tuple((k, round(v * 1e6, 4)) for k, v in sorted(p.items())
                      if k in ("w", "l") and v is not None)
-    ss = Counter((m, size(m, p)) for m, p in s["devices"])
-    ls = Counter((m, size(m, p)) for m, p in l["devices"])
+    ss = Counter((d[0], size(d[0], d[1])) for d in s["devices"])
+    ls = Counter((d[0], size(d[0], d[1])) for d in l["devices"])
     for k in sorted(set(ss) - set(ls), key=str):
         diffs.append(f"size only in CDL: {k[0]} {k[1]}")
     for k in sorted(set(ls) - set(ss), key=str):

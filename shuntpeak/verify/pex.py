@@ -36,10 +36,12 @@ from pathlib import Path
 from .. import pdk
 from ..spice import BUILD
 from ..errors import CheckFailed
+from ..layout.tech import layer
 from . import geomcheck
+from .cdl import spice_lines
 
 PEX_DIR = BUILD / "pex"
-L_IND = (27, 0)
+L_IND = layer("IND")
 
 
 class PexError(CheckFailed):
@@ -154,21 +156,10 @@ def run_kpex(gds: Path, top: str, run_dir: Path) -> Path:
     return found[0]
 
 
-def _lines(text):
-    """SPICE lines with continuations joined."""
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln.rstrip())
-    return out
-
-
 def spiral_calls(cdl_text: str, top: str, spiral_cells: list) -> list:
     """[(inst, la, lb, sub, subckt)] of the spiral subcircuit calls in the top cell's CDL."""
     calls, cur = [], None
-    for ln in _lines(cdl_text):
+    for ln in spice_lines(cdl_text):
         tok = ln.split()
         if not tok:
             continue
@@ -188,7 +179,7 @@ def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
            ports: list | None = None) -> tuple[str, dict]:
     """Add the spiral models to the Magic netlist (ports put in the cell's CDL order);
     count its elements."""
-    lines = _lines(magic_spice)
+    lines = spice_lines(magic_spice)
     try:
         i_sub = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} "))
         i_end = next(i for i in range(i_sub, len(lines)) if lines[i].lower().startswith(".ends"))

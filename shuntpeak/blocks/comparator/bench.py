@@ -32,25 +32,29 @@ def sizing(path: Path | None = None) -> dict:
     return yaml.safe_load(Path(path or HERE / "sizing.yaml").read_text())
 
 
-def core(nomm: bool = False, fault_scale: dict | None = None, sz: dict | None = None) -> str:
+def core(fault_scale: dict | None = None, sz: dict | None = None) -> str:
+    """The subcircuit text (netlist.build() is the interface; this renders it)."""
     return spice.render("blocks/comparator/comparator.spice.j2", sz=sz or sizing(),
-                        nomm=nomm, fault_scale=fault_scale or {})
+                        fault_scale=fault_scale or {})
 
 
-def header(corner: pdk.Corner, seed: int | None = None, nomm: bool = False,
-           fault_scale: dict | None = None, sz: dict | None = None, title: str = "comparator") -> str:
+def header(corner: pdk.Corner, dut_text: str | None = None, seed: int | None = None,
+           title: str = "comparator") -> str:
+    """Models of the corner, the DUT's netlist text (schematic or extracted; default the
+    schematic) and the supply. Nominal decks use a corner without mismatch (the kit's
+    mos_<c> sections hold no mismatch draws); Monte Carlo decks a mismatch corner and a seed."""
     lines = [f"* {title} at {corner.name}" + (f" seed {seed}" if seed is not None else ""),
              corner.lib_lines()]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines.append(core(nomm, fault_scale, sz))
-    lines.append(f"Vdd vdd 0 {VDD}")
+    lines.append(dut_text or core())
+    lines.append(f"Vdd vdd 0 {corner.vdd:g}")
     return "\n".join(lines) + "\n"
 
 
-def clock(t0: float = 0.5e-9) -> str:
+def clock(t0: float = 0.5e-9, vdd: float = VDD) -> str:
     """Clock low (reset) until t0, then a 50 % square wave at FCLK."""
-    return (f"Vclk clk 0 pulse(0 {VDD} {spice.fmt(t0 - TR / 2)} {spice.fmt(TR)} {spice.fmt(TR)} "
+    return (f"Vclk clk 0 pulse(0 {vdd:g} {spice.fmt(t0 - TR / 2)} {spice.fmt(TR)} {spice.fmt(TR)} "
             f"{spice.fmt(TCLK / 2 - TR)} {spice.fmt(TCLK)})\n")
 
 
@@ -71,21 +75,21 @@ def _sign_list(vals) -> str:
 
 
 # ---------------------------------------------------------------- decision time
-def decision_deck(corner: pdk.Corner, vod: float, fault_scale=None, center: float = 0.0) -> str:
+def decision_deck(corner: pdk.Corner, vod: float, dut_text=None, center: float = 0.0) -> str:
     """q starts at 0 (the opposite decision, set by .ic after a clean reset); the input is
     center + vod; the time from the first clock edge (50 %) to q crossing VDD/2 is the decision
     time. The overdrive is taken about `center` (the systematic offset). A decision that has
     not reached q 0.55 ns after the edge reads NaN."""
-    return (header(corner, nomm=True, fault_scale=fault_scale, title="decision time")
-            + clock()
+    return (header(corner, dut_text, title="decision time")
+            + clock(vdd=corner.vdd)
             + ideal_inputs(f"Vd vd 0 dc {spice.fmt(center + vod)}")
-            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+            + dut() + f""".ic v(q)=0 v(qb)={corner.vdd:g}
 .control
 set num_threads=1
 tran 1p 1.05n
-meas tran tclk when v(clk)={VDD / 2} rise=1
-meas tran tq when v(q)={VDD / 2} rise=1
-meas tran tqb when v(qb)={VDD / 2} fall=1
+meas tran tclk when v(clk)={corner.vdd / 2:g} rise=1
+meas tran tq when v(q)={corner.vdd / 2:g} rise=1
+meas tran tqb when v(qb)={corner.vdd / 2:g} fall=1
 let tdec = tq - tclk
 let tdecb = tqb - tclk
 print tdec tdecb
@@ -109,7 +113,7 @@ while n < {steps}
   alter {src} dc = $&mid
   tran 2p {tstop}
   meas tran dq find v(q) at={tmeas}
-  if dq > {VDD / 2}
+  if dq > {corner.vdd / 2:g}
     let hi = mid
   else
     let lo = mid
@@ -124,27 +128,27 @@ let {result} = (lo + hi) / 2
 """
 
 
-def offset_deck(corner: pdk.Corner, seed: int | None, nomm: bool, fault_scale=None,
+def offset_deck(corner: pdk.Corner, seed: int | None, dut_text=None,
                 span: float = 0.04, steps: int = 14) -> str:
     """One clock cycle per trial, bisection on the DC differential input: after `steps`
     trials the decision threshold is bracketed to 2*span/2**steps. The mismatch draws are
     made once when the deck is read (seeded), so every trial sees the same devices."""
-    return (header(corner, seed=seed, nomm=nomm, fault_scale=fault_scale, title="offset")
-            + clock() + ideal_inputs("Vd vd 0 dc 0") + dut() + f".ic v(q)=0 v(qb)={VDD}\n"
+    return (header(corner, dut_text, seed=seed, title="offset")
+            + clock(vdd=corner.vdd) + ideal_inputs("Vd vd 0 dc 0") + dut() + f".ic v(q)=0 v(qb)={corner.vdd:g}\n"
             + bisect_control("vd", "0.98n", "0.97n", span, steps, "vos", "print vos lo hi"))
 
 
 # ---------------------------------------------------------------- kickback
-def kickback_deck(corner: pdk.Corner, vd: float, wave: Path | None = None, fault_scale=None) -> str:
+def kickback_deck(corner: pdk.Corner, vd: float, wave: Path | None = None, dut_text=None) -> str:
     """Each input is the integrator's output node: C_INT to ground, driven through R_OUT from
     an ideal source at VCM ± vd/2. The disturbance of v(inp,inn) and of the common mode
     ((inp+inn)/2) is taken from the last instant before the clock edge over one full period."""
     wr = f"wrdata {wave} v(inp) v(inn) v(clk) v(q) v(qb)\n" if wave else ""
-    return (header(corner, nomm=True, fault_scale=fault_scale, title="kickback") + clock()
+    return (header(corner, dut_text, title="kickback") + clock(vdd=corner.vdd)
             + f"Vsp srcp 0 dc {spice.fmt(VCM + vd / 2)}\nVsn srcn 0 dc {spice.fmt(VCM - vd / 2)}\n"
             + f"Rop srcp inp {spice.fmt(R_OUT)}\nRon srcn inn {spice.fmt(R_OUT)}\n"
             + f"Cip inp 0 {spice.fmt(C_INT)}\nCin inn 0 {spice.fmt(C_INT)}\n"
-            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+            + dut() + f""".ic v(q)=0 v(qb)={corner.vdd:g}
 .control
 set num_threads=1
 tran 1p 1.5n
@@ -165,19 +169,19 @@ print kdiff kcm kleft
 
 
 # ---------------------------------------------------------------- energy per decision
-def energy_deck(corner: pdk.Corner, vod: float = 10e-3, ncyc: int = 8, fault_scale=None) -> str:
+def energy_deck(corner: pdk.Corner, vod: float = 10e-3, ncyc: int = 8, dut_text=None) -> str:
     """The input alternates ±vod every cycle (q toggles each decision: the costliest case).
     Energy per decision = VDD × supply charge over ncyc periods / ncyc."""
     t0 = 1.05e-9
-    return (header(corner, nomm=True, fault_scale=fault_scale, title="energy") + clock()
+    return (header(corner, dut_text, title="energy") + clock(vdd=corner.vdd)
             + ideal_inputs(f"Vd vd 0 pulse({spice.fmt(-vod)} {spice.fmt(vod)} {spice.fmt(t0)} 20p 20p "
                            f"{spice.fmt(TCLK - 20e-12)} {spice.fmt(2 * TCLK)})")
-            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+            + dut() + f""".ic v(q)=0 v(qb)={corner.vdd:g}
 .control
 set num_threads=1
 tran 2p {spice.fmt(1e-9 + (ncyc + 1) * TCLK)}
 meas tran qdd integ i(vdd) from=1n to={spice.fmt(1e-9 + ncyc * TCLK)}
-let edec = -qdd * {VDD} / {ncyc}
+let edec = -qdd * {corner.vdd:g} / {ncyc}
 print edec
 .endc
 .end
@@ -193,7 +197,7 @@ def noise_deck(corner: pdk.Corner, vdrain: float, out: Path) -> str:
     nm = lambda key, d, g, s: (lambda p: f"X{key}{d} {d} {g} {s} 0 sg13_lv_nmos w={p['w']}u "
                                          f"l={p['l']}u ng={p['ng']}\n")(sz["devices"][key])
     return (f"* input stage noise at {corner.name}\n{corner.lib_lines()}\n"
-            f"Vclk clk 0 {VDD}\n" + ideal_inputs("Vd vd 0 dc 0 ac 1")
+            f"Vclk clk 0 {corner.vdd:g}\n" + ideal_inputs("Vd vd 0 dc 0 ac 1")
             + nm("tail", "tail", "clk", "0") + nm("inpair", "dip", "inp", "tail")
             + nm("inpair", "din", "inn", "tail")
             + f"Vdp dip 0 {vdrain}\nVdn din 0 {vdrain}\n"
@@ -210,15 +214,15 @@ wrdata {out} inoise_spectrum
 
 
 def scurve_deck(corner: pdk.Corner, vd: float, sigma_src: float, nt: float, ncyc: int,
-                seed: int, out: Path, fault_scale=None) -> str:
+                seed: int, out: Path, dut_text=None) -> str:
     """Many decisions at a static differential input vd with a white noise source (sampled
     Gaussian, step nt, σ = sigma_src) in series with inp; q is written for post-processing."""
     tstop = 0.5e-9 + ncyc * TCLK
-    return (header(corner, seed=seed, nomm=True, fault_scale=fault_scale, title="noise S-curve") + clock()
+    return (header(corner, dut_text, seed=seed, title="noise S-curve") + clock(vdd=corner.vdd)
             + f"Vd vd 0 dc {spice.fmt(vd)}\n"
             + f"Ep inpx 0 vol='{VCM} + 0.5*v(vd)'\nEn inn 0 vol='{VCM} - 0.5*v(vd)'\n"
             + f"Vnoise inp inpx dc 0 trrandom(2 {spice.fmt(nt)} 0 {spice.fmt(sigma_src)} 0)\n"
-            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+            + dut() + f""".ic v(q)=0 v(qb)={corner.vdd:g}
 .control
 set num_threads=1
 tran {spice.fmt(nt)} {spice.fmt(tstop)} 0 {spice.fmt(nt)}
@@ -233,14 +237,14 @@ def vtp_deck(corner: pdk.Corner, out: Path) -> str:
     """|VTP| of the latch PMOS by the constant-current rule (I = 100 nA · W/L, |VDS| = VDD/2)."""
     p = sizing()["devices"]["latp"]
     return (f"* vtp at {corner.name}\n{corner.lib_lines()}\n"
-            f"Vs s 0 {VDD}\nVg g 0 0\nVd d 0 {VDD / 2}\n"
+            f"Vs s 0 {corner.vdd:g}\nVg g 0 0\nVd d 0 {corner.vdd / 2:g}\n"
             f"X1 d g s s sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}\n" + f"""
 .control
 set num_threads=1
-dc Vg {VDD} 0 -2m
+dc Vg {corner.vdd:g} 0 -2m
 let id = abs(i(Vd))
 meas dc vgx when id={100e-9 * p['w'] / p['l']:.6g}
-let vtp = {VDD} - vgx
+let vtp = {corner.vdd:g} - vgx
 print vtp
 .endc
 .end
@@ -250,14 +254,14 @@ print vtp
 def tint_deck(corner: pdk.Corner, vtp: float) -> str:
     """Integration window of the amplification phase at zero input: from the clock edge (50 %)
     until the output common mode (outp+outn)/2 has fallen by |VTP| (regeneration takes over)."""
-    return (header(corner, nomm=True, title="integration window") + clock()
-            + ideal_inputs("Vd vd 0 dc 0") + dut() + f""".ic v(q)=0 v(qb)={VDD}
+    return (header(corner, title="integration window") + clock(vdd=corner.vdd)
+            + ideal_inputs("Vd vd 0 dc 0") + dut() + f""".ic v(q)=0 v(qb)={corner.vdd:g}
 .control
 set num_threads=1
 tran 1p 1n
 let ocm = (v(outp) + v(outn)) / 2
-meas tran tc when v(clk)={VDD / 2} rise=1
-meas tran te when ocm={spice.fmt(VDD - vtp)} fall=1
+meas tran tc when v(clk)={corner.vdd / 2:g} rise=1
+meas tran te when ocm={spice.fmt(corner.vdd - vtp)} fall=1
 let tint = te - tc
 print tint
 .endc
@@ -266,18 +270,18 @@ print tint
 
 
 def window_deck(corner: pdk.Corner, v0: float, t_on: float, width: float,
-                span: float = 0.2, steps: int = 12, fault_scale=None) -> str:
+                span: float = 0.2, steps: int = 12, dut_text=None) -> str:
     """Weighting function of the comparator at one instant: a DC input v0 (above threshold)
     plus a pulse of amplitude -a over [t_on, t_on + width] after the clock edge; bisection on
     a finds the pulse that cancels v0. Linear time-varying view: w(t_on)·width = v0_eff / a."""
     t_edge = 0.5e-9
-    return (header(corner, nomm=True, fault_scale=fault_scale, title="weighting function") + clock()
+    return (header(corner, dut_text, title="weighting function") + clock(vdd=corner.vdd)
             + "Vd vd 0 dc 0\nVamp amp 0 dc 0\n"
             + f"Vpls pls 0 pwl(0 0 {spice.fmt(t_edge + t_on)} 0 {spice.fmt(t_edge + t_on + 1e-12)} 1 "
               f"{spice.fmt(t_edge + t_on + width)} 1 {spice.fmt(t_edge + t_on + width + 1e-12)} 0)\n"
             + f"Ep inp 0 vol='{VCM} + 0.5*(v(vd) - v(amp)*v(pls))'\n"
             + f"En inn 0 vol='{VCM} - 0.5*(v(vd) - v(amp)*v(pls))'\n"
-            + dut() + f""".ic v(q)=0 v(qb)={VDD}
+            + dut() + f""".ic v(q)=0 v(qb)={corner.vdd:g}
 .control
 set num_threads=1
 alter vd dc = {spice.fmt(v0)}
@@ -289,7 +293,7 @@ while n < {steps}
   alter vamp dc = $&mid
   tran 1p 0.98n 0 2p
   meas tran dq find v(q) at=0.97n
-  if dq > {VDD / 2}
+  if dq > {corner.vdd / 2:g}
     let lo = mid
   else
     let hi = mid
@@ -304,15 +308,15 @@ print acancel
 """)
 
 
-def memory_deck(corner: pdk.Corner, prev: float, fault_scale=None, span: float = 0.004,
-                steps: int = 14, sz: dict | None = None) -> str:
+def memory_deck(corner: pdk.Corner, prev: float, dut_text=None, span: float = 0.004,
+                steps: int = 14) -> str:
     """Threshold of the second decision after a first decision at input `prev` (e.g. ±50 mV),
     by bisection; the difference between prev = +50 mV and -50 mV is the decision memory."""
-    return (header(corner, nomm=True, fault_scale=fault_scale, sz=sz, title="memory") + clock()
+    return (header(corner, dut_text, title="memory") + clock(vdd=corner.vdd)
             + "Vt vt 0 dc 0\n"
             + f"Vpv pv 0 pwl(0 {spice.fmt(prev)} 1.05n {spice.fmt(prev)} 1.07n 0)\n"
             + "Vps ps 0 pwl(0 0 1.05n 0 1.07n 1)\n"
             + f"Ep inp 0 vol='{VCM} + 0.5*(v(pv) + v(vt)*v(ps))'\n"
             + f"En inn 0 vol='{VCM} - 0.5*(v(pv) + v(vt)*v(ps))'\n"
-            + dut() + f".ic v(q)=0 v(qb)={VDD}\n"
+            + dut() + f".ic v(q)=0 v(qb)={corner.vdd:g}\n"
             + bisect_control("vt", "1.98n", "1.97n", span, steps, "vth", "print vth"))

@@ -6,7 +6,7 @@
 *   q/qb hold the decision from one evaluation to the next (full clock period).
 {% macro dev(name, d, g, s, b, key, extra='') -%}
 {% set p = sz.devices[key] -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ 'nmos' if p.type == 'n' else 'pmos' }} w={{ (p.w * (fault_scale[name] if name in fault_scale else 1.0)) | sp }}u l={{ p.l | sp }}u ng={{ p.ng }}{{ ' mm_ok=0' if nomm else '' }}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ 'nmos' if p.type == 'n' else 'pmos' }} w={{ (p.w * (fault_scale[name] if name in fault_scale else 1.0)) | sp }}u l={{ p.l | sp }}u ng={{ p.ng }}
 {%- endmacro %}
 .subckt sacomp inp inn clk q qb outp outn vdd vss
 * tail switch and input pair

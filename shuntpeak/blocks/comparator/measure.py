@@ -17,7 +17,6 @@ from . import bench as b
 
 OVERDRIVES = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3]
 KICK_VD = [1e-3, 10e-3, 100e-3]
-FAULTS = {"none": None, "latch": {b.LATCH_NFET: 1.4}}
 
 
 @dataclass
@@ -31,26 +30,33 @@ class Plan:
     pvt: bool = True
     fault: str = "none"
     workers: int | None = None
+    dut_text: str | None = None      # the netlist under test (schematic or extracted)
+    progress: bool = False
 
     @classmethod
-    def make(cls, corners, quick=False, long=False, fault="none", workers=None):
+    def make(cls, corners, quick=False, long=False, fault="none", workers=None, dut_text=None,
+             seeds=None, progress=False):
         if long:
-            return cls(corners, list(range(1, 61)), 11, 500, 20e-12, True, fault, workers)
-        if quick:
-            return cls(corners, list(range(1, 11)), 7, 150, 20e-12, False, fault, workers)
-        return cls(corners, list(range(1, 31)), 11, 300, 20e-12, True, fault, workers)
+            p = cls(corners, list(range(1, 61)), 11, 500, 20e-12, True, fault, workers)
+        elif quick:
+            p = cls(corners, list(range(1, 11)), 7, 150, 20e-12, False, fault, workers)
+        else:
+            p = cls(corners, list(range(1, 31)), 11, 300, 20e-12, True, fault, workers)
+        if seeds is not None:
+            p.seeds = list(seeds)
+        p.dut_text, p.progress = dut_text, progress
+        return p
 
 
-def _mm(c: pdk.Corner) -> pdk.Corner:
-    return pdk.Corner(c.mos, c.res, c.cap, c.temp, mismatch=True)
-
-
-def _run(jobs, workers):
+def _run(jobs, workers, label="", progress=False):
     """Run decks in parallel; a failed deck leaves its log, and its missing measurements
     become NaN (so the row fails) instead of stopping the whole check."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
     workers = workers or len(os.sched_getaffinity(0)) or 1
+
+    done = [0]
+    step = max(1, len(jobs) // 10)
 
     def one(j):
         try:
@@ -58,6 +64,10 @@ def _run(jobs, workers):
             return None
         except spice.SimError as e:
             return str(e)
+        finally:
+            done[0] += 1
+            if progress and (done[0] % step == 0 or done[0] == len(jobs)):
+                print(f"  {label}: {done[0]}/{len(jobs)} decks ({time.time() - t0:.0f} s)", flush=True)
     with ThreadPoolExecutor(workers) as ex:
         errs = [e for e in ex.map(one, jobs) if e]
     _run.errors.extend(errs)
@@ -119,9 +129,18 @@ def probit_hyst_fit(x, prev, cur):
     return mu, h, sig, sig / math.sqrt(d2) if d2 > 0 else float("nan")
 
 
-def measure(plan: Plan, out: Path | None = None) -> dict:
+def measure(netlist, corners, opts) -> dict:
+    """The block interface: every bench on `netlist` at `corners`; {corner: {row: value}}.
+    The full record (per-seed offsets, S-curve, t_dec over MOS × T) is in opts.out/measured.json."""
+    plan = Plan.make(corners, quick=opts.quick and not opts.long, long=opts.long,
+                     fault=opts.fault or "none", workers=opts.workers, dut_text=netlist.text,
+                     seeds=opts.seeds, progress=opts.progress)
+    return run_plan(plan, opts.out)["rows"]
+
+
+def run_plan(plan: Plan, out: Path | None = None) -> dict:
     """Returns {'rows': {corner: {row: value}}, 'extra': {...}, 'times': {...}}."""
-    fs = FAULTS[plan.fault]
+    fs = plan.dut_text
     root = Path(out or b.BUILD / ("run_" + plan.fault))
     times = {}
     res = {c.name: {} for c in plan.corners}
@@ -132,22 +151,22 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
     jobs, post = [], []
     for c in plan.corners:
         d = root / c.name
-        jobs.append((b.offset_deck(c, None, True, fs), d / "vos_sys", "vos"))
+        jobs.append((b.offset_deck(c, None, fs), d / "vos_sys", "vos"))
         for s in plan.seeds:
-            jobs.append((b.offset_deck(_mm(c), s, False, fs), d / "mc" / f"seed{s}", "vos"))
+            jobs.append((b.offset_deck(c.with_mismatch(), s, fs), d / "mc" / f"seed{s}", "vos"))
         for vd in KICK_VD:
             jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None, fs),
                          d / f"kick_{vd:g}", "kick"))
-        jobs.append((b.energy_deck(c, fault_scale=fs), d / "energy", "energy"))
+        jobs.append((b.energy_deck(c, dut_text=fs), d / "energy", "energy"))
         for pv in (-50e-3, 50e-3):
             jobs.append((b.memory_deck(c, pv, fs), d / f"mem_{pv:+g}", "mem"))
-        jobs.append((b.noise_deck(c, b.VDD - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
+        jobs.append((b.noise_deck(c, c.vdd - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
     if plan.pvt:
         for m in pdk.MOS_CORNERS:
             for t in pdk.TEMPS:
                 c = pdk.Corner(m, "typ", "typ", t)
                 jobs.append((b.decision_deck(c, 10e-3, fs), root / "pvt" / c.name, "tdec"))
-    times["phase1_s"] = _run(jobs, plan.workers)
+    times["phase1_s"] = _run(jobs, plan.workers, "phase 1 (offset MC, kickback, energy, memory, noise)", plan.progress)
     times["phase1_jobs"] = len(jobs)
 
     for c in plan.corners:
@@ -192,12 +211,12 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
         d = root / c.name
         v0 = res[c.name]["offset_sys"] * 1e-3 + 2e-3
         for i, tw in enumerate(wts):
-            jobs.append((b.window_deck(c, v0, tw, plan.window_step, fault_scale=fs), d / "win" / f"w{i}", "win"))
+            jobs.append((b.window_deck(c, v0, tw, plan.window_step, dut_text=fs), d / "win" / f"w{i}", "win"))
         vs = res[c.name]["offset_sys"] * 1e-3
         jobs.append((b.decision_deck(c, 10e-3, fs, vs), d / "tdec", "tdec"))
         for vod in OVERDRIVES:
             jobs.append((b.decision_deck(c, vod, fs, vs), d / "vod" / f"{vod:g}", "tdec"))
-    times["phase2a_s"] = _run(jobs, plan.workers)
+    times["phase2a_s"] = _run(jobs, plan.workers, "phase 2a (weighting function, decision time)", plan.progress)
     for c in plan.corners:
         d, r, x = root / c.name, res[c.name], extra[c.name]
         r["t_dec"] = _meas(d / "tdec" / "tdec.log", "tdec") * 1e12
@@ -241,7 +260,7 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
         for i, v in enumerate(lv):
             jobs.append((b.scurve_deck(c, float(v), x["sc_src_sigma_mV"] * 1e-3, nt, plan.scurve_cycles,
                                        1000 + i, d / "sc" / f"l{i}" / "q.txt", fs), d / "sc" / f"l{i}", "sc"))
-    times["phase2b_s"] = _run(jobs, plan.workers)
+    times["phase2b_s"] = _run(jobs, plan.workers, "phase 2b (noise S-curve)", plan.progress)
     for c in plan.corners:
         d, x = root / c.name, extra[c.name]
         ks, ns, X, P, C = [], [], [], [], []
@@ -252,7 +271,7 @@ def measure(plan: Plan, out: Path | None = None) -> dict:
                 ks.append(0); ns.append(0)
                 continue
             ts = 0.5e-9 + np.arange(0, plan.scurve_cycles) * b.TCLK + 0.45e-9
-            dec = (np.interp(ts, a[:, 0], a[:, 1]) > b.VDD / 2).astype(int)
+            dec = (np.interp(ts, a[:, 0], a[:, 1]) > c.vdd / 2).astype(int)
             prev = np.concatenate([[0], dec[:-1]])     # q starts at 0 (.ic)
             ks.append(int(dec[1:].sum())); ns.append(len(dec) - 1)
             X += [x["sc_vd_mV"][i]] * (len(dec) - 1); P += list(prev[1:]); C += list(dec[1:])

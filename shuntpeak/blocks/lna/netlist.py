@@ -8,14 +8,14 @@ from __future__ import annotations
 
 import copy
 from functools import lru_cache
-from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from ... import spice
+from ... import passives, spice
+from ...block import Netlist
+from ...errors import UsageError
 from ...passives import cap_geometry, res_geometry, snap
-from ...spiral import design
 
 HERE = Path(__file__).parent
 SIZING = HERE / "sizing.yaml"
@@ -29,6 +29,8 @@ RES_KIND = {"Rd1": ("rppd", 4.0), "Rb3": ("rppd", 0.5), "Rd2": ("rppd", 2.0), "R
 SPIRAL_WS = {"Lg": (5.0, 2.1), "Lds": (5.0, 2.1), "L1": (4.0, 2.1), "L2": (4.0, 2.1),
              "L3": (4.0, 2.1), "L4": (4.0, 2.1)}
 
+PORTS = ["in", "out", "vdd", "gnd", "iref"]
+
 # Planted faults (issue 2): each changes the drawn circuit, never a flag the check reads.
 FAULTS = {
     "m1_half_width": lambda s: s["mos"]["M1"].update(w=s["mos"]["M1"]["w"] / 2),
@@ -40,14 +42,6 @@ def load_sizing(path: Path = SIZING) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
-@dataclass
-class Netlist:
-    text: str
-    spirals: dict
-    sizing: dict
-    geometry: dict
-
-
 @lru_cache(maxsize=None)
 def drawable_d(n: int, w: float, s: float) -> float:
     """Smallest inner diameter our spiral generator can draw (crossover room)."""
@@ -57,18 +51,14 @@ def drawable_d(n: int, w: float, s: float) -> float:
 
 def spirals_for(sizing: dict) -> dict:
     """Each inductance as a drawable spiral: the smallest footprint our generator can lay out."""
-    out = {}
-    for name, Lval in sizing["ind"].items():
-        w, s = SPIRAL_WS[name]
-        out[name] = design(name, Lval, w=w, s=s, d_floor=drawable_d)
-    return out
+    return passives.spirals_for(sizing, SPIRAL_WS, d_floor=drawable_d)
 
 
 def build(sizing: dict | None = None, fault: str | None = None, rfmode: bool = True) -> Netlist:
     s = copy.deepcopy(sizing or load_sizing())
     if fault:
         if fault not in FAULTS:
-            raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
+            raise UsageError(f"unknown fault {fault!r} for lna; known: {', '.join(FAULTS)}")
         FAULTS[fault](s)
     spir = spirals_for(s)
     res = {k: res_geometry(RES_KIND[k][0], v, RES_KIND[k][1]) for k, v in s["res"].items()}
@@ -78,4 +68,4 @@ def build(sizing: dict | None = None, fault: str | None = None, rfmode: bool = T
     text = spice.render("blocks/lna/lna.cir.j2", sizing_file="shuntpeak/blocks/lna/sizing.yaml",
                         spirals=list(spir.values()), m=mos, r=res, c=cap, L=spir,
                         rf=" rfmode=1" if rfmode else "")
-    return Netlist(text, spir, s, {"mos": mos, "res": res, "cap": cap})
+    return Netlist(text, "lna", PORTS, s, spir, {"mos": mos, "res": res, "cap": cap})

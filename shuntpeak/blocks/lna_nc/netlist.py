@@ -9,14 +9,14 @@ rfmode gate resistance (per instance) scales as it will in a multi-finger layout
 from __future__ import annotations
 
 import copy
-from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
-from ... import spice
+from ... import passives, spice
+from ...block import Netlist
+from ...errors import UsageError
 from ...passives import cap_geometry, res_geometry
-from ...spiral import design
 
 HERE = Path(__file__).parent
 SIZING = HERE / "sizing.yaml"
@@ -36,24 +36,23 @@ def load_sizing(path: Path = SIZING) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
-@dataclass
-class Netlist:
-    text: str
-    spirals: dict
-    sizing: dict
-    geometry: dict
+PORTS = ["in", "out", "vdd", "gnd", "iref"]
+# Planted fault: each changes the drawn circuit, never a flag the check reads.
+FAULTS = {"m1_half_width": "the common-gate input device M1 at half its finger count"}
 
 
 def spirals_for(sizing: dict) -> dict:
-    out = {}
-    for name, Lval in sizing["ind"].items():
-        w, s = SPIRAL_WS[name]
-        out[name] = design(name, Lval, w=w, s=s)
-    return out
+    # no drawable-diameter floor: lna_nc's recorded results were measured without it and it
+    # has no layout (see docs/lna_nc.md)
+    return passives.spirals_for(sizing, SPIRAL_WS)
 
 
-def build(sizing: dict | None = None, rfmode: bool = True) -> Netlist:
+def build(sizing: dict | None = None, rfmode: bool = True, fault: str | None = None) -> Netlist:
     s = copy.deepcopy(sizing or load_sizing())
+    if fault:
+        if fault not in FAULTS:
+            raise UsageError(f"unknown fault {fault!r} for lna_nc; known: {', '.join(FAULTS)}")
+        s["mos"]["M1"]["m"] = max(1, int(s["mos"]["M1"]["m"]) // 2)
     spir = spirals_for(s)
     res = {k: res_geometry(RES_KIND[k][0], v, RES_KIND[k][1]) for k, v in s["res"].items()}
     cap = {k: cap_geometry(v) for k, v in s["cap"].items()}
@@ -61,7 +60,7 @@ def build(sizing: dict | None = None, rfmode: bool = True) -> Netlist:
     text = spice.render("blocks/lna_nc/lna_nc.cir.j2", sizing_file="shuntpeak/blocks/lna_nc/sizing.yaml",
                         spirals=list(spir.values()), m=mos, r=res, c=cap, L=spir,
                         rf=" rfmode=1" if rfmode else "", buffer=s.get("buffer", "sf"))
-    return Netlist(text, spir, s, {"mos": mos, "res": res, "cap": cap})
+    return Netlist(text, NAME, PORTS, s, spir, {"mos": mos, "res": res, "cap": cap})
 
 
 def netlist_text(sizing: dict | None = None) -> str:

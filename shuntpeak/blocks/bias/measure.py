@@ -1,0 +1,301 @@
+"""The bias cell's benches (block interface): run on whatever Netlist they are given.
+
+Loads (bench only): `ilna` feeds a replica of the LNA's bias diode Mb (its W/L read from the
+LNA's sizing.yaml); `isq` and `iint` each sink from a PMOS diode to vdd (the consumer's mirror
+input, W/L = CONSUMER_P). A 0 V source in series with each load reads the output current.
+
+Per corner:
+- dc     op (currents, supply current, the replica's gm, a 1 kΩ rppd replica's resistance),
+         dc sweep of the supply 1.08–1.32 V (line sensitivity), ac from the supply (PSRR at the
+         LNA's iref pin), .noise of the ilna output current (a CCVS of 1 V/A reads it);
+- start  supply ramps 0 → vdd in 1 µs and in 1 ms (transient), settling of every output;
+- mc     one op deck per Monte Carlo seed (`.option seed=N`, mos_<corner>_mismatch);
+- nf     the LNA's noise deck (blocks/bias/lna_noise.cir.j2, a copy of rf/noise.cir.j2) with an
+         ideal iref and with this cell: the NF increase.
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ... import pdk, rfbench, spice
+from ...block import Netlist, Options, progress
+
+CONSUMER_P = {"w": 8.0, "l": 1.0, "ng": 2}     # PMOS diode of a sink output's consumer (µm)
+R_REPLICA = {"w": 1.0, "l": 3.8}                # rppd replica, ≈ 1 kΩ at typ (µm)
+RAMPS = {"fast": 1e-6, "slow": 1e-3}            # supply ramp times (s)
+SETTLE_AFTER = {"fast": 20e-6, "slow": 50e-6}   # simulated time after the ramp (s)
+SETTLE_BAND = 0.10                              # "reached": within ±10 % of final, and stays
+DEFAULT_SEEDS = {"quick": list(range(1, 11)), "full": list(range(1, 21)), "long": list(range(1, 21))}
+LINE = (1.08, 1.32)
+BAND = rfbench.BAND
+OUTS = ("ilna", "isq", "iint")
+# gm·R of the LNA's bias diode at the LNA's design point (ideal 100 µA, tt): measured by
+# gm_r_design(); the gm_r_lna row is judged against it (spec.yaml gives the limits)
+
+
+def lna_mb() -> dict:
+    from ..lna import netlist as lna_nl
+    mb = lna_nl.load_sizing()["mos"]["Mb"]
+    return {"w": mb["w"], "l": mb["l"], "ng": mb["ng"]}
+
+
+def for_lna(netlist: Netlist) -> tuple[str, str]:
+    """This cell as a subcircuit `bias_lna vdd gnd iref` that drives the LNA's iref pin.
+
+    The spare sink outputs are tied to vdd (their consumers do not exist in an LNA bench; the
+    sinks keep drawing their current, as in the chip). Kit devices and wiring only.
+    Returns (text, subckt name)."""
+    name = f"{netlist.subckt}_lna"
+    text = (netlist.text + f"\n.subckt {name} vdd gnd iref\n"
+            f"X0 vdd gnd iref vdd vdd {netlist.subckt}\n.ends {name}\n")
+    return text, name
+
+
+def _loads(mb: dict) -> str:
+    p = CONSUMER_P
+    return "\n".join([
+        "Vxl ol nl 0",
+        f"XLb nl nl 0 0 sg13_lv_nmos w={mb['w']}u l={mb['l']}u ng={mb['ng']}",
+        "Vxs ns os 0",
+        f"XPs ns ns vdd vdd sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
+        "Vxi ni oi 0",
+        f"XPi ni ni vdd vdd sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
+    ])
+
+
+def _head(nl: Netlist, corner: pdk.Corner, title: str, seed: int | None = None) -> str:
+    lines = [f"* bias cell: {title} at {corner.name}" + (f" seed {seed}" if seed else ""),
+             corner.lib_lines()]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [nl.text, f"XB vdd 0 ol os oi {nl.subckt}", _loads(lna_mb())]
+    return "\n".join(lines) + "\n"
+
+
+def _op_lines() -> str:
+    return ("op\nlet ilna = i(vxl)\nlet isq = i(vxs)\nlet iint = i(vxi)\nlet idd = -i(vdd)\n"
+            "let gmb = @n.xlb.nsg13_lv_nmos[gm]\nlet vref = v(nl)\n"
+            "print ilna isq iint idd gmb vref\n")
+
+
+def dc_deck(nl: Netlist, corner: pdk.Corner, out: Path) -> str:
+    r = R_REPLICA
+    return (_head(nl, corner, "dc, line, ac, noise")
+            + f"Vdd vdd 0 dc {corner.vdd} ac 1\n"
+            + f"Vr rr 0 1\nXRr rr 0 0 rppd w={r['w']}u l={r['l']}u\n"
+            + "Hn nout 0 Vxl 1\nRn nout 0 1e6\n"
+            + ".control\nset num_threads=1\n" + _op_lines()
+            + "let rrep = 1/abs(i(vr))\nprint rrep\n"
+            + f"dc Vdd {LINE[0]} {LINE[1]} 0.12\n"
+            + f"wrdata {out}/line.txt i(vxl) i(vxs) i(vxi)\n"
+            + "ac dec 10 1e5 1e10\n"
+            + f"wrdata {out}/ac.txt v(nl) i(vxl)\n"
+            + "noise v(nout) Vdd dec 50 1e5 2e10\nsetplot noise1\n"
+            + f"wrdata {out}/noise.txt onoise_spectrum\n"
+            + ".endc\n.end\n")
+
+
+def start_deck(nl: Netlist, corner: pdk.Corner, ramp: str, out: Path) -> str:
+    tr = RAMPS[ramp]
+    stop = tr + SETTLE_AFTER[ramp]
+    return (_head(nl, corner, f"start-up, supply ramp {tr:g} s")
+            + f"Vdd vdd 0 pwl(0 0 {tr:g} {corner.vdd})\n"
+            + ".control\nset num_threads=1\n"
+            + f"tran {spice.fmt(stop / 4000)} {spice.fmt(stop)} 0 {spice.fmt(stop / 2000)}\n"
+            + f"wrdata {out}/start.txt i(vxl) i(vxs) i(vxi) v(vdd)\n"
+            + ".endc\n.end\n")
+
+
+def mc_deck(nl: Netlist, corner: pdk.Corner, seed: int) -> str:
+    return (_head(nl, corner.with_mismatch(), "mismatch op", seed=seed)
+            + f"Vdd vdd 0 {corner.vdd}\n"
+            + ".control\nset num_threads=1\n" + _op_lines() + ".endc\n.end\n")
+
+
+def nf_deck(nl: Netlist | None, corner: pdk.Corner, out: Path, nf_pts: int) -> str:
+    """The LNA's noise deck; nl None = the ideal iref of shuntpeak/rf/noise.cir.j2."""
+    from ..lna import netlist as lna_nl
+    lna = lna_nl.build()
+    bias, bias_name = for_lna(nl) if nl is not None else ("", "")
+    return spice.render("blocks/bias/lna_noise.cir.j2", corner=corner, libs=corner.lib_lines(),
+                        dut=lna.text, dut_name=lna.subckt, bias=bias, bias_name=bias_name,
+                        iref=lna.sizing["iref"], vdd=corner.vdd, nf_pts=nf_pts, out=out)
+
+
+def _run(jobs, workers, errors):
+    def one(j):
+        try:
+            spice.run(*j)
+        except spice.SimError as e:
+            errors.append(str(e).splitlines()[0])
+    with ThreadPoolExecutor(max(1, workers)) as ex:
+        list(ex.map(one, jobs))
+
+
+def _meas(log: Path) -> dict:
+    try:
+        return spice.read_meas(log)
+    except FileNotFoundError:
+        return {}
+
+
+def _load(path: Path):
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError):
+        return None
+
+
+def settle_time(t, i, t_ramp):
+    """Time after the end of the ramp at which the current last leaves ±SETTLE_BAND of its final
+    value (negative: settled while the supply was still rising), and the final value."""
+    fin = float(np.mean(i[t >= t[-1] - 0.02 * (t[-1] - t[0])]))
+    if not math.isfinite(fin) or abs(fin) < 1e-9:
+        return float("nan"), fin
+    out = np.abs(i - fin) > SETTLE_BAND * abs(fin)
+    t_last = t[np.nonzero(out)[0][-1]] if out.any() else t[0]
+    return float(t_last - t_ramp), fin
+
+
+def _at(f, y, f0):
+    return float(np.interp(math.log10(f0), np.log10(f), y))
+
+
+def gm_r_design(out: Path | None = None) -> float:
+    """gm·R of the LNA's bias diode at the LNA's design point: the ideal iref of the LNA's
+    sizing into the Mb replica at tt, times the 1 kΩ rppd replica (the row's reference)."""
+    out = Path(out or spice.BUILD / "bias" / "gm_r_design").resolve()
+    from ..lna import netlist as lna_nl
+    mb, r = lna_mb(), R_REPLICA
+    deck = (f"* gm·R of the LNA's bias diode at its design current (ideal source)\n{pdk.TT.lib_lines()}\n"
+            f"Vdd vdd 0 1.2\nIl vdd nl {lna_nl.load_sizing()['iref']}\n"
+            f"XLb nl nl 0 0 sg13_lv_nmos w={mb['w']}u l={mb['l']}u ng={mb['ng']}\n"
+            f"Vr rr 0 1\nXRr rr 0 0 rppd w={r['w']}u l={r['l']}u\n"
+            ".control\nop\nlet gmr = @n.xlb.nsg13_lv_nmos[gm]/abs(i(vr))\nprint gmr\n.endc\n.end\n")
+    spice.run(deck, out, "gmr")
+    return spice.read_meas(out / "gmr.log")["gmr"]
+
+
+def measure(netlist: Netlist, corners, opts: Options) -> dict:
+    """{corner.name: {row id: value}}; writes measured.json (rows, per-corner extras) to opts.out."""
+    t0 = time.time()
+    out = Path(opts.out or spice.BUILD / "bias" / "measure").resolve()
+    workers = opts.n_workers()
+    seeds = opts.seeds or DEFAULT_SEEDS["quick" if opts.quick else "long" if opts.long else "full"]
+    nf_pts = 16 if opts.quick else 31
+    errors: list = []
+    jobs = []
+    for c in corners:
+        d = out / c.name
+        jobs.append((dc_deck(netlist, c, d / "dc"), d / "dc", "dc"))
+        for ramp in RAMPS:
+            jobs.append((start_deck(netlist, c, ramp, d / f"start_{ramp}"), d / f"start_{ramp}", "start"))
+        for s in seeds:
+            jobs.append((mc_deck(netlist, c, s), d / "mc" / f"seed{s}", "mc"))
+        jobs.append((nf_deck(None, c, d / "nf_ideal", nf_pts), d / "nf_ideal", "nf"))
+        jobs.append((nf_deck(netlist, c, d / "nf_cell", nf_pts), d / "nf_cell", "nf"))
+    progress(f"bias: {len(jobs)} decks over {len(corners)} corner(s), {len(seeds)} seeds, "
+             f"{workers} processes", opts.progress)
+    # corner by corner so that progress is visible and a long run can be followed
+    per = len(jobs) // len(corners)
+    for k, c in enumerate(corners):
+        _run(jobs[k * per:(k + 1) * per], workers, errors)
+        progress(f"  [{k + 1}/{len(corners)}] {c.spec} ({time.time() - t0:.0f} s)", opts.progress)
+    gmr0 = gm_r_design(out / "gm_r_design")
+
+    rows, extra = {}, {}
+    for c in corners:
+        d = out / c.name
+        r, x = {}, {}
+        m = _meas(d / "dc" / "dc.log")
+        nan = float("nan")
+        cur = {o: m.get(o, nan) for o in OUTS}
+        r["ilna_ua"] = cur["ilna"] * 1e6
+        r["isq_ua"] = cur["isq"] * 1e6
+        r["iint_ua"] = cur["iint"] * 1e6
+        r["idd_ua"] = m.get("idd", nan) * 1e6
+        r["gm_r_lna"] = m.get("gmb", nan) * m.get("rrep", nan) / gmr0
+        x["vref_v"], x["gmb_ms"], x["rrep_ohm"] = m.get("vref", nan), m.get("gmb", nan) * 1e3, m.get("rrep", nan)
+        ln = _load(d / "dc" / "line.txt")
+        if ln is not None and ln.shape[0] >= 3:
+            v = ln[:, 0]
+            sens = []
+            for k, o in enumerate(OUTS):
+                i = ln[:, 1 + 2 * k]
+                sens.append(100 * (i[-1] - i[0]) / (v[-1] - v[0]) / cur[o])
+            r["line_ilna_pct_v"] = abs(sens[0])
+            r["line_isink_pct_v"] = max(abs(sens[1]), abs(sens[2]))
+            x["line_v"], x["line_i"] = v.tolist(), ln[:, 1::2].tolist()
+        ac = _load(d / "dc" / "ac.txt")
+        if ac is not None:
+            f = ac[:, 0]
+            h = 20 * np.log10(np.hypot(ac[:, 1], ac[:, 2]))          # v(nl)/v(vdd)
+            r["psrr_1meg_db"] = -_at(f, h, 1e6)
+            r["psrr_1g_db"] = -_at(f, h, 1e9)
+            x["ac_f"], x["ac_vref_db"] = f.tolist(), h.tolist()
+        nz = _load(d / "dc" / "noise.txt")
+        if nz is not None:
+            f, s = nz[:, 0], nz[:, 1]
+            r["inoise_1g_pa"] = _at(f, s, 1e9) * 1e12
+            fb = np.linspace(*BAND, 301)
+            sb = np.exp(np.interp(np.log(fb), np.log(f), np.log(s)))
+            r["inoise_band_na"] = math.sqrt(np.trapezoid(sb ** 2, fb)) * 1e9
+            x["noise_f"], x["noise_a"] = f.tolist(), s.tolist()
+        for ramp in RAMPS:
+            w = _load(d / f"start_{ramp}" / "start.txt")
+            key = f"startup_{ramp}_us"
+            if w is None:
+                r[key] = nan
+                continue
+            t = w[:, 0]
+            times = []
+            for k, o in enumerate(OUTS):
+                ts, fin = settle_time(t, w[:, 1 + 2 * k], RAMPS[ramp])
+                # the transient must end in the operating point that op finds, not another state
+                if not (math.isfinite(fin) and abs(fin / cur[o] - 1) < 0.02):
+                    ts = nan
+                x[f"{key}_{o}_final_ua"] = fin * 1e6
+                times.append(ts)
+            r[key] = max(times) * 1e6 if all(math.isfinite(v) for v in times) else nan
+            x[f"{key}_{'_'.join(OUTS)}"] = [v * 1e6 for v in times]
+            if c == pdk.TT:
+                step = max(1, len(t) // 400)
+                x[f"{key}_wave"] = w[::step][:, [0, 1, 3, 5, 7]].tolist()
+        mc = {o: [] for o in OUTS}
+        for s in seeds:
+            mm = _meas(d / "mc" / f"seed{s}" / "mc.log")
+            for o in OUTS:
+                mc[o].append(mm.get(o, nan))
+        for o in OUTS:
+            a = np.array(mc[o])
+            r[f"sigma_{o}_pct"] = float(100 * np.std(a, ddof=1) / np.mean(a)) if len(a) > 1 else nan
+        x["mc_seeds"], x["mc_ua"] = list(seeds), {o: [v * 1e6 for v in mc[o]] for o in OUTS}
+        nfs = {}
+        for kind in ("ideal", "cell"):
+            nz = _load(d / f"nf_{kind}" / "inoise.txt")
+            nfs[kind] = None if nz is None else (nz[:, 0], rfbench.nf_ieee(nz[:, 1] ** 2, c.temp))
+        if nfs["ideal"] is not None and nfs["cell"] is not None:
+            r["nf_delta_db"] = float(np.max(nfs["cell"][1] - nfs["ideal"][1]))
+            x["nf_max_ideal_db"] = float(nfs["ideal"][1].max())
+            x["nf_max_cell_db"] = float(nfs["cell"][1].max())
+            x["nf_f"] = nfs["ideal"][0].tolist()
+            x["nf_ideal_db"], x["nf_cell_db"] = nfs["ideal"][1].tolist(), nfs["cell"][1].tolist()
+        x["lna_iref_v_cell"] = _meas(d / "nf_cell" / "nf.log").get("v(iref)", nan)
+        rows[c.name] = {k: float(v) for k, v in r.items()}
+        extra[c.name] = x
+    data = {"rows": rows, "extra": extra, "errors": errors, "seeds": list(seeds),
+            "corners": [c.spec for c in corners], "gm_r_design": gmr0,
+            "runtime_s": time.time() - t0, "workers": workers, "source": netlist.source,
+            "quick": opts.quick, "long": opts.long}
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "measured.json").write_text(json.dumps(data, indent=0))
+    if errors:
+        progress(f"bias: {len(errors)} deck(s) failed (their rows are NaN): {errors[0]}", opts.progress)
+    return rows

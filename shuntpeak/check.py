@@ -1,0 +1,103 @@
+"""python -m shuntpeak check BLOCK [--corners SET] [--source schematic|extracted] [--quick]
+                                [--fault NAME] [--seeds N] [--workers N]
+
+One check for every block: build its netlist (blocks/BLOCK/netlist.py), or lay it out and
+extract it (--source extracted: DRC, LVS against the simulated netlist, geomcheck, PEX), run
+its benches (blocks/BLOCK/measure.py) at every corner of SET, judge each row of its
+spec.yaml, print the table, write JSON and the Markdown datasheet under build/BLOCK/, and
+exit 0 when every row passes at every corner, 1 when any misses, 2 on a refusal.
+
+Corner sets: tt, extremes (the block's recorded worst corners), pvt (the 135-corner matrix),
+vdd (tt and each extreme at 1.14 and 1.26 V), or single corners mos/res/cap/temp[/vdd].
+`--corners pvt` also prints the worst corner of each row: the evidence for `extremes`.
+"""
+from __future__ import annotations
+
+import argparse
+import time
+from pathlib import Path
+
+from . import block as blk
+from . import pdk, spec
+from .errors import CheckFailed, UsageError
+from .spice import BUILD
+
+
+def parser(block: str | None = None) -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak check", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("block", help="one of: " + ", ".join(blk.blocks()))
+    ap.add_argument("--corners", default="tt", help=pdk.CORNER_HELP + " (default tt)")
+    ap.add_argument("--source", choices=("schematic", "extracted"), default="schematic")
+    ap.add_argument("--quick", action="store_true", help="the CI form of every bench")
+    ap.add_argument("--fault", default=None, help="a planted fault of the block (see its netlist.py)")
+    ap.add_argument("--seeds", type=int, default=None,
+                    help="Monte Carlo seeds 1..N where the block runs mismatch")
+    ap.add_argument("--workers", type=int, default=None, help="parallel simulator processes")
+    ap.add_argument("--out", default=None, help="result folder (default build/BLOCK/SOURCE/RUN)")
+    return ap
+
+
+def run_label(a) -> str:
+    parts = [a.fault or "nominal", a.corners.replace("/", "-").replace(",", "+")]
+    if a.quick:
+        parts.append("quick")
+    if a.seeds:
+        parts.append(f"{a.seeds}seeds")
+    label = "_".join(parts)
+    return label if len(label) < 80 else label[:60] + f"_{abs(hash(label)) % 10**8}"
+
+
+def main(argv=None) -> int:
+    a = parser().parse_args(argv)
+    if a.block not in blk.blocks():
+        raise UsageError(f"unknown block {a.block!r}; blocks: {', '.join(blk.blocks())}")
+    sp = spec.load(blk.spec_path(a.block))
+    corners = pdk.corner_set(a.corners, sp.extremes())
+    nl_mod = blk.module(a.block, "netlist")
+    faults = getattr(nl_mod, "FAULTS", {})
+    if a.fault is not None and a.fault not in faults:
+        raise UsageError(f"unknown fault {a.fault!r} for {a.block}; known: "
+                         f"{', '.join(faults) or '(none)'}")
+    pdk.pdk_root()
+    out = Path(a.out or BUILD / a.block / a.source / run_label(a)).resolve()
+    t0 = time.time()
+    nl = nl_mod.build(fault=a.fault)
+    if a.source == "extracted":
+        if a.fault:
+            raise UsageError("a planted fault changes the schematic; the layout is drawn from "
+                             "the nominal sizing: use --fault with --source schematic")
+        from .verify import flow
+        print(f"{a.block}: layout, DRC, LVS, geomcheck, PEX ...", flush=True)
+        nl = flow.extracted(a.block, nl, out / "flow")
+    opts = blk.Options.from_env(quick=a.quick, fault=a.fault, workers=a.workers, out=out,
+                                seeds=list(range(1, a.seeds + 1)) if a.seeds else None)
+    print(f"{a.block} ({a.source}): {len(corners)} corner(s), "
+          f"{'quick' if a.quick else 'long' if opts.long else 'full'} form, "
+          f"{opts.n_workers()} processes", flush=True)
+    results = blk.module(a.block, "measure").measure(nl, corners, opts)
+    verdicts = spec.evaluate(sp, {c.name: results.get(c.name, {}) for c in corners})
+    names = {c.name: c.spec for c in corners}
+    for v in verdicts:
+        v.corner = names.get(v.corner, v.corner)
+    print(spec.table(verdicts))
+    if len(corners) > 1:
+        print("\nworst corner per row:")
+        for rid, w in spec.worst_corners(verdicts).items():
+            print(f"  {rid:<16} {w.value:10.4g} {w.row.unit:<4} at {w.corner:<22} margin {w.margin:+.3g}"
+                  f"{'' if w.passed else '  FAIL'}")
+        ext = spec.extremes(verdicts)
+        (out / "extremes.yaml").parent.mkdir(parents=True, exist_ok=True)
+        import yaml
+        (out / "extremes.yaml").write_text(yaml.safe_dump({"extremes": ext}, sort_keys=False,
+                                                          allow_unicode=True, width=100))
+        print(f"  (the corners bounding each row, as a spec.yaml `extremes` record: "
+              f"{out / 'extremes.yaml'})")
+    js, md = spec.write_results(sp, verdicts, out, source=a.source)
+    nmiss = sum(not v.passed for v in verdicts)
+    ok = nmiss == 0
+    print(f"\n{'PASS' if ok else 'FAIL'}: {nmiss} miss(es) over {len(corners)} corner(s) "
+          f"in {time.time() - t0:.1f} s; results {js}; datasheet {md}")
+    if ok:
+        return 0
+    raise CheckFailed(f"{a.block}: {nmiss} row(s) × corner(s) miss their limits (table above)")

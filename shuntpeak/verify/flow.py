@@ -1,0 +1,70 @@
+"""From a block's netlist to its extracted netlist: layout, DRC, LVS, geomcheck, PEX.
+
+    extracted(block, netlist) -> Netlist (source='extracted')
+
+1. The block's layout cell (`blocks/<block>/layout.py: CELL`) is built and written.
+2. DRC on the kit's full deck (main + extra rules + antenna; density off for a block).
+3. LVS against the CDL of the netlist the benches simulate (`cdl.to_cdl(netlist)`), not
+   against the generator's own CDL: what is compared is what is simulated.
+4. geomcheck: every drawn spiral is the geometry of its model (turns, w, s, d), and the drawn
+   spirals are, as a set, the spirals of the simulated netlist.
+5. PEX (Magic, spirals black-boxed and their models stitched back, verify/pex.py).
+Any failure raises CheckFailed with the reason; nothing is simulated on a layout that is
+not clean and matching.
+"""
+from __future__ import annotations
+
+import time
+from collections import Counter
+from pathlib import Path
+
+from .. import block as blk
+from ..errors import CheckFailed, UsageError
+from ..spice import BUILD
+from . import cdl, drc, geomcheck, lvs, pex
+
+
+def extracted(block: str, netlist, out: Path | None = None, progress: bool = True):
+    if not blk.has_part(block, "layout"):
+        raise UsageError(f"block {block} has no layout yet (blocks/{block}/layout.py): "
+                         "--source extracted needs one")
+    lay = blk.module(block, "layout")
+    from ..layout import cells
+    out = Path(out or BUILD / block / "extracted").resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    cell = cells.build(lay.CELL)
+    if cell.name != netlist.subckt:
+        raise UsageError(f"layout cell {cell.name!r} is not the netlist's subcircuit {netlist.subckt!r}")
+    gds, own_cdl = cell.write(out / "layout")
+    blk.progress(f"  layout {cell.name}: {gds}", progress)
+
+    d = drc.run_drc(gds, out / "drc", antenna=True, density=False)
+    blk.progress(f"  {d.summary()}", progress)
+    if not d.clean:
+        raise CheckFailed(f"{block}: DRC is not clean ({sum(d.violations.values())} violations); "
+                          f"refusing to simulate the extracted netlist. Report: {d.run_dir}")
+
+    ref = out / f"{netlist.subckt}.sim.cdl"
+    ref.write_text(cdl.to_cdl(netlist))
+    lv = lvs.run_lvs(gds, ref, out / "lvs")
+    blk.progress(f"  {lv.summary()}".replace("\n", "\n  "), progress)
+    if not lv.match:
+        raise CheckFailed(f"{block}: LVS does not match the simulated netlist; refusing to "
+                          f"simulate the extracted netlist. Report: {lv.run_dir}\n"
+                          + "\n".join(lv.differences))
+
+    ok, rows = geomcheck.check_files(gds, own_cdl, geomcheck.spirals_of(cell))
+    drawn = Counter((s.n, s.w, s.s, s.d) for s in geomcheck.spirals_of(cell).values())
+    model = Counter((s.n, s.w, s.s, s.d) for s in netlist.spirals.values())
+    if not ok or drawn != model:
+        why = geomcheck.report(rows) if not ok else \
+            f"drawn spirals {sorted(drawn.elements())} vs netlist spirals {sorted(model.elements())}"
+        raise CheckFailed(f"{block}: geomcheck failed\n{why}")
+    blk.progress(f"  geomcheck: {len(rows)} spiral(s) drawn as modelled", progress)
+
+    px = pex.extract(lay.CELL, run_dir=out / "pex")
+    blk.progress(f"  pex: devices {px.counts['devices']}, R {px.counts['R']}, C {px.counts['C']}, "
+                 f"spirals {px.counts['spirals']} ({time.time() - t0:.0f} s for layout to PEX)",
+                 progress)
+    return netlist.with_text(px.netlist.read_text(), "extracted")
