@@ -24,6 +24,7 @@ CMOS ICs", ch. 19.
 """
 from __future__ import annotations
 
+from collections import defaultdict
 from dataclasses import dataclass, field
 
 from . import tech
@@ -41,7 +42,8 @@ def k() -> dict:
     v = tech.cut_rules("Via1")["size"]
     v1e = max(tech.cut_rules("Via1")["enc_below"])            # M1 endcap around Via1
     vne = max(tech.cut_rules("Via2")["enc_below"])             # Mn endcap around Vian
-    track_w = snap_up(max(tech.metal_rules("Metal2")["width"], v + 2 * 0.055))
+    # tracks and trunks: minimum width plus a margin, Via1/Via2 inside with 0.025 µm a side
+    track_w = snap_up(max(tech.metal_rules("Metal2")["width"], v + 2 * 0.025))
     space2 = tech.metal_rules("Metal2")["space"]
     return dict(cs=cs, cc=cc, cf=cf, cd=cd, gc=rule("Gat_c"), m1e=m1e, v=v, v1e=v1e, vne=vne,
                 strip_w=snap(cs + 2 * m1e), bar_h=snap(cs + 2 * cd), track_w=track_w,
@@ -287,8 +289,13 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
                 bar = bar.grow(g, 0)
             tag(cell, gnet, "GatPoly", bar)
             m = contacts(cell, bar, c["cd"], metal=False)
-            cols = (xc[idx[0]], xc[idx[-1] + 1])
-            bars.append((gnet, m.snapped(), dummy, cols))
+            # the rail column a dummy bar ties to: one under the bar (between two dummies)
+            # or the island's outer column; never one beside a real device's bar
+            inner = [j for j in range(idx[0] + 1, idx[-1] + 1) if isl.cols[j] == gnet]
+            outer = [j for j in (idx[0], idx[-1] + 1)
+                     if j in (0, len(isl.cols) - 1) and isl.cols[j] == gnet]
+            tie = (inner or outer or [None])[0]
+            bars.append((gnet, m.snapped(), dummy, None if tie is None else snap(xc[tie])))
         x += w + gap
     # --- lanes -----------------------------------------------------------------------------
     lane_of_sd, lane_of_g = {}, {}
@@ -300,23 +307,23 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
     for li, lane in enumerate(gate_lanes):
         for n in lane:
             lane_of_g[n] = li
-    y_sd0 = snap(-wmax - c["gc"] - c["track_w"] / 2 - 0.05)
+    y_sd0 = snap(-wmax - c["track_w"] / 2 - 0.05)
     if finger_scale:
         y_sd0 = snap(y_sd0 - max(0.0, max(snap(i.wf * finger_scale.get(f, 1.0)) - i.wf
                                           for i in islands for f in i.fingers)))
     y_sd = [snap(y_sd0 - li * c["pitch2"]) for li in range(len(sd_lanes))]
     bar_top = max(b[1].y1 for b in bars)
-    y_g0 = snap(bar_top + c["space1"] + c["track_w"] / 2 + 0.1)
+    y_g0 = snap(bar_top + c["vhalf"])
     y_g = [snap(y_g0 + li * c["pitch2"]) for li in range(len(gate_lanes))]
     cell.info["lane_y"] = {"sd": y_sd, "g": y_g}
 
     vh, v1e = c["vhalf"], c["v1e"]
     # dummy bars tie to a rail column with Metal1 (no lane)
-    for gnet, m, dummy, (cx0, cx1) in bars:
+    for gnet, m, dummy, tie in bars:
         if not dummy:
             continue
-        railcols = [(net, s) for net, s in strips if net == gnet and
-                    cx0 - 1e-6 <= s.cx <= cx1 + 1e-6]
+        railcols = [(net, s) for net, s in strips if tie is not None and net == gnet and
+                    abs(s.cx - tie) < 1e-6]
         if not railcols:
             raise LayoutError(f"{name}: dummy bar at {m} has no {gnet} column beside it")
         for net, s in railcols:
@@ -407,3 +414,131 @@ def guard_ring(cell: Cell, inner: Rect, kind: str, net: str, width: float = 0.4)
             cut_array(cell, "Via1", vr, enc)
     cell.info.setdefault("tracks", {}).setdefault(net, []).extend(m2s)
     return {"outer": o, "m2": m2s, "tw": tw}
+
+
+# ------------------------------------------------------------------ placement and trunks
+# Parts are drawn at their own origin and copied into the top cell translated (flat): the
+# top cell is compared by LVS against a flat netlist.
+def bbox_of(cell: Cell) -> Rect:
+    bb = cell.gds.bounding_box()
+    if bb is None:
+        raise LayoutError(f"{cell.name} is empty")
+    return Rect(bb[0][0], bb[0][1], bb[1][0], bb[1][1])
+
+
+def place_flat(top: Cell, part: Cell, dx: float = 0.0, dy: float = 0.0):
+    """Copy part's shapes into top shifted by (dx, dy) (on grid), with tags and tracks."""
+    dx, dy = snap(dx), snap(dy)
+    for p in part.gds.polygons:
+        q = p.copy()
+        q.translate(dx, dy)
+        top.gds.add(q)
+    for lb in part.gds.labels:
+        q = lb.copy()
+        q.origin = (lb.origin[0] + dx, lb.origin[1] + dy)
+        top.gds.add(q)
+    for net, lay, r in part.info.get("tags", []):
+        top.info.setdefault("tags", []).append((net, lay, r.shift(dx, dy).snapped()))
+    for net, rs in part.info.get("tracks", {}).items():
+        top.info.setdefault("tracks", {}).setdefault(net, []).extend(
+            r.shift(dx, dy).snapped() for r in rs)
+    for name, p in part.pins.items():
+        top.pins[name] = p
+
+
+def stack(parts: list, gaps, x_axis: float = 0.0, y0: float = 0.0) -> list:
+    """y offsets placing parts bottom-up from y0, each above the previous bounding box by
+    its gap (a number or a list, one per joint); x is not changed (parts are drawn about
+    their own axis).  Returns [(dx, dy)]."""
+    out, y = [], y0
+    gaps = gaps if isinstance(gaps, (list, tuple)) else [gaps] * len(parts)
+    for i, p in enumerate(parts):
+        bb = bbox_of(p)
+        dy = snap(y - bb.y0)
+        out.append((x_axis, dy))
+        y = snap(bb.y1 + dy + (gaps[i] if i < len(gaps) else 0.0))
+    return out
+
+
+def trunk(top: Cell, net: str, x: float, y0: float, y1: float, metal: str = "Metal3",
+          below: str = "Metal2", width: float | None = None, taps: bool = True) -> Rect:
+    """A vertical wire of `net` at x from y0 to y1 on `metal`, with a cut (the one between
+    `below` and `metal`) onto each track of the same net on `below` that it crosses with
+    room for the cut's enclosures.  Returns the wire rect; top.info['taps'] gets the cuts."""
+    c = k()
+    i = tech.METALS.index(metal)
+    if tech.METALS[i - 1] != below:
+        raise LayoutError("trunk: the track metal must be the one below the trunk metal")
+    cut = tech.CUTS[i - 1]
+    cr = tech.cut_rules(cut)
+    vh = snap(cr["size"] / 2)
+    e = max(cr["enc_below"])
+    w = width or c["track_w"]
+    r = Rect(snap(x - w / 2), snap(y0), snap(x + w / 2), snap(y1))
+    tag(top, net, metal, r)
+    n = 0
+    if taps:
+        for t in top.info.get("tracks", {}).get(net, []):
+            if t.x0 + vh + e - 1e-9 <= x <= t.x1 - vh - e + 1e-9 and \
+                    r.y0 + vh + e - 1e-9 <= t.cy <= r.y1 - vh - e + 1e-9 and t.h >= 2 * vh + 2 * 0.005:
+                cy = snap(t.cy)
+                tag(top, net, cut, Rect(x - vh, cy - vh, x + vh, cy + vh))
+                n += 1
+    top.info.setdefault("taps", {})[(net, snap(x))] = n
+    return r
+
+
+def tracks_y(top: Cell, net: str, x: float) -> list:
+    """y centres of the tracks of net that a trunk at x could tap."""
+    c = k()
+    m = c["vhalf"] + c["vne"]
+    return sorted(snap(t.cy) for t in top.info.get("tracks", {}).get(net, [])
+                  if t.x0 + m - 1e-9 <= x <= t.x1 - m + 1e-9)
+
+
+# ------------------------------------------------------------------ symmetry measures
+def net_metrics(tags) -> dict:
+    """{net: {layer: {'area': µm², 'length': µm (sum of long sides), 'n': shapes}}}."""
+    out = defaultdict(lambda: defaultdict(lambda: {"area": 0.0, "length": 0.0, "n": 0}))
+    for net, lay, r in tags:
+        m = out[net][lay]
+        m["area"] = round(m["area"] + r.w * r.h, 6)
+        m["length"] = round(m["length"] + max(r.w, r.h), 6)
+        m["n"] += 1
+    return {n: dict(v) for n, v in out.items()}
+
+
+def mirror_rect(r: Rect, axis: float) -> Rect:
+    return Rect(snap(2 * axis - r.x1), r.y0, snap(2 * axis - r.x0), r.y1)
+
+
+def symmetry_report(tags, swap: dict, axis: float = 0.0) -> dict:
+    """Compare each net with its mirror net. Returns
+    {'pairs': {(a, b): {layer: (metric a, metric b)}}, 'unmatched': [(net, layer, Rect)]}:
+    unmatched are drawn shapes whose mirror image (about x = axis, net swapped) is not
+    drawn for the mirror net."""
+    have = defaultdict(set)
+    for net, lay, r in tags:
+        have[(net, lay)].add((r.x0, r.y0, r.x1, r.y1))
+    unmatched = []
+    for net, lay, r in tags:
+        m = mirror_rect(r, axis)
+        if (m.x0, m.y0, m.x1, m.y1) not in have[(swap.get(net, net), lay)]:
+            unmatched.append((net, lay, r))
+    met = net_metrics(tags)
+    pairs = {}
+    for a, b in swap.items():
+        if (b, a) in pairs or a == b:
+            continue
+        lays = set(met.get(a, {})) | set(met.get(b, {}))
+        pairs[(a, b)] = {l: (met.get(a, {}).get(l), met.get(b, {}).get(l)) for l in sorted(lays)}
+    return {"pairs": pairs, "unmatched": unmatched}
+
+
+def flatten_into(cell: Cell) -> Cell:
+    """Flatten cell's references in place (LVS against a flat netlist)."""
+    cell.gds.flatten()
+    cell.children.clear()
+    return cell
+
+

@@ -1,0 +1,277 @@
+"""Layout of the StrongARM comparator (issue 11), drawn from the simulated netlist.
+
+Every device size comes from `netlist.build().text` (the subcircuit the benches simulate,
+rendered from sizing.yaml); the cell's CDL is `verify.cdl.to_cdl` of that same netlist, so
+LVS compares the drawing with what is simulated.  Nothing here repeats a size.
+
+Floorplan (bottom to top; x = 0 is the symmetry axis, left half mirrored to the right with
+inp<->inn, dip<->din, outp<->outn, sn<->sp, q<->qb and M1<->M2, M3<->M4 ...):
+
+  section A, substrate ring (vss):  tail (M0) | input rows 1 and 2 (M1/M2) | latch NMOS (M3/M4)
+  section B, NWell ring (vdd):      latch PMOS (M5/M6) | reset (M9 M7 | M8 M10) | buffer PMOS
+                                    (M12/M14) | keeper PMOS (M20/M18)
+  section C, substrate ring (vss):  buffer NMOS + SR pull-downs (M11 M15 | M16 M13) | keeper NMOS
+
+* Input pair: two rows, row 1 `D AABB AABB D`, row 2 `D BBAA BBAA D` (A = M1, B = M2, D a
+  dummy): the fingers of M1 and M2 have the same centroid in x and in y (common centroid),
+  and each row is its own mirror image with A and B exchanged.  The S/D lanes of dip and din
+  are in the opposite order in the two rows, so both nets see the same wiring in total.
+* Dummies at every matched array's ends (input rows, latch NMOS, latch PMOS, reset row):
+  gate and outer column on the rail, inner column shared with the array's end column.  They
+  are devices: the netlist (comparator.spice.j2) carries them (MD1..MD6) with the same
+  finger width and length as the array they end.
+* Cross-coupled pairs: M3 left / M4 right, M5 left / M6 right, mirrored.  The gates of the
+  latch NMOS and PMOS cross to the other side on two Metal2 lanes whose order is reversed
+  between the NMOS and the PMOS row (outp and outn see equal wiring).
+* Vertical trunks on Metal3 at mirrored x (clk on the axis): every pair of nets is drawn as
+  mirror images (equal length, layers, cuts, and coupling to each other and to the clock).
+* The SR stage (section C and the buffer/keeper rows) is reached from the latch only through
+  the identical buffers M11-M14; q/qb run on their own trunks, mirrored, so whichever state
+  it holds the latch nodes see the same geometry.
+* Pins on Metal3 at the block edge: inp, inn and vss at the bottom (facing the integrator),
+  clk, outp, outn, q, qb and vdd at the top.
+"""
+from __future__ import annotations
+
+from ...layout import array as A
+from ...layout import cells, tech
+from ...layout.common import Cell, LayoutError, Rect
+from ...layout.tech import snap, snap_up
+from ...verify import cdl as cdlmod
+from . import netlist as nlmod
+
+CELL = "sacomp"            # registry name the --source extracted flow uses (= subckt name)
+ALIAS = "comparator"       # the block's name on the command line
+SWAP = {"inp": "inn", "inn": "inp", "dip": "din", "din": "dip", "outp": "outn", "outn": "outp",
+        "sn": "sp", "sp": "sn", "q": "qb", "qb": "q"}
+PIN_METAL = "Metal3"
+FAULTS = {
+    "wide": "latch NMOS M3 drawn 40 % wider in the layout only (LVS must fail)",
+    "clk_open": "clock trunk cut between the reset row and the tail switch (LVS must fail)",
+    "space": "a Metal1 strip of the input pair widened to one grid step inside M1.b (DRC must "
+             "fail on M1.b)",
+}
+
+# trunk slots: net of the left trunk, slot index (x = ±slot·pitch), rows it joins, pin edge
+TRUNKS = [
+    ("clk", 0, ["tail", "rst"], "top"),
+    ("tail", 1, ["tail", "in1", "in2"], None),
+    ("dip", 2, ["in1", "in2", "latn", "rst"], None),
+    ("outn", 3, ["latn", "latp", "rst", "bufp", "bufn"], "top"),
+    ("sn", 4, ["bufp", "bufn"], None),
+    ("qb", 5, ["bufn", "keepn", "keepp"], "top"),
+    ("inp", 6, ["in1", "in2"], "bottom"),
+]
+VSS_SLOT, VDD_SLOT = 7, 8
+
+
+def reference():
+    """The simulated netlist (shuntpeak.block.Netlist) the layout is drawn from."""
+    return nlmod.build()
+
+
+def devices(text: str, subckt: str = nlmod.SUBCKT) -> dict:
+    """Device name (without the X) -> array.Device, from the netlist text."""
+    sub = cdlmod.parse_netlist(text)[subckt]
+    out = {}
+    for model, p, nets, name in sub["devices"]:
+        if model not in cdlmod.MOS_MODELS:
+            raise LayoutError(f"{name}: {model} is not a MOS; the comparator layout draws MOS only")
+        nm = name[1:] if name[0] in "Xx" else name
+        d, g, s, b = nets
+        out[nm] = A.Device(nm, "n" if model.endswith("nmos") else "p", d, g, s, b,
+                           round(p["w"] * 1e6, 6), round(p["l"] * 1e6, 6), int(p.get("ng") or 1))
+    return out
+
+
+def _half(devs, name, n=None):
+    """n fingers (default: half of the device's ng) of a device."""
+    ng = devs[name].ng
+    n = ng // 2 if n is None else n
+    return [name] * n
+
+
+def row_specs(devs: dict) -> dict:
+    """Left halves of every row (device names, A.DUMMY) and their lanes."""
+    D = A.DUMMY
+    ng_in = devs["M1"].ng
+    if ng_in % 8:
+        raise LayoutError(f"input pair ng={ng_in}: the two-row AABB pattern needs ng divisible by 8")
+    q = ng_in // 8
+    in1 = [D] + ["M1", "M1", "M2", "M2"] * q
+    in2 = [D] + ["M2", "M2", "M1", "M1"] * q
+    if devs["M0"].ng % 2:
+        raise LayoutError("tail M0 needs an even finger count (mirror-symmetric row)")
+    return {
+        # name: (section, kind, left half, S/D lanes, gate lanes)
+        "tail": ("A", "n", _half(devs, "M0"), [["tail"], ["vss"]], [["clk"]]),
+        "in1": ("A", "n", in1, [["tail"], ["dip"], ["din"], ["vss"]], [["inp"], ["inn"]]),
+        "in2": ("A", "n", in2, [["tail"], ["din"], ["dip"], ["vss"]], [["inn"], ["inp"]]),
+        "latn": ("A", "n", [D] + ["M3"] * devs["M3"].ng + [D],
+                 [["dip", "din"], ["outn", "outp"], ["vss"]], [["outp"], ["outn"]]),
+        "latp": ("B", "p", [D] + ["M5"] * devs["M5"].ng,
+                 [["outn", "outp"], ["vdd"]], [["outn"], ["outp"]]),
+        "rst": ("B", "p", [D] + ["M9"] * devs["M9"].ng + ["M7"] * devs["M7"].ng,
+                [["dip", "din"], ["outn", "outp"], ["vdd"]], [["clk"]]),
+        "bufp": ("B", "p", ["M12"] * devs["M12"].ng, [["sn", "sp"], ["vdd"]], [["outn", "outp"]]),
+        "keepp": ("B", "p", ["M20"] * devs["M20"].ng, [["qb", "q"], ["vdd"]], [["qb"], ["q"]]),
+        "bufn": ("C", "n", ["M11"] * devs["M11"].ng + ["M15"] * devs["M15"].ng,
+                 [["sn", "sp"], ["qb", "q"], ["vss"]], [["outn", "outp"], ["sn", "sp"]]),
+        "keepn": ("C", "n", ["M19"] * devs["M19"].ng, [["qb", "q"], ["vss"]], [["q"], ["qb"]]),
+    }
+
+
+SECTIONS = {"A": ("p", "vss"), "B": ("n", "vdd"), "C": ("p", "vss")}
+ORDER = ["tail", "in1", "in2", "latn", "latp", "rst", "bufp", "keepp", "bufn", "keepn"]
+
+
+def build(fault: str | None = None, name: str = CELL) -> Cell:
+    if fault not in (None, *FAULTS):
+        raise LayoutError(f"unknown layout fault {fault!r}; known: {', '.join(FAULTS)}")
+    nl = reference()
+    devs = devices(nl.text, nl.subckt)
+    dswap = A.swap_devices(devs, SWAP)
+    specs = row_specs(devs)
+    c = A.k()
+    tp = c["pitch2"]                                 # trunk pitch = track pitch
+
+    def xs(slot):
+        return snap(slot * tp)
+
+    # which rows each net's track must stretch to reach (trunk x positions)
+    ext = {r: {} for r in specs}
+    for net, slot, rows, _ in TRUNKS:
+        for r in rows:
+            for n, x in ((net, -xs(slot)), (SWAP.get(net, net), xs(slot))):
+                ext[r].setdefault(n, []).append(x)
+
+    # --- draw the rows at their own origin -------------------------------------------
+    parts = {}
+    used = set()
+    for rname in ORDER:
+        sec, kind, left, sdl, gl = specs[rname]
+        rail = SECTIONS[sec][1]
+        isl = A.Island.symmetric(left, devs, SWAP, dswap, rail)
+        fs = {"M3": 1.4} if (fault == "wide") else None
+        parts[rname] = A.row(f"{name}_{rname}", kind, [isl], sdl, gl, extend=ext[rname],
+                             rail=rail, finger_scale=fs if rname == "latn" else None)
+        used.update(f for f in isl.fingers if f != A.DUMMY)
+    missing = set(devs) - used - {d for d in devs if d.startswith("MD")}
+    if missing:
+        raise LayoutError(f"devices not placed: {sorted(missing)}")
+
+    # --- stack rows into sections, sections into the block ------------------------------
+    top = Cell(name, ports=list(nl.ports))
+    top.info.update(tags=[], tracks={}, rows={}, devices={})
+    ring_gap = 0.4                                    # row content to the ring's inner edge
+    sec_gap = snap_up(tech.rule("NW_e") + tech.rule("NW_f") + 0.4)   # ring to ring (NWell between)
+    row_gap = c["space2"]
+    half_w = max(max(-A.bbox_of(p).x0, A.bbox_of(p).x1) for p in parts.values())
+    half_w = max(half_w, xs(VDD_SLOT) + c["track_w"])
+    half_w = snap_up(half_w + ring_gap)
+    y = 0.0
+    rings = {}
+    tw = 0.4
+    for sec in ("A", "B", "C"):
+        rows = [r for r in ORDER if specs[r][0] == sec]
+        y_in0 = snap(y + tw)                         # inner edge of the ring's bottom side
+        yy = snap(y_in0 + ring_gap)
+        for r in rows:
+            bb = A.bbox_of(parts[r])
+            dy = snap(yy - bb.y0)
+            A.place_flat(top, parts[r], 0.0, dy)
+            top.info["rows"][r] = dy
+            for dn, v in parts[r].info["devices"].items():
+                acc = top.info["devices"].setdefault(dn, [0, 0.0])
+                acc[0] += v[0]
+                acc[1] = round(acc[1] + v[1], 6)
+            yy = snap(bb.y1 + dy + row_gap)
+        y_in1 = snap(yy - row_gap + ring_gap)
+        kind, net = SECTIONS[sec]
+        inner = Rect(-half_w, y_in0, half_w, y_in1)
+        rg = A.guard_ring(top, inner, kind, net, tw)
+        rings[sec] = rg
+        if kind == "n":
+            top.rect("NWell", rg["outer"].grow(tech.rule("NW_e")))
+        # rail tracks of the rows run into the ring's sides
+        for r in rows:
+            for t in parts[r].info["tracks"].get(net, []):
+                t2 = t.shift(0.0, top.info["rows"][r])
+                A.tag(top, net, "Metal2", Rect(rg["m2"][2].x0, t2.y0, rg["m2"][3].x1, t2.y1))
+        y = snap(rg["outer"].y1 + sec_gap)
+    y_bot = rings["A"]["outer"].y0
+    y_top = rings["C"]["outer"].y1
+
+    # --- trunks ------------------------------------------------------------------------------
+    def row_track_ys(net, rows, x):
+        ys = []
+        for r in rows:
+            dy = top.info["rows"][r]
+            for t in parts[r].info["tracks"].get(net, []):
+                if t.x0 <= x <= t.x1:
+                    ys.append(snap(t.cy + dy))
+        if not ys:
+            raise LayoutError(f"trunk {net} at x={x}: no track in rows {rows}")
+        return ys
+
+    m = c["vhalf"] + c["vne"]
+    trunks = {}
+    for net, slot, rows, edge in TRUNKS:
+        sides = [(net, -xs(slot))] if slot == 0 else \
+            [(net, -xs(slot)), (SWAP.get(net, net), xs(slot))]
+        for n, x in sides:
+            ys = row_track_ys(n, rows, x)
+            y0, y1 = min(ys) - m, max(ys) + m
+            if edge == "bottom":
+                y0 = y_bot
+            elif edge == "top":
+                y1 = y_top
+            if fault == "clk_open" and n == "clk":
+                # the trunk stops above the input rows: the tail switch's gate lane is cut off
+                y0 = snap(top.info["rows"]["in1"])
+            trunks[(n, x)] = A.trunk(top, n, x, y0, y1)
+            if edge:
+                py0, py1 = (y_bot, y_bot + 0.6) if edge == "bottom" else (y_top - 0.6, y_top)
+                r = trunks[(n, x)]
+                top.pin(n, PIN_METAL, Rect(r.x0, py0, r.x1, py1))
+    # power straps: vss joins rings A and C, vdd ring B to the top edge
+    for sgn in (-1, 1):
+        xv = sgn * xs(VSS_SLOT)
+        trunks[("vss", xv)] = A.trunk(top, "vss", xv, y_bot, y_top)
+        xd = sgn * xs(VDD_SLOT)
+        trunks[("vdd", xd)] = A.trunk(top, "vdd", xd, rings["B"]["outer"].y0, y_top)
+    rv = trunks[("vss", -xs(VSS_SLOT))]
+    top.pin("vss", PIN_METAL, Rect(rv.x0, y_bot, rv.x1, y_bot + 0.6))
+    rd = trunks[("vdd", xs(VDD_SLOT))]
+    top.pin("vdd", PIN_METAL, Rect(rd.x0, y_top - 0.6, rd.x1, y_top))
+
+    if fault == "space":
+        # widen the first tail strip of input row 1 towards its neighbour: M1.b - one grid
+        dy = top.info["rows"]["in1"]
+        strips = sorted((r for n, l, r in parts["in1"].info["tags"]
+                         if l == "Metal1" and n == "tail" and r.y1 <= 0.05 and r.y1 > -0.5),
+                        key=lambda r: r.x0)
+        s = strips[len(strips) // 2].shift(0, dy)
+        gap = snap(A.k()["strip_w"] * 0 + (tech.rule("M1_b") - tech.grid()))
+        # the neighbouring strip to the right
+        nxt = min((r.shift(0, dy) for n, l, r in parts["in1"].info["tags"]
+                   if l == "Metal1" and r.x0 > s.x1 and r.y1 <= 0.05 and r.y1 > -0.5 and
+                   r.y0 < s.y1 - dy + dy), key=lambda r: r.x0)
+        top.rect("Metal1", Rect(s.x1 - 0.01, s.y1 - 0.4, snap(nxt.x0 - gap), s.y1))
+
+    # CDL: the simulated netlist itself (verify.cdl.to_cdl), device lines only
+    text = cdlmod.to_cdl(nl)
+    top.cdl_lines = [ln for ln in text.splitlines()
+                     if ln and not ln.startswith(("*", ".SUBCKT", ".ENDS"))]
+    top.info["rings"] = rings
+    top.info["trunks"] = trunks
+    top.info["netlist_devices"] = devs
+    top.info["area_um2"] = None
+    bb = top.bbox()
+    top.info["bbox"] = bb
+    top.info["area_um2"] = round(bb.w * bb.h, 3)
+    return top
+
+
+cells.register(CELL, build)
+cells.register(ALIAS, lambda: build(name=ALIAS))
