@@ -2,7 +2,8 @@
 
 Loads (bench only): `ilna` feeds a replica of the LNA's bias diode Mb (its W/L read from the
 LNA's sizing.yaml); `isq` and `iint` each sink from a PMOS diode to vdd (the consumer's mirror
-input, W/L = CONSUMER_P). A 0 V source in series with each load reads the output current.
+input, W/L = CONSUMER_P) on the same supply through a 0 V source, so that the cell's own supply
+current (idd) excludes the consumers'. A 0 V source in series with each load reads its current.
 
 Per corner:
 - dc     op (currents, supply current, the replica's gm, a 1 kΩ rppd replica's resistance),
@@ -64,9 +65,10 @@ def _loads(mb: dict) -> str:
         "Vxl ol nl 0",
         f"XLb nl nl 0 0 sg13_lv_nmos w={mb['w']}u l={mb['l']}u ng={mb['ng']}",
         "Vxs ns os 0",
-        f"XPs ns ns vdd vdd sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
+        f"XPs ns ns vddl vddl sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
         "Vxi ni oi 0",
-        f"XPi ni ni vdd vdd sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
+        f"XPi ni ni vddl vddl sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
+        "Vddm vdd vddl 0",
     ])
 
 
@@ -80,7 +82,7 @@ def _head(nl: Netlist, corner: pdk.Corner, title: str, seed: int | None = None) 
 
 
 def _op_lines() -> str:
-    return ("op\nlet ilna = i(vxl)\nlet isq = i(vxs)\nlet iint = i(vxi)\nlet idd = -i(vdd)\n"
+    return ("op\nlet ilna = i(vxl)\nlet isq = i(vxs)\nlet iint = i(vxi)\nlet idd = -i(vdd) - i(vddm)\n"
             "let gmb = @n.xlb.nsg13_lv_nmos[gm]\nlet vref = v(nl)\n"
             "print ilna isq iint idd gmb vref\n")
 
