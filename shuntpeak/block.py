@@ -95,3 +95,22 @@ def has_part(block: str, part: str) -> bool:
 def progress(msg: str, enabled: bool = True):
     if enabled:
         print(msg, flush=True)
+
+
+def last_check(block: str, source: str = "schematic", corners=None) -> Path:
+    """The newest nominal (no planted fault) `check` run folder of a block, optionally one that
+    ran all of `corners` (pdk.Corner list). A report reads its figures from there, so what it
+    documents is what the check measured; none -> UsageError naming the command to run."""
+    from .spice import BUILD
+    runs = sorted((BUILD / block / source).glob(f"nominal_*/{block}_results.json"),
+                  key=lambda p: p.stat().st_mtime, reverse=True)
+    import json
+    for js in runs:
+        if corners:
+            have = {x["corner"] for x in json.loads(js.read_text())}
+            if not all(c.spec in have for c in corners):
+                continue
+        return js.parent
+    need = f" --corners {','.join(c.spec for c in corners)}" if corners else ""
+    raise UsageError(f"no {source} results of {block} yet: run `python -m shuntpeak check {block}"
+                     f"{need}{' --source extracted' if source == 'extracted' else ''}` first")

@@ -38,6 +38,29 @@ def parser(block: str | None = None) -> argparse.ArgumentParser:
     return ap
 
 
+def reduce_corners(sp, nl, corners) -> list:
+    """A block whose spec declares `corner_axes` (e.g. [mos, temp]) holds no device of the other
+    model sections: corners that differ only there are the same simulation, run once (typ).
+    The claim is checked on the netlist: a kit resistor or MIM in it refuses the reduction."""
+    axes = sp.meta.get("corner_axes")
+    if not axes:
+        return corners
+    from .verify.cdl import CAP_MODELS, RES_MODELS, parse_netlist
+    models = {d[0] for sub in parse_netlist(nl.text).values() for d in sub["devices"]}
+    if "res" not in axes and models & set(RES_MODELS) or "cap" not in axes and models & set(CAP_MODELS):
+        raise UsageError(f"{sp.block}: spec corner_axes {axes} omit a model section its netlist uses "
+                         f"({sorted(models & set(RES_MODELS + CAP_MODELS))})")
+    out = []
+    for c in corners:
+        r = pdk.replace(c, res=c.res if "res" in axes else "typ", cap=c.cap if "cap" in axes else "typ")
+        if r not in out:
+            out.append(r)
+    if len(out) < len(corners):
+        print(f"{sp.block}: no {', '.join(x for x in ('res', 'cap') if x not in axes)} devices: "
+              f"{len(corners)} corners are {len(out)} distinct simulations", flush=True)
+    return out
+
+
 def run_label(a) -> str:
     parts = [a.fault or "nominal", a.corners.replace("/", "-").replace(",", "+")]
     if a.quick:
@@ -60,9 +83,10 @@ def main(argv=None) -> int:
         raise UsageError(f"unknown fault {a.fault!r} for {a.block}; known: "
                          f"{', '.join(faults) or '(none)'}")
     pdk.pdk_root()
+    nl = nl_mod.build(fault=a.fault)
+    corners = reduce_corners(sp, nl, corners)
     out = Path(a.out or BUILD / a.block / a.source / run_label(a)).resolve()
     t0 = time.time()
-    nl = nl_mod.build(fault=a.fault)
     if a.source == "extracted":
         if a.fault:
             raise UsageError("a planted fault changes the schematic; the layout is drawn from "

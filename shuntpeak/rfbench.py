@@ -10,6 +10,7 @@
 """
 from __future__ import annotations
 
+import json
 import math
 from pathlib import Path
 
@@ -138,6 +139,17 @@ def touchstone(res: dict, path: Path, name: str = "lna"):
     return path.with_suffix(".s2p")
 
 
+def save_arrays(res: dict, path: Path) -> None:
+    """The swept curves of one corner (for the report's plots), beside its Touchstone file."""
+    a = res["arrays"]
+    np.savez_compressed(path, **{k: v for k, v in a.items() if isinstance(v, np.ndarray)})
+
+
+def load_arrays(path: Path) -> dict:
+    with np.load(path) as z:
+        return {k: z[k] for k in z.files}
+
+
 def measure_corners(netlist, corners, opts, post=None) -> dict:
     """The block-interface `measure` for any LNA-like block (pins in out vdd gnd iref):
     sp, noise and two-tone benches at each corner (corners in parallel, three ngspice
@@ -155,6 +167,9 @@ def measure_corners(netlist, corners, opts, post=None) -> dict:
         touchstone(r, out / c.name / f"{netlist.subckt}_{c.name}.s2p", netlist.subckt)
         if post:
             post(r)
+        save_arrays(r, out / c.name / "arrays.npz")
+        (out / c.name / "rows.json").write_text(json.dumps(
+            {k: v for k, v in r.items() if k != "arrays"}, indent=1))
         done.append(c.name)
         if opts.progress:
             print(f"  [{len(done)}/{len(corners)}] {c.spec:<22} S21 {r['s21_min_db']:6.2f} dB  "

@@ -139,7 +139,7 @@ def limits_table_md(spec: Spec) -> str:
     out = ["| id | figure | brief | limit in force | conditions | reason |", "|---|---|---|---|---|---|"]
     for r in spec.rows:
         out.append(f"| {r.id} | {r.figure} | {r.limit_text(r.brief)} | {r.limit_text(r.limit)} | "
-                   f"{r.conditions} | {r.reason} |")
+                   f"{r.conditions.strip()} | {r.reason.strip()} |")
     return "\n".join(out)
 
 
@@ -193,7 +193,6 @@ def datasheet(spec: Spec, block_dir: Path) -> Path | None:
                         "margin": w and w["margin"], "corners": corners,
                         "passed": all(x["pass"] for x in rr) and bool(rr), "run": str(runs[src])}
         rows.append(row)
-    (block_dir / f"{spec.block}_datasheet.json").write_text(json.dumps(rows, indent=1))
     fmt = lambda v: "—" if v is None else f"{v:.4g}"
     hdr = "| row | brief | limit | " + " | ".join(
         f"{src}: worst (corner) | margin" for src in data) +         (" | Δ extracted − schematic |" if len(data) == 2 else " |")
@@ -208,13 +207,22 @@ def datasheet(spec: Spec, block_dir: Path) -> Path | None:
         for src in data:
             x = row[src]
             flag = "" if x["passed"] else " **FAIL**"
-            cells += [f"{fmt(x['worst'])} {r.unit} ({x['corner']}){flag}", fmt(x["margin"])]
+            cells += [f"{fmt(x['worst'])} {r.unit} ({x['corner']}){flag}", "—" if x['margin'] is None else f"{x['margin']:+.3g}"]
         if len(data) == 2:
-            a, b = row["schematic"], row["extracted"]
-            same = a["corners"] == b["corners"] and a["worst"] is not None and b["worst"] is not None
-            cells.append(f"{b['worst'] - a['worst']:+.3g}" if same else "(different corners)")
+            # worst of each source over the corners both ran, and their difference
+            common = set(row["schematic"]["corners"]) & set(row["extracted"]["corners"])
+            ws = {}
+            for src in data:
+                vals = [x for x in data[src] if x["id"] == r.id and x["corner"] in common
+                        and x["margin"] is not None]
+                ws[src] = min(vals, key=lambda x: x["margin"])["value"] if vals else None
+            row["delta_common_corners"] = (None if None in ws.values()
+                                           else ws["extracted"] - ws["schematic"])
+            cells.append("(no common corner)" if row["delta_common_corners"] is None else
+                         f"{row['delta_common_corners']:+.3g} over {len(common)} corner(s)")
         out.append("| " + " | ".join(cells) + " |")
     out += ["", "## Limits and reasons", "", limits_table_md(spec), ""]
+    (block_dir / f"{spec.block}_datasheet.json").write_text(json.dumps(rows, indent=1))
     path = block_dir / f"{spec.block}_datasheet.md"
     path.write_text("\n".join(out))
     return path
@@ -270,3 +278,12 @@ def summary_md(verdicts, names: dict | None = None) -> str:
                    f"{w.value:.4g} {r.unit} | {names.get(w.corner, w.corner)} | {w.margin:+.3g} | "
                    f"{npass}/{len(vs)} |")
     return "\n".join(out)
+
+
+def load_verdicts(spec: Spec, path: Path) -> list:
+    """The verdicts of a results JSON written by write_results (rows of this spec only)."""
+    ids = {r.id for r in spec.rows}
+    nan = float("nan")
+    return [Verdict(x["corner"], spec.row(x["id"]), nan if x["value"] is None else x["value"],
+                    x["pass"], nan if x["margin"] is None else x["margin"])
+            for x in json.loads(Path(path).read_text()) if x["id"] in ids]

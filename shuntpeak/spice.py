@@ -5,6 +5,7 @@ reading them needs nothing but numpy.
 """
 from __future__ import annotations
 
+import os
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +18,8 @@ from . import pdk
 from .errors import ShuntpeakError
 
 REPO = Path(__file__).resolve().parent.parent
-BUILD = REPO / "build"
+# everything generated goes here (git-ignored); SHUNTPEAK_BUILD moves it (tests use a scratch one)
+BUILD = Path(os.environ.get("SHUNTPEAK_BUILD") or REPO / "build")
 
 _env = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(Path(__file__).parent)),

@@ -11,15 +11,16 @@ import numpy as np
 import pytest
 
 from shuntpeak import pdk, spice, spec as specmod
-from shuntpeak.blocks.comparator import bench as b, check
-from shuntpeak.blocks.comparator.measure import FAULTS
+from shuntpeak import block
+from shuntpeak.__main__ import main as cli
+from shuntpeak.blocks.comparator import bench as b
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
-SPEC = specmod.load(check.SPEC)
+SPEC = specmod.load(block.spec_path("comparator"))
 
 
 def _run_check(out, *args):
-    rc = check.main(["--corners", "tt", "--quick", "--out", str(out), *args])
+    rc = cli(["check", "comparator", "--corners", "tt", "--quick", "--out", str(out), *args])
     data = json.loads((out / "measured.json").read_text())
     verdicts = json.loads((out / "comparator_results.json").read_text())
     return rc, data, verdicts
@@ -61,9 +62,9 @@ def test_monte_carlo_really_draws_mismatch(nominal):
 
 def test_same_seed_same_offset(tmp_path):
     c = pdk.Corner(mismatch=True)
-    jobs = [(b.offset_deck(c, 7, False), tmp_path / "a", "vos"),
-            (b.offset_deck(c, 7, False), tmp_path / "b", "vos"),
-            (b.offset_deck(c, 8, False), tmp_path / "c", "vos")]
+    jobs = [(b.offset_deck(c, 7), tmp_path / "a", "vos"),
+            (b.offset_deck(c, 7), tmp_path / "b", "vos"),
+            (b.offset_deck(c, 8), tmp_path / "c", "vos")]
     spice.run_many(jobs)
     v = [spice.read_meas(j[1] / "vos.log")["vos"] for j in jobs]
     assert v[0] == v[1]
@@ -91,7 +92,11 @@ def test_noise_s_curve_agrees_with_noise_analysis(nominal):
 
 def test_planted_latch_fault_fails_the_offset_limit(nominal, faulty):
     rc, data, verdicts = faulty
-    assert FAULTS["latch"] == {b.LATCH_NFET: 1.4}
+    # the fault is in the netlist the benches simulate: the latch NMOS is drawn 40 % wider
+    from shuntpeak.blocks.comparator import netlist
+    w = lambda t: next(float(l.split("w=")[1].split("u")[0]) for l in t.splitlines()
+                       if l.startswith(f"X{b.LATCH_NFET} "))
+    assert w(netlist.build("latch").text) == pytest.approx(1.4 * w(netlist.build().text))
     assert rc != 0
     bad = {v["id"] for v in verdicts if not v["pass"]}
     assert "offset_sys" in bad
@@ -121,7 +126,7 @@ def test_cli_reports_missing_pdk(tmp_path):
 @pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1 (make test-long)")
 def test_long_check_all_corners():
     out = spice.BUILD / "comparator" / "test_long"
-    rc = check.main(["--corners", "tt,slow,fast", "--out", str(out)])
+    rc = cli(["check", "comparator", "--corners", "tt,extremes", "--out", str(out)])
     data = json.loads((out / "measured.json").read_text())
     assert len(data["plan"]["seeds"]) == 60
     assert rc == 0

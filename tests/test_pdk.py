@@ -7,13 +7,30 @@ from shuntpeak import pdk, spice
 
 
 def test_corner_names_and_errors():
-    assert pdk.parse_corner("slow") == pdk.Corner("ss", "wcs", "wcs", 85.0)
-    assert pdk.parse_corner("ff,bcs,bcs,-40").name == "ff_bcs_bcs_m40C"
+    assert pdk.parse_corner("ss/wcs/wcs/85") == pdk.Corner("ss", "wcs", "wcs", 85.0)
+    assert pdk.parse_corner("ff/bcs/bcs/-40").name == "ff_bcs_bcs_m40C"
+    c = pdk.parse_corner("tt/typ/typ/27/1.14")
+    assert c.vdd == 1.14 and c.name == "tt_typ_typ_27C_1p14V" and c.spec == "tt/typ/typ/27/1.14"
+    assert pdk.parse_corner(c.spec) == c
     with pytest.raises(pdk.PDKError, match="unknown MOS corner"):
-        pdk.parse_corner("xx,typ,typ,27")
+        pdk.parse_corner("xx/typ/typ/27")
     with pytest.raises(pdk.PDKError, match="unknown corner"):
         pdk.parse_corner("hot")
+    with pytest.raises(pdk.PDKError, match="supply"):
+        pdk.parse_corner("tt/typ/typ/27/3.3")
     assert len(list(pdk.all_corners())) == 5 * 3 * 3 * 3
+
+
+def test_corner_sets():
+    ext = [pdk.Corner("ff", "wcs", "bcs", 85.0), pdk.Corner("ss", "bcs", "bcs", 85.0)]
+    assert pdk.corner_set("tt") == [pdk.TT]
+    assert len(pdk.corner_set("pvt")) == 135
+    assert pdk.corner_set("tt,extremes", ext) == [pdk.TT] + ext
+    got = pdk.corner_set("vdd", ext)
+    assert len(got) == 6 and {c.vdd for c in got} == {1.14, 1.26}
+    assert pdk.corner_set("tt,tt/typ/typ/27") == [pdk.TT]          # no duplicates
+    with pytest.raises(pdk.PDKError, match="no worst corners"):
+        pdk.corner_set("extremes", [])
 
 
 def test_missing_pdk_is_one_clear_message(tmp_path):

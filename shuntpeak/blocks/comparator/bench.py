@@ -100,7 +100,7 @@ print tdec tdecb
 
 # ---------------------------------------------------------------- offset by bisection
 def bisect_control(src: str, tstop: str, tmeas: str, span: float, steps: int, result: str,
-                   printline: str) -> str:
+                   printline: str, vdd: float = VDD) -> str:
     """Control block: bisect the DC value of source `src` over ±span in `steps` one-cycle
     transients, deciding on v(q) at `tmeas`; leaves the bracket midpoint in `result`."""
     return f""".control
@@ -113,7 +113,7 @@ while n < {steps}
   alter {src} dc = $&mid
   tran 2p {tstop}
   meas tran dq find v(q) at={tmeas}
-  if dq > {corner.vdd / 2:g}
+  if dq > {vdd / 2:g}
     let hi = mid
   else
     let lo = mid
@@ -135,7 +135,7 @@ def offset_deck(corner: pdk.Corner, seed: int | None, dut_text=None,
     made once when the deck is read (seeded), so every trial sees the same devices."""
     return (header(corner, dut_text, seed=seed, title="offset")
             + clock(vdd=corner.vdd) + ideal_inputs("Vd vd 0 dc 0") + dut() + f".ic v(q)=0 v(qb)={corner.vdd:g}\n"
-            + bisect_control("vd", "0.98n", "0.97n", span, steps, "vos", "print vos lo hi"))
+            + bisect_control("vd", "0.98n", "0.97n", span, steps, "vos", "print vos lo hi", corner.vdd))
 
 
 # ---------------------------------------------------------------- kickback
@@ -319,4 +319,4 @@ def memory_deck(corner: pdk.Corner, prev: float, dut_text=None, span: float = 0.
             + f"Ep inp 0 vol='{VCM} + 0.5*(v(pv) + v(vt)*v(ps))'\n"
             + f"En inn 0 vol='{VCM} - 0.5*(v(pv) + v(vt)*v(ps))'\n"
             + dut() + f".ic v(q)=0 v(qb)={corner.vdd:g}\n"
-            + bisect_control("vt", "1.98n", "1.97n", span, steps, "vth", "print vth"))
+            + bisect_control("vt", "1.98n", "1.97n", span, steps, "vth", "print vth", corner.vdd))

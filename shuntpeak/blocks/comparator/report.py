@@ -1,6 +1,7 @@
-"""`python -m shuntpeak report comparator [--run build/comparator/run_none]`: plots for
-docs/comparator.md from the last measured.json (MC histogram, decision time vs overdrive,
-noise S-curve, weighting function and PSD, kickback waveform)."""
+"""`python -m shuntpeak report comparator [--run DIR]`: docs/comparator.md and its plots, all
+figures from the last `check comparator` run (its measured.json): MC histogram, decision time vs
+overdrive, noise S-curve, weighting function, kickback waveform, per-corner tables, and the
+planted-fault table from the last `check comparator --fault latch` run when there is one."""
 from __future__ import annotations
 
 import argparse
@@ -14,17 +15,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from scipy import stats  # noqa: E402
 
-from ... import spice  # noqa: E402
+from ... import block, pdk, spec as specmod, spice  # noqa: E402
 from . import bench as b  # noqa: E402
+from . import doc  # noqa: E402
 
 IMG = spice.REPO / "docs" / "img"
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="shuntpeak report comparator")
-    ap.add_argument("--run", default=str(b.BUILD / "run_none"))
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak report comparator",
+                                 description=__doc__)
+    ap.add_argument("--run", default=None, help="a check run folder (default: the last nominal "
+                                                  "schematic run that includes tt)")
     a = ap.parse_args(argv)
-    run = Path(a.run)
+    run = Path(a.run) if a.run else block.last_check("comparator", corners=[pdk.TT])
     data = json.loads((run / "measured.json").read_text())
     IMG.mkdir(parents=True, exist_ok=True)
     ex, rows = data["extra"], data["rows"]
@@ -44,7 +48,9 @@ def main(argv=None) -> int:
     fig, ax = plt.subplots(figsize=(6, 3.4))
     for c in corners:
         ax.semilogx(ex[c]["vod_mV"], ex[c]["tdec_vs_vod_ps"], "o-", ms=3, label=c)
-    ax.axhline(300, color="r", ls="--", lw=0.8, label="limit at 10 mV (300 ps)")
+    lim = specmod.load(block.spec_path("comparator")).row("t_dec").limit["max"]
+    ax.plot([10], [lim], "v", color="crimson", ms=10, label=f"limit at 10 mV ({lim:g} ps)")
+    ax.axvline(10, color="crimson", ls=":", lw=0.8)
     ax.axhline(500, color="k", ls=":", lw=0.8, label="end of evaluation (500 ps)")
     ax.set_xlabel("overdrive (mV)"); ax.set_ylabel("clock edge → q (ps)"); ax.legend(fontsize=7)
     ax.grid(True, which="both", lw=0.3)
@@ -79,5 +85,9 @@ def main(argv=None) -> int:
         ax.set_xlabel("time (ns)"); ax.legend(fontsize=7); ax.grid(lw=0.3)
         ax.set_title(f"Kickback at the integrator nodes, {c0}, vd = 10 mV", fontsize=9)
         fig.tight_layout(); fig.savefig(IMG / "comparator_kickback.png", dpi=90); plt.close(fig)
-    print(f"plots in {IMG}")
+    fault_runs = sorted((spice.BUILD / "comparator" / "schematic").glob("latch_*/measured.json"),
+                        key=lambda q: q.stat().st_mtime)
+    fault = json.loads(fault_runs[-1].read_text()) if fault_runs else None
+    path = doc.write(data, run, fault)
+    print(f"plots in {IMG}; wrote {path} (from {run})")
     return 0

@@ -1,7 +1,7 @@
 """`python -m shuntpeak report lna`: hand analysis vs ngspice, plots, and the design note.
 
-Writes docs/img/lna_*.png (small) and docs/lna.md. The measured corner table comes from a
-fresh `check lna` run (tt, slow, fast) made here.
+Writes docs/img/lna_*.png (small) and docs/lna.md. The measured corner tables come from
+the last `check lna` run at tt and the recorded worst corners (build/lna/schematic/).
 """
 from __future__ import annotations
 
@@ -15,8 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from ... import opinfo, passives, pdk, rfbench, spec, spice  # noqa: E402
-from . import check, netlist  # noqa: E402
+from ... import block, opinfo, passives, pdk, rfbench, rfplots, spec, spice  # noqa: E402
+from . import netlist  # noqa: E402
 from .hand import Hand  # noqa: E402
 
 REPO = spice.REPO
@@ -96,61 +96,6 @@ def plot_hand_vs_sim(fa, curves, paper4, h, sim, path):
     plt.close(fig)
 
 
-def plot_corners(res: dict, path_s, path_nf, path_k, path_smith):
-    db = lambda x: 20 * np.log10(np.abs(x))
-    fig, axs = plt.subplots(1, 2, figsize=(10, 3.6))
-    for name, r in res.items():
-        f, S = r["arrays"]["f"], r["arrays"]["S"]
-        axs[0].plot(f / 1e9, db(S[:, 1, 0]), label=f"S21 {name}")
-        axs[1].plot(f / 1e9, db(S[:, 0, 0]), label=f"S11 {name}")
-        axs[1].plot(f / 1e9, db(S[:, 1, 1]), "--", label=f"S22 {name}")
-        axs[1].plot(f / 1e9, db(S[:, 0, 1]), ":", label=f"S12 {name}")
-    for ax in axs:
-        ax.axvspan(3.1, 10.6, color="0.93")
-        ax.set_xlim(0, 20)
-        ax.set_xlabel("GHz")
-        ax.set_ylabel("dB")
-        ax.legend(fontsize=6)
-    axs[0].axhline(12, color="r", lw=0.8)
-    axs[1].axhline(-9, color="r", lw=0.8)
-    axs[1].set_ylim(-60, 0)
-    fig.tight_layout()
-    fig.savefig(path_s, dpi=70)
-    plt.close(fig)
-    fig, ax = plt.subplots(figsize=(5, 3.4))
-    for name, r in res.items():
-        ax.plot(r["arrays"]["f_nf"] / 1e9, r["arrays"]["nf"], label=name)
-    ax.axhline(5, color="r", lw=0.8)
-    ax.set_xlabel("GHz")
-    ax.set_ylabel("NF (dB, IEEE)")
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(path_nf, dpi=70)
-    plt.close(fig)
-    fig, ax = plt.subplots(figsize=(5, 3.4))
-    for name, r in res.items():
-        ax.semilogy(r["arrays"]["f"] / 1e9, r["arrays"]["k"], label=f"K {name}")
-        ax.semilogy(r["arrays"]["f"] / 1e9, r["arrays"]["mu"], "--", label=f"μ {name}")
-    ax.axhline(1, color="r", lw=0.8)
-    ax.set_xlabel("GHz")
-    ax.legend(fontsize=6)
-    fig.tight_layout()
-    fig.savefig(path_k, dpi=70)
-    plt.close(fig)
-    import skrf
-    fig, ax = plt.subplots(figsize=(4.2, 4.2))
-    for name, r in res.items():
-        f = r["arrays"]["f"]
-        b = rfbench.in_band(f)
-        net = skrf.Network(frequency=skrf.Frequency.from_f(f[b], unit="hz"), s=r["arrays"]["S"][b])
-        net.plot_s_smith(m=0, n=0, ax=ax, label=f"S11 {name}")
-        net.plot_s_smith(m=1, n=1, ax=ax, label=f"S22 {name}", ls="--")
-    ax.legend(fontsize=6)
-    fig.tight_layout()
-    fig.savefig(path_smith, dpi=70)
-    plt.close(fig)
-
-
 def plot_spirals(spirals, path):
     f = np.logspace(8, 11, 300)
     fig, axs = plt.subplots(1, 2, figsize=(10, 3.4))
@@ -220,31 +165,40 @@ def err_db(h, s, fa, lo=3.1e9, hi=10.6e9):
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="shuntpeak report lna")
+    ap = argparse.ArgumentParser(
+        prog="python -m shuntpeak report lna",
+        description="Writes docs/lna.md and its plots from the last `check lna` results at tt and "
+                    "the recorded worst corners (and the full-matrix table from the last "
+                    "`check lna --corners pvt`); the hand analysis is run here.")
     ap.parse_args(argv)
     pdk.pdk_root()
+    sp = spec.load(block.spec_path("lna"))
+    corners = [pdk.TT] + sp.extremes()
+    run = block.last_check("lna", corners=corners)
+    res = rfplots.load_corner_results(run, corners)
     IMG.mkdir(parents=True, exist_ok=True)
     nl = netlist.build()
     op, h, sim = hand_and_sim(nl)
     fa, curves, paper4 = transfer_curves(h, sim)
     plot_hand_vs_sim(fa, curves, paper4, h, sim, IMG / "lna_hand_vs_sim.png")
     plot_spirals(nl.spirals, IMG / "lna_spirals.png")
-    res, _ = check.run_corners([pdk.TT, pdk.SLOW_HOT, pdk.FAST_COLD])
-    plot_corners(res, IMG / "lna_sparams.png", IMG / "lna_nf.png", IMG / "lna_stability.png",
-                 IMG / "lna_smith.png")
-    sp = spec.load(check.SPEC)
-    verdicts = spec.evaluate(sp, {k: {r.id: v.get(r.id, float("nan")) for r in sp.rows}
-                                  for k, v in res.items()})
+    rfplots.all_plots(res, sp, IMG, "lna")
+    verdicts = spec.evaluate(sp, res)
+    try:
+        pvt_run = block.last_check("lna", corners=list(pdk.all_corners()))
+        pvt_md = spec.summary_md(spec.load_verdicts(sp, pvt_run / "lna_results.json"))
+    except block.UsageError:
+        pvt_md = "(no full-matrix run yet: `python -m shuntpeak check lna --corners pvt`)"
     errs = {k: err_db(hd, sm, fa) for k, (hd, sm) in curves.items()}
     (spice.BUILD / "lna").mkdir(parents=True, exist_ok=True)
     (spice.BUILD / "lna" / "hand_errors.json").write_text(json.dumps(errs, indent=1))
     nf_h = [10 * math.log10(h.nf_first_stage(2 * math.pi * f)["F"]) for f in sim["arrays"]["f_nf"]]
-    write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res)
-    print(f"wrote {DOCS / 'lna.md'} and plots in {IMG}")
+    write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md)
+    print(f"wrote {DOCS / 'lna.md'} and plots in {IMG} (from {run})")
     return 0
 
 
-def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res):
+def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md):
     d = op["dev"]
     devrows = [[k, f"{nl.sizing['mos'][k]['w']:g}/{nl.sizing['mos'][k]['l']:g}", nl.sizing['mos'][k]['ng'],
                 f"{v['ids']*1e3:.2f}", f"{v['vgs']:.3f}", f"{v['vds']:.3f}", f"{v['gm']*1e3:.1f}",
@@ -262,9 +216,11 @@ def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res):
                        m["d_out_um"], f"{m['L_nH']:.3f}", f"{m['L_wheeler_nH']:.3f}", f"{m['Rdc_ohm']:.2f}",
                        f"{m['R7G_ohm']:.2f}", f"{m['Cs_fF']:.2f}", f"{m['Cox_fF']:.1f}", f"{m['Csub_fF']:.1f}",
                        f"{m['Rsub_ohm']:.0f}", f"{m['Q_at_7GHz']:.1f}", f"{m['SRF_GHz']:.0f}"])
-    summary = md_table(["figure"] + list(res), [[r.figure] + [
+    summary = md_table(["figure"] + [f"`{c}`" for c in res], [[r.figure] + [
         next(f"{v.value:.2f} ({'pass' if v.passed else 'FAIL'}, {v.margin:+.2f})" for v in verdicts
              if v.corner == c and v.row.id == r.id) for c in res] for r in sp.rows])
+    idd = {c: r["idd_ma"] for c, r in res.items()}
+    lo, hi = min(idd, key=idd.get), max(idd, key=idd.get)
     nfmid = h.nf_first_stage(2 * math.pi * 7e9)
     from . import sizing as sizing_mod
     sizing_doc = (sizing_mod.__doc__ or "").strip()
@@ -294,7 +250,7 @@ M3 is AC-coupled (Cc3 after the T-section) and mirror-biased from the same diode
 so its current follows iref; Rb2 pulls M4's gate to VDD. Rd1 is rppd rather than rsil: rsil's
 +3100 ppm/K and ±14 % corner spread moved the self-biased first stage's current by ±30 % over the
 corners (measured: 7.1 mA at ss/85 °C, 11.0 mA at ff/−40 °C with rsil and a DC-coupled M3;
-{res[pdk.SLOW_HOT.name]['idd_ma']:.1f} and {res[pdk.FAST_COLD.name]['idd_ma']:.1f} mA now). No ideal
+{idd[lo]:.1f} mA at {lo} to {idd[hi]:.1f} mA at {hi} now, over tt and the recorded worst corners). No ideal
 element is inside the block. MOS devices are written one finger per instance (`m` = fingers) so
 that the kit's `rfmode=1` gate resistance (that of a finger contacted on one side) divides by the
 finger count, as it does in a layout.
@@ -371,9 +327,15 @@ Every row of the brief stays; the brief's figure is printed beside the limit in 
 
 {spec.limits_table_md(sp)}
 
-Measured (`python -m shuntpeak check lna`, value (pass/fail, margin)):
+Measured at tt and the recorded worst corners (`python -m shuntpeak check lna --corners
+tt,extremes`, value (pass/fail, margin)):
 
 {summary}
+
+Over the full matrix (5 MOS × 3 RES × 3 CAP × −40/27/85 °C at 1.2 V, `check lna --corners pvt`),
+worst corner per row:
+
+{pvt_md}
 
 ![S-parameters](img/lna_sparams.png)
 ![NF](img/lna_nf.png)
@@ -382,6 +344,6 @@ Measured (`python -m shuntpeak check lna`, value (pass/fail, margin)):
 
 ## Comparison with the noise-cancelling common-gate LNA
 
-{comparison_md(res['tt_typ_typ_27C'])}
+{comparison_md(res[pdk.TT.spec])}
 """
     (DOCS / "lna.md").write_text(text)

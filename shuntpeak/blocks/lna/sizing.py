@@ -120,10 +120,16 @@ def evaluate(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
     return rfbench.measure(nl.text, "lna", corner, run_dir, s["iref"], quick=True, iip3=False)
 
 
+def worst_corners() -> list:
+    """The LNA's recorded worst corners (spec.yaml `extremes`, found from the full matrix)."""
+    from ... import block, spec
+    return spec.load(block.spec_path("lna")).extremes()
+
+
 def corner_cost(s: dict, run_dir: Path) -> float:
-    """tt against TARGET; slow-hot, fast-cold, sf and fs against CORNER_TARGET."""
+    """tt against TARGET; each recorded worst corner of the matrix against CORNER_TARGET."""
     c = cost(evaluate(s, run_dir / "tt"))
-    for corner in (pdk.SLOW_HOT, pdk.FAST_COLD, pdk.Corner("sf"), pdk.Corner("fs")):
+    for corner in worst_corners():
         r = evaluate(s, run_dir / corner.name, corner)
         c += cost(r, CORNER_TARGET)
     return c
@@ -134,6 +140,9 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1)
     bounds = [(x - math.log(2.5), x + math.log(2.5)) for x in x0]
     counter = {"n": 0}
 
+    t0, best = time.time(), [math.inf]
+    npop = popsize * len(VARS)
+
     def f(x):
         s = copy.deepcopy(s0)
         for (sec, n, _), xv in zip(VARS, x):
@@ -141,9 +150,14 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1)
         counter["n"] += 1
         rd = run_dir / f"eval_{os.getpid()}_{counter['n']}_{np.random.randint(1 << 30)}"
         try:
-            return corner_cost(s, rd)
+            c = corner_cost(s, rd)
         except Exception:
-            return 1e4
+            c = 1e4
+        best[0] = min(best[0], c)
+        if counter["n"] % npop == 0:
+            print(f"  generation {counter['n'] // npop}: {counter['n']} evaluations, best cost "
+                  f"{best[0]:.3f} ({time.time() - t0:.0f} s)", flush=True)
+        return c
 
     workers = max(1, (os.cpu_count() or 2))
     with ThreadPoolExecutor(workers) as ex:
@@ -166,7 +180,10 @@ def write_sizing(s: dict, path: Path = netlist.SIZING, note: str = ""):
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="shuntpeak size lna")
+    ap = argparse.ArgumentParser(
+        prog="python -m shuntpeak size lna",
+        description="Differential evolution of the LNA sizing over tt and the recorded worst "
+                    "corners (spec.yaml extremes); rewrites sizing.yaml when the cost improves.")
     ap.add_argument("--maxiter", type=int, default=12)
     ap.add_argument("--popsize", type=int, default=6)
     ap.add_argument("--from-hand", action="store_true",
@@ -187,7 +204,7 @@ def main(argv=None) -> int:
     c_after = corner_cost(s, run_dir / "final_c")
     print(f"final: cost {c_after:.3f}  " + "  ".join(f"{k}={after[k]:.2f}" for k in TARGET))
     if c_after < c_before:
-        write_sizing(s, note=f"optimised: {n} evaluations (5 corners each), {time.time()-t0:.0f} s, "
+        write_sizing(s, note=f"optimised: {n} evaluations ({1 + len(worst_corners())} corners each), {time.time()-t0:.0f} s, "
                              f"cost {c_after:.3f}")
         print(f"wrote {netlist.SIZING}")
     else:

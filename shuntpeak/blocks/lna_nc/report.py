@@ -9,12 +9,11 @@ from __future__ import annotations
 
 import json
 import math
-import time
 from pathlib import Path
 
 import numpy as np
 
-from ... import pdk, rfbench, spice
+from ... import block, pdk, rfbench, rfplots, spice
 from .netlist import HERE, NAME, build, load_sizing
 
 REPO = spice.REPO
@@ -86,17 +85,24 @@ def plot(results: dict, arrays: dict):
 
 
 def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(
+        prog="python -m shuntpeak report lna_nc",
+        description="Records the last `check lna_nc` figures at tt and the two milestone-1 corners "
+                    "in results.json and writes docs/lna_nc.md; run `python -m shuntpeak check "
+                    "lna_nc --corners " + ",".join(c.spec for c in CORNERS.values()) + "` first.")
+    ap.parse_args(argv)
+    check_run = block.last_check("lna_nc", corners=list(CORNERS.values()))
     run = spice.BUILD / "lna_nc" / "report"
     out = {"bench": "shuntpeak.rfbench.measure(quick=False)", "iref_a": load_sizing()["iref"],
-           "corners": {}, "runtime_s": {}}
+           "check_run": check_run.name, "corners": {}}
     arrays = {}
+    loaded = rfplots.load_corner_results(check_run, list(CORNERS.values()))
     for name, c in CORNERS.items():
-        t0 = time.time()
-        r = measure(c, run / name)
-        out["runtime_s"][name] = round(time.time() - t0, 1)
+        r = loaded[c.spec]
         out["corners"][name] = {"corner": c.name, **figures(r)}
         arrays[name] = r["arrays"]
-        print(name, out["corners"][name], f"{out['runtime_s'][name]} s")
+        print(name, out["corners"][name])
     # the hand point of sizing.hand (paper equations only), on the same bench at tt
     from . import sizing as sz
     hs = sz.consistent(sz.hand(sz.characterise(run / "char")))
@@ -188,7 +194,6 @@ def write_doc(out: dict, s: dict | None = None) -> str:
     for k in cols:
         corner_fom.append(f"| {k} | {fo[k + '_power']['fom1']:.2f} | {fo[k + '_power']['fom2']:.2f} | "
                           f"{fo[k + '_amplitude']['fom1']:.2f} | {fo[k + '_amplitude']['fom2']:.2f} |")
-    rt = out["runtime_s"]
     from .sizing import get, vars_for
     at_bound = [f"{v[1]} at its {'upper' if get(s, v) >= v[4] * 0.999 else 'lower'} bound ({get(s, v):.3g})"
                 for v in vars_for(s) if get(s, v) >= v[4] * 0.999 or get(s, v) <= v[3] * 1.001]
@@ -209,7 +214,7 @@ def write_doc(out: dict, s: dict | None = None) -> str:
     text = DOC_TEMPLATE.format(hand=hand, misses="; ".join(misses) or "none at tt, slow_hot or fast_cold", bounds="; ".join(at_bound) or "none",
         corners="\n".join(tab), compare="\n".join(cmp), corner_fom="\n".join(corner_fom),
         sizing=_sizing_table(s), iref=s["iref"] * 1e6,
-        runtimes=", ".join(f"{k} {v} s" for k, v in rt.items()))
+        check_run=out.get("check_run", "?"))
     DOC.parent.mkdir(parents=True, exist_ok=True)
     DOC.write_text(text)
     return text
@@ -301,7 +306,8 @@ the circuit temperature. K and μ over the bench's 0.1-30 GHz sweep.
 
 ![S21, S11/S22, NF](img/lna_nc.png)
 
-Run times (three benches in parallel per corner, including the two-tone transient): {runtimes}.
+Figures from the `check lna_nc` run `build/lna_nc/schematic/{check_run}` (full sweeps, two-tone
+included); `python -m shuntpeak report lna_nc` refuses without one.
 
 ## Comparison with paper 001 (its Table 1) and FOM
 

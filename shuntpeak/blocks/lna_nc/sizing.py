@@ -298,13 +298,15 @@ def write(s: dict, path: Path = SIZING):
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="shuntpeak size lna_nc")
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak size lna_nc",
+                                 description="Re-derive the comparison LNA's sizing (hand start, "
+                                             "then optimiser); writes its sizing.yaml.")
     ap.add_argument("--evals", type=int, default=300)
     ap.add_argument("--no-refine", action="store_true")
     ap.add_argument("--start", default="hand", help="hand | current | PATH of a sizing YAML")
     ap.add_argument("--method", choices=["de", "nm"], default="de")
     ap.add_argument("--out", default=str(SIZING))
-    ap.add_argument("--corners", default="tt", help="comma list of tt, slow, fast: refine the worst case")
+    ap.add_argument("--corners", default="tt", help=pdk.CORNER_HELP + ": refine the worst case")
     ap.add_argument("--workers", type=int, default=4)
     a = ap.parse_args(argv)
     run = spice.BUILD / "lna_nc" / "sizing"
@@ -318,7 +320,7 @@ def main(argv=None) -> int:
         s = load_sizing(Path(a.start))
     if not a.no_refine:
         s = refine(consistent(s), run / f"opt_{a.method}", a.evals, method=a.method, workers=a.workers,
-                   corners=tuple(pdk.parse_corner(c) for c in a.corners.split(",")),
+                   corners=tuple(pdk.corner_set(a.corners)),
                    checkpoint=Path(a.out + ".best"))
     write(s, Path(a.out))
     print(f"wrote {a.out} in {time.time() - t0:.0f} s")

@@ -66,7 +66,7 @@ M3 is AC-coupled (Cc3 after the T-section) and mirror-biased from the same diode
 so its current follows iref; Rb2 pulls M4's gate to VDD. Rd1 is rppd rather than rsil: rsil's
 +3100 ppm/K and ±14 % corner spread moved the self-biased first stage's current by ±30 % over the
 corners (measured: 7.1 mA at ss/85 °C, 11.0 mA at ff/−40 °C with rsil and a DC-coupled M3;
-8.0 and 9.6 mA now). No ideal
+8.0 mA at ss/wcs/bcs/85 to 10.2 mA at ff/bcs/typ/85 now, over tt and the recorded worst corners). No ideal
 element is inside the block. MOS devices are written one finger per instance (`m` = fingers) so
 that the kit's `rfmode=1` gate resistance (that of a finger contacted on one side) divides by the
 finger count, as it does in a layout.
@@ -189,44 +189,57 @@ Every row of the brief stays; the brief's figure is printed beside the limit in 
 
 | id | figure | brief | limit in force | conditions | reason |
 |---|---|---|---|---|---|
-| s21_min_db | S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB |  | Confirmed. The product of the coded stage gains (eqs 2–8, PSP operating point) gives 19.9–20.9 dB across the band at 8.8 mA from 1.2 V; each stage's hand value is high by 0.5–2 dB (docs/lna.md), so ≈ 15 dB is the expectation and 12 dB leaves room for the slow-hot corner. The squaring detector needs ≥ 12 dB ahead of it so that its own noise stays below the LNA's output noise.
- |
-| nf_max_db | NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB |  | Confirmed. Eq. (25) for the first stage gives 2.2–4.3 dB across the band at 27 °C; the rest (Rd1, M2, M3, bias resistors, the Lg spiral's loss) adds up to ≈ 1.5 dB at the low end, and 85 °C adds ≈ 0.9 dB more, so 5 dB is reachable only with the first stage sized for noise first (the sizing's NF weight).
- |
+| s21_min_db | S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB |  | Confirmed. The product of the coded stage gains (eqs 2–8, PSP operating point) gives 19.9–20.9 dB across the band at 8.8 mA from 1.2 V; each stage's hand value is high by 0.5–2 dB (docs/lna.md), so ≈ 15 dB is the expectation and 12 dB leaves room for the slow-hot corner. The squaring detector needs ≥ 12 dB ahead of it so that its own noise stays below the LNA's output noise. |
+| nf_max_db | NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB |  | Confirmed. Eq. (25) for the first stage gives 2.2–4.3 dB across the band at 27 °C; the rest (Rd1, M2, M3, bias resistors, the Lg spiral's loss) adds up to ≈ 1.5 dB at the low end, and 85 °C adds ≈ 0.9 dB more, so 5 dB is reachable only with the first stage sized for noise first (the sizing's NF weight). |
 | s11_max_db | S11 (maximum over band) | ≤ -9 dB | ≤ -9 dB |  | Confirmed (eq. 8 with the feedback network reaches it across the band). |
 | k_min | Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | ≥ 1 | ≥ 1 |  | Confirmed; K > 1 together with |Δ| < 1 (row delta_max) and μ > 1 (row mu_min). |
 | idd_ma | Current from 1.2 V (including iref) | ≤ 10 mA | ≤ 10 mA |  | Confirmed. |
 | delta_max | Rollett |Δ| (maximum over 0.1–30 GHz) | (none) | ≤ 1 |  | Added. K > 1 alone is not sufficient for unconditional stability. |
 | mu_min | Edwards–Sinsky μ (minimum over 0.1–30 GHz) | (none) | ≥ 1 |  | Added. The single-figure test of unconditional stability. |
-| s22_max_db | S22 (maximum over band) | (none) | ≤ -10 dB |  | Added. The LNA drives a 50 Ω interface to the detector; the paper reaches −10.8 dB (Table 3 corners down to −8.1 dB). −10 dB keeps mismatch loss below 0.5 dB.
- |
-| s12_max_db | S12 (maximum over band) | (none) | ≤ -30 dB |  | Added. The comparator's clocked kickback and the detector's switching must not reach the antenna; the cascode gives < −39 dB in the paper; −30 dB leaves room for layout coupling.
- |
-| s21_flat_db | Gain flatness (max − min S21 over band) | (none) | ≤ 3 dB |  | Added. The paper reaches 2.5 dB (15.6–18.1 dB). An IR-UWB energy detector integrates the whole band; ±1.5 dB keeps the pulse's spectral shape.
- |
+| s22_max_db | S22 (maximum over band) | (none) | ≤ -10 dB |  | Added. The LNA drives a 50 Ω interface to the detector; the paper reaches −10.8 dB (Table 3 corners down to −8.1 dB). −10 dB keeps mismatch loss below 0.5 dB. |
+| s12_max_db | S12 (maximum over band) | (none) | ≤ -30 dB |  | Added. The comparator's clocked kickback and the detector's switching must not reach the antenna; the cascode gives < −39 dB in the paper; −30 dB leaves room for layout coupling. |
+| s21_flat_db | Gain flatness (max − min S21 over band) | (none) | ≤ 3 dB |  | Added. The paper reaches 2.5 dB (15.6–18.1 dB). An IR-UWB energy detector integrates the whole band; ±1.5 dB keeps the pulse's spectral shape. |
 | nf_flat_db | NF flatness (max − min NF over band) | (none) | ≤ 1.5 dB |  | Added. The paper reaches ±0.25 dB; 1.5 dB allows for the 1.2 V supply's lower gm. |
-| iip3_dbm | IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | (none) | ≥ -20 dBm |  | Added (first drafted at −15 dBm, set at −20 dBm from hand analysis before sign-off). The buffer's sink current (≈ 2.3 mA) caps the output swing into 50 Ω at ≈ 115 mV peak (−8.8 dBm), an OIP3 near 0 dBm at best; with the 14–17 dB gain the S21 row asks for, IIP3 = OIP3 − G ≈ −14 to −17 dBm at tt and ≈ 3 dB lower at the fast-cold corner where the gain is highest. The paper's −9.2 dBm is at 1.8 V and 11 mW without its buffer. In the receiver, an in-band −30 dBm interferer then leaves its IM3 ≥ 20 dB below itself; rejecting such interferers is a band filter's task, not the LNA's.
- |
-| gd_spread_ps | Group delay variation (max − min over band) | (none) | ≤ 100 ps |  | Added. The paper reaches ±43 ps. A Gaussian monocycle is ≈ 200–300 ps wide; a spread below half of that keeps it undistorted.
- |
+| iip3_dbm | IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | (none) | ≥ -20 dBm |  | Added (first drafted at −15 dBm, set at −20 dBm from hand analysis before sign-off). The buffer's sink current (≈ 2.3 mA) caps the output swing into 50 Ω at ≈ 115 mV peak (−8.8 dBm), an OIP3 near 0 dBm at best; with the 14–17 dB gain the S21 row asks for, IIP3 = OIP3 − G ≈ −14 to −17 dBm at tt and ≈ 3 dB lower at the fast-cold corner where the gain is highest. The paper's −9.2 dBm is at 1.8 V and 11 mW without its buffer. In the receiver, an in-band −30 dBm interferer then leaves its IM3 ≥ 20 dB below itself; rejecting such interferers is a band filter's task, not the LNA's. |
+| gd_spread_ps | Group delay variation (max − min over band) | (none) | ≤ 100 ps |  | Added. The paper reaches ±43 ps. A Gaussian monocycle is ≈ 200–300 ps wide; a spread below half of that keeps it undistorted. |
 
-Measured (`python -m shuntpeak check lna`, value (pass/fail, margin)):
+Measured at tt and the recorded worst corners (`python -m shuntpeak check lna --corners
+tt,extremes`, value (pass/fail, margin)):
 
-| figure | tt_typ_typ_27C | ss_wcs_wcs_85C | ff_bcs_bcs_m40C |
-|---|---|---|---|
-| S21 across band (minimum over 3.1–10.6 GHz) | 14.83 (pass, +2.83) | 12.63 (pass, +0.63) | 16.09 (pass, +4.09) |
-| NF from .noise (maximum over band) | 4.04 (pass, +0.96) | 4.97 (pass, +0.03) | 3.31 (pass, +1.69) |
-| S11 (maximum over band) | -11.71 (pass, +2.71) | -9.94 (pass, +0.94) | -12.08 (pass, +3.08) |
-| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | 6.08 (pass, +5.08) | 7.77 (pass, +6.77) | 5.51 (pass, +4.51) |
-| Current from 1.2 V (including iref) | 8.81 (pass, +1.19) | 8.04 (pass, +1.96) | 9.62 (pass, +0.38) |
-| Rollett |Δ| (maximum over 0.1–30 GHz) | 0.86 (pass, +0.14) | 0.82 (pass, +0.18) | 0.89 (pass, +0.11) |
-| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | 1.05 (pass, +0.05) | 1.07 (pass, +0.07) | 1.04 (pass, +0.04) |
-| S22 (maximum over band) | -11.27 (pass, +1.27) | -10.10 (pass, +0.10) | -11.96 (pass, +1.96) |
-| S12 (maximum over band) | -43.79 (pass, +13.79) | -43.55 (pass, +13.55) | -44.07 (pass, +14.07) |
-| Gain flatness (max − min S21 over band) | 1.80 (pass, +1.20) | 2.24 (pass, +0.76) | 1.71 (pass, +1.29) |
-| NF flatness (max − min NF over band) | 0.39 (pass, +1.11) | 0.57 (pass, +0.93) | 0.39 (pass, +1.11) |
-| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | -18.09 (pass, +1.91) | -17.22 (pass, +2.78) | -18.54 (pass, +1.46) |
-| Group delay variation (max − min over band) | 18.02 (pass, +81.98) | 16.38 (pass, +83.62) | 18.25 (pass, +81.75) |
+| figure | `tt/typ/typ/27` | `ff/wcs/bcs/85` | `ss/bcs/bcs/85` | `ss/wcs/bcs/85` | `sf/bcs/wcs/-40` | `ff/bcs/typ/85` | `ff/bcs/bcs/-40` | `ss/bcs/wcs/-40` | `ff/wcs/wcs/85` | `fs/wcs/bcs/-40` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| S21 across band (minimum over 3.1–10.6 GHz) | 14.83 (pass, +2.83) | 9.94 (FAIL, -2.06) | 13.41 (pass, +1.41) | 12.57 (pass, +0.57) | 16.93 (pass, +4.93) | 11.43 (FAIL, -0.57) | 16.09 (pass, +4.09) | 16.59 (pass, +4.59) | 10.01 (FAIL, -1.99) | 15.48 (pass, +3.48) |
+| NF from .noise (maximum over band) | 4.04 (pass, +0.96) | 5.09 (FAIL, -0.09) | 5.24 (FAIL, -0.24) | 5.00 (pass, +0.00) | 3.35 (pass, +1.65) | 5.03 (FAIL, -0.03) | 3.31 (pass, +1.69) | 3.42 (pass, +1.58) | 5.10 (FAIL, -0.10) | 3.23 (pass, +1.77) |
+| S11 (maximum over band) | -11.71 (pass, +2.71) | -10.26 (pass, +1.26) | -10.56 (pass, +1.56) | -9.71 (pass, +0.71) | -10.64 (pass, +1.64) | -13.01 (pass, +4.01) | -12.08 (pass, +3.08) | -10.43 (pass, +1.43) | -10.54 (pass, +1.54) | -10.18 (pass, +1.18) |
+| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | 6.08 (pass, +5.08) | 8.02 (pass, +7.02) | 7.31 (pass, +6.31) | 7.83 (pass, +6.83) | 4.77 (pass, +3.77) | 7.64 (pass, +6.64) | 5.51 (pass, +4.51) | 4.84 (pass, +3.84) | 7.96 (pass, +6.96) | 5.65 (pass, +4.65) |
+| Current from 1.2 V (including iref) | 8.81 (pass, +1.19) | 9.36 (pass, +0.64) | 8.73 (pass, +1.27) | 8.04 (pass, +1.96) | 8.61 (pass, +1.39) | 10.21 (FAIL, -0.21) | 9.62 (pass, +0.38) | 8.24 (pass, +1.76) | 9.36 (pass, +0.64) | 8.46 (pass, +1.54) |
+| Rollett |Δ| (maximum over 0.1–30 GHz) | 0.86 (pass, +0.14) | 0.87 (pass, +0.13) | 0.87 (pass, +0.13) | 0.87 (pass, +0.13) | 0.84 (pass, +0.16) | 0.86 (pass, +0.14) | 0.89 (pass, +0.11) | 0.84 (pass, +0.16) | 0.83 (pass, +0.17) | 0.88 (pass, +0.12) |
+| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | 1.05 (pass, +0.05) | 1.04 (pass, +0.04) | 1.04 (pass, +0.04) | 1.05 (pass, +0.05) | 1.06 (pass, +0.06) | 1.05 (pass, +0.05) | 1.04 (pass, +0.04) | 1.06 (pass, +0.06) | 1.06 (pass, +0.06) | 1.04 (pass, +0.04) |
+| S22 (maximum over band) | -11.27 (pass, +1.27) | -10.90 (pass, +0.90) | -10.03 (pass, +0.03) | -9.92 (FAIL, -0.08) | -11.49 (pass, +1.49) | -11.23 (pass, +1.23) | -11.96 (pass, +1.96) | -11.15 (pass, +1.15) | -11.08 (pass, +1.08) | -11.82 (pass, +1.82) |
+| S12 (maximum over band) | -43.79 (pass, +13.79) | -45.22 (pass, +15.22) | -42.62 (pass, +12.62) | -43.62 (pass, +13.62) | -42.68 (pass, +12.68) | -44.71 (pass, +14.71) | -44.07 (pass, +14.07) | -42.42 (pass, +12.42) | -45.15 (pass, +15.15) | -44.40 (pass, +14.40) |
+| Gain flatness (max − min S21 over band) | 1.80 (pass, +1.20) | 5.37 (FAIL, -2.37) | 0.74 (pass, +2.26) | 2.19 (pass, +0.81) | 0.49 (pass, +2.51) | 3.62 (FAIL, -0.62) | 1.71 (pass, +1.29) | 0.66 (pass, +2.34) | 5.44 (FAIL, -2.44) | 2.62 (pass, +0.38) |
+| NF flatness (max − min NF over band) | 0.39 (pass, +1.11) | 0.68 (pass, +0.82) | 0.63 (pass, +0.87) | 0.59 (pass, +0.91) | 0.32 (pass, +1.18) | 0.53 (pass, +0.97) | 0.39 (pass, +1.11) | 0.34 (pass, +1.16) | 0.70 (pass, +0.80) | 0.41 (pass, +1.09) |
+| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | -18.09 (pass, +1.91) | -17.26 (pass, +2.74) | -15.80 (pass, +4.20) | -17.22 (pass, +2.78) | -18.24 (pass, +1.76) | -16.30 (pass, +3.70) | -18.54 (pass, +1.46) | -18.24 (pass, +1.76) | -17.27 (pass, +2.73) | -19.34 (pass, +0.66) |
+| Group delay variation (max − min over band) | 18.02 (pass, +81.98) | 20.28 (pass, +79.72) | 22.28 (pass, +77.72) | 16.01 (pass, +83.99) | 29.70 (pass, +70.30) | 17.29 (pass, +82.71) | 18.25 (pass, +81.75) | 31.06 (pass, +68.94) | 18.88 (pass, +81.12) | 15.94 (pass, +84.06) |
+
+Over the full matrix (5 MOS × 3 RES × 3 CAP × −40/27/85 °C at 1.2 V, `check lna --corners pvt`),
+worst corner per row:
+
+| row | brief | limit | worst | at corner | margin | pass |
+|---|---|---|---|---|---|---|
+| S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB | 9.941 dB | ff/wcs/bcs/85 | -2.06 | 117/135 |
+| NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB | 5.238 dB | ss/bcs/bcs/85 | -0.238 | 117/135 |
+| S11 (maximum over band) | ≤ -9 dB | ≤ -9 dB | -9.707 dB | ss/wcs/bcs/85 | +0.707 | 135/135 |
+| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | ≥ 1 | ≥ 1 | 4.766  | sf/bcs/wcs/-40 | +3.77 | 135/135 |
+| Current from 1.2 V (including iref) | ≤ 10 mA | ≤ 10 mA | 10.21 mA | ff/bcs/typ/85 | -0.206 | 132/135 |
+| Rollett |Δ| (maximum over 0.1–30 GHz) | (none) | ≤ 1 | 0.8902  | ff/bcs/bcs/-40 | +0.11 | 135/135 |
+| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | (none) | ≥ 1 | 1.036  | ff/bcs/bcs/-40 | +0.0356 | 135/135 |
+| S22 (maximum over band) | (none) | ≤ -10 dB | -9.925 dB | ss/wcs/bcs/85 | -0.0751 | 133/135 |
+| S12 (maximum over band) | (none) | ≤ -30 dB | -42.42 dB | ss/bcs/wcs/-40 | +12.4 | 135/135 |
+| Gain flatness (max − min S21 over band) | (none) | ≤ 3 dB | 5.438 dB | ff/wcs/wcs/85 | -2.44 | 105/135 |
+| NF flatness (max − min NF over band) | (none) | ≤ 1.5 dB | 0.6978 dB | ff/wcs/wcs/85 | +0.802 | 135/135 |
+| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | (none) | ≥ -20 dBm | -19.34 dBm | fs/wcs/bcs/-40 | +0.658 | 135/135 |
+| Group delay variation (max − min over band) | (none) | ≤ 100 ps | 31.06 ps | ss/bcs/wcs/-40 | +68.9 | 135/135 |
 
 ![S-parameters](img/lna_sparams.png)
 ![NF](img/lna_nf.png)

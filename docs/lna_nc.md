@@ -130,7 +130,8 @@ the circuit temperature. K and μ over the bench's 0.1-30 GHz sweep.
 
 ![S21, S11/S22, NF](img/lna_nc.png)
 
-Run times (three benches in parallel per corner, including the two-tone transient): tt 2.4 s, slow_hot 2.5 s, fast_cold 2.8 s.
+Figures from the `check lna_nc` run `build/lna_nc/schematic/nominal_tt+ss-wcs-wcs-85+ff-bcs-bcs--40` (full sweeps, two-tone
+included); `python -m shuntpeak report lna_nc` refuses without one.
 
 ## Comparison with paper 001 (its Table 1) and FOM
 
