@@ -172,6 +172,16 @@ class Island:
         return cls.make(fingers, cols, devs, rail, wf, l)
 
     @classmethod
+    def pair(cls, fingers: list, devs: dict, swap: dict, dswap: dict, rail: str) -> tuple:
+        """(left island, right island): the left as given (columns solved), the right its
+        mirror image with nets and devices swapped."""
+        lc = solve_columns(fingers, devs, rail)
+        left = cls.make(fingers, lc, devs, rail)
+        right = cls.make([f if f == DUMMY else dswap[f] for f in reversed(fingers)],
+                         [swap.get(c, c) for c in reversed(lc)], devs, rail)
+        return left, right
+
+    @classmethod
     def make(cls, fingers, cols, devs, rail, wf=None, l=None) -> "Island":
         real = [devs[f] for f in fingers if f != DUMMY]
         wfs = {d.wf for d in real} | ({wf} if wf else set())

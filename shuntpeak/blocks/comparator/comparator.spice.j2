@@ -8,6 +8,10 @@
 {% set p = sz.devices[key] -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ 'nmos' if p.type == 'n' else 'pmos' }} w={{ (p.w * (fault_scale[name] if name in fault_scale else 1.0)) | sp }}u l={{ p.l | sp }}u ng={{ p.ng }}
 {%- endmacro %}
+{% macro dummy(name, d, rail, key, nf) -%}
+{% set p = sz.devices[key] -%}
+X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type == 'n' else 'pmos' }} w={{ (p.w / p.ng * nf) | sp }}u l={{ p.l | sp }}u ng={{ nf }}
+{%- endmacro %}
 .subckt sacomp inp inn clk q qb outp outn vdd vss
 * tail switch and input pair
 {{ dev('M0', 'tail', 'clk', 'vss', 'vss', 'tail') }}
@@ -35,4 +39,16 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ 'nmos' if p.type == 'n' e
 {{ dev('M18', 'q', 'qb', 'vdd', 'vdd', 'keepp') }}
 {{ dev('M19', 'qb', 'q', 'vss', 'vss', 'keepn') }}
 {{ dev('M20', 'qb', 'q', 'vdd', 'vdd', 'keepp') }}
+* layout dummies (shuntpeak/blocks/comparator/layout.py): one finger at each end of every
+* matched array, gate and outer diffusion on the rail, inner diffusion shared with the array's
+* end column; finger width and length of the array they end. Listed last so that the
+* mismatch draws of M0..M20 for a given seed are those of the netlist without them.
+{{ dummy('MD1', 'tail', 'vss', 'inpair', 4) }}
+{{ dummy('MD2', 'dip', 'vss', 'latn', 1) }}
+{{ dummy('MD3', 'din', 'vss', 'latn', 1) }}
+{{ dummy('MD4', 'outn', 'vss', 'latn', 1) }}
+{{ dummy('MD5', 'outp', 'vss', 'latn', 1) }}
+* The dummies at the ends of the PMOS latch and reset rows have every terminal on vdd: they
+* carry no current and no signal, and the kit's LVS extraction drops such shorted devices, so
+* they are not listed.
 .ends sacomp

@@ -57,9 +57,9 @@ TRUNKS = [
     ("clk", 0, ["tail", "rst"], "top"),
     ("tail", 1, ["tail", "in1", "in2"], None),
     ("dip", 2, ["in1", "in2", "latn", "rst"], None),
-    ("outn", 3, ["latn", "latp", "rst", "bufp", "bufn"], "top"),
-    ("sn", 4, ["bufp", "bufn"], None),
-    ("qb", 5, ["bufn", "keepn", "keepp"], "top"),
+    ("outn", 3, ["latn", "latp", "rst", "logicp", "logicn"], "top"),
+    ("sn", 4, ["logicp", "logicn"], None),
+    ("qb", 5, ["logicp", "logicn"], "top"),
     ("inp", 6, ["in1", "in2"], "bottom"),
 ]
 VSS_SLOT, VDD_SLOT = 7, 8
@@ -113,16 +113,18 @@ def row_specs(devs: dict) -> dict:
                  [["outn", "outp"], ["vdd"]], [["outn"], ["outp"]]),
         "rst": ("B", "p", [D] + ["M9"] * devs["M9"].ng + ["M7"] * devs["M7"].ng,
                 [["dip", "din"], ["outn", "outp"], ["vdd"]], [["clk"]]),
-        "bufp": ("B", "p", ["M12"] * devs["M12"].ng, [["sn", "sp"], ["vdd"]], [["outn", "outp"]]),
-        "keepp": ("B", "p", ["M20"] * devs["M20"].ng, [["qb", "q"], ["vdd"]], [["qb"], ["q"]]),
-        "bufn": ("C", "n", ["M11"] * devs["M11"].ng + ["M15"] * devs["M15"].ng,
-                 [["sn", "sp"], ["qb", "q"], ["vss"]], [["outn", "outp"], ["sn", "sp"]]),
-        "keepn": ("C", "n", ["M19"] * devs["M19"].ng, [["qb", "q"], ["vss"]], [["q"], ["qb"]]),
+        # output stage: pairs of islands, the left half given outside-in, mirrored
+        "logicp": ("B", "p", [["M20"] * devs["M20"].ng, ["M12"] * devs["M12"].ng],
+                   [["qb", "q"], ["sn", "sp"], ["vdd"]], [["outn", "outp"], ["q"], ["qb"]]),
+        "logicn": ("C", "n", [["M19"] * devs["M19"].ng,
+                              ["M11"] * devs["M11"].ng + ["M15"] * devs["M15"].ng],
+                   [["sn", "sp"], ["qb", "q"], ["vss"]],
+                   [["outn", "outp"], ["sn", "sp"], ["qb"], ["q"]]),
     }
 
 
 SECTIONS = {"A": ("p", "vss"), "B": ("n", "vdd"), "C": ("p", "vss")}
-ORDER = ["tail", "in1", "in2", "latn", "latp", "rst", "bufp", "keepp", "bufn", "keepn"]
+ORDER = ["tail", "in1", "in2", "latn", "latp", "rst", "logicp", "logicn"]
 
 
 def build(fault: str | None = None, name: str = CELL) -> Cell:
@@ -151,11 +153,16 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
     for rname in ORDER:
         sec, kind, left, sdl, gl = specs[rname]
         rail = SECTIONS[sec][1]
-        isl = A.Island.symmetric(left, devs, SWAP, dswap, rail)
+        if isinstance(left[0], list):          # pairs of islands, outside-in
+            pairs = [A.Island.pair(h, devs, SWAP, dswap, rail) for h in left]
+            isls = [p[0] for p in pairs] + [p[1] for p in reversed(pairs)]
+        else:                                  # one island, its own mirror image
+            isls = [A.Island.symmetric(left, devs, SWAP, dswap, rail)]
         fs = {"M3": 1.4} if (fault == "wide") else None
-        parts[rname] = A.row(f"{name}_{rname}", kind, [isl], sdl, gl, extend=ext[rname],
+        parts[rname] = A.row(f"{name}_{rname}", kind, isls, sdl, gl, extend=ext[rname],
                              rail=rail, finger_scale=fs if rname == "latn" else None)
-        used.update(f for f in isl.fingers if f != A.DUMMY)
+        for isl in isls:
+            used.update(f for f in isl.fingers if f != A.DUMMY)
     missing = set(devs) - used - {d for d in devs if d.startswith("MD")}
     if missing:
         raise LayoutError(f"devices not placed: {sorted(missing)}")
