@@ -33,12 +33,21 @@ def in_band(f, lo=BAND[0], hi=BAND[1]):
     return (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
 
 
-def stability(S):
+BAND_SLICE = f"{BAND[0] / 1e9:g}-{BAND[1] / 1e9:g}ghz"
+
+
+def network(f, S, name: str = "dut"):
+    """The two-port as a scikit-rf Network (50 Ω): K, group delay, band slicing, Touchstone."""
+    import skrf
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=S, z0=Z0, name=name)
+
+
+def edwards_mu(S):
+    """Edwards–Sinsky μ (scikit-rf has K but not μ): the distance from the centre of the Smith
+    chart to the nearest output-plane instability point; μ > 1 alone means unconditional."""
     s11, s21, s12, s22 = S[:, 0, 0], S[:, 1, 0], S[:, 0, 1], S[:, 1, 1]
     delta = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
-    return k, abs(delta), mu
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
 def nf_ieee(inoise_v2, temp_c: float):
@@ -93,12 +102,14 @@ def measure(dut: str, dut_name: str, corner: pdk.Corner, run_dir: Path, iref: fl
     spice.run_many(jobs)
 
     f, S, nf_sp = sp_from_files(run_dir / "sp")
-    k, delta, mu = stability(S)
+    net = network(f, S)
+    band = net[BAND_SLICE]                    # scikit-rf band slicing (3.1–10.6 GHz)
     b = in_band(f)
-    db = lambda x: 20 * np.log10(np.abs(x))
-    s21 = db(S[:, 1, 0])
-    phase = np.unwrap(np.angle(S[:, 1, 0]))
-    gd = -np.gradient(phase, 2 * np.pi * f)
+    k = net.stability                         # Rollett K (scikit-rf)
+    delta = np.abs(S[:, 0, 0] * S[:, 1, 1] - S[:, 0, 1] * S[:, 1, 0])
+    mu = edwards_mu(S)
+    s21 = band.s21.s_db[:, 0, 0]
+    gd = net.s21.group_delay[:, 0, 0]
     nz = np.loadtxt(run_dir / "noise" / "inoise.txt", ndmin=2)
     fn, inoise = nz[:, 0], nz[:, 1] ** 2
     nf = nf_ieee(inoise, corner.temp)
@@ -107,10 +118,10 @@ def measure(dut: str, dut_name: str, corner: pdk.Corner, run_dir: Path, iref: fl
     T = corner.temp + 273.15
     nf_sp_ieee = 10 * np.log10(1 + (10 ** (nf_sp / 10) - 1) * T / T0)
     res = {
-        "s21_min_db": float(s21[b].min()), "s21_max_db": float(s21[b].max()),
-        "s21_flat_db": float(s21[b].max() - s21[b].min()),
-        "s11_max_db": float(db(S[b, 0, 0]).max()), "s22_max_db": float(db(S[b, 1, 1]).max()),
-        "s12_max_db": float(db(S[b, 0, 1]).max()),
+        "s21_min_db": float(s21.min()), "s21_max_db": float(s21.max()),
+        "s21_flat_db": float(s21.max() - s21.min()),
+        "s11_max_db": float(band.s11.s_db.max()), "s22_max_db": float(band.s22.s_db.max()),
+        "s12_max_db": float(band.s12.s_db.max()),
         "nf_max_db": float(nf.max()), "nf_min_db": float(nf.min()),
         "nf_flat_db": float(nf.max() - nf.min()),
         "nf_sp_max_db": float(nf_sp_ieee[b].max()),
@@ -130,9 +141,8 @@ def measure(dut: str, dut_name: str, corner: pdk.Corner, run_dir: Path, iref: fl
 
 
 def touchstone(res: dict, path: Path, name: str = "lna"):
-    import skrf
     a = res["arrays"]
-    net = skrf.Network(frequency=skrf.Frequency.from_f(a["f"], unit="hz"), s=a["S"], z0=Z0, name=name)
+    net = network(a["f"], a["S"], name)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     net.write_touchstone(str(path.with_suffix("")))

@@ -117,14 +117,23 @@ def main(argv=None) -> int:
     (out / "devsweep.json").write_text(json.dumps({"wall_s": wall, "workers": workers(),
                                                    "results": res}, indent=1))
     bad = 0
+    faults = {f: (c, rule) for f, c, rule in FAULTS}
     for n, r in res.items():
         d, l = r.get("drc"), r.get("lvs")
+        if n in faults:        # the planted fault must be caught by its check (and rule)
+            c, rule = faults[n]
+            caught = (not r["lvs"]["match"]) if c == "lvs" else \
+                (bool(r["drc"]["violations"]) and (rule is None or rule in r["drc"]["violations"]))
+            bad += not caught
+        else:
+            bad += bool(d and d["violations"]) + bool(l and not l["match"])
         ds = f"{'clean' if d and not d['violations'] else d['violations'] if d else '-'}"
         ls = f"{('match' if l['match'] else 'MISMATCH') if l else '-'}"
         print(f"{n:34s} DRC {ds!s:24s} {d['seconds'] if d else 0:6.1f} s   "
               f"LVS {ls:8s} {l['seconds'] if l else 0:5.1f} s")
-    print(f"{len(res)} cells, {workers()} workers, wall {wall:.0f} s")
-    return bad
+    print(f"{len(res)} cells, {workers()} workers, wall {wall:.0f} s; "
+          f"{'all as expected' if not bad else f'{bad} unexpected result(s)'}")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -32,7 +32,6 @@ class Hand:
         self.R = res_values          # ohm, the kit resistor values as drawn
         self.C = sizing["cap"]
         self.T = temp_c + 273.15
-        self.extended = True   # False: the paper's expressions exactly as printed
 
     # spiral series impedance (L and skin-effect R) at ω
     def zl(self, name, w):
@@ -77,16 +76,14 @@ class Hand:
         """eq. (3): −g_m3·R_d2·Z/(R_d2 + jωL4 + Z), Z the follower's gate impedance; extended
         with Cc2 in series with L4 and Rb2 across the gate (both in our circuit)."""
         zg = par(self.z_in_sf(w), self.R["Rb2"])
-        if self.extended:
-            # extension: M4's gate-drain capacitance goes to VDD, an AC ground, in parallel
-            d4 = self.d["M4"]
-            zg = par(zg, 1 / (1j * w * (d4["cgd"] + d4["cgdol"])))
+        # extension: M4's gate-drain capacitance goes to VDD, an AC ground, in parallel
+        d4 = self.d["M4"]
+        zg = par(zg, 1 / (1j * w * (d4["cgd"] + d4["cgdol"])))
         d3 = self.d["M3"]
         rd = par(self.R["Rd2"], 1 / d3["gds"])
-        if self.extended:
-            # extension: M3's drain capacitance and L4's oxide capacitance load d3
-            cd3 = d3["cjd"] + d3["cgdol"] + d3["cgd"] + self.cox2("L4")
-            rd = par(rd, 1 / (1j * w * cd3))
+        # extension: M3's drain capacitance and L4's oxide capacitance load d3
+        cd3 = d3["cjd"] + d3["cgdol"] + d3["cgd"] + self.cox2("L4")
+        rd = par(rd, 1 / (1j * w * cd3))
         zser = self.zl("L4", w) + 1 / (1j * w * self.C["Cc2"])
         return -self.d["M3"]["gm"] * rd * zg / (rd + zser + zg)
 
@@ -101,12 +98,9 @@ class Hand:
 
     def cg3(self, w):
         """C_g3 = C_gs3 + C_gb3 + (1 + A)·C_gd3 (Miller). The paper takes A as a fixed gain;
-        with `extended`, A = |v_d3/v_g3| at ω, which falls across the band."""
+        here (extension) A = |v_d3/v_g3| at ω, which falls across the band."""
         d3 = self.d["M3"]
-        if self.extended:
-            A = abs(self.vd3_vg3(w))
-        else:
-            A = abs(d3["gm"] * par(self.R["Rd2"], 1 / d3["gds"]))
+        A = abs(self.vd3_vg3(w))
         return self.cg("M3") + (1 + A) * (d3["cgd"] + d3["cgdol"])
 
     def vg3_vd2_paper(self, w):
@@ -162,10 +156,7 @@ class Hand:
     def z_d2_loaded(self, w):
         """Z_d2, and (extension) the feedback branches seen from d2: R_F1 and R_F2 + 1/jωC_F2
         return to g1, which for |A_vc| ≫ 1 is a virtual AC ground from d2's side."""
-        zd2 = self.z_d2(w)
-        if self.extended:
-            zd2 = par(zd2, self.R["RF1"], self.R["RF2"] + 1 / (1j * w * self.C["CF2"]))
-        return zd2
+        return par(self.z_d2(w), self.R["RF1"], self.R["RF2"] + 1 / (1j * w * self.C["CF2"]))
 
     def avc(self, w):
         """A_vc = v_d2/v_g1 through the cascode, used in Z_F2 = R_F2/(1 − A_vc)."""
@@ -179,12 +170,8 @@ class Hand:
 
         R_F1/(1 + g_m1/g_m2) is the Miller-divided R_F1 of a resistor returned to M1's own
         drain (gain −g_m1/g_m2). Our RF1 returns from the cascode output, as the brief draws it,
-        so with `extended` the Miller factor is (1 − A_vc), the same treatment eq. (6) gives R_F2."""
-        d1, d2 = self.d["M1"], self.d["M2"]
-        if self.extended:
-            rf1 = self.R["RF1"] / (1 - self.avc(w))
-        else:
-            rf1 = self.R["RF1"] / (1 + d1["gm"] / d2["gm"])
+        so here (extension) the Miller factor is (1 − A_vc), the treatment eq. (6) gives R_F2."""
+        rf1 = self.R["RF1"] / (1 - self.avc(w))
         return par(1 / (1j * w * self.cg("M1")), rf1)
 
     def z_in(self, w):
