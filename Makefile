@@ -1,6 +1,7 @@
 # shuntpeak — IR-UWB receive front end on IHP SG13G2.
 # `make` runs every milestone bench and writes the design notes; `make test` runs the tests.
 SHELL := /bin/bash
+COMMA := ,
 PY_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -10,28 +11,45 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long lna lna_nc comparator layout size-lna clean kpex
+.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex
 
-all: lna_nc lna comparator layout
+# Every block: its check at tt and its recorded worst corners, then its design note from
+# that check. A block that misses a row still gets its note (the verdict is in the note and
+# in build/BLOCK/BLOCK_datasheet.md); `make` ends non-zero if any check missed.
+all: lna_nc lna comparator composite layout
+	@if [ -s build/.failed ]; then echo "checks that missed: $$(cat build/.failed)"; rm -f build/.failed; exit 1; fi
 
-$(STAMP): requirements.txt
+$(STAMP): requirements.txt requirements-dev.txt pyproject.toml
 	$(PY_BOOT) -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -r requirements.txt
+	$(PY) -m pip install -q -r requirements-dev.txt
+	# the `shuntpeak` console script (editable: the checkout is the package)
+	$(PY) -m pip install -q --no-deps -e .
 	touch $(STAMP)
 
 venv: $(STAMP)
 
-# LNA milestone 1: corner check (exit status is the verdict), then plots and docs/lna.md
+CHECK = mkdir -p build; $(PY) -m shuntpeak check
+# a check that runs and misses is recorded, the note is still written; a refusal stops make
+define check_or_record
+	$(CHECK) $(1) || { rc=$$?; [ $$rc -eq 1 ] && echo "$(1)" >> build/.failed || exit $$rc; }
+endef
+
 lna: $(STAMP)
+	$(call check_or_record,lna --corners tt$(COMMA)extremes)
 	$(PY) -m shuntpeak report lna
-	$(PY) -m shuntpeak check lna --corners tt,slow,fast,sf,fs
 
 lna_nc: $(STAMP)
+	$(call check_or_record,lna_nc --corners tt$(COMMA)ss/wcs/wcs/85$(COMMA)ff/bcs/bcs/-40)
 	$(PY) -m shuntpeak report lna_nc
 
 comparator: $(STAMP)
-	$(PY) -m shuntpeak check comparator
+	$(call check_or_record,comparator --corners tt$(COMMA)extremes)
+	$(PY) -m shuntpeak report comparator
+
+# the stand-in for the extracted flow: layout, DRC, LVS, geomcheck, PEX, the same bench
+composite: $(STAMP)
+	$(call check_or_record,composite --corners tt$(COMMA)extremes --source extracted)
 
 # Physical verification of the composite cell (nmos, rppd, cap_cmim, spiral): DRC, LVS,
 # spiral geometry check, extraction with the spiral models stitched in.
@@ -41,7 +59,7 @@ layout: $(STAMP)
 	$(PY) -m shuntpeak geomcheck composite
 	$(PY) -m shuntpeak pex composite
 
-# Re-derive the LNA sizing (hand start, then scipy over three corners); rewrites sizing.yaml.
+# Re-derive the LNA sizing (hand start, then scipy over tt and the recorded worst corners).
 size-lna: $(STAMP)
 	$(PY) -m shuntpeak size lna --from-hand
 
@@ -49,9 +67,13 @@ size-lna: $(STAMP)
 test: $(STAMP)
 	$(PY) -m pytest -q tests
 
-# Long form: full corner sweeps and full Monte Carlo.
+# Long form: the full PVT matrix of every block, full Monte Carlo, the full layout sweep.
 test-long: $(STAMP)
 	SHUNTPEAK_LONG=1 $(PY) -m pytest -q tests
+
+# The full matrix of one block: make pvt BLOCK=lna
+pvt: $(STAMP)
+	$(PY) -m shuntpeak check $(BLOCK) --corners pvt
 
 # klayout-pex (second extraction engine: python -m shuntpeak pex CELL --engine kpex).
 # It needs Python >= 3.12, so it gets its own venv.
