@@ -1,0 +1,884 @@
+"""Layout generator of the whole LNA, drawn from the Netlist the benches simulate.
+
+`build()` takes `netlist.build()` (its `.text`, `.spirals`), reads the devices of
+`.subckt lna` from the text itself (so every size, every net and every device the benches
+simulate is what is drawn — no second copy) and lays them out:
+
+* floorplan (signal flow left to right): one row of spirals on top (each its own subcell,
+  leads pointing down), a routing channel below it, one row of device slots below the
+  channel, a ground rail along the bottom;
+* slots: every kit device in its own slot cell — MOS, rppd, cap_cmim — with its local wiring
+  and one TopMetal2 pad per terminal that is not ground; ground terminals drop straight into
+  the rail.  Slot widths come from the devices' bounding boxes and the pads they need;
+* placement: spirals side by side with SPIRAL_GAP between IND markers; each slot wants to
+  sit under the spiral lead it connects to and is pushed right of its left neighbour
+  (relative placement from bounding boxes; nothing is at a typed coordinate);
+* channel: every non-ground net is one TopMetal1 trunk (horizontal) with TopMetal2 branches
+  (vertical) down from spiral leads and up from slot pads, TopVia2 at each junction; trunks
+  are packed into tracks by the constrained left-edge algorithm (a branch from above and one
+  from below in the same column force their trunks' order);
+* widths (shuntpeak.layout.route): every trunk and branch at least the kit's EM width for
+  the net's DC current at the fast/cold/high-supply corner (operating point simulated from
+  the same netlist) and, for RF nets, the width that keeps the trunk's resistance within the
+  net's budget (R_BUDGET);
+* RF MOS: the devices the netlist simulates with rfmode=1 are drawn inside a closed p-tap ring
+  with the text `rfnmos` (the kit LVS extracts them as RF MOS, rfmode=1, and compares the
+  flag), the others with a plain tap column;
+* pins in, iref (left edge), out, vdd (right edge) on TopMetal2 at the ends of their trunks,
+  gnd on TopMetal2 at the bottom edge, on the rail under the input device.
+
+The CDL that LVS compares is written from the same netlist text: MOS as M lines (W per
+finger, m fingers, rfmode kept), rppd/cap_cmim as R/C lines, each spiral as an X-call of its
+subcell whose body is the kit's `inductor` line (hierarchical, as the kit deck needs).
+
+Faults (registry names `lna_fault-<name>`; planted in the layout only, for the checks):
+  turn      Lg drawn with one turn fewer than its model     -> geomcheck and LVS fail
+  rf1short  Metal1 strap across RF1 (its two pads joined)   -> LVS fails
+  fbopen    RF2's pad not joined to the d2 trunk (open)      -> LVS fails
+  m1space   a ground Metal1 shape one grid step inside M1.b of M1's drain pad -> DRC M1.b
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ... import pdk, spice
+from ...layout import cells, route, tech
+from ...layout.cap import cmim
+from ...layout.common import Cell, LayoutError, Rect, contacts, cut_array, via
+from ...layout.mos import mos
+from ...layout.res import resistor
+from ...layout.spiral import spiral_cell
+from ...layout.tech import rule, snap, snap_down, snap_up
+from . import netlist as lna_netlist
+
+CELL = "lna"
+FAULTS = {
+    "turn": "Lg drawn with one turn fewer than its model (geomcheck, LVS nr_r)",
+    "rf1short": "Metal1 strap across RF1 (LVS)",
+    "fbopen": "RF2 not joined to the d2 trunk: the feedback branch is open (LVS)",
+    "m1space": "a ground Metal1 shape one grid step inside M1.b of M1's gate via (DRC M1.b)",
+}
+
+# --- stated layout constants (µm) ---------------------------------------------------------
+SPIRAL_GAP = 20.0       # between the IND markers of neighbouring spirals
+IND_KEEPOUT = 10.0      # from an IND marker to any metal that is not the spiral's own lead
+SLOT_GAP = 3.0          # between device slots
+CHANNEL_MARGIN = 3.0    # channel edge to the nearest trunk
+RAIL_H = 16.0           # ground rail height (Metal1 + Metal2 + Metal3)
+TAP_W = 0.78            # substrate tie width (kit ptap_minLW)
+RING_W = 0.78           # RF MOS guard-ring width
+EDGE = 6.0              # block edge to the nearest drawn shape (pins excepted)
+BRANCH_MAX = 4.5        # TopMetal2 branches stay below TM2.bR_w (5 µm): TM2.b spacing holds
+TRUNK_MAX = 8.0
+PAD_H = 2.5             # height of a slot's TopMetal2 pad (stack top)
+
+# resistance budget (Ω) of each net's TopMetal1 trunk; nets not listed: bias class
+R_BUDGET = {"n_cc": 0.3, "g1": 0.3, "d1": 0.3, "s2": 0.3, "in": 0.5,
+            "d2": 0.5, "t1": 0.5, "n_c3": 0.5, "g3": 0.5, "d3": 0.5, "n_l4": 0.5, "g4": 0.5,
+            "s4": 0.5, "out": 0.5, "n_l1": 0.5, "n_f2": 1.0, "vdd": 0.2}
+R_BIAS = 5.0
+EM_MARGIN = 1.25        # DC current at the EM corner × this margin
+
+# Order of the slots in the device row (instance names without the leading X); anything
+# else the netlist holds follows at the end of the row.
+ROW = ["Cc1", "M1", "Rb1", "RF1", "CF2", "RF2", "M2", "Rd1", "Mb", "Mc", "Mp0", "Mp1", "Mb5",
+       "Rb3", "Cc3", "M3", "Rd2", "Cc2", "Rb2", "M4", "M5", "Co"]
+# Spiral order in the top row
+SPIRAL_ROW = ["Lg", "Lds", "L1", "L2", "L3", "L4"]
+LEFT_PORTS, RIGHT_PORTS = ("in", "iref"), ("out", "vdd")
+GND = "gnd"
+
+
+# --- the netlist as devices --------------------------------------------------------------
+@dataclass
+class Dev:
+    name: str           # without the leading X
+    model: str
+    nets: list
+    p: dict             # raw parameter strings (lower-case keys)
+
+    @property
+    def rf(self) -> bool:
+        return self.p.get("rfmode", "0") not in ("0", "0.0")
+
+    def um(self, key) -> float:
+        v = self.p[key].lower()
+        return float(v[:-1]) if v.endswith("u") else float(v) * 1e6
+
+
+def parse(text: str, subckt: str = "lna"):
+    """(ports, [Dev]) of `.subckt <subckt>` in a SPICE text (continuations joined)."""
+    lines, cur = [], None
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    ports, devs = None, []
+    for ln in lines:
+        tok = ln.split()
+        if tok[0].lower() == ".subckt":
+            cur = tok[1]
+            if cur == subckt:
+                ports = tok[2:]
+            continue
+        if tok[0].lower().startswith(".ends"):
+            cur = None
+            continue
+        if cur != subckt:
+            continue
+        if tok[0][0] not in "Xx":
+            raise LayoutError(f"{subckt}: element {tok[0]} is not a subcircuit call of a kit "
+                              "device or a spiral: it cannot be laid out")
+        plain = [t for t in tok[1:] if "=" not in t]
+        p = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+        devs.append(Dev(tok[0][1:], plain[-1], plain[:-1], p))
+    if ports is None:
+        raise LayoutError(f"no .subckt {subckt} in the netlist")
+    return ports, devs
+
+
+def cdl(ports, devs, spirals) -> str:
+    """The LVS reference: the simulated subcircuit as CDL (see the module docstring)."""
+    out = ["* CDL of the simulated LNA netlist (shuntpeak.blocks.lna.layout.cdl)"]
+    by_sub = {sp.subckt_name: sp for sp in spirals.values()}
+    for sp in spirals.values():
+        out += [f".SUBCKT {sp.subckt_name} LA LB sub", sp.cdl("L1", "LA", "LB", "sub"), ".ENDS"]
+    out.append(f".SUBCKT lna {' '.join(ports)}")
+    for d in devs:
+        n = " ".join(d.nets)
+        if d.model.startswith("sg13_lv_"):
+            rf = " rfmode=1" if d.rf else ""
+            out.append(f"M{d.name} {n} {d.model} W={d.p['w']} L={d.p['l']} ng={d.p.get('ng', '1')} "
+                       f"m={d.p.get('m', '1')}{rf}")
+        elif d.model in ("rppd", "rsil"):
+            out.append(f"R{d.name} {n} {d.model} w={d.p['w']} l={d.p['l']}")
+        elif d.model == "cap_cmim":
+            out.append(f"C{d.name} {n} cap_cmim w={d.p['w']} l={d.p['l']}")
+        elif d.model == "dantenna":
+            out.append(f"D{d.name} {n} dantenna w={d.p['w']} l={d.p['l']}")
+        elif d.model in by_sub:
+            out.append(f"X{d.name} {n} {d.model}")
+        else:
+            raise LayoutError(f"device {d.name}: model {d.model} unknown to the layout")
+    out.append(".ENDS")
+    return "\n".join(out) + "\n"
+
+
+# --- DC currents for electromigration sizing -----------------------------------------------
+EM_CORNER = pdk.Corner("ff", "bcs", "typ", -40.0, vdd=1.26)
+
+
+def op_currents(text: str, devs, iref: float, corner: pdk.Corner = EM_CORNER) -> dict:
+    """{'dev': {name: |I| (A)}, 'net': {net: A}} at `corner` from an ngspice operating point of
+    the netlist; cached in build/layout/ by the netlist text's hash."""
+    key = hashlib.sha1((text + corner.name + repr(iref)).encode()).hexdigest()[:12]
+    cache = spice.BUILD / "layout" / f"lna_op_{key}.json"
+    if cache.is_file():
+        return json.loads(cache.read_text())
+    run_dir = spice.BUILD / "layout" / f"lna_op_{key}"
+    mos = [d for d in devs if d.model.startswith("sg13_lv_")]
+    dio = [f".lib '{pdk.models_dir()}/cornerDIO.lib' dio_tt"] if "dantenna" in text else []
+    lines = [f"* LNA operating point for EM sizing ({corner.name})", corner.lib_lines(), *dio, text,
+             f"Vdd vdd 0 {corner.vdd}", f"Iref vdd iref {iref:g}",
+             "Xdut in out vdd 0 iref lna", "Rsrc in 0 50", "Rl out 0 50",
+             ".control", "set num_threads=1", "op", "print all > nodes.txt", "print i(Vdd) > ivdd.txt"]
+    for d in mos:
+        kind = d.model.split("_")[-1]
+        lines.append(f"print @n.xdut.x{d.name.lower()}.n{d.model}[ids] > ids_{d.name}.txt")
+    lines += [".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", run_dir, "op")
+    v = {}
+    for ln in (run_dir / "nodes.txt").read_text().splitlines():
+        if "=" in ln:
+            k, val = ln.split("=", 1)
+            k = k.strip().lower()
+            if k.startswith("xdut."):
+                v[k[5:]] = float(val)
+    v[GND] = 0.0
+    for p in ("vdd", "iref", "in", "out"):
+        for ln in (run_dir / "nodes.txt").read_text().splitlines():
+            if ln.strip().lower().startswith(f"{p} ="):
+                v[p] = float(ln.split("=")[1])
+    dev_i = {}
+    for d in mos:
+        t = (run_dir / f"ids_{d.name}.txt").read_text()
+        dev_i[d.name] = abs(float(t.split("=")[1]))
+    for d in devs:
+        if d.model in ("rppd", "rsil"):
+            from ...passives import res_value
+            r = res_value(d.model, d.um("w"), d.um("l"))
+            dev_i[d.name] = abs(v.get(d.nets[0], 0) - v.get(d.nets[1], 0)) / r
+    ivdd = abs(float((run_dir / "ivdd.txt").read_text().split("=")[1]))
+    net_i = {}
+    for d in devs:
+        i = dev_i.get(d.name, 0.0)
+        # a MOS carries its current at drain and source, not at gate and body
+        nets = [d.nets[0], d.nets[2]] if d.model.startswith("sg13_lv_") else d.nets
+        for n in nets:
+            net_i[n] = max(net_i.get(n, 0.0), i)
+    net_i["vdd"] = ivdd
+    net_i[GND] = ivdd
+    out = {"corner": corner.name, "dev": dev_i, "net": net_i, "v": v}
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(out, indent=1))
+    return out
+
+
+# --- slots ----------------------------------------------------------------------------------
+@dataclass
+class Pad:
+    net: str
+    rect: Rect          # TopMetal2, slot coordinates (then global after placement)
+
+
+@dataclass
+class Slot:
+    dev: Dev
+    cell: Cell
+    pads: list = field(default_factory=list)
+    want_x: float | None = None     # desired centre x
+    x: float = 0.0                  # placed origin
+
+
+def _ring(c: Cell, inner: Rect, w: float = RING_W, kind: str = "p") -> Rect:
+    """A closed tap ring (Activ + pSD for p) around `inner`, contacted all round, with Metal1."""
+    inner = inner.snapped()
+    w = snap_up(w)
+    o = inner.grow(w)
+    sides = [Rect(o.x0, o.y0, o.x1, o.y0 + w), Rect(o.x0, o.y1 - w, o.x1, o.y1),
+             Rect(o.x0, o.y0 + w, o.x0 + w, o.y1 - w), Rect(o.x1 - w, o.y0 + w, o.x1, o.y1 - w)]
+    cc = rule("Cnt_c")
+    for k, s in enumerate(sides):
+        c.rect("Activ", s)
+        if kind == "p":
+            c.rect("pSD", s.grow(rule("pSD_c1")))
+        r = s if k < 2 else Rect(s.x0, s.y0 + cc, s.x1, s.y1 - cc)
+        cut_array(c, "Cont", r, (cc, cc))
+    m1e = cc - max(tech.cut_rules("Cont")["enc_above"])
+    for s in sides:
+        c.rect("Metal1", s.grow(-m1e) if s.w > s.h else Rect(s.x0 + m1e, o.y0 + m1e, s.x1 - m1e, o.y1 - m1e))
+    return o
+
+
+def _pad_stack(c: Cell, lower: str, x: float, y0: float, w: float, current: float,
+               h: float = PAD_H) -> Rect:
+    """A stack lower → TopMetal2 whose top is a pad of width w, bottom at y0; returns the
+    TopMetal2 pad."""
+    reg = Rect(snap(x - w / 2), snap(y0), snap(x + w / 2), snap(y0 + max(h, w)))
+    return route.stack(c, lower, "TopMetal2", reg, current)
+
+
+def _grow_for(r: Rect, cut: str, current: float, direction: int) -> Rect:
+    """r extended up (direction +1) or down (-1) until a cut array in it holds the EM cut
+    count for `current`."""
+    cr = tech.cut_rules(cut)
+    need = route.cuts_needed(cut, current)
+    pitch = cr["size"] + cr["space"]
+    enc = max(max(cr["enc_below"]), max(cr["enc_above"]))
+    per_row = max(1, int((r.w - 2 * enc + cr["space"]) // pitch))
+    rows = math.ceil(need / per_row)
+    h = max(r.h, snap_up(rows * pitch - cr["space"] + 2 * enc + 0.02))
+    if direction > 0:
+        return Rect(r.x0, r.y0, r.x1, snap_up(r.y0 + h))
+    return Rect(r.x0, snap_down(r.y1 - h), r.x1, r.y1)
+
+
+def _m1_gnd(c: Cell, r: Rect, y_bottom: float = 0.0):
+    """Metal1 + Metal2 from a ground shape r straight down into the rail (below y = 0)."""
+    g = Rect(r.x0, y_bottom - 1.0, r.x1, r.y1)
+    c.rect("Metal1", g)
+
+
+class Builder:
+    """Holds the sizing-dependent data while the LNA is drawn."""
+
+    def __init__(self, nl, fault: str | None = None):
+        if fault is not None and fault not in FAULTS:
+            raise LayoutError(f"unknown LNA layout fault {fault!r}; known: {', '.join(FAULTS)}")
+        self.nl, self.fault = nl, fault
+        self.ports, self.devs = parse(nl.text)
+        self.byname = {d.name: d for d in self.devs}
+        iref = nl.sizing.get("iref", 1e-4)
+        self.op = op_currents(nl.text, self.devs, iref)
+        self.net_i = {k: v * EM_MARGIN for k, v in self.op["net"].items()}
+        self.spirals = {d.name: nl.spirals[d.model[len("spiral_"):]] for d in self.devs
+                        if d.model.startswith("spiral_")}
+        self.report = {}
+
+    # widths ----------------------------------------------------------------------------
+    def branch_w(self, net: str) -> float:
+        i = self.net_i.get(net, 0.0)
+        w = max(route.width_for("TopMetal2", i), 2.0)
+        if net in R_BUDGET:
+            w = max(w, 3.0)
+        if w > BRANCH_MAX:
+            raise LayoutError(f"net {net}: {i*1e3:.1f} mA needs a {w:.2f} µm TopMetal2 branch "
+                              f"(above {BRANCH_MAX} µm)")
+        return snap_up(w)
+
+    def trunk_w(self, net: str, length: float) -> float:
+        i = self.net_i.get(net, 0.0)
+        w = route.width_for("TopMetal1", i, length, R_BUDGET.get(net, R_BIAS), w_max=TRUNK_MAX)
+        return max(w, 2.0)      # a TopVia2 junction (TopMetal2 minimum width over it)
+
+    def cur(self, net: str) -> float:
+        return self.net_i.get(net, 0.0)
+
+    # slots -------------------------------------------------------------------------------
+    def slot(self, d: Dev) -> Slot:
+        if d.model == "dantenna":
+            return self.diode_slot(d)
+        if d.model.startswith("sg13_lv_"):
+            return self.mos_slot(d)
+        if d.model in ("rppd", "rsil"):
+            return self.res_slot(d)
+        if d.model == "cap_cmim":
+            return self.cap_slot(d)
+        raise LayoutError(f"{d.name}: no slot generator for {d.model}")
+
+    def _columns(self, nets_x: list, xmin: float) -> list:
+        """Centre x for pad columns in the given left-to-right order, each at least at its
+        wished x and a TopMetal2 space from its left neighbour."""
+        out, prev_x1 = [], -1e9
+        sp = tech.metal_rules("TopMetal2")["space"] + 0.2
+        for net, want in nets_x:
+            w = self.branch_w(net)
+            x = max(want, prev_x1 + sp + w / 2, xmin + w / 2)
+            x = snap_up(x)
+            out.append(x)
+            prev_x1 = x + w / 2
+        return out
+
+    def mos_slot(self, d: Dev) -> Slot:
+        """A MOS in its slot.  Device frame: drain bus (Metal2) on top, gate strap (Metal1)
+        below it, source bus (Metal1) at the bottom.  Risers (Metal2, straight up, no jogs):
+        source on the left of the device, drain over the device, gate on the right (the gate
+        strap is extended on Metal1 to a via there); each ends in a stack to its TopMetal2
+        pad.  RF devices sit in a closed p-tap ring with the text `rfnmos` (kit RF-MOS
+        recognition); a ground source is joined to the ring (RF) or dropped to the rail."""
+        D, G, S, B = d.nets
+        kind = "n" if d.model.endswith("nmos") else "p"
+        wf, l, m = d.um("w"), d.um("l"), int(float(d.p.get("m", "1")))
+        if int(float(d.p.get("ng", "1"))) != 1:
+            raise LayoutError(f"{d.name}: the netlist writes one finger per instance (ng=1)")
+        if kind == "n" and B != GND:
+            raise LayoutError(f"{d.name}: nmos body must be ground")
+        if kind == "p" and (B != S or d.rf):
+            raise LayoutError(f"{d.name}: pmos body must be its source net, and not RF")
+        i = self.op["dev"].get(d.name, 0.0) * EM_MARGIN
+        src_riser = S != GND
+        bus = max(0.5, route.em_width("Metal2", i))
+        if src_riser:
+            bus = max(bus, route.em_width("Metal1", i))
+        bus = snap_up(bus)
+        c = Cell(f"lna_{d.name}_slot")
+        dc = mos(kind, wf * m, l, m, taps=not d.rf, bus_w=bus, name=f"lna_{d.name}_dev")
+        bb = dc.bbox()
+        m2sp = tech.metal_rules("Metal2")["wide_space"] + 0.1
+        m1sp = tech.metal_rules("Metal1")["wide_space"] + 0.1
+        tm2sp = tech.metal_rules("TopMetal2")["space"] + 0.2
+        wD = snap_up(max(route.em_width("Metal2", i), 0.6))
+        wS = snap_up(max(route.em_width("Metal2", i), 0.6))
+        wG = 0.6
+        gvw = route.stack_region("Metal1", "Metal2", 0.0, 0, 0).w
+        pD, pS = self.branch_w(D), (self.branch_w(S) if src_riser else 0.0)
+        pG = self.branch_w(G)
+        margin = 0.6 + (RING_W if d.rf else 0.0)
+        # device origin so that its bbox starts right of the source riser (or the ring)
+        x_left = margin + ((wS + 2 * m2sp) if src_riser else 0.0)
+        ox = snap_up(x_left - bb.x0)
+        oy = snap_up(margin + 1.0 - bb.y0)
+        for _ in range(3):
+            DB = bb.shift(ox, oy)
+            D_, G_, S_ = (dc.pins[k].rect.shift(ox, oy) for k in ("D", "G", "S"))
+            # columns: drain over the device centre; source left, gate right, pads apart
+            xD = snap((D_.x0 + D_.x1) / 2)
+            wD_ = snap_down(D_.w) if 0.6 <= D_.w < wD else wD
+            xG = snap_up(max(DB.x1 + max(m1sp, m2sp) + max(gvw, wG) / 2,
+                             xD + wD_ / 2 + m2sp + max(gvw, wG) / 2,
+                             xD + (pD + pG) / 2 + tm2sp))
+            xS = snap_down(min(DB.x0 - m2sp - wS / 2, xD - (pD + pS) / 2 - tm2sp)) if src_riser else None
+            short = (margin - (xS - max(wS, pS) / 2)) if src_riser else 0.0
+            if short <= 0:
+                break
+            ox = snap_up(ox + short)
+        wD = wD_
+        c.place(dc, ox, oy)
+        top_dev = max(DB.y1, D_.y1)
+        y_inner_top = snap_up(top_dev + 0.6)
+        x_inner0 = snap_down(min(DB.x0, (xS - max(wS, pS) / 2) if src_riser else DB.x0) - 0.6)
+        x_inner1 = snap_up(max(DB.x1, xG + max(gvw, wG, pG) / 2) + 0.6)
+        pad_y0 = snap_up(y_inner_top + (RING_W if d.rf else 0.0) + 1.2)
+        pads = []
+        # drain riser and pad
+        c.rect("Metal2", Rect(snap(xD - wD / 2), D_.y0, snap(xD + wD / 2), pad_y0 + 0.5))
+        pads.append(Pad(D, _pad_stack(c, "Metal2", xD, pad_y0, pD, i)))
+        # gate: Metal1 strap extension, via, riser, pad
+        gvr = Rect(snap(xG - gvw / 2), snap(G_.cy - gvw / 2), snap(xG + gvw / 2), snap(G_.cy + gvw / 2))
+        c.rect("Metal1", Rect(G_.x0, G_.y0, gvr.x1, G_.y1))
+        route.stack(c, "Metal1", "Metal2", gvr)
+        c.rect("Metal2", Rect(snap(xG - wG / 2), gvr.y0, snap(xG + wG / 2), pad_y0 + 0.5))
+        pads.append(Pad(G, _pad_stack(c, "Metal2", xG, pad_y0, pG, 0.0)))
+        if self.fault == "m1space" and d.name == "M1":
+            sp = rule("M1_b") - tech.grid()
+            c.rect("Metal1", Rect(gvr.x1 + sp, gvr.y0, gvr.x1 + sp + 0.3, gvr.y1))
+        # source riser: Via1 array along the source bus, Metal2 plate to the riser
+        if src_riser:
+            route.stack(c, "Metal1", "Metal2", S_, i, min_area=False)
+            c.rect("Metal2", Rect(snap(xS - wS / 2), S_.y0, S_.x1, S_.y1))
+            c.rect("Metal2", Rect(snap(xS - wS / 2), S_.y0, snap(xS + wS / 2), pad_y0 + 0.5))
+            pads.insert(0, Pad(S, _pad_stack(c, "Metal2", xS, pad_y0, pS, i)))
+        if kind == "p":
+            # body = source: the tap column joined to the source bus on Metal1
+            pB = dc.pins["B"].rect.shift(ox, oy)
+            c.rect("Metal1", Rect(pB.x0, S_.y0, S_.x0, S_.y1))
+        elif d.rf:
+            inner = Rect(x_inner0, RING_W, x_inner1, y_inner_top)
+            o = _ring(c, inner)
+            c.label("TEXT", "rfnmos", snap(inner.x0 + 0.4), snap(inner.y0 + 0.4), purpose="drw")
+            _m1_gnd(c, Rect(o.x0, o.y0, o.x1, o.y0 + RING_W))
+            if not src_riser:
+                c.rect("Metal1", Rect(S_.x0, o.y0 + 0.2, S_.x1, S_.y1))
+        else:
+            _m1_gnd(c, dc.pins["B"].rect.shift(ox, oy))
+            if not src_riser:
+                _m1_gnd(c, S_)
+        return Slot(d, c, pads)
+
+    def diode_slot(self, d: Dev) -> Slot:
+        """dantenna (antenna protection diode): n+ Activ in the substrate under the kit's
+        diode recognition layer, contacted, a stack to its TopMetal2 pad (the cathode net);
+        the anode is the substrate (ground)."""
+        A, K = d.nets
+        if A != GND:
+            raise LayoutError(f"{d.name}: dantenna anode must be the substrate (ground)")
+        w, l = d.um("w"), d.um("l")
+        c = Cell(f"lna_{d.name}_slot")
+        act = Rect(1.0, 2.0, snap(1.0 + w), snap(2.0 + l))
+        c.rect("Activ", act)
+        lay = tech._deck_layers()["recog_diode"]
+        rd = act.grow(0.0)
+        c.gds.add(__import__("gdstk").rectangle((rd.x0, rd.y0), (rd.x1, rd.y1), layer=lay[0], datatype=lay[1]))
+        m1 = contacts(c, act, rule("Cnt_c"))
+        pw = self.branch_w(K)
+        x = snap(act.cx)
+        c.rect("Metal1", Rect(m1.x0, m1.y0, m1.x1, act.y1 + 1.5))
+        pad_y0 = snap_up(act.y1 + 1.2)
+        pads = [Pad(K, _pad_stack(c, "Metal1", x, pad_y0, pw, 0.0))]
+        return Slot(d, c, pads)
+
+    def res_slot(self, d: Dev) -> Slot:
+        A, B, SUB = d.nets
+        if SUB != GND:
+            raise LayoutError(f"{d.name}: resistor substrate terminal must be ground")
+        w, l = d.um("w"), d.um("l")
+        i = self.op["dev"].get(d.name, 0.0) * EM_MARGIN
+        c = Cell(f"lna_{d.name}_slot")
+        rc = resistor(d.model, w, l, 1, name=f"lna_{d.name}_dev")
+        bb = rc.bbox()
+        pA, pB, psub = rc.pins["A"].rect, rc.pins["B"].rect, rc.pins["sub"].rect
+        wm = snap_up(max(route.em_width("Metal2", i), 0.6))
+        m2sp = tech.metal_rules("Metal2")["wide_space"] + 0.1
+        # columns: B above the body (centre), A to the right
+        bx_want = (pB.x0 + pB.x1) / 2 - bb.x0 + 0.5
+        ax_want = bb.w + 0.5 + m2sp + wm / 2
+        cols = self._columns([(B, bx_want), (A, ax_want)], 0.0)
+        ox = 0.5 - bb.x0
+        ga = _grow_for(pA, "Via1", i, -1)       # the head A via grows downwards
+        oy = snap_up(max(3.0 - bb.y0, 1.5 - min(ga.y0, ga.y1 - wm)))
+        c.place(rc, ox, oy)
+        A_, B_, sub_ = pA.shift(ox, oy), pB.shift(ox, oy), psub.shift(ox, oy)
+        _m1_gnd(c, sub_)
+        # B: via Metal1 → Metal2 on the head, Metal2 up to the pad
+        vb = route.stack(c, "Metal1", "Metal2", _grow_for(B_, "Via1", i, +1), i, min_area=False)
+        top = max(bb.y1 + oy, vb.y1)
+        pad_y0 = snap_up(top + 1.2)
+        bxr = (B_.x0 + B_.x1) / 2
+        c.rect("Metal2", Rect(snap(bxr - wm / 2), vb.y0, snap(bxr + wm / 2), pad_y0 + 0.5))
+        if abs(cols[0] - bxr) > 1e-6:
+            c.rect("Metal2", Rect(snap(min(bxr, cols[0]) - wm / 2), pad_y0,
+                                  snap(max(bxr, cols[0]) + wm / 2), pad_y0 + wm))
+        pads = [Pad(B, _pad_stack(c, "Metal2", cols[0], pad_y0, self.branch_w(B), i))]
+        # A: via on the head, Metal2 right then up
+        va = route.stack(c, "Metal1", "Metal2", _grow_for(A_, "Via1", i, -1), i, min_area=False)
+        ax = cols[1]
+        ya0 = snap(min(va.y0, va.y1 - wm))          # the strap grows away from head B
+        c.rect("Metal2", Rect(va.x0, ya0, snap(ax + wm / 2), va.y1))
+        c.rect("Metal2", Rect(snap(ax - wm / 2), ya0, snap(ax + wm / 2), pad_y0 + 0.5))
+        pads.append(Pad(A, _pad_stack(c, "Metal2", ax, pad_y0, self.branch_w(A), i)))
+        if self.fault == "rf1short" and d.name == "RF1":
+            # Metal1 strap from head A to head B, round the body on the right
+            xr = snap(bb.x1 + ox + 0.4)
+            c.rect("Metal1", Rect(A_.x0, A_.y0, xr + 0.3, A_.y1))
+            c.rect("Metal1", Rect(xr, A_.y0, xr + 0.3, B_.y1))
+            c.rect("Metal1", Rect(B_.x0, B_.y0, xr + 0.3, B_.y1))
+        return Slot(d, c, pads)
+
+    def cap_slot(self, d: Dev) -> Slot:
+        T, Bt = d.nets
+        w, l = d.um("w"), d.um("l")
+        c = Cell(f"lna_{d.name}_slot")
+        cc = cmim(w, l, name=f"lna_{d.name}_dev")
+        bb = cc.bbox()
+        ox, oy = 0.5 - bb.x0, 1.5 - bb.y0
+        c.place(cc, ox, oy)
+        pT = cc.pins["T"].rect.shift(ox, oy)
+        pB = cc.pins["Bt"].rect.shift(ox, oy)
+        m5 = Rect(bb.x0 + ox, pB.y1, bb.x1 + ox, bb.y1 + oy)          # Metal5 plate
+        wT, wB = self.branch_w(T), self.branch_w(Bt)
+        pads = []
+        if T != GND:
+            # pad on the TopMetal1 plate, near its top edge, in the left part
+            y0 = snap_down(pT.y1 - max(PAD_H, wT) - 0.5)
+            x = snap_up(pT.x0 + 1.0 + wT / 2)
+            pads.append(Pad(T, route.stack(c, "TopMetal1", "TopMetal2",
+                                           Rect(snap(x - wT / 2), y0, snap(x + wT / 2), snap(y0 + max(PAD_H, wT))))))
+        if Bt != GND:
+            # Metal5 up the right side beyond the TopMetal1 plate's space, stack at the top
+            sp = tech.metal_rules("TopMetal1")["space"] + 0.6
+            bx = snap_up(max(pT.x1 + sp + wB / 2, m5.x1 - 0.0 + 0.3 + wB / 2))
+            y0 = snap_down(pT.y1 - max(PAD_H, wB) - 0.5)
+            c.rect("Metal5", Rect(pB.x0, pB.y0, snap(bx + wB / 2), pB.y1))
+            c.rect("Metal5", Rect(snap(bx - wB / 2), pB.y0, snap(bx + wB / 2), y0 + 0.5))
+            pads.append(Pad(Bt, _pad_stack(c, "Metal5", bx, y0, wB, 0.0)))
+        else:
+            # ground bottom plate (decoupling): Metal5 down to Metal1 along the tab
+            route.stack(c, "Metal1", "Metal5", pB, 0.0, min_area=False)
+            _m1_gnd(c, pB)
+        return Slot(d, c, pads)
+
+
+def _vcg_tracks(trunks: dict, above: dict) -> list:
+    """Constrained left-edge: trunks {net: (x0, x1)}, above {net: set(nets that must be
+    above it)} -> [[nets of track 0 (top)], ...]."""
+    left = set(trunks)
+    placed = set()
+    tracks = []
+    while left:
+        ready = sorted((n for n in left if above.get(n, set()) <= placed),
+                       key=lambda n: trunks[n][0])
+        if not ready:
+            raise LayoutError(f"channel: cyclic vertical constraints among {sorted(left)}")
+        track, x_end = [], -1e18
+        for n in ready:
+            if trunks[n][0] > x_end:
+                track.append(n)
+                x_end = trunks[n][1]
+        # nets placed in this track must not be constrained against each other
+        tracks.append(track)
+        placed |= set(track)
+        left -= set(track)
+    return tracks
+
+
+def build(fault: str | None = None, sizing: dict | None = None, netlist=None) -> Cell:
+    """The LNA layout cell from `netlist` (default: netlist.build(sizing))."""
+    nl = netlist if netlist is not None else lna_netlist.build(sizing=sizing)
+    B = Builder(nl, fault)
+    top = _LnaCell(CELL, ports=list(B.ports))
+    top.cdl_text = cdl(B.ports, B.devs, nl.spirals)
+
+    # --- spirals: top row -------------------------------------------------------------------
+    sp_devs = [B.byname[n] for n in SPIRAL_ROW if n in B.byname] + \
+        [d for d in B.devs if d.model.startswith("spiral_") and d.name not in SPIRAL_ROW]
+    sp_cells = {}
+    for d in sp_devs:
+        sp = B.spirals[d.name]
+        td = sp.n - 1 if (fault == "turn" and d.name == "Lg") else None
+        sp_cells[d.name] = spiral_cell(sp, turns_drawn=td, name=sp.subckt_name)
+
+    # --- slots ----------------------------------------------------------------------------
+    row = [B.byname[n] for n in ROW if n in B.byname]
+    for d in B.devs:
+        if d.model.startswith("spiral_") or d.name in ROW:
+            continue
+        # a device the row does not name goes right after the last one it shares a net with
+        at = max((k for k, r in enumerate(row) if set(r.nets) & set(d.nets) - {GND}), default=len(row) - 1)
+        row.insert(at + 1, d)
+    slots = [B.slot(d) for d in row]
+
+    # --- relative placement: spirals over the slots they feed, slots under their spirals ----
+    # both rows keep their order and their bounding-box widths plus gaps; each item has a
+    # wished centre; positions minimise the squared distance to the wishes (isotonic
+    # regression), alternating between the rows a few times.
+    sp_bb = {d.name: sp_cells[d.name].bbox() for d in sp_devs}
+    sl_bb = [s.cell.bbox() for s in slots]
+    lead_off = {}           # net -> [(spiral, x offset of the lead centre from the cell origin)]
+    for d in sp_devs:
+        for port, net in zip(("LA", "LB"), d.nets[:2]):
+            lead_off.setdefault(net, []).append((d.name, sp_cells[d.name].pins[port].rect.cx))
+    sp_origin = dict(zip([d.name for d in sp_devs],
+                         _row([(None, 0.0)] * len(sp_devs), [sp_bb[d.name] for d in sp_devs],
+                              SPIRAL_GAP, EDGE + 20.0)))
+    sl_origin = _row([(None, 0.0)] * len(slots), sl_bb, SLOT_GAP, EDGE + 8.0)
+    for _ in range(6):
+        wants = []
+        for s in slots:
+            xs = [sp_origin[sn] + off - p.rect.cx for p in s.pads if p.net not in ("vdd",)
+                  for sn, off in lead_off.get(p.net, [])]
+            wants.append((sum(xs) / len(xs), 1.0) if xs else (None, 0.0))
+        sl_origin = _row(wants, sl_bb, SLOT_GAP, EDGE + 8.0)
+        wants = []
+        for d in sp_devs:
+            xs = []
+            for port, net in zip(("LA", "LB"), d.nets[:2]):
+                if net == "vdd":
+                    continue
+                off = sp_cells[d.name].pins[port].rect.cx
+                xs += [sl_origin[k] + p.rect.cx - off for k, s in enumerate(slots)
+                       for p in s.pads if p.net == net]
+            wants.append((sum(xs) / len(xs), 1.0) if xs else (None, 0.0))
+        sp_origin = dict(zip([d.name for d in sp_devs],
+                             _row(wants, [sp_bb[d.name] for d in sp_devs], SPIRAL_GAP, EDGE + 20.0)))
+    sp_x = {k: snap(v) for k, v in sp_origin.items()}
+    for s, x in zip(slots, sl_origin):
+        s.x = snap(x)
+    # resolve columns that sit under a spiral lead of another net: push the slot right
+    top_cols = []
+    for d in sp_devs:
+        cell = sp_cells[d.name]
+        for port, net in zip(("LA", "LB"), d.nets[:2]):
+            r = cell.pins[port].rect
+            top_cols.append((net, sp_x[d.name] + r.x0, sp_x[d.name] + r.x1))
+    sp2 = tech.metal_rules("TopMetal2")["space"]
+    for _ in range(200):
+        moved = False
+        for k, s in enumerate(slots):
+            for p in s.pads:
+                px0, px1 = s.x + p.rect.x0, s.x + p.rect.x1
+                for net, tx0, tx1 in top_cols:
+                    if net != p.net and px0 < tx1 + sp2 and px1 > tx0 - sp2:
+                        dx = snap_up(tx1 + sp2 - px0 + 0.1)
+                        for s2 in slots[k:]:
+                            s2.x += dx
+                        moved = True
+                        break
+                if moved:
+                    break
+            if moved:
+                break
+        if not moved:
+            break
+    else:
+        raise LayoutError("slot placement: pads keep landing under spiral leads")
+    slot_top = max(s.cell.bbox().y1 for s in slots)
+    for s in slots:
+        top.place(s.cell, s.x, 0.0)
+
+    # --- channel --------------------------------------------------------------------------
+    terms = {}          # net -> list of (side, x0, x1, y)
+    for s in slots:
+        for p in s.pads:
+            r = p.rect.shift(s.x, 0.0)
+            terms.setdefault(p.net, []).append(("bot", r.x0, r.x1, r.y1, r))
+    for d in sp_devs:
+        cell = sp_cells[d.name]
+        for port, net in zip(("LA", "LB"), d.nets[:2]):
+            r = cell.pins[port].rect
+            w = min(r.w, BRANCH_MAX)
+            if port == "LA":
+                x0, x1 = r.x0, r.x0 + w
+            else:
+                x0, x1 = r.x1 - w, r.x1
+            terms.setdefault(net, []).append(("top", sp_x[d.name] + x0, sp_x[d.name] + x1, None, None))
+    all_x0 = min(min(t[1] for t in ts) for ts in terms.values())
+    all_x1 = max(max(t[2] for t in ts) for ts in terms.values())
+    bx0 = snap_down(min(all_x0, min(s.x + s.cell.bbox().x0 for s in slots)) - EDGE - 4.0)
+    bx1 = snap_up(max(all_x1, max(s.x + s.cell.bbox().x1 for s in slots),
+                      max(sp_x[d.name] + sp_cells[d.name].bbox().x1 for d in sp_devs)) + EDGE + 4.0)
+    bx0 = min(bx0, 0.0)
+    trunks = {}
+    for net, ts in terms.items():
+        if net == GND:
+            raise LayoutError("ground must not reach the channel")
+        x0 = min(t[1] for t in ts)
+        x1 = max(t[2] for t in ts)
+        if net in LEFT_PORTS:
+            x0 = bx0
+        if net in RIGHT_PORTS:
+            x1 = bx1
+        trunks[net] = (x0, x1)
+    for p in B.ports:
+        if p != GND and p not in trunks:
+            raise LayoutError(f"port {p} has no terminal in the channel")
+    above = {}
+    for na, ts in terms.items():
+        for ta in ts:
+            if ta[0] != "top":
+                continue
+            for nb, tbs in terms.items():
+                if nb == na:
+                    continue
+                for tb in tbs:
+                    if tb[0] == "bot" and tb[1] < ta[2] + sp2 and tb[2] > ta[1] - sp2:
+                        above.setdefault(nb, set()).add(na)
+    tracks = _vcg_tracks(trunks, above)
+    widths = {n: B.trunk_w(n, trunks[n][1] - trunks[n][0]) for n in trunks}
+    # track pitch: TopMetal1 space, and TopMetal2 space for the port patches on trunk ends
+    sp1 = max(tech.metal_rules("TopMetal1")["space"], tech.metal_rules("TopMetal2")["space"]) + 0.2
+    ch_y0 = snap_up(slot_top + CHANNEL_MARGIN + 2.0)
+    y = ch_y0 + CHANNEL_MARGIN
+    track_y = {}
+    for tr in reversed(tracks):        # bottom track first
+        h = max(widths[n] for n in tr)
+        for n in tr:
+            track_y[n] = snap(y + h / 2)
+        y += h + sp1
+    ch_y1 = snap_up(y - sp1 + CHANNEL_MARGIN)
+    # spiral row above the channel: lead ends on the channel top + 2 µm
+    lead_bottom = ch_y1 + 2.0
+    sp_y = {}
+    for d in sp_devs:
+        cell = sp_cells[d.name]
+        r = cell.pins["LA"].rect
+        lead_end = r.y0       # the lead stub ends at the pin bottom (IND bottom - 10)
+        sp_y[d.name] = snap_up(lead_bottom - lead_end)
+        top.place(cell, sp_x[d.name], sp_y[d.name], inst=f"X{d.name}",
+                  nets=dict(zip(("LA", "LB", "sub"), d.nets)))
+    # draw trunks and branches
+    info = {}
+    for net, (x0, x1) in trunks.items():
+        w, yc = widths[net], track_y[net]
+        if net == "d2" and fault == "fbopen":
+            pass
+        top.rect("TopMetal1", Rect(snap(x0), snap(yc - w / 2), snap(x1), snap(yc + w / 2)))
+        top.label("TopMetal1", net, snap((x0 + x1) / 2), yc)
+        L = route.bar_inductance(x1 - x0, w, route.thickness("TopMetal1"))
+        R = route.resistance("TopMetal1", x1 - x0, w)
+        branches, cols = [], []
+        for t in terms[net]:
+            side, tx0, tx1 = t[0], t[1], t[2]
+            if fault == "fbopen" and net == "d2" and side == "bot" and \
+                    _pad_owner(slots, t[4]) == "RF2":
+                continue
+            if side == "top":
+                yb0, yb1 = yc - w / 2, None
+                # from the spiral lead's end down to the trunk
+                dname = None
+                top.rect("TopMetal2", Rect(snap(tx0), snap(yc - w / 2), snap(tx1), snap(lead_bottom + 1.0)))
+                blen = lead_bottom - yc
+            else:
+                top.rect("TopMetal2", Rect(snap(tx0), snap(t[3] - 0.5), snap(tx1), snap(yc + w / 2)))
+                blen = yc - t[3]
+            route.stack(top, "TopMetal1", "TopMetal2",
+                        Rect(snap(tx0), snap(yc - w / 2), snap(tx1), snap(yc + w / 2)), B.cur(net))
+            branches.append((side, round(blen, 2), round(tx1 - tx0, 2)))
+            cols.append((tx0, tx1))
+        # same-net columns closer than the TopMetal2 space: fill the gap over the trunk
+        cols.sort()
+        for (a0, a1), (b0, b1) in zip(cols, cols[1:]):
+            if a1 < b0 < a1 + sp2 + 1e-6:
+                hb = max(w, 2.1) / 2
+                top.rect("TopMetal2", Rect(snap(a1 - 0.1), snap(yc - hb), snap(b0 + 0.1), snap(yc + hb)))
+        info[net] = {"trunk_um": round(x1 - x0, 1), "w_um": w, "R_ohm": round(R, 4),
+                     "L_pH": round(L * 1e12, 1), "branches": branches,
+                     "I_mA": round(B.net_i.get(net, 0.0) * 1e3, 3)}
+    # port pins at the trunk ends: a TopMetal2 patch joined by TopVia2
+    for net in B.ports:
+        if net == GND:
+            continue
+        x0, x1 = trunks[net]
+        w, yc = widths[net], track_y[net]
+        pw = max(w, 2.0)
+        if net in LEFT_PORTS:
+            r = Rect(x0, snap(yc - pw / 2), x0 + max(3.0, pw), snap(yc + pw / 2))
+        elif net in RIGHT_PORTS:
+            r = Rect(x1 - max(3.0, pw), snap(yc - pw / 2), x1, snap(yc + pw / 2))
+        else:
+            raise LayoutError(f"port {net}: no edge assigned")
+        route.stack(top, "TopMetal1", "TopMetal2", r, B.cur(net))
+        top.pin(net, "TopMetal2", r)
+
+    # --- ground rail, substrate ties, gnd pin ----------------------------------------------
+    ry0, ry1 = -RAIL_H, 0.0
+    rail = Rect(bx0, ry0, bx1, ry1)
+    for m in ("Metal1", "Metal2", "Metal3"):
+        top.rect(m, rail)
+    # via patches along the rail (Metal1-Metal2-Metal3), every 12 µm
+    xv = bx0 + 3.0
+    while xv + 4.0 < bx1 - 2.0:
+        via(top, "Metal1", "Metal3", Rect(xv, ry0 + 4.0, xv + 4.0, ry1 - 3.0), min_area=False)
+        xv += 12.0
+    # substrate tie stripe under the rail's lower edge
+    tie = Rect(bx0 + 1.0, ry0 + 1.0, bx1 - 1.0, ry0 + 1.0 + TAP_W)
+    top.rect("Activ", tie)
+    top.rect("pSD", tie.grow(rule("pSD_c1")))
+    cut_array(top, "Cont", tie, (rule("Cnt_c"), rule("Cnt_c")))
+    # gnd pin: under the input device, bottom edge
+    m1 = next(s for s in slots if s.dev.name == "M1") if "M1" in B.byname else slots[0]
+    gx = m1.x + m1.cell.bbox().cx
+    gr = Rect(snap(gx - 4.0), ry0 + 0.0, snap(gx + 4.0), ry0 + 6.0)
+    route.stack(top, "Metal3", "TopMetal2", gr, B.cur(GND))
+    top.pin(GND, "TopMetal2", gr)
+    top.info.update(spirals={sp_cells[d.name].name: B.spirals[d.name] for d in sp_devs},
+                    routes=info, op=B.op, tracks=tracks,
+                    area_um=(round(bx1 - bx0, 2), round(sp_y and max(
+                        sp_y[d.name] + sp_cells[d.name].bbox().y1 for d in sp_devs) - ry0, 2)))
+    return top
+
+
+def _row(wants, bbs, gap, x_min):
+    """Origins of cells in a row (in order, no overlap, gap between bounding boxes, left
+    edge >= x_min) closest in the least-squares sense to the wished origins: isotonic
+    regression (pool adjacent violators) on x_k - offset_k.  wants: [(origin or None,
+    weight)]; an item without a wish follows its left neighbour."""
+    off, acc = [], 0.0
+    for bb in bbs:
+        off.append(acc - bb.x0)
+        acc += bb.w + gap
+    # targets on the reduced axis
+    t, wt = [], []
+    for (x, w), o in zip(wants, off):
+        t.append((x - o) if x is not None else None)
+        wt.append(w if x is not None else 1e-6)
+    last = x_min
+    for k in range(len(t)):
+        if t[k] is None:
+            t[k] = last
+        last = t[k]
+    blocks = []         # [sum w*t, sum w, count]
+    for k in range(len(t)):
+        blocks.append([wt[k] * t[k], wt[k], 1])
+        while len(blocks) > 1 and blocks[-2][0] / blocks[-2][1] > blocks[-1][0] / blocks[-1][1]:
+            a = blocks.pop()
+            blocks[-1][0] += a[0]
+            blocks[-1][1] += a[1]
+            blocks[-1][2] += a[2]
+    p = []
+    for sw, w, n in blocks:
+        p += [max(sw / w, x_min)] * n
+    for k in range(1, len(p)):
+        p[k] = max(p[k], p[k - 1])
+    return [pk + o for pk, o in zip(p, off)]
+
+
+def _pad_owner(slots, rect):
+    for s in slots:
+        for p in s.pads:
+            if p.rect.shift(s.x, 0.0) == rect:
+                return s.dev.name
+    return None
+
+
+class _LnaCell(Cell):
+    """The LNA top cell: its CDL is the simulated netlist's (not the device cells' own)."""
+    cdl_text: str = ""
+
+    def cdl(self) -> str:
+        return self.cdl_text
+
+
+def _family(fault: str | None = None):
+    return build(fault=fault)
+
+
+cells.register(CELL, build)
+cells.register_family(CELL, _family)
