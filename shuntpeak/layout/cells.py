@@ -35,7 +35,8 @@ _FIXED: dict[str, Callable] = {}
 _FAMILIES: dict[str, Callable] = {}
 # Modules imported (if present) before a name is looked up; each may call register*.
 PROVIDERS = ["shuntpeak.layout.devices_registry", "shuntpeak.layout.spiral",
-             "shuntpeak.layout.composite", "shuntpeak.blocks.comparator.layout"]
+             "shuntpeak.layout.composite", "shuntpeak.blocks.comparator.layout",
+             "shuntpeak.blocks.lna.layout"]
 
 
 class UnknownCell(UsageError, KeyError):
