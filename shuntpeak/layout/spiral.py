@@ -31,43 +31,36 @@ from dataclasses import dataclass
 import gdstk
 
 from ..spiral import GeometryError, Spiral, rules as spiral_rules
+from . import tech
 
-GRID = 0.005
+GRID = tech.grid()
 T8 = math.tan(math.pi / 8)
 R2 = math.sqrt(2.0)
 
-# GDS layer/datatype (kit: libs.tech/klayout/tech/drc/rule_decks/layers_def.drc;
-# tests/test_spiral_layout.py checks every entry against that file).
-LAYERS = {
-    "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0),
-    "IND": (27, 0), "IND.pin": (27, 2), "IND.text": (27, 25), "TEXT": (63, 0),
-    "PWell.block": (46, 21), "NoRCX": (148, 0),
-    "Activ.nofill": (1, 23), "GatPoly.nofill": (5, 23), "Metal1.nofill": (8, 23),
-    "Metal2.nofill": (10, 23), "Metal3.nofill": (30, 23), "Metal4.nofill": (50, 23),
-    "Metal5.nofill": (67, 23), "TopMetal1.nofill": (126, 23), "TopMetal2.nofill": (134, 23),
+# GDS layer/datatype of every layer the spiral draws, read from the kit's DRC deck
+# (shuntpeak.layout.tech.layer: libs.tech/klayout/tech/drc/rule_decks/layers_def.drc).
+_LAYER_KEYS = {
+    "TopMetal2": ("TopMetal2", "drw"), "TopMetal2.pin": ("TopMetal2", "pin"),
+    "TopMetal2.text": ("TopMetal2", "text"), "TopMetal1": ("TopMetal1", "drw"),
+    "TopVia2": ("TopVia2", "drw"), "IND": ("IND", "drw"), "IND.pin": ("IND", "pin"),
+    "IND.text": ("IND", "text"), "TEXT": ("TEXT", "drw"), "PWell.block": ("PWell", "block"),
+    "NoRCX": ("NoRCX", "drw"),
+    **{f"{m}.nofill": (m, "nofill") for m in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3",
+                                              "Metal4", "Metal5", "TopMetal1", "TopMetal2")},
 }
+LAYERS = {k: tech.layer(*v) for k, v in _LAYER_KEYS.items()}
 MARKERS = ("IND", "PWell.block", "NoRCX", "Activ.nofill", "GatPoly.nofill", "Metal1.nofill",
            "Metal2.nofill", "Metal3.nofill", "Metal4.nofill", "Metal5.nofill",
            "TopMetal1.nofill", "TopMetal2.nofill")
 
 
 def _kit_rules() -> dict:
-    import json
-    from .. import pdk
-    f = pdk.klayout_tech_dir() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
-    r = json.loads(f.read_text())["drc_rules"]
-    return {"tv2_a": r["TV2_a"], "tv2_b": r["TV2_b"], "tv2_c": r["TV2_c"], "tv2_d": r["TV2_d"],
-            "tm1_a": r["TM1_a"], "tm1_b": r["TM1_b"], "grid": r["grid"], "gfil_i": r["GFil_i"]}
+    r = tech.rule
+    return {"tv2_a": r("TV2_a"), "tv2_b": r("TV2_b"), "tv2_c": r("TV2_c"), "tv2_d": r("TV2_d"),
+            "tm1_a": r("TM1_a"), "tm1_b": r("TM1_b"), "grid": r("grid"), "gfil_i": r("GFil_i")}
 
 
-def up(x: float) -> float:
-    """Round up to the 5 nm grid (with a little slack for float noise)."""
-    return math.ceil(x / GRID - 1e-6) * GRID
-
-
-def snap(x: float) -> float:
-    return round(x / GRID) * GRID
+up, snap = tech.snap_up, tech.snap      # the kit grid (one snapper for every generator)
 
 
 def octagon(a: float, b: float):

@@ -70,9 +70,9 @@ _NAMES = {
     "Metal5": "metal5", "Via1": "via1", "Via2": "via2", "Via3": "via3", "Via4": "via4",
     "TopVia1": "topvia1", "TopMetal1": "topmetal1", "TopVia2": "topvia2",
     "TopMetal2": "topmetal2", "MIM": "mim", "Vmim": "vmim", "IND": "ind", "TEXT": "text",
-    "Substrate": "substrate",
+    "Substrate": "substrate", "PWell": "pwell", "NoRCX": "norcx",
 }
-_PURPOSES = {"drw": "drw", "pin": "pin", "text": "text", "block": "block"}
+_PURPOSES = {"drw": "drw", "pin": "pin", "text": "text", "block": "block", "nofill": "nofill"}
 
 
 def layer(name: str, purpose: str = "drw") -> tuple[int, int]:
