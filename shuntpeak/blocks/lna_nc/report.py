@@ -285,7 +285,7 @@ How the committed sizing was reached (all runs on the same bench, tt, `quick=Tru
    K < 1.05, I_DD > 9.5 mA). `--method de` (differential evolution, parallel) was run alongside
    and did not do better in the time available.
 4. A short corner-aware polish: `python -m shuntpeak size lna_nc --start current --method nm
-   --evals 400 --corners tt,slow,fast` (cost at tt plus guards on the worst corner: S21 ≥ 12 dB,
+   --evals 400 --corners tt,ss/wcs/wcs/85,ff/bcs/bcs/-40` (cost at tt plus guards on the worst corner: S21 ≥ 12 dB,
    S11/S22 ≤ −9.5 dB, K > 1.05, NF ≤ 5.5 dB). It moved slow_hot S11 from −9.24 to −9.50 dB.
 
 Reproducibility check: in the final topology, `python -m shuntpeak size lna_nc --start hand

@@ -1,7 +1,7 @@
 """Size the comparison LNA (reference 001): hand equations first, then simulation refinement.
 
     python -m shuntpeak size lna_nc [--start hand|current|PATH] [--method nm|de] [--evals N]
-                                    [--corners tt,slow,fast] [--out PATH] [--no-refine]
+                                    [--corners SET] [--out PATH] [--no-refine]
 
 1. Characterise the unit device (sg13_lv_nmos, wf = 2 um, L = 0.13 um, rfmode=1) in ngspice:
    current density, gm and Cgg per um at the bias the mirrors set (iref into Mb0).

@@ -7,33 +7,57 @@ and the kit's DRC/LVS decks from `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Set-up (a fresh machine of the `chip` kind)
 
-    make          # creates .venv, runs every milestone bench, writes docs and build/ results
+    make          # creates .venv, checks every block at tt and its worst corners, writes the design notes
     make test     # creates .venv, runs the tests (short form of every bench; this is CI)
 
-`make test-long` runs the long forms (full corner sweeps, full Monte Carlo, the full
-layout sweep). `make size-lna` re-derives the LNA sizing (hand start, then scipy over five
-corners; about 15 minutes on 8 cores). `make kpex` installs klayout-pex, the second
-extraction engine. Everything generated goes to `build/` (git-ignored).
+`make test-long` runs the long forms (every block over the full 135-corner matrix, full
+Monte Carlo, the full layout sweep); `make pvt BLOCK=lna` the matrix of one block.
+`make size-lna` re-derives the LNA sizing over tt and its recorded worst corners. `make kpex`
+installs klayout-pex, the second extraction engine. Everything generated goes to `build/`
+(git-ignored).
+
+## One interface for every block
+
+    shuntpeak check BLOCK [--corners SET] [--source schematic|extracted] [--quick]
+                          [--fault NAME] [--seeds N] [--workers N]
+    shuntpeak report BLOCK          # the design note, from the last check
+    shuntpeak --help                # the blocks and the commands each supports
+
+(`shuntpeak` is the console script of `pyproject.toml`; `.venv/bin/python -m shuntpeak` is
+the same.) Corner sets: `tt`; a corner `mos/res/cap/temp[/vdd]` such as `ss/wcs/bcs/85` or
+`tt/typ/typ/27/1.14`; `extremes`, the block's worst corners found from the full matrix and
+recorded with their evidence in its `spec.yaml`; `pvt`, all 135 corners at 1.2 V; `vdd`, tt
+and each extreme at 1.14 and 1.26 V. `--source extracted` lays the block out, runs DRC, LVS
+against the netlist the benches simulate, the spiral geometry check and PEX, then the same
+benches on the extracted netlist; it refuses to simulate a layout that is not clean.
+Exit status: 0 pass, 1 a check ran and missed, 2 a refusal (one line: unknown block, corner,
+fault or cell, impossible spiral, missing kit, `report` before `check`).
+
+Each block folder `shuntpeak/blocks/BLOCK/` has the same parts: `netlist.py` (`build(fault)`,
+the one source of the simulated netlist and of the LVS reference), `measure.py`
+(`measure(netlist, corners, opts)`: its benches on any netlist), `spec.yaml` (rows with
+min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` when it has one,
+`report.py`. Results and a datasheet (schematic and extracted side by side) go to
+`build/BLOCK/`.
 
 ## Design notes
 
 - `docs/lna.md` — the LNA: netlist, sizing, spirals, hand analysis vs ngspice, spec table
-  with the brief's figures, corner results, comparison with the noise-cancelling LNA
+  with the brief's figures, tt and worst-corner results, the full-matrix table, comparison
 - `docs/lna_nc.md` — the comparison LNA (paper 001 topology on SG13G2)
-- `docs/comparator.md` — the clocked StrongARM comparator
+- `docs/comparator.md` — the clocked StrongARM comparator (generated from its last check)
+- `docs/bias.md` — the shared bias cell
 - `docs/layout_flow.md`, `docs/extraction.md` — generators, DRC/LVS, spiral geometry check, PEX
 
 ## Layout of the code
 
-- `shuntpeak/pdk.py` — kit location, tool environment, corners
+- `shuntpeak/pdk.py` — kit location, tool environment, corners and corner sets
+- `shuntpeak/block.py`, `shuntpeak/check.py` — the block interface and the one check
 - `shuntpeak/spice.py` — jinja2 decks, ngspice runs, result reading
-- `shuntpeak/spec.py` — spec files, checks, datasheets
+- `shuntpeak/spec.py` — spec files, verdicts, worst corners, datasheets
+- `shuntpeak/rfbench.py`, `shuntpeak/rfplots.py` — the RF benches (scikit-rf) and their plots
 - `shuntpeak/spiral.py` — lumped spiral model from drawn geometry
-- `shuntpeak/blocks/<block>/` — one folder per block: netlist template, sizing, benches, spec
-- `shuntpeak/layout/`, `shuntpeak/verify/` — gdstk generators; DRC, LVS, geomcheck, PEX
-- `docs/` — design notes and committed plots
-
-Command line (`.venv/bin/python -m shuntpeak …`): `check lna [--corners tt,slow,fast]
-[--quick] [--fault NAME]`, `size lna`, `report lna`, `check comparator`, `report lna_nc`,
-`drc|lvs|geomcheck|pex CELL` (CELL a registry name such as `nmos_w10_l0.13_ng4`,
-`spiral_n3_w4_s2.1_d40` or `composite`).
+- `shuntpeak/blocks/<block>/` — one folder per block (above)
+- `shuntpeak/layout/`, `shuntpeak/verify/` — gdstk generators; DRC, LVS (`cdl.py` turns the
+  simulated netlist into the LVS reference), geomcheck, PEX, and `flow.py` (layout → extracted
+  netlist)
