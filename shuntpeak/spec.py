@@ -221,6 +221,11 @@ def datasheet(spec: Spec, block_dir: Path) -> Path | None:
             cells.append("(no common corner)" if row["delta_common_corners"] is None else
                          f"{row['delta_common_corners']:+.3g} over {len(common)} corner(s)")
         out.append("| " + " | ".join(cells) + " |")
+    pins = spec.meta.get("pins") or []
+    if pins:
+        out += ["", "## Pins", "", "| pin | direction | range | description |", "|---|---|---|---|"]
+        out += [f"| {p['name']} | {p.get('direction', '')} | {p.get('range', '')} | "
+                f"{p.get('description', '')} |" for p in pins]
     out += ["", "## Limits and reasons", "", limits_table_md(spec), ""]
     (block_dir / f"{spec.block}_datasheet.json").write_text(json.dumps(rows, indent=1))
     path = block_dir / f"{spec.block}_datasheet.md"
