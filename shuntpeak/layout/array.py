@@ -219,13 +219,15 @@ def island_width(isl: Island) -> float:
 
 def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
         extend: dict | None = None, gap: float | None = None, rail: str | None = None,
-        finger_scale: dict | None = None) -> Cell:
+        finger_scale: dict | None = None, lane_pitch: float | None = None) -> Cell:
     """Draw a row of islands centred on x = 0, Activ tops at y = 0.
 
     sd_lanes / gate_lanes: lists of lanes, each a list of nets sharing that lane (their
     tracks must not overlap), lane 0 nearest the Activ.  extend: net -> x positions its
     track must reach (trunks).  rail: the net of the dummies' gates (the body net).
     finger_scale: device -> factor on its drawn finger width (planted faults only).
+    lane_pitch: centre distance of the lanes (default: minimum track width + space); an
+    empty lane ([]) keeps its place and separates its neighbours.
 
     Returns a Cell with info: tracks {net: [Rect]}, devices {name: [finger count, drawn W]},
     fingers [(device, x centre, drawn wf, l)], tags."""
@@ -321,11 +323,15 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
     if finger_scale:
         y_sd0 = snap(y_sd0 - max(0.0, max(snap(i.wf * finger_scale.get(f, 1.0)) - i.wf
                                           for i in islands for f in i.fingers)))
-    y_sd = [snap(y_sd0 - li * c["pitch2"]) for li in range(len(sd_lanes))]
+    lp = snap(lane_pitch or c["pitch2"])
+    if lp < c["pitch2"] - 1e-9:
+        raise LayoutError(f"{name}: lane pitch {lp} below track width + space")
+    y_sd = [snap(y_sd0 - li * lp) for li in range(len(sd_lanes))]
     bar_top = max(b[1].y1 for b in bars)
     y_g0 = snap(bar_top + c["vhalf"])
-    y_g = [snap(y_g0 + li * c["pitch2"]) for li in range(len(gate_lanes))]
+    y_g = [snap(y_g0 + li * lp) for li in range(len(gate_lanes))]
     cell.info["lane_y"] = {"sd": y_sd, "g": y_g}
+    cell.info["strips"] = list(strips)            # S/D strips over the contacts (net, rect)
 
     vh, v1e = c["vhalf"], c["v1e"]
     # dummy bars tie to a rail column with Metal1 (no lane)
@@ -426,6 +432,23 @@ def guard_ring(cell: Cell, inner: Rect, kind: str, net: str, width: float = 0.4)
     return {"outer": o, "m2": m2s, "tw": tw}
 
 
+def tap_strip(cell: Cell, r: Rect, kind: str, net: str) -> Rect:
+    """A straight substrate ('p') or well ('n') tie over r (the Activ), contacted, with
+    Metal1 and Metal2 joined by Via1 along it; its Metal2 is recorded as a track of net."""
+    c = k()
+    cell.rect("Activ", r)
+    if kind == "p":
+        cell.rect("pSD", r.grow(rule("pSD_c1")))
+    cut_array(cell, "Cont", r, (c["cc"], c["cc"]))
+    m = r.grow(-snap(c["cc"] - c["m1e"]))
+    tag(cell, net, "Metal1", m)
+    tag(cell, net, "Metal2", m)
+    horiz = m.w >= m.h
+    cut_array(cell, "Via1", m, (c["vne"], 0.0) if horiz else (0.0, c["vne"]))
+    cell.info.setdefault("tracks", {}).setdefault(net, []).append(m)
+    return m
+
+
 # ------------------------------------------------------------------ placement and trunks
 # Parts are drawn at their own origin and copied into the top cell translated (flat): the
 # top cell is compared by LVS against a flat netlist.
@@ -436,22 +459,41 @@ def bbox_of(cell: Cell) -> Rect:
     return Rect(bb[0][0], bb[0][1], bb[1][0], bb[1][1])
 
 
-def place_flat(top: Cell, part: Cell, dx: float = 0.0, dy: float = 0.0):
-    """Copy part's shapes into top shifted by (dx, dy) (on grid), with tags and tracks."""
+def flip_rect(r: Rect) -> Rect:
+    """r mirrored about y = 0."""
+    return Rect(r.x0, -r.y1, r.x1, -r.y0)
+
+
+def placed(r: Rect, dx: float = 0.0, dy: float = 0.0, flip: bool = False) -> Rect:
+    """Where a part's rect lands when the part is placed by place_flat(dx, dy, flip)."""
+    return (flip_rect(r) if flip else r).shift(snap(dx), snap(dy)).snapped()
+
+
+def placed_bbox(part: Cell, flip: bool = False) -> Rect:
+    bb = bbox_of(part)
+    return flip_rect(bb) if flip else bb
+
+
+def place_flat(top: Cell, part: Cell, dx: float = 0.0, dy: float = 0.0, flip: bool = False):
+    """Copy part's shapes into top, mirrored about y = 0 when flip, then shifted by
+    (dx, dy) (on grid), with its tags and tracks."""
     dx, dy = snap(dx), snap(dy)
     for p in part.gds.polygons:
         q = p.copy()
+        if flip:
+            q.mirror((0, 0), (1, 0))
         q.translate(dx, dy)
         top.gds.add(q)
     for lb in part.gds.labels:
         q = lb.copy()
-        q.origin = (lb.origin[0] + dx, lb.origin[1] + dy)
+        y = -lb.origin[1] if flip else lb.origin[1]
+        q.origin = (lb.origin[0] + dx, y + dy)
         top.gds.add(q)
     for net, lay, r in part.info.get("tags", []):
-        top.info.setdefault("tags", []).append((net, lay, r.shift(dx, dy).snapped()))
+        top.info.setdefault("tags", []).append((net, lay, placed(r, dx, dy, flip)))
     for net, rs in part.info.get("tracks", {}).items():
         top.info.setdefault("tracks", {}).setdefault(net, []).extend(
-            r.shift(dx, dy).snapped() for r in rs)
+            placed(r, dx, dy, flip) for r in rs)
     for name, p in part.pins.items():
         top.pins[name] = p
 

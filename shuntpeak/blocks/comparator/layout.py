@@ -52,17 +52,24 @@ FAULTS = {
              "fail on M1.b)",
 }
 
-# trunk slots: net of the left trunk, slot index (x = ±slot·pitch), rows it joins, pin edge
+# Trunk slots: net of the left trunk, slot (x = ±slot·TRUNK_PITCH), rows it joins, pin edge.
+# Nets whose rows do not overlap in y share a slot (tail below / qb above, inp below / sn
+# above), so the slots can be far apart: the sidewall coupling between parallel Metal3
+# trunks, not their area, dominated the latch nodes' wiring capacitance at minimum spacing.
 TRUNKS = [
-    ("clk", 0, ["tail", "rst"], "top"),
+    ("clk", 0, ["tail", "rst"], "bottom"),
     ("tail", 1, ["tail", "in1", "in2"], None),
+    ("qb", 1, ["logicp", "logicn"], "top"),
     ("dip", 2, ["in1", "in2", "latn", "rst"], None),
     ("outn", 3, ["latn", "latp", "rst", "logicp", "logicn"], "top"),
+    ("inp", 4, ["in1", "in2"], "bottom"),
     ("sn", 4, ["logicp", "logicn"], None),
-    ("qb", 5, ["logicp", "logicn"], "top"),
-    ("inp", 6, ["in1", "in2"], "bottom"),
 ]
-VSS_SLOT, VDD_SLOT = 7, 8
+VSS_SLOT, VDD_SLOT = 5, 6
+TRUNK_PITCH = 0.8
+LANE_PITCH = None          # Metal2 lane pitch (None: minimum width + space)
+RING_W, RING_GAP = 0.4, 0.4
+FLIP = {"logicp"}          # rows drawn upside down (gate lanes below the Activ)
 
 
 def reference():
@@ -114,17 +121,19 @@ def row_specs(devs: dict) -> dict:
         "rst": ("B", "p", [D] + ["M9"] * devs["M9"].ng + ["M7"] * devs["M7"].ng,
                 [["dip", "din"], ["outn", "outp"], ["vdd"]], [["clk"]]),
         # output stage: pairs of islands, the left half given outside-in, mirrored
-        "logicp": ("B", "p", [["M20"] * devs["M20"].ng, ["M12"] * devs["M12"].ng],
+        # (keepers next to the axis: the q/qb cross-connections stay short and local)
+        "logicp": ("L", "p", [["M12"] * devs["M12"].ng, ["M20"] * devs["M20"].ng],
                    [["qb", "q"], ["sn", "sp"], ["vdd"]], [["outn", "outp"], ["q"], ["qb"]]),
-        "logicn": ("C", "n", [["M19"] * devs["M19"].ng,
-                              ["M11"] * devs["M11"].ng + ["M15"] * devs["M15"].ng],
+        "logicn": ("L", "n", [["M11"] * devs["M11"].ng + ["M15"] * devs["M15"].ng,
+                              ["M19"] * devs["M19"].ng],
                    [["sn", "sp"], ["qb", "q"], ["vss"]],
                    [["outn", "outp"], ["sn", "sp"], ["qb"], ["q"]]),
     }
 
 
-SECTIONS = {"A": ("p", "vss"), "B": ("n", "vdd"), "C": ("p", "vss")}
-ORDER = ["tail", "in1", "in2", "latn", "latp", "rst", "logicp", "logicn"]
+SECTIONS = {"A": ("p", "vss"), "B": ("n", "vdd")}      # ringed sections: tie kind, net
+RAIL = {"n": "vss", "p": "vdd"}
+ORDER = ["tail", "in1", "in2", "latn", "rst", "latp", "logicp", "logicn"]
 
 
 def build(fault: str | None = None, name: str = CELL) -> Cell:
@@ -135,7 +144,7 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
     dswap = A.swap_devices(devs, SWAP)
     specs = row_specs(devs)
     c = A.k()
-    tp = c["pitch2"]                                 # trunk pitch = track pitch
+    tp = TRUNK_PITCH
 
     def xs(slot):
         return snap(slot * tp)
@@ -152,47 +161,66 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
     used = set()
     for rname in ORDER:
         sec, kind, left, sdl, gl = specs[rname]
-        rail = SECTIONS[sec][1]
+        rail = RAIL[kind]
         if isinstance(left[0], list):          # pairs of islands, outside-in
             pairs = [A.Island.pair(h, devs, SWAP, dswap, rail) for h in left]
             isls = [p[0] for p in pairs] + [p[1] for p in reversed(pairs)]
         else:                                  # one island, its own mirror image
             isls = [A.Island.symmetric(left, devs, SWAP, dswap, rail)]
-        fs = {"M3": 1.4} if (fault == "wide") else None
+        fs = {"M3": 1.4} if (fault == "wide" and rname == "latn") else None
         parts[rname] = A.row(f"{name}_{rname}", kind, isls, sdl, gl, extend=ext[rname],
-                             rail=rail, finger_scale=fs if rname == "latn" else None)
+                             rail=rail, finger_scale=fs, lane_pitch=LANE_PITCH)
         for isl in isls:
             used.update(f for f in isl.fingers if f != A.DUMMY)
     missing = set(devs) - used - {d for d in devs if d.startswith("MD")}
     if missing:
         raise LayoutError(f"devices not placed: {sorted(missing)}")
 
-    # --- stack rows into sections, sections into the block ------------------------------
+    # --- stack rows into sections, sections into the block (from bounding boxes) ---------
     top = Cell(name, ports=list(nl.ports))
     top.info.update(tags=[], tracks={}, rows={}, devices={})
-    ring_gap = 0.4                                    # row content to the ring's inner edge
-    sec_gap = snap_up(tech.rule("NW_e") + tech.rule("NW_f") + 0.4)   # ring to ring (NWell between)
+    tw, ring_gap = RING_W, RING_GAP
+    sec_gap = snap_up(tech.rule("NW_e") + tech.rule("NW_f") + 0.2)   # ring to ring (NWell edge)
     row_gap = c["space2"]
     half_w = max(max(-A.bbox_of(p).x0, A.bbox_of(p).x1) for p in parts.values())
     half_w = max(half_w, xs(VDD_SLOT) + c["track_w"])
     half_w = snap_up(half_w + ring_gap)
+    where = {}                                     # row -> (dy, flip)
+
+    def at(r, rect):
+        dy, fl = where[r]
+        return A.placed(rect, 0.0, dy, fl)
+
+    def put(r, yy):
+        """Place row r with its bounding box bottom at yy; return the next free y."""
+        fl = r in FLIP
+        bb = A.placed_bbox(parts[r], fl)
+        dy = snap(yy - bb.y0)
+        A.place_flat(top, parts[r], 0.0, dy, fl)
+        where[r] = (dy, fl)
+        for dev, x, wd, l in parts[r].info["fingers"]:
+            yc = A.placed(Rect(x - l / 2, -wd, x + l / 2, 0), 0.0, dy, fl).cy
+            top.info.setdefault("fingers", []).append((dev, x, round(yc, 4), r))
+        for dn, v in parts[r].info["devices"].items():
+            acc = top.info["devices"].setdefault(dn, [0, 0.0])
+            acc[0] += v[0]
+            acc[1] = round(acc[1] + v[1], 6)
+        return snap(bb.y1 + dy + row_gap)
+
+    def rail_to(r, net, x0, x1):
+        for t in parts[r].info["tracks"].get(net, []):
+            t2 = at(r, t)
+            ext_r = A.tag(top, net, "Metal2", Rect(x0, t2.y0, x1, t2.y1))
+            top.info["tracks"].setdefault(net, []).append(ext_r)
+
     y = 0.0
     rings = {}
-    tw = 0.4
-    for sec in ("A", "B", "C"):
+    for sec in ("A", "B"):
         rows = [r for r in ORDER if specs[r][0] == sec]
         y_in0 = snap(y + tw)                         # inner edge of the ring's bottom side
         yy = snap(y_in0 + ring_gap)
         for r in rows:
-            bb = A.bbox_of(parts[r])
-            dy = snap(yy - bb.y0)
-            A.place_flat(top, parts[r], 0.0, dy)
-            top.info["rows"][r] = dy
-            for dn, v in parts[r].info["devices"].items():
-                acc = top.info["devices"].setdefault(dn, [0, 0.0])
-                acc[0] += v[0]
-                acc[1] = round(acc[1] + v[1], 6)
-            yy = snap(bb.y1 + dy + row_gap)
+            yy = put(r, yy)
         y_in1 = snap(yy - row_gap + ring_gap)
         kind, net = SECTIONS[sec]
         inner = Rect(-half_w, y_in0, half_w, y_in1)
@@ -202,21 +230,37 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
             top.rect("NWell", rg["outer"].grow(tech.rule("NW_e")))
         # rail tracks of the rows run into the ring's sides
         for r in rows:
-            for t in parts[r].info["tracks"].get(net, []):
-                t2 = t.shift(0.0, top.info["rows"][r])
-                A.tag(top, net, "Metal2", Rect(rg["m2"][2].x0, t2.y0, rg["m2"][3].x1, t2.y1))
+            rail_to(r, net, rg["m2"][2].x0, rg["m2"][3].x1)
         y = snap(rg["outer"].y1 + sec_gap)
+    # section L (output stage): the PMOS row upside down in the NWell of section B (whose
+    # ring's top side is its well tie), the NMOS row above it, a substrate tie strip on top;
+    # the S/D lanes of both rows (sn/sp, q/qb) face each other across the NWell edge
+    ob = rings["B"]["outer"]
+    yy = snap(ob.y1 + ring_gap)
+    yy = put("logicp", yy)
+    lp = [at("logicp", a) for a in parts["logicp"].info["activ"]]
+    nw_top = snap_up(max(a.y1 for a in lp) + max(tech.rule("NW_c"), tech.rule("pSD_c") + 0.1))
+    top.rect("NWell", Rect(ob.x0 - tech.rule("NW_e"), ob.y1, ob.x1 + tech.rule("NW_e"), nw_top))
+    # the NMOS row's Activ keeps NW.d from the well
+    ln_act = min(a.y0 for a in parts["logicn"].info["activ"])
+    bbn = A.placed_bbox(parts["logicn"], "logicn" in FLIP)
+    yy = max(yy, snap_up(nw_top + tech.rule("NW_d") + 0.1 - ln_act + bbn.y0))
+    yy = put("logicn", yy)
+    rail_to("logicp", "vdd", ob.x0, ob.x1)
+    rail_to("logicn", "vss", ob.x0, ob.x1)
+    strip = A.tap_strip(top, Rect(ob.x0, yy - row_gap + ring_gap,
+                                  ob.x1, snap(yy - row_gap + ring_gap + tw)), "p", "vss")
+    top.info["rows"] = where
     y_bot = rings["A"]["outer"].y0
-    y_top = rings["C"]["outer"].y1
+    y_top = snap(strip.y1 + snap(A.k()["cc"] - A.k()["m1e"]))
 
     # --- trunks ------------------------------------------------------------------------------
     def row_track_ys(net, rows, x):
         ys = []
         for r in rows:
-            dy = top.info["rows"][r]
             for t in parts[r].info["tracks"].get(net, []):
                 if t.x0 <= x <= t.x1:
-                    ys.append(snap(t.cy + dy))
+                    ys.append(snap(at(r, t).cy))
         if not ys:
             raise LayoutError(f"trunk {net} at x={x}: no track in rows {rows}")
         return ys
@@ -226,22 +270,36 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
     for net, slot, rows, edge in TRUNKS:
         sides = [(net, -xs(slot))] if slot == 0 else \
             [(net, -xs(slot)), (SWAP.get(net, net), xs(slot))]
+        # both trunks of a pair span the union of their tracks: equal lengths
+        ys = [y for n, x in sides for y in row_track_ys(n, rows, x)]
         for n, x in sides:
-            ys = row_track_ys(n, rows, x)
             y0, y1 = min(ys) - m, max(ys) + m
             if edge == "bottom":
                 y0 = y_bot
             elif edge == "top":
                 y1 = y_top
             if fault == "clk_open" and n == "clk":
-                # the trunk stops above the input rows: the tail switch's gate lane is cut off
-                y0 = snap(top.info["rows"]["in1"])
+                # an open in the clock trunk between the tail switch and the input rows: the
+                # tail's gate lane keeps only a stub from the pin
+                yc = snap(A.placed_bbox(parts["in1"], "in1" in FLIP).y0 + where["in1"][0])
+                sp = tech.metal_rules(PIN_METAL)["space"]
+                trunks[(n, x, "stub")] = A.trunk(top, n, x, y0, snap(yc - sp))
+                y0 = yc
             trunks[(n, x)] = A.trunk(top, n, x, y0, y1)
             if edge:
                 py0, py1 = (y_bot, y_bot + 0.6) if edge == "bottom" else (y_top - 0.6, y_top)
                 r = trunks[(n, x)]
                 top.pin(n, PIN_METAL, Rect(r.x0, py0, r.x1, py1))
-    # power straps: vss joins rings A and C, vdd ring B to the top edge
+    # trunks sharing a slot must not meet
+    by_x = {}
+    for key, r in trunks.items():
+        by_x.setdefault(key[1], []).append((r.y0, r.y1, key[0]))
+    for x, lst in by_x.items():
+        lst.sort()
+        for (a0, a1, na), (b0, b1, nb) in zip(lst, lst[1:]):
+            if b0 - a1 < tech.metal_rules("Metal3")["space"] - 1e-9:
+                raise LayoutError(f"trunks {na} and {nb} at x={x} overlap")
+    # power straps: vss joins ring A and the top tie strip, vdd ring B to the top edge
     for sgn in (-1, 1):
         xv = sgn * xs(VSS_SLOT)
         trunks[("vss", xv)] = A.trunk(top, "vss", xv, y_bot, y_top)
@@ -253,18 +311,14 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
     top.pin("vdd", PIN_METAL, Rect(rd.x0, y_top - 0.6, rd.x1, y_top))
 
     if fault == "space":
-        # widen the first tail strip of input row 1 towards its neighbour: M1.b - one grid
-        dy = top.info["rows"]["in1"]
-        strips = sorted((r for n, l, r in parts["in1"].info["tags"]
-                         if l == "Metal1" and n == "tail" and r.y1 <= 0.05 and r.y1 > -0.5),
-                        key=lambda r: r.x0)
-        s = strips[len(strips) // 2].shift(0, dy)
-        gap = snap(A.k()["strip_w"] * 0 + (tech.rule("M1_b") - tech.grid()))
-        # the neighbouring strip to the right
-        nxt = min((r.shift(0, dy) for n, l, r in parts["in1"].info["tags"]
-                   if l == "Metal1" and r.x0 > s.x1 and r.y1 <= 0.05 and r.y1 > -0.5 and
-                   r.y0 < s.y1 - dy + dy), key=lambda r: r.x0)
-        top.rect("Metal1", Rect(s.x1 - 0.01, s.y1 - 0.4, snap(nxt.x0 - gap), s.y1))
+        # inside input row 1: a Metal1 tab on the middle tail strip, reaching one grid step
+        # closer to the next strip than rule M1.b allows
+        st = sorted((at("in1", r) for n, r in parts["in1"].info["strips"]), key=lambda r: r.x0)
+        i = len(st) // 2
+        a, b = st[i], st[i + 1]
+        x1 = snap(b.x0 - (tech.rule("M1_b") - tech.grid()))
+        top.rect("Metal1", Rect(a.x1 - 0.01, a.cy - 0.2, x1, a.cy + 0.2))
+        top.info["fault_space_gap"] = round(b.x0 - x1, 4)
 
     # CDL: the simulated netlist itself (verify.cdl.to_cdl), device lines only
     text = cdlmod.to_cdl(nl)
