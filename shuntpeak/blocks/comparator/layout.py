@@ -251,8 +251,9 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
     strip = A.tap_strip(top, Rect(ob.x0, yy - row_gap + ring_gap,
                                   ob.x1, snap(yy - row_gap + ring_gap + tw)), "p", "vss")
     top.info["rows"] = where
-    y_bot = rings["A"]["outer"].y0
-    y_top = snap(strip.y1 + snap(A.k()["cc"] - A.k()["m1e"]))
+    # pins end at the block's edge: the pSD around the substrate ties is the outermost layer
+    y_bot = snap(rings["A"]["outer"].y0 - tech.rule("pSD_c1"))
+    y_top = snap(strip.y1 + snap(A.k()["cc"] - A.k()["m1e"]) + tech.rule("pSD_c1"))
 
     # --- trunks ------------------------------------------------------------------------------
     def row_track_ys(net, rows, x):

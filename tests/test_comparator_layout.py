@@ -1,0 +1,191 @@
+"""Layout of the StrongARM comparator (issue 11): DRC, LVS against the simulated netlist,
+symmetry measured on the drawing, planted faults, and a decision on the extracted netlist.
+
+Runs the kit's DRC (full deck: main + extra + antenna, density off) and LVS decks at most two
+at a time: about a minute on two cores.
+"""
+import re
+import statistics as st
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from shuntpeak import pdk, spice
+from shuntpeak.blocks.comparator import bench as b
+from shuntpeak.blocks.comparator import layout as L
+from shuntpeak.blocks.comparator import netlist as nlmod
+from shuntpeak.layout import array as A
+from shuntpeak.layout import tech
+from shuntpeak.verify import cdl, drc, lvs, pex
+
+OUT = spice.BUILD / "test_comparator_layout"
+GRID = tech.grid()
+
+
+def _write(fault=None):
+    cell = L.build(fault=fault)
+    d = OUT / (fault or "nominal")
+    gds, _ = cell.write(d)
+    ref = d / "sacomp.sim.cdl"                    # LVS reference: the simulated netlist
+    ref.write_text(cdl.to_cdl(nlmod.build()))
+    return cell, gds, ref
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    cell, gds, ref = _write()
+    with ThreadPoolExecutor(2) as ex:
+        fd = ex.submit(drc.run_drc, gds, OUT / "drc_nominal", True, False)
+        fl = ex.submit(lvs.run_lvs, gds, ref, OUT / "lvs_nominal")
+        return cell, fd.result(), fl.result()
+
+
+@pytest.fixture(scope="module")
+def faults(nominal):
+    jobs = {}
+    with ThreadPoolExecutor(2) as ex:
+        for f in ("wide", "clk_open"):
+            cell, gds, ref = _write(f)
+            jobs[f] = ex.submit(lvs.run_lvs, gds, ref, OUT / f"lvs_{f}")
+        cell, gds, ref = _write("space")
+        jobs["space"] = ex.submit(drc.run_drc, gds, OUT / "drc_space", True, False)
+        return {k: v.result() for k, v in jobs.items()}
+
+
+# ------------------------------------------------------------------ drawn from the netlist
+def test_every_device_is_drawn_with_the_netlist_size():
+    nl = nlmod.build()
+    devs = L.devices(nl.text)
+    cell = L.build()
+    drawn = cell.info["devices"]
+    for name, d in devs.items():
+        if name.startswith("MD"):
+            continue                               # dummies: checked by LVS
+        assert name in drawn, f"{name} not drawn"
+        n, w = drawn[name]
+        assert n == d.ng and abs(w - d.w) < 1e-6, f"{name}: drawn {n} fingers {w} µm vs {d}"
+    # the CDL the cell carries is the simulated netlist itself
+    ref = cdl.parse_netlist(cdl.to_cdl(nl))["sacomp"]["devices"]
+    own = cdl.parse_netlist(cell.cdl())["sacomp"]["devices"]
+    assert sorted(map(str, ref)) == sorted(map(str, own))
+
+
+def test_pins_on_metal3_at_the_block_edge_inputs_at_the_bottom():
+    cell = L.build()
+    bb = cell.bbox()
+    assert set(cell.pins) == set(nlmod.PORTS)
+    for name, p in cell.pins.items():
+        assert p.metal == L.PIN_METAL
+        assert abs(p.rect.y0 - bb.y0) < 1e-6 or abs(p.rect.y1 - bb.y1) < 1e-6, name
+    for name in ("inp", "inn"):
+        assert abs(cell.pins[name].rect.y0 - bb.y0) < 1e-6
+    # inp/inn mirrored about the axis
+    a, c = cell.pins["inp"].rect, cell.pins["inn"].rect
+    assert abs(a.x0 + c.x1) < GRID / 2 and abs(a.x1 + c.x0) < GRID / 2
+
+
+# ------------------------------------------------------------------ symmetry, measured
+def test_input_pair_common_centroid_and_latch_pairs_mirrored():
+    cell = L.build()
+    f = cell.info["fingers"]
+
+    def centroid(dev):
+        xs = [(x, y) for d, x, y, _ in f if d == dev]
+        return st.mean(x for x, _ in xs), st.mean(y for _, y in xs), len(xs)
+
+    x1, y1, n1 = centroid("M1")
+    x2, y2, n2 = centroid("M2")
+    assert n1 == n2 == nlmod.build().sizing["devices"]["inpair"]["ng"]
+    assert abs(x1 - x2) <= GRID and abs(y1 - y2) <= GRID and abs(x1) <= GRID
+    # the input pair spans two rows (common centroid in y too, not one row interdigitated)
+    assert len({y for d, _, y, _ in f if d == "M1"}) == 2
+    for a, c in (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M15", "M16")):
+        xa, ya, _ = centroid(a)
+        xc, yc, _ = centroid(c)
+        assert abs(xa + xc) <= GRID and abs(ya - yc) <= GRID, (a, c)
+    # dummies at both ends of the input rows
+    for row in ("in1", "in2"):
+        seq = sorted((x, d) for d, x, _, r in f if r == row)
+        assert seq[0][1] == A.DUMMY and seq[-1][1] == A.DUMMY
+
+
+def test_pair_nets_drawn_alike_within_one_grid():
+    """inp/inn, dip/din, outp/outn, sn/sp, q/qb: per layer the same total length, area and
+    number of shapes (cuts), measured on the drawn rectangles; every shape that has no exact
+    mirror image belongs to such a pair (the lanes whose order alternates between rows)."""
+    cell = L.build()
+    rep = A.symmetry_report(cell.info["tags"], L.SWAP)
+    for (a, c), layers in rep["pairs"].items():
+        for lay, (ma, mc) in layers.items():
+            assert ma and mc, f"{a}/{c}: {lay} drawn for one net only"
+            assert abs(ma["length"] - mc["length"]) <= GRID, (a, c, lay, ma, mc)
+            assert abs(ma["area"] - mc["area"]) <= GRID * 1.0, (a, c, lay, ma, mc)
+            assert ma["n"] == mc["n"], (a, c, lay, ma, mc)
+    bad = {n for n, _, _ in rep["unmatched"] if n not in L.SWAP}
+    assert not bad, f"self-symmetric nets with unmirrored shapes: {bad}"
+    # the clock trunk lies on the axis
+    clk = [r for n, lay, r in cell.info["tags"] if n == "clk" and lay == "Metal3"]
+    assert clk and all(abs(r.x0 + r.x1) < GRID / 2 for r in clk)
+
+
+def test_symmetry_check_catches_an_asymmetric_route():
+    """The measure used above fails when one trunk of a pair is drawn longer."""
+    cell = L.build()
+    tags = list(cell.info["tags"])
+    i = next(k for k, (n, lay, r) in enumerate(tags) if n == "dip" and lay == "Metal3")
+    n, lay, r = tags[i]
+    tags[i] = (n, lay, A.Rect(r.x0, r.y0, r.x1, r.y1 + 0.5))
+    rep = A.symmetry_report(tags, L.SWAP)
+    ma, mc = rep["pairs"][("dip", "din")]["Metal3"]
+    assert abs(ma["length"] - mc["length"]) > GRID
+
+
+# ------------------------------------------------------------------ kit decks
+def test_drc_clean_full_deck(nominal):
+    _, d, _ = nominal
+    assert d.clean, d.summary()
+
+
+def test_lvs_matches_the_simulated_netlist(nominal):
+    _, _, v = nominal
+    assert v.match, v.summary()
+
+
+def test_fault_latch_device_wider_in_layout_only_fails_lvs(nominal, faults):
+    assert nominal[2].match
+    r = faults["wide"]
+    assert not r.match
+    w = nlmod.build().sizing["devices"]["latn"]["w"]
+    assert any(f"'W', {round(w * 1.4, 4)}" in d for d in r.differences), r.differences
+
+
+def test_fault_open_clock_fails_lvs(nominal, faults):
+    assert nominal[2].match
+    assert not faults["clk_open"].match
+
+
+def test_fault_spacing_cut_in_input_pair_fails_drc_on_m1b(nominal, faults):
+    assert nominal[1].clean
+    assert set(faults["space"].violations) == {"M1.b"}, faults["space"].summary()
+
+
+# ------------------------------------------------------------------ extracted netlist
+def _tdec(text, run):
+    tt = pdk.parse_corner("tt")
+    spice.run(b.decision_deck(tt, 10e-3, text), run, "tdec")
+    m = re.search(r"^tdec\s*=\s*([-+0-9.eE]+)", (Path(run) / "tdec.log").read_text(), re.M)
+    return float(m.group(1)) if m else float("nan")
+
+
+def test_extracted_netlist_decides(nominal):
+    px = pex.extract(L.CELL, run_dir=OUT / "pex")
+    text = px.netlist.read_text()
+    assert text.lower().count(".subckt sacomp ") == 1
+    assert px.counts["devices"] >= 60 and px.counts["C"] > 50 and px.counts["R"] > 50
+    with ThreadPoolExecutor(2) as ex:
+        ts = ex.submit(_tdec, nlmod.build().text, OUT / "tdec_sch")
+        te = ex.submit(_tdec, text, OUT / "tdec_ext")
+        t_sch, t_ext = ts.result(), te.result()
+    # the decision is reached on the extracted netlist, later than on the schematic
+    assert 0 < t_sch < t_ext < 0.55e-9, (t_sch, t_ext)
