@@ -1,62 +1,294 @@
+"""Spiral model v2 (shuntpeak.spiral): stack, closed forms against a field solve, the model's
+netlist against its own closed forms, design, and the relaxed spacing proven by the kit deck.
+
+CI: everything here runs in about a minute on 2 cores (two kit DRC runs and one LVS for the
+spacing proof, one ngspice run).  SHUNTPEAK_LONG=1 adds the other new corners of the
+generator's range (DRC + LVS), more field-solve cases and the klayout-pex comparison.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from shuntpeak import spiral as S
 from shuntpeak.spiral import GeometryError, Spiral, design, stack
+from shuntpeak.spice import BUILD
+
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+DENSE = json.loads((Path(__file__).parent / "cases" / "spirals_dense.json").read_text())
+OUT = BUILD / "test_spiral_model"
 
 
+def _tools():
+    from shuntpeak.verify import drc
+    return Path(drc.KLAYOUT_PY).exists()
+
+
+need_tools = pytest.mark.skipif(not _tools(), reason="KLayout decks not installed")
+
+
+# --- stack and closed forms ------------------------------------------------------------------
 def test_stack_from_kit_itf():
     st = stack()
     assert st["t_tm2"] == pytest.approx(3.0e-6)
     assert st["rsh_tm2"] == pytest.approx(0.011)
-    assert 10e-6 < st["t_ox_sub"] < 20e-6
+    assert st["rsh_tm1"] == pytest.approx(0.018)
+    # embedding convention: TopMetal2 bottom 11.63 µm above the substrate, 2.8 µm of oxide
+    # between TopMetal1 top and TopMetal2 bottom (v1 summed conductor thicknesses: 16.5 / 4.8)
+    assert st["t_ox_sub"] == pytest.approx(11.63e-6)
+    assert st["t_ox_tm1_tm2"] == pytest.approx(2.8e-6)
+    assert st["er_gap"] == pytest.approx(4.1) and st["er_top"] == pytest.approx(6.6)
+    assert 4.1 < st["er_sub"] < 4.3
+    assert st["rpv_tv2"] == pytest.approx(1.1)
 
 
-@pytest.mark.parametrize("n,w,s,d", [(2, 4, 2.1, 40), (3, 6, 5.0, 60), (4, 3, 2.5, 30), (1, 10, 2.1, 100)])
-def test_current_sheet_agrees_with_wheeler(n, w, s, d):
-    sp = Spiral("t", n, w, s, d)
+FD_CASES = [(4.0, 2.1)] + ([(12.0, 2.1), (20.0, 5.0), (2.0, 2.0)] if LONG else [])
+
+
+@pytest.mark.parametrize("w,s", FD_CASES)
+def test_closed_forms_against_field_solve(w, s):
+    """Garg–Bahl coupling and Hammerstad–Jensen line-to-substrate against a 2-D finite-
+    difference solve of the same cross-section in the ITF stack: the closed forms are
+    stated to be 0–15 % and 0–25 % low (they put air beside the line above the substrate,
+    where the ITF has oxide up to the TopMetal2 top)."""
+    from shuntpeak import fd2d
+    st = stack()
+    z0, t = st["z_tm2"] * 1e6, st["t_tm2"] * 1e6
+    C = fd2d.capacitance([(0, w, z0, z0 + t), (w + s, 2 * w + s, z0, z0 + t)])
+    r = S.c_coupling(w, s) / -C[0, 1]
+    assert 0.85 <= r <= 1.0, r
+    C1 = fd2d.capacitance([(0, w, z0, z0 + t)])
+    r = S.c_line_sub(w) / C1[0, 0]
+    assert 0.75 <= r <= 1.0, r
+
+
+def test_overlap_closed_form_against_field_solve():
+    """A TopMetal2 line over a TopMetal1 plate and a TopMetal1 line under a TopMetal2 plate:
+    area + per-edge fringe (c_overlap) within 20 % of the field solve."""
+    from shuntpeak import fd2d
+    st = stack()
+    z2, t2, z1, t1 = (st[k] * 1e6 for k in ("z_tm2", "t_tm2", "z_tm1", "t_tm1"))
+    w = 4.0
+    C = fd2d.capacitance([(-w / 2, w / 2, z2, z2 + t2), (-30, 30, z1, z1 + t1)])
+    assert S.c_overlap(w, 2.0, 0.0) * 1e6 == pytest.approx(-C[0, 1], rel=0.2)
+    C = fd2d.capacitance([(-w / 2, w / 2, z1, z1 + t1), (-30, 30, z2, z2 + t2)])
+    assert S.c_overlap(w, 0.0, 2.0) * 1e6 == pytest.approx(-C[0, 1], rel=0.2)
+
+
+# --- model: inductance, resistance, netlist -----------------------------------------------------
+def test_model_L_is_the_drawn_greenhouse_value():
+    sp = Spiral("t", 3, 4.0, 2.1, 60.0)
+    from shuntpeak import inductance as I
+    assert sp.L() == pytest.approx(I.spiral_network(sp).inductance(), rel=1e-9)
+    # the current sheet leaves out the 3 µm thickness and the crossovers: 5–15 % higher here
+    assert 1.05 < sp.L_current_sheet() / sp.L() < 1.15
     assert sp.L_current_sheet() == pytest.approx(sp.L_wheeler(), rel=0.06)
 
 
-def test_known_value_single_turn():
-    # one-turn octagon, mean diameter 110 µm: mu0*d*c1/2*ln(c2/rho) = 0.239 nH
-    sp = Spiral("t", 1, 10, 2.1, 100)
-    assert 0.2e-9 < sp.L_current_sheet() < 0.28e-9
+def test_resistance_two_sided_skin_and_crowding():
+    """R(f) from the filament solve: R_dc at low f, rising with f; at 5 GHz on a 12 µm strip
+    well below v1's one-face skin form (Yue–Wong δ(1−e^(−t/δ)) on one face), which made Q low
+    for wide strips; the underpasses' TopVia2 arrays are in R_dc."""
+    sp = Spiral("t", 2, 12.0, 2.1, 200.0)
+    st = stack()
+    r = sp.R_ac(np.array([1e6, 1e9, 5e9, 10e9]))
+    assert r[0] == pytest.approx(sp.R_dc(), rel=1e-3)
+    assert r[3] > r[2] > r[1] > r[0]
+    rho = st["rsh_tm2"] * st["t_tm2"]
+    delta = math.sqrt(rho / (math.pi * 5e9 * S.MU0))
+    v1_one_face = rho * sp.length * 1e-6 / (sp.w * 1e-6 * delta * (1 - math.exp(-st["t_tm2"] / delta)))
+    r_w5 = r[2] - sp.derived()["R_parts"]["vias"] - sp.derived()["R_parts"]["TopMetal1"]
+    assert r_w5 < 0.8 * v1_one_face
+    assert sp.derived()["R_parts"]["vias"] > 0
 
 
-def test_skin_effect_raises_R_and_Q_peaks():
-    sp = Spiral("t", 3, 5, 2.1, 60)
-    f = np.array([1e6, 1e9, 10e9])
-    r = sp.R_ac(f)
-    assert r[0] == pytest.approx(sp.R_dc(), rel=0.03)
-    assert r[2] > r[1] > r[0]
-    q = sp.Q(np.logspace(8, 11.3, 200))
-    assert q.max() > 3 and q[-1] < q.max()
-    assert 10e9 < sp.srf() < 1e12
+def test_ladder_realises_the_solved_series_impedance():
+    sp = Spiral("t", 3, 4.0, 2.1, 60.0)
+    f, Z = sp.z_series_solved()
+    z = S.ladder_z(sp.ladder(), f)
+    assert np.max(np.abs(z.real / Z.real - 1)) < 0.03
+    assert np.max(np.abs(z.imag / Z.imag - 1)) < 0.01
+    e = sp.elements()
+    assert e["L0"] > 0 and all(r >= 0 for r in e["Rk"]) and all(l >= 0 for l in e["Lk"])
 
 
-def test_impossible_geometry_rejected():
-    with pytest.raises(GeometryError, match="inner diameter"):
-        Spiral.from_outer("t", 5, 10, 2.1, 80)
-    with pytest.raises(GeometryError, match="spacing"):
-        Spiral("t", 3, 4, 1.0, 40)
-    with pytest.raises(GeometryError, match="width"):
-        Spiral("t", 3, 1.0, 2.1, 40)
-    with pytest.raises(GeometryError, match="TM2.bR"):
-        Spiral("t", 3, 8.0, 2.5, 40)
+def test_netlist_matches_the_models_closed_form():
+    """ngspice on Spiral.subckt() (the netlist the LNA includes) against the model's own
+    z_oneport(): Z11, Q(5 GHz) and SRF agree."""
+    sp = Spiral("t", 2, 12.0, 2.1, 200.0)
+    f, z = S.z_oneport_spice(sp, run_dir=OUT / "z11")
+    zm = sp.z_oneport(f)
+    assert np.max(np.abs(z - zm) / np.abs(zm)) < 1e-3
+    x = z.imag
+    i = np.where((x[:-1] > 0) & (x[1:] <= 0))[0][0]
+    srf_net = f[i] - x[i] * (f[i + 1] - f[i]) / (x[i + 1] - x[i])
+    assert srf_net == pytest.approx(sp.srf(), rel=0.01)
+    assert np.interp(5e9, f, z.imag / z.real) == pytest.approx(float(sp.Q(5e9)), rel=0.01)
 
 
-def test_design_hits_target():
+def test_turn_capacitance_lowers_self_resonance():
+    """The issue's example (2 turns, 12 µm, ~254 µm outer): v1 counted the underpass overlap
+    only (SRF 38.5 GHz); with the turn-to-turn coupling the self-resonance comes down, and it
+    sits between 1/(2π√(L·Cs)) (bridging capacitance alone) and 1/(2π√(L·(Cs + Cox))) (all
+    the oxide capacitance added at the port)."""
+    sp = Spiral.from_outer("t", 2, 12.0, 2.1, 254.0)
+    e = sp.elements()
+    assert e["Ctt"] > 5 * e["Cx"]
+    srf = sp.srf()
+    assert srf < 30e9
+    f0 = lambda c: 1 / (2 * math.pi * math.sqrt(sp.L() * c))
+    assert f0(e["Cs"] + e["Cox"]) < srf < f0(e["Cs"])
+
+
+def test_energy_weighting_of_a_two_turn_spiral():
+    """Two turns: the halves facing each other are one half-turn apart on each side, so the
+    mean square potential difference is near (1/2)² (energy method), and the weighted C is a
+    quarter of the plain sum, within the crossover and length differences."""
+    dv = Spiral("t", 2, 12.0, 2.1, 200.0).derived()
+    assert 0.2 < dv["C_tt"] / dv["C_tt_total"] < 0.32
+
+
+def test_design_hits_target_with_the_model_L():
     sp = design("t", 1.5e-9)
-    assert sp.L_current_sheet() == pytest.approx(1.5e-9, rel=0.01)
-
-
-def test_subckt_is_spice():
-    txt = Spiral("t", 2, 4, 2.1, 40).subckt()
-    assert ".subckt spiral_t la lb sub" in txt and ".ends" in txt
+    assert sp.L() == pytest.approx(1.5e-9, rel=0.006)
 
 
 def test_design_respects_a_drawable_floor():
     floor = lambda n, w, s: 30.0 + 5 * n
     sp = design("t", 1.2e-9, d_floor=floor)
     assert sp.d >= floor(sp.n, sp.w, sp.s)
-    assert sp.L_current_sheet() == pytest.approx(1.2e-9, rel=0.01)
+    assert sp.L() == pytest.approx(1.2e-9, rel=0.006)
+
+
+def test_subckt_is_spice():
+    txt = Spiral("t", 2, 4, 2.1, 40).subckt()
+    assert ".subckt spiral_t la lb sub" in txt and ".ends" in txt
+    assert re.search(r"^Cs la lb ", txt, re.M)
+
+
+# --- geometry rules ---------------------------------------------------------------------------
+def test_impossible_geometry_rejected():
+    with pytest.raises(GeometryError, match="inner diameter"):
+        Spiral.from_outer("t", 5, 10, 2.1, 80)
+    with pytest.raises(GeometryError, match="spacing"):
+        Spiral("t", 3, 4, 1.0, 40)
+    with pytest.raises(GeometryError, match="TM2.b"):
+        Spiral("t", 3, 8.0, 1.9, 40)
+    with pytest.raises(GeometryError, match="width"):
+        Spiral("t", 3, 1.0, 2.1, 40)
+    # w > 5 µm with s < 5 µm is allowed now (TM2.bR applies outside IND only)
+    Spiral("t", 3, 8.0, 2.1, 60)
+
+
+def test_one_turn_fewer_still_fails_geomcheck_dense():
+    from shuntpeak.layout import cells
+    from shuntpeak.verify import geomcheck
+    cell = cells.build("spiral_n3_w8_s2.1_d80_fault-turn")
+    gds, cdl = cell.write(OUT / cell.name)
+    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
+    assert not ok and "turns drawn 2 != model 3" in " ".join(rows[0].problems)
+    cell = cells.build("spiral_n3_w8_s2.1_d80")
+    gds, cdl = cell.write(OUT / cell.name)
+    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
+    assert ok, geomcheck.report(rows)
+
+
+def _tm2br_pair(name, ind, wide2: float):
+    import gdstk
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    c = lib.new_cell(name)
+    c.add(gdstk.rectangle((0, 0), (100, 8), layer=134),
+          gdstk.rectangle((0, 10.1), (100, 10.1 + wide2), layer=134))
+    if ind:
+        c.add(gdstk.rectangle((-10, -10), (110, 30), layer=27))
+    p = OUT / "tm2br" / f"{name}.gds"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(p))
+    return p
+
+
+def _job(job):
+    from shuntpeak.layout import cells
+    from shuntpeak.layout.spiral import min_d
+    from shuntpeak.verify import drc, lvs
+    kind, arg = job
+    if kind == "ctl":
+        name, ind = arg
+        g = _tm2br_pair(name, ind, 3.0)
+        return job, drc.run_drc(g, OUT / "tm2br" / name, antenna=False)
+    n, w, s, d = arg
+    d = d if d is not None else min_d(n, w, s)
+    cell = cells.build(f"spiral_n{n}_w{w:g}_s{s:g}_d{d:g}")
+    gds, cdl = cell.write(OUT / cell.name)
+    if kind == "drc":
+        return job, drc.run_drc(gds, OUT / cell.name / "drc")
+    return job, lvs.run_lvs(gds, cdl, OUT / cell.name / "lvs")
+
+
+@need_tools
+def test_kit_deck_applies_tm2br_outside_ind_only_and_dense_spirals_pass():
+    """The proof behind the relaxed spacing: an 8 µm TopMetal2 line 2.1 µm from a 3 µm line
+    over a 100 µm run violates TM2.bR when bare and is clean under an IND marker (the deck
+    checks `topmetal2_drw.not(ind_drw)`); the new corners of the generator's range are DRC
+    clean (full deck, recommended rules on) and LVS-match with the extracted inductor2
+    parameters equal to the model's."""
+    sizes = DENSE["long"] if LONG else DENSE["ci"]
+    jobs = [("ctl", ("tm2br_bare", False)), ("ctl", ("tm2br_ind", True))]
+    jobs += [(k, tuple(c)) for c in sizes for k in ("drc", "lvs")]
+    with ThreadPoolExecutor(2) as ex:
+        results = dict(ex.map(_job, jobs))
+    bare, ind = results[jobs[0]], results[jobs[1]]
+    assert "TM2.bR" in bare.violations, bare.summary()
+    assert ind.clean, ind.summary()
+    for (kind, arg), res in results.items():
+        if kind == "drc":
+            assert res.clean, res.summary()
+        elif kind == "lvs":
+            assert res.match, res.summary()
+            n, w, s, d = arg
+            ext = next(res.run_dir.glob("*_extracted.cir")).read_text()
+            m = re.search(r"inductor w=([\d.]+)u s=([\d.]+)u d=([\d.]+)u nr_r=(\d+)", ext)
+            assert m and int(m.group(4)) == n
+            assert float(m.group(1)) == pytest.approx(w, rel=0.05)
+            assert float(m.group(2)) == pytest.approx(s, rel=0.05)
+
+
+# --- klayout-pex on the split winding (long) ---------------------------------------------------------
+def _kpex():
+    from shuntpeak.verify.pex import KPEX
+    return KPEX.is_file()
+
+
+@pytest.mark.skipif(not (LONG and _kpex()), reason="klayout-pex comparison: SHUNTPEAK_LONG=1 and `make kpex`")
+def test_capacitances_against_kpex_split_winding():
+    """klayout-pex (2.5D) on the drawn winding cut into its turns (vias removed): the model's
+    geometry (facing lengths, crossings, band) is checked with kpex's own per-length coupling
+    (measured by kpex on two parallel lines, 28.5 aF/µm at w = 4, s = 2.1 µm), and the
+    per-length difference of the two stacks is reported, not hidden: model/kpex per length is
+    ~2.7 (ITF: oxide-filled gaps; kpex: conformal passivation and half of the kit's sidewall
+    coefficient, docs/spiral_model.md)."""
+    from shuntpeak import spiral_check as X
+    sp = Spiral("k", 3, 4.0, 2.1, 60.0)
+    gds, nets = X.split_winding_gds(sp, OUT / "kpex" / "split_k.gds")
+    model = X.model_split_capacitances(sp, nets)
+    kp = X.kpex_split_capacitances(gds, "split_k", OUT / "kpex" / "run")
+    pairs = X.kpex_split_capacitances(X.parallel_lines_gds(4.0, 2.1, OUT / "kpex" / "lines.gds"),
+                                      "lines", OUT / "kpex" / "lines_run")
+    kpex_per_um = pairs[("A", "B")] / 100e-6
+    ratio_per_len = S.c_coupling(4.0, 2.1) / kpex_per_um
+    assert 2.0 < ratio_per_len < 3.5
+    tt_model = sum(v for k, v in model.items() if k != "sub_total" and k[0][0] == "T" and k[1][0] == "T")
+    tt_kpex = sum(v for k, v in kp.items() if k[0][0] == "T" and k[1][0] == "T")
+    assert tt_model / ratio_per_len == pytest.approx(tt_kpex, rel=0.25)
+    tu_model = sum(v for k, v in model.items() if k != "sub_total" and {k[0][0], k[1][0]} == {"T", "U"})
+    tu_kpex = sum(v for k, v in kp.items() if {k[0][0], k[1][0]} == {"T", "U"})
+    assert tu_model == pytest.approx(tu_kpex, rel=0.3)
+    sub_kpex = sum(v for k, v in kp.items() if "sub" in k and any(x[0] == "T" for x in k))
+    assert model["sub_total"] == pytest.approx(sub_kpex, rel=0.35)
