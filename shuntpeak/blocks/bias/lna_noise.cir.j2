@@ -7,7 +7,8 @@
 {% endif %}
 Vdd vdd 0 {{ vdd }}
 {% if bias %}
-XBIAS vdd 0 iref {{ bias_name }}
+XBIAS vdd 0 ibias {{ bias_name }}
+Vib ibias iref 0
 {% else %}
 Iref vdd iref {{ iref | sp }}
 {% endif %}
@@ -18,9 +19,9 @@ Rl out 0 50 noisy=0
 .control
 set num_threads=1
 op
-print v(iref) i(Vdd)
+print v(iref) i(Vdd){{ ' i(Vib)' if bias else '' }}
 noise v(out) Vs lin {{ nf_pts }} 3.1e9 10.6e9
-setplot noise1
+setplot previous
 wrdata {{ out }}/inoise.txt inoise_spectrum
 .endc
 .end

@@ -11,8 +11,10 @@ Per corner:
          LNA's iref pin), .noise of the ilna output current (a CCVS of 1 V/A reads it);
 - start  supply ramps 0 → vdd in 1 µs and in 1 ms (transient), settling of every output;
 - mc     one op deck per Monte Carlo seed (`.option seed=N`, mos_<corner>_mismatch);
-- nf     the LNA's noise deck (blocks/bias/lna_noise.cir.j2, a copy of rf/noise.cir.j2) with an
-         ideal iref and with this cell: the NF increase.
+- nf     the LNA's noise deck (blocks/bias/lna_noise.cir.j2, a copy of rf/noise.cir.j2) with this
+         cell, then with an ideal iref of the current the cell gave (read in the first deck): the
+         NF increase is the cell's noise alone; a third deck with the LNA's ideal 100 µA shows
+         the bias point's effect (recorded, not judged here).
 """
 from __future__ import annotations
 
@@ -87,6 +89,22 @@ def _op_lines() -> str:
             "print ilna isq iint idd gmb vref\n")
 
 
+def mos_devices(nl: Netlist) -> list[tuple[str, str]]:
+    """(instance, n|p) of the MOS calls in the cell's own subcircuit (for the headroom print;
+    an extracted netlist with other names simply prints nothing)."""
+    body = nl.text.split(f".subckt {nl.subckt} ")[-1].split(f".ends {nl.subckt}")[0]
+    return re.findall(r"^X(\w+) .*\bsg13_lv_(n|p)mos\b", body, re.M)
+
+
+def _headroom_print(nl: Netlist, tag: str) -> str:
+    out = []
+    for d, t in mos_devices(nl):
+        dev = f"@n.xb.x{d.lower()}.nsg13_lv_{t}mos"
+        out.append(f"let hr_{tag}_{d.lower()} = abs({dev}[vds]) - abs({dev}[vdss])")
+    names = " ".join(f"hr_{tag}_{d.lower()}" for d, _ in mos_devices(nl))
+    return "\n".join(out) + (f"\nprint {names}\n" if names else "\n")
+
+
 def dc_deck(nl: Netlist, corner: pdk.Corner, out: Path) -> str:
     r = R_REPLICA
     return (_head(nl, corner, "dc, line, ac, noise")
@@ -94,12 +112,13 @@ def dc_deck(nl: Netlist, corner: pdk.Corner, out: Path) -> str:
             + f"Vr rr 0 1\nXRr rr 0 0 rppd w={r['w']}u l={r['l']}u\n"
             + "Hn nout 0 Vxl 1\nRn nout 0 1e6\n"
             + ".control\nset num_threads=1\n" + _op_lines()
-            + "let rrep = 1/abs(i(vr))\nprint rrep\n"
+            + "let rrep = 1/abs(i(vr))\nprint rrep\n" + _headroom_print(nl, "nom")
+            + f"dc Vdd {LINE[0]} {LINE[0]} 1\n" + _headroom_print(nl, "low")
             + f"dc Vdd {LINE[0]} {LINE[1]} 0.12\n"
             + f"wrdata {out}/line.txt i(vxl) i(vxs) i(vxi)\n"
             + "ac dec 10 1e5 1e10\n"
             + f"wrdata {out}/ac.txt v(nl) i(vxl)\n"
-            + "noise v(nout) Vdd dec 50 1e5 2e10\nsetplot noise1\n"
+            + "noise v(nout) Vdd dec 50 1e5 2e10\nsetplot previous\n"
             + f"wrdata {out}/noise.txt onoise_spectrum\n"
             + ".endc\n.end\n")
 
@@ -121,14 +140,25 @@ def mc_deck(nl: Netlist, corner: pdk.Corner, seed: int) -> str:
             + ".control\nset num_threads=1\n" + _op_lines() + ".endc\n.end\n")
 
 
-def nf_deck(nl: Netlist | None, corner: pdk.Corner, out: Path, nf_pts: int) -> str:
-    """The LNA's noise deck; nl None = the ideal iref of shuntpeak/rf/noise.cir.j2."""
-    from ..lna import netlist as lna_nl
-    lna = lna_nl.build()
+_LNA = {}
+
+
+def _lna():
+    if "nl" not in _LNA:
+        from ..lna import netlist as lna_nl
+        _LNA["nl"] = lna_nl.build()
+    return _LNA["nl"]
+
+
+def nf_deck(nl: Netlist | None, corner: pdk.Corner, out: Path, nf_pts: int,
+            iref: float | None = None) -> str:
+    """The LNA's noise deck; nl None = an ideal iref as in shuntpeak/rf/noise.cir.j2 (of the
+    LNA's design value, or `iref`)."""
+    lna = _lna()
     bias, bias_name = for_lna(nl) if nl is not None else ("", "")
     return spice.render("blocks/bias/lna_noise.cir.j2", corner=corner, libs=corner.lib_lines(),
                         dut=lna.text, dut_name=lna.subckt, bias=bias, bias_name=bias_name,
-                        iref=lna.sizing["iref"], vdd=corner.vdd, nf_pts=nf_pts, out=out)
+                        iref=iref or lna.sizing["iref"], vdd=corner.vdd, nf_pts=nf_pts, out=out)
 
 
 def _run(jobs, workers, errors):
@@ -201,7 +231,7 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
             jobs.append((start_deck(netlist, c, ramp, d / f"start_{ramp}"), d / f"start_{ramp}", "start"))
         for s in seeds:
             jobs.append((mc_deck(netlist, c, s), d / "mc" / f"seed{s}", "mc"))
-        jobs.append((nf_deck(None, c, d / "nf_ideal", nf_pts), d / "nf_ideal", "nf"))
+        jobs.append((nf_deck(None, c, d / "nf_ideal100", nf_pts), d / "nf_ideal100", "nf"))
         jobs.append((nf_deck(netlist, c, d / "nf_cell", nf_pts), d / "nf_cell", "nf"))
     progress(f"bias: {len(jobs)} decks over {len(corners)} corner(s), {len(seeds)} seeds, "
              f"{workers} processes", opts.progress)
@@ -209,6 +239,13 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
     per = len(jobs) // len(corners)
     for k, c in enumerate(corners):
         _run(jobs[k * per:(k + 1) * per], workers, errors)
+        # the noise reference: an ideal source of the current the cell gives the LNA at this
+        # corner, so that the NF difference is the cell's noise, not its bias point
+        d = out / c.name
+        i_cell = _meas(d / "nf_cell" / "nf.log").get("i(vib)", float("nan"))
+        if math.isfinite(i_cell) and i_cell > 0:
+            _run([(nf_deck(None, c, d / "nf_ideal", nf_pts, iref=i_cell), d / "nf_ideal", "nf")],
+                 1, errors)
         progress(f"  [{k + 1}/{len(corners)}] {c.spec} ({time.time() - t0:.0f} s)", opts.progress)
     gmr0 = gm_r_design(out / "gm_r_design")
 
@@ -224,6 +261,8 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
         r["iint_ua"] = cur["iint"] * 1e6
         r["idd_ua"] = m.get("idd", nan) * 1e6
         r["gm_r_lna"] = m.get("gmb", nan) * m.get("rrep", nan) / gmr0
+        for tag in ("nom", "low"):
+            x[f"headroom_{tag}_v"] = {d: m.get(f"hr_{tag}_{d.lower()}", nan) for d, _ in mos_devices(netlist)}
         x["vref_v"], x["gmb_ms"], x["rrep_ohm"] = m.get("vref", nan), m.get("gmb", nan) * 1e3, m.get("rrep", nan)
         ln = _load(d / "dc" / "line.txt")
         if ln is not None and ln.shape[0] >= 3:
@@ -280,7 +319,7 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
             r[f"sigma_{o}_pct"] = float(100 * np.std(a, ddof=1) / np.mean(a)) if len(a) > 1 else nan
         x["mc_seeds"], x["mc_ua"] = list(seeds), {o: [v * 1e6 for v in mc[o]] for o in OUTS}
         nfs = {}
-        for kind in ("ideal", "cell"):
+        for kind in ("ideal", "cell", "ideal100"):
             nz = _load(d / f"nf_{kind}" / "inoise.txt")
             nfs[kind] = None if nz is None else (nz[:, 0], rfbench.nf_ieee(nz[:, 1] ** 2, c.temp))
         if nfs["ideal"] is not None and nfs["cell"] is not None:
@@ -289,7 +328,13 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
             x["nf_max_cell_db"] = float(nfs["cell"][1].max())
             x["nf_f"] = nfs["ideal"][0].tolist()
             x["nf_ideal_db"], x["nf_cell_db"] = nfs["ideal"][1].tolist(), nfs["cell"][1].tolist()
+        if nfs["ideal100"] is not None and nfs["cell"] is not None:
+            # the LNA as its own benches see it (ideal 100 µA) against the LNA on the cell: the
+            # bias point's effect, not a row of this cell (the LNA's table judges it)
+            x["nf_max_ideal100_db"] = float(nfs["ideal100"][1].max())
+            x["nf_ideal100_db"] = nfs["ideal100"][1].tolist()
         x["lna_iref_v_cell"] = _meas(d / "nf_cell" / "nf.log").get("v(iref)", nan)
+        x["lna_iref_a_cell"] = _meas(d / "nf_cell" / "nf.log").get("i(vib)", nan)
         rows[c.name] = {k: float(v) for k, v in r.items()}
         extra[c.name] = x
     data = {"rows": rows, "extra": extra, "errors": errors, "seeds": list(seeds),

@@ -48,7 +48,7 @@ def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
         v["wf"] = round(v["w"] / v["ng"], 4)
     res = {k: res_geometry(RES_KIND[k], v, s["res_w"][k]) for k, v in s["res"].items()}
     cap = {k: cap_geometry(v) for k, v in s["cap"].items()}
-    i = {k: spice.fmt(v) for k, v in s["i"].items()}
+    i = {k: f"{v * 1e6:g} µA" for k, v in s["i"].items()}
     text = spice.render("blocks/bias/bias.cir.j2", sizing_file="shuntpeak/blocks/bias/sizing.yaml",
                         m=mos, r=res, c=cap, i=i)
     return Netlist(text, SUBCKT, list(PORTS), s, {}, {"mos": mos, "res": res, "cap": cap})

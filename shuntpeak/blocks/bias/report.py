@@ -1,0 +1,319 @@
+"""`python -m shuntpeak report bias [--run DIR]`: docs/bias.md and docs/img/bias_*.png, every
+figure from the last full-matrix `check bias --corners pvt` run (its measured.json), plus the
+ideal-source reference (gm·R of the LNA's bias diode on an ideal 100 µA source, measured here
+over the same corners) and the planted-fault run when there is one."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ... import block, pdk, spec as specmod, spice  # noqa: E402
+from . import measure, netlist  # noqa: E402
+
+IMG = spice.REPO / "docs" / "img"
+DOC = spice.REPO / "docs" / "bias.md"
+TT = pdk.TT
+LNA_SLOW = pdk.Corner("ss", "wcs", "wcs", 85.0)
+
+
+def _corner(name_or_spec: str) -> pdk.Corner:
+    for c in pdk.all_corners():
+        if name_or_spec in (c.name, c.spec):
+            return c
+    return pdk.parse_corner(name_or_spec)
+
+
+def ideal_gm_r(corners, out: Path, workers: int = 2) -> dict:
+    """gm·R of the LNA's bias diode fed by the LNA's ideal iref, per corner (relative to tt)."""
+    from ..lna import netlist as lna_nl
+    mb, r = measure.lna_mb(), measure.R_REPLICA
+    iref = lna_nl.load_sizing()["iref"]
+    jobs = []
+    for c in corners:
+        deck = (f"* ideal iref into the Mb replica at {c.name}\n{c.lib_lines()}\n"
+                f"Vdd vdd 0 {c.vdd}\nIl vdd nl {iref}\n"
+                f"XLb nl nl 0 0 sg13_lv_nmos w={mb['w']}u l={mb['l']}u ng={mb['ng']}\n"
+                f"Vr rr 0 1\nXRr rr 0 0 rppd w={r['w']}u l={r['l']}u\n"
+                ".control\nop\nlet gmr = @n.xlb.nsg13_lv_nmos[gm]/abs(i(vr))\nprint gmr\n.endc\n.end\n")
+        jobs.append((deck, out / c.name, "gmr"))
+    spice.run_many(jobs, workers=workers)
+    g = {c.name: spice.read_meas(j[1] / "gmr.log")["gmr"] for c, j in zip(corners, jobs)}
+    g0 = g.get(TT.name) or measure.gm_r_design(out / "design")
+    return {k: v / g0 for k, v in g.items()}
+
+
+def _fmt(v, unit=""):
+    if v is None or (isinstance(v, float) and not math.isfinite(v)):
+        return "NaN"
+    return f"{v:.4g}{(' ' + unit) if unit else ''}"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak report bias", description=__doc__)
+    ap.add_argument("--run", default=None, help="a check run folder (default: the last nominal "
+                                                  "schematic run over all 135 corners)")
+    ap.add_argument("--workers", type=int, default=2)
+    a = ap.parse_args(argv)
+    allc = list(pdk.all_corners())
+    run = Path(a.run) if a.run else block.last_check("bias", corners=allc)
+    data = json.loads((run / "measured.json").read_text())
+    rows, ex = data["rows"], data["extra"]
+    sp = specmod.load(block.spec_path("bias"))
+    corners = [_corner(c) for c in data["corners"]]
+    IMG.mkdir(parents=True, exist_ok=True)
+    nl = netlist.build()
+    s = nl.sizing
+
+    verdicts = specmod.evaluate(sp, {c.name: rows.get(c.name, {}) for c in corners})
+    names = {c.name: c.spec for c in corners}
+    worst = specmod.worst_corners(verdicts)
+    npass = defaultdict(int)
+    for v in verdicts:
+        npass[v.row.id] += v.passed
+
+    ideal = ideal_gm_r(corners, spice.BUILD / "bias" / "report_ideal", a.workers)
+    cell_g = np.array([rows[c.name]["gm_r_lna"] for c in corners])
+    ideal_g = np.array([ideal[c.name] for c in corners])
+    il = np.array([rows[c.name]["ilna_ua"] for c in corners])
+
+    # ---- plots
+    temps = sorted({c.temp for c in corners})
+    fig, axs = plt.subplots(1, 2, figsize=(9, 3.4))
+    for res, mk in (("bcs", "v"), ("typ", "o"), ("wcs", "^")):
+        sel = [k for k, c in enumerate(corners) if c.res == res]
+        x = np.array([corners[k].temp for k in sel]) + {"bcs": -3, "typ": 0, "wcs": 3}[res]
+        axs[0].plot(x, ideal_g[sel], mk, mfc="none", color="grey", ms=4,
+                    label=f"ideal 100 µA, res {res}")
+        axs[0].plot(x, cell_g[sel], mk, color="C0", ms=4, label=f"bias cell, res {res}")
+        axs[1].plot(x, il[sel], mk, color="C1", ms=4, label=f"res {res}")
+    lim = sp.row("gm_r_lna").limit
+    for y in (lim["min"], lim["max"]):
+        axs[0].axhline(y, color="crimson", ls=":", lw=0.8)
+    lim = sp.row("ilna_ua").limit
+    for y in (lim["min"], lim["max"]):
+        axs[1].axhline(y, color="crimson", ls=":", lw=0.8)
+    axs[0].set_xlabel("temperature (°C), all MOS/CAP corners"); axs[0].set_ylabel("gm·R / design")
+    axs[0].set_title("gm·R of the LNA's bias diode", fontsize=9); axs[0].legend(fontsize=6, ncol=2)
+    axs[1].set_xlabel("temperature (°C)"); axs[1].set_ylabel("ilna (µA)")
+    axs[1].set_title("LNA output current over the 135 corners", fontsize=9); axs[1].legend(fontsize=7)
+    fig.tight_layout(); fig.savefig(IMG / "bias_gm_r.png", dpi=90); plt.close(fig)
+
+    fig, axs = plt.subplots(1, 2, figsize=(9, 3.2))
+    for k, (ramp, tr) in enumerate(measure.RAMPS.items()):
+        w = np.array(ex[TT.name][f"startup_{ramp}_us_wave"])
+        sc = 1e6 if ramp == "fast" else 1e3
+        unit = "µs" if ramp == "fast" else "ms"
+        for j, o in enumerate(measure.OUTS):
+            axs[k].plot(w[:, 0] * sc, w[:, 1 + j] * 1e6, label=o)
+        ax2 = axs[k].twinx()
+        ax2.plot(w[:, 0] * sc, w[:, 4], "k:", lw=0.8)
+        ax2.set_ylabel("vdd (V, dotted)")
+        axs[k].set_xlabel(f"time ({unit})"); axs[k].set_ylabel("output current (µA)")
+        axs[k].set_title(f"supply ramp {tr * sc:g} {unit}, tt", fontsize=9)
+        axs[k].legend(fontsize=7, loc="center right")
+    fig.tight_layout(); fig.savefig(IMG / "bias_startup.png", dpi=90); plt.close(fig)
+
+    fig, axs = plt.subplots(1, 2, figsize=(9, 3.2))
+    for c in (TT, LNA_SLOW):
+        x = ex.get(c.name)
+        if not x or "noise_f" not in x:
+            continue
+        axs[0].loglog(x["noise_f"], np.array(x["noise_a"]) * 1e12, label=c.spec)
+        axs[1].plot(np.array(x["nf_f"]) / 1e9, x["nf_ideal_db"], "--", label=f"{c.spec} ideal iref, same current")
+        axs[1].plot(np.array(x["nf_f"]) / 1e9, x["nf_cell_db"], "-", label=f"{c.spec} bias cell")
+    axs[0].axhline(sp.row("inoise_1g_pa").limit["max"], color="crimson", ls=":", lw=0.8)
+    axs[0].set_xlabel("frequency (Hz)"); axs[0].set_ylabel("ilna noise (pA/√Hz)")
+    axs[0].set_title("output current noise into the LNA's iref", fontsize=9); axs[0].legend(fontsize=7)
+    axs[1].set_xlabel("frequency (GHz)"); axs[1].set_ylabel("LNA NF (dB, IEEE)")
+    axs[1].set_title("LNA NF, ideal iref vs the cell", fontsize=9); axs[1].legend(fontsize=6)
+    fig.tight_layout(); fig.savefig(IMG / "bias_noise_nf.png", dpi=90); plt.close(fig)
+
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    x = ex[TT.name]
+    for o in measure.OUTS:
+        v = np.array(x["mc_ua"][o])
+        ax.hist(100 * (v / v.mean() - 1), bins=np.arange(-8, 8.5, 1), histtype="step", lw=1.5,
+                label=f"{o}: σ = {100 * v.std(ddof=1) / v.mean():.2f} % (N = {len(v)})")
+    ax.set_xlabel("deviation from the mean (%)"); ax.set_ylabel("seeds"); ax.legend(fontsize=7)
+    ax.set_title(f"Monte Carlo at tt, seeds {x['mc_seeds'][0]}..{x['mc_seeds'][-1]}", fontsize=9)
+    fig.tight_layout(); fig.savefig(IMG / "bias_mc.png", dpi=90); plt.close(fig)
+
+    # ---- tables
+    wt = ["| row | figure | limit | worst value | corner | margin | corners passing |",
+          "|---|---|---|---|---|---|---|"]
+    for r in sp.rows:
+        w = worst[r.id]
+        wt.append(f"| {r.id} | {r.figure} | {r.limit_text(r.limit)} | {_fmt(w.value, r.unit)} | "
+                  f"{names.get(w.corner, w.corner)} | {w.margin:+.3g} | {npass[r.id]}/{len(corners)} |")
+    nft = ["| corner | current the cell gives the LNA (µA) | NF max, ideal iref of that current (dB) | "
+           "NF max, bias cell (dB) | increase from the cell's noise (dB, max over band) | "
+           "NF max, ideal 100 µA (dB) |", "|---|---|---|---|---|---|"]
+    for c in (TT, LNA_SLOW):
+        if c.name in ex and "nf_max_ideal_db" in ex[c.name]:
+            x = ex[c.name]
+            nft.append(f"| {c.spec} | {x['lna_iref_a_cell'] * 1e6:.1f} | {x['nf_max_ideal_db']:.3f} | "
+                       f"{x['nf_max_cell_db']:.3f} | {rows[c.name]['nf_delta_db']:.3f} | "
+                       f"{x.get('nf_max_ideal100_db', float('nan')):.3f} |")
+    hr = defaultdict(lambda: (math.inf, ""))
+    for c in corners:
+        for tag in ("nom", "low"):
+            for d, v in ex[c.name].get(f"headroom_{tag}_v", {}).items():
+                if v is not None and math.isfinite(v) and v < hr[(d, tag)][0]:
+                    hr[(d, tag)] = (v, c.spec)
+    devs = [d for d, _ in measure.mos_devices(nl)]
+    hrt = ["| device | role | min V_DS − V_dsat at vdd (V), corner | min at 1.08 V (V), corner |",
+           "|---|---|---|---|"]
+    roles = {"MSP": "start-up pull-up (triode by design)", "MSB": "start-up sense (triode by design)",
+             "MSC": "start-up injection (off)"}
+    for d in devs:
+        (v0, c0), (v1, c1) = hr[(d, "nom")], hr[(d, "low")]
+        hrt.append(f"| {d} | {roles.get(d, 'saturation required')} | {v0:+.3f} ({c0}) | {v1:+.3f} ({c1}) |")
+    geo = nl.geometry
+    devt = ["| device | W/L (µm) | fingers | units (m) |", "|---|---|---|---|"]
+    for k, v in geo["mos"].items():
+        devt.append(f"| {k} | {v['w']:g}/{v['l']:g} | {v['ng']} | {v['m']} |")
+    for k, v in geo["res"].items():
+        devt.append(f"| {k} | {v['kind']} {v['w']:g} × {v['l']:g} ({s['res'][k]:g} Ω) | | |")
+    for k, v in geo["cap"].items():
+        devt.append(f"| {k} | cap_cmim {v['w']:g} × {v['l']:g} ({s['cap'][k] * 1e12:g} pF) | | |")
+
+    ttr = rows[TT.name]
+    ilna_rng = (il.min(), il.max())
+    isq = np.array([rows[c.name]["isq_ua"] for c in corners])
+    vref = np.array([ex[c.name]["vref_v"] for c in corners])
+    fault_md = ""
+    fruns = sorted((spice.BUILD / "bias" / "schematic").glob("mirror_w_*/bias_results.json"),
+                   key=lambda p: p.stat().st_mtime)
+    if fruns:
+        fv = json.loads(fruns[-1].read_text())
+        bad = [v for v in fv if not v["pass"]]
+        fault_md = (f"Planted fault `mirror_w` ({netlist.FAULTS['mirror_w']}), last run "
+                    f"`{fruns[-1].parent.name}`: {len(bad)} miss(es) over "
+                    f"{len({v['corner'] for v in fv})} corner(s):\n\n| corner | row | value | limit |\n|---|---|---|---|\n"
+                    + "\n".join(f"| {v['corner']} | {v['id']} | {_fmt(v['value'], v['unit'])} | {v['limit']} |"
+                                for v in bad) + "\n")
+    rng = lambda a: f"{a.max() / a.min():.3f}"   # noqa: E731
+    text = f"""# Shared bias cell (block 5)
+
+Generated by `python -m shuntpeak report bias` from the full-matrix run
+`{run.relative_to(spice.REPO) if run.is_relative_to(spice.REPO) else run}`
+({len(corners)} corners, {len(data['seeds'])} Monte Carlo seeds, {data['workers']} ngspice
+processes, {data['runtime_s'] / 60:.1f} min); edit the generator, not this file.
+Reproduce: `python -m shuntpeak check bias --corners pvt --workers 2` (with `SHUNTPEAK_LONG=1`
+for 20 seeds), then `python -m shuntpeak report bias`.
+
+## What the consumers need, and the reference chosen
+
+- **LNA** (input CS M1 and gain stage M3 biased from the diode Mb on its `iref` pin): its gain
+  is gm·Rd and its input match is set by gm with RF1, all resistors rppd. So it needs gm·R of its
+  devices constant, not a constant current: a **constant-gm (beta-multiplier) reference**, whose
+  gm is 2(1 − 1/√K)/R. Fed by the ideal 100 µA source, gm·R of the LNA's bias diode spans
+  {rng(ideal_g)}× over the matrix (measured here: {ideal_g.min():.3f}–{ideal_g.max():.3f}); fed by
+  this cell it spans {rng(cell_g)}× ({cell_g.min():.3f}–{cell_g.max():.3f}).
+  A pure-rppd beta multiplier over-corrects the temperature: its long-channel core's gm tracks
+  µ ∝ T^−1.5, while the LNA's 0.13 µm devices on a fixed current change gm·R by only
+  {100 * (ideal[pdk.Corner(temp=85.0).name] / ideal[pdk.Corner(temp=-40.0).name] - 1):+.1f} % from −40 to 85 °C (tt, measured here). Part of the core resistor is therefore rsil (Rt, +3100 ppm/K; rppd and rsil move the
+  same way over the RES corners): R = Rs (rppd, {s['res']['Rs']:g} Ω) + Rt (rsil,
+  {s['res']['Rt']:g} Ω); the fraction was chosen for the least gm·R spread of the LNA's diode
+  over the 45 MOS × RES × T corners (CAP typ).
+- **Squarer** (square-law MOS detector, later): a current that keeps its devices at a fixed
+  overdrive, so its conversion gain (∝ µCox·W/L·R_load) does not move with the bias: a
+  constant-gm copy is the natural choice; `isq` is one (NMOS sink, ≈ {ttr['isq_ua']:.1f} µA at tt).
+- **Integrator** (gm-C integrate-and-dump, later): its integration constant is gm/C, so it
+  wants constant gm (gm ∝ 1/R, then gm/C ∝ 1/(R·C), the RC corner alone): `iint`, the same
+  kind of output as `isq`. Its common-mode (0.70 V, docs/comparator.md) needs a voltage
+  reference, which this cell does not provide yet (a divider or a replica from the integrator).
+- **Comparator** (clocked StrongARM): dynamic, no static bias current; it needs only the
+  integrator's common mode. No output here.
+
+## Circuit
+
+Core: MN1 (diode) and MN2 (K = {s['mos']['MN2']['m']} units) with R = Rs + Rt under MN2; the
+PMOS 1:1 mirror MP1/MP2 closes the loop. MN2 is cascoded (MNC2) because the kit's NMOS output
+conductance is large even at L = 1 µm: uncascoded, the core's current followed the supply. The
+cascode gate vcn = Vgs(MNB) + I·Rc is made by MP3 into Rc and the diode MNB, and sets the drains
+of MN2 and of the sink mirrors at ≈ I·Rc. All mirror devices are identical unit devices (ratios
+are unit counts), NMOS mirrors at L = 4 µm and PMOS at L = 2 µm, far above the halo region.
+Start-up: MSP (0.15/30 µm, gate at ground) pulls x up while the core is off; MSC then pulls
+pg down and MP1 feeds MN1; once n1 is up, MSB holds x near ground and MSC is off.
+LNA output: MPL (5 units) with an RC filter (Rf, Cf to vdd) on its gate and a MIM Co from the
+pin to ground (the supply path through MPL's drain capacitance and MPL's noise see a low
+impedance at RF; the LNA's Rb1/Rb3 then end on an AC ground).
+
+```spice
+{nl.text.strip()}
+```
+
+{chr(10).join(devt)}
+
+## Connecting the LNA (for the LNA's owner)
+
+- Subcircuit `bias` pins `vdd gnd ilna isq iint`. Connect `ilna` to the LNA's `iref` pin (the
+  LNA sinks it into its diode Mb); leave no ideal `Iref` in the LNA benches.
+  `measure.for_lna(netlist)` returns a wrapper `bias_lna vdd gnd iref` (the sinks tied to vdd)
+  for LNA benches; `blocks/bias/lna_noise.cir.j2` is the LNA noise deck with it.
+- `ilna` sources {ttr['ilna_ua']:.1f} µA at tt into the Mb replica, {ilna_rng[0]:.1f}–{ilna_rng[1]:.1f} µA
+  over the 135 corners (by design: constant gm·R). It is a PMOS output: it stays saturated
+  while the pin is ≤ vdd − 0.2 V (the Mb replica's diode voltage is {vref.min():.3f}–{vref.max():.3f} V
+  over the matrix; MPL's margin is in the headroom table below).
+  The LNA's supply current follows iref (weakly), so at the hot, fast, low-R corners it rises
+  with this cell: the LNA's sizing must take that into account.
+- `isq`, `iint` sink {isq.min():.1f}–{isq.max():.1f} µA ({ttr['isq_ua']:.1f} at tt) from a PMOS diode;
+  the pin must stay ≥ 0.45 V (at 1.08 V the sink cascode's margin is in the headroom table).
+
+## Spec (limits and reasons)
+
+{specmod.limits_table_md(sp)}
+
+## Full matrix: worst corner per row
+
+{chr(10).join(wt)}
+
+The worst corner of each row is recorded in `spec.yaml` (`extremes`); CI runs tt and those
+corners in the short form (tests/test_bias.py).
+
+![gm·R and ilna over the matrix](img/bias_gm_r.png)
+
+## Start-up
+
+Supply ramps 0 → vdd in 1 µs and in 1 ms at every corner; the row is the last time any output
+is outside ±10 % of its final value, counted from the end of the ramp (negative: settled
+during the ramp), and the final value must equal the operating point within 2 %.
+
+![start-up at tt](img/bias_startup.png)
+
+## Noise, and the LNA's NF on the cell
+
+The row compares the LNA on the cell with the LNA on an ideal source of the same current (the
+cell's noise alone). The last column is the LNA on its own benches' ideal 100 µA: the difference
+to the cell's column is the bias point's effect, which the LNA's table judges.
+
+{chr(10).join(nft)}
+
+![noise and NF](img/bias_noise_nf.png)
+
+## Mismatch
+
+![Monte Carlo at tt](img/bias_mc.png)
+
+Device mismatch only (mos_*_mismatch); the rppd/rsil/MIM mismatch sections are not loaded.
+
+## Headroom (every corner, at the corner's supply and at 1.08 V)
+
+{chr(10).join(hrt)}
+
+## Planted fault
+
+{fault_md or 'No `check bias --fault mirror_w` run found; tests/test_bias.py runs it.'}
+"""
+    DOC.write_text(text)
+    print(f"wrote {DOC} and docs/img/bias_*.png")
+    return 0
