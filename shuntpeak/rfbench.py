@@ -109,7 +109,7 @@ def measure(dut: str, dut_name: str, corner: pdk.Corner, run_dir: Path, iref: fl
     delta = np.abs(S[:, 0, 0] * S[:, 1, 1] - S[:, 0, 1] * S[:, 1, 0])
     mu = edwards_mu(S)
     s21 = band.s21.s_db[:, 0, 0]
-    gd = net.s21.group_delay[:, 0, 0]
+    gd = net.s21.group_delay[:, 0, 0].real
     nz = np.loadtxt(run_dir / "noise" / "inoise.txt", ndmin=2)
     fn, inoise = nz[:, 0], nz[:, 1] ** 2
     nf = nf_ieee(inoise, corner.temp)
