@@ -371,7 +371,14 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
         for li, lane in enumerate(lanes):
             spans = []
             for net in lane:
-                xs = [x for x in pts.get(net, [])] + list(extend.get(net, []))
+                conn = list(pts.get(net, []))
+                ext_x = list(extend.get(net, []))
+                # a track confined to one half reaches the trunks of its half (when the net
+                # has any there); a track across the axis reaches all of them
+                if conn and (max(conn) < 0 or min(conn) > 0):
+                    same = [x for x in ext_x if (x < 0) == (max(conn) < 0) or x == 0]
+                    ext_x = same or ext_x
+                xs = conn + ext_x
                 if not xs:
                     raise LayoutError(f"{name}: lane net {net} has no connection")
                 x0 = min(xs) - vh - c["vne"]

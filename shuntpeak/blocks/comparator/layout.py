@@ -53,20 +53,32 @@ FAULTS = {
 }
 
 # Trunk slots: net of the left trunk, slot (x = ±slot·TRUNK_PITCH), rows it joins, pin edge.
-# Nets whose rows do not overlap in y share a slot (tail below / qb above, inp below / sn
-# above), so the slots can be far apart: the sidewall coupling between parallel Metal3
-# trunks, not their area, dominated the latch nodes' wiring capacitance at minimum spacing.
+# The mirror net's trunk is at +slot.  Nets whose rows do not overlap in y share a slot.
+# Every lane holds a pair as mirrored left/right segments, so a net whose devices sit in both
+# halves (the cross-quad input pair; the cross-coupled gates) has a trunk in each half, and
+# the two are joined by a bridge (BRIDGES) on Metal4 across the axis.
 TRUNKS = [
     ("clk", 0, ["tail", "rst"], "bottom"),
     ("tail", 1, ["tail", "in1", "in2"], None),
     ("qb", 1, ["logicp", "logicn"], "top"),
-    ("dip", 2, ["in1", "in2", "latn", "rst"], None),
-    ("outn", 3, ["latn", "latp", "rst", "logicp", "logicn"], "top"),
-    ("inp", 4, ["in1", "in2"], "bottom"),
+    ("dip", 2, ["in1", "latn", "rst"], None),          # M1 fingers of row 1, M3, M9
+    ("outn", 3, ["latn", "latp", "rst", "logicp", "logicn"], "top"),   # drains, buffers
+    ("inp", 4, ["in1"], "bottom"),                     # gates of M1 in row 1, the pin
     ("sn", 4, ["logicp", "logicn"], None),
+    ("din", 5, ["in2"], None),                         # M2 fingers of row 2 (left half)
+    ("outp", 5, ["latn", "latp"], None),               # gates of M3 and M5 (left half)
+    ("inn", 6, ["in2"], None),                         # gates of M2 in row 2 (left half)
 ]
-VSS_SLOT, VDD_SLOT = 5, 6
-TRUNK_PITCH = 0.8
+# Bridges: (net, slot of its left trunk, slot of its right trunk, where): the net runs on
+# Metal4 from -slot_a to +slot_b, its mirror net from +slot_a to -slot_b one pitch above.
+BRIDGES = [
+    ("inp", 4, 6, ("between", "in1", "in2")),
+    ("dip", 2, 5, ("between", "in2", "latn")),
+    ("outn", 3, 5, ("section_gap", "A", "B")),
+]
+BRIDGE_METAL = "Metal4"
+VSS_SLOT, VDD_SLOT = 7, 8
+TRUNK_PITCH = 0.65
 LANE_PITCH = None          # Metal2 lane pitch (None: minimum width + space)
 RING_W, RING_GAP = 0.4, 0.4
 FLIP = {"logicp"}          # rows drawn upside down (gate lanes below the Activ)
@@ -102,22 +114,22 @@ def row_specs(devs: dict) -> dict:
     """Left halves of every row (device names, A.DUMMY) and their lanes."""
     D = A.DUMMY
     ng_in = devs["M1"].ng
-    if ng_in % 8:
-        raise LayoutError(f"input pair ng={ng_in}: the two-row AABB pattern needs ng divisible by 8")
-    q = ng_in // 8
-    in1 = [D] + ["M1", "M1", "M2", "M2"] * q
-    in2 = [D] + ["M2", "M2", "M1", "M1"] * q
+    if ng_in % 4:
+        raise LayoutError(f"input pair ng={ng_in}: the cross-quad needs ng divisible by 4")
+    h = ng_in // 2
+    in1 = [D] + ["M1"] * h          # row 1: D M1..M1 | M2..M2 D
+    in2 = [D] + ["M2"] * h          # row 2: D M2..M2 | M1..M1 D
     if devs["M0"].ng % 2:
         raise LayoutError("tail M0 needs an even finger count (mirror-symmetric row)")
     return {
         # name: (section, kind, left half, S/D lanes, gate lanes)
         "tail": ("A", "n", _half(devs, "M0"), [["tail"], ["vss"]], [["clk"]]),
-        "in1": ("A", "n", in1, [["tail"], ["dip"], ["din"], ["vss"]], [["inp"], ["inn"]]),
-        "in2": ("A", "n", in2, [["tail"], ["din"], ["dip"], ["vss"]], [["inn"], ["inp"]]),
+        "in1": ("A", "n", in1, [["tail"], ["dip", "din"], ["vss"]], [["inp", "inn"]]),
+        "in2": ("A", "n", in2, [["tail"], ["din", "dip"], ["vss"]], [["inn", "inp"]]),
         "latn": ("A", "n", [D] + ["M3"] * devs["M3"].ng + [D],
-                 [["dip", "din"], ["outn", "outp"], ["vss"]], [["outp"], ["outn"]]),
+                 [["dip", "din"], ["outn", "outp"], ["vss"]], [["outp", "outn"]]),
         "latp": ("B", "p", [D] + ["M5"] * devs["M5"].ng,
-                 [["outn", "outp"], ["vdd"]], [["outn"], ["outp"]]),
+                 [["outn", "outp"], ["vdd"]], [["outp", "outn"]]),
         "rst": ("B", "p", [D] + ["M9"] * devs["M9"].ng + ["M7"] * devs["M7"].ng,
                 [["dip", "din"], ["outn", "outp"], ["vdd"]], [["clk"]]),
         # output stage: pairs of islands, the left half given outside-in, mirrored
@@ -267,12 +279,28 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
         return ys
 
     m = c["vhalf"] + c["vne"]
+    # bridges: y of each Metal4 pair, and the trunk ends they add
+    bridge_ys = {}
+    bridges = []
+    for net, sa, sb, loc in BRIDGES:
+        if loc[0] == "between":
+            lo = A.placed_bbox(parts[loc[1]], loc[1] in FLIP).y1 + where[loc[1]][0]
+            hi = A.placed_bbox(parts[loc[2]], loc[2] in FLIP).y0 + where[loc[2]][0]
+        else:
+            lo, hi = rings[loc[1]]["outer"].y1, rings[loc[2]]["outer"].y0
+        yc = (lo + hi) / 2
+        y1, y2 = snap(yc - c["pitch2"] / 2), snap(yc + c["pitch2"] / 2)
+        mir = SWAP.get(net, net)
+        for n, x, yb in ((net, -xs(sa), y1), (net, xs(sb), y1), (mir, xs(sa), y2), (mir, -xs(sb), y2)):
+            bridge_ys.setdefault((n, x), []).append(yb)
+        bridges += [(net, -xs(sa), xs(sb), y1), (mir, -xs(sb), xs(sa), y2)]
+
     trunks = {}
     for net, slot, rows, edge in TRUNKS:
         sides = [(net, -xs(slot))] if slot == 0 else \
             [(net, -xs(slot)), (SWAP.get(net, net), xs(slot))]
-        # both trunks of a pair span the union of their tracks: equal lengths
-        ys = [y for n, x in sides for y in row_track_ys(n, rows, x)]
+        # both trunks of a pair span the union of their tracks (and bridges): equal lengths
+        ys = [y for n, x in sides for y in row_track_ys(n, rows, x) + bridge_ys.get((n, x), [])]
         for n, x in sides:
             y0, y1 = min(ys) - m, max(ys) + m
             if edge == "bottom":
@@ -291,6 +319,18 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
                 py0, py1 = (y_bot, y_bot + 0.6) if edge == "bottom" else (y_top - 0.6, y_top)
                 r = trunks[(n, x)]
                 top.pin(n, PIN_METAL, Rect(r.x0, py0, r.x1, py1))
+    # bridges on Metal4 with Via3 onto the two trunks they join
+    cut = tech.CUTS[tech.METALS.index(BRIDGE_METAL) - 1]
+    vh = snap(tech.cut_rules(cut)["size"] / 2)
+    for net, xa, xb, yb in bridges:
+        for x in (xa, xb):
+            t = trunks.get((net, x))
+            if t is None or not (t.y0 + m - 1e-9 <= yb <= t.y1 - m + 1e-9):
+                raise LayoutError(f"bridge {net} at y={yb}: no trunk of {net} at x={x} there")
+            A.tag(top, net, cut, Rect(x - vh, yb - vh, x + vh, yb + vh))
+        A.tag(top, net, BRIDGE_METAL, Rect(xa - m, yb - c["track_w"] / 2, xb + m,
+                                           yb + c["track_w"] / 2))
+    top.info["bridges"] = bridges
     # trunks sharing a slot must not meet
     by_x = {}
     for key, r in trunks.items():
