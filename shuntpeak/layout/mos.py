@@ -167,8 +167,10 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
     if gate_both:
         lw = tech.metal_rules("Metal1")["width"] + 2 * m1_end
         jog = snap_up(max(0.0, (v_h - strips[0].w) / 2))   # Via1 pads are wider than strips
-        xl1 = snap_down(min(strips[0].x0 - jog, g_top.x0) - m1_sp)
-        xr0 = snap_up(max(strips[-1].x1 + jog, g_top.x1) + m1_sp)
+        # the side bars run parallel to the S/D strips over their length: M1.e, not M1.b
+        bar_sp = max(m1_sp, rule("M1_e"))
+        xl1 = snap_down(min(strips[0].x0 - jog, g_top.x0) - bar_sp)
+        xr0 = snap_up(max(strips[-1].x1 + jog, g_top.x1) + bar_sp)
         for x0, x1 in ((xl1 - lw, xl1), (xr0, xr0 + lw)):
             c.rect("Metal1", Rect(x0, g_bot.y0, x1, g_top.y1))
         c.rect("Metal1", Rect(xl1 - lw, g_top.y0, xr0 + lw, g_top.y1))

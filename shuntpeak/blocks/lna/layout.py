@@ -71,10 +71,16 @@ CHANNEL_MARGIN = 3.0    # channel edge to the nearest trunk
 RAIL_H = 16.0           # ground rail height (Metal1 + Metal2 + Metal3)
 TAP_W = 0.78            # substrate tie width (kit ptap_minLW)
 RING_W = 0.78           # RF MOS guard-ring width
+RAIL_PITCH = 20.0       # via patches and substrate ties along the rail
+CONT_PITCH = 1.0        # contacts along guard rings and ties
 EDGE = 6.0              # block edge to the nearest drawn shape (pins excepted)
 BRANCH_MAX = 4.5        # TopMetal2 branches stay below TM2.bR_w (5 µm): TM2.b spacing holds
-TRUNK_MAX = 8.0
-PAD_H = 2.5             # height of a slot's TopMetal2 pad (stack top)
+TRUNK_MAX = 4.0         # RF trunk width cap: wider adds capacitance faster than it saves R
+RF_SPACE = 6.0          # between parallel RF trunks (TopMetal1 sidewall coupling)
+DC_BRANCH_W = 1.0       # Metal3 branches / Metal4 trunks of the bias nets (µm, at least)
+RF_BRANCH_W = 4.0       # RF branches and trunks at least: two TopVia2 columns per junction
+GATE_PAD_W = 1.2        # RF MOS gate via column (Metal1 -> Metal2) beside the gate bar
+PAD_H = 4.5             # height of a slot's TopMetal2 pad (stack top)
 
 # resistance budget (Ω) of each net's TopMetal1 trunk; nets not listed: bias class
 R_BUDGET = {"n_cc": 0.3, "g1": 0.3, "d1": 0.3, "s2": 0.3, "in": 0.5,
@@ -86,7 +92,9 @@ EM_MARGIN = 1.25        # DC current at the EM corner × this margin
 # Order of the slots in the device row (instance names without the leading X); anything
 # else the netlist holds follows at the end of the row.
 ROW = ["Cc1", "M1", "Rb1", "RF1", "CF2", "RF2", "M2", "Rd1", "Mb", "Mc", "Mp0", "Mp1", "Mb5",
-       "Rb3", "Cc3", "M3", "Rd2", "Cc2", "Rb2", "M4", "M5", "Co"]
+       "Cc3", "Rb3", "M3", "Rd2", "Cc2", "Rb2", "M4", "M5", "Co"]
+# Slots that stay beside their left neighbour (bias and feedback parts of a stage)
+GLUE = {"Rb1", "RF1", "CF2", "RF2", "Mc", "Mp0", "Mp1", "Mb5", "Rb3", "Rb2", "M5"}
 # Spiral order in the top row
 SPIRAL_ROW = ["Lg", "Lds", "L1", "L2", "L3", "L4"]
 LEFT_PORTS, RIGHT_PORTS = ("in", "iref"), ("out", "vdd")
@@ -261,11 +269,30 @@ def _ring(c: Cell, inner: Rect, w: float = RING_W, kind: str = "p") -> Rect:
         if kind == "p":
             c.rect("pSD", s.grow(rule("pSD_c1")))
         r = s if k < 2 else Rect(s.x0, s.y0 + cc, s.x1, s.y1 - cc)
-        cut_array(c, "Cont", r, (cc, cc))
+        _cont_line(c, r, CONT_PITCH)
     m1e = cc - max(tech.cut_rules("Cont")["enc_above"])
     for s in sides:
         c.rect("Metal1", s.grow(-m1e) if s.w > s.h else Rect(s.x0 + m1e, o.y0 + m1e, s.x1 - m1e, o.y1 - m1e))
     return o
+
+
+def _cont_line(c: Cell, r: Rect, pitch: float):
+    """One line of contacts along the long axis of a tap strip r, at `pitch` (sparser than
+    a full array: a substrate tie needs a low resistance, not every contact that fits; and
+    every contact is a node of the extracted netlist)."""
+    cs, cc = rule("Cnt_a"), rule("Cnt_c")
+    horiz = r.w >= r.h
+    L = r.w if horiz else r.h
+    n = max(1, int((L - 2 * cc - cs) // pitch) + 1)
+    start = (L - (n - 1) * pitch - cs) / 2
+    for k in range(n):
+        a = snap((r.x0 if horiz else r.y0) + start + k * pitch)
+        if horiz:
+            y = snap(r.cy - cs / 2)
+            c.rect("Cont", Rect(a, y, a + cs, y + cs))
+        else:
+            x = snap(r.cx - cs / 2)
+            c.rect("Cont", Rect(x, a, x + cs, a + cs))
 
 
 def _pad_stack(c: Cell, lower: str, x: float, y0: float, w: float, current: float,
@@ -313,12 +340,30 @@ class Builder:
                         if d.model.startswith("spiral_")}
         self.report = {}
 
+    # pads -------------------------------------------------------------------------------
+    def dc(self, net: str) -> bool:
+        """Bias nets: routed on Metal3 (vertical) / Metal4 (horizontal) under the RF channel."""
+        return net not in R_BUDGET and net != "vdd" and net != GND
+
+    def pad_metal(self, net: str) -> str:
+        return "Metal3" if self.dc(net) else "TopMetal2"
+
+    def pad(self, c: Cell, net: str, lower: str, x: float, y0: float, current: float) -> Pad:
+        """A stack from `lower` at (x, y0) up to the net's pad metal, topped by its pad."""
+        top = self.pad_metal(net)
+        w = DC_BRANCH_W if self.dc(net) else self.branch_w(net)
+        h = max(PAD_H, w)
+        reg = Rect(snap(x - w / 2), snap(y0), snap(x + w / 2), snap(y0 + h))
+        if tech.METALS.index(lower) > tech.METALS.index(top):
+            raise LayoutError(f"pad of {net}: {lower} is above {top}")
+        return Pad(net, route.stack(c, lower, top, reg, current))
+
     # widths ----------------------------------------------------------------------------
     def branch_w(self, net: str) -> float:
         i = self.net_i.get(net, 0.0)
         w = max(route.width_for("TopMetal2", i), 2.0)
         if net in R_BUDGET:
-            w = max(w, 3.0)
+            w = max(w, RF_BRANCH_W)
         if w > BRANCH_MAX:
             raise LayoutError(f"net {net}: {i*1e3:.1f} mA needs a {w:.2f} µm TopMetal2 branch "
                               f"(above {BRANCH_MAX} µm)")
@@ -327,7 +372,8 @@ class Builder:
     def trunk_w(self, net: str, length: float) -> float:
         i = self.net_i.get(net, 0.0)
         w = route.width_for("TopMetal1", i, length, R_BUDGET.get(net, R_BIAS), w_max=TRUNK_MAX)
-        return max(w, 2.0)      # a TopVia2 junction (TopMetal2 minimum width over it)
+        # a junction holds 2 x 2 TopVia2 on RF nets (one cut is 1.1 ohm), one elsewhere
+        return max(w, RF_BRANCH_W if net in R_BUDGET else 2.0)
 
     def cur(self, net: str) -> float:
         return self.net_i.get(net, 0.0)
@@ -380,7 +426,10 @@ class Builder:
             bus = max(bus, route.em_width("Metal1", i))
         bus = snap_up(bus)
         c = Cell(f"lna_{d.name}_slot")
-        dc = mos(kind, wf * m, l, m, taps=not d.rf, bus_w=bus, name=f"lna_{d.name}_dev")
+        # RF devices: gates contacted at both ends of the fingers (gate_both), as the kit's
+        # model assumes (PSP ngcon=2), source bus on Metal2
+        dc = mos(kind, wf * m, l, m, taps=not d.rf, bus_w=bus, gate_both=d.rf,
+                 name=f"lna_{d.name}_dev")
         bb = dc.bbox()
         m2sp = tech.metal_rules("Metal2")["wide_space"] + 0.1
         m1sp = tech.metal_rules("Metal1")["wide_space"] + 0.1
@@ -389,6 +438,9 @@ class Builder:
         wS = snap_up(max(route.em_width("Metal2", i), 0.6))
         wG = 0.6
         gvw = route.stack_region("Metal1", "Metal2", 0.0, 0, 0).w
+        if d.rf:
+            gvw = GATE_PAD_W            # a tall multi-cut gate via on the right gate bar
+            wG = 1.2
         pD, pS = self.branch_w(D), (self.branch_w(S) if src_riser else 0.0)
         pG = self.branch_w(G)
         margin = 0.6 + (RING_W if d.rf else 0.0)
@@ -420,22 +472,31 @@ class Builder:
         pads = []
         # drain riser and pad
         c.rect("Metal2", Rect(snap(xD - wD / 2), D_.y0, snap(xD + wD / 2), pad_y0 + 0.5))
-        pads.append(Pad(D, _pad_stack(c, "Metal2", xD, pad_y0, pD, i)))
-        # gate: Metal1 strap extension, via, riser, pad
-        gvr = Rect(snap(xG - gvw / 2), snap(G_.cy - gvw / 2), snap(xG + gvw / 2), snap(G_.cy + gvw / 2))
-        c.rect("Metal1", Rect(G_.x0, G_.y0, gvr.x1, G_.y1))
-        route.stack(c, "Metal1", "Metal2", gvr)
+        pads.append(self.pad(c, D, "Metal2", xD, pad_y0, i))
+        # gate: Metal1 strap extension (or, RF, the right gate bar's height), via, riser, pad
+        if d.rf:
+            bar = max((Rect(*p.bounding_box()[0], *p.bounding_box()[1]) for p in dc.gds.polygons
+                       if (p.layer, p.datatype) == tech.layer("Metal1")), key=lambda r: r.x1)
+            bar = bar.shift(ox, oy)
+            gvr = Rect(snap(xG - gvw / 2), bar.y0, snap(xG + gvw / 2), bar.y1)
+            c.rect("Metal1", Rect(bar.x0, bar.y0, gvr.x1, bar.y1))
+            route.stack(c, "Metal1", "Metal2", gvr, min_area=False)
+        else:
+            gvr = Rect(snap(xG - gvw / 2), snap(G_.cy - gvw / 2), snap(xG + gvw / 2), snap(G_.cy + gvw / 2))
+            c.rect("Metal1", Rect(G_.x0, G_.y0, gvr.x1, G_.y1))
+            route.stack(c, "Metal1", "Metal2", gvr)
         c.rect("Metal2", Rect(snap(xG - wG / 2), gvr.y0, snap(xG + wG / 2), pad_y0 + 0.5))
-        pads.append(Pad(G, _pad_stack(c, "Metal2", xG, pad_y0, pG, 0.0)))
+        pads.append(self.pad(c, G, "Metal2", xG, pad_y0, 0.0))
         if self.fault == "m1space" and d.name == "M1":
             sp = rule("M1_b") - tech.grid()
             c.rect("Metal1", Rect(gvr.x1 + sp, gvr.y0, gvr.x1 + sp + 0.3, gvr.y1))
         # source riser: Via1 array along the source bus, Metal2 plate to the riser
         if src_riser:
-            route.stack(c, "Metal1", "Metal2", S_, i, min_area=False)
+            if dc.pins["S"].metal == "Metal1":
+                route.stack(c, "Metal1", "Metal2", S_, i, min_area=False)
             c.rect("Metal2", Rect(snap(xS - wS / 2), S_.y0, S_.x1, S_.y1))
             c.rect("Metal2", Rect(snap(xS - wS / 2), S_.y0, snap(xS + wS / 2), pad_y0 + 0.5))
-            pads.insert(0, Pad(S, _pad_stack(c, "Metal2", xS, pad_y0, pS, i)))
+            pads.insert(0, self.pad(c, S, "Metal2", xS, pad_y0, i))
         if kind == "p":
             # body = source: the tap column joined to the source bus on Metal1
             pB = dc.pins["B"].rect.shift(ox, oy)
@@ -446,7 +507,8 @@ class Builder:
             c.label("TEXT", "rfnmos", snap(inner.x0 + 0.4), snap(inner.y0 + 0.4), purpose="drw")
             _m1_gnd(c, Rect(o.x0, o.y0, o.x1, o.y0 + RING_W))
             if not src_riser:
-                c.rect("Metal1", Rect(S_.x0, o.y0 + 0.2, S_.x1, S_.y1))
+                # the Metal2 source bus straight down across the ring into the rail
+                c.rect("Metal2", Rect(S_.x0, -1.0, S_.x1, S_.y1))
         else:
             _m1_gnd(c, dc.pins["B"].rect.shift(ox, oy))
             if not src_riser:
@@ -472,7 +534,7 @@ class Builder:
         x = snap(act.cx)
         c.rect("Metal1", Rect(m1.x0, m1.y0, m1.x1, act.y1 + 1.5))
         pad_y0 = snap_up(act.y1 + 1.2)
-        pads = [Pad(K, _pad_stack(c, "Metal1", x, pad_y0, pw, 0.0))]
+        pads = [self.pad(c, K, "Metal1", x, pad_y0, 0.0)]
         return Slot(d, c, pads)
 
     def res_slot(self, d: Dev) -> Slot:
@@ -506,14 +568,14 @@ class Builder:
         if abs(cols[0] - bxr) > 1e-6:
             c.rect("Metal2", Rect(snap(min(bxr, cols[0]) - wm / 2), pad_y0,
                                   snap(max(bxr, cols[0]) + wm / 2), pad_y0 + wm))
-        pads = [Pad(B, _pad_stack(c, "Metal2", cols[0], pad_y0, self.branch_w(B), i))]
+        pads = [self.pad(c, B, "Metal2", cols[0], pad_y0, i)]
         # A: via on the head, Metal2 right then up
         va = route.stack(c, "Metal1", "Metal2", _grow_for(A_, "Via1", i, -1), i, min_area=False)
         ax = cols[1]
         ya0 = snap(min(va.y0, va.y1 - wm))          # the strap grows away from head B
         c.rect("Metal2", Rect(va.x0, ya0, snap(ax + wm / 2), va.y1))
         c.rect("Metal2", Rect(snap(ax - wm / 2), ya0, snap(ax + wm / 2), pad_y0 + 0.5))
-        pads.append(Pad(A, _pad_stack(c, "Metal2", ax, pad_y0, self.branch_w(A), i)))
+        pads.append(self.pad(c, A, "Metal2", ax, pad_y0, i))
         if self.fault == "rf1short" and d.name == "RF1":
             # Metal1 strap from head A to head B, round the body on the right
             xr = snap(bb.x1 + ox + 0.4)
@@ -548,12 +610,45 @@ class Builder:
             y0 = snap_down(pT.y1 - max(PAD_H, wB) - 0.5)
             c.rect("Metal5", Rect(pB.x0, pB.y0, snap(bx + wB / 2), pB.y1))
             c.rect("Metal5", Rect(snap(bx - wB / 2), pB.y0, snap(bx + wB / 2), y0 + 0.5))
-            pads.append(Pad(Bt, _pad_stack(c, "Metal5", bx, y0, wB, 0.0)))
+            pads.append(self.pad(c, Bt, "Metal5", bx, y0, 0.0))
         else:
             # ground bottom plate (decoupling): Metal5 down to Metal1 along the tab
             route.stack(c, "Metal1", "Metal5", pB, 0.0, min_area=False)
             _m1_gnd(c, pB)
         return Slot(d, c, pads)
+
+
+def _skyline(trunks: dict, widths: dict, above: dict, floor, space: float) -> dict:
+    """Centre y of every trunk: trunks {net: (x0, x1)}, widths {net: w}, above {net: nets
+    that must lie above it}, floor(x0, x1) the lowest bottom edge over that span.  Nets are
+    placed bottom-up (a net after all nets it must be above), each at the lowest y that
+    clears its floor, the nets it must be above and every placed trunk it overlaps."""
+    below = {n: set() for n in trunks}         # net -> nets that must lie below it
+    for lo, highs in above.items():
+        for hi in highs:
+            if lo in trunks and hi in trunks:
+                below[hi].add(lo)
+    placed, y = {}, {}
+    left = set(trunks)
+    while left:
+        ready = [n for n in left if below[n] <= set(placed)]
+        if not ready:
+            raise LayoutError(f"channel: cyclic vertical constraints among {sorted(left)}")
+        n = min(ready, key=lambda k: (floor(*trunks[k]), trunks[k][0]))
+        x0, x1 = trunks[n]
+        w = widths[n]
+        lo = max([floor(x0, x1)] + [y[m] + widths[m] / 2 + space for m in below[n]])
+        cands = sorted({lo} | {y[m] + widths[m] / 2 + space for m in placed if y[m] + widths[m] / 2 + space > lo})
+        for c in cands:
+            ok = all(not (trunks[m][0] < x1 + space and trunks[m][1] > x0 - space and
+                          c < y[m] + widths[m] / 2 + space and c + w > y[m] - widths[m] / 2 - space + 1e-9)
+                     for m in placed)
+            if ok:
+                break
+        y[n] = snap_up(c + w / 2)
+        placed[n] = True
+        left.discard(n)
+    return y
 
 
 def _vcg_tracks(trunks: dict, above: dict) -> list:
@@ -610,6 +705,7 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     # wished centre; positions minimise the squared distance to the wishes (isotonic
     # regression), alternating between the rows a few times.
     sp_bb = {d.name: sp_cells[d.name].bbox() for d in sp_devs}
+    SP_ORDER = {d.name: k for k, d in enumerate(sp_devs)}
     sl_bb = [s.cell.bbox() for s in slots]
     lead_off = {}           # net -> [(spiral, x offset of the lead centre from the cell origin)]
     for d in sp_devs:
@@ -622,9 +718,13 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     for _ in range(6):
         wants = []
         for s in slots:
-            xs = [sp_origin[sn] + off - p.rect.cx for p in s.pads if p.net not in ("vdd",)
-                  for sn, off in lead_off.get(p.net, [])]
-            wants.append((sum(xs) / len(xs), 1.0) if xs else (None, 0.0))
+            # anchor: the pad whose spiral comes first in the signal flow (the input device
+            # under Lg, the cascode under Lds, ...); supply pads do not anchor
+            cand = [(SP_ORDER.get(sn, 99), sp_origin[sn] + off - p.rect.cx) for p in s.pads
+                    if p.net != "vdd" for sn, off in lead_off.get(p.net, [])]
+            if s.dev.name in GLUE:
+                cand = []
+            wants.append((min(cand)[1], 1.0) if cand else (None, 0.0))
         sl_origin = _row(wants, sl_bb, SLOT_GAP, EDGE + 8.0)
         wants = []
         for d in sp_devs:
@@ -641,40 +741,15 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     sp_x = {k: snap(v) for k, v in sp_origin.items()}
     for s, x in zip(slots, sl_origin):
         s.x = snap(x)
-    # resolve columns that sit under a spiral lead of another net: push the slot right
-    top_cols = []
-    for d in sp_devs:
-        cell = sp_cells[d.name]
-        for port, net in zip(("LA", "LB"), d.nets[:2]):
-            r = cell.pins[port].rect
-            top_cols.append((net, sp_x[d.name] + r.x0, sp_x[d.name] + r.x1))
     sp2 = tech.metal_rules("TopMetal2")["space"]
-    for _ in range(200):
-        moved = False
-        for k, s in enumerate(slots):
-            for p in s.pads:
-                px0, px1 = s.x + p.rect.x0, s.x + p.rect.x1
-                for net, tx0, tx1 in top_cols:
-                    if net != p.net and px0 < tx1 + sp2 and px1 > tx0 - sp2:
-                        dx = snap_up(tx1 + sp2 - px0 + 0.1)
-                        for s2 in slots[k:]:
-                            s2.x += dx
-                        moved = True
-                        break
-                if moved:
-                    break
-            if moved:
-                break
-        if not moved:
-            break
-    else:
-        raise LayoutError("slot placement: pads keep landing under spiral leads")
     slot_top = max(s.cell.bbox().y1 for s in slots)
     for s in slots:
         top.place(s.cell, s.x, 0.0)
 
     # --- channel --------------------------------------------------------------------------
-    terms = {}          # net -> list of (side, x0, x1, y)
+    # RF nets (and vdd): TopMetal1 trunks, TopMetal2 branches.  Bias nets: Metal4 trunks,
+    # Metal3 branches, in the same space (they cross the RF routes on other layers).
+    terms = {}          # net -> list of (side, x0, x1, y, rect or spiral name)
     for s in slots:
         for p in s.pads:
             r = p.rect.shift(s.x, 0.0)
@@ -688,7 +763,9 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
                 x0, x1 = r.x0, r.x0 + w
             else:
                 x0, x1 = r.x1 - w, r.x1
-            terms.setdefault(net, []).append(("top", sp_x[d.name] + x0, sp_x[d.name] + x1, None, None))
+            if B.dc(net):
+                raise LayoutError(f"spiral {d.name} on bias net {net}")
+            terms.setdefault(net, []).append(("top", sp_x[d.name] + x0, sp_x[d.name] + x1, None, d.name))
     all_x0 = min(min(t[1] for t in ts) for ts in terms.values())
     all_x1 = max(max(t[2] for t in ts) for ts in terms.values())
     bx0 = snap_down(min(all_x0, min(s.x + s.cell.bbox().x0 for s in slots)) - EDGE - 4.0)
@@ -709,50 +786,57 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     for p in B.ports:
         if p != GND and p not in trunks:
             raise LayoutError(f"port {p} has no terminal in the channel")
+    rf_nets = [n for n in trunks if not B.dc(n)]
+    dc_nets = [n for n in trunks if B.dc(n)]
     above = {}
-    for na, ts in terms.items():
-        for ta in ts:
+    for na in rf_nets:
+        for ta in terms[na]:
             if ta[0] != "top":
                 continue
-            for nb, tbs in terms.items():
+            for nb in rf_nets:
                 if nb == na:
                     continue
-                for tb in tbs:
+                for tb in terms[nb]:
                     if tb[0] == "bot" and tb[1] < ta[2] + sp2 and tb[2] > ta[1] - sp2:
                         above.setdefault(nb, set()).add(na)
-    tracks = _vcg_tracks(trunks, above)
-    widths = {n: B.trunk_w(n, trunks[n][1] - trunks[n][0]) for n in trunks}
-    # track pitch: TopMetal1 space, and TopMetal2 space for the port patches on trunk ends
-    sp1 = max(tech.metal_rules("TopMetal1")["space"], tech.metal_rules("TopMetal2")["space"]) + 0.2
-    ch_y0 = snap_up(slot_top + CHANNEL_MARGIN + 2.0)
-    y = ch_y0 + CHANNEL_MARGIN
-    track_y = {}
-    for tr in reversed(tracks):        # bottom track first
-        h = max(widths[n] for n in tr)
-        for n in tr:
-            track_y[n] = snap(y + h / 2)
-        y += h + sp1
-    ch_y1 = snap_up(y - sp1 + CHANNEL_MARGIN)
-    # spiral row above the channel: lead ends on the channel top + 2 µm
-    lead_bottom = ch_y1 + 2.0
-    sp_y = {}
+    widths = {n: (B.trunk_w(n, trunks[n][1] - trunks[n][0]) if n in rf_nets else
+                  snap_up(max(DC_BRANCH_W, route.em_width("Metal4", B.cur(n)))))
+              for n in trunks}
+    slot_boxes = [s.cell.bbox().shift(s.x, 0.0) for s in slots]
+
+    def floor(x0, x1):
+        tops = [b.y1 for b in slot_boxes if b.x0 < x1 + sp2 and b.x1 > x0 - sp2]
+        return (max(tops) if tops else 0.0) + CHANNEL_MARGIN
+    # skyline channel: each trunk as low as the slots under it allow (short branches from
+    # the pads), above every trunk it must clear (vertical constraints), RF_SPACE apart from
+    # the trunks it overlaps (coupling between parallel trunks)
+    track_y = _skyline({n: trunks[n] for n in rf_nets}, widths, above, floor, RF_SPACE)
+    dc_space = tech.metal_rules("Metal4")["wide_space"] + 0.3
+    track_y.update(_skyline({n: trunks[n] for n in dc_nets}, widths, {}, floor, dc_space))
+    info_tracks = sorted(track_y.items(), key=lambda kv: kv[1])
+    # spirals: each just above the trunks and slots under its marker (plus the keep-out)
+    sp_y, lead_bottom = {}, {}
     for d in sp_devs:
         cell = sp_cells[d.name]
+        cb = cell.bbox()
+        x0, x1 = sp_x[d.name] + cb.x0 - IND_KEEPOUT, sp_x[d.name] + cb.x1 + IND_KEEPOUT
+        tops = [track_y[n] + widths[n] / 2 for n, (a0, a1) in trunks.items() if a0 < x1 and a1 > x0]
+        tops += [b.y1 for b in slot_boxes if b.x0 < x1 and b.x1 > x0]
+        lb = snap_up(max(tops) + 2.0)
+        lead_bottom[d.name] = lb
         r = cell.pins["LA"].rect
-        lead_end = r.y0       # the lead stub ends at the pin bottom (IND bottom - 10)
-        sp_y[d.name] = snap_up(lead_bottom - lead_end)
+        sp_y[d.name] = snap_up(lb - r.y0)   # the lead stub ends at the pin bottom (IND - 10)
         top.place(cell, sp_x[d.name], sp_y[d.name], inst=f"X{d.name}",
                   nets=dict(zip(("LA", "LB", "sub"), d.nets)))
     # draw trunks and branches
     info = {}
     for net, (x0, x1) in trunks.items():
         w, yc = widths[net], track_y[net]
-        if net == "d2" and fault == "fbopen":
-            pass
-        top.rect("TopMetal1", Rect(snap(x0), snap(yc - w / 2), snap(x1), snap(yc + w / 2)))
-        top.label("TopMetal1", net, snap((x0 + x1) / 2), yc)
-        L = route.bar_inductance(x1 - x0, w, route.thickness("TopMetal1"))
-        R = route.resistance("TopMetal1", x1 - x0, w)
+        hm, vm = ("Metal4", "Metal3") if B.dc(net) else ("TopMetal1", "TopMetal2")
+        top.rect(hm, Rect(snap(x0), snap(yc - w / 2), snap(x1), snap(yc + w / 2)))
+        top.label(hm, net, snap((x0 + x1) / 2), yc)
+        L = route.bar_inductance(x1 - x0, w, route.thickness(hm))
+        R = route.resistance(hm, x1 - x0, w)
         branches, cols = [], []
         for t in terms[net]:
             side, tx0, tx1 = t[0], t[1], t[2]
@@ -760,41 +844,55 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
                     _pad_owner(slots, t[4]) == "RF2":
                 continue
             if side == "top":
-                yb0, yb1 = yc - w / 2, None
-                # from the spiral lead's end down to the trunk
-                dname = None
-                top.rect("TopMetal2", Rect(snap(tx0), snap(yc - w / 2), snap(tx1), snap(lead_bottom + 1.0)))
-                blen = lead_bottom - yc
+                lbt = lead_bottom[t[4]]     # from the spiral lead's end down to the trunk
+                top.rect(vm, Rect(snap(tx0), snap(yc - w / 2), snap(tx1), snap(lbt + 1.0)))
+                blen = lbt - yc
             else:
-                top.rect("TopMetal2", Rect(snap(tx0), snap(t[3] - 0.5), snap(tx1), snap(yc + w / 2)))
+                top.rect(vm, Rect(snap(tx0), snap(t[3] - 0.5), snap(tx1), snap(yc + w / 2)))
                 blen = yc - t[3]
-            route.stack(top, "TopMetal1", "TopMetal2",
-                        Rect(snap(tx0), snap(yc - w / 2), snap(tx1), snap(yc + w / 2)), B.cur(net))
             branches.append((side, round(blen, 2), round(tx1 - tx0, 2)))
             cols.append((tx0, tx1))
-        # same-net columns closer than the TopMetal2 space: fill the gap over the trunk
+        # junctions: same-net columns that overlap or sit closer than the branch metal's
+        # space (and the cut space) are merged; one via array per merged column
         cols.sort()
-        for (a0, a1), (b0, b1) in zip(cols, cols[1:]):
-            if a1 < b0 < a1 + sp2 + 1e-6:
-                hb = max(w, 2.1) / 2
-                top.rect("TopMetal2", Rect(snap(a1 - 0.1), snap(yc - hb), snap(b0 + 0.1), snap(yc + hb)))
-        info[net] = {"trunk_um": round(x1 - x0, 1), "w_um": w, "R_ohm": round(R, 4),
+        vsp = max(tech.metal_rules(vm)["space"], 2.0)
+        merged = []
+        for a0, a1 in cols:
+            if merged and a0 < merged[-1][1] + vsp + 1e-6:
+                merged[-1][1] = max(merged[-1][1], a1)
+            else:
+                merged.append([a0, a1])
+        lo, hi = sorted((hm, vm), key=tech.METALS.index)
+        for a0, a1 in merged:
+            jr = Rect(snap(a0), snap(yc - w / 2), snap(a1), snap(yc + w / 2))
+            top.rect(vm, jr)
+            route.stack(top, lo, hi, jr, B.cur(net))
+        info[net] = {"layer": hm, "trunk_um": round(x1 - x0, 1), "w_um": w, "R_ohm": round(R, 4),
                      "L_pH": round(L * 1e12, 1), "branches": branches,
                      "I_mA": round(B.net_i.get(net, 0.0) * 1e3, 3)}
-    # port pins at the trunk ends: a TopMetal2 patch joined by TopVia2
+    # port pins at the trunk ends: a TopMetal2 patch on a stack from the trunk
     for net in B.ports:
         if net == GND:
             continue
         x0, x1 = trunks[net]
         w, yc = widths[net], track_y[net]
-        pw = max(w, 2.0)
+        pw = max(w, 2.5)
         if net in LEFT_PORTS:
             r = Rect(x0, snap(yc - pw / 2), x0 + max(3.0, pw), snap(yc + pw / 2))
         elif net in RIGHT_PORTS:
             r = Rect(x1 - max(3.0, pw), snap(yc - pw / 2), x1, snap(yc + pw / 2))
         else:
             raise LayoutError(f"port {net}: no edge assigned")
-        route.stack(top, "TopMetal1", "TopMetal2", r, B.cur(net))
+        if B.dc(net):
+            # a bias port leaves its Metal4 trunk down the block edge to a stack just above
+            # the ground rail, clear of the TopMetal1 trunks
+            xe0, xe1 = r.x0, r.x1
+            yb = 2.0
+            top.rect("Metal4", Rect(xe0, yb, xe1, snap(yc + w / 2)))
+            r = Rect(xe0, yb, xe1, snap(yb + max(3.0, pw)))
+            route.stack(top, "Metal4", "TopMetal2", r, B.cur(net))
+        else:
+            route.stack(top, "TopMetal1", "TopMetal2", r, B.cur(net))
         top.pin(net, "TopMetal2", r)
 
     # --- ground rail, substrate ties, gnd pin ----------------------------------------------
@@ -802,16 +900,16 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     rail = Rect(bx0, ry0, bx1, ry1)
     for m in ("Metal1", "Metal2", "Metal3"):
         top.rect(m, rail)
-    # via patches along the rail (Metal1-Metal2-Metal3), every 12 µm
+    # via patches along the rail (Metal1-Metal2-Metal3) and substrate ties under it, every
+    # RAIL_PITCH; a continuous Metal1/2/3 rail between them
     xv = bx0 + 3.0
-    while xv + 4.0 < bx1 - 2.0:
-        via(top, "Metal1", "Metal3", Rect(xv, ry0 + 4.0, xv + 4.0, ry1 - 3.0), min_area=False)
-        xv += 12.0
-    # substrate tie stripe under the rail's lower edge
-    tie = Rect(bx0 + 1.0, ry0 + 1.0, bx1 - 1.0, ry0 + 1.0 + TAP_W)
-    top.rect("Activ", tie)
-    top.rect("pSD", tie.grow(rule("pSD_c1")))
-    cut_array(top, "Cont", tie, (rule("Cnt_c"), rule("Cnt_c")))
+    while xv + 3.0 < bx1 - 2.0:
+        via(top, "Metal1", "Metal3", Rect(xv, ry0 + 6.0, xv + 2.0, ry0 + 10.0), min_area=False)
+        tie = Rect(xv - 1.0, ry0 + 1.0, xv + 3.0, ry0 + 1.0 + TAP_W)
+        top.rect("Activ", tie)
+        top.rect("pSD", tie.grow(rule("pSD_c1")))
+        _cont_line(top, tie, CONT_PITCH)
+        xv += RAIL_PITCH
     # gnd pin: under the input device, bottom edge
     m1 = next(s for s in slots if s.dev.name == "M1") if "M1" in B.byname else slots[0]
     gx = m1.x + m1.cell.bbox().cx
@@ -819,42 +917,114 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     route.stack(top, "Metal3", "TopMetal2", gr, B.cur(GND))
     top.pin(GND, "TopMetal2", gr)
     top.info.update(spirals={sp_cells[d.name].name: B.spirals[d.name] for d in sp_devs},
-                    routes=info, op=B.op, tracks=tracks,
+                    routes=info, op=B.op, tracks=info_tracks,
                     area_um=(round(bx1 - bx0, 2), round(sp_y and max(
                         sp_y[d.name] + sp_cells[d.name].bbox().y1 for d in sp_devs) - ry0, 2)))
     return top
+
+
+def rf_devices(text: str) -> dict:
+    """{(model, {drain, source}, gate, body, l µm): rf} of the MOS of the simulated netlist."""
+    _, devs = parse(text)
+    out = {}
+    for d in devs:
+        if d.model.startswith("sg13_lv_"):
+            D, G, S, Bn = d.nets
+            key = (d.model, frozenset((D, S)), G, Bn, round(d.um("l"), 4))
+            if key in out and out[key] != d.rf:
+                raise LayoutError(f"{d.name}: an RF and a plain MOS share terminals and length")
+            out[key] = d.rf
+    return out
+
+
+def mark_rfmode(pex_text: str, sim_text: str) -> tuple[str, dict]:
+    """The extracted netlist with `rfmode=1` on every MOS finger that the simulated netlist
+    runs with rfmode=1 (the layout draws those as RF MOS, and the kit LVS extracts them so;
+    Magic writes the kit subcircuit without the flag).  Fingers are matched to devices by
+    model, drain/source nets, gate, body and length (net names without Magic's `.tN`
+    resistor-node suffix).  Returns (text, {'rf': n, 'plain': n}); raises if a finger
+    matches no device of the netlist."""
+    rf = rf_devices(sim_text)
+    out, n = [], {"rf": 0, "plain": 0}
+    base = lambda t: t.split(".")[0]
+    for ln in pex_text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][:1] in "Xx" and len(tok) > 5 and tok[5].startswith("sg13_lv_"):
+            D, G, S, Bn = (base(t) for t in tok[1:5])
+            p = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[6:] if "=" in t)}
+            lv = p["l"].lower()
+            l_um = round(float(lv[:-1]) if lv.endswith("u") else float(lv) * 1e6, 4)
+            key = (tok[5], frozenset((D, S)), G, Bn, l_um)
+            if key not in rf:
+                raise LayoutError(f"extracted {tok[0]} ({D} {G} {S} {Bn} l={l_um}) matches no "
+                                  "MOS of the simulated netlist")
+            if rf[key]:
+                ln += " rfmode=1"
+                n["rf"] += 1
+            else:
+                n["plain"] += 1
+        out.append(ln)
+    return "\n".join(out) + "\n", n
+
+
+def drop_floating(pex_text: str) -> tuple[str, list]:
+    """Remove capacitors of nodes that only capacitors touch (Magic writes the rppd body as
+    such a node, with its coupling to the wiring: the kit's rppd model already carries the
+    body's parasitics, and a node held by capacitors alone has no DC solution).
+    Returns (text, [removed nodes])."""
+    lines = pex_text.splitlines()
+    touched, cap_nodes = set(), set()
+    sub_ports = set()
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            sub_ports.update(tok[2:])
+            continue
+        if tok[0][:1] in "Cc":
+            cap_nodes.update(tok[1:3])
+        elif tok[0][:1] in "RrXxLlDdMmVvIi":
+            touched.update(t for t in tok[1:] if "=" not in t)
+    floating = sorted(cap_nodes - touched - sub_ports - {"0"})
+    fl = set(floating)
+    out = [ln for ln in lines if not (ln[:1] in "Cc" and set(ln.split()[1:3]) & fl)]
+    return "\n".join(out) + "\n", floating
 
 
 def _row(wants, bbs, gap, x_min):
     """Origins of cells in a row (in order, no overlap, gap between bounding boxes, left
     edge >= x_min) closest in the least-squares sense to the wished origins: isotonic
     regression (pool adjacent violators) on x_k - offset_k.  wants: [(origin or None,
-    weight)]; an item without a wish follows its left neighbour."""
+    weight)]; an item without a wish is glued to its left neighbour (it belongs to it: a
+    bias resistor beside its transistor), the first ones to x_min."""
     off, acc = [], 0.0
     for bb in bbs:
         off.append(acc - bb.x0)
         acc += bb.w + gap
-    # targets on the reduced axis
-    t, wt = [], []
-    for (x, w), o in zip(wants, off):
-        t.append((x - o) if x is not None else None)
-        wt.append(w if x is not None else 1e-6)
-    last = x_min
-    for k in range(len(t)):
-        if t[k] is None:
-            t[k] = last
-        last = t[k]
-    blocks = []         # [sum w*t, sum w, count]
-    for k in range(len(t)):
-        blocks.append([wt[k] * t[k], wt[k], 1])
+    # clusters: an item with a wish starts one, items without join the current one
+    clusters = []           # [target (reduced axis) or None, weight, [members]]
+    for k, (x, w) in enumerate(wants):
+        if x is not None or not clusters:
+            clusters.append([(x - off[k]) if x is not None else None, w if x is not None else 0.0, [k]])
+        else:
+            clusters[-1][2].append(k)
+    for c in clusters:
+        if c[0] is None:
+            c[0], c[1] = x_min, 1e-6
+    blocks = []             # [sum w*t, sum w, [cluster indices]]
+    for ci, c in enumerate(clusters):
+        blocks.append([c[1] * c[0], c[1], [ci]])
         while len(blocks) > 1 and blocks[-2][0] / blocks[-2][1] > blocks[-1][0] / blocks[-1][1]:
             a = blocks.pop()
             blocks[-1][0] += a[0]
             blocks[-1][1] += a[1]
             blocks[-1][2] += a[2]
-    p = []
-    for sw, w, n in blocks:
-        p += [max(sw / w, x_min)] * n
+    p = [0.0] * len(wants)
+    for sw, w, cis in blocks:
+        for ci in cis:
+            for k in clusters[ci][2]:
+                p[k] = max(sw / w, x_min)
     for k in range(1, len(p)):
         p[k] = max(p[k], p[k - 1])
     return [pk + o for pk, o in zip(p, off)]
