@@ -310,6 +310,10 @@ Device mismatch only (mos_*_mismatch); the rppd/rsil/MIM mismatch sections are n
 
 {chr(10).join(hrt)}
 
+The sink cascodes' (MSQC, MINC) margins at 1.08 V are with the bench's 8/1 µm PMOS-diode
+consumer, which takes the pin below the 0.45 V compliance (spec.yaml pins) at slow-PMOS hot
+corners; the squarer and integrator must present ≥ 0.45 V (a wider diode).
+
 ## Planted fault
 
 {fault_md or 'No `check bias --fault mirror_w` run found; tests/test_bias.py runs it.'}
