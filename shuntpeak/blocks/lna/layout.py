@@ -35,7 +35,7 @@ Faults (registry names `lna_fault-<name>`; planted in the layout only, for the c
   turn      Lg drawn with one turn fewer than its model     -> geomcheck and LVS fail
   rf1short  Metal1 strap across RF1 (its two pads joined)   -> LVS fails
   fbopen    RF2's pad not joined to the d2 trunk (open)      -> LVS fails
-  m1space   a ground Metal1 shape one grid step inside M1.b of M1's drain pad -> DRC M1.b
+  m1space   a floating Metal1 shape one grid step inside M1.b of M1's gate via -> DRC M1.b
 """
 from __future__ import annotations
 
@@ -60,7 +60,7 @@ FAULTS = {
     "turn": "Lg drawn with one turn fewer than its model (geomcheck, LVS nr_r)",
     "rf1short": "Metal1 strap across RF1 (LVS)",
     "fbopen": "RF2 not joined to the d2 trunk: the feedback branch is open (LVS)",
-    "m1space": "a ground Metal1 shape one grid step inside M1.b of M1's gate via (DRC M1.b)",
+    "m1space": "a floating Metal1 shape one grid step inside M1.b of M1's gate via (DRC M1.b)",
 }
 
 # --- stated layout constants (µm) ---------------------------------------------------------
@@ -489,7 +489,8 @@ class Builder:
         pads.append(self.pad(c, G, "Metal2", xG, pad_y0, 0.0))
         if self.fault == "m1space" and d.name == "M1":
             sp = rule("M1_b") - tech.grid()
-            c.rect("Metal1", Rect(gvr.x1 + sp, gvr.y0, gvr.x1 + sp + 0.3, gvr.y1))
+            # short (0.5 µm) so that the parallel-run rule M1.e does not apply: M1.b only
+            c.rect("Metal1", Rect(gvr.x1 + sp, snap(gvr.cy - 0.25), gvr.x1 + sp + 0.3, snap(gvr.cy + 0.25)))
         # source riser: Via1 array along the source bus, Metal2 plate to the riser
         if src_riser:
             if dc.pins["S"].metal == "Metal1":
@@ -1043,7 +1044,28 @@ class _LnaCell(Cell):
     cdl_text: str = ""
 
     def cdl(self) -> str:
-        return self.cdl_text
+        # the top subcircuit carries the cell's (registry) name, e.g. lna_fault_turn
+        return self.cdl_text.replace(f".SUBCKT {CELL} ", f".SUBCKT {self.name} ")
+
+
+# Nets whose gates are joined to more top metal than the kit's antenna rule Ant.b allows
+# (ratio 200 to the gate area) without a protection diode: g1 carries the whole Lg winding
+# (TopMetal2, ~25x the 16.6 µm² of M1's gates).  The simulated netlist must hold a dantenna
+# on each (a kit device; LVS extracts it): see with_antenna_diodes.
+ANTENNA_NETS = ("g1",)
+DIODE_WL = (0.78, 0.78)     # kit dantenna default (µm)
+
+
+def with_antenna_diodes(nl, nets=ANTENNA_NETS):
+    """A copy of Netlist `nl` with one kit dantenna (anode substrate = gnd, cathode on the net)
+    per net: the netlist change that makes the layout pass the antenna rules.  The benches
+    need the kit's diode library (cornerDIO.lib) loaded to simulate it."""
+    import copy
+    out = copy.copy(nl)
+    w, l = DIODE_WL
+    lines = "".join(f"XDa_{n} {GND} {n} dantenna w={w}u l={l}u\n" for n in nets)
+    out.text = nl.text.replace(f".ends {CELL}", lines + f".ends {CELL}")
+    return out
 
 
 def _family(fault: str | None = None):

@@ -1,0 +1,313 @@
+"""The whole LNA's layout (shuntpeak/blocks/lna/layout.py).
+
+Fast (no tools beyond Python): the CDL is the simulated netlist's devices one for one (RF
+flag kept), the layout holds one slot per device and one spiral subcell per spiral, pins
+on TopMetal2 at the block edges, the spiral keep-outs hold, every wire meets the kit EM
+width for its DC current, the placement follows the sizing (a wider M1 moves the cells),
+the routing helpers compute what they say.
+
+With the tools (KLayout decks, ngspice, Magic), in parallel (2 workers):
+  * DRC: the layout of the netlist with the antenna diode on g1 (the change reported to the
+    lead) is clean on the kit's full deck with antenna rules; the layout of today's netlist
+    fails only Ant.b on M1's gates (strict xfail, long form: it turns into an error when the
+    netlist gains the diode, so that this test is then made a plain one);
+  * LVS: MATCH against the simulated netlist; the same layout against the netlist without
+    the rfmode flag does NOT match (the RF MOS recognition is what the kit compares);
+  * geomcheck: every spiral is its model;
+  * planted layout faults: Lg one turn short (geomcheck and LVS fail), RF1 shorted (LVS),
+    feedback branch open (LVS), a Metal1 space cut near M1 (DRC reports exactly M1.b);
+  * PEX: the extracted netlist marks every RF finger rfmode=1 and the plain ones not, and
+    simulates with the supply current within 10 % of the schematic's.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from shuntpeak.blocks.lna import layout as L
+from shuntpeak.blocks.lna import netlist as N
+from shuntpeak.layout import route, tech
+from shuntpeak.layout.common import Rect
+from shuntpeak.spice import BUILD
+from shuntpeak.verify import drc, geomcheck, lvs
+
+OUT = BUILD / "test_lna_layout"
+TOOLS = Path(drc.KLAYOUT_PY).exists() and shutil.which("magic") and shutil.which("ngspice")
+need_tools = pytest.mark.skipif(not TOOLS, reason="KLayout decks, magic or ngspice missing")
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+
+
+@pytest.fixture(scope="module")
+def nl():
+    return N.build()
+
+
+@pytest.fixture(scope="module")
+def cell(nl):
+    return L.build(netlist=nl)
+
+
+# --- fast ------------------------------------------------------------------------------
+def test_cdl_is_the_simulated_netlist(nl, cell):
+    ports, devs = L.parse(nl.text)
+    text = cell.cdl()
+    body = text.split(".SUBCKT lna ")[1]
+    assert body.split("\n")[0].split() == ports == ["in", "out", "vdd", "gnd", "iref"]
+    lines = [ln for ln in body.splitlines()[1:] if ln and not ln.startswith(".")]
+    assert len(lines) == len(devs)
+    for d in devs:
+        ln = next(x for x in lines if x.split()[0][1:] == d.name)
+        assert ln.split()[1:1 + len(d.nets)] == d.nets
+        if d.model.startswith("sg13_lv_"):
+            assert f"W={d.p['w']}" in ln and f"m={d.p['m']}" in ln
+            assert ("rfmode=1" in ln) == d.rf
+    # each spiral: an X-call of its own subcircuit holding the kit's inductor line
+    for name, sp in nl.spirals.items():
+        assert f"X{name} " in text and f".SUBCKT {sp.subckt_name} LA LB sub" in text
+        assert f"inductor w={sp.w}u s={sp.s}u d={sp.d}u nr_r={sp.n}" in text
+
+
+def test_one_slot_per_device_and_spiral_subcells(nl, cell):
+    _, devs = L.parse(nl.text)
+    names = {c.name for c in cell.all_cells()}
+    for d in devs:
+        if d.model.startswith("spiral_"):
+            assert d.model in names
+        else:
+            assert f"lna_{d.name}_slot" in names
+    assert set(geomcheck.spirals_of(cell)) == {sp.subckt_name for sp in nl.spirals.values()}
+
+
+def test_pins_on_top_metal_at_the_edges(cell):
+    bb = cell.bbox()
+    for p in cell.ports:
+        pin = cell.pins[p]
+        assert pin.metal == "TopMetal2"
+    assert abs(cell.pins["in"].rect.x0 - bb.x0) < 1e-6
+    assert abs(cell.pins["iref"].rect.x0 - bb.x0) < 1e-6
+    assert abs(cell.pins["out"].rect.x1 - bb.x1) < 1e-6
+    assert abs(cell.pins["vdd"].rect.x1 - bb.x1) < 1e-6
+    assert abs(cell.pins["gnd"].rect.y0 - bb.y0) < 1e-6
+
+
+def _markers(cell):
+    """{spiral cell: IND marker bbox in top coordinates}."""
+    out = {}
+    for ref in cell.gds.references:
+        if ref.cell.name.startswith("spiral_"):
+            pts = [p for p in ref.cell.polygons if (p.layer, p.datatype) == tech.layer("IND")]
+            (x0, y0), (x1, y1) = pts[0].bounding_box()
+            ox, oy = ref.origin
+            out[ref.cell.name] = Rect(x0 + ox, y0 + oy, x1 + ox, y1 + oy)
+    return out
+
+
+def test_spiral_keepouts(cell):
+    mk = _markers(cell)
+    boxes = sorted(mk.values(), key=lambda r: r.x0)
+    for a, b in zip(boxes, boxes[1:]):
+        assert b.x0 - a.x1 >= L.SPIRAL_GAP - 1e-6
+    # no trunk (TopMetal1 / Metal4 in the top cell) within the keep-out of any marker
+    for p in cell.gds.polygons:
+        if (p.layer, p.datatype) in (tech.layer("TopMetal1"), tech.layer("Metal4")):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            for r in mk.values():
+                k = r.grow(L.IND_KEEPOUT)
+                assert not (x0 < k.x1 and x1 > k.x0 and y0 < k.y1 and y1 > k.y0), (p.bounding_box(), r)
+    # and no slot under a marker's keep-out
+    for ref in cell.gds.references:
+        if ref.cell.name.endswith("_slot"):
+            (x0, y0), (x1, y1) = ref.cell.bounding_box()
+            ox, oy = ref.origin
+            for r in mk.values():
+                assert y1 + oy < r.y0 - L.IND_KEEPOUT
+
+
+def test_routes_meet_em_and_record_r_and_l(cell):
+    routes = cell.info["routes"]
+    for net, r in routes.items():
+        m = r["layer"]
+        assert r["w_um"] >= route.em_width(m, r["I_mA"] * 1e-3) - 1e-9, net
+        assert r["R_ohm"] == pytest.approx(route.resistance(m, r["trunk_um"], r["w_um"]), rel=0.01)
+        assert r["L_pH"] > 0
+    # RF trunks within their resistance budget, or at the width cap
+    for net, budget in L.R_BUDGET.items():
+        if net in routes:
+            assert routes[net]["R_ohm"] <= budget + 1e-6 or routes[net]["w_um"] >= L.TRUNK_MAX - 1e-6
+
+
+def test_placement_follows_the_sizing(cell):
+    s = N.load_sizing()
+    s["mos"]["M1"]["w"] *= 2
+    s["mos"]["M1"]["ng"] *= 2
+    wide = L.build(sizing=s)
+    w0 = next(r for r in cell.gds.references if r.cell.name == "lna_M1_slot").cell.bounding_box()
+    w1 = next(r for r in wide.gds.references if r.cell.name == "lna_M1_slot").cell.bounding_box()
+    assert w1[1][0] - w1[0][0] > w0[1][0] - w0[0][0] + 10.0       # the slot grew with M1
+    x0 = {r.cell.name: r.origin[0] for r in cell.gds.references}
+    x1 = {r.cell.name: r.origin[0] for r in wide.gds.references}
+    # the slot beside it (Rb1, kept next to M1) moved by the growth
+    assert x1["lna_Rb1_slot"] - x1["lna_M1_slot"] > x0["lna_Rb1_slot"] - x0["lna_M1_slot"] + 10.0
+    assert "m=64" in wide.cdl().split("MM1 ")[1].split("\n")[0]           # from the same netlist
+
+
+def test_route_helpers():
+    # EM: Metal2 is 2 mA/µm in the kit LEF, TopVia1 1.4 mA per cut
+    assert route.em_width("Metal2", 4e-3) == pytest.approx(2.0)
+    assert route.cuts_needed("TopVia1", 3e-3) == 3
+    assert route.width_for("TopMetal1", 0.0, 100.0, r_max=0.5) == pytest.approx(
+        tech.snap_up(route.rsq("TopMetal1") * 100.0 / 0.5))
+    # partial inductance of a 100 µm × 4 µm × 2 µm bar: ~ 0.1 nH (Grover)
+    assert 80e-12 < route.bar_inductance(100, 4, 2) < 120e-12
+    # mutual of two parallel 100 µm filaments 10 µm apart against Grover's exact formula
+    # M = µ0 l / 2π [ln(l/d + √(1 + l²/d²)) − √(1 + d²/l²) + d/l] = 41.9 pH
+    import math
+    l, d = 100e-6, 10e-6
+    exact = 2e-7 * l * (math.log(l / d + math.sqrt(1 + (l / d) ** 2)) - math.sqrt(1 + (d / l) ** 2) + d / l)
+    M = route.mutual_filaments([(0, 0), (100, 0)], [(0, 10), (100, 10)], n_sub=40)
+    assert M == pytest.approx(exact, rel=0.01)
+
+
+def test_mark_rfmode_and_floating():
+    sim = ".subckt lna in out vdd gnd iref\nXM1 d g gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 m=2 rfmode=1\n" \
+          "XMc e g gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n.ends lna\n"
+    pex = ".subckt lna in out vdd gnd iref\nX0 gnd.t1 g.t2 d.t3 gnd.t4 sg13_lv_nmos w=4u l=0.13u\n" \
+          "X1 e g gnd gnd sg13_lv_nmos w=2u l=0.13u\nC1 a_1# gnd 1f\nC2 a_1# d 1f\nC3 d gnd 1f\nR1 d d.t3 1\n.ends\n"
+    t, n = L.mark_rfmode(pex, sim)
+    assert n == {"rf": 1, "plain": 1}
+    assert "w=4u l=0.13u rfmode=1" in t and "w=2u l=0.13u rfmode" not in t
+    t2, fl = L.drop_floating(t)
+    assert fl == ["a_1#"] and "C3 d gnd" in t2 and "C1" not in t2 and "C2" not in t2
+    with pytest.raises(Exception, match="matches no MOS"):
+        L.mark_rfmode(pex.replace("e g gnd", "zz g gnd"), sim)
+
+
+# --- tools -----------------------------------------------------------------------------
+def _write(name, cell):
+    d = OUT / name
+    d.mkdir(parents=True, exist_ok=True)
+    cell.rename(name)
+    return cell.write(d)
+
+
+@pytest.fixture(scope="module")
+def runs(nl):
+    """All DRC/LVS runs of this module, two at a time."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    diode = L.with_antenna_diodes(nl)
+    cells = {"lna": L.build(netlist=nl), "lna_dio": L.build(netlist=diode),
+             "lna_turn": L.build("turn", netlist=nl), "lna_rf1short": L.build("rf1short", netlist=nl),
+             "lna_fbopen": L.build("fbopen", netlist=nl),
+             "lna_m1space": L.build("m1space", netlist=diode)}
+    files = {k: _write(k, c) for k, c in cells.items()}
+    norf = OUT / "lna" / "lna_norf.cdl"
+    norf.write_text(files["lna"][1].read_text().replace(" rfmode=1", ""))
+    jobs = {
+        "drc_dio": (drc.run_drc, files["lna_dio"][0], OUT / "drc_dio"),
+        "drc_m1space": (drc.run_drc, files["lna_m1space"][0], OUT / "drc_m1space"),
+        "lvs": (lvs.run_lvs, *files["lna"], OUT / "lvs"),
+        "lvs_dio": (lvs.run_lvs, *files["lna_dio"], OUT / "lvs_dio"),
+        "lvs_norf": (lvs.run_lvs, files["lna"][0], norf, OUT / "lvs_norf"),
+        "lvs_turn": (lvs.run_lvs, *files["lna_turn"], OUT / "lvs_turn"),
+        "lvs_rf1short": (lvs.run_lvs, *files["lna_rf1short"], OUT / "lvs_rf1short"),
+        "lvs_fbopen": (lvs.run_lvs, *files["lna_fbopen"], OUT / "lvs_fbopen"),
+    }
+    if LONG:
+        jobs["drc"] = (drc.run_drc, files["lna"][0], OUT / "drc")
+    with ThreadPoolExecutor(int(os.environ.get("SHUNTPEAK_JOBS", "2"))) as ex:
+        futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
+        res = {k: f.result() for k, f in futs.items()}
+    res["cells"], res["files"] = cells, files
+    (OUT / "times.json").write_text(json.dumps({k: round(v.seconds, 1) for k, v in res.items()
+                                                if hasattr(v, "seconds")}, indent=1))
+    return res
+
+
+@need_tools
+def test_drc_clean_with_the_antenna_diode(runs):
+    r = runs["drc_dio"]
+    assert r.clean, r.summary()
+
+
+@need_tools
+@pytest.mark.skipif(not LONG, reason="long form (SHUNTPEAK_LONG=1)")
+@pytest.mark.xfail(strict=True, reason="g1 needs an antenna diode in the simulated netlist "
+                   "(Ant.b_TopMetal2 on M1's gates); reported to the lead")
+def test_drc_clean_on_the_simulated_netlist(runs):
+    r = runs["drc"]
+    assert set(r.violations) <= {"Ant.b_TopMetal2"}      # nothing else fails
+    assert r.clean, r.summary()
+
+
+@need_tools
+def test_lvs_matches_the_simulated_netlist(runs):
+    assert runs["lvs"].match, runs["lvs"].summary()
+    assert runs["lvs_dio"].match, runs["lvs_dio"].summary()
+
+
+@need_tools
+def test_lvs_compares_rfmode(runs):
+    # the same layout against the netlist without rfmode: the RF MOS do not match plain ones
+    assert not runs["lvs_norf"].match
+
+
+@need_tools
+def test_geomcheck(runs):
+    c = runs["cells"]["lna"]
+    gds, cdl = runs["files"]["lna"]
+    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(c))
+    assert ok and len(rows) == 6, geomcheck.report(rows)
+
+
+@need_tools
+def test_fault_turn_caught_by_geomcheck_and_lvs(runs):
+    c = runs["cells"]["lna_turn"]
+    gds, cdl = runs["files"]["lna_turn"]
+    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(c))
+    assert not ok
+    bad = [r for r in rows if not r.ok]
+    assert [r.cell for r in bad] == ["spiral_Lg"] and "turns drawn" in bad[0].problems[0]
+    assert not runs["lvs_turn"].match
+
+
+@need_tools
+def test_fault_rf1short_caught_by_lvs(runs):
+    assert runs["lvs"].match and not runs["lvs_rf1short"].match
+
+
+@need_tools
+def test_fault_fbopen_caught_by_lvs(runs):
+    assert runs["lvs"].match and not runs["lvs_fbopen"].match
+
+
+@need_tools
+def test_fault_m1space_caught_by_drc(runs):
+    assert runs["drc_dio"].clean
+    assert set(runs["drc_m1space"].violations) == {"M1.b"}, runs["drc_m1space"].summary()
+
+
+@need_tools
+def test_pex_like_for_like(nl):
+    from shuntpeak import pdk, spice
+    from shuntpeak.verify import pex
+    r = pex.extract(L.CELL, run_dir=OUT / "pex")
+    text, n = L.mark_rfmode(r.netlist.read_text(), nl.text)
+    _, devs = L.parse(nl.text)
+    fingers = lambda rf: sum(int(d.p.get("m", "1")) for d in devs
+                             if d.model.startswith("sg13_lv_") and d.rf == rf)
+    assert n == {"rf": fingers(True), "plain": fingers(False)}
+    text, _ = L.drop_floating(text)
+    cur = {}
+    for name, t in (("sch", nl.text), ("ext", text)):
+        deck = "\n".join([pdk.TT.lib_lines(), t, "Vdd vdd 0 1.2", f"Iref vdd iref {nl.sizing['iref']}",
+                          "Xdut in out vdd 0 iref lna", "Rs in 0 50", "Rl out 0 50",
+                          ".control", "op", "print i(Vdd) > i.txt", ".endc", ".end"])
+        d = OUT / f"op_{name}"
+        spice.run(deck, d, "op")
+        cur[name] = abs(float((d / "i.txt").read_text().split("=")[1]))
+    assert cur["ext"] == pytest.approx(cur["sch"], rel=0.10), cur
