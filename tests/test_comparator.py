@@ -130,3 +130,27 @@ def test_long_check_all_corners():
     data = json.loads((out / "measured.json").read_text())
     assert len(data["plan"]["seeds"]) == 60
     assert rc == 0
+
+
+def test_recorded_worst_corners():
+    """CI runs the comparator at its recorded worst corners (quick form, 4 seeds): the rows that
+    do not depend on the seeds reproduce their recorded values, the recorded misses miss, and
+    every other row passes."""
+    out = spice.BUILD / "comparator" / "test_extremes"
+    rc = cli(["check", "comparator", "--corners", "extremes", "--quick", "--seeds", "4",
+              "--out", str(out)])
+    recs = json.loads((out / "comparator_results.json").read_text())
+    seedless = {"offset_sys", "kick_diff", "kick_cm", "t_dec", "v_meta", "noise_sigma",
+                "hysteresis", "energy"}
+    misses = set()
+    for e in SPEC.meta["extremes"]:
+        for part in e["evidence"].split("; "):
+            rid, val = part.split()[0], float(part.split()[1])
+            got = next(x for x in recs if x["corner"] == e["corner"] and x["id"] == rid)
+            if rid in seedless:
+                assert got["value"] == pytest.approx(val, rel=0.02, abs=2e-3), (e["corner"], rid)
+            if "margin -" in part:
+                misses.add((e["corner"], rid))
+    failed = {(x["corner"], x["id"]) for x in recs if not x["pass"]}
+    assert failed == misses, failed ^ misses
+    assert rc == (1 if misses else 0)
