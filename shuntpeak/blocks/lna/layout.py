@@ -924,6 +924,32 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     return top
 
 
+def spiral_coupling(cell) -> list:
+    """[(spiral a, spiral b, gap µm, M pH, k)] for neighbouring spirals of a built LNA cell:
+    Neumann integral over the rings' centre-line octagons (route.mutual_filaments; the
+    crossovers and leads are neglected), k = M / √(La·Lb) with the models' inductances."""
+    from ...layout.spiral import octagon, ring_half_sizes
+    placed = []
+    for ref in cell.gds.references:
+        sp = cell.info["spirals"].get(ref.cell.name)
+        if sp is not None:
+            placed.append((ref.origin[0], sp, ref.origin))
+    placed.sort(key=lambda t: t[0])
+    out = []
+    for (_, a, oa), (_, b, ob) in zip(placed, placed[1:]):
+        def rings(sp, o):
+            res = []
+            for a_i, b_i, a_o, b_o in ring_half_sizes(sp):
+                pts = [(x + o[0], y + o[1]) for x, y in octagon((a_i + a_o) / 2, (b_i + b_o) / 2)]
+                res.append(pts + pts[:1])
+            return res
+        M = sum(route.mutual_filaments(ra, rb, n_sub=6) for ra in rings(a, oa) for rb in rings(b, ob))
+        gap = (ob[0] - b.d_out / 2) - (oa[0] + a.d_out / 2)
+        k = abs(M) / math.sqrt(a.L_current_sheet() * b.L_current_sheet())
+        out.append((a.name, b.name, round(gap, 1), round(abs(M) * 1e12, 2), round(k, 4)))
+    return out
+
+
 def rf_devices(text: str) -> dict:
     """{(model, {drain, source}, gate, body, l µm): rf} of the MOS of the simulated netlist."""
     _, devs = parse(text)
@@ -1068,9 +1094,65 @@ def with_antenna_diodes(nl, nets=ANTENNA_NETS):
     return out
 
 
+# colours of the design-note picture (GDS layer -> RGB)
+_PNG_COLOURS = {"Activ": 0x00cc00, "GatPoly": 0xcc0000, "Metal1": 0x3355ff, "Metal2": 0x9999ff,
+                "Metal3": 0xff9900, "Metal4": 0x00cccc, "Metal5": 0xcc00cc, "TopMetal1": 0xffcc00,
+                "TopMetal2": 0xff6666, "MIM": 0x888888, "IND": 0xaaaaaa}
+
+
+def render_png(gds: Path, png: Path, width: int = 1400) -> Path:
+    """A picture of the layout (KLayout's layout view, as `klayout -zz` renders it)."""
+    import klayout.lay as lay
+    lv = lay.LayoutView()
+    lv.load_layout(str(gds), True)
+    lv.max_hier()
+    want = {tech.layer(k): v for k, v in _PNG_COLOURS.items()}
+    it = lv.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        key = (lp.source_layer, lp.source_datatype)
+        lp.visible = key in want
+        if key in want:
+            lp.fill_color = lp.frame_color = want[key]
+            lp.dither_pattern = 5 if key in (tech.layer("TopMetal1"), tech.layer("TopMetal2")) else 1
+        lv.set_layer_properties(it, lp)
+        it.next()
+    bb = lv.cellview(0).layout().top_cell().dbbox().enlarged(10, 10)
+    lv.zoom_box(bb)
+    lv.set_config("grid-visible", "false")
+    lv.save_image(str(png), width, max(200, int(width * bb.height() / max(bb.width(), 1e-9))))
+    return Path(png)
+
+
+def main(argv=None) -> int:
+    """python -m shuntpeak.blocks.lna.layout [--png docs/img/lna_layout.png]: write the
+    layout (build/layout/lna.gds/.cdl), print area, routes and spiral coupling."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.lna.layout")
+    ap.add_argument("--png", help="also render the layout to this PNG")
+    a = ap.parse_args(argv)
+    c = build()
+    gds, cdl_path = c.write(cells.LAYOUT_DIR)
+    bb = c.bbox()
+    print(f"{gds}: {bb.w:.1f} x {bb.h:.1f} µm = {bb.w * bb.h / 1e6:.4f} mm²")
+    print(f"{'net':6s} {'layer':9s} {'trunk µm':>9s} {'w µm':>5s} {'R ohm':>7s} {'L pH':>7s} {'I mA':>6s}")
+    for net, r in sorted(c.info["routes"].items()):
+        print(f"{net:6s} {r['layer']:9s} {r['trunk_um']:9.1f} {r['w_um']:5.2f} {r['R_ohm']:7.3f} "
+              f"{r['L_pH']:7.1f} {r['I_mA']:6.2f}")
+    for a_, b_, gap, M, k in spiral_coupling(c):
+        print(f"spirals {a_}-{b_}: gap {gap} µm, M = {M} pH, k = {k}")
+    if a.png:
+        print(render_png(gds, Path(a.png)))
+    return 0
+
+
 def _family(fault: str | None = None):
     return build(fault=fault)
 
 
 cells.register(CELL, build)
 cells.register_family(CELL, _family)
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
