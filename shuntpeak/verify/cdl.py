@@ -4,11 +4,13 @@ kit's LVS deck compares against.
 `to_cdl(netlist)` turns a block's simulated subcircuit (the text the benches run) into the
 reference netlist of LVS, element by element:
 
-* X-calls of sg13_lv_nmos/pmos become M lines (w, l, ng, m kept; rfmode and mismatch flags
-  are simulation options, not layout);
+* X-calls of sg13_lv_nmos/pmos become M lines (w, l, ng, m kept, and rfmode=1 where the
+  simulation runs the RF model: the kit LVS extracts a MOS inside its RF p-tap ring as rfmode=1
+  and compares the flag; mismatch flags are simulation options, not layout);
 * rppd/rsil become R lines (w, l) and cap_cmim C lines (w, l);
-* X-calls of a spiral's lumped model become the kit's `inductor` (w, s, d, nr_r) from the
-  Spiral object that wrote the model;
+* dantenna/dpantenna (antenna diodes) become D lines (w, l);
+* X-calls of a spiral's lumped model become calls of a subcircuit holding the kit's `inductor`
+  line (w, s, d, nr_r) from the Spiral object that wrote the model (the layout's spiral cell);
 * the spiral model subcircuits themselves are left out (the layout holds a drawn spiral).
 
 Anything else inside the block (an ideal element, an unknown subcircuit) is refused: a block
@@ -24,7 +26,8 @@ _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RES_MODELS = ("rppd", "rsil", "rhigh")
 CAP_MODELS = ("cap_cmim",)
-SIM_ONLY = {"rfmode", "mm_ok", "trise", "dtemp"}
+SIM_ONLY = {"mm_ok", "trise", "dtemp"}
+DIODE_MODELS = ("dantenna", "dpantenna")
 
 
 def spice_lines(text: str) -> list:
@@ -85,8 +88,10 @@ def to_cdl(netlist) -> str:
     if netlist.subckt not in subs:
         raise UsageError(f"netlist has no .subckt {netlist.subckt}")
     top = subs[netlist.subckt]
-    lines = ["* CDL of the simulated netlist (shuntpeak.verify.cdl.to_cdl)",
-             f".SUBCKT {netlist.subckt} {' '.join(top['ports'])}"]
+    lines = ["* CDL of the simulated netlist (shuntpeak.verify.cdl.to_cdl)"]
+    for sp in spirals.values():
+        lines += [f".SUBCKT {sp.subckt_name} LA LB sub", sp.cdl("L1", "LA", "LB", "sub"), ".ENDS"]
+    lines.append(f".SUBCKT {netlist.subckt} {' '.join(top['ports'])}")
     raw = {}
     for ln in spice_lines(netlist.text):
         raw.setdefault(ln.split()[0], ln)
@@ -96,18 +101,20 @@ def to_cdl(netlist) -> str:
         if model in MOS_MODELS:
             keep = {k: v for k, v in p_raw.items() if k not in SIM_ONLY}
             ng, m = keep.get("ng", "1"), keep.get("m", "1")
+            rf = " rfmode=1" if keep.get("rfmode", "0").strip() == "1" else ""
             lines.append(f"M{base} {' '.join(nets)} {model} W={_fmt_um(p['w'] * 1e6)} "
-                         f"L={_fmt_um(p['l'] * 1e6)} ng={ng} m={m}")
+                         f"L={_fmt_um(p['l'] * 1e6)} ng={ng} m={m}{rf}")
         elif model in RES_MODELS:
             lines.append(f"R{base} {' '.join(nets)} {model} w={_fmt_um(p['w'] * 1e6)} "
                          f"l={_fmt_um(p['l'] * 1e6)}")
         elif model in CAP_MODELS:
             lines.append(f"C{base} {' '.join(nets)} {model} w={_fmt_um(p['w'] * 1e6)} "
                          f"l={_fmt_um(p['l'] * 1e6)}")
+        elif model in DIODE_MODELS:
+            lines.append(f"D{base} {' '.join(nets)} {model} w={_fmt_um(p['w'] * 1e6)} "
+                         f"l={_fmt_um(p['l'] * 1e6)}")
         elif model in spirals:
-            sp = spirals[model]
-            lines.append(f"L{base} {' '.join(nets)} inductor w={sp.w:g}u s={sp.s:g}u "
-                         f"d={sp.d:g}u nr_r={sp.n}")
+            lines.append(f"X{base} {' '.join(nets)} {model}")
         else:
             raise UsageError(f"{netlist.subckt}: element {name} ({model}) is neither a kit device "
                              "nor a drawn spiral; it cannot be laid out or compared by LVS")

@@ -64,7 +64,12 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
     blk.progress(f"  geomcheck: {len(rows)} spiral(s) drawn as modelled", progress)
 
     px = pex.extract(lay.CELL, run_dir=out / "pex")
+    text = px.netlist.read_text()
+    # a layout may know what the extractor cannot write (e.g. which MOS are drawn as RF MOS,
+    # which Magic nodes are rppd bodies held by capacitors only): it says so here
+    if hasattr(lay, "prepare_extracted"):
+        text = lay.prepare_extracted(text, netlist)
     blk.progress(f"  pex: devices {px.counts['devices']}, R {px.counts['R']}, C {px.counts['C']}, "
                  f"spirals {px.counts['spirals']} ({time.time() - t0:.0f} s for layout to PEX)",
                  progress)
-    return netlist.with_text(px.netlist.read_text(), "extracted")
+    return netlist.with_text(text, "extracted")

@@ -1156,3 +1156,11 @@ cells.register_family(CELL, _family)
 if __name__ == "__main__":
     import sys
     sys.exit(main())
+
+
+def prepare_extracted(pex_text: str, netlist) -> str:
+    """The hook of verify/flow.py: rfmode=1 back on the fingers drawn as RF MOS, and the
+    capacitor-only rppd body nodes removed (see mark_rfmode and drop_floating)."""
+    text, _ = mark_rfmode(pex_text, netlist.text)
+    text, _ = drop_floating(text)
+    return text
