@@ -113,7 +113,8 @@ def test_input_pair_common_centroid_and_latch_pairs_mirrored():
 def test_pair_nets_drawn_alike_within_one_grid():
     """inp/inn, dip/din, outp/outn, sn/sp, q/qb: per layer the same total length, area and
     number of shapes (cuts), measured on the drawn rectangles; every shape that has no exact
-    mirror image belongs to such a pair (the lanes whose order alternates between rows)."""
+    mirror image belongs to such a pair, and only the Metal4 bridges and the keepers' q/qb
+    lanes are not mirror images."""
     cell = L.build()
     rep = A.symmetry_report(cell.info["tags"], L.SWAP)
     for (a, c), layers in rep["pairs"].items():
@@ -124,6 +125,9 @@ def test_pair_nets_drawn_alike_within_one_grid():
             assert ma["n"] == mc["n"], (a, c, lay, ma, mc)
     bad = {n for n, _, _ in rep["unmatched"] if n not in L.SWAP}
     assert not bad, f"self-symmetric nets with unmirrored shapes: {bad}"
+    odd = {(n, lay) for n, lay, _ in rep["unmatched"]
+           if not (lay in (L.BRIDGE_METAL, "Via3") or n in ("q", "qb"))}
+    assert not odd, f"pair shapes without a mirror image: {sorted(odd)}"
     # the clock trunk lies on the axis
     clk = [r for n, lay, r in cell.info["tags"] if n == "clk" and lay == "Metal3"]
     assert clk and all(abs(r.x0 + r.x1) < GRID / 2 for r in clk)

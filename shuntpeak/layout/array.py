@@ -18,6 +18,12 @@ number of grid steps).
 Everything drawn for a net is recorded in ``cell.info["tags"]`` as (net, layer, Rect):
 the symmetry checks and the trunk router read it.
 
+Also here: `guard_ring`, `tap_strip` (substrate/well ties), `place_flat` / `placed` (parts
+drawn at their own origin, placed from their bounding boxes, optionally upside down),
+`trunk` (a vertical wire dropping cuts onto the tracks of its net that it crosses), and
+`net_metrics` / `symmetry_report` (per net and layer: total length, area, shape count; the
+shapes without a mirror image on the mirror net).
+
 References for the practice (common-centroid / interdigitated pairs, dummies at the array
 ends, guard rings): Hastings, "The Art of Analog Layout", ch. 7; Razavi, "Design of Analog
 CMOS ICs", ch. 19.

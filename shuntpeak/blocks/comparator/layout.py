@@ -4,32 +4,33 @@ Every device size comes from `netlist.build().text` (the subcircuit the benches 
 rendered from sizing.yaml); the cell's CDL is `verify.cdl.to_cdl` of that same netlist, so
 LVS compares the drawing with what is simulated.  Nothing here repeats a size.
 
-Floorplan (bottom to top; x = 0 is the symmetry axis, left half mirrored to the right with
-inp<->inn, dip<->din, outp<->outn, sn<->sp, q<->qb and M1<->M2, M3<->M4 ...):
+Floorplan (bottom to top; x = 0 is the symmetry axis; every row is drawn from its left half
+and mirrored with inp<->inn, dip<->din, outp<->outn, sn<->sp, q<->qb and M1<->M2, M3<->M4 ...):
 
-  section A, substrate ring (vss):  tail (M0) | input rows 1 and 2 (M1/M2) | latch NMOS (M3/M4)
-  section B, NWell ring (vdd):      latch PMOS (M5/M6) | reset (M9 M7 | M8 M10) | buffer PMOS
-                                    (M12/M14) | keeper PMOS (M20/M18)
-  section C, substrate ring (vss):  buffer NMOS + SR pull-downs (M11 M15 | M16 M13) | keeper NMOS
+  section A, substrate ring (vss):  tail M0 | input row 1 | input row 2 | latch NMOS M3/M4
+  section B, NWell ring (vdd):      reset M9 M7 | M8 M10 | latch PMOS M5/M6
+  section L (no ring; the NWell of B continues over the PMOS row, a substrate tie strip on
+  top):                             PMOS M12 M20 | M18 M14 (upside down) | NMOS M11 M15 M19 |
+                                    M17 M16 M13
 
-* Input pair: two rows, row 1 `D AABB AABB D`, row 2 `D BBAA BBAA D` (A = M1, B = M2, D a
-  dummy): the fingers of M1 and M2 have the same centroid in x and in y (common centroid),
-  and each row is its own mirror image with A and B exchanged.  The S/D lanes of dip and din
-  are in the opposite order in the two rows, so both nets see the same wiring in total.
-* Dummies at every matched array's ends (input rows, latch NMOS, latch PMOS, reset row):
+* Input pair as a cross-quad: row 1 `D M1 M1 M1 M1 | M2 M2 M2 M2 D`, row 2 `D M2x4 | M1x4 D`
+  (D a dummy): M1 and M2 have the same centroid in x and in y, and each row is its own mirror
+  image with M1 and M2 exchanged.
+* Dummies at the ends of every matched array (input rows, latch NMOS, latch PMOS, reset row):
   gate and outer column on the rail, inner column shared with the array's end column.  They
-  are devices: the netlist (comparator.spice.j2) carries them (MD1..MD6) with the same
-  finger width and length as the array they end.
-* Cross-coupled pairs: M3 left / M4 right, M5 left / M6 right, mirrored.  The gates of the
-  latch NMOS and PMOS cross to the other side on two Metal2 lanes whose order is reversed
-  between the NMOS and the PMOS row (outp and outn see equal wiring).
-* Vertical trunks on Metal3 at mirrored x (clk on the axis): every pair of nets is drawn as
-  mirror images (equal length, layers, cuts, and coupling to each other and to the clock).
-* The SR stage (section C and the buffer/keeper rows) is reached from the latch only through
-  the identical buffers M11-M14; q/qb run on their own trunks, mirrored, so whichever state
-  it holds the latch nodes see the same geometry.
-* Pins on Metal3 at the block edge: inp, inn and vss at the bottom (facing the integrator),
-  clk, outp, outn, q, qb and vdd at the top.
+  are devices: the netlist (comparator.spice.j2) carries them (MD1..MD5); those with every
+  terminal on vdd (PMOS rows) are dropped by the kit's LVS extraction and are not listed.
+* Cross-coupled pairs mirrored: M3 left / M4 right, M5 left / M6 right, resets mirrored.
+* Routing: horizontal Metal2 lanes per row, each holding a pair as mirrored left/right
+  segments; vertical Metal3 trunks at mirrored x (clk on the axis).  A net with devices in
+  both halves (the cross-quad, the cross-coupled gates) has a trunk in each half, joined by a
+  short Metal4 bridge across the axis; the mirror net's bridge runs one pitch above.  Apart
+  from these three bridges and the keepers' q/qb lanes, every shape of a pair net has its
+  mirror image on the mirror net (tests/test_comparator_layout.py measures it).
+* The SR output stage is reached from the latch only through the identical buffers M11-M14,
+  in its own rows above the latch; q/qb run on their own mirrored trunks.
+* Pins on Metal3 at the block edge: inp, inn, clk and vss at the bottom (inp/inn face the
+  integrator), outp, outn, q, qb and vdd at the top.
 """
 from __future__ import annotations
 
