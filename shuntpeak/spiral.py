@@ -99,7 +99,7 @@ def stack() -> dict:
         "er_sub": er_sub,                                  # effective, TopMetal2 → substrate
         "er_gap": er_at(tm2["z"] + tm2["t"] / 2),          # between TopMetal2 lines
         "er_tm12": er_at(tm2["z"] - 1e-3),                 # between TopMetal1 and TopMetal2
-        "er_top": above[0][3], "t_top": above[0][2] - above[0][1],   # nitride over TopMetal2
+        "er_top": above[0][3], "t_top": (above[0][2] - above[0][1]) * 1e-6,  # nitride on TM2
         "er_air": above[1][3] if len(above) > 1 else 1.0,
         "rpv_tv2": s["vias"]["TopVia2"]["rpv"],
     }
@@ -117,8 +117,12 @@ def rules() -> dict:
     r = json.loads(f.read_text())["drc_rules"]
     return {"w_min": r["TM2_a"], "s_min": r["TM2_b"],
             "w_wide": r["TM2_bR_w"], "s_wide": r["TM2_bR"],     # outside IND only
-            # the kit's inductor2 PCell: widths 2–30 µm, inner diameter ≥ 15.48 µm
-            "w_max": 30.0, "d_min": 15.48}
+            # widest line without slits (Slt.c: 30 µm, checked inside IND too) at the
+            # octagon's 135° mitre corners, which are w/cos(22.5°) wide: 27.7 µm (measured:
+            # w = 30 fails Slt.c.TM2 at the four diagonal corners); the kit's inductor2 PCell
+            # allows up to 30 µm
+            "w_max": math.floor(r["Slt_c"] * math.cos(math.pi / 8) * 100) / 100,
+            "d_min": 15.48}
 
 
 # --- closed forms (SI) -----------------------------------------------------------------------
@@ -346,7 +350,8 @@ class Spiral:
             raise GeometryError(f"{self.name}: turns must be a whole number ≥ 1, got {self.n}")
         if not rl["w_min"] <= self.w <= rl["w_max"]:
             raise GeometryError(f"{self.name}: width {self.w} µm outside "
-                                f"[{rl['w_min']}, {rl['w_max']}] µm (TopMetal2 rule TM2.a / PCell range)")
+                                f"[{rl['w_min']}, {rl['w_max']}] µm (TopMetal2 rule TM2.a; Slt.c at "
+                                f"the 45° corners)")
         if self.n > 1 and self.s < rl["s_min"]:
             raise GeometryError(f"{self.name}: spacing {self.s} µm below the TopMetal2 rule "
                                 f"{rl['s_min']} µm (TM2.b)")

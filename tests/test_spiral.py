@@ -134,11 +134,11 @@ def test_netlist_matches_the_models_closed_form():
 
 
 def test_turn_capacitance_lowers_self_resonance():
-    """The issue's example (2 turns, 12 µm, ~254 µm outer): v1 counted the underpass overlap
+    """The issue's example (2 turns, 12 µm, s = 5 µm, 254 µm outer): v1 counted the underpass overlap
     only (SRF 38.5 GHz); with the turn-to-turn coupling the self-resonance comes down, and it
     sits between 1/(2π√(L·Cs)) (bridging capacitance alone) and 1/(2π√(L·(Cs + Cox))) (all
     the oxide capacitance added at the port)."""
-    sp = Spiral.from_outer("t", 2, 12.0, 2.1, 254.0)
+    sp = Spiral.from_outer("t", 2, 12.0, 5.0, 254.0)
     e = sp.elements()
     assert e["Ctt"] > 5 * e["Cx"]
     srf = sp.srf()
@@ -183,6 +183,9 @@ def test_impossible_geometry_rejected():
         Spiral("t", 3, 8.0, 1.9, 40)
     with pytest.raises(GeometryError, match="width"):
         Spiral("t", 3, 1.0, 2.1, 40)
+    # w = 30 µm fails the kit's Slt.c.TM2 at the octagon's mitre corners (measured): refused
+    with pytest.raises(GeometryError, match="Slt.c"):
+        Spiral("t", 1, 30.0, 2.0, 100)
     # w > 5 µm with s < 5 µm is allowed now (TM2.bR applies outside IND only)
     Spiral("t", 3, 8.0, 2.1, 60)
 

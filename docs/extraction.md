@@ -79,9 +79,14 @@ minus 2nw + 2(n−1)s. For our drawings, with `--run_mode=deep`, the extracted v
 (The list is `tests/cases/spirals.json` "geometry"; `SHUNTPEAK_LONG=1 make test` re-runs DRC
 and LVS on all of it, CI runs the "short" three and the fault.)
 
-Note for the model owner: `Spiral` requires s ≥ 5 µm (TM2.bR) when w > 5 µm. The kit deck
-applies TM2.bR to `topmetal2.not(ind_drw)` only, so inside IND w = 6–8 µm with s = 2.1 µm
-would be DRC clean; the generator draws whatever `Spiral` accepts.
+Spacing (model v2, issue 9): `Spiral` allows s ≥ TM2.b (2.0 µm) at every width. The kit deck
+builds TM2.bR's wide-line set from `topmetal2_drw.not(ind_drw)`, so nothing inside IND is a
+wide line. Proven by running the deck (`tests/test_spiral.py`, results in
+docs/spiral_model.md §6): an 8 µm line 2.1 µm from a 3 µm line over 100 µm is flagged TM2.bR
+bare and clean under IND; the new corners (tests/cases/spirals_dense.json: w = 6–30 µm with
+s = 2.0–2.1 µm, n = 1–6) are DRC clean and LVS-match with the extracted w/s/d/nr_r equal to
+the model's (CI runs the first, SHUNTPEAK_LONG=1 all). Outside IND (the leads, the parent's
+wiring) TM2.bR still applies to what the parent draws.
 
 ## 2. geomcheck (shuntpeak/verify/geomcheck.py)
 
@@ -178,7 +183,9 @@ the more detailed of the two.
 What the extracted netlist contains: the devices with their drawn sizes (MOS S/D areas and
 perimeters); wiring resistance of every labelled and unlabelled net, contacts and vias
 included; capacitance of the wiring to substrate and between nets (every value, cthresh
-0); each spiral's lumped model (series L and R with skin effect, underpass C, oxide and
+0); each spiral's lumped model (v2, docs/spiral_model.md: Greenhouse L and the filament-solved
+R(f)/L(f) of the drawn polygons as a 2-π R–L ladder, energy-weighted turn-to-turn and underpass
+C, oxide and
 substrate RC) at its ports.
 
 What it leaves out:
@@ -186,7 +193,12 @@ What it leaves out:
 - anything of a spiral beyond its lumped model: its coupling to neighbouring wiring and
   devices (capacitive and magnetic), and the substrate currents it induces in them;
 - inductance of the wiring (no L extraction): the TopMetal2 leads and buses are short here
-  (tens of µm, tens of pH), but long RF routes need it added by hand;
+  (tens of µm, tens of pH), but long RF routes need it added — `shuntpeak.inductance`
+  (`network_from_gds(gds, port_a, port_b)`, `Network.inductance()`, `Network.mutual(other)`)
+  computes it from the GDS, and the mutual inductance between neighbouring spirals;
+- extractor coupling on 45° edges: Magic's sidewall coupling ignores non-Manhattan edges
+  (two 4 µm lines 2.1 µm apart: 57 aF/µm drawn at 0°, none at 45°), and kpex 0.6.12 applies
+  half of the kit's sidewall table (28.5 aF/µm for both) — measured, docs/spiral_model.md §4;
 - distributed substrate coupling between devices (Magic reports tap and well resistances,
   not a substrate mesh);
 - the stitch point is the labelled node of each net: the resistance between a spiral's
