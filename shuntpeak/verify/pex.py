@@ -116,11 +116,42 @@ quit -noprompt
 """
 
 
-def run_magic(gds: Path, top: str, run_dir: Path) -> Path:
+PLAIN_SCRIPT = """\
+gds read {gds}
+load {top}
+select top cell
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def cap_totals(spice_text: str) -> dict:
+    """{net: total capacitance in fF (to the substrate plus every coupling)} of a Magic netlist,
+    resistor nodes (net.nK) summed into their net."""
+    from collections import Counter
+    sub = substrate_net(spice_text)
+    tot = Counter()
+    for ln in spice_text.splitlines():
+        tok = ln.split()
+        if len(tok) >= 4 and tok[0][:1] in "Cc" and tok[3].endswith("f"):
+            a, b, v = tok[1].split(".")[0], tok[2].split(".")[0], float(tok[3][:-1])
+            if a == b:
+                continue
+            for n in (a, b):
+                if n != sub:
+                    tot[n] += v
+    return dict(tot)
+
+
+def run_magic(gds: Path, top: str, run_dir: Path, plain: bool = False) -> Path:
+    """Magic extraction; plain=True: no resistance extraction (the reference for capacitance)."""
     magicrc = pdk.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    out = run_dir / f"{top}.magic.spice"
-    script = run_dir / "extract.tcl"
-    script.write_text(MAGIC_SCRIPT.format(gds=gds.name, top=top, out=out.name))
+    out = run_dir / f"{top}.{'plain' if plain else 'magic'}.spice"
+    script = run_dir / ("plain.tcl" if plain else "extract.tcl")
+    script.write_text((PLAIN_SCRIPT if plain else MAGIC_SCRIPT).format(gds=gds.name, top=top, out=out.name))
     log = run_dir / "magic.log"
     with open(log, "w") as fh:
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
@@ -173,6 +204,72 @@ def spiral_calls(cdl_text: str, top: str, spiral_cells: list) -> list:
                                f"{top}: stitching handles spirals placed in the top cell only")
             calls.append((tok[0], tok[1], tok[2], tok[3], tok[-1]))
     return calls
+
+
+def substrate_net(spice_text: str) -> str | None:
+    """The net on the body terminal of the NMOS devices (the p-substrate), base name."""
+    from collections import Counter
+    bodies = Counter()
+    for ln in spice_text.splitlines():
+        tok = ln.split()
+        if len(tok) > 5 and tok[0][:1] in "Xx" and tok[5] == "sg13_lv_nmos":
+            bodies[tok[4].split(".")[0]] += 1
+    return bodies.most_common(1)[0][0] if bodies else None
+
+
+def undouble_coupling(magic_spice: str) -> tuple[str, dict]:
+    """Magic's `extresist` netlist writes each net's total capacitance (to the substrate AND to
+    its neighbours) as capacitance to the substrate node, spread over the net's resistor
+    nodes, and then writes the coupling capacitors again: every coupling counts twice
+    (measured: the composite's `out` carries 21.70 + 1.60 fF to ground plus 1.64 fF of
+    couplings, where a plain extraction gives 21.66 fF to ground plus the same couplings; on
+    the comparator 19.8 fF against 12.8 fF on outn). Here each net's capacitors to the
+    substrate node are scaled so that they sum to their total less that net's couplings.
+    Only nets that extresist split into resistor nodes are corrected (measured: a net it left
+    whole carries Magic's plain capacitance). The substrate node
+    is the body net of the NMOS devices. Returns (text, {net: (before, after)})."""
+    import re
+    from collections import Counter, defaultdict
+    lines = magic_spice.splitlines()
+    caps = []
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) >= 4 and tok[0][:1] in "Cc" and not tok[0].startswith("*"):
+            m = re.fullmatch(r"([-+0-9.eE]+)f", tok[3])
+            if m:
+                caps.append((i, tok[1], tok[2], float(m.group(1))))
+    if not caps:
+        return magic_spice, {}
+    sub = substrate_net(magic_spice) or Counter(
+        n for _, a, b, _ in caps for n in (a, b)).most_common(1)[0][0]
+    base = lambda n: n.split(".")[0]
+    ground, coupling = defaultdict(float), defaultdict(float)
+    for _, a, b, v in caps:
+        if sub in (a, b):
+            n = b if a == sub else a
+            if base(n) != base(sub):
+                ground[base(n)] += v
+        elif base(a) != base(b):
+            coupling[base(a)] += v
+            coupling[base(b)] += v
+    # only the nets extresist split into resistor nodes (name.nK) carry the doubled total;
+    # a net it left whole keeps Magic's plain capacitance to the substrate
+    split = {base(n) for _, a, b, _ in caps for n in (a, b) if "." in n and base(n) != base(sub)}
+    scale, stats = {}, {}
+    for n, g in ground.items():
+        if n not in split:
+            continue
+        k = coupling.get(n, 0.0)
+        scale[n] = max(0.0, g - k) / g if g > 0 else 1.0
+        stats[n] = (g, g * scale[n])
+    for i, a, b, v in caps:
+        if sub in (a, b):
+            n = base(b if a == sub else a)
+            if n in scale and scale[n] != 1.0:
+                tok = lines[i].split()
+                tok[3] = f"{v * scale[n]:.5g}f"
+                lines[i] = " ".join(tok)
+    return "\n".join(lines) + "\n", stats
 
 
 def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
@@ -242,7 +339,10 @@ def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic") 
     mag = (run_magic if engine == "magic" else run_kpex)(bb, cell.name, run_dir)
     t3 = time.time()
     calls = spiral_calls(cdl.read_text(), cell.name, emptied)
-    text, counts = stitch(mag.read_text(), cell.name, calls, spirals, cell.ports)
+    raw = mag.read_text()
+    if engine == "magic":
+        raw, _ = undouble_coupling(raw)
+    text, counts = stitch(raw, cell.name, calls, spirals, cell.ports)
     out = run_dir / f"{cell.name}.pex.spice"
     out.write_text(text)
     t4 = time.time()
