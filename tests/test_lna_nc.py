@@ -49,7 +49,7 @@ def test_spirals_realise_the_sized_inductance():
     s = load_sizing()
     nl = build(s)
     for name, L in s["ind"].items():
-        assert nl.spirals[name].L_current_sheet() == pytest.approx(L, rel=0.02)
+        assert nl.spirals[name].L() == pytest.approx(L, rel=0.02)
 
 
 def test_tt_figures_match_record(tmp_path, recorded):

@@ -150,6 +150,22 @@ def _sizing_table(s: dict) -> str:
     return "\n".join(rows)
 
 
+def _v2_note(s: dict, out: dict) -> str:
+    """What spiral model v2 did to this sizing (measured: the spirals of the netlist, the run)."""
+    from .netlist import build as _b
+    nl = _b(s)
+    low = sorted(((sp.srf() / 1e9, k) for k, sp in nl.spirals.items()), key=lambda x: x[0])
+    inband = [f"{k} ({s['ind'][k] * 1e9:.3g} nH) at {f:.1f} GHz" for f, k in low if f < 3 * 10.6]
+    tt = out["corners"]["tt"]
+    return ("**Spiral model v2.** The sizing below was reached with the v1 spiral model. With v2 "
+            "(measured self-resonance with turn-to-turn capacitance, TopVia2 resistance; "
+            "docs/spiral_model.md) the spirals self-resonate at " + (", ".join(inband) or "—")
+            + f", and at tt this sizing now gives S21 {tt['s21_min_db']:.2f}..{tt['s21_max_db']:.2f} dB, "
+            f"NF ≤ {tt['nf_max_db']:.2f} dB, S11 ≤ {tt['s11_max_db']:.2f} dB. As a sized comparison it is "
+            "recorded as it stands; it needs a re-size (`python -m shuntpeak size lna_nc`) with the "
+            "large spirals (LL, Ls, La) split or replaced before its figures mean anything.")
+
+
 def write_doc(out: dict, s: dict | None = None) -> str:
     s = s or load_sizing()
     c = out["corners"]
@@ -214,7 +230,7 @@ def write_doc(out: dict, s: dict | None = None) -> str:
     text = DOC_TEMPLATE.format(hand=hand, misses="; ".join(misses) or "none at tt, slow_hot or fast_cold", bounds="; ".join(at_bound) or "none",
         corners="\n".join(tab), compare="\n".join(cmp), corner_fom="\n".join(corner_fom),
         sizing=_sizing_table(s), iref=s["iref"] * 1e6,
-        check_run=out.get("check_run", "?"))
+        check_run=out.get("check_run", "?"), v2_note=_v2_note(s, out))
     DOC.parent.mkdir(parents=True, exist_ok=True)
     DOC.write_text(text)
     return text
@@ -260,6 +276,8 @@ M1 replica Mr1 + Rr1 (Rr1 = Rs × M1/Mr1) that sets M1's gate. The bench's iref 
 Inside the block: sg13_lv_nmos/pmos (rfmode=1 on the RF devices, each as m parallel single-finger
 instances so the gate resistance scales as in layout), rppd/rsil, cap_cmim, and spirals from
 `shuntpeak.spiral` only. All inductors are drawn-geometry spiral models.
+
+{v2_note}
 
 ## Sizing
 
