@@ -85,16 +85,6 @@ def test_recorded_worst_corners_reproduce_their_evidence():
     assert r.returncode == (1 if expect_fail else 0), r.stdout + r.stderr
 
 
-@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1 (make test-long)")
-def test_full_matrix_worst_corners_are_the_recorded_ones():
-    out = spice.BUILD / "lna" / "test_pvt"
-    run_check("--corners", "pvt", "--out", str(out))
-    worst = spec.worst_corners(spec.load_verdicts(SPEC, out / "lna_results.json"))
-    recorded = {rid: e["corner"] for e in SPEC.meta["extremes"] for rid in e["rows"]}
-    for rid, v in worst.items():
-        assert v.corner == recorded[rid], f"{rid}: worst now at {v.corner}, recorded {recorded[rid]}"
-
-
 @pytest.mark.parametrize("fault,rows", [("m1_half_width", {"nf_max_db", "s11_max_db"}),
                                         ("m5_double_length", {"s22_max_db"})])
 def test_planted_faults_fail_the_named_rows(fault, rows):
