@@ -113,15 +113,14 @@ def rules() -> dict:
     than 5 µm) is applied to TopMetal2 outside the IND marker only
     (rule_decks/beol/5_25_topmetal2.drc: `topmetal2_drw.not(ind_drw)`), and the winding lies
     inside IND; checked by running the deck (docs/spiral_model.md, tests/test_spiral.py)."""
-    f = pdk.klayout_tech_dir() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
-    r = json.loads(f.read_text())["drc_rules"]
-    return {"w_min": r["TM2_a"], "s_min": r["TM2_b"],
-            "w_wide": r["TM2_bR_w"], "s_wide": r["TM2_bR"],     # outside IND only
+    from .layout.tech import rule       # the kit's drc_rules table, one reader for the package
+    return {"w_min": rule("TM2_a"), "s_min": rule("TM2_b"),
+            "w_wide": rule("TM2_bR_w"), "s_wide": rule("TM2_bR"),     # outside IND only
             # widest line without slits (Slt.c: 30 µm, checked inside IND too) at the
             # octagon's 135° mitre corners, which are w/cos(22.5°) wide: 27.7 µm (measured:
             # w = 30 fails Slt.c.TM2 at the four diagonal corners); the kit's inductor2 PCell
             # allows up to 30 µm
-            "w_max": math.floor(r["Slt_c"] * math.cos(math.pi / 8) * 100) / 100,
+            "w_max": math.floor(rule("Slt_c") * math.cos(math.pi / 8) * 100) / 100,
             "d_min": 15.48}
 
 
