@@ -64,7 +64,8 @@ def test_cdl_is_the_simulated_netlist(nl, cell):
         ln = next(x for x in lines if x.split()[0][1:] == d.name)
         assert ln.split()[1:1 + len(d.nets)] == d.nets
         if d.model.startswith("sg13_lv_"):
-            assert f"W={d.p['w']}" in ln and f"m={d.p['m']}" in ln
+            w = float(d.p["w"].rstrip("u"))
+            assert f"W={w:.6g}u" in ln and f"m={d.p['m']}" in ln
             assert ("rfmode=1" in ln) == d.rf
     # each spiral: an X-call of its own subcircuit holding the kit's inductor line
     for name, sp in nl.spirals.items():

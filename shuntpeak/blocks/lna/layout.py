@@ -53,6 +53,7 @@ from ...layout.mos import mos
 from ...layout.res import resistor
 from ...layout.spiral import spiral_cell
 from ...layout.tech import rule, snap, snap_down, snap_up
+from ...verify.cdl import to_cdl
 from . import netlist as lna_netlist
 
 CELL = "lna"
@@ -151,33 +152,6 @@ def parse(text: str, subckt: str = "lna"):
     if ports is None:
         raise LayoutError(f"no .subckt {subckt} in the netlist")
     return ports, devs
-
-
-def cdl(ports, devs, spirals) -> str:
-    """The LVS reference: the simulated subcircuit as CDL (see the module docstring)."""
-    out = ["* CDL of the simulated LNA netlist (shuntpeak.blocks.lna.layout.cdl)"]
-    by_sub = {sp.subckt_name: sp for sp in spirals.values()}
-    for sp in spirals.values():
-        out += [f".SUBCKT {sp.subckt_name} LA LB sub", sp.cdl("L1", "LA", "LB", "sub"), ".ENDS"]
-    out.append(f".SUBCKT lna {' '.join(ports)}")
-    for d in devs:
-        n = " ".join(d.nets)
-        if d.model.startswith("sg13_lv_"):
-            rf = " rfmode=1" if d.rf else ""
-            out.append(f"M{d.name} {n} {d.model} W={d.p['w']} L={d.p['l']} ng={d.p.get('ng', '1')} "
-                       f"m={d.p.get('m', '1')}{rf}")
-        elif d.model in ("rppd", "rsil"):
-            out.append(f"R{d.name} {n} {d.model} w={d.p['w']} l={d.p['l']}")
-        elif d.model == "cap_cmim":
-            out.append(f"C{d.name} {n} cap_cmim w={d.p['w']} l={d.p['l']}")
-        elif d.model == "dantenna":
-            out.append(f"D{d.name} {n} dantenna w={d.p['w']} l={d.p['l']}")
-        elif d.model in by_sub:
-            out.append(f"X{d.name} {n} {d.model}")
-        else:
-            raise LayoutError(f"device {d.name}: model {d.model} unknown to the layout")
-    out.append(".ENDS")
-    return "\n".join(out) + "\n"
 
 
 # --- DC currents for electromigration sizing -----------------------------------------------
@@ -680,7 +654,7 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     nl = netlist if netlist is not None else lna_netlist.build(sizing=sizing)
     B = Builder(nl, fault)
     top = _LnaCell(CELL, ports=list(B.ports))
-    top.cdl_text = cdl(B.ports, B.devs, nl.spirals)
+    top.cdl_text = to_cdl(nl)       # the LVS reference: the simulated netlist (verify/cdl.py)
 
     # --- spirals: top row -------------------------------------------------------------------
     sp_devs = [B.byname[n] for n in SPIRAL_ROW if n in B.byname] + \
