@@ -128,9 +128,10 @@ def start_deck(nl: Netlist, corner: pdk.Corner, ramp: str, out: Path) -> str:
     stop = tr + SETTLE_AFTER[ramp]
     return (_head(nl, corner, f"start-up, supply ramp {tr:g} s")
             + f"Vdd vdd 0 pwl(0 0 {tr:g} {corner.vdd})\n"
-            # gear: trapezoidal integration stopped on "timestep too small" at n1 as the core
-            # latched (tt, 1 ms ramp to 1.26 V); gear runs the same deck to the end
-            + ".option method=gear\n"
+            # gear and reltol 1e-4: with the defaults the integration stopped ("timestep too
+            # small" at n1) as the core latched at some corners (tt, 1 ms ramp to 1.26 V;
+            # tt/bcs/wcs/-40): a smooth ~1 µs snap, no oscillation (waveform checked)
+            + ".option method=gear reltol=1e-4\n"
             + ".control\nset num_threads=1\n"
             + f"tran {spice.fmt(stop / 4000)} {spice.fmt(stop)} 0 {spice.fmt(stop / 2000)}\n"
             + f"wrdata {out}/start.txt i(vxl) i(vxs) i(vxi) v(vdd)\n"

@@ -1,0 +1,133 @@
+"""Shared bias cell (issue 8, block 5): every spec row through measure + spec.evaluate.
+
+CI form: tt plus the worst corners recorded in spec.yaml `extremes` (quick: 10 Monte Carlo
+seeds, 16 NF points), the planted fault at tt and at the gm·R row's worst corner.
+SHUNTPEAK_LONG=1: the full 135-corner matrix with 20 seeds.
+"""
+import math
+import os
+import re
+
+import numpy as np
+import pytest
+
+from shuntpeak import block, pdk, rfbench, spice, spec as specmod
+from shuntpeak.blocks.bias import measure, netlist
+
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+SPEC = specmod.load(block.spec_path("bias"))
+OUT = spice.BUILD / "bias" / "tests"
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+
+
+def _run(nl, corners, tag, seeds=None, quick=True):
+    opts = block.Options(quick=quick, long=False, seeds=seeds, workers=2, out=OUT / tag,
+                         progress=False)
+    return measure.measure(nl, corners, opts)
+
+
+def ci_corners():
+    return pdk.corner_set("tt,extremes", SPEC.extremes())
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    corners = ci_corners()
+    return corners, _run(netlist.build(), corners, "ci")
+
+
+def test_spec_records_worst_corners():
+    ex = SPEC.meta.get("extremes") or []
+    assert ex, "spec.yaml records no worst corners (run check bias --corners pvt)"
+    rows = {r.id for r in SPEC.rows}
+    covered = {rid for e in ex for rid in e["rows"]}
+    assert covered == rows                     # every row has its recorded worst corner
+    for e in ex:
+        pdk.parse_corner(e["corner"])          # each one a valid corner
+
+
+def test_netlist_is_kit_devices_only():
+    nl = netlist.build()
+    body = nl.text.split(f".subckt {nl.subckt} ")[1].split(f".ends {nl.subckt}")[0]
+    elems = [ln for ln in body.splitlines()[1:] if ln.strip() and not ln.startswith("*")]
+    assert len(elems) > 15
+    for ln in elems:
+        assert ln[0] in "Xx", f"not a kit device call: {ln}"
+        model = [t for t in ln.split() if "=" not in t][-1]
+        assert model in KIT, ln
+    assert nl.ports == ["vdd", "gnd", "ilna", "isq", "iint"]
+    assert re.search(rf"^\.subckt {nl.subckt} vdd gnd ilna isq iint$", nl.text, re.M)
+
+
+def test_every_row_passes_at_ci_corners(nominal):
+    corners, res = nominal
+    verdicts = specmod.evaluate(SPEC, res)
+    assert len(verdicts) == len(corners) * len(SPEC.rows)
+    for v in verdicts:
+        assert math.isfinite(v.value), f"{v.corner} {v.row.id} not measured"
+        assert v.passed, f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}"
+
+
+def test_outputs_follow_the_mirror_ratios(nominal):
+    # ilna = 5 units of the core's PMOS, the sinks 1 unit of its NMOS: the ratio, not only the band
+    _, res = nominal
+    r = res[pdk.TT.name]
+    assert 4.5 < r["ilna_ua"] / r["isq_ua"] < 5.5
+    assert abs(r["isq_ua"] - r["iint_ua"]) < 0.01 * r["isq_ua"]
+
+
+def test_monte_carlo_draws_distinct_devices():
+    c = pdk.TT
+    nl = netlist.build()
+    jobs = [(measure.mc_deck(nl, c, s), OUT / "seeds" / f"s{k}", "mc")
+            for k, s in enumerate((3, 3, 4))]
+    spice.run_many(jobs, workers=2)
+    v = [spice.read_meas(j[1] / "mc.log")["ilna"] for j in jobs]
+    assert v[0] == v[1]                         # same seed, same draw
+    assert abs(v[0] - v[2]) > 1e-3 * v[0]       # another seed, other devices
+
+
+def test_fault_mirror_w_fails_its_row():
+    # the LNA output mirror drawn at 0.7× width: gm·R of the LNA's bias falls ~18 %
+    ex = [e for e in SPEC.meta["extremes"] if "gm_r_lna" in e["rows"]]
+    corners = [pdk.TT] + [pdk.parse_corner(e["corner"]) for e in ex]
+    res = _run(netlist.build(fault="mirror_w"), corners, "fault_mirror_w", seeds=[1, 2])
+    verdicts = specmod.evaluate(SPEC, res)
+    bad = {(v.corner, v.row.id) for v in verdicts if not v.passed}
+    for c in corners:
+        assert (c.name, "gm_r_lna") in bad
+    assert res[pdk.TT.name]["ilna_ua"] < 0.8 * 100.0
+
+
+def test_settle_time_flags_a_hung_start():
+    t = np.linspace(0, 21e-6, 2101)
+    ok = np.where(t < 1.5e-6, 0.0, 1e-4)
+    ts, fin = measure.settle_time(t, ok, 1e-6)
+    assert abs(ts - 0.5e-6) < 2e-8 and fin == pytest.approx(1e-4)
+    hung = np.zeros_like(t)
+    ts, _ = measure.settle_time(t, hung, 1e-6)
+    assert math.isnan(ts)
+
+
+def test_nf_bench_copy_matches_rf_noise_deck():
+    """The bias folder's copy of the LNA noise deck, with the ideal iref, gives the same NF as
+    shuntpeak/rf/noise.cir.j2 (rfbench), so the NF difference measures the cell alone."""
+    from shuntpeak.blocks.lna import netlist as lna_nl
+    lna = lna_nl.build()
+    c = pdk.TT
+    d1, d2 = (OUT / "nfcopy" / k for k in ("mine", "rf"))
+    mine = measure.nf_deck(None, c, d1, 16)
+    ref = rfbench._deck("rf/noise.cir.j2", lna.text, lna.subckt, c, lna.sizing["iref"],
+                        nf_pts=16, probes=(), out=d2)
+    spice.run_many([(mine, d1, "nf"), (ref, d2, "noise")], workers=2)
+    a = np.loadtxt(d1 / "inoise.txt", ndmin=2)
+    b = np.loadtxt(d2 / "inoise.txt", ndmin=2)
+    assert np.allclose(a, b, rtol=1e-6)
+
+
+@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1")
+def test_full_matrix_passes():
+    corners = list(pdk.all_corners())
+    res = _run(netlist.build(), corners, "pvt", seeds=list(range(1, 21)), quick=False)
+    bad = [v for v in specmod.evaluate(SPEC, res) if not v.passed]
+    assert not bad, [(v.corner, v.row.id, v.value) for v in bad[:10]]
