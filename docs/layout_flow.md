@@ -126,3 +126,30 @@ DRC+LVS, 6 fault cells, 3 via stacks), all device cells DRC 0 and LVS match, fau
 552 s wall; per job DRC 16–30 s (mean 23.7 s), LVS 4.1–9.5 s (mean 6.1 s). A first long run
 on a busier machine took 1283 s and found LU.a on four wide pmos with L = 1 µm (one tap
 column more than 20 µm from the far diffusion): fixed by the second tap column / ring.
+
+## The block flow: `check BLOCK --source extracted`
+
+`shuntpeak/verify/flow.py` takes a block from its simulated netlist to the netlist its benches
+run after extraction, and refuses at the first step that fails:
+
+1. the block's layout cell (`blocks/BLOCK/layout.py: CELL`, whose name is the netlist's
+   subcircuit) is built and written;
+2. DRC on the kit's full deck (main, extra rules, antenna; density off for a block);
+3. LVS against `verify/cdl.to_cdl(netlist)` — the CDL of the netlist the benches simulate
+   (MOS with w/l/ng/m and `rfmode=1` where the RF model is simulated, rppd/rsil, cap_cmim,
+   antenna diodes, each spiral a call of a subcircuit holding the kit's `inductor` line);
+4. geomcheck: every drawn spiral is its model's geometry, and the drawn spirals are the
+   netlist's spirals;
+5. Magic PEX with the spirals black-boxed and their models stitched back (`verify/pex.py`),
+   then the layout's own `prepare_extracted` hook if it has one (the LNA marks the fingers
+   drawn as RF MOS with `rfmode=1` and drops capacitor-only rppd body nodes).
+
+Magic's `extresist` netlist writes each resistor-split net's total capacitance (to the
+substrate and to its neighbours) as capacitance to the substrate, then writes the couplings
+again. `pex.undouble_coupling` scales each such net's substrate capacitance to its total less
+its couplings; `tests/test_pex.py` checks the totals against a plain (no-resistance)
+extraction of the same layout (composite: `in` 6.94 → 6.30 fF, `out` 23.30 → 21.66 fF, the
+plain values; comparator `outn` 19.8 → 12.8 fF).
+
+The composite cell carries the flow in CI: `check composite --source extracted --corners
+tt,extremes` (DRC clean, LVS MATCH, geomcheck, PEX; peak 7.90–8.7 GHz over the corners).
