@@ -32,13 +32,13 @@ def _scale(dev: str, what: str, k: float):
 # Planted faults: each changes the drawn circuit (a device size), never a flag a check reads.
 FAULTS = {
     "msa_double_width": "squaring device MSA drawn at twice its width and fingers "
-                        "(one-sided: output offset, conversion gain and current move)",
-    "m2_half_width": "second-stage pair M2A/M2B drawn at half width (front gain falls: "
-                     "conversion gain fails at every frequency)",
+                        "(one-sided: the systematic output offset row fails)",
+    "rcm_quadruple": "common-mode sense resistors RCMA/RCMB drawn 4x longer (their noise reaches "
+                     "the reference pair's gates: the output noise row fails)",
 }
 _FAULT_FN = {
     "msa_double_width": None,          # handled in build(): MSA gets its own geometry
-    "m2_half_width": _scale("M2", "w", 0.5),
+    "rcm_quadruple": lambda s: s["res"]["Rcm"].update(R=s["res"]["Rcm"]["R"] * 4),
 }
 
 

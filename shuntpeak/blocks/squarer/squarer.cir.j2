@@ -1,9 +1,15 @@
-* shuntpeak squaring energy detector (issue 12): two-stage differential RF front, then a
-* pseudo-differential MOS square-law core with a matched no-signal reference branch.
+* shuntpeak squaring energy detector (issue 12): single-to-differential RF front (active balun)
+* driving a source-coupled MOS squarer, with a matched no-signal reference pair.
 * generated from shuntpeak/blocks/squarer/squarer.cir.j2 and {{ sizing_file }}; every value traces to the sizing.
-* pins: in (RF input, AC-coupled inside) outp outn (detector output: v(outp,outn) = +K*A^2 for a
-*   sine of amplitude A at in; outp = reference branch, outn = squaring branch)
-*   vdd gnd iref (reference current from the bias cell, sunk into the block: iref flows into the pin)
+* pins: in (RF input, AC-coupled inside)
+*       outp outn (detector output: v(outn,outp) = +K*A^2 for a sine of amplitude A at in;
+*                  outn = source node of the squaring pair, outp = source node of the reference pair)
+*       vdd gnd iref (reference current from the bias cell, sunk into the block: iref flows into the pin)
+* Squaring: MSA/MSB form a differential pair with a current-source tail; driven in antiphase by
+* +-v, the shared source node rises by v^2/(2 Vov) (strong inversion) or v^2/(2 n Ut) (weak),
+* and the fundamental cancels there. The reference pair MRA/MRB sits at the same gate common
+* mode (the midpoint of RCMA/RCMB across the balun outputs) with no differential drive, so the
+* balun's common-mode level and its low-frequency noise cancel in v(outn,outp).
 * RF devices are written one finger per instance (m = fingers) with the kit's rfmode=1 gate resistance.
 {% macro mos(name, d, g, s, b, key, rf=False) -%}
 {% set p = m[key] -%}
@@ -17,14 +23,16 @@ X{{ name }} {{ a }} {{ b }} cap_cmim w={{ c[key].w | sp }}u l={{ c[key].l | sp }
 {%- endmacro %}
 
 .subckt squarer in outp outn vdd gnd iref
-* --- bias: iref into the diode MB (same L as the core: the core's gate bias and the tails' mirror) ---
+* --- bias: iref into the diode MB; the three tails mirror it ---
 {{ mos('MB', 'iref', 'iref', 'gnd', 'gnd', 'MB') }}
 {{ cap('CB', 'iref', 'gnd', 'Cdec') }}
-* --- stage 1 gate bias: divider from vdd, decoupled ---
+* --- balun gate bias: divider from vdd, decoupled ---
 {{ res('RV1', 'vdd', 'vb1', 'Rtop') }}
 {{ res('RV2', 'vb1', 'gnd', 'Rbot') }}
 {{ cap('CV1', 'vb1', 'gnd', 'Cdec') }}
-* --- stage 1: single-to-differential pair; g1b is AC-grounded ---
+* --- active balun: single-ended in (RIN defines the input's DC level when a DC-blocked
+*     source such as the LNA drives it), g1b AC-grounded ---
+{{ res('RIN', 'in', 'gnd', 'Rin') }}
 {{ cap('CIN', 'in', 'g1a', 'Cin') }}
 {{ res('RG1A', 'vb1', 'g1a', 'Rg') }}
 {{ res('RG1B', 'vb1', 'g1b', 'Rg') }}
@@ -34,23 +42,15 @@ X{{ name }} {{ a }} {{ b }} cap_cmim w={{ c[key].w | sp }}u l={{ c[key].l | sp }
 {{ mos('MT1', 't1', 'iref', 'gnd', 'gnd', 'MT1') }}
 {{ res('RL1A', 'vdd', 'd1a', 'RL1') }}
 {{ res('RL1B', 'vdd', 'd1b', 'RL1') }}
-* --- stage 2: differential pair, DC-coupled from stage 1 ---
-{{ mos('M2A', 'd2a', 'd1a', 't2', 'gnd', 'M2', True) }}
-{{ mos('M2B', 'd2b', 'd1b', 't2', 'gnd', 'M2', True) }}
-{{ mos('MT2', 't2', 'iref', 'gnd', 'gnd', 'MT2') }}
-{{ res('RL2A', 'vdd', 'd2a', 'RL2') }}
-{{ res('RL2B', 'vdd', 'd2b', 'RL2') }}
-* --- AC coupling into the core gates, biased from the iref diode ---
-{{ cap('CCA', 'd2a', 'ga', 'Cc') }}
-{{ cap('CCB', 'd2b', 'gb', 'Cc') }}
-{{ res('RCA', 'iref', 'ga', 'Rc') }}
-{{ res('RCB', 'iref', 'gb', 'Rc') }}
-* --- square-law core: MSA/MSB driven in antiphase, drains tied: the fundamental cancels, v^2 remains ---
-{{ mos('MSA', 'outn', 'ga', 'gnd', 'gnd', 'MSA', True) }}
-{{ mos('MSB', 'outn', 'gb', 'gnd', 'gnd', 'MS', True) }}
-{{ res('RLSN', 'vdd', 'outn', 'RLS') }}
-* --- reference branch: the same two devices at the same bias, no signal ---
-{{ mos('MRA', 'outp', 'iref', 'gnd', 'gnd', 'MS') }}
-{{ mos('MRB', 'outp', 'iref', 'gnd', 'gnd', 'MS') }}
-{{ res('RLSP', 'vdd', 'outp', 'RLS') }}
+* --- common-mode sense of the balun outputs (gate level of the reference pair) ---
+{{ res('RCMA', 'd1a', 'cm', 'Rcm') }}
+{{ res('RCMB', 'd1b', 'cm', 'Rcm') }}
+* --- squaring pair: DC-coupled to the balun; its source node is outn ---
+{{ mos('MSA', 'vdd', 'd1a', 'outn', 'gnd', 'MSA', True) }}
+{{ mos('MSB', 'vdd', 'd1b', 'outn', 'gnd', 'MS', True) }}
+{{ mos('MTS', 'outn', 'iref', 'gnd', 'gnd', 'MTS') }}
+* --- reference pair: same devices and tail, both gates at the common mode ---
+{{ mos('MRA', 'vdd', 'cm', 'outp', 'gnd', 'MS', True) }}
+{{ mos('MRB', 'vdd', 'cm', 'outp', 'gnd', 'MS', True) }}
+{{ mos('MTR', 'outp', 'iref', 'gnd', 'gnd', 'MTS') }}
 .ends squarer

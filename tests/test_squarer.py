@@ -1,0 +1,148 @@
+"""Squaring energy detector (issue 12): netlist rules, the spec through the real benches at tt and
+the recorded worst corners, planted faults, Monte Carlo reproducibility, hand vs simulation.
+
+CI form: measure() with opts.quick at tt + spec.yaml extremes (2 ngspice processes).
+SHUNTPEAK_LONG=1: the full 135-corner matrix in the CI-form benches, and the long form (range at
+all three frequencies, 100 seeds) at tt and the extremes.
+"""
+import math
+import os
+
+import numpy as np
+import pytest
+import yaml
+
+from shuntpeak import pdk, spec as specmod, spice
+from shuntpeak.block import Options
+from shuntpeak.blocks.squarer import bench as b, hand, measure, netlist
+
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+SPEC_FILE = netlist.HERE / "spec.yaml"
+SPEC = specmod.load(SPEC_FILE)
+OUT = spice.BUILD / "squarer" / "test"
+WORKERS = 2
+
+
+def extremes():
+    d = yaml.safe_load(SPEC_FILE.read_text())
+    return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or []]
+
+
+def body(text):
+    return text.split(".subckt squarer ")[1].split(".ends squarer")[0].splitlines()[1:]
+
+
+def test_block_has_only_kit_devices_and_the_interface_ports():
+    nl = netlist.build()
+    assert nl.subckt == "squarer" and nl.ports == ["in", "outp", "outn", "vdd", "gnd", "iref"]
+    assert f".subckt squarer {' '.join(nl.ports)}" in nl.text
+    n = 0
+    for line in body(nl.text):
+        if not line.strip() or line.startswith("*"):
+            continue
+        assert line.startswith("X"), f"non-instance element inside the block: {line}"
+        model = [t for t in line.split()[1:] if "=" not in t][-1]
+        assert model in KIT, line
+        n += 1
+    assert n >= 20
+
+
+def test_faults_change_only_device_sizes():
+    base = netlist.build().text.splitlines()
+    for f in netlist.FAULTS:
+        t = netlist.build(fault=f).text.splitlines()
+        assert len(t) == len(base)
+        diff = [(a, c) for a, c in zip(base, t) if a != c]
+        assert diff, f
+        for a, c in diff:        # same instance, same nodes, other w/l/m only
+            assert a.split()[:5] == c.split()[:5]
+    with pytest.raises(ValueError):
+        netlist.build(fault="nope")
+
+
+def test_square_law_range_reader():
+    amps = [0.005, 0.01, 0.02, 0.04, 0.08]
+    k = 2.0
+    vo = [k * a * a * (1 - 3.0 * a * a) for a in amps]          # compressive
+    rng, dev = measure.square_law_range(amps, vo, k)
+    # exact: 10 log10(1 − 3A²) = −1 dB at A = √((1 − 10^−0.1)/3) = 0.262 V: beyond the sweep
+    assert rng == amps[-1]
+    vo = [k * a * a * (1 - 40.0 * a * a) for a in amps]
+    rng, _ = measure.square_law_range(amps, vo, k)
+    exact = math.sqrt((1 - 10 ** -0.1) / 40)
+    assert 0.04 < rng < 0.08 and abs(rng - exact) / exact < 0.1
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    corners = [pdk.TT] + [c for c in extremes() if c != pdk.TT]
+    res = measure.measure(netlist.build(), corners, Options(quick=True, workers=WORKERS, out=OUT / "nominal"))
+    return corners, res
+
+
+def test_spec_passes_at_tt_and_worst_corners(nominal):
+    corners, res = nominal
+    verdicts = specmod.evaluate(SPEC, res)
+    print(specmod.table(verdicts))
+    assert {v.row.id for v in verdicts} == {r.id for r in SPEC.rows}
+    for v in verdicts:
+        assert math.isfinite(v.value), (v.corner, v.row.id)
+        assert v.passed, f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}"
+
+
+def test_monte_carlo_draws_mismatch_and_is_reproducible(nominal, tmp_path):
+    corners, res = nominal
+    r = res[pdk.TT.name]
+    assert 1.0 < r["offset_sigma_mv"] < 10.0
+    nl = netlist.build()
+    jobs = [(b.mc_deck(nl, pdk.TT, 5e-5, [7, 8], (27.0,)), tmp_path / "a", "mc"),
+            (b.mc_deck(nl, pdk.TT, 5e-5, [7], (27.0,)), tmp_path / "b", "mc")]
+    spice.run_many(jobs, workers=WORKERS)
+    a, c = spice.read_meas(tmp_path / "a" / "mc.log"), spice.read_meas(tmp_path / "b" / "mc.log")
+    assert a["vos_7_0"] == c["vos_7_0"]                 # same seed, same devices
+    assert abs(a["vos_7_0"] - a["vos_8_0"]) > 1e-5     # another seed, other devices
+    # the loop form equals a deck with `.option seed=N`
+    d = b.header(nl, pdk.TT.with_mismatch(), 5e-5, "seed", seed=7) + "Vs in 0 dc 0\n" + b.dut(nl) + \
+        ".control\nset num_threads=1\nop\nlet vos = v(outn) - v(outp)\nprint vos\n.endc\n.end\n"
+    spice.run(d, tmp_path / "c", "s")
+    # (the loop echoes 6 significant digits)
+    assert spice.read_meas(tmp_path / "c" / "s.log")["vos"] == pytest.approx(a["vos_7_0"], rel=1e-5)
+
+
+@pytest.mark.parametrize("fault,row", [("msa_double_width", "offset_sys_mv"),
+                                       ("rcm_quadruple", "noise_win_uv")])
+def test_planted_fault_fails_its_row(nominal, fault, row):
+    corners, res = nominal
+    assert SPEC.row(row).judge(res[pdk.TT.name][row])[0], "the nominal design must pass the row"
+    r = measure.measure(netlist.build(fault=fault), [pdk.TT],
+                        Options(quick=True, workers=WORKERS, out=OUT / fault))
+    verdicts = {v.row.id: v for v in specmod.evaluate(SPEC, r)}
+    assert not verdicts[row].passed, f"{fault}: {row} = {verdicts[row].value} still passes"
+
+
+def test_hand_analysis_tracks_simulation(nominal):
+    """The coded hand analysis on the PSP operating point against the benches (tt). Tolerances:
+    conversion gain ±35 % (the hand model ignores the tail's capacitance, gate resistance and the
+    balun's common-mode leak), bandwidth and noise within a factor 2 (single-pole and γ = 2/3
+    assumptions), current ±15 % (ideal mirror ratios; the short-L tails at lower V_DS give ~10 % less)."""
+    corners, res = nominal
+    r = res[pdk.TT.name]
+    h = hand.analyse(netlist.build(), pdk.TT, OUT / "hand")
+    for k in ("k_3g1", "k_7g", "k_10g6"):
+        assert h[k] == pytest.approx(r[k], rel=0.35), k
+    assert 0.5 < h["env_bw_ghz"] / r["env_bw_ghz"] < 2.0
+    assert 0.5 < h["noise_win_uv"] / r["noise_win_uv"] < 2.0
+    assert h["idd_ma"] == pytest.approx(r["idd_ma"], rel=0.15)
+
+
+@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1")
+def test_long_full_matrix_and_long_benches():
+    res = measure.measure(netlist.build(), list(pdk.all_corners()),
+                          Options(quick=True, workers=WORKERS, out=OUT / "pvt"))
+    verdicts = specmod.evaluate(SPEC, res)
+    bad = [(v.corner, v.row.id, v.value) for v in verdicts if not v.passed]
+    assert not bad, bad[:20]
+    corners = [pdk.TT] + extremes()
+    res = measure.measure(netlist.build(), corners, Options(long=True, workers=WORKERS, out=OUT / "long"))
+    assert specmod.all_pass(specmod.evaluate(SPEC, res))
