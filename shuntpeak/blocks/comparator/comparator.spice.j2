@@ -44,10 +44,16 @@ X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type
 * end column; finger width and length of the array they end. Listed last so that the
 * mismatch draws of M0..M20 for a given seed are those of the netlist without them.
 {{ dummy('MD1', 'tail', 'vss', 'inpair', 4) }}
+{% if sz.devices.latn.ng % 2 %}
 {{ dummy('MD2', 'dip', 'vss', 'latn', 1) }}
 {{ dummy('MD3', 'din', 'vss', 'latn', 1) }}
 {{ dummy('MD4', 'outn', 'vss', 'latn', 1) }}
 {{ dummy('MD5', 'outp', 'vss', 'latn', 1) }}
+{% else %}
+* (an even finger count of the latch NMOS puts its source, dip/din, on both end columns)
+{{ dummy('MD2', 'dip', 'vss', 'latn', 2) }}
+{{ dummy('MD3', 'din', 'vss', 'latn', 2) }}
+{% endif %}
 * The dummies at the ends of the PMOS latch and reset rows have every terminal on vdd: they
 * carry no current and no signal, and the kit's LVS extraction drops such shorted devices, so
 * they are not listed.

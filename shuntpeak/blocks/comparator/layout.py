@@ -91,16 +91,29 @@ def reference():
 
 
 def devices(text: str, subckt: str = nlmod.SUBCKT) -> dict:
-    """Device name (without the X) -> array.Device, from the netlist text."""
+    """Device name (without the X) -> array.Device, from the netlist text.
+
+    A netlist with one instance per finger (`XM1_f1 … XM1_f8`, netlist.expand_fingers) is
+    gathered back into devices (total width, finger count); the fingers must agree in nets,
+    finger width and length."""
     sub = cdlmod.parse_netlist(text)[subckt]
     out = {}
     for model, p, nets, name in sub["devices"]:
         if model not in cdlmod.MOS_MODELS:
             raise LayoutError(f"{name}: {model} is not a MOS; the comparator layout draws MOS only")
         nm = name[1:] if name[0] in "Xx" else name
+        nm = nm.split(nlmod.FINGER)[0]
         d, g, s, b = nets
-        out[nm] = A.Device(nm, "n" if model.endswith("nmos") else "p", d, g, s, b,
-                           round(p["w"] * 1e6, 6), round(p["l"] * 1e6, 6), int(p.get("ng") or 1))
+        kind = "n" if model.endswith("nmos") else "p"
+        w, l, ng = round(p["w"] * 1e6, 6), round(p["l"] * 1e6, 6), int(p.get("ng") or 1)
+        if nm in out:
+            o = out[nm]
+            if (o.kind, o.d, o.g, o.s, o.b, o.l) != (kind, d, g, s, b, l) or \
+                    abs(o.w / o.ng - w / ng) > 1e-6:
+                raise LayoutError(f"{name}: a finger of {nm} unlike the others ({o} vs w={w} l={l} {nets})")
+            out[nm] = A.Device(nm, kind, d, g, s, b, round(o.w + w, 6), l, o.ng + ng)
+        else:
+            out[nm] = A.Device(nm, kind, d, g, s, b, w, l, ng)
     return out
 
 
@@ -137,11 +150,21 @@ def row_specs(devs: dict) -> dict:
         # (keepers next to the axis: the q/qb cross-connections stay short and local)
         "logicp": ("L", "p", [["M12"] * devs["M12"].ng, ["M20"] * devs["M20"].ng],
                    [["qb", "q"], ["sn", "sp"], ["vdd"]], [["outn", "outp"], ["q"], ["qb"]]),
-        "logicn": ("L", "n", [["M11"] * devs["M11"].ng + ["M15"] * devs["M15"].ng,
-                              ["M19"] * devs["M19"].ng],
+        "logicn": ("L", "n", _logicn_islands(devs),
                    [["sn", "sp"], ["qb", "q"], ["vss"]],
                    [["outn", "outp"], ["sn", "sp"], ["qb"], ["q"]]),
     }
+
+
+def _logicn_islands(devs: dict) -> list:
+    """Output-stage NMOS islands, outside-in: the buffer NMOS M11 shares its diffusion with
+    the set pull-down M15 when their fingers are alike, else each has its own island."""
+    a, b = devs["M11"], devs["M15"]
+    if abs(a.w / a.ng - b.w / b.ng) < 1e-6 and a.l == b.l:
+        isl = [["M11"] * a.ng + ["M15"] * b.ng]
+    else:
+        isl = [["M11"] * a.ng, ["M15"] * b.ng]
+    return isl + [["M19"] * devs["M19"].ng]
 
 
 SECTIONS = {"A": ("p", "vss"), "B": ("n", "vdd")}      # ringed sections: tie kind, net

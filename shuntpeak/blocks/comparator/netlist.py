@@ -2,8 +2,23 @@
 
 The one source of the simulated netlist and of the LVS reference. A planted fault changes a
 drawn size (never a flag the check reads).
+
+Finger by finger (issue 11, like-for-like Monte Carlo): the kit's mismatch model draws once
+per instance (ΔVT and Δμ scaled by 1/√(W·L) of the instance, ΔW and ΔL absolute), and Magic
+writes one instance per drawn finger. So the simulated netlist carries one instance per
+finger as well: a device `XM1 … w=16u ng=8` of the template becomes `XM1_f1 … XM1_f8`, each
+`w=2u ng=1`, with the junction areas and perimeters of the ng-finger device (the kit model's
+own formula, shared inner diffusions included) shared equally among its fingers, so that
+the schematic's junctions are those of the multi-finger device. The kit model also divides
+its outer-fringe gate capacitance by ng (`cfrw/ng`): one-finger instances carry it once per
+finger, in the schematic as in the extracted netlist. `per_finger=False` gives the
+template's one-line-per-device form (documentation, and the comparison of the two forms).
+(Merging the extracted fingers back into one instance per device was tried: attaching the
+fingers at one node of each net's resistor network moved the systematic offset by -4.8 mV.)
 """
 from __future__ import annotations
+
+import re
 
 from ...block import Netlist
 from ...errors import UsageError
@@ -11,13 +26,53 @@ from . import bench
 
 SUBCKT = "sacomp"
 PORTS = ["inp", "inn", "clk", "q", "qb", "outp", "outn", "vdd", "vss"]
-FAULTS = {"latch": f"latch NMOS {bench.LATCH_NFET} drawn 40 % wider than its twin"}
-_FAULT_SCALE = {"latch": {bench.LATCH_NFET: 1.4}}
+FAULT_SCALE = 1.4
+FAULTS = {"latch": f"latch NMOS {bench.LATCH_NFET} drawn {round((FAULT_SCALE - 1) * 100)} % "
+                   "wider than its twin (every finger)"}
+_FAULT_SCALE = {"latch": {bench.LATCH_NFET: FAULT_SCALE}}
+FINGER = "_f"          # XM1 -> XM1_f1 .. XM1_f<ng>
+Z1, Z2, WMIN = 0.34, 0.38, 0.15     # µm: the kit model's diffusion lengths (sg13_lv_nmos/pmos)
 
 
-def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
+def junctions(w: float, ng: int) -> dict:
+    """as, ad (µm²), ps, pd (µm) of an ng-finger kit MOS of total width w (µm), by the kit
+    model's formula (sg13g2_moslv_mod*.lib, `as = 0` branch)."""
+    wf = max(w / ng, WMIN)
+    if ng % 2:      # odd finger count: the kit gives source and drain the same share
+        a = wf * (Z1 + (ng - 1) / 2 * Z2)
+        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
+        return {"as": a, "ad": a, "ps": p, "pd": p}
+    return {"as": wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2), "ad": wf * Z2 / 2 * ng,
+            "ps": 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2),
+            "pd": (wf + Z2) * ng}
+
+
+_MOS = re.compile(r"^(X\S+)\s+(\S+ \S+ \S+ \S+)\s+(sg13_lv_[np]mos)\s+w=([0-9.eE+-]+)u\s+"
+                  r"l=([0-9.eE+-]+)u\s+ng=(\d+)\s*$")
+
+
+def expand_fingers(text: str) -> str:
+    """Every `X… sg13_lv_* w= l= ng=N` line as N one-finger instances (see the module doc)."""
+    out = []
+    for ln in text.splitlines():
+        m = _MOS.match(ln)
+        if not m:
+            out.append(ln)
+            continue
+        name, nets, model, w, l, ng = m.groups()
+        w, ng = float(w), int(ng)
+        j = {k: v / ng for k, v in junctions(w, ng).items()}
+        for k in range(1, ng + 1):
+            out.append(f"{name}{FINGER}{k} {nets} {model} w={w / ng:.6g}u l={l}u ng=1 "
+                       f"as={j['as']:.6g}p ad={j['ad']:.6g}p ps={j['ps']:.6g}u pd={j['pd']:.6g}u")
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
+def build(fault: str | None = None, sizing: dict | None = None, per_finger: bool = True) -> Netlist:
     if fault not in (None, "none") and fault not in FAULTS:
         raise UsageError(f"unknown fault {fault!r} for comparator; known: {', '.join(FAULTS)}")
     sz = sizing or bench.sizing()
     text = bench.core(fault_scale=_FAULT_SCALE.get(fault), sz=sz)
+    if per_finger:
+        text = expand_fingers(text)
     return Netlist(text, SUBCKT, list(PORTS), sz)
