@@ -13,7 +13,7 @@ from shuntpeak import block, passives, pdk, rfbench, spec, spice
 from shuntpeak.blocks.lna import netlist, report
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
-KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "dantenna"}
 
 
 def block_lines(text):
@@ -28,9 +28,31 @@ def test_block_has_only_kit_devices_and_spirals():
         toks = line.split()
         model = next(t for t in toks[1:] if "=" not in t and (t in KIT_MODELS or t.startswith("spiral_")))
         assert model, line
-    # every spiral is a drawn geometry meeting its target inductance
+    # every spiral is a drawn geometry whose model inductance (Greenhouse, from the drawing)
+    # meets its target
     for name, sp in nl.spirals.items():
-        assert sp.L_current_sheet() == pytest.approx(nl.sizing["ind"][name], rel=0.02)
+        assert sp.L() == pytest.approx(nl.sizing["ind"][name], rel=0.006)
+
+
+def test_layout_netlist_changes():
+    """The netlist carries what the layout needs (docs/lna_layout.md): the antenna diode on g1,
+    the MIM bottom plates (second node) off the gate nodes, Rd1 wide enough for its current,
+    and on-block supply decoupling that resonates with the vdd trunk below the band."""
+    nl = netlist.build()
+    lines = {l.split()[0]: l.split() for l in block_lines(nl.text)}
+    assert lines["XDa_g1"][1:4] == ["gnd", "g1", "dantenna"]
+    assert "cornerDIO.lib" in nl.text
+    for name, top, bottom in [("XCc1", "n_cc", "in"), ("XCF2", "g1", "n_f2"), ("XCc3", "g3", "n_c3"),
+                              ("XCc2", "g4", "n_l4")]:
+        assert lines[name][1:3] == [top, bottom], name
+    assert nl.geometry["res"]["Rd1"]["w"] >= 6.0
+    decs = [v for k, v in lines.items() if k.startswith("XCdec")]
+    assert decs and all(v[1:4] == ["vdd", "gnd", "cap_cmim"] for v in decs)
+    wl = [(float(v[4][2:-1]), float(v[5][2:-1])) for v in decs]
+    assert max(w * l for w, l in wl) <= 5625.0       # MIM.g: one plate at most 5625 µm²
+    c_total = sum(passives.CAREA * w * l + passives.CPERIM * 2 * (w + l) for w, l in wl)
+    assert c_total >= 30e-12
+    assert 1 / (2 * math.pi * math.sqrt(netlist.L_VDD_TRUNK * c_total)) < 3.1e9
 
 
 def test_resistor_geometry_round_trip():

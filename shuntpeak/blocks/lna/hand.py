@@ -37,7 +37,7 @@ class Hand:
     def zl(self, name, w):
         sp = self.sp[name]
         f = w / (2 * math.pi)
-        return sp.R_ac(f) + 1j * w * sp.L_current_sheet()
+        return sp.R_ac(f) + 1j * w * sp.L()
 
     def cg(self, m):
         d = self.d[m]
@@ -105,7 +105,7 @@ class Hand:
 
     def vg3_vd2_paper(self, w):
         """eq. (4) exactly as printed (lossless inductors)."""
-        L1, L2, L3 = (self.sp[n].L_current_sheet() for n in ("L1", "L2", "L3"))
+        L1, L2, L3 = (self.sp[n].L() for n in ("L1", "L2", "L3"))
         Rd1, C = self.R["Rd1"], self.cg3(w)
         num = Rd1 + 1j * w * L1
         den = Rd1 * (1 - w ** 2 * C * (L2 + L3)) + 1j * w * (L2 + L1 - w ** 2 * C * (L1 * L2 + L2 * L3 + L1 * L3))
@@ -137,7 +137,7 @@ class Hand:
     def is2_id1(self, w):
         """eq. (5)."""
         Cd1, Cs2 = self.cd1(), self.cs2()
-        Lds = self.sp["Lds"].L_current_sheet()
+        Lds = self.sp["Lds"].L()
         gm2 = self.d["M2"]["gm"] + self.d["M2"]["gmb"]
         cser = Cd1 * Cs2 / (Cd1 + Cs2)
         num = (1j * w * Cs2 + gm2) / (Cd1 + Cs2)
@@ -194,7 +194,7 @@ class Hand:
         d1, d2 = self.d["M1"], self.d["M2"]
         zf2 = self.z_f2(w)
         rp = par(np.real(zf2), self.R["RF1"] / (1 + d1["gm"] / d2["gm"]))
-        return w * self.sp["Lg"].L_current_sheet() / (Rs + rp / ((rp * (np.imag(zf2) + w * self.cg("M1"))) ** 2 + 1))
+        return w * self.sp["Lg"].L() / (Rs + rp / ((rp * (np.imag(zf2) + w * self.cg("M1"))) ** 2 + 1))
 
     # ---- (10)-(33) noise of the first stage ---------------------------------------------
     def noise_params(self, w):

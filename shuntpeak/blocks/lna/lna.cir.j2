@@ -2,7 +2,12 @@
 * generated from shuntpeak/blocks/lna/lna.cir.j2 and {{ sizing_file }}; every value traces to the sizing.
 * MOS devices are written one finger per instance (m = fingers) so that the kit's rfmode=1
 * gate resistance (one-side contacted finger) divides by the finger count as in the layout.
+* cap_cmim nodes are (TopMetal1 top plate, Metal5 bottom plate): the bottom plate's parasitic
+* to the substrate sits on the low-impedance side (in, n_f2, n_c3, n_l4), off the gate nodes.
 * pins: in (50 ohm RF in) out (50 ohm RF out) vdd gnd iref (reference current from the bias cell, sunk into the block)
+* the kit's diode models (dantenna: the same in every section of cornerDIO.lib, whose sections
+* change only the Schottky diode's parameters)
+.lib '{{ models }}/cornerDIO.lib' dio_tt
 {% for sp in spirals %}
 {{ sp.subckt() }}
 {% endfor %}
@@ -11,9 +16,12 @@
 * --- bias: iref into the diode Mb; its gate voltage biases M1 (Rb1), M3 (Rb3) and Mc ---
 XMb  iref iref gnd gnd sg13_lv_nmos w={{ m.Mb.wf }}u l={{ m.Mb.l }}u ng=1 m={{ m.Mb.ng }}{{ rf }}
 * --- input: DC block, series Lg, M1 gate; Rb1 carries the bias ---
-XCc1 in n_cc cap_cmim w={{ c.Cc1.w }}u l={{ c.Cc1.l }}u
+XCc1 n_cc in cap_cmim w={{ c.Cc1.w }}u l={{ c.Cc1.l }}u
 XLg  n_cc g1 gnd {{ L.Lg.subckt_name }}
 XRb1 iref g1 gnd rppd w={{ r.Rb1.w }}u l={{ r.Rb1.l }}u
+* antenna protection of M1's gates: the Lg winding (TopMetal2, ~5000 um2) on 16.6 um2 of gate
+* exceeds Ant.b without it (docs/lna_layout.md)
+XDa_g1 gnd g1 dantenna w={{ dio.w }}u l={{ dio.l }}u
 * --- cascode M1-M2 with the pi-section Lds ---
 XM1  d1 g1 gnd gnd sg13_lv_nmos w={{ m.M1.wf }}u l={{ m.M1.l }}u ng=1 m={{ m.M1.ng }}{{ rf }}
 XLds d1 s2 gnd {{ L.Lds.subckt_name }}
@@ -24,18 +32,18 @@ XRd1 n_l1 d2 gnd rppd w={{ r.Rd1.w }}u l={{ r.Rd1.l }}u
 * --- double feedback: RF1, and RF2 in series with CF2, from the cascode output to the M1 gate ---
 XRF1 d2 g1 gnd rppd w={{ r.RF1.w }}u l={{ r.RF1.l }}u
 XRF2 d2 n_f2 gnd rppd w={{ r.RF2.w }}u l={{ r.RF2.l }}u
-XCF2 n_f2 g1 cap_cmim w={{ c.CF2.w }}u l={{ c.CF2.l }}u
+XCF2 g1 n_f2 cap_cmim w={{ c.CF2.w }}u l={{ c.CF2.l }}u
 * --- T-section series peaking L2/L3 into the gain stage M3 ---
 XL2  d2 t1 gnd {{ L.L2.subckt_name }}
 XL3  t1 n_c3 gnd {{ L.L3.subckt_name }}
 * DC block and mirror bias for M3 (Rb3 from the iref diode): its current follows iref, not VD2
-XCc3 n_c3 g3 cap_cmim w={{ c.Cc3.w }}u l={{ c.Cc3.l }}u
+XCc3 g3 n_c3 cap_cmim w={{ c.Cc3.w }}u l={{ c.Cc3.l }}u
 XRb3 iref g3 gnd rppd w={{ r.Rb3.w }}u l={{ r.Rb3.l }}u
 XM3  d3 g3 gnd gnd sg13_lv_nmos w={{ m.M3.wf }}u l={{ m.M3.l }}u ng=1 m={{ m.M3.ng }}{{ rf }}
 XRd2 vdd d3 gnd rppd w={{ r.Rd2.w }}u l={{ r.Rd2.l }}u
 * --- series peaking L4 and Cc2 into the source follower M4; Rb2 biases its gate ---
 XL4  d3 n_l4 gnd {{ L.L4.subckt_name }}
-XCc2 n_l4 g4 cap_cmim w={{ c.Cc2.w }}u l={{ c.Cc2.l }}u
+XCc2 g4 n_l4 cap_cmim w={{ c.Cc2.w }}u l={{ c.Cc2.l }}u
 XRb2 vdd g4 gnd rppd w={{ r.Rb2.w }}u l={{ r.Rb2.l }}u
 XM4  vdd g4 s4 gnd sg13_lv_nmos w={{ m.M4.wf }}u l={{ m.M4.l }}u ng=1 m={{ m.M4.ng }}{{ rf }}
 * --- buffer bias: Mc copies iref into the PMOS mirror Mp0/Mp1, which feeds the diode Mb5 of the
@@ -49,4 +57,7 @@ XMb5 vb5 vb5 gnd gnd sg13_lv_nmos w={{ m.Mb5.wf }}u l={{ m.Mb5.l }}u ng=1 m={{ m
 XM5  s4 vb5 gnd gnd sg13_lv_nmos w={{ m.M5.wf }}u l={{ m.M5.l }}u ng=1 m={{ m.M5.ng }}{{ rf }}
 * --- output DC block ---
 XCo  s4 out cap_cmim w={{ c.Co.w }}u l={{ c.Co.l }}u
-.ends lna
+* --- supply decoupling: {{ ndec }} MIM plates (the kit allows at most 5625 um2 per plate),
+*     {{ "%.1f" % (cdec_total * 1e12) }} pF in all ({{ "%.1f" % (f_dec / 1e9) }} GHz with 0.2 nH of vdd trunk)
+{% for i in range(ndec) %}XCdec{{ i + 1 }} vdd gnd cap_cmim w={{ c.Cdec.w }}u l={{ c.Cdec.l }}u
+{% endfor %}.ends lna

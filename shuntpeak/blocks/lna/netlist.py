@@ -7,12 +7,13 @@ become drawn spirals (shuntpeak.spiral) whose lumped model is included.
 from __future__ import annotations
 
 import copy
+import math
 from functools import lru_cache
 from pathlib import Path
 
 import yaml
 
-from ... import passives, spice
+from ... import pdk, spice
 from ...block import Netlist
 from ...errors import UsageError
 from ...passives import cap_geometry, res_geometry, snap
@@ -23,13 +24,28 @@ SIZING = HERE / "sizing.yaml"
 # which resistor uses which kit device and width (µm)
 # Rd1 is rppd, not rsil: rsil's TC (+3100 ppm/K) and ±14 % corner spread moved the
 # self-biased first stage's current by ±30 % over the corners; rppd's TC is 170 ppm/K.
-RES_KIND = {"Rd1": ("rppd", 4.0), "Rb3": ("rppd", 0.5), "Rd2": ("rppd", 2.0), "RF1": ("rppd", 1.0), "RF2": ("rppd", 1.0),
+# Rd1 is 6 µm wide: it carries 5.6 mA at ff/−40 °C/1.26 V, above the kit's rppd limit of
+# 1.2 mA per µm of width (rppdG2_ipspec) at 4 µm.
+RES_KIND = {"Rd1": ("rppd", 6.0), "Rb3": ("rppd", 0.5), "Rd2": ("rppd", 2.0), "RF1": ("rppd", 1.0), "RF2": ("rppd", 1.0),
             "Rb1": ("rppd", 0.5), "Rb2": ("rppd", 0.5)}
-# spiral width / spacing (µm): wide for the input (noise), 4 µm elsewhere
-SPIRAL_WS = {"Lg": (5.0, 2.1), "Lds": (5.0, 2.1), "L1": (4.0, 2.1), "L2": (4.0, 2.1),
+# spiral width / spacing (µm). Spiral model v2 (Greenhouse L, filament R, energy-weighted
+# turn-to-turn C) puts L1's self-resonance inside the band at s = 2.1 µm (5.76 nH: 9.1 GHz):
+# its turn-to-turn capacitance dominates, so L1 is wound at s = 4 µm (TM2.b allows s ≥ 2.0 µm
+# at any width inside IND). Lg is wide (8 µm) for its Q (noise). The turn counts are capped
+# (SPIRAL_NMAX): the smallest footprint alone picks many narrow turns whose crossovers
+# (TopVia2 arrays, underpasses) cost Q (v2: L2 at 3 turns Q(7 GHz) 4.8, at 2 turns 9.3).
+SPIRAL_WS = {"Lg": (8.0, 2.1), "Lds": (5.0, 2.1), "L1": (4.0, 4.0), "L2": (4.0, 2.1),
              "L3": (4.0, 2.1), "L4": (4.0, 2.1)}
+SPIRAL_NMAX = {"Lg": 3, "Lds": 2, "L1": 4, "L2": 2, "L3": 3, "L4": 3}
+SPIRAL_DMAX = 220.0     # µm: inner diameter searched up to this (IND marker within GFil.i)
 
 PORTS = ["in", "out", "vdd", "gnd", "iref"]
+
+# antenna diode on g1 (kit dantenna, µm): the minimum the layout needs for Ant.b
+DIODE = {"w": 0.78, "l": 0.78}
+# supply decoupling: sizing['cap']['Cdec'] per plate, N_DEC plates (MIM.g: ≤ 5625 µm² a plate)
+N_DEC = 4
+L_VDD_TRUNK = 0.2e-9    # vdd trunk from the pin to the decaps (docs/lna_layout.md), H
 
 # Planted faults (issue 2): each changes the drawn circuit, never a flag the check reads.
 FAULTS = {
@@ -51,7 +67,10 @@ def drawable_d(n: int, w: float, s: float) -> float:
 
 def spirals_for(sizing: dict) -> dict:
     """Each inductance as a drawable spiral: the smallest footprint our generator can lay out."""
-    return passives.spirals_for(sizing, SPIRAL_WS, d_floor=drawable_d)
+    from ...spiral import design
+    return {name: design(name, L, w=SPIRAL_WS[name][0], s=SPIRAL_WS[name][1],
+                         n_max=SPIRAL_NMAX[name], d_max=SPIRAL_DMAX, d_floor=drawable_d)
+            for name, L in sizing["ind"].items()}
 
 
 def build(sizing: dict | None = None, fault: str | None = None, rfmode: bool = True) -> Netlist:
@@ -65,7 +84,9 @@ def build(sizing: dict | None = None, fault: str | None = None, rfmode: bool = T
     cap = {k: cap_geometry(v) for k, v in s["cap"].items()}
     mos = {k: {"w": v["w"], "l": v["l"], "ng": v["ng"], "wf": snap(v["w"] / v["ng"])}
            for k, v in s["mos"].items()}
-    text = spice.render("blocks/lna/lna.cir.j2", sizing_file="shuntpeak/blocks/lna/sizing.yaml",
+    cdec = N_DEC * s["cap"]["Cdec"]
+    text = spice.render("blocks/lna/lna.cir.j2", models=pdk.models_dir(), dio=DIODE, ndec=N_DEC,
+                        cdec_total=cdec, f_dec=1 / (2 * math.pi * math.sqrt(L_VDD_TRUNK * cdec)), sizing_file="shuntpeak/blocks/lna/sizing.yaml",
                         spirals=list(spir.values()), m=mos, r=res, c=cap, L=spir,
                         rf=" rfmode=1" if rfmode else "")
     return Netlist(text, "lna", PORTS, s, spir, {"mos": mos, "res": res, "cap": cap})

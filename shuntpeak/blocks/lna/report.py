@@ -119,6 +119,86 @@ PAPER_000 = {"tech": "180 nm, 1.8 V", "bw": "1–12.2", "bw_ghz": 11.2, "s21_db"
              "nf": "3.6–4.1", "nf_min_db": 3.6, "pd_mw": 11.3, "iip3": "−9.2", "fom1": 6.3, "fom2": 3.5}
 
 
+def mos_devices(nl) -> list:
+    """(instance name without X, 'n'|'p') of every MOS of the LNA subcircuit."""
+    import re
+    body = nl.text.split(".subckt lna ")[1].split(".ends lna")[0]
+    return re.findall(r"^X(\w+) .*\bsg13_lv_(n|p)mos\b", body, re.M)
+
+
+def op_deck(nl, corner, extra_nodes=("d2", "g1")) -> str:
+    """Operating point of the LNA on the RF benches' supply and reference: V_DS and the PSP
+    saturation voltage V_dsat (vdss) of every MOS, and the DC nodes in extra_nodes."""
+    devs = mos_devices(nl)
+    lines = [f"* LNA headroom at {corner.name}", corner.lib_lines(), nl.text,
+             f"Vdd vdd 0 {corner.vdd}", f"Iref vdd iref {nl.sizing['iref']:g}",
+             "XDUT in out vdd 0 iref lna", "Rsrc in 0 50", "Rl out 0 50",
+             ".control", "set num_threads=1", "op"]
+    names = []
+    for d, k in devs:
+        dev = f"@n.xdut.x{d.lower()}.nsg13_lv_{k}mos"
+        lines += [f"let vds_{d.lower()} = abs({dev}[vds])", f"let vdss_{d.lower()} = abs({dev}[vdss])",
+                  f"let ids_{d.lower()} = abs({dev}[ids])"]
+        names += [f"vds_{d.lower()}", f"vdss_{d.lower()}", f"ids_{d.lower()}"]
+    for n in extra_nodes:
+        lines.append(f"let v_{n} = v(xdut.{n})")
+        names.append(f"v_{n}")
+    lines += [f"print {' '.join(names)} > op.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def op_points(nl, corners, run_dir, workers: int = 2) -> dict:
+    """{corner name: {'vds': {dev: V}, 'vdss': {...}, 'ids': {...}, 'v': {node: V}}}."""
+    import re
+    run_dir = Path(run_dir).resolve()
+    jobs = [(op_deck(nl, c), run_dir / c.name, "op") for c in corners]
+    spice.run_many(jobs, workers=workers)
+    out = {}
+    for c in corners:
+        vals = {m.group(1): float(m.group(2)) for m in
+                re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", (run_dir / c.name / "op.txt").read_text(), re.M)}
+        rec = {"vds": {}, "vdss": {}, "ids": {}, "v": {}}
+        for k, v in vals.items():
+            kind, name = k.split("_", 1)
+            rec[kind if kind in rec else "v"][name] = v
+        out[c.spec] = rec
+    return out
+
+
+def headroom_md(ops: dict, devs, label: str) -> str:
+    """Per device: V_DS − V_dsat at tt and its smallest value over `ops` (with the corner)."""
+    rows = []
+    tt = ops.get(pdk.TT.spec)
+    for d, _ in devs:
+        k = d.lower()
+        hr = {c: o["vds"][k] - o["vdss"][k] for c, o in ops.items()}
+        cw = min(hr, key=hr.get)
+        o = ops[cw]
+        rows.append([d, f"{tt['vds'][k]:.3f} / {tt['vdss'][k]:.3f} / {hr[pdk.TT.spec]:+.3f}" if tt else "–",
+                     f"{o['vds'][k]:.3f} / {o['vdss'][k]:.3f} / **{hr[cw]:+.3f}**", f"`{cw}`",
+                     f"{sum(1 for v in hr.values() if v < 0)}/{len(hr)}"])
+    return md_table(["device", "tt: V_DS / V_dsat / margin (V)", f"worst over {label}: V_DS / V_dsat / margin (V)",
+                     "at corner", "corners in triode"], rows)
+
+
+def with_bias_cell(nl, corners, run_dir) -> dict | None:
+    """The LNA's RF figures with its iref drawn by the bias cell's transistor-level netlist
+    (blocks/bias, `bias_lna vdd gnd iref`) instead of the benches' ideal 100 µA: the same
+    benches (rfbench), whose ideal reference source is set to 0 A (an open) — the cell's
+    output feeds iref, the supply feeds both. None if the bias block is not there."""
+    try:
+        from ..bias import measure as bm, netlist as bn
+    except ImportError:
+        return None
+    btext, bname = bm.for_lna(bn.build())
+    dut = nl.text + "\n" + btext + f"\nXBIAS vdd 0 iref {bname}\n"
+    out = {}
+    for c in corners:
+        r = rfbench.measure(dut, "lna", c, Path(run_dir) / c.name, 0.0, quick=True, iip3=False)
+        out[c.spec] = {k: v for k, v in r.items() if k != "arrays"}
+    return out
+
+
 def comparison_md(res_tt: dict) -> str:
     """Both designs on the same benches (tt) beside both papers' reported figures, FOM by (34)-(35)."""
     from ..lna_nc import report as nc
@@ -193,12 +273,62 @@ def main(argv=None) -> int:
     (spice.BUILD / "lna").mkdir(parents=True, exist_ok=True)
     (spice.BUILD / "lna" / "hand_errors.json").write_text(json.dumps(errs, indent=1))
     nf_h = [10 * math.log10(h.nf_first_stage(2 * math.pi * f)["F"]) for f in sim["arrays"]["f_nf"]]
-    write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md)
+    vdd_set = pdk.corner_set("vdd", sp.extremes())
+    try:
+        vdd_run = block.last_check("lna", corners=vdd_set)
+        vdd_md = spec.summary_md(spec.load_verdicts(sp, vdd_run / "lna_results.json"))
+    except block.UsageError:
+        vdd_md = "(no supply run yet: `python -m shuntpeak check lna --corners vdd`)"
+    rd = spice.BUILD / "lna" / "report"
+    ops = op_points(nl, list(pdk.all_corners()) + [c for c in vdd_set if c not in pdk.all_corners()]
+                    + [EM_CORNER], rd / "headroom")
+    bias = with_bias_cell(nl, corners, rd / "with_bias")
+    extra = {"ops": ops, "vdd_md": vdd_md, "bias": bias, "vdd_set": vdd_set}
+    write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md, extra)
     print(f"wrote {DOCS / 'lna.md'} and plots in {IMG} (from {run})")
     return 0
 
 
-def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md):
+EM_CORNER = pdk.Corner("ff", "bcs", "typ", -40.0, vdd=1.26)   # the layout's EM corner (docs/lna_layout.md)
+RPPD_MA_PER_UM = 1.2                                             # kit rppdG2_ipspec
+
+
+def netlist_changes_md(nl, ops) -> str:
+    """What the netlist carries for the layout, with the figures that size it."""
+    from . import netlist as N
+    em = ops[EM_CORNER.spec]
+    i_rf1 = (em["v"]["d2"] - em["v"]["g1"]) / res_values(nl)["RF1"]
+    i_rd1 = em["ids"]["m2"] + i_rf1
+    w_rd1 = nl.geometry["res"]["Rd1"]["w"]
+    g = nl.geometry["cap"]["Cdec"]
+    c_one = passives.CAREA * g["w"] * g["l"] + passives.CPERIM * 2 * (g["w"] + g["l"])
+    c_dec = N.N_DEC * c_one
+    f_dec = 1 / (2 * math.pi * math.sqrt(N.L_VDD_TRUNK * c_dec))
+    f_dec1 = 1 / (2 * math.pi * math.sqrt(N.L_VDD_TRUNK * c_one))
+    return f"""The layout (docs/lna_layout.md) asked for four changes of the simulated netlist; they are in
+`lna.cir.j2` and simulated in every result below:
+
+- **Antenna diode on g1**: `XDa_g1 gnd g1 dantenna w={N.DIODE['w']}u l={N.DIODE['l']}u` (kit device; the Lg
+  winding, ≈ 5000 µm² of TopMetal2, on M1's 16.6 µm² of gate exceeds Ant.b without it). The
+  netlist text loads the kit's diode models (`.lib cornerDIO.lib dio_tt`): the dantenna model is
+  the same in every section of that file, whose sections change only the Schottky diode, so the
+  block's decks need no corner-dependent line and `pdk.Corner.lib_lines()` is unchanged. At g1's
+  0.6–0.7 V the diode is reverse biased (≈ 1 fF).
+- **MIM orientation**: the second node of `cap_cmim` is the Metal5 bottom plate (its parasitic to
+  the substrate); it now sits on the low-impedance side: `XCc1 n_cc in`, `XCF2 g1 n_f2`,
+  `XCc3 g3 n_c3`, `XCc2 g4 n_l4`, keeping 10–25 fF off n_cc, g1, g3 and g4 in the layout.
+- **Rd1 width**: {w_rd1:g} µm (was 4 µm). At the EM corner `{EM_CORNER.spec}` Rd1 carries
+  {i_rd1 * 1e3:.2f} mA (M2's {em['ids']['m2'] * 1e3:.2f} mA plus {i_rf1 * 1e3:.2f} mA through RF1), against
+  {RPPD_MA_PER_UM * w_rd1:.1f} mA allowed (rppd {RPPD_MA_PER_UM} mA per µm of width).
+- **Supply decoupling**: {N.N_DEC} × `cap_cmim` {g['w']:g} × {g['l']:g} µm (one plate ≤ 5625 µm², MIM.g) from vdd
+  to gnd, {c_dec * 1e12:.1f} pF in all; with {N.L_VDD_TRUNK * 1e9:.1f} nH of vdd trunk between the pin and the
+  decaps it resonates at {f_dec / 1e9:.2f} GHz, below the band (one plate alone: {f_dec1 / 1e9:.1f} GHz). The
+  benches drive vdd from an ideal source, so the decaps do not change any simulated row; they
+  are in the netlist because LVS compares the layout against it.
+"""
+
+
+def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md, extra):
     d = op["dev"]
     devrows = [[k, f"{nl.sizing['mos'][k]['w']:g}/{nl.sizing['mos'][k]['l']:g}", nl.sizing['mos'][k]['ng'],
                 f"{v['ids']*1e3:.2f}", f"{v['vgs']:.3f}", f"{v['vds']:.3f}", f"{v['gm']*1e3:.1f}",
@@ -224,7 +354,26 @@ def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md):
     nfmid = h.nf_first_stage(2 * math.pi * 7e9)
     from . import sizing as sizing_mod
     sizing_doc = (sizing_mod.__doc__ or "").strip()
-    text = f"""# LNA, 3.1–10.6 GHz — milestone 1 design note
+    ops = extra["ops"]
+    pvt_ops = {c.spec: ops[c.spec] for c in pdk.all_corners()}
+    vdd_ops = {c.spec: ops[c.spec] for c in extra["vdd_set"]}
+    devs = mos_devices(nl)
+    bias_md = "(the bias block is not in this tree)"
+    if extra["bias"]:
+        b = extra["bias"]
+        keys = [("s21_min_db", "S21 min dB"), ("nf_max_db", "NF max dB"), ("s11_max_db", "S11 max dB"),
+                ("s22_max_db", "S22 max dB"), ("s21_flat_db", "flatness dB"), ("idd_ma", "I from 1.2 V, mA")]
+        rows = []
+        for c in b:
+            ideal = res.get(c, {})
+            rows.append([f"`{c}`"] + [f"{b[c][k]:.2f} ({ideal[k]:.2f})" if k in ideal else f"{b[c][k]:.2f}"
+                                      for k, _ in keys])
+        bias_md = ("The same benches with `iref` drawn by the bias cell's transistor-level netlist "
+                   "(`shuntpeak/blocks/bias`, its LNA output `ilna`; the benches' ideal reference source "
+                   "set to 0 A, an open; quick sweeps) — in brackets the ideal-100 µA value of the check "
+                   "above. The current includes the bias cell's own supply current.\n\n"
+                   + md_table(["corner"] + [n for _, n in keys], rows))
+    text = f"""# LNA, 3.1–10.6 GHz — design note
 
 Generated by `python -m shuntpeak report lna` (part of `make`); edit the generator, not this file.
 Topology: Khavari et al. (`../shared/references/000_4e540066421512f1.txt`, Fig. 4) on IHP SG13G2,
@@ -255,6 +404,10 @@ element is inside the block. MOS devices are written one finger per instance (`m
 that the kit's `rfmode=1` gate resistance (that of a finger contacted on one side) divides by the
 finger count, as it does in a layout.
 
+## Netlist changes for the layout
+
+{netlist_changes_md(nl, ops)}
+
 ## Sizing (`python -m shuntpeak size lna`)
 
 {sizing_doc}
@@ -273,12 +426,17 @@ Capacitors (cap_cmim, square):
 
 ## Spirals
 
-Symmetric octagonal TopMetal2 spirals with TopMetal1 underpasses (kit `inductor2` form); lumped
-model `shuntpeak/spiral.py` (series L by current sheet, skin-effect R, underpass C, oxide C,
-substrate R‖C; stack from the kit's ITF, substrate 50 Ω·cm from the process spec). `d` is the
-inner diameter as the kit's LVS uses it.
+Symmetric octagonal TopMetal2 spirals with TopMetal1 underpasses (kit `inductor2` form); model
+v2 (`shuntpeak/spiral.py`, docs/spiral_model.md): Greenhouse inductance of the drawn polygons,
+filament (PEEC) series impedance with the TopVia2 arrays, energy-weighted turn-to-turn and
+underpass capacitance, oxide and substrate from the ITF stack, a 2-π ladder. `d` is the inner
+diameter as the kit's LVS uses it. Each is the smallest footprint that meets its inductance
+within the turn cap and the width/spacing of `netlist.SPIRAL_WS`/`SPIRAL_NMAX`: L1 is wound at
+s = 4 µm because in model v2 its turn-to-turn capacitance, not its oxide, sets the
+self-resonance (5.76 nH at s = 2.1 µm resonated at 9.1 GHz, inside the band); Lg is 8 µm wide
+for its Q (its loss is in series with the source).
 
-{md_table(["L", "target nH", "turns", "w µm", "s µm", "d_in µm", "d_out µm", "L cs nH", "L Wheeler nH", "Rdc Ω", "R(7 GHz) Ω", "Cs fF", "Cox fF", "Csub fF", "Rsub Ω", "Q(7 GHz)", "SRF GHz"], sprows)}
+{md_table(["L", "target nH", "turns", "w µm", "s µm", "d_in µm", "d_out µm", "L nH (model)", "L Wheeler nH", "Rdc Ω", "R(7 GHz) Ω", "Cs fF", "Cox fF", "Csub fF", "Rsub Ω", "Q(7 GHz)", "SRF GHz"], sprows)}
 
 ![spiral L and Q](img/lna_spirals.png)
 
@@ -336,6 +494,31 @@ Over the full matrix (5 MOS × 3 RES × 3 CAP × −40/27/85 °C at 1.2 V, `chec
 worst corner per row:
 
 {pvt_md}
+
+At 1.14 V and 1.26 V, tt and each recorded worst corner (`check lna --corners vdd`), worst corner
+per row:
+
+{extra["vdd_md"]}
+
+### Headroom
+
+V_DS − V_dsat of every MOS (V_dsat: PSP's `vdss`), ngspice operating points on the RF benches'
+bias (ideal 100 µA iref). Over the full matrix at 1.2 V:
+
+{headroom_md(pvt_ops, devs, "the 135 corners")}
+
+At 1.14 V / 1.26 V (tt and the recorded worst corners):
+
+{headroom_md(vdd_ops, devs, "the supply corners")}
+
+Mb, Mp0 and Mb5 are diode-connected (always saturated). A negative margin means the device runs
+below PSP's saturation voltage at that corner: for M2, the cascode whose gate is tied to vdd, it
+is the price of the 1.2 V stack (Rd1 + L1, M2, M1 in series); its effect on gain and S12 is in
+the corner tables above.
+
+### With the bias cell
+
+{bias_md}
 
 ![S-parameters](img/lna_sparams.png)
 ![NF](img/lna_nf.png)

@@ -2,16 +2,21 @@
 refine them in simulation (scipy differential evolution) and write sizing.yaml.
 
 Objective (stated): at tt/27 °C, meet every spec row with margin —
-  S21 ≥ 12 + 2 dB, NF ≤ 5 − 0.7 dB, S11 ≤ −9 − 1.5 dB, S22 ≤ −10 − 1.5 dB,
-  K ≥ 1.5, current ≤ 10 − 1.5 mA, S21 ripple ≤ 2.4 dB —
-and at the slow-hot (ss/wcs/wcs/85 °C), fast-cold (ff/bcs/bcs/−40 °C), sf and fs corners meet the
-limits themselves with a guard band (0.5 dB of gain, 0.8 dB of S11, 0.6 dB of S22, 0.4 dB of NF and of ripple, 0.4 mA: the
-quick sweeps used here miss the worst frequency point by up to ≈ 0.2 dB);
-among the sizings that do, favour higher minimum in-band S21 and lower maximum NF.
-Every evaluation runs the five corners (quick sweeps, no two-tone test);
+  S21 ≥ 12 + 2 dB, NF ≤ 5 − 0.9 dB, S11 ≤ −9 − 2 dB, S22 ≤ −10 − 1.5 dB,
+  K ≥ 1.5, current ≤ 10 − 1.5 mA, S21 ripple ≤ 2.2 dB —
+and at each of the block's recorded worst corners (spec.yaml `extremes`, found from the full
+135-corner matrix; or the corners given with --corners) meet the limits with the margin left
+for layout (0.5 dB of S21, NF, S11 and S22; 0.5 dB of ripple; 0.4 mA): the quick sweeps used
+here miss the worst frequency point by up to ≈ 0.2 dB, so the targets carry 0.6–0.7 dB;
+among the sizings that do, favour higher minimum in-band S21 and lower maximum NF at tt.
+Every evaluation runs tt and every corner (quick sweeps, no two-tone test);
 `check lna` then measures every row with the full benches.
 
-Run: python -m shuntpeak size lna [--quick] [--maxiter N]
+Inductances are searched on a 3 % logarithmic grid: each value is a drawn spiral whose model
+(filament solve, capacitances) takes 1–4 s to compute the first time and is cached
+(build/spiral_cache), so the grid lets the search reuse drawings.
+
+Run: python -m shuntpeak size lna [--maxiter N] [--popsize N] [--workers N] [--corners SET]
 """
 from __future__ import annotations
 
@@ -32,23 +37,26 @@ from . import netlist
 
 F0 = 7e9                     # narrowband design centre (paper §6: 7 GHz)
 F_HI = 10.6e9
-TARGET = {"s21_min_db": ("min", 14.0), "nf_max_db": ("max", 4.3), "s11_max_db": ("max", -10.5),
+TARGET = {"s21_min_db": ("min", 14.0), "nf_max_db": ("max", 4.1), "s11_max_db": ("max", -11.0),
           "s22_max_db": ("max", -11.5), "k_min": ("min", 1.5), "idd_ma": ("max", 8.5),
-          "s21_flat_db": ("max", 2.4)}
-# at the extreme corners: the spec limits themselves, less a small guard band
-CORNER_TARGET = {"s21_min_db": ("min", 12.6), "nf_max_db": ("max", 4.6), "s11_max_db": ("max", -9.8),
+          "s21_flat_db": ("max", 2.2)}
+# at the worst corners: the spec limits less the layout margin (0.5 dB) and the quick-sweep
+# guard (≈ 0.1–0.2 dB)
+CORNER_TARGET = {"s21_min_db": ("min", 12.6), "nf_max_db": ("max", 4.4), "s11_max_db": ("max", -9.6),
                  "s22_max_db": ("max", -10.6), "k_min": ("min", 1.2), "idd_ma": ("max", 9.6),
-                 "s21_flat_db": ("max", 2.5)}
+                 "s21_flat_db": ("max", 2.4)}
 SCALE = {"s21_min_db": 1.0, "nf_max_db": 2.0, "s11_max_db": 1.0, "s22_max_db": 1.0,
          "k_min": 5.0, "idd_ma": 2.0, "s21_flat_db": 0.5}
 
 # the variables the optimiser moves: (section, name, kind) — kind 'w' for a MOS width
 VARS = [("mos", "M1", "w"), ("mos", "M2", "w"), ("mos", "M3", "w"), ("mos", "M4", "w"),
         ("mos", "M5", "w"), ("res", "Rd1", None), ("res", "RF1", None), ("res", "RF2", None),
-        ("res", "Rd2", None), ("res", "Rb1", None), ("res", "Rb2", None), ("res", "Rb3", None), ("cap", "CF2", None),
-        ("cap", "Cc2", None), ("ind", "Lg", None), ("ind", "Lds", None), ("ind", "L1", None),
+        ("res", "Rd2", None), ("res", "Rb1", None), ("res", "Rb2", None), ("cap", "CF2", None),
+        ("cap", "Cc2", None), ("cap", "Cc1", None), ("cap", "Cc3", None), ("ind", "Lg", None), ("ind", "Lds", None), ("ind", "L1", None),
         ("ind", "L2", None), ("ind", "L3", None), ("ind", "L4", None)]
 FINGER = 4.0   # µm per finger
+L_GRID = 0.03  # inductances on a 3 % log grid (spiral drawings are cached)
+C_MAX = 8.4e-12  # one cap_cmim plate at most 5625 µm² (MIM.g)
 
 
 def get(s, sec, name):
@@ -61,9 +69,9 @@ def put(s, sec, name, val):
         s[sec][name]["ng"] = ng
         s[sec][name]["w"] = round(ng * FINGER, 3)
     elif sec == "ind":
-        s[sec][name] = float(f"{val:.4g}")
+        s[sec][name] = float(f"{math.exp(L_GRID * round(math.log(val) / L_GRID)):.4g}")
     elif sec == "cap":
-        s[sec][name] = float(f"{val:.4g}")
+        s[sec][name] = float(f"{min(val, C_MAX):.4g}")
     else:
         s[sec][name] = float(f"{val:.4g}")
 
@@ -120,24 +128,50 @@ def evaluate(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
     return rfbench.measure(nl.text, "lna", corner, run_dir, s["iref"], quick=True, iip3=False)
 
 
+CORNERS: list | None = None     # --corners; None: the recorded extremes
+
+
 def worst_corners() -> list:
-    """The LNA's recorded worst corners (spec.yaml `extremes`, found from the full matrix)."""
+    """The corners the sizing runs besides tt: --corners, else the LNA's recorded worst
+    corners (spec.yaml `extremes`, found from the full matrix)."""
+    if CORNERS is not None:
+        return CORNERS
     from ... import block, spec
     return spec.load(block.spec_path("lna")).extremes()
 
 
-def corner_cost(s: dict, run_dir: Path) -> float:
-    """tt against TARGET; each recorded worst corner of the matrix against CORNER_TARGET."""
-    c = cost(evaluate(s, run_dir / "tt"))
+def corner_results(s: dict, run_dir: Path) -> dict:
+    out = {"tt": evaluate(s, run_dir / "tt")}
     for corner in worst_corners():
-        r = evaluate(s, run_dir / corner.name, corner)
-        c += cost(r, CORNER_TARGET)
+        out[corner.name] = evaluate(s, run_dir / corner.name, corner)
+    return out
+
+
+def corner_cost(s: dict, run_dir: Path, verbose: bool = False) -> float:
+    """tt against TARGET; each worst corner of the matrix against CORNER_TARGET."""
+    res = corner_results(s, run_dir)
+    c = 0.0
+    for name, r in res.items():
+        ci = cost(r, TARGET if name == "tt" else CORNER_TARGET)
+        c += ci
+        if verbose:
+            print(f"  {name:24s} cost {ci:7.3f}  " + "  ".join(f"{k}={r[k]:.2f}" for k in TARGET))
     return c
 
 
-def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1):
+OBJECTIVE = "cost"   # --objective: cost (TARGET/CORNER_TARGET) or margin (SLP_ROWS, worst first)
+
+
+def margin_objective(m: np.ndarray) -> float:
+    """The worst margin first, then the sum of the misses (smooth enough for DE)."""
+    return -float(m.min()) - 0.3 * float(np.minimum(m, 0).sum()) / len(m) ** 0.5
+
+
+def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1, workers: int = 1,
+             span: float = 2.5):
+    """workers evaluations at a time; each runs two ngspice processes (sp and noise)."""
     x0 = np.array([math.log(get(s0, sec, n)) for sec, n, _ in VARS])
-    bounds = [(x - math.log(2.5), x + math.log(2.5)) for x in x0]
+    bounds = [(x - math.log(span), x + math.log(span)) for x in x0]
     counter = {"n": 0}
 
     t0, best = time.time(), [math.inf]
@@ -150,16 +184,18 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1)
         counter["n"] += 1
         rd = run_dir / f"eval_{os.getpid()}_{counter['n']}_{np.random.randint(1 << 30)}"
         try:
-            c = corner_cost(s, rd)
+            c = corner_cost(s, rd) if OBJECTIVE == "cost" else margin_objective(margins(s, rd)[0])
         except Exception:
             c = 1e4
         best[0] = min(best[0], c)
         if counter["n"] % npop == 0:
             print(f"  generation {counter['n'] // npop}: {counter['n']} evaluations, best cost "
                   f"{best[0]:.3f} ({time.time() - t0:.0f} s)", flush=True)
+        if c <= best[0]:
+            print(f"    new best {c:.3f} at evaluation {counter['n']}", flush=True)
+            write_sizing(s, path=run_dir / "best_sizing.yaml", note=f"best so far: cost {c:.3f}")
         return c
 
-    workers = max(1, (os.cpu_count() or 2))
     with ThreadPoolExecutor(workers) as ex:
         r = differential_evolution(f, bounds, x0=x0, maxiter=maxiter, popsize=popsize, seed=seed,
                                    polish=False, tol=1e-3, updating="deferred", workers=ex.map,
@@ -168,6 +204,101 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1)
     for (sec, n, _), xv in zip(VARS, r.x):
         put(s, sec, n, math.exp(xv))
     return s, r, counter["n"]
+
+
+# Sequential linear programming on the worst margin (--method slp): the rows the sizing can
+# move, each against its limit less the layout margin (0.5 dB; 0.4 mA; 0.5 dB of ripple).
+SLP_LIMITS = {"s21_min_db": ("min", 12.0), "nf_max_db": ("max", 5.0), "s11_max_db": ("max", -9.0),
+              "s22_max_db": ("max", -10.0), "s21_flat_db": ("max", 3.0), "idd_ma": ("max", 10.0),
+              "k_min": ("min", 1.0)}
+SLP_MARGIN = 0.5     # --margin: dB on the dB rows, × 0.8 mA on the current, none on K
+
+
+def slp_rows(margin: float = SLP_MARGIN) -> dict:
+    scale = {"idd_ma": 0.8, "k_min": 0.0}
+    return {k: (kind, lim + (1 if kind == "min" else -1) * margin * scale.get(k, 1.0))
+            for k, (kind, lim) in SLP_LIMITS.items()}
+
+
+SLP_ROWS = slp_rows()
+
+
+def margins(s: dict, run_dir: Path) -> tuple[np.ndarray, list]:
+    """Margin of every (corner, row) of SLP_ROWS at tt and the worst corners (positive =
+    passes with the layout margin to spare)."""
+    res = corner_results(s, run_dir)
+    m, names = [], []
+    for c, r in res.items():
+        for k, (kind, lim) in SLP_ROWS.items():
+            m.append(r[k] - lim if kind == "min" else lim - r[k])
+            names.append((c, k))
+    return np.array(m), names
+
+
+def slp(s0: dict, run_dir: Path, iters: int, span: float, step: float = 0.1, h: float = 0.08):
+    """Maximise the smallest margin: at each iterate the margins' Jacobian in log(variable)
+    (one-sided differences of h), then the step within a trust region |Δ| ≤ step that
+    maximises the smallest linearised margin (linprog), kept if the simulated worst margin
+    improves (the region grows ×1.5), else the region halves."""
+    from scipy.optimize import linprog
+    x0 = np.array([math.log(get(s0, sec, n)) for sec, n, _ in VARS])
+    lo, hi = x0 - math.log(span), x0 + math.log(span)
+    counter = {"n": 0}
+
+    def sized(x):
+        s = copy.deepcopy(s0)
+        for (sec, n, _), xv in zip(VARS, x):
+            put(s, sec, n, math.exp(xv))
+        return s
+
+    def marg(x):
+        counter["n"] += 1
+        try:
+            return margins(sized(x), run_dir / f"slp_{counter['n']}")[0]
+        except Exception as e:          # a spiral that cannot be drawn, a failed run
+            print(f"    evaluation failed: {str(e).splitlines()[0]}", flush=True)
+            return None
+
+    t0 = time.time()
+    x = x0.copy()
+    m, names = margins(sized(x), run_dir / "slp_0")
+    print(f"  start: worst margin {m.min():+.2f} ({names[int(m.argmin())]})", flush=True)
+    for it in range(iters):
+        J = np.zeros((len(m), len(x)))
+        for j in range(len(x)):
+            d = h if x[j] + h <= hi[j] else -h
+            xj = x.copy()
+            xj[j] += d
+            mj = marg(xj)
+            J[:, j] = 0.0 if mj is None else (mj - m) / d
+        while step > 0.01:
+            # variables: Δ (n), t; maximise t subject to m + JΔ ≥ t
+            n = len(x)
+            c = np.zeros(n + 1)
+            c[-1] = -1.0
+            A = np.hstack([-J, np.ones((len(m), 1))])
+            bounds = [(max(-step, lo[j] - x[j]), min(step, hi[j] - x[j])) for j in range(n)] + [(None, None)]
+            r = linprog(c, A_ub=A, b_ub=m, bounds=bounds, method="highs")
+            if not r.success:
+                break
+            xn = x + r.x[:n]
+            mn = marg(xn)
+            if mn is not None and mn.min() > m.min():
+                x, m = xn, mn
+                step = min(0.4, step * 1.5)
+                write_sizing(sized(x), path=run_dir / "best_sizing.yaml",
+                             note=f"slp iteration {it + 1}: worst margin {m.min():+.3f}")
+                break
+            step *= 0.5
+            print(f"    step rejected (predicted {r.x[-1]:+.2f}, got "
+                  f"{'failed' if mn is None else f'{mn.min():+.2f}'}); trust region {step:.3f}", flush=True)
+        worst = sorted(zip(m, names))[:4]
+        print(f"  iteration {it + 1}: worst margin {m.min():+.2f}; "
+              + ", ".join(f"{c}/{k} {v:+.2f}" for v, (c, k) in worst)
+              + f" ({counter['n']} evaluations, {time.time() - t0:.0f} s)", flush=True)
+        if step <= 0.01:
+            break
+    return sized(x), m, counter["n"]
 
 
 def write_sizing(s: dict, path: Path = netlist.SIZING, note: str = ""):
@@ -185,27 +316,64 @@ def main(argv=None) -> int:
         description="Differential evolution of the LNA sizing over tt and the recorded worst "
                     "corners (spec.yaml extremes); rewrites sizing.yaml when the cost improves.")
     ap.add_argument("--maxiter", type=int, default=12)
-    ap.add_argument("--popsize", type=int, default=6)
+    ap.add_argument("--popsize", type=int, default=4)
+    ap.add_argument("--workers", type=int, default=1,
+                    help="evaluations at a time (each runs 2 ngspice processes); default 1")
+    ap.add_argument("--span", type=float, default=2.5,
+                    help="each variable searched within ×/÷ SPAN of the start (default 2.5)")
+    ap.add_argument("--method", choices=("de", "slp"), default="de",
+                    help="de: differential evolution on the cost; slp: sequential linear "
+                         "programming on the worst margin (SLP_ROWS) from the committed sizing")
+    ap.add_argument("--objective", choices=("cost", "margin"), default="cost",
+                    help="de: cost (TARGET at tt, CORNER_TARGET at the corners) or margin (the "
+                         "worst margin of SLP_ROWS over tt and the corners, then the misses)")
+    ap.add_argument("--vars", default=None,
+                    help="comma list of the variables to move (names of VARS); default all")
+    ap.add_argument("--margin", type=float, default=SLP_MARGIN,
+                    help="slp: margin asked of every row beyond its limit (dB; × 0.8 mA on the "
+                         f"current); default {SLP_MARGIN}")
+    ap.add_argument("--corners", default=None,
+                    help="corners besides tt (a corner set as for check, e.g. "
+                         "ss/bcs/bcs/85,ff/wcs/bcs/85); default: the recorded extremes")
     ap.add_argument("--from-hand", action="store_true",
                     help="start from the hand-derived sizes instead of the committed sizing")
     ap.add_argument("--dry", action="store_true", help="evaluate the committed sizing only")
     a = ap.parse_args(argv)
     pdk.pdk_root()
+    global CORNERS, SLP_ROWS, OBJECTIVE, VARS
+    SLP_ROWS = slp_rows(a.margin)
+    OBJECTIVE = a.objective
+    if a.vars:
+        want = a.vars.split(",")
+        VARS = [v for v in VARS if v[1] in want]
+    if a.corners:
+        CORNERS = [c for c in pdk.corner_set(a.corners, worst_corners()) if c != pdk.TT]
     run_dir = spice.BUILD / "lna" / "sizing"
     t0 = time.time()
     s0 = hand_start(run_dir) if a.from_hand else netlist.load_sizing()
     before = evaluate(s0, run_dir / "start")
-    c_before = corner_cost(s0, run_dir / "start_c")
+    c_before = corner_cost(s0, run_dir / "start_c", verbose=True)
     print(f"start: cost {c_before:.3f}  " + "  ".join(f"{k}={before[k]:.2f}" for k in TARGET))
     if a.dry:
         return 0
-    s, r, n = optimise(s0, run_dir, a.maxiter, a.popsize)
+    m0 = margins(s0, run_dir / "start_m")[0].min()
+    print(f"start: worst margin {m0:+.3f} (SLP_ROWS, margin {a.margin})")
+    if a.method == "slp":
+        s, m, n = slp(s0, run_dir, a.maxiter, a.span)
+        better, how = m.min() > m0, f"worst margin {m0:+.3f} -> {m.min():+.3f} (SLP_ROWS)"
+    else:
+        s, r, n = optimise(s0, run_dir, a.maxiter, a.popsize, workers=a.workers, span=a.span)
     after = evaluate(s, run_dir / "final")
-    c_after = corner_cost(s, run_dir / "final_c")
+    c_after = corner_cost(s, run_dir / "final_c", verbose=True)
     print(f"final: cost {c_after:.3f}  " + "  ".join(f"{k}={after[k]:.2f}" for k in TARGET))
-    if c_after < c_before:
-        write_sizing(s, note=f"optimised: {n} evaluations ({1 + len(worst_corners())} corners each), {time.time()-t0:.0f} s, "
-                             f"cost {c_after:.3f}")
+    if a.method == "de" and OBJECTIVE == "cost":
+        better, how = c_after < c_before, f"cost {c_after:.3f}"
+    elif a.method == "de":
+        m1 = margins(s, run_dir / "final_m")[0].min()
+        better, how = m1 > m0, f"worst margin {m0:+.3f} -> {m1:+.3f} (SLP_ROWS, margin {a.margin})"
+    if better:
+        write_sizing(s, note=f"optimised ({a.method}): {n} evaluations ({1 + len(worst_corners())} corners "
+                             f"each), {time.time()-t0:.0f} s, {how}")
         print(f"wrote {netlist.SIZING}")
     else:
         print("no improvement; sizing left as it was")
