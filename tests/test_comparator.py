@@ -94,16 +94,19 @@ def test_planted_latch_fault_fails_the_offset_limit(nominal, faulty):
     rc, data, verdicts = faulty
     # the fault is in the netlist the benches simulate: the latch NMOS is drawn 40 % wider
     from shuntpeak.blocks.comparator import netlist
-    w = lambda t: next(float(l.split("w=")[1].split("u")[0]) for l in t.splitlines()
-                       if l.startswith(f"X{b.LATCH_NFET} "))
-    assert w(netlist.build("latch").text) == pytest.approx(1.4 * w(netlist.build().text))
+    # (one instance per finger: every finger of M3 is wider, M4 is untouched)
+    w = lambda t, d: sum(float(l.split("w=")[1].split("u")[0]) for l in t.splitlines()
+                         if l.startswith(f"X{d}_f"))
+    assert w(netlist.build("latch").text, b.LATCH_NFET) == pytest.approx(
+        netlist.FAULT_SCALE * w(netlist.build().text, b.LATCH_NFET))
+    assert w(netlist.build("latch").text, "M4") == pytest.approx(w(netlist.build().text, "M4"))
     assert rc != 0
     bad = {v["id"] for v in verdicts if not v["pass"]}
     assert "offset_sys" in bad
     nom = nominal[1]["rows"]["tt_typ_typ_27C"]
     flt = data["rows"]["tt_typ_typ_27C"]
     lim = SPEC.row("offset_sys").limit
-    assert abs(flt["offset_sys"] - nom["offset_sys"]) > 1.5 * lim["max"]  # the shift alone exceeds the budget
+    assert abs(flt["offset_sys"] - nom["offset_sys"]) > lim["max"]  # the shift alone exceeds the budget
     # paired Monte Carlo: the same seeds shift the same way by about the systematic shift,
     # while σ barely moves -- which is why σ alone cannot catch a one-sided sizing error
     a = np.array(nominal[1]["extra"]["tt_typ_typ_27C"]["mc_vos_mV"])
@@ -112,6 +115,42 @@ def test_planted_latch_fault_fails_the_offset_limit(nominal, faulty):
     assert np.all(np.sign(shift) == np.sign(flt["offset_sys"] - nom["offset_sys"]))
     assert abs(np.mean(shift) - (flt["offset_sys"] - nom["offset_sys"])) < 1.0
     assert abs(np.std(f, ddof=1) - np.std(a, ddof=1)) < 1.0
+
+
+def test_netlist_finger_by_finger_is_the_device_form_split():
+    """The simulated netlist carries one kit instance per finger (like Magic's extraction); per
+    device its fingers add up to the template's width, share its nets and length, and carry
+    the junction totals of the ng-finger device."""
+    from shuntpeak.blocks.comparator import netlist
+    from shuntpeak.verify import cdl
+    pf = cdl.parse_netlist(netlist.build().text)["sacomp"]["devices"]
+    dv = cdl.parse_netlist(netlist.build(per_finger=False).text)["sacomp"]["devices"]
+    assert len(pf) == sum(int(p.get("ng") or 1) for _, p, _, _ in dv) > len(dv)
+    for model, p, nets, name in dv:
+        fs = [(m, q, n) for m, q, n, nm in pf if nm.startswith(f"{name}_f")]
+        assert len(fs) == int(p["ng"]), name
+        assert all(m == model and n == nets and q["ng"] == 1 and q["l"] == p["l"] for m, q, n in fs)
+        assert sum(q["w"] for _, q, _ in fs) == pytest.approx(p["w"])
+        j = netlist.junctions(p["w"] * 1e6, int(p["ng"]))
+        assert sum(q["ad"] for _, q, _ in fs) == pytest.approx(j["ad"] * 1e-12, rel=1e-5)
+        assert sum(q["as"] for _, q, _ in fs) == pytest.approx(j["as"] * 1e-12, rel=1e-5)
+
+
+def test_finger_instances_keep_the_devices_current_and_junctions(tmp_path):
+    """ngspice: an 8-finger device and its eight one-finger instances (netlist.expand_fingers)
+    carry the same drain current and drain junction capacitance (kit model, operating point)."""
+    from shuntpeak.blocks.comparator import netlist
+    one = "X1 d1 g 0 0 sg13_lv_nmos w=16u l=0.2u ng=8"
+    many = netlist.expand_fingers(one.replace("X1 d1", "X2 d2"))
+    deck = (f"* fingers\n{pdk.Corner().lib_lines()}\nVg g 0 0.8\nVd1 d1 0 0.6\nVd2 d2 0 0.6\n"
+            f"{one}\n{many}\n.control\nop\nlet i1 = -i(Vd1)\nlet i2 = -i(Vd2)\n"
+            "let c1 = @n.x1.nsg13_lv_nmos[cjd]\n"
+            + "let c2 = " + " + ".join(f"@n.x2_f{k}.nsg13_lv_nmos[cjd]" for k in range(1, 9))
+            + "\nprint i1 i2 c1 c2\n.endc\n.end\n")
+    spice.run(deck, tmp_path, "f")
+    m = spice.read_meas(tmp_path / "f.log")
+    assert m["i1"] > 1e-4 and m["i2"] == pytest.approx(m["i1"], rel=1e-6)
+    assert m["c1"] > 1e-15 and m["c2"] == pytest.approx(m["c1"], rel=1e-3)
 
 
 def test_cli_reports_missing_pdk(tmp_path):

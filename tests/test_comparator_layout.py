@@ -182,8 +182,31 @@ def _tdec(text, run):
     return float(m.group(1)) if m else float("nan")
 
 
-def test_extracted_netlist_decides(nominal):
-    px = pex.extract(L.CELL, run_dir=OUT / "pex")
+@pytest.fixture(scope="module")
+def extracted():
+    return pex.extract(L.CELL, run_dir=OUT / "pex")
+
+
+def _mos(text):
+    """Counter of (model, w, l) over the MOS instances of sacomp, leaving out devices whose
+    terminals are all on one net (the PMOS row dummies, tied to vdd on every terminal)."""
+    from collections import Counter
+    sub = cdl.parse_netlist(text)["sacomp"]["devices"]
+    return Counter((m, round(p["w"] * 1e6, 4), round(p["l"] * 1e6, 4)) for m, p, nets, _ in sub
+                   if m in cdl.MOS_MODELS and len({n.split(".")[0] for n in nets}) > 1)
+
+
+def test_extracted_and_simulated_netlists_carry_the_same_instances(extracted):
+    """Like-for-like Monte Carlo (issue 11): the kit draws mismatch per instance; the
+    simulated netlist has one instance per finger, as Magic extracts them."""
+    sim, ext = _mos(nlmod.build().text), _mos(extracted.netlist.read_text())
+    assert sim == ext, (sim - ext, ext - sim)
+    # and the device form (one instance per device) would not be
+    assert _mos(nlmod.build(per_finger=False).text) != ext
+
+
+def test_extracted_netlist_decides(nominal, extracted):
+    px = extracted
     text = px.netlist.read_text()
     assert text.lower().count(".subckt sacomp ") == 1
     assert px.counts["devices"] >= 60 and px.counts["C"] > 50 and px.counts["R"] > 50
@@ -193,3 +216,30 @@ def test_extracted_netlist_decides(nominal):
         t_sch, t_ext = ts.result(), te.result()
     # the decision is reached on the extracted netlist, later than on the schematic
     assert 0 < t_sch < t_ext < 0.55e-9, (t_sch, t_ext)
+
+
+CASE = Path(__file__).parent / "cases" / "comparator_extracted_tt.yaml"
+
+
+def test_extracted_check_at_tt():
+    """`check comparator --source extracted` at tt (CI form: quick, 4 seeds): layout, DRC, LVS,
+    PEX and every bench on the extracted netlist. The rows that do not depend on the seeds
+    reproduce the values recorded in tests/cases/comparator_extracted_tt.yaml, the rows
+    recorded there as misses miss, and every other row passes (exit 1 while any miss is
+    recorded, 0 when none is)."""
+    import json
+    import yaml
+    from shuntpeak.__main__ import main as cli
+    rec = yaml.safe_load(CASE.read_text())
+    out = spice.BUILD / "comparator" / "test_extracted_tt"
+    rc = cli(["check", "comparator", "--source", "extracted", "--corners", "tt", "--quick",
+              "--seeds", "4", "--workers", "2", "--out", str(out)])
+    got = {x["id"]: x for x in json.loads((out / "comparator_results.json").read_text())}
+    assert set(got) == set(rec["rows"])
+    for rid, r in rec["rows"].items():
+        assert got[rid]["value"] is not None, rid
+        if r.get("seedless"):
+            assert got[rid]["value"] == pytest.approx(r["value"], rel=0.02, abs=2e-3), rid
+    misses = {rid for rid, r in rec["rows"].items() if not r["pass"]}
+    assert {rid for rid, x in got.items() if not x["pass"]} == misses
+    assert rc == (1 if misses else 0)

@@ -13,17 +13,17 @@ from . import netlist
 DOC = spice.REPO / "docs" / "comparator.md"
 
 ROLES = {
-    "tail": ("M0 tail", "strong: the pair's drains fall fast, so the decision is fast"),
-    "inpair": ("M1/M2 input pair", "Pelgrom: offset σ of the pair; L above minimum for matching and 1/f; gm for noise"),
-    "latn": ("M3/M4 latch NMOS", "the integration window is short (weighting function below), so the pre-gain is low and the latch NMOS offset is little attenuated: area for matching (with 4/0.13 σ was 7.6 mV over 12 seeds)"),
-    "latp": ("M5/M6 latch PMOS", "regeneration τ (2 µm gave τ = 39 ps at ss)"),
-    "rstout": ("M7/M8 reset", "full reset in 0.5 ns: with 1 µm the next threshold moved with the previous decision by ±0.47 mV (tt), found because the noise S-curve disagreed with .noise by 40 %"),
-    "rstint": ("M9/M10 reset", "as M7/M8, on the pair's drains"),
-    "bufn": ("M11/M13 buffer N", "identical inverters: each StrongARM output sees the same load whatever the latch holds"),
-    "bufp": ("M12/M14 buffer P", "as above"),
-    "pdn": ("M15/M16 SR pull-downs", "must overpower the keeper PMOS at every corner (0.5 µm did not)"),
-    "keepn": ("M17/M19 keeper N", "weak, holds q/qb through the reset phase"),
-    "keepp": ("M18/M20 keeper P", "weak, holds q/qb through the reset phase"),
+    "tail": ("M0 tail", "strong switch: the pair's drains fall fast; four 5 µm fingers"),
+    "inpair": ("M1/M2 input pair", "Pelgrom: offset σ of the pair; L above minimum (at 0.13 µm it was slower at ss/-40 °C, the short-channel VT being higher); four 4 µm fingers per device, not eight of 2 µm: each instance carries the kit's outer-fringe gate capacitance, so fewer, wider fingers load dip/din and the inputs less (kickback); the cross-quad needs a multiple of 4"),
+    "latn": ("M3/M4 latch NMOS", "smaller than the first 6/0.2 × 3: its gate and junctions sit on the nodes that swing every cycle (dip/din, outp/outn), for energy and speed; the offset σ stays within half its limit"),
+    "latp": ("M5/M6 latch PMOS", "regeneration τ; wider pulls the outputs' common mode up and slows the integration"),
+    "rstout": ("M7/M8 reset", "full reset of outp/outn in 0.5 ns with the wiring capacitance: at 1 µm the next threshold moved with the previous decision by 4 mV"),
+    "rstint": ("M9/M10 reset", "as M7/M8, on the pair's drains (without them: 4 mV decision memory)"),
+    "bufn": ("M11/M13 buffer N", "weak: the inverter's threshold sits high, so sn rises as soon as outn starts to fall; its own diffusion island (fingers unlike the pull-down's)"),
+    "bufp": ("M12/M14 buffer P", "identical inverters: each StrongARM output sees the same load whatever the latch holds"),
+    "pdn": ("M15/M16 SR pull-downs", "must overpower the keeper PMOS at every corner"),
+    "keepn": ("M17/M19 keeper N", "holds q/qb low through reset; never fought, so minimal"),
+    "keepp": ("M18/M20 keeper P", "raises q once qb falls (the last stage of the decision); weak enough for the pull-downs"),
 }
 
 
@@ -37,7 +37,108 @@ def _table(header, rows):
     return "\n".join(out)
 
 
-def write(data: dict, run, fault: dict | None = None):
+def _ext_md(sp, data, ext, ext_run) -> str:
+    """Schematic and extracted side by side at the extracted run's corners."""
+    if not ext:
+        return ("No `check comparator --source extracted` run found: run it to fill this "
+                "section.")
+    er, sr = ext["rows"], data["rows"]
+    ev = specmod.evaluate(sp, er)
+    sv = specmod.evaluate(sp, {c: v for c, v in sr.items() if c in er})
+    corners = list(er)
+    hdr = ["row", "limit"]
+    for c in corners:
+        hdr += [f"`{c}` schematic", f"`{c}` extracted"]
+
+    def val(vs, c, rid):
+        v = next((x for x in vs if x.corner == c and x.row.id == rid), None)
+        return "—" if v is None else f"{_f(v.value)}{'' if v.passed else ' **FAIL**'}"
+    body = []
+    for r in sp.rows:
+        cells = [r.figure, r.limit_text(r.limit)]
+        for c in corners:
+            cells += [val(sv, c, r.id), val(ev, c, r.id)]
+        body.append(cells)
+    t = ext["times"]
+    nseeds = len(ext["plan"]["seeds"])
+    sch_seeds = len(data["plan"]["seeds"])
+    fails = sorted({f"{x.row.id} at `{x.corner}`" for x in ev if not x.passed})
+    return (f"`check comparator --source extracted` run `{ext_run}` ({nseeds} seeds; the "
+            f"schematic column is the run above, {sch_seeds} seeds, so the σ and mean columns "
+            f"differ by sampling too). Benches {t['total_s']:.0f} s on {ext['workers']} processes "
+            "(layout, DRC, LVS and PEX before them, about a minute).\n\n"
+            + _table(hdr, body)
+            + ("\n\nMisses after extraction: " + ", ".join(fails) + "." if fails else
+               "\n\nEvery row passes after extraction."))
+
+
+def _fingers_md(st) -> str:
+    if not st:
+        return ("No finger study yet: `python -m shuntpeak.blocks.comparator.study --part fingers`.")
+    a, c = st["per_finger"], st["per_device"]
+    stale = "" if st.get("sizing") == b.sizing()["devices"] else \
+        " (**measured on an earlier sizing**: re-run the study)"
+    rows = [["instances in the subcircuit", a["instances"], c["instances"]],
+            [f"offset σ, seeds 1..{st['seeds']} (mV)", f"{a['sigma_mV']:.2f} ± {a['sigma_se_mV']:.2f}",
+             f"{c['sigma_mV']:.2f} ± {c['sigma_se_mV']:.2f}"],
+            ["offset mean (mV)", f"{a['mean_mV']:+.2f}", f"{c['mean_mV']:+.2f}"],
+            ["t_dec at 10 mV, tt (ps)", f"{a['t_dec_ps']:.1f}", f"{c['t_dec_ps']:.1f}"],
+            ["kickback, differential, tt (mV)", f"{a['kick_diff_mV']:.2f}", f"{c['kick_diff_mV']:.2f}"],
+            ["energy per decision, tt (fJ)", f"{a['energy_fJ']:.1f}", f"{c['energy_fJ']:.1f}"]]
+    z = abs(st["sigma_diff_mV"]) / st["sigma_diff_se_mV"] if st["sigma_diff_se_mV"] > 0 else float("nan")
+    return (f"Schematic at tt, both forms{stale} (`python -m shuntpeak.blocks.comparator.study "
+            f"--part fingers`, {st['seconds']:.0f} s on {st['workers']} processes):\n\n"
+            + _table(["", "one instance per finger (simulated)", "one instance per device"], rows)
+            + f"\n\nThe σ differ by {st['sigma_diff_mV']:+.2f} mV, {z:.1f} standard errors "
+              "(± is the standard error of a sample σ, σ/√(2(N−1))): the offset σ does not depend "
+              "on the choice within its sampling error. The seeds are not paired (the two forms "
+              "draw for different instance lists). What the form does change is the kit model's "
+              "outer-fringe gate capacitance, written `cfrw/ng` per instance: one-finger "
+              "instances carry it once per finger, the ng form once per device.")
+
+
+def _fault_md_sens(st) -> str:
+    if not st:
+        return ""
+    stale = "" if st.get("sizing") == b.sizing()["devices"] else " (**measured on an earlier sizing**)"
+    cs = list(next(iter(st["offset_sys_mV"].values())))
+    rows = [[f"{float(k):g}×"] + [f"{v[c]:+.2f}" for c in cs] for k, v in st["offset_sys_mV"].items()]
+    k14 = st["offset_sys_mV"].get("1.4", {})
+    sent = (f" A latch NMOS 40 % wide gives {k14['tt']:+.2f} mV at tt" if "tt" in k14 else "")
+    return ("\n\nSensitivity (`study --part fault`, systematic offset by bisection, nominal "
+            f"devices, {st['device']} k× wider in every finger){stale}:\n\n"
+            + _table(["M3 width"] + [f"{c} (mV)" for c in cs], rows)
+            + f"\n\n{sent}. The shift is not monotonic at tt: a wider M3 pulls outn down harder "
+              "(the threshold moves negative) and loads outn and dip with more capacitance (it "
+              "moves back); at ff/85 °C the first wins, at ss/-40 °C the second. The planted fault "
+              "keeps 40 %: it fails the ±1 mV row at tt, and at both other corners by more.")
+
+
+def _wiring_md(st) -> str:
+    if not st:
+        return ""
+    stale = "" if st.get("sizing") == b.sizing()["devices"] else " (**measured on an earlier sizing**)"
+    rows = []
+    for s_, r in st["rows"].items():
+        rows.append([f"{float(s_):g}", f"{r['t_dec_ps']['tt']:.0f}", f"{r['t_dec_ps']['ss/-40']:.0f}",
+                     f"{r['energy_fJ']['tt']:.0f}", f"{r['energy_fJ']['ff/85']:.0f}"])
+    return ("The extracted netlist with every wiring capacitance scaled by s (resistances and "
+            f"devices as extracted; `study --part wiring`){stale}:\n\n"
+            + _table(["s", "t_dec tt (ps)", "t_dec ss/-40 (ps)", "energy tt (fJ)", "energy ff/85 (fJ)"], rows)
+            + "\n\nLimits: t_dec ≤ 300 ps, energy ≤ 250 fJ.")
+
+
+def write(data: dict, run, fault: dict | None = None, ext: dict | None = None, ext_run=None,
+          study: dict | None = None):
+    study = study or {}
+    open_ext = ""
+    if ext:
+        ev = specmod.evaluate(specmod.load(block.spec_path("comparator")), ext["rows"])
+        miss = sorted({x.row.id for x in ev if not x.passed})
+        if miss:
+            open_ext = (f"* After extraction {', '.join(miss)} miss (section above): the drawn "
+                        "cell's wiring capacitance sets them, see *Where the extracted misses "
+                        "come from*.\n")
     sp = specmod.load(block.spec_path("comparator"))
     rows, ex, plan = data["rows"], data["extra"], data["plan"]
     corners = list(rows)
@@ -141,8 +242,12 @@ latch = pull-downs M15/M16 plus a cross-coupled inverter pair M17–M20 that hol
 reset. inp > inn ⇒ outn falls ⇒ sn rises ⇒ qb pulled low ⇒ q = 1. Kit devices only.
 
 ```spice
-{netlist.build().text.strip()}
+{netlist.build(per_finger=False).text.strip()}
 ```
+
+This is the template's form, one line per device. The netlist the benches simulate and LVS
+compares (`netlist.build()`) writes each device as one kit instance per finger, like the
+extraction (below: like-for-like Monte Carlo).
 
 ## Sizing and why
 
@@ -197,16 +302,37 @@ checks it (probit fit with a history term). {noise}.
 
 ## Planted fault
 
-{fault_md}
+{fault_md}{_fault_md_sens(study.get("fault"))}
 
 The systematic offset row is the test for a one-sided sizing error: it is a deterministic
 shift of the mean, which σ does not see and a 10-seed mean cannot resolve.
 
+## After extraction
+
+{_ext_md(sp, data, ext, ext_run)}
+
+Layout, checks and the extraction flow: `docs/comparator_layout.md`.
+
+### Like-for-like Monte Carlo
+
+The kit draws mismatch once per instance (ΔVT and Δμ scaled by 1/√(W·L) of the instance, ΔW
+and ΔL absolute), and Magic writes one instance per drawn finger. The simulated netlist is
+therefore written finger by finger too: each device of the template becomes ng one-finger
+instances of w/ng, with the junction areas and perimeters of the ng-finger device (the kit
+model's own formula) shared equally among them; LVS compares it with the drawing (widths
+summed over parallel fingers). Extracted and schematic then carry the same instances (the
+four PMOS row dummies with every terminal on vdd, which the schematic omits, carry no
+signal). Merging the extracted fingers back into one instance per device was tried instead:
+attaching the fingers at one node of each resistive net moved the systematic offset by mV.
+
+{_fingers_md(study.get("fingers"))}
+
+### Where the extracted misses come from
+
+{_wiring_md(study.get("wiring"))}
+
 ## Open
 
-* Layout and post-layout: `blocks/comparator/layout.py` and `check comparator --source extracted`.
-* The kickback bench uses the integrator model; re-run on the real integrator.
+{open_ext}* The kickback bench uses the integrator model; re-run on the real integrator.
 * The .noise is of the input stage alone; the S-curve checks the comparator's filtering of it.
-"""
-    DOC.write_text(text)
-    return DOC
+* Energy: the clock pin's charge is not counted (an ideal clock source drives it).

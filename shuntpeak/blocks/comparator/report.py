@@ -88,6 +88,14 @@ def main(argv=None) -> int:
     fault_runs = sorted((spice.BUILD / "comparator" / "schematic").glob("latch_*/measured.json"),
                         key=lambda q: q.stat().st_mtime)
     fault = json.loads(fault_runs[-1].read_text()) if fault_runs else None
-    path = doc.write(data, run, fault)
+    ext, ext_run = None, None
+    try:
+        ext_run = block.last_check("comparator", source="extracted", corners=[pdk.TT])
+        ext = json.loads((ext_run / "measured.json").read_text())
+    except block.UsageError:
+        pass
+    from . import study as st
+    study = json.loads(st.JSON.read_text()) if st.JSON.is_file() else {}
+    path = doc.write(data, run, fault, ext, ext_run, study)
     print(f"plots in {IMG}; wrote {path} (from {run})")
     return 0
