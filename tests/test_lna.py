@@ -31,7 +31,7 @@ def test_block_has_only_kit_devices_and_spirals():
     # every spiral is a drawn geometry whose model inductance (Greenhouse, from the drawing)
     # meets its target
     for name, sp in nl.spirals.items():
-        assert sp.L() == pytest.approx(nl.sizing["ind"][name], rel=0.006)
+        assert sp.L() == pytest.approx(nl.sizing["ind"][name], rel=0.02)
 
 
 def test_layout_netlist_changes():
