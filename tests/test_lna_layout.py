@@ -7,10 +7,8 @@ width for its DC current, the placement follows the sizing (a wider M1 moves the
 the routing helpers compute what they say.
 
 With the tools (KLayout decks, ngspice, Magic), in parallel (2 workers):
-  * DRC: the layout of the netlist with the antenna diode on g1 (the change reported to the
-    lead) is clean on the kit's full deck with antenna rules; the layout of today's netlist
-    fails only Ant.b on M1's gates (strict xfail, long form: it turns into an error when the
-    netlist gains the diode, so that this test is then made a plain one);
+  * DRC: the layout of the simulated netlist (it holds the antenna diode on g1) is clean on
+    the kit's full deck with antenna rules;
   * LVS: MATCH against the simulated netlist; the same layout against the netlist without
     the rfmode flag does NOT match (the RF MOS recognition is what the kit compares);
   * geomcheck: every spiral is its model;
@@ -154,7 +152,8 @@ def test_placement_follows_the_sizing(cell):
     x1 = {r.cell.name: r.origin[0] for r in wide.gds.references}
     # the slot beside it (Rb1, kept next to M1) moved by the growth
     assert x1["lna_Rb1_slot"] - x1["lna_M1_slot"] > x0["lna_Rb1_slot"] - x0["lna_M1_slot"] + 10.0
-    assert "m=64" in wide.cdl().split("MM1 ")[1].split("\n")[0]           # from the same netlist
+    m_wide = 2 * N.load_sizing()["mos"]["M1"]["ng"]
+    assert f"m={m_wide} " in wide.cdl().split("MM1 ")[1].split("\n")[0] + " "  # from the same netlist
 
 
 def test_route_helpers():
@@ -200,26 +199,22 @@ def _write(name, cell):
 def runs(nl):
     """All DRC/LVS runs of this module, two at a time."""
     OUT.mkdir(parents=True, exist_ok=True)
-    diode = L.with_antenna_diodes(nl)
-    cells = {"lna": L.build(netlist=nl), "lna_dio": L.build(netlist=diode),
+    cells = {"lna": L.build(netlist=nl),
              "lna_turn": L.build("turn", netlist=nl), "lna_rf1short": L.build("rf1short", netlist=nl),
              "lna_fbopen": L.build("fbopen", netlist=nl),
-             "lna_m1space": L.build("m1space", netlist=diode)}
+             "lna_m1space": L.build("m1space", netlist=nl)}
     files = {k: _write(k, c) for k, c in cells.items()}
     norf = OUT / "lna" / "lna_norf.cdl"
     norf.write_text(files["lna"][1].read_text().replace(" rfmode=1", ""))
     jobs = {
-        "drc_dio": (drc.run_drc, files["lna_dio"][0], OUT / "drc_dio"),
+        "drc": (drc.run_drc, files["lna"][0], OUT / "drc"),
         "drc_m1space": (drc.run_drc, files["lna_m1space"][0], OUT / "drc_m1space"),
         "lvs": (lvs.run_lvs, *files["lna"], OUT / "lvs"),
-        "lvs_dio": (lvs.run_lvs, *files["lna_dio"], OUT / "lvs_dio"),
         "lvs_norf": (lvs.run_lvs, files["lna"][0], norf, OUT / "lvs_norf"),
         "lvs_turn": (lvs.run_lvs, *files["lna_turn"], OUT / "lvs_turn"),
         "lvs_rf1short": (lvs.run_lvs, *files["lna_rf1short"], OUT / "lvs_rf1short"),
         "lvs_fbopen": (lvs.run_lvs, *files["lna_fbopen"], OUT / "lvs_fbopen"),
     }
-    if LONG:
-        jobs["drc"] = (drc.run_drc, files["lna"][0], OUT / "drc")
     with ThreadPoolExecutor(int(os.environ.get("SHUNTPEAK_JOBS", "2"))) as ex:
         futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -230,25 +225,15 @@ def runs(nl):
 
 
 @need_tools
-def test_drc_clean_with_the_antenna_diode(runs):
-    r = runs["drc_dio"]
-    assert r.clean, r.summary()
-
-
-@need_tools
-@pytest.mark.skipif(not LONG, reason="long form (SHUNTPEAK_LONG=1)")
-@pytest.mark.xfail(strict=True, reason="g1 needs an antenna diode in the simulated netlist "
-                   "(Ant.b_TopMetal2 on M1's gates); reported to the lead")
-def test_drc_clean_on_the_simulated_netlist(runs):
+def test_drc_clean_on_the_simulated_netlist(runs, nl):
+    assert "XDa_g1 gnd g1 dantenna" in nl.text       # the antenna diode Ant.b needs on M1's gates
     r = runs["drc"]
-    assert set(r.violations) <= {"Ant.b_TopMetal2"}      # nothing else fails
     assert r.clean, r.summary()
 
 
 @need_tools
 def test_lvs_matches_the_simulated_netlist(runs):
     assert runs["lvs"].match, runs["lvs"].summary()
-    assert runs["lvs_dio"].match, runs["lvs_dio"].summary()
 
 
 @need_tools
@@ -288,7 +273,7 @@ def test_fault_fbopen_caught_by_lvs(runs):
 
 @need_tools
 def test_fault_m1space_caught_by_drc(runs):
-    assert runs["drc_dio"].clean
+    assert runs["drc"].clean
     assert set(runs["drc_m1space"].violations) == {"M1.b"}, runs["drc_m1space"].summary()
 
 

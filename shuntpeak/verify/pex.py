@@ -15,6 +15,11 @@ layer. So every spiral is black-boxed and its lumped model stitched in:
    (sg13_lv_nmos w= l= ad= as= pd= ps=, rppd, cap_cmim), `extresist` for the wiring
    resistance (tolerance 10), and all capacitance to substrate and between nets
    (`ext2spice cthresh 0`).
+   Antenna diodes (the kit's dantenna/dpantenna, recognised by the diode layer) are taken
+   out of the copy too: Magic's `extresist` crashes (SIGSEGV, measured on the LNA with its
+   g1 diode) on a diode device. Only the recognition layer is removed: the diffusion stays,
+   so its area still loads the net (as plain diffusion), and the diode itself is put back
+   from the CDL in step 5, as the kit device the benches simulate.
 5. For each spiral instance of the CDL (an X-call of a spiral subcircuit in the top cell),
    the call `XL… <LA net> <LB net> <sub net> spiral_<name>` and the Spiral.subckt()
    definition are added; the nets are the top cell's nets of the same name, so every net at
@@ -82,6 +87,12 @@ def blackbox_spirals(gds_in: Path, gds_out: Path) -> list:
                 # texts (pins' names, IND texts) of the spiral are dropped with it
                 shapes.insert(keep)
             emptied.append(cell.name)
+    from ..layout import tech
+    rd = tech._deck_layers()["recog_diode"]
+    li_rd = ly.find_layer(*rd)
+    if li_rd is not None:
+        for cell in ly.each_cell():
+            cell.shapes(li_rd).clear()
     top = ly.top_cell()
     # only the top cell's labels name nets: the device cells' pin texts (D, G, S, T, ...)
     # would become extra ports of the flat cell
@@ -206,6 +217,24 @@ def spiral_calls(cdl_text: str, top: str, spiral_cells: list) -> list:
     return calls
 
 
+def diode_calls(cdl_text: str, top: str) -> list:
+    """[(inst, anode, cathode, model, params)] of the antenna diodes (D lines) of the top
+    cell's CDL; a diode inside a subcell is refused (stitching names top-cell nets only)."""
+    from .cdl import DIODE_MODELS
+    calls, cur = [], None
+    for ln in spice_lines(cdl_text):
+        tok = ln.split()
+        if tok[0].upper() == ".SUBCKT":
+            cur = tok[1]
+        elif tok[0].upper().startswith(".ENDS"):
+            cur = None
+        elif cur is not None and tok[0][0] in "Dd" and len(tok) > 3 and tok[3] in DIODE_MODELS:
+            if cur != top:
+                raise PexError(f"diode {tok[0]} is inside {cur}, not in the top cell {top}")
+            calls.append((tok[0][1:], tok[1], tok[2], tok[3], " ".join(tok[4:])))
+    return calls
+
+
 def substrate_net(spice_text: str) -> str | None:
     """The net on the body terminal of the NMOS devices (the p-substrate), base name."""
     from collections import Counter
@@ -273,9 +302,9 @@ def undouble_coupling(magic_spice: str) -> tuple[str, dict]:
 
 
 def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
-           ports: list | None = None) -> tuple[str, dict]:
-    """Add the spiral models to the Magic netlist (ports put in the cell's CDL order);
-    count its elements."""
+           ports: list | None = None, diodes: list = ()) -> tuple[str, dict]:
+    """Add the spiral models and the antenna diodes (kit models, cornerDIO.lib) to the Magic
+    netlist (ports put in the cell's CDL order); count its elements."""
     lines = spice_lines(magic_spice)
     try:
         i_sub = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} "))
@@ -301,14 +330,21 @@ def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
         add.append(f"XL{inst} {la} {lb} {sub} {sp.subckt_name}")
         if sp.subckt() not in defs:
             defs.append(sp.subckt())
+    for inst, a, k, model, params in diodes:
+        for n in (a, k):
+            if n not in nets:
+                raise PexError(f"net {n!r} at diode {inst} is not in the extracted netlist: "
+                               f"label it (a pin) in the layout so the diode can be stitched")
+        add.append(f"X{inst} {a} {k} {model} {params}")
     counts = {"devices": sum(1 for l in body if l[:1] in "Xx"),
               "R": sum(1 for l in body if l[:1] in "Rr"),
               "C": sum(1 for l in body if l[:1] in "Cc"),
-              "spirals": len(add)}
+              "spirals": len(calls), "diodes": len(diodes)}
     head = [f"* post-layout netlist of {top}: R and C of the wiring and",
             "* devices, spirals black-boxed and replaced by their lumped models (Spiral.subckt())"]
-    out = head + lines[:i_end] + ["* spiral lumped models stitched at their ports"] + add + \
-        lines[i_end:] + [""] + defs
+    lib = [f".lib '{pdk.models_dir()}/cornerDIO.lib' dio_tt"] if diodes else []
+    out = head + lib + lines[:i_end] + ["* spiral lumped models and antenna diodes stitched at "
+                                        "their ports"] + add + lines[i_end:] + [""] + defs
     return "\n".join(out) + "\n", counts
 
 
@@ -342,7 +378,8 @@ def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic") 
     raw = mag.read_text()
     if engine == "magic":
         raw, _ = undouble_coupling(raw)
-    text, counts = stitch(raw, cell.name, calls, spirals, cell.ports)
+    text, counts = stitch(raw, cell.name, calls, spirals, cell.ports,
+                          diode_calls(cdl.read_text(), cell.name))
     out = run_dir / f"{cell.name}.pex.spice"
     out.write_text(text)
     t4 = time.time()

@@ -336,3 +336,6 @@ attaching the fingers at one node of each resistive net moved the systematic off
 {open_ext}* The kickback bench uses the integrator model; re-run on the real integrator.
 * The .noise is of the input stage alone; the S-curve checks the comparator's filtering of it.
 * Energy: the clock pin's charge is not counted (an ideal clock source drives it).
+"""
+    DOC.write_text(text)
+    return DOC

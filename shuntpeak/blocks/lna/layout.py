@@ -167,7 +167,7 @@ def op_currents(text: str, devs, iref: float, corner: pdk.Corner = EM_CORNER) ->
         return json.loads(cache.read_text())
     run_dir = spice.BUILD / "layout" / f"lna_op_{key}"
     mos = [d for d in devs if d.model.startswith("sg13_lv_")]
-    dio = [f".lib '{pdk.models_dir()}/cornerDIO.lib' dio_tt"] if "dantenna" in text else []
+    dio = [f".lib '{pdk.models_dir()}/cornerDIO.lib' dio_tt"] if "dantenna" in text and "cornerDIO.lib" not in text else []
     lines = [f"* LNA operating point for EM sizing ({corner.name})", corner.lib_lines(), *dio, text,
              f"Vdd vdd 0 {corner.vdd}", f"Iref vdd iref {iref:g}",
              "Xdut in out vdd 0 iref lna", "Rsrc in 0 50", "Rl out 0 50",
@@ -1046,26 +1046,6 @@ class _LnaCell(Cell):
     def cdl(self) -> str:
         # the top subcircuit carries the cell's (registry) name, e.g. lna_fault_turn
         return self.cdl_text.replace(f".SUBCKT {CELL} ", f".SUBCKT {self.name} ")
-
-
-# Nets whose gates are joined to more top metal than the kit's antenna rule Ant.b allows
-# (ratio 200 to the gate area) without a protection diode: g1 carries the whole Lg winding
-# (TopMetal2, ~25x the 16.6 µm² of M1's gates).  The simulated netlist must hold a dantenna
-# on each (a kit device; LVS extracts it): see with_antenna_diodes.
-ANTENNA_NETS = ("g1",)
-DIODE_WL = (0.78, 0.78)     # kit dantenna default (µm)
-
-
-def with_antenna_diodes(nl, nets=ANTENNA_NETS):
-    """A copy of Netlist `nl` with one kit dantenna (anode substrate = gnd, cathode on the net)
-    per net: the netlist change that makes the layout pass the antenna rules.  The benches
-    need the kit's diode library (cornerDIO.lib) loaded to simulate it."""
-    import copy
-    out = copy.copy(nl)
-    w, l = DIODE_WL
-    lines = "".join(f"XDa_{n} {GND} {n} dantenna w={w}u l={l}u\n" for n in nets)
-    out.text = nl.text.replace(f".ends {CELL}", lines + f".ends {CELL}")
-    return out
 
 
 # colours of the design-note picture (GDS layer -> RGB)

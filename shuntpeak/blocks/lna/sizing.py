@@ -263,40 +263,45 @@ def slp(s0: dict, run_dir: Path, iters: int, span: float, step: float = 0.1, h: 
     x = x0.copy()
     m, names = margins(sized(x), run_dir / "slp_0")
     print(f"  start: worst margin {m.min():+.2f} ({names[int(m.argmin())]})", flush=True)
+    hs = [h, h / 2, 1.5 * h]           # a stalled iterate retries with another difference step
+    stalled = 0
     for it in range(iters):
+        hh = hs[stalled % len(hs)]
         J = np.zeros((len(m), len(x)))
         for j in range(len(x)):
-            d = h if x[j] + h <= hi[j] else -h
+            d = hh if x[j] + hh <= hi[j] else -hh
             xj = x.copy()
             xj[j] += d
             mj = marg(xj)
             J[:, j] = 0.0 if mj is None else (mj - m) / d
-        while step > 0.01:
+        region, accepted = max(step, 0.05), False
+        while region > 0.005:
             # variables: Δ (n), t; maximise t subject to m + JΔ ≥ t
             n = len(x)
             c = np.zeros(n + 1)
             c[-1] = -1.0
             A = np.hstack([-J, np.ones((len(m), 1))])
-            bounds = [(max(-step, lo[j] - x[j]), min(step, hi[j] - x[j])) for j in range(n)] + [(None, None)]
+            bounds = [(max(-region, lo[j] - x[j]), min(region, hi[j] - x[j])) for j in range(n)] + [(None, None)]
             r = linprog(c, A_ub=A, b_ub=m, bounds=bounds, method="highs")
             if not r.success:
                 break
             xn = x + r.x[:n]
             mn = marg(xn)
             if mn is not None and mn.min() > m.min():
-                x, m = xn, mn
-                step = min(0.4, step * 1.5)
+                x, m, accepted = xn, mn, True
+                step = min(0.4, region * 1.5)
                 write_sizing(sized(x), path=run_dir / "best_sizing.yaml",
                              note=f"slp iteration {it + 1}: worst margin {m.min():+.3f}")
                 break
-            step *= 0.5
+            region *= 0.5
             print(f"    step rejected (predicted {r.x[-1]:+.2f}, got "
-                  f"{'failed' if mn is None else f'{mn.min():+.2f}'}); trust region {step:.3f}", flush=True)
+                  f"{'failed' if mn is None else f'{mn.min():+.2f}'}); trust region {region:.3f}", flush=True)
+        stalled = 0 if accepted else stalled + 1
         worst = sorted(zip(m, names))[:4]
-        print(f"  iteration {it + 1}: worst margin {m.min():+.2f}; "
+        print(f"  iteration {it + 1} (h {hh:.3f}): worst margin {m.min():+.2f}; "
               + ", ".join(f"{c}/{k} {v:+.2f}" for v, (c, k) in worst)
               + f" ({counter['n']} evaluations, {time.time() - t0:.0f} s)", flush=True)
-        if step <= 0.01:
+        if stalled >= len(hs):
             break
     return sized(x), m, counter["n"]
 
