@@ -78,7 +78,7 @@ class Monocycle:
     def half_width(self) -> float:
         """Half the span holding all but 1e-6 of the energy (s)."""
         t = np.linspace(-8 * self.tau, 8 * self.tau, 8001)
-        e = np.cumsum(self.v(t) ** 2)
+        e = np.cumsum(self._shape(t) ** 2)          # independent of amp (0 for a zero pulse)
         e /= e[-1]
         return float(max(-t[np.searchsorted(e, 0.5e-6)], t[np.searchsorted(e, 1 - 0.5e-6)]))
 
