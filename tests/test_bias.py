@@ -1,7 +1,7 @@
 """Shared bias cell (issue 8, block 5): every spec row through measure + spec.evaluate.
 
 CI form: tt plus the worst corners recorded in spec.yaml `extremes` (quick: 10 Monte Carlo
-seeds, 16 NF points), the planted fault at tt and at the gm·R row's worst corner.
+seeds, 16 NF points), the planted faults at tt and at their rows' worst corners.
 SHUNTPEAK_LONG=1: the full 135-corner matrix with 20 seeds.
 """
 import math
@@ -68,12 +68,36 @@ def test_every_row_passes_at_ci_corners(nominal):
         assert v.passed, f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}"
 
 
+def _fingers(dev):
+    m = netlist.load_sizing()["mos"][dev]
+    return m["ng"] * m["m"]
+
+
 def test_outputs_follow_the_mirror_ratios(nominal):
-    # ilna = 5 units of the core's PMOS, the sinks 1 unit of its NMOS: the ratio, not only the band
+    # all three outputs are PMOS fingers of the same unit finger on the same gate: the currents
+    # follow the finger counts (within the output conductance: the loads' pins differ)
     _, res = nominal
     r = res[pdk.TT.name]
-    assert 4.5 < r["ilna_ua"] / r["isq_ua"] < 5.5
-    assert abs(r["isq_ua"] - r["iint_ua"]) < 0.01 * r["isq_ua"]
+    ratio = _fingers("MPL") / _fingers("MPSQ")
+    assert abs(r["ilna_ua"] / r["isq_ua"] / ratio - 1) < 0.05
+    assert abs(r["ilna_ua"] / r["iint_ua"] / ratio - 1) < 0.05
+    assert abs(r["isq_ua"] - r["iint_ua"]) < 0.03 * r["isq_ua"]
+
+
+def test_consumer_diode_replicas_match_the_consumers():
+    # the bench loads isq/iint with the consumers' own iref diodes, written as those blocks write
+    # them (one finger per instance); the integrator's W/L is a copy (no import), checked here
+    # against its sizing when the integrator is in the tree
+    import yaml
+    deck = measure.mc_deck(netlist.build(), pdk.TT, 1)
+    blocks = block.spec_path("bias").parents[1]
+    for blk, inst in (("squarer", "XLs ns ns"), ("integrator", "XLi ni ni")):
+        f = blocks / blk / "sizing.yaml"
+        if not f.exists():
+            continue
+        mb = yaml.safe_load(f.read_text())["mos"]["MB"]
+        want = f"{inst} 0 0 sg13_lv_nmos w={mb['w'] / mb['ng']:g}u l={mb['l']}u ng=1 m={mb['ng']}"
+        assert want in deck.splitlines(), (blk, want)
 
 
 def test_monte_carlo_draws_distinct_devices():
@@ -97,6 +121,16 @@ def test_fault_mirror_w_fails_its_row():
     for c in corners:
         assert (c.name, "gm_r_lna") in bad
     assert res[pdk.TT.name]["ilna_ua"] < 0.8 * 100.0
+
+
+def test_fault_sq_fingers_fails_its_row(nominal):
+    # the squarer output drawn with half its fingers: isq falls to ≈ half, below the squarer's floor
+    res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], "fault_sq_fingers", seeds=[1, 2])
+    bad = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, res) if not v.passed}
+    assert (pdk.TT.name, "isq_ua") in bad
+    ref, got = nominal[1][pdk.TT.name], res[pdk.TT.name]
+    assert abs(got["isq_ua"] / ref["isq_ua"] - 0.5) < 0.05
+    assert abs(got["iint_ua"] / ref["iint_ua"] - 1) < 0.01      # the other output untouched
 
 
 def test_settle_time_flags_a_hung_start():

@@ -1,9 +1,11 @@
 """The bias cell's benches (block interface): run on whatever Netlist they are given.
 
 Loads (bench only): `ilna` feeds a replica of the LNA's bias diode Mb (its W/L read from the
-LNA's sizing.yaml); `isq` and `iint` each sink from a PMOS diode to vdd (the consumer's mirror
-input, W/L = CONSUMER_P) on the same supply through a 0 V source, so that the cell's own supply
-current (idd) excludes the consumers'. A 0 V source in series with each load reads its current.
+LNA's sizing.yaml); `isq` feeds a replica of the squarer's iref diode MB (read from the squarer's
+sizing.yaml) and `iint` one of the integrator's MB (INTEGRATOR_MB below), each an NMOS diode to
+gnd written as those blocks write it (one finger per instance). A 0 V source in series with each
+load reads its current. The cell's supply current (idd) excludes isq and iint: the squarer's and
+integrator's current budgets include their reference currents (system_spec.yaml).
 
 Per corner:
 - dc     op (currents, supply current, the replica's gm, a 1 kΩ rppd replica's resistance),
@@ -30,7 +32,10 @@ import numpy as np
 from ... import pdk, rfbench, spice
 from ...block import Netlist, Options, progress
 
-CONSUMER_P = {"w": 8.0, "l": 1.0, "ng": 2}     # PMOS diode of a sink output's consumer (µm)
+# The integrator's iref diode MB (shuntpeak/blocks/integrator/sizing.yaml: w 16 µm total over
+# 2 fingers, l 0.26 µm), replicated here rather than imported (the integrator's benches will use
+# this cell; tests/test_bias.py checks the copy against the integrator's sizing when it exists).
+INTEGRATOR_MB = {"w": 16.0, "l": 0.26, "ng": 2}
 R_REPLICA = {"w": 1.0, "l": 3.8}                # rppd replica, ≈ 1 kΩ at typ (µm)
 RAMPS = {"fast": 1e-6, "slow": 1e-3}            # supply ramp times (s)
 SETTLE_AFTER = {"fast": 20e-6, "slow": 50e-6}   # simulated time after the ramp (s)
@@ -49,28 +54,41 @@ def lna_mb() -> dict:
     return {"w": mb["w"], "l": mb["l"], "ng": mb["ng"]}
 
 
+def squarer_mb() -> dict:
+    from ..squarer import netlist as sq_nl
+    mb = sq_nl.load_sizing()["mos"]["MB"]
+    return {"w": mb["w"], "l": mb["l"], "ng": mb["ng"]}
+
+
+def _diode(name: str, node: str, d: dict) -> str:
+    """An NMOS diode to ground as the consumers write it: ng instances of one finger (w = total)."""
+    return (f"X{name} {node} {node} 0 0 sg13_lv_nmos w={d['w'] / d['ng']:g}u l={d['l']}u ng=1 "
+            f"m={d['ng']}")
+
+
 def for_lna(netlist: Netlist) -> tuple[str, str]:
     """This cell as a subcircuit `bias_lna vdd gnd iref` that drives the LNA's iref pin.
 
-    The spare sink outputs are tied to vdd (their consumers do not exist in an LNA bench; the
-    sinks keep drawing their current, as in the chip). Kit devices and wiring only.
+    The squarer's and integrator's outputs are loaded by replicas of their consumers' iref
+    diodes (kit devices), so that the cell runs at the operating point it has on the chip.
     Returns (text, subckt name)."""
     name = f"{netlist.subckt}_lna"
     text = (netlist.text + f"\n.subckt {name} vdd gnd iref\n"
-            f"X0 vdd gnd iref vdd vdd {netlist.subckt}\n.ends {name}\n")
+            f"X0 vdd gnd iref isq iint {netlist.subckt}\n"
+            + _diode("Dsq", "isq", squarer_mb()).replace(" 0 0 ", " gnd gnd ") + "\n"
+            + _diode("Dint", "iint", INTEGRATOR_MB).replace(" 0 0 ", " gnd gnd ") + "\n"
+            f".ends {name}\n")
     return text, name
 
 
 def _loads(mb: dict) -> str:
-    p = CONSUMER_P
     return "\n".join([
         "Vxl ol nl 0",
         f"XLb nl nl 0 0 sg13_lv_nmos w={mb['w']}u l={mb['l']}u ng={mb['ng']}",
-        "Vxs ns os 0",
-        f"XPs ns ns vddl vddl sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
-        "Vxi ni oi 0",
-        f"XPi ni ni vddl vddl sg13_lv_pmos w={p['w']}u l={p['l']}u ng={p['ng']}",
-        "Vddm vdd vddl 0",
+        "Vxs os ns 0",
+        _diode("Ls", "ns", squarer_mb()),
+        "Vxi oi ni 0",
+        _diode("Li", "ni", INTEGRATOR_MB),
     ])
 
 
@@ -84,9 +102,9 @@ def _head(nl: Netlist, corner: pdk.Corner, title: str, seed: int | None = None) 
 
 
 def _op_lines() -> str:
-    return ("op\nlet ilna = i(vxl)\nlet isq = i(vxs)\nlet iint = i(vxi)\nlet idd = -i(vdd) - i(vddm)\n"
-            "let gmb = @n.xlb.nsg13_lv_nmos[gm]\nlet vref = v(nl)\n"
-            "print ilna isq iint idd gmb vref\n")
+    return ("op\nlet ilna = i(vxl)\nlet isq = i(vxs)\nlet iint = i(vxi)\nlet idd = -i(vdd) - isq - iint\n"
+            "let gmb = @n.xlb.nsg13_lv_nmos[gm]\nlet vref = v(nl)\nlet vsq = v(ns)\nlet vint = v(ni)\n"
+            "print ilna isq iint idd gmb vref vsq vint\n")
 
 
 def mos_devices(nl: Netlist) -> list[tuple[str, str]]:
@@ -268,6 +286,7 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
         for tag in ("nom", "low"):
             x[f"headroom_{tag}_v"] = {d: m.get(f"hr_{tag}_{d.lower()}", nan) for d, _ in mos_devices(netlist)}
         x["vref_v"], x["gmb_ms"], x["rrep_ohm"] = m.get("vref", nan), m.get("gmb", nan) * 1e3, m.get("rrep", nan)
+        x["vsq_v"], x["vint_v"] = m.get("vsq", nan), m.get("vint", nan)
         ln = _load(d / "dc" / "line.txt")
         if ln is not None and ln.shape[0] >= 3:
             v = ln[:, 0]

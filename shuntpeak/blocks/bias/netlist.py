@@ -26,11 +26,18 @@ def _mirror_w(s):
     s["mos"]["MPL"]["w"] = round(s["mos"]["MPL"]["w"] * 0.7, 3)
 
 
+def _sq_fingers(s):
+    # the squarer output drawn with half its fingers (5 of 10): copies half the current
+    d = s["mos"]["MPSQ"]
+    d["w"], d["ng"] = d["w"] / 2, d["ng"] // 2
+
+
 # Planted faults: each changes the drawn circuit (a size), never a flag a check reads.
 FAULTS = {
     "mirror_w": "the LNA output mirror MPL drawn at 0.7× its unit width (copies 0.7× the reference)",
+    "sq_fingers": "the squarer output MPSQ drawn with 5 of its 10 fingers (sources half its current)",
 }
-_FAULT_FN = {"mirror_w": _mirror_w}
+_FAULT_FN = {"mirror_w": _mirror_w, "sq_fingers": _sq_fingers}
 
 
 def load_sizing(path: Path = SIZING) -> dict:
