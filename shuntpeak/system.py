@@ -161,6 +161,21 @@ def leak_tau_min(loss_db: float, s=None) -> float:
     return float(optimize.brentq(lambda tau: loss(tau) - loss_db, 1e-10, 1e-5))
 
 
+def baseline_wander(s=None) -> dict:
+    """The AC-coupled input's baseline with random on-off data: each pulse of area A leaves a
+    tail −A/τ·exp(−t/τ) (τ = 1/(2π f_hp)); with bits every T_b, p = 1/2, the baseline's σ over a
+    window T is A·T·√(p(1−p)/(2·τ·T_b)). Returned relative to the pulse's own response and in
+    σ of the noise-only statistic at the target sensitivity."""
+    s = s or spec()
+    b = bound()
+    tau = 1 / (2 * math.pi * s["f_hp_hz"])
+    T, tb = s["timing"]["window_s"], 1 / s["data_rate_bps"]
+    frac = T * math.sqrt(0.25 / (2 * tau * tb))
+    lam = 4 * 10 ** ((b["ebn0_db"] + b["loss_total_db"]) / 10)
+    return {"tau_ns": tau * 1e9, "frac_of_pulse": frac,
+            "sigma_units": frac * lam / math.sqrt(2 * b["N"])}
+
+
 # ---------------------------------------------------------------- derived limits
 def derive() -> dict:
     """Every system-derived limit: {block: {row: {"min"|"max": value, "why": text}}}."""
@@ -309,6 +324,14 @@ def _worst(block: str, rid: str, worst="max"):
     return vals[c], c
 
 
+def _wander_text() -> str:
+    w = baseline_wander()
+    return (f"The coupling's time constant is {w['tau_ns']:.0f} ns. With random data the coupled baseline "
+            f"wanders: its σ over a window is {100 * w['frac_of_pulse']:.2f} % of a pulse's own response, "
+            f"{w['sigma_units']:.2f} σ of the noise-only statistic at the target sensitivity "
+            "(`baseline_wander()`); it is part of the CFAR allowance.")
+
+
 def write_doc(path: Path | None = None) -> Path:
     from . import spice
     path = Path(path or spice.REPO / "docs" / "system.md")
@@ -375,6 +398,8 @@ The loss from circuit noise: Z gains a Gaussian term of σ = r·√(2N); the tab
 ## Threshold, offsets and the AGC
 
 {s['threshold'].strip()}
+
+{_wander_text()}
 
 {s['agc'].strip()} With P0 = {s['p0_v'] * 1e6:g} µV the noise-only statistic at the squarer output has
 σ_stat = 2·P0/√(TW) = {nb['sig_stat_uv']:.1f} µV, and σ_out = {nb['sig_out_mv']:.3f} mV at the comparator for the planned

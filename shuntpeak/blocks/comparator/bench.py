@@ -23,6 +23,8 @@ TR = 20e-12         # clock edge 10-90 %
 CLOAD = 5e-15       # load on q and qb (next digital stage)
 # Integrator output model (until the gm-C integrator exists): each output node is the
 # integration capacitor to ground driven through the OTA's output resistance.
+# The kickback on the transistor-level integrator is measured by the integrator's benches
+# (shuntpeak/blocks/integrator, rows kick_diff_mv / kick_cm_mv: netlist.build(), clocked vs held in reset).
 C_INT = 300e-15
 R_OUT = 20e3
 LATCH_NFET = "M3"   # the device the planted fault enlarges

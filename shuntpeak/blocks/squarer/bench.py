@@ -8,7 +8,7 @@ from __future__ import annotations
 
 import math
 
-from ... import pdk, spice
+from ... import pdk, spice, system
 
 FREQS = (3.1e9, 7.0e9, 10.6e9)          # conversion-gain rows
 A_SMALL = 10e-3                         # conversion gain: sine amplitude at the block input (V)
@@ -100,10 +100,13 @@ def noise_deck(nl, corner, iref, out_dir, probes=("d1a", "d1b")) -> str:
     """Output noise of the detector (baseband, input driven from a noiseless 50 ohm source) and
     the input-referred RF noise of the front (to the core gates, in band)."""
     pa, pb = probes
+    # from f_hp/20 up (f_hp: the integrator's input coupling): below it the window weight
+    # sinc²(fT)·|HP(f)|² of the noise_win row is < 0.25 %
+    f_lo = system.spec()["f_hp_hz"] / 20
     return (header(nl, corner, iref, "noise")
             + "Vs src 0 dc 0 ac 1\nRs src in 50 noisy=0\n" + dut(nl)
             + ".control\nset num_threads=1\nset sqrnoise\n"
-              "noise v(outn,outp) Vs dec 20 1e6 2e10\n"
+              f"noise v(outn,outp) Vs dec 20 {f_lo:g} 2e10\n"
               f"setplot noise1\nwrdata {out_dir}/onoise.txt onoise_spectrum\n"
               f"noise v(x1.{pa},x1.{pb}) Vs lin 16 3.1e9 10.6e9\n"
               f"setplot noise3\nwrdata {out_dir}/front.txt inoise_spectrum\n"

@@ -283,7 +283,7 @@ as `.option seed=N`): σ = {r['offset_sigma_mv']:.2f} mV, temperature drift of a
 ![Monte Carlo](img/squarer_mc.png)
 
 Output noise {x['onoise_density_nv']:.1f} nV/√Hz (mean 10 MHz–1 GHz); over the 1 ns window after the
-2 MHz coupling {r['noise_win_uv']:.1f} µV. Front (RF) noise referred to the input {r['front_noise_nv']:.2f} nV/√Hz.
+{system.spec()['f_hp_hz'] / 1e6:g} MHz coupling {r['noise_win_uv']:.1f} µV. Front (RF) noise referred to the input {r['front_noise_nv']:.2f} nV/√Hz.
 
 ![noise](img/squarer_noise.png)
 

@@ -1,0 +1,178 @@
+"""Run the integrator benches at a list of corners and reduce them to the spec rows.
+
+measure(netlist, corners, opts) -> {corner.name: {row id: value}}; the curves of each corner
+are written to opts.out/<corner>/extra.json for the report.
+"""
+from __future__ import annotations
+
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ... import spice, system
+from ...block import Options, progress
+from ..squarer.measure import meas, run_jobs
+from . import bench as b
+
+BUILD = spice.BUILD / "integrator"
+DEFAULT_SEEDS = {"quick": list(range(1, 16)), "normal": list(range(1, 31)), "long": list(range(1, 61))}
+LIN_OUT_MAX = 0.05      # linearity row: outputs up to ±50 mV
+FULL_SCALE = 0.10       # the comparator's input range (±100 mV)
+K_B = 1.380649e-23
+
+
+def seeds_for(opts: Options) -> list:
+    if opts.seeds:
+        return list(opts.seeds)
+    return DEFAULT_SEEDS["long" if opts.long else "quick" if opts.quick else "normal"]
+
+
+def window_noise_in(f, s_in):
+    """σ of the input-referred noise over the window: ∫ S_in(f)·sinc²(fT)·|HP(f)|² df, with the
+    system's coupling high-pass (the chain the statistic goes through)."""
+    sysd = system.spec()
+    T, f_hp = sysd["timing"]["window_s"], sysd["f_hp_hz"]
+    h2 = np.sinc(f * T) ** 2 * (f / f_hp) ** 2 / (1 + (f / f_hp) ** 2)
+    return math.sqrt(np.trapezoid(s_in * h2, f))
+
+
+# which benches each row needs (measure(..., rows=...) runs only those)
+NEEDS = {"idd_ma": {"op"}, "capture_pct": {"integ", "late"}, "offset_sigma_mv": {"integ", "mc"},
+         "noise_in_uv": {"noise"}, "c_int_ff": {"noise"}, "kick_diff_mv": {"kick"}, "kick_cm_mv": {"kick"}}
+INTEG_ROWS = ("window_gain", "lin_err_pct", "swing_mv", "droop_pct", "residue_uv", "vcm_out",
+              "cm_exc_mv", "offset_sys_mv")
+
+
+def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = None,
+            rows=None) -> dict:
+    """All rows at every corner; with `rows` (ids), only the benches those rows need and only
+    those rows in the result (the planted-fault runs)."""
+    opts = opts or Options()
+    need = set().union(*[NEEDS.get(r, {"integ"}) for r in rows]) if rows else \
+        {"op", "integ", "late", "mc", "noise", "kick"}
+    out = Path(opts.out or BUILD / "measure").resolve()
+    workers = opts.n_workers()
+    seeds = seeds_for(opts)
+    iref = float(nl.sizing["iref"])
+    if cmp_core is None:
+        # the comparator exactly as its own check simulates it (netlist.build(): one instance
+        # per finger)
+        from ..comparator import netlist as cnl
+        cmp_core = cnl.build().text
+    amps = list(b.AMPS)
+    g_plan = system.spec()["integrator_plan"]["window_gain"] / b.T
+    t0 = time.time()
+    jobs = []
+    for c in corners:
+        d = out / c.name
+        # the long decks first: the pool then ends with the short ones
+        if "integ" in need:
+            jobs.append((b.integ_deck(nl, c, iref, amps, b.T_MID, wave=d / "integ" / "w"), d / "integ", "integ"))
+        if "mc" in need:
+            jobs.append((b.mc_deck(nl, c, iref, seeds), d / "mc", "mc"))
+        if "kick" in need:
+            for vd in (1e-3, 10e-3):
+                for w in (True, False):
+                    tag = f"kick_{vd * 1e3:g}mV_{'clk' if w else 'reset'}"
+                    jobs.append((b.kick_deck(nl, cmp_core, c, iref, vd, g_plan, w, d / tag / "w.txt"), d / tag, "kick"))
+        if "late" in need:
+            jobs.append((b.integ_deck(nl, c, iref, [0.0, 20e-3], b.T_LATE), d / "late", "integ"))
+        if "op" in need:
+            jobs.append((b.op_deck(nl, c, iref), d / "op", "op"))
+        if "noise" in need:
+            jobs.append((b.noise_deck(nl, c, iref, d / "noise"), d / "noise", "noise"))
+    errors = run_jobs(jobs, workers)
+    res = {}
+    for c in corners:
+        d = out / c.name
+        r, x = {}, {"corner": c.spec, "seeds": seeds}
+        r["idd_ma"] = meas(d / "op" / "op.log", "idd_int") * 1e3
+        x["idd_dump_ma"] = meas(d / "op" / "op.log", "idd") * 1e3
+        lg = d / "integ" / "integ.log"
+        ve = np.array([meas(lg, f"ve{i}") for i in range(len(amps))])
+        vh = np.array([meas(lg, f"vh{i}") for i in range(len(amps))])
+        vr = np.array([meas(lg, f"vr{i}") for i in range(len(amps))])
+        cm = np.array([meas(lg, f"cm{i}") for i in range(len(amps))])
+        cmx = np.array([meas(lg, f"cmax{i}") for i in range(len(amps))])
+        cmn = np.array([meas(lg, f"cmin{i}") for i in range(len(amps))])
+        area = np.array(amps) * b.PW
+        dv = ve - ve[0]
+        g_small = (dv[2] - dv[1]) / (area[2] - area[1])          # slope between 2 and 5 mV
+        r["window_gain"] = g_small * b.T
+        err = np.full(len(amps), np.nan)
+        err[1:] = 100 * (dv[1:] / (g_small * area[1:]) - 1)
+        inrange = [i for i in range(1, len(amps)) if abs(g_small * area[i]) <= LIN_OUT_MAX]
+        r["lin_err_pct"] = float(np.max(np.abs(err[inrange])))
+        # swing: largest output with the integral within 5 % of the small-signal gain
+        ok = [abs(dv[i]) for i in range(1, len(amps)) if abs(err[i]) <= 5.0]
+        r["swing_mv"] = float(max(ok)) * 1e3 if ok else 0.0
+        x["amps_mv"], x["vout_mv"], x["lin_err_pct"] = [a * 1e3 for a in amps], list(dv * 1e3), list(err)
+        # hold droop of a mid-range output (the 20 mV pulse: ≈ 25 mV out), offset subtracted
+        i20 = amps.index(20e-3)
+        dh = vh - vh[0]
+        th = b.T_HOLD_MEAS - b.T_END
+        x["leak_tau_ns"] = (th / math.log(dv[i20] / dh[i20])) * 1e9 if 0 < dh[i20] < dv[i20] else float("inf")
+        r["droop_pct"] = 100 * (1 - math.exp(-b.HOLD / (x["leak_tau_ns"] * 1e-9)))   # over the whole hold
+        # dump: residue of the largest output after the 1 ns dump
+        # residue after the dump of the largest output within the comparator's ±100 mV
+        ifs = max(i for i in range(1, len(amps)) if abs(dv[i]) <= FULL_SCALE) if any(
+            abs(dv[i]) <= FULL_SCALE for i in range(1, len(amps))) else 1
+        r["residue_uv"] = float(abs(vr[ifs] - vr[0])) * 1e6
+        x["residue_from_mv"] = float(dv[ifs]) * 1e3
+        x["residue_all_uv"] = list(np.abs(vr - vr[0]) * 1e6)
+        r["vcm_out"] = float(cm[0])
+        r["cm_exc_mv"] = float(np.max(np.maximum(cmx[1:] - cm[1:], cm[1:] - cmn[1:])[:i20 + 1])) * 1e3
+        x["cm_exc_full_mv"] = float(np.max(np.maximum(cmx - cm, cm - cmn))) * 1e3
+        r["offset_sys_mv"] = float(ve[0]) * 1e3 / r["window_gain"]              # input-referred
+        # late pulse (centre T/2 + sync uncertainty) against the centred one
+        ll = d / "late" / "integ.log"
+        late = meas(ll, "ve1") - meas(ll, "ve0")
+        r["capture_pct"] = 100 * late / dv[i20]
+        # Monte Carlo
+        ml = d / "mc" / "mc.log"
+        vals = spice.read_meas(ml) if ml.exists() else {}
+        vos = np.array([vals.get(f"vos_{s}", float("nan")) for s in seeds]) * 1e3
+        x["mc_vos_mv"] = vos.tolist()
+        x["offset_out_sigma_mv"] = float(np.std(vos, ddof=1))
+        r["offset_sigma_mv"] = x["offset_out_sigma_mv"] / r["window_gain"]     # input-referred
+        # noise and output capacitance
+        try:
+            a = np.loadtxt(d / "noise" / "inoise.txt", ndmin=2)
+            r["noise_in_uv"] = window_noise_in(a[:, 0], a[:, 1]) * 1e6
+            x["inoise_f"], x["inoise_v2"] = a[:, 0].tolist(), a[:, 1].tolist()
+            fz, z = spice.read_wrdata_complex(d / "noise" / "zout.txt")
+            k = int(np.argmin(np.abs(fz - 1e9)))
+            r["c_int_ff"] = 1 / (2 * math.pi * fz[k] * abs(z[k, 0])) * 1e15
+            x["zout_f"], x["zout_abs"] = fz.tolist(), np.abs(z[:, 0]).tolist()
+            x["ktc_uv"] = math.sqrt(2 * K_B * (c.temp + 273.15) / (r["c_int_ff"] * 1e-15)) * 1e6
+        except (OSError, ValueError):
+            r["noise_in_uv"] = r["c_int_ff"] = float("nan")
+        # kickback from the real comparator
+        kd, kc = [], []
+        for vd in (1e-3, 10e-3):
+            try:
+                w1 = np.loadtxt(d / f"kick_{vd * 1e3:g}mV_clk" / "w.txt", ndmin=2)
+                w0 = np.loadtxt(d / f"kick_{vd * 1e3:g}mV_reset" / "w.txt", ndmin=2)
+                tt = np.arange(b.T_END, b.T_HOLD, 1e-12)
+                d_vd = np.interp(tt, w1[:, 0], w1[:, 1]) - np.interp(tt, w0[:, 0], w0[:, 1])
+                d_vc = np.interp(tt, w1[:, 0], w1[:, 3]) - np.interp(tt, w0[:, 0], w0[:, 3])
+                kd.append(float(np.max(np.abs(d_vd))) * 1e3)
+                kc.append(float(np.max(np.abs(d_vc))) * 1e3)
+                x[f"kick_{vd * 1e3:g}mV"] = {"t_ns": (tt[::5] * 1e9).tolist(), "dvd_mv": (d_vd[::5] * 1e3).tolist(),
+                                             "dvc_mv": (d_vc[::5] * 1e3).tolist()}
+            except (OSError, ValueError):
+                kd.append(float("nan")); kc.append(float("nan"))
+        r["kick_diff_mv"], r["kick_cm_mv"] = max(kd), max(kc)
+        res[c.name] = {k: float(v) for k, v in r.items() if not rows or k in rows}
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "extra.json").write_text(json.dumps({"rows": res[c.name], "extra": x}, indent=1))
+        progress(f"integrator {c.name}: " + ", ".join(f"{k}={v:.4g}" for k, v in res[c.name].items()),
+                 opts.progress)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "errors.txt").write_text("\n\n".join(errors))
+    progress(f"integrator: {len(corners)} corners, {len(jobs)} decks in {time.time() - t0:.1f} s "
+             f"({workers} workers, {len(errors)} failed decks)", opts.progress)
+    return res

@@ -1,0 +1,141 @@
+"""gm-C integrate-and-dump (issue 12): netlist rules, the spec through the real benches at tt and
+the recorded worst corners (kickback of the real StrongARM included), planted faults, Monte Carlo
+reproducibility, hand vs simulation.
+
+CI form: measure() with opts.quick at tt + spec.yaml extremes (2 ngspice processes).
+SHUNTPEAK_LONG=1: the full 135-corner matrix, and 60 seeds at tt and the extremes.
+"""
+import math
+import os
+
+import numpy as np
+import pytest
+import yaml
+
+from shuntpeak import pdk, spec as specmod, spice
+from shuntpeak.block import Options
+from shuntpeak.blocks.integrator import bench as b, hand, measure, netlist
+
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+SPEC_FILE = netlist.HERE / "spec.yaml"
+SPEC = specmod.load(SPEC_FILE)
+OUT = spice.BUILD / "integrator" / "test"
+WORKERS = 2
+
+
+def extremes():
+    d = yaml.safe_load(SPEC_FILE.read_text())
+    return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or []]
+
+
+def test_block_has_only_kit_devices_and_the_interface_ports():
+    nl = netlist.build()
+    assert nl.ports == ["inp", "inn", "outp", "outn", "rst", "vdd", "gnd", "iref"]
+    body = nl.text.split(".subckt integrator ")[1].split(".ends integrator")[0].splitlines()[1:]
+    n = 0
+    for line in body:
+        if not line.strip() or line.startswith("*"):
+            continue
+        assert line.startswith("X"), line
+        assert [t for t in line.split()[1:] if "=" not in t][-1] in KIT, line
+        n += 1
+    assert n >= 30
+
+
+def test_faults_change_only_device_sizes():
+    base = netlist.build().text.splitlines()
+    for f in netlist.FAULTS:
+        t = netlist.build(fault=f).text.splitlines()
+        diff = [(a, c) for a, c in zip(base, t) if a != c]
+        assert len(t) == len(base) and diff, f
+        for a, c in diff:
+            # same instance, nets and model: only the size parameters (tokens with '=') differ
+            assert [t for t in a.split() if "=" not in t] == [t for t in c.split() if "=" not in t]
+            assert a.split()[0] in ("XCIP", "XCIN", "XMI1"), a
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    corners = [pdk.TT] + [c for c in extremes() if c != pdk.TT]
+    res = measure.measure(netlist.build(), corners, Options(quick=True, workers=WORKERS, out=OUT / "nominal"))
+    return corners, res
+
+
+def test_spec_passes_at_tt_and_worst_corners(nominal):
+    corners, res = nominal
+    verdicts = specmod.evaluate(SPEC, res)
+    print(specmod.table(verdicts))
+    assert {v.row.id for v in verdicts} == {r.id for r in SPEC.rows}
+    for v in verdicts:
+        assert math.isfinite(v.value), (v.corner, v.row.id)
+        assert v.passed, f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}"
+
+
+def test_integration_is_an_integral(nominal):
+    """Output at the window end proportional to the input pulse's area, and the output before
+    the window is the dump state (≈ 0 differential)."""
+    corners, res = nominal
+    import json
+    x = json.loads((OUT / "nominal" / pdk.TT.name / "extra.json").read_text())["extra"]
+    a = np.array(x["amps_mv"][1:6]) * b.PW
+    v = np.array(x["vout_mv"][1:6])
+    k = np.polyfit(a, v, 1)
+    assert np.max(np.abs(v - np.polyval(k, a))) < 0.01 * np.max(np.abs(v))
+    assert k[0] * b.T == pytest.approx(res[pdk.TT.name]["window_gain"], rel=0.02)   # G_i·T
+    assert abs(x["vout_mv"][0]) < 1e-3                                           # no input: 0
+
+
+def test_monte_carlo_is_reproducible(tmp_path):
+    nl = netlist.build()
+    jobs = [(b.mc_deck(nl, pdk.TT, 5e-5, [3, 4]), tmp_path / "a", "mc"),
+            (b.mc_deck(nl, pdk.TT, 5e-5, [3]), tmp_path / "b", "mc")]
+    spice.run_many(jobs, workers=WORKERS)
+    a, c = spice.read_meas(tmp_path / "a" / "mc.log"), spice.read_meas(tmp_path / "b" / "mc.log")
+    assert a["vos_3"] == c["vos_3"]
+    assert abs(a["vos_3"] - a["vos_4"]) > 1e-4
+
+
+def extremes_of(row):
+    d = yaml.safe_load(SPEC_FILE.read_text())
+    return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or [] if row in e["rows"]]
+
+
+@pytest.mark.parametrize("fault,row", [("cint_half", "window_gain"), ("mi1_double_width", "offset_sys_mv")])
+def test_planted_fault_fails_its_row(nominal, fault, row):
+    """The fault runs through the real benches at tt and at the row's recorded worst corners (the
+    spec must hold over the matrix); the nominal block passes there, the faulty one misses.
+    Halving CINT raises A_I by ~1/3 only (half of an output's capacitance is device
+    capacitance): inside the system's window-gain range at tt, outside it at the high-gain corner."""
+    _, res = nominal
+    corners = [pdk.TT] + [c for c in extremes_of(row) if c != pdk.TT]
+    for c in corners:
+        assert SPEC.row(row).judge(res[c.name][row])[0], (c.name, row)
+    r = measure.measure(netlist.build(fault=fault), corners, Options(quick=True, workers=WORKERS, out=OUT / fault),
+                        rows=[row])
+    v = [x for x in specmod.evaluate(SPEC, r) if x.row.id == row]
+    assert len(v) == len(corners) and all(math.isfinite(x.value) for x in v)
+    assert not all(x.passed for x in v), f"{fault}: {row} still passes at {[c.name for c in corners]}"
+
+
+def test_hand_analysis_tracks_simulation(nominal):
+    """Coded hand analysis against the benches (tt): window gain, output capacitance and current
+    ±20 %; leak time constant and noise within a factor 1.6 (γ = 2/3, the output conductance
+    read in the integrating op and not along the swing)."""
+    corners, res = nominal
+    r = res[pdk.TT.name]
+    h = hand.analyse(netlist.build(), pdk.TT, OUT / "hand")
+    for k in ("window_gain", "c_int_ff", "idd_ma"):
+        assert h[k] == pytest.approx(r[k], rel=0.2), k
+    assert 1 / 1.6 < h["noise_in_uv"] / r["noise_in_uv"] < 1.6
+    assert 1 / 1.6 < h["droop_pct"] / r["droop_pct"] < 1.6
+
+
+@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1")
+def test_long_full_matrix():
+    res = measure.measure(netlist.build(), list(pdk.all_corners()),
+                          Options(quick=True, workers=WORKERS, out=OUT / "pvt"))
+    bad = [(v.corner, v.row.id, v.value) for v in specmod.evaluate(SPEC, res) if not v.passed]
+    assert not bad, bad[:20]
+    res = measure.measure(netlist.build(), [pdk.TT] + extremes(), Options(long=True, workers=WORKERS, out=OUT / "long"))
+    assert specmod.all_pass(specmod.evaluate(SPEC, res))
