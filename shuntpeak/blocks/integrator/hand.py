@@ -14,8 +14,11 @@ One op in the integrating state (rst low) gives gm, gmb, gds and capacitances; t
   all but (τ_d/PW)·(exp(−t_e/τ_d) − exp(−(t_e+PW)/τ_d)) of its charge in time.
 * Input-referred noise: white 2·4kTγ/gm_MI·(1 + (gm_MPF + gm_MPC)/gm_MI) (γ = 2/3), over the
   window e²/(2T); plus the coupling resistors' kT/Cac on each side (2kT/Cac differential).
-* Reset kT/C: √(2kT/C_out). Offset (input-referred): √2·σ(ΔVT) of one input device,
-  σ(ΔVT) = 3.9 mV·µm/√(W·L) (the kit's mismatch parameter).
+* Reset kT/C: √(2kT/C_out). Offset (input-referred): the input pair only (the Monte Carlo
+  breakdown in the report finds it ≈ 85 % of the variance); per device the kit's mismatch
+  model draws ΔVT (σ 3.9 mV/√(W·L·m) in µm), a mobility factor (σ 0.5 %/√(W·L·m)) and ΔL
+  (σ 2 nm per instance, not averaged over m); as gate voltage: ΔVT, (I/gm)·Δμ/μ, (I/gm)·ΔL/L
+  (I ∝ 1/L, an upper bound at L = 0.26 µm); √2 for the pair.
 """
 from __future__ import annotations
 
@@ -97,7 +100,10 @@ def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
     noise = math.sqrt(e2 / (2 * T) + 2 * kt / cac)
     ktc = math.sqrt(2 * kt / c_out)
     mi = m["MI"]
-    sig_in = math.sqrt(2) * 3.9e-3 / math.sqrt(mi["w"] * mi["l"])
+    wl = mi["w"] * mi["l"]                         # W·L·m in µm² (w is the total width)
+    i_gm = g("mi1", "ids") / gm_i                  # I/gm of an input device (V)
+    sig_vt, sig_mu, sig_l = 3.9e-3 / math.sqrt(wl), 0.005 / math.sqrt(wl), 2e-3 / mi["l"]
+    sig_in = math.sqrt(2) * math.sqrt(sig_vt ** 2 + (i_gm * sig_mu) ** 2 + (i_gm * sig_l) ** 2)
     r_on = 1 / (v.get("gon_n", 0) + abs(v.get("gon_p", 0)))
     tau_dump = r_on * c_out / 2
     return {"corner": corner.name, "idd_ma": idd * 1e3, "i_mi_ua": i_mi * 1e6, "i_pf_ua": i_pf * 1e6,
@@ -105,5 +111,6 @@ def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
             "window_gain": a_i, "g_out_us": g_out * 1e6, "leak_tau_ns": tau * 1e9,
             "droop_pct": 100 * (1 - math.exp(-hold / tau)), "tau_d_ps": tau_d * 1e12,
             "capture_pct": 100 * (1 - lost) / (1 - lost_c), "noise_in_uv": noise * 1e6,
-            "ktc_uv": ktc * 1e6, "offset_sigma_mv": sig_in * 1e3, "r_on": r_on,
+            "ktc_uv": ktc * 1e6, "offset_sigma_mv": sig_in * 1e3,
+            "offset_vt_mv": math.sqrt(2) * sig_vt * 1e3, "r_on": r_on,
             "dump_tau_ps": tau_dump * 1e12, "vcm_out": v.get("v(outp)", float("nan"))}

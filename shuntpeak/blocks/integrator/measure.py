@@ -30,6 +30,37 @@ def seeds_for(opts: Options) -> list:
     return DEFAULT_SEEDS["long" if opts.long else "quick" if opts.quick else "normal"]
 
 
+# device groups of the offset breakdown (instance names in the subcircuit)
+OFFSET_GROUPS = {"input pair MI1/MI2": ("XMI1", "XMI2"), "cascodes MC1/MC2": ("XMC1", "XMC2"),
+                 "loads MPF, MPC": ("XMPF1", "XMPF2", "XMPC1", "XMPC2"),
+                 "CMFB MS, MT, MPA, MPB": ("XMS1", "XMS2", "XMS3", "XMS4", "XMT1", "XMT2", "XMPA", "XMPB"),
+                 "dump switch and inverter": ("XMRN", "XMRP", "XMIN", "XMIP"),
+                 "bias MB, MND, MPD": ("XMB", "XMND", "XMPD")}
+
+
+def offset_breakdown(nl, corner, seeds, out: Path, workers: int) -> dict:
+    """σ of the output at the window end (mV) with mismatch drawn in one device group only
+    (instance parameter mm_ok=0 on every other device), and with all devices. The groups are
+    independent samples (the draws are not paired across decks)."""
+    from ...block import Netlist
+    iref = float(nl.sizing["iref"])
+
+    def only(keep):
+        lines = [ln + " mm_ok=0" if ln.startswith("XM") and ln.split()[0] not in keep else ln
+                 for ln in nl.text.splitlines()]
+        return Netlist(text="\n".join(lines), subckt=nl.subckt, ports=nl.ports, sizing=nl.sizing,
+                       geometry=nl.geometry)
+    groups = dict(OFFSET_GROUPS, **{"all devices": None})
+    jobs = [(b.mc_deck(only(k) if k else nl, corner, iref, seeds), out / f"g{i}", "mc")
+            for i, k in enumerate(groups.values())]
+    run_jobs(jobs, workers)
+    res = {}
+    for (g, _), j in zip(groups.items(), jobs):
+        v = spice.read_meas(j[1] / "mc.log")
+        res[g] = float(np.std([v.get(f"vos_{k}", float("nan")) for k in seeds], ddof=1)) * 1e3
+    return res
+
+
 def window_noise_in(f, s_in):
     """σ of the input-referred noise over the window: ∫ S_in(f)·sinc²(fT)·|HP(f)|² df, with the
     system's coupling high-pass (the chain the statistic goes through)."""

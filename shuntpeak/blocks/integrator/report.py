@@ -70,7 +70,7 @@ def plots(res, extra, out, pvt):
     ax[0].set_ylabel("v(outp,outn) (mV)"); ax[0].legend(fontsize=7)
     ax[1].set_ylabel("output common mode (V)")
     fig.suptitle("dump | integrate (1 ns) | hold (0.5 ns) | dump — 0.2 ns input pulses at the window centre (tt)")
-    fig.tight_layout(); fig.savefig(IMG / "integrator_window.png", dpi=110); plt.close(fig)
+    fig.tight_layout(); fig.savefig(IMG / "integrator_window.png", dpi=80); plt.close(fig)
     # linearity
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.6))
     for c, r in res.items():
@@ -83,7 +83,7 @@ def plots(res, extra, out, pvt):
     ax[1].axvline(100, color="r", ls="--", lw=.8)
     for a_ in ax:
         a_.grid(True, alpha=.3); a_.legend(fontsize=7)
-    fig.tight_layout(); fig.savefig(IMG / "integrator_lin.png", dpi=110); plt.close(fig)
+    fig.tight_layout(); fig.savefig(IMG / "integrator_lin.png", dpi=80); plt.close(fig)
     # Monte Carlo and noise
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.6))
     ax[0].hist(x["mc_vos_mv"], bins=12)
@@ -96,7 +96,7 @@ def plots(res, extra, out, pvt):
     ax[1].set_title(f"window σ {res[tt]['noise_in_uv']:.1f} µV (after the {system.spec()['f_hp_hz'] / 1e6:g} MHz coupling)", fontsize=9)
     for a_ in ax:
         a_.grid(True, which="both", alpha=.3)
-    fig.tight_layout(); fig.savefig(IMG / "integrator_mc_noise.png", dpi=110); plt.close(fig)
+    fig.tight_layout(); fig.savefig(IMG / "integrator_mc_noise.png", dpi=80); plt.close(fig)
     # kickback
     fig, ax = plt.subplots(figsize=(6, 3.8))
     for k in ("kick_1mV", "kick_10mV"):
@@ -106,7 +106,7 @@ def plots(res, extra, out, pvt):
     ax.set_xlabel("time (ns)"); ax.set_ylabel("mV (clocked − clock held low)")
     ax.grid(True, alpha=.3); ax.legend(fontsize=7)
     ax.set_title("Kickback of the StrongARM on the integrator output (tt)", fontsize=9)
-    fig.tight_layout(); fig.savefig(IMG / "integrator_kick.png", dpi=110); plt.close(fig)
+    fig.tight_layout(); fig.savefig(IMG / "integrator_kick.png", dpi=80); plt.close(fig)
     if pvt:
         sp = specmod.load(SPEC)
         ids = [r.id for r in sp.rows]
@@ -122,7 +122,7 @@ def plots(res, extra, out, pvt):
         for a_ in list(axs.flat)[len(ids):]:
             a_.axis("off")
         fig.suptitle(f"Integrator rows over the {len(pvt)}-corner matrix (red: limits)")
-        fig.tight_layout(); fig.savefig(IMG / "integrator_pvt.png", dpi=100); plt.close(fig)
+        fig.tight_layout(); fig.savefig(IMG / "integrator_pvt.png", dpi=70); plt.close(fig)
 
 
 def main(argv=None) -> int:
@@ -161,6 +161,15 @@ def main(argv=None) -> int:
     corner_rows = [[row.id, row.limit_text(row.limit)] + [f"{res[c.name][row.id]:.4g}" for c in corners]
                    for row in sp.rows]
     n_pass = sum(v.passed for v in verdicts)
+    n_mc = 120
+    osig_txt = ""
+    if pvt:
+        w = max(v["offset_sigma_mv"] for v in pvt.values())
+        osig_txt = (f"; the largest value over the matrix, {w:.2f} mV, leaves "
+                    f"{100 * (sp.row('offset_sigma_mv').limit['max'] / w - 1):.0f} % to the limit")
+    brk = measure.offset_breakdown(nl, pdk.TT, list(range(1, n_mc + 1)), out / "offset_breakdown", a.workers)
+    brk_rows = [[g, f"{v:.2f}", f"{v / r['window_gain']:.3f}", f"{100 * v * v / brk['all devices'] ** 2:.0f} %"]
+                for g, v in brk.items()]
     # planted faults through the real benches: tt and the recorded worst corners of their row
     fault_rows = []
     ext = yaml.safe_load(SPEC.read_text()).get("extremes") or []
@@ -203,8 +212,8 @@ it zeroes the differential output while the CMFB holds the common mode.
 Why pseudo-differential: the input common mode is set by the coupling, and a tail would take
 headroom from the cascodes that give the output resistance (the lossy-integration limit). Why
 the long-L PMOS and the L = {sz['mos']['MC']['l']:g} µm cascodes: the output conductance sets the leak time constant
-(the droop row); a longer cascode slows the transconductor (the late-pulse capture row) —
-L = {sz['mos']['MC']['l']:g} µm is where both rows pass.
+(the droop row); a longer cascode slows the transconductor (the late-pulse capture row); with
+L = {sz['mos']['MC']['l']:g} µm both rows pass over the whole matrix (margins in the full-matrix table below).
 
 Bias: iref = {sz['iref'] * 1e6:g} µA flows into the `iref` pin (the block sinks it) into the diode MB.
 **Until the shared bias cell exists, the benches feed iref from an ideal current source in the
@@ -252,6 +261,17 @@ Measured ({', '.join(c.name for c in corners)}; {n_pass}/{len(verdicts)} verdict
 
 ![Monte Carlo and noise](img/integrator_mc_noise.png)
 
+Where the offset comes from (tt, {n_mc} seeds per deck, mismatch drawn only in the named group:
+instance parameter `mm_ok=0` on every other device; σ of a {n_mc}-seed estimate ±{100 / np.sqrt(2 * (n_mc - 1)):.0f} %):
+
+{md_table(["mismatch in", "σ output (mV)", "σ input-referred (mV)", "share of the all-devices variance"], brk_rows)}
+
+The input pair carries nearly all of it; the single dump switch cannot make a differential
+offset (one device between the outputs: its charge splits symmetrically), and the CMFB and bias
+devices move only the common mode. The hand figure (`hand.py`: ΔVT, ΔL and mobility of the pair)
+is {hd['offset_sigma_mv']:.2f} mV ({hd['offset_vt_mv']:.2f} mV from ΔVT alone). The spec row's CI form uses 15 seeds (±19 %),
+the full form 30, the long form 60{osig_txt}.
+
 ## Into the comparator
 
 The comparator (`shuntpeak/blocks/comparator`) assumed: input common mode {cmpd['vcm_v']:g} V, each input a
@@ -259,10 +279,11 @@ The comparator (`shuntpeak/blocks/comparator`) assumed: input common mode {cmpd[
 vcm_out over the corners), linear differential swing ≥ {r['swing_mv']:.0f} mV (5 % error), and each output is
 {r['c_int_ff']:.0f} fF directly on the node (no series resistance) with {r_out_k:.0f} kΩ to AC ground
 (hand value) — a stiffer node than assumed, so the kickback charge meets a larger capacitance
-directly. The comparator's kickback row re-measured on this transistor-level output (the
-StrongARM from its template, clock edge at the window end, integrator with and without the
-comparator in both runs, its clock held low in the reference run, so the difference is the clocked
-decision's kickback and not the static input capacitance): differential {r['kick_diff_mv']:.2f} mV, common mode
+directly. The comparator's kickback row re-measured on this transistor-level output: the
+StrongARM exactly as its own check simulates it (`comparator.netlist.build()`, one instance per
+finger) on the outputs in both runs, its clock rising at the window end in one and held low
+(reset) in the reference run, so the difference is the kickback of the clocked decision and not
+the static load of its input capacitance: differential {r['kick_diff_mv']:.2f} mV, common mode
 {r['kick_cm_mv']:.1f} mV at tt (limits 5 and 100 mV, the comparator's own; the worst corners are in the tables
 above). These two integrator rows replace the comparator's kick_diff/kick_cm rows measured on the
 300 fF / 20 kΩ model for the system; the comparator's own rows stay as its stand-alone check.
@@ -273,7 +294,12 @@ above). These two integrator rows replace the comparator's kick_diff/kick_cm row
 
 {md_table(["fault", "what it changes"], [[k, v] for k, v in netlist.FAULTS.items()])}
 
-Measured through the same benches at tt and at the row's recorded worst corners (this report's run):
+About half of an output's capacitance is device capacitance ({hd['c_par_ff']:.0f} fF of {hd['c_int_ff']:.0f} fF at tt, most
+of it the drains of the long PMOS current sources MPF, W/L = 80 for a 0.3 V overdrive in the
+0.5 V left above the 0.7 V output): halving CINT raises A_I by about a third, which stays inside
+the system's window-gain range at tt and misses it at the high-gain corner. A fault that moves the
+gain by less is a fault the system tolerates (the limits are the chain's, not a tolerance of this
+block). Measured through the same benches at tt and at the row's recorded worst corners (this report's run):
 
 {md_table(["fault", "row", "limit", "nominal / faulty (corner: value)"], fault_rows)}
 
