@@ -1,7 +1,8 @@
 """StrongARM comparator (issue 4): the real benches, short form in CI.
 
-The CI form runs the whole check at tt (10 fixed Monte Carlo seeds, short S-curve) and the
-planted fault at tt; SHUNTPEAK_LONG=1 adds the full check (60 seeds) at tt, slow and fast.
+The CI form runs the whole check at tt (10 fixed Monte Carlo seeds, short S-curve), the
+planted fault at tt, and the rows recorded at each recorded worst corner (4 seeds);
+SHUNTPEAK_LONG=1 adds the full check (60 seeds) at tt and every recorded worst corner.
 """
 import json
 import math
@@ -171,27 +172,48 @@ def test_long_check_all_corners():
     assert rc == 0
 
 
-@pytest.mark.skip(reason="the recorded extremes predate the comparator re-size (b371989): re-run "
-                  "`check comparator --corners pvt --quick` and re-record spec.yaml extremes, then remove")
+# noise_agree (S-curve σ / .noise prediction) checks the noise bench against itself, not the
+# design: CI checks it at tt (test_noise_s_curve_agrees_with_noise_analysis); its S-curves at the
+# extremes (~60 % of the simulation time there) run in the long form only.
+CI_EXTREME_SKIP = {"noise_agree"}
+
+
 def test_recorded_worst_corners():
-    """CI runs the comparator at its recorded worst corners (quick form, 4 seeds): the rows that
-    do not depend on the seeds reproduce their recorded values, the recorded misses miss, and
-    every other row passes."""
+    """CI runs the comparator at its recorded worst corners (quick form, 4 seeds), each corner
+    with only the benches of the rows recorded there (measure.Plan.rows; the long form,
+    test_long_check_all_corners, runs every bench at every extreme): the rows that do not
+    depend on the seeds reproduce their recorded values, the recorded misses miss, the other
+    recorded rows pass."""
+    from shuntpeak.blocks.comparator import measure as meas
+    from shuntpeak.blocks.comparator import netlist as nlmod
     out = spice.BUILD / "comparator" / "test_extremes"
-    rc = cli(["check", "comparator", "--corners", "extremes", "--quick", "--seeds", "4",
-              "--out", str(out)])
-    recs = json.loads((out / "comparator_results.json").read_text())
+    ext = SPEC.meta["extremes"]
+    assert [pdk.parse_corner(str(e["corner"])) for e in ext] == SPEC.extremes()
+    ext = [e for e in ext if set(e["rows"]) - CI_EXTREME_SKIP]
+    corners = [pdk.parse_corner(str(e["corner"])) for e in ext]
+    rows = {c.name: set(e["rows"]) - CI_EXTREME_SKIP for c, e in zip(corners, ext)}
+    plan = meas.Plan.make(corners, quick=True, seeds=range(1, 5), dut_text=nlmod.build().text)
+    plan.rows = rows
+    meas._run.errors.clear()
+    got = meas.run_plan(plan, out)["rows"]
+    assert not meas._run.errors, meas._run.errors[-1]
     seedless = {"offset_sys", "kick_diff", "kick_cm", "t_dec", "v_meta", "noise_sigma",
                 "hysteresis", "energy"}
-    misses = set()
-    for e in SPEC.meta["extremes"]:
+    misses, n = set(), 0
+    for c, e in zip(corners, ext):
+        assert set(got[c.name]) == rows[c.name], (e["corner"], set(got[c.name]) ^ rows[c.name])
         for part in e["evidence"].split("; "):
             rid, val = part.split()[0], float(part.split()[1])
-            got = next(x for x in recs if x["corner"] == e["corner"] and x["id"] == rid)
+            if rid in CI_EXTREME_SKIP:
+                continue
+            v = got[c.name][rid]
+            assert math.isfinite(v), (e["corner"], rid)
             if rid in seedless:
-                assert got["value"] == pytest.approx(val, rel=0.02, abs=2e-3), (e["corner"], rid)
+                assert v == pytest.approx(val, rel=0.02, abs=2e-3), (e["corner"], rid, v, val)
+                n += 1
             if "margin -" in part:
-                misses.add((e["corner"], rid))
-    failed = {(x["corner"], x["id"]) for x in recs if not x["pass"]}
+                misses.add((c.name, rid))
+    assert n >= 8                                  # the seedless rows really were compared
+    failed = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, got)
+              if v.row.id in rows[v.corner] and not v.passed}
     assert failed == misses, failed ^ misses
-    assert rc == (1 if misses else 0)

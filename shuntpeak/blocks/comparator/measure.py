@@ -32,6 +32,12 @@ class Plan:
     workers: int | None = None
     dut_text: str | None = None      # the netlist under test (schematic or extracted)
     progress: bool = False
+    # {corner name: row ids}: run at that corner only the benches those rows need (the CI form
+    # of the worst-corner test); None = every bench at every corner (the check)
+    rows: dict | None = None
+
+    def need(self, corner, *ids) -> bool:
+        return self.rows is None or bool(set(ids) & set(self.rows.get(corner.name, ())))
 
     @classmethod
     def make(cls, corners, quick=False, long=False, fault="none", workers=None, dut_text=None,
@@ -151,16 +157,21 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     jobs, post = [], []
     for c in plan.corners:
         d = root / c.name
-        jobs.append((b.offset_deck(c, None, fs), d / "vos_sys", "vos"))
-        for s in plan.seeds:
-            jobs.append((b.offset_deck(c.with_mismatch(), s, fs), d / "mc" / f"seed{s}", "vos"))
-        for vd in KICK_VD:
-            jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None, fs),
-                         d / f"kick_{vd:g}", "kick"))
-        jobs.append((b.energy_deck(c, dut_text=fs), d / "energy", "energy"))
-        for pv in (-50e-3, 50e-3):
-            jobs.append((b.memory_deck(c, pv, fs), d / f"mem_{pv:+g}", "mem"))
-        jobs.append((b.noise_deck(c, c.vdd - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
+        jobs.append((b.offset_deck(c, None, fs), d / "vos_sys", "vos"))   # every bench centres on it
+        if plan.need(c, "offset_sigma", "offset_mean"):
+            for s in plan.seeds:
+                jobs.append((b.offset_deck(c.with_mismatch(), s, fs), d / "mc" / f"seed{s}", "vos"))
+        if plan.need(c, "kick_diff", "kick_cm"):
+            for vd in KICK_VD:
+                jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None, fs),
+                             d / f"kick_{vd:g}", "kick"))
+        if plan.need(c, "energy"):
+            jobs.append((b.energy_deck(c, dut_text=fs), d / "energy", "energy"))
+        if plan.need(c, "hysteresis"):
+            for pv in (-50e-3, 50e-3):
+                jobs.append((b.memory_deck(c, pv, fs), d / f"mem_{pv:+g}", "mem"))
+        if plan.need(c, "noise_sigma", "noise_agree"):
+            jobs.append((b.noise_deck(c, c.vdd - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
     if plan.pvt:
         for m in pdk.MOS_CORNERS:
             for t in pdk.TEMPS:
@@ -192,6 +203,8 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
         vm, vp = (_meas(d / f"mem_{pv:+g}" / "mem.log", "vth") * 1e3 for pv in (-50e-3, 50e-3))
         x["mem_vth_after_minus_plus_mV"] = [vm, vp]
         r["hysteresis"] = abs(vm - vp) / 2
+        if not plan.need(c, "noise_sigma", "noise_agree"):
+            continue
         psd = np.loadtxt(d / "noise" / "psd.txt", ndmin=2)
         f, sv = psd[:, 0], psd[:, 1]
         # ngspice writes inoise_spectrum in V²/Hz with `set sqrnoise`
@@ -210,12 +223,14 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     for c in plan.corners:
         d = root / c.name
         v0 = res[c.name]["offset_sys"] * 1e-3 + 2e-3
-        for i, tw in enumerate(wts):
-            jobs.append((b.window_deck(c, v0, tw, plan.window_step, dut_text=fs), d / "win" / f"w{i}", "win"))
+        if plan.need(c, "noise_sigma", "noise_agree"):
+            for i, tw in enumerate(wts):
+                jobs.append((b.window_deck(c, v0, tw, plan.window_step, dut_text=fs), d / "win" / f"w{i}", "win"))
         vs = res[c.name]["offset_sys"] * 1e-3
-        jobs.append((b.decision_deck(c, 10e-3, fs, vs), d / "tdec", "tdec"))
-        for vod in OVERDRIVES:
-            jobs.append((b.decision_deck(c, vod, fs, vs), d / "vod" / f"{vod:g}", "tdec"))
+        if plan.need(c, "t_dec", "v_meta"):
+            jobs.append((b.decision_deck(c, 10e-3, fs, vs), d / "tdec", "tdec"))
+            for vod in OVERDRIVES:
+                jobs.append((b.decision_deck(c, vod, fs, vs), d / "vod" / f"{vod:g}", "tdec"))
     times["phase2a_s"] = _run(jobs, plan.workers, "phase 2a (weighting function, decision time)", plan.progress)
     for c in plan.corners:
         d, r, x = root / c.name, res[c.name], extra[c.name]
@@ -238,6 +253,8 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
             x["tau_ps"] = float("nan")
             r["v_meta"] = float("nan")
     for c in plan.corners:
+        if not plan.need(c, "noise_sigma", "noise_agree"):
+            continue
         d, x = root / c.name, extra[c.name]
         a = np.array([_meas(d / "win" / f"w{i}" / "win.log", "acancel") for i in range(len(wts))])
         w = 2e-3 / (a * plan.window_step)
@@ -251,6 +268,8 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     # same grid (clock edges at multiples of nt), so σ_pred = σ_src·sqrt(Σ(w·Δ)²) exactly
     jobs, nt = [], plan.window_step
     for c in plan.corners:
+        if not plan.need(c, "noise_agree"):
+            continue
         d, x = root / c.name, extra[c.name]
         sp = x["sigma_pred_mV"] * 1e-3
         x["sc_nt"] = nt
@@ -262,6 +281,8 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
                                        1000 + i, d / "sc" / f"l{i}" / "q.txt", fs), d / "sc" / f"l{i}", "sc"))
     times["phase2b_s"] = _run(jobs, plan.workers, "phase 2b (noise S-curve)", plan.progress)
     for c in plan.corners:
+        if not plan.need(c, "noise_agree"):
+            continue
         d, x = root / c.name, extra[c.name]
         ks, ns, X, P, C = [], [], [], [], []
         for i in range(plan.scurve_levels):
@@ -286,7 +307,8 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
         x["p_same_as_prev"] = float(np.mean(np.array(P) == np.array(C)))
         x["sc_hysteresis_mV"] = abs(h)
         res[c.name]["noise_agree"] = sig / x["sigma_pred_mV"]
-    res = {c: {k: float(v) for k, v in r.items()} for c, r in res.items()}
+    res = {c: {k: float(v) for k, v in r.items() if plan.rows is None or k in plan.rows.get(c, ())}
+           for c, r in res.items()}
     times["total_s"] = times["phase1_s"] + times["phase2a_s"] + times["phase2b_s"]
     data = {"plan": {"corners": [c.name for c in plan.corners], "seeds": plan.seeds,
                      "fault": plan.fault, "scurve_levels": plan.scurve_levels,
