@@ -253,6 +253,20 @@ Measured ({', '.join(c.name for c in corners)}; {n_pass}/{len(verdicts)} verdict
 ![rows over the matrix](img/integrator_pvt.png)
 
 """
+    vf = spice.BUILD / "integrator" / "schematic" / "nominal_vdd_quick" / "integrator_results.json"
+    if vf.exists():
+        vv = json.loads(vf.read_text())
+        miss = [[v["corner"], v["id"], f"{v['value']:.4g} {v['unit']}", sp.row(v["id"]).limit_text(v["limit"]),
+                 f"{v['margin']:+.3g}"] for v in vv if not v["pass"]]
+        ncorn = len({v["corner"] for v in vv})
+        text += f"""## Supply ±5 % (last `check integrator --corners vdd --quick`)
+
+tt and the recorded extremes at 1.14 and 1.26 V ({ncorn} corners): {len(vv) - len(miss)}/{len(vv)} verdicts pass.
+{"Misses (open, see the note in spec.yaml):" if miss else ""}
+
+{md_table(["corner", "row", "value", "limit", "margin"], miss) if miss else ""}
+
+"""
     text += f"""## Window, linearity, offset, noise (tt)
 
 ![window](img/integrator_window.png)
