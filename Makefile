@@ -11,12 +11,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex
+.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system ber
 
 # Every block: its check at tt and its recorded worst corners, then its design note from
 # that check. A block that misses a row still gets its note (the verdict is in the note and
 # in build/BLOCK/BLOCK_datasheet.md); `make` ends non-zero if any check missed.
-all: lna_nc lna comparator composite layout
+all: lna_nc lna comparator composite layout system
 	@if [ -s build/.failed ]; then echo "checks that missed: $$(cat build/.failed)"; rm -f build/.failed; exit 1; fi
 
 $(STAMP): requirements.txt requirements-dev.txt pyproject.toml
@@ -46,6 +46,17 @@ lna_nc: $(STAMP)
 comparator: $(STAMP)
 	$(call check_or_record,comparator --corners tt$(COMMA)extremes)
 	$(PY) -m shuntpeak report comparator
+
+# the pulse-detection bench: the chain at transistor level, CI form at tt, then its note
+system: $(STAMP)
+	$(call check_or_record,system --corners tt --quick)
+	$(PY) -m shuntpeak report system
+
+# long form of the pulse bench: the BER curve and the sensitivity at tt (CORNERS=... for more)
+CORNERS ?= tt
+ber: $(STAMP)
+	$(PY) -m shuntpeak.blocks.system.ber --corners $(CORNERS)
+	$(PY) -m shuntpeak report system
 
 # the stand-in for the extracted flow: layout, DRC, LVS, geomcheck, PEX, the same bench
 composite: $(STAMP)

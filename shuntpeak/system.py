@@ -457,6 +457,8 @@ end's AGC loop on the noise-only windows. The squarer and integrator limits are 
 """)
     else:
         lines.append("(Run `python -m shuntpeak report squarer` and `report integrator` first for the measured plan.)\n")
+    lines.append("\nThe whole chain at transistor level with Gaussian-monocycle pulses (BER, sensitivity "
+                 "and implementation loss against this bound): `docs/pulse_bench.md`.\n")
     wg = _worst("squarer", "noise_win_uv")
     if wg[0] is not None:
         lines.append(f"\nWorst squarer output noise over the full matrix: {wg[0]:.1f} µV at {wg[1]}.\n")

@@ -1,0 +1,122 @@
+"""The pulse-detection bench (issue 13): the receive chain at transistor level.
+
+CI form: `measure` at tt, quick (10 bits a stream): the transient noise matches `.noise`, the
+AGC step lands on P0, a strong PRBS stream decodes bit-exact, the noise-only windows give no
+false one; a planted fault (the squarer unbiased, the rest of the receiver as calibrated on
+the healthy chain) makes the strong stream fail; the comparator's clock moved ahead of the
+window makes it fail too. Long form (SHUNTPEAK_LONG=1): the BER curve (report).
+"""
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+
+from shuntpeak import pdk, pulse, spec as specmod, spice
+from shuntpeak.block import Options
+from shuntpeak.blocks.system import bench as b, measure as m, netlist
+
+LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
+SPEC = specmod.load(netlist.__file__.replace("netlist.py", "spec.yaml"))
+OUT = spice.BUILD / "system" / "test"
+
+
+def test_the_chain_is_the_blocks_own_netlists():
+    from shuntpeak.blocks.bias import netlist as bias
+    from shuntpeak.blocks.comparator import netlist as cmp_
+    from shuntpeak.blocks.integrator import netlist as integ
+    from shuntpeak.blocks.lna import netlist as lna
+    from shuntpeak.blocks.squarer import netlist as sq
+    nl = netlist.build()
+    for mod in (bias, lna, sq, integ, cmp_):
+        assert mod.build().text in nl.text
+    top = nl.text.split(f".subckt {nl.subckt} ")[1].split(f".ends {nl.subckt}")[0].splitlines()[1:]
+    calls = [ln for ln in top if ln.strip() and not ln.startswith("*")]
+    # nothing but the five blocks inside the chain: no ideal element
+    assert sorted(ln.split()[-1] for ln in calls) == sorted(
+        ["bias", "lna", "squarer", "integrator", "sacomp"])
+    assert "XSQ sq_in sq_outp sq_outn vdd gnd i_sq squarer" in nl.text
+    assert "gnd i_sq squarer" not in netlist.build("sq_unbiased").text
+
+
+def test_stream_deck_is_reproducible_and_seeded():
+    nl = netlist.build()
+    mono = pulse.fit()
+    kw = dict(bits=[1, 0, 1], pulse_src=mono, gain=10.0, s_emf=2e-18, s_bb=1e-17, sigma_cmp=3e-4,
+              vth=1e-3)
+    d1 = b.chain_deck(nl, pdk.TT, seed=5, **kw)
+    assert d1 == b.chain_deck(nl, pdk.TT, seed=5, **kw)
+    assert d1 != b.chain_deck(nl, pdk.TT, seed=6, **kw)
+    # one clock edge per window, each at the window's end
+    w = b.windows(3)
+    assert len(w) == 6 and all(abs((e - s) - b.T_WIN) < 1e-15 for _, _, s, e in w)
+
+
+def test_noise_samples_have_the_stated_psd():
+    rng = np.random.default_rng(3)
+    s = 4e-18
+    t, v = b.noisy_pwl([(0.0, 400e-9)], b.NT_EMF, b.sigma_for(s, b.NT_EMF), rng)
+    from scipy import signal
+    dt = 1e-12
+    tu = np.arange(0, 400e-9, dt)
+    vu = np.interp(tu, t, v)
+    f, p = signal.welch(vu, fs=1 / dt, nperseg=8192)
+    band = (f > 3e9) & (f < 10e9)
+    pred = s * np.sinc(f[band] * b.NT_EMF) ** 4
+    assert np.mean(p[band]) / np.mean(pred) == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    res = m.measure(netlist.build(), [pdk.TT], Options(quick=True, out=OUT / "nominal"))
+    x = json.loads((OUT / "nominal" / pdk.TT.name / "extra.json").read_text())
+    return res, x
+
+
+def test_spec_passes_at_tt(nominal):
+    res, x = nominal
+    verdicts = specmod.evaluate(SPEC, {pdk.TT.name: res[pdk.TT.name]})
+    print(specmod.table(verdicts))
+    assert {v.row.id for v in verdicts} == {r.id for r in SPEC.rows}
+    for v in verdicts:
+        assert v.passed, f"{v.row.id} = {v.value} misses {v.row.limit}"
+    e = x["extra"]
+    # the strong stream: every one decoded, and the statistic of the ones far above the zeros'
+    assert e["strong"]["dec"]["data"] == e["strong"]["bits"] and sum(e["strong"]["bits"]) >= 3
+    assert e["strong"]["errors"] == 0
+    # the chain's latency (antenna to squarer output) is a few hundred ps: LNA, squarer
+    assert 50 < e["latency_ps"] < 600
+
+
+def test_agc_lands_on_p0(nominal):
+    """The AGC step scales the VGA gain by √(P0/P0_measured); the square law makes the detector
+    output follow the gain squared, so the corrected gain must sit where K·σ² = P0."""
+    _, x = nominal
+    e = x["extra"]
+    a = e["agc"]
+    k = e["p0_uv"] * 1e-6 / (a["sig_lna_mv"] * 1e-3 * a["g0"]) ** 2
+    assert 0.3 < k < 20                                    # a square law, V/V²
+    assert e["gain"] == pytest.approx(a["g0"] * math.sqrt(m.SYS["p0_v"] / (e["p0_uv"] * 1e-6)), rel=1e-9)
+
+
+def _strong_again(x, nl, out, **kw):
+    e = x["extra"]
+    fn = {"s_bb": e["s_bb"]}
+    bits = e["strong"]["bits"]
+    kw.setdefault("t_offset", -e["latency_ps"] * 1e-12)
+    return m.stream(nl, pdk.TT, bits, e["strong"]["amp"], e["gain"], fn, e["agc"]["s_src"],
+                    e["vth_mv"] * 1e-3, 301, out, **kw)
+
+
+def test_fault_squarer_unbiased_fails(nominal):
+    _, x = nominal
+    r = _strong_again(x, netlist.build("sq_unbiased"), OUT / "fault_sq")
+    assert r["errors"] == sum(r["bits"]) > 0          # every one is lost
+
+
+def test_fault_clock_ahead_of_the_window_fails(nominal):
+    _, x = nominal
+    # the comparator decides 0.9 ns early: the integrator has seen almost nothing of the pulse
+    r = _strong_again(x, netlist.build(), OUT / "fault_clk", clk_shift=-0.9e-9)
+    assert r["errors"] > 0

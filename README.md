@@ -12,7 +12,9 @@ and the kit's DRC/LVS decks from `$PDK_ROOT` (default `/opt/pdk`).
 
 `make test-long` runs the long forms (every block over the full 135-corner matrix, full
 Monte Carlo, the full layout sweep); `make pvt BLOCK=lna` the matrix of one block.
-`make size-lna` re-derives the LNA sizing over tt and its recorded worst corners. `make kpex`
+`make size-lna` re-derives the LNA sizing over tt and its recorded worst corners. `make ber` runs the
+pulse-detection bench's long form (BER curve and sensitivity of the whole chain at transistor
+level; `python -m shuntpeak.blocks.system.ber --help`). `make kpex`
 installs klayout-pex, the second extraction engine. Everything generated goes to `build/`
 (git-ignored).
 
@@ -47,6 +49,8 @@ min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` w
 - `docs/lna_nc.md` — the comparison LNA (paper 001 topology on SG13G2)
 - `docs/comparator.md` — the clocked StrongARM comparator (generated from its last check)
 - `docs/bias.md` — the shared bias cell
+- `docs/pulse_bench.md` — the pulse-detection bench: Gaussian monocycles through the five
+  blocks at transistor level, BER and sensitivity (`check system`, `make ber`)
 - `docs/layout_flow.md`, `docs/extraction.md` — generators, DRC/LVS, spiral geometry check, PEX
 
 ## Layout of the code
