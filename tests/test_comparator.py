@@ -34,7 +34,19 @@ def nominal():
 
 @pytest.fixture(scope="module")
 def faulty():
-    return _run_check(spice.BUILD / "comparator" / "test_fault", "--fault", "latch")
+    """The planted fault `latch` in the simulated netlist, at tt with the offset benches only
+    (the rows it must move; measure.Plan.rows): the netlist and decks of `check comparator
+    --fault latch --quick`, without its kickback, timing, noise and S-curve benches."""
+    from shuntpeak.blocks.comparator import measure as meas
+    from shuntpeak.blocks.comparator import netlist as nlmod
+    tt = pdk.parse_corner("tt")
+    plan = meas.Plan.make([tt], quick=True, fault="latch", dut_text=nlmod.build("latch").text)
+    plan.rows = {tt.name: {"offset_sys", "offset_sigma", "offset_mean"}}
+    data = meas.run_plan(plan, spice.BUILD / "comparator" / "test_fault")
+    verdicts = [{"id": v.row.id, "value": v.value, "pass": v.passed}
+                for v in specmod.evaluate(SPEC, data["rows"]) if v.row.id in plan.rows[tt.name]]
+    rc = 0 if all(v["pass"] for v in verdicts) else 1
+    return rc, data, verdicts
 
 
 def test_check_passes_at_tt_with_every_row_measured(nominal):

@@ -222,27 +222,41 @@ def test_extracted_netlist_decides(nominal, extracted):
 CASE = Path(__file__).parent / "cases" / "comparator_extracted_tt.yaml"
 
 
+# noise_agree (S-curve σ / .noise prediction) checks the noise bench against itself; its
+# S-curves are ~60 % of the extracted check's simulation time. CI leaves it out after extraction
+# (it is checked at tt on the schematic, and `check --source extracted` measures it).
+CI_SKIP = {"noise_agree"}
+
+
 @pytest.mark.skipif(not CASE.is_file(), reason="the extracted tt record (tests/cases/comparator_extracted_tt.yaml) "
                     "is not made yet: run check comparator --source extracted --corners tt --quick --seeds 4")
 def test_extracted_check_at_tt():
-    """`check comparator --source extracted` at tt (CI form: quick, 4 seeds): layout, DRC, LVS,
-    PEX and every bench on the extracted netlist. The rows that do not depend on the seeds
-    reproduce the values recorded in tests/cases/comparator_extracted_tt.yaml, the rows
-    recorded there as misses miss, and every other row passes (exit 1 while any miss is
-    recorded, 0 when none is)."""
-    import json
+    """The extracted check at tt in its CI form (quick, 4 seeds): layout, DRC, LVS, PEX
+    (verify.flow.extracted, as `check --source extracted` runs it) and every bench but the
+    noise S-curve on the extracted netlist. The rows that do not depend on the seeds reproduce
+    the values recorded in tests/cases/comparator_extracted_tt.yaml (a measured `check
+    comparator --source extracted --corners tt --quick --seeds 4` run), the rows recorded there
+    as misses miss, and every other row passes."""
     import yaml
-    from shuntpeak.__main__ import main as cli
+    from shuntpeak import spec as specmod
+    from shuntpeak import block
+    from shuntpeak.blocks.comparator import measure as meas
+    from shuntpeak.verify import flow
     rec = yaml.safe_load(CASE.read_text())
     out = spice.BUILD / "comparator" / "test_extracted_tt"
-    rc = cli(["check", "comparator", "--source", "extracted", "--corners", "tt", "--quick",
-              "--seeds", "4", "--workers", "2", "--out", str(out)])
-    got = {x["id"]: x for x in json.loads((out / "comparator_results.json").read_text())}
-    assert set(got) == set(rec["rows"])
-    for rid, r in rec["rows"].items():
-        assert got[rid]["value"] is not None, rid
+    nl = flow.extracted("comparator", nlmod.build(), out / "flow", progress=False)
+    tt = pdk.parse_corner(rec["corner"])
+    want = set(rec["rows"]) - CI_SKIP
+    plan = meas.Plan.make([tt], quick=True, seeds=rec["seeds"], dut_text=nl.text)
+    plan.rows = {tt.name: want}
+    meas._run.errors.clear()
+    got = meas.run_plan(plan, out)["rows"][tt.name]
+    assert not meas._run.errors, meas._run.errors[-1]
+    assert set(got) == want
+    sp = specmod.load(block.spec_path("comparator"))
+    for rid in want:
+        r = rec["rows"][rid]
+        assert got[rid] == got[rid], rid                       # measured (not NaN)
         if r.get("seedless"):
-            assert got[rid]["value"] == pytest.approx(r["value"], rel=0.02, abs=2e-3), rid
-    misses = {rid for rid, r in rec["rows"].items() if not r["pass"]}
-    assert {rid for rid, x in got.items() if not x["pass"]} == misses
-    assert rc == (1 if misses else 0)
+            assert got[rid] == pytest.approx(r["value"], rel=0.02, abs=2e-3), (rid, got[rid], r["value"])
+        assert sp.row(rid).judge(got[rid])[0] == r["pass"], (rid, got[rid], r)

@@ -124,7 +124,43 @@ The dummies add the gate overlap of five fingers to the latch nodes and the tail
 t_dec, +6 % energy; the simulated dummies also carry diffusion the layout shares with the
 array, so this is an upper bound). No row changes materially.
 
-### After extraction (tt, 27 °C)
+### After extraction on the milestone-2 sizing (tt, 27 °C, 2026-12-16)
+
+The tables below this section were measured on the milestone-1 sizing (8-finger pair, 354 ps).
+On the current sizing (b371989, one kit instance per finger), `taskset -c 0,1 python -m
+shuntpeak check comparator --source extracted --corners tt --quick --seeds 4 --workers 2`
+(DRC clean 27.5 s, LVS match, Magic PEX, then the benches: 461 s wall on 2 cores of a shared
+machine) against the schematic at tt from the full-matrix run
+(`check comparator --corners pvt --quick`, 10 seeds); value (margin):
+
+| row | unit | schematic | extracted |
+|---|---|---|---|
+| offset σ | mV | 4.47 (+3.53), 10 seeds; 3.30 over seeds 1-4 | 6.96 (+1.04), seeds 1-4 |
+| systematic offset | mV | 0.032 (+0.968) | 0.061 (+0.939) |
+| offset mean | mV | −1.01 (+2.99) | +2.11 (+1.89) |
+| kickback, differential | mV | 3.38 (+1.62) | 2.97 (+2.03) |
+| kickback, common mode | mV | 75.3 (+24.7) | 73.7 (+26.3) |
+| t_dec, 10 mV | ps | 206.0 (+94.0) | **305.1 (−5.1)** |
+| metastability overdrive | µV | 2.2 (+7.8) | **17.9 (−7.9)** |
+| noise σ | mV | 0.242 (+0.758) | 0.199 (+0.801) |
+| noise check | | 1.00 (+0.25) | 0.988 (+0.238) |
+| decision memory | mV | 0.028 (+0.472) | 0.018 (+0.482) |
+| energy per decision | fJ | 206.2 (+43.8) | **273.4 (−23.4)** |
+
+The seeds are not paired between the two columns: Magic's instance order differs from the
+netlist's, so the same seed gives other devices other draws (seed 3: −0.28 mV schematic,
++11.06 mV extracted); 4 seeds do not resolve σ. The record of this run is
+`tests/cases/comparator_extracted_tt.yaml` (test_extracted_check_at_tt).
+
+Wiring capacitance scaled by s on that extracted netlist (`python -m
+shuntpeak.blocks.comparator.study --part wiring`): t_dec at tt 222 / 242 / 263 / 284 / 305 ps
+and at ss/−40 °C 283 / 308 / 334 / 360 / 387 ps for s = 0 / 0.25 / 0.5 / 0.75 / 1; energy at
+tt 203 … 273 fJ and at ff/85 °C 228 … 304 fJ. The devices alone (s = 0) pass at these three
+corners, with 17 ps to spare at ss/−40; the drawn wiring costs ~105 ps there, so the layout's wiring
+capacitance must fall by ~80 % (or the drive of the latch and output stage rise) before the
+extracted cell meets 300 ps at ss/−40 and 250 fJ at ff/85: not a small re-size (open).
+
+### After extraction (tt, 27 °C), milestone-1 sizing
 
 `check comparator --source extracted --quick` (DRC, LVS, PEX, then the benches on the
 extracted netlist; 498 s on 2 processes):
