@@ -86,16 +86,16 @@ PAD_H = 4.5             # height of a slot's TopMetal2 pad (stack top)
 # resistance budget (Ω) of each net's TopMetal1 trunk; nets not listed: bias class
 R_BUDGET = {"n_cc": 0.3, "g1": 0.3, "d1": 0.3, "s2": 0.3, "in": 0.5,
             "d2": 0.5, "t1": 0.5, "n_c3": 0.5, "g3": 0.5, "d3": 0.5, "n_l4": 0.5, "g4": 0.5,
-            "s4": 0.5, "out": 0.5, "n_l1": 0.5, "n_f2": 1.0, "vdd": 0.2}
+            "s4": 0.5, "out": 0.5, "n_l1": 0.5, "n_f1": 1.0, "n_f2": 1.0, "vdd": 0.2}
 R_BIAS = 5.0
 EM_MARGIN = 1.25        # DC current at the EM corner × this margin
 
 # Order of the slots in the device row (instance names without the leading X); anything
 # else the netlist holds follows at the end of the row.
-ROW = ["Cc1", "M1", "Rb1", "RF1", "CF2", "RF2", "M2", "Rd1", "Mb", "Mc", "Mp0", "Mp1", "Mb5",
+ROW = ["Cc1", "M1", "Rb1", "RF1", "CF1", "CF2", "RF2", "M2", "Rd1", "Mb", "Rb5", "Mb5",
        "Cc3", "Rb3", "M3", "Rd2", "Cc2", "Rb2", "M4", "M5", "Co"]
 # Slots that stay beside their left neighbour (bias and feedback parts of a stage)
-GLUE = {"Rb1", "RF1", "CF2", "RF2", "Mc", "Mp0", "Mp1", "Mb5", "Rb3", "Rb2", "M5"}
+GLUE = {"Rb1", "RF1", "CF1", "CF2", "RF2", "Rb5", "Mb5", "Rb3", "Rb2", "M5"}
 # Spiral order in the top row
 SPIRAL_ROW = ["Lg", "Lds", "L1", "L2", "L3", "L4"]
 LEFT_PORTS, RIGHT_PORTS = ("in", "iref"), ("out", "vdd")

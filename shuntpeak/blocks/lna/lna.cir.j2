@@ -29,8 +29,12 @@ XM2  d2 vdd s2 gnd sg13_lv_nmos w={{ m.M2.wf }}u l={{ m.M2.l }}u ng=1 m={{ m.M2.
 * --- shunt peaking Rd1 + L1 ---
 XL1  vdd n_l1 gnd {{ L.L1.subckt_name }}
 XRd1 n_l1 d2 gnd rppd w={{ r.Rd1.w }}u l={{ r.Rd1.l }}u
-* --- double feedback: RF1, and RF2 in series with CF2, from the cascode output to the M1 gate ---
-XRF1 d2 g1 gnd rppd w={{ r.RF1.w }}u l={{ r.RF1.l }}u
+* --- double feedback: RF1, and RF2 in series with CF2, from the cascode output to the M1 gate.
+*     CF1 blocks DC in RF1 (its reactance is small against RF1 in band): M1's gate takes its DC
+*     only from the iref diode (Rb1), so M1 mirrors the constant-gm reference, and the cascode
+*     output d2 sits at VDD - I1*Rd1, above M1's gate, which gives M2 its V_DS headroom ---
+XRF1 d2 n_f1 gnd rppd w={{ r.RF1.w }}u l={{ r.RF1.l }}u
+XCF1 g1 n_f1 cap_cmim w={{ c.CF1.w }}u l={{ c.CF1.l }}u
 XRF2 d2 n_f2 gnd rppd w={{ r.RF2.w }}u l={{ r.RF2.l }}u
 XCF2 g1 n_f2 cap_cmim w={{ c.CF2.w }}u l={{ c.CF2.l }}u
 * --- T-section series peaking L2/L3 into the gain stage M3 ---
@@ -46,12 +50,12 @@ XL4  d3 n_l4 gnd {{ L.L4.subckt_name }}
 XCc2 g4 n_l4 cap_cmim w={{ c.Cc2.w }}u l={{ c.Cc2.l }}u
 XRb2 vdd g4 gnd rppd w={{ r.Rb2.w }}u l={{ r.Rb2.l }}u
 XM4  vdd g4 s4 gnd sg13_lv_nmos w={{ m.M4.wf }}u l={{ m.M4.l }}u ng=1 m={{ m.M4.ng }}{{ rf }}
-* --- buffer bias: Mc copies iref into the PMOS mirror Mp0/Mp1, which feeds the diode Mb5 of the
-*     buffer's current source; Mb5 and M5 share a long L (rds, matching, and above the halo
-*     region where Vth falls with L) ---
-XMc  np0 iref gnd gnd sg13_lv_nmos w={{ m.Mc.wf }}u l={{ m.Mc.l }}u ng=1 m={{ m.Mc.ng }}
-XMp0 np0 np0 vdd vdd sg13_lv_pmos w={{ m.Mp0.wf }}u l={{ m.Mp0.l }}u ng=1 m={{ m.Mp0.ng }}
-XMp1 vb5 np0 vdd vdd sg13_lv_pmos w={{ m.Mp1.wf }}u l={{ m.Mp1.l }}u ng=1 m={{ m.Mp1.ng }}
+* --- buffer bias: Rb5 from vdd feeds the diode Mb5 of the buffer's current source (M5 mirrors it,
+*     both at L = {{ m.M5.l }} um). A resistor-set current ((VDD - V_GS)/Rb5, ~1/R) rather than a
+*     copy of iref: the constant-gm reference's current goes as 1/(mu*R^2), 1.5x from the wcs to
+*     the bcs resistor corner at 85 C, and the buffer needs its current (gm4 against the 50 ohm
+*     load, S22) at the low end of that range; the 1/R current spends less at the high end ---
+XRb5 vdd vb5 gnd rppd w={{ r.Rb5.w }}u l={{ r.Rb5.l }}u
 XMb5 vb5 vb5 gnd gnd sg13_lv_nmos w={{ m.Mb5.wf }}u l={{ m.Mb5.l }}u ng=1 m={{ m.Mb5.ng }}
 * --- one-transistor bias M5 of the source follower (mirror of Mb5) ---
 XM5  s4 vb5 gnd gnd sg13_lv_nmos w={{ m.M5.wf }}u l={{ m.M5.l }}u ng=1 m={{ m.M5.ng }}{{ rf }}

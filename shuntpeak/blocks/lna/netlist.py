@@ -27,7 +27,7 @@ SIZING = HERE / "sizing.yaml"
 # Rd1 is 6 µm wide: it carries 5.6 mA at ff/−40 °C/1.26 V, above the kit's rppd limit of
 # 1.2 mA per µm of width (rppdG2_ipspec) at 4 µm.
 RES_KIND = {"Rd1": ("rppd", 6.0), "Rb3": ("rppd", 0.5), "Rd2": ("rppd", 2.0), "RF1": ("rppd", 1.0), "RF2": ("rppd", 1.0),
-            "Rb1": ("rppd", 0.5), "Rb2": ("rppd", 0.5)}
+            "Rb1": ("rppd", 0.5), "Rb2": ("rppd", 0.5), "Rb5": ("rppd", 0.5)}
 # spiral width / spacing (µm). Spiral model v2 (Greenhouse L, filament R, energy-weighted
 # turn-to-turn C) puts L1's self-resonance inside the band at s = 2.1 µm (5.76 nH: 9.1 GHz):
 # its turn-to-turn capacitance dominates, so L1 is wound at s = 4 µm (TM2.b allows s ≥ 2.0 µm
@@ -51,6 +51,11 @@ L_VDD_TRUNK = 0.2e-9    # vdd trunk from the pin to the decaps (docs/lna_layout.
 FAULTS = {
     "m1_half_width": lambda s: s["mos"]["M1"].update(w=s["mos"]["M1"]["w"] / 2),
     "m5_double_length": lambda s: s["mos"]["M5"].update(l=s["mos"]["M5"]["l"] * 2),
+    # the buffer's current source at a quarter of its fingers: M4's current and gm fall ×4
+    # (at L = 0.3 µm a doubled M5 length no longer fails S22: Vth falls with L in this kit and
+    # offsets much of the W/L loss)
+    "m5_quarter_width": lambda s: s["mos"]["M5"].update(w=s["mos"]["M5"]["w"] / 4,
+                                                        ng=max(1, s["mos"]["M5"]["ng"] // 4)),
 }
 
 

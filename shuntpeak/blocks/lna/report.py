@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ... import block, opinfo, passives, pdk, rfbench, rfplots, spec, spice  # noqa: E402
-from . import netlist  # noqa: E402
+from . import measure, netlist  # noqa: E402
 from .hand import Hand  # noqa: E402
 
 REPO = spice.REPO
@@ -33,10 +33,11 @@ def res_values(nl) -> dict:
 def hand_and_sim(nl, corner=pdk.TT, run_dir=None):
     """Operating point, Hand object, and the simulated ac/noise of the same netlist."""
     run_dir = Path(run_dir or spice.BUILD / "lna" / "report").resolve()
-    op = opinfo.measure(nl.text, "lna", DEVICES, ["g1", "d1", "s2", "d2", "g3", "d3", "g4", "s4"],
-                        corner, run_dir / "op", nl.sizing["iref"])
+    nb = measure.biased(nl)          # iref from the bias cell's netlist, as in every bench
+    op = opinfo.measure(nb.text, "lna", DEVICES, ["g1", "d1", "s2", "d2", "g3", "d3", "g4", "s4"],
+                        corner, run_dir / "op", nb.sizing["iref"])
     h = Hand(op, nl.sizing, nl.spirals, res_values(nl), corner.temp)
-    sim = rfbench.measure(nl.text, "lna", corner, run_dir / "sim", nl.sizing["iref"], iip3=False,
+    sim = rfbench.measure(nb.text, "lna", corner, run_dir / "sim", nb.sizing["iref"], iip3=False,
                           probes=PROBES)
     return op, h, sim
 
@@ -121,48 +122,21 @@ PAPER_000 = {"tech": "180 nm, 1.8 V", "bw": "1–12.2", "bw_ghz": 11.2, "s21_db"
 
 def mos_devices(nl) -> list:
     """(instance name without X, 'n'|'p') of every MOS of the LNA subcircuit."""
-    import re
-    body = nl.text.split(".subckt lna ")[1].split(".ends lna")[0]
-    return re.findall(r"^X(\w+) .*\bsg13_lv_(n|p)mos\b", body, re.M)
+    return measure.mos_devices(nl.text)
 
 
 def op_deck(nl, corner, extra_nodes=("d2", "g1")) -> str:
-    """Operating point of the LNA on the RF benches' supply and reference: V_DS and the PSP
-    saturation voltage V_dsat (vdss) of every MOS, and the DC nodes in extra_nodes."""
-    devs = mos_devices(nl)
-    lines = [f"* LNA headroom at {corner.name}", corner.lib_lines(), nl.text,
-             f"Vdd vdd 0 {corner.vdd}", f"Iref vdd iref {nl.sizing['iref']:g}",
-             "XDUT in out vdd 0 iref lna", "Rsrc in 0 50", "Rl out 0 50",
-             ".control", "set num_threads=1", "op"]
-    names = []
-    for d, k in devs:
-        dev = f"@n.xdut.x{d.lower()}.nsg13_lv_{k}mos"
-        lines += [f"let vds_{d.lower()} = abs({dev}[vds])", f"let vdss_{d.lower()} = abs({dev}[vdss])",
-                  f"let ids_{d.lower()} = abs({dev}[ids])"]
-        names += [f"vds_{d.lower()}", f"vdss_{d.lower()}", f"ids_{d.lower()}"]
-    for n in extra_nodes:
-        lines.append(f"let v_{n} = v(xdut.{n})")
-        names.append(f"v_{n}")
-    lines += [f"print {' '.join(names)} > op.txt", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """Operating point of the LNA on the RF benches' supply, iref from the bias cell's netlist:
+    V_DS and the PSP saturation voltage V_dsat (vdss) of every MOS, and the DC nodes."""
+    return measure.op_deck(nl, corner, extra_nodes)
 
 
-def op_points(nl, corners, run_dir, workers: int = 2) -> dict:
+def op_points(nl, corners, run_dir, workers: int = 3) -> dict:
     """{corner name: {'vds': {dev: V}, 'vdss': {...}, 'ids': {...}, 'v': {node: V}}}."""
-    import re
     run_dir = Path(run_dir).resolve()
     jobs = [(op_deck(nl, c), run_dir / c.name, "op") for c in corners]
     spice.run_many(jobs, workers=workers)
-    out = {}
-    for c in corners:
-        vals = {m.group(1): float(m.group(2)) for m in
-                re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", (run_dir / c.name / "op.txt").read_text(), re.M)}
-        rec = {"vds": {}, "vdss": {}, "ids": {}, "v": {}}
-        for k, v in vals.items():
-            kind, name = k.split("_", 1)
-            rec[kind if kind in rec else "v"][name] = v
-        out[c.spec] = rec
-    return out
+    return {c.spec: measure.read_op(run_dir / c.name / "op.txt") for c in corners}
 
 
 def headroom_md(ops: dict, devs, label: str) -> str:
@@ -179,24 +153,6 @@ def headroom_md(ops: dict, devs, label: str) -> str:
                      f"{sum(1 for v in hr.values() if v < 0)}/{len(hr)}"])
     return md_table(["device", "tt: V_DS / V_dsat / margin (V)", f"worst over {label}: V_DS / V_dsat / margin (V)",
                      "at corner", "corners in triode"], rows)
-
-
-def with_bias_cell(nl, corners, run_dir) -> dict | None:
-    """The LNA's RF figures with its iref drawn by the bias cell's transistor-level netlist
-    (blocks/bias, `bias_lna vdd gnd iref`) instead of the benches' ideal 100 µA: the same
-    benches (rfbench), whose ideal reference source is set to 0 A (an open) — the cell's
-    output feeds iref, the supply feeds both. None if the bias block is not there."""
-    try:
-        from ..bias import measure as bm, netlist as bn
-    except ImportError:
-        return None
-    btext, bname = bm.for_lna(bn.build())
-    dut = nl.text + "\n" + btext + f"\nXBIAS vdd 0 iref {bname}\n"
-    out = {}
-    for c in corners:
-        r = rfbench.measure(dut, "lna", c, Path(run_dir) / c.name, 0.0, quick=True, iip3=False)
-        out[c.spec] = {k: v for k, v in r.items() if k != "arrays"}
-    return out
 
 
 def comparison_md(res_tt: dict) -> str:
@@ -282,8 +238,7 @@ def main(argv=None) -> int:
     rd = spice.BUILD / "lna" / "report"
     ops = op_points(nl, list(pdk.all_corners()) + [c for c in vdd_set if c not in pdk.all_corners()]
                     + [EM_CORNER], rd / "headroom")
-    bias = with_bias_cell(nl, corners, rd / "with_bias")
-    extra = {"ops": ops, "vdd_md": vdd_md, "bias": bias, "vdd_set": vdd_set}
+    extra = {"ops": ops, "vdd_md": vdd_md, "vdd_set": vdd_set}
     write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md, extra)
     print(f"wrote {DOCS / 'lna.md'} and plots in {IMG} (from {run})")
     return 0
@@ -297,8 +252,7 @@ def netlist_changes_md(nl, ops) -> str:
     """What the netlist carries for the layout, with the figures that size it."""
     from . import netlist as N
     em = ops[EM_CORNER.spec]
-    i_rf1 = (em["v"]["d2"] - em["v"]["g1"]) / res_values(nl)["RF1"]
-    i_rd1 = em["ids"]["m2"] + i_rf1
+    i_rd1 = em["ids"]["m2"]             # RF1 carries no DC (CF1)
     w_rd1 = nl.geometry["res"]["Rd1"]["w"]
     g = nl.geometry["cap"]["Cdec"]
     c_one = passives.CAREA * g["w"] * g["l"] + passives.CPERIM * 2 * (g["w"] + g["l"])
@@ -318,7 +272,7 @@ def netlist_changes_md(nl, ops) -> str:
   the substrate); it now sits on the low-impedance side: `XCc1 n_cc in`, `XCF2 g1 n_f2`,
   `XCc3 g3 n_c3`, `XCc2 g4 n_l4`, keeping 10–25 fF off n_cc, g1, g3 and g4 in the layout.
 - **Rd1 width**: {w_rd1:g} µm (was 4 µm). At the EM corner `{EM_CORNER.spec}` Rd1 carries
-  {i_rd1 * 1e3:.2f} mA (M2's {em['ids']['m2'] * 1e3:.2f} mA plus {i_rf1 * 1e3:.2f} mA through RF1), against
+  {i_rd1 * 1e3:.2f} mA (M2's current; RF1 carries no DC behind CF1), against
   {RPPD_MA_PER_UM * w_rd1:.1f} mA allowed (rppd {RPPD_MA_PER_UM} mA per µm of width).
 - **Supply decoupling**: {N.N_DEC} × `cap_cmim` {g['w']:g} × {g['l']:g} µm (one plate ≤ 5625 µm², MIM.g) from vdd
   to gnd, {c_dec * 1e12:.1f} pF in all; with {N.L_VDD_TRUNK * 1e9:.1f} nH of vdd trunk between the pin and the
@@ -358,21 +312,6 @@ def write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md, extra):
     pvt_ops = {c.spec: ops[c.spec] for c in pdk.all_corners()}
     vdd_ops = {c.spec: ops[c.spec] for c in extra["vdd_set"]}
     devs = mos_devices(nl)
-    bias_md = "(the bias block is not in this tree)"
-    if extra["bias"]:
-        b = extra["bias"]
-        keys = [("s21_min_db", "S21 min dB"), ("nf_max_db", "NF max dB"), ("s11_max_db", "S11 max dB"),
-                ("s22_max_db", "S22 max dB"), ("s21_flat_db", "flatness dB"), ("idd_ma", "I from 1.2 V, mA")]
-        rows = []
-        for c in b:
-            ideal = res.get(c, {})
-            rows.append([f"`{c}`"] + [f"{b[c][k]:.2f} ({ideal[k]:.2f})" if k in ideal else f"{b[c][k]:.2f}"
-                                      for k, _ in keys])
-        bias_md = ("The same benches with `iref` drawn by the bias cell's transistor-level netlist "
-                   "(`shuntpeak/blocks/bias`, its LNA output `ilna`; the benches' ideal reference source "
-                   "set to 0 A, an open; quick sweeps) — in brackets the ideal-100 µA value of the check "
-                   "above. The current includes the bias cell's own supply current.\n\n"
-                   + md_table(["corner"] + [n for _, n in keys], rows))
     text = f"""# LNA, 3.1–10.6 GHz — design note
 
 Generated by `python -m shuntpeak report lna` (part of `make`); edit the generator, not this file.
@@ -388,18 +327,31 @@ and `sizing.yaml` by `shuntpeak/blocks/lna/netlist.py`; spiral models are includ
 {'.subckt lna ' + nl.text.split('.subckt lna ')[1].strip()}
 ```
 
-Bias: `iref` (100 µA from the shared bias cell) flows into the diode Mb. Mc copies it into the
-PMOS mirror Mp0/Mp1, which feeds the diode Mb5; M5 mirrors Mb5
-(×{nl.sizing['mos']['M5']['w']/nl.sizing['mos']['Mb5']['w']:.1f}, both L = {nl.sizing['mos']['M5']['l']:g} µm) for the buffer. M5 and Mb5 are long: in this
-kit Vth falls from 0.44 V at L = 0.13 µm to 0.25 V at 0.5 µm (halo implants), so a minimum-length
-current source gains current when lengthened; at 0.5 µm and above, length behaves as W/L says.
-Rb1 brings Mb's gate voltage to M1, where
-RF1 (DC path from the cascode output) closes a negative DC feedback loop that sets M1's current;
-M3 is AC-coupled (Cc3 after the T-section) and mirror-biased from the same diode through Rb3,
-so its current follows iref; Rb2 pulls M4's gate to VDD. Rd1 is rppd rather than rsil: rsil's
-+3100 ppm/K and ±14 % corner spread moved the self-biased first stage's current by ±30 % over the
-corners (measured: 7.1 mA at ss/85 °C, 11.0 mA at ff/−40 °C with rsil and a DC-coupled M3;
-{idd[lo]:.1f} mA at {lo} to {idd[hi]:.1f} mA at {hi} now, over tt and the recorded worst corners). No ideal
+Bias: `iref` comes from the shared bias cell's transistor-level netlist (`shuntpeak/blocks/bias`,
+a constant-gm beta multiplier; its `ilna` output, ≈ 100 µA at tt) in every bench: the benches'
+ideal reference source is set to 0 A (an open) and the cell sits beside the block on the same
+supply (`shuntpeak/blocks/lna/measure.py`). `iref` flows into the diode Mb, whose gate biases M1
+(through Rb1) and M3 (through Rb3). M1 is a mirror of Mb (×{nl.sizing['mos']['M1']['w']/nl.sizing['mos']['Mb']['w']:.1f}): CF1 blocks DC in RF1,
+so no DC flows from the cascode output into M1's gate and the first stage's current is the
+reference's, with the reference's gm·R constancy; the cascode output d2 then sits at
+VDD − I1·(Rd1 + R_L1) instead of at M1's gate voltage, which is what gives M2 its V_DS
+(the paper's RF1 is DC-coupled: on a 1.2 V supply that put d2 at M1's V_GS, ≈ 0.62 V at ff/85 °C,
+and M2 in triode by 0.13 V there). The buffer's current source M5 mirrors the diode Mb5
+(×{nl.sizing['mos']['M5']['w']/nl.sizing['mos']['Mb5']['w']:.1f}, both L = {nl.sizing['mos']['M5']['l']:g} µm), which Rb5 feeds from vdd: a (VDD − V_GS)/R current,
+≈ 1/R, where a copy of iref (the earlier Mc → Mp0/Mp1 → Mb5 chain) goes as 1/(µ·R²), ×1.5 from
+the wcs to the bcs resistor corner at 85 °C: the buffer needs its current (gm4 against the 50 Ω
+load) at the low end of that range, and the 1/R current spends 0.4 mA less at the high end
+(ff/bcs/typ/85 °C, the supply current's worst corner) for the same S22 at ss/wcs/85 °C. M5 and
+Mb5 are at L = 0.3 µm: at 0.5 µm M5's drain capacitance on the output node cost 3 dB of S22 at
+ss/wcs/bcs/85 °C (−9.5 dB against −12.2 dB); shorter still, M5's output conductance loads the
+50 Ω output (S21 −0.4 dB at 0.2 µm). Mirror pairs share their L (in this kit Vth falls from
+0.44 V at L = 0.13 µm to 0.25 V at 0.5 µm, halo implants).
+M3 is AC-coupled (Cc3 after the T-section) and mirror-biased from Mb through Rb3; Rb2 pulls
+M4's gate to VDD. The constant-gm reference's current rises with temperature and falls with the
+resistor corner (≈ 1/(µ·R²)): over tt and the recorded worst corners the block draws
+{idd[lo]:.1f} mA at {lo} to {idd[hi]:.1f} mA at {hi} (its own supply current plus iref; the
+bias cell's core and its other outputs are the bias block's row).
+No ideal
 element is inside the block. MOS devices are written one finger per instance (`m` = fingers) so
 that the kit's `rfmode=1` gate resistance (that of a finger contacted on one side) divides by the
 finger count, as it does in a layout.
@@ -503,7 +455,7 @@ per row:
 ### Headroom
 
 V_DS − V_dsat of every MOS (V_dsat: PSP's `vdss`), ngspice operating points on the RF benches'
-bias (ideal 100 µA iref). Over the full matrix at 1.2 V:
+bias (iref from the bias cell's netlist). Over the full matrix at 1.2 V:
 
 {headroom_md(pvt_ops, devs, "the 135 corners")}
 
@@ -511,14 +463,11 @@ At 1.14 V / 1.26 V (tt and the recorded worst corners):
 
 {headroom_md(vdd_ops, devs, "the supply corners")}
 
-Mb, Mp0 and Mb5 are diode-connected (always saturated). A negative margin means the device runs
-below PSP's saturation voltage at that corner: for M2, the cascode whose gate is tied to vdd, it
-is the price of the 1.2 V stack (Rd1 + L1, M2, M1 in series); its effect on gain and S12 is in
-the corner tables above.
-
-### With the bias cell
-
-{bias_md}
+Mb and Mb5 are diode-connected (always saturated). A negative margin would mean the device
+runs below PSP's saturation voltage at that corner. M2, the cascode whose gate is tied to vdd, is
+the tight one: its margin is V_d2 − VDD + (V_GS2 − V_dsat2), and V_GS2 − V_dsat2 ≈ V_th2 falls at
+ff/85 °C, so d2 must sit ≥ ≈ 0.8 V there; CF1 (DC block in RF1) frees d2 from M1's gate voltage
+and Rd1 is sized for it (the sizing asks for ≥ 50 mV at every corner it runs).
 
 ![S-parameters](img/lna_sparams.png)
 ![NF](img/lna_nf.png)

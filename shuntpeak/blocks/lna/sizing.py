@@ -12,6 +12,10 @@ among the sizings that do, favour higher minimum in-band S21 and lower maximum N
 Every evaluation runs tt and every corner (quick sweeps, no two-tone test);
 `check lna` then measures every row with the full benches.
 
+Every evaluation draws iref from the bias cell's netlist (measure.biased), as the check does.
+The SLP (--method slp) also keeps every MOS out of triode: V_DS − V_dsat ≥ 50 mV at 0.5 of margin
+(row hr_min_v from an op deck at each corner; 25 mV weighs as 1 dB in the max-min).
+
 Inductances are searched on a 3 % logarithmic grid: each value is a drawn spiral whose model
 (filament solve, capacitances) takes 1–4 s to compute the first time and is cached
 (build/spiral_cache), so the grid lets the search reuse drawings.
@@ -33,7 +37,7 @@ import yaml
 from scipy.optimize import differential_evolution
 
 from ... import opinfo, pdk, rfbench, spice
-from . import netlist
+from . import measure, netlist
 
 F0 = 7e9                     # narrowband design centre (paper §6: 7 GHz)
 F_HI = 10.6e9
@@ -51,7 +55,7 @@ SCALE = {"s21_min_db": 1.0, "nf_max_db": 2.0, "s11_max_db": 1.0, "s22_max_db": 1
 # the variables the optimiser moves: (section, name, kind) — kind 'w' for a MOS width
 VARS = [("mos", "M1", "w"), ("mos", "M2", "w"), ("mos", "M3", "w"), ("mos", "M4", "w"),
         ("mos", "M5", "w"), ("res", "Rd1", None), ("res", "RF1", None), ("res", "RF2", None),
-        ("res", "Rd2", None), ("res", "Rb1", None), ("res", "Rb2", None), ("cap", "CF2", None),
+        ("res", "Rd2", None), ("res", "Rb1", None), ("res", "Rb2", None), ("cap", "CF2", None), ("cap", "CF1", None),
         ("cap", "Cc2", None), ("cap", "Cc1", None), ("cap", "Cc3", None), ("ind", "Lg", None), ("ind", "Lds", None), ("ind", "L1", None),
         ("ind", "L2", None), ("ind", "L3", None), ("ind", "L4", None)]
 FINGER = 4.0   # µm per finger
@@ -94,9 +98,9 @@ def hand_start(run_dir: Path) -> dict:
     put(s, "mos", "M1", 128.0)
     s["res"]["Rd1"] = 150.0
     s["cap"]["Cc1"] = s["cap"]["Co"] = 5.2e-12   # 0.45 V drop at 3 mA keeps M2 in saturation at 1.2 V
-    nl = netlist.build(s)
+    nl = measure.biased(netlist.build(s))
     op = opinfo.measure(nl.text, "lna", ["M1", "M2", "M3", "M4"], ["d2", "g4"], pdk.TT,
-                        run_dir / "hand_op", s["iref"])
+                        run_dir / "hand_op", nl.sizing["iref"])
     d = op["dev"]
     w0, whi = 2 * math.pi * F0, 2 * math.pi * F_HI
     cg1 = d["M1"]["cgg"] + d["M1"]["cgsol"] + d["M1"]["cgdol"]
@@ -124,8 +128,16 @@ def cost(res: dict, target=TARGET) -> float:
 
 
 def evaluate(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
-    nl = netlist.build(s)
-    return rfbench.measure(nl.text, "lna", corner, run_dir, s["iref"], quick=True, iip3=False)
+    """The quick benches with iref drawn by the bias cell's netlist (measure.biased)."""
+    nl0 = netlist.build(s)
+    nl = measure.biased(nl0)
+    r = rfbench.measure(nl.text, "lna", corner, run_dir, nl.sizing["iref"], quick=True, iip3=False)
+    # cascode headroom (issue 8): the smallest V_DS − V_dsat of any MOS at this corner
+    spice.run(measure.op_deck(nl0, corner), Path(run_dir) / "op", "op")
+    op = measure.read_op(Path(run_dir) / "op" / "op.txt")
+    r["hr_min_v"] = min(measure.headroom(op).values())
+    r["idd_ma"] = op["v"]["ilna"] * 1e3        # the block's supply current plus iref (measure.py)
+    return r
 
 
 CORNERS: list | None = None     # --corners; None: the recorded extremes
@@ -210,17 +222,19 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1,
 # move, each against its limit less the layout margin (0.5 dB; 0.4 mA; 0.5 dB of ripple).
 SLP_LIMITS = {"s21_min_db": ("min", 12.0), "nf_max_db": ("max", 5.0), "s11_max_db": ("max", -9.0),
               "s22_max_db": ("max", -10.0), "s21_flat_db": ("max", 3.0), "idd_ma": ("max", 10.0),
-              "k_min": ("min", 1.0)}
-SLP_MARGIN = 0.5     # --margin: dB on the dB rows, × 0.8 mA on the current, none on K
+              "k_min": ("min", 1.0), "hr_min_v": ("min", 0.0)}
+SLP_MARGIN = 0.5     # --margin: dB on the dB rows, × 0.8 mA on the current, none on K, × 0.1 V
+#                      on the headroom (every MOS at least 50 mV out of triode at 0.5)
 
 
 def slp_rows(margin: float = SLP_MARGIN) -> dict:
-    scale = {"idd_ma": 0.8, "k_min": 0.0}
+    scale = {"idd_ma": 0.8, "k_min": 0.0, "hr_min_v": 0.1}
     return {k: (kind, lim + (1 if kind == "min" else -1) * margin * scale.get(k, 1.0))
             for k, (kind, lim) in SLP_LIMITS.items()}
 
 
 SLP_ROWS = slp_rows()
+SLP_UNIT = {"hr_min_v": 0.025}  # margins in comparable units: 25 mV of headroom weighs as 1 dB
 
 
 def margins(s: dict, run_dir: Path) -> tuple[np.ndarray, list]:
@@ -230,7 +244,7 @@ def margins(s: dict, run_dir: Path) -> tuple[np.ndarray, list]:
     m, names = [], []
     for c, r in res.items():
         for k, (kind, lim) in SLP_ROWS.items():
-            m.append(r[k] - lim if kind == "min" else lim - r[k])
+            m.append((r[k] - lim if kind == "min" else lim - r[k]) / SLP_UNIT.get(k, 1.0))
             names.append((c, k))
     return np.array(m), names
 
