@@ -11,12 +11,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system ber
+.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system ber bias squarer integrator
 
 # Every block: its check at tt and its recorded worst corners, then its design note from
 # that check. A block that misses a row still gets its note (the verdict is in the note and
 # in build/BLOCK/BLOCK_datasheet.md); `make` ends non-zero if any check missed.
-all: lna_nc lna comparator composite layout system
+all: lna_nc lna comparator composite layout bias squarer integrator system
 	@if [ -s build/.failed ]; then echo "checks that missed: $$(cat build/.failed)"; rm -f build/.failed; exit 1; fi
 
 $(STAMP): requirements.txt requirements-dev.txt pyproject.toml
@@ -46,6 +46,16 @@ lna_nc: $(STAMP)
 comparator: $(STAMP)
 	$(call check_or_record,comparator --corners tt$(COMMA)extremes)
 	$(PY) -m shuntpeak report comparator
+
+bias: $(STAMP)
+	$(call check_or_record,bias --corners tt$(COMMA)extremes)
+
+squarer: $(STAMP)
+	$(call check_or_record,squarer --corners tt$(COMMA)extremes --quick)
+
+integrator: $(STAMP)
+	$(call check_or_record,integrator --corners tt$(COMMA)extremes --quick)
+	$(PY) -m shuntpeak report integrator
 
 # the pulse-detection bench: the chain at transistor level, CI form at tt, then its note
 system: $(STAMP)

@@ -92,7 +92,7 @@ def test_help_of_every_command_runs_nothing(args, tmp_path):
 
 def test_failed_check_exits_1_not_2(tmp_path):
     """A planted fault is a design that fails its table: exit 1, the table printed."""
-    r = cli("check", "lna", "--corners", "tt", "--quick", "--fault", "m5_double_length",
+    r = cli("check", "lna", "--corners", "tt", "--quick", "--fault", "m5_quarter_width",
             "--out", str(tmp_path / "f"))
     assert r.returncode == 1
     assert "FAIL" in r.stdout and "S22" in r.stdout

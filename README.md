@@ -49,6 +49,8 @@ min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` w
 - `docs/lna_nc.md` — the comparison LNA (paper 001 topology on SG13G2)
 - `docs/comparator.md` — the clocked StrongARM comparator (generated from its last check)
 - `docs/bias.md` — the shared bias cell
+- `docs/integrator.md` — the gm-C integrate-and-dump; `docs/system.md` — the system frame
+  (written by `python -m shuntpeak.system`)
 - `docs/pulse_bench.md` — the pulse-detection bench: Gaussian monocycles through the five
   blocks at transistor level, BER and sensitivity (`check system`, `make ber`)
 - `docs/layout_flow.md`, `docs/extraction.md` — generators, DRC/LVS, spiral geometry check, PEX
