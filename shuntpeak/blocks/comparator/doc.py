@@ -144,6 +144,12 @@ def write(data: dict, run, fault: dict | None = None, ext: dict | None = None, e
     corners = list(rows)
     sz = b.sizing()["devices"]
     verdicts = specmod.evaluate(sp, rows)
+    sch_miss = [x for x in verdicts if not x.passed]
+    if sch_miss:
+        open_ext = ("* On the schematic " + ", ".join(f"{x.row.id} at `{x.corner}` ({_f(x.value)} {x.row.unit}, "
+                                                     f"margin {_f(x.margin)})" for x in sch_miss)
+                    + " miss (results per corner above); the re-sizes tried and why none was kept "
+                    "are recorded beside the extremes in spec.yaml.\n") + open_ext
 
     def cell(c, rid):
         v = next(x for x in verdicts if x.corner == c and x.row.id == rid)
