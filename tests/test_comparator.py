@@ -181,7 +181,9 @@ def test_long_check_all_corners():
     rc = cli(["check", "comparator", "--corners", "tt,extremes", "--out", str(out)])
     data = json.loads((out / "measured.json").read_text())
     assert len(data["plan"]["seeds"]) == 60
-    assert rc == 0
+    # exit 1 exactly when spec.yaml records a miss at an extreme (v_meta at ss/85 on this sizing)
+    recorded_miss = any("margin -" in e["evidence"] for e in SPEC.meta["extremes"])
+    assert rc == (1 if recorded_miss else 0)
 
 
 # noise_agree (S-curve σ / .noise prediction) checks the noise bench against itself, not the
