@@ -24,10 +24,6 @@ OUT = spice.BUILD / "integrator" / "test"
 WORKERS = 2
 
 
-def extremes():
-    d = yaml.safe_load(SPEC_FILE.read_text())
-    return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or []]
-
 
 def test_block_has_only_kit_devices_and_the_interface_ports():
     nl = netlist.build()
@@ -57,7 +53,7 @@ def test_faults_change_only_device_sizes():
 
 @pytest.fixture(scope="module")
 def nominal():
-    corners = [pdk.TT] + [c for c in extremes() if c != pdk.TT]
+    corners = pdk.corner_set("tt,extremes", SPEC.extremes())
     res = measure.measure(netlist.build(), corners, Options(quick=True, workers=WORKERS, out=OUT / "nominal"))
     return corners, res
 
@@ -137,5 +133,5 @@ def test_long_full_matrix():
                           Options(quick=True, workers=WORKERS, out=OUT / "pvt"))
     bad = [(v.corner, v.row.id, v.value) for v in specmod.evaluate(SPEC, res) if not v.passed]
     assert not bad, bad[:20]
-    res = measure.measure(netlist.build(), [pdk.TT] + extremes(), Options(long=True, workers=WORKERS, out=OUT / "long"))
+    res = measure.measure(netlist.build(), pdk.corner_set("tt,extremes", SPEC.extremes()), Options(long=True, workers=WORKERS, out=OUT / "long"))
     assert specmod.all_pass(specmod.evaluate(SPEC, res))

@@ -10,7 +10,6 @@ import os
 
 import numpy as np
 import pytest
-import yaml
 
 from shuntpeak import pdk, spec as specmod, spice
 from shuntpeak.block import Options
@@ -23,10 +22,6 @@ SPEC = specmod.load(SPEC_FILE)
 OUT = spice.BUILD / "squarer" / "test"
 WORKERS = 2
 
-
-def extremes():
-    d = yaml.safe_load(SPEC_FILE.read_text())
-    return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or []]
 
 
 def body(text):
@@ -76,7 +71,7 @@ def test_square_law_range_reader():
 
 @pytest.fixture(scope="module")
 def nominal():
-    corners = [pdk.TT] + [c for c in extremes() if c != pdk.TT]
+    corners = pdk.corner_set("tt,extremes", SPEC.extremes())
     res = measure.measure(netlist.build(), corners, Options(quick=True, workers=WORKERS, out=OUT / "nominal"))
     return corners, res
 
@@ -143,6 +138,6 @@ def test_long_full_matrix_and_long_benches():
     verdicts = specmod.evaluate(SPEC, res)
     bad = [(v.corner, v.row.id, v.value) for v in verdicts if not v.passed]
     assert not bad, bad[:20]
-    corners = [pdk.TT] + extremes()
+    corners = pdk.corner_set("tt,extremes", SPEC.extremes())
     res = measure.measure(netlist.build(), corners, Options(long=True, workers=WORKERS, out=OUT / "long"))
     assert specmod.all_pass(specmod.evaluate(SPEC, res))

@@ -27,10 +27,6 @@ SPEC = HERE / "spec.yaml"
 FAULT_ROW = {"cint_half": "window_gain", "mi1_double_width": "offset_sys_mv"}   # as tests/test_integrator.py
 
 
-def extremes() -> list:
-    d = yaml.safe_load(SPEC.read_text())
-    return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or []]
-
 
 def pvt_rows():
     """Rows of the last full-matrix check (`check integrator --corners pvt --quick`), as
@@ -132,7 +128,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     t0 = time.time()
     nl = netlist.build()
-    corners = [pdk.TT] + [c for c in extremes() if c != pdk.TT]
+    corners = pdk.corner_set("tt,extremes", specmod.load(SPEC).extremes())
     out = spice.BUILD / "integrator" / "report"
     res = measure.measure(nl, corners, Options(quick=a.quick, workers=a.workers, out=out))
     t_meas = time.time() - t0

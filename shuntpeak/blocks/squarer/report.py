@@ -14,7 +14,6 @@ import time
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from ... import pdk, spec as specmod, spice, system
 from ...block import Options
@@ -25,10 +24,6 @@ DOCS = spice.REPO / "docs"
 IMG = DOCS / "img"
 SPEC = HERE / "spec.yaml"
 
-
-def extremes() -> list:
-    d = yaml.safe_load(SPEC.read_text())
-    return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or []]
 
 
 def pulse_run(nl, out: Path, amp: float):
@@ -166,7 +161,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     t0 = time.time()
     nl = netlist.build()
-    corners = [pdk.TT] + [c for c in extremes() if c != pdk.TT]
+    corners = pdk.corner_set("tt,extremes", specmod.load(SPEC).extremes())
     out = spice.BUILD / "squarer" / "report"
     res = measure.measure(nl, corners, Options(quick=a.quick, workers=a.workers, out=out))
     t_meas = time.time() - t0
