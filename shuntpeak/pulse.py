@@ -15,9 +15,9 @@ most energy inside 3.1-10.6 GHz.
 
 Everything the bench sends is from here: the pulse (`Monocycle`), on-off keying of a PRBS from
 a fixed seed (`prbs`), the PWL text of the 50 Ω source (`pwl_lines`), the OOK train's average
-PSD in dBm/MHz at 50 Ω (`Monocycle.psd_dbm_mhz`), the largest amplitude the mask allows at a
-data rate (`Monocycle.max_amplitude`), and the 50 Ω source's thermal noise as a reproducible
-ngspice `trrandom` source (`noise_source`).
+PSD in dBm/MHz at 50 Ω (`Monocycle.psd_dbm_mhz`) and the largest amplitude the mask allows at a
+data rate (`Monocycle.max_amplitude`). The bench's noise is written by
+shuntpeak/blocks/system/bench.py (seeded PWL samples).
 """
 from __future__ import annotations
 
@@ -28,7 +28,6 @@ from functools import lru_cache
 import numpy as np
 from numpy.polynomial import hermite
 
-K_B = 1.380649e-23
 BAND = (3.1e9, 10.6e9)
 # FCC part 15.517 indoor UWB mask, EIRP dBm/MHz: (upper edge in Hz, level)
 FCC_INDOOR = [(0.96e9, -41.3), (1.61e9, -75.3), (1.99e9, -53.3), (3.1e9, -51.3),
@@ -189,18 +188,22 @@ def prbs(n_bits: int, seed: int = 1, order: int = 7) -> np.ndarray:
     return out
 
 
-def ook(bits, pulse: Monocycle, tb: float, t_first: float, dt: float) -> tuple:
-    """(t, v) of the on-off-keyed train: bit k's pulse centred at t_first + k·tb."""
-    bits = np.asarray(bits)
-    hw = pulse.half_width
-    t_end = t_first + len(bits) * tb
-    t = np.arange(0.0, t_end + dt / 2, dt)
+def train(t, bits, pulse: Monocycle, tb: float, t_first: float) -> np.ndarray:
+    """The on-off-keyed train at the times t: bit k's pulse centred at t_first + k·tb."""
+    t = np.asarray(t, dtype=float)
     v = np.zeros_like(t)
-    for k in np.nonzero(bits)[0]:
+    hw = pulse.half_width
+    for k in np.nonzero(np.asarray(bits))[0]:
         tc = t_first + k * tb
-        i0, i1 = np.searchsorted(t, tc - hw), np.searchsorted(t, tc + hw)
-        v[i0:i1] += pulse.v(t[i0:i1] - tc)
-    return t, v
+        m = np.abs(t - tc) < hw
+        v[m] += pulse.v(t[m] - tc)
+    return v
+
+
+def ook(bits, pulse: Monocycle, tb: float, t_first: float, dt: float) -> tuple:
+    """(t, v) of the on-off-keyed train on a uniform grid of step dt."""
+    t = np.arange(0.0, t_first + len(bits) * tb + dt / 2, dt)
+    return t, train(t, bits, pulse, tb, t_first)
 
 
 def pwl_lines(name: str, n_pos: str, n_neg: str, t, v, scale: float = 1.0) -> str:
@@ -212,13 +215,3 @@ def pwl_lines(name: str, n_pos: str, n_neg: str, t, v, scale: float = 1.0) -> st
     pts = [f"{tt:.6e} {vv * scale:.6e}" for tt, vv in zip(np.asarray(t)[keep], np.asarray(v)[keep])]
     body = "\n".join("+ " + " ".join(pts[i:i + 6]) for i in range(0, len(pts), 6))
     return f"{name} {n_pos} {n_neg} pwl(\n{body} )\n"
-
-
-def noise_source(name: str, n_pos: str, n_neg: str, r_ohm: float, temp_k: float,
-                 nt: float) -> str:
-    """The thermal noise EMF of a resistor as a reproducible ngspice source (follows
-    `.option seed`): white, one-sided S = 4kTR, sampled every nt (flat to about 1/(2·nt));
-    amplitude σ = √(S/(2·nt)) (docs: sg13g2-flow.md)."""
-    s = 4 * K_B * temp_k * r_ohm
-    sigma = math.sqrt(s / (2 * nt))
-    return f"{name} {n_pos} {n_neg} dc 0 trrandom(2 {nt:.6g} 0 {sigma:.6g} 0)\n"

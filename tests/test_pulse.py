@@ -1,7 +1,6 @@
 """The pulse generator of the pulse-detection bench (shuntpeak/pulse.py): monocycle waveform
 and spectrum, the FCC mask shape, the PRBS, the PWL text. Fast (numpy only)."""
 import dataclasses
-import math
 
 import numpy as np
 import pytest
@@ -71,9 +70,3 @@ def test_ook_pwl_round_trip():
     for k, bit in enumerate(bits):
         sel = np.abs(t - (2e-9 + k * 10e-9)) < 0.5e-9
         assert (np.max(np.abs(v[sel])) > 0.009) == bool(bit)
-
-
-def test_noise_source_amplitude():
-    line = P.noise_source("Vn", "a", "b", 50.0, 290.0, 25e-12)
-    sigma = float(line.split("trrandom(")[1].split()[3])
-    assert sigma == pytest.approx(math.sqrt(4 * P.K_B * 290 * 50 / (2 * 25e-12)), rel=1e-5)

@@ -171,15 +171,10 @@ def chain_deck(nl, corner: pdk.Corner, *, bits, pulse_src: pulse.Monocycle, gain
     rng = np.random.default_rng(seed)
     sp = spans(n, t_offset)
     bits = np.asarray(bits)
-    centres = [T_FIRST + k * TB + W0 + T_WIN / 2 + t_offset for k in np.nonzero(bits)[0]]
-    hw = pulse_src.half_width
+    t_first = T_FIRST + W0 + T_WIN / 2 + t_offset
 
-    def sig(t):
-        out = np.zeros_like(t)
-        for tc in centres:
-            m = np.abs(t - tc) < hw
-            out[m] += 2 * pulse_src.v(t[m] - tc)        # incident wave -> EMF of the 50 ohm source
-        return out
+    def sig(t):                       # incident wave -> EMF of the 50 ohm source
+        return 2 * pulse.train(t, bits, pulse_src, TB, t_first)
     te, ve = noisy_pwl(sp, NT_EMF, sigma_for(s_emf, NT_EMF), rng, sig)
     tb_, vb = noisy_pwl(sp, NT_BB, sigma_for(s_bb, NT_BB), rng)
     # comparator noise: one draw per window, held from the window's start to past its decision

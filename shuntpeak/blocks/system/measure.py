@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ... import pdk, pulse, spice, system
+from ... import pulse, spice, system
 from ...block import Options, progress
 from ..squarer import measure as sqm
 from . import bench as b

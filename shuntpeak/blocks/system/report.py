@@ -112,7 +112,7 @@ def main(argv=None) -> int:
     wave_dir = m.BUILD / "report" / "wave"
     bits = [1, 0, 1, 1]
     fn = {"s_bb": e["s_bb"]}
-    r = m.stream(netlist.build(), pdk.TT, bits, e["amp_strong_mv"] * 1e-3, e["gain"], fn,
+    m.stream(netlist.build(), pdk.TT, bits, e["amp_strong_mv"] * 1e-3, e["gain"], fn,
                  e["agc"]["s_src"], e["vth_mv"] * 1e-3, 901, wave_dir, wave=wave_dir / "wave.txt",
                  t_offset=-e["latency_ps"] * 1e-12)
     plot_waves(IMG / "pulse_waves.png", wave_dir / "wave.txt", bits)
