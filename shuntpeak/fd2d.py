@@ -27,10 +27,35 @@ def eps_of_z(z: np.ndarray) -> np.ndarray:
     return out
 
 
-def capacitance(rects, x_span: float = 40.0, z_top: float = 30.0, h: float = 0.1) -> np.ndarray:
+def conformal_eps(rects, z_base: float, ox: tuple, nit: tuple, er_ox: float = 4.1,
+                  er_nit: float = 6.6):
+    """A permittivity function eps(X, Z) for lines (rects, µm) whose passivation is
+    conformal, as klayout-pex's stack and the process spec's cross-section describe it:
+    below z_base the ITF's planar layers; above it an oxide and then a nitride layer, each
+    given as (thickness over metal, thickness where there is no metal, thickness on the
+    sidewall) in µm, air beyond.  Corners are square (a line's coating is its rectangle
+    grown by the sidewall thickness sideways and by the top thickness upwards)."""
+    def eps(X, Z):
+        out = np.where(Z < z_base, eps_of_z(Z), 1.0)
+        layers = ((nit, er_nit, ox), (ox, er_ox, None))   # nitride first, oxide over it
+        for (top, flat, side), er, inner in layers:
+            off_t = top + (inner[0] if inner else 0.0)
+            off_f = flat + (inner[1] if inner else 0.0)
+            off_s = side + (inner[2] if inner else 0.0)
+            m = (Z >= z_base) & (Z < z_base + off_f)
+            for x0, x1, z0, z1 in rects:
+                m |= (X >= x0 - off_s) & (X <= x1 + off_s) & (Z >= z0) & (Z < z1 + off_t)
+            out = np.where(m, er, out)
+        return out
+    return eps
+
+
+def capacitance(rects, x_span: float = 40.0, z_top: float = 30.0, h: float = 0.1,
+                eps=None) -> np.ndarray:
     """Maxwell capacitance matrix (F/m) of conductors given as (x0, x1, z0, z1) µm
     rectangles; row/column k is conductor k, the substrate (z = 0) is the reference.
-    The domain is x ∈ [min x − x_span, max x + x_span], z ∈ [0, z_top]."""
+    The domain is x ∈ [min x − x_span, max x + x_span], z ∈ [0, z_top]; `eps(X, Z)` gives
+    the relative permittivity (default: the ITF's planar layers, eps_of_z)."""
     from scipy.sparse import coo_matrix
     from scipy.sparse.linalg import splu
     EPS0 = 8.8541878128e-12
@@ -39,7 +64,7 @@ def capacitance(rects, x_span: float = 40.0, z_top: float = 30.0, h: float = 0.1
     z = np.arange(0.0, z_top + h / 2, h)
     nx, nz = len(x), len(z)
     X, Z = np.meshgrid(x, z, indexing="ij")
-    eps = eps_of_z(Z)
+    eps = eps(X, Z) if eps is not None else eps_of_z(Z)
     owner = np.full((nx, nz), -1)
     for k, (x0, x1, z0, z1) in enumerate(rects):
         owner[(X >= x0 - 1e-9) & (X <= x1 + 1e-9) & (Z >= z0 - 1e-9) & (Z <= z1 + 1e-9)] = k

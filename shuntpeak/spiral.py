@@ -36,8 +36,9 @@ Where each number comes from (all from the drawn polygons and the kit's ITF stac
 - Cox: the winding as a band of width W = n·w + (n−1)·s over the substrate,
   Cox = ε0·ε_ox·P·[1.15·W/H + 2.80·(t/H)^0.222] (Sakurai & Tamaru), P the band's centre
   perimeter, H = 11.63 µm (ITF, TopMetal2 bottom to substrate).
-- Csub ‖ Rsub: the substrate under the band as a slab of depth h_eff = d_out/4 with the
-  process-spec resistivity, so Rsub·Csub = ρ·ε_Si (as v1).
+- Csub ‖ Rsub: the substrate under the band as a slab of depth h_eff = d_out/4 (as v1): the
+  process spec's 3.75 µm epi layer (20 Ω·cm) over the bulk (RSBLK 50 Ω·cm), εr 11.9
+  (SG13G2_os_process_spec.pdf, cited at RHO_SUB below).
 
 Units: SI in the model API (H, Ω, F, Hz); geometry in µm.
 """
@@ -46,6 +47,7 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import os
 import re
 from dataclasses import dataclass
 from functools import lru_cache
@@ -58,13 +60,25 @@ from .errors import UsageError
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
-EPS_SI = 11.7
-RHO_SUB = 0.50     # Ω·m (50 Ω·cm, SG13G2 process spec RSBLK typical; value kept from v1)
+# Substrate, from the kit's process specification ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/
+# SG13G2_os_process_spec.pdf, Rev. 1.2; line numbers of its `pdftotext -layout` text):
+# - section 2.13, p. 14, line 648: "Substrate Resistivity RSBLK Ω·cm 37.5 50 62.5" (min/target/max);
+# - Fig. 1.1.2, p. 6, lines 176-183 ("BEOL detail cross-section below Metal1 for passive
+#   modeling"): epi layer 3750 nm, εr 11.9, 20 Ω·cm, on Si bulk 750 µm, εr 11.9, 50 Ω·cm.
+# Not machine-readable in the kit (PDF only), hence typed here with that citation.
+EPS_SI = 11.9
+RHO_SUB = 0.50     # Ω·m, bulk (RSBLK target; 0.375–0.625 Ω·m between its limits)
+RHO_EPI = 0.20     # Ω·m, epi layer
+T_EPI = 3.75e-6    # m
 TAN = math.tan(math.pi / 8)
 # ladder corner frequencies (Hz) and the frequencies of the partial-element solve
 LADDER_FC = (0.5e9, 2.5e9, 12e9, 60e9)
 PEEC_F = (0.1e9, 0.3e9, 1e9, 2e9, 3.1e9, 5e9, 7e9, 10.6e9, 15e9, 20e9, 30e9, 45e9)
 MODEL_VERSION = "v2.0"
+# The one switch between the spiral models: design() and everything that gets its spirals from
+# it (the LNA's netlist, its benches, its layout) use v2 unless SHUNTPEAK_SPIRAL_MODEL=v1
+# (shuntpeak/spiral_v1.py, the model before issue 9) is set in the environment.
+MODEL = os.environ.get("SHUNTPEAK_SPIRAL_MODEL", "v2")
 
 
 class GeometryError(UsageError, ValueError):
@@ -224,8 +238,18 @@ def f_crit_kuhn(w: float, s: float, rsh: float) -> float:
     return 3.1 / (2 * math.pi * MU0) * ((w + s) * 1e-6) / (w * 1e-6) ** 2 * rsh
 
 
+def r_substrate(h: float, area: float, rho_bulk: float = RHO_SUB) -> float:
+    """Resistance (Ω) of the substrate slab of depth h (m) under `area` (m²): the process
+    spec's 3.75 µm epi layer (20 Ω·cm) in series with the bulk (RSBLK) below it."""
+    t_epi = min(h, T_EPI)
+    return (RHO_EPI * t_epi + rho_bulk * max(h - T_EPI, 0.0)) / area
+
+
 # --- cache of the geometry-derived numbers ------------------------------------------------------
+@lru_cache(maxsize=1)
 def _source_hash() -> str:
+    """Hash of the model's sources as this process loaded them (first call), so that a process
+    still running older code never writes its numbers under a newer key."""
     here = Path(__file__).parent
     h = hashlib.sha1(MODEL_VERSION.encode())
     for f in ("spiral.py", "inductance.py", "layout/spiral.py"):
@@ -455,7 +479,7 @@ class Spiral:
         h = self.d_out * 1e-6 / 4
         return {"L": self.L(), "R0": lad["R0"], "L0": lad["L0"], "Rk": lad["R"], "Lk": lad["L"],
                 "Cs": dv["C_tt"] + dv["C_x"], "Ctt": dv["C_tt"], "Cx": dv["C_x"],
-                "Cox": cox, "Csub": EPS0 * EPS_SI * area / h, "Rsub": RHO_SUB * h / area}
+                "Cox": cox, "Csub": EPS0 * EPS_SI * area / h, "Rsub": r_substrate(h, area)}
 
     # --- SPICE ----------------------------------------------------------------------
     @property
@@ -558,6 +582,17 @@ def z_oneport_spice(sp: Spiral, f_start: float = 0.1e9, f_stop: float = 100e9,
     return a[:, 0], a[:, 1] + 1j * a[:, 2]
 
 
+def model_class(model: str | None = None):
+    """The Spiral class of the selected model ('v2' default, 'v1': shuntpeak.spiral_v1)."""
+    model = model or MODEL
+    if model == "v2":
+        return Spiral
+    if model == "v1":
+        from .spiral_v1 import SpiralV1
+        return SpiralV1
+    raise UsageError(f"SHUNTPEAK_SPIRAL_MODEL={model!r}: known models are v1, v2")
+
+
 @lru_cache(maxsize=512)
 def min_d(n: int, w: float, s: float) -> float:
     """The generator's smallest drawable inner diameter (cached)."""
@@ -566,7 +601,7 @@ def min_d(n: int, w: float, s: float) -> float:
 
 
 def design(name: str, L_target: float, w: float = 4.0, s: float = 2.1, n_max: int = 6,
-           d_max: float = 300.0, d_floor=None) -> Spiral:
+           d_max: float = 300.0, d_floor=None, model: str | None = None) -> Spiral:
     """The smallest-footprint spiral of width w whose model inductance L() (Greenhouse, from
     the drawing) is L_target (H), within 0.5 %.
 
@@ -574,7 +609,10 @@ def design(name: str, L_target: float, w: float = 4.0, s: float = 2.1, n_max: in
     drawable inner diameter (shuntpeak.layout.spiral.min_d); d_floor(n, w, s), if given, can
     raise that floor further.  The search runs on
     the current-sheet expression scaled by the ratio L()/L_current_sheet() of the previous
-    iterate (the ratio changes slowly with d), so each turn count takes 2–4 drawings."""
+    iterate (the ratio changes slowly with d), so each turn count takes 2–4 drawings.
+    `model` ('v1'/'v2') overrides the SHUNTPEAK_SPIRAL_MODEL switch (v1: L() is the current
+    sheet, so the ratio is 1)."""
+    Spiral = model_class(model)
     best = None
     for n in range(1, n_max + 1):
         try:
@@ -614,3 +652,6 @@ def design(name: str, L_target: float, w: float = 4.0, s: float = 2.1, n_max: in
     if best is None:
         raise GeometryError(f"{name}: {L_target*1e9:.3g} nH not reachable with w={w} µm, n ≤ {n_max}")
     return best
+
+
+_source_hash()          # fixed at import (see _source_hash)

@@ -126,3 +126,44 @@ def parallel_lines_gds(w: float, s: float, out: Path, length: float = 100.0) -> 
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))
     return out
+
+
+def kpex_tech() -> dict:
+    """klayout-pex's own description of TopMetal2 (its ihp-sg13g2 tech file, in the kpex venv):
+    {'sidewall': (coefficient aF, offset µm), 'pass': [(k, over metal, where no metal,
+    sidewall)], 'z': TopMetal2 bottom, 't': thickness} (µm)."""
+    import json
+    from .verify.pex import KPEX
+    f = next((KPEX.parents[1] / "lib").glob("python3*/site-packages/klayout_pex_protobuf/"
+                                             "ihp-sg13g2_tech.pb.json"))
+    d = json.loads(f.read_text())
+    sw = next(x for x in d["process_parasitics"]["capacitance"]["sidewalls"]
+              if x["layer_name"] == "TopMetal2")
+    layers = d["process_stack"]["layers"]
+    tm2 = next(x for x in layers if x["name"] == "TopMetal2")["metal_layer"]
+    passes, ref = [], "TopMetal2"
+    while True:
+        nxt = next((x for x in layers if x.get("conformal_dielectric_layer", {}).get("reference")
+                    == ref), None)
+        if nxt is None:
+            break
+        c = nxt["conformal_dielectric_layer"]
+        passes.append((c["dielectric_k"], c["thickness_over_metal"], c["thickness_where_no_metal"],
+                       c["thickness_sidewall"]))
+        ref = nxt["name"]
+    return {"sidewall": (sw["capacitance"], sw["offset"]), "pass": passes,
+            "z": tm2["z"], "t": tm2["thickness"], "file": str(f)}
+
+
+def field_solve_kpex_stack(w: float, s: float, h: float = 0.1) -> float:
+    """Coupling (F/m) of two TopMetal2 lines (w, gap s, µm) by the 2-D field solve with
+    klayout-pex's own conformal passivation (its tech file) over the ITF below TopMetal2."""
+    from . import fd2d
+    from .spiral import stack
+    kt = kpex_tech()
+    (k1, t1, f1, s1), (k2, t2, f2, s2) = kt["pass"][:2]
+    st = stack()
+    z0, t = st["z_tm2"] * 1e6, st["t_tm2"] * 1e6
+    r = [(0, w, z0, z0 + t), (w + s, 2 * w + s, z0, z0 + t)]
+    eps = fd2d.conformal_eps(r, z0, (t1, f1, s1), (t2, f2, s2), er_ox=k1, er_nit=k2)
+    return float(-fd2d.capacitance(r, eps=eps, h=h)[0, 1])

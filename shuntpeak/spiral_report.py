@@ -3,8 +3,11 @@
 Every figure in the note is computed here (the model, the Greenhouse sums over the generator's
 range, the 2-D field solves, the filament solves, klayout-pex on the split winding, the kit
 DRC/LVS proof of the spacing rule, the six LNA spirals v1 against v2); nothing is typed by
-hand.  v1 is the model as committed before issue 9 (git show V1_REF:shuntpeak/spiral.py).
-Runtime about 3–5 minutes (DRC and kpex dominate; --no-tools skips them).
+hand.  v1 is the model as committed before issue 9, kept as shuntpeak/spiral_v1.py behind the
+one switch SHUNTPEAK_SPIRAL_MODEL=v1; the LNA's check runs twice, as the command
+`python -m shuntpeak check lna --corners tt,extremes` with the switch at v1 and at v2.
+Runtime about 8–10 minutes (the two LNA checks, DRC and kpex dominate; --no-tools skips the
+kit tools and the LNA checks).
 """
 from __future__ import annotations
 
@@ -26,21 +29,29 @@ from . import inductance as I  # noqa: E402
 from . import spiral as S  # noqa: E402
 from .spice import BUILD, REPO  # noqa: E402
 
-V1_REF = "43f997e"          # last commit with the v1 model
+V1_REF = "43f997e"          # last commit with the v1 model (kept as shuntpeak/spiral_v1.py)
 DOCS = REPO / "docs"
 IMG = DOCS / "img"
 OUT = BUILD / "spiral_report"
 
 
 def v1_module():
-    src = subprocess.run(["git", "show", f"{V1_REF}:shuntpeak/spiral.py"], cwd=REPO,
-                         capture_output=True, text=True, check=True).stdout
-    src = src.replace("from . import pdk", "from shuntpeak import pdk") \
-             .replace("from .errors import", "from shuntpeak.errors import")
-    mod = types.ModuleType("spiral_v1")
-    sys.modules["spiral_v1"] = mod
-    exec(compile(src, "spiral_v1", "exec"), mod.__dict__)
-    return mod
+    """v1 as the switch selects it: its Spiral class and its design()."""
+    from .spiral_v1 import SpiralV1
+    return types.SimpleNamespace(
+        Spiral=SpiralV1, design=lambda *a, **k: S.design(*a, model="v1", **k))
+
+
+class model_switch:
+    """`with model_switch('v1'):` — S.MODEL as if SHUNTPEAK_SPIRAL_MODEL were set."""
+    def __init__(self, model):
+        self.model = model
+
+    def __enter__(self):
+        self.old, S.MODEL = S.MODEL, self.model
+
+    def __exit__(self, *exc):
+        S.MODEL = self.old
 
 
 def fmt(x, p=3):
@@ -140,42 +151,41 @@ def resistance_rows():
 
 
 def lna_rows(v1):
+    """Every LNA spiral of the committed sizing: (name, target L, v1 design, v2 design, v1
+    model of the v2 drawing), the designs from the LNA's own synthesis (netlist.spirals_for)
+    with the switch at v1 and at v2."""
     from .blocks.lna import netlist as N
     sizing = N.load_sizing()
+    with model_switch("v1"):
+        a_all = N.spirals_for(sizing)
+    with model_switch("v2"):
+        b_all = N.spirals_for(sizing)
     rows = []
     for name, L in sizing["ind"].items():
-        w, s = N.SPIRAL_WS[name]
-        a = v1.design(name, L, w=w, s=s, d_floor=S.min_d)
-        b = S.design(name, L, w=w, s=s, d_floor=S.min_d)
-        on_v1 = S.Spiral(name, a.n, a.w, a.s, a.d)
-        rows.append((name, L, a, b, on_v1))
+        a, b = a_all[name], b_all[name]
+        rows.append((name, L, a, b, v1.Spiral(name, b.n, b.w, b.s, b.d)))
     return rows
 
 
 def lna_check(v1):
-    """The LNA (its committed sizing) at tt and its recorded worst corners, quick form, with
-    the v2 spiral models and with all six spirals back on v1 (v1 design and model): the
-    block's own rows from rfbench.measure_corners, judged against its spec.yaml limits."""
-    import re
-    from . import block, pdk, rfbench, spec as specmod
-    from .blocks.lna import netlist as N
-    nl = N.build()
-    sp = specmod.load(block.spec_path("lna"))
-    corners = [pdk.TT] + [c for c in sp.extremes() if c != pdk.TT]
-    text_v1 = nl.text
-    for name in nl.spirals:
-        w, s = N.SPIRAL_WS[name]
-        a = v1.design(name, nl.sizing["ind"][name], w=w, s=s, d_floor=N.drawable_d)
-        pat = re.compile(r"\* spiral %s .*?\.ends spiral_%s\n" % (name, name), re.S)
-        text_v1 = pat.sub(lambda m: a.subckt() + "\n", text_v1)
-    out = {}
-    t0 = time.time()
-    for tag, text in (("v1", text_v1), ("v2", nl.text)):
-        opts = block.Options(quick=True, workers=2, progress=False, out=OUT / "lna" / tag)
-        out[tag] = rfbench.measure_corners(nl.with_text(text, "schematic"), corners, opts)
-    rows = [r for r in sp.rows if r.id in ("s21_min_db", "nf_max_db", "s11_max_db", "s21_flat_db",
-                                          "k_min", "idd_ma")]
-    return corners, rows, out, time.time() - t0
+    """`python -m shuntpeak check lna --corners tt,extremes --workers 2` (the block's own check:
+    its committed sizing, tt and its recorded worst corners, every row of its spec.yaml) with
+    SHUNTPEAK_SPIRAL_MODEL=v1 and =v2; returns {tag: [result rows]}, run times, exit codes."""
+    import os
+    out, secs, rcs = {}, {}, {}
+    for tag in ("v1", "v2"):
+        d = OUT / f"check_lna_{tag}"
+        env = dict(os.environ, SHUNTPEAK_SPIRAL_MODEL=tag)
+        t0 = time.time()
+        p = subprocess.run([sys.executable, "-m", "shuntpeak", "check", "lna", "--corners",
+                            "tt,extremes", "--workers", "2", "--out", str(d)], cwd=REPO, env=env,
+                           capture_output=True, text=True)
+        secs[tag], rcs[tag] = time.time() - t0, p.returncode
+        (OUT / f"check_lna_{tag}.log").write_text(p.stdout + p.stderr)
+        if p.returncode not in (0, 1):
+            raise RuntimeError(f"check lna ({tag}) refused: {p.stdout[-500:]}{p.stderr[-500:]}")
+        out[tag] = json.loads((d / "lna_results.json").read_text())
+    return out, secs, rcs
 
 
 def kpex_rows():
@@ -191,7 +201,17 @@ def kpex_rows():
     t_kpex = time.time() - t0
     lines = X.kpex_split_capacitances(X.parallel_lines_gds(4.0, 2.1, OUT / "kpex" / "lines.gds"),
                                       "lines", OUT / "kpex" / "lines_run")
-    return sp, model, kp, lines, t_kpex
+    # kpex's per-length coupling against its own sidewall coefficient, over the gap, and the
+    # field solve of kpex's own stack (conformal passivation from its tech file)
+    kt = X.kpex_tech()
+    a_sw, off = kt["sidewall"]
+    gaps = []
+    for g in (2.1, 4.0, 8.0):
+        c = X.kpex_split_capacitances(X.parallel_lines_gds(4.0, g, OUT / "kpex" / f"lines_{g:g}.gds"),
+                                      "lines", OUT / "kpex" / f"lines_run_{g:g}")
+        gaps.append((g, c[("A", "B")] / 100e-6 * 1e12, a_sw / (g + off)))
+    fs_kpex = X.field_solve_kpex_stack(4.0, 2.1) * 1e12
+    return sp, model, kp, lines, t_kpex, gaps, fs_kpex, kt
 
 
 def magic_lines():
@@ -287,7 +307,7 @@ def plot_R(res, path):
 def plot_lna(rows, path):
     f = np.logspace(9, np.log10(30e9), 300)
     fig, axs = plt.subplots(1, 2, figsize=(9, 3.6))
-    for k, (name, L, a, b, _) in enumerate(rows):
+    for k, (name, L, a, b, _) in enumerate(rows):   # a: v1 design, b: v2 design
         c = f"C{k}"
         axs[0].plot(f / 1e9, a.L_eff(f) * 1e9, c + "--")
         axs[0].plot(f / 1e9, b.L_eff(f) * 1e9, c + "-", label=name)
@@ -323,7 +343,7 @@ def main(argv=None) -> int:
     fd, ov = field_solve_rows()
     rr = resistance_rows()
     lna = lna_rows(v1)
-    chk = lna_check(v1)
+    chk = None if a.no_tools else lna_check(v1)
     kp = None if a.no_tools else kpex_rows()
     mg = None if a.no_tools else magic_lines()
     proof = None if a.no_tools else drc_proof()
@@ -368,6 +388,10 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
         "weighted by the square of the potential difference (energy method) |")
     add("| Cox | ε·l·w/16.5 µm (parallel plate) | winding as a band over the substrate at "
         f"{st['t_ox_sub']*1e6:.2f} µm (Hammerstad–Jensen) |")
+    add("| substrate | 50 Ω·cm, εr 11.7, slab d_out/4 (uncited) | 3.75 µm epi at 20 Ω·cm over "
+        "bulk at 50 Ω·cm (RSBLK), εr 11.9, slab d_out/4: the kit's process spec (section 4) |")
+    add("| switch | – | `SHUNTPEAK_SPIRAL_MODEL=v1` brings v1 back (shuntpeak/spiral_v1.py) "
+        "for every user of `design()`; v2 is the default |")
     add("| topology | single π | 2-π (¼ ½ ¼ shunt split), series R–L ladder of 4 frequency-"
         "independent branches |")
     add("| stack | summed conductor thicknesses: TM2→substrate 16.5 µm, TM1→TM2 4.8 µm | ITF "
@@ -464,8 +488,14 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
     add("- oxide to substrate: the winding as one band W = n·w + (n−1)·s wide along its centre "
         "perimeter, Hammerstad–Jensen microstrip C′ (Hammerstad & Jensen, MTT-S 1980, with "
         "their thickness correction);")
-    add("- substrate: Csub ‖ Rsub of a slab d_out/4 deep under the band, ρ = 50 Ω·cm (v1's "
-        "process-spec value; PWell block under IND), so Rsub·Csub = ρ·ε_Si.\n")
+    add("- substrate: Csub ‖ Rsub of a slab d_out/4 deep under the band (v1's depth): "
+        "Rsub = (ρ_epi·3.75 µm + ρ_bulk·(h − 3.75 µm))/A, Csub = ε0·11.9·A/h, from the kit's "
+        "process specification `libs.doc/doc/SG13G2_os_process_spec.pdf` (Rev. 1.2): section "
+        "2.13, p. 14, \"Substrate Resistivity RSBLK Ω·cm 37.5 / 50 / 62.5\" (line 648 of its "
+        "`pdftotext -layout` text), and Fig. 1.1.2, p. 6 (lines 176–183), \"BEOL detail "
+        "cross-section below Metal1 for passive modeling\": epi layer 3750 nm, εr 11.9, "
+        "20 Ω·cm over Si bulk 750 µm, εr 11.9, 50 Ω·cm. (v1 used 50 Ω·cm and εr 11.7, not "
+        "cited.)\n")
     add("Energy weighting (Zolfaghari, Chan & Razavi, JSSC 2001): each facing pair of strips "
         "and each crossing contributes C·⟨Δv²⟩, Δv the potential difference per volt across "
         "the spiral, from the partial inductive drops Σⱼ Mₖⱼ Iⱼ along the winding (not from "
@@ -486,7 +516,7 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
         "TopMetal2 top. Stated, not corrected: the SRF error that follows is about half of "
         "that (√C).\n")
     if kp:
-        sp, model, kpx, lines, t_kpex = kp
+        sp, model, kpx, lines, t_kpex, gaps, fs_kpex, kt = kp
         per = lines[("A", "B")] / 100e-6 * 1e-6
         ratio = S.c_coupling(4.0, 2.1) * 1e-6 / per
         tt_m = sum(v for k, v in model.items() if k != "sub_total" and k[0][0] == "T" and k[1][0] == "T")
@@ -513,15 +543,32 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
             dd = mg.get(("D0", "D1"), 0.0) / 100e-6 * 1e12
             add(f" Magic on the same two lines: {hh:.1f} aF/µm, and {dd:.1f} aF/µm for the "
                 "same pair drawn at 45° (Magic's sidewall coupling ignores non-Manhattan "
-                "edges, half of an octagon). kpex applies half of the kit's own sidewall "
-                "table (227.323/(s + 1.893) aF/µm = 57 aF/µm at 2.1 µm, which Magic applies "
-                "in full), and its stack has conformal passivation with air in the gaps where "
-                "the ITF has oxide.")
+                "edges, half of an octagon).")
+        add("\n\nWhy kpex is low: its 2.5D engine applies exactly half of its own TopMetal2 "
+            f"sidewall coefficient C' = {kt['sidewall'][0]}/(s + {kt['sidewall'][1]}) aF/µm "
+            "(kpex's ihp-sg13g2 tech file; the kit's Magic deck `ihp-sg13g2-extract.tech` has "
+            "the same `defaultsidewall allm7 metal7 227.323 1.893`), measured on two 4 µm lines "
+            "100 µm long:\n")
+        add("| s (µm) | kpex 2.5D (aF/µm) | coefficient/(s + offset) | ratio |\n|---|---|---|---|")
+        for g, kv, tv in gaps:
+            add(f"| {g:g} | {kv:.2f} | {tv:.2f} | {kv/tv:.3f} |")
+        add(f"\nThe 2-D field solve of kpex's own stack (its conformal passivation: "
+            + ", ".join(f"k = {k:g}, {t_:g} µm over metal, {f_:g} µm where none, {sw:g} µm on "
+                        "the sidewall" for k, t_, f_, sw in kt["pass"][:2])
+            + f"; air beyond) gives {fs_kpex:.1f} aF/µm at s = 2.1 µm, against the ITF's "
+            f"{[x for x in fd if x[0] == 4.0][0][2]:.1f} and Garg–Bahl's "
+            f"{S.c_coupling(4.0, 2.1)*1e12:.1f}: the stacks agree within "
+            f"{100*abs(1-fs_kpex/[x for x in fd if x[0] == 4.0][0][2]):.0f} %, and any "
+            "oxide-filled 3 µm gap of 2.1 µm has at least the parallel-plate "
+            f"ε·t/s = {S.EPS0*4.1*3/2.1*1e18:.1f} aF/µm. The factor is kpex's application of "
+            "the coefficient (half of it; the same factor-2 question between Magic and kpex's "
+            "sidewall terms is discussed upstream: iic-jku/klayout-pex#197, #208, "
+            "RTimothyEdwards/magic#557), not the geometry and not the stack.")
         add(f" Divided by that per-length ratio ({ratio:.2f}), the model's turn-to-turn total "
             f"is {tt_m/ratio*1e15:.2f} fF against kpex's {tt_k*1e15:.2f} fF "
             f"({100*(tt_m/ratio/tt_k-1):+.0f} %): the geometry (which strips face which, over "
-            f"what length, including the 45° sides) agrees; the per-length value is the stack "
-            f"and the tool. Underpasses: model {tu_m*1e15:.2f} fF, kpex {tu_k*1e15:.2f} fF "
+            f"what length, including the 45° sides) agrees; the per-length value is kpex's "
+            f"halved sidewall term (above). Underpasses: model {tu_m*1e15:.2f} fF, kpex {tu_k*1e15:.2f} fF "
             f"({100*(tu_m/tu_k-1):+.0f} %). Substrate: model {model['sub_total']*1e15:.2f} fF, "
             f"kpex {sub_k*1e15:.2f} fF ({100*(model['sub_total']/sub_k-1):+.0f} %).\n")
     else:
@@ -571,65 +618,98 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
     else:
         add("(kit DRC not run: --no-tools.)\n")
 
-    add("## 7. The six LNA spirals, v1 against v2\n")
-    add("Each row is `design()` of v1 (as committed before) and of v2 for the same target L, "
-        "w and s (the LNA's sizing and SPIRAL_WS), and, for reference, the v2 model of the v1 "
-        "drawing. Q is Im Z11/Re Z11 with the other port and the substrate grounded.\n")
-    add("| spiral | target L (nH) | model | n | d (µm) | d_out (µm) | L (nH) | Q 3.1 | Q 5 | Q 7 | "
-        "Q 10.6 GHz | SRF (GHz) | R_dc (Ω) | vias (Ω) | Cs (fF) | Cox (fF) |\n"
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
-    for name, Lt, a, b, on in lna:
-        q = lambda sp, f: float(sp.Q(f))
-        add(f"| {name} | {Lt*1e9:.3f} | v1 | {a.n} | {a.d:g} | {a.d_out:.1f} | "
-            f"{a.L_current_sheet()*1e9:.3f} | {q(a,3.1e9):.1f} | {q(a,5e9):.1f} | {q(a,7e9):.1f} | "
-            f"{q(a,10.6e9):.1f} | {a.srf()/1e9:.1f} | {a.R_dc():.2f} | – | "
-            f"{a.elements()['Cs']*1e15:.1f} | {a.elements()['Cox']*1e15:.1f} |")
-        eb = b.elements()
-        add(f"| | | v2 | {b.n} | {b.d:g} | {b.d_out:.1f} | {b.L()*1e9:.3f} | {q(b,3.1e9):.1f} | "
-            f"{q(b,5e9):.1f} | {q(b,7e9):.1f} | {q(b,10.6e9):.1f} | {b.srf()/1e9:.1f} | "
-            f"{b.R_dc():.2f} | {b.derived()['R_parts']['vias']:.2f} | {eb['Cs']*1e15:.1f} | "
-            f"{eb['Cox']*1e15:.1f} |")
-        add(f"| | | v2 of the v1 drawing | {on.n} | {on.d:g} | {on.d_out:.1f} | {on.L()*1e9:.3f} | "
-            f"{q(on,3.1e9):.1f} | {q(on,5e9):.1f} | {q(on,7e9):.1f} | {q(on,10.6e9):.1f} | "
-            f"{on.srf()/1e9:.1f} | {on.R_dc():.2f} | {on.derived()['R_parts']['vias']:.2f} | "
-            f"{on.elements()['Cs']*1e15:.1f} | {on.elements()['Cox']*1e15:.1f} |")
-    add("\n![LNA spirals](img/spiral_lna_LQ.png)\n")
-    add("Reading: the v1 drawings have 9–15 % less inductance than v1 said (thickness, "
-        "crossovers); v2 designs hit the target with the drawn value. L1 (5.8 nH, 6 turns) "
-        "resonates inside the band in v2: in a symmetric spiral the outermost neighbouring "
-        "turns are 2(n−1) half-turns apart along the winding, so its inter-turn capacitance "
-        "is large. The LNA's consequences are in the lead's check (not re-sized here).\n")
+    add("## 7. The LNA spirals, v1 against v2\n")
+    add("The LNA's committed sizing (`shuntpeak/blocks/lna/sizing.yaml`, target L per spiral) "
+        "turned into spirals by the LNA's own synthesis (`netlist.spirals_for`: `design()` with "
+        "its SPIRAL_WS width/spacing, SPIRAL_NMAX turns cap and drawable floor) with the switch "
+        "`SHUNTPEAK_SPIRAL_MODEL` at v2 (today's default: the drawing the LNA uses) and at v1; "
+        "and v1's model of the v2 drawing (same polygons, old numbers). Q = Im Z11/Re Z11 with "
+        "the other port and the substrate grounded; SRF where Im Z11 crosses zero.\n")
+    add("| spiral | target L (nH) | model | n | w/s (µm) | d (µm) | d_out (µm) | L (nH) | "
+        "Q 3.1 | Q 7 | Q 10.6 GHz | SRF (GHz) | R_dc (Ω) | Cs (fF) | Cox (fF) |\n"
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
 
-    corners, rows, res, secs_c = chk
-    add("### The LNA on these models\n")
-    add(f"The LNA as sized (shuntpeak/blocks/lna/sizing.yaml, not re-sized here) at tt and its "
-        f"recorded worst corners, quick form ({secs_c:.0f} s), with all six spirals on v1 and on "
-        "v2. Limits from its spec.yaml; a cell is value (margin).\n")
-    head = "| corner | model | " + " | ".join(f"{r.figure.split(' (')[0]} ({r.unit})" for r in rows) + " |"
-    add(head)
-    add("|" + "---|" * (len(rows) + 2))
-    for c in corners:
-        for tag in ("v1", "v2"):
-            vals = res[tag][c.name]
-            cells = []
-            for r in rows:
-                v = vals.get(r.id)
-                lim = r.limit
-                if "min" in lim and "max" in lim:
-                    m = min(v - lim["min"], lim["max"] - v)
-                elif "max" in lim:
-                    m = lim["max"] - v
-                else:
-                    m = v - lim["min"]
-                cells.append(f"{v:.2f} ({m:+.2f}){'' if m >= 0 else ' ✗'}")
-            add(f"| {c.spec if tag == 'v1' else ''} | {tag} | " + " | ".join(cells) + " |")
-    add("")
+    def row(label, sp, first=None):
+        e = sp.elements()
+        q = lambda f: float(sp.Q(f))
+        srf = sp.srf()
+        lead = f"| {first[0]} | {first[1]*1e9:.3f} " if first else "| | "
+        add(f"{lead}| {label} | {sp.n} | {sp.w:g}/{sp.s:g} | {sp.d:g} | {sp.d_out:.1f} | "
+            f"{sp.L()*1e9:.3f} | {q(3.1e9):.1f} | {q(7e9):.1f} | {q(10.6e9):.1f} | "
+            f"{'∞' if math.isinf(srf) else f'{srf/1e9:.1f}'} | {sp.R_dc():.2f} | "
+            f"{e['Cs']*1e15:.1f} | {e['Cox']*1e15:.1f} |")
+    for name, Lt, a, b, on in lna:
+        row("v2 (in use)", b, (name, Lt))
+        row("v1 model, same drawing", on)
+        row("v1 design (switch at v1)", a)
+    add("\n![LNA spirals](img/spiral_lna_LQ.png)\n")
+    worst = min(lna, key=lambda r: r[3].srf())
+    dl = [r[4].L() / r[3].L() - 1 for r in lna]
+    add(f"Reading: on the same drawing v1 states {100*min(dl):+.0f} to {100*max(dl):+.0f} % more "
+        "inductance than the Greenhouse sum of the drawn polygons (v1's current sheet leaves out "
+        "the 3 µm thickness, the crossovers and the leads), so v1 designs come out smaller and "
+        "below their target in truth. v2's SRFs are lower (turn-to-turn capacitance, which v1 "
+        f"left out); the lowest is {worst[0]} at {worst[3].srf()/1e9:.1f} GHz. v2's Q is "
+        "higher on wide, few-turn spirals (current on both faces) and lower where the "
+        "crossovers' TopVia2 arrays and TopMetal1 underpasses add resistance.\n")
+
+    add("### The LNA on v1 and on v2\n")
+    if chk is None:
+        add("(not run: --no-tools.)\n")
+    else:
+        res, secs_c, rcs = chk
+        add("`python -m shuntpeak check lna --corners tt,extremes --workers 2`, the LNA as "
+            "committed (not re-sized here), with `SHUNTPEAK_SPIRAL_MODEL=v1` "
+            f"({secs_c['v1']:.0f} s, exit {rcs['v1']}) and `=v2` ({secs_c['v2']:.0f} s, exit "
+            f"{rcs['v2']}); every row at every corner, value (margin), ✗ a miss. Rows whose "
+            "limit is the brief's are the spec; the others are the block's own.\n")
+        v1r = {(r["corner"], r["id"]): r for r in res["v1"]}
+        v2r = {(r["corner"], r["id"]): r for r in res["v2"]}
+        ids = list(dict.fromkeys(r["id"] for r in res["v2"]))
+        fig = {r["id"]: (r["figure"].split(" (")[0], r["unit"]) for r in res["v2"]}
+        corners = list(dict.fromkeys(r["corner"] for r in res["v2"]))
+        main_ids = [i for i in ids if any(v2r[(c, i)].get("brief") for c in corners
+                                          if (c, i) in v2r)]
+        for group, title in ((main_ids, "Spec rows (limits from the brief)"),
+                             ([i for i in ids if i not in main_ids], "The block's other rows")):
+            add(f"**{title}**\n")
+            add("| corner | model | " + " | ".join(f"{fig[i][0]} ({fig[i][1]})" for i in group)
+                + " |")
+            add("|" + "---|" * (len(group) + 2))
+            for c in corners:
+                for tag, rr in (("v1", v1r), ("v2", v2r)):
+                    cells = []
+                    for i in group:
+                        r = rr.get((c, i))
+                        if r is None or r["value"] is None:
+                            cells.append("–")
+                            continue
+                        cells.append(f"{r['value']:.3g} ({r['margin']:+.2f})"
+                                     + ("" if r["pass"] else " ✗"))
+                    add(f"| {c if tag == 'v1' else ''} | {tag} | " + " | ".join(cells) + " |")
+            add("")
+        flips = []
+        for (c, i), r2 in v2r.items():
+            r1 = v1r.get((c, i))
+            if r1 is not None and r1["pass"] != r2["pass"]:
+                flips.append((c, i, r1, r2))
+        n1 = sum(not r["pass"] for r in res["v1"])
+        n2 = sum(not r["pass"] for r in res["v2"])
+        add(f"Misses: {n1} (row × corner) on v1, {n2} on v2. Verdicts that change from v1 to v2:\n")
+        if flips:
+            for c, i, r1, r2 in sorted(flips):
+                add(f"- {c}, {fig[i][0]}: {r1['value']:.3g} → {r2['value']:.3g} {fig[i][1]} "
+                    f"({'pass → miss' if r1['pass'] else 'miss → pass'})")
+        else:
+            add("- none")
+        add("")
 
     add("## 8. Limits\n")
     add("- Capacitance closed forms 0–25 % low against the ITF field solve (section 4); the "
-        "ITF, kpex's stack and the kit's xsection script describe the passivation differently "
-        "(filled oxide / conformal with air / conformal that fills 2.1 µm gaps).")
-    add("- Substrate: eddy currents in the substrate are not modelled (ρ = 50 Ω·cm, so "
+        "ITF (planar oxide up to the TopMetal2 top) and kpex's stack (conformal passivation) "
+        "describe the passivation differently, but field-solve within a few % of each other "
+        "at s = 2.1 µm (section 4).")
+    add("- Substrate: eddy currents in the substrate are not modelled (ρ = 20–50 Ω·cm, so "
         "small at these sizes); Rsub/Csub use v1's slab depth d_out/4.")
     add("- The filament solve puts no capacitance in the series impedance (the 2-π adds it); "
         "current is uniform along each strip.")

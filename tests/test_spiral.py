@@ -49,6 +49,53 @@ def test_stack_from_kit_itf():
     assert st["rpv_tv2"] == pytest.approx(1.1)
 
 
+def test_substrate_from_the_process_spec():
+    """The substrate numbers the model carries are the kit's process specification's: RSBLK
+    (section 2.13) and the epi/bulk cross-section for passive modelling (Fig. 1.1.2), read
+    from the PDF when pdftotext is present; Rsub puts the 20 Ω·cm epi in series with the bulk."""
+    import shutil
+    import subprocess
+    from shuntpeak import pdk
+    area, h = (100e-6) ** 2, 25e-6
+    r = S.r_substrate(h, area)
+    assert S.RHO_EPI * h / area < r < S.RHO_SUB * h / area
+    assert r == pytest.approx((S.RHO_EPI * S.T_EPI + S.RHO_SUB * (h - S.T_EPI)) / area)
+    assert S.r_substrate(2e-6, area) == pytest.approx(S.RHO_EPI * 2e-6 / area)
+    pdf = pdk.kit_dir() / "libs.doc" / "doc" / "SG13G2_os_process_spec.pdf"
+    if not (pdf.is_file() and shutil.which("pdftotext")):
+        pytest.skip("process spec PDF or pdftotext (poppler-utils) not available")
+    txt = subprocess.run(["pdftotext", "-layout", str(pdf), "-"], capture_output=True,
+                         text=True, check=True).stdout
+    lines = txt.split("\n")          # as `grep -n` counts (splitlines also splits at form feeds)
+    m = re.search(r"Substrate Resistivity\s+RSBLK\s+\S*cm\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)", lines[647])
+    assert m, lines[647]
+    lo, typ, hi = (float(x) for x in m.groups())
+    assert typ / 100 == pytest.approx(S.RHO_SUB) and lo / 100 <= S.RHO_SUB <= hi / 100
+    fig = "\n".join(lines[175:183])
+    assert re.search(r"Epi layer", fig) and re.search(r"=\s*11\.9,\s*\S\s*=\s*20\s*\S*cm", fig)
+    assert re.search(r"%dnm" % round(S.T_EPI * 1e9), fig) and re.search(r"=\s*50\s*\S*cm", fig)
+    assert S.EPS_SI == 11.9 and S.RHO_EPI == pytest.approx(0.20)
+
+
+def test_one_switch_selects_the_model(monkeypatch):
+    """SHUNTPEAK_SPIRAL_MODEL (read into spiral.MODEL) selects the class design() returns:
+    v1 (current sheet L, single π) or v2 (drawn polygons, 2-π); the same drawing gives v1 a
+    larger L than v2 (thickness, crossovers); an unknown name is refused."""
+    from shuntpeak.spiral_v1 import SpiralV1
+    monkeypatch.setattr(S, "MODEL", "v1")
+    a = design("t", 1.2e-9, w=4.0, s=2.1, n_max=3)
+    assert isinstance(a, SpiralV1)
+    assert a.L() == pytest.approx(a.L_current_sheet()) == pytest.approx(1.2e-9, rel=0.006)
+    assert "Cs la lb" in a.subckt() and "(model v1)" in a.subckt()
+    monkeypatch.setattr(S, "MODEL", "v2")
+    b = design("t", 1.2e-9, w=4.0, s=2.1, n_max=3)
+    assert type(b) is Spiral and b.L() == pytest.approx(1.2e-9, rel=0.006)
+    assert SpiralV1("t", b.n, b.w, b.s, b.d).L() > 1.05 * b.L()
+    monkeypatch.setattr(S, "MODEL", "v3")
+    with pytest.raises(S.UsageError, match="v1, v2"):
+        design("t", 1.2e-9)
+
+
 FD_CASES = [(4.0, 2.1)] + ([(12.0, 2.1), (20.0, 5.0), (2.0, 2.0)] if LONG else [])
 
 
@@ -295,3 +342,15 @@ def test_capacitances_against_kpex_split_winding():
     assert tu_model == pytest.approx(tu_kpex, rel=0.3)
     sub_kpex = sum(v for k, v in kp.items() if "sub" in k and any(x[0] == "T" for x in k))
     assert model["sub_total"] == pytest.approx(sub_kpex, rel=0.35)
+    # why the per-length values differ: kpex applies half of its own TopMetal2 sidewall
+    # coefficient, while a field solve of kpex's own (conformal) stack agrees with the ITF's
+    a_sw, off = X.kpex_tech()["sidewall"]
+    assert kpex_per_um * 1e12 == pytest.approx(0.5 * a_sw / (2.1 + off), rel=0.01)
+    from shuntpeak import fd2d
+    st = stack()
+    z0, t = st["z_tm2"] * 1e6, st["t_tm2"] * 1e6
+    c_itf = -fd2d.capacitance([(0, 4.0, z0, z0 + t), (6.1, 10.1, z0, z0 + t)])[0, 1]
+    c_kst = X.field_solve_kpex_stack(4.0, 2.1)
+    assert c_kst == pytest.approx(c_itf, rel=0.1)
+    assert c_kst > 2.5 * kpex_per_um
+    assert S.c_coupling(4.0, 2.1) == pytest.approx(c_kst, rel=0.15)
