@@ -91,53 +91,65 @@ def test_pins_on_top_metal_at_the_edges(cell):
     assert abs(cell.pins["iref"].rect.x0 - bb.x0) < 1e-6
     assert abs(cell.pins["out"].rect.x1 - bb.x1) < 1e-6
     assert abs(cell.pins["vdd"].rect.x1 - bb.x1) < 1e-6
-    assert abs(cell.pins["gnd"].rect.y0 - bb.y0) < 1e-6
+    assert abs(cell.pins["gnd"].rect.x1 - bb.x1) < 1e-6        # at the rail's east end
 
 
 def _markers(cell):
-    """{spiral cell: IND marker bbox in top coordinates}."""
-    out = {}
-    for ref in cell.gds.references:
-        if ref.cell.name.startswith("spiral_"):
-            pts = [p for p in ref.cell.polygons if (p.layer, p.datatype) == tech.layer("IND")]
-            (x0, y0), (x1, y1) = pts[0].bounding_box()
-            ox, oy = ref.origin
-            out[ref.cell.name] = Rect(x0 + ox, y0 + oy, x1 + ox, y1 + oy)
-    return out
+    """{spiral: IND marker bbox in top coordinates} (the spirals are placed rotated/mirrored)."""
+    return {n: p.marker() for n, p in cell.info["placed"].items()}
+
+
+def _gap(a, b):
+    return max(b.x0 - a.x1, a.x0 - b.x1, b.y0 - a.y1, a.y0 - b.y1)
 
 
 def test_spiral_keepouts(cell):
     mk = _markers(cell)
-    boxes = sorted(mk.values(), key=lambda r: r.x0)
-    for a, b in zip(boxes, boxes[1:]):
-        assert b.x0 - a.x1 >= L.SPIRAL_GAP - 1e-6
-    # no trunk (TopMetal1 / Metal4 in the top cell) within the keep-out of any marker
-    for p in cell.gds.polygons:
-        if (p.layer, p.datatype) in (tech.layer("TopMetal1"), tech.layer("Metal4")):
-            (x0, y0), (x1, y1) = p.bounding_box()
-            for r in mk.values():
-                k = r.grow(L.IND_KEEPOUT)
-                assert not (x0 < k.x1 and x1 > k.x0 and y0 < k.y1 and y1 > k.y0), (p.bounding_box(), r)
+    names = sorted(mk)
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            assert _gap(mk[a], mk[b]) >= L.SPIRAL_GAP - 1e-6, (a, b)
+    # no metal of the top cell (routes, trunks, rail) within the keep-out of any marker, but
+    # the spiral's own lead stems (TopMetal2, leaving through it)
+    stems = [p.lead(port) for p in cell.info["placed"].values() for port in ("LA", "LB")]
+    for poly in cell.gds.polygons:
+        if (poly.layer, poly.datatype) in [tech.layer(m) for m in
+                                          ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")]:
+            (x0, y0), (x1, y1) = poly.bounding_box()
+            r = Rect(x0, y0, x1, y1)
+            for n, m in mk.items():
+                k = m.grow(L.IND_KEEPOUT - 1e-3)
+                if _gap(r, k) < 0:
+                    assert poly.layer == tech.layer("TopMetal2")[0] and any(
+                        _gap(r, s.grow(L.STEM + 1e-3)) < 0 for s in stems), (n, r)
     # and no slot under a marker's keep-out
     for ref in cell.gds.references:
         if ref.cell.name.endswith("_slot"):
-            (x0, y0), (x1, y1) = ref.cell.bounding_box()
-            ox, oy = ref.origin
-            for r in mk.values():
-                assert y1 + oy < r.y0 - L.IND_KEEPOUT
+            (x0, y0), (x1, y1) = ref.bounding_box()
+            for m in mk.values():
+                assert _gap(Rect(x0, y0, x1, y1), m.grow(L.IND_KEEPOUT)) >= 0
 
 
 def test_routes_meet_em_and_record_r_and_l(cell):
     routes = cell.info["routes"]
+    i_net = cell.info["op"]["net"]
     for net, r in routes.items():
-        m = r["layer"]
-        assert r["w_um"] >= route.em_width(m, r["I_mA"] * 1e-3) - 1e-9, net
-        assert r["R_ohm"] == pytest.approx(route.resistance(m, r["trunk_um"], r["w_um"]), rel=0.01)
-        assert r["L_pH"] > 0
-    # RF trunks within their resistance budget, or at the width cap
-    for net, budget in L.R_BUDGET.items():
-        if net in routes:
-            assert routes[net]["R_ohm"] <= budget + 1e-6 or routes[net]["w_um"] >= L.TRUNK_MAX - 1e-6
+        i = i_net.get(net, 0.0) * L.EM_MARGIN
+        for m in r["layers"]:
+            assert r["w_um"] >= route.em_width(m, i) - 1e-9, net
+        assert r["R_ohm"] == pytest.approx(sum(c["R_ohm"] for c in r["connections"]), abs=1e-3)
+        for c in r["connections"]:
+            assert c["L_pH"] >= 0 and c["length_um"] >= 0
+            if c["length_um"] > 10:
+                assert c["L_pH"] > 0
+    # every RF net of the netlist is routed, on TopMetal1/2; the bias nets on Metal3/4
+    for net in L.ROUTE_ORDER:
+        assert net in routes, net
+        want = set(L.ROUTE_LAYERS_DC) if net in ("iref", "vb5") else set(L.ROUTE_LAYERS_RF)
+        assert set(routes[net]["layers"]) <= want, net
+    # a 2-D floorplan: no internal RF route as long as the old single-row trunks (d2 418 µm)
+    for net in ("g1", "d1", "s2", "d2", "n_l1", "t1", "n_c3", "g3", "d3", "n_l4", "g4", "s4"):
+        assert routes[net]["length_um"] < L.RF_ROUTE_MAX, (net, routes[net]["length_um"])
 
 
 def test_placement_follows_the_sizing(cell):
@@ -148,8 +160,8 @@ def test_placement_follows_the_sizing(cell):
     w0 = next(r for r in cell.gds.references if r.cell.name == "lna_M1_slot").cell.bounding_box()
     w1 = next(r for r in wide.gds.references if r.cell.name == "lna_M1_slot").cell.bounding_box()
     assert w1[1][0] - w1[0][0] > w0[1][0] - w0[0][0] + 10.0       # the slot grew with M1
-    x0 = {r.cell.name: r.origin[0] for r in cell.gds.references}
-    x1 = {r.cell.name: r.origin[0] for r in wide.gds.references}
+    x0 = {r.cell.name: r.bounding_box()[0][0] for r in cell.gds.references}
+    x1 = {r.cell.name: r.bounding_box()[0][0] for r in wide.gds.references}
     # the slot beside it (Rb1, kept next to M1) moved by the growth
     assert x1["lna_Rb1_slot"] - x1["lna_M1_slot"] > x0["lna_Rb1_slot"] - x0["lna_M1_slot"] + 10.0
     m_wide = 2 * N.load_sizing()["mos"]["M1"]["ng"]

@@ -18,8 +18,9 @@ simulate is what is drawn — no second copy) and lays them out:
   are packed into tracks by the constrained left-edge algorithm (a branch from above and one
   from below in the same column force their trunks' order);
 * widths (shuntpeak.layout.route): every trunk and branch at least the kit's EM width for
-  the net's DC current at the fast/cold/high-supply corner (operating point simulated from
-  the same netlist) and, for RF nets, the width that keeps the trunk's resistance within the
+  the net's largest DC current over the fast/low-resistance/high-supply corners at −40, 27 and
+  85 °C (operating points simulated from the same netlist with iref drawn from the bias
+  cell's transistor-level netlist, as in the benches) and, for RF nets, the width that keeps the trunk's resistance within the
   net's budget (R_BUDGET);
 * RF MOS: the devices the netlist simulates with rfmode=1 are drawn inside a closed p-tap ring
   with the text `rfnmos` (the kit LVS extracts them as RF MOS, rfmode=1, and compares the
@@ -46,7 +47,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ... import pdk, spice
-from ...layout import cells, route, tech
+from ...layout import cells, maze, route, tech
 from ...layout.cap import cmim
 from ...layout.common import Cell, LayoutError, Rect, contacts, cut_array, via
 from ...layout.mos import mos
@@ -78,7 +79,8 @@ EDGE = 6.0              # block edge to the nearest drawn shape (pins excepted)
 BRANCH_MAX = 4.5        # TopMetal2 branches stay below TM2.bR_w (5 µm): TM2.b spacing holds
 TRUNK_MAX = 4.0         # RF trunk width cap: wider adds capacitance faster than it saves R
 RF_SPACE = 6.0          # between parallel RF trunks (TopMetal1 sidewall coupling)
-DC_BRANCH_W = 1.0       # Metal3 branches / Metal4 trunks of the bias nets (µm, at least)
+DC_BRANCH_W = 1.0       # Metal3 / Metal4 routes of the bias nets (µm, at least)
+DC_PAD_W = 2.0          # Metal3 pads of the bias nets (a 1 µm route lands inside on the 1 µm grid)
 RF_BRANCH_W = 4.0       # RF branches and trunks at least: two TopVia2 columns per junction
 GATE_PAD_W = 1.2        # RF MOS gate via column (Metal1 -> Metal2) beside the gate bar
 PAD_H = 4.5             # height of a slot's TopMetal2 pad (stack top)
@@ -90,14 +92,41 @@ R_BUDGET = {"n_cc": 0.3, "g1": 0.3, "d1": 0.3, "s2": 0.3, "in": 0.5,
 R_BIAS = 5.0
 EM_MARGIN = 1.25        # DC current at the EM corner × this margin
 
-# Order of the slots in the device row (instance names without the leading X); anything
-# else the netlist holds follows at the end of the row.
-ROW = ["Cc1", "M1", "Rb1", "RF1", "CF1", "CF2", "RF2", "M2", "Rd1", "Mb", "Rb5", "Mb5",
-       "Cc3", "Rb3", "M3", "Rd2", "Cc2", "Rb2", "M4", "M5", "Co"]
+# --- floorplan (which side of the rail each part sits on; positions come from bounding boxes)
+# The ground rail is the spine of the block, signal flow left to right along it.  The input
+# spiral sits west of the spine with its leads pointing east at the rail (its LB lead meets
+# M1's gate, the first slot); the input capacitor under it.  Device slots stand on the rail
+# (north), in this order; decoupling capacitors hang under it (south, mirrored).  The other
+# spirals sit north above the slots or south below the rail, leads pointing at the rail, so
+# two spirals that meet at one device can face each other across the spine.
+ROW = ["M1", "Rb1", "Da_g1", "CF2", "CF1", "RF1", "RF2", "M2", "Rd1", "Mb",
+       "Cc3", "Rb3", "M3", "Rd2", "Cc2", "Rb2", "M4", "M5", "Co", "Mb5", "Rb5"]
+UNDER_WEST = ("Cc1",)
+# north slots drawn mirrored (x -> -x): the gate pad of M1, M3, M4 faces the part feeding it
+# from the left, the top-plate pad of Cc3 and Cc2 faces the gate it feeds on the right
+MIRROR_X = {"M1", "Cc3", "M3", "Cc2", "M4"}
+HANGING = ("Cdec",)
+SIDE = {"Lg": "W", "L1": "N", "L4": "N", "Lds": "S", "L2": "S", "L3": "S"}
+SPIRAL_ORDER = ["Lg", "Lds", "L1", "L2", "L3", "L4"]
 # Slots that stay beside their left neighbour (bias and feedback parts of a stage)
-GLUE = {"Rb1", "RF1", "CF1", "CF2", "RF2", "Rb5", "Mb5", "Rb3", "Rb2", "M5"}
-# Spiral order in the top row
-SPIRAL_ROW = ["Lg", "Lds", "L1", "L2", "L3", "L4"]
+GLUE = {"Rb1", "Da_g1", "RF1", "RF2", "CF1", "CF2", "Rb3", "Rb2", "M5", "Mb5", "Rb5", "Mb"}
+CHANNEL_H = 12.0        # between a spiral's keep-out and the slots / rail it faces (routes)
+STEM = 2.0              # a spiral lead continued this far out of the keep-out before routing
+ROUTE_MARGIN = 10.0     # routing room around everything placed (block edge)
+ROUTE_TRIES = 8         # restarts of the routing with a failed net moved to the front
+PIN_W = 3.0             # bias pin stack (Metal4 -> TopMetal2) at the block edge
+# routing: nets in this order (the first get the shortest paths); a gate net's TopMetal1
+# pieces are kept off its own TopMetal1 (pad stacks, MIM top plates): joined to the gate only
+# through TopMetal2, they add no TopMetal1 antenna area to it
+ROUTE_ORDER = ["g1", "d1", "s2", "d2", "n_l1", "t1", "n_c3", "g3", "d3", "n_l4", "g4", "s4",
+               "n_f1", "n_f2", "n_cc", "in", "out", "vdd", "iref", "vb5"]
+GATE_NETS = {"g1", "g3", "g4"}
+TM1_COST = 1.4          # per µm on TopMetal1 against 1 on TopMetal2 (lower: more capacitance)
+VIA_COST = 8.0
+BEND_COST = 3.0
+OVER_COST = 2.0         # per µm over/under another net's plate or pad
+RF_ROUTE_MAX = 200.0    # no internal RF net longer than this (tested; the old row had 418 µm)
+RF_W = 2.0              # RF route width (TopMetal2 minimum); more where the current needs it
 LEFT_PORTS, RIGHT_PORTS = ("in", "iref"), ("out", "vdd")
 GND = "gnd"
 
@@ -155,60 +184,86 @@ def parse(text: str, subckt: str = "lna"):
 
 
 # --- DC currents for electromigration sizing -----------------------------------------------
-EM_CORNER = pdk.Corner("ff", "bcs", "typ", -40.0, vdd=1.26)
+# The block's DC currents come from the bias cell's constant-gm reference (iref, ∝ 1/(µ·R²):
+# highest at the bcs resistor corner and hot) and from Rb5 (the buffer, ∝ (VDD − V_GS)/R:
+# highest at ff, bcs, cold). Each branch is sized for its own worst corner: the largest of its
+# currents over these fast, low-resistance, high-supply corners, with iref drawn from the bias
+# cell's transistor-level netlist (measure.biased), as in every bench.
+EM_CORNERS = [pdk.Corner("ff", "bcs", "typ", t, vdd=1.26) for t in (-40.0, 27.0, 85.0)]
+EM_CORNER = EM_CORNERS[0]       # kept for callers that name one corner
 
 
-def op_currents(text: str, devs, iref: float, corner: pdk.Corner = EM_CORNER) -> dict:
-    """{'dev': {name: |I| (A)}, 'net': {net: A}} at `corner` from an ngspice operating point of
-    the netlist; cached in build/layout/ by the netlist text's hash."""
-    key = hashlib.sha1((text + corner.name + repr(iref)).encode()).hexdigest()[:12]
+def op_currents(text: str, devs, iref: float = 0.0, corners=None) -> dict:
+    """{'dev': {name: |I| (A)}, 'net': {net: A}, 'corner': {dev or net: corner of its max}}:
+    each device's and net's largest DC current over `corners` (default EM_CORNERS) from ngspice
+    operating points of the netlist with iref drawn from the bias cell (the block's vdd pin
+    current read through a 0 V source, so the cell's own current is not counted on vdd);
+    cached in build/layout/ by the netlist text's hash. iref: an extra ideal reference current
+    (A) beside the cell, 0 in every signed-off result."""
+    from . import measure as lna_measure
+    corners = list(corners or EM_CORNERS)
+    key = hashlib.sha1((text + "|".join(c.name for c in corners) + repr(iref) + "biased").encode()).hexdigest()[:12]
     cache = spice.BUILD / "layout" / f"lna_op_{key}.json"
     if cache.is_file():
         return json.loads(cache.read_text())
-    run_dir = spice.BUILD / "layout" / f"lna_op_{key}"
     mos = [d for d in devs if d.model.startswith("sg13_lv_")]
     dio = [f".lib '{pdk.models_dir()}/cornerDIO.lib' dio_tt"] if "dantenna" in text and "cornerDIO.lib" not in text else []
-    lines = [f"* LNA operating point for EM sizing ({corner.name})", corner.lib_lines(), *dio, text,
-             f"Vdd vdd 0 {corner.vdd}", f"Iref vdd iref {iref:g}",
-             "Xdut in out vdd 0 iref lna", "Rsrc in 0 50", "Rl out 0 50",
-             ".control", "set num_threads=1", "op", "print all > nodes.txt", "print i(Vdd) > ivdd.txt"]
-    for d in mos:
-        kind = d.model.split("_")[-1]
-        lines.append(f"print @n.xdut.x{d.name.lower()}.n{d.model}[ids] > ids_{d.name}.txt")
-    lines += [".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", run_dir, "op")
-    v = {}
-    for ln in (run_dir / "nodes.txt").read_text().splitlines():
-        if "=" in ln:
-            k, val = ln.split("=", 1)
-            k = k.strip().lower()
-            if k.startswith("xdut."):
-                v[k[5:]] = float(val)
-    v[GND] = 0.0
-    for p in ("vdd", "iref", "in", "out"):
+    full = lna_measure.biased_text(text)
+    out = {"dev": {}, "net": {}, "corner": {}, "v": {}}
+
+    def keep(kind, name, i, c):
+        if i >= out[kind].get(name, -1.0):
+            out[kind][name] = i
+            out["corner"][f"{kind}:{name}"] = c.spec
+
+    for corner in corners:
+        run_dir = spice.BUILD / "layout" / f"lna_op_{key}" / corner.name
+        lines = [f"* LNA operating point for EM sizing ({corner.name}, iref from the bias cell)",
+                 corner.lib_lines(), *dio, full,
+                 f"Vdd vdd 0 {corner.vdd}", f"Iref vdd iref {iref:g}", "Vmdd vdd vdd_l 0",
+                 "Xdut in out vdd_l 0 iref lna", "Rsrc in 0 50", "Rl out 0 50",
+                 ".control", "set num_threads=1", "op", "print all > nodes.txt",
+                 "print i(Vmdd) > ivdd.txt"]
+        for d in mos:
+            lines.append(f"print @n.xdut.x{d.name.lower()}.n{d.model}[ids] > ids_{d.name}.txt")
+        lines += [".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", run_dir, "op")
+        v = {}
         for ln in (run_dir / "nodes.txt").read_text().splitlines():
-            if ln.strip().lower().startswith(f"{p} ="):
-                v[p] = float(ln.split("=")[1])
-    dev_i = {}
-    for d in mos:
-        t = (run_dir / f"ids_{d.name}.txt").read_text()
-        dev_i[d.name] = abs(float(t.split("=")[1]))
-    for d in devs:
-        if d.model in ("rppd", "rsil"):
-            from ...passives import res_value
-            r = res_value(d.model, d.um("w"), d.um("l"))
-            dev_i[d.name] = abs(v.get(d.nets[0], 0) - v.get(d.nets[1], 0)) / r
-    ivdd = abs(float((run_dir / "ivdd.txt").read_text().split("=")[1]))
-    net_i = {}
-    for d in devs:
-        i = dev_i.get(d.name, 0.0)
-        # a MOS carries its current at drain and source, not at gate and body
-        nets = [d.nets[0], d.nets[2]] if d.model.startswith("sg13_lv_") else d.nets
-        for n in nets:
-            net_i[n] = max(net_i.get(n, 0.0), i)
-    net_i["vdd"] = ivdd
-    net_i[GND] = ivdd
-    out = {"corner": corner.name, "dev": dev_i, "net": net_i, "v": v}
+            if "=" in ln:
+                k, val = ln.split("=", 1)
+                k = k.strip().lower()
+                if k.startswith("xdut."):
+                    v[k[5:]] = float(val)
+        v[GND] = 0.0
+        for ln in (run_dir / "nodes.txt").read_text().splitlines():
+            k = ln.split("=")[0].strip().lower()
+            if k in ("vdd", "iref", "in", "out"):
+                v[k] = float(ln.split("=")[1])
+        dev_i = {}
+        for d in mos:
+            t = (run_dir / f"ids_{d.name}.txt").read_text()
+            dev_i[d.name] = abs(float(t.split("=")[1]))
+        for d in devs:
+            if d.model in ("rppd", "rsil"):
+                from ...passives import res_value
+                r = res_value(d.model, d.um("w"), d.um("l"))
+                dev_i[d.name] = abs(v.get(d.nets[0], 0) - v.get(d.nets[1], 0)) / r
+        ivdd = abs(float((run_dir / "ivdd.txt").read_text().split("=")[1]))
+        net_i = {}
+        for d in devs:
+            i = dev_i.get(d.name, 0.0)
+            # a MOS carries its current at drain and source, not at gate and body
+            nets = [d.nets[0], d.nets[2]] if d.model.startswith("sg13_lv_") else d.nets
+            for n in nets:
+                net_i[n] = max(net_i.get(n, 0.0), i)
+        net_i["vdd"] = ivdd
+        net_i[GND] = ivdd + dev_i.get("Mb", 0.0)      # the block's ground also returns iref
+        for k, i in dev_i.items():
+            keep("dev", k, i, corner)
+        for k, i in net_i.items():
+            keep("net", k, i, corner)
+        out["v"][corner.spec] = v
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(out, indent=1))
     return out
@@ -228,6 +283,8 @@ class Slot:
     pads: list = field(default_factory=list)
     want_x: float | None = None     # desired centre x
     x: float = 0.0                  # placed origin
+    y: float = 0.0
+    mx: bool = False                # drawn mirrored in x
 
 
 def _ring(c: Cell, inner: Rect, w: float = RING_W, kind: str = "p") -> Rect:
@@ -307,8 +364,7 @@ class Builder:
         self.nl, self.fault = nl, fault
         self.ports, self.devs = parse(nl.text)
         self.byname = {d.name: d for d in self.devs}
-        iref = nl.sizing.get("iref", 1e-4)
-        self.op = op_currents(nl.text, self.devs, iref)
+        self.op = op_currents(nl.text, self.devs)
         self.net_i = {k: v * EM_MARGIN for k, v in self.op["net"].items()}
         self.spirals = {d.name: nl.spirals[d.model[len("spiral_"):]] for d in self.devs
                         if d.model.startswith("spiral_")}
@@ -325,7 +381,7 @@ class Builder:
     def pad(self, c: Cell, net: str, lower: str, x: float, y0: float, current: float) -> Pad:
         """A stack from `lower` at (x, y0) up to the net's pad metal, topped by its pad."""
         top = self.pad_metal(net)
-        w = DC_BRANCH_W if self.dc(net) else self.branch_w(net)
+        w = DC_PAD_W if self.dc(net) else self.branch_w(net)
         h = max(PAD_H, w)
         reg = Rect(snap(x - w / 2), snap(y0), snap(x + w / 2), snap(y0 + h))
         if tech.METALS.index(lower) > tech.METALS.index(top):
@@ -336,12 +392,24 @@ class Builder:
     def branch_w(self, net: str) -> float:
         i = self.net_i.get(net, 0.0)
         w = max(route.width_for("TopMetal2", i), 2.0)
-        if net in R_BUDGET:
-            w = max(w, RF_BRANCH_W)
+        if net in R_BUDGET or net == "vdd":
+            w = max(w, RF_BRANCH_W)     # a 2 µm route lands inside the pad on the 1 µm grid
         if w > BRANCH_MAX:
             raise LayoutError(f"net {net}: {i*1e3:.1f} mA needs a {w:.2f} µm TopMetal2 branch "
                               f"(above {BRANCH_MAX} µm)")
         return snap_up(w)
+
+    def route_w(self, net: str) -> float:
+        """Width of a maze route of an RF net (or vdd): the TopMetal2 minimum, at least the EM
+        width on TopMetal1 and TopMetal2 for the net's current, and a TopVia2 stack with the
+        EM cut count fitting in the wire's square."""
+        i = self.net_i.get(net, 0.0)
+        w = max(RF_W, route.em_width("TopMetal1", i), route.em_width("TopMetal2", i))
+        return snap_up(w)
+
+    def via_side(self, net: str) -> float:
+        """Side of a TopVia2 stack square on a route of `net` (EM cut count)."""
+        return max(self.route_w(net), route.stack_region("TopMetal1", "TopMetal2", self.cur(net), 0, 0).w)
 
     def trunk_w(self, net: str, length: float) -> float:
         i = self.net_i.get(net, 0.0)
@@ -593,60 +661,86 @@ class Builder:
         return Slot(d, c, pads)
 
 
-def _skyline(trunks: dict, widths: dict, above: dict, floor, space: float) -> dict:
-    """Centre y of every trunk: trunks {net: (x0, x1)}, widths {net: w}, above {net: nets
-    that must lie above it}, floor(x0, x1) the lowest bottom edge over that span.  Nets are
-    placed bottom-up (a net after all nets it must be above), each at the lowest y that
-    clears its floor, the nets it must be above and every placed trunk it overlaps."""
-    below = {n: set() for n in trunks}         # net -> nets that must lie below it
-    for lo, highs in above.items():
-        for hi in highs:
-            if lo in trunks and hi in trunks:
-                below[hi].add(lo)
-    placed, y = {}, {}
-    left = set(trunks)
-    while left:
-        ready = [n for n in left if below[n] <= set(placed)]
-        if not ready:
-            raise LayoutError(f"channel: cyclic vertical constraints among {sorted(left)}")
-        n = min(ready, key=lambda k: (floor(*trunks[k]), trunks[k][0]))
-        x0, x1 = trunks[n]
-        w = widths[n]
-        lo = max([floor(x0, x1)] + [y[m] + widths[m] / 2 + space for m in below[n]])
-        cands = sorted({lo} | {y[m] + widths[m] / 2 + space for m in placed if y[m] + widths[m] / 2 + space > lo})
-        for c in cands:
-            ok = all(not (trunks[m][0] < x1 + space and trunks[m][1] > x0 - space and
-                          c < y[m] + widths[m] / 2 + space and c + w > y[m] - widths[m] / 2 - space + 1e-9)
-                     for m in placed)
-            if ok:
-                break
-        y[n] = snap_up(c + w / 2)
-        placed[n] = True
-        left.discard(n)
-    return y
+# --- floorplan ------------------------------------------------------------------------------
+def _xform(rect: Rect, ox: float, oy: float, rot: int = 0, refl: bool = False) -> Rect:
+    """rect of a child cell in the parent: gdstk order (reflect y -> -y, rotate rot°, shift)."""
+    pts = [(rect.x0, rect.y0), (rect.x1, rect.y1)]
+    out = []
+    for x, y in pts:
+        if refl:
+            y = -y
+        for _ in range((rot // 90) % 4):
+            x, y = -y, x
+        out.append((x + ox, y + oy))
+    (a, b), (c, d) = out
+    return Rect(snap(min(a, c)), snap(min(b, d)), snap(max(a, c)), snap(max(b, d)))
 
 
-def _vcg_tracks(trunks: dict, above: dict) -> list:
-    """Constrained left-edge: trunks {net: (x0, x1)}, above {net: set(nets that must be
-    above it)} -> [[nets of track 0 (top)], ...]."""
-    left = set(trunks)
-    placed = set()
-    tracks = []
-    while left:
-        ready = sorted((n for n in left if above.get(n, set()) <= placed),
-                       key=lambda n: trunks[n][0])
-        if not ready:
-            raise LayoutError(f"channel: cyclic vertical constraints among {sorted(left)}")
-        track, x_end = [], -1e18
-        for n in ready:
-            if trunks[n][0] > x_end:
-                track.append(n)
-                x_end = trunks[n][1]
-        # nets placed in this track must not be constrained against each other
-        tracks.append(track)
-        placed |= set(track)
-        left -= set(track)
-    return tracks
+@dataclass
+class Placed:
+    """A spiral placed in the floorplan: its cell, orientation and origin."""
+    dev: Dev
+    cell: Cell
+    side: str               # 'W' (leads east), 'N' (leads down), 'S' (leads up)
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def rot(self) -> int:
+        return 90 if self.side == "W" else 0
+
+    @property
+    def refl(self) -> bool:
+        return self.side == "S"
+
+    def tr(self, r: Rect) -> Rect:
+        return _xform(r, self.x, self.y, self.rot, self.refl)
+
+    def marker(self) -> Rect:
+        return self.tr(_ind_box(self.cell))
+
+    def lead(self, port: str) -> Rect:
+        return self.tr(self.cell.pins[port].rect)
+
+    def bbox_local(self) -> Rect:
+        return _xform(self.cell.bbox(), 0.0, 0.0, self.rot, self.refl)
+
+
+def _ind_box(cell: Cell) -> Rect:
+    lay = tech.layer("IND")
+    pts = [p.bounding_box() for p in cell.gds.polygons if (p.layer, p.datatype) == lay]
+    return Rect(min(a[0] for a, _ in pts), min(a[1] for a, _ in pts),
+                max(b[0] for _, b in pts), max(b[1] for _, b in pts))
+
+
+def _lead_stem(p: Placed, port: str) -> Rect:
+    """The routing end of a spiral lead: the outer part (≤ BRANCH_MAX wide, away from the
+    other lead) of the lead's end, continued STEM µm out of the keep-out."""
+    r = p.cell.pins[port].rect                      # local: x across, y along (leads down)
+    w = min(r.w, BRANCH_MAX)
+    x0, x1 = (r.x0, r.x0 + w) if port == "LA" else (r.x1 - w, r.x1)
+    loc = Rect(snap(x0), snap(r.y0 - STEM), snap(x1), snap(r.y0 + 1.0))
+    return p.tr(loc)
+
+
+def _flat_shapes(cell: Cell, ox: float, oy: float, refl: bool, layers, rot: int = 0) -> list:
+    """[(layer, Rect)] of the polygons of `cell` (all levels) on `layers`, placed."""
+    keys = {tech.layer(m): m for m in layers}
+    out = []
+    for poly in cell.gds.get_polygons(depth=None):
+        m = keys.get((poly.layer, poly.datatype))
+        if m is None:
+            continue
+        (a, b), (c, d) = poly.bounding_box()
+        out.append((m, _xform(Rect(a, b, c, d), ox, oy, rot, refl)))
+    return out
+
+
+import os
+_DEBUG = os.environ.get("SHUNTPEAK_LAYOUT_DEBUG") == "1"
+ROUTE_LAYERS_RF = ("TopMetal2", "TopMetal1")
+ROUTE_LAYERS_DC = ("Metal3", "Metal4")
+OBST_LAYERS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2", "Via3", "TopVia2")
 
 
 def build(fault: str | None = None, sizing: dict | None = None, netlist=None) -> Cell:
@@ -656,246 +750,346 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     top = _LnaCell(CELL, ports=list(B.ports))
     top.cdl_text = to_cdl(nl)       # the LVS reference: the simulated netlist (verify/cdl.py)
 
-    # --- spirals: top row -------------------------------------------------------------------
-    sp_devs = [B.byname[n] for n in SPIRAL_ROW if n in B.byname] + \
-        [d for d in B.devs if d.model.startswith("spiral_") and d.name not in SPIRAL_ROW]
-    sp_cells = {}
+    # --- spirals ------------------------------------------------------------------------
+    sp_devs = [d for d in B.devs if d.model.startswith("spiral_")]
+    spirals = {}
     for d in sp_devs:
         sp = B.spirals[d.name]
         td = sp.n - 1 if (fault == "turn" and d.name == "Lg") else None
-        sp_cells[d.name] = spiral_cell(sp, turns_drawn=td, name=sp.subckt_name)
+        side = SIDE.get(d.name, "S")
+        spirals[d.name] = Placed(d, spiral_cell(sp, turns_drawn=td, name=sp.subckt_name), side)
+    west = [p for p in spirals.values() if p.side == "W"]
+    if len(west) != 1:
+        raise LayoutError("the floorplan needs exactly one spiral on the west side (the input)")
+    Wsp = west[0]
 
-    # --- slots ----------------------------------------------------------------------------
-    row = [B.byname[n] for n in ROW if n in B.byname]
+    # --- slots --------------------------------------------------------------------------
+    row_n = [B.byname[n] for n in ROW if n in B.byname]
+    row_s = [d for d in B.devs if _side_of(d.name) == "S" and not d.model.startswith("spiral_")]
+    under_w = [d for d in B.devs if _side_of(d.name) == "W"]
     for d in B.devs:
-        if d.model.startswith("spiral_") or d.name in ROW:
+        if d.model.startswith("spiral_") or d in row_n or d in row_s or d in under_w:
             continue
-        # a device the row does not name goes right after the last one it shares a net with
-        at = max((k for k, r in enumerate(row) if set(r.nets) & set(d.nets) - {GND}), default=len(row) - 1)
-        row.insert(at + 1, d)
-    slots = [B.slot(d) for d in row]
+        at = max((k for k, r in enumerate(row_n) if set(r.nets) & set(d.nets) - {GND}), default=len(row_n) - 1)
+        row_n.insert(at + 1, d)
+    slots_n = [B.slot(d) for d in row_n]
+    slots_s = [B.slot(d) for d in row_s]
+    slots_w = [B.slot(d) for d in under_w]
+    for d in row_s + under_w:
+        if d.model != "cap_cmim" and GND not in d.nets and d in row_s:
+            raise LayoutError(f"{d.name}: only ground-referenced devices hang under the rail")
 
-    # --- relative placement: spirals over the slots they feed, slots under their spirals ----
-    # both rows keep their order and their bounding-box widths plus gaps; each item has a
-    # wished centre; positions minimise the squared distance to the wishes (isotonic
-    # regression), alternating between the rows a few times.
-    sp_bb = {d.name: sp_cells[d.name].bbox() for d in sp_devs}
-    SP_ORDER = {d.name: k for k, d in enumerate(sp_devs)}
-    sl_bb = [s.cell.bbox() for s in slots]
-    lead_off = {}           # net -> [(spiral, x offset of the lead centre from the cell origin)]
-    for d in sp_devs:
-        for port, net in zip(("LA", "LB"), d.nets[:2]):
-            lead_off.setdefault(net, []).append((d.name, sp_cells[d.name].pins[port].rect.cx))
-    sp_origin = dict(zip([d.name for d in sp_devs],
-                         _row([(None, 0.0)] * len(sp_devs), [sp_bb[d.name] for d in sp_devs],
-                              SPIRAL_GAP, EDGE + 20.0)))
-    sl_origin = _row([(None, 0.0)] * len(slots), sl_bb, SLOT_GAP, EDGE + 8.0)
-    for _ in range(6):
+    # --- placement ------------------------------------------------------------------------
+    # the west spiral: leads east at the middle of the rail; its marker starts at EDGE
+    wb = Wsp.bbox_local()
+    Wsp.x = snap(EDGE - wb.x0)
+    Wsp.y = 0.0
+    lead_y = (Wsp.lead("LA").cy + Wsp.lead("LB").cy) / 2
+    Wsp.y = snap(-RAIL_H / 2 - lead_y)
+    wk = Wsp.marker().grow(IND_KEEPOUT)
+    x_spine = snap_up(wk.x1 + CHANNEL_H)           # slots and the rail start here
+    x_sp = snap_up(Wsp.marker().x1 + SPIRAL_GAP + IND_KEEPOUT)   # other spirals' keep-outs from here
+
+    north = [spirals[n] for n in SPIRAL_ORDER if n in spirals and spirals[n].side == "N"]
+    south_sp = [spirals[n] for n in SPIRAL_ORDER if n in spirals and spirals[n].side == "S"]
+    lead_net = {}
+    for p in spirals.values():
+        for port, net in zip(("LA", "LB"), p.dev.nets[:2]):
+            lead_net.setdefault(net, []).append((p, port))
+    sp_rank = {n: k for k, n in enumerate(SPIRAL_ORDER)}
+
+    def lead_x(p, port):
+        return p.lead(port).cx
+
+    # rows: north slots; north spirals; south items (spirals and hanging slots, in order)
+    for s in slots_n:
+        s.mx = s.dev.name in MIRROR_X
+    n_bb = [_xform(s.cell.bbox(), 0.0, 0.0, 180, True) if s.mx else s.cell.bbox() for s in slots_n]
+    s_items = south_sp + slots_s          # spirals first in the flow, decoupling after
+    s_bb = [(p.bbox_local().grow(IND_KEEPOUT) if isinstance(p, Placed) else p.cell.bbox()) for p in s_items]
+    nn_bb = [p.bbox_local().grow(IND_KEEPOUT) for p in north]
+    for p in south_sp + north:
+        p.x = x_sp
+    xs_n = _row([(None, 0.0)] * len(slots_n), n_bb, SLOT_GAP, x_spine)
+    xs_s = _row([(None, 0.0)] * len(s_items), s_bb, SLOT_GAP, x_spine)
+    xs_nn = _row([(None, 0.0)] * len(north), nn_bb, SPIRAL_GAP - 2 * IND_KEEPOUT, x_sp - IND_KEEPOUT)
+    for _ in range(8):
+        for p, x in zip(north, xs_nn):
+            p.x = x
+        for it, x in zip(s_items, xs_s):
+            if isinstance(it, Placed):
+                it.x = x
+        # slots: the anchor pad under the lead of the earliest spiral of its nets
         wants = []
-        for s in slots:
-            # anchor: the pad whose spiral comes first in the signal flow (the input device
-            # under Lg, the cascode under Lds, ...); supply pads do not anchor
-            cand = [(SP_ORDER.get(sn, 99), sp_origin[sn] + off - p.rect.cx) for p in s.pads
-                    if p.net != "vdd" for sn, off in lead_off.get(p.net, [])]
+        for s in slots_n:
+            cand = []
+            for pad in s.pads:
+                if pad.net == "vdd":
+                    continue
+                pcx = -pad.rect.cx if s.mx else pad.rect.cx
+                for sp_, port in lead_net.get(pad.net, []):
+                    cand.append((sp_rank.get(sp_.dev.name, 99), lead_x(sp_, port) - pcx))
             if s.dev.name in GLUE:
                 cand = []
             wants.append((min(cand)[1], 1.0) if cand else (None, 0.0))
-        sl_origin = _row(wants, sl_bb, SLOT_GAP, EDGE + 8.0)
-        wants = []
-        for d in sp_devs:
+        xs_n = _row(wants, n_bb, SLOT_GAP, x_spine)
+        padx = {}
+        for s, x in zip(slots_n, xs_n):
+            for pad in s.pads:
+                padx.setdefault(pad.net, []).append(x + (-pad.rect.cx if s.mx else pad.rect.cx))
+
+        def sp_want(p):
             xs = []
-            for port, net in zip(("LA", "LB"), d.nets[:2]):
+            for port, net in zip(("LA", "LB"), p.dev.nets[:2]):
                 if net == "vdd":
                     continue
-                off = sp_cells[d.name].pins[port].rect.cx
-                xs += [sl_origin[k] + p.rect.cx - off for k, s in enumerate(slots)
-                       for p in s.pads if p.net == net]
-            wants.append((sum(xs) / len(xs), 1.0) if xs else (None, 0.0))
-        sp_origin = dict(zip([d.name for d in sp_devs],
-                             _row(wants, [sp_bb[d.name] for d in sp_devs], SPIRAL_GAP, EDGE + 20.0)))
-    sp_x = {k: snap(v) for k, v in sp_origin.items()}
-    for s, x in zip(slots, sl_origin):
+                off = p.lead(port).cx - p.x
+                xs += [x - off for x in padx.get(net, [])]
+                xs += [q.lead(pp).cx - off for q, pp in lead_net.get(net, []) if q is not p]
+            return (sum(xs) / len(xs), 1.0) if xs else (None, 0.0)
+        wants = []
+        for p in north:
+            wants.append(sp_want(p))
+        xs_nn = _row(wants, nn_bb, SPIRAL_GAP - 2 * IND_KEEPOUT, x_sp - IND_KEEPOUT)
+        wants = []
+        for it, bb in zip(s_items, s_bb):
+            if isinstance(it, Placed):
+                wants.append(sp_want(it))
+            else:
+                wants.append((None, 0.0))
+        xs_s = _row(wants, s_bb, SLOT_GAP, x_spine)
+    for p, x in zip(north, xs_nn):
+        p.x = snap(x)
+    for it, x in zip(s_items, xs_s):
+        if isinstance(it, Placed):
+            it.x = snap(x)
+        else:
+            it.x = snap(x)
+    for s, x in zip(slots_n, xs_n):
         s.x = snap(x)
-    sp2 = tech.metal_rules("TopMetal2")["space"]
-    slot_top = max(s.cell.bbox().y1 for s in slots)
-    for s in slots:
-        top.place(s.cell, s.x, 0.0)
+    # y: north slots on the rail (y = 0), hanging slots mirrored under it
+    n_boxes = [b.shift(s.x, 0.0) for s, b in zip(slots_n, n_bb)]
+    s_boxes = [_xform(s.cell.bbox(), s.x, -RAIL_H, 0, True) for s in slots_s]
+    for p in north:
+        k = p.marker().grow(IND_KEEPOUT)
+        tops = [b.y1 for b in n_boxes if b.x0 < k.x1 + CHANNEL_H and b.x1 > k.x0 - CHANNEL_H] or [0.0]
+        p.y = snap_up(p.y + max(tops) + CHANNEL_H - k.y0)
+    for p in south_sp:
+        k = p.marker().grow(IND_KEEPOUT)
+        bots = [b.y0 for b in s_boxes if b.x0 < k.x1 and b.x1 > k.x0] or [-RAIL_H]
+        p.y = snap_down(p.y + min(bots) - CHANNEL_H - k.y1)
+    # the input capacitor(s) under the west spiral, pads up towards its leads
+    wk = Wsp.marker().grow(IND_KEEPOUT)
+    y_top = wk.y0 - CHANNEL_H
+    for s in slots_w:
+        bb = s.cell.bbox()                      # drawn mirrored (x -> -x): pads on the east
+        s.x = snap(wk.x1 + bb.x0)
+        s.y = snap_down(y_top - bb.y1)
+        y_top = s.y + bb.y0 - CHANNEL_H
 
-    # --- channel --------------------------------------------------------------------------
-    # RF nets (and vdd): TopMetal1 trunks, TopMetal2 branches.  Bias nets: Metal4 trunks,
-    # Metal3 branches, in the same space (they cross the RF routes on other layers).
-    terms = {}          # net -> list of (side, x0, x1, y, rect or spiral name)
-    for s in slots:
-        for p in s.pads:
-            r = p.rect.shift(s.x, 0.0)
-            terms.setdefault(p.net, []).append(("bot", r.x0, r.x1, r.y1, r))
-    for d in sp_devs:
-        cell = sp_cells[d.name]
-        for port, net in zip(("LA", "LB"), d.nets[:2]):
-            r = cell.pins[port].rect
-            w = min(r.w, BRANCH_MAX)
-            if port == "LA":
-                x0, x1 = r.x0, r.x0 + w
-            else:
-                x0, x1 = r.x1 - w, r.x1
-            if B.dc(net):
-                raise LayoutError(f"spiral {d.name} on bias net {net}")
-            terms.setdefault(net, []).append(("top", sp_x[d.name] + x0, sp_x[d.name] + x1, None, d.name))
-    all_x0 = min(min(t[1] for t in ts) for ts in terms.values())
-    all_x1 = max(max(t[2] for t in ts) for ts in terms.values())
-    bx0 = snap_down(min(all_x0, min(s.x + s.cell.bbox().x0 for s in slots)) - EDGE - 4.0)
-    bx1 = snap_up(max(all_x1, max(s.x + s.cell.bbox().x1 for s in slots),
-                      max(sp_x[d.name] + sp_cells[d.name].bbox().x1 for d in sp_devs)) + EDGE + 4.0)
-    bx0 = min(bx0, 0.0)
-    trunks = {}
-    for net, ts in terms.items():
-        if net == GND:
-            raise LayoutError("ground must not reach the channel")
-        x0 = min(t[1] for t in ts)
-        x1 = max(t[2] for t in ts)
-        if net in LEFT_PORTS:
-            x0 = bx0
-        if net in RIGHT_PORTS:
-            x1 = bx1
-        trunks[net] = (x0, x1)
-    for p in B.ports:
-        if p != GND and p not in trunks:
-            raise LayoutError(f"port {p} has no terminal in the channel")
-    rf_nets = [n for n in trunks if not B.dc(n)]
-    dc_nets = [n for n in trunks if B.dc(n)]
-    above = {}
-    for na in rf_nets:
-        for ta in terms[na]:
-            if ta[0] != "top":
-                continue
-            for nb in rf_nets:
-                if nb == na:
-                    continue
-                for tb in terms[nb]:
-                    if tb[0] == "bot" and tb[1] < ta[2] + sp2 and tb[2] > ta[1] - sp2:
-                        above.setdefault(nb, set()).add(na)
-    widths = {n: (B.trunk_w(n, trunks[n][1] - trunks[n][0]) if n in rf_nets else
-                  snap_up(max(DC_BRANCH_W, route.em_width("Metal4", B.cur(n)))))
-              for n in trunks}
-    slot_boxes = [s.cell.bbox().shift(s.x, 0.0) for s in slots]
-
-    def floor(x0, x1):
-        tops = [b.y1 for b in slot_boxes if b.x0 < x1 + sp2 and b.x1 > x0 - sp2]
-        return (max(tops) if tops else 0.0) + CHANNEL_MARGIN
-    # skyline channel: each trunk as low as the slots under it allow (short branches from
-    # the pads), above every trunk it must clear (vertical constraints), RF_SPACE apart from
-    # the trunks it overlaps (coupling between parallel trunks)
-    track_y = _skyline({n: trunks[n] for n in rf_nets}, widths, above, floor, RF_SPACE)
-    dc_space = tech.metal_rules("Metal4")["wide_space"] + 0.3
-    track_y.update(_skyline({n: trunks[n] for n in dc_nets}, widths, {}, floor, dc_space))
-    info_tracks = sorted(track_y.items(), key=lambda kv: kv[1])
-    # spirals: each just above the trunks and slots under its marker (plus the keep-out)
-    sp_y, lead_bottom = {}, {}
-    for d in sp_devs:
-        cell = sp_cells[d.name]
-        cb = cell.bbox()
-        x0, x1 = sp_x[d.name] + cb.x0 - IND_KEEPOUT, sp_x[d.name] + cb.x1 + IND_KEEPOUT
-        tops = [track_y[n] + widths[n] / 2 for n, (a0, a1) in trunks.items() if a0 < x1 and a1 > x0]
-        tops += [b.y1 for b in slot_boxes if b.x0 < x1 and b.x1 > x0]
-        lb = snap_up(max(tops) + 2.0)
-        lead_bottom[d.name] = lb
-        r = cell.pins["LA"].rect
-        sp_y[d.name] = snap_up(lb - r.y0)   # the lead stub ends at the pin bottom (IND - 10)
-        top.place(cell, sp_x[d.name], sp_y[d.name], inst=f"X{d.name}",
-                  nets=dict(zip(("LA", "LB", "sub"), d.nets)))
-    # draw trunks and branches
-    info = {}
-    for net, (x0, x1) in trunks.items():
-        w, yc = widths[net], track_y[net]
-        hm, vm = ("Metal4", "Metal3") if B.dc(net) else ("TopMetal1", "TopMetal2")
-        top.rect(hm, Rect(snap(x0), snap(yc - w / 2), snap(x1), snap(yc + w / 2)))
-        top.label(hm, net, snap((x0 + x1) / 2), yc)
-        L = route.bar_inductance(x1 - x0, w, route.thickness(hm))
-        R = route.resistance(hm, x1 - x0, w)
-        branches, cols = [], []
-        for t in terms[net]:
-            side, tx0, tx1 = t[0], t[1], t[2]
-            if fault == "fbopen" and net == "d2" and side == "bot" and \
-                    _pad_owner(slots, t[4]) == "RF2":
-                continue
-            if side == "top":
-                lbt = lead_bottom[t[4]]     # from the spiral lead's end down to the trunk
-                top.rect(vm, Rect(snap(tx0), snap(yc - w / 2), snap(tx1), snap(lbt + 1.0)))
-                blen = lbt - yc
-            else:
-                top.rect(vm, Rect(snap(tx0), snap(t[3] - 0.5), snap(tx1), snap(yc + w / 2)))
-                blen = yc - t[3]
-            branches.append((side, round(blen, 2), round(tx1 - tx0, 2)))
-            cols.append((tx0, tx1))
-        # junctions: same-net columns that overlap or sit closer than the branch metal's
-        # space (and the cut space) are merged; one via array per merged column
-        cols.sort()
-        vsp = max(tech.metal_rules(vm)["space"], 2.0)
-        merged = []
-        for a0, a1 in cols:
-            if merged and a0 < merged[-1][1] + vsp + 1e-6:
-                merged[-1][1] = max(merged[-1][1], a1)
-            else:
-                merged.append([a0, a1])
-        lo, hi = sorted((hm, vm), key=tech.METALS.index)
-        for a0, a1 in merged:
-            jr = Rect(snap(a0), snap(yc - w / 2), snap(a1), snap(yc + w / 2))
-            top.rect(vm, jr)
-            route.stack(top, lo, hi, jr, B.cur(net))
-        info[net] = {"layer": hm, "trunk_um": round(x1 - x0, 1), "w_um": w, "R_ohm": round(R, 4),
-                     "L_pH": round(L * 1e12, 1), "branches": branches,
-                     "I_mA": round(B.net_i.get(net, 0.0) * 1e3, 3)}
-    # port pins at the trunk ends: a TopMetal2 patch on a stack from the trunk
-    for net in B.ports:
-        if net == GND:
-            continue
-        x0, x1 = trunks[net]
-        w, yc = widths[net], track_y[net]
-        pw = max(w, 2.5)
-        if net in LEFT_PORTS:
-            r = Rect(x0, snap(yc - pw / 2), x0 + max(3.0, pw), snap(yc + pw / 2))
-        elif net in RIGHT_PORTS:
-            r = Rect(x1 - max(3.0, pw), snap(yc - pw / 2), x1, snap(yc + pw / 2))
+    # --- draw the placed cells ---------------------------------------------------------------
+    for s in slots_n:
+        if s.mx:
+            top.place(s.cell, s.x, 0.0, rotation=math.pi, x_reflection=True)
         else:
-            raise LayoutError(f"port {net}: no edge assigned")
-        if B.dc(net):
-            # a bias port leaves its Metal4 trunk down the block edge to a stack just above
-            # the ground rail, clear of the TopMetal1 trunks
-            xe0, xe1 = r.x0, r.x1
-            yb = 2.0
-            top.rect("Metal4", Rect(xe0, yb, xe1, snap(yc + w / 2)))
-            r = Rect(xe0, yb, xe1, snap(yb + max(3.0, pw)))
-            route.stack(top, "Metal4", "TopMetal2", r, B.cur(net))
-        else:
-            route.stack(top, "TopMetal1", "TopMetal2", r, B.cur(net))
-        top.pin(net, "TopMetal2", r)
+            top.place(s.cell, s.x, 0.0)
+    for s in slots_s:
+        top.place(s.cell, s.x, -RAIL_H, x_reflection=True)
+    for s in slots_w:
+        top.place(s.cell, s.x, s.y, rotation=math.pi, x_reflection=True)
+    for p in spirals.values():
+        top.place(p.cell, p.x, p.y, rotation=math.radians(p.rot), x_reflection=p.refl,
+                  inst=f"X{p.dev.name}", nets=dict(zip(("LA", "LB", "sub"), p.dev.nets)))
 
-    # --- ground rail, substrate ties, gnd pin ----------------------------------------------
-    ry0, ry1 = -RAIL_H, 0.0
-    rail = Rect(bx0, ry0, bx1, ry1)
+    # --- ground rail ----------------------------------------------------------------------
+    allb = [top.bbox()]
+    ext = allb[0].grow(ROUTE_MARGIN)
+    bx0, by0 = float(math.floor(min(ext.x0, 0.0))), float(math.floor(ext.y0))
+    bx1, by1 = float(math.ceil(ext.x1)), float(math.ceil(ext.y1))
+    rx0 = snap_down(min([b.x0 for b in n_boxes + s_boxes]) - 2.0)
+    rail = Rect(rx0, -RAIL_H, bx1, 0.0)
     for m in ("Metal1", "Metal2", "Metal3"):
         top.rect(m, rail)
-    # via patches along the rail (Metal1-Metal2-Metal3) and substrate ties under it, every
-    # RAIL_PITCH; a continuous Metal1/2/3 rail between them
-    xv = bx0 + 3.0
-    while xv + 3.0 < bx1 - 2.0:
-        via(top, "Metal1", "Metal3", Rect(xv, ry0 + 6.0, xv + 2.0, ry0 + 10.0), min_area=False)
-        tie = Rect(xv - 1.0, ry0 + 1.0, xv + 3.0, ry0 + 1.0 + TAP_W)
+    xv = rx0 + 3.0
+    while xv + 3.0 < bx1 - 12.0:
+        via(top, "Metal1", "Metal3", Rect(xv, -RAIL_H + 6.0, xv + 2.0, -RAIL_H + 10.0), min_area=False)
+        tie = Rect(xv - 1.0, -RAIL_H + 1.0, xv + 3.0, -RAIL_H + 1.0 + TAP_W)
         top.rect("Activ", tie)
         top.rect("pSD", tie.grow(rule("pSD_c1")))
         _cont_line(top, tie, CONT_PITCH)
         xv += RAIL_PITCH
-    # gnd pin: under the input device, bottom edge
-    m1 = next(s for s in slots if s.dev.name == "M1") if "M1" in B.byname else slots[0]
-    gx = m1.x + m1.cell.bbox().cx
-    gr = Rect(snap(gx - 4.0), ry0 + 0.0, snap(gx + 4.0), ry0 + 6.0)
+    # gnd pin: a stack at the rail's east end, on the block edge
+    gr = Rect(snap(bx1 - 6.0), -RAIL_H + 2.0, bx1, -2.0)
     route.stack(top, "Metal3", "TopMetal2", gr, B.cur(GND))
     top.pin(GND, "TopMetal2", gr)
-    top.info.update(spirals={sp_cells[d.name].name: B.spirals[d.name] for d in sp_devs},
-                    routes=info, op=B.op, tracks=info_tracks,
-                    area_um=(round(bx1 - bx0, 2), round(sp_y and max(
-                        sp_y[d.name] + sp_cells[d.name].bbox().y1 for d in sp_devs) - ry0, 2)))
+
+    # --- routing ---------------------------------------------------------------------------
+    # obstacles: every slot's metal on the routing layers, with the pad's net where it is a
+    # pad (or lies under one), the rail, the gnd pin stack, the spirals' leads and keep-outs
+    placed_slots = [(s, s.x, 0.0, "mx" if s.mx else False) for s in slots_n] + \
+        [(s, s.x, -RAIL_H, True) for s in slots_s] + [(s, s.x, s.y, "mx") for s in slots_w]
+    def net_params(net):
+        if B.dc(net):
+            w = snap_up(max(DC_BRANCH_W, route.em_width("Metal4", B.cur(net))))
+            return (w, ROUTE_LAYERS_DC, {"Metal3": 1.0, "Metal4": 1.0},
+                    max(w, route.stack_region("Metal3", "Metal4", B.cur(net), 0, 0).w))
+        return (B.route_w(net), ROUTE_LAYERS_RF, {"TopMetal2": 1.0, "TopMetal1": TM1_COST},
+                B.via_side(net))
+
+    base, terms_of, stems, keepouts = [], {}, {}, []
+    for s, ox, oy, refl in placed_slots:
+        rot, rf = (180, True) if refl == "mx" else (0, refl)
+        pads = [(pd.net, _xform(pd.rect, ox, oy, rot, rf)) for pd in s.pads]
+        for m, r in _flat_shapes(s.cell, ox, oy, rf, OBST_LAYERS, rot):
+            net = next((n for n, pr in pads if pr.grow(0.6).x0 <= r.x0 and r.x1 <= pr.grow(0.6).x1
+                        and (pr.grow(0.6).y0 <= r.y0 and r.y1 <= pr.grow(0.6).y1)), None)
+            base.append((m, r, net))
+        for net, pr in pads:
+            port = s.dev.nets.index(net) if net in s.dev.nets else -1
+            h = net_params(net)[0] / 2          # the route's square lies inside the pad
+            terms_of.setdefault(net, []).append(
+                maze.Term(B.pad_metal(net), pr.grow(-h), f"{s.dev.name}.{port}"))
+    base.append(("Metal3", rail, GND))
+    for m in ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        base.append((m, gr, GND))
+    for p in spirals.values():
+        keepouts.append((p.marker().grow(IND_KEEPOUT), tuple(p.dev.nets[:2])))
+        for port, net in zip(("LA", "LB"), p.dev.nets[:2]):
+            stem = _lead_stem(p, port)
+            base.append(("TopMetal2", p.lead(port), net))
+            base.append(("TopMetal2", stem, net))
+            stems[(p.dev.name, port)] = stem
+            # the route starts at the stem's outer end, its square inside the stem across it
+            h = net_params(net)[0] / 2
+            if p.side == "N":
+                tr = Rect(stem.x0 + h, stem.y0, stem.x1 - h, stem.y0 + 1.0)
+            elif p.side == "S":
+                tr = Rect(stem.x0 + h, stem.y1 - 1.0, stem.x1 - h, stem.y1)
+            else:
+                tr = Rect(stem.x1 - 1.0, stem.y0 + h, stem.x1, stem.y1 - h)
+            terms_of.setdefault(net, []).append(maze.Term("TopMetal2", tr, f"{p.dev.name}.{port}"))
+    # ports on the block edges
+    for net in B.ports:
+        if net == GND:
+            continue
+        if net not in LEFT_PORTS + RIGHT_PORTS:
+            raise LayoutError(f"port {net}: no edge assigned")
+        x_edge = bx0 if net in LEFT_PORTS else bx1
+        dc = B.dc(net)
+        wr = DC_BRANCH_W if dc else B.route_w(net)
+        strip = Rect(x_edge, by0, x_edge + wr / 2 + 0.5, by1) if net in LEFT_PORTS else \
+            Rect(x_edge - wr / 2 - 0.5, by0, x_edge, by1)
+        hold = (PIN_W + 2.0, ("Metal4", "Metal5", "TopMetal1", "TopMetal2")) if dc else (0.0, ())
+        terms_of.setdefault(net, []).insert(0, maze.Term("Metal4" if dc else "TopMetal2", strip,
+                                                         f"pin:{net}", *hold, whole=False))
+    if fault == "fbopen":
+        terms_of["d2"] = [t for t in terms_of["d2"] if not t.name.startswith("RF2.")]
+
+    def pin_shapes(net, nr, w):
+        """The port pin at the route's end on the block edge: [(layer, Rect, kind)]."""
+        lay, x, y = nr.end_points[f"pin:{net}"]
+        x_edge = bx0 if net in LEFT_PORTS else bx1
+        if B.dc(net):
+            x0 = x_edge if net in LEFT_PORTS else x_edge - PIN_W
+            pr = Rect(snap(x0), snap(y - PIN_W / 2), snap(x0 + PIN_W), snap(y + PIN_W / 2))
+            return pr, [("Metal4", Rect(min(pr.x0, x - w / 2), snap(y - w / 2), max(pr.x1, x + w / 2),
+                                        snap(y + w / 2)))], True
+        h = w / 2
+        x0 = x_edge if net in LEFT_PORTS else x_edge - 2 * h
+        pr = Rect(snap(x0), snap(y - h), snap(x0 + 2 * h), snap(y + h))
+        return pr, [("TopMetal2", Rect(min(pr.x0, x - h), pr.y0, max(pr.x1, x + h), pr.y1))], False
+
+    # routing order: the first nets get the shortest paths; a net that finds no path goes to
+    # the front and the routing starts again (at most ROUTE_TRIES times)
+    order = [n for n in ROUTE_ORDER if n in terms_of] + \
+        sorted(n for n in terms_of if n not in ROUTE_ORDER and n != GND)
+    for attempt in range(ROUTE_TRIES):
+        R = maze.Router(Rect(bx0, by0, bx1, by1), pitch=1.0)
+        for m, r, n in base:
+            R.add(m, r, n)
+        for r, own in keepouts:
+            R.keepout(r, own)
+        routes, pins, failed = {}, {}, None
+        for net in order:
+            w, layers, lc, vside = net_params(net)
+            try:
+                nr = R.route(net, terms_of[net], layers, w, layer_cost=lc, via_cost=VIA_COST,
+                             bend_cost=BEND_COST, via_side=vside, region_cost=_over_cost(R, net, layers),
+                             isolate=("TopMetal1",) if net in GATE_NETS else ())
+            except maze.RouteError as e:
+                failed = (net, e)
+                break
+            R.gap_fill(nr, layers)
+            R.add_route(nr)
+            routes[net] = nr
+            if f"pin:{net}" in nr.end_points:
+                pins[net] = pin_shapes(net, nr, w)
+                pr, extra, dc = pins[net]
+                for m, r in extra:
+                    R.add(m, r, net)
+                if dc:
+                    for m in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+                        R.add(m, pr, net)
+        if failed is None:
+            break
+        if attempt == ROUTE_TRIES - 1 or order[0] == failed[0]:
+            raise LayoutError(f"LNA routing failed after {attempt + 1} tries: {failed[1]}")
+        order.remove(failed[0])
+        order.insert(0, failed[0])
+    # draw
+    for net, nr in routes.items():
+        nr.draw(top, B.cur(net))
+        if net in pins:
+            pr, extra, dc = pins[net]
+            for m, r in extra:
+                top.rect(m, r)
+            if dc:
+                route.stack(top, "Metal4", "TopMetal2", pr, B.cur(net), min_area=False)
+            top.pin(net, "TopMetal2", pr)
+        # the net's name on its metal (LVS names, PEX stitching)
+        if net not in B.ports:
+            m, a, b, _ = max((sg for c in nr.connections for sg in c.segments),
+                             key=lambda sg: abs(sg[2][0] - sg[1][0]) + abs(sg[2][1] - sg[1][1]))
+            top.label(m, net, (a[0] + b[0]) / 2, (a[1] + b[1]) / 2)
+    for st in stems.values():
+        top.rect("TopMetal2", st)
+    top.info["route_order"] = order
+
+    top.info.update(spirals={p.cell.name: B.spirals[n] for n, p in spirals.items()},
+                    placed=spirals, routes={n: _route_info(r) for n, r in routes.items()},
+                    netroutes=routes, op=B.op)
+    bb = top.bbox()
+    top.info["area_um"] = (round(bb.w, 2), round(bb.h, 2))
     return top
+
+
+def _side_of(name: str) -> str:
+    if name in UNDER_WEST:
+        return "W"
+    if any(name.startswith(p) for p in HANGING):
+        return "S"
+    return "N"
+
+
+def _over_cost(R, net, layers) -> dict:
+    """Extra cost per µm for a route on one metal over (or under) another net's metal on the
+    other: plates and pads of other nets couple to it."""
+    out = {}
+    if "TopMetal2" in layers:
+        out["TopMetal2"] = [(r.grow(1.0), OVER_COST) for r, n in R.obst.get("TopMetal1", []) if n != net]
+    if "TopMetal1" in layers:
+        out["TopMetal1"] = [(r.grow(1.0), OVER_COST) for r, n in R.obst.get("Metal5", []) if n != net] + \
+            [(r.grow(1.0), OVER_COST) for r, n in R.obst.get("TopMetal2", []) if n != net]
+    return out
+
+
+def _route_info(nr) -> dict:
+    layers = sorted({s[0] for c in nr.connections for s in c.segments})
+    return {"layers": layers, "length_um": round(nr.length, 1), "w_um": nr.width,
+            "R_ohm": round(nr.R, 4),
+            "connections": [{"to": c.to, "from": c.frm, "length_um": round(c.length, 1),
+                             "R_ohm": round(c.R, 4), "L_pH": round(c.L * 1e12, 2)}
+                            for c in nr.connections]}
 
 
 def spiral_coupling(cell) -> list:
