@@ -1060,6 +1060,8 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
                     netroutes=routes, op=B.op)
     bb = top.bbox()
     top.info["area_um"] = (round(bb.w, 2), round(bb.h, 2))
+    if fault is None:
+        _remember(nl, top)
     return top
 
 
@@ -1090,32 +1092,6 @@ def _route_info(nr) -> dict:
             "connections": [{"to": c.to, "from": c.frm, "length_um": round(c.length, 1),
                              "R_ohm": round(c.R, 4), "L_pH": round(c.L * 1e12, 2)}
                             for c in nr.connections]}
-
-
-def spiral_coupling(cell) -> list:
-    """[(spiral a, spiral b, gap µm, M pH, k)] for neighbouring spirals of a built LNA cell:
-    Neumann integral over the rings' centre-line octagons (route.mutual_filaments; the
-    crossovers and leads are neglected), k = M / √(La·Lb) with the models' inductances."""
-    from ...layout.spiral import octagon, ring_half_sizes
-    placed = []
-    for ref in cell.gds.references:
-        sp = cell.info["spirals"].get(ref.cell.name)
-        if sp is not None:
-            placed.append((ref.origin[0], sp, ref.origin))
-    placed.sort(key=lambda t: t[0])
-    out = []
-    for (_, a, oa), (_, b, ob) in zip(placed, placed[1:]):
-        def rings(sp, o):
-            res = []
-            for a_i, b_i, a_o, b_o in ring_half_sizes(sp):
-                pts = [(x + o[0], y + o[1]) for x, y in octagon((a_i + a_o) / 2, (b_i + b_o) / 2)]
-                res.append(pts + pts[:1])
-            return res
-        M = sum(route.mutual_filaments(ra, rb, n_sub=6) for ra in rings(a, oa) for rb in rings(b, ob))
-        gap = (ob[0] - b.d_out / 2) - (oa[0] + a.d_out / 2)
-        k = abs(M) / math.sqrt(a.L_current_sheet() * b.L_current_sheet())
-        out.append((a.name, b.name, round(gap, 1), round(abs(M) * 1e12, 2), round(k, 4)))
-    return out
 
 
 def rf_devices(text: str) -> dict:
@@ -1283,12 +1259,16 @@ def main(argv=None) -> int:
     gds, cdl_path = c.write(cells.LAYOUT_DIR)
     bb = c.bbox()
     print(f"{gds}: {bb.w:.1f} x {bb.h:.1f} µm = {bb.w * bb.h / 1e6:.4f} mm²")
-    print(f"{'net':6s} {'layer':9s} {'trunk µm':>9s} {'w µm':>5s} {'R ohm':>7s} {'L pH':>7s} {'I mA':>6s}")
-    for net, r in sorted(c.info["routes"].items()):
-        print(f"{net:6s} {r['layer']:9s} {r['trunk_um']:9.1f} {r['w_um']:5.2f} {r['R_ohm']:7.3f} "
-              f"{r['L_pH']:7.1f} {r['I_mA']:6.2f}")
-    for a_, b_, gap, M, k in spiral_coupling(c):
-        print(f"spirals {a_}-{b_}: gap {gap} µm, M = {M} pH, k = {k}")
+    print(f"{'net':6s} {'layers':22s} {'µm':>6s} {'w µm':>5s} {'R ohm':>7s}  connections (to: µm, pH)")
+    for net, r in c.info["routes"].items():
+        print(f"{net:6s} {','.join(r['layers']):22s} {r['length_um']:6.1f} {r['w_um']:5.2f} {r['R_ohm']:7.3f}  " +
+              ", ".join(f"{x['to']}: {x['length_um']:.0f}, {x['L_pH']:.0f}" for x in r["connections"]))
+    sa, sb, gap = closest_spiral_pair(c)
+    M = spiral_mutual(c, sa, sb)
+    sp = c.info["placed"]
+    La, Lb = (sp[n].cell.info["spiral"].L_current_sheet() for n in (sa, sb))
+    print(f"closest spirals {sa}-{sb}: marker gap {gap} µm, M = {M * 1e12:.2f} pH, "
+          f"k = {M / math.sqrt(La * Lb):.4f}")
     if a.png:
         print(render_png(gds, Path(a.png)))
     return 0
@@ -1301,14 +1281,206 @@ def _family(fault: str | None = None):
 cells.register(CELL, build)
 cells.register_family(CELL, _family)
 
-if __name__ == "__main__":
-    import sys
-    sys.exit(main())
+
+
+L_ROUTE_MIN = 30.0      # µm: a route connection at least this long gets its inductance inserted
+_LAST = {}              # netlist-text hash -> the last built cell's routes and placement
+
+
+def _remember(nl, cell):
+    _LAST[hashlib.sha1(nl.text.encode()).hexdigest()] = cell
+
+
+def _cell_for(netlist):
+    key = hashlib.sha1(netlist.text.encode()).hexdigest()
+    if key not in _LAST:
+        _remember(netlist, build(netlist=netlist))
+    return _LAST[key]
+
+
+def insert_route_inductance(text: str, netlist, cell=None, l_min: float = L_ROUTE_MIN):
+    """The extracted netlist with the partial inductance of every RF route connection of at
+    least l_min µm (route.bar_inductance of its drawn segments, maze.Connection.L) in series
+    at the terminal the connection leads to: a spiral port (the stitched model's node), a
+    device terminal (every finger of a MOS gets m·L, so that the m in parallel give L) or a
+    port (between the pin and the net).  Returns (text, [(net, to, length µm, L pH)])."""
+    cell = cell or _cell_for(netlist)
+    _, devs = parse(netlist.text)
+    byname = {d.name: d for d in devs}
+    lines = text.splitlines()
+    base = lambda s: s.split(".")[0].split("__r")[0]
+    added, out_l = [], []
+    k = 0
+    for net, nr in cell.info["netroutes"].items():
+        if net in ("iref", "vb5"):
+            continue
+        for c in nr.connections:
+            if c.length < l_min:
+                continue
+            Lh = c.L
+            k += 1
+            new = f"{net}__r{k}"
+            to = c.to
+            done = 0
+            if to.startswith("pin:"):
+                i = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt "))
+                tok = lines[i].split()
+                tok = [new if x == net else x for x in tok]
+                lines[i] = " ".join(tok)
+                added.append(f"Lr{k} {new} {net} {Lh:.4g}")
+                done = 1
+            else:
+                name, port = to.split(".")
+                d = byname[name]
+                if d.model.startswith("spiral_"):
+                    pos = 1 if port == "LA" else 2
+                    for i, ln in enumerate(lines):
+                        tok = ln.split()
+                        if tok and tok[0] == f"XLX{name}":
+                            tok[pos] = new
+                            lines[i] = " ".join(tok)
+                            added.append(f"Lr{k} {net} {new} {Lh:.4g}")
+                            done = 1
+                else:
+                    cand = []
+                    for i, ln in enumerate(lines):
+                        tok = ln.split()
+                        if not tok or tok[0][:1] not in "Xx" or d.model not in tok:
+                            continue
+                        mi = tok.index(d.model)
+                        p = {a.split("=")[0].lower(): a.split("=")[1] for a in tok[mi + 1:] if "=" in a}
+                        um = lambda v: float(v[:-1]) if v.endswith("u") else float(v) * 1e6
+                        if abs(um(p["l"]) - d.um("l")) > 1e-3 or abs(um(p["w"]) - d.um("w")) > 1e-3:
+                            continue
+                        nodes = tok[1:mi]
+                        if d.model.startswith("sg13_lv_"):
+                            D, G, S = d.nets[:3]
+                            if base(nodes[1]) != G or {base(nodes[0]), base(nodes[2])} != {D, S}:
+                                continue
+                            if net == G:
+                                idx = [1]
+                            else:
+                                idx = [j for j in (0, 2) if base(nodes[j]) == net][:1]
+                        else:
+                            if {base(x) for x in nodes[:2]} != set(d.nets[:2]):
+                                continue
+                            idx = [j for j in (0, 1) if base(nodes[j]) == net][:1]
+                        cand.append((i, idx[0] + 1))
+                    for n_, (i, j) in enumerate(cand):
+                        tok = lines[i].split()
+                        node = tok[j]
+                        tok[j] = f"{new}_{n_}"
+                        lines[i] = " ".join(tok)
+                        added.append(f"Lr{k}_{n_} {node} {new}_{n_} {Lh * len(cand):.4g}")
+                    done = len(cand)
+            if not done:
+                raise LayoutError(f"route {net} -> {to}: no element of the extracted netlist to "
+                                  "put its inductance in series with")
+            out_l.append((net, to, round(c.length, 1), round(Lh * 1e12, 1)))
+    i_end = max(i for i, ln in enumerate(lines) if ln.lower().startswith(".ends"))
+    # the top subcircuit's .ends is the first .ends after its .subckt line
+    i_sub = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt "))
+    i_end = next(i for i in range(i_sub, len(lines)) if lines[i].lower().startswith(".ends"))
+    lines[i_end:i_end] = ["* partial inductance of the RF routes (layout.insert_route_inductance)"] + added
+    return "\n".join(lines) + "\n", out_l
+
+
+def closest_spiral_pair(cell):
+    """(a, b, gap µm) of the two spirals whose IND markers are closest."""
+    pl = cell.info["placed"]
+    names = sorted(pl)
+    best = None
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            ra, rb = pl[a].marker(), pl[b].marker()
+            g = max(rb.x0 - ra.x1, ra.x0 - rb.x1, rb.y0 - ra.y1, ra.y0 - rb.y1)
+            if best is None or g < best[2]:
+                best = (a, b, round(g, 2))
+    return best
+
+
+def spiral_mutual(cell, a: str, b: str) -> float:
+    """Mutual inductance (H, signed: port currents LA -> LB in both) of two placed spirals,
+    from their drawn strips (inductance.spiral_network, Greenhouse/Neumann), each moved to its
+    placement (reflection, rotation, origin)."""
+    import copy
+    import numpy as np
+    from ... import inductance as ind
+    pl = cell.info["placed"]
+    nets = []
+    for n in (a, b):
+        p = pl[n]
+        net = ind.spiral_network(p.cell.info["spiral"])
+        net2 = copy.copy(net)
+        net2.strips = []
+        for s in net.strips:
+            s2 = copy.copy(s)
+            pts = []
+            for q in (s.p0, s.p1):
+                x, y = float(q[0]), float(q[1])
+                if p.refl:
+                    y = -y
+                for _ in range((p.rot // 90) % 4):
+                    x, y = -y, x
+                pts.append(np.array([x + p.x, y + p.y]))
+            s2.p0, s2.p1 = pts
+            net2.strips.append(s2)
+        nets.append(net2)
+    return nets[0].mutual(nets[1])
+
+
+def couple_spirals(text: str, a: str, b: str, M: float, spirals: dict) -> str:
+    """Put the two stitched spiral models in one subcircuit with K elements between their
+    main inductors (L0a, L0b of each), one coefficient for the four pairs chosen so that the
+    models' mutual inductance is M (signed)."""
+    import re
+    sa, sb = spirals[a], spirals[b]
+    body = {}
+    for sp in (sa, sb):
+        m = re.search(rf"^\.subckt {re.escape(sp.subckt_name)} .*?^\.ends[^\n]*$", text, re.M | re.S)
+        body[sp.name] = m.group(0).splitlines()[1:-1]
+
+    def L_of(lines, el):
+        return float(next(ln.split()[3] for ln in lines if ln.split()[0] == el))
+    ra = [math.sqrt(L_of(body[a], e)) for e in ("L0a", "L0b")]
+    rb = [math.sqrt(L_of(body[b], e)) for e in ("L0a", "L0b")]
+    k = M / (sum(ra) * sum(rb))
+    if abs(k) >= 1:
+        raise LayoutError(f"coupling {a}-{b}: k = {k} out of range")
+    name = f"spiral_pair_{a}_{b}"
+    out = [f".subckt {name} la1 lb1 sub1 la2 lb2 sub2"]
+    for sfx, n in (("1", a), ("2", b)):
+        for ln in body[n]:
+            tok = ln.split()
+            nodes = [x if x in ("la", "lb", "sub") else x for x in tok[1:3]]
+            nodes = [(x + sfx) if x in ("la", "lb", "sub") else f"{x}_{sfx}" for x in tok[1:3]]
+            out.append(" ".join([tok[0] + "_" + sfx] + nodes + tok[3:]))
+    for e1 in ("L0a", "L0b"):
+        for e2 in ("L0a", "L0b"):
+            out.append(f"K_{e1}_{e2} {e1}_1 {e2}_2 {k:.6g}")
+    out.append(f".ends {name}")
+    la = next(ln for ln in text.splitlines() if ln.startswith(f"XLX{a} ")).split()
+    lb = next(ln for ln in text.splitlines() if ln.startswith(f"XLX{b} ")).split()
+    text = text.replace(" ".join(la), f"XLpair_{a}_{b} {' '.join(la[1:4])} {' '.join(lb[1:4])} {name}")
+    text = text.replace(" ".join(lb) + "\n", "")
+    return text + "\n".join(out) + "\n"
 
 
 def prepare_extracted(pex_text: str, netlist) -> str:
-    """The hook of verify/flow.py: rfmode=1 back on the fingers drawn as RF MOS, and the
-    capacitor-only rppd body nodes removed (see mark_rfmode and drop_floating)."""
+    """The hook of verify/flow.py: rfmode=1 back on the fingers drawn as RF MOS, the
+    capacitor-only rppd body nodes removed (see mark_rfmode and drop_floating), the RF
+    routes' inductance in series (insert_route_inductance), and the mutual inductance of the
+    closest spiral pair (spiral_mutual, couple_spirals)."""
     text, _ = mark_rfmode(pex_text, netlist.text)
     text, _ = drop_floating(text)
+    cell = _cell_for(netlist)
+    text, _ = insert_route_inductance(text, netlist, cell)
+    a, b, _gap = closest_spiral_pair(cell)
+    M = spiral_mutual(cell, a, b)
+    text = couple_spirals(text, a, b, M, {n: netlist.spirals[n] for n in (a, b)})
     return text
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
