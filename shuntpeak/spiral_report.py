@@ -167,14 +167,24 @@ def lna_rows(v1):
     return rows
 
 
-def lna_check(v1):
+def lna_check(v1, reuse: bool = False):
     """`python -m shuntpeak check lna --corners tt,extremes --workers 2` (the block's own check:
     its committed sizing, tt and its recorded worst corners, every row of its spec.yaml) with
     SHUNTPEAK_SPIRAL_MODEL=v1 and =v2; returns {tag: [result rows]}, run times, exit codes."""
+    import hashlib
     import os
     out, secs, rcs = {}, {}, {}
+    from .blocks.lna import netlist as N
+    key = hashlib.sha1(N.SIZING.read_bytes() + S._source_hash().encode()).hexdigest()[:12]
     for tag in ("v1", "v2"):
         d = OUT / f"check_lna_{tag}"
+        stamp = d / "inputs.json"
+        if reuse and stamp.is_file() and (d / "lna_results.json").is_file():
+            st = json.loads(stamp.read_text())
+            if st["key"] == key:        # same sizing and spiral sources: the recorded run
+                out[tag] = json.loads((d / "lna_results.json").read_text())
+                secs[tag], rcs[tag] = st["secs"], st["rc"]
+                continue
         env = dict(os.environ, SHUNTPEAK_SPIRAL_MODEL=tag)
         t0 = time.time()
         p = subprocess.run([sys.executable, "-m", "shuntpeak", "check", "lna", "--corners",
@@ -185,6 +195,7 @@ def lna_check(v1):
         if p.returncode not in (0, 1):
             raise RuntimeError(f"check lna ({tag}) refused: {p.stdout[-500:]}{p.stderr[-500:]}")
         out[tag] = json.loads((d / "lna_results.json").read_text())
+        stamp.write_text(json.dumps({"key": key, "secs": secs[tag], "rc": rcs[tag]}))
     return out, secs, rcs
 
 
@@ -332,6 +343,9 @@ def plot_lna(rows, path):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.spiral_report")
     ap.add_argument("--no-tools", action="store_true", help="skip kit DRC/LVS, kpex and Magic")
+    ap.add_argument("--reuse-checks", action="store_true",
+                    help="reuse the last `check lna` runs of this report when the LNA sizing and "
+                         "the spiral sources are unchanged")
     a = ap.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
     IMG.mkdir(parents=True, exist_ok=True)
@@ -343,7 +357,7 @@ def main(argv=None) -> int:
     fd, ov = field_solve_rows()
     rr = resistance_rows()
     lna = lna_rows(v1)
-    chk = None if a.no_tools else lna_check(v1)
+    chk = None if a.no_tools else lna_check(v1, reuse=a.reuse_checks)
     kp = None if a.no_tools else kpex_rows()
     mg = None if a.no_tools else magic_lines()
     proof = None if a.no_tools else drc_proof()
@@ -560,7 +574,9 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
             f"{S.c_coupling(4.0, 2.1)*1e12:.1f}: the stacks agree within "
             f"{100*abs(1-fs_kpex/[x for x in fd if x[0] == 4.0][0][2]):.0f} %, and any "
             "oxide-filled 3 µm gap of 2.1 µm has at least the parallel-plate "
-            f"ε·t/s = {S.EPS0*4.1*3/2.1*1e18:.1f} aF/µm. The factor is kpex's application of "
+            f"ε·t/s = {S.EPS0*st['er_gap']*st['t_tm2']/2.1e-6*1e12:.1f} aF/µm. Magic "
+            "applies the full coefficient (above), kpex half of it: the factor is kpex's "
+            "application of "
             "the coefficient (half of it; the same factor-2 question between Magic and kpex's "
             "sidewall terms is discussed upstream: iic-jku/klayout-pex#197, #208, "
             "RTimothyEdwards/magic#557), not the geometry and not the stack.")
@@ -614,7 +630,15 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
             "applies to what the parent draws. Found on the way: w = 30 µm (v1's upper limit, "
             "the kit PCell's) fails Slt.c.TM2 (no slit above 30 µm, checked inside IND too) at "
             "the octagon's 135° mitre corners, which are w/cos 22.5° wide; `Spiral` now stops "
-            f"at {S.rules()['w_max']} µm (the 27.7 µm row above is clean).\n")
+            f"at {S.rules()['w_max']} µm (the one-turn 27.7 µm row above is clean). With two "
+            "turns or more the TopMetal1 underpass, joined at 45° to two ring flats, is the "
+            "widest shape: at w = 27.7 µm, s = 2 µm the kit deck reported Slt.c.TM1 ×2 (n = 2) "
+            "and ×6 (n = 4) on the generator's drawing. The generator now checks every "
+            "TopMetal1/TopMetal2 shape the way the deck does (shrunk by 15 µm, what survives is "
+            "wider than 30 µm; `layout.spiral.too_wide`, its counts equal the deck's: "
+            "`test_kit_deck_flags_the_underpass_the_generator_refuses`) and refuses the drawing: "
+            "for n ≥ 2 the widest drawable width is 25.6 µm at any spacing (bisection on the "
+            "drawing; the 25.6 µm rows above are the proof).\n")
     else:
         add("(kit DRC not run: --no-tools.)\n")
 
@@ -645,13 +669,17 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
     add("\n![LNA spirals](img/spiral_lna_LQ.png)\n")
     worst = min(lna, key=lambda r: r[3].srf())
     dl = [r[4].L() / r[3].L() - 1 for r in lna]
+    q7 = [float(r[3].Q(7e9) / r[4].Q(7e9)) for r in lna]
+    rdc = [r[3].R_dc() / r[4].R_dc() for r in lna]
     add(f"Reading: on the same drawing v1 states {100*min(dl):+.0f} to {100*max(dl):+.0f} % more "
         "inductance than the Greenhouse sum of the drawn polygons (v1's current sheet leaves out "
         "the 3 µm thickness, the crossovers and the leads), so v1 designs come out smaller and "
         "below their target in truth. v2's SRFs are lower (turn-to-turn capacitance, which v1 "
-        f"left out); the lowest is {worst[0]} at {worst[3].srf()/1e9:.1f} GHz. v2's Q is "
-        "higher on wide, few-turn spirals (current on both faces) and lower where the "
-        "crossovers' TopVia2 arrays and TopMetal1 underpasses add resistance.\n")
+        f"left out); the lowest is {worst[0]} at {worst[3].srf()/1e9:.1f} GHz. On the same "
+        f"drawing, v2's Q(7 GHz) is {min(q7):.2f}–{max(q7):.2f}× v1's (current on both faces "
+        f"and the edges instead of one face), while its R_dc is {min(rdc):.1f}–{max(rdc):.1f}× "
+        "v1's (TopVia2 arrays and TopMetal1 underpasses, which v1 left out): at 3.1 GHz, where "
+        "R_dc dominates, and close to the self-resonance, v2's Q is the lower one.\n")
 
     add("### The LNA on v1 and on v2\n")
     if chk is None:

@@ -250,6 +250,42 @@ def test_one_turn_fewer_still_fails_geomcheck_dense():
     assert ok, geomcheck.report(rows)
 
 
+def test_generator_stops_where_the_underpass_needs_a_slit():
+    """The TopMetal1 underpass, joined at 45° to two ring flats, is wider than w: at n ≥ 2 the
+    generator refuses widths whose underpass exceeds Slt.c (30 µm, no slits drawn), which
+    happens above w = 25.6 µm at any spacing; one turn has no underpass (27.7 µm draws)."""
+    from shuntpeak.layout import spiral as SL
+    with pytest.raises(GeometryError, match="TopMetal1 region.*Slt.c"):
+        SL.draw(Spiral("t", 2, 27.7, 2.0, 142.64))
+    with pytest.raises(GeometryError, match="not reachable"):      # n = 1 is too small,
+        design("t", 2e-9, w=26.0, s=2.0, n_max=3)                    # n = 2, 3 too wide
+    SL.draw(Spiral("t", 2, 25.6, 2.0, SL.min_d(2, 25.6, 2.0)))
+    SL.draw(Spiral("t", 1, 27.7, 2.0, 100.0))
+    sl = SL.draw(Spiral("t", 2, 27.7, 2.0, 142.64), slit_check=False)
+    tm1 = [p for p in sl.cell.get_polygons() if (p.layer, p.datatype) == SL.LAYERS["TopMetal1"]]
+    assert SL.too_wide(tm1, 30.0) == 2
+
+
+@need_tools
+@pytest.mark.skipif(not LONG, reason="kit DRC of the too-wide underpass: SHUNTPEAK_LONG=1")
+def test_kit_deck_flags_the_underpass_the_generator_refuses():
+    """Planted fault: the n = 2, w = 27.7 µm spiral drawn without the generator's slit check;
+    the kit deck reports Slt.c.TM1 exactly where the generator's replica counts regions
+    (2 here; 31 s of DRC)."""
+    import gdstk
+    from shuntpeak.layout import spiral as SL
+    from shuntpeak.verify import drc
+    sp = Spiral("wide", 2, 27.7, 2.0, 142.64)
+    sl = SL.draw(sp, cell_name="spiral_wide", slit_check=False)
+    tm1 = [p for p in sl.cell.get_polygons() if (p.layer, p.datatype) == SL.LAYERS["TopMetal1"]]
+    g = OUT / "slit" / "spiral_wide.gds"
+    g.parent.mkdir(parents=True, exist_ok=True)
+    SL.library(sl.cell).write_gds(str(g))
+    res = drc.run_drc(g, OUT / "slit" / "drc", antenna=False)
+    assert res.violations.get("Slt.c.TM1", 0) == SL.too_wide(tm1, 30.0) == 2, res.summary()
+    assert set(res.violations) == {"Slt.c.TM1"}, res.summary()
+
+
 def _tm2br_pair(name, ind, wide2: float):
     import gdstk
     lib = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -57,7 +57,18 @@ MARKERS = ("IND", "PWell.block", "NoRCX", "Activ.nofill", "GatPoly.nofill", "Met
 def _kit_rules() -> dict:
     r = tech.rule
     return {"tv2_a": r("TV2_a"), "tv2_b": r("TV2_b"), "tv2_c": r("TV2_c"), "tv2_d": r("TV2_d"),
-            "tm1_a": r("TM1_a"), "tm1_b": r("TM1_b"), "grid": r("grid"), "gfil_i": r("GFil_i")}
+            "tm1_a": r("TM1_a"), "tm1_b": r("TM1_b"), "grid": r("grid"), "gfil_i": r("GFil_i"),
+            "slt_c": r("Slt_c")}
+
+
+def too_wide(polys, slt_c: float) -> int:
+    """Regions of `polys` wider than slt_c (µm), as the kit deck's Slt.c check finds them
+    (rule_decks/sg13g2_maximal.drc: the metal sized −3 then −12 µm; what survives is wider
+    than 30 µm): the merged polygons shrunk by slt_c/2, counted.  Inside IND too."""
+    if not polys:
+        return 0
+    merged = gdstk.boolean(polys, [], "or")
+    return len(gdstk.offset(merged, -(slt_c / 2 + GRID / 10), join="miter", tolerance=2))
 
 
 up, snap = tech.snap_up, tech.snap      # the kit grid (one snapper for every generator)
@@ -104,9 +115,10 @@ def ring_half_sizes(sp: Spiral):
 
 
 def draw(sp: Spiral, cell_name: str | None = None, turns_drawn: int | None = None,
-         lead: float = 10.0, margin: float | None = None) -> SpiralLayout:
+         lead: float = 10.0, margin: float | None = None, slit_check: bool = True) -> SpiralLayout:
     """Draw `sp` in a new gdstk cell. `turns_drawn` overrides the number of rings drawn
-    (for planted-fault tests only: the CDL/model still says sp.n)."""
+    (for planted-fault tests only: the CDL/model still says sp.n); slit_check=False draws
+    shapes wider than Slt.c (for the test that shows the kit deck flagging them)."""
     kr = _kit_rules()
     n = sp.n if turns_drawn is None else turns_drawn
     geo = Spiral(sp.name, n, sp.w, sp.s, sp.d)
@@ -221,6 +233,14 @@ def draw(sp: Spiral, cell_name: str | None = None, turns_drawn: int | None = Non
                                    layer=LAYERS["TopMetal2"][0], datatype=0))
     tm2 = _bool(tm2, [], "or", "TopMetal2")
     tm1 = _bool(tm1, [], "or", "TopMetal1")
+    # no slits are drawn: every TopMetal1/2 shape must stay within Slt.c (the TopMetal1
+    # underpass, joined to two ring flats at 45°, is wider than w: at s = 2 µm it exceeds 30 µm
+    # from w ≈ 25.5 µm on; measured against the kit deck, docs/spiral_model.md)
+    for lay, polys in (("TopMetal1", tm1), ("TopMetal2", tm2)) if slit_check else ():
+        k = too_wide(polys, kr["slt_c"])
+        if k:
+            raise GeometryError(f"{sp.name}: {k} {lay} region(s) wider than the kit's Slt.c "
+                                f"{kr['slt_c']} µm without a slit (w={w}, s={s} µm)")
     cell.add(*tm2, *tm1, *vias)
 
     ind = octagon(a_ind, up(a_ind * T8))
