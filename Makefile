@@ -11,12 +11,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system ber bias squarer integrator
+.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system ber bias squarer integrator lna-layout
 
 # Every block: its check at tt and its recorded worst corners, then its design note from
 # that check. A block that misses a row still gets its note (the verdict is in the note and
 # in build/BLOCK/BLOCK_datasheet.md); `make` ends non-zero if any check missed.
-all: lna_nc lna comparator composite layout bias squarer integrator system
+all: lna_nc lna lna-layout comparator composite layout bias squarer integrator system
 	@if [ -s build/.failed ]; then echo "checks that missed: $$(cat build/.failed)"; rm -f build/.failed; exit 1; fi
 
 $(STAMP): requirements.txt requirements-dev.txt pyproject.toml
@@ -38,6 +38,17 @@ endef
 lna: $(STAMP)
 	$(call check_or_record,lna --corners tt$(COMMA)extremes)
 	$(PY) -m shuntpeak report lna
+
+# The whole LNA laid out (issue 10): the cell and its picture, DRC (full deck + antenna), LVS
+# against the simulated netlist, spiral geometry, PEX, then the extracted check at tt and the
+# recorded worst corners (build/lna/lna_datasheet.md: schematic and extracted side by side).
+lna-layout: $(STAMP)
+	$(PY) -m shuntpeak.blocks.lna.layout --png docs/img/lna_layout.png
+	$(PY) -m shuntpeak drc lna
+	$(PY) -m shuntpeak lvs lna
+	$(PY) -m shuntpeak geomcheck lna
+	$(PY) -m shuntpeak pex lna
+	$(call check_or_record,lna --corners tt$(COMMA)extremes --source extracted --quick)
 
 lna_nc: $(STAMP)
 	$(call check_or_record,lna_nc --corners tt$(COMMA)ss/wcs/wcs/85$(COMMA)ff/bcs/bcs/-40)

@@ -309,3 +309,75 @@ def test_pex_like_for_like(nl):
         spice.run(deck, d, "op")
         cur[name] = abs(float((d / "i.txt").read_text().split("=")[1]))
     assert cur["ext"] == pytest.approx(cur["sch"], rel=0.10), cur
+
+
+# --- extracted: the flow end to end, the benches on the extracted netlist, the fault ------
+# CI form: layout -> DRC (full deck + antenna) -> LVS against the simulated netlist ->
+# geomcheck -> PEX (+ rfmode, route inductance, spiral mutual) for the nominal netlist and
+# for the m1_half_width netlist (drawn at half width too); then the sp and noise benches
+# (rfbench.measure, quick grids, no two-tone: `check lna --source extracted` runs that too,
+# in the long form and `make lna-layout`) at tt and the recorded worst corners, against the
+# record tests/cases/lna_extracted.json (measured with the same code; `python -m
+# shuntpeak.blocks.lna.layout --record` rewrites it).
+EXT_ROWS = ("s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db", "nf_max_db", "idd_ma")
+EXT_TOL = {"s21_min_db": 0.5, "s21_max_db": 0.5, "s11_max_db": 0.5, "s22_max_db": 0.5,
+           "nf_max_db": 0.3, "idd_ma": 0.2}
+RECORD = Path(__file__).parent / "cases" / "lna_extracted.json"
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    from shuntpeak.verify import flow
+    nls = {"nominal": N.build(), "m1_half_width": N.build(fault="m1_half_width")}
+    with ThreadPoolExecutor(2) as ex:
+        futs = {k: ex.submit(flow.extracted, "lna", nl, OUT / f"flow_{k}", False) for k, nl in nls.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+@need_tools
+def test_extracted_netlist_holds_route_l_and_spiral_mutual(extracted):
+    text = extracted["nominal"].text
+    n_l = sum(1 for ln in text.splitlines() if ln.startswith("Lr"))
+    assert n_l >= 20                                     # every RF route >= L_ROUTE_MIN
+    assert "spiral_pair_" in text and "\nK_L0a_L0a " in text
+    assert "rfmode=1" in text
+
+
+@need_tools
+def test_extracted_rows_at_tt_and_worst_corners(extracted):
+    """The benches on the extracted netlist at tt and every recorded worst corner agree with
+    the record (and every row that the record says misses still misses: no silent pass)."""
+    from shuntpeak import spec
+    rec = json.loads(RECORD.read_text())
+    sp = spec.load(Path(N.__file__).parent / "spec.yaml")
+    corners = L.ext_corners()
+    got = L.ext_rows(extracted["nominal"], corners, OUT / "ext_rows")
+    (OUT / "ext_rows.json").write_text(json.dumps(got, indent=1))
+    assert set(got) == set(rec["nominal"])
+    for c, rows in got.items():
+        for k in EXT_ROWS:
+            assert rows[k] == pytest.approx(rec["nominal"][c][k], abs=EXT_TOL[k]), (c, k)
+    # and the verdicts are the record's (a row near its limit may flip within the tolerance)
+    for v in spec.evaluate(sp, got):
+        if v.row.id in EXT_ROWS:
+            r = spec.evaluate(sp, {v.corner: rec["nominal"][v.corner]})
+            rv = next(x for x in r if x.row.id == v.row.id)
+            assert v.passed == rv.passed or abs(v.margin) < EXT_TOL[v.row.id], (v.corner, v.row.id)
+
+
+@need_tools
+def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted):
+    """M1 at half width in the netlist AND the layout (the flow draws the netlist under check;
+    DRC clean, LVS match, else flow.extracted raised): the extracted check misses S21 and S11
+    at tt, and S21 is well below the nominal layout's."""
+    from shuntpeak import pdk, spec
+    sp = spec.load(Path(N.__file__).parent / "spec.yaml")
+    tt = [pdk.TT]
+    f = L.ext_rows(extracted["m1_half_width"], tt, OUT / "ext_fault")
+    n = L.ext_rows(extracted["nominal"], tt, OUT / "ext_nom_tt")
+    v = {x.row.id: x for x in spec.evaluate(sp, f)}
+    assert not v["s21_min_db"].passed and not v["s11_max_db"].passed
+    c = pdk.TT.name
+    assert f[c]["s21_min_db"] < n[c]["s21_min_db"] - 2.0, (f[c], n[c])
+    # the layout is the faulted one: M1's slot is half as wide
+    assert "m=27" in N.build(fault="m1_half_width").text.split("XM1 ")[1].split("\n")[0]

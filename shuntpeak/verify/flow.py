@@ -33,7 +33,9 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
     out = Path(out or BUILD / block / "extracted").resolve()
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    cell = cells.build(lay.CELL)
+    # a layout that can draw any netlist of its block (layout.cell_for) is drawn from the one
+    # under check (a planted netlist fault is then in the layout too); otherwise its default
+    cell = lay.cell_for(netlist) if hasattr(lay, "cell_for") else cells.build(lay.CELL)
     if cell.name != netlist.subckt:
         raise UsageError(f"layout cell {cell.name!r} is not the netlist's subcircuit {netlist.subckt!r}")
     gds, own_cdl = cell.write(out / "layout")
@@ -63,7 +65,7 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
         raise CheckFailed(f"{block}: geomcheck failed\n{why}")
     blk.progress(f"  geomcheck: {len(rows)} spiral(s) drawn as modelled", progress)
 
-    px = pex.extract(lay.CELL, run_dir=out / "pex")
+    px = pex.extract(lay.CELL, run_dir=out / "pex", cell=cell)
     text = px.netlist.read_text()
     # a layout may know what the extractor cannot write (e.g. which MOS are drawn as RF MOS,
     # which Magic nodes are rppd bodies held by capacitors only): it says so here

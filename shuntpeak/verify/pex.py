@@ -348,7 +348,9 @@ def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
     return "\n".join(out) + "\n", counts
 
 
-def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic") -> PexResult:
+def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic",
+            cell=None) -> PexResult:
+    """cell: an already built cell to extract (default: the registry's cell_name)."""
     from ..layout import cells
     t0 = time.time()
     if engine not in ("magic", "kpex"):
@@ -358,7 +360,7 @@ def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic") 
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cell = cells.build(cell_name)
+    cell = cell if cell is not None else cells.build(cell_name)
     gds, cdl = cell.write(run_dir)
     spirals = geomcheck.spirals_of(cell)
     ok, rows = geomcheck.check_files(gds, cdl, spirals)

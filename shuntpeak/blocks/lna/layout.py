@@ -126,6 +126,8 @@ VIA_COST = 8.0
 BEND_COST = 3.0
 OVER_COST = 2.0         # per µm over/under another net's plate or pad
 RF_ROUTE_MAX = 200.0    # no internal RF net longer than this (tested; the old row had 418 µm)
+VDD_W = 3.0             # vdd routes: its tree carries 13.5 mA over ~0.9 mm; 3 µm halves its R
+                        # against 2 µm and still lands inside a 4 µm pad on the 1 µm grid
 RF_W = 2.0              # RF route width (TopMetal2 minimum); more where the current needs it
 LEFT_PORTS, RIGHT_PORTS = ("in", "iref"), ("out", "vdd")
 GND = "gnd"
@@ -404,7 +406,8 @@ class Builder:
         width on TopMetal1 and TopMetal2 for the net's current, and a TopVia2 stack with the
         EM cut count fitting in the wire's square."""
         i = self.net_i.get(net, 0.0)
-        w = max(RF_W, route.em_width("TopMetal1", i), route.em_width("TopMetal2", i))
+        w = max(VDD_W if net == "vdd" else RF_W, route.em_width("TopMetal1", i),
+                route.em_width("TopMetal2", i))
         return snap_up(w)
 
     def via_side(self, net: str) -> float:
@@ -1248,13 +1251,130 @@ def render_png(gds: Path, png: Path, width: int = 1400) -> Path:
     return Path(png)
 
 
+def compare_table(sch_run: Path, ext_run: Path, spec_path: Path | None = None) -> str:
+    """Markdown: every spec row at every corner, schematic / extracted value and the
+    difference, from two `check` results (lna_results.json of a schematic and an extracted
+    run at the same corners)."""
+    from ... import spec as spec_mod
+    sp = spec_mod.load(spec_path or Path(lna_netlist.__file__).parent / "spec.yaml")
+    load = lambda p: {(r["corner"], r["id"]): r for r in json.loads(Path(p).read_text())}
+    s, e = load(sch_run), load(ext_run)
+    corners = []
+    for (c, _) in e:
+        if c not in corners and any(k[0] == c for k in s):
+            corners.append(c)
+    out = ["| row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for row in sp.rows:
+        cells_ = []
+        for c in corners:
+            a, b = s.get((c, row.id)), e.get((c, row.id))
+            if a is None or b is None:
+                cells_.append("–")
+                continue
+            mark = "" if b["pass"] else " **✗**"
+            cells_.append(f"{a['value']:.3g} / {b['value']:.3g}{mark} (Δ {b['value'] - a['value']:+.2g})")
+        out.append(f"| {row.id} ({row.unit}) | " + " | ".join(cells_) + " |")
+    return "\n".join(out) + "\n"
+
+
+STUDY_NETS = [("g1",), ("d1", "s2"), ("d2",), ("n_l1",), ("t1", "n_c3"), ("g3",), ("d3",),
+              ("n_l4",), ("g4",), ("s4", "out"), ("n_f1", "n_f2"), ("in", "n_cc"), ("vdd",)]
+
+
+def without(text: str, what: str, nets=()) -> str:
+    """The extracted netlist with one kind of parasitic taken out of `.subckt lna`: 'C' every
+    wiring capacitor (of `nets` only, if given), 'R' every wiring resistor shorted (100 µΩ),
+    'L' every inserted route inductance (1e-16 H)."""
+    base = lambda s: s.split(".")[0].split("__r")[0]
+    out, cur = [], None
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            cur = tok[1]
+        elif tok and tok[0].lower().startswith(".ends"):
+            cur = None
+        elif cur == CELL and tok and not tok[0].startswith(("*", ".")):
+            if what == "C" and tok[0][0] in "Cc" and (not nets or base(tok[1]) in nets or base(tok[2]) in nets):
+                continue
+            if what == "R" and tok[0][0] in "Rr" and len(tok) == 4:
+                ln = " ".join(tok[:3] + ["1e-4"])
+            if what == "L" and tok[0].startswith("Lr"):
+                ln = " ".join(tok[:3] + ["1e-16"])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def study(ext, out: Path, corner=None) -> list:
+    """Which parasitic costs what (tt, sp + noise benches): the extracted netlist as is, with
+    its wiring C, R or route L taken out, and with the wiring C of one group of nets taken
+    out at a time. Returns [(variant, rows)]."""
+    corner = corner or pdk.TT
+    variants = [("extracted", ext.text), ("no wiring C", without(ext.text, "C")),
+                ("wiring R shorted", without(ext.text, "R")), ("no route L", without(ext.text, "L")),
+                ("no C, R shorted", without(without(ext.text, "C"), "R"))]
+    variants += [(f"no C on {','.join(n)}", without(ext.text, "C", set(n))) for n in STUDY_NETS]
+    res = []
+    for k, (name, text) in enumerate(variants):
+        r = ext_rows(ext.with_text(text, "extracted"), [corner], Path(out) / f"v{k}")
+        res.append((name, r[corner.name]))
+    return res
+
+
+def record(path: Path | None = None) -> Path:
+    """Measure the extracted LNA at tt and its worst corners with the CI benches and write the
+    record tests/cases/lna_extracted.json that tests/test_lna_layout.py compares against."""
+    import datetime
+    import time
+    from ...verify import flow
+    path = Path(path or Path(__file__).resolve().parents[3] / "tests" / "cases" / "lna_extracted.json")
+    t0 = time.time()
+    ext = flow.extracted("lna", lna_netlist.build(), spice.BUILD / "lna_layout_record" / "flow", False)
+    t1 = time.time()
+    rows = ext_rows(ext, ext_corners(), spice.BUILD / "lna_layout_record" / "rows")
+    keep = ("s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db", "s12_max_db", "nf_max_db",
+            "nf_min_db", "k_min", "mu_min", "delta_max", "idd_ma", "s21_flat_db", "nf_flat_db",
+            "gd_spread_ps")
+    path.write_text(json.dumps({
+        "what": "extracted LNA (layout.py floorplan, Magic PEX + route L + spiral mutual), CI benches "
+                "(rfbench.measure quick, no two-tone), tt and the spec's recorded worst corners",
+        "command": "python -m shuntpeak.blocks.lna.layout --record",
+        "date": datetime.date.today().isoformat(),
+        "seconds": {"flow": round(t1 - t0), "benches": round(time.time() - t1)},
+        "nominal": {c: {k: round(v, 4) for k, v in r.items() if k in keep} for c, r in rows.items()},
+    }, indent=1) + "\n")
+    return path
+
+
 def main(argv=None) -> int:
-    """python -m shuntpeak.blocks.lna.layout [--png docs/img/lna_layout.png]: write the
-    layout (build/layout/lna.gds/.cdl), print area, routes and spiral coupling."""
+    """python -m shuntpeak.blocks.lna.layout [--png docs/img/lna_layout.png] [--record]
+    [--compare SCH_RESULTS EXT_RESULTS]: write the layout (build/layout/lna.gds/.cdl), print
+    area, routes and the closest spirals' mutual inductance."""
     import argparse
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.lna.layout")
     ap.add_argument("--png", help="also render the layout to this PNG")
+    ap.add_argument("--record", action="store_true", help="re-measure tests/cases/lna_extracted.json")
+    ap.add_argument("--study", action="store_true",
+                    help="extract the layout and print which parasitic costs what at tt")
+    ap.add_argument("--compare", nargs=2, metavar=("SCH", "EXT"),
+                    help="print the per-row per-corner table of two check results (lna_results.json)")
     a = ap.parse_args(argv)
+    if a.compare:
+        print(compare_table(Path(a.compare[0]), Path(a.compare[1])))
+        return 0
+    if a.record:
+        print(record())
+        return 0
+    if a.study:
+        from ...verify import flow
+        nl = lna_netlist.build()
+        sch = ext_rows(nl, [pdk.TT], spice.BUILD / "lna_layout_study" / "schematic")[pdk.TT.name]
+        ext = flow.extracted("lna", nl, spice.BUILD / "lna_layout_study" / "flow", False)
+        print("| netlist (tt) | S21 min | S21 max | NF max | S11 max | S22 max | S21 at 10 GHz |")
+        print("|---|---|---|---|---|---|---|")
+        for name, r in [("schematic", sch)] + study(ext, spice.BUILD / "lna_layout_study"):
+            print(f"| {name} | {r['s21_min_db']:.2f} | {r['s21_max_db']:.2f} | {r['nf_max_db']:.2f} | "
+                  f"{r['s11_max_db']:.2f} | {r['s22_max_db']:.2f} | {r['s21_10g_db']:.1f} |")
+        return 0
     c = build()
     gds, cdl_path = c.write(cells.LAYOUT_DIR)
     bb = c.bbox()
@@ -1272,6 +1392,35 @@ def main(argv=None) -> int:
     if a.png:
         print(render_png(gds, Path(a.png)))
     return 0
+
+
+def ext_corners() -> list:
+    """tt and the LNA's recorded worst corners (spec.yaml extremes)."""
+    from ... import spec as spec_mod
+    sp = spec_mod.load(Path(lna_netlist.__file__).parent / "spec.yaml")
+    return pdk.corner_set("tt,extremes", sp.extremes())
+
+
+def ext_rows(netlist, corners, out: Path, iip3: bool = False) -> dict:
+    """{corner name: rows} of the LNA benches (rfbench.measure, quick grids; the two-tone
+    bench only with iip3) on `netlist` behind the bias cell, two corners at a time."""
+    from ... import rfbench
+    from . import measure as M
+
+    def one(c):
+        r = rfbench.measure(M.biased_text(netlist.text), netlist.subckt, c, Path(out) / c.name,
+                            M.IREF_BENCH, quick=True, iip3=iip3)
+        import numpy as np
+        f, S = r["arrays"]["f"], r["arrays"]["S"]
+        r["s21_10g_db"] = float(np.interp(10e9, f, 20 * np.log10(np.abs(S[:, 1, 0]))))
+        return c.name, {k: v for k, v in r.items() if k != "arrays"}
+    return dict(one(c) for c in corners)       # sp and noise run in parallel: 2 processes
+
+
+def cell_for(netlist) -> Cell:
+    """The layout of `netlist` (the one under check, e.g. with a netlist fault planted):
+    verify/flow.py draws it instead of the default netlist's."""
+    return build(netlist=netlist)
 
 
 def _family(fault: str | None = None):
