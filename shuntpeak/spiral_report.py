@@ -146,6 +146,9 @@ def resistance_rows():
         v1 = np.maximum(st["t_tm2"] / (delta * (1 - np.exp(-st["t_tm2"] / delta))), 1.0)
         out[(n, w, s, d)] = {"f": fs, "solve": r_tm2 / r_tm2[0], "perimeter": ski,
                              "kuhn": ski * (1 + 0.1 * (fs / fc) ** 2), "v1": v1, "fcrit": fc,
+                             # the paper's crowding applied to the innermost turn only
+                             "kuhn_inner": ski * (1 + 8 * S.TAN * (d + w) / sp.length
+                                                  * 0.1 * (fs / fc) ** 2),
                              "Z": Z}
     return out
 
@@ -463,19 +466,22 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
     add("The closed forms the issue asked for are implemented (`skin_factor_perimeter`, "
         "`f_crit_kuhn`, `Spiral.R_closed`) and compared with the solve (TopMetal2 part of the "
         "winding, R/R_dc):\n")
-    add("| spiral | f (GHz) | solve | effective perimeter | perimeter × Kuhn–Ibrahim | v1 one face |\n"
-        "|---|---|---|---|---|---|")
+    add("| spiral | f (GHz) | solve | effective perimeter | perimeter × Kuhn–Ibrahim (every turn) | "
+        "perimeter × Kuhn–Ibrahim (innermost turn only) | v1 one face |\n"
+        "|---|---|---|---|---|---|---|")
     for g, r in rr.items():
         for k, f in enumerate(r["f"]):
             if f in (1e9, 5e9, 10.6e9, 20e9):
                 add(f"| n={g[0]} w={g[1]:g} s={g[2]:g} d={g[3]:g} (f_crit {r['fcrit']/1e9:.2f} GHz) | "
-                    f"{f/1e9:g} | {r['solve'][k]:.2f} | {r['perimeter'][k]:.2f} | {r['kuhn'][k]:.2f} | {r['v1'][k]:.2f} |")
+                    f"{f/1e9:g} | {r['solve'][k]:.2f} | {r['perimeter'][k]:.2f} | {r['kuhn'][k]:.2f} | "
+                    f"{r['kuhn_inner'][k]:.2f} | {r['v1'][k]:.2f} |")
     add("\nEffective conducting perimeter: A_eff = 2δₑ(w+t) − 4δₑ², δₑ = δ(1 − e^(−t/2δ)) "
         "(Yue–Wong's depth per face, both faces and edges). Kuhn & Ibrahim (IEEE T-MTT 49(1), "
         "2001): R/R₀ = 1 + (1/10)(f/f_crit)², f_crit = 3.1/(2πμ0)·(W+S)/W²·R_sheet — derived "
         "for thin traces and the innermost turn. For TopMetal2 (3 µm, 11 mΩ/□) f_crit is "
         "0.4–1.6 GHz, so at 5–10 GHz the quadratic form is far outside the range it was "
-        "derived for and predicts R several times what the filament solve gives; the perimeter "
+        "derived for and predicts R several times what the filament solve gives, applied to "
+        "every turn or, as the paper derives it, to the innermost turn only; the perimeter "
         "form over-estimates the onset (its δₑ falls as √f where the true rise is ∝ f²). Using "
         "them in the model would have put a Q error far beyond the ±30 % the model is judged "
         "on; they remain as cross-checks, and the solve is the model (a deviation from the "
@@ -483,7 +489,7 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
     add("![R(f)](img/spiral_R_f.png)\n")
     add("The TopVia2 arrays matter: at the generator's tight crossovers a w = 4 µm crossing "
         "has 2 × 2 vias per side (0.55 Ω per crossing), w = 2 µm one via per side "
-        "(2.2 Ω per crossing) — for the six LNA spirals 0.55–4.4 Ω of R_dc (table below). "
+        "(2.2 Ω per crossing); v2's R_dc of the LNA spirals includes them (section 7). "
         "More vias per crossing (a longer pad along the ring) would raise Q directly.\n")
 
     add("## 4. Capacitance\n")
@@ -678,8 +684,12 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
         f"left out); the lowest is {worst[0]} at {worst[3].srf()/1e9:.1f} GHz. On the same "
         f"drawing, v2's Q(7 GHz) is {min(q7):.2f}–{max(q7):.2f}× v1's (current on both faces "
         f"and the edges instead of one face), while its R_dc is {min(rdc):.1f}–{max(rdc):.1f}× "
-        "v1's (TopVia2 arrays and TopMetal1 underpasses, which v1 left out): at 3.1 GHz, where "
-        "R_dc dominates, and close to the self-resonance, v2's Q is the lower one.\n")
+        "v1's (TopVia2 arrays and TopMetal1 underpasses, which v1 left out). v2's Q is below "
+        "v1's (same drawing) at 3.1 GHz for "
+        + (", ".join(r[0] for r in lna if r[3].Q(3.1e9) < r[4].Q(3.1e9)) or "none")
+        + " and at 10.6 GHz for "
+        + (", ".join(r[0] for r in lna if r[3].Q(10.6e9) < r[4].Q(10.6e9)) or "none")
+        + " (R_dc at the low end, the self-resonance at the high end).\n")
 
     add("### The LNA on v1 and on v2\n")
     if chk is None:
