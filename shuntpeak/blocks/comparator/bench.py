@@ -21,12 +21,7 @@ FCLK = 1.0e9        # clock rate: 1 ns period, 0.5 ns evaluation
 TCLK = 1.0 / FCLK
 TR = 20e-12         # clock edge 10-90 %
 CLOAD = 5e-15       # load on q and qb (next digital stage)
-# Integrator output model (until the gm-C integrator exists): each output node is the
-# integration capacitor to ground driven through the OTA's output resistance.
-# The kickback on the transistor-level integrator is measured by the integrator's benches
-# (shuntpeak/blocks/integrator, rows kick_diff_mv / kick_cm_mv: netlist.build(), clocked vs held in reset).
-C_INT = 300e-15
-R_OUT = 20e3
+# Kickback: measured on the gm-C integrator's transistor-level output (kickback_decks).
 LATCH_NFET = "M3"   # the device the planted fault enlarges
 
 
@@ -131,49 +126,57 @@ let {result} = (lo + hi) / 2
 
 
 def offset_deck(corner: pdk.Corner, seed: int | None, dut_text=None,
-                span: float = 0.04, steps: int = 14) -> str:
+                span: float = 0.04, steps: int = 14, q0: int = 0) -> str:
     """One clock cycle per trial, bisection on the DC differential input: after `steps`
     trials the decision threshold is bracketed to 2*span/2**steps. The mismatch draws are
-    made once when the deck is read (seeded), so every trial sees the same devices."""
+    made once when the deck is read (seeded), so every trial sees the same devices. q0: the
+    held decision every trial starts from (.ic q = q0·VDD): the decision memory of the held
+    output moves the threshold by ±h with it, so the systematic offset is the mean of the
+    thresholds from both histories (measure.py)."""
+    qi, qbi = (corner.vdd, 0) if q0 else (0, corner.vdd)
     return (header(corner, dut_text, seed=seed, title="offset")
-            + clock(vdd=corner.vdd) + ideal_inputs("Vd vd 0 dc 0") + dut() + f".ic v(q)=0 v(qb)={corner.vdd:g}\n"
+            + clock(vdd=corner.vdd) + ideal_inputs("Vd vd 0 dc 0") + dut() + f".ic v(q)={qi:g} v(qb)={qbi:g}\n"
             + bisect_control("vd", "0.98n", "0.97n", span, steps, "vos", "print vos lo hi", corner.vdd))
 
 
 # ---------------------------------------------------------------- kickback
-def kickback_deck(corner: pdk.Corner, vd: float, wave: Path | None = None, dut_text=None) -> str:
-    """Each input is the integrator's output node: C_INT to ground, driven through R_OUT from
-    an ideal source at VCM ± vd/2. The disturbance of v(inp,inn) and of the common mode
-    ((inp+inn)/2) is taken from the last instant before the clock edge over one full period."""
-    wr = f"wrdata {wave} v(inp) v(inn) v(clk) v(q) v(qb)\n" if wave else ""
-    return (header(corner, dut_text, title="kickback") + clock(vdd=corner.vdd)
-            + f"Vsp srcp 0 dc {spice.fmt(VCM + vd / 2)}\nVsn srcn 0 dc {spice.fmt(VCM - vd / 2)}\n"
-            + f"Rop srcp inp {spice.fmt(R_OUT)}\nRon srcn inn {spice.fmt(R_OUT)}\n"
-            + f"Cip inp 0 {spice.fmt(C_INT)}\nCin inn 0 {spice.fmt(C_INT)}\n"
-            + dut() + f""".ic v(q)=0 v(qb)={corner.vdd:g}
-.control
-set num_threads=1
-tran 1p 1.5n
-let vdi = v(inp) - v(inn)
-let vcm = (v(inp) + v(inn)) / 2
-meas tran d0 find vdi at=0.48n
-meas tran c0 find vcm at=0.48n
-let ed = abs(vdi - d0)
-let ec = abs(vcm - c0)
-meas tran kdiff max ed from=0.48n to=1.48n
-meas tran kcm max ec from=0.48n to=1.48n
-meas tran dend find vdi at=1.48n
-let kleft = abs(dend - d0)
-print kdiff kcm kleft
-{wr}.endc
-.end
-""")
+def kickback_decks(corner: pdk.Corner, vd: float, dut_text=None, wave_dir: Path | None = None):
+    """Kickback on the integrator's transistor-level output (shuntpeak/blocks/integrator: its
+    netlist.build(), biased by the bias cell, integrating a centred pulse sized for vd at the
+    window end), this comparator's netlist (schematic or extracted) on its outputs, clocked at
+    the window end. Two decks: the clock rising (evaluation) and the clock held low (reset), so
+    both load the integrator with the comparator's input capacitance and their difference is
+    the kickback of the decision alone (integrator.bench.kick_deck). Returns
+    [(deck, run_dir name, wave file)] for 'clk' and 'reset'."""
+    from .. import integrator as _i   # noqa: F401  (package import for the submodules below)
+    from ... import system
+    from ..integrator import bench as ib
+    from ..integrator import netlist as inl
+    g_plan = system.spec()["integrator_plan"]["window_gain"] / ib.T
+    nl = inl.build()
+    out = []
+    for w in (True, False):
+        tag = f"kick_{vd * 1e3:g}mV_{'clk' if w else 'reset'}"
+        wave = (wave_dir / tag / "w.txt") if wave_dir else Path(tag) / "w.txt"
+        out.append((ib.kick_deck(nl, dut_text or core(), corner, ib.BIAS_CELL, vd, g_plan, w, wave),
+                    tag, wave))
+    return out
+
+
+def kick_window():
+    """(t from, t to) of the kickback measure: the comparator's evaluation (the integrator's hold)."""
+    from ..integrator import bench as ib
+    return ib.T_END, ib.T_HOLD
 
 
 # ---------------------------------------------------------------- energy per decision
 def energy_deck(corner: pdk.Corner, vod: float = 10e-3, ncyc: int = 8, dut_text=None) -> str:
     """The input alternates ±vod every cycle (q toggles each decision: the costliest case).
-    Energy per decision = VDD × supply charge over ncyc periods / ncyc."""
+    Energy per decision = VDD × (supply charge + the charge the clock pin draws) over ncyc
+    periods / ncyc: the clock's load is charged from VDD by the clock buffer on chip, so the
+    charge the ideal clock source delivers into the clk pin (its positive part; what flows
+    back at the falling edge is returned to ground by the buffer, not to VDD) is counted.
+    ecore and eclk are the two parts."""
     t0 = 1.05e-9
     return (header(corner, dut_text, title="energy") + clock(vdd=corner.vdd)
             + ideal_inputs(f"Vd vd 0 pulse({spice.fmt(-vod)} {spice.fmt(vod)} {spice.fmt(t0)} 20p 20p "
@@ -183,8 +186,13 @@ def energy_deck(corner: pdk.Corner, vod: float = 10e-3, ncyc: int = 8, dut_text=
 set num_threads=1
 tran 2p {spice.fmt(1e-9 + (ncyc + 1) * TCLK)}
 meas tran qdd integ i(vdd) from=1n to={spice.fmt(1e-9 + ncyc * TCLK)}
-let edec = -qdd * {corner.vdd:g} / {ncyc}
-print edec
+let iclk = -i(vclk)
+let iclkp = (iclk + abs(iclk)) / 2
+meas tran qclk integ iclkp from=1n to={spice.fmt(1e-9 + ncyc * TCLK)}
+let ecore = -qdd * {corner.vdd:g} / {ncyc}
+let eclk = qclk * {corner.vdd:g} / {ncyc}
+let edec = ecore + eclk
+print edec ecore eclk
 .endc
 .end
 """)

@@ -25,8 +25,12 @@ X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type
 * reset devices
 {{ dev('M7', 'outn', 'clk', 'vdd', 'vdd', 'rstout') }}
 {{ dev('M8', 'outp', 'clk', 'vdd', 'vdd', 'rstout') }}
+{% if 'rstint' in sz.devices %}
 {{ dev('M9', 'dip', 'clk', 'vdd', 'vdd', 'rstint') }}
 {{ dev('M10', 'din', 'clk', 'vdd', 'vdd', 'rstint') }}
+{% else %}
+* (no reset on dip/din: they precharge through M3/M4 to VDD - VTN while outp/outn are reset)
+{% endif %}
 * identical inverter buffers: each StrongARM output sees the same load whatever the latch state
 {{ dev('M11', 'sn', 'outn', 'vss', 'vss', 'bufn') }}
 {{ dev('M12', 'sn', 'outn', 'vdd', 'vdd', 'bufp') }}

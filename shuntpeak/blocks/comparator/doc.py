@@ -169,8 +169,12 @@ def write(data: dict, run, fault: dict | None = None, ext: dict | None = None, e
                       f"S-curve σ {ex[c].get('sc_sigma_mV', float('nan')):.3f} ± "
                       f"{ex[c].get('sc_sigma_err_mV', float('nan')):.3f} mV, ∫w = {ex[c]['win_integral']:.3f}"
                       for c in corners)
-    kick100 = ", ".join(f"`{c}` {ex[c]['kick_by_vd']['0.1'][0]:.1f} mV" for c in corners)
-    left = max(max(ex[c]["kick_by_vd"][k][2] for k in ("0.001", "0.01")) for c in corners)
+    kick_vd = "; ".join(f"`{c}` " + ", ".join(f"{float(k) * 1e3:g} mV: {v[0]:.2f} / {v[1]:.1f}"
+                                             for k, v in ex[c]["kick_by_vd"].items()) for c in corners)
+    energy_split = "; ".join(f"`{c}` {ex[c]['energy_core_fJ']:.0f} + {ex[c]['energy_clk_fJ']:.0f}"
+                             for c in corners if "energy_clk_fJ" in ex[c])
+    mem_sys = "; ".join(f"`{c}` {ex[c]['offset_sys_q0_q1_mV'][0]:+.3f} / {ex[c]['offset_sys_q0_q1_mV'][1]:+.3f}"
+                        for c in corners if "offset_sys_q0_q1_mV" in ex[c])
     pvt = data.get("pvt_tdec_ps") or {}
     pvt_md = ""
     if pvt:
@@ -235,8 +239,9 @@ python -m shuntpeak report comparator                      # this note, from the
   integrates over one period and dumps; the comparator decides once per period and q/qb hold
   the decision for the whole period.
 * Input from the gm-C integrate-and-dump: common mode {b.VCM:g} V.
-* Integrator output model (until the integrator exists): each output node is
-  C_INT = {b.C_INT * 1e15:g} fF to ground, driven through R_OUT = {b.R_OUT / 1e3:g} kΩ.
+* Kickback is measured on the gm-C integrator's transistor-level outputs
+  (`shuntpeak/blocks/integrator`); every other bench drives the inputs from ideal sources.
+* Energy per decision counts the charge the clock pin draws (its driver charges it from VDD).
 * q and qb each loaded with {b.CLOAD * 1e15:g} fF (next digital stage).
 
 ## Schematic
@@ -279,6 +284,16 @@ section; the mismatch parameters are drawn once when the deck is read, then a 14
 bisection of the DC differential input finds the threshold. The same seed gives the same
 number on every run (tested).
 
+The systematic offset (nominal devices) is bisected twice, every trial starting from the held
+decision q = 0 and from q = 1; the row is the mean of the two thresholds, so the decision
+memory of the held output (half their difference; the memory row measures it after a real
+previous decision) does not enter it. Thresholds from q = 0 / q = 1 (mV): {mem_sys}.
+
+### Energy per decision
+
+VDD × (supply charge + the charge the clock pin draws from its driver) per decision; core +
+clock (fJ): {energy_split}.
+
 ### Decision time vs overdrive
 
 ![t_dec vs overdrive](img/comparator_tdec_vs_vod.png)
@@ -288,12 +303,14 @@ systematic offset. Regeneration τ from the three smallest overdrives: {tau}.
 
 ## Kickback
 
-Each comparator input is the integrator's output node (the model above). The reference is the
-node voltage just before the clock edge; over the following full period the bench records the
-peak of |Δv(inp,inn)| (the row) and of the common-mode glitch. The row takes the worst of
-vd = 1 and 10 mV (where the decision is in doubt); at vd = 100 mV the differential peak is
-{kick100}: it happens after the decision and cannot change it. The differential error left at
-the end of the period is at most {left:.3f} mV.
+The comparator's inputs are the gm-C integrator's outputs at transistor level (its
+`netlist.build()`, biased by the bias cell), integrating a centred pulse sized for a
+differential output vd at the window end, where the comparator's clock rises. A second run
+holds the clock low (reset) with the same comparator on the outputs, so the difference of
+the two is the kickback of the decision alone, not the static load of its input
+capacitance. The row is the peak |Δv(inp,inn)| over the evaluation, worst of vd = 1 and
+10 mV (where the decision is in doubt); beside it the common-mode peak. Differential / common
+mode (mV) per vd: {kick_vd}.
 
 ![kickback](img/comparator_kickback.png)
 
@@ -339,9 +356,7 @@ attaching the fingers at one node of each resistive net moved the systematic off
 
 ## Open
 
-{open_ext}* The kickback bench uses the integrator model; re-run on the real integrator.
-* The .noise is of the input stage alone; the S-curve checks the comparator's filtering of it.
-* Energy: the clock pin's charge is not counted (an ideal clock source drives it).
+{open_ext}* The .noise is of the input stage alone; the S-curve checks the comparator's filtering of it.
 """
     DOC.write_text(text)
     return DOC

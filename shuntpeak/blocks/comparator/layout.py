@@ -85,6 +85,14 @@ RING_W, RING_GAP = 0.4, 0.4
 FLIP = {"logicp"}          # rows drawn upside down (gate lanes below the Activ)
 
 
+def trunks_for(devs: dict) -> list:
+    """TRUNKS for this netlist: without the dip/din reset (M9/M10) the dip/din trunks end at
+    the latch NMOS row."""
+    if "M9" in devs:
+        return TRUNKS
+    return [(n, s, [r for r in rows if not (n == "dip" and r == "rst")], e) for n, s, rows, e in TRUNKS]
+
+
 def reference():
     """The simulated netlist (shuntpeak.block.Netlist) the layout is drawn from."""
     return nlmod.build()
@@ -145,14 +153,17 @@ def row_specs(devs: dict) -> dict:
         "latp": ("B", "p", [D] + ["M5"] * devs["M5"].ng,
                  [["outn", "outp"], ["vdd"]], [["outp", "outn"]]),
         "rst": ("B", "p", [D] + ["M9"] * devs["M9"].ng + ["M7"] * devs["M7"].ng,
-                [["dip", "din"], ["outn", "outp"], ["vdd"]], [["clk"]]),
+                [["dip", "din"], ["outn", "outp"], ["vdd"]], [["clk"]]) if "M9" in devs else
+               ("B", "p", [D] + ["M7"] * devs["M7"].ng, [["outn", "outp"], ["vdd"]], [["clk"]]),
         # output stage: pairs of islands, the left half given outside-in, mirrored
-        # (keepers next to the axis: the q/qb cross-connections stay short and local)
+        # (keepers next to the axis: the q/qb cross-connections stay short and local); the
+        # keepers' q and qb gate lanes are one empty lane apart: q and qb switch in opposite
+        # directions at the end of every decision, so their coupling counts twice (Miller)
         "logicp": ("L", "p", [["M12"] * devs["M12"].ng, ["M20"] * devs["M20"].ng],
-                   [["qb", "q"], ["sn", "sp"], ["vdd"]], [["outn", "outp"], ["q"], ["qb"]]),
+                   [["qb", "q"], ["sn", "sp"], ["vdd"]], [["outn", "outp"], ["q"], [], ["qb"]]),
         "logicn": ("L", "n", _logicn_islands(devs),
                    [["sn", "sp"], ["qb", "q"], ["vss"]],
-                   [["outn", "outp"], ["sn", "sp"], ["qb"], ["q"]]),
+                   [["outn", "outp"], ["sn", "sp"], ["qb"], [], ["q"]]),
     }
 
 
@@ -187,7 +198,8 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
 
     # which rows each net's track must stretch to reach (trunk x positions)
     ext = {r: {} for r in specs}
-    for net, slot, rows, _ in TRUNKS:
+    trunk_list = trunks_for(devs)
+    for net, slot, rows, _ in trunk_list:
         for r in rows:
             for n, x in ((net, -xs(slot)), (SWAP.get(net, net), xs(slot))):
                 ext[r].setdefault(n, []).append(x)
@@ -320,7 +332,7 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
         bridges += [(net, -xs(sa), xs(sb), y1), (mir, -xs(sb), xs(sa), y2)]
 
     trunks = {}
-    for net, slot, rows, edge in TRUNKS:
+    for net, slot, rows, edge in trunk_list:
         sides = [(net, -xs(slot))] if slot == 0 else \
             [(net, -xs(slot)), (SWAP.get(net, net), xs(slot))]
         # both trunks of a pair span the union of their tracks (and bridges): equal lengths

@@ -16,7 +16,7 @@ from ... import pdk, spice
 from . import bench as b
 
 OVERDRIVES = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3]
-KICK_VD = [1e-3, 10e-3, 100e-3]
+KICK_VD = [1e-3, 10e-3]      # integrator outputs at the window end (where the decision is in doubt)
 
 
 @dataclass
@@ -135,6 +135,29 @@ def probit_hyst_fit(x, prev, cur):
     return mu, h, sig, sig / math.sqrt(d2) if d2 > 0 else float("nan")
 
 
+def kick_reduce(d: Path, vds=KICK_VD):
+    """Kickback rows from the clocked and reset runs of bench.kickback_decks under d: peak
+    |Δ| of the differential and common-mode integrator output over the evaluation, per vd;
+    and the 10 mV difference waveform (for the report)."""
+    kd, kc, wave = [], [], None
+    t_a, t_b = b.kick_window()
+    for vd in vds:
+        try:
+            w1 = np.loadtxt(d / f"kick_{vd * 1e3:g}mV_clk" / "w.txt", ndmin=2)
+            w0 = np.loadtxt(d / f"kick_{vd * 1e3:g}mV_reset" / "w.txt", ndmin=2)
+            tt = np.arange(t_a, t_b, 1e-12)
+            d_vd = np.interp(tt, w1[:, 0], w1[:, 1]) - np.interp(tt, w0[:, 0], w0[:, 1])
+            d_vc = np.interp(tt, w1[:, 0], w1[:, 3]) - np.interp(tt, w0[:, 0], w0[:, 3])
+            kd.append(float(np.max(np.abs(d_vd))) * 1e3)
+            kc.append(float(np.max(np.abs(d_vc))) * 1e3)
+            if abs(vd - 10e-3) < 1e-9:
+                wave = {"t_ps": ((tt[::4] - t_a) * 1e12).tolist(), "dvd_mV": (d_vd[::4] * 1e3).tolist(),
+                        "dvc_mV": (d_vc[::4] * 1e3).tolist()}
+        except (OSError, ValueError):
+            kd.append(float("nan")); kc.append(float("nan"))
+    return kd, kc, wave
+
+
 def measure(netlist, corners, opts) -> dict:
     """The block interface: every bench on `netlist` at `corners`; {corner: {row: value}}.
     The full record (per-seed offsets, S-curve, t_dec over MOS × T) is in opts.out/measured.json."""
@@ -157,14 +180,17 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     jobs, post = [], []
     for c in plan.corners:
         d = root / c.name
-        jobs.append((b.offset_deck(c, None, fs), d / "vos_sys", "vos"))   # every bench centres on it
+        # systematic offset from both held decisions (q = 0 and q = 1): their mean is free of
+        # the decision memory; every bench centres on it
+        for q0 in (0, 1):
+            jobs.append((b.offset_deck(c, None, fs, q0=q0), d / f"vos_sys_q{q0}", "vos"))
         if plan.need(c, "offset_sigma", "offset_mean"):
             for s in plan.seeds:
                 jobs.append((b.offset_deck(c.with_mismatch(), s, fs), d / "mc" / f"seed{s}", "vos"))
         if plan.need(c, "kick_diff", "kick_cm"):
             for vd in KICK_VD:
-                jobs.append((b.kickback_deck(c, vd, d / f"kick_{vd:g}" / "wave.txt" if vd == 10e-3 else None, fs),
-                             d / f"kick_{vd:g}", "kick"))
+                for deck, tag, _ in b.kickback_decks(c, vd, fs, d):
+                    jobs.append((deck, d / tag, "kick"))
         if plan.need(c, "energy"):
             jobs.append((b.energy_deck(c, dut_text=fs), d / "energy", "energy"))
         if plan.need(c, "hysteresis"):
@@ -183,23 +209,21 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     for c in plan.corners:
         d = root / c.name
         r, x = res[c.name], extra[c.name]
-        r["offset_sys"] = _meas(d / "vos_sys" / "vos.log", "vos") * 1e3
+        v0, v1 = (_meas(d / f"vos_sys_q{q0}" / "vos.log", "vos") * 1e3 for q0 in (0, 1))
+        r["offset_sys"] = (v0 + v1) / 2
+        x["offset_sys_q0_q1_mV"] = [v0, v1]
         vos = [_meas(d / "mc" / f"seed{s}" / "vos.log", "vos") * 1e3 for s in plan.seeds]
         x["mc_seeds"], x["mc_vos_mV"] = plan.seeds, vos
         r["offset_sigma"] = float(np.std(vos, ddof=1))
         r["offset_mean"] = float(np.mean(vos))
-        kd, kc, kl = [], [], []
-        for vd in KICK_VD:
-            lg = d / f"kick_{vd:g}" / "kick.log"
-            kd.append(_meas(lg, "kdiff") * 1e3)
-            kc.append(_meas(lg, "kcm") * 1e3)
-            kl.append(_meas(lg, "kleft") * 1e3)
-        # the differential error matters where the decision is in doubt: |vd| <= 10 mV;
-        # at 100 mV it is recorded (kick_by_vd) but cannot change the decision
-        r["kick_diff"], r["kick_cm"] = max(kd[:2]), max(kc)
-        x["kick_left_mV"] = max(kl)
-        x["kick_by_vd"] = {f"{vd:g}": [a, bb, cc] for vd, a, bb, cc in zip(KICK_VD, kd, kc, kl)}
+        kd, kc, wave = kick_reduce(d, KICK_VD)
+        if wave:
+            x["kick_wave"] = wave
+        r["kick_diff"], r["kick_cm"] = max(kd), max(kc)
+        x["kick_by_vd"] = {f"{vd:g}": [a, bb] for vd, a, bb in zip(KICK_VD, kd, kc)}
         r["energy"] = _meas(d / "energy" / "energy.log", "edec") * 1e15
+        x["energy_core_fJ"] = _meas(d / "energy" / "energy.log", "ecore") * 1e15
+        x["energy_clk_fJ"] = _meas(d / "energy" / "energy.log", "eclk") * 1e15
         vm, vp = (_meas(d / f"mem_{pv:+g}" / "mem.log", "vth") * 1e3 for pv in (-50e-3, 50e-3))
         x["mem_vth_after_minus_plus_mV"] = [vm, vp]
         r["hysteresis"] = abs(vm - vp) / 2

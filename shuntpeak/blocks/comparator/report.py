@@ -22,13 +22,26 @@ from . import doc  # noqa: E402
 IMG = spice.REPO / "docs" / "img"
 
 
+def _last(block, source, prefs):
+    """The newest nominal run holding the first corner list of prefs that has one (the
+    full matrix before tt alone; tt and the extremes before tt alone)."""
+    for i, cs in enumerate(prefs):
+        try:
+            return block.last_check("comparator", source=source, corners=cs)
+        except block.UsageError:
+            if i == len(prefs) - 1:
+                raise
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak report comparator",
                                  description=__doc__)
     ap.add_argument("--run", default=None, help="a check run folder (default: the last nominal "
                                                   "schematic run that includes tt)")
     a = ap.parse_args(argv)
-    run = Path(a.run) if a.run else block.last_check("comparator", corners=[pdk.TT])
+    sp = specmod.load(block.spec_path("comparator"))
+    mt = [pdk.Corner(m, "typ", "typ", t) for m in pdk.MOS_CORNERS for t in pdk.TEMPS]
+    run = Path(a.run) if a.run else _last(block, "schematic", [mt, [pdk.TT]])
     data = json.loads((run / "measured.json").read_text())
     IMG.mkdir(parents=True, exist_ok=True)
     ex, rows = data["extra"], data["rows"]
@@ -72,25 +85,20 @@ def main(argv=None) -> int:
     fig.tight_layout(); fig.savefig(IMG / "comparator_scurve.png", dpi=90); plt.close(fig)
 
     c0 = corners[0]
-    wave = run / c0 / "kick_0.01" / "wave.txt"
-    if wave.is_file():
-        w = np.loadtxt(wave)
-        t = w[:, 0] * 1e9
-        vp, vn = w[:, 1], w[:, 3]
-        i0 = np.searchsorted(t, 0.48)
+    kw = ex[c0].get("kick_wave")
+    if kw:
         fig, ax = plt.subplots(figsize=(6, 3.2))
-        ax.plot(t, ((vp - vn) - (vp[i0] - vn[i0])) * 1e3, label="Δ differential (mV)")
-        ax.plot(t, ((vp + vn) / 2 - (vp[i0] + vn[i0]) / 2) * 1e3, label="Δ common mode (mV)")
-        ax.plot(t, w[:, 5] * 20, "k:", lw=0.7, label="clk (scaled)")
-        ax.set_xlabel("time (ns)"); ax.legend(fontsize=7); ax.grid(lw=0.3)
-        ax.set_title(f"Kickback at the integrator nodes, {c0}, vd = 10 mV", fontsize=9)
+        ax.plot(kw["t_ps"], kw["dvd_mV"], label="Δ differential (mV)")
+        ax.plot(kw["t_ps"], kw["dvc_mV"], label="Δ common mode (mV)")
+        ax.set_xlabel("time after the clock edge (ps)"); ax.legend(fontsize=7); ax.grid(lw=0.3)
+        ax.set_title(f"Kickback at the integrator's outputs (clocked − reset), {c0}, vd = 10 mV", fontsize=9)
         fig.tight_layout(); fig.savefig(IMG / "comparator_kickback.png", dpi=90); plt.close(fig)
     fault_runs = sorted((spice.BUILD / "comparator" / "schematic").glob("latch_*/measured.json"),
                         key=lambda q: q.stat().st_mtime)
     fault = json.loads(fault_runs[-1].read_text()) if fault_runs else None
     ext, ext_run = None, None
     try:
-        ext_run = block.last_check("comparator", source="extracted", corners=[pdk.TT])
+        ext_run = _last(block, "extracted", [[pdk.TT] + sp.extremes(), [pdk.TT]])
         ext = json.loads((ext_run / "measured.json").read_text())
     except block.UsageError:
         pass

@@ -25,6 +25,7 @@ import numpy as np
 
 from ... import pdk, spice
 from . import bench as b
+from . import measure as meas
 from . import netlist as nl
 
 OUT = b.BUILD / "study"
@@ -64,7 +65,8 @@ def fingers(seeds: int, workers: int) -> dict:
         jobs += [(b.offset_deck(cm, s, txt), d / f"seed{s}", "vos") for s in range(1, seeds + 1)]
         jobs += [(b.decision_deck(c, 10e-3, txt), d / "tdec", "tdec"),
                  (b.energy_deck(c, dut_text=txt), d / "energy", "energy")]
-        jobs += [(b.kickback_deck(c, vd, None, txt), d / f"kick_{vd:g}", "kick") for vd in (1e-3, 10e-3)]
+        jobs += [(deck, d / tag, "kick") for vd in (1e-3, 10e-3)
+                 for deck, tag, _ in b.kickback_decks(c, vd, txt, d)]
     _run(jobs, workers)
     out = {}
     for f in forms:
@@ -77,7 +79,7 @@ def fingers(seeds: int, workers: int) -> dict:
                   "sigma_se_mV": sig / np.sqrt(2 * (n - 1)),
                   "t_dec_ps": _m(d / "tdec" / "tdec.log", "tdec") * 1e12,
                   "energy_fJ": _m(d / "energy" / "energy.log", "edec") * 1e15,
-                  "kick_diff_mV": max(_m(d / f"kick_{vd:g}" / "kick.log", "kdiff") for vd in (1e-3, 10e-3)) * 1e3,
+                  "kick_diff_mV": max(meas.kick_reduce(d, (1e-3, 10e-3))[0]),
                   "instances": sum(1 for ln in forms[f].splitlines() if ln.startswith("X"))}
     a, c2 = out["per_finger"], out["per_device"]
     out["sigma_diff_mV"] = a["sigma_mV"] - c2["sigma_mV"]
