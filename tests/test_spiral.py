@@ -67,11 +67,14 @@ def test_substrate_from_the_process_spec():
     txt = subprocess.run(["pdftotext", "-layout", str(pdf), "-"], capture_output=True,
                          text=True, check=True).stdout
     lines = txt.split("\n")          # as `grep -n` counts (splitlines also splits at form feeds)
-    m = re.search(r"Substrate Resistivity\s+RSBLK\s+\S*cm\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)", lines[647])
-    assert m, lines[647]
+    # the cited lines (648; 176-183 for poppler 25.03) are found by content, not by number
+    k = next(i for i, l in enumerate(lines) if "Substrate Resistivity" in l)
+    m = re.search(r"Substrate Resistivity\s+RSBLK\s+\S*cm\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)", lines[k])
+    assert m, lines[k]
     lo, typ, hi = (float(x) for x in m.groups())
     assert typ / 100 == pytest.approx(S.RHO_SUB) and lo / 100 <= S.RHO_SUB <= hi / 100
-    fig = "\n".join(lines[175:183])
+    k = next(i for i, l in enumerate(lines) if "Epi layer" in l)
+    fig = "\n".join(lines[k:k + 8])
     assert re.search(r"Epi layer", fig) and re.search(r"=\s*11\.9,\s*\S\s*=\s*20\s*\S*cm", fig)
     assert re.search(r"%dnm" % round(S.T_EPI * 1e9), fig) and re.search(r"=\s*50\s*\S*cm", fig)
     assert S.EPS_SI == 11.9 and S.RHO_EPI == pytest.approx(0.20)
