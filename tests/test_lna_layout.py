@@ -152,6 +152,22 @@ def test_routes_meet_em_and_record_r_and_l(cell):
         assert routes[net]["length_um"] < L.RF_ROUTE_MAX, (net, routes[net]["length_um"])
 
 
+def test_em_currents_come_from_the_bias_fed_worst_corners(cell):
+    """The EM widths use each branch's largest DC current over the fast/bcs/1.26 V corners at
+    −40, 27 and 85 °C with iref drawn from the bias cell's netlist (as in every bench), not an
+    ideal 100 µA: the constant-gm reference sources ≈ 140 µA at ff/bcs/85 °C, so the iref net and
+    the first stage carry their largest currents hot, the Rb5-fed buffer its largest cold."""
+    op = cell.info["op"]
+    assert set(op["v"]) == {c.spec for c in L.EM_CORNERS}
+    assert 120e-6 < op["net"]["iref"] < 160e-6          # bias cell at ff/bcs, not 100 µA
+    assert op["corner"]["net:iref"].endswith("/85/1.26")
+    assert op["corner"]["dev:M1"].endswith("/85/1.26")
+    # the block's own supply current (the cell's core is not on the block's vdd pin): within the
+    # spec's 10 mA plus the EM margin's reason to exist, and above the tt figure
+    assert 7e-3 < op["net"]["vdd"] < 12e-3
+    assert op["net"]["gnd"] == pytest.approx(op["net"]["vdd"] + op["dev"]["Mb"], rel=1e-9)
+
+
 def test_placement_follows_the_sizing(cell):
     s = N.load_sizing()
     s["mos"]["M1"]["w"] *= 2
@@ -331,7 +347,9 @@ def extracted():
     nls = {"nominal": N.build(), "m1_half_width": N.build(fault="m1_half_width")}
     with ThreadPoolExecutor(2) as ex:
         futs = {k: ex.submit(flow.extracted, "lna", nl, OUT / f"flow_{k}", False) for k, nl in nls.items()}
-        return {k: f.result() for k, f in futs.items()}
+        out = {k: f.result() for k, f in futs.items()}
+    out["nominal_netlist"] = nls["nominal"]
+    return out
 
 
 @need_tools
@@ -348,7 +366,10 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted):
     """The benches on the extracted netlist at tt and every recorded worst corner agree with
     the record (and every row that the record says misses still misses: no silent pass)."""
     from shuntpeak import spec
+    import hashlib
     rec = json.loads(RECORD.read_text())
+    assert rec["netlist_sha1"] == hashlib.sha1(extracted["nominal_netlist"].text.encode()).hexdigest(), \
+        "the LNA netlist changed since the record: re-measure it (python -m shuntpeak.blocks.lna.layout --record)"
     sp = spec.load(Path(N.__file__).parent / "spec.yaml")
     corners = L.ext_corners()
     got = L.ext_rows(extracted["nominal"], corners, OUT / "ext_rows")
@@ -379,5 +400,12 @@ def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted):
     assert not v["s21_min_db"].passed and not v["s11_max_db"].passed
     c = pdk.TT.name
     assert f[c]["s21_min_db"] < n[c]["s21_min_db"] - 2.0, (f[c], n[c])
-    # the layout is the faulted one: M1's slot is half as wide
-    assert "m=27" in N.build(fault="m1_half_width").text.split("XM1 ")[1].split("\n")[0]
+    # the layout is the faulted one: M1's fingers (gate g1) extracted at half width
+    def m1_w(text):
+        ws = set()
+        for ln in text.splitlines():
+            tok = ln.split()
+            if len(tok) > 5 and tok[5] == "sg13_lv_nmos" and tok[2].split(".")[0].split("__r")[0] == "g1":
+                ws.add(float(next(x for x in tok if x.startswith("w="))[2:].rstrip("u")))
+        return ws
+    assert m1_w(extracted["m1_half_width"].text) == {m / 2 for m in m1_w(extracted["nominal"].text)}

@@ -1252,8 +1252,8 @@ def render_png(gds: Path, png: Path, width: int = 1400) -> Path:
 
 
 def compare_table(sch_run: Path, ext_run: Path, spec_path: Path | None = None) -> str:
-    """Markdown: every spec row at every corner, schematic / extracted value and the
-    difference, from two `check` results (lna_results.json of a schematic and an extracted
+    """Markdown: every spec row at every corner, schematic → extracted value (✗: the
+    extracted value misses the limit), from two `check` results (lna_results.json of a schematic and an extracted
     run at the same corners)."""
     from ... import spec as spec_mod
     sp = spec_mod.load(spec_path or Path(lna_netlist.__file__).parent / "spec.yaml")
@@ -1263,17 +1263,18 @@ def compare_table(sch_run: Path, ext_run: Path, spec_path: Path | None = None) -
     for (c, _) in e:
         if c not in corners and any(k[0] == c for k in s):
             corners.append(c)
-    out = ["| row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    for row in sp.rows:
+    rows = [r for r in sp.rows if any((c, r.id) in e for c in corners)]
+    out = ["| corner | " + " | ".join(f"{r.id} ({r.unit})" if r.unit else r.id for r in rows) + " |",
+           "|---|" + "---|" * len(rows)]
+    for c in corners:
         cells_ = []
-        for c in corners:
+        for row in rows:
             a, b = s.get((c, row.id)), e.get((c, row.id))
             if a is None or b is None:
                 cells_.append("–")
                 continue
-            mark = "" if b["pass"] else " **✗**"
-            cells_.append(f"{a['value']:.3g} / {b['value']:.3g}{mark} (Δ {b['value'] - a['value']:+.2g})")
-        out.append(f"| {row.id} ({row.unit}) | " + " | ".join(cells_) + " |")
+            cells_.append(f"{a['value']:.3g} → {b['value']:.3g}" + ("" if b["pass"] else " ✗"))
+        out.append(f"| {c} | " + " | ".join(cells_) + " |")
     return "\n".join(out) + "\n"
 
 
@@ -1320,7 +1321,30 @@ def study(ext, out: Path, corner=None) -> list:
     return res
 
 
-def record(path: Path | None = None) -> Path:
+def pad_cap(ext, corner, port: str = "out", row: str = "s22_max_db", limit: float = -10.0,
+            c_max: float = 500e-15, out: Path | None = None) -> float:
+    """The largest capacitance (F) a tile may add from `port` to ground with `row` still
+    within `limit` (a bench capacitor beside the block, bisection to 2 fF); 0 if the row
+    misses without any, c_max if it passes with c_max."""
+    out = Path(out or spice.BUILD / "lna_layout_padcap")
+
+    def row_with(c):
+        text = ext.text.replace("\n.ends", f"\nCpad_{port} {port} gnd {c:.4g}\n.ends", 1) if c else ext.text
+        r = ext_rows(ext.with_text(text, "extracted"), [corner], out / f"{port}_{c * 1e15:.0f}fF")
+        return r[corner.name][row]
+    ok = lambda v: v <= limit
+    if not ok(row_with(0.0)):
+        return 0.0
+    if ok(row_with(c_max)):
+        return c_max
+    lo, hi = 0.0, c_max
+    while hi - lo > 2e-15:
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if ok(row_with(mid)) else (lo, mid)
+    return lo
+
+
+def record(path: Path | None = None, sizing: dict | None = None) -> Path:
     """Measure the extracted LNA at tt and its worst corners with the CI benches and write the
     record tests/cases/lna_extracted.json that tests/test_lna_layout.py compares against."""
     import datetime
@@ -1328,7 +1352,8 @@ def record(path: Path | None = None) -> Path:
     from ...verify import flow
     path = Path(path or Path(__file__).resolve().parents[3] / "tests" / "cases" / "lna_extracted.json")
     t0 = time.time()
-    ext = flow.extracted("lna", lna_netlist.build(), spice.BUILD / "lna_layout_record" / "flow", False)
+    nl = lna_netlist.build(sizing=sizing)
+    ext = flow.extracted("lna", nl, spice.BUILD / "lna_layout_record" / "flow", False)
     t1 = time.time()
     rows = ext_rows(ext, ext_corners(), spice.BUILD / "lna_layout_record" / "rows")
     keep = ("s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db", "s12_max_db", "nf_max_db",
@@ -1340,6 +1365,7 @@ def record(path: Path | None = None) -> Path:
         "command": "python -m shuntpeak.blocks.lna.layout --record",
         "date": datetime.date.today().isoformat(),
         "seconds": {"flow": round(t1 - t0), "benches": round(time.time() - t1)},
+        "netlist_sha1": hashlib.sha1(nl.text.encode()).hexdigest(),
         "nominal": {c: {k: round(v, 4) for k, v in r.items() if k in keep} for c, r in rows.items()},
     }, indent=1) + "\n")
     return path
@@ -1354,19 +1380,25 @@ def main(argv=None) -> int:
     ap.add_argument("--png", help="also render the layout to this PNG")
     ap.add_argument("--record", action="store_true", help="re-measure tests/cases/lna_extracted.json")
     ap.add_argument("--study", action="store_true",
-                    help="extract the layout and print which parasitic costs what at tt")
+                    help="extract the layout and print which parasitic costs what at tt, and "
+                         "the pad capacitance a tile may add at out (S22)")
+    ap.add_argument("--sizing", help="a sizing.yaml to use instead of the block's")
     ap.add_argument("--compare", nargs=2, metavar=("SCH", "EXT"),
                     help="print the per-row per-corner table of two check results (lna_results.json)")
     a = ap.parse_args(argv)
+    sizing = None
+    if a.sizing:
+        import yaml
+        sizing = yaml.safe_load(Path(a.sizing).read_text())
     if a.compare:
         print(compare_table(Path(a.compare[0]), Path(a.compare[1])))
         return 0
     if a.record:
-        print(record())
+        print(record(sizing=sizing))
         return 0
     if a.study:
         from ...verify import flow
-        nl = lna_netlist.build()
+        nl = lna_netlist.build(sizing=sizing)
         sch = ext_rows(nl, [pdk.TT], spice.BUILD / "lna_layout_study" / "schematic")[pdk.TT.name]
         ext = flow.extracted("lna", nl, spice.BUILD / "lna_layout_study" / "flow", False)
         print("| netlist (tt) | S21 min | S21 max | NF max | S11 max | S22 max | S21 at 10 GHz |")
@@ -1374,6 +1406,9 @@ def main(argv=None) -> int:
         for name, r in [("schematic", sch)] + study(ext, spice.BUILD / "lna_layout_study"):
             print(f"| {name} | {r['s21_min_db']:.2f} | {r['s21_max_db']:.2f} | {r['nf_max_db']:.2f} | "
                   f"{r['s11_max_db']:.2f} | {r['s22_max_db']:.2f} | {r['s21_10g_db']:.1f} |")
+        for c in ext_corners():
+            print(f"pad capacitance at out with S22 <= -10 dB at {c.spec}: "
+                  f"{pad_cap(ext, c) * 1e15:.0f} fF")
         return 0
     c = build()
     gds, cdl_path = c.write(cells.LAYOUT_DIR)
