@@ -2,7 +2,8 @@
 the recorded worst corners (kickback of the real StrongARM included), planted faults, Monte Carlo
 reproducibility, hand vs simulation.
 
-CI form: measure() with opts.quick at tt + spec.yaml extremes (2 ngspice processes).
+CI form: measure() with opts.quick, every row at tt and the rows recorded at each spec.yaml
+extreme there (squarer.measure.ci_run; 2 ngspice processes).
 SHUNTPEAK_LONG=1: the full 135-corner matrix, and 60 seeds at tt and the extremes.
 """
 import math
@@ -15,6 +16,7 @@ import yaml
 from shuntpeak import pdk, spec as specmod, spice
 from shuntpeak.block import Options
 from shuntpeak.blocks.integrator import bench as b, hand, measure, netlist
+from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
@@ -53,19 +55,11 @@ def test_faults_change_only_device_sizes():
 
 @pytest.fixture(scope="module")
 def nominal():
-    corners = pdk.corner_set("tt,extremes", SPEC.extremes())
-    res = measure.measure(netlist.build(), corners, Options(quick=True, workers=WORKERS, out=OUT / "nominal"))
-    return corners, res
+    return ci_run(measure.measure, netlist.build(), SPEC, OUT / "nominal", WORKERS)
 
 
 def test_spec_passes_at_tt_and_worst_corners(nominal):
-    corners, res = nominal
-    verdicts = specmod.evaluate(SPEC, res)
-    print(specmod.table(verdicts))
-    assert {v.row.id for v in verdicts} == {r.id for r in SPEC.rows}
-    for v in verdicts:
-        assert math.isfinite(v.value), (v.corner, v.row.id)
-        assert v.passed, f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}"
+    assert not spec_misses(SPEC, nominal[1])
 
 
 def test_integration_is_an_integral(nominal):
@@ -82,10 +76,43 @@ def test_integration_is_an_integral(nominal):
     assert abs(x["vout_mv"][0]) < 1e-3                                           # no input: 0
 
 
+def test_reference_comes_from_the_bias_cell(nominal):
+    """Issue 8's rule: every signed-off deck takes iref from the bias cell's transistor-level
+    netlist (its iint output), none from an ideal source."""
+    nl = netlist.build()
+    for d in (b.op_deck(nl, pdk.TT, b.BIAS_CELL), b.integ_deck(nl, pdk.TT, b.BIAS_CELL, [0.0]),
+              b.cm_loop_deck(nl, pdk.TT, b.BIAS_CELL, "t.txt")):
+        assert ".subckt bias " in d and "XBIAS vdd 0 iref_b bias_iint" in d
+        assert not [ln for ln in d.splitlines() if ln.startswith("Iref")]
+    corners, res = nominal
+    assert 45 < res[pdk.TT.name]["iref_ua"] < 60
+    assert all(30 < r["iref_ua"] < 75 for r in res.values())
+
+
+def test_cm_loop_bench_opens_one_wire_and_reads_a_known_margin():
+    """The loop-gain bench's copy of the block differs from it only at the MPC gates (two
+    lines); loop_margin reads a synthetic loop of known phase margin: A0/((1+s/p1)(1+s/p2)) with
+    A0 = 100, p1 = 1 MHz, p2 = 100 MHz crosses |T| = 1 at 78.6 MHz with PM = 52.6°."""
+    nl = netlist.build()
+    cut = b.cm_loop_netlist(nl).splitlines()
+    body = nl.text.splitlines()
+    diff = [(a, c) for a, c in zip(body, cut) if a != c]
+    assert len(cut) == len(body) and len(diff) == 4      # .subckt line, two MPC lines, .ends
+    assert sum(a.startswith(("XMPC1", "XMPC2")) for a, _ in diff) == 2
+    f = np.logspace(4, 10, 2000)
+    t = 100 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 1e8))
+    pm, fu, t0 = measure.loop_margin(f, t)
+    p1, p2, a0 = 1e6, 1e8, 100
+    x = (-(p1 ** 2 + p2 ** 2) + np.sqrt((p1 ** 2 + p2 ** 2) ** 2 + 4 * (a0 ** 2 - 1) * (p1 * p2) ** 2)) / 2
+    w = np.sqrt(x)                                            # |T(w)| = 1
+    exact_pm = 180 - np.degrees(np.arctan(w / p1) + np.arctan(w / p2))
+    assert fu == pytest.approx(w, rel=0.01) and pm == pytest.approx(exact_pm, abs=0.3) and t0 == pytest.approx(100, rel=1e-3)
+
+
 def test_monte_carlo_is_reproducible(tmp_path):
     nl = netlist.build()
-    jobs = [(b.mc_deck(nl, pdk.TT, 5e-5, [3, 4]), tmp_path / "a", "mc"),
-            (b.mc_deck(nl, pdk.TT, 5e-5, [3]), tmp_path / "b", "mc")]
+    jobs = [(b.mc_deck(nl, pdk.TT, b.BIAS_CELL, [3, 4]), tmp_path / "a", "mc"),
+            (b.mc_deck(nl, pdk.TT, b.BIAS_CELL, [3]), tmp_path / "b", "mc")]
     spice.run_many(jobs, workers=WORKERS)
     a, c = spice.read_meas(tmp_path / "a" / "mc.log"), spice.read_meas(tmp_path / "b" / "mc.log")
     assert a["vos_3"] == c["vos_3"]

@@ -1,19 +1,20 @@
 """Squaring energy detector (issue 12): netlist rules, the spec through the real benches at tt and
 the recorded worst corners, planted faults, Monte Carlo reproducibility, hand vs simulation.
 
-CI form: measure() with opts.quick at tt + spec.yaml extremes (2 ngspice processes).
+CI form: measure() with opts.quick, every row at tt and the rows recorded at each spec.yaml
+extreme there (measure.ci_run; 2 ngspice processes).
 SHUNTPEAK_LONG=1: the full 135-corner matrix in the CI-form benches, and the long form (range at
 all three frequencies, 100 seeds) at tt and the extremes.
 """
 import math
 import os
 
-import numpy as np
 import pytest
 
 from shuntpeak import pdk, spec as specmod, spice
 from shuntpeak.block import Options
 from shuntpeak.blocks.squarer import bench as b, hand, measure, netlist
+from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
@@ -71,19 +72,29 @@ def test_square_law_range_reader():
 
 @pytest.fixture(scope="module")
 def nominal():
-    corners = pdk.corner_set("tt,extremes", SPEC.extremes())
-    res = measure.measure(netlist.build(), corners, Options(quick=True, workers=WORKERS, out=OUT / "nominal"))
-    return corners, res
+    return ci_run(measure.measure, netlist.build(), SPEC, OUT / "nominal", WORKERS)
 
 
 def test_spec_passes_at_tt_and_worst_corners(nominal):
+    assert not spec_misses(SPEC, nominal[1])
+
+
+def test_reference_comes_from_the_bias_cell(nominal):
+    """Issue 8's rule: every signed-off deck takes iref from the bias cell's transistor-level
+    netlist (its isq output), none from an ideal source; the current the benches read is the
+    cell's (≈ 51 µA at tt, 37-70 µA over the matrix), and the LNA deck feeds both blocks from
+    one cell."""
+    nl = netlist.build()
+    decks = [b.op_deck(nl, pdk.TT, b.BIAS_CELL), b.noise_deck(nl, pdk.TT, b.BIAS_CELL, "x"),
+             b.lna_deck(nl, "", pdk.TT, b.BIAS_CELL, "g.txt")]
+    for d in decks:
+        assert ".subckt bias " in d and "XBIAS vdd 0 " in d
+        assert not [ln for ln in d.splitlines() if ln.startswith(("Iref", "Irefl"))], d[:200]
+    assert "XBIAS vdd 0 irefl iref_b bias_ilna_isq" in decks[2]
+    assert "Iref vdd iref_b" in b.op_deck(nl, pdk.TT, 50e-6)      # the study path is the only ideal one
     corners, res = nominal
-    verdicts = specmod.evaluate(SPEC, res)
-    print(specmod.table(verdicts))
-    assert {v.row.id for v in verdicts} == {r.id for r in SPEC.rows}
-    for v in verdicts:
-        assert math.isfinite(v.value), (v.corner, v.row.id)
-        assert v.passed, f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}"
+    assert 45 < res[pdk.TT.name]["iref_ua"] < 60
+    assert all(30 < r["iref_ua"] < 75 for r in res.values())
 
 
 def test_monte_carlo_draws_mismatch_and_is_reproducible(nominal, tmp_path):
@@ -91,14 +102,14 @@ def test_monte_carlo_draws_mismatch_and_is_reproducible(nominal, tmp_path):
     r = res[pdk.TT.name]
     assert 1.0 < r["offset_sigma_mv"] < 10.0
     nl = netlist.build()
-    jobs = [(b.mc_deck(nl, pdk.TT, 5e-5, [7, 8], (27.0,)), tmp_path / "a", "mc"),
-            (b.mc_deck(nl, pdk.TT, 5e-5, [7], (27.0,)), tmp_path / "b", "mc")]
+    jobs = [(b.mc_deck(nl, pdk.TT, b.BIAS_CELL, [7, 8], (27.0,)), tmp_path / "a", "mc"),
+            (b.mc_deck(nl, pdk.TT, b.BIAS_CELL, [7], (27.0,)), tmp_path / "b", "mc")]
     spice.run_many(jobs, workers=WORKERS)
     a, c = spice.read_meas(tmp_path / "a" / "mc.log"), spice.read_meas(tmp_path / "b" / "mc.log")
     assert a["vos_7_0"] == c["vos_7_0"]                 # same seed, same devices
     assert abs(a["vos_7_0"] - a["vos_8_0"]) > 1e-5     # another seed, other devices
     # the loop form equals a deck with `.option seed=N`
-    d = b.header(nl, pdk.TT.with_mismatch(), 5e-5, "seed", seed=7) + "Vs in 0 dc 0\n" + b.dut(nl) + \
+    d = b.header(nl, pdk.TT.with_mismatch(), b.BIAS_CELL, "seed", seed=7) + "Vs in 0 dc 0\n" + b.dut(nl) + \
         ".control\nset num_threads=1\nop\nlet vos = v(outn) - v(outp)\nprint vos\n.endc\n.end\n"
     spice.run(d, tmp_path / "c", "s")
     # (the loop echoes 6 significant digits)
@@ -111,7 +122,7 @@ def test_planted_fault_fails_its_row(nominal, fault, row):
     corners, res = nominal
     assert SPEC.row(row).judge(res[pdk.TT.name][row])[0], "the nominal design must pass the row"
     r = measure.measure(netlist.build(fault=fault), [pdk.TT],
-                        Options(quick=True, workers=WORKERS, out=OUT / fault))
+                        Options(quick=True, workers=WORKERS, out=OUT / fault), rows=[row])
     verdicts = {v.row.id: v for v in specmod.evaluate(SPEC, r)}
     assert not verdicts[row].passed, f"{fault}: {row} = {verdicts[row].value} still passes"
 

@@ -81,6 +81,26 @@ def for_lna(netlist: Netlist) -> tuple[str, str]:
     return text, name
 
 
+def for_consumers(netlist: Netlist, pins=("isq",)) -> tuple[str, str]:
+    """This cell as a subcircuit `bias_<pins> vdd gnd <pins...>` for a consumer's bench (the
+    squarer's and the integrator's, issue 12): the named outputs are its pins, every other output
+    drives a replica of its own consumer's iref diode (kit devices, as for_lna does), so the cell
+    runs at its on-chip operating point. Returns (text, subckt name)."""
+    loads = {"ilna": lna_mb(), "isq": squarer_mb(), "iint": INTEGRATOR_MB}
+    unknown = set(pins) - set(OUTS)
+    if unknown:
+        raise ValueError(f"bias outputs are {OUTS}, not {sorted(unknown)}")
+    name = f"{netlist.subckt}_" + "_".join(pins)
+    nodes = " ".join(o if o in pins else f"ld_{o}" for o in OUTS)
+    lines = [netlist.text, f".subckt {name} vdd gnd {' '.join(pins)}",
+             f"X0 vdd gnd {nodes} {netlist.subckt}"]
+    for o in OUTS:
+        if o not in pins:
+            lines.append(_diode(f"D{o}", f"ld_{o}", loads[o]).replace(" 0 0 ", " gnd gnd "))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n", name
+
+
 def _loads(mb: dict) -> str:
     return "\n".join([
         "Vxl ol nl 0",

@@ -4,12 +4,17 @@ Timing of every transient (system_spec.yaml): dump (rst high) until T0 = 0.2 ns,
 window T0 .. T0 + T (T = 1 ns), hold (0.5 ns, the comparator's evaluation), dump again for
 1 ns. Every transient starts from the operating point of the dump state (rst high at t = 0), so
 the short lead-in before T0 is already settled. Inputs are ideal bench sources around the squarer's output level (the block AC-couples
-them); the reference current comes from an ideal current source in the BENCH (until the shared
-bias cell exists), flowing from vdd into the iref pin.
+them); the reference current comes from the shared bias cell's transistor-level netlist (its
+iint output; squarer.bench.reference), read by the 0 V source Vmref. iref=BIAS_CELL (None)
+selects the cell; a number an ideal bench source (studies only, bias/study.py).
 """
 from __future__ import annotations
 
 from ... import pdk, spice, system
+from ..squarer import bench as _sq
+from ..squarer.bench import reference
+
+BIAS_CELL = _sq.BIAS_CELL              # iref argument of every deck: the bias cell's iint output
 
 SYS = system.spec()
 T = SYS["timing"]["window_s"]
@@ -40,9 +45,7 @@ def header(nl, corner: pdk.Corner, iref: float, title: str, seed: int | None = N
              corner.lib_lines()]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [nl.text, f"Vdd vdd 0 {corner.vdd:g}",
-              "* reference current: ideal source in the BENCH only (the bias cell replaces it)",
-              f"Iref vdd iref {spice.fmt(iref)}"]
+    lines += [nl.text, f"Vdd vdd 0 {corner.vdd:g}", reference(iref, "iint")]
     return "\n".join(lines) + "\n"
 
 
@@ -88,12 +91,14 @@ def integ_deck(nl, corner, iref, amps=AMPS, t_c=T_MID, wave=None) -> str:
 
 
 def op_deck(nl, corner, iref) -> str:
-    """Supply current and output levels in the dump state (rst high), and integrating (rst low)."""
-    return (header(nl, corner, iref, "op") + f"Vrst rst 0 {corner.vdd:g}\n"
-            + f"Einp inp 0 vol='{VIN_CM}'\nEinn inn 0 vol='{VIN_CM}'\n" + dut(nl)
-            + ".control\nset num_threads=1\nop\nlet idd = -i(Vdd)\nlet vcm = (v(outp) + v(outn)) / 2\n"
-              "print idd vcm\n"
-              "alter Vrst dc = 0\nop\nlet idd_int = -i(Vdd)\nlet vcm_int = (v(outp) + v(outn)) / 2\n"
+    """The block's current (its vdd pin through the 0 V source Vmdd plus the iref it sinks,
+    Vmref) and output levels in the dump state (rst high), and integrating (rst low)."""
+    return (header(nl, corner, iref, "op") + f"Vrst rst 0 {corner.vdd:g}\nVmdd vdd vdd_blk 0\n"
+            + f"Einp inp 0 vol='{VIN_CM}'\nEinn inn 0 vol='{VIN_CM}'\n"
+            + dut(nl).replace(" rst vdd 0 iref ", " rst vdd_blk 0 iref ")
+            + ".control\nset num_threads=1\nop\nlet idd = i(Vmdd) + i(Vmref)\nlet vcm = (v(outp) + v(outn)) / 2\n"
+              "let iref = i(Vmref)\nprint idd vcm iref\n"
+              "alter Vrst dc = 0\nop\nlet idd_int = i(Vmdd) + i(Vmref)\nlet vcm_int = (v(outp) + v(outn)) / 2\n"
               "print idd_int vcm_int\n.endc\n.end\n")
 
 
@@ -147,3 +152,49 @@ def kick_deck(nl, cmp_core: str, corner, iref, vd_target: float, g_i: float, clo
             + f".control\nset num_threads=1\ntran {TSTEP_KICK} {spice.fmt(T_HOLD)} 0 {TSTEP_KICK}\n"
               "let vd = v(vip) - v(vin)\nlet vc = (v(vip) + v(vin)) / 2\n"
               f"wrdata {wave} vd vc\n.endc\n.end\n")
+
+
+
+def cm_loop_netlist(nl, name: str = "integrator_lb") -> str:
+    """A copy of the block's subcircuit with its common-mode feedback loop opened at one wire:
+    the gates of the CMFB loads MPC1/MPC2 (forward side) become the extra pin `lbb`, their
+    driving node vcmfb (the MPB diode, return side) an extra pin as it is. Nothing else
+    changes; the bench closes the loop through a 0 V source (Middlebrook's double injection),
+    so the operating point and every load are those of the closed loop."""
+    lines, inside, cut = [], False, 0
+    for ln in nl.text.splitlines():
+        tok = ln.split()
+        if ln.startswith(f".subckt {nl.subckt} "):
+            inside = True
+            ln = ln.replace(f".subckt {nl.subckt} ", f".subckt {name} ") + " vcmfb lbb"
+        elif inside and ln.startswith(f".ends {nl.subckt}"):
+            inside = False
+            ln = f".ends {name}"
+        elif inside and tok and tok[0] in ("XMPC1", "XMPC2"):
+            if tok[2] != "vcmfb":
+                raise ValueError(f"CMFB load gate is not vcmfb: {ln}")
+            tok[2] = "lbb"
+            ln = " ".join(tok)
+            cut += 1
+        lines.append(ln)
+    if cut != 2:
+        raise ValueError("cm_loop_netlist: MPC1/MPC2 not found")
+    return "\n".join(lines) + "\n"
+
+
+def cm_loop_deck(nl, corner, iref, out_file, f_lo=1e4, f_hi=1e11) -> str:
+    """Loop gain of the common-mode feedback in the integrating state (rst low, inputs at
+    VIN_CM): the loop opened at the MPC gates (cm_loop_netlist) and closed by a 0 V source Vt
+    from vcmfb (return, a) to the gates (forward, b); a voltage injection (Vt ac 1) and a current
+    injection (It ac 1 into b). T = (Tv·Ti − 1)/(Tv + Ti + 2) with Tv = −v(a)/v(b) and
+    Ti = i(Vt)/(1 − i(Vt)) (Middlebrook), positive at low frequency for negative feedback.
+    Writes f, Tv's and Ti's parts."""
+    return (header(nl, corner, iref, "CM loop gain") + cm_loop_netlist(nl) + "Vrst rst 0 0\n"
+            + f"Einp inp 0 vol='{VIN_CM}'\nEinn inn 0 vol='{VIN_CM}'\n"
+            + "X1 inp inn outp outn rst vdd 0 iref lba lbb integrator_lb\n"
+            + "Vt lbb lba dc 0 ac 1\nIt 0 lbb dc 0 ac 0\n"
+            + ".control\nset num_threads=1\n"
+              f"ac dec 20 {f_lo:g} {f_hi:g}\nlet tv = -v(lba)/v(lbb)\n"
+              f"alter Vt ac = 0\nalter It ac = 1\nac dec 20 {f_lo:g} {f_hi:g}\n"
+              "let ti = i(Vt)/(1 - i(Vt))\nlet tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)\n"
+              f"wrdata {out_file} tl\n.endc\n.end\n")

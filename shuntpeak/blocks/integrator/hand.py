@@ -2,8 +2,9 @@
 
 One op in the integrating state (rst low) gives gm, gmb, gds and capacitances; the rest is:
 
-* Bias: I_MI = iref·W_MI/W_MB (same L); PMOS fixed part I_PF = iref·(W_MND/W_MB)·(W_MPF/W_MPD);
-  CMFB tails iref·W_MT/W_MB; current = iref + 2·I_MI + I_MND + 2·I_MT + VDD/(Rr1+Rr2+Rr3).
+* Bias: I_MND = iref·W_MND/W_MB; the MCD/MBI branch I_V = I_MND·W_MPV/W_MPD; input devices
+  I_MI = I_V·W_MI/W_MBI (same L); PMOS fixed part I_PF = I_MND·W_MPF/W_MPD; CMFB tails
+  iref·W_MT/W_MB; current = iref + 2·I_MI + I_MND + I_V + 2·I_MT + VDD/(Rr1+Rr3).
 * Window gain: A_I = G_i·T, G_i = gm_MI·Cac/(Cac + c_gg,MI) / C_out, C_out = Cint + the drain,
   gate and junction capacitances on an output (MPF, MPC, MC, MS, the dump switch), each from the
   admittances of a copy of the device at its operating voltages (squarer.hand.device_caps).
@@ -42,16 +43,16 @@ def op_deck(nl, corner, iref) -> str:
     return (b.header(nl, corner, iref, "hand op") + "Vrst rst 0 0\n"
             + f"Einp inp 0 vol='{b.VIN_CM}'\nEinn inn 0 vol='{b.VIN_CM}'\n" + b.dut(nl)
             + ".control\nset num_threads=1\nop\nprint v(outp) v(x1.dp) v(x1.gp) v(x1.vcas) v(x1.vbp) "
-              "v(x1.vcmfb) v(x1.ct1) v(x1.vref) v(x1.rstb)\n" + "\n".join(lines)
+              "v(x1.vcmfb) v(x1.ct1) v(x1.vref) v(x1.rstb)\nlet iref_a = i(Vmref)\nprint iref_a\n" + "\n".join(lines)
             + "\nalter Vrst dc = 1.2\nop\nlet gon_n = @n.x1.xmrn.nsg13_lv_nmos[gds]\n"
               "let gon_p = @n.x1.xmrp.nsg13_lv_pmos[gds]\nprint gon_n gon_p\n.endc\n.end\n")
 
 
 def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
     out = Path(out or spice.BUILD / "integrator" / "hand" / corner.name)
-    iref = float(nl.sizing["iref"])
-    spice.run(op_deck(nl, corner, iref), out, "op")
+    spice.run(op_deck(nl, corner, b.BIAS_CELL), out, "op")
     v = spice.read_meas(out / "op.log")
+    iref = v["iref_a"]          # the bias cell's iint at this corner, as the benches see it
 
     def g(d, p):
         kind = "pmos" if d in PDEV else "nmos"
@@ -61,12 +62,13 @@ def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
     W = lambda k: m[k]["w"]
     R = lambda k: s["res"][k]["R"]
     sysd = system.spec()
-    T, hold, dump = sysd["timing"]["window_s"], sysd["timing"]["hold_s"], sysd["timing"]["dump_s"]
-    i_mi = iref * W("MI") / W("MB")
+    T, hold = sysd["timing"]["window_s"], sysd["timing"]["hold_s"]
     i_nd = iref * W("MND") / W("MB")
+    i_st = i_nd * W("MPV") / W("MPD")
+    i_mi = i_st * W("MI") / W("MBI")
     i_pf = i_nd * W("MPF") / W("MPD")
     i_mt = iref * W("MT") / W("MB")
-    idd = iref + 2 * i_mi + i_nd + 2 * i_mt + corner.vdd / (R("Rr1") + R("Rr2") + R("Rr3"))
+    idd = iref + 2 * i_mi + i_nd + i_st + 2 * i_mt + corner.vdd / (R("Rr1") + R("Rr3"))
     gm_i = g("mi1", "gm")
     cac = s["cap"]["Cac"]
     # device capacitances on an output and at the cascode node, from each device's admittances
@@ -78,7 +80,7 @@ def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
     c_mc = caps("MC", "n", v["v(x1.vcas)"], vo, vdp, 0.0, "mc")
     c_ms = caps("MS", "n", vo, v["v(x1.vref)"], v["v(x1.ct1)"], 0.0, "ms")
     c_rn = caps("MRN", "n", 0.0, vo, vo, 0.0, "mrn")
-    c_rp = caps("MRP", "p", vdd, vo, vo, vdd, "mrp")
+    c_rp = caps("MRP", "p", vdd, vo, vo, v["v(x1.vref)"], "mrp")      # its n-well at vref
     c_mi = caps("MI", "n", v["v(x1.gp)"], vdp, 0.0, 0.0, "mi")
     # switch: both of its terminals sit on the outputs; count its drain and source once each side
     c_par = c_pf["cdd"] + c_pc["cdd"] + c_mc["cdd"] + c_ms["cgg"] + c_rn["cdd"] + c_rp["cdd"]

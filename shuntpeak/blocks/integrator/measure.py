@@ -5,7 +5,6 @@ are written to opts.out/<corner>/extra.json for the report.
 """
 from __future__ import annotations
 
-import json
 import math
 import time
 from pathlib import Path
@@ -13,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from ... import spice, system
-from ...block import Options, progress
-from ..squarer.measure import meas, run_jobs
+from ...block import Options
+from ..squarer.measure import meas, run_corners, run_jobs
 from . import bench as b
 
 BUILD = spice.BUILD / "integrator"
@@ -35,7 +34,7 @@ OFFSET_GROUPS = {"input pair MI1/MI2": ("XMI1", "XMI2"), "cascodes MC1/MC2": ("X
                  "loads MPF, MPC": ("XMPF1", "XMPF2", "XMPC1", "XMPC2"),
                  "CMFB MS, MT, MPA, MPB": ("XMS1", "XMS2", "XMS3", "XMS4", "XMT1", "XMT2", "XMPA", "XMPB"),
                  "dump switch and inverter": ("XMRN", "XMRP", "XMIN", "XMIP"),
-                 "bias MB, MND, MPD": ("XMB", "XMND", "XMPD")}
+                 "bias MB, MND, MCN, MPD, vcas stack": ("XMB", "XMND", "XMCN", "XMPD", "XMPV", "XMCD", "XMBI")}
 
 
 def offset_breakdown(nl, corner, seeds, out: Path, workers: int) -> dict:
@@ -43,7 +42,7 @@ def offset_breakdown(nl, corner, seeds, out: Path, workers: int) -> dict:
     (instance parameter mm_ok=0 on every other device), and with all devices. The groups are
     independent samples (the draws are not paired across decks)."""
     from ...block import Netlist
-    iref = float(nl.sizing["iref"])
+    iref = b.BIAS_CELL
 
     def only(keep):
         lines = [ln + " mm_ok=0" if ln.startswith("XM") and ln.split()[0] not in keep else ln
@@ -70,8 +69,24 @@ def window_noise_in(f, s_in):
     return math.sqrt(np.trapezoid(s_in * h2, f))
 
 
+def loop_margin(f, t):
+    """(phase margin in degrees, unity-gain frequency, |T| at the lowest frequency) of a loop
+    gain T(f) that is positive real at low frequency (negative feedback); PM = 180° + ∠T at the
+    first crossing of |T| = 1 (log-interpolated), −inf if |T| never exceeds 1."""
+    mag = np.abs(t)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    if mag[0] <= 1:
+        return float("-inf"), float("nan"), float(mag[0])
+    k = int(np.argmax(mag < 1))
+    if k == 0:
+        return float("inf"), float("nan"), float(mag[0])
+    x = np.log(mag[k - 1]) / (np.log(mag[k - 1]) - np.log(mag[k]))
+    fu = math.exp(math.log(f[k - 1]) + x * (math.log(f[k]) - math.log(f[k - 1])))
+    return float(180 + ph[k - 1] + x * (ph[k] - ph[k - 1])), fu, float(mag[0])
+
+
 # which benches each row needs (measure(..., rows=...) runs only those)
-NEEDS = {"idd_ma": {"op"}, "capture_pct": {"integ", "late"}, "offset_sigma_mv": {"integ", "mc"},
+NEEDS = {"cm_pm_deg": {"cmloop"}, "idd_ma": {"op"}, "capture_pct": {"integ", "late"}, "offset_sigma_mv": {"integ", "mc"},
          "noise_in_uv": {"noise"}, "c_int_ff": {"noise"}, "kick_diff_mv": {"kick"}, "kick_cm_mv": {"kick"}}
 INTEG_ROWS = ("window_gain", "lin_err_pct", "swing_mv", "droop_pct", "residue_uv", "vcm_out",
               "cm_exc_mv", "offset_sys_mv")
@@ -82,12 +97,11 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
     """All rows at every corner; with `rows` (ids), only the benches those rows need and only
     those rows in the result (the planted-fault runs)."""
     opts = opts or Options()
-    need = set().union(*[NEEDS.get(r, {"integ"}) for r in rows]) if rows else \
-        {"op", "integ", "late", "mc", "noise", "kick"}
+    need = set().union({"op"}, *[NEEDS.get(r, {"integ"}) for r in rows]) if rows else \
+        {"op", "integ", "late", "mc", "noise", "kick", "cmloop"}          # op is short: always (iref_ua)
     out = Path(opts.out or BUILD / "measure").resolve()
-    workers = opts.n_workers()
     seeds = seeds_for(opts)
-    iref = float(nl.sizing["iref"])
+    iref = b.BIAS_CELL          # every signed-off deck takes its reference from the bias cell
     if cmp_core is None:
         # the comparator exactly as its own check simulates it (netlist.build(): one instance
         # per finger)
@@ -115,13 +129,13 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
             jobs.append((b.op_deck(nl, c, iref), d / "op", "op"))
         if "noise" in need:
             jobs.append((b.noise_deck(nl, c, iref, d / "noise"), d / "noise", "noise"))
-    errors = run_jobs(jobs, workers)
-    res = {}
-    for c in corners:
-        d = out / c.name
+        if "cmloop" in need:
+            jobs.append((b.cm_loop_deck(nl, c, iref, d / "cmloop" / "t.txt"), d / "cmloop", "cml"))
+    def reduce(c, d):
         r, x = {}, {"corner": c.spec, "seeds": seeds}
         r["idd_ma"] = meas(d / "op" / "op.log", "idd_int") * 1e3
         x["idd_dump_ma"] = meas(d / "op" / "op.log", "idd") * 1e3
+        r["iref_ua"] = meas(d / "op" / "op.log", "iref") * 1e6     # the bias cell's iint here
         lg = d / "integ" / "integ.log"
         ve = np.array([meas(lg, f"ve{i}") for i in range(len(amps))])
         vh = np.array([meas(lg, f"vh{i}") for i in range(len(amps))])
@@ -181,6 +195,15 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
             x["ktc_uv"] = math.sqrt(2 * K_B * (c.temp + 273.15) / (r["c_int_ff"] * 1e-15)) * 1e6
         except (OSError, ValueError):
             r["noise_in_uv"] = r["c_int_ff"] = float("nan")
+        # common-mode feedback loop: phase margin, unity-gain frequency, low-frequency gain
+        try:
+            fl, tl = spice.read_wrdata_complex(d / "cmloop" / "t.txt")
+            r["cm_pm_deg"], x["cm_ugb_mhz"], x["cm_t0"] = loop_margin(fl, tl[:, 0])
+            x["cm_ugb_mhz"] /= 1e6
+            x["cm_loop_f"], x["cm_loop_db"] = fl[::4].tolist(), (20 * np.log10(np.abs(tl[::4, 0]))).tolist()
+            x["cm_loop_deg"] = np.degrees(np.unwrap(np.angle(tl[:, 0])))[::4].tolist()
+        except (OSError, ValueError):
+            r["cm_pm_deg"] = float("nan")
         # kickback from the real comparator
         kd, kc = [], []
         for vd in (1e-3, 10e-3):
@@ -197,13 +220,7 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
             except (OSError, ValueError):
                 kd.append(float("nan")); kc.append(float("nan"))
         r["kick_diff_mv"], r["kick_cm_mv"] = max(kd), max(kc)
-        res[c.name] = {k: float(v) for k, v in r.items() if not rows or k in rows}
-        d.mkdir(parents=True, exist_ok=True)
-        (d / "extra.json").write_text(json.dumps({"rows": res[c.name], "extra": x}, indent=1))
-        progress(f"integrator {c.name}: " + ", ".join(f"{k}={v:.4g}" for k, v in res[c.name].items()),
-                 opts.progress)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "errors.txt").write_text("\n\n".join(errors))
-    progress(f"integrator: {len(corners)} corners, {len(jobs)} decks in {time.time() - t0:.1f} s "
-             f"({workers} workers, {len(errors)} failed decks)", opts.progress)
-    return res
+        return r, x
+
+    return run_corners("integrator", jobs, corners, out, opts, reduce,
+                       keep=(list(rows) + ["iref_ua"]) if rows else None, t0=t0)

@@ -7,7 +7,6 @@ build/integrator/schematic/nominal_pvt_quick, when it exists).
 """
 from __future__ import annotations
 
-import argparse
 import json
 import time
 from pathlib import Path
@@ -17,7 +16,7 @@ import yaml
 
 from ... import pdk, spec as specmod, spice, system
 from ...block import Options
-from ..squarer.report import md_table, pvt_summary
+from ..squarer.report import bench_run, check_rows, md_table, pvt_grid, spec_sections, vdd_section
 from . import bench as b, hand, measure, netlist
 
 HERE = Path(__file__).parent
@@ -26,21 +25,6 @@ IMG = DOCS / "img"
 SPEC = HERE / "spec.yaml"
 FAULT_ROW = {"cint_half": "window_gain", "mi1_double_width": "offset_sys_mv"}   # as tests/test_integrator.py
 
-
-
-def pvt_rows():
-    """Rows of the last full-matrix check (`check integrator --corners pvt --quick`), as
-    {corner: {row: value}}; also left in build/integrator/pvt/rows.json (docs/system.md reads it)."""
-    f = spice.BUILD / "integrator" / "schematic" / "nominal_pvt_quick" / "integrator_results.json"
-    if not f.exists():
-        return None
-    rows = {}
-    for v in json.loads(f.read_text()):
-        rows.setdefault(v["corner"], {})[v["id"]] = v["value"]
-    dst = spice.BUILD / "integrator" / "pvt" / "rows.json"
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(json.dumps(rows, indent=1))
-    return rows
 
 
 def plots(res, extra, out, pvt):
@@ -71,6 +55,8 @@ def plots(res, extra, out, pvt):
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.6))
     for c, r in res.items():
         e = extra[c]
+        if "lin_err_pct" not in r:        # the corners where the CI form runs the integration bench
+            continue
         a = np.array(e["amps_mv"][1:]) * b.PW * 1e9
         ax[0].plot(a, e["vout_mv"][1:], "o-", ms=3, label=c)
         ax[1].plot(np.array(e["vout_mv"][1:]), e["lin_err_pct"][1:], "o-", ms=3, label=c)
@@ -104,40 +90,17 @@ def plots(res, extra, out, pvt):
     ax.set_title("Kickback of the StrongARM on the integrator output (tt)", fontsize=9)
     fig.tight_layout(); fig.savefig(IMG / "integrator_kick.png", dpi=80); plt.close(fig)
     if pvt:
-        sp = specmod.load(SPEC)
-        ids = [r.id for r in sp.rows]
-        n = int(np.ceil(len(ids) / 4))
-        fig, axs = plt.subplots(n, 4, figsize=(12, 2.3 * n))
-        for a_, rid in zip(axs.flat, ids):
-            vals = [pvt[c].get(rid, float("nan")) for c in pvt]
-            a_.plot(vals, ".", ms=3)
-            for k in ("min", "max"):
-                if k in sp.row(rid).limit:
-                    a_.axhline(sp.row(rid).limit[k], color="r", lw=.8)
-            a_.set_title(rid, fontsize=8); a_.tick_params(labelsize=7)
-        for a_ in list(axs.flat)[len(ids):]:
-            a_.axis("off")
-        fig.suptitle(f"Integrator rows over the {len(pvt)}-corner matrix (red: limits)")
-        fig.tight_layout(); fig.savefig(IMG / "integrator_pvt.png", dpi=70); plt.close(fig)
+        pvt_grid(pvt, specmod.load(SPEC), "Integrator", IMG / "integrator_pvt.png", 70)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="shuntpeak report integrator")
-    ap.add_argument("--quick", action="store_true")
-    ap.add_argument("--workers", type=int, default=2)
-    a = ap.parse_args(argv)
-    t0 = time.time()
-    nl = netlist.build()
-    corners = pdk.corner_set("tt,extremes", specmod.load(SPEC).extremes())
-    out = spice.BUILD / "integrator" / "report"
-    res = measure.measure(nl, corners, Options(quick=a.quick, workers=a.workers, out=out))
-    t_meas = time.time() - t0
-    extra = {c.name: json.loads((out / c.name / "extra.json").read_text())["extra"] for c in corners}
-    hd = hand.analyse(nl, pdk.TT, out / "hand")
-    pvt = pvt_rows()
+    g = bench_run("integrator", argv, netlist, measure, hand, SPEC)
+    a, t0, nl, corners, out, res, t_meas, extra, hd = (g.a, g.t0, g.nl, g.corners, g.out, g.res,
+                                                        g.t_meas, g.extra, g.hd)
+    pvt = check_rows("integrator")
     plots(res, extra, out, pvt)
     sp = specmod.load(SPEC)
-    verdicts = specmod.evaluate(sp, res)
+    verdicts = [v for v in specmod.evaluate(sp, res) if v.row.id in res[v.corner]]
     tt = pdk.TT.name
     r, x = res[tt], extra[tt]
     sysd = system.spec()
@@ -154,9 +117,6 @@ def main(argv=None) -> int:
     res_rows = [[k, f"{v['R']:g} Ω", f"{nl.geometry['res'][k]['w']:g} × {nl.geometry['res'][k]['l']:g} µm"]
                 for k, v in sz["res"].items()]
     cap_rows = [[k, f"{v * 1e12:g} pF", f"{nl.geometry['cap'][k]['w']:g} µm square"] for k, v in sz["cap"].items()]
-    corner_rows = [[row.id, row.limit_text(row.limit)] + [f"{res[c.name][row.id]:.4g}" for c in corners]
-                   for row in sp.rows]
-    n_pass = sum(v.passed for v in verdicts)
     n_mc = 120
     osig_txt = ""
     if pvt:
@@ -174,13 +134,14 @@ def main(argv=None) -> int:
         fc = list({c.name: c for c in fc}.values())
         fr = measure.measure(netlist.build(fault=f), fc, Options(quick=True, workers=a.workers, out=out / f),
                              rows=[rid])
-        nom = {c.name: res[c.name][rid] if c.name in res else float("nan") for c in fc}
+        nom = {c.name: res.get(c.name, {}).get(rid, float("nan")) for c in fc}
         cells = []
         for c in fc:
             ok = sp.row(rid).judge(fr[c.name][rid])[0]
             cells.append(f"{c.spec}: {nom[c.name]:.3g} / {fr[c.name][rid]:.3g} ({'pass' if ok else 'FAIL'})")
         fault_rows.append([f, rid, sp.row(rid).limit_text(sp.row(rid).limit), "; ".join(cells)])
     r_out_k = 1 / (hd["g_out_us"] * 1e-6) / 1e3
+    pm_old = "39-46° at tt and the vcm/supply extremes on the real bias cell"      # bench run 2026-12-16 on the previous sizing
     text = f"""# gm-C integrate-and-dump (issue 12, block 3)
 
 Generated by `python -m shuntpeak report integrator` (shuntpeak/blocks/integrator/report.py) from
@@ -196,25 +157,53 @@ System frame: `docs/system.md`.
 Inputs `inp`/`inn` take the squarer's v(outn,outp) through 2 × {sz['cap']['Cac'] * 1e12:g} pF MIM capacitors
 (high-pass with the {sz['res']['Rb']['R'] / 1e3:g} kΩ bias resistors at {1 / (2 * np.pi * sz['res']['Rb']['R'] * sz['cap']['Cac']) / 1e6:.1f} MHz): the squarer's DC offset,
 its drift and the noise's mean never reach the integrator, and the CFAR threshold of the back end
-follows what is left. A **pseudo-differential** NMOS pair MI1/MI2 (sources at ground, biased
-through the coupling resistors from the iref diode, so its current is a mirror of iref) drives
-NMOS cascodes MC1/MC2 into the integrating capacitors CIP/CIN (cap_cmim to ground). The PMOS
-loads are a fixed part MPF (a mirror of iref through MND/MPD) and a CMFB part MPC. The **CMFB**
-compares each output with vref = 0.70 V in two NMOS pairs whose vref-side drains feed the diode
+follows what is left. A **pseudo-differential** NMOS pair MI1/MI2 (sources at ground, gates
+biased through the coupling resistors from the diode MBI, so its current is a mirror of MBI's)
+drives NMOS cascodes MC1/MC2 into the integrating capacitors CIP/CIN (cap_cmim to ground). The
+PMOS loads are a fixed part MPF (a mirror of iref through MND/MCN/MPD) and a CMFB part MPC. The
+**CMFB** compares each output with vref in two NMOS pairs whose vref-side drains feed the diode
 MPB (vcmfb) — it senses with gates only, so nothing resistive loads the integrating nodes. The
 **dump** switch is a CMOS transmission gate (MRN/MRP, rstb from an inverter) across the outputs:
-it zeroes the differential output while the CMFB holds the common mode.
+it zeroes the differential output while the CMFB holds the common mode; the PMOS switch sits in
+its own n-well tied to vref, so it has no body effect at the outputs' level and still conducts
+at ss/−40 °C/1.14 V, where the NMOS (V_GS ≈ 0.45 V) is off.
+
+**Bias and the reference.** The block sinks iref from the shared bias cell's `iint` output into
+the diode MB ({r['iref_ua']:.1f} µA at tt, 37.7-70.8 µA over the matrix). Every bench takes it from the
+cell's transistor-level netlist (`squarer.bench.reference`, the cell's other outputs loaded by
+replicas of their consumers' diodes) through a 0 V source; no ideal source feeds the block (issue
+8). The current row is the block's vdd pin plus the iref it sinks. MB sets the NMOS mirrors MND
+(iref/2 into the PMOS diode MPD, cascoded by MCN) and the CMFB tails MT. One branch, MPV (a copy of
+MPD), feeds the diode MBI under the diode MCD: MBI biases the input pair (MI = 10 × MBI, i.e.
+5 × iref, at half of MB's current density: more gm per µA), and vcas = V_GS(MBI) + V_GS(MCD)
+puts the input devices' drains at MBI's own V_DS (and MND's near MB's), so both mirrors hold at
+every corner and supply — with the vdd divider that used to set vcas, the input current moved
+with the supply and the corner and the CMFB had to absorb it. vref is an rppd divider from vdd.
+
+The integrator wants the constant-gm current too: its window gain is gm/C with weak-inversion
+input devices (gm ∝ I), and nothing on chip is absolute against the MIM capacitor, so the
+system's window-gain band (4.77-9.10) has to carry the reference's spread; the constant-gm
+current follows the rppd corner (∝ 1/R²) and temperature and its spread (1.9×) is the design
+input. The ratios are set for the top of that range (`iint` = 70.8 µA at ff/bcs/85) and the 1.0 mA
+budget: input devices 5 × iref (6 × in the sizing signed off on an ideal 50 µA, which drew
+1.13 mA on the real `iint` there), with the gm recovered by the lower current density and the
+capacitance by a smaller fixed load and CINT.
 
 Why pseudo-differential: the input common mode is set by the coupling, and a tail would take
-headroom from the cascodes that give the output resistance (the lossy-integration limit). Why
-the long-L PMOS and the L = {sz['mos']['MC']['l']:g} µm cascodes: the output conductance sets the leak time constant
-(the droop row); a longer cascode slows the transconductor (the late-pulse capture row); with
-L = {sz['mos']['MC']['l']:g} µm both rows pass over the whole matrix (margins in the full-matrix table below).
+headroom from the cascodes that give the output resistance (the lossy-integration limit). The
+leak (droop row) is mostly the cascode's conductance gds_MC·gds_MI/gm_MC, then the PMOS loads;
+the cascode node's lag sets the late-pulse capture row: MI at L = {sz['mos']['MI']['l']:g} µm (less drain
+capacitance than 0.26 µm at the same W/L) under MC at L = {sz['mos']['MC']['l']:g} µm is the compromise of the two.
 
-Bias: iref = {sz['iref'] * 1e6:g} µA flows into the `iref` pin (the block sinks it) into the diode MB.
-**Until the shared bias cell exists, the benches feed iref from an ideal current source in the
-bench** (never inside the block). vref and the cascode gate vcas come from an rppd divider from
-vdd; rst is 1.2 V logic from the receiver's timing (the benches use an ideal PWL source).
+**Common-mode loop.** The CMFB loop (outputs → MS pairs → MPB → MPC → outputs) is measured by
+its loop gain: `bench.cm_loop_deck` opens it at the MPC gates in a bench copy of the subcircuit
+and closes it through a 0 V source (Middlebrook's double injection, voltage and current), so
+the operating point and the loads are those of the closed loop. The previous sizing (MPC 45/1.5 µm,
+3 × MPB 15/1.5 µm) had its second pole at vcmfb (the large MPC gates) and about 40° of margin
+(row `cm_pm_deg`, measured {pm_old}); MPC/MPB at 20/1.0 and 10/1.0 µm, 2:1, give
+{r['cm_pm_deg']:.0f}° at tt (unity gain {x['cm_ugb_mhz']:.0f} MHz, low-frequency loop gain {x['cm_t0']:.0f}); the
+worst corners are in the tables below. Shorter MPC (more margin) costs output resistance: the
+droop row bounds it.
 
 ### Devices
 
@@ -232,37 +221,9 @@ conductance {hd['g_out_us']:.1f} µS, cascode-node lag {hd['tau_d_ps']:.0f} ps, 
 
 {md_table(["figure", "hand", "ngspice", "hand/sim"], cmp_rows)}
 
-## Spec table
-
-{specmod.limits_table_md(sp)}
-
-Measured ({', '.join(c.name for c in corners)}; {n_pass}/{len(verdicts)} verdicts pass):
-
-{md_table(["row", "limit"] + [c.name for c in corners], corner_rows)}
-
 """
-    if pvt:
-        text += f"""## Full matrix ({len(pvt)} corners, CI-form benches)
-
-{pvt_summary(pvt, sp)}
-
-![rows over the matrix](img/integrator_pvt.png)
-
-"""
-    vf = spice.BUILD / "integrator" / "schematic" / "nominal_vdd_quick" / "integrator_results.json"
-    if vf.exists():
-        vv = json.loads(vf.read_text())
-        miss = [[v["corner"], v["id"], f"{v['value']:.4g} {v['unit']}", sp.row(v["id"]).limit_text(v["limit"]),
-                 f"{v['margin']:+.3g}"] for v in vv if not v["pass"]]
-        ncorn = len({v["corner"] for v in vv})
-        text += f"""## Supply ±5 % (last `check integrator --corners vdd --quick`)
-
-tt and the recorded extremes at 1.14 and 1.26 V ({ncorn} corners): {len(vv) - len(miss)}/{len(vv)} verdicts pass.
-{"Misses (open, see the note in spec.yaml):" if miss else ""}
-
-{md_table(["corner", "row", "value", "limit", "margin"], miss) if miss else ""}
-
-"""
+    text += spec_sections(sp, corners, res, pvt, "integrator")
+    text += vdd_section("integrator", sp)
     text += f"""## Window, linearity, offset, noise (tt)
 
 ![window](img/integrator_window.png)

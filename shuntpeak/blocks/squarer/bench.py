@@ -1,14 +1,21 @@
 """Benches of the squaring energy detector: ngspice deck builders.
 
 Every deck is one ngspice process (`set num_threads=1`). The block is driven by ideal bench
-sources only; its reference current comes from an ideal current source in the bench (until the
-shared bias cell exists), flowing from vdd into the iref pin (the block sinks it).
+stimuli only (supply, input source); its reference current comes from the shared bias cell's
+transistor-level netlist (blocks/bias, output isq, the cell's other outputs loaded by replicas
+of their consumers' iref diodes) on the same supply, read by a 0 V source Vmref in the iref
+line (issue 8's rule: no ideal source feeds a signed-off block). `iref=BIAS_CELL` (None) selects
+the cell; a number instead puts an ideal bench source of that current there, for studies of the
+block against its reference only (bias/study.py), never for a signed-off row.
 """
 from __future__ import annotations
 
+import functools
 import math
 
 from ... import pdk, spice, system
+
+BIAS_CELL = None                        # iref argument of every deck: the bias cell's isq output
 
 FREQS = (3.1e9, 7.0e9, 10.6e9)          # conversion-gain rows
 A_SMALL = 10e-3                         # conversion gain: sine amplitude at the block input (V)
@@ -22,15 +29,32 @@ TRAN_STEP = "1p"
 TOL = ".options reltol=1e-4 vntol=1e-7 abstol=1e-13"
 
 
-def header(nl, corner: pdk.Corner, iref: float, title: str, seed: int | None = None) -> str:
+@functools.lru_cache(maxsize=None)
+def bias_cell(pins: tuple = ("isq",)) -> tuple[str, str]:
+    """(text, subckt) of the bias cell with `pins` as its outputs (bias.measure.for_consumers)."""
+    from ..bias import measure as bm, netlist as bn
+    return bm.for_consumers(bn.build(), pins)
+
+
+def reference(iref, pin: str = "isq", node: str = "iref", tag: str = "") -> str:
+    """The block's reference into `node`: the bias cell's output `pin` (iref None), or an ideal
+    bench source of iref amperes (studies only); the current is read by the 0 V source Vmref."""
+    if iref is BIAS_CELL:
+        text, name = bias_cell((pin,))
+        return (f"* reference: the shared bias cell's {pin} output (transistor level)\n{text}"
+                f"XBIAS{tag} vdd 0 {node}_b {name}\nVmref{tag} {node}_b {node} 0\n")
+    return (f"* reference: IDEAL bench source (study only, not a signed-off bench)\n"
+            f"Iref{tag} vdd {node}_b {spice.fmt(iref)}\nVmref{tag} {node}_b {node} 0\n")
+
+
+def header(nl, corner: pdk.Corner, iref, title: str, seed: int | None = None, ref: str | None = None) -> str:
+    """Corner, block text, supply and the reference (the bias cell unless iref is a number;
+    ref: another reference text, e.g. one bias cell for the LNA and the squarer)."""
     lines = [f"* squarer {title} at {corner.name}" + (f" seed {seed}" if seed is not None else ""),
              corner.lib_lines()]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [nl.text,
-              f"Vdd vdd 0 {corner.vdd:g}",
-              "* reference current: ideal source in the BENCH only (the bias cell replaces it)",
-              f"Iref vdd iref {spice.fmt(iref)}"]
+    lines += [nl.text, f"Vdd vdd 0 {corner.vdd:g}", ref if ref is not None else reference(iref)]
     return "\n".join(lines) + "\n"
 
 
@@ -64,11 +88,13 @@ def conv_deck(nl, corner, iref, f: float, amps, out_file=None) -> str:
 
 
 def op_deck(nl, corner, iref) -> str:
-    """Supply current (iref included: the bench source hangs from vdd), output levels, offset."""
-    return (header(nl, corner, iref, "op") + "Vs in 0 dc 0\n" + dut(nl)
+    """The block's current (its vdd pin, read by the 0 V source Vmdd, plus the iref it sinks,
+    Vmref), the reference alone, output levels, offset."""
+    return (header(nl, corner, iref, "op") + "Vs in 0 dc 0\nVmdd vdd vdd_blk 0\n"
+            + dut(nl).replace(" vdd 0 iref ", " vdd_blk 0 iref ")
             + ".control\nset num_threads=1\nop\n"
-              "let idd = -i(Vdd)\nlet vos = v(outn) - v(outp)\nlet vcm = (v(outp) + v(outn)) / 2\n"
-              "print idd vos vcm\n.endc\n.end\n")
+              "let idd = i(Vmdd) + i(Vmref)\nlet iref = i(Vmref)\nlet vos = v(outn) - v(outp)\n"
+              "let vcm = (v(outp) + v(outn)) / 2\nprint idd iref vos vcm\n.endc\n.end\n")
 
 
 def mc_deck(nl, corner, iref, seeds, temps) -> str:
@@ -120,8 +146,9 @@ def zin_deck(nl, corner, iref, out_file) -> str:
               f"wrdata {out_file} zin\n.endc\n.end\n")
 
 
-def lna_deck(nl, lna_text, corner, iref_sq, iref_lna, out_file, pulse=None, pulse_file=None) -> str:
-    """The LNA (shuntpeak/blocks/lna) driving the squarer on chip, from a 50 ohm source.
+def lna_deck(nl, lna_text, corner, iref_sq, out_file, iref_lna=100e-6, pulse=None, pulse_file=None) -> str:
+    """The LNA (shuntpeak/blocks/lna) driving the squarer on chip, from a 50 ohm source; with
+    iref_sq = BIAS_CELL one bias cell feeds both (iref_lna is then unused).
     ac: voltage gain from the incident wave (EMF/2) to the squarer input, with the squarer as the
     load. Optional transient: a Gaussian-envelope pulse (amplitude at the antenna, incident wave)."""
     src = "Vs src 0 dc 0 ac 1"
@@ -135,8 +162,15 @@ def lna_deck(nl, lna_text, corner, iref_sq, iref_lna, out_file, pulse=None, puls
                 f"wrdata {pulse_file} vd v(sqin)\n")
     ac = "" if pulse else (f"ac lin 76 3.1e9 10.6e9\nlet g = 2*v(sqin)/v(src)\n"
                            f"wrdata {out_file} g\n")
-    return (header(nl, corner, iref_sq, "LNA + squarer") + lna_text + "\n"
-            + f"Irefl vdd irefl {spice.fmt(iref_lna)}\n" + src + "\nRs src ant 50\n"
+    if iref_sq is BIAS_CELL:
+        # one bias cell feeds both blocks, as on the chip (ilna -> the LNA, isq -> the squarer)
+        text, name = bias_cell(("ilna", "isq"))
+        ref = (f"* references: the shared bias cell's ilna and isq outputs (transistor level)\n{text}"
+               f"XBIAS vdd 0 irefl iref_b {name}\nVmref iref_b iref 0\n")
+    else:
+        ref = reference(iref_sq) + f"Irefl vdd irefl {spice.fmt(iref_lna)}\n"
+    return (header(nl, corner, iref_sq, "LNA + squarer", ref=ref) + lna_text + "\n"
+            + src + "\nRs src ant 50\n"
             + "XL ant sqin vdd 0 irefl lna\n" + dut(nl, inp="sqin")
             + ".control\nset num_threads=1\n" + ac + tran + ".endc\n.end\n")
 

@@ -41,7 +41,8 @@ def op_deck(nl, corner, iref) -> str:
     lines = [f"print @n.x1.x{d}.nsg13_lv_nmos[{p}]" for d in DEVICES for p in PARAMS]
     return (b.header(nl, corner, iref, "hand op") + "Vs in 0 dc 0\n" + b.dut(nl)
             + ".control\nset num_threads=1\nop\n"
-            + "print v(x1.d1a) v(outn) v(x1.t1) v(iref) v(x1.g1a)\n" + "\n".join(lines) + "\n.endc\n.end\n")
+            + "print v(x1.d1a) v(outn) v(x1.t1) v(iref) v(x1.g1a)\nlet iref_a = i(Vmref)\nprint iref_a\n"
+            + "\n".join(lines) + "\n.endc\n.end\n")
 
 
 def curvature_deck(corner, w, l, ng, vg, vd, vs, dv=5e-3) -> str:
@@ -82,9 +83,9 @@ def _get(vals, d, p):
 
 def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
     out = Path(out or spice.BUILD / "squarer" / "hand" / corner.name)
-    iref = float(nl.sizing["iref"])
-    spice.run(op_deck(nl, corner, iref), out / "op", "op")
+    spice.run(op_deck(nl, corner, b.BIAS_CELL), out / "op", "op")
     v = spice.read_meas(out / "op" / "op.log")
+    iref = v["iref_a"]          # the bias cell's isq at this corner, as the benches see it
     m = nl.geometry["mos"]
     g = lambda d, p: _get(v, d, p)
     vd1, vs = v.get("v(x1.d1a)"), v.get("v(outn)")

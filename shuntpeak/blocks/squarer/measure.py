@@ -7,14 +7,13 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ... import pdk, spice, system
+from ... import pdk, spec as specmod, spice, system
 from ...block import Options, progress
 from . import bench as b
 
@@ -43,10 +42,6 @@ def meas(log: Path, key: str) -> float:
         return spice.read_meas(log).get(key, float("nan"))
     except FileNotFoundError:
         return float("nan")
-
-
-def iref_of(nl) -> float:
-    return float(nl.sizing.get("iref", 50e-6))
 
 
 def seeds_for(opts: Options) -> list:
@@ -98,12 +93,21 @@ def rise_time(t, v, period, lo=0.1, hi=0.9, t_on=0.0):
     return cross(hi) - cross(lo), tt, vv
 
 
-def measure(nl, corners, opts: Options | None = None, lna_text: str | None = None) -> dict:
+# which benches each row needs (measure(..., rows=...) runs only those)
+NEEDS = {"idd_ma": {"op"}, "offset_sys_mv": {"op"}, "vcm_out": {"op"}, "offset_sigma_mv": {"mc"},
+         "offset_drift_mv": {"mc"}, "env_bw_ghz": {"env"}, "noise_win_uv": {"noise"},
+         "front_noise_nv": {"noise"}, "lna_gain_db": {"lna"}}          # every other row: conv
+
+
+def measure(nl, corners, opts: Options | None = None, lna_text: str | None = None, rows=None) -> dict:
+    """All rows at every corner; with `rows` (ids), only the benches those rows need and only
+    those rows in the result (the planted-fault runs and the CI plan, ci_run)."""
     opts = opts or Options()
+    need = set().union(*[NEEDS.get(r, {"conv"}) for r in rows]) if rows else \
+        {"op", "conv", "mc", "env", "noise", "lna"}
     out = Path(opts.out or BUILD / "measure").resolve()
-    workers = opts.n_workers()
     seeds = seeds_for(opts)
-    iref = iref_of(nl)
+    iref = b.BIAS_CELL          # every signed-off deck takes its reference from the bias cell
     freqs = b.FREQS
     amps_full = [0.0] + sorted(set([b.A_REF, b.A_SMALL] + list(b.A_RANGE_QUICK if opts.quick else b.A_RANGE)))
     amps_small = [0.0, b.A_REF, b.A_SMALL]
@@ -114,30 +118,31 @@ def measure(nl, corners, opts: Options | None = None, lna_text: str | None = Non
     if lna_text is None:
         from ..lna import netlist as lna_netlist
         lna_text = lna_netlist.build().text
-    from ..lna.netlist import load_sizing as lna_sizing
-    iref_lna = float(lna_sizing()["iref"])
     t0 = time.time()
     jobs = []
     for c in corners:
         d = out / c.name
-        jobs.append((b.op_deck(nl, c, iref), d / "op", "op"))
-        for f in freqs:
-            jobs.append((b.conv_deck(nl, c, iref, f, amps_of[f]), d / f"conv_{f / 1e9:g}", "conv"))
-        jobs.append((b.mc_deck(nl, c, iref, seeds, TEMPS), d / "mc", "mc"))
-        jobs.append((b.env_deck(nl, c, iref, 7e9, 40e-3, 0.5e-9, d / "env" / "vd.txt"), d / "env", "env"))
-        jobs.append((b.noise_deck(nl, c, iref, d / "noise"), d / "noise", "noise"))
-        jobs.append((b.zin_deck(nl, c, iref, d / "zin" / "zin.txt"), d / "zin", "zin"))
-        jobs.append((b.lna_deck(nl, lna_text, c, iref, iref_lna, d / "lna" / "g.txt"), d / "lna", "lna"))
-    errors = run_jobs(jobs, workers)
-    res = {}
-    for c in corners:
-        d = out / c.name
+        if "conv" in need:
+            for f in freqs:
+                jobs.append((b.conv_deck(nl, c, iref, f, amps_of[f]), d / f"conv_{f / 1e9:g}", "conv"))
+        if "mc" in need:
+            jobs.append((b.mc_deck(nl, c, iref, seeds, TEMPS), d / "mc", "mc"))
+        if "env" in need:
+            jobs.append((b.env_deck(nl, c, iref, 7e9, 40e-3, 0.5e-9, d / "env" / "vd.txt"), d / "env", "env"))
+        if "noise" in need:
+            jobs.append((b.noise_deck(nl, c, iref, d / "noise"), d / "noise", "noise"))
+        if "lna" in need:
+            jobs.append((b.zin_deck(nl, c, iref, d / "zin" / "zin.txt"), d / "zin", "zin"))
+            jobs.append((b.lna_deck(nl, lna_text, c, iref, d / "lna" / "g.txt"), d / "lna", "lna"))
+        jobs.append((b.op_deck(nl, c, iref), d / "op", "op"))       # short: always (iref_ua)
+    def reduce(c, d):
         r, x = {}, {"corner": c.spec, "seeds": seeds}
         r["idd_ma"] = meas(d / "op" / "op.log", "idd") * 1e3
         r["offset_sys_mv"] = meas(d / "op" / "op.log", "vos") * 1e3
+        r["iref_ua"] = meas(d / "op" / "op.log", "iref") * 1e6     # the bias cell's isq here
         r["vcm_out"] = meas(d / "op" / "op.log", "vcm")
         ks, ranges, devs = [], [], {}
-        for f in freqs:
+        for f in (freqs if "conv" in need else ()):
             amps = amps_of[f]
             lg = d / f"conv_{f / 1e9:g}" / "conv.log"
             vo = np.array([meas(lg, f"vo{i}") for i in range(len(amps))])
@@ -153,6 +158,8 @@ def measure(nl, corners, opts: Options | None = None, lna_text: str | None = Non
             ranges.append(rng)
             devs[f"{f / 1e9:g}"] = {"amps_mv": [a * 1e3 for a in amps[1:]], "vo_mv": list(vo[1:] * 1e3),
                                     "dev_db": dev, "k_ref": kref}
+        ks = ks or [float("nan")] * 3
+        ranges = ranges or [float("nan")]
         r["k_3g1"], r["k_7g"], r["k_10g6"] = ks
         r["k_tilt_db"] = 10 * math.log10(max(ks) / min(ks)) if min(ks) > 0 else float("nan")
         r["k_eff"] = (ks[0] + 2 * ks[1] + ks[2]) / 4      # band average (trapezoid over 3.1-10.6 GHz)
@@ -201,16 +208,79 @@ def measure(nl, corners, opts: Options | None = None, lna_text: str | None = Non
             x["lna_gain_energy_db"] = float(10 * np.log10(np.mean(np.abs(g[:, 0]) ** 2)))
         except (OSError, ValueError):
             r["lna_gain_db"] = float("nan")
-        res[c.name] = {k: float(v) for k, v in r.items()}
-        (d).mkdir(parents=True, exist_ok=True)
+        return r, x
+
+    return run_corners("squarer", jobs, corners, out, opts, reduce,
+                       keep=(list(rows) + ["iref_ua"]) if rows else None, t0=t0)
+
+
+def run_corners(block: str, jobs, corners, out: Path, opts: Options, reduce, keep=None, t0=None) -> dict:
+    """The common tail of a block's measure(): run the decks (opts' workers), reduce each corner
+    with reduce(corner, its directory) -> (rows, extra), keep the rows named in `keep` (all if
+    None), write <corner>/extra.json and errors.txt, report progress. Returns {corner: rows}."""
+    t0 = t0 or time.time()
+    workers = opts.n_workers()
+    errors = run_jobs(jobs, workers)
+    res = {}
+    for c in corners:
+        d = out / c.name
+        r, x = reduce(c, d)
+        res[c.name] = {k: float(v) for k, v in r.items() if not keep or k in keep}
+        d.mkdir(parents=True, exist_ok=True)
         (d / "extra.json").write_text(json.dumps({"rows": res[c.name], "extra": x}, indent=1))
-        progress(f"squarer {c.name}: " + ", ".join(f"{k}={v:.4g}" for k, v in res[c.name].items()),
+        progress(f"{block} {c.name}: " + ", ".join(f"{k}={v:.4g}" for k, v in res[c.name].items()),
                  opts.progress)
-    (out / "errors.txt").parent.mkdir(parents=True, exist_ok=True)
+    out.mkdir(parents=True, exist_ok=True)
     (out / "errors.txt").write_text("\n\n".join(errors))
-    progress(f"squarer: {len(corners)} corners, {len(jobs)} decks in {time.time() - t0:.1f} s "
+    progress(f"{block}: {len(corners)} corners, {len(jobs)} decks in {time.time() - t0:.1f} s "
              f"({workers} workers, {len(errors)} failed decks)", opts.progress)
     return res
+
+
+def ci_plan(spec) -> list:
+    """The CI form's plan: [(corners, rows)] — every row at tt, and at each recorded extreme the
+    rows recorded there (spec.yaml `extremes`), corners with the same rows grouped."""
+    by_corner = {pdk.TT.name: (pdk.TT, None)}
+    for e in spec.meta.get("extremes") or []:
+        c = pdk.parse_corner(str(e["corner"]))
+        if c.name == pdk.TT.name:
+            continue
+        prev = by_corner.get(c.name, (c, []))[1]
+        by_corner[c.name] = (c, sorted(set(prev) | set(e["rows"])))
+    groups = {}
+    for c, rows in by_corner.values():
+        groups.setdefault(tuple(rows) if rows else None, []).append(c)
+    return [(cs, list(rows) if rows else None) for rows, cs in groups.items()]
+
+
+def ci_run(measure_fn, nl, spec, out: Path, workers: int):
+    """The CI form of a block's check (squarer, integrator): measure_fn with the quick benches,
+    every row at tt and at each recorded extreme the benches of the rows recorded there
+    (ci_plan). Returns (corners, results); a corner's results hold the rows measured there."""
+    corners, res = [], {}
+    for cs, rows in ci_plan(spec):
+        res.update(measure_fn(nl, cs, Options(quick=True, workers=workers, out=out), rows=rows))
+        corners += cs
+    return corners, res
+
+
+def spec_misses(spec, res: dict) -> list:
+    """Every verdict of `res` against `spec` that is not a finite pass, as text (empty: all pass).
+    A corner is judged on the rows measured there (ci_run measures every row at tt and the
+    recorded rows at each extreme); a row missing at tt, or at a corner that records it as an
+    extreme, is a miss too."""
+    verdicts = [v for v in specmod.evaluate(spec, res) if v.row.id in res[v.corner]]
+    print(specmod.table(verdicts))
+    miss = []
+    if pdk.TT.name in res:
+        miss += [f"row {r.id} not measured at tt" for r in spec.rows if r.id not in res[pdk.TT.name]]
+    for e in spec.meta.get("extremes") or []:
+        c = pdk.parse_corner(str(e["corner"])).name
+        miss += [f"row {rid} not measured at its extreme {c}" for rid in e["rows"]
+                 if c in res and rid not in res[c]]
+    miss += [f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}" for v in verdicts
+             if not (math.isfinite(v.value) and v.passed)]
+    return miss
 
 
 def worst_corners(results: dict, spec, corner_specs: dict) -> list:

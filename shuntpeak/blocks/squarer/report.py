@@ -16,7 +16,6 @@ from pathlib import Path
 import numpy as np
 
 from ... import pdk, spec as specmod, spice, system
-from ...block import Options
 from . import bench as b, hand, measure, netlist
 
 HERE = Path(__file__).parent
@@ -31,8 +30,7 @@ def pulse_run(nl, out: Path, amp: float):
     from ..lna import netlist as lnanl
     s = system.spec()
     sig = system.sigma_env()
-    deck = b.lna_deck(nl, lnanl.build().text, pdk.TT, float(nl.sizing["iref"]),
-                      float(lnanl.load_sizing()["iref"]), None,
+    deck = b.lna_deck(nl, lnanl.build().text, pdk.TT, b.BIAS_CELL, None,
                       pulse=(amp, s["pulse"]["fc_hz"], sig, 1.0e-9), pulse_file=out / "pulse.txt")
     spice.run(deck, out, "pulse")
     a = np.loadtxt(out / "pulse.txt", ndmin=2)
@@ -50,7 +48,8 @@ def plots(res, extra, hd, pvt, pulse):
     fig, ax = plt.subplots(figsize=(6, 4))
     ax.plot(np.array(hd["f"]) / 1e9, hd["k_f"], "k-", label="hand (tt)")
     for c, r in res.items():
-        ax.plot([3.1, 7, 10.6], [r["k_3g1"], r["k_7g"], r["k_10g6"]], "o-", label=f"sim {c}")
+        if "k_7g" in r:                   # the corners where the CI form measures the gain
+            ax.plot([3.1, 7, 10.6], [r["k_3g1"], r["k_7g"], r["k_10g6"]], "o-", label=f"sim {c}")
     lim = specmod.load(SPEC).row("k_7g").limit["min"]
     ax.axhline(lim, color="r", ls="--", lw=1, label="limit (each frequency)")
     ax.set_xlabel("frequency (GHz)"); ax.set_ylabel("K (V/V²)"); ax.grid(True, alpha=.3)
@@ -119,27 +118,126 @@ def plots(res, extra, hd, pvt, pulse):
         a_.grid(True, alpha=.3)
     fig.tight_layout(); fig.savefig(IMG / "squarer_lna.png", dpi=110); plt.close(fig)
     if pvt:
-        sp = specmod.load(SPEC)
-        ids = [r.id for r in sp.rows]
-        fig, axs = plt.subplots(4, 4, figsize=(12, 9))
-        for a_, rid in zip(axs.flat, ids):
-            vals = [pvt[c].get(rid, float("nan")) for c in pvt]
-            a_.plot(vals, ".", ms=3)
-            lim = sp.row(rid).limit
-            for k in ("min", "max"):
-                if k in lim:
-                    a_.axhline(lim[k], color="r", lw=.8)
-            a_.set_title(rid, fontsize=8); a_.tick_params(labelsize=7)
-        for a_ in list(axs.flat)[len(ids):]:
-            a_.axis("off")
-        fig.suptitle(f"Squarer rows over the {len(pvt)}-corner matrix (red: limits)")
-        fig.tight_layout(); fig.savefig(IMG / "squarer_pvt.png", dpi=100); plt.close(fig)
+        pvt_grid(pvt, specmod.load(SPEC), "Squarer", IMG / "squarer_pvt.png", 100)
 
 
 def md_table(hdr, rows):
     out = ["| " + " | ".join(hdr) + " |", "|" + "---|" * len(hdr)]
     out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
     return "\n".join(out)
+
+
+def pvt_grid(pvt, sp, title, path, dpi):
+    """One panel per spec row: its value at every corner of a full-matrix run, limits in red."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    ids = [r.id for r in sp.rows]
+    n = int(np.ceil(len(ids) / 4))
+    fig, axs = plt.subplots(n, 4, figsize=(12, 2.3 * n))
+    for a_, rid in zip(axs.flat, ids):
+        a_.plot([pvt[c].get(rid, float("nan")) for c in pvt], ".", ms=3)
+        for k in ("min", "max"):
+            if k in sp.row(rid).limit:
+                a_.axhline(sp.row(rid).limit[k], color="r", lw=.8)
+        a_.set_title(rid, fontsize=8); a_.tick_params(labelsize=7)
+    for a_ in list(axs.flat)[len(ids):]:
+        a_.axis("off")
+    fig.suptitle(f"{title} rows over the {len(pvt)}-corner matrix (red: limits)")
+    fig.tight_layout(); fig.savefig(path, dpi=dpi); plt.close(fig)
+
+
+def check_rows(block: str, run: str = "nominal_pvt_quick"):
+    """Rows of the last `check BLOCK --corners pvt --quick` (run nominal_pvt_quick) or
+    `--corners vdd --quick` (nominal_vdd_quick), as {corner: {row: value}}; None if absent.
+    The pvt rows are also left in build/BLOCK/pvt/rows.json (docs/system.md reads them)."""
+    f = spice.BUILD / block / "schematic" / run / f"{block}_results.json"
+    if not f.exists():
+        return None
+    rows = {}
+    for v in json.loads(f.read_text()):
+        rows.setdefault(v["corner"], {})[v["id"]] = v["value"]
+    if run == "nominal_pvt_quick":
+        dst = spice.BUILD / block / "pvt" / "rows.json"
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        dst.write_text(json.dumps(rows, indent=1))
+    return rows
+
+
+def vdd_section(block: str, sp) -> str:
+    """Markdown section of the last `check BLOCK --corners vdd --quick` (tt and the recorded
+    extremes at 1.14 and 1.26 V): verdict count and every miss."""
+    vf = spice.BUILD / block / "schematic" / "nominal_vdd_quick" / f"{block}_results.json"
+    if not vf.exists():
+        return ""
+    vv = json.loads(vf.read_text())
+    miss = [[v["corner"], v["id"], f"{v['value']:.4g} {v['unit']}", sp.row(v["id"]).limit_text(v["limit"]),
+             f"{v['margin']:+.3g}"] for v in vv if not v["pass"]]
+    worst = {}
+    for v in vv:
+        if v["id"] not in worst or v["margin"] < worst[v["id"]]["margin"]:
+            worst[v["id"]] = v
+    wrows = [[k, f"{v['value']:.4g} {v['unit']}", sp.row(k).limit_text(v["limit"]), v["corner"], f"{v['margin']:+.3g}"]
+             for k, v in worst.items()]
+    ncorn = len({v["corner"] for v in vv})
+    return f"""## Supply ±5 % (last `check {block} --corners vdd --quick`)
+
+tt and the recorded extremes at 1.14 and 1.26 V ({ncorn} corners): {len(vv) - len(miss)}/{len(vv)} verdicts pass.
+Least margin of each row over those corners:
+
+{md_table(["row", "value", "limit", "corner", "margin"], wrows)}
+
+{("Misses:" + chr(10) + chr(10) + md_table(["corner", "row", "value", "limit", "margin"], miss)) if miss else "No miss."}
+
+"""
+
+
+def bench_run(block: str, argv, netlist_mod, measure_mod, hand_mod, spec_file):
+    """The common start of a block's report: parse --quick/--workers, build the netlist, run the
+    CI form of the benches (measure.ci_run: every row at tt, the recorded rows at each extreme)
+    into build/BLOCK/report, read each corner's extra data and run the hand analysis at tt.
+    Returns a namespace of all of it (--quick is accepted for the interface; the CI form is quick)."""
+    import types
+    ap = argparse.ArgumentParser(prog=f"shuntpeak report {block}")
+    ap.add_argument("--quick", action="store_true")
+    ap.add_argument("--workers", type=int, default=2)
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    nl = netlist_mod.build()
+    out = spice.BUILD / block / "report"
+    corners, res = measure.ci_run(measure_mod.measure, nl, specmod.load(spec_file), out, a.workers)
+    t_meas = time.time() - t0
+    extra = {c.name: json.loads((out / c.name / "extra.json").read_text())["extra"] for c in corners}
+    hd = hand_mod.analyse(nl, pdk.TT, out / "hand")
+    return types.SimpleNamespace(a=a, t0=t0, nl=nl, corners=corners, out=out, res=res, t_meas=t_meas,
+                                 extra=extra, hd=hd)
+
+
+def spec_sections(sp, corners, res, pvt, block: str) -> str:
+    """The note's spec table, the measured table at tt and the extremes, and (when a full-matrix
+    run exists) the full-matrix summary with its plot."""
+    verdicts = [v for v in specmod.evaluate(sp, res) if v.row.id in res[v.corner]]
+    corner_rows = [[row.id, row.limit_text(row.limit)] + [f"{res[c.name][row.id]:.4g}" if row.id in res[c.name]
+                                                          else "—" for c in corners] for row in sp.rows]
+    text = f"""## Spec table
+
+{specmod.limits_table_md(sp)}
+
+Measured in the CI form (every row at tt; at each recorded extreme the rows recorded there, — elsewhere;
+{sum(v.passed for v in verdicts)}/{len(verdicts)} verdicts pass):
+
+{md_table(["row", "limit"] + [c.name for c in corners], corner_rows)}
+
+"""
+    if pvt:
+        text += f"""## Full matrix ({len(pvt)} corners, CI-form benches)
+
+{pvt_summary(pvt, sp)}
+
+![rows over the matrix](img/{block}_pvt.png)
+
+"""
+    return text
 
 
 def pvt_summary(pvt, sp):
@@ -155,30 +253,18 @@ def pvt_summary(pvt, sp):
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="shuntpeak report squarer")
-    ap.add_argument("--quick", action="store_true")
-    ap.add_argument("--workers", type=int, default=2)
-    a = ap.parse_args(argv)
-    t0 = time.time()
-    nl = netlist.build()
-    corners = pdk.corner_set("tt,extremes", specmod.load(SPEC).extremes())
-    out = spice.BUILD / "squarer" / "report"
-    res = measure.measure(nl, corners, Options(quick=a.quick, workers=a.workers, out=out))
-    t_meas = time.time() - t0
-    extra = {c.name: json.loads((out / c.name / "extra.json").read_text())["extra"] for c in corners}
-    hd = hand.analyse(nl, pdk.TT, out / "hand")
+    g = bench_run("squarer", argv, netlist, measure, hand, SPEC)
+    a, t0, nl, corners, out, res, t_meas, extra, hd = (g.a, g.t0, g.nl, g.corners, g.out, g.res,
+                                                        g.t_meas, g.extra, g.hd)
     amp = 5e-3
     pulse = pulse_run(nl, out / "pulse", amp)
-    pvt_file = spice.BUILD / "squarer" / "pvt" / "rows.json"
-    pvt = json.loads(pvt_file.read_text()) if pvt_file.exists() else None
+    pvt = check_rows("squarer")
     plots(res, extra, hd, pvt, pulse)
     sp = specmod.load(SPEC)
-    verdicts = specmod.evaluate(sp, res)
+    verdicts = [v for v in specmod.evaluate(sp, res) if v.row.id in res[v.corner]]
     tt = pdk.TT.name
     r, x = res[tt], extra[tt]
-    der = system.derive()
     ch = system.chain(r, lna_gain=(np.array(x["lna_f"]), 10 ** (np.array(x["lna_gain_db"]) / 20)))
-    m = nl.geometry["mos"]
     sz = nl.sizing
     cmp_rows = [[k, f"{hd[k]:.3g}", f"{r[k]:.3g}", f"{hd[k] / r[k]:.2f}"] for k in
                 ("k_3g1", "k_7g", "k_10g6", "k_eff", "env_bw_ghz", "noise_win_uv", "front_noise_nv",
@@ -187,12 +273,9 @@ def main(argv=None) -> int:
     res_rows = [[k, f"{v['R']:g} Ω", f"{nl.geometry['res'][k]['w']:g} × {nl.geometry['res'][k]['l']:g} µm"]
                 for k, v in sz["res"].items()]
     cap_rows = [[k, f"{v * 1e12:g} pF", f"{nl.geometry['cap'][k]['w']:g} µm square"] for k, v in sz["cap"].items()]
-    corner_rows = []
-    for row in sp.rows:
-        corner_rows.append([row.id, row.limit_text(row.limit)] +
-                           [f"{res[c.name][row.id]:.4g}" for c in corners])
-    n_pass = sum(v.passed for v in verdicts)
     seeds = extra[tt]["seeds"] if "seeds" in extra[tt] else []
+    iref_span = (f"{min(v['iref_ua'] for v in pvt.values()):.1f}-{max(v['iref_ua'] for v in pvt.values()):.1f}"
+                 if pvt and all("iref_ua" in v for v in pvt.values()) else "37-70")
     text = f"""# Squaring energy detector (issue 12, block 2)
 
 Generated by `python -m shuntpeak report squarer` (shuntpeak/blocks/squarer/report.py) from the
@@ -224,10 +307,25 @@ resistors on the core gates), its output is a low-impedance source node
 single-ended carries half the input's fundamental on its source node, and the integrator would
 then integrate a ripple as large as the squared signal.
 
-Bias: iref = {sz['iref'] * 1e6:g} µA flows into the `iref` pin (the block sinks it) into the diode MB; the
-tails mirror it by width (balun {hd['i_t1_ma']:.2f} mA, each squaring/reference tail {hd['i_ts_ma']:.2f} mA).
-**Until the shared bias cell exists, the benches feed iref from an ideal current source in the
-bench** (never inside the block). The balun's gate level comes from an rppd divider from vdd.
+Bias: the block sinks its reference from the shared bias cell's `isq` output into the diode MB
+({r['iref_ua']:.1f} µA at tt; {iref_span} µA over the matrix); the tails mirror it by width (balun
+{sz['mos']['MT1']['w'] / sz['mos']['MB']['w']:g}×, each squaring/reference tail {sz['mos']['MTS']['w'] / sz['mos']['MB']['w']:g}×: {hd['i_t1_ma']:.2f} and {hd['i_ts_ma']:.2f} mA at tt). Every bench takes it
+from the cell's transistor-level netlist (`bench.reference`: `bias.measure.for_consumers`, the
+cell's other outputs loaded by replicas of their consumers' diodes; the LNA + squarer bench feeds
+both blocks from one cell) and reads it through a 0 V source; no ideal source feeds the block
+(issue 8). The current row is the block's own vdd pin plus the iref it sinks.
+
+**Which reference, and the ratios.** The squarer wants the constant-gm current the cell makes:
+its balun gain is gm1·R_load with rppd loads (constant gm·R holds it over temperature and the
+resistor corner), and its output swing at compression grows with I_T1·R_load, which is lowest at
+the cold, high-R corners where this current is lowest (that is where `out_range_mv` is tightest).
+The spread of that current (1.9× over the matrix) is the design input: the mirror ratios are set
+for its top, `isq` = 70.4 µA at ff/bcs/85, where the 3.5 mA budget must still hold. Against the
+sizing signed off on an ideal 50 µA (balun 48×, 4.17 mA on the real `isq` at ff/bcs/85), the balun
+tail is 36× with M1 narrowed to 26 µm (its overdrive, hence its linear range, kept), its loads
+raised (RL1 400 → 560 Ω, the common-mode sense Rcm 1.0 → 1.35 kΩ, which also loads the balun
+differentially) to keep the output swing, and the core pair widened 24 → 36 µm (more K_core and
+gm per µA: lower output noise). The balun's gate level comes from an rppd divider from vdd.
 
 ### Devices (sizing.yaml → netlist.py)
 
@@ -248,23 +346,8 @@ dgm/dV = {hd['d2_ma_v2']:.2f} mA/V²; output {hd['r_out']:.0f} Ω × {hd['c_out_
 
 ![conversion gain](img/squarer_conv.png)
 
-## Spec table
-
-{specmod.limits_table_md(sp)}
-
-Measured ({', '.join(c.name for c in corners)}; {n_pass}/{len(verdicts)} verdicts pass):
-
-{md_table(["row", "limit"] + [c.name for c in corners], corner_rows)}
-
 """
-    if pvt:
-        text += f"""## Full matrix ({len(pvt)} corners, CI-form benches)
-
-{pvt_summary(pvt, sp)}
-
-![rows over the matrix](img/squarer_pvt.png)
-
-"""
+    text += spec_sections(sp, corners, res, pvt, "squarer")
     text += f"""## Square law, offset, noise, bandwidth (tt)
 
 Square-law range {r['range_mv']:.0f} mV (sine amplitude at the input, minimum over the swept
@@ -286,7 +369,7 @@ Output noise {x['onoise_density_nv']:.1f} nV/√Hz (mean 10 MHz–1 GHz); over t
 
 ## With the LNA on chip
 
-The LNA (`shuntpeak/blocks/lna`, its own ideal 100 µA reference) drives the squarer from a 50 Ω
+The LNA (`shuntpeak/blocks/lna`, on the same bias cell's `ilna` output) drives the squarer from a 50 Ω
 source: its voltage gain from the incident wave to the squarer input is {min(x['lna_gain_db']):.1f}–{max(x['lna_gain_db']):.1f} dB
 over 3.1–10.6 GHz (band-average power gain {x['lna_gain_energy_db']:.1f} dB) — into the squarer's real input
 impedance (the balun's gate, {np.mean(x['zin_re']):.0f} Ω real / {np.mean(x['zin_im']):.0f} Ω imaginary on average), not into 50 Ω.
