@@ -374,7 +374,8 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted):
     corners = L.ext_corners()
     got = L.ext_rows(extracted["nominal"], corners, OUT / "ext_rows")
     (OUT / "ext_rows.json").write_text(json.dumps(got, indent=1))
-    assert set(got) == set(rec["nominal"])
+    assert set(got) == set(rec["nominal"]), \
+        "the recorded worst corners (spec.yaml extremes) changed since the record: re-measure it"
     for c, rows in got.items():
         for k in EXT_ROWS:
             assert rows[k] == pytest.approx(rec["nominal"][c][k], abs=EXT_TOL[k]), (c, k)
