@@ -134,7 +134,8 @@ def test_cascode_headroom_at_tt_and_the_worst_corners():
             if v < worst.get(d, (1.0, ""))[0]:
                 worst[d] = (v, c.spec)
     print(worst)
-    # measured: M2 +21 mV at ff/bcs/typ/85 (1.26 V), the tightest over the matrix (docs/lna.md)
+    # measured: M2 +35 mV at ff/bcs/typ/85/1.26 and +40 mV at ff/bcs/typ/85 (1.2 V), M1 +48 mV at
+    # ss/bcs/wcs/85/1.14: the tightest (docs/lna.md, Headroom)
     assert worst and all(v >= 0.015 for v, _ in worst.values()), worst
 
 
@@ -172,10 +173,12 @@ def test_hand_analysis_tracks_simulation(tmp_path):
     print(errs)
     assert errs["vo/vg4"] < 1.0
     assert errs["vg4/vg3"] < 3.0
-    # T-section resonance damping (docs/lna.md): the hand model's Miller capacitance cannot carry
-    # M3's resistive input part; 4.06 dB near the band top on the issue-8 sizing (L3 1.26 nH,
-    # was < 4 dB at 0.99 nH)
-    assert errs["vg3/vd2"] < 4.5
+    # T-section (docs/lna.md): the bound had been loosened 4.0 -> 4.5 dB when a real Miller
+    # capacitance (|A|) left the resonance under-damped (4.06 dB at L3 1.26 nH). That was a gap in
+    # the model, not a tolerance to widen: with M3's Miller admittance kept complex (Hand.y_g3,
+    # the drain gain's phase lag gives it a damping conductance) the error is 0.61 dB on that
+    # sizing and 1.46 dB on the issue-8 SLP re-size; the bound is tightened to 2.5 dB
+    assert errs["vg3/vd2"] < 2.5
     assert errs["vd2/vin"] < 4.0
     # first-stage NF (eq. 25) is below the whole LNA's and within 2.5 dB of it at mid-band
     nf_mid = 10 * math.log10(h.nf_first_stage(2 * math.pi * 7e9)["F"])

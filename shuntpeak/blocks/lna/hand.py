@@ -103,6 +103,15 @@ class Hand:
         A = abs(self.vd3_vg3(w))
         return self.cg("M3") + (1 + A) * (d3["cgd"] + d3["cgdol"])
 
+    def y_g3(self, w):
+        """M3's gate admittance with the Miller term kept complex (extension):
+        jω(C_gs3 + C_gb3) + jω·C_gd3·(1 − v_d3/v_g3). Across the band v_d3/v_g3 is not a real
+        −A: its phase lag (the drain's capacitance, the L4 branch) gives jω·C_gd3·(−A) a real,
+        positive part, a conductance at the gate that damps the T-section's resonance, which a
+        capacitance (cg3) cannot carry."""
+        d3 = self.d["M3"]
+        return 1j * w * (self.cg("M3") + (d3["cgd"] + d3["cgdol"]) * (1 - self.vd3_vg3(w)))
+
     def vg3_vd2_paper(self, w):
         """eq. (4) exactly as printed (lossless inductors)."""
         L1, L2, L3 = (self.sp[n].L() for n in ("L1", "L2", "L3"))
@@ -118,8 +127,9 @@ class Hand:
     def vg3_vd2(self, w):
         """The T-section itself: d2 –L2– t1 –L3– g3 with C_g3 at g3, lossy spirals, and (our
         extension) each spiral's half oxide capacitance at t1 and g3: the T's shunt arm."""
-        # M3's gate resistance (PSP rg, one-side contacted fingers) damps the resonance
-        zc = self.d["M3"]["rg"] + 1 / (1j * w * (self.cg3(w) + self.cox2("L3")))
+        # M3's gate resistance (PSP rg, one-side contacted fingers) damps the resonance, and so
+        # does the resistive part of M3's Miller admittance (y_g3: complex drain gain)
+        zc = self.d["M3"]["rg"] + 1 / (self.y_g3(w) + 1j * w * self.cox2("L3"))
         zt = 1 / (1j * w * (self.cox2("L2") + self.cox2("L3")))
         z3 = self.zl("L3", w) + zc
         zt3 = par(zt, z3)

@@ -24,7 +24,7 @@ SIZING = HERE / "sizing.yaml"
 # which resistor uses which kit device and width (µm)
 # Rd1 is rppd, not rsil: rsil's TC (+3100 ppm/K) and ±14 % corner spread moved the
 # self-biased first stage's current by ±30 % over the corners; rppd's TC is 170 ppm/K.
-# Rd1 is 6 µm wide: it carries 5.6 mA at ff/−40 °C/1.26 V, above the kit's rppd limit of
+# Rd1 is 6 µm wide: it carries 6.2 mA at ff/bcs/85 °C/1.26 V (iref from the bias cell), above the kit's rppd limit of
 # 1.2 mA per µm of width (rppdG2_ipspec) at 4 µm.
 RES_KIND = {"Rd1": ("rppd", 6.0), "Rb3": ("rppd", 0.5), "Rd2": ("rppd", 2.0), "RF1": ("rppd", 1.0), "RF2": ("rppd", 1.0),
             "Rb1": ("rppd", 0.5), "Rb2": ("rppd", 0.5), "Rb5": ("rppd", 0.5)}

@@ -155,6 +155,12 @@ def headroom_md(ops: dict, devs, label: str) -> str:
                      "at corner", "corners in triode"], rows)
 
 
+# The FOM of the sizing before the issue-8 SLP re-size over the supply corners (commit 00137cc,
+# docs/lna.md of that commit: tt on the same benches, iref from the bias cell)
+FOM_BEFORE = {"commit": "00137cc", "fom1": 3.02, "fom2": 2.52, "s21_mean_db": 14.95, "nf_min_db": 3.89,
+              "pdc_mw": 9.56}
+
+
 def comparison_md(res_tt: dict) -> str:
     """Both designs on the same benches (tt) beside both papers' reported figures, FOM by (34)-(35)."""
     from ..lna_nc import report as nc
@@ -186,7 +192,11 @@ def comparison_md(res_tt: dict) -> str:
             "(this reading reproduces paper 000's own 6.3). Both SG13G2 designs on the same benches "
             "(`shuntpeak.rfbench`), tt/27 °C; `docs/lna_nc.md` has the comparison design's corners.\n\n"
             + md_table(["", "this LNA (000 topology)", "lna_nc (001 topology)", "paper 000 reported",
-                        "paper 001 reported"], rows))
+                        "paper 001 reported"], rows)
+            + f"\n\nThis LNA before the issue-8 re-size over the supply corners (sizing of {FOM_BEFORE['commit']}, "
+            f"tt): S21 mean {FOM_BEFORE['s21_mean_db']} dB, NF min {FOM_BEFORE['nf_min_db']} dB, "
+            f"P_D {FOM_BEFORE['pdc_mw']} mW: FOM I {FOM_BEFORE['fom1']} GHz/mW, FOM II {FOM_BEFORE['fom2']} "
+            f"GHz/(V·mW); after: FOM I {f1:.2f}, FOM II {f2:.2f} (table above).")
 
 
 def md_table(header, rows):
@@ -237,22 +247,24 @@ def main(argv=None) -> int:
         vdd_md = "(no supply run yet: `python -m shuntpeak check lna --corners vdd`)"
     rd = spice.BUILD / "lna" / "report"
     ops = op_points(nl, list(pdk.all_corners()) + [c for c in vdd_set if c not in pdk.all_corners()]
-                    + [EM_CORNER], rd / "headroom")
+                    + [c for c in EM_CORNERS if c not in pdk.all_corners()], rd / "headroom")
     extra = {"ops": ops, "vdd_md": vdd_md, "vdd_set": vdd_set}
     write_note(nl, op, h, sim, errs, nf_h, verdicts, sp, res, pvt_md, extra)
     print(f"wrote {DOCS / 'lna.md'} and plots in {IMG} (from {run})")
     return 0
 
 
-EM_CORNER = pdk.Corner("ff", "bcs", "typ", -40.0, vdd=1.26)   # the layout's EM corner (docs/lna_layout.md)
+# the layout's EM corners (layout.EM_CORNERS: ff/bcs/typ at −40, 27, 85 °C and 1.26 V; each branch
+# is sized for its largest current over them, iref from the bias cell)
+EM_CORNERS = [pdk.Corner("ff", "bcs", "typ", t, vdd=1.26) for t in (-40.0, 27.0, 85.0)]
 RPPD_MA_PER_UM = 1.2                                             # kit rppdG2_ipspec
 
 
 def netlist_changes_md(nl, ops) -> str:
     """What the netlist carries for the layout, with the figures that size it."""
     from . import netlist as N
-    em = ops[EM_CORNER.spec]
-    i_rd1 = em["ids"]["m2"]             # RF1 carries no DC (CF1)
+    em_c = max(EM_CORNERS, key=lambda c: ops[c.spec]["ids"]["m2"])
+    i_rd1 = ops[em_c.spec]["ids"]["m2"]             # RF1 carries no DC (CF1)
     w_rd1 = nl.geometry["res"]["Rd1"]["w"]
     g = nl.geometry["cap"]["Cdec"]
     c_one = passives.CAREA * g["w"] * g["l"] + passives.CPERIM * 2 * (g["w"] + g["l"])
@@ -271,7 +283,8 @@ def netlist_changes_md(nl, ops) -> str:
 - **MIM orientation**: the second node of `cap_cmim` is the Metal5 bottom plate (its parasitic to
   the substrate); it now sits on the low-impedance side: `XCc1 n_cc in`, `XCF2 g1 n_f2`,
   `XCc3 g3 n_c3`, `XCc2 g4 n_l4`, keeping 10–25 fF off n_cc, g1, g3 and g4 in the layout.
-- **Rd1 width**: {w_rd1:g} µm (was 4 µm). At the EM corner `{EM_CORNER.spec}` Rd1 carries
+- **Rd1 width**: {w_rd1:g} µm (was 4 µm). At its EM corner `{em_c.spec}` (the largest of the
+  layout's EM corners, iref from the bias cell) Rd1 carries
   {i_rd1 * 1e3:.2f} mA (M2's current; RF1 carries no DC behind CF1), against
   {RPPD_MA_PER_UM * w_rd1:.1f} mA allowed (rppd {RPPD_MA_PER_UM} mA per µm of width).
 - **Supply decoupling**: {N.N_DEC} × `cap_cmim` {g['w']:g} × {g['l']:g} µm (one plate ≤ 5625 µm², MIM.g) from vdd
@@ -414,10 +427,12 @@ Where they differ, and why:
   band: what is left out is the substrate branch of L4 and Rd2's own capacitance.
 - vg3/vd2: eq. (4) as printed (dotted) is not the voltage ratio of the T-section: it contains L1
   and Rd1 and resonates at the wrong frequency. The dashed curve is the T-section itself
-  (L2, L3 with their skin-effect R and half oxide capacitances, C_g3 with a frequency-dependent
-  Miller factor and M3's gate resistance). Its resonance is less damped than the simulated one
-  (up to ≈ 3 dB high near the band top): M3's input, loaded by a complex drain impedance, has a
-  resistive Miller part that a capacitance cannot carry.
+  (L2, L3 with their skin-effect R and half oxide capacitances, M3's gate resistance, and M3's
+  gate admittance with the Miller term kept complex: jω·C_gd3·(1 − v_d3/v_g3) with the drain
+  gain's phase, `Hand.y_g3`). With a real Miller capacitance (|A|) the resonance was under-damped
+  and read up to 4.06 dB high near the band top; the phase lag of v_d3/v_g3 gives the Miller
+  admittance a real, positive part, a conductance at g3 that damps it, and the error falls to
+  {errs['vg3/vd2']:.2f} dB.
 - vd2/vin (eqs 5–8) is within ≈ 2 dB in band once the feedback resistors also load d2 and RF1
   is Miller-divided by (1 − A_vc): our RF1 returns from the cascode output as the brief draws
   it, where eq. (7)'s R_F1/(1 + g_m1/g_m2) is the form for a resistor returned to M1's own drain.

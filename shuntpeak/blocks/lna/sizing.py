@@ -14,13 +14,20 @@ Every evaluation runs tt and every corner (quick sweeps, no two-tone test);
 
 Every evaluation draws iref from the bias cell's netlist (measure.biased), as the check does.
 The SLP (--method slp) also keeps every MOS out of triode: V_DS − V_dsat ≥ 50 mV at 0.5 of margin
-(row hr_min_v from an op deck at each corner; 25 mV weighs as 1 dB in the max-min).
+(row hr_min_v from an op deck at each corner; 25 mV weighs as 1 dB in the max-min) and μ ≥ 1.
+Its differences are taken over the step each variable really made (finger counts and the
+inductance grid quantise it); --cont-w moves MOS widths continuously at fixed finger counts.
+Besides the device sizes it moves Mb's width (the mirror ratio of M1 and M3 to the bias cell's
+iref) and Rb5 (the buffer's current). The corner set should hold each row's worst corner at
+1.2 V and at 1.14/1.26 V (`--corners`, e.g. ss/wcs/bcs/85/1.14,ff/bcs/typ/85/1.26): a set
+without the supply corners sizes a block that misses there.
 
 Inductances are searched on a 3 % logarithmic grid: each value is a drawn spiral whose model
 (filament solve, capacitances) takes 1–4 s to compute the first time and is cached
 (build/spiral_cache), so the grid lets the search reuse drawings.
 
 Run: python -m shuntpeak size lna [--maxiter N] [--popsize N] [--workers N] [--corners SET]
+     python -m shuntpeak size lna --method slp --cont-w [--start FILE] [--vars A,B,..] --corners SET
 """
 from __future__ import annotations
 
@@ -57,8 +64,13 @@ VARS = [("mos", "M1", "w"), ("mos", "M2", "w"), ("mos", "M3", "w"), ("mos", "M4"
         ("mos", "M5", "w"), ("res", "Rd1", None), ("res", "RF1", None), ("res", "RF2", None),
         ("res", "Rd2", None), ("res", "Rb1", None), ("res", "Rb2", None), ("cap", "CF2", None), ("cap", "CF1", None),
         ("cap", "Cc2", None), ("cap", "Cc1", None), ("cap", "Cc3", None), ("ind", "Lg", None), ("ind", "Lds", None), ("ind", "L1", None),
-        ("ind", "L2", None), ("ind", "L3", None), ("ind", "L4", None)]
+        ("ind", "L2", None), ("ind", "L3", None), ("ind", "L4", None),
+        # issue 8: the mirror ratio of the first and gain stages to the bias cell's iref (Mb's one
+        # finger, continuous width) and the buffer's resistor-set current (Rb5)
+        ("mos", "Mb", "wf"), ("res", "Rb5", None)]
 FINGER = 4.0   # µm per finger
+CONT_W = False  # --cont-w: MOS widths continuous at a fixed finger count (finger counts quantise a
+#                 8-finger M3 to 12.5 % steps, which a trust region of a few % never takes)
 L_GRID = 0.03  # inductances on a 3 % log grid (spiral drawings are cached)
 C_MAX = 8.4e-12  # one cap_cmim plate at most 5625 µm² (MIM.g)
 
@@ -68,7 +80,13 @@ def get(s, sec, name):
 
 
 def put(s, sec, name, val):
-    if sec == "mos":
+    if sec == "mos" and s[sec][name].get("ng", 1) == 1 and name == "Mb":
+        s[sec][name]["w"] = round(val, 2)      # one finger, continuous width (mirror ratio)
+    elif sec == "mos" and CONT_W:
+        # --cont-w: the finger count stays, the finger width moves (5 nm grid per finger)
+        ng = s[sec][name]["ng"]
+        s[sec][name]["w"] = round(ng * round(val / ng / 0.005) * 0.005, 3)
+    elif sec == "mos":
         ng = max(1, int(round(val / FINGER)))
         s[sec][name]["ng"] = ng
         s[sec][name]["w"] = round(ng * FINGER, 3)
@@ -222,13 +240,13 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1,
 # move, each against its limit less the layout margin (0.5 dB; 0.4 mA; 0.5 dB of ripple).
 SLP_LIMITS = {"s21_min_db": ("min", 12.0), "nf_max_db": ("max", 5.0), "s11_max_db": ("max", -9.0),
               "s22_max_db": ("max", -10.0), "s21_flat_db": ("max", 3.0), "idd_ma": ("max", 10.0),
-              "k_min": ("min", 1.0), "hr_min_v": ("min", 0.0)}
+              "k_min": ("min", 1.0), "mu_min": ("min", 1.0), "hr_min_v": ("min", 0.0)}
 SLP_MARGIN = 0.5     # --margin: dB on the dB rows, × 0.8 mA on the current, none on K, × 0.1 V
 #                      on the headroom (every MOS at least 50 mV out of triode at 0.5)
 
 
 def slp_rows(margin: float = SLP_MARGIN) -> dict:
-    scale = {"idd_ma": 0.8, "k_min": 0.0, "hr_min_v": 0.1}
+    scale = {"idd_ma": 0.8, "k_min": 0.0, "mu_min": 0.0, "hr_min_v": 0.1}
     return {k: (kind, lim + (1 if kind == "min" else -1) * margin * scale.get(k, 1.0))
             for k, (kind, lim) in SLP_LIMITS.items()}
 
@@ -265,6 +283,10 @@ def slp(s0: dict, run_dir: Path, iters: int, span: float, step: float = 0.1, h: 
             put(s, sec, n, math.exp(xv))
         return s
 
+    def snapped(x):
+        s = sized(x)
+        return np.array([math.log(get(s, sec, n)) for sec, n, _ in VARS])
+
     def marg(x):
         counter["n"] += 1
         try:
@@ -274,7 +296,7 @@ def slp(s0: dict, run_dir: Path, iters: int, span: float, step: float = 0.1, h: 
             return None
 
     t0 = time.time()
-    x = x0.copy()
+    x = snapped(x0.copy())
     m, names = margins(sized(x), run_dir / "slp_0")
     print(f"  start: worst margin {m.min():+.2f} ({names[int(m.argmin())]})", flush=True)
     hs = [h, h / 2, 1.5 * h]           # a stalled iterate retries with another difference step
@@ -283,11 +305,21 @@ def slp(s0: dict, run_dir: Path, iters: int, span: float, step: float = 0.1, h: 
         hh = hs[stalled % len(hs)]
         J = np.zeros((len(m), len(x)))
         for j in range(len(x)):
+            # the difference is taken over the step the variable really made: finger counts and
+            # the inductance grid quantise it (M3's 8 fingers move 12.5 % for a 8 % step)
             d = hh if x[j] + hh <= hi[j] else -hh
             xj = x.copy()
             xj[j] += d
+            xj = snapped(xj)
+            if abs(xj[j] - x[j]) < 1e-9:
+                xj = x.copy()
+                xj[j] += 2 * d
+                xj = snapped(xj)
+            dj = xj[j] - x[j]
+            if abs(dj) < 1e-9:
+                continue
             mj = marg(xj)
-            J[:, j] = 0.0 if mj is None else (mj - m) / d
+            J[:, j] = 0.0 if mj is None else (mj - m) / dj
         region, accepted = max(step, 0.05), False
         while region > 0.005:
             # variables: Δ (n), t; maximise t subject to m + JΔ ≥ t
@@ -299,7 +331,7 @@ def slp(s0: dict, run_dir: Path, iters: int, span: float, step: float = 0.1, h: 
             r = linprog(c, A_ub=A, b_ub=m, bounds=bounds, method="highs")
             if not r.success:
                 break
-            xn = x + r.x[:n]
+            xn = snapped(x + r.x[:n])
             mn = marg(xn)
             if mn is not None and mn.min() > m.min():
                 x, m, accepted = xn, mn, True
@@ -354,12 +386,16 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default=None,
                     help="corners besides tt (a corner set as for check, e.g. "
                          "ss/bcs/bcs/85,ff/wcs/bcs/85); default: the recorded extremes")
+    ap.add_argument("--cont-w", action="store_true",
+                    help="MOS widths continuous at the sizing's finger counts (finger width moves)")
+    ap.add_argument("--start", default=None, help="start from this sizing file instead of sizing.yaml")
     ap.add_argument("--from-hand", action="store_true",
                     help="start from the hand-derived sizes instead of the committed sizing")
     ap.add_argument("--dry", action="store_true", help="evaluate the committed sizing only")
     a = ap.parse_args(argv)
     pdk.pdk_root()
-    global CORNERS, SLP_ROWS, OBJECTIVE, VARS
+    global CORNERS, SLP_ROWS, OBJECTIVE, VARS, CONT_W
+    CONT_W = a.cont_w
     SLP_ROWS = slp_rows(a.margin)
     OBJECTIVE = a.objective
     if a.vars:
@@ -369,7 +405,7 @@ def main(argv=None) -> int:
         CORNERS = [c for c in pdk.corner_set(a.corners, worst_corners()) if c != pdk.TT]
     run_dir = spice.BUILD / "lna" / "sizing"
     t0 = time.time()
-    s0 = hand_start(run_dir) if a.from_hand else netlist.load_sizing()
+    s0 = hand_start(run_dir) if a.from_hand else netlist.load_sizing(a.start or netlist.SIZING)
     before = evaluate(s0, run_dir / "start")
     c_before = corner_cost(s0, run_dir / "start_c", verbose=True)
     print(f"start: cost {c_before:.3f}  " + "  ".join(f"{k}={before[k]:.2f}" for k in TARGET))

@@ -21,42 +21,42 @@ XRb1 iref g1 gnd rppd w=0.5u l=13.615u
 * exceeds Ant.b without it (docs/lna_layout.md)
 XDa_g1 gnd g1 dantenna w=0.78u l=0.78u
 * --- cascode M1-M2 with the pi-section Lds ---
-XM1  d1 g1 gnd gnd sg13_lv_nmos w=4.0u l=0.13u ng=1 m=27 rfmode=1
+XM1  d1 g1 gnd gnd sg13_lv_nmos w=4.19u l=0.13u ng=1 m=26 rfmode=1
 XLds d1 s2 gnd spiral_Lds
-XM2  d2 vdd s2 gnd sg13_lv_nmos w=4.0u l=0.13u ng=1 m=19 rfmode=1
+XM2  d2 vdd s2 gnd sg13_lv_nmos w=3.78u l=0.13u ng=1 m=19 rfmode=1
 * --- shunt peaking Rd1 + L1 ---
 XL1  vdd n_l1 gnd spiral_L1
-XRd1 n_l1 d2 gnd rppd w=6.0u l=1.265u
+XRd1 n_l1 d2 gnd rppd w=6.0u l=1.2u
 * --- double feedback: RF1, and RF2 in series with CF2, from the cascode output to the M1 gate.
 *     CF1 blocks DC in RF1 (its reactance is small against RF1 in band): M1's gate takes its DC
 *     only from the iref diode (Rb1), so M1 mirrors the constant-gm reference, and the cascode
 *     output d2 sits at VDD - I1*Rd1, above M1's gate, which gives M2 its V_DS headroom ---
-XRF1 d2 n_f1 gnd rppd w=1.0u l=2.23u
+XRF1 d2 n_f1 gnd rppd w=1.0u l=2.15u
 XCF1 g1 n_f1 cap_cmim w=36.235u l=36.235u
-XRF2 d2 n_f2 gnd rppd w=1.0u l=3.985u
-XCF2 g1 n_f2 cap_cmim w=6.565u l=6.565u
+XRF2 d2 n_f2 gnd rppd w=1.0u l=4.055u
+XCF2 g1 n_f2 cap_cmim w=6.06u l=6.06u
 * --- T-section series peaking L2/L3 into the gain stage M3 ---
 XL2  d2 t1 gnd spiral_L2
 XL3  t1 n_c3 gnd spiral_L3
 * DC block and mirror bias for M3 (Rb3 from the iref diode): its current follows iref, not VD2
 XCc3 g3 n_c3 cap_cmim w=43.2u l=43.2u
 XRb3 iref g3 gnd rppd w=0.5u l=24.115u
-XM3  d3 g3 gnd gnd sg13_lv_nmos w=4.0u l=0.13u ng=1 m=8 rfmode=1
-XRd2 vdd d3 gnd rppd w=2.0u l=3.885u
+XM3  d3 g3 gnd gnd sg13_lv_nmos w=4.575u l=0.13u ng=1 m=8 rfmode=1
+XRd2 vdd d3 gnd rppd w=2.0u l=3.03u
 * --- series peaking L4 and Cc2 into the source follower M4; Rb2 biases its gate ---
 XL4  d3 n_l4 gnd spiral_L4
 XCc2 g4 n_l4 cap_cmim w=45.48u l=45.48u
 XRb2 vdd g4 gnd rppd w=0.5u l=9.34u
-XM4  vdd g4 s4 gnd sg13_lv_nmos w=4.0u l=0.13u ng=1 m=10 rfmode=1
+XM4  vdd g4 s4 gnd sg13_lv_nmos w=4.13u l=0.13u ng=1 m=11 rfmode=1
 * --- buffer bias: Rb5 from vdd feeds the diode Mb5 of the buffer's current source (M5 mirrors it,
 *     both at L = 0.3 um). A resistor-set current ((VDD - V_GS)/Rb5, ~1/R) rather than a
 *     copy of iref: the constant-gm reference's current goes as 1/(mu*R^2), 1.5x from the wcs to
 *     the bcs resistor corner at 85 C, and the buffer needs its current (gm4 against the 50 ohm
 *     load, S22) at the low end of that range; the 1/R current spends less at the high end ---
-XRb5 vdd vb5 gnd rppd w=0.5u l=18.025u
+XRb5 vdd vb5 gnd rppd w=0.5u l=17.695u
 XMb5 vb5 vb5 gnd gnd sg13_lv_nmos w=4.0u l=0.3u ng=1 m=1
 * --- one-transistor bias M5 of the source follower (mirror of Mb5) ---
-XM5  s4 vb5 gnd gnd sg13_lv_nmos w=4.0u l=0.3u ng=1 m=29 rfmode=1
+XM5  s4 vb5 gnd gnd sg13_lv_nmos w=3.125u l=0.3u ng=1 m=27 rfmode=1
 * --- output DC block ---
 XCo  s4 out cap_cmim w=58.825u l=58.825u
 * --- supply decoupling: 4 MIM plates (the kit allows at most 5625 um2 per plate),
@@ -72,13 +72,13 @@ Bias: `iref` comes from the shared bias cell's transistor-level netlist (`shuntp
 a constant-gm beta multiplier; its `ilna` output, ≈ 100 µA at tt) in every bench: the benches'
 ideal reference source is set to 0 A (an open) and the cell sits beside the block on the same
 supply (`shuntpeak/blocks/lna/measure.py`). `iref` flows into the diode Mb, whose gate biases M1
-(through Rb1) and M3 (through Rb3). M1 is a mirror of Mb (×43.2): CF1 blocks DC in RF1,
+(through Rb1) and M3 (through Rb3). M1 is a mirror of Mb (×43.6): CF1 blocks DC in RF1,
 so no DC flows from the cascode output into M1's gate and the first stage's current is the
 reference's, with the reference's gm·R constancy; the cascode output d2 then sits at
 VDD − I1·(Rd1 + R_L1) instead of at M1's gate voltage, which is what gives M2 its V_DS
 (the paper's RF1 is DC-coupled: on a 1.2 V supply that put d2 at M1's V_GS, ≈ 0.62 V at ff/85 °C,
 and M2 in triode by 0.13 V there). The buffer's current source M5 mirrors the diode Mb5
-(×29.0, both L = 0.3 µm), which Rb5 feeds from vdd: a (VDD − V_GS)/R current,
+(×21.1, both L = 0.3 µm), which Rb5 feeds from vdd: a (VDD − V_GS)/R current,
 ≈ 1/R, where a copy of iref (the earlier Mc → Mp0/Mp1 → Mb5 chain) goes as 1/(µ·R²), ×1.5 from
 the wcs to the bcs resistor corner at 85 °C: the buffer needs its current (gm4 against the 50 Ω
 load) at the low end of that range, and the 1/R current spends 0.4 mA less at the high end
@@ -90,7 +90,7 @@ ss/wcs/bcs/85 °C (−9.5 dB against −12.2 dB); shorter still, M5's output con
 M3 is AC-coupled (Cc3 after the T-section) and mirror-biased from Mb through Rb3; Rb2 pulls
 M4's gate to VDD. The constant-gm reference's current rises with temperature and falls with the
 resistor corner (≈ 1/(µ·R²)): over tt and the recorded worst corners the block draws
-6.8 mA at ff/wcs/wcs/-40 to 10.5 mA at ff/bcs/typ/85 (its own supply current plus iref; the
+6.5 mA at ff/wcs/wcs/-40 to 10.2 mA at ff/bcs/typ/85 (its own supply current plus iref; the
 bias cell's core and its other outputs are the bias block's row).
 No ideal
 element is inside the block. MOS devices are written one finger per instance (`m` = fingers) so
@@ -111,8 +111,9 @@ The layout (docs/lna_layout.md) asked for four changes of the simulated netlist;
 - **MIM orientation**: the second node of `cap_cmim` is the Metal5 bottom plate (its parasitic to
   the substrate); it now sits on the low-impedance side: `XCc1 n_cc in`, `XCF2 g1 n_f2`,
   `XCc3 g3 n_c3`, `XCc2 g4 n_l4`, keeping 10–25 fF off n_cc, g1, g3 and g4 in the layout.
-- **Rd1 width**: 6 µm (was 4 µm). At the EM corner `ff/bcs/typ/-40/1.26` Rd1 carries
-  4.93 mA (M2's current; RF1 carries no DC behind CF1), against
+- **Rd1 width**: 6 µm (was 4 µm). At its EM corner `ff/bcs/typ/85/1.26` (the largest of the
+  layout's EM corners, iref from the bias cell) Rd1 carries
+  6.22 mA (M2's current; RF1 carries no DC behind CF1), against
   7.2 mA allowed (rppd 1.2 mA per µm of width).
 - **Supply decoupling**: 4 × `cap_cmim` 71.125 × 71.125 µm (one plate ≤ 5625 µm², MIM.g) from vdd
   to gnd, 30.4 pF in all; with 0.2 nH of vdd trunk between the pin and the
@@ -139,23 +140,30 @@ Every evaluation runs tt and every corner (quick sweeps, no two-tone test);
 
 Every evaluation draws iref from the bias cell's netlist (measure.biased), as the check does.
 The SLP (--method slp) also keeps every MOS out of triode: V_DS − V_dsat ≥ 50 mV at 0.5 of margin
-(row hr_min_v from an op deck at each corner; 25 mV weighs as 1 dB in the max-min).
+(row hr_min_v from an op deck at each corner; 25 mV weighs as 1 dB in the max-min) and μ ≥ 1.
+Its differences are taken over the step each variable really made (finger counts and the
+inductance grid quantise it); --cont-w moves MOS widths continuously at fixed finger counts.
+Besides the device sizes it moves Mb's width (the mirror ratio of M1 and M3 to the bias cell's
+iref) and Rb5 (the buffer's current). The corner set should hold each row's worst corner at
+1.2 V and at 1.14/1.26 V (`--corners`, e.g. ss/wcs/bcs/85/1.14,ff/bcs/typ/85/1.26): a set
+without the supply corners sizes a block that misses there.
 
 Inductances are searched on a 3 % logarithmic grid: each value is a drawn spiral whose model
 (filament solve, capacitances) takes 1–4 s to compute the first time and is cached
 (build/spiral_cache), so the grid lets the search reuse drawings.
 
 Run: python -m shuntpeak size lna [--maxiter N] [--popsize N] [--workers N] [--corners SET]
+     python -m shuntpeak size lna --method slp --cont-w [--start FILE] [--vars A,B,..] --corners SET
 
 Operating point at tt/27 °C (ngspice, PSP):
 
 | device | W/L µm | fingers | Id mA | Vgs | Vds | gm mS | ro Ω | Cg fF | fT GHz | Rg Ω |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M1 | 108/0.13 | 27 | 4.33 | 0.665 | 0.431 | 35.3 | 424 | 76.2 | 43 | 2.7 |
-| M2 | 76/0.13 | 19 | 4.33 | 0.761 | 0.438 | 29.9 | 438 | 53.2 | 51 | 3.9 |
-| M3 | 32/0.13 | 8 | 1.32 | 0.665 | 0.490 | 10.7 | 1530 | 22.5 | 44 | 9.2 |
-| M4 | 40/0.13 | 10 | 2.14 | 0.736 | 0.736 | 15.3 | 1253 | 27.7 | 51 | 7.4 |
-| M5 | 116/0.3 | 29 | 2.14 | 0.503 | 0.464 | 19.6 | 990 | 125.5 | 17 | 1.9 |
+| M1 | 108.94/0.13 | 26 | 4.39 | 0.665 | 0.422 | 35.7 | 413 | 76.4 | 43 | 2.8 |
+| M2 | 71.82/0.13 | 19 | 4.39 | 0.770 | 0.455 | 29.4 | 454 | 50.8 | 53 | 3.9 |
+| M3 | 36.6/0.13 | 8 | 1.58 | 0.665 | 0.526 | 12.6 | 1365 | 25.4 | 46 | 9.0 |
+| M4 | 45.43/0.13 | 11 | 1.54 | 0.684 | 0.684 | 13.1 | 1362 | 31.0 | 39 | 6.7 |
+| M5 | 84.375/0.3 | 27 | 1.54 | 0.505 | 0.516 | 14.1 | 1455 | 94.4 | 16 | 2.1 |
 | Mb | 2.5/0.13 | 1 | 0.10 | 0.665 | 0.665 | 0.8 | 23669 | 1.9 | 41 | 86.0 |
 
 Resistors (value → kit device; the value column is the resistance the kit model gives at that w/l):
@@ -163,20 +171,20 @@ Resistors (value → kit device; the value column is the resistance the kit mode
 | R | target Ω | device | w µm | l µm | model Ω |
 |---|---|---|---|---|---|
 | Rb1 | 7134 | rppd | 0.5 | 13.615 | 7134.2 |
-| Rd1 | 66.34 | rppd | 6 | 1.265 | 66.4 |
-| RF1 | 645.4 | rppd | 1 | 2.23 | 645.9 |
-| RF2 | 1100 | rppd | 1 | 3.985 | 1099.5 |
-| Rd2 | 538.7 | rppd | 2 | 3.885 | 538.4 |
+| Rd1 | 63.59 | rppd | 6 | 1.2 | 63.6 |
+| RF1 | 625.7 | rppd | 1 | 2.15 | 625.2 |
+| RF2 | 1117 | rppd | 1 | 4.055 | 1117.6 |
+| Rd2 | 427.8 | rppd | 2 | 3.03 | 427.6 |
 | Rb2 | 4937 | rppd | 0.5 | 9.34 | 4937.5 |
 | Rb3 | 12530 | rppd | 0.5 | 24.115 | 12529.4 |
-| Rb5 | 9400 | rppd | 0.5 | 18.025 | 9400.2 |
+| Rb5 | 9230 | rppd | 0.5 | 17.695 | 9230.6 |
 
 Capacitors (cap_cmim, square):
 
 | C | pF | w µm | l µm |
 |---|---|---|---|
 | Cc1 | 8.4 | 74.76 | 74.76 |
-| CF2 | 0.0657 | 6.565 | 6.565 |
+| CF2 | 0.056 | 6.06 | 6.06 |
 | Cc2 | 3.11 | 45.48 | 45.48 |
 | Co | 5.2 | 58.825 | 58.825 |
 | Cc3 | 2.81 | 43.2 | 43.2 |
@@ -197,12 +205,12 @@ for its Q (its loss is in series with the source).
 
 | L | target nH | turns | w µm | s µm | d_in µm | d_out µm | L nH (model) | L Wheeler nH | Rdc Ω | R(7 GHz) Ω | Cs fF | Cox fF | Csub fF | Rsub Ω | Q(7 GHz) | SRF GHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Lg | 1.3 | 3 | 8.0 | 2.1 | 78.38 | 134.78 | 1.300 | 1.399 | 1.80 | 2.73 | 14.32 | 49.6 | 30.6 | 1692 | 17.6 | 31 |
-| Lds | 0.265 | 2 | 5.0 | 2.1 | 39.39 | 63.59 | 0.262 | 0.317 | 1.87 | 2.22 | 3.86 | 14.7 | 13.5 | 3850 | 4.9 | 128 |
-| L1 | 4.59 | 4 | 4.0 | 4.0 | 144.16 | 200.16 | 4.586 | 4.938 | 8.10 | 9.97 | 21.36 | 79.8 | 33.1 | 1566 | 9.9 | 14 |
-| L2 | 0.327 | 2 | 4.0 | 2.1 | 45.34 | 65.54 | 0.327 | 0.381 | 1.62 | 1.90 | 4.07 | 14.6 | 11.7 | 4415 | 7.4 | 112 |
-| L3 | 1.26 | 3 | 4.0 | 2.1 | 74.23 | 106.63 | 1.261 | 1.407 | 3.67 | 4.50 | 12.35 | 30.1 | 18.9 | 2746 | 11.3 | 35 |
-| L4 | 1.34 | 3 | 4.0 | 2.1 | 78.15 | 110.55 | 1.339 | 1.492 | 3.78 | 4.65 | 12.91 | 31.4 | 19.0 | 2728 | 11.5 | 33 |
+| Lg | 1.09 | 3 | 8.0 | 2.1 | 66.16 | 122.56 | 1.086 | 1.165 | 1.73 | 2.53 | 12.51 | 43.9 | 30.3 | 1610 | 16.5 | 35 |
+| Lds | 0.265 | 2 | 5.0 | 2.1 | 39.39 | 63.59 | 0.262 | 0.317 | 1.87 | 2.22 | 3.86 | 14.7 | 13.7 | 3305 | 4.9 | 127 |
+| L1 | 4.87 | 4 | 4.0 | 4.0 | 151.78 | 207.78 | 4.870 | 5.237 | 8.38 | 10.33 | 22.36 | 83.3 | 33.8 | 1490 | 9.2 | 13 |
+| L2 | 0.327 | 2 | 4.0 | 2.1 | 45.34 | 65.54 | 0.327 | 0.381 | 1.62 | 1.90 | 4.07 | 14.6 | 11.9 | 3809 | 7.4 | 111 |
+| L3 | 1.81 | 3 | 4.0 | 2.1 | 100.76 | 133.16 | 1.807 | 1.995 | 4.39 | 5.49 | 16.13 | 38.9 | 19.9 | 2472 | 12.3 | 26 |
+| L4 | 1.86 | 3 | 4.0 | 2.1 | 103.32 | 135.72 | 1.862 | 2.053 | 4.46 | 5.59 | 16.50 | 39.8 | 19.9 | 2469 | 12.4 | 25 |
 
 ![spiral L and Q](img/lna_spirals.png)
 
@@ -213,14 +221,14 @@ The stage gains are taken from an `ac` run with a 1 V source behind 50 Ω (vin =
 and a 50 Ω load. Largest in-band difference hand vs simulation:
 | transfer | max |error| 3.1–10.6 GHz (dB) |
 |---|---|
-| vo/vg4 | 0.70 |
-| vg4/vg3 | 1.15 |
-| vg3/vd2 | 4.06 |
-| vd2/vin | 1.86 |
+| vo/vg4 | 0.55 |
+| vg4/vg3 | 0.81 |
+| vg3/vd2 | 1.46 |
+| vd2/vin | 2.21 |
 
-First-stage NF by eq. (25) at 7 GHz: 3.09 dB (NF_min eq. (30) 1.73 dB,
+First-stage NF by eq. (25) at 7 GHz: 2.94 dB (NF_min eq. (30) 1.73 dB,
 R_opt 82 Ω, γ = 0.64 from PSP's S_id); the whole LNA by `.noise`:
-3.89–4.40 dB (sp's nf, converted to the IEEE figure, agrees: max 4.40 dB).
+3.77–4.24 dB (sp's nf, converted to the IEEE figure, agrees: max 4.24 dB).
 
 ![hand vs simulation](img/lna_hand_vs_sim.png)
 
@@ -233,10 +241,12 @@ Where they differ, and why:
   band: what is left out is the substrate branch of L4 and Rd2's own capacitance.
 - vg3/vd2: eq. (4) as printed (dotted) is not the voltage ratio of the T-section: it contains L1
   and Rd1 and resonates at the wrong frequency. The dashed curve is the T-section itself
-  (L2, L3 with their skin-effect R and half oxide capacitances, C_g3 with a frequency-dependent
-  Miller factor and M3's gate resistance). Its resonance is less damped than the simulated one
-  (up to ≈ 3 dB high near the band top): M3's input, loaded by a complex drain impedance, has a
-  resistive Miller part that a capacitance cannot carry.
+  (L2, L3 with their skin-effect R and half oxide capacitances, M3's gate resistance, and M3's
+  gate admittance with the Miller term kept complex: jω·C_gd3·(1 − v_d3/v_g3) with the drain
+  gain's phase, `Hand.y_g3`). With a real Miller capacitance (|A|) the resonance was under-damped
+  and read up to 4.06 dB high near the band top; the phase lag of v_d3/v_g3 gives the Miller
+  admittance a real, positive part, a conductance at g3 that damps it, and the error falls to
+  1.46 dB.
 - vd2/vin (eqs 5–8) is within ≈ 2 dB in band once the feedback resistors also load d2 and RF1
   is Miller-divided by (1 − A_vc): our RF1 returns from the cascode output as the brief draws
   it, where eq. (7)'s R_F1/(1 + g_m1/g_m2) is the form for a resistor returned to M1's own drain.
@@ -273,59 +283,59 @@ Every row of the brief stays; the brief's figure is printed beside the limit in 
 Measured at tt and the recorded worst corners (`python -m shuntpeak check lna --corners
 tt,extremes`, value (pass/fail, margin)):
 
-| figure | `tt/typ/typ/27` | `ss/wcs/bcs/85` | `ss/wcs/wcs/85` | `ff/wcs/wcs/-40` | `sf/bcs/wcs/-40` | `ff/bcs/typ/85` | `ff/bcs/bcs/-40` | `ss/bcs/wcs/85` | `ff/wcs/bcs/-40` | `ss/bcs/wcs/-40` |
-|---|---|---|---|---|---|---|---|---|---|---|
-| S21 across band (minimum over 3.1–10.6 GHz) | 13.88 (pass, +1.88) | 11.18 (FAIL, -0.82) | 11.27 (FAIL, -0.73) | 13.31 (pass, +1.31) | 15.16 (pass, +3.16) | 13.92 (pass, +1.92) | 15.74 (pass, +3.74) | 13.01 (pass, +1.01) | 13.22 (pass, +1.22) | 14.89 (pass, +2.89) |
-| NF from .noise (maximum over band) | 4.40 (pass, +0.60) | 5.46 (FAIL, -0.46) | 5.52 (FAIL, -0.52) | 3.76 (pass, +1.24) | 3.71 (pass, +1.29) | 4.96 (pass, +0.04) | 3.61 (pass, +1.39) | 5.25 (FAIL, -0.25) | 3.71 (pass, +1.29) | 3.75 (pass, +1.25) |
-| S11 (maximum over band) | -9.59 (pass, +0.59) | -8.95 (FAIL, -0.05) | -8.83 (FAIL, -0.17) | -8.18 (FAIL, -0.82) | -9.46 (pass, +0.46) | -9.93 (pass, +0.93) | -10.16 (pass, +1.16) | -9.18 (pass, +0.18) | -8.22 (FAIL, -0.78) | -9.33 (pass, +0.33) |
-| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | 2.61 (pass, +1.61) | 3.62 (pass, +2.62) | 3.57 (pass, +2.57) | 2.77 (pass, +1.77) | 1.98 (pass, +0.98) | 3.41 (pass, +2.41) | 2.07 (pass, +1.07) | 3.00 (pass, +2.00) | 2.81 (pass, +1.81) | 2.00 (pass, +1.00) |
-| Current from 1.2 V (including iref) | 7.97 (pass, +2.03) | 7.11 (pass, +2.89) | 7.11 (pass, +2.89) | 6.82 (pass, +3.18) | 8.22 (pass, +1.78) | 10.49 (FAIL, -0.49) | 8.92 (pass, +1.08) | 9.46 (pass, +0.54) | 6.82 (pass, +3.18) | 7.95 (pass, +2.05) |
-| Rollett |Δ| (maximum over 0.1–30 GHz) | 0.87 (pass, +0.13) | 0.88 (pass, +0.12) | 0.83 (pass, +0.17) | 0.84 (pass, +0.16) | 0.85 (pass, +0.15) | 0.87 (pass, +0.13) | 0.90 (pass, +0.10) | 0.85 (pass, +0.15) | 0.88 (pass, +0.12) | 0.85 (pass, +0.15) |
-| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | 1.06 (pass, +0.06) | 1.05 (pass, +0.05) | 1.08 (pass, +0.08) | 1.06 (pass, +0.06) | 1.06 (pass, +0.06) | 1.05 (pass, +0.05) | 1.04 (pass, +0.04) | 1.07 (pass, +0.07) | 1.04 (pass, +0.04) | 1.07 (pass, +0.07) |
-| S22 (maximum over band) | -16.08 (pass, +6.08) | -13.41 (pass, +3.41) | -13.66 (pass, +3.66) | -17.29 (pass, +7.29) | -16.23 (pass, +6.23) | -16.81 (pass, +6.81) | -16.05 (pass, +6.05) | -15.06 (pass, +5.06) | -16.88 (pass, +6.88) | -15.96 (pass, +5.96) |
-| S12 (maximum over band) | -41.91 (pass, +11.91) | -41.85 (pass, +11.85) | -41.73 (pass, +11.73) | -42.12 (pass, +12.12) | -41.75 (pass, +11.75) | -42.14 (pass, +12.14) | -42.23 (pass, +12.23) | -41.49 (pass, +11.49) | -42.24 (pass, +12.24) | -41.63 (pass, +11.63) |
-| Gain flatness (max − min S21 over band) | 1.51 (pass, +1.49) | 2.13 (pass, +0.87) | 2.01 (pass, +0.99) | 2.34 (pass, +0.66) | 1.01 (pass, +1.99) | 1.29 (pass, +1.71) | 1.38 (pass, +1.62) | 0.96 (pass, +2.04) | 2.46 (pass, +0.54) | 0.99 (pass, +2.01) |
-| NF flatness (max − min NF over band) | 0.50 (pass, +1.00) | 0.80 (pass, +0.70) | 0.85 (pass, +0.65) | 0.55 (pass, +0.95) | 0.46 (pass, +1.04) | 0.56 (pass, +0.94) | 0.52 (pass, +0.98) | 0.55 (pass, +0.95) | 0.52 (pass, +0.98) | 0.45 (pass, +1.05) |
-| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | -17.12 (pass, +2.88) | -16.01 (pass, +3.99) | -15.91 (pass, +4.09) | -17.29 (pass, +2.71) | -17.70 (pass, +2.30) | -17.00 (pass, +3.00) | -17.96 (pass, +2.04) | -16.38 (pass, +3.62) | -17.37 (pass, +2.63) | -17.68 (pass, +2.32) |
-| Group delay variation (max − min over band) | 22.33 (pass, +77.67) | 18.65 (pass, +81.35) | 19.16 (pass, +80.84) | 20.43 (pass, +79.57) | 25.19 (pass, +74.81) | 20.88 (pass, +79.12) | 23.70 (pass, +76.30) | 22.83 (pass, +77.17) | 19.80 (pass, +80.20) | 25.30 (pass, +74.70) |
+| figure | `tt/typ/typ/27` | `ss/wcs/bcs/85` | `ss/wcs/wcs/85` | `ff/wcs/wcs/-40` | `ss/typ/wcs/-40` | `ff/bcs/typ/85` | `ff/bcs/bcs/-40` | `ss/bcs/wcs/85` | `ff/wcs/bcs/-40` | `ss/bcs/bcs/-40` | `ff/bcs/wcs/27` |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| S21 across band (minimum over 3.1–10.6 GHz) | 14.86 (pass, +2.86) | 12.24 (pass, +0.24) | 12.31 (pass, +0.31) | 14.35 (pass, +2.35) | 14.51 (pass, +2.51) | 14.93 (pass, +2.93) | 16.80 (pass, +4.80) | 13.40 (pass, +1.40) | 14.29 (pass, +2.29) | 15.52 (pass, +3.52) | 16.22 (pass, +4.22) |
+| NF from .noise (maximum over band) | 4.24 (pass, +0.76) | 5.28 (FAIL, -0.28) | 5.34 (FAIL, -0.34) | 3.62 (pass, +1.38) | 3.68 (pass, +1.32) | 4.59 (pass, +0.41) | 3.28 (pass, +1.72) | 5.09 (FAIL, -0.09) | 3.57 (pass, +1.43) | 3.45 (pass, +1.55) | 3.94 (pass, +1.06) |
+| S11 (maximum over band) | -10.06 (pass, +1.06) | -8.64 (FAIL, -0.36) | -8.56 (FAIL, -0.44) | -8.37 (FAIL, -0.63) | -9.78 (pass, +0.78) | -10.25 (pass, +1.25) | -9.55 (pass, +0.55) | -9.95 (pass, +0.95) | -8.37 (FAIL, -0.63) | -10.66 (pass, +1.66) | -10.20 (pass, +1.20) |
+| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | 2.75 (pass, +1.75) | 2.92 (pass, +1.92) | 2.87 (pass, +1.87) | 2.57 (pass, +1.57) | 2.34 (pass, +1.34) | 3.42 (pass, +2.42) | 2.86 (pass, +1.86) | 3.17 (pass, +2.17) | 2.62 (pass, +1.62) | 2.50 (pass, +1.50) | 3.04 (pass, +2.04) |
+| Current from 1.2 V (including iref) | 7.69 (pass, +2.31) | 6.89 (pass, +3.11) | 6.89 (pass, +3.11) | 6.48 (pass, +3.52) | 6.58 (pass, +3.42) | 10.19 (FAIL, -0.19) | 8.57 (pass, +1.43) | 9.25 (pass, +0.75) | 6.48 (pass, +3.52) | 7.71 (pass, +2.29) | 9.45 (pass, +0.55) |
+| Rollett |Δ| (maximum over 0.1–30 GHz) | 0.86 (pass, +0.14) | 0.87 (pass, +0.13) | 0.82 (pass, +0.18) | 0.84 (pass, +0.16) | 0.83 (pass, +0.17) | 0.87 (pass, +0.13) | 0.89 (pass, +0.11) | 0.84 (pass, +0.16) | 0.88 (pass, +0.12) | 0.89 (pass, +0.11) | 0.85 (pass, +0.15) |
+| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | 1.07 (pass, +0.07) | 1.06 (pass, +0.06) | 1.09 (pass, +0.09) | 1.07 (pass, +0.07) | 1.08 (pass, +0.08) | 1.06 (pass, +0.06) | 1.05 (pass, +0.05) | 1.08 (pass, +0.08) | 1.05 (pass, +0.05) | 1.05 (pass, +0.05) | 1.07 (pass, +0.07) |
+| S22 (maximum over band) | -15.52 (pass, +5.52) | -12.26 (pass, +2.26) | -12.44 (pass, +2.44) | -16.81 (pass, +6.81) | -14.74 (pass, +4.74) | -17.61 (pass, +7.61) | -18.48 (pass, +8.48) | -14.45 (pass, +4.45) | -16.42 (pass, +6.42) | -15.60 (pass, +5.60) | -18.63 (pass, +8.63) |
+| S12 (maximum over band) | -39.35 (pass, +9.35) | -39.42 (pass, +9.42) | -39.31 (pass, +9.31) | -39.39 (pass, +9.39) | -39.17 (pass, +9.17) | -39.32 (pass, +9.32) | -39.52 (pass, +9.52) | -39.12 (pass, +9.12) | -39.50 (pass, +9.50) | -39.32 (pass, +9.32) | -39.45 (pass, +9.45) |
+| Gain flatness (max − min S21 over band) | 0.83 (pass, +2.17) | 1.34 (pass, +1.66) | 1.25 (pass, +1.75) | 1.55 (pass, +1.45) | 0.98 (pass, +2.02) | 0.83 (pass, +2.17) | 0.69 (pass, +2.31) | 1.12 (pass, +1.88) | 1.64 (pass, +1.36) | 0.80 (pass, +2.20) | 0.79 (pass, +2.21) |
+| NF flatness (max − min NF over band) | 0.47 (pass, +1.03) | 0.73 (pass, +0.77) | 0.77 (pass, +0.73) | 0.50 (pass, +1.00) | 0.46 (pass, +1.04) | 0.36 (pass, +1.14) | 0.31 (pass, +1.19) | 0.53 (pass, +0.97) | 0.47 (pass, +1.03) | 0.31 (pass, +1.19) | 0.32 (pass, +1.18) |
+| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | -18.75 (pass, +1.25) | -17.67 (pass, +2.33) | -17.52 (pass, +2.48) | -19.18 (pass, +0.82) | -19.58 (pass, +0.42) | -18.01 (pass, +1.99) | -19.63 (pass, +0.37) | -17.55 (pass, +2.45) | -19.30 (pass, +0.70) | -19.82 (pass, +0.18) | -18.87 (pass, +1.13) |
+| Group delay variation (max − min over band) | 15.94 (pass, +84.06) | 11.37 (pass, +88.63) | 11.52 (pass, +88.48) | 12.96 (pass, +87.04) | 14.79 (pass, +85.21) | 18.50 (pass, +81.50) | 18.45 (pass, +81.55) | 16.24 (pass, +83.76) | 12.69 (pass, +87.31) | 17.37 (pass, +82.63) | 19.32 (pass, +80.68) |
 
 Over the full matrix (5 MOS × 3 RES × 3 CAP × −40/27/85 °C at 1.2 V, `check lna --corners pvt`),
 worst corner per row:
 
 | row | brief | limit | worst | at corner | margin | pass |
 |---|---|---|---|---|---|---|
-| S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB | 11.18 dB | ss/wcs/bcs/85 | -0.822 | 126/135 |
-| NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB | 5.521 dB | ss/wcs/wcs/85 | -0.521 | 100/135 |
-| S11 (maximum over band) | ≤ -9 dB | ≤ -9 dB | -8.177 dB | ff/wcs/wcs/-40 | -0.823 | 117/135 |
-| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | ≥ 1 | ≥ 1 | 1.98  | sf/bcs/wcs/-40 | +0.98 | 135/135 |
-| Current from 1.2 V (including iref) | ≤ 10 mA | ≤ 10 mA | 10.49 mA | ff/bcs/typ/85 | -0.495 | 129/135 |
-| Rollett |Δ| (maximum over 0.1–30 GHz) | (none) | ≤ 1 | 0.8954  | ff/bcs/bcs/-40 | +0.105 | 135/135 |
-| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | (none) | ≥ 1 | 1.039  | ff/bcs/bcs/-40 | +0.0386 | 135/135 |
-| S22 (maximum over band) | (none) | ≤ -10 dB | -13.41 dB | ss/wcs/bcs/85 | +3.41 | 135/135 |
-| S12 (maximum over band) | (none) | ≤ -30 dB | -41.49 dB | ss/bcs/wcs/85 | +11.5 | 135/135 |
-| Gain flatness (max − min S21 over band) | (none) | ≤ 3 dB | 2.457 dB | ff/wcs/bcs/-40 | +0.543 | 135/135 |
-| NF flatness (max − min NF over band) | (none) | ≤ 1.5 dB | 0.8466 dB | ss/wcs/wcs/85 | +0.653 | 135/135 |
-| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | (none) | ≥ -20 dBm | -17.96 dBm | ff/bcs/bcs/-40 | +2.04 | 135/135 |
-| Group delay variation (max − min over band) | (none) | ≤ 100 ps | 25.3 ps | ss/bcs/wcs/-40 | +74.7 | 135/135 |
+| S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB | 12.24 dB | ss/wcs/bcs/85 | +0.24 | 135/135 |
+| NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB | 5.336 dB | ss/wcs/wcs/85 | -0.336 | 116/135 |
+| S11 (maximum over band) | ≤ -9 dB | ≤ -9 dB | -8.37 dB | ff/wcs/wcs/-40 | -0.63 | 107/135 |
+| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | ≥ 1 | ≥ 1 | 2.337  | ss/typ/wcs/-40 | +1.34 | 135/135 |
+| Current from 1.2 V (including iref) | ≤ 10 mA | ≤ 10 mA | 10.19 mA | ff/bcs/typ/85 | -0.193 | 132/135 |
+| Rollett |Δ| (maximum over 0.1–30 GHz) | (none) | ≤ 1 | 0.8906  | ff/bcs/bcs/-40 | +0.109 | 135/135 |
+| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | (none) | ≥ 1 | 1.046  | ff/bcs/bcs/-40 | +0.0461 | 135/135 |
+| S22 (maximum over band) | (none) | ≤ -10 dB | -12.26 dB | ss/wcs/bcs/85 | +2.26 | 135/135 |
+| S12 (maximum over band) | (none) | ≤ -30 dB | -39.12 dB | ss/bcs/wcs/85 | +9.12 | 135/135 |
+| Gain flatness (max − min S21 over band) | (none) | ≤ 3 dB | 1.635 dB | ff/wcs/bcs/-40 | +1.36 | 135/135 |
+| NF flatness (max − min NF over band) | (none) | ≤ 1.5 dB | 0.7661 dB | ss/wcs/wcs/85 | +0.734 | 135/135 |
+| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | (none) | ≥ -20 dBm | -19.82 dBm | ss/bcs/bcs/-40 | +0.175 | 135/135 |
+| Group delay variation (max − min over band) | (none) | ≤ 100 ps | 19.32 ps | ff/bcs/wcs/27 | +80.7 | 135/135 |
 
 At 1.14 V and 1.26 V, tt and each recorded worst corner (`check lna --corners vdd`), worst corner
 per row:
 
 | row | brief | limit | worst | at corner | margin | pass |
 |---|---|---|---|---|---|---|
-| S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB | 10.36 dB | ss/wcs/bcs/85/1.14 | -1.64 | 16/20 |
-| NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB | 5.682 dB | ss/wcs/wcs/85/1.14 | -0.682 | 13/20 |
-| S11 (maximum over band) | ≤ -9 dB | ≤ -9 dB | -7.898 dB | ff/wcs/wcs/-40/1.14 | -1.1 | 12/20 |
-| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | ≥ 1 | ≥ 1 | 1.783  | sf/bcs/wcs/-40/1.26 | +0.783 | 20/20 |
-| Current from 1.2 V (including iref) | ≤ 10 mA | ≤ 10 mA | 10.95 mA | ff/bcs/typ/85/1.26 | -0.949 | 18/20 |
-| Rollett |Δ| (maximum over 0.1–30 GHz) | (none) | ≤ 1 | 0.8967  | ff/bcs/bcs/-40/1.26 | +0.103 | 20/20 |
-| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | (none) | ≥ 1 | 1.037  | ff/bcs/bcs/-40/1.26 | +0.0369 | 20/20 |
-| S22 (maximum over band) | (none) | ≤ -10 dB | -12.75 dB | ss/wcs/bcs/85/1.14 | +2.75 | 20/20 |
-| S12 (maximum over band) | (none) | ≤ -30 dB | -41.37 dB | ss/bcs/wcs/85/1.14 | +11.4 | 20/20 |
-| Gain flatness (max − min S21 over band) | (none) | ≤ 3 dB | 2.578 dB | ff/wcs/bcs/-40/1.14 | +0.422 | 20/20 |
-| NF flatness (max − min NF over band) | (none) | ≤ 1.5 dB | 0.9045 dB | ss/wcs/wcs/85/1.14 | +0.595 | 20/20 |
-| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | (none) | ≥ -20 dBm | -18.12 dBm | ff/bcs/bcs/-40/1.14 | +1.88 | 20/20 |
-| Group delay variation (max − min over band) | (none) | ≤ 100 ps | 26.12 ps | ss/bcs/wcs/-40/1.26 | +73.9 | 20/20 |
+| S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB | 11.41 dB | ss/wcs/bcs/85/1.14 | -0.586 | 20/22 |
+| NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB | 5.496 dB | ss/wcs/wcs/85/1.14 | -0.496 | 17/22 |
+| S11 (maximum over band) | ≤ -9 dB | ≤ -9 dB | -8.209 dB | ff/wcs/wcs/-40/1.14 | -0.791 | 14/22 |
+| Rollett stability factor K from .sp (minimum over 0.1–30 GHz) | ≥ 1 | ≥ 1 | 2.211  | ss/typ/wcs/-40/1.26 | +1.21 | 22/22 |
+| Current from 1.2 V (including iref) | ≤ 10 mA | ≤ 10 mA | 10.6 mA | ff/bcs/typ/85/1.26 | -0.599 | 21/22 |
+| Rollett |Δ| (maximum over 0.1–30 GHz) | (none) | ≤ 1 | 0.8923  | ff/bcs/bcs/-40/1.26 | +0.108 | 22/22 |
+| Edwards–Sinsky μ (minimum over 0.1–30 GHz) | (none) | ≥ 1 | 1.044  | ff/bcs/bcs/-40/1.26 | +0.0439 | 22/22 |
+| S22 (maximum over band) | (none) | ≤ -10 dB | -11.51 dB | ss/wcs/bcs/85/1.14 | +1.51 | 22/22 |
+| S12 (maximum over band) | (none) | ≤ -30 dB | -38.97 dB | ss/bcs/wcs/85/1.14 | +8.97 | 22/22 |
+| Gain flatness (max − min S21 over band) | (none) | ≤ 3 dB | 1.728 dB | ff/wcs/bcs/-40/1.14 | +1.27 | 22/22 |
+| NF flatness (max − min NF over band) | (none) | ≤ 1.5 dB | 0.8142 dB | ss/wcs/wcs/85/1.14 | +0.686 | 22/22 |
+| IIP3, two-tone at 4.0/4.1 GHz (−30 dBm per tone) | (none) | ≥ -20 dBm | -19.86 dBm | ss/bcs/bcs/-40/1.14 | +0.14 | 22/22 |
+| Group delay variation (max − min over band) | (none) | ≤ 100 ps | 20.05 ps | ff/bcs/wcs/27/1.26 | +80 | 22/22 |
 
 ### Headroom
 
@@ -335,24 +345,24 @@ bias (iref from the bias cell's netlist). Over the full matrix at 1.2 V:
 | device | tt: V_DS / V_dsat / margin (V) | worst over the 135 corners: V_DS / V_dsat / margin (V) | at corner | corners in triode |
 |---|---|---|---|---|
 | Mb | 0.665 / 0.223 / +0.443 | 0.579 / 0.238 / **+0.341** | `ff/wcs/typ/85` | 0/135 |
-| M1 | 0.431 / 0.226 / +0.205 | 0.360 / 0.254 / **+0.106** | `ss/bcs/typ/85` | 0/135 |
-| M2 | 0.438 / 0.256 / +0.182 | 0.338 / 0.312 / **+0.026** | `ff/bcs/typ/85` | 0/135 |
-| M3 | 0.490 / 0.226 / +0.263 | 0.369 / 0.267 / **+0.102** | `ff/bcs/typ/85` | 0/135 |
-| M4 | 0.736 / 0.241 / +0.495 | 0.672 / 0.263 / **+0.409** | `ff/wcs/typ/85` | 0/135 |
-| Mb5 | 0.503 / 0.197 / +0.306 | 0.435 / 0.225 / **+0.210** | `ff/wcs/typ/85` | 0/135 |
-| M5 | 0.464 / 0.197 / +0.267 | 0.433 / 0.226 / **+0.208** | `ss/bcs/typ/85` | 0/135 |
+| M1 | 0.422 / 0.227 / +0.195 | 0.349 / 0.255 / **+0.094** | `ss/bcs/typ/85` | 0/135 |
+| M2 | 0.455 / 0.262 / +0.193 | 0.358 / 0.318 / **+0.040** | `ff/bcs/typ/85` | 0/135 |
+| M3 | 0.526 / 0.228 / +0.298 | 0.409 / 0.268 / **+0.140** | `ff/bcs/typ/85` | 0/135 |
+| M4 | 0.684 / 0.210 / +0.475 | 0.618 / 0.231 / **+0.387** | `ff/wcs/typ/85` | 0/135 |
+| Mb5 | 0.505 / 0.198 / +0.306 | 0.437 / 0.226 / **+0.211** | `ff/wcs/typ/85` | 0/135 |
+| M5 | 0.516 / 0.196 / +0.320 | 0.489 / 0.224 / **+0.265** | `ss/bcs/typ/85` | 0/135 |
 
 At 1.14 V / 1.26 V (tt and the recorded worst corners):
 
 | device | tt: V_DS / V_dsat / margin (V) | worst over the supply corners: V_DS / V_dsat / margin (V) | at corner | corners in triode |
 |---|---|---|---|---|
-| Mb | – | 0.626 / 0.263 / **+0.363** | `ff/bcs/typ/85/1.14` | 0/20 |
-| M1 | – | 0.313 / 0.253 / **+0.060** | `ss/bcs/wcs/85/1.14` | 0/20 |
-| M2 | – | 0.337 / 0.316 / **+0.021** | `ff/bcs/typ/85/1.26` | 0/20 |
-| M3 | – | 0.334 / 0.267 / **+0.067** | `ff/bcs/typ/85/1.14` | 0/20 |
-| M4 | – | 0.676 / 0.268 / **+0.407** | `ff/bcs/typ/85/1.14` | 0/20 |
-| Mb5 | – | 0.447 / 0.232 / **+0.215** | `ff/bcs/typ/85/1.14` | 0/20 |
-| M5 | – | 0.391 / 0.220 / **+0.171** | `ss/bcs/wcs/85/1.14` | 0/20 |
+| Mb | – | 0.626 / 0.263 / **+0.363** | `ff/bcs/typ/85/1.14` | 0/22 |
+| M1 | – | 0.302 / 0.254 / **+0.048** | `ss/bcs/wcs/85/1.14` | 0/22 |
+| M2 | – | 0.357 / 0.322 / **+0.035** | `ff/bcs/typ/85/1.26` | 0/22 |
+| M3 | – | 0.371 / 0.268 / **+0.103** | `ff/bcs/typ/85/1.14` | 0/22 |
+| M4 | – | 0.621 / 0.235 / **+0.386** | `ff/bcs/typ/85/1.14` | 0/22 |
+| Mb5 | – | 0.449 / 0.233 / **+0.216** | `ff/bcs/typ/85/1.14` | 0/22 |
+| M5 | – | 0.444 / 0.219 / **+0.226** | `ss/bcs/wcs/85/1.14` | 0/22 |
 
 Mb and Mb5 are diode-connected (always saturated). A negative margin would mean the device
 runs below PSP's saturation voltage at that corner. M2, the cascode whose gate is tied to vdd, is
@@ -373,12 +383,14 @@ FOM: |S21| as a linear voltage ratio (mean in band), BW = 7.5 GHz for the 3.1–
 |---|---|---|---|---|
 | process, supply | SG13G2 130 nm, 1.2 V | SG13G2 130 nm, 1.2 V | 180 nm, 1.8 V | 130 nm, 1.2 V |
 | band measured (GHz) | 3.1–10.6 | 3.1–10.6 | 1–12.2 | 3.1-10.6 |
-| S21 (dB), min/mean in band | 13.88 / 14.95 | 2.03 / 13.78 | 18.08 (max) | 22.297 ± 1.487 |
-| S11 (dB), max in band | -9.59 | -8.33 | < −9.1 | < -14.933 |
-| S22 (dB), max in band | -16.08 | -8.73 | −10.8 to −12.6 | < -16.151 |
-| NF (dB), min–max (.noise) | 3.89–4.40 | 3.52–6.28 | 3.6–4.1 | 2.169 ± 0.448 |
-| P_D (mW), incl. buffer | 9.56 | 11.30 | 11.3 (no buffer) | 9.6 |
-| IIP3 (dBm) @ 4 GHz | -17.1 | -10.1 | −9.2 | — |
-| K, min | 2.6 | 7.0 | — | > 5.954 |
-| FOM I (GHz/mW), eq. (34) | 3.02 | 2.59 | 6.3 (table) | 20.93 (table 14.9) |
-| FOM II (GHz/(V·mW)), eq. (35) | 2.52 | 2.16 | 3.5 (table) | 17.44 |
+| S21 (dB), min/mean in band | 14.86 / 15.42 | 2.03 / 13.78 | 18.08 (max) | 22.297 ± 1.487 |
+| S11 (dB), max in band | -10.06 | -8.33 | < −9.1 | < -14.933 |
+| S22 (dB), max in band | -15.52 | -8.73 | −10.8 to −12.6 | < -16.151 |
+| NF (dB), min–max (.noise) | 3.77–4.24 | 3.52–6.28 | 3.6–4.1 | 2.169 ± 0.448 |
+| P_D (mW), incl. buffer | 9.23 | 11.30 | 11.3 (no buffer) | 9.6 |
+| IIP3 (dBm) @ 4 GHz | -18.7 | -10.1 | −9.2 | — |
+| K, min | 2.7 | 7.0 | — | > 5.954 |
+| FOM I (GHz/mW), eq. (34) | 3.47 | 2.59 | 6.3 (table) | 20.93 (table 14.9) |
+| FOM II (GHz/(V·mW)), eq. (35) | 2.89 | 2.16 | 3.5 (table) | 17.44 |
+
+This LNA before the issue-8 re-size over the supply corners (sizing of 00137cc, tt): S21 mean 14.95 dB, NF min 3.89 dB, P_D 9.56 mW: FOM I 3.02 GHz/mW, FOM II 2.52 GHz/(V·mW); after: FOM I 3.47, FOM II 2.89 (table above).
