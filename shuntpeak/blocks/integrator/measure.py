@@ -94,11 +94,16 @@ INTEG_ROWS = ("window_gain", "lin_err_pct", "swing_mv", "droop_pct", "residue_uv
 
 def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = None,
             rows=None) -> dict:
-    """All rows at every corner; with `rows` (ids), only the benches those rows need and only
-    those rows in the result (the planted-fault runs)."""
+    """All rows at every corner; with `rows` (ids, or {corner name: ids or None}), only the
+    benches those rows need and only those rows in the result (the planted-fault runs, the CI
+    plan)."""
     opts = opts or Options()
-    need = set().union({"op"}, *[NEEDS.get(r, {"integ"}) for r in rows]) if rows else \
-        {"op", "integ", "late", "mc", "noise", "kick", "cmloop"}          # op is short: always (iref_ua)
+    rows_of = (lambda c: rows.get(c.name)) if isinstance(rows, dict) else (lambda c: rows)
+
+    def need_of(c):
+        rs = rows_of(c)          # op is short: always (iref_ua)
+        return set().union({"op"}, *[NEEDS.get(r, {"integ"}) for r in rs]) if rs else \
+            {"op", "integ", "late", "mc", "noise", "kick", "cmloop"}
     out = Path(opts.out or BUILD / "measure").resolve()
     seeds = seeds_for(opts)
     iref = b.BIAS_CELL          # every signed-off deck takes its reference from the bias cell
@@ -113,6 +118,7 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
     jobs = []
     for c in corners:
         d = out / c.name
+        need = need_of(c)
         # the long decks first: the pool then ends with the short ones
         if "integ" in need:
             jobs.append((b.integ_deck(nl, c, iref, amps, b.T_MID, wave=d / "integ" / "w"), d / "integ", "integ"))
@@ -150,7 +156,7 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
         err = np.full(len(amps), np.nan)
         err[1:] = 100 * (dv[1:] / (g_small * area[1:]) - 1)
         inrange = [i for i in range(1, len(amps)) if abs(g_small * area[i]) <= LIN_OUT_MAX]
-        r["lin_err_pct"] = float(np.max(np.abs(err[inrange])))
+        r["lin_err_pct"] = float(np.max(np.abs(err[inrange]))) if inrange else float("nan")
         # swing: largest output with the integral within 5 % of the small-signal gain
         ok = [abs(dv[i]) for i in range(1, len(amps)) if abs(err[i]) <= 5.0]
         r["swing_mv"] = float(max(ok)) * 1e3 if ok else 0.0
@@ -159,7 +165,9 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
         i20 = amps.index(20e-3)
         dh = vh - vh[0]
         th = b.T_HOLD_MEAS - b.T_END
-        x["leak_tau_ns"] = (th / math.log(dv[i20] / dh[i20])) * 1e9 if 0 < dh[i20] < dv[i20] else float("inf")
+        # no leak (dh = dv) is an infinite τ; a failed deck (NaN) gives NaN, so the row fails
+        x["leak_tau_ns"] = ((th / math.log(dv[i20] / dh[i20])) * 1e9 if 0 < dh[i20] < dv[i20] else
+                            float("inf") if math.isfinite(dh[i20] + dv[i20]) else float("nan"))
         r["droop_pct"] = 100 * (1 - math.exp(-b.HOLD / (x["leak_tau_ns"] * 1e-9)))   # over the whole hold
         # dump: residue of the largest output after the 1 ns dump
         # residue after the dump of the largest output within the comparator's ±100 mV
@@ -223,4 +231,4 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
         return r, x
 
     return run_corners("integrator", jobs, corners, out, opts, reduce,
-                       keep=(list(rows) + ["iref_ua"]) if rows else None, t0=t0)
+                       keep=lambda c: (list(rows_of(c)) + ["iref_ua"]) if rows_of(c) else None, t0=t0)

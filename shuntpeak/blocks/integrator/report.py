@@ -89,6 +89,20 @@ def plots(res, extra, out, pvt):
     ax.grid(True, alpha=.3); ax.legend(fontsize=7)
     ax.set_title("Kickback of the StrongARM on the integrator output (tt)", fontsize=9)
     fig.tight_layout(); fig.savefig(IMG / "integrator_kick.png", dpi=80); plt.close(fig)
+    # common-mode loop gain at every corner where the CI form measures it (tt, the PM extreme)
+    fig, ax = plt.subplots(1, 2, figsize=(9, 3.4))
+    for c, e in extra.items():
+        if "cm_loop_f" not in e:
+            continue
+        f = np.array(e["cm_loop_f"]) / 1e6
+        ax[0].semilogx(f, e["cm_loop_db"], label=f"{c}: PM {res[c]['cm_pm_deg']:.0f}°, {e['cm_ugb_mhz']:.0f} MHz")
+        ax[1].semilogx(f, e["cm_loop_deg"], label=c)
+    ax[0].axhline(0, color="k", lw=.6); ax[1].axhline(-180, color="r", lw=.6)
+    ax[0].set_ylabel("|T| (dB)"); ax[1].set_ylabel("∠T (°)")
+    for a_ in ax:
+        a_.set_xlabel("frequency (MHz)"); a_.grid(True, alpha=.3); a_.legend(fontsize=7)
+    fig.suptitle("Common-mode feedback loop gain (opened at the MPC gates, double injection)", fontsize=9)
+    fig.tight_layout(); fig.savefig(IMG / "integrator_cmloop.png", dpi=80); plt.close(fig)
     if pvt:
         pvt_grid(pvt, specmod.load(SPEC), "Integrator", IMG / "integrator_pvt.png", 70)
 

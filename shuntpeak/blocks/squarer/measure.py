@@ -53,6 +53,8 @@ def seeds_for(opts: Options) -> list:
 def square_law_range(amps, vo, k_ref, limit_db=1.0):
     """Largest input amplitude up to which the output stays within ±limit_db of K_ref·A²
     (linear interpolation of the deviation in dB between the swept amplitudes)."""
+    if not (math.isfinite(k_ref) and k_ref > 0 and all(math.isfinite(v) for v in vo)):
+        return float("nan"), [float("nan")] * len(amps)          # a failed deck: the row fails
     dev = [10 * math.log10(v / (k_ref * a * a)) if v > 0 else -99.0 for a, v in zip(amps, vo)]
     prev_a, prev_d = amps[0], dev[0]
     for a, d in zip(amps[1:], dev[1:]):
@@ -100,11 +102,16 @@ NEEDS = {"idd_ma": {"op"}, "offset_sys_mv": {"op"}, "vcm_out": {"op"}, "offset_s
 
 
 def measure(nl, corners, opts: Options | None = None, lna_text: str | None = None, rows=None) -> dict:
-    """All rows at every corner; with `rows` (ids), only the benches those rows need and only
-    those rows in the result (the planted-fault runs and the CI plan, ci_run)."""
+    """All rows at every corner; with `rows` (ids, or {corner name: ids or None}), only the
+    benches those rows need and only those rows in the result (the planted-fault runs and the CI
+    plan, ci_run)."""
     opts = opts or Options()
-    need = set().union(*[NEEDS.get(r, {"conv"}) for r in rows]) if rows else \
-        {"op", "conv", "mc", "env", "noise", "lna"}
+    rows_of = (lambda c: rows.get(c.name)) if isinstance(rows, dict) else (lambda c: rows)
+
+    def need_of(c):
+        rs = rows_of(c)
+        return set().union(*[NEEDS.get(r, {"conv"}) for r in rs]) if rs else \
+            {"op", "conv", "mc", "env", "noise", "lna"}
     out = Path(opts.out or BUILD / "measure").resolve()
     seeds = seeds_for(opts)
     iref = b.BIAS_CELL          # every signed-off deck takes its reference from the bias cell
@@ -122,6 +129,7 @@ def measure(nl, corners, opts: Options | None = None, lna_text: str | None = Non
     jobs = []
     for c in corners:
         d = out / c.name
+        need = need_of(c)
         if "conv" in need:
             for f in freqs:
                 jobs.append((b.conv_deck(nl, c, iref, f, amps_of[f]), d / f"conv_{f / 1e9:g}", "conv"))
@@ -142,7 +150,7 @@ def measure(nl, corners, opts: Options | None = None, lna_text: str | None = Non
         r["iref_ua"] = meas(d / "op" / "op.log", "iref") * 1e6     # the bias cell's isq here
         r["vcm_out"] = meas(d / "op" / "op.log", "vcm")
         ks, ranges, devs = [], [], {}
-        for f in (freqs if "conv" in need else ()):
+        for f in (freqs if "conv" in need_of(c) else ()):
             amps = amps_of[f]
             lg = d / f"conv_{f / 1e9:g}" / "conv.log"
             vo = np.array([meas(lg, f"vo{i}") for i in range(len(amps))])
@@ -211,13 +219,13 @@ def measure(nl, corners, opts: Options | None = None, lna_text: str | None = Non
         return r, x
 
     return run_corners("squarer", jobs, corners, out, opts, reduce,
-                       keep=(list(rows) + ["iref_ua"]) if rows else None, t0=t0)
+                       keep=lambda c: (list(rows_of(c)) + ["iref_ua"]) if rows_of(c) else None, t0=t0)
 
 
 def run_corners(block: str, jobs, corners, out: Path, opts: Options, reduce, keep=None, t0=None) -> dict:
     """The common tail of a block's measure(): run the decks (opts' workers), reduce each corner
     with reduce(corner, its directory) -> (rows, extra), keep the rows named in `keep` (all if
-    None), write <corner>/extra.json and errors.txt, report progress. Returns {corner: rows}."""
+    None; a function of the corner for a per-corner choice), write <corner>/extra.json and errors.txt, report progress. Returns {corner: rows}."""
     t0 = t0 or time.time()
     workers = opts.n_workers()
     errors = run_jobs(jobs, workers)
@@ -225,7 +233,8 @@ def run_corners(block: str, jobs, corners, out: Path, opts: Options, reduce, kee
     for c in corners:
         d = out / c.name
         r, x = reduce(c, d)
-        res[c.name] = {k: float(v) for k, v in r.items() if not keep or k in keep}
+        kc = keep(c) if callable(keep) else keep
+        res[c.name] = {k: float(v) for k, v in r.items() if not kc or k in kc}
         d.mkdir(parents=True, exist_ok=True)
         (d / "extra.json").write_text(json.dumps({"rows": res[c.name], "extra": x}, indent=1))
         progress(f"{block} {c.name}: " + ", ".join(f"{k}={v:.4g}" for k, v in res[c.name].items()),
@@ -257,11 +266,10 @@ def ci_run(measure_fn, nl, spec, out: Path, workers: int):
     """The CI form of a block's check (squarer, integrator): measure_fn with the quick benches,
     every row at tt and at each recorded extreme the benches of the rows recorded there
     (ci_plan). Returns (corners, results); a corner's results hold the rows measured there."""
-    corners, res = [], {}
-    for cs, rows in ci_plan(spec):
-        res.update(measure_fn(nl, cs, Options(quick=True, workers=workers, out=out), rows=rows))
-        corners += cs
-    return corners, res
+    plan = ci_plan(spec)
+    corners = [c for cs, _ in plan for c in cs]
+    rows = {c.name: r for cs, r in plan for c in cs}
+    return corners, measure_fn(nl, corners, Options(quick=True, workers=workers, out=out), rows=rows)
 
 
 def spec_misses(spec, res: dict) -> list:
