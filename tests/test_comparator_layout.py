@@ -4,6 +4,7 @@ symmetry measured on the drawing, planted faults, and a decision on the extracte
 Runs the kit's DRC (full deck: main + extra + antenna, density off) and LVS decks at most two
 at a time: about a minute on two cores.
 """
+import os
 import re
 import statistics as st
 from concurrent.futures import ThreadPoolExecutor
@@ -219,44 +220,115 @@ def test_extracted_netlist_decides(nominal, extracted):
     assert 0 < t_sch < t_ext < 0.55e-9, (t_sch, t_ext)
 
 
-CASE = Path(__file__).parent / "cases" / "comparator_extracted_tt.yaml"
-
-
+CASE = Path(__file__).parent / "cases" / "comparator_extracted.yaml"
 # noise_agree (S-curve σ / .noise prediction) checks the noise bench against itself; its
-# S-curves are ~60 % of the extracted check's simulation time. CI leaves it out after extraction
-# (it is checked at tt on the schematic, and `check --source extracted` measures it).
+# S-curves are most of the extracted check's simulation time. CI leaves it out after extraction
+# (it is checked at tt on the schematic; `check --source extracted` measures it).
 CI_SKIP = {"noise_agree"}
+SEEDED = {"offset_sigma", "offset_mean"}
+SEEDLESS_TOL = dict(rel=0.02, abs=2e-3)
 
 
-@pytest.mark.skipif(not CASE.is_file(), reason="the extracted tt record (tests/cases/comparator_extracted_tt.yaml) "
-                    "is not made yet: run check comparator --source extracted --corners tt --quick --seeds 4")
-def test_extracted_check_at_tt():
-    """The extracted check at tt in its CI form (quick, 4 seeds): layout, DRC, LVS, PEX
-    (verify.flow.extracted, as `check --source extracted` runs it) and every bench but the
-    noise S-curve on the extracted netlist. The rows that do not depend on the seeds reproduce
-    the values recorded in tests/cases/comparator_extracted_tt.yaml (a measured `check
-    comparator --source extracted --corners tt --quick --seeds 4` run), the rows recorded there
-    as misses miss, and every other row passes."""
+def _record():
     import yaml
+    return yaml.safe_load(CASE.read_text())
+
+
+@pytest.fixture(scope="module")
+def flows():
+    """The nominal netlist and the planted fault `latch` (M3 40 % wider, in the netlist and,
+    drawn from it by layout.cell_for, in the layout) through the extraction flow as `check
+    --source extracted` runs it: layout, DRC (full deck), LVS against that netlist, PEX."""
+    from shuntpeak.verify import flow
+    with ThreadPoolExecutor(2) as ex:
+        fs = {k: ex.submit(flow.extracted, "comparator", nlmod.build(f), OUT / f"flow_{k}", False)
+              for k, f in (("nominal", None), ("latch", "latch"))}
+        return {k: f.result() for k, f in fs.items()}
+
+
+@pytest.fixture(scope="module")
+def extracted_rows(flows):
+    """The benches on the extracted netlist in the CI form: at tt every row but noise_agree,
+    with the record's seeds (20) for the offset Monte Carlo; at each recorded worst corner the
+    seedless rows recorded there."""
+    from shuntpeak.blocks.comparator import measure as meas
+    rec = _record()
+    text = flows["nominal"].text
+    got = {}
+    tt = pdk.parse_corner("tt")
+    ext = [pdk.parse_corner(str(c)) for c in rec["corners"] if pdk.parse_corner(str(c)) != tt]
+    plans = [meas.Plan.make([tt], quick=True, seeds=rec["seeds"], dut_text=text)]
+    plans[0].rows = {tt.name: set(rec["corners"][tt.spec]["rows"]) - CI_SKIP}
+    if ext:
+        p = meas.Plan.make(ext, quick=True, seeds=[1, 2], dut_text=text)   # no MC runs here
+        p.rows = {c.name: set(rec["corners"][c.spec]["rows"]) - CI_SKIP - SEEDED for c in ext}
+        p.pvt = False
+        plans.append(p)
+    plans[0].pvt = False
+    meas._run.errors.clear()
+    for i, p in enumerate(plans):
+        p.workers = 2
+        r = meas.run_plan(p, spice.BUILD / "comparator" / f"test_extracted_{i}")
+        got.update({c.spec: r["rows"][c.name] for c in p.corners})
+    assert not meas._run.errors, meas._run.errors[-1]
+    return rec, got
+
+
+@pytest.mark.skipif(not CASE.is_file(), reason="no extracted record yet (tests/cases/comparator_extracted.yaml)")
+def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
+    """`check comparator --source extracted` in its CI form against the record written from a
+    measured `check --source extracted --corners tt,extremes --quick --seeds 20` run
+    (tests/cases/comparator_extracted.yaml): the rows that do not depend on the seeds reproduce
+    it within 2 %, the offset σ and mean at tt are those of the same 20 seeds, and every row's
+    verdict is the record's (a recorded miss still misses: no silent pass)."""
+    from shuntpeak import spec as specmod
+    from shuntpeak import block
+    rec, got = extracted_rows
+    sp = specmod.load(block.spec_path("comparator"))
+    n = 0
+    for c, rows in got.items():
+        want = rec["corners"][c]["rows"]
+        assert set(rows) == set(want) - CI_SKIP - (SEEDED if c != "tt/typ/typ/27" else set()), c
+        for rid, v in rows.items():
+            r = want[rid]
+            assert v == v, (c, rid)                                # measured (not NaN)
+            assert v == pytest.approx(r["value"], **SEEDLESS_TOL), (c, rid, v, r["value"])
+            assert sp.row(rid).judge(v)[0] == r["pass"], (c, rid, v, r)
+            n += 1
+    assert n >= 15
+
+
+def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows):
+    """The planted fault `latch` after extraction: DRC clean and LVS matching its own
+    netlist (flow.extracted raised otherwise), the drawn M3 40 % wider than M4, and the
+    extracted systematic offset (nominal devices, memory-free bisection) fails its ±1 mV row,
+    where the nominal extracted cell passes it."""
     from shuntpeak import spec as specmod
     from shuntpeak import block
     from shuntpeak.blocks.comparator import measure as meas
-    from shuntpeak.verify import flow
-    rec = yaml.safe_load(CASE.read_text())
-    out = spice.BUILD / "comparator" / "test_extracted_tt"
-    nl = flow.extracted("comparator", nlmod.build(), out / "flow", progress=False)
-    tt = pdk.parse_corner(rec["corner"])
-    want = set(rec["rows"]) - CI_SKIP
-    plan = meas.Plan.make([tt], quick=True, seeds=rec["seeds"], dut_text=nl.text)
-    plan.rows = {tt.name: want}
-    meas._run.errors.clear()
-    got = meas.run_plan(plan, out)["rows"][tt.name]
-    assert not meas._run.errors, meas._run.errors[-1]
-    assert set(got) == want
-    sp = specmod.load(block.spec_path("comparator"))
-    for rid in want:
-        r = rec["rows"][rid]
-        assert got[rid] == got[rid], rid                       # measured (not NaN)
-        if r.get("seedless"):
-            assert got[rid] == pytest.approx(r["value"], rel=0.02, abs=2e-3), (rid, got[rid], r["value"])
-        assert sp.row(rid).judge(got[rid])[0] == r["pass"], (rid, got[rid], r)
+    drawn = L.cell_for(nlmod.build("latch")).info["devices"]
+    assert drawn["M3"][1] == pytest.approx(nlmod.FAULT_SCALE * drawn["M4"][1])
+    tt = pdk.parse_corner("tt")
+    p = meas.Plan.make([tt], quick=True, fault="latch", dut_text=flows["latch"].text)
+    p.rows, p.pvt, p.workers = {tt.name: {"offset_sys"}}, False, 2
+    v = meas.run_plan(p, spice.BUILD / "comparator" / "test_extracted_latch")["rows"][tt.name]["offset_sys"]
+    nom = extracted_rows[1]["tt/typ/typ/27"]["offset_sys"]
+    row = specmod.load(block.spec_path("comparator")).row("offset_sys")
+    assert row.judge(nom)[0] and not row.judge(v)[0], (nom, v)
+
+
+@pytest.mark.skipif(os.environ.get("SHUNTPEAK_LONG") != "1", reason="long form: SHUNTPEAK_LONG=1 (make test-long)")
+def test_long_extracted_check_tt_and_extremes():
+    """The long form: `check comparator --source extracted --corners tt,extremes` with the
+    60-seed Monte Carlo after extraction and every bench at every corner; its exit status is a
+    miss exactly when the CI record holds one."""
+    import json
+    from shuntpeak.__main__ import main as cli
+    out = spice.BUILD / "comparator" / "test_long_extracted"
+    rc = cli(["check", "comparator", "--source", "extracted", "--corners", "tt,extremes",
+              "--workers", "2", "--out", str(out)])
+    data = json.loads((out / "measured.json").read_text())
+    assert len(data["plan"]["seeds"]) == 60
+    rec = _record()
+    recorded_miss = any(not r["pass"] for c in rec["corners"].values() for r in c["rows"].values())
+    assert rc == (1 if recorded_miss else 0)

@@ -13,12 +13,12 @@ from . import netlist
 DOC = spice.REPO / "docs" / "comparator.md"
 
 ROLES = {
-    "tail": ("M0 tail", "strong switch: the pair's drains fall fast; four 5 µm fingers"),
-    "inpair": ("M1/M2 input pair", "Pelgrom: offset σ of the pair; L above minimum (at 0.13 µm it was slower at ss/-40 °C, the short-channel VT being higher); four 4 µm fingers per device, not eight of 2 µm: each instance carries the kit's outer-fringe gate capacitance, so fewer, wider fingers load dip/din and the inputs less (kickback); the cross-quad needs a multiple of 4"),
-    "latn": ("M3/M4 latch NMOS", "smaller than the first 6/0.2 × 3: its gate and junctions sit on the nodes that swing every cycle (dip/din, outp/outn), for energy and speed; the offset σ stays within half its limit"),
+    "tail": ("M0 tail", "switch; its gate is most of the clock's load, and the clock's charge counts in the energy row: 12 µm (two 6 µm fingers) instead of 20 µm saves ~30 fJ per decision for ~14 ps at ss/-40 °C"),
+    "inpair": ("M1/M2 input pair", "Pelgrom: offset σ of the pair; L above minimum (at 0.13 µm it was slower at ss/-40 °C, the short-channel VT being higher); four 3 µm fingers per device, not eight of 1.5 µm: each instance carries the kit's outer-fringe gate capacitance, so fewer, wider fingers load dip/din and the inputs less (kickback); the cross-quad needs a multiple of 4"),
+    "latn": ("M3/M4 latch NMOS", "small (first 6/0.2 × 3, then 4/0.2): its gate and junctions sit on the nodes that swing every cycle (dip/din, outp/outn), for energy and speed; the offset σ stays within two thirds of its limit"),
     "latp": ("M5/M6 latch PMOS", "regeneration τ; wider pulls the outputs' common mode up and slows the integration"),
     "rstout": ("M7/M8 reset", "full reset of outp/outn in 0.5 ns with the wiring capacitance: at 1 µm the next threshold moved with the previous decision by 4 mV"),
-    "rstint": ("M9/M10 reset", "as M7/M8, on the pair's drains (without them: 4 mV decision memory)"),
+    "rstint": ("M9/M10 reset", "precharges the pair's drains: without them dip/din charge only to VDD − VTN through M3/M4 (−34 fJ) but the extracted decision memory at ss/-40 °C triples; 1 µm (one finger) is enough, 2 µm only costs energy"),
     "bufn": ("M11/M13 buffer N", "weak: the inverter's threshold sits high, so sn rises as soon as outn starts to fall; its own diffusion island (fingers unlike the pull-down's)"),
     "bufp": ("M12/M14 buffer P", "identical inverters: each StrongARM output sees the same load whatever the latch holds"),
     "pdn": ("M15/M16 SR pull-downs", "must overpower the keeper PMOS at every corner"),
@@ -72,6 +72,22 @@ def _ext_md(sp, data, ext, ext_run) -> str:
                "\n\nEvery row passes after extraction."))
 
 
+def _layout_md() -> str:
+    """Area and floorplan of the drawn cell (layout.build(), the cell the extracted flow draws)."""
+    from . import layout
+    c = layout.build()
+    bb = c.bbox()
+    rows = " · ".join(f"{r}" for r in layout.ORDER)
+    return (f"`shuntpeak/blocks/comparator/layout.py`, drawn from the simulated netlist: "
+            f"**{bb.w:.2f} × {bb.h:.2f} µm = {bb.w * bb.h:.0f} µm²** (bounding box, guard rings "
+            f"and well included); rows bottom to top {rows}; pins on {layout.PIN_METAL} at the "
+            "block edge (inp, inn, clk, vss at the bottom, facing the integrator). DRC (kit deck, "
+            "antenna on, density off) and LVS against the simulated netlist run in "
+            "`check --source extracted` and in tests/test_comparator_layout.py; the floorplan, "
+            "the symmetry measures and the planted layout faults are in "
+            "`docs/comparator_layout.md`.")
+
+
 def _fingers_md(st) -> str:
     if not st:
         return ("No finger study yet: `python -m shuntpeak.blocks.comparator.study --part fingers`.")
@@ -112,6 +128,25 @@ def _fault_md_sens(st) -> str:
               "(the threshold moves negative) and loads outn and dip with more capacitance (it "
               "moves back); at ff/85 °C the first wins, at ss/-40 °C the second. The planted fault "
               "keeps 40 %: it fails the ±1 mV row at tt, and at both other corners by more.")
+
+
+def _resize_md(st) -> str:
+    if not st:
+        return "No re-size study yet: `python -m shuntpeak.blocks.comparator.study --part resize`."
+    stale = "" if st.get("sizing") == b.sizing()["devices"] else " (**measured on an earlier sizing**)"
+    cols = ["t_dec tt", "t_dec ss/-40", "energy ff/85", "memory ss/-40"]
+    units = {"t_dec tt": "ps", "t_dec ss/-40": "ps", "energy ff/85": "fJ", "memory ss/-40": "mV"}
+    rows = []
+    for name, r in st["rows"].items():
+        ch = st["variants"][name]
+        what = "sizing.yaml" if not ch else ", ".join(
+            f"{k} removed" if v is None else f"{k} " + " ".join(f"{kk}={vv:g}" for kk, vv in v.items())
+            for k, v in ch.items())
+        rows.append([name, what] + [f"{_f(r['schematic'][c], 4)} / {_f(r['extracted'][c], 4)}" for c in cols])
+    return ("Sizing variants, each drawn by layout.py and extracted (`study --part resize`"
+            f"{stale}, {st['seconds']:.0f} s on {st['workers']} processes); schematic / extracted:\n\n"
+            + _table(["variant", "change from sizing.yaml"] + [f"{c} ({units[c]})" for c in cols], rows)
+            + "\n\nLimits: t_dec ≤ 300 ps, energy ≤ 250 fJ (clock charge included), memory ≤ 0.5 mV.")
 
 
 def _wiring_md(st) -> str:
@@ -330,6 +365,12 @@ checks it (probit fit with a history term). {noise}.
 The systematic offset row is the test for a one-sided sizing error: it is a deterministic
 shift of the mean, which σ does not see and a 10-seed mean cannot resolve.
 
+## Layout
+
+![comparator layout](img/comparator_layout.png)
+
+{_layout_md()}
+
 ## After extraction
 
 {_ext_md(sp, data, ext, ext_run)}
@@ -349,6 +390,10 @@ signal). Merging the extracted fingers back into one instance per device was tri
 attaching the fingers at one node of each resistive net moved the systematic offset by mV.
 
 {_fingers_md(study.get("fingers"))}
+
+### Re-size trade-off
+
+{_resize_md(study.get("resize"))}
 
 ### Where the extracted misses come from
 

@@ -183,10 +183,36 @@ RAIL = {"n": "vss", "p": "vdd"}
 ORDER = ["tail", "in1", "in2", "latn", "rst", "latp", "logicp", "logicn"]
 
 
-def build(fault: str | None = None, name: str = CELL) -> Cell:
+def _width_scale(nl, nom) -> dict:
+    """{device: drawn-width factor} of a netlist whose devices differ from the nominal
+    netlist's in finger width only (a planted netlist fault such as `latch`); anything else
+    differing is refused."""
+    got, ref = devices(nl.text, nl.subckt), devices(nom.text, nom.subckt)
+    if set(got) != set(ref):
+        raise LayoutError(f"netlist devices {sorted(set(got) ^ set(ref))} differ from the nominal's")
+    scale = {}
+    for n, d in got.items():
+        r = ref[n]
+        if (d.kind, d.d, d.g, d.s, d.b, d.l, d.ng) != (r.kind, r.d, r.g, r.s, r.b, r.l, r.ng):
+            raise LayoutError(f"{n}: only a finger width may differ from the nominal netlist ({d} vs {r})")
+        if abs(d.w - r.w) > 1e-9:
+            scale[n] = d.w / r.w
+    return scale
+
+
+def cell_for(netlist) -> Cell:
+    """The layout of `netlist` (the one under check; verify/flow.py draws it): the nominal
+    floorplan with the fingers of any device whose width the netlist changes drawn at that
+    width (a planted netlist fault such as `latch` is then in the layout too), and that
+    netlist as the LVS reference."""
+    return build(netlist=netlist)
+
+
+def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     if fault not in (None, *FAULTS):
         raise LayoutError(f"unknown layout fault {fault!r}; known: {', '.join(FAULTS)}")
     nl = reference()
+    scale = _width_scale(netlist, nl) if netlist is not None else {}
     devs = devices(nl.text, nl.subckt)
     dswap = A.swap_devices(devs, SWAP)
     specs = row_specs(devs)
@@ -215,7 +241,10 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
             isls = [p[0] for p in pairs] + [p[1] for p in reversed(pairs)]
         else:                                  # one island, its own mirror image
             isls = [A.Island.symmetric(left, devs, SWAP, dswap, rail)]
-        fs = {"M3": 1.4} if (fault == "wide" and rname == "latn") else None
+        fs = dict(scale)
+        if fault == "wide":
+            fs["M3"] = 1.4
+        fs = fs or None
         parts[rname] = A.row(f"{name}_{rname}", kind, isls, sdl, gl, extend=ext[rname],
                              rail=rail, finger_scale=fs, lane_pitch=LANE_PITCH)
         for isl in isls:
@@ -398,7 +427,7 @@ def build(fault: str | None = None, name: str = CELL) -> Cell:
         top.info["fault_space_gap"] = round(b.x0 - x1, 4)
 
     # CDL: the simulated netlist itself (verify.cdl.to_cdl), device lines only
-    text = cdlmod.to_cdl(nl)
+    text = cdlmod.to_cdl(netlist if netlist is not None else nl)
     top.cdl_lines = [ln for ln in text.splitlines()
                      if ln and not ln.startswith(("*", ".SUBCKT", ".ENDS"))]
     top.info["rings"] = rings

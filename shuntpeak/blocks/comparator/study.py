@@ -9,6 +9,8 @@ report reads them; no figure is typed into the note).
 * `fault`: systematic offset (nominal devices, bisection) with the latch NMOS M3 drawn k times
   wider than M4 (every finger), k = 1 … 2, at tt, ss/-40 and ff/85: the sensitivity behind the
   planted fault `latch`.
+* `resize`: the sizing variants of the issue-11 re-size (RESIZE), schematic and extracted:
+  t_dec at tt and ss/-40, energy (clock charge included) at ff/85, decision memory at ss/-40.
 * `wiring`: the last extracted run's netlist (build/comparator/extracted/*/flow/pex) with every
   wiring capacitance scaled by s = 0 … 1: decision time at tt and ss/-40 and energy at tt and
   ff/85, i.e. how much of the extracted wiring capacitance the limits leave room for.
@@ -141,19 +143,84 @@ def wiring(workers: int) -> dict:
     return {"netlist": str(src), "scale": WIRE_S, "rows": res}
 
 
+# sizing variants of the issue-11 re-size, as changes to sizing.yaml's devices (None removes
+# the device); "current" is sizing.yaml itself. Each is drawn by layout.py and extracted.
+RESIZE = {
+    "current": {},
+    "milestone-2": {"tail": {"w": 20.0, "ng": 4}, "inpair": {"w": 16.0}, "latn": {"w": 4.0},
+                    "rstint": {"w": 2.0, "ng": 2}},
+    "tail 20 µm": {"tail": {"w": 20.0, "ng": 4}},
+    "tail 8 µm": {"tail": {"w": 8.0, "ng": 2}},
+    "pair 16 µm, latch N 4 µm": {"inpair": {"w": 16.0}, "latn": {"w": 4.0}},
+    "no dip/din reset": {"rstint": None},
+    "SR keeper P 2 µm, pull-down 3 µm": {"keepp": {"w": 2.0}, "pdn": {"w": 3.0}},
+    "latch P 4 µm": {"latp": {"w": 4.0}},
+    "small core (tail 8, pair 8, latch 2/2)": {"tail": {"w": 8.0, "ng": 2}, "inpair": {"w": 8.0},
+                                               "latn": {"w": 2.0}, "latp": {"w": 2.0}},
+}
+
+
+def _variant(ch: dict) -> dict:
+    import copy
+    sz = copy.deepcopy(b.sizing())
+    for k, v in ch.items():
+        if v is None:
+            sz["devices"].pop(k)
+        else:
+            sz["devices"][k].update(v)
+    return sz
+
+
+def resize(workers: int) -> dict:
+    """Each RESIZE variant, schematic and extracted (layout.py draws it, Magic extracts it):
+    t_dec at 10 mV at tt and ss/-40 °C, energy per decision (clock charge included) at ff/85 °C
+    and the decision memory at ss/-40 °C (threshold after ±50 mV)."""
+    from ...verify import pex
+    orig = b.sizing
+    cs = _corners()
+    jobs, keys, texts = [], [], {}
+    try:
+        for name, ch in RESIZE.items():
+            sz = _variant(ch)
+            b.sizing = lambda path=None, sz=sz: __import__("copy").deepcopy(sz)
+            tag = f"v{list(RESIZE).index(name)}"
+            texts[(name, "schematic")] = nl.build(sizing=sz).text
+            texts[(name, "extracted")] = pex.extract("sacomp", run_dir=OUT / "resize" / tag / "pex").netlist.read_text()
+    finally:
+        b.sizing = orig
+    for (name, src), t in texts.items():
+        d = OUT / "resize" / f"v{list(RESIZE).index(name)}" / src
+        for cn in ("tt", "ss/-40"):
+            jobs.append((b.decision_deck(cs[cn], 10e-3, t), d / cs[cn].name, "tdec"))
+            keys.append((name, src, f"t_dec {cn}", d / cs[cn].name / "tdec.log", "tdec", 1e12))
+        jobs.append((b.energy_deck(cs["ff/85"], dut_text=t), d / "energy", "energy"))
+        keys.append((name, src, "energy ff/85", d / "energy" / "energy.log", "edec", 1e15))
+        for pv in (-50e-3, 50e-3):
+            jobs.append((b.memory_deck(cs["ss/-40"], pv, t), d / f"mem{pv:+g}", "mem"))
+    _run(jobs, workers)
+    res = {}
+    for name, src, row, log, key, k in keys:
+        res.setdefault(name, {}).setdefault(src, {})[row] = _m(log, key) * k
+    for (name, src) in texts:
+        d = OUT / "resize" / f"v{list(RESIZE).index(name)}" / src
+        a, c = (_m(d / f"mem{pv:+g}" / "mem.log", "vth") * 1e3 for pv in (-50e-3, 50e-3))
+        res[name][src]["memory ss/-40"] = abs(a - c) / 2
+    return {"variants": {k: {kk: vv for kk, vv in v.items()} for k, v in RESIZE.items()}, "rows": res}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.comparator.study", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--part", action="append", choices=("fingers", "fault", "wiring"),
+    ap.add_argument("--part", action="append", choices=("fingers", "fault", "wiring", "resize"),
                     help="run only these parts (default all)")
     ap.add_argument("--seeds", type=int, default=60, help="seeds per form in `fingers` (default 60)")
     ap.add_argument("--workers", type=int, default=2)
     a = ap.parse_args(argv)
     data = json.loads(JSON.read_text()) if JSON.is_file() else {}
-    for part in a.part or ["fingers", "fault", "wiring"]:
+    for part in a.part or ["fingers", "fault", "wiring", "resize"]:
         t0 = time.time()
         r = {"fingers": lambda: fingers(a.seeds, a.workers), "fault": lambda: fault(a.workers),
-             "wiring": lambda: wiring(a.workers)}[part]()
+             "wiring": lambda: wiring(a.workers), "resize": lambda: resize(a.workers)}[part]()
         r["seconds"], r["workers"] = round(time.time() - t0, 1), a.workers
         r["sizing"] = b.sizing()["devices"]
         data[part] = r
