@@ -152,9 +152,7 @@ def row_specs(devs: dict) -> dict:
                  [["dip", "din"], ["outn", "outp"], ["vss"]], [["outp", "outn"]]),
         "latp": ("B", "p", [D] + ["M5"] * devs["M5"].ng,
                  [["outn", "outp"], ["vdd"]], [["outp", "outn"]]),
-        "rst": ("B", "p", [D] + ["M9"] * devs["M9"].ng + ["M7"] * devs["M7"].ng,
-                [["dip", "din"], ["outn", "outp"], ["vdd"]], [["clk"]]) if "M9" in devs else
-               ("B", "p", [D] + ["M7"] * devs["M7"].ng, [["outn", "outp"], ["vdd"]], [["clk"]]),
+        "rst": _rst_row(devs),
         # output stage: pairs of islands, the left half given outside-in, mirrored
         # (keepers next to the axis: the q/qb cross-connections stay short and local); the
         # keepers' q and qb gate lanes are one empty lane apart: q and qb switch in opposite
@@ -165,6 +163,21 @@ def row_specs(devs: dict) -> dict:
                    [["sn", "sp"], ["qb", "q"], ["vss"]],
                    [["outn", "outp"], ["sn", "sp"], ["qb"], [], ["q"]]),
     }
+
+
+def _rst_row(devs: dict):
+    """The reset row. M9 with an even finger count shares one island with M7 (`D M9.. M7.. |
+    M8.. M10.. D`: every end column on vdd, its dummies all-vdd). With an odd count M9 would
+    put dip on the dummy's inner column (a PMOS from dip to vdd the netlist does not hold), so
+    M9/M10 get islands of their own at the row ends and the M7/M8 array its own pair of
+    islands, a dummy at both ends of each half (all-vdd)."""
+    D = A.DUMMY
+    sd = [["dip", "din"], ["outn", "outp"], ["vdd"]]
+    if "M9" not in devs:
+        return ("B", "p", [D] + ["M7"] * devs["M7"].ng, [["outn", "outp"], ["vdd"]], [["clk"]])
+    if devs["M9"].ng % 2 == 0:
+        return ("B", "p", [D] + ["M9"] * devs["M9"].ng + ["M7"] * devs["M7"].ng, sd, [["clk"]])
+    return ("B", "p", [["M9"] * devs["M9"].ng, [D] + ["M7"] * devs["M7"].ng + [D]], sd, [["clk"]])
 
 
 def _logicn_islands(devs: dict) -> list:
