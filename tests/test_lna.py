@@ -193,3 +193,22 @@ def test_every_lna_spiral_is_drawable_by_our_generator():
     for name, sp in nl.spirals.items():
         assert sp.d >= min_d(sp.n, sp.w, sp.s), name
         draw(sp)   # raises GeometryError if it cannot be laid out
+
+
+def test_study_pvt_record_reproduces_check(tmp_path):
+    """The PVT study (docs/lna.md, "PVT study: what closes what") runs the check's benches: its
+    committed record's `base` row equals the spec's recorded check evidence at S11's worst corner,
+    and re-running `base` there gives the same S11 (≈ 4 s)."""
+    import json
+    import re
+    from shuntpeak import block, pdk, spec
+    from shuntpeak.blocks.lna import study_pvt
+    rec = json.loads(study_pvt.RECORD.read_text())["variants"]
+    sp = spec.load(block.spec_path("lna"))
+    ev = [e for e in sp.meta["extremes"] if "s11_max_db" in e["rows"]][0]
+    assert ev["corner"] == "ff/wcs/wcs/-40"
+    recorded = float(re.search(r"s11_max_db (-?[0-9.]+) dB", ev["evidence"]).group(1))
+    assert abs(rec["base"]["corners"]["s11"]["s11_max_db"] - recorded) < 0.02
+    r = study_pvt.evaluate(netlist.load_sizing(), tmp_path, pdk.parse_corner(ev["corner"]))
+    assert abs(r["s11_max_db"] - recorded) < 0.02
+    assert "PVT study: what closes what" in study_pvt.section_md()

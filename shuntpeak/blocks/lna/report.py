@@ -493,4 +493,8 @@ and Rd1 is sized for it (the sizing asks for ≥ 50 mV at every corner it runs).
 
 {comparison_md(res[pdk.TT.spec])}
 """
+    from . import study_pvt
+    study = study_pvt.section_md()
+    if study:
+        text += "\n" + study
     (DOCS / "lna.md").write_text(text)

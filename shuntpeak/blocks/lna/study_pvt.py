@@ -3,14 +3,15 @@ last rows (NF at ss/wcs/wcs/85, S11 at ff/wcs/wcs/-40, current at ff/bcs/typ/85,
 ss/wcs/bcs/85/1.14)?
 
 Each candidate is a change of the committed sizing (and/or of the bias cell feeding iref, and/or
-of a spiral's drawn width) evaluated with the sizing's quick benches (sizing.evaluate: sp,
+of a spiral's drawn width) evaluated with the check's benches (as sizing.evaluate does, on full grids: sp,
 .noise and an op deck, iref from the bias cell's transistor-level netlist) at tt and the four
 worst corners. The table gives each row's margin (dB or mA, + = pass) against its limit at the
 corner where it binds, and the worst margin of the four. The benches run the check's full grids
 (300 sp points, 76 noise points), without the two-tone test.
 
 Run: .venv/bin/python -m shuntpeak.blocks.lna.study_pvt [--only a,b] [--out build/lna_study_pvt]
-Results are written to <out>/results.json (build/, not committed); docs/lna.md quotes them.
+Results go to <out>/results.json (build/); --record NOTE writes study_pvt.json beside this file,
+which report.py renders into docs/lna.md ("PVT study: what closes what").
 """
 from __future__ import annotations
 
@@ -21,7 +22,7 @@ import time
 from pathlib import Path
 
 from ... import pdk, spice
-from . import measure, netlist, sizing
+from . import measure, netlist
 
 CORNERS = {
     "tt": pdk.TT,
@@ -101,6 +102,57 @@ VARIANTS = {
                       _scale("res", "RF2", 0.8), _oracle(2.0), {"Lg": (12.0, 2.1)}),
     "orc_b1+rf2+mb": ("ORACLE b = 1 with RF2 x0.8, Mb W -6 %",
                       _chain(_scale("res", "RF2", 0.8), _scale("mos", "Mb", 0.94)), _oracle(1.0), {}),
+    "orc_b2+all": ("ORACLE b = 2 with RF2 x0.8, CF2 x1.3, Lg drawn 12 um, Mb W -6 %",
+                   _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94)),
+                   _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_b2+all+m1": ("ORACLE b = 2 with RF2 x0.8, CF2 x1.3, Lg 12 um wide at L x0.9, M1 W +10 %, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("mos", "M1", 1.1), _scale("ind", "Lg", 0.9)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_m1_lg0.8_rf20.8": ("ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.8, RF2 x0.8, CF2 x1.3, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("mos", "M1", 1.1), _scale("ind", "Lg", 0.8)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_m1_lg0.8_rf20.65": ("ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.8, RF2 x0.65, CF2 x1.3, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.65), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("mos", "M1", 1.1), _scale("ind", "Lg", 0.8)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_m1_lg0.7_rf20.8": ("ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.7, RF2 x0.8, CF2 x1.3, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("mos", "M1", 1.1), _scale("ind", "Lg", 0.7)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_m1_lg0.7_rf20.65": ("ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.7, RF2 x0.65, CF2 x1.3, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.65), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("mos", "M1", 1.1), _scale("ind", "Lg", 0.7)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_m1_lg1.1_rf20.8": ("ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x1.1, RF2 x0.8, CF2 x1.3, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("mos", "M1", 1.1), _scale("ind", "Lg", 1.1)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_m1_lg1.2_rf20.8": ("ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x1.2, RF2 x0.8, CF2 x1.3, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("mos", "M1", 1.1), _scale("ind", "Lg", 1.2)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "orc_all_lg1.1": ("ORACLE b = 2 with RF2 x0.8, CF2 x1.3, Lg 12 um wide at L x1.1, Mb W -6 %",
+                      _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("mos", "Mb", 0.94),
+                             _scale("ind", "Lg", 1.1)),
+                      _oracle(2.0), {"Lg": (12.0, 2.1)}),
+    "m1+lg": ("M1 W +10 %, Lg x0.9 (committed bias cell)",
+              _chain(_scale("mos", "M1", 1.1), _scale("ind", "Lg", 0.9)), None, {}),
+    "kit_a": ("kit only: bias core all rppd, RF2 x0.8, CF2 x0.8, Lg 12 um, Rb5 +15 %",
+              _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 0.8), _scale("res", "Rb5", 1.15)),
+              _bias_mix(0.02), {"Lg": (12.0, 2.1)}),
+    "kit_b": ("kit only: bias core all rppd, RF2 x0.8, CF2 x0.8, Lg 12 um, Rb5 +15 %, Mb W +5 %",
+              _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 0.8), _scale("res", "Rb5", 1.15),
+                     _scale("mos", "Mb", 1.05)),
+              _bias_mix(0.02), {"Lg": (12.0, 2.1)}),
+    "kit_c": ("kit only: committed cell, RF2 x0.8, CF2 x0.8, Lg 12 um",
+              _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 0.8)), None, {"Lg": (12.0, 2.1)}),
+    "kit_rf2+lg+cf2": ("kit only: RF2 x0.8, CF2 x1.3, Lg drawn 12 um (committed bias cell)",
+                       _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3)), None, {"Lg": (12.0, 2.1)}),
+    "kit_rppd+rf2+lg": ("kit only: bias core all rppd, RF2 x0.8, CF2 x1.3, Lg drawn 12 um, Rb5 +10 %",
+                        _chain(_scale("res", "RF2", 0.8), _scale("cap", "CF2", 1.3), _scale("res", "Rb5", 1.1)),
+                        _bias_mix(0.02), {"Lg": (12.0, 2.1)}),
     "ref_more": ("bias core R -5 % (ilna ~ +10 %)", None, _bias_mix(0.65, 0.95), {}),
     # --- M1 geometry (rfmode=1 gate resistance falls as W/ng^2) ---
     "m1_ng36": ("M1 36 fingers at the same W (Rg /1.9)", _mos("M1", ng=36), None, {}),
@@ -151,6 +203,16 @@ def _oracle_base(out: Path) -> dict:
 
 
 ORACLE_BASE: dict = {}
+
+
+# ORACLE grid: b = 2 reference, Lg drawn 12 um, Mb W x mb, RF2 x rf2, CF2 x cf2
+for _mb in (0.94, 0.90):
+    for _rf2 in (0.8, 0.7):
+        for _cf2 in (1.0, 0.8):
+            VARIANTS[f"og_mb{_mb}_rf2{_rf2}_cf2{_cf2}"] = (
+                f"ORACLE b = 2, Lg 12 um, Mb W x{_mb}, RF2 x{_rf2}, CF2 x{_cf2}",
+                _chain(_scale("mos", "Mb", _mb), _scale("res", "RF2", _rf2), _scale("cap", "CF2", _cf2)),
+                _oracle(2.0), {"Lg": (12.0, 2.1)})
 
 
 def run_variant(name: str, out: Path) -> dict:
@@ -209,10 +271,98 @@ def table(results: dict) -> str:
     return "\n".join(rows)
 
 
+RECORD = Path(__file__).with_name("study_pvt.json")
+KEEP = ("nf_max_db", "s11_max_db", "idd_ma", "s21_min_db", "s22_max_db", "iref_ua", "hr_min_v")
+
+
+def write_record(results: dict, note: str, path: Path = RECORD) -> None:
+    """The figures docs/lna.md quotes (per candidate: the binding row at each corner, tt, iref)."""
+    rec = {"note": note, "variants": {}}
+    for n in VARIANTS:
+        if n not in results:
+            continue
+        r = results[n]
+        rec["variants"][n] = {
+            "desc": r["desc"], "margins": {k: round(v, 3) for k, v in r["margins"].items()},
+            "worst": round(r["worst"], 3), "hr_min_v": round(r["hr_min_v"], 4),
+            "corners": {k: {q: round(c[q], 3) for q in KEEP if q in c} for k, c in r["corners"].items()}}
+    path.write_text(json.dumps(rec, indent=1) + "\n")
+
+
+def section_md(path: Path = RECORD) -> str:
+    """docs/lna.md section "PVT study: what closes what" from the committed record."""
+    if not path.exists():
+        return ""
+    rec = json.loads(path.read_text())
+    v = rec["variants"]
+    tab = table({n: dict(r, corners=r["corners"]) for n, r in v.items()})
+    return SECTION.format(note=rec["note"], table=tab)
+
+
+SECTION = """## PVT study: what closes what (issue 8)
+
+`python -m shuntpeak.blocks.lna.study_pvt` (shuntpeak/blocks/lna/study_pvt.py; record
+shuntpeak/blocks/lna/study_pvt.json) runs each candidate through the check's own sp and `.noise`
+benches (full grids, no two-tone test) and an op deck, iref from the bias cell's netlist, at tt
+and at the four corners where the rows miss; `base` reproduces `check lna` there exactly
+(NF 5.34, S11 −8.37 dB, I 10.19 mA, S21 11.41 dB). Each cell: value (margin, + = pass);
+"worst" is the least of the four margins. {note}
+
+{table}
+
+Rows marked ORACLE replace the bias cell by an ideal current source (study only, never a design):
+the cell's own current at that corner times (R_rppd/R_rppd,typ)^b. They ask what a reference
+with less resistor-corner dependence would buy before any kit circuit is drawn for it.
+
+What closes what:
+- **Supply current (ff/bcs/typ/85)** is the reference's resistor-corner spread: the constant-gm
+  cell gives 140 µA there against 94 µA at ss/wcs/wcs/85 (its current goes as 1/(µ·R²), and the
+  kit moves rppd, rsil and rhigh the same way: rppd 234/260/286 Ω/sq, rsil 6.02/7/7.98 Ω/sq at
+  bcs/typ/wcs), so **no rppd/rsil mix cancels the resistor corner**; the mix only sets the
+  temperature slope, and both hot corners (NF's and the current's) move together: all rppd
+  buys NF +0.31 dB and S21 +0.84 dB but costs 0.67 mA; more rsil (0.85) gives the current back
+  (+0.20 mA) and costs NF 0.10 dB and S21 0.29 dB. A reference with no resistor-corner dependence
+  (ORACLE b = 2) closes the current (+1.10 mA) and S21 (+0.31 dB) and brings NF to −0.02 dB.
+- **S11 (ff/wcs/wcs/−40)** gets worse with every change that adds current or M1 width at that
+  corner (ORACLE b = 2: 78 → 94 µA there, S11 −0.09 dB; M1 W +10 %: −1.41 dB; M1 36 fingers
+  at the same W or L = 0.15 µm: −0.85/−1.47 dB, their gate capacitance detunes the Lg match).
+  What helps it: RF2 × 0.8 (+0.53 dB, S21 −0.25 dB at ss/wcs/bcs/85/1.14) and Lg drawn 12 µm wide
+  (+0.21 dB); raising Lg costs S11 (× 1.1: −0.65 dB on the best ORACLE combination below), lowering
+  it does not give back what M1's width costs (× 0.7–0.9 within ±0.2 dB). Rb1/Rb3 × 3 cost 0.47 dB:
+  Rb1 is part of the input's real part at the cold-fast corner.
+- **NF (ss/wcs/wcs/85)** moves with the current at the hot-slow corner (reference, Mb) and with M1's
+  width (+10 %: +0.35 dB), CF2 × 0.7 (+0.15 dB) and RF1 × 1.1 (+0.14 dB), each paid in S11 at
+  ff/−40. The bias resistors' noise is not the lever (Rb1/Rb3 × 3: +0.05 dB; Rb2 × 3: +0.02 dB),
+  nor is Lg's Q under model v2 (12 µm: −0.05 dB, 16 µm: 0.00 dB) nor M1's gate resistance
+  (36 fingers: −0.12 dB, the finger parasitics outweigh Rg).
+- **S21 (ss/wcs/bcs/85/1.14)** follows the current at the hot-slow corner: the reference
+  (b = 2: +0.90 dB), Mb W −8 % (+0.50 dB, but M2's headroom falls to 12 mV and the current
+  misses by 0.82 mA). Moving current from the buffer to M1/M3 (Mb −8 %, Rb5 +25 %) is a wash.
+
+Best found: the ORACLE grid (`og_*`: b = 2, Lg 12 µm, Mb W × 0.90/0.94, RF2 × 0.7/0.8,
+CF2 × 0.8/1.0) puts all four rows at −0.05 … +0.03 dB of worst margin: the best,
+`og_mb0.9_rf20.8_cf21.0`, NF 4.97 dB (+0.03), S11 −9.13 dB (+0.13), I 9.61 mA (+0.40),
+S21 12.19 dB (+0.19). RF2 trades S11 against S21 (× 0.7: S11 +0.5, S21 0.0) and CF2 NF against
+S11 (× 0.8: NF +0.1, S11 −0.1 … −0.2): with the current's margin spent on M1/M3 (Mb), the four
+rows meet at ≈ 0 dB, not at 0.5 dB, and the 1.14 V rows are not all in the four: the same
+candidate has NF 5.13 dB at ss/wcs/bcs/85/1.14 (the vdd set's NF row was 5.50 dB at
+ss/wcs/wcs/85/1.14 on the committed sizing). M1 W +10 % on `orc_b2+all` pushes NF to +0.21 but S11
+misses by 1.41 dB and no Lg/RF2 setting tried restores it. The best kit-only
+combination (bias core all rppd, RF2 × 0.8, CF2 × 0.8, Lg 12 µm, Rb5 +15 %) leaves the current
+−0.65 mA and S21 −0.47 dB. **No candidate closes all four rows, none with the 0.5 dB margin**,
+so no sizing or netlist change is committed and the full matrix was not re-run. What is left
+to try: a kit-level reference without the 1/R² corner dependence (ORACLE b = 2 is its target;
+the constant-gm core's R cannot give it), then an SLP re-size with RF2, CF2, Lg's width and
+M1 free; even then NF at ss/wcs/wcs/85 sits within ≈ 0.2 dB of its limit in this architecture.
+"""
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", default=None, help="comma list of variants (default: all)")
     ap.add_argument("--out", default=str(spice.BUILD / "lna_study_pvt"))
+    ap.add_argument("--record", default=None, metavar="NOTE",
+                    help="write the record study_pvt.json (docs/lna.md quotes it) with this note")
     a = ap.parse_args(argv)
     out = Path(a.out).resolve()
     names = a.only.split(",") if a.only else list(VARIANTS)
@@ -228,6 +378,8 @@ def main(argv=None) -> int:
         print(f"{n:10s} worst {r['worst']:+.2f}  " + "  ".join(f"{k} {v:+.2f}" for k, v in r["margins"].items())
               + f"  ({r['runtime_s']:.0f} s)", flush=True)
     print(table({n: results[n] for n in names}))
+    if a.record:
+        write_record(results, a.record)
     return 0
 
 

@@ -394,3 +394,109 @@ FOM: |S21| as a linear voltage ratio (mean in band), BW = 7.5 GHz for the 3.1–
 | FOM II (GHz/(V·mW)), eq. (35) | 2.89 | 2.16 | 3.5 (table) | 17.44 |
 
 This LNA before the issue-8 re-size over the supply corners (sizing of 00137cc, tt): S21 mean 14.95 dB, NF min 3.89 dB, P_D 9.56 mW: FOM I 3.02 GHz/mW, FOM II 2.52 GHz/(V·mW); after: FOM I 3.47, FOM II 2.89 (table above).
+
+## PVT study: what closes what (issue 8)
+
+`python -m shuntpeak.blocks.lna.study_pvt` (shuntpeak/blocks/lna/study_pvt.py; record
+shuntpeak/blocks/lna/study_pvt.json) runs each candidate through the check's own sp and `.noise`
+benches (full grids, no two-tone test) and an op deck, iref from the bias cell's netlist, at tt
+and at the four corners where the rows miss; `base` reproduces `check lna` there exactly
+(NF 5.34, S11 −8.37 dB, I 10.19 mA, S21 11.41 dB). Each cell: value (margin, + = pass);
+"worst" is the least of the four margins. Run on 2026-12-16: 49 candidates × 5 corners, 2 ngspice processes at a time, 4–8 s per candidate (≈ 4.5 min in all), machine load ≈ 6 on 8 cores.
+
+| candidate | NF ss/wcs/wcs/85 | S11 ff/wcs/wcs/-40 | I ff/bcs/typ/85 | S21 ss/wcs/bcs/85/1.14 | worst | tt S21 / NF / S11 / I | min V_DS−V_dsat |
+|---|---|---|---|---|---|---|---|
+| `base`: committed sizing (a1c4a41/314ceb0) | 5.34 (-0.34) | -8.37 (-0.63) | 10.19 (-0.19) | 11.41 (-0.59) | -0.63 | 14.86 / 4.24 / -10.06 / 7.69 | 40 mV |
+| `ref_rppd`: bias core R all rppd (rsil fraction 0.65 -> 0.02) | 5.03 (-0.03) | -8.42 (-0.58) | 10.86 (-0.86) | 12.25 (+0.25) | -0.86 | 14.78 / 4.27 / -10.03 / 7.62 | 11 mV |
+| `ref_rsil`: bias core R mostly rsil (0.65 -> 0.85) | 5.44 (-0.44) | -8.35 (-0.65) | 9.99 (+0.01) | 11.12 (-0.88) | -0.88 | 14.88 / 4.24 / -10.08 / 7.71 | 49 mV |
+| `orc_b1`: ORACLE ideal iref = cell's x (R/R_typ)^1 (a 1/(mu R) reference) | 5.16 (-0.16) | -8.30 (-0.70) | 9.52 (+0.48) | 11.94 (-0.06) | -0.70 | 14.85 / 4.24 / -9.98 / 7.69 | 68 mV |
+| `orc_b2`: ORACLE ideal iref = cell's x (R/R_typ)^2 (no resistor-corner dependence) | 5.02 (-0.02) | -8.28 (-0.72) | 8.90 (+1.10) | 12.31 (+0.31) | -0.72 | 14.85 / 4.24 / -9.98 / 7.69 | 87 mV |
+| `orc_b2+rf2`: ORACLE b = 2 with RF2 x0.8 | 5.05 (-0.05) | -8.81 (-0.19) | 8.90 (+1.10) | 12.04 (+0.04) | -0.19 | 14.63 / 4.24 / -10.64 / 7.69 | 87 mV |
+| `orc_b2+rf2+mb`: ORACLE b = 2 with RF2 x0.8, Mb W -6 % | 4.96 (+0.04) | -8.77 (-0.23) | 9.31 (+0.69) | 12.21 (+0.21) | -0.23 | 15.04 / 4.12 / -10.67 / 8.07 | 71 mV |
+| `orc_b2+rf2+cf2`: ORACLE b = 2 with RF2 x0.8, CF2 x1.3 | 5.17 (-0.17) | -8.92 (-0.08) | 8.90 (+1.10) | 12.07 (+0.07) | -0.17 | 14.49 / 4.37 / -10.34 / 7.69 | 87 mV |
+| `orc_b2+rf2+lg`: ORACLE b = 2 with RF2 x0.8, Lg drawn 12 um | 5.10 (-0.10) | -9.13 (+0.14) | 8.90 (+1.10) | 11.96 (-0.04) | -0.10 | 14.57 / 4.29 / -10.55 / 7.69 | 87 mV |
+| `orc_b1+rf2+mb`: ORACLE b = 1 with RF2 x0.8, Mb W -6 % | 5.08 (-0.08) | -8.81 (-0.18) | 9.96 (+0.04) | 11.97 (-0.03) | -0.18 | 15.04 / 4.12 / -10.67 / 8.07 | 50 mV |
+| `orc_b2+all`: ORACLE b = 2 with RF2 x0.8, CF2 x1.3, Lg drawn 12 um, Mb W -6 % | 5.13 (-0.13) | -9.23 (+0.23) | 9.31 (+0.69) | 12.14 (+0.14) | -0.13 | 14.79 / 4.29 / -10.60 / 8.07 | 71 mV |
+| `orc_b2+all+m1`: ORACLE b = 2 with RF2 x0.8, CF2 x1.3, Lg 12 um wide at L x0.9, M1 W +10 %, Mb W -6 % | 4.79 (+0.21) | -7.59 (-1.41) | 9.88 (+0.12) | 12.54 (+0.54) | -1.41 | 15.41 / 3.96 / -9.10 / 8.59 | 46 mV |
+| `orc_m1_lg0.8_rf20.8`: ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.8, RF2 x0.8, CF2 x1.3, Mb W -6 % | 4.80 (+0.20) | -7.77 (-1.23) | 9.88 (+0.12) | 12.56 (+0.56) | -1.23 | 15.38 / 3.96 / -9.06 / 8.59 | 46 mV |
+| `orc_m1_lg0.8_rf20.65`: ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.8, RF2 x0.65, CF2 x1.3, Mb W -6 % | 4.84 (+0.16) | -8.41 (-0.59) | 9.88 (+0.12) | 12.29 (+0.29) | -0.59 | 15.31 / 3.98 / -9.84 / 8.59 | 46 mV |
+| `orc_m1_lg0.7_rf20.8`: ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.7, RF2 x0.8, CF2 x1.3, Mb W -6 % | 4.82 (+0.18) | -7.49 (-1.51) | 9.88 (+0.12) | 12.48 (+0.48) | -1.51 | 15.35 / 3.98 / -8.47 / 8.59 | 46 mV |
+| `orc_m1_lg0.7_rf20.65`: ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x0.7, RF2 x0.65, CF2 x1.3, Mb W -6 % | 4.86 (+0.14) | -8.13 (-0.87) | 9.88 (+0.12) | 12.22 (+0.22) | -0.87 | 15.28 / 3.99 / -9.22 / 8.59 | 46 mV |
+| `orc_m1_lg1.1_rf20.8`: ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x1.1, RF2 x0.8, CF2 x1.3, Mb W -6 % | 4.84 (+0.16) | -7.07 (-1.93) | 9.88 (+0.12) | 12.18 (+0.18) | -1.93 | 15.26 / 4.13 / -8.56 / 8.59 | 46 mV |
+| `orc_m1_lg1.2_rf20.8`: ORACLE b = 2 with M1 W +10 %, Lg 12 um wide at L x1.2, RF2 x0.8, CF2 x1.3, Mb W -6 % | 4.99 (+0.01) | -6.19 (-2.81) | 9.88 (+0.12) | 11.95 (-0.06) | -2.81 | 15.03 / 4.30 / -7.50 / 8.59 | 46 mV |
+| `orc_all_lg1.1`: ORACLE b = 2 with RF2 x0.8, CF2 x1.3, Lg 12 um wide at L x1.1, Mb W -6 % | 5.12 (-0.12) | -8.58 (-0.42) | 9.31 (+0.69) | 12.08 (+0.08) | -0.42 | 14.81 / 4.28 / -10.45 / 8.07 | 71 mV |
+| `m1+lg`: M1 W +10 %, Lg x0.9 (committed bias cell) | 5.05 (-0.06) | -7.97 (-1.03) | 10.82 (-0.82) | 11.70 (-0.30) | -1.03 | 15.29 / 4.01 / -9.36 / 8.18 | 5 mV |
+| `kit_a`: kit only: bias core all rppd, RF2 x0.8, CF2 x0.8, Lg 12 um, Rb5 +15 % | 5.00 (-0.00) | -8.73 (-0.27) | 10.65 (-0.65) | 11.53 (-0.47) | -0.65 | 14.08 / 4.22 / -9.93 / 7.45 | 11 mV |
+| `kit_b`: kit only: bias core all rppd, RF2 x0.8, CF2 x0.8, Lg 12 um, Rb5 +15 %, Mb W +5 % | 5.08 (-0.09) | -8.52 (-0.48) | 10.28 (-0.28) | 11.31 (-0.69) | -0.69 | 13.71 / 4.32 / -9.71 / 7.17 | 28 mV |
+| `kit_c`: kit only: committed cell, RF2 x0.8, CF2 x0.8, Lg 12 um | 5.30 (-0.30) | -9.05 (+0.05) | 10.19 (-0.19) | 11.05 (-0.95) | -0.95 | 14.51 / 4.19 / -9.99 / 7.69 | 40 mV |
+| `kit_rf2+lg+cf2`: kit only: RF2 x0.8, CF2 x1.3, Lg drawn 12 um (committed bias cell) | 5.54 (-0.54) | -9.22 (+0.22) | 10.19 (-0.19) | 11.08 (-0.92) | -0.92 | 14.43 / 4.41 / -10.46 / 7.69 | 40 mV |
+| `kit_rppd+rf2+lg`: kit only: bias core all rppd, RF2 x0.8, CF2 x1.3, Lg drawn 12 um, Rb5 +10 % | 5.23 (-0.23) | -9.14 (+0.14) | 10.72 (-0.72) | 11.69 (-0.31) | -0.72 | 14.11 / 4.44 / -10.41 / 7.50 | 11 mV |
+| `ref_more`: bias core R -5 % (ilna ~ +10 %) | 5.18 (-0.18) | -8.35 (-0.65) | 10.75 (-0.75) | 11.87 (-0.13) | -0.75 | 15.27 / 4.11 / -10.05 / 8.14 | 16 mV |
+| `m1_ng36`: M1 36 fingers at the same W (Rg /1.9) | 5.46 (-0.46) | -7.52 (-1.48) | 9.92 (+0.08) | 10.91 (-1.08) | -1.48 | 14.39 / 4.35 / -9.00 / 7.43 | 55 mV |
+| `m1_l015`: M1 L 0.13 -> 0.15 um (same W) | 5.35 (-0.35) | -6.90 (-2.10) | 10.71 (-0.71) | 10.99 (-1.01) | -2.10 | 14.82 / 4.15 / -8.15 / 8.34 | 12 mV |
+| `m1_w+10`: M1 W +10 % (same fingers) | 4.99 (+0.01) | -6.96 (-2.04) | 10.82 (-0.82) | 11.71 (-0.29) | -2.04 | 15.24 / 3.96 / -8.34 / 8.18 | 5 mV |
+| `rb_x3`: Rb1 and Rb3 x3 (rppd, 0.5 um) | 5.29 (-0.29) | -7.90 (-1.10) | 10.19 (-0.19) | 11.38 (-0.62) | -1.10 | 14.87 / 4.20 / -9.45 / 7.69 | 40 mV |
+| `rb2_x3`: Rb2 x3 (M4 gate from vdd) | 5.33 (-0.33) | -8.41 (-0.59) | 10.19 (-0.19) | 11.52 (-0.48) | -0.59 | 15.04 / 4.23 / -10.19 / 7.69 | 40 mV |
+| `lg_w12`: Lg drawn 12 um wide (was 8) | 5.39 (-0.39) | -8.57 (-0.42) | 10.19 (-0.19) | 11.31 (-0.69) | -0.69 | 14.79 / 4.29 / -9.99 / 7.69 | 40 mV |
+| `lg_w16`: Lg drawn 16 um wide (was 8) | 5.34 (-0.34) | -7.68 (-1.31) | 10.19 (-0.19) | 11.44 (-0.56) | -1.31 | 14.86 / 4.24 / -9.26 / 7.69 | 40 mV |
+| `mb_-8`: Mb W -8 % (M1/M3 current +8 %) | 5.16 (-0.16) | -8.34 (-0.66) | 10.81 (-0.81) | 11.91 (-0.09) | -0.81 | 15.33 / 4.09 / -10.04 / 8.20 | 12 mV |
+| `rb5_+15`: Rb5 +15 % (buffer current -13 %) | 5.34 (-0.34) | -8.34 (-0.66) | 9.99 (+0.01) | 11.04 (-0.95) | -0.95 | 14.49 / 4.25 / -10.06 / 7.52 | 40 mV |
+| `share`: Mb W -8 % and Rb5 +25 % (current from buffer to M1/M3) | 5.17 (-0.17) | -8.30 (-0.70) | 10.50 (-0.50) | 11.32 (-0.68) | -0.70 | 14.75 / 4.09 / -10.00 / 7.93 | 12 mV |
+| `cf2_x0.7`: CF2 x0.7 | 5.19 (-0.19) | -8.27 (-0.73) | 10.19 (-0.19) | 11.38 (-0.62) | -0.73 | 14.86 / 4.11 / -9.91 / 7.69 | 40 mV |
+| `cf2_x1.4`: CF2 x1.4 | 5.45 (-0.45) | -8.43 (-0.57) | 10.19 (-0.19) | 11.45 (-0.55) | -0.57 | 14.55 / 4.36 / -9.79 / 7.69 | 40 mV |
+| `rf2_x1.2`: RF2 x1.2 | 5.30 (-0.30) | -7.99 (-1.01) | 10.19 (-0.19) | 11.58 (-0.42) | -1.01 | 14.92 / 4.22 / -9.62 / 7.69 | 40 mV |
+| `rf2_x0.8`: RF2 x0.8 | 5.36 (-0.36) | -8.89 (-0.10) | 10.19 (-0.19) | 11.16 (-0.84) | -0.84 | 14.58 / 4.24 / -10.73 / 7.69 | 40 mV |
+| `rf1_x1.1`: RF1 x1.1 | 5.20 (-0.20) | -7.96 (-1.04) | 10.19 (-0.19) | 11.54 (-0.46) | -1.04 | 15.05 / 4.12 / -9.54 / 7.69 | 40 mV |
+| `og_mb0.94_rf20.8_cf21.0`: ORACLE b = 2, Lg 12 um, Mb W x0.94, RF2 x0.8, CF2 x1.0 | 5.01 (-0.01) | -9.13 (+0.14) | 9.31 (+0.69) | 12.14 (+0.14) | -0.01 | 14.99 / 4.17 / -10.86 / 8.07 | 71 mV |
+| `og_mb0.94_rf20.8_cf20.8`: ORACLE b = 2, Lg 12 um, Mb W x0.94, RF2 x0.8, CF2 x0.8 | 4.91 (+0.09) | -9.02 (+0.02) | 9.31 (+0.69) | 12.12 (+0.12) | +0.02 | 14.97 / 4.07 / -10.31 / 8.07 | 71 mV |
+| `og_mb0.94_rf20.7_cf21.0`: ORACLE b = 2, Lg 12 um, Mb W x0.94, RF2 x0.7, CF2 x1.0 | 5.02 (-0.02) | -9.52 (+0.52) | 9.31 (+0.69) | 11.96 (-0.04) | -0.04 | 14.78 / 4.16 / -10.81 / 8.07 | 71 mV |
+| `og_mb0.94_rf20.7_cf20.8`: ORACLE b = 2, Lg 12 um, Mb W x0.94, RF2 x0.7, CF2 x0.8 | 4.89 (+0.10) | -9.34 (+0.34) | 9.31 (+0.69) | 11.95 (-0.05) | -0.05 | 14.77 / 4.09 / -10.22 / 8.07 | 71 mV |
+| `og_mb0.9_rf20.8_cf21.0`: ORACLE b = 2, Lg 12 um, Mb W x0.9, RF2 x0.8, CF2 x1.0 | 4.97 (+0.03) | -9.13 (+0.13) | 9.61 (+0.40) | 12.19 (+0.19) | +0.03 | 15.26 / 4.09 / -10.86 / 8.34 | 59 mV |
+| `og_mb0.9_rf20.8_cf20.8`: ORACLE b = 2, Lg 12 um, Mb W x0.9, RF2 x0.8, CF2 x0.8 | 4.86 (+0.14) | -9.00 (+0.00) | 9.61 (+0.40) | 12.17 (+0.17) | +0.00 | 15.24 / 4.00 / -10.51 / 8.34 | 59 mV |
+| `og_mb0.9_rf20.7_cf21.0`: ORACLE b = 2, Lg 12 um, Mb W x0.9, RF2 x0.7, CF2 x1.0 | 4.97 (+0.03) | -9.51 (+0.51) | 9.61 (+0.40) | 12.00 (+0.00) | +0.00 | 15.04 / 4.09 / -11.03 / 8.34 | 59 mV |
+| `og_mb0.9_rf20.7_cf20.8`: ORACLE b = 2, Lg 12 um, Mb W x0.9, RF2 x0.7, CF2 x0.8 | 4.85 (+0.15) | -9.32 (+0.32) | 9.61 (+0.40) | 12.00 (-0.00) | -0.00 | 15.03 / 4.04 / -10.42 / 8.34 | 59 mV |
+
+Rows marked ORACLE replace the bias cell by an ideal current source (study only, never a design):
+the cell's own current at that corner times (R_rppd/R_rppd,typ)^b. They ask what a reference
+with less resistor-corner dependence would buy before any kit circuit is drawn for it.
+
+What closes what:
+- **Supply current (ff/bcs/typ/85)** is the reference's resistor-corner spread: the constant-gm
+  cell gives 140 µA there against 94 µA at ss/wcs/wcs/85 (its current goes as 1/(µ·R²), and the
+  kit moves rppd, rsil and rhigh the same way: rppd 234/260/286 Ω/sq, rsil 6.02/7/7.98 Ω/sq at
+  bcs/typ/wcs), so **no rppd/rsil mix cancels the resistor corner**; the mix only sets the
+  temperature slope, and both hot corners (NF's and the current's) move together: all rppd
+  buys NF +0.31 dB and S21 +0.84 dB but costs 0.67 mA; more rsil (0.85) gives the current back
+  (+0.20 mA) and costs NF 0.10 dB and S21 0.29 dB. A reference with no resistor-corner dependence
+  (ORACLE b = 2) closes the current (+1.10 mA) and S21 (+0.31 dB) and brings NF to −0.02 dB.
+- **S11 (ff/wcs/wcs/−40)** gets worse with every change that adds current or M1 width at that
+  corner (ORACLE b = 2: 78 → 94 µA there, S11 −0.09 dB; M1 W +10 %: −1.41 dB; M1 36 fingers
+  at the same W or L = 0.15 µm: −0.85/−1.47 dB, their gate capacitance detunes the Lg match).
+  What helps it: RF2 × 0.8 (+0.53 dB, S21 −0.25 dB at ss/wcs/bcs/85/1.14) and Lg drawn 12 µm wide
+  (+0.21 dB); raising Lg costs S11 (× 1.1: −0.65 dB on the best ORACLE combination below), lowering
+  it does not give back what M1's width costs (× 0.7–0.9 within ±0.2 dB). Rb1/Rb3 × 3 cost 0.47 dB:
+  Rb1 is part of the input's real part at the cold-fast corner.
+- **NF (ss/wcs/wcs/85)** moves with the current at the hot-slow corner (reference, Mb) and with M1's
+  width (+10 %: +0.35 dB), CF2 × 0.7 (+0.15 dB) and RF1 × 1.1 (+0.14 dB), each paid in S11 at
+  ff/−40. The bias resistors' noise is not the lever (Rb1/Rb3 × 3: +0.05 dB; Rb2 × 3: +0.02 dB),
+  nor is Lg's Q under model v2 (12 µm: −0.05 dB, 16 µm: 0.00 dB) nor M1's gate resistance
+  (36 fingers: −0.12 dB, the finger parasitics outweigh Rg).
+- **S21 (ss/wcs/bcs/85/1.14)** follows the current at the hot-slow corner: the reference
+  (b = 2: +0.90 dB), Mb W −8 % (+0.50 dB, but M2's headroom falls to 12 mV and the current
+  misses by 0.82 mA). Moving current from the buffer to M1/M3 (Mb −8 %, Rb5 +25 %) is a wash.
+
+Best found: the ORACLE grid (`og_*`: b = 2, Lg 12 µm, Mb W × 0.90/0.94, RF2 × 0.7/0.8,
+CF2 × 0.8/1.0) puts all four rows at −0.05 … +0.03 dB of worst margin: the best,
+`og_mb0.9_rf20.8_cf21.0`, NF 4.97 dB (+0.03), S11 −9.13 dB (+0.13), I 9.61 mA (+0.40),
+S21 12.19 dB (+0.19). RF2 trades S11 against S21 (× 0.7: S11 +0.5, S21 0.0) and CF2 NF against
+S11 (× 0.8: NF +0.1, S11 −0.1 … −0.2): with the current's margin spent on M1/M3 (Mb), the four
+rows meet at ≈ 0 dB, not at 0.5 dB, and the 1.14 V rows are not all in the four: the same
+candidate has NF 5.13 dB at ss/wcs/bcs/85/1.14 (the vdd set's NF row was 5.50 dB at
+ss/wcs/wcs/85/1.14 on the committed sizing). M1 W +10 % on `orc_b2+all` pushes NF to +0.21 but S11
+misses by 1.41 dB and no Lg/RF2 setting tried restores it. The best kit-only
+combination (bias core all rppd, RF2 × 0.8, CF2 × 0.8, Lg 12 µm, Rb5 +15 %) leaves the current
+−0.65 mA and S21 −0.47 dB. **No candidate closes all four rows, none with the 0.5 dB margin**,
+so no sizing or netlist change is committed and the full matrix was not re-run. What is left
+to try: a kit-level reference without the 1/R² corner dependence (ORACLE b = 2 is its target;
+the constant-gm core's R cannot give it), then an SLP re-size with RF2, CF2, Lg's width and
+M1 free; even then NF at ss/wcs/wcs/85 sits within ≈ 0.2 dB of its limit in this architecture.
