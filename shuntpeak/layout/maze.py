@@ -151,20 +151,28 @@ class Router:
         projection of the two shapes, so it stays as far from other nets as they are.
         Returns [(layer, Rect)] (drawn by the caller, added to the route's shapes)."""
         out = []
-        for m in layers:
-            sp = tech.metal_rules(m)["space"]
-            own = [r for r, n in self.obst.get(m, []) if n == nr.net] + \
-                [r for mm, r in nr.shapes() if mm == m]
-            for k, a in enumerate(own):
-                for b in own[k + 1:]:
-                    ox = min(a.x1, b.x1) - max(a.x0, b.x0)
-                    oy = min(a.y1, b.y1) - max(a.y0, b.y0)
-                    if ox > 0 and oy < 0 and -oy < sp - 1e-6:
-                        lo, hi = (a, b) if a.y1 <= b.y0 else (b, a)
-                        out.append((m, Rect(max(a.x0, b.x0), lo.y1, min(a.x1, b.x1), hi.y0)))
-                    elif oy > 0 and ox < 0 and -ox < sp - 1e-6:
-                        lo, hi = (a, b) if a.x1 <= b.x0 else (b, a)
-                        out.append((m, Rect(lo.x1, max(a.y0, b.y0), hi.x0, min(a.y1, b.y1))))
+        nr.fills = []
+        for _ in range(4):              # a bridge may leave a narrower gap to a third shape
+            new = []
+            for m in layers:
+                sp = tech.metal_rules(m)["space"]
+                own = [r for r, n in self.obst.get(m, []) if n == nr.net] + \
+                    [r for mm, r in nr.shapes() if mm == m]
+                for k, a in enumerate(own):
+                    for b in own[k + 1:]:
+                        ox = min(a.x1, b.x1) - max(a.x0, b.x0)
+                        oy = min(a.y1, b.y1) - max(a.y0, b.y0)
+                        if ox > 0 and oy < 0 and -oy < sp - 1e-6:
+                            lo, hi = (a, b) if a.y1 <= b.y0 else (b, a)
+                            new.append((m, Rect(max(a.x0, b.x0), lo.y1, min(a.x1, b.x1), hi.y0)))
+                        elif oy > 0 and ox < 0 and -ox < sp - 1e-6:
+                            lo, hi = (a, b) if a.x1 <= b.x0 else (b, a)
+                            new.append((m, Rect(lo.x1, max(a.y0, b.y0), hi.x0, min(a.y1, b.y1))))
+            new = [f for f in new if f not in out]
+            if not new:
+                break
+            out += new
+            nr.fills = out
         nr.fills = out
         return out
 

@@ -8,22 +8,26 @@ extracted check at tt and the recorded worst corners.
 
 ![LNA layout](img/lna_layout.png)
 
-Area (sizing of 2026-12-16, `sizing.yaml` as committed): **820 × 464 µm = 0.381 mm²**
-(the single-row floorplan it replaces: 1304 × 331 µm = 0.432 mm² on the same sizing).
+Area (sizing of a1c4a41, the issue-8 SLP re-size): **835 × 474 µm = 0.396 mm²** (on the
+previous sizing, 00137cc: 820 × 464 µm = 0.381 mm², where the single-row floorplan it replaces
+was 1304 × 331 µm = 0.432 mm²). The generator followed the re-size without a change.
 
 ## The state in one paragraph
 
 The floorplan is now two-dimensional and the routes are short, narrow TopMetal2 wires from a
-maze router: the wiring capacitance that the *routes* put on the internal RF nodes fell from
+maze router: the wiring capacitance that the *routes* put on the internal RF nets fell from
 326 fF to 111 fF (34 %; d2 68 → 12 fF, g1 41 → 12 fF, s4 55 → 4 fF). DRC is clean on the kit's
 full deck with antenna rules, LVS matches the netlist the benches simulate, every spiral is its
 model, and the extracted netlist carries the routes' inductance and the closest spirals'
-mutual inductance. **The extracted LNA still misses S21, NF, S11 and the flatness rows at every
-corner** (tt: S21 min 3.8 dB against 13.9 dB schematic, NF 6.3 dB against 4.4 dB). What is left
-is no longer the routing: 70–100 % of each internal node's wiring capacitance is inside the
-device slots (the MOS finger strips and gate bars, the MIM bottom plates), set by the sizing.
-Taking *all* wiring capacitance out brings the extracted S21 back to 13.3 dB; the rows need the
-back-annotated re-size (section "What the re-size needs").
+mutual inductance. On the committed sizing (a1c4a41) the extracted LNA passes the current, NF
+flatness, stability, S22, S12, IIP3 and group-delay rows at tt and every recorded worst corner,
+and NF at the five cold corners, but **misses S21, S11 and gain flatness at every corner and NF
+at six** (tt: S21 min 7.56 dB against 14.87 dB schematic, NF 5.25 against 4.24 dB, S11 −5.04
+against −10.06 dB). What is left is no longer the routing: about three quarters of each
+internal node's wiring capacitance is inside the device slots (MOS finger strips and gate bars,
+MIM bottom plates), set by the sizing. Taking *all* wiring capacitance out brings the extracted
+S21 back to 13.4 dB; the rows need the back-annotated re-size (section "What the re-size
+needs").
 
 ## What is drawn, and from what
 
@@ -85,25 +89,26 @@ cache, routing ≈ 2 s).
 - Widths: every wire and via stack at least the kit's EM width for the net's DC current at
   ff/bcs/typ/−40 °C/1.26 V × 1.25 (`route.em_width`, `route.stack`; tested).
 
-Route table (`python -m shuntpeak.blocks.lna.layout`): length, width, R, and per connection
-its length and partial inductance.
+Route table (`python -m shuntpeak.blocks.lna.layout`, sizing a1c4a41): length, width, R, and
+per connection its length and partial inductance.
 
 | net | layers | length µm | R Ω | connections (to: µm, pH) |
 |---|---|---|---|---|
-| g1 | TM2 | 136 | 0.75 | Rb1 30/14, Da_g1 24/10, CF2 8/3, Lg 34/17, CF1 40/21 |
+| g1 | TM2 | 134 | 0.74 | Rb1 30/14, Da_g1 25/11, CF2 8/3, Lg 33/16, CF1 38/20 |
 | d1 | TM2 | 76 | 0.42 | Lds 76/50 |
-| s2 | TM2 | 135 | 0.74 | Lds 135/104 |
-| d2 | TM2 | 132 | 0.73 | RF2 21/8, M2 42/21, Rd1 32/16, L2 37/24 |
+| s2 | TM2 | 133 | 0.73 | Lds 133/102 |
+| d2 | TM2 | 130 | 0.72 | RF2 20/7, M2 41/20, Rd1 32/16, L2 37/24 |
 | n_l1 | TM2 | 46 | 0.25 | L1 46/32 |
-| t1 | TM2 | 112 | 0.62 | L3 112/97 |
+| t1 | TM2 | 126 | 0.69 | L3 126/112 |
 | n_c3 | TM2 | 69 | 0.38 | L3 69/53 |
-| g3 | TM2 | 45 | 0.25 | Rb3 18/7, M3 27/12 |
-| d3 | TM2 | 56 | 0.31 | Rd2 10/3, L4 46/32 |
+| g3 | TM2 | 44 | 0.24 | Rb3 18/7, M3 26/12 |
+| d3 | TM2 | 57 | 0.31 | Rd2 12/4, L4 45/31 |
 | n_l4 | TM2 | 20 | 0.11 | L4 20/8 |
-| g4 | TM2 | 53 | 0.29 | Rb2 35/19, M4 18/8 |
-| s4 | TM2 | 79 | 0.43 | M5 19/9, Co 60/37 |
-| n_f1 / n_f2 | TM2 / TM1+TM2 | 30 / 78 | 0.17 / 0.46 | RF1 30/15 / RF2 78/44 |
-| vdd | TM1+TM2, 3 µm | 900 | 3.36 | decaps, Rb2, M4, Rd2, M2 gate 237/163, L1 29/16 … |
+| g4 | TM2 | 53 | 0.29 | Rb2 34/18, M4 19/8 |
+| s4 | TM2 | 80 | 0.44 | M5 19/9, Co 61/38 |
+| n_f1 / n_f2 | TM2 / TM1+TM2 | 30 / 79 | 0.17 / 0.47 | RF1 30/15 / RF2 79/45 |
+| n_cc, in, out | TM2 | 88, 72, 115 | 0.48, 0.40, 0.63 | Lg 88/68, Cc1 72/56, Co 115/100 |
+| vdd | TM1+TM2, 3 µm | 933 | 3.48 | decaps, Rb2, M4, Rd2, Rb5, M2 gate 253/179, L1 29/16 |
 
 ### RF transistors, gate resistance (like-for-like)
 
@@ -137,7 +142,7 @@ the gate bar on by the extraction.
 | DRC, kit full deck + antenna, no density | **clean** | `python -m shuntpeak drc lna` | 63–77 s |
 | LVS against the simulated netlist | **MATCH** (rfmode compared, spirals as subcells) | `python -m shuntpeak lvs lna` | 13–22 s |
 | geomcheck | **PASS**, 6 spirals exactly their models | `python -m shuntpeak geomcheck lna` | < 2 s |
-| PEX (Magic, spirals stitched, + rfmode, route L, spiral mutual) | 113 devices, ≈ 3500 R, ≈ 1050 C, 76 route inductors, 1 coupled spiral pair | `python -m shuntpeak pex lna` / the flow | layout → PEX 81–98 s in the flow |
+| PEX (Magic, spirals stitched, + rfmode, route L, spiral mutual) | 111–113 devices, ≈ 3550 R, ≈ 1050 C, ≈ 76 route inductors, 1 coupled spiral pair | `python -m shuntpeak pex lna` / the flow | layout → PEX 73–120 s in the flow |
 
 Planted layout faults (CI, `tests/test_lna_layout.py`, each against the same cell without the fault):
 
@@ -147,7 +152,18 @@ Planted layout faults (CI, `tests/test_lna_layout.py`, each against the same cel
 | `lna_fault-rf1short`: Metal1 strap across RF1 | LVS |
 | `lna_fault-fbopen`: RF2's d2 pad left unrouted (feedback open) | LVS |
 | `lna_fault-m1space`: Metal1 one grid step inside M1.b of M1's gate via | DRC, exactly {M1.b} |
-| netlist fault `m1_half_width`, drawn too (layout and netlist at half width) | the extracted benches at tt: S21 and S11 miss, S21 ≥ 2 dB below the nominal layout's |
+| netlist fault `m1_half_width`, drawn too (layout and netlist at half width) | the extracted benches at tt: S21 and S11 miss, S21 ≥ 2 dB below the nominal layout's (measured on 00137cc: 0.96 against 3.76 dB) |
+
+CI (`tests/test_lna_layout.py`, 21 tests): the fast ones (CDL, slots and subcells, pins on the
+edges, keep-outs, EM widths, routes and their R/L, placement follows the sizing, route
+helpers, rfmode marking), DRC/LVS of the cell and the four layout faults (2 workers), the
+extracted flow for the nominal and the `m1_half_width` netlists (route L and spiral mutual in
+the netlist, M1's fingers at half width in the faulted one), and the CI benches (sp + noise,
+quick grids; the two-tone bench is in `check` and `make lna-layout`) at tt and every recorded
+worst corner against `tests/cases/lna_extracted.json` (S21/S11/S22 within 0.5 dB, NF 0.3 dB,
+current 0.2 mA, same verdicts). The record carries the netlist's sha1 and its corners: after a
+re-size or a new `extremes` record the test says so, and `python -m shuntpeak.blocks.lna.layout
+--record` re-measures it (3 min). Runtime at load 6–9 on the shared machine, 2 workers: 18 tests in 259 s (fast ones, DRC/LVS and the layout faults), the extracted fixture and its 3 tests ≈ 2.5 min more (≈ 7 min for the file); measured on HEAD fcd9eb2: 19 + 3 passed in 405 + 139 s.
 
 ## Extraction: route inductance and spiral mutual
 
@@ -158,16 +174,17 @@ Planted layout faults (CI, `tests/test_lna_layout.py`, each against the same cel
    `L_ROUTE_MIN` = 30 µm long** gets its partial inductance (`route.bar_inductance` summed over
    its straight segments, `maze.Connection.L`) in series at the terminal it leads to: at a
    spiral's stitched port, at a device terminal (each of a MOS's m fingers gets m·L, the m in
-   parallel being L), or between a port and its net. 28 connections, 76 inductors (3–163 pH);
-3. the mutual inductance of the **closest spiral pair**, L1–L4 (markers 20.4 µm apart), from
+   parallel being L), or between a port and its net. 28 connections, ≈ 76 inductors
+   (3–179 pH);
+3. the mutual inductance of the **closest spiral pair**, L1–L4, from
    the drawn strips of both spirals moved to their placements (`inductance.spiral_network`,
-   Greenhouse/Neumann with signed port currents): **M = −47.9 pH, k = −0.018**. It is
+   Greenhouse/Neumann with signed port currents): **M = −68.9 pH, k = −0.021** (sizing
+   a1c4a41, markers 20.0 µm apart; −47.9 pH, k = −0.018 on 00137cc). It is
    included: the two stitched models go into one subcircuit with K elements between their main
    inductors (one coefficient for the four pairs, set so that the models' mutual is M).
 
 Their effect at tt (sp + noise benches): taking the route inductances out moves S21 min from
-3.76 to 2.95 dB (the series L peaks the lossy RC nodes a little), i.e. they are not negligible
-and stay in.
+7.56 to 6.53 dB (the series L peaks the lossy RC nodes a little): not negligible, they stay in.
 
 ## Wiring capacitance per internal RF node (fF, to ground plus couplings, Magic)
 
@@ -192,102 +209,123 @@ rest.
 | n_f1 / n_f2 | 37.5 / 13.2 | 31.1 / 17.9 | 24.6 / 8.2 | 12.9 → 6.5 / 5.0 → 9.7 |
 | **sum** | **655** | **439** | **329** | **326 → 111 (34 %)** |
 
-(Old layout: the single-row generator at the same sizing, measured before this change with
-the same extraction.) The largest slot contributions: M1's drain strips against its source
+(Measured on sizing 00137cc; old layout: the single-row generator at the same sizing, before
+this change, with the same extraction. On a1c4a41 the new totals are within 1.5 fF of these:
+routes 112 fF, slots 329 fF.) The largest slot contributions: M1's drain strips against its source
 strips and ring (15 fF d1–gnd), M2's drain against source strips (12 fF d2–s2), the MIM
 bottom plates (Cc3 27 fF on n_c3, Cc2 30 fF on n_l4, CF1 20 fF on n_f1, Cc1 62 fF on in).
 
 ## Schematic and extracted, every row at every corner
 
-`check lna --source extracted --corners tt,extremes --quick --workers 2` (the full bench set,
-two-tone included; 2188 s for 10 corners on the shared machine at load 8–9, layout → PEX 73 s),
-against the schematic check at the same corners; each cell is schematic → extracted, ✗ where
-the extracted value misses the limit (sizing.yaml as committed in 00137cc; table written by
-`python -m shuntpeak.blocks.lna.layout --compare SCH/lna_results.json EXT/lna_results.json`;
-the check's own side-by-side datasheet is build/lna/lna_datasheet.md):
+`check lna --source extracted --corners tt,extremes --quick --workers 2` on the committed sizing
+(a1c4a41; the full bench set, two-tone included; DRC clean 73.9 s, LVS MATCH 13.4 s, layout →
+PEX 96 s, 111 devices, 3566 R, 1053 C; 2108 s for 11 corners on the shared machine at load
+8–9), against the schematic check at the same corners. Each cell is schematic → extracted, ✗
+where the extracted value misses the limit (`python -m shuntpeak.blocks.lna.layout --compare
+SCH/lna_results.json EXT/lna_results.json`; the check's own side-by-side datasheet, worst
+corner per row, is build/lna/lna_datasheet.md):
 
 | corner | s21_min_db (dB) | nf_max_db (dB) | s11_max_db (dB) | k_min | idd_ma (mA) | delta_max | mu_min | s22_max_db (dB) | s12_max_db (dB) | s21_flat_db (dB) | nf_flat_db (dB) | iip3_dbm (dBm) | gd_spread_ps (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt/typ/typ/27 | 13.9 → 3.76 ✗ | 4.4 → 6.33 ✗ | -9.59 → -3.19 ✗ | 2.61 → 14.1 | 7.97 → 7.68 | 0.866 → 0.857 | 1.06 → 1.06 | -16.1 → -13.2 | -41.9 → -44 | 1.51 → 8 ✗ | 0.503 → 1.94 ✗ | -17.1 → -14.8 | 22.3 → 37.9 |
-| ss/wcs/bcs/85 | 11.2 → 1.01 ✗ | 5.46 → 7.78 ✗ | -8.95 → -3.46 ✗ | 3.62 → 19.2 | 7.11 → 6.88 | 0.877 → 0.871 | 1.05 → 1.06 | -13.4 → -10.9 | -41.9 → -44.8 | 2.13 → 8.61 ✗ | 0.805 → 2.46 ✗ | -16 → -13.8 | 18.6 → 36.9 |
-| ss/wcs/wcs/85 | 11.3 → 1.04 ✗ | 5.52 → 7.8 ✗ | -8.83 → -3.45 ✗ | 3.57 → 18.4 | 7.11 → 6.88 | 0.833 → 0.826 | 1.08 → 1.09 | -13.7 → -11 | -41.7 → -44.8 | 2.01 → 8.6 ✗ | 0.847 → 2.46 ✗ | -15.9 → -13.8 | 19.2 → 37.5 |
-| ff/wcs/wcs/-40 | 13.3 → 2.89 ✗ | 3.76 → 5.78 ✗ | -8.18 → -3.06 ✗ | 2.77 → 16.3 | 6.82 → 6.58 | 0.843 → 0.835 | 1.06 → 1.07 | -17.3 → -13.9 | -42.1 → -44.1 | 2.34 → 8.94 ✗ | 0.552 → 2.08 ✗ | -17.3 → -15 | 20.4 → 41.7 |
-| sf/bcs/wcs/-40 | 15.2 → 5.11 ✗ | 3.71 → 5.28 ✗ | -9.46 → -3.12 ✗ | 1.98 → 8.42 | 8.22 → 7.9 | 0.851 → 0.841 | 1.06 → 1.07 | -16.2 → -14.1 | -41.8 → -43.6 | 1.01 → 7.58 ✗ | 0.459 → 1.64 ✗ | -17.7 → -15.4 | 25.2 → 40.6 |
-| ff/bcs/typ/85 | 13.9 → 4.53 ✗ | 4.96 → 6.89 ✗ | -9.93 → -3.1 ✗ | 3.41 → 21.3 | 10.5 → 10 ✗ | 0.873 → 0.864 | 1.05 → 1.06 | -16.8 → -14.4 | -42.1 → -43.5 | 1.29 → 7.07 ✗ | 0.561 → 1.93 ✗ | -17 → -15.3 | 20.9 → 32.8 |
-| ff/bcs/bcs/-40 | 15.7 → 5.86 ✗ | 3.61 → 5.09 ✗ | -10.2 → -2.95 ✗ | 2.07 → 10.6 | 8.92 → 8.55 | 0.895 → 0.887 | 1.04 → 1.04 | -16.1 → -15.2 | -42.2 → -43.4 | 1.38 → 7.6 ✗ | 0.522 → 1.6 ✗ | -18 → -15.6 | 23.7 → 39.9 |
-| ss/bcs/wcs/85 | 13 → 3.1 ✗ | 5.25 → 7.39 ✗ | -9.18 → -3.32 ✗ | 3 → 15.2 | 9.46 → 9.08 | 0.846 → 0.837 | 1.07 → 1.08 | -15.1 → -12.4 | -41.5 → -43.8 | 0.964 → 7.45 ✗ | 0.55 → 2.11 ✗ | -16.4 → -14.5 | 22.8 → 36.7 |
-| ff/wcs/bcs/-40 | 13.2 → 2.86 ✗ | 3.71 → 5.76 ✗ | -8.22 → -3.07 ✗ | 2.81 → 17.1 | 6.82 → 6.58 | 0.885 → 0.878 | 1.04 → 1.05 | -16.9 → -13.6 | -42.2 → -44.1 | 2.46 → 8.95 ✗ | 0.522 → 2.07 ✗ | -17.4 → -14.9 | 19.8 → 40.9 |
-| ss/bcs/wcs/-40 | 14.9 → 4.81 ✗ | 3.75 → 5.35 ✗ | -9.33 → -3.18 ✗ | 2 → 8.16 | 7.95 → 7.65 | 0.85 → 0.84 | 1.07 → 1.07 | -16 → -13.6 | -41.6 → -43.7 | 0.994 → 7.62 ✗ | 0.448 → 1.66 ✗ | -17.7 → -15.4 | 25.3 → 40.6 |
+| tt/typ/typ/27 | 14.9 → 7.56 ✗ | 4.24 → 5.25 ✗ | -10.1 → -5.04 ✗ | 2.75 → 7.09 | 7.69 → 7.42 | 0.859 → 0.851 | 1.07 → 1.07 | -15.5 → -12.5 | -39.4 → -44.9 | 0.831 → 4.81 ✗ | 0.473 → 0.868 | -18.7 → -16.5 | 15.9 → 22.8 |
+| ss/wcs/bcs/85 | 12.2 → 5.08 ✗ | 5.28 → 6.32 ✗ | -8.64 → -5.45 ✗ | 2.92 → 9.26 | 6.89 → 6.67 | 0.871 → 0.864 | 1.06 → 1.07 | -12.3 → -10.2 | -39.4 → -45.7 | 1.34 → 5.1 ✗ | 0.725 → 0.998 | -17.7 → -15.4 | 11.4 → 27 |
+| ss/wcs/wcs/85 | 12.3 → 5.1 ✗ | 5.34 → 6.35 ✗ | -8.56 → -5.44 ✗ | 2.87 → 8.93 | 6.89 → 6.67 | 0.825 → 0.817 | 1.09 → 1.1 | -12.4 → -10.3 | -39.3 → -45.6 | 1.25 → 5.11 ✗ | 0.766 → 1.01 | -17.5 → -15.4 | 11.5 → 26.7 |
+| ff/wcs/wcs/-40 | 14.4 → 7 ✗ | 3.62 → 4.6 | -8.37 → -4.88 ✗ | 2.57 → 6.74 | 6.48 → 6.27 | 0.836 → 0.827 | 1.07 → 1.08 | -16.8 → -13.2 | -39.4 → -44.9 | 1.55 → 5.42 ✗ | 0.503 → 0.898 | -19.2 → -17 | 13 → 26.8 |
+| ss/typ/wcs/-40 | 14.5 → 7.1 ✗ | 3.68 → 4.6 | -9.78 → -5.13 ✗ | 2.34 → 4.96 | 6.58 → 6.37 | 0.835 → 0.826 | 1.08 → 1.09 | -14.7 → -11.9 | -39.2 → -45 | 0.983 → 5.13 ✗ | 0.463 → 0.835 | -19.6 → -17.5 | 14.8 → 26.4 |
+| ff/bcs/typ/85 | 14.9 → 8.4 ✗ | 4.59 → 5.81 ✗ | -10.3 → -4.98 ✗ | 3.42 → 14.3 | 10.2 → 9.77 | 0.867 → 0.858 | 1.06 → 1.07 | -17.6 → -14 | -39.3 → -44.1 | 0.834 → 4.03 ✗ | 0.361 → 0.906 | -18 → -16.1 | 18.5 → 13.8 |
+| ff/bcs/bcs/-40 | 16.8 → 9.45 ✗ | 3.28 → 4.24 | -9.55 → -4.68 ✗ | 2.86 → 5.52 | 8.57 → 8.24 | 0.891 → 0.882 | 1.05 → 1.05 | -18.5 → -15.2 | -39.5 → -44.2 | 0.687 → 4.72 ✗ | 0.314 → 0.781 | -19.6 → -17.4 | 18.4 → 21.2 |
+| ss/bcs/wcs/85 | 13.4 → 6.82 ✗ | 5.09 → 6.25 ✗ | -9.95 → -5.29 ✗ | 3.17 → 9.02 | 9.25 → 8.88 | 0.838 → 0.829 | 1.08 → 1.09 | -14.5 → -11.7 | -39.1 → -44.6 | 1.12 → 4.43 ✗ | 0.526 → 0.971 | -17.6 → -15.6 | 16.2 → 21.1 |
+| ff/wcs/bcs/-40 | 14.3 → 6.98 ✗ | 3.57 → 4.57 | -8.37 → -4.88 ✗ | 2.62 → 7.06 | 6.48 → 6.27 | 0.879 → 0.872 | 1.05 → 1.06 | -16.4 → -13 | -39.5 → -45 | 1.64 → 5.41 ✗ | 0.474 → 0.887 | -19.3 → -16.9 | 12.7 → 27.2 |
+| ss/bcs/bcs/-40 | 15.5 → 8.3 ✗ | 3.45 → 4.44 | -10.7 → -5.01 ✗ | 2.5 → 4.45 | 7.71 → 7.43 | 0.885 → 0.877 | 1.05 → 1.06 | -15.6 → -12.7 | -39.3 → -44.6 | 0.795 → 4.8 ✗ | 0.306 → 0.784 | -19.8 → -17.6 | 17.4 → 24.1 |
+| ff/bcs/wcs/27 | 16.2 → 9.36 ✗ | 3.94 → 5.03 ✗ | -10.2 → -4.79 ✗ | 3.04 → 8.02 | 9.45 → 9.06 | 0.848 → 0.837 | 1.07 → 1.08 | -18.6 → -14.9 | -39.4 → -44.2 | 0.786 → 4.37 ✗ | 0.316 → 0.839 | -18.9 → -16.9 | 19.3 → 16.8 |
 
 
-Per row, worst corner, extracted (margin): S21 min 1.01 dB at ss/wcs/bcs/85 (−11.0 dB); NF max
-7.80 dB at ss/wcs/wcs/85 (−2.80 dB); S11 max −2.95 dB at ff/bcs/bcs/−40 (−6.05 dB); S21 flatness
-8.95 dB at ff/wcs/bcs/−40 (−5.95 dB); NF flatness 2.46 dB at ss/wcs/wcs/85 (−0.96 dB); current
-10.05 mA at ff/bcs/typ/85 (−0.05 mA; the schematic misses there too, 10.49 mA). K, |Δ|, μ, S22,
-S12, IIP3 and group delay pass at every corner (S22 worst −10.89 dB at ss/wcs/bcs/85, +0.89 dB).
+Per row, worst corner, extracted (margin): S21 min 5.08 dB at ss/wcs/bcs/85 (−6.92 dB); NF max
+6.35 dB at ss/wcs/wcs/85 (−1.35 dB); S11 max −4.68 dB at ff/bcs/bcs/−40 (−4.32 dB); S21 flatness
+5.42 dB at ff/wcs/wcs/−40 (−2.42 dB); these miss. Passing: current 9.77 mA at ff/bcs/typ/85
+(+0.23 mA), NF flatness 1.01 dB (+0.49), K ≥ 4.45, |Δ| ≤ 0.882, μ ≥ 1.052 (+0.052), S22 −10.16 dB
+at ss/wcs/bcs/85 (+0.16 dB), S12 ≤ −44.1 dB, IIP3 ≥ −17.6 dBm (+2.4), group delay 27 ps.
+On the previous sizing (00137cc) the same layout gave S21 min 3.76 dB at tt and 1.01 dB at
+ss/wcs/bcs/85, NF 6.33 / 7.80 dB, S11 −3.19 / −2.95 dB (all 10 corners missed S21, NF, S11 and
+both flatness rows).
 
-Pad capacitance a tile may add (`pad_cap`, bench capacitor from the pin to ground, bisection to
-2 fF, extracted netlist): at **out**, S22 stays ≤ −10 dB with up to **20 fF** at ss/wcs/bcs/85
-(23 fF at ss/wcs/wcs/85, 49 fF at ss/bcs/wcs/85, 62 fF at tt, 70–96 fF at the fast and cold
+Pad capacitance a tile may add (`pad_cap`: a bench capacitor from the pin to ground, bisection
+to 2 fF, extracted netlist): at **out**, S22 stays ≤ −10 dB with up to **4 fF** at ss/wcs/bcs/85
+(6 fF at ss/wcs/wcs/85, 39–53 fF at ss/bcs/wcs/85, tt and ss/typ/wcs/−40, 61–92 fF at the fast
 corners); at **in**, none: S11 misses without any pad.
 
 ## Which parasitic costs what (tt)
 
-`python -m shuntpeak.blocks.lna.layout --study --sizing SIZING.yaml` (sp + noise benches, quick
-grids; each variant is the extracted netlist with one thing taken out of `.subckt lna`; 12.8 min
-with the pad-capacitance search):
+`python -m shuntpeak.blocks.lna.layout --study` (sp + noise benches, quick grids; each variant
+is the extracted netlist with one thing taken out of `.subckt lna`; 14 min with the
+pad-capacitance search, load 8):
 
 | netlist (tt) | S21 min | S21 max | NF max | S11 max | S22 max | S21 at 10 GHz |
 |---|---|---|---|---|---|---|
-| schematic | 13.91 | 15.35 | 4.40 | -9.63 | -16.09 | 14.4 |
-| extracted | 3.76 | 11.76 | 6.33 | -3.19 | -13.20 | 4.9 |
-| no wiring C | 13.14 | 14.46 | 5.05 | -8.39 | -17.46 | 13.9 |
-| wiring R shorted | 6.43 | 13.65 | 5.30 | -2.07 | -13.43 | 7.7 |
-| no route L | 2.90 | 11.45 | 6.48 | -4.75 | -10.54 | 3.9 |
-| no C, R shorted | 15.23 | 16.89 | 4.33 | -7.07 | -22.33 | 16.7 |
-| no C on g1 | 5.08 | 11.75 | 5.70 | -4.38 | -13.27 | 6.1 |
-| no C on d1,s2 | 3.96 | 11.71 | 6.21 | -3.20 | -13.23 | 5.1 |
-| no C on d2 | 4.01 | 11.79 | 6.25 | -3.22 | -13.34 | 5.3 |
-| no C on n_l1 | 3.78 | 11.66 | 6.33 | -3.19 | -13.25 | 4.9 |
-| no C on t1,n_c3 | 5.36 | 11.65 | 5.95 | -3.27 | -13.37 | 6.7 |
-| no C on g3 | 4.80 | 11.89 | 6.08 | -3.19 | -13.21 | 6.0 |
-| no C on d3 | 4.15 | 12.42 | 6.29 | -3.18 | -12.91 | 5.3 |
-| no C on n_l4 | 4.98 | 12.70 | 6.19 | -3.30 | -13.55 | 6.1 |
-| no C on g4 | 4.95 | 12.67 | 6.19 | -3.29 | -13.61 | 6.0 |
-| no C on s4,out | 4.09 | 11.95 | 6.32 | -3.19 | -17.94 | 5.2 |
-| no C on n_f1,n_f2 | 4.65 | 11.58 | 5.98 | -4.12 | -13.27 | 5.7 |
-| no C on in,n_cc | 3.00 | 11.81 | 6.81 | -2.57 | -13.19 | 4.2 |
-| no C on vdd | 4.38 | 12.04 | 6.22 | -3.22 | -13.68 | 5.5 |
+| schematic | 14.87 | 15.69 | 4.24 | -10.06 | -15.52 | 15.2 |
+| extracted | 7.56 | 12.37 | 5.25 | -5.04 | -12.45 | 7.7 |
+| no wiring C | 13.43 | 14.61 | 4.89 | -9.55 | -14.18 | 14.1 |
+| wiring R shorted | 9.98 | 14.24 | 4.37 | -3.41 | -13.51 | 10.4 |
+| no route L | 6.53 | 11.98 | 5.47 | -6.26 | -10.25 | 6.7 |
+| no C, R shorted | 15.30 | 17.12 | 4.18 | -7.13 | -17.16 | 16.9 |
+| no C on g1 | 8.35 | 12.38 | 4.91 | -6.02 | -12.53 | 8.5 |
+| no C on d1,s2 | 7.37 | 12.32 | 5.21 | -4.94 | -12.45 | 7.7 |
+| no C on d2 | 6.62 | 12.45 | 5.40 | -5.09 | -12.35 | 7.2 |
+| no C on n_l1 | 7.25 | 12.28 | 5.30 | -4.96 | -12.43 | 7.5 |
+| no C on t1,n_c3 | 8.74 | 12.33 | 5.08 | -4.71 | -12.66 | 9.2 |
+| no C on g3 | 8.46 | 12.54 | 5.13 | -4.78 | -12.47 | 8.8 |
+| no C on d3 | 7.47 | 12.98 | 5.26 | -5.03 | -11.77 | 7.8 |
+| no C on n_l4 | 8.45 | 13.10 | 5.19 | -5.38 | -13.02 | 8.6 |
+| no C on g4 | 8.51 | 13.12 | 5.19 | -5.34 | -13.04 | 8.7 |
+| no C on s4,out | 7.84 | 12.54 | 5.25 | -5.06 | -14.27 | 8.0 |
+| no C on n_f1,n_f2 | 7.90 | 12.23 | 5.13 | -6.24 | -12.47 | 8.1 |
+| no C on in,n_cc | 6.90 | 12.43 | 5.58 | -3.97 | -12.41 | 7.1 |
+| no C on vdd | 7.90 | 12.64 | 5.22 | -5.00 | -12.86 | 8.2 |
 
 - **Capacitance is what costs the gain**: without the wiring C the extracted S21 min is
-  13.1 dB against 13.9 dB schematic (and NF 5.05 against 4.40 dB); with all wiring R shorted but
-  the C kept it is only 6.4 dB. Wiring R costs the last 0.8–2 dB (source/drain strips, vias).
-- **No single node dominates**: taking the C off one group of nets at a time gains 0.2–1.6 dB
-  each; the largest: t1/n_c3 (+1.6 dB: the L3 lead, Cc3's bottom plate), g1 (+1.3 dB, and
-  −0.6 dB of NF), n_l4 and g4 (+1.2 dB each: Cc2's plates), g3 (+1.0 dB). The C on in/n_cc
-  *helps* S21 and S11 (it is part of the input match).
-- The route inductance is not negligible and stays in: without it S21 min falls to 2.9 dB and
-  S11 rises to −4.8 dB (the series L resonates part of the node capacitance).
+  13.4 dB against 14.9 dB schematic (NF 4.89 against 4.24 dB, S11 −9.55 dB); with all wiring R
+  shorted but the C kept it is 10.0 dB. Wiring R (strips, vias, routes) costs the last 1.5–2 dB
+  and most of the remaining NF.
+- **No single node dominates**, and the nodes do not add: taking the C off one group of nets
+  at a time gains up to 1.2 dB (t1/n_c3 +1.2: the L3 lead and Cc3's bottom plate; g4 +1.0,
+  n_l4 +0.9, g3 +0.9, g1 +0.8 dB and −0.34 dB of NF); on d2 and d1/s2 it *loses* gain (their
+  capacitance is part of the peaking the sizing now relies on), and the C on in/n_cc helps S11.
+- The route inductance is not negligible and stays in: without it S21 min falls to 6.5 dB and
+  S22 to −10.25 dB.
 
 ## What the re-size needs (for the back-annotated sizing, with the coordinator)
 
-The routes now put 111 fF on the 14 internal RF nets (34 % of the single-row layout's 326 fF);
-the same nets carry 329 fF inside their device slots, which no floorplan removes:
+The routes now put 112 fF on the 14 internal RF nets (a1c4a41; 111 fF on 00137cc, where the
+single-row layout put 326 fF); the same nets carry 329 fF inside their device slots, which no
+floorplan removes:
 
-- MOS finger wiring: with 4 µm fingers, M1's 27 drain/source strips, gate bars and ring carry
-  d1 24 fF and g1 18 fF inside its slot, M2's 19 fingers 12 fF between d2 and s2. Fewer, wider
-  fingers shorten that wiring per µm of W, at the cost of gate resistance (the model's rfmode
-  gate resistance grows with the finger width);
+- MOS finger wiring: with 4 µm fingers, M1's drain/source strips, gate bars and ring carry
+  d1 25 fF and g1 18 fF inside its slot, M2's 12 fF between d2 and s2. Fewer, wider fingers
+  shorten that wiring per µm of W, at the cost of gate resistance (the model's rfmode gate
+  resistance grows with the finger width);
 - MIM bottom plates (Metal5, ≈ 7 aF/µm² plus fringe): Cc3 27 fF on n_c3, Cc2 30 fF on n_l4,
-  CF1 20 fF on n_f1, Cc1 62 fF on in. Smaller DC blocks (where the band allows) or the plate
-  swapped where the other side is less sensitive (the netlist decides, LVS follows);
-- the sizing can take these as fixed node capacitances (the table above) and the route
-  inductances (route table) and re-optimise; at tt S21 min needs +8.3 dB (3.76 → 12), NF −1.3 dB,
-  S11 −5.8 dB, at the worst corners S21 +11 dB, NF −2.8 dB, S11 −6.1 dB.
+  CF1 20 fF on n_f1, Cc1 62 fF on in. Smaller DC blocks where the band allows, or the plate on
+  the other side where that side is less sensitive (the netlist decides, LVS follows);
+- the sizing can take the extracted node capacitances (table above, per slot and per route)
+  and the route inductances (route table) as fixed parasitics and re-optimise. Needed at the
+  worst corners: S21 +6.9 dB, NF −1.35 dB, S11 −4.3 dB, S21 flatness −2.4 dB; S22 has 0.16 dB.
 
-On the re-size being made while this was written (the uncommitted sizing.yaml of 14:25, issue 8),
-the same generator laid the LNA out without a change (DRC clean, LVS MATCH) and the extracted
-tt S21 min was 7.56 dB against 14.87 dB schematic (NF 5.25 against 4.24 dB, S11 −5.0 dB).
+## Left open, noticed
+
+- **Fill exclusion over the RF routes** is not drawn: with the kit's no-fill markers (x/23 of
+  every layer) over the routes, Magic's extraction lost M2's gate connection to vdd (an
+  anonymous node in place of vdd; measured, reverted). The spirals carry their markers (the
+  extraction drops everything under IND). The tile must keep fill off the routes, or
+  `verify/pex.py` must strip the markers before Magic.
+- `check lna --source extracted --fault NAME` is still refused by `check.py` (not this task's
+  file); the faulted extracted check runs through `flow.extracted` (which now draws the netlist
+  under check, `layout.cell_for`) and the same benches in the test. Allowing it in `check.py`
+  when the block's layout has `cell_for` is a one-line change.
+- CI runs the sp and noise benches on the extracted netlist; the two-tone bench costs ≈ 3 min
+  per corner on the extracted netlist (≈ 3500 resistors), so the full `check --source
+  extracted` (35 min for 11 corners) is in `make lna-layout`, not in CI.
+- Weakest routes of this floorplan: s2 (Lds → M2's source, 133 µm), t1 (L2 → L3, 126 µm), and
+  vdd to M2's gate (253 µm, 179 pH).
 
 ## Reproduce
 
