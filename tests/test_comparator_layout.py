@@ -226,6 +226,9 @@ CASE = Path(__file__).parent / "cases" / "comparator_extracted.yaml"
 # (it is checked at tt on the schematic; `check --source extracted` measures it).
 CI_SKIP = {"noise_agree"}
 SEEDED = {"offset_sigma", "offset_mean"}
+# at the worst corners CI also leaves out the .noise prediction (13 bisection decks of the
+# weighting function per corner); it runs at tt here and at every corner in the long form
+CI_SKIP_EXTREMES = {"noise_sigma"}
 SEEDLESS_TOL = dict(rel=0.02, abs=2e-3)
 
 
@@ -256,12 +259,14 @@ def extracted_rows(flows):
     text = flows["nominal"].text
     got = {}
     tt = pdk.parse_corner("tt")
-    ext = [pdk.parse_corner(str(c)) for c in rec["corners"] if pdk.parse_corner(str(c)) != tt]
+    ext = [pdk.parse_corner(str(c)) for c, r in rec["corners"].items() if pdk.parse_corner(str(c)) != tt
+           and set(r["rows"]) - CI_SKIP - SEEDED - CI_SKIP_EXTREMES]
     plans = [meas.Plan.make([tt], quick=True, seeds=rec["seeds"], dut_text=text)]
     plans[0].rows = {tt.name: set(rec["corners"][tt.spec]["rows"]) - CI_SKIP}
     if ext:
         p = meas.Plan.make(ext, quick=True, seeds=[1, 2], dut_text=text)   # no MC runs here
-        p.rows = {c.name: set(rec["corners"][c.spec]["rows"]) - CI_SKIP - SEEDED for c in ext}
+        p.rows = {c.name: set(rec["corners"][c.spec]["rows"]) - CI_SKIP - SEEDED - CI_SKIP_EXTREMES
+                  for c in ext}
         p.pvt = False
         plans.append(p)
     plans[0].pvt = False
@@ -288,14 +293,15 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
     n = 0
     for c, rows in got.items():
         want = rec["corners"][c]["rows"]
-        assert set(rows) == set(want) - CI_SKIP - (SEEDED if c != "tt/typ/typ/27" else set()), c
+        assert set(rows) == set(want) - CI_SKIP - (
+            SEEDED | CI_SKIP_EXTREMES if c != "tt/typ/typ/27" else set()), c
         for rid, v in rows.items():
             r = want[rid]
             assert v == v, (c, rid)                                # measured (not NaN)
             assert v == pytest.approx(r["value"], **SEEDLESS_TOL), (c, rid, v, r["value"])
             assert sp.row(rid).judge(v)[0] == r["pass"], (c, rid, v, r)
             n += 1
-    assert n >= 15
+    assert n >= 12
 
 
 def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows):

@@ -13,7 +13,8 @@ Metal3 trunks with automatic cuts, symmetry measures); tests `tests/test_compara
 
 ![comparator layout](img/comparator_layout.png)
 
-**Area** 12.96 × 36.86 µm = 478 µm² (bounding box, guard rings and well included).
+**Area** 12.96 × 42.76 µm = 554 µm² (bounding box, guard rings and well included; issue-11
+sizing, measured on `layout.build()`; docs/comparator.md prints it from the drawn cell).
 
 ### Drawn from the simulated netlist
 
@@ -28,15 +29,15 @@ Bottom to top, x = 0 the symmetry axis. Every row is written as its left half; t
 half is the left reversed with nets and devices swapped (inp↔inn, dip↔din, outp↔outn,
 sn↔sp, q↔qb; M1↔M2, M3↔M4, …), so each row is its own mirror image.
 
-| section | rows |
+| section | rows (issue-11 sizing, as drawn) |
 |---|---|
-| A, p+ guard ring (vss) | tail M0 (8 fingers) · input row 1 `D M1 M1 M1 M1 │ M2 M2 M2 M2 D` · input row 2 `D M2×4 │ M1×4 D` · latch NMOS `D M3×3 D │ D M4×3 D` |
-| B, n+ guard ring in NWell (vdd) | reset `D M9 M9 M7 M7 │ M8 M8 M10 M10 D` · latch PMOS `D M5 M5 │ M6 M6 D` |
+| A, p+ guard ring (vss) | tail `M0 │ M0` (two 6 µm fingers) · input row 1 `D M1 M1 │ M2 M2 D` · input row 2 `D M2 M2 │ M1 M1 D` · latch NMOS `D M3 M3 D │ D M4 M4 D` |
+| B, n+ guard ring in NWell (vdd) | reset `M9 · D M7 M7 D │ D M8 M8 D · M10` · latch PMOS `D M5 M5 │ M6 M6 D` |
 | L, output stage (NWell of B continued, p+ tie strip on top) | PMOS `M12 · M20 │ M18 · M14` (upside down) · NMOS `M11 M15 M15 · M19 │ M17 · M16 M16 M13` |
 
 - **Input pair: cross-quad** (two rows, each device four fingers per row, the two rows
   exchanged): M1 and M2 have the same centroid in x (0) and in y (measured in the test).
-  Finger 2 µm × 0.2 µm, S/D columns shared, source columns (tail) at both ends of each
+  Finger 3 µm × 0.2 µm, S/D columns shared, source columns (tail) at both ends of each
   half-array.
 - **Dummies** at both ends of every matched array (input rows, latch NMOS — also between M3
   and M4 —, latch PMOS, reset row): gate and outer column on the rail, inner column shared
@@ -71,11 +72,11 @@ Magic's capacitance extraction (no resistance; total to everything, and to each 
 
 | pair | C total (fF) | mutual (fF) |
 |---|---|---|
-| inp / inn | 6.72 / 6.73 | 1.56 |
-| dip / din | 11.04 / 11.04 | 1.07 |
-| outp / outn | 12.82 / 12.78 | 2.56 |
-| sn / sp | 2.70 / 2.70 | 0.01 |
-| q / qb | 4.95 / 4.96 | 1.65 |
+| inp / inn | 6.58 / 6.59 | 1.55 |
+| outp / outn | 11.04 / 11.02 | 2.33 |
+| q / qb | 4.60 / 4.60 | 1.19 |
+
+(issue-11 sizing; `pex.run_magic(..., plain=True)` on the drawn cell. sn/sp 2.73 fF each.)
 
 Why exact mirror images matter here: adding capacitance to one latch node in simulation
 moves the threshold by about 5 mV per fF of imbalance (outp/outn and dip/din alike). An
@@ -104,7 +105,7 @@ trunk cut between the tail switch and the input rows → LVS fails; a Metal1 tab
 row 1 one grid step inside M1.b → DRC fails on exactly {M1.b}. A geometric test also shows
 that the symmetry measure fails when one dip trunk is drawn 0.5 µm longer.
 
-### Netlist change for the dummies: check before and after (tt, `check comparator --quick`)
+### History: netlist change for the dummies (milestone-1 sizing, tt, `check comparator --quick`)
 
 | row | unit | without dummies | with dummies |
 |---|---|---|---|
@@ -124,43 +125,33 @@ The dummies add the gate overlap of five fingers to the latch nodes and the tail
 t_dec, +6 % energy; the simulated dummies also carry diffusion the layout shares with the
 array, so this is an upper bound). No row changes materially.
 
-### After extraction on the milestone-2 sizing (tt, 27 °C, 2026-12-16)
+### Issue-11 changes to the layout
 
-The tables below this section were measured on the milestone-1 sizing (8-finger pair, 354 ps).
-On the current sizing (b371989, one kit instance per finger), `taskset -c 0,1 python -m
-shuntpeak check comparator --source extracted --corners tt --quick --seeds 4 --workers 2`
-(DRC clean 27.5 s, LVS match, Magic PEX, then the benches: 461 s wall on 2 cores of a shared
-machine) against the schematic at tt from the full-matrix run
-(`check comparator --corners pvt --quick`, 10 seeds); value (margin):
+- **q/qb keeper gate lanes one lane apart** (an empty Metal2 lane between them in both output
+  rows). q and qb switch in opposite directions at the end of every decision, so their
+  coupling counts twice (Miller) on the node that sets t_dec. Measured on the milestone-2
+  sizing (Magic, plain C): q–qb 1.65 → 1.19 fF, q total 4.97 → 4.60 fF; extracted t_dec at
+  ss/−40 °C 387 → 380 ps, at tt 305 → 300 ps.
+- **One-finger dip/din reset**: M9/M10 (1 µm, one finger) sit in islands of their own at the
+  reset row's ends; in one island with M7 the dummy's inner column would be dip, a PMOS the
+  netlist does not hold (LVS mismatch, measured). The M7/M8 array has an all-vdd dummy at
+  both ends of each half.
+- **Netlist faults drawn** (`layout.cell_for(netlist)`, used by `verify/flow.py`): a netlist
+  whose devices differ from the nominal only in finger width (the planted fault `latch`,
+  M3 40 % wider) is drawn on the nominal floorplan with those fingers at that width, and LVS
+  compares it with that netlist; so the fault is extracted and simulated after layout
+  (tests/test_comparator_layout.py).
+- Layout parameters tried on the milestone-2 sizing, extracted t_dec at ss/−40 °C (387 ps
+  before): trunk pitch 0.9 µm 389 ps, lane pitch 0.6 µm 382 ps, rings 0.3/0.3 µm 387 ps;
+  wider fingers of the pair and tail (8 fingers each) 392 ps. None is worth its area.
 
-| row | unit | schematic | extracted |
-|---|---|---|---|
-| offset σ | mV | 4.47 (+3.53), 10 seeds; 3.30 over seeds 1-4 | 6.96 (+1.04), seeds 1-4 |
-| systematic offset | mV | 0.032 (+0.968) | 0.061 (+0.939) |
-| offset mean | mV | −1.01 (+2.99) | +2.11 (+1.89) |
-| kickback, differential | mV | 3.38 (+1.62) | 2.97 (+2.03) |
-| kickback, common mode | mV | 75.3 (+24.7) | 73.7 (+26.3) |
-| t_dec, 10 mV | ps | 206.0 (+94.0) | **305.1 (−5.1)** |
-| metastability overdrive | µV | 2.2 (+7.8) | **17.9 (−7.9)** |
-| noise σ | mV | 0.242 (+0.758) | 0.199 (+0.801) |
-| noise check | | 1.00 (+0.25) | 0.988 (+0.238) |
-| decision memory | mV | 0.028 (+0.472) | 0.018 (+0.482) |
-| energy per decision | fJ | 206.2 (+43.8) | **273.4 (−23.4)** |
+Per-net sensitivity of the extracted decision time at ss/−40 °C (milestone-2 sizing, each
+net's wiring capacitance removed in turn from the flow's netlist, 387 ps with all of it):
+outp/outn 347 ps, q/qb 341 ps, dip/din and tail 379 ps, sn 375 ps, clk 388 ps. The output
+nodes and q/qb hold most of what the wiring costs; the schematic-vs-extracted tables per
+corner are in docs/comparator.md (*After extraction*), generated from the extracted check.
 
-The seeds are not paired between the two columns: Magic's instance order differs from the
-netlist's, so the same seed gives other devices other draws (seed 3: −0.28 mV schematic,
-+11.06 mV extracted); 4 seeds do not resolve σ. The record of this run is
-`tests/cases/comparator_extracted_tt.yaml` (test_extracted_check_at_tt).
-
-Wiring capacitance scaled by s on that extracted netlist (`python -m
-shuntpeak.blocks.comparator.study --part wiring`): t_dec at tt 222 / 242 / 263 / 284 / 305 ps
-and at ss/−40 °C 283 / 308 / 334 / 360 / 387 ps for s = 0 / 0.25 / 0.5 / 0.75 / 1; energy at
-tt 203 … 273 fJ and at ff/85 °C 228 … 304 fJ. The devices alone (s = 0) pass at these three
-corners, with 17 ps to spare at ss/−40; the drawn wiring costs ~105 ps there, so the layout's wiring
-capacitance must fall by ~80 % (or the drive of the latch and output stage rise) before the
-extracted cell meets 300 ps at ss/−40 and 250 fJ at ff/85: not a small re-size (open).
-
-### After extraction (tt, 27 °C), milestone-1 sizing
+### History: after extraction (tt, 27 °C), milestone-1 sizing
 
 `check comparator --source extracted --quick` (DRC, LVS, PEX, then the benches on the
 extracted netlist; 498 s on 2 processes):
