@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system ber bias squarer integrator lna-layout
+.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system system-worst ber bias squarer integrator lna-layout
 
 # Every block: its check at tt and its recorded worst corners, then its design note from
 # that check. A block that misses a row still gets its note (the verdict is in the note and
@@ -78,6 +78,11 @@ CORNERS ?= tt
 ber: $(STAMP)
 	$(PY) -m shuntpeak.blocks.system.ber --corners $(CORNERS)
 	$(PY) -m shuntpeak report system
+
+# the chain's worst corners for sensitivity over the full matrix: the chain's .noise at every
+# corner and the squarer's and integrator's full-matrix rows (run their `make pvt` first, --quick)
+system-worst: $(STAMP)
+	$(PY) -m shuntpeak.blocks.system.worst --corners pvt
 
 # the stand-in for the extracted flow: layout, DRC, LVS, geomcheck, PEX, the same bench
 composite: $(STAMP)

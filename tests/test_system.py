@@ -120,3 +120,27 @@ def test_fault_clock_ahead_of_the_window_fails(nominal):
     # the comparator decides 0.9 ns early: the integrator has seen almost nothing of the pulse
     r = _strong_again(x, netlist.build(), OUT / "fault_clk", clk_shift=-0.9e-9)
     assert r["errors"] > 0
+
+
+def test_worst_corner_ranking_follows_the_chain_noise(tmp_path, monkeypatch):
+    """The matrix search for the chain's worst sensitivity corner (blocks/system/worst.py):
+    the prediction moves 1:1 with the chain's NF, the integrator's own noise costs sensitivity,
+    and with the same back-end rows at two corners the chain's `.noise` ranks the hot slow
+    corner (higher NF, less gm) below tt."""
+    from shuntpeak.blocks.system import worst
+    sq = {"k_eff": 0.9, "noise_win_uv": 92.0, "out_range_mv": 42.0, "front_noise_nv": 2.6}
+    ig = {"window_gain": 6.0, "noise_in_uv": 100.0, "c_int_ff": 370.0}
+    a, c = worst.predict(4.0, sq, ig), worst.predict(5.0, sq, ig)
+    for k in ("sens_silicon_dbm", "sens_bench_dbm"):
+        assert c[k] - a[k] == pytest.approx(1.0, abs=1e-9)
+    assert a["sens_silicon_dbm"] > a["sens_bench_dbm"] + 0.1
+    hot = pdk.parse_corner("ss/wcs/wcs/85")
+    monkeypatch.setattr(spice, "BUILD", tmp_path)
+    for blk, rows in (("squarer", sq), ("integrator", ig)):
+        (tmp_path / blk / "pvt").mkdir(parents=True)
+        (tmp_path / blk / "pvt" / "rows.json").write_text(json.dumps({pdk.TT.spec: rows, hot.spec: rows}))
+    r = worst.rank([pdk.TT, hot], 2)
+    assert [x["corner"] for x in r] == [hot.spec, pdk.TT.spec]
+    assert r[0]["nf_db"] > r[1]["nf_db"] + 0.3
+    with pytest.raises(worst.UsageError):
+        worst.rank([pdk.parse_corner("ff/bcs/bcs/-40")], 1)

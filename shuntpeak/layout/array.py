@@ -270,9 +270,16 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
             sc = finger_scale.get(f, 1.0)
             if sc != 1.0:
                 wd = snap(isl.wf * sc)
-                # widen this finger's channel region downwards (gate and both columns)
-                cell.rect("Activ", Rect(xc[i] - c["cs"] / 2 - c["cc"], -wd,
-                                        xc[i + 1] + c["cs"] / 2 + c["cc"], 0))
+                # widen this finger's channel region downwards (gate and both columns); where
+                # the neighbour finger has another width the tongue's step stays Gat.d away
+                # from the neighbour's gate (a full column reaches within cf - cc = 0.04 µm)
+                x0 = xc[i] - c["cs"] / 2 - c["cc"]
+                x1 = xc[i + 1] + c["cs"] / 2 + c["cc"]
+                if i > 0 and finger_scale.get(isl.fingers[i - 1], 1.0) != sc:
+                    x0 = max(x0, snap_up(gx[i - 1] + isl.l + rule("Gat_d")))
+                if i + 1 < len(isl.fingers) and finger_scale.get(isl.fingers[i + 1], 1.0) != sc:
+                    x1 = min(x1, snap(gx[i + 1] - rule("Gat_d")))
+                cell.rect("Activ", Rect(x0, -wd, x1, 0))
         # S/D contacts and M1 strips
         for j, net in enumerate(isl.cols):
             col = Rect(xc[j] - c["cs"] / 2 - c["cc"], -isl.wf, xc[j] + c["cs"] / 2 + c["cc"], 0)
