@@ -12,12 +12,20 @@ corner where it binds, and the worst margin of the four. The benches run the che
 Run: .venv/bin/python -m shuntpeak.blocks.lna.study_pvt [--only a,b] [--out build/lna_study_pvt]
 Results go to <out>/results.json (build/); --record NOTE writes study_pvt.json beside this file,
 which report.py renders into docs/lna.md ("PVT study: what closes what").
+
+Second study (structural changes with kit devices): resistor kinds (RETYPE: a resistor redrawn as
+rsil or as an rppd + rsil pair), a resistor-free reference (KitRef, kitref_text), text hooks
+(buffer bias from that reference, a clamp on M2's gate). --wide adds the supply corners
+(WIDE_CORNERS) and judges each row at every corner; --check SET --only NAME runs the check's own
+benches (measure.measure, every spec row) over pvt or vdd on one kit-only candidate's netlist;
+--record2 NOTE adds both to the record ("Second study" in docs/lna.md).
 """
 from __future__ import annotations
 
 import argparse
 import copy
 import json
+import re
 import time
 from pathlib import Path
 
@@ -31,6 +39,31 @@ CORNERS = {
     "idd": pdk.parse_corner("ff/bcs/typ/85"),
     "s21": pdk.parse_corner("ss/wcs/bcs/85/1.14"),
 }
+# --wide adds the supply corners where the vdd set's rows bind (check --corners vdd on a1c4a41:
+# NF 5.50 dB ss/wcs/wcs/85/1.14, S11 -8.21 dB, I 10.60 mA at 1.26 V) and the hot corner where a
+# temperature-tracking feedback resistor moves S11's worst point to; every row is then judged at
+# every corner evaluated (WIDE_ROWS), not only at the corner where it bound on the committed sizing.
+WIDE_CORNERS = {
+    "nf_lo": pdk.parse_corner("ss/wcs/wcs/85/1.14"),
+    "s11_lo": pdk.parse_corner("ff/wcs/wcs/-40/1.14"),
+    "idd_hi": pdk.parse_corner("ff/bcs/typ/85/1.26"),
+    "hot": pdk.parse_corner("ss/wcs/bcs/85"),
+    "cold_bcs": pdk.parse_corner("ff/bcs/bcs/-40"),
+}
+WIDE_ROWS = {"nf_max_db": ("max", 5.0), "s11_max_db": ("max", -9.0), "idd_ma": ("max", 10.0),
+             "s21_min_db": ("min", 12.0), "s22_max_db": ("max", -10.0)}
+
+
+def wide_margins(rec: dict) -> dict:
+    """Each WIDE_ROWS row's worst value over every corner evaluated: (value, corner key, margin)."""
+    out = {}
+    for row, (kind, lim) in WIDE_ROWS.items():
+        vals = [(margin(c[row], kind, lim), k, c[row]) for k, c in rec["corners"].items() if row in c]
+        m, k, v = min(vals)
+        out[row] = (v, k, m)
+    return out
+
+
 # the row judged at each worst corner: (result key, kind, limit)
 ROW = {"nf": ("nf_max_db", "max", 5.0), "s11": ("s11_max_db", "max", -9.0),
        "idd": ("idd_ma", "max", 10.0), "s21": ("s21_min_db", "min", 12.0)}
@@ -84,7 +117,105 @@ def _oracle(b):
     return ("oracle", b)
 
 
-# name: (what it tests, LNA sizing change, bias sizing change, spiral width overrides)
+# Resistor kinds (issue 8, second study): the constant-gm reference's R is Rs (rppd) + Rt (rsil),
+# 65 % rsil, so gm of the reference-matched device goes as 1/R_ref with rsil's corner spread
+# (+-14 %) and TC (+3100 ppm/K); the LNA's own resistors are all rppd (+-10 %, +170 ppm/K). A
+# resistor redrawn as rsil, or as a series rppd + rsil pair in the reference's mix, makes it track
+# R_ref. RETYPE holds, per resistor, ("rsil", w_um) or ("mix", rsil_fraction, w_rppd, w_rsil);
+# the template writes every resistor as rppd, so the candidate's text is rewritten here.
+RETYPE: dict = {}
+
+
+def retype(nl, kinds: dict):
+    """The netlist nl with the named resistors redrawn as kinds[name] at the same typical value."""
+    from ...passives import res_geometry
+    text = nl.text
+    for name, k in kinds.items():
+        if name.startswith("_"):
+            continue
+        R = nl.sizing["res"][name]
+        pat = re.compile(rf"^X{name} (\S+) (\S+) gnd rppd w=\S+ l=\S+$", re.M)
+        m = pat.search(text)
+        if not m:
+            raise ValueError(f"resistor {name} not found as rppd in the LNA netlist")
+        a, b = m.group(1), m.group(2)
+        if k[0] == "rsil":
+            g = res_geometry("rsil", R, k[1])
+            new = f"X{name} {a} {b} gnd rsil w={g['w']}u l={g['l']}u"
+        elif k[0] == "mix":
+            f, wp, ws = k[1], k[2], k[3]
+            gp = res_geometry("rppd", R * (1 - f), wp)
+            gs = res_geometry("rsil", R * f, ws)
+            new = (f"X{name}p {a} n_{name.lower()}_mix gnd rppd w={gp['w']}u l={gp['l']}u\n"
+                   f"X{name}s n_{name.lower()}_mix {b} gnd rsil w={gs['w']}u l={gs['l']}u")
+        else:
+            raise ValueError(k)
+        text = text[:m.start()] + new + text[m.end():]
+    return nl.with_text(text, nl.source)
+
+
+def build_candidate(s: dict):
+    """netlist.build(s) with the resistor kinds of RETYPE."""
+    nl = netlist.build(s)
+    nl = retype(nl, RETYPE) if RETYPE else nl
+    if "_hook" in RETYPE:
+        nl = nl.with_text(RETYPE["_hook"](nl.text), nl.source)
+    return nl
+
+
+# --- a resistor-free reference for the LNA (kit MOS only), beside or instead of the cell's ilna ---
+# An Oguey-type core: MN1/MN2 (K = 8) in weak/moderate inversion set V_s = n*U_T*ln(K) across the
+# triode NMOS MN3 (the "resistor"), whose gate is the diode MN5 fed by a copy of the core current:
+# I = beta3*(V_x - V_t - V_s/2)*V_s with V_x - V_t = sqrt(2*I/beta5), i.e. I ~ 2*beta3^2/beta5*V_s^2
+# ~ mu*Cox*U_T^2: no resistor, so no resistor corner. PMOS mirror units as the bias cell's (24/2 um,
+# 4 fingers of 6 um); output MPL `no` fingers of the unit finger. Start-up as the cell's, with MSB
+# on vx (the weak-inversion gate n1 sits at 0.1-0.25 V and would not turn MSB on).
+KITREF = {"w1": 160.0, "l1": 1.0, "K": 8, "w3": 4.8, "l3": 2.0, "w5": 4.0, "l5": 4.0, "no": 23}
+
+
+def kitref_text(p: dict, name: str = "lnaref") -> str:
+    def u(n, w, l, ng, m, k, d, g, s, b):
+        return f"X{n} {d} {g} {s} {b} sg13_lv_{k}mos w={w:g}u l={l:g}u ng={ng} m={m}"
+    return "\n".join([
+        f".subckt {name} vdd gnd iref",
+        u("MPA", 24, 2, 4, 1, "p", "pa", "pa", "vdd", "vdd"),
+        u("MPB", 24, 2, 4, 1, "p", "n1", "pa", "vdd", "vdd"),
+        u("MPC", 24, 2, 4, 1, "p", "vx", "pa", "vdd", "vdd"),
+        u("MPL", 6 * p["no"], 2, p["no"], 1, "p", "iref", "pa", "vdd", "vdd"),
+        u("MN1", p["w1"], p["l1"], 8, 1, "n", "n1", "n1", "gnd", "gnd"),
+        u("MN2", p["w1"], p["l1"], 8, p["K"], "n", "pa", "n1", "s", "gnd"),
+        u("MN3", p["w3"], p["l3"], 1, 1, "n", "s", "vx", "gnd", "gnd"),
+        u("MN5", p["w5"], p["l5"], 1, 1, "n", "vx", "vx", "gnd", "gnd"),
+        u("MSP", 0.15, 30, 1, 1, "p", "x", "gnd", "vdd", "vdd"),
+        u("MSB", 2, 1, 1, 1, "n", "x", "vx", "gnd", "gnd"),
+        u("MSC", 2, 0.5, 1, 1, "n", "pa", "x", "gnd", "gnd"),
+        f".ends {name}"]) + "\n"
+
+
+class KitRef:
+    """Bias for the LNA: the resistor-free core (kit MOS) with `no` output fingers, plus, when
+    cell_fingers > 0, the committed cell's ilna mirror MPL redrawn with that many of its 6 um
+    fingers (20 = as committed) on the same iref pin: iref = sum of the two."""
+    def __init__(self, no: int, cell_fingers: int = 0, **kw):
+        self.p = dict(KITREF, no=no, **kw)
+        self.cell_fingers = cell_fingers
+
+    def cell(self):
+        from ..bias import measure as bm, netlist as bn
+        text = kitref_text(self.p)
+        lines = [text, ".subckt lnaref_sum vdd gnd iref", "Xo vdd gnd iref lnaref"]
+        if self.cell_fingers:
+            b = copy.deepcopy(bn.load_sizing())
+            b["mos"]["MPL"].update(w=6.0 * self.cell_fingers / 5, ng=self.cell_fingers // 5 or 1, m=5)
+            if self.cell_fingers % 5:
+                b["mos"]["MPL"].update(w=6.0 * self.cell_fingers, ng=self.cell_fingers, m=1)
+            ctext, cname = bm.for_lna(bn.build(sizing=b))
+            lines = [ctext] + lines + [f"Xc vdd gnd iref {cname}"]
+        lines.append(".ends lnaref_sum")
+        return "\n".join(lines) + "\n", "lnaref_sum"
+
+
+# name: (what it tests, LNA sizing change, bias sizing change, spiral width overrides[, resistor kinds])
 VARIANTS = {
     "base": ("committed sizing (a1c4a41/314ceb0)", None, None, {}),
     # --- the reference the LNA takes (bias cell core resistor mix; same sum at typ) ---
@@ -183,7 +314,7 @@ def evaluate(s: dict, run_dir: Path, corner) -> dict:
     """sizing.evaluate with the check's full sp/noise grids (300 sp points, 76 noise points):
     the quick grids miss S11's worst point at ff/wcs/wcs/-40 by 0.25 dB."""
     from ... import rfbench
-    nl0 = netlist.build(s)
+    nl0 = build_candidate(s)
     nl = measure.biased(nl0)
     r = rfbench.measure(nl.text, "lna", corner, run_dir, nl.sizing["iref"], quick=False, iip3=False)
     spice.run(measure.op_deck(nl0, corner), Path(run_dir) / "op", "op")
@@ -215,9 +346,113 @@ for _mb in (0.94, 0.90):
                 _oracle(2.0), {"Lg": (12.0, 2.1)})
 
 
+# --- resistor kinds (second study): LNA resistors drawn like the reference's R ---
+RSIL_W = {"RF1": 0.5, "RF2": 0.5, "Rd2": 1.2, "Rb5": 0.5, "Rd1": 6.0, "Rb1": 0.5, "Rb3": 0.5, "Rb2": 0.5}
+
+
+def _sil(*names):
+    return {n: ("rsil", RSIL_W[n]) for n in names}
+
+
+def _mixk(frac, *names):
+    wp = {"RF1": 0.5, "RF2": 0.5, "Rd2": 2.0, "Rb5": 0.5, "Rd1": 6.0}
+    return {n: ("mix", frac, wp.get(n, 0.5), RSIL_W[n]) for n in names}
+
+
+for _n, _names in {"rf2": ("RF2",), "rf1": ("RF1",), "rf": ("RF1", "RF2"), "rd2": ("Rd2",),
+                   "rb5": ("Rb5",), "rd1": ("Rd1",), "rf_rd2": ("RF1", "RF2", "Rd2"),
+                   "rf_rd2_rb5": ("RF1", "RF2", "Rd2", "Rb5")}.items():
+    VARIANTS[f"rt_{_n}"] = (f"kit: {', '.join(_names)} drawn as rsil (same typical value)", None, None, {},
+                            _sil(*_names))
+VARIANTS["rt_mix"] = ("kit: RF1, RF2, Rd2 each rppd + rsil in series, rsil 65 % (the reference's mix)",
+                      None, None, {}, _mixk(0.65, "RF1", "RF2", "Rd2"))
+
+
+def _rfk(f1, f2):
+    """RF1/RF2 rsil fractions f1, f2 (0: rppd as committed, 1: all rsil, else a series pair)."""
+    k = {}
+    for n, f in (("RF1", f1), ("RF2", f2)):
+        if f >= 1:
+            k.update(_sil(n))
+        elif f > 0:
+            k.update(_mixk(f, n))
+    return k
+
+
+for _f1 in (0.5, 0.75, 1.0):
+    for _f2 in (0.0, 1.0):
+        VARIANTS[f"rtg_{_f1}_{_f2}"] = (f"kit: RF1 rsil fraction {_f1}, RF2 {_f2}", None, None, {},
+                                       _rfk(_f1, _f2))
+# small rsil fractions (series pair; the rppd part at 0.5 um must stay >= ~400 ohm, so RF1 <= 0.35)
+for _f1 in (0.15, 0.2, 0.25, 0.35):
+    for _f2 in (0.0, 0.25, 0.5):
+        VARIANTS[f"rtg_{_f1}_{_f2}"] = (f"kit: RF1 rsil fraction {_f1}, RF2 {_f2}", None, None, {},
+                                       _rfk(_f1, _f2))
+VARIANTS["kr_only"] = ("kit: LNA iref from the resistor-free core alone (23 fingers, ~100 uA at tt)", None,
+                       KitRef(23), {})
+VARIANTS["kr_half"] = ("kit: iref = cell's ilna at 10 of its 20 fingers + resistor-free core at 12 fingers", None,
+                       KitRef(12, 10), {})
+VARIANTS["kr_half+rf1"] = ("kit: kr_half with RF1 rsil fraction 0.2", None, KitRef(12, 10), {}, _rfk(0.2, 0.0))
+# current from M1/M3 (Mb wider: less mirror ratio) to the buffer (Rb5 lower), with RF1 20 % rsil
+for _mb in (1.04, 1.08):
+    for _rb5 in (0.85, 0.92, 1.0):
+        VARIANTS[f"sh_mb{_mb}_rb5{_rb5}"] = (f"kit: RF1 rsil fraction 0.2, Mb W x{_mb}, Rb5 x{_rb5}",
+                                           _chain(_scale("mos", "Mb", _mb), _scale("res", "Rb5", _rb5)),
+                                           None, {}, _rfk(0.2, 0.0))
+def _kr_buffer(no: int, **kw):
+    """Hook: the buffer's bias diode Mb5 fed by the resistor-free core (inside the LNA block, `no`
+    output fingers) instead of Rb5 from vdd: the buffer's current loses its 1/R and (VDD - V_GS)
+    dependence (the core's supply sensitivity is the mirror's)."""
+    p = dict(KITREF, no=no, **kw)
+
+    def hook(text):
+        sub = kitref_text(p, "lnaref_buf")
+        text = text.replace(".subckt lna in out vdd gnd iref", sub + "\n.subckt lna in out vdd gnd iref", 1)
+        new, n = re.subn(r"^XRb5 vdd vb5 gnd rppd w=\S+ l=\S+$", "XKRb vdd gnd vb5 lnaref_buf", text, flags=re.M)
+        if n != 1:
+            raise ValueError("Rb5 not found")
+        return new
+    return hook
+
+
+for _no in (15, 17, 19, 21):
+    VARIANTS[f"krb_{_no}"] = (f"kit: buffer bias Mb5 from a resistor-free core in the LNA ({_no} output fingers), "
+                              f"RF1 rsil fraction 0.2", None, None, {}, dict(_rfk(0.2, 0.0), _hook=_kr_buffer(_no)))
+def _g2_clamp(rg: float = 10e3, n: int = 3, w: float = 1.0, l: float = 1.0, cg: float = 5e-12):
+    """Hook: M2's gate from vdd through rg (rppd) and a MIM cg to gnd (its RF ground), clamped by a
+    stack of n diode-connected NMOS (w/l um): V_g2 = min(VDD, n*V_GS). The stack's V_GS falls with
+    temperature and at the ff corner, so the clamp acts only where the supply current binds
+    (ff, hot, high supply): there it lowers M1's V_DS = V_g2 - V_GS2 and so M1's current (DIBL and
+    channel-length modulation at L = 0.13 um: 3.7 % per 60 mV), and stays off at ss and cold,
+    where NF, S21 and S11 bind."""
+    from ...passives import cap_geometry, res_geometry
+
+    def hook(text):
+        new, k = re.subn(r"^XM2(\s+)d2 vdd s2 gnd ", r"XM2\1d2 g2c s2 gnd ", text, flags=re.M)
+        if k != 1:
+            raise ValueError("M2 not found")
+        g = res_geometry("rppd", rg, 0.5)
+        c = cap_geometry(cg)
+        lines = [f"XRg2 vdd g2c gnd rppd w={g['w']}u l={g['l']}u",
+                 f"XCg2 g2c gnd cap_cmim w={c['w']}u l={c['l']}u"]
+        nodes = ["g2c"] + [f"q{i}" for i in range(1, n)] + ["gnd"]
+        for i in range(n):
+            lines.append(f"XMq{i + 1} {nodes[i]} {nodes[i]} {nodes[i + 1]} gnd sg13_lv_nmos w={w}u l={l}u ng=1 m=1")
+        return new.replace(".ends lna", "\n".join(lines) + "\n.ends lna", 1)
+    return hook
+
+
+for _n, _l in ((3, 1.0), (3, 0.5), (2, 1.0), (2, 4.0), (6, 1.0)):
+    VARIANTS[f"g2c_{_n}x{_l}"] = (f"kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by {_n} NMOS diodes 1/{_l} um; "
+                                  f"RF1 rsil fraction 0.2", None, None, {},
+                                  dict(_rfk(0.2, 0.0), _hook=_g2_clamp(n=_n, l=_l)))
+VARIANTS["orc_b2+rt_rf"] = ("ORACLE b = 2 with RF1, RF2 drawn as rsil", None, _oracle(2.0), {}, _sil("RF1", "RF2"))
+
+
 def run_variant(name: str, out: Path) -> dict:
     from ..bias import measure as bm, netlist as bn
-    desc, f_lna, f_bias, ws = VARIANTS[name]
+    desc, f_lna, f_bias, ws, *kinds = VARIANTS[name]
+    kinds = kinds[0] if kinds else {}
     s = copy.deepcopy(netlist.load_sizing())
     if f_lna:
         f_lna(s)
@@ -225,8 +460,12 @@ def run_variant(name: str, out: Path) -> dict:
     cell_old = measure.bias_cell
     try:
         netlist.SPIRAL_WS.update(ws)
+        RETYPE.clear()
+        RETYPE.update(kinds)
         if isinstance(f_bias, tuple):
             pass
+        elif isinstance(f_bias, KitRef):
+            measure.bias_cell = f_bias.cell
         elif f_bias:
             b = copy.deepcopy(bn.load_sizing())
             f_bias(b)
@@ -246,13 +485,115 @@ def run_variant(name: str, out: Path) -> dict:
     finally:
         netlist.SPIRAL_WS.clear()
         netlist.SPIRAL_WS.update(ws_old)
+        RETYPE.clear()
         measure.bias_cell = cell_old
     m = {k: margin(rec["corners"][k][row], kind, lim) for k, (row, kind, lim) in ROW.items()}
     rec["margins"] = m
     rec["worst"] = min(m.values())
     rec["tt_margins"] = {k: margin(rec["corners"]["tt"][k], kind, lim) for k, (kind, lim) in TT_ROWS.items()}
     rec["hr_min_v"] = min(r["hr_min_v"] for r in rec["corners"].values())
+    if len(rec["corners"]) > len(ROW) + 1:
+        rec["wide"] = wide_margins(rec)
+        rec["worst_wide"] = min(m for _, _, m in rec["wide"].values())
     return rec
+
+
+def _spec_from_name(name: str) -> str:
+    """pdk.Corner.name (ss_wcs_bcs_85C, tt_typ_typ_m40C_1p14V) back to its spec form."""
+    p = name.split("_")
+    s = f"{p[0]}/{p[1]}/{p[2]}/{p[3][:-1].replace('m', '-')}"
+    return s + (f"/{p[4][:-1].replace('p', '.')}" if len(p) > 4 else "")
+
+
+def check_candidate(name: str, corner_set: str, workers: int, out: Path) -> dict:
+    """The check's own path (measure.measure on the candidate's netlist, spec.evaluate over the
+    corner set, as `check lna --corners SET` does for the committed netlist) for one kit-only
+    variant: its LNA sizing change, resistor kinds, spiral widths and bias cell. Prints the
+    verdict table's worst corner per row; writes <out>/summary.json."""
+    from ... import spec as spec_mod
+    from ...block import Options
+    from ..bias import measure as bm, netlist as bn
+    desc, f_lna, f_bias, ws, *kinds = VARIANTS[name]
+    if isinstance(f_bias, tuple):
+        raise SystemExit(f"{name} holds an ideal element (ORACLE): not checked over the matrix")
+    sp = spec_mod.load(Path(__file__).with_name("spec.yaml"))
+    ext = list(sp.extremes())
+    # the vdd set on a candidate: tt and, at 1.14 and 1.26 V, the committed extremes together with
+    # the candidate's own worst corners from its pvt run (when that run exists beside this one)
+    pvt_summ = out.parent / f"check_{name}_pvt" / "summary.json"
+    if pvt_summ.exists():
+        prev = json.loads(pvt_summ.read_text())
+        if "extremes" not in prev:      # a summary written before extremes were recorded: from its rows
+            res = {d.name: json.loads((d / "rows.json").read_text())
+                   for d in pvt_summ.parent.iterdir() if (d / "rows.json").exists()}
+            prev["extremes"] = spec_mod.extremes(spec_mod.evaluate(sp, res))
+            for e in prev["extremes"]:
+                e["corner"] = _spec_from_name(e["corner"])
+            pvt_summ.write_text(json.dumps(prev, indent=1))
+        for e in prev["extremes"]:
+            c = pdk.parse_corner(e["corner"])
+            if c not in ext:
+                ext.append(c)
+    corners = pdk.corner_set(corner_set, ext)
+    s = copy.deepcopy(netlist.load_sizing())
+    if f_lna:
+        f_lna(s)
+    ws_old, cell_old = dict(netlist.SPIRAL_WS), measure.bias_cell
+    t0 = time.time()
+    try:
+        netlist.SPIRAL_WS.update(ws)
+        RETYPE.clear()
+        RETYPE.update(kinds[0] if kinds else {})
+        if isinstance(f_bias, KitRef):
+            measure.bias_cell = f_bias.cell
+        elif f_bias:
+            b = copy.deepcopy(bn.load_sizing())
+            f_bias(b)
+            measure.bias_cell = lambda: bm.for_lna(bn.build(sizing=b))
+        nl = build_candidate(s)
+        (out / "candidate.cir").parent.mkdir(parents=True, exist_ok=True)
+        (out / "candidate.cir").write_text(nl.text)
+        opts = Options(quick=False, workers=workers, out=out)
+        results = measure.measure(nl, corners, opts)
+    finally:
+        netlist.SPIRAL_WS.clear()
+        netlist.SPIRAL_WS.update(ws_old)
+        RETYPE.clear()
+        measure.bias_cell = cell_old
+    verdicts = spec_mod.evaluate(sp, {c.name: results.get(c.name, {}) for c in corners})
+    names = {c.name: c.spec for c in corners}
+    for v in verdicts:
+        v.corner = names.get(v.corner, v.corner)
+    worst = {rid: {"value": w.value, "unit": w.row.unit, "corner": w.corner, "margin": w.margin,
+                   "passed": w.passed} for rid, w in spec_mod.worst_corners(verdicts).items()}
+    summ = {"variant": name, "desc": desc, "corners": corner_set, "n_corners": len(corners),
+            "misses": sum(not v.passed for v in verdicts), "wall_s": round(time.time() - t0, 1),
+            "worst": worst, "extremes": spec_mod.extremes(verdicts) if len(corners) > 1 else [],
+            "misses_by_row": {rid: sum(1 for v in verdicts if v.row.id == rid and not v.passed)
+                              for rid in worst}}
+    (out / "summary.json").write_text(json.dumps(summ, indent=1))
+    print(f"{name} over {corner_set} ({len(corners)} corners, {summ['wall_s']:.0f} s): "
+          f"{summ['misses']} row x corner misses")
+    for rid, w in worst.items():
+        print(f"  {rid:<16} {w['value']:10.4g} {w['unit']:<4} at {w['corner']:<22} margin {w['margin']:+.3g}"
+              f"{'' if w['passed'] else '  FAIL'}")
+    return summ
+
+
+def wide_table(results: dict) -> str:
+    """Per candidate: each row's worst value over all corners evaluated (--wide), corner, margin."""
+    names = {**{k: c.spec for k, c in CORNERS.items()}, **{k: c.spec for k, c in WIDE_CORNERS.items()}}
+    head = ("| candidate | NF | S11 | I (mA) | S21 | S22 | worst | min V_DS−V_dsat |\n"
+            "|---|---|---|---|---|---|---|---|")
+    rows = [head]
+    for n, r in results.items():
+        if "wide" not in r:
+            continue
+        cells = [f"{v:.2f} ({m:+.2f}) {names.get(k, k)}" for v, k, m in
+                 (r["wide"][q] for q in ("nf_max_db", "s11_max_db", "idd_ma", "s21_min_db", "s22_max_db"))]
+        rows.append(f"| `{n}`: {r['desc']} | " + " | ".join(cells) + f" | {r['worst_wide']:+.2f} "
+                    f"| {r['hr_min_v'] * 1e3:.0f} mV |")
+    return "\n".join(rows)
 
 
 def table(results: dict) -> str:
@@ -289,6 +630,65 @@ def write_record(results: dict, note: str, path: Path = RECORD) -> None:
     path.write_text(json.dumps(rec, indent=1) + "\n")
 
 
+STUDY2 = ["base", "rt_rf1", "rt_rf2", "rt_rf", "rt_rd2", "rt_rb5", "rt_rd1", "rt_rf_rd2", "rt_rf_rd2_rb5", "rt_mix",
+          "rtg_0.15_0.0", "rtg_0.2_0.0", "rtg_0.25_0.0", "rtg_0.35_0.0", "rtg_0.15_0.25", "rtg_0.25_0.25",
+          "rtg_0.5_0.0", "rtg_0.5_1.0", "ref_rppd", "kr_only", "kr_half", "kr_half+rf1",
+          "krb_15", "krb_17", "krb_19", "sh_mb1.04_rb50.85", "sh_mb1.04_rb50.92", "sh_mb1.08_rb51.0",
+          "g2c_6x1.0", "g2c_3x1.0", "g2c_3x0.5", "g2c_2x1.0",
+          "orc_b2", "orc_b2+rt_rf", "og_mb0.9_rf20.8_cf21.0"]
+
+
+def write_record2(results: dict, note: str, out: Path, path: Path = RECORD) -> None:
+    """Adds the second study (--wide: rows judged at every corner evaluated) and the --check
+    summaries found under out to the record, keeping the first study's part as it is."""
+    rec = json.loads(path.read_text()) if path.exists() else {"note": "", "variants": {}}
+    names = {**{k: c.spec for k, c in CORNERS.items()}, **{k: c.spec for k, c in WIDE_CORNERS.items()}}
+    s2 = {"note": note, "corners": names, "variants": {}, "checks": {}}
+    for n in STUDY2:
+        if n not in results or "wide" not in results[n]:
+            continue
+        r = results[n]
+        s2["variants"][n] = {
+            "desc": r["desc"], "worst_wide": round(r["worst_wide"], 3), "worst4": round(r["worst"], 3),
+            "hr_min_v": round(r["hr_min_v"], 4), "runtime_s": round(r["runtime_s"], 1),
+            "wide": {q: [round(v, 3), names.get(k, k), round(m, 3)] for q, (v, k, m) in r["wide"].items()},
+            "corners": {names.get(k, k): {q: round(c[q], 3) for q in KEEP if q in c} for k, c in r["corners"].items()}}
+    for f in sorted(out.glob("check_*/summary.json")):
+        sm = json.loads(f.read_text())
+        s2["checks"].setdefault(sm["variant"], {})[sm["corners"]] = {
+            k: sm[k] for k in ("desc", "n_corners", "misses", "wall_s", "worst", "misses_by_row") if k in sm}
+    rec["study2"] = s2
+    path.write_text(json.dumps(rec, indent=1) + "\n")
+
+
+def wide_table_rec(s2: dict) -> str:
+    head = ("| candidate | NF ≤ 5 dB | S11 ≤ −9 dB | I ≤ 10 mA | S21 ≥ 12 dB | worst | min V_DS−V_dsat |\n"
+            "|---|---|---|---|---|---|---|")
+    rows = [head]
+    for n, r in s2["variants"].items():
+        cells = [f"{v:.2f} ({m:+.2f}) {k}" for v, k, m in
+                 (r["wide"][q] for q in ("nf_max_db", "s11_max_db", "idd_ma", "s21_min_db"))]
+        rows.append(f"| `{n}`: {r['desc']} | " + " | ".join(cells) + f" | {r['worst_wide']:+.2f} "
+                    f"| {r['hr_min_v'] * 1e3:.0f} mV |")
+    return "\n".join(rows)
+
+
+def checks_table(s2: dict) -> str:
+    rows_ = [("s21_min_db", "S21"), ("nf_max_db", "NF"), ("s11_max_db", "S11"), ("idd_ma", "I"),
+             ("k_min", "K"), ("mu_min", "μ"), ("s22_max_db", "S22"), ("iip3_dbm", "IIP3"),
+             ("s21_flat_db", "S21 flat")]
+    out = ["| candidate / set | " + " | ".join(l for _, l in rows_) + " | misses | wall |",
+           "|---|" + "---|" * (len(rows_) + 2)]
+    for n, sets in s2["checks"].items():
+        for cs, sm in sets.items():
+            w = sm["worst"]
+            cells = [f"{w[q]['value']:.4g} {w[q]['corner']} ({w[q]['margin']:+.3g})" if q in w else "–"
+                     for q, _ in rows_]
+            out.append(f"| `{n}` {cs} ({sm['n_corners']}) | " + " | ".join(cells)
+                       + f" | {sm['misses']} | {sm['wall_s']:.0f} s |")
+    return "\n".join(out)
+
+
 def section_md(path: Path = RECORD) -> str:
     """docs/lna.md section "PVT study: what closes what" from the committed record."""
     if not path.exists():
@@ -296,7 +696,11 @@ def section_md(path: Path = RECORD) -> str:
     rec = json.loads(path.read_text())
     v = rec["variants"]
     tab = table({n: dict(r, corners=r["corners"]) for n, r in v.items()})
-    return SECTION.format(note=rec["note"], table=tab)
+    text = SECTION.format(note=rec["note"], table=tab)
+    if "study2" in rec:
+        s2 = rec["study2"]
+        text += "\n" + SECTION2.format(note=s2["note"], table=wide_table_rec(s2), checks=checks_table(s2))
+    return text
 
 
 SECTION = """## PVT study: what closes what (issue 8)
@@ -357,13 +761,141 @@ M1 free; even then NF at ss/wcs/wcs/85 sits within ≈ 0.2 dB of its limit in th
 """
 
 
+SECTION2 = """### Second study: structural changes with kit devices (issue 8)
+
+{note}
+
+#### Which resistor sets what, and what a matched reference can buy (first principles)
+
+The kit's resistor corners (cornerRES.lib) move every kind the same way: rppd 234/260/286 Ω/sq
+(bcs/typ/wcs, ±10 %, TC1 +170 ppm/K), rsil 6.02/7/7.98 Ω/sq (±14 %, TC1 +3100 ppm/K). The bias
+cell's core resistor is Rs (rppd) + Rt (rsil), 65 % rsil, so the reference goes as 1/(µ·R²) and
+gm of a square-law device on it as 1/R: from ss/wcs/wcs/85 (94.0 µA) to ff/bcs/typ/85 (140.1 µA)
+the LNA's iref moves ×1.49, which is (286/234)², the resistor corner alone; at a fixed resistor
+corner the cell is nearly MOS-flat. Every resistor of the LNA is rppd, and what each one sets:
+
+- **S21** (ss/wcs/bcs/85/1.14): stage 1 is gm1·|Z| with Z mostly L1 (Rd1 is 64 Ω, shunt peaking)
+  — no resistor to track; stage 2 is gm3·Rd2, the one factor that is a gm·R product; the
+  follower's gain is gm4 against 50 Ω. Only stage 2 tracks a constant-gm reference.
+- **S11** (ff/wcs/wcs/−40 and, 0.1 dB behind it, ss/wcs/*/85/1.14): the input of the shunt
+  feedback (RF1 ∥ RF2–CF2 around M1–M2 with the L1 load) against 50 Ω, with Lg; both ends bind at
+  the wcs resistor corner, where RF is high and gm (∝ 1/R_ref) low.
+- **NF** (ss/wcs/wcs/85): gm1 against 50 Ω, plus RF1/RF2's own noise (∝ R_s/RF); Rb1/Rb3/Rb2
+  are not the lever (first study: ×3 buys 0.05 dB).
+- **I** (ff/bcs/typ/85[/1.26]): iref mirrored into M1/M3 (∝ 1/(µR²)) and the buffer's
+  (VDD − V_GS)/Rb5 (∝ 1/R). From 1.2 to 1.26 V it rises 0.41 mA there (M1 +0.19 mA: its V_DS is
+  VDD − V_GS2 while the mirror diode Mb sits at V_GS; buffer +0.16 mA; M3 +0.05 mA); the cell's
+  iref moves 0.6 %.
+
+So the rows that miss are absolute (50 Ω) or a current, not gm·R products: a reference whose
+resistor matches the LNA's (a second, all-rppd core: `ref_rppd`, the LNA sees only its ilna)
+keeps gm ∝ 1/R at the corner and only changes the temperature slope (NF +0.31 dB, S21 +0.84 dB at
+1.2 V, current −0.67 mA). Matching the other way — the LNA's resistors drawn like the reference
+(rsil, or the reference's 65/35 mix) — also leaves the corner (rsil and rppd both go high at wcs)
+and tilts with temperature: RF1/RF2 in rsil are 21 % lower at −40 °C and 18 % higher at 85 °C,
+which buys NF (+0.32 dB at ss/wcs/wcs/85) and S11 at ff/wcs/wcs/−40 (+0.67 dB) but moves S11's
+worst point to the hot-slow corner (−7.32 dB at ss/wcs/bcs/85/1.14): S11 was bound at both
+temperature ends. Rd2 in rsil (meant to give stage 2 more gain when hot) loses S21: −0.44 dB at
+ss/wcs/bcs/85/1.14 and −0.15 dB at tt; Rb5 in rsil takes buffer current from the hot corners of
+both rows (−0.15 mA at ff/bcs/typ/85, −0.44 dB of S21); Rd1 in rsil takes M2 out of saturation
+(−3 mV of V_DS − V_dsat). No ratio of the two
+kinds cancels the corner: they differ by ±4 % at the corner but by 17 % over 27 → 85 °C, so a
+V/R current R_p^a·R_s^b (a + b = −1) corner-free at a = −3.67, b = +2.67 would carry +8300 ppm/K.
+A reference without a resistor (`kr_*`: an Oguey-type core, MN1/MN2 in weak inversion across a
+triode NMOS gated by a strong-inversion diode, I ∝ µ·C_ox·U_T², kit MOS only) has no resistor
+corner but gets a MOS one of nearly the same size and the wrong sign for these rows (its iref at
+`kr_only`: 91.2 µA at ss/wcs/wcs/85 against 127.4 µA at ff/bcs/typ/85, ×1.40, where the cell
+gives 94.0/140.1 µA, ×1.49; 86.7 µA at ss/wcs/bcs/85/1.14, −5 % for −60 mV, where the cell moves
+0.7 %): the current falls to 9.59 mA at ff/bcs/typ/85 (−0.60 mA) but S21 to 10.98 dB at
+ss/wcs/bcs/85/1.14 (−0.43 dB) and NF rises 0.14 dB at ss/wcs/wcs/85/1.14. The
+constant-gm cell is MOS-flat and resistor-bound; the rows want both flat (ORACLE b = 2), which no
+kit reference found here is. Of the current row, 0.41 mA at 1.26 V is the supply's: a
+V_th-referenced clamp on M2's gate (`g2c_*`: 10 kΩ from vdd, 5 pF to gnd, a stack of n NMOS
+diodes) would hold M1's V_DS down only at the fast-hot corners, but a diode stack's knee is soft
+(≈ 90 mV per decade of current per diode): it pulls V_g2 20 mV below vdd at tt/27 and 13 mV at
+ss/wcs/bcs/85/1.14 while saving only 0.1 mA at ff/bcs/typ/85/1.26, and the gate network alone
+(clamp never on, n = 6) costs 0.11 dB of S21 (V_g2 read from op decks of `g2c_3x1.0`).
+
+#### Candidates over the ten study corners (`--wide`)
+
+`python -m shuntpeak.blocks.lna.study_pvt --wide --only ...` runs the check's sp, `.noise` and op
+benches (full grids) at tt, the four corners of the first study and five more: the supply corners
+where the vdd set binds (ss/wcs/wcs/85/1.14, ff/wcs/wcs/−40/1.14, ff/bcs/typ/85/1.26), ss/wcs/bcs/85
+and ff/bcs/bcs/−40. Each row is judged at **every** one of the ten corners (not only where it bound
+on the committed sizing): a change that moves a row's worst point to another corner shows it.
+Cell: worst value (margin) corner; "worst" is the least margin of the four rows. Resistors
+"as rsil" keep their typical value (rsil 0.5 µm wide, Rd2 1.2 µm, Rd1 6 µm); a "fraction f" is a
+series pair, rppd (1 − f)·R + rsil f·R, both 0.5 µm wide.
+
+{table}
+
+#### Full matrix and supply set of the best kit-only candidate
+
+`python -m shuntpeak.blocks.lna.study_pvt --only NAME --check pvt --workers 2` (and `--check vdd`)
+runs `measure.measure` — the check's own benches, two-tone included — on the candidate's netlist
+over the set and judges every spec row as `check lna` does; the vdd set is tt and, at 1.14 and
+1.26 V, the recorded extremes together with the candidate's own worst corners from its pvt run.
+Cell: worst value, corner (margin).
+
+{checks}
+
+#### Conclusion: nothing closes; the best kit-only trade-off and what blocks it
+
+**No structural change found with kit devices closes the rows**, neither over the matrix nor over
+the supply set. The best kit-only candidate is `rtg_0.2_0.0`: RF1 drawn as a series pair, rppd
+500.6 Ω (0.5 × 0.705 µm) + rsil 125.1 Ω (0.5 × 7.83 µm), nothing else changed — a feedback
+resistor that tracks temperature a little (−3.9 % at −40 °C, +3.4 % at 85 °C against rppd), which
+splits S11's two temperature ends evenly. Over the full matrix it misses 43 row × corners
+(committed: 50): NF 5.307 dB at ss/wcs/wcs/85 (16 corners; committed 5.336, 19), S11 −8.51 dB at
+ff/wcs/wcs/−40 (24; committed −8.37, 28), the current unchanged at 10.19 mA (ff/bcs/typ/85, 3
+corners), S21 12.26 dB (+0.26); the other rows pass as committed (μ 1.046, IIP3 −19.75 dBm
+against −19.82). Over the
+supply set it leaves S21 11.44 dB (ss/wcs/bcs/85/1.14), NF 5.47 dB (ss/wcs/wcs/85/1.14), S11 −8.34 dB
+(ff/wcs/wcs/−40/1.14) and the current 10.60 mA (ff/bcs/typ/85/1.26) — 0.03, 0.03, 0.13 and 0.00
+better than the committed 11.41 dB, 5.50 dB, −8.21 dB and 10.60 mA: a step of ~0.1 dB, not a fix,
+and not committed.
+
+What blocks it:
+1. **The reference's resistor corner.** iref ×1.49 from the wcs to the bcs corner is the whole
+   gap between the current row (bcs) and S21/NF (wcs): at a fixed resistor corner the cell is
+   MOS-flat. rppd and rsil move together at the corner, so neither matching the LNA's resistors
+   to the reference nor the reference to the LNA (both measured above) removes it; a resistor-free
+   kit reference trades it for a MOS corner of ×1.40 in the wrong sense. Every sizing or
+   resistor-kind move is then zero-sum between I (ff/bcs/85) and S21/NF (ss/wcs/85).
+2. **The 1.14 V corners, which a reference cannot reach.** Even the ORACLE (an ideal,
+   resistor-corner-free reference with RF2 × 0.8, Lg 12 µm, Mb × 0.9: `og_mb0.9_rf20.8_cf21.0`)
+   stays at NF 5.20 dB (ss/wcs/wcs/85/1.14) and S11 −8.86 dB (ff/wcs/wcs/−40/1.14) over the ten
+   study corners. With the cascode's gate on vdd, M1's V_DS (VDD − V_GS2) and so its current move
+   3.7 % per 60 mV of supply while its mirror diode Mb stays at V_GS (NF +0.16 dB, S11 +0.16 dB
+   from 1.2 to 1.14 V at the committed sizing), and M2's gate cannot sit above vdd.
+
+Closing the milestone-1 limits over PVT and supply therefore needs more than a reference or a
+resistor kind in this architecture at 1.2 V (the first study's conclusion stands); the limits are
+fixed, so that is the open point of issue 8.
+"""
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", default=None, help="comma list of variants (default: all)")
     ap.add_argument("--out", default=str(spice.BUILD / "lna_study_pvt"))
     ap.add_argument("--record", default=None, metavar="NOTE",
                     help="write the record study_pvt.json (docs/lna.md quotes it) with this note")
+    ap.add_argument("--wide", action="store_true",
+                    help="also the supply corners and two more (WIDE_CORNERS); rows judged at every corner")
+    ap.add_argument("--check", default=None, metavar="SET",
+                    help="run the check's benches over a corner set (pvt, vdd, ...) on the one --only variant")
+    ap.add_argument("--workers", type=int, default=2, help="simulator processes for --check (default 2)")
+    ap.add_argument("--record2", default=None, metavar="NOTE",
+                    help="add the second study (--wide results and --check summaries under --out) to the record")
     a = ap.parse_args(argv)
+    if a.check:
+        if not a.only or "," in a.only:
+            raise SystemExit("--check takes exactly one variant in --only")
+        check_candidate(a.only, a.check, a.workers, Path(a.out).resolve() / f"check_{a.only}_{a.check}")
+        return 0
+    if a.wide:
+        CORNERS.update(WIDE_CORNERS)
     out = Path(a.out).resolve()
     names = a.only.split(",") if a.only else list(VARIANTS)
     path = out / "results.json"
@@ -376,10 +908,16 @@ def main(argv=None) -> int:
         path.write_text(json.dumps(results, indent=1))
         r = results[n]
         print(f"{n:10s} worst {r['worst']:+.2f}  " + "  ".join(f"{k} {v:+.2f}" for k, v in r["margins"].items())
-              + f"  ({r['runtime_s']:.0f} s)", flush=True)
+              + (f"  | wide {r['worst_wide']:+.2f}: " + "  ".join(
+                  f"{q.split('_')[0]} {v:.2f}@{k} {m:+.2f}" for q, (v, k, m) in r["wide"].items())
+                 if "wide" in r else "") + f"  ({r['runtime_s']:.0f} s)", flush=True)
     print(table({n: results[n] for n in names}))
+    if a.wide:
+        print(wide_table({n: results[n] for n in names}))
     if a.record:
         write_record(results, a.record)
+    if a.record2:
+        write_record2(results, a.record2, out)
     return 0
 
 

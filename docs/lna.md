@@ -500,3 +500,154 @@ so no sizing or netlist change is committed and the full matrix was not re-run. 
 to try: a kit-level reference without the 1/R² corner dependence (ORACLE b = 2 is its target;
 the constant-gm core's R cannot give it), then an SLP re-size with RF2, CF2, Lg's width and
 M1 free; even then NF at ss/wcs/wcs/85 sits within ≈ 0.2 dB of its limit in this architecture.
+
+### Second study: structural changes with kit devices (issue 8)
+
+Run on 2026-12-16 (second study): 35 candidates × 10 corners, 9–18 s per candidate (the full-matrix check of the best candidate ran beside part of them; machine load 8–13 on 8 cores).
+
+#### Which resistor sets what, and what a matched reference can buy (first principles)
+
+The kit's resistor corners (cornerRES.lib) move every kind the same way: rppd 234/260/286 Ω/sq
+(bcs/typ/wcs, ±10 %, TC1 +170 ppm/K), rsil 6.02/7/7.98 Ω/sq (±14 %, TC1 +3100 ppm/K). The bias
+cell's core resistor is Rs (rppd) + Rt (rsil), 65 % rsil, so the reference goes as 1/(µ·R²) and
+gm of a square-law device on it as 1/R: from ss/wcs/wcs/85 (94.0 µA) to ff/bcs/typ/85 (140.1 µA)
+the LNA's iref moves ×1.49, which is (286/234)², the resistor corner alone; at a fixed resistor
+corner the cell is nearly MOS-flat. Every resistor of the LNA is rppd, and what each one sets:
+
+- **S21** (ss/wcs/bcs/85/1.14): stage 1 is gm1·|Z| with Z mostly L1 (Rd1 is 64 Ω, shunt peaking)
+  — no resistor to track; stage 2 is gm3·Rd2, the one factor that is a gm·R product; the
+  follower's gain is gm4 against 50 Ω. Only stage 2 tracks a constant-gm reference.
+- **S11** (ff/wcs/wcs/−40 and, 0.1 dB behind it, ss/wcs/*/85/1.14): the input of the shunt
+  feedback (RF1 ∥ RF2–CF2 around M1–M2 with the L1 load) against 50 Ω, with Lg; both ends bind at
+  the wcs resistor corner, where RF is high and gm (∝ 1/R_ref) low.
+- **NF** (ss/wcs/wcs/85): gm1 against 50 Ω, plus RF1/RF2's own noise (∝ R_s/RF); Rb1/Rb3/Rb2
+  are not the lever (first study: ×3 buys 0.05 dB).
+- **I** (ff/bcs/typ/85[/1.26]): iref mirrored into M1/M3 (∝ 1/(µR²)) and the buffer's
+  (VDD − V_GS)/Rb5 (∝ 1/R). From 1.2 to 1.26 V it rises 0.41 mA there (M1 +0.19 mA: its V_DS is
+  VDD − V_GS2 while the mirror diode Mb sits at V_GS; buffer +0.16 mA; M3 +0.05 mA); the cell's
+  iref moves 0.6 %.
+
+So the rows that miss are absolute (50 Ω) or a current, not gm·R products: a reference whose
+resistor matches the LNA's (a second, all-rppd core: `ref_rppd`, the LNA sees only its ilna)
+keeps gm ∝ 1/R at the corner and only changes the temperature slope (NF +0.31 dB, S21 +0.84 dB at
+1.2 V, current −0.67 mA). Matching the other way — the LNA's resistors drawn like the reference
+(rsil, or the reference's 65/35 mix) — also leaves the corner (rsil and rppd both go high at wcs)
+and tilts with temperature: RF1/RF2 in rsil are 21 % lower at −40 °C and 18 % higher at 85 °C,
+which buys NF (+0.32 dB at ss/wcs/wcs/85) and S11 at ff/wcs/wcs/−40 (+0.67 dB) but moves S11's
+worst point to the hot-slow corner (−7.32 dB at ss/wcs/bcs/85/1.14): S11 was bound at both
+temperature ends. Rd2 in rsil (meant to give stage 2 more gain when hot) loses S21: −0.44 dB at
+ss/wcs/bcs/85/1.14 and −0.15 dB at tt; Rb5 in rsil takes buffer current from the hot corners of
+both rows (−0.15 mA at ff/bcs/typ/85, −0.44 dB of S21); Rd1 in rsil takes M2 out of saturation
+(−3 mV of V_DS − V_dsat). No ratio of the two
+kinds cancels the corner: they differ by ±4 % at the corner but by 17 % over 27 → 85 °C, so a
+V/R current R_p^a·R_s^b (a + b = −1) corner-free at a = −3.67, b = +2.67 would carry +8300 ppm/K.
+A reference without a resistor (`kr_*`: an Oguey-type core, MN1/MN2 in weak inversion across a
+triode NMOS gated by a strong-inversion diode, I ∝ µ·C_ox·U_T², kit MOS only) has no resistor
+corner but gets a MOS one of nearly the same size and the wrong sign for these rows (its iref at
+`kr_only`: 91.2 µA at ss/wcs/wcs/85 against 127.4 µA at ff/bcs/typ/85, ×1.40, where the cell
+gives 94.0/140.1 µA, ×1.49; 86.7 µA at ss/wcs/bcs/85/1.14, −5 % for −60 mV, where the cell moves
+0.7 %): the current falls to 9.59 mA at ff/bcs/typ/85 (−0.60 mA) but S21 to 10.98 dB at
+ss/wcs/bcs/85/1.14 (−0.43 dB) and NF rises 0.14 dB at ss/wcs/wcs/85/1.14. The
+constant-gm cell is MOS-flat and resistor-bound; the rows want both flat (ORACLE b = 2), which no
+kit reference found here is. Of the current row, 0.41 mA at 1.26 V is the supply's: a
+V_th-referenced clamp on M2's gate (`g2c_*`: 10 kΩ from vdd, 5 pF to gnd, a stack of n NMOS
+diodes) would hold M1's V_DS down only at the fast-hot corners, but a diode stack's knee is soft
+(≈ 90 mV per decade of current per diode): it pulls V_g2 20 mV below vdd at tt/27 and 13 mV at
+ss/wcs/bcs/85/1.14 while saving only 0.1 mA at ff/bcs/typ/85/1.26, and the gate network alone
+(clamp never on, n = 6) costs 0.11 dB of S21 (V_g2 read from op decks of `g2c_3x1.0`).
+
+#### Candidates over the ten study corners (`--wide`)
+
+`python -m shuntpeak.blocks.lna.study_pvt --wide --only ...` runs the check's sp, `.noise` and op
+benches (full grids) at tt, the four corners of the first study and five more: the supply corners
+where the vdd set binds (ss/wcs/wcs/85/1.14, ff/wcs/wcs/−40/1.14, ff/bcs/typ/85/1.26), ss/wcs/bcs/85
+and ff/bcs/bcs/−40. Each row is judged at **every** one of the ten corners (not only where it bound
+on the committed sizing): a change that moves a row's worst point to another corner shows it.
+Cell: worst value (margin) corner; "worst" is the least margin of the four rows. Resistors
+"as rsil" keep their typical value (rsil 0.5 µm wide, Rd2 1.2 µm, Rd1 6 µm); a "fraction f" is a
+series pair, rppd (1 − f)·R + rsil f·R, both 0.5 µm wide.
+
+| candidate | NF ≤ 5 dB | S11 ≤ −9 dB | I ≤ 10 mA | S21 ≥ 12 dB | worst | min V_DS−V_dsat |
+|---|---|---|---|---|---|---|
+| `base`: committed sizing (a1c4a41/314ceb0) | 5.50 (-0.50) ss/wcs/wcs/85/1.14 | -8.21 (-0.79) ff/wcs/wcs/-40/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.41 (-0.59) ss/wcs/bcs/85/1.14 | -0.79 | 35 mV |
+| `rt_rf1`: kit: RF1 drawn as rsil (same typical value) | 5.22 (-0.23) ss/wcs/wcs/85/1.14 | -7.52 (-1.48) ss/wcs/bcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.59 (-0.41) ss/wcs/bcs/85/1.14 | -1.48 | 35 mV |
+| `rt_rf2`: kit: RF2 drawn as rsil (same typical value) | 5.44 (-0.44) ss/wcs/wcs/85/1.14 | -7.91 (-1.09) ss/wcs/wcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.53 (-0.47) ss/wcs/bcs/85/1.14 | -1.09 | 35 mV |
+| `rt_rf`: kit: RF1, RF2 drawn as rsil (same typical value) | 5.17 (-0.17) ss/wcs/wcs/85/1.14 | -7.32 (-1.68) ss/wcs/bcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.68 (-0.32) ss/wcs/bcs/85/1.14 | -1.68 | 35 mV |
+| `rt_rd2`: kit: Rd2 drawn as rsil (same typical value) | 5.51 (-0.51) ss/wcs/wcs/85/1.14 | -8.16 (-0.84) ff/wcs/wcs/-40/1.14 | 10.53 (-0.53) ff/bcs/typ/85/1.26 | 10.97 (-1.03) ss/wcs/bcs/85/1.14 | -1.03 | 35 mV |
+| `rt_rb5`: kit: Rb5 drawn as rsil (same typical value) | 5.50 (-0.50) ss/wcs/wcs/85/1.14 | -8.26 (-0.74) ff/wcs/wcs/-40/1.14 | 10.44 (-0.43) ff/bcs/typ/85/1.26 | 10.97 (-1.03) ss/wcs/bcs/85/1.14 | -1.03 | 35 mV |
+| `rt_rd1`: kit: Rd1 drawn as rsil (same typical value) | 5.46 (-0.47) ss/wcs/wcs/85/1.14 | -7.38 (-1.62) ss/wcs/wcs/85/1.14 | 10.59 (-0.58) ff/bcs/typ/85/1.26 | 10.83 (-1.17) ss/wcs/bcs/85/1.14 | -1.62 | -3 mV |
+| `rt_rf_rd2`: kit: RF1, RF2, Rd2 drawn as rsil (same typical value) | 5.18 (-0.18) ss/wcs/wcs/85/1.14 | -7.26 (-1.74) ss/wcs/bcs/85/1.14 | 10.53 (-0.53) ff/bcs/typ/85/1.26 | 11.23 (-0.77) ss/wcs/bcs/85/1.14 | -1.74 | 35 mV |
+| `rt_rf_rd2_rb5`: kit: RF1, RF2, Rd2, Rb5 drawn as rsil (same typical value) | 5.19 (-0.19) ss/wcs/wcs/85/1.14 | -7.26 (-1.74) ss/wcs/bcs/85/1.14 | 10.37 (-0.37) ff/bcs/typ/85/1.26 | 10.79 (-1.21) ss/wcs/bcs/85/1.14 | -1.74 | 35 mV |
+| `rt_mix`: kit: RF1, RF2, Rd2 each rppd + rsil in series, rsil 65 % (the reference's mix) | 5.29 (-0.29) ss/wcs/wcs/85/1.14 | -7.68 (-1.32) ss/wcs/bcs/85/1.14 | 10.55 (-0.55) ff/bcs/typ/85/1.26 | 11.38 (-0.61) ss/wcs/bcs/85/1.14 | -1.32 | 35 mV |
+| `rtg_0.15_0.0`: kit: RF1 rsil fraction 0.15, RF2 0.0 | 5.48 (-0.48) ss/wcs/wcs/85/1.14 | -8.32 (-0.68) ff/wcs/wcs/-40/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.42 (-0.58) ss/wcs/bcs/85/1.14 | -0.68 | 35 mV |
+| `rtg_0.2_0.0`: kit: RF1 rsil fraction 0.2, RF2 0.0 | 5.47 (-0.47) ss/wcs/wcs/85/1.14 | -8.34 (-0.66) ff/wcs/wcs/-40/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.44 (-0.56) ss/wcs/bcs/85/1.14 | -0.66 | 35 mV |
+| `rtg_0.25_0.0`: kit: RF1 rsil fraction 0.25, RF2 0.0 | 5.45 (-0.45) ss/wcs/wcs/85/1.14 | -8.29 (-0.71) ss/wcs/bcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.45 (-0.55) ss/wcs/bcs/85/1.14 | -0.71 | 35 mV |
+| `rtg_0.35_0.0`: kit: RF1 rsil fraction 0.35, RF2 0.0 | 5.42 (-0.42) ss/wcs/wcs/85/1.14 | -8.20 (-0.80) ss/wcs/bcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.47 (-0.53) ss/wcs/bcs/85/1.14 | -0.80 | 35 mV |
+| `rtg_0.15_0.25`: kit: RF1 rsil fraction 0.15, RF2 0.25 | 5.47 (-0.47) ss/wcs/wcs/85/1.14 | -8.26 (-0.74) ff/wcs/wcs/-40/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.47 (-0.53) ss/wcs/bcs/85/1.14 | -0.74 | 35 mV |
+| `rtg_0.25_0.25`: kit: RF1 rsil fraction 0.25, RF2 0.25 | 5.44 (-0.44) ss/wcs/wcs/85/1.14 | -8.24 (-0.76) ss/wcs/bcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.50 (-0.50) ss/wcs/bcs/85/1.14 | -0.76 | 35 mV |
+| `rtg_0.5_0.0`: kit: RF1 rsil fraction 0.5, RF2 0.0 | 5.36 (-0.36) ss/wcs/wcs/85/1.14 | -7.98 (-1.02) ss/wcs/bcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.52 (-0.48) ss/wcs/bcs/85/1.14 | -1.02 | 35 mV |
+| `rtg_0.5_1.0`: kit: RF1 rsil fraction 0.5, RF2 1.0 | 5.30 (-0.30) ss/wcs/wcs/85/1.14 | -7.67 (-1.33) ss/wcs/wcs/85/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.63 (-0.37) ss/wcs/bcs/85/1.14 | -1.33 | 35 mV |
+| `ref_rppd`: bias core R all rppd (rsil fraction 0.65 -> 0.02) | 5.22 (-0.22) ss/wcs/wcs/85/1.14 | -8.29 (-0.71) ff/wcs/wcs/-40/1.14 | 11.29 (-1.29) ff/bcs/typ/85/1.26 | 12.12 (+0.12) ff/wcs/wcs/-40/1.14 | -1.29 | 5 mV |
+| `kr_only`: kit: LNA iref from the resistor-free core alone (23 fingers, ~100 uA at tt) | 5.64 (-0.64) ss/wcs/wcs/85/1.14 | -8.07 (-0.93) ff/wcs/wcs/-40/1.14 | 10.15 (-0.15) ff/bcs/typ/85/1.26 | 10.98 (-1.02) ss/wcs/bcs/85/1.14 | -1.02 | 54 mV |
+| `kr_half`: kit: iref = cell's ilna at 10 of its 20 fingers + resistor-free core at 12 fingers | 5.53 (-0.53) ss/wcs/wcs/85/1.14 | -8.14 (-0.86) ff/wcs/wcs/-40/1.14 | 10.52 (-0.52) ff/bcs/typ/85/1.26 | 11.33 (-0.67) ss/wcs/bcs/85/1.14 | -0.86 | 38 mV |
+| `kr_half+rf1`: kit: kr_half with RF1 rsil fraction 0.2 | 5.50 (-0.49) ss/wcs/wcs/85/1.14 | -8.28 (-0.72) ff/wcs/wcs/-40/1.14 | 10.52 (-0.52) ff/bcs/typ/85/1.26 | 11.35 (-0.65) ss/wcs/bcs/85/1.14 | -0.72 | 38 mV |
+| `krb_15`: kit: buffer bias Mb5 from a resistor-free core in the LNA (15 output fingers), RF1 rsil fraction 0.2 | 5.51 (-0.52) ss/wcs/wcs/85/1.14 | -8.33 (-0.67) ff/wcs/wcs/-40/1.14 | 10.48 (-0.48) ff/bcs/typ/85/1.26 | 11.27 (-0.73) ss/wcs/bcs/85/1.14 | -0.73 | 35 mV |
+| `krb_17`: kit: buffer bias Mb5 from a resistor-free core in the LNA (17 output fingers), RF1 rsil fraction 0.2 | 5.51 (-0.51) ss/wcs/wcs/85/1.14 | -8.35 (-0.65) ss/wcs/bcs/85/1.14 | 10.72 (-0.72) ff/bcs/typ/85/1.26 | 11.65 (-0.35) ss/wcs/bcs/85/1.14 | -0.72 | 35 mV |
+| `krb_19`: kit: buffer bias Mb5 from a resistor-free core in the LNA (19 output fingers), RF1 rsil fraction 0.2 | 5.50 (-0.50) ss/wcs/wcs/85/1.14 | -8.35 (-0.65) ss/wcs/bcs/85/1.14 | 10.95 (-0.95) ff/bcs/typ/85/1.26 | 11.99 (-0.01) ss/wcs/bcs/85/1.14 | -0.95 | 35 mV |
+| `sh_mb1.04_rb50.85`: kit: RF1 rsil fraction 0.2, Mb W x1.04, Rb5 x0.85 | 5.55 (-0.55) ss/wcs/wcs/85/1.14 | -8.22 (-0.78) ss/wcs/bcs/85/1.14 | 10.60 (-0.59) ff/bcs/typ/85/1.26 | 11.57 (-0.43) ss/wcs/bcs/85/1.14 | -0.78 | 47 mV |
+| `sh_mb1.04_rb50.92`: kit: RF1 rsil fraction 0.2, Mb W x1.04, Rb5 x0.92 | 5.55 (-0.55) ss/wcs/wcs/85/1.14 | -8.22 (-0.78) ss/wcs/bcs/85/1.14 | 10.45 (-0.45) ff/bcs/typ/85/1.26 | 11.38 (-0.62) ss/wcs/bcs/85/1.14 | -0.78 | 47 mV |
+| `sh_mb1.08_rb51.0`: kit: RF1 rsil fraction 0.2, Mb W x1.08, Rb5 x1.0 | 5.65 (-0.65) ss/wcs/wcs/85/1.14 | -8.09 (-0.91) ss/wcs/bcs/85/1.14 | 10.03 (-0.03) ff/bcs/typ/85/1.26 | 10.89 (-1.11) ss/wcs/bcs/85/1.14 | -1.11 | 59 mV |
+| `g2c_6x1.0`: kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by 6 NMOS diodes 1/1.0 um; RF1 rsil fraction 0.2 | 5.47 (-0.47) ss/wcs/wcs/85/1.14 | -8.33 (-0.67) ss/wcs/bcs/85/1.14 | 10.59 (-0.59) ff/bcs/typ/85/1.26 | 11.33 (-0.67) ss/wcs/bcs/85/1.14 | -0.67 | 11 mV |
+| `g2c_3x1.0`: kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by 3 NMOS diodes 1/1.0 um; RF1 rsil fraction 0.2 | 5.50 (-0.50) ss/wcs/wcs/85/1.14 | -8.28 (-0.72) ss/wcs/bcs/85/1.14 | 10.50 (-0.50) ff/bcs/typ/85/1.26 | 11.27 (-0.73) ss/wcs/bcs/85/1.14 | -0.73 | 79 mV |
+| `g2c_3x0.5`: kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by 3 NMOS diodes 1/0.5 um; RF1 rsil fraction 0.2 | 5.51 (-0.51) ss/wcs/wcs/85/1.14 | -8.28 (-0.72) ss/wcs/bcs/85/1.14 | 10.46 (-0.46) ff/bcs/typ/85/1.26 | 11.26 (-0.74) ss/wcs/bcs/85/1.14 | -0.74 | 94 mV |
+| `g2c_2x1.0`: kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by 2 NMOS diodes 1/1.0 um; RF1 rsil fraction 0.2 | 5.70 (-0.70) ss/wcs/wcs/85/1.14 | -7.98 (-1.02) ss/wcs/bcs/85/1.14 | 10.26 (-0.26) ff/bcs/typ/85/1.26 | 10.85 (-1.15) ss/wcs/bcs/85/1.14 | -1.15 | 68 mV |
+| `orc_b2`: ORACLE ideal iref = cell's x (R/R_typ)^2 (no resistor-corner dependence) | 5.21 (-0.21) ss/wcs/wcs/85/1.14 | -8.07 (-0.93) ff/wcs/wcs/-40/1.14 | 9.27 (+0.73) ff/bcs/typ/85/1.26 | 12.31 (+0.31) ss/wcs/bcs/85/1.14 | -0.93 | 87 mV |
+| `orc_b2+rt_rf`: ORACLE b = 2 with RF1, RF2 drawn as rsil | 4.90 (+0.10) ss/wcs/wcs/85/1.14 | -7.28 (-1.72) ss/wcs/bcs/85/1.14 | 9.27 (+0.73) ff/bcs/typ/85/1.26 | 12.60 (+0.60) ss/wcs/bcs/85/1.14 | -1.72 | 87 mV |
+| `og_mb0.9_rf20.8_cf21.0`: ORACLE b = 2, Lg 12 um, Mb W x0.9, RF2 x0.8, CF2 x1.0 | 5.20 (-0.20) ss/wcs/wcs/85/1.14 | -8.86 (-0.14) ff/wcs/wcs/-40/1.14 | 9.99 (+0.01) ff/bcs/typ/85/1.26 | 12.19 (+0.19) ss/wcs/bcs/85/1.14 | -0.20 | 59 mV |
+
+#### Full matrix and supply set of the best kit-only candidate
+
+`python -m shuntpeak.blocks.lna.study_pvt --only NAME --check pvt --workers 2` (and `--check vdd`)
+runs `measure.measure` — the check's own benches, two-tone included — on the candidate's netlist
+over the set and judges every spec row as `check lna` does; the vdd set is tt and, at 1.14 and
+1.26 V, the recorded extremes together with the candidate's own worst corners from its pvt run.
+Cell: worst value, corner (margin).
+
+| candidate / set | S21 | NF | S11 | I | K | μ | S22 | IIP3 | S21 flat | misses | wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `rtg_0.2_0.0` pvt (135) | 12.26 ss/wcs/bcs/85 (+0.264) | 5.307 ss/wcs/wcs/85 (-0.307) | -8.508 ff/wcs/wcs/-40 (-0.492) | 10.19 ff/bcs/typ/85 (-0.193) | 2.356 ss/typ/wcs/-40 (+1.36) | 1.046 ff/bcs/bcs/-40 (+0.0461) | -12.27 ss/wcs/bcs/85 (+2.27) | -19.75 ss/bcs/bcs/-40 (+0.254) | 1.54 ff/wcs/bcs/-40 (+1.46) | 43 | 1267 s |
+| `rtg_0.2_0.0` vdd (24) | 11.44 ss/wcs/bcs/85/1.14 (-0.563) | 5.467 ss/wcs/wcs/85/1.14 (-0.467) | -8.338 ff/wcs/wcs/-40/1.14 (-0.662) | 10.6 ff/bcs/typ/85/1.26 (-0.599) | 2.228 ss/typ/wcs/-40/1.26 (+1.23) | 1.044 ff/bcs/bcs/-40/1.26 (+0.0439) | -11.52 ss/wcs/bcs/85/1.14 (+1.52) | -19.78 ss/bcs/bcs/-40/1.14 (+0.217) | 1.632 ff/wcs/bcs/-40/1.14 (+1.37) | 17 | 251 s |
+
+#### Conclusion: nothing closes; the best kit-only trade-off and what blocks it
+
+**No structural change found with kit devices closes the rows**, neither over the matrix nor over
+the supply set. The best kit-only candidate is `rtg_0.2_0.0`: RF1 drawn as a series pair, rppd
+500.6 Ω (0.5 × 0.705 µm) + rsil 125.1 Ω (0.5 × 7.83 µm), nothing else changed — a feedback
+resistor that tracks temperature a little (−3.9 % at −40 °C, +3.4 % at 85 °C against rppd), which
+splits S11's two temperature ends evenly. Over the full matrix it misses 43 row × corners
+(committed: 50): NF 5.307 dB at ss/wcs/wcs/85 (16 corners; committed 5.336, 19), S11 −8.51 dB at
+ff/wcs/wcs/−40 (24; committed −8.37, 28), the current unchanged at 10.19 mA (ff/bcs/typ/85, 3
+corners), S21 12.26 dB (+0.26); the other rows pass as committed (μ 1.046, IIP3 −19.75 dBm
+against −19.82). Over the
+supply set it leaves S21 11.44 dB (ss/wcs/bcs/85/1.14), NF 5.47 dB (ss/wcs/wcs/85/1.14), S11 −8.34 dB
+(ff/wcs/wcs/−40/1.14) and the current 10.60 mA (ff/bcs/typ/85/1.26) — 0.03, 0.03, 0.13 and 0.00
+better than the committed 11.41 dB, 5.50 dB, −8.21 dB and 10.60 mA: a step of ~0.1 dB, not a fix,
+and not committed.
+
+What blocks it:
+1. **The reference's resistor corner.** iref ×1.49 from the wcs to the bcs corner is the whole
+   gap between the current row (bcs) and S21/NF (wcs): at a fixed resistor corner the cell is
+   MOS-flat. rppd and rsil move together at the corner, so neither matching the LNA's resistors
+   to the reference nor the reference to the LNA (both measured above) removes it; a resistor-free
+   kit reference trades it for a MOS corner of ×1.40 in the wrong sense. Every sizing or
+   resistor-kind move is then zero-sum between I (ff/bcs/85) and S21/NF (ss/wcs/85).
+2. **The 1.14 V corners, which a reference cannot reach.** Even the ORACLE (an ideal,
+   resistor-corner-free reference with RF2 × 0.8, Lg 12 µm, Mb × 0.9: `og_mb0.9_rf20.8_cf21.0`)
+   stays at NF 5.20 dB (ss/wcs/wcs/85/1.14) and S11 −8.86 dB (ff/wcs/wcs/−40/1.14) over the ten
+   study corners. With the cascode's gate on vdd, M1's V_DS (VDD − V_GS2) and so its current move
+   3.7 % per 60 mV of supply while its mirror diode Mb stays at V_GS (NF +0.16 dB, S11 +0.16 dB
+   from 1.2 to 1.14 V at the committed sizing), and M2's gate cannot sit above vdd.
+
+Closing the milestone-1 limits over PVT and supply therefore needs more than a reference or a
+resistor kind in this architecture at 1.2 V (the first study's conclusion stands); the limits are
+fixed, so that is the open point of issue 8.
