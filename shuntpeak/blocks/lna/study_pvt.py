@@ -446,6 +446,41 @@ for _n, _l in ((3, 1.0), (3, 0.5), (2, 1.0), (2, 4.0), (6, 1.0)):
     VARIANTS[f"g2c_{_n}x{_l}"] = (f"kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by {_n} NMOS diodes 1/{_l} um; "
                                   f"RF1 rsil fraction 0.2", None, None, {},
                                   dict(_rfk(0.2, 0.0), _hook=_g2_clamp(n=_n, l=_l)))
+VARIANTS["rt_rb1"] = ("kit: Rb1 drawn as rsil, RF1 rsil fraction 0.2", None, None, {}, dict(_rfk(0.2, 0.0), **_sil("Rb1")))
+VARIANTS["rt_rb1h"] = ("kit: Rb1 rsil fraction 0.5, RF1 rsil fraction 0.2", None, None, {},
+                       dict(_rfk(0.2, 0.0), **_mixk(0.5, "Rb1")))
+def _m2_iso(w: float = 16.0, l: float = 8.0):
+    """Hook: M2 in an isolated p-well (kit isolbox: nBuLay under an NWell ring, recognised by the
+    kit's LVS as iso_pwell) with its bulk on its source s2: no body effect, so V_GS2 falls and M1's
+    V_DS = V_g2 - V_GS2 rises at every supply; the isolbox's p-well/NWell junction (w x l um, NWell
+    ring on vdd) loads s2."""
+    def hook(text):
+        new, k = re.subn(r"^(XM2\s+d2 vdd s2) gnd ", r"\1 s2 ", text, flags=re.M)
+        if k != 1:
+            raise ValueError("M2 not found")
+        return new.replace(".ends lna", f"XISO2 s2 vdd gnd isolbox w={w}u l={l}u\n.ends lna", 1)
+    return hook
+
+
+def _m2_iso_c(c: float = 76e-15):
+    """Hook, ORACLE-marked (an ideal capacitor in the block): as _m2_iso, with the isolbox's
+    p-well/NWell junction replaced by its capacitance at ~0.8 V reverse bias (cj 0.967 fF/um2,
+    cjsw 0.436 fF/um, mj 0.34/0.32 from diodes.lib: 76 fF for 16 x 8 um). The kit's isolbox model
+    draws ~0.58 A from vdd in ngspice's op at 85 C (1.2 and 1.26 V; 1.14 V and -40/27 C are sane),
+    so the hot corners cannot be run with it."""
+    def hook(text):
+        new, k = re.subn(r"^(XM2\s+d2 vdd s2) gnd ", r"\1 s2 ", text, flags=re.M)
+        if k != 1:
+            raise ValueError("M2 not found")
+        return new.replace(".ends lna", f"CISO2 s2 vdd {c:.3e}\n.ends lna", 1)
+    return hook
+
+
+VARIANTS["orc_m2_isoc"] = ("ORACLE-C: M2 bulk on its source, isolbox junction as an ideal 76 fF to vdd; RF1 rsil 0.2",
+                           None, None, {}, dict(_rfk(0.2, 0.0), _hook=_m2_iso_c()))
+VARIANTS["m2_iso"] = ("kit: M2 in an isolated p-well (isolbox 16 x 8 um), bulk on its source; RF1 rsil fraction 0.2 "
+                      "(I and V_DS at 85 C/1.2-1.26 V not valid: the isolbox model's op there)",
+                      None, None, {}, dict(_rfk(0.2, 0.0), _hook=_m2_iso()))
 VARIANTS["orc_b2+rt_rf"] = ("ORACLE b = 2 with RF1, RF2 drawn as rsil", None, _oracle(2.0), {}, _sil("RF1", "RF2"))
 
 
@@ -634,7 +669,7 @@ STUDY2 = ["base", "rt_rf1", "rt_rf2", "rt_rf", "rt_rd2", "rt_rb5", "rt_rd1", "rt
           "rtg_0.15_0.0", "rtg_0.2_0.0", "rtg_0.25_0.0", "rtg_0.35_0.0", "rtg_0.15_0.25", "rtg_0.25_0.25",
           "rtg_0.5_0.0", "rtg_0.5_1.0", "ref_rppd", "kr_only", "kr_half", "kr_half+rf1",
           "krb_15", "krb_17", "krb_19", "sh_mb1.04_rb50.85", "sh_mb1.04_rb50.92", "sh_mb1.08_rb51.0",
-          "g2c_6x1.0", "g2c_3x1.0", "g2c_3x0.5", "g2c_2x1.0",
+          "g2c_6x1.0", "g2c_3x1.0", "g2c_3x0.5", "g2c_2x1.0", "rt_rb1", "rt_rb1h", "m2_iso", "orc_m2_isoc",
           "orc_b2", "orc_b2+rt_rf", "og_mb0.9_rf20.8_cf21.0"]
 
 
@@ -814,7 +849,16 @@ V_th-referenced clamp on M2's gate (`g2c_*`: 10 kΩ from vdd, 5 pF to gnd, a sta
 diodes) would hold M1's V_DS down only at the fast-hot corners, but a diode stack's knee is soft
 (≈ 90 mV per decade of current per diode): it pulls V_g2 20 mV below vdd at tt/27 and 13 mV at
 ss/wcs/bcs/85/1.14 while saving only 0.1 mA at ff/bcs/typ/85/1.26, and the gate network alone
-(clamp never on, n = 6) costs 0.11 dB of S21 (V_g2 read from op decks of `g2c_3x1.0`).
+(clamp never on, n = 6) costs 0.11 dB of S21 (V_g2 read from op decks of `g2c_3x1.0`). Rb1 in
+rsil (`rt_rb1*`: 7.1 kΩ, a long rsil on M1's gate) costs S11 0.9–1.7 dB at ff/wcs/wcs/−40/1.14. M2 in an isolated
+p-well with its bulk on its source (`m2_iso`, kit isolbox: no body effect, M1's V_DS up at every
+supply) fixes S11 at the cold corners (−9.31 dB at ff/wcs/wcs/−40, −9.13 dB at 1.14 V) but
+moves S11's worst point to ss/wcs/bcs/85/1.14 (−8.13 dB), adds 0.1 mA at tt and costs S21 0.1 dB;
+the kit's isolbox model draws ≈ 0.58 A from vdd in ngspice's op at 85 °C (1.2 and 1.26 V: its
+idd cells are not a current; 1.14 V, −40 and 27 °C are sane), so it cannot be run over the
+matrix; with the junction as an ideal 76 fF instead (`orc_m2_isoc`, ORACLE-marked) the hot rows
+agree (S11 −8.42 dB at ss/wcs/bcs/85/1.14, I 10.73 mA at 1.26 V, M2 out of saturation at
+ff/bcs/typ/85 by 11 mV): worst −0.73.
 
 #### Candidates over the ten study corners (`--wide`)
 

@@ -503,7 +503,7 @@ M1 free; even then NF at ss/wcs/wcs/85 sits within ≈ 0.2 dB of its limit in th
 
 ### Second study: structural changes with kit devices (issue 8)
 
-Run on 2026-12-16 (second study): 35 candidates × 10 corners, 9–18 s per candidate (the full-matrix check of the best candidate ran beside part of them; machine load 8–13 on 8 cores).
+Run on 2026-12-16 (second study): 39 candidates × 10 corners, 9–18 s per candidate (the full-matrix check of the best candidate ran beside part of them; machine load 8–13 on 8 cores).
 
 #### Which resistor sets what, and what a matched reference can buy (first principles)
 
@@ -554,7 +554,16 @@ V_th-referenced clamp on M2's gate (`g2c_*`: 10 kΩ from vdd, 5 pF to gnd, a sta
 diodes) would hold M1's V_DS down only at the fast-hot corners, but a diode stack's knee is soft
 (≈ 90 mV per decade of current per diode): it pulls V_g2 20 mV below vdd at tt/27 and 13 mV at
 ss/wcs/bcs/85/1.14 while saving only 0.1 mA at ff/bcs/typ/85/1.26, and the gate network alone
-(clamp never on, n = 6) costs 0.11 dB of S21 (V_g2 read from op decks of `g2c_3x1.0`).
+(clamp never on, n = 6) costs 0.11 dB of S21 (V_g2 read from op decks of `g2c_3x1.0`). Rb1 in
+rsil (`rt_rb1*`: 7.1 kΩ, a long rsil on M1's gate) costs S11 0.9–1.7 dB at ff/wcs/wcs/−40/1.14. M2 in an isolated
+p-well with its bulk on its source (`m2_iso`, kit isolbox: no body effect, M1's V_DS up at every
+supply) fixes S11 at the cold corners (−9.31 dB at ff/wcs/wcs/−40, −9.13 dB at 1.14 V) but
+moves S11's worst point to ss/wcs/bcs/85/1.14 (−8.13 dB), adds 0.1 mA at tt and costs S21 0.1 dB;
+the kit's isolbox model draws ≈ 0.58 A from vdd in ngspice's op at 85 °C (1.2 and 1.26 V: its
+idd cells are not a current; 1.14 V, −40 and 27 °C are sane), so it cannot be run over the
+matrix; with the junction as an ideal 76 fF instead (`orc_m2_isoc`, ORACLE-marked) the hot rows
+agree (S11 −8.42 dB at ss/wcs/bcs/85/1.14, I 10.73 mA at 1.26 V, M2 out of saturation at
+ff/bcs/typ/85 by 11 mV): worst −0.73.
 
 #### Candidates over the ten study corners (`--wide`)
 
@@ -601,6 +610,10 @@ series pair, rppd (1 − f)·R + rsil f·R, both 0.5 µm wide.
 | `g2c_3x1.0`: kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by 3 NMOS diodes 1/1.0 um; RF1 rsil fraction 0.2 | 5.50 (-0.50) ss/wcs/wcs/85/1.14 | -8.28 (-0.72) ss/wcs/bcs/85/1.14 | 10.50 (-0.50) ff/bcs/typ/85/1.26 | 11.27 (-0.73) ss/wcs/bcs/85/1.14 | -0.73 | 79 mV |
 | `g2c_3x0.5`: kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by 3 NMOS diodes 1/0.5 um; RF1 rsil fraction 0.2 | 5.51 (-0.51) ss/wcs/wcs/85/1.14 | -8.28 (-0.72) ss/wcs/bcs/85/1.14 | 10.46 (-0.46) ff/bcs/typ/85/1.26 | 11.26 (-0.74) ss/wcs/bcs/85/1.14 | -0.74 | 94 mV |
 | `g2c_2x1.0`: kit: M2 gate from vdd via 10 kohm, 5 pF, clamped by 2 NMOS diodes 1/1.0 um; RF1 rsil fraction 0.2 | 5.70 (-0.70) ss/wcs/wcs/85/1.14 | -7.98 (-1.02) ss/wcs/bcs/85/1.14 | 10.26 (-0.26) ff/bcs/typ/85/1.26 | 10.85 (-1.15) ss/wcs/bcs/85/1.14 | -1.15 | 68 mV |
+| `rt_rb1`: kit: Rb1 drawn as rsil, RF1 rsil fraction 0.2 | 5.46 (-0.46) ss/wcs/wcs/85/1.14 | -6.66 (-2.34) ff/wcs/wcs/-40/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 10.96 (-1.03) ss/wcs/bcs/85/1.14 | -2.34 | 35 mV |
+| `rt_rb1h`: kit: Rb1 rsil fraction 0.5, RF1 rsil fraction 0.2 | 5.47 (-0.47) ss/wcs/wcs/85/1.14 | -7.47 (-1.53) ff/wcs/wcs/-40/1.14 | 10.60 (-0.60) ff/bcs/typ/85/1.26 | 11.16 (-0.83) ss/wcs/bcs/85/1.14 | -1.53 | 35 mV |
+| `m2_iso`: kit: M2 in an isolated p-well (isolbox 16 x 8 um), bulk on its source; RF1 rsil fraction 0.2 (I and V_DS at 85 C/1.2-1.26 V not valid: the isolbox model's op there) | 5.45 (-0.45) ss/wcs/wcs/85/1.14 | -8.13 (-0.87) ss/wcs/bcs/85/1.14 | 8.67 (+1.33) ff/bcs/bcs/-40 | 11.34 (-0.66) ss/wcs/bcs/85/1.14 | -0.87 | -95 mV |
+| `orc_m2_isoc`: ORACLE-C: M2 bulk on its source, isolbox junction as an ideal 76 fF to vdd; RF1 rsil 0.2 | 5.45 (-0.45) ss/wcs/wcs/85/1.14 | -8.42 (-0.58) ss/wcs/bcs/85/1.14 | 10.73 (-0.73) ff/bcs/typ/85/1.26 | 11.29 (-0.71) ss/wcs/bcs/85/1.14 | -0.73 | -20 mV |
 | `orc_b2`: ORACLE ideal iref = cell's x (R/R_typ)^2 (no resistor-corner dependence) | 5.21 (-0.21) ss/wcs/wcs/85/1.14 | -8.07 (-0.93) ff/wcs/wcs/-40/1.14 | 9.27 (+0.73) ff/bcs/typ/85/1.26 | 12.31 (+0.31) ss/wcs/bcs/85/1.14 | -0.93 | 87 mV |
 | `orc_b2+rt_rf`: ORACLE b = 2 with RF1, RF2 drawn as rsil | 4.90 (+0.10) ss/wcs/wcs/85/1.14 | -7.28 (-1.72) ss/wcs/bcs/85/1.14 | 9.27 (+0.73) ff/bcs/typ/85/1.26 | 12.60 (+0.60) ss/wcs/bcs/85/1.14 | -1.72 | 87 mV |
 | `og_mb0.9_rf20.8_cf21.0`: ORACLE b = 2, Lg 12 um, Mb W x0.9, RF2 x0.8, CF2 x1.0 | 5.20 (-0.20) ss/wcs/wcs/85/1.14 | -8.86 (-0.14) ff/wcs/wcs/-40/1.14 | 9.99 (+0.01) ff/bcs/typ/85/1.26 | 12.19 (+0.19) ss/wcs/bcs/85/1.14 | -0.20 | 59 mV |
