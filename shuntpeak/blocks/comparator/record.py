@@ -51,11 +51,58 @@ def write(run: Path, out: Path = CASE) -> Path:
     return out
 
 
+def remeasure(rows: set, workers: int = 2, out: Path = CASE) -> Path:
+    """Re-measure some seedless rows of the record where it holds them (the kickback rows
+    after the integrator, whose transistor-level output they run on, was re-sized): the nominal
+    netlist through the extraction flow (layout, DRC, LVS, PEX), those rows' benches at those
+    corners, the values written over the old ones and the run named in the header."""
+    from ...verify import flow
+    from . import measure as meas
+    from . import netlist as nlmod
+    bad = set(rows) - SEEDLESS
+    if bad:
+        raise SystemExit(f"only seedless rows can be re-measured alone: {sorted(bad)}")
+    rec = yaml.safe_load(out.read_text())
+    head = "".join(ln + "\n" for ln in out.read_text().splitlines() if ln.startswith("#"))
+    where = {cs: set(v["rows"]) & set(rows) for cs, v in rec["corners"].items()}
+    where = {cs: r for cs, r in where.items() if r}
+    t0 = time.time()
+    run = spice.BUILD / "comparator" / "record_remeasure"
+    text = flow.extracted("comparator", nlmod.build(), run / "flow", False).text
+    corners = [pdk.parse_corner(cs) for cs in where]
+    p = meas.Plan.make(corners, quick=True, seeds=[1, 2], dut_text=text)
+    p.rows = {c.name: where[c.spec] for c in corners}
+    p.pvt, p.workers = False, workers
+    meas._run.errors.clear()
+    got = meas.run_plan(p, run / "benches")["rows"]
+    if meas._run.errors:
+        raise SystemExit(f"bench errors: {meas._run.errors[-1]}")
+    sp = specmod.load(block.spec_path("comparator"))
+    for c in corners:
+        for rid in where[c.spec]:
+            v = got[c.name][rid]
+            ok, margin = sp.row(rid).judge(v)
+            rec["corners"][c.spec]["rows"][rid].update({"value": float(f"{v:.4g}"),
+                                                        "margin": float(f"{margin:.3g}"), "pass": bool(ok)})
+    head += (f"# Rows {', '.join(sorted(rows))} re-measured by `python -m shuntpeak.blocks.comparator.record "
+             f"--remeasure {','.join(sorted(rows))}` on {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}\n"
+             f"# (extraction flow and those benches at the corners above, {time.time() - t0:.0f} s).\n")
+    out.write_text(head + yaml.safe_dump(rec, sort_keys=False))
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.comparator.record", description=__doc__)
-    ap.add_argument("run", help="the check run folder (build/comparator/extracted/...)")
+    ap.add_argument("run", nargs="?", help="the check run folder (build/comparator/extracted/...)")
+    ap.add_argument("--remeasure", help="comma list of seedless rows to re-measure in the record")
+    ap.add_argument("--workers", type=int, default=2)
     a = ap.parse_args(argv)
-    print(write(Path(a.run)))
+    if a.remeasure:
+        print(remeasure(set(a.remeasure.split(",")), a.workers))
+    elif a.run:
+        print(write(Path(a.run)))
+    else:
+        ap.error("give a run folder or --remeasure ROWS")
     return 0
 
 

@@ -39,7 +39,7 @@ Inside the block: sg13_lv_nmos/pmos (rfmode=1 on the RF devices, each as m paral
 instances so the gate resistance scales as in layout), rppd/rsil, cap_cmim, and spirals from
 `shuntpeak.spiral` only. All inductors are drawn-geometry spiral models.
 
-**Spiral model v2.** The sizing below was reached with the v1 spiral model. With v2 (measured self-resonance with turn-to-turn capacitance, TopVia2 resistance; docs/spiral_model.md) the spirals self-resonate at LL (8 nH) at 6.9 GHz, Ls (5 nH) at 10.0 GHz, La (4 nH) at 12.4 GHz, Lp (3.48 nH) at 14.0 GHz, and at tt this sizing now gives S21 2.03..18.06 dB, NF ≤ 6.28 dB, S11 ≤ -8.33 dB. As a sized comparison it is recorded as it stands; it needs a re-size (`python -m shuntpeak size lna_nc`) with the large spirals (LL, Ls, La) split or replaced before its figures mean anything.
+**Spiral model v2.** The sizing below was reached with the v1 spiral model. With v2 (measured self-resonance with turn-to-turn capacitance, TopVia2 resistance; docs/spiral_model.md) the spirals self-resonate at LL (8 nH) at 6.9 GHz, Ls (5 nH) at 10.0 GHz, La (4 nH) at 12.4 GHz, Lp (3.48 nH) at 14.0 GHz, and at tt this sizing now gives S21 2.01..18.03 dB, NF ≤ 6.31 dB, S11 ≤ -8.32 dB. As a sized comparison it is recorded as it stands; it needs a re-size (`python -m shuntpeak size lna_nc`) with the large spirals (LL, Ls, La) split or replaced before its figures mean anything.
 
 ## Sizing
 
@@ -48,7 +48,7 @@ the paper's equations: eq. (2) for the CG input resistance, eqs. (3)-(4) for Ls 
 capacitance at B at f0 = √(3.1·10.6) GHz) and Rs (Rp ∥ R_M1 = 50 Ω), a constant-k half section for
 L1, the noise-cancelling balance gm4·R_B = gm2·|Z_A|, Lg-Cg resonant at f0, LL ∥ RL ∥ C_G with
 Q = f0/BW, La = 0.4·R1²·C_A (shunt peaking), Ro ≈ 60 Ω for the output match, Lp resonant with
-Cgs5 at 10.6 GHz. The hand point, measured on the same bench at tt: S21 3.33..7.55 dB, NF ≤ 9.53 dB, S11 ≤ -13.53 dB, S22 ≤ -11.24 dB, 9.45 mA (derived: gm1_mS 10.889, R_M1 94.393, Rp 106.315, C_B_fF 184.799, gm2_mS 8.229, gm4_mS 29.038, C_G_fF 133.802, R_B 34.007).
+Cgs5 at 10.6 GHz. The hand point, measured on the same bench at tt: S21 3.31..7.53 dB, NF ≤ 9.54 dB, S11 ≤ -13.51 dB, S22 ≤ -11.24 dB, 9.45 mA (derived: gm1_mS 10.889, R_M1 94.393, Rp 106.315, C_B_fF 184.799, gm2_mS 8.229, gm4_mS 29.038, C_G_fF 133.802, R_B 34.007).
 It falls short mainly because the fT of SG13G2 lv NMOS at the ~50 µA/µm the mirrors set is only
 ~20-30 GHz (measured: Cgg ≈ 1.8 fF/µm, gm ≈ 0.2-0.35 mS/µm) and the hand estimates of the node
 capacitances are crude; the refinement fixes the values, not the topology.
@@ -105,12 +105,12 @@ Device sizes, derived values (Rr1 = Rs·M1/Mr1, M3 = M4) and spiral geometries:
 | Co | cap_cmim 3 pF (44.67 x 44.67 um) | |
 | Cc5 | cap_cmim 0.736 pF (22.095 x 22.095 um) | |
 | L1 | spiral 0.886 nH: n=3, w=5.0 um, s=2.1 um, d=54.69 um (d_out 93.09 um), Q(7 GHz) 10.5, SRF 45 GHz | |
-| Ls | spiral 5 nH: n=6, w=5.0 um, s=2.1 um, d=74.57 um (d_out 155.57 um), Q(7 GHz) 6.8, SRF 10 GHz | |
-| La | spiral 4 nH: n=6, w=4.0 um, s=2.1 um, d=60.09 um (d_out 129.09 um), Q(7 GHz) 9.2, SRF 12 GHz | |
+| Ls | spiral 5 nH: n=6, w=5.0 um, s=2.1 um, d=74.57 um (d_out 155.57 um), Q(7 GHz) 6.7, SRF 10 GHz | |
+| La | spiral 4 nH: n=6, w=4.0 um, s=2.1 um, d=60.09 um (d_out 129.09 um), Q(7 GHz) 9.1, SRF 12 GHz | |
 | Lg | spiral 0.3 nH: n=2, w=4.0 um, s=2.1 um, d=42.08 um (d_out 62.28 um), Q(7 GHz) 7.1, SRF 119 GHz | |
-| LL | spiral 8 nH: n=6, w=4.0 um, s=2.1 um, d=116.74 um (d_out 185.74 um), Q(7 GHz) -0.2, SRF 7 GHz | |
+| LL | spiral 8 nH: n=6, w=4.0 um, s=2.1 um, d=116.74 um (d_out 185.74 um), Q(7 GHz) -0.3, SRF 7 GHz | |
 | Lo | spiral 1.25 nH: n=4, w=4.0 um, s=2.1 um, d=43.86 um (d_out 88.46 um), Q(7 GHz) 10.0, SRF 34 GHz | |
-| Lp | spiral 3.48 nH: n=6, w=4.0 um, s=2.1 um, d=51.82 um (d_out 120.82 um), Q(7 GHz) 9.9, SRF 14 GHz | |
+| Lp | spiral 3.48 nH: n=6, w=4.0 um, s=2.1 um, d=51.82 um (d_out 120.82 um), Q(7 GHz) 9.8, SRF 14 GHz | |
 
 ## Measured figures (project bench `shuntpeak.rfbench.measure`, quick=False)
 
@@ -119,16 +119,16 @@ the circuit temperature. K and μ over the bench's 0.1-30 GHz sweep.
 
 | figure | aim | tt (tt_typ_typ_27C) | slow_hot (ss_wcs_wcs_85C) | fast_cold (ff_bcs_bcs_m40C) |
 |---|---|---|---|---|
-| S21 min / max in 3.1-10.6 GHz (dB) | ≥ 12 | 2.03 / 18.06 | 1.11 / 16.48 | 2.16 / 19.58 |
-| S21 mean (dB) |  | 13.78 | 12.62 | 14.39 |
-| S11 max (dB) | ≤ −9 | -8.33 | -8.03 | -8.10 |
-| S22 max (dB) |  | -8.73 | -8.60 | -8.19 |
-| S12 max (dB) |  | -42.94 | -41.23 | -45.38 |
-| NF min / max, IEEE, .noise (dB) | ≤ 5 | 3.52 / 6.28 | 4.37 / 7.32 | 2.66 / 5.39 |
-| K min, mu min (0.1-30 GHz) | > 1 | 6.96, 1.013 | 6.80, 1.020 | 7.73, 1.008 |
+| S21 min / max in 3.1-10.6 GHz (dB) | ≥ 12 | 2.01 / 18.03 | 1.08 / 16.45 | 2.13 / 19.54 |
+| S21 mean (dB) |  | 13.75 | 12.58 | 14.36 |
+| S11 max (dB) | ≤ −9 | -8.32 | -8.04 | -8.10 |
+| S22 max (dB) |  | -8.74 | -8.62 | -8.20 |
+| S12 max (dB) |  | -42.99 | -41.27 | -45.43 |
+| NF min / max, IEEE, .noise (dB) | ≤ 5 | 3.53 / 6.31 | 4.39 / 7.34 | 2.67 / 5.40 |
+| K min, mu min (0.1-30 GHz) | > 1 | 7.03, 1.013 | 6.87, 1.020 | 7.82, 1.008 |
 | I_DD (mA) / P_D (mW) at 1.2 V, iref included | ≤ 10 mA | 9.42 / 11.30 | 9.00 / 10.81 | 9.85 / 11.82 |
-| group-delay spread in band (ps) |  | 143 | 148 | 146 |
-| IIP3 at 4.0/4.1 GHz (dBm) |  | -10.06 | -9.98 | -9.64 |
+| group-delay spread in band (ps) |  | 142 | 147 | 146 |
+| IIP3 at 4.0/4.1 GHz (dBm) |  | -10.03 | -9.95 | -9.61 |
 
 ![S21, S11/S22, NF](img/lna_nc.png)
 
@@ -154,25 +154,25 @@ with NF_abs_min as eqs. (34)-(35) say, for both designs; compare like with like.
 |---|---|---|
 | technology | IHP SG13G2 0.13 um, 1.2 V | 0.13 um, 1.2 V |
 | BW (GHz) | 3.1-10.6 (band of the figures) | 3.1-10.6 |
-| S21 (dB) | 13.78 mean, 2.03..18.06 | 22.297 ± 1.487 (> 20.81) |
-| NF (dB) | 3.52..6.28 | 2.169 ± 0.448 (NFmin 1.721) |
-| S11 (dB) | < -8.33 | < -14.933 |
-| S22 (dB) | < -8.73 | < -16.151 |
-| S12 (dB) | < -42.94 | < -48.929 |
-| K | > 6.96 | > 5.954 |
+| S21 (dB) | 13.75 mean, 2.01..18.03 | 22.297 ± 1.487 (> 20.81) |
+| NF (dB) | 3.53..6.31 | 2.169 ± 0.448 (NFmin 1.721) |
+| S11 (dB) | < -8.32 | < -14.933 |
+| S22 (dB) | < -8.74 | < -16.151 |
+| S12 (dB) | < -42.99 | < -48.929 |
+| K | > 7.03 | > 5.954 |
 | P_D (mW) | 11.30 (with buffer and bias) | 9.6 with buffer (1.548 without) |
-| FOM I, \|S21\| as power gain (GHz/mW) | 12.67 | 272.65 |
-| FOM II, \|S21\| as power gain (GHz/(V·mW)) | 10.56 | 227.21 |
-| FOM I, \|S21\| as voltage ratio (GHz/mW) | 2.59 | 20.93 (its Table 1: 14.9) |
-| FOM II, \|S21\| as voltage ratio (GHz/(V·mW)) | 2.16 | 17.44 |
+| FOM I, \|S21\| as power gain (GHz/mW) | 12.52 | 272.65 |
+| FOM II, \|S21\| as power gain (GHz/(V·mW)) | 10.44 | 227.21 |
+| FOM I, \|S21\| as voltage ratio (GHz/mW) | 2.57 | 20.93 (its Table 1: 14.9) |
+| FOM II, \|S21\| as voltage ratio (GHz/(V·mW)) | 2.14 | 17.44 |
 
 FOM at the corners:
 
 | corner | FOM I (power) | FOM II (power) | FOM I (voltage ratio) | FOM II (voltage ratio) |
 |---|---|---|---|---|
-| tt | 12.67 | 10.56 | 2.59 | 2.16 |
-| slow_hot | 7.29 | 6.08 | 1.71 | 1.42 |
-| fast_cold | 20.58 | 17.15 | 3.93 | 3.27 |
+| tt | 12.52 | 10.44 | 2.57 | 2.14 |
+| slow_hot | 7.21 | 6.01 | 1.69 | 1.41 |
+| fast_cold | 20.34 | 16.95 | 3.90 | 3.25 |
 
 Paper 001's numbers are ADS simulations with the foundry's RF models and, judging from the text,
 without layout parasitics; ours are ngspice with SG13G2 PSP models and drawn-spiral models (with
@@ -185,6 +185,6 @@ substrate loss) — no layout parasitics either.
   upper bound mean more inductance would still help (at more area and lower SRF); Lg at its lower
   bound means the Lg-Cg series resonance of the paper does little here (Cg acts as a coupling cap).
 - The paper's self-body-bias of M1 is not reproduced.
-- Aims missed: S21 min 2.03 dB < 12 at tt; NF max 6.28 dB > 5 at tt; S11 max -8.33 dB > -9 at tt; S21 min 1.11 dB < 12 at slow_hot; NF max 7.32 dB > 5 at slow_hot; S11 max -8.03 dB > -9 at slow_hot; S21 min 2.16 dB < 12 at fast_cold; NF max 5.39 dB > 5 at fast_cold; S11 max -8.10 dB > -9 at fast_cold. These are the figures the sizing reaches, not adjusted.
+- Aims missed: S21 min 2.01 dB < 12 at tt; NF max 6.31 dB > 5 at tt; S11 max -8.32 dB > -9 at tt; S21 min 1.08 dB < 12 at slow_hot; NF max 7.34 dB > 5 at slow_hot; S11 max -8.04 dB > -9 at slow_hot; S21 min 2.13 dB < 12 at fast_cold; NF max 5.40 dB > 5 at fast_cold; S11 max -8.10 dB > -9 at fast_cold. These are the figures the sizing reaches, not adjusted.
 - μ stays just above 1 (1.01-1.02): its minimum is at the ends of the 0.1-30 GHz sweep where
   |S11| and |S22| approach 1 (DC blocks, spirals); K stays above 10.
