@@ -100,13 +100,16 @@ layout: $(STAMP)
 size-lna: $(STAMP)
 	$(PY) -m shuntpeak size lna --from-hand
 
-# Short form of every bench (CI).
+# Short form of every bench (CI). The test files run in TEST_PROCS processes, one file per
+# process at a time (pytest-xdist --dist loadfile: a file's module fixtures are built once);
+# most of a file's time is one ngspice or KLayout process, so two files fill two cores.
+TEST_PROCS ?= 2
 test: $(STAMP)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile --durations=25 tests
 
 # Long form: the full PVT matrix of every block, full Monte Carlo, the full layout sweep.
 test-long: $(STAMP)
-	SHUNTPEAK_LONG=1 $(PY) -m pytest -q tests
+	SHUNTPEAK_LONG=1 $(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile tests
 
 # The full matrix of one block: make pvt BLOCK=lna
 pvt: $(STAMP)
