@@ -14,6 +14,17 @@ report reads them; no figure is typed into the note).
 * `wiring`: the last extracted run's netlist (build/comparator/extracted/*/flow/pex) with every
   wiring capacitance scaled by s = 0 … 1: decision time at tt and ss/-40 and energy at tt and
   ff/85, i.e. how much of the extracted wiring capacitance the limits leave room for.
+* `candidates` (`--cand NAME`, `--schematic`, `--no-extracted`): the sizing candidates of the
+  extracted-closure study (CANDIDATES), each drawn and extracted (Magic), at tt, ss/-40 and
+  ff/85: offset_sys, t_dec at 10 mV with the instants of the decision (output common mode,
+  outn, qb, q), v_meta (0.1/0.2/0.5 mV), hysteresis, energy (its clock part), the latch and
+  input-pair drain voltages at the end of reset; written to study_candidates.yaml beside this
+  file (`--table extracted|schematic` prints it as Markdown). Candidates with the optional
+  template devices (`pushp`: direct pull-ups M21/M22; `eqint`: dip/din equaliser M23/M24) need
+  the template/layout patch of docs/comparator_closure.md and are refused without it.
+* `esplit`: where the schematic's energy goes at tt and ff/85 (supply split by device group).
+* `--check-cand NAME --check-args "..."`: `shuntpeak check comparator ...` on a candidate's
+  sizing in this process (sizing.yaml untouched), results under build/comparator/study/check/.
 """
 from __future__ import annotations
 
@@ -166,8 +177,8 @@ def _variant(ch: dict) -> dict:
     for k, v in ch.items():
         if v is None:
             sz["devices"].pop(k)
-        else:
-            sz["devices"][k].update(v)
+        else:       # a device not in sizing.yaml is added (an optional template device)
+            sz["devices"].setdefault(k, {}).update(v)
     return sz
 
 
@@ -208,19 +219,314 @@ def resize(workers: int) -> dict:
     return {"variants": {k: {kk: vv for kk, vv in v.items()} for k, v in RESIZE.items()}, "rows": res}
 
 
+# ---------------------------------------------------------------- candidates (extracted closure)
+# Sizing candidates for closing the extracted rows (t_dec, energy, v_meta, hysteresis,
+# offset_sys) at tt, ss/-40 and ff/85: changes to sizing.yaml's devices as in RESIZE. The
+# list grows as the study goes; `--cand NAME` runs only the named ones.
+PUSHP = {"type": "p", "w": 1.0, "l": 0.13, "ng": 1}
+SR_SMALL = {"pdn": {"w": 1.0, "ng": 1}, "keepp": {"w": 0.5}, "bufp": {"w": 1.0}}
+CANDIDATES = {
+    "current": {},
+    "no dip/din reset": {"rstint": None},
+    "tail 8": {"tail": {"w": 8.0}},
+    "latch N l 0.13": {"latn": {"l": 0.13}},
+    "pair l 0.13": {"inpair": {"l": 0.13}},
+    "SR small (pdn 1/1, keepp 0.5)": {"pdn": {"w": 1.0, "ng": 1}, "keepp": {"w": 0.5}},
+    "SR keepP 2, pdn 3": {"keepp": {"w": 2.0}, "pdn": {"w": 3.0}},
+    "latch P 4": {"latp": {"w": 4.0}},
+    "buf P 1, N 0.3": {"bufp": {"w": 1.0}, "bufn": {"w": 0.3}},
+    "reset M7/M8 1 um": {"rstout": {"w": 1.0, "ng": 1}},
+    # direct pull-ups M21/M22 (template device `pushp`, q pulled up by outn, qb by outp)
+    "pp1": {"pushp": PUSHP},
+    "pp0.5, SR small": {"pushp": dict(PUSHP, w=0.5), **SR_SMALL},
+    "pp1, SR small, keepn 0.6": {"pushp": PUSHP, **SR_SMALL, "keepn": {"w": 0.6}},
+    "pp0.5, SR small, keepn 0.6": {"pushp": dict(PUSHP, w=0.5), **SR_SMALL, "keepn": {"w": 0.6}},
+    "pp1, SR small, tail 10": {"pushp": PUSHP, **SR_SMALL, "tail": {"w": 10.0}},
+    "pp1, tail 8, SR small, reset 1": {"pushp": PUSHP, "tail": {"w": 8.0}, **SR_SMALL,
+                                       "rstout": {"w": 1.0, "ng": 1}},
+    "pp1, tail 10, SR small, reset 1": {"pushp": PUSHP, "tail": {"w": 10.0}, **SR_SMALL,
+                                        "rstout": {"w": 1.0, "ng": 1}},
+    "eq1 (dip/din equaliser, no dip/din reset)": {"rstint": None, "eqint": PUSHP},
+    "eq1, pp1": {"rstint": None, "eqint": PUSHP, "pushp": PUSHP},
+    "eq1": {"rstint": None, "eqint": PUSHP},
+    "eq1, SR fast (bufP 3, pdn 3, keepP 2)": {"rstint": None, "eqint": PUSHP, "bufp": {"w": 3.0},
+                                             "pdn": {"w": 3.0}, "keepp": {"w": 2.0}},
+    "eq1, pp1, SR small": {"rstint": None, "eqint": PUSHP, "pushp": PUSHP, **SR_SMALL},
+    "eq1, pp1, SR small, keepn 0.6": {"rstint": None, "eqint": PUSHP, "pushp": PUSHP, **SR_SMALL,
+                                      "keepn": {"w": 0.6}},
+    "pp2": {"pushp": dict(PUSHP, w=2.0)},
+    "pp1, tail 8": {"pushp": PUSHP, "tail": {"w": 8.0}},
+    "pp1, SR small": {"pushp": PUSHP, "pdn": {"w": 1.0, "ng": 1}, "keepp": {"w": 0.5},
+                      "bufp": {"w": 1.0}},
+    "pp1, tail 8, SR small": {"pushp": PUSHP, "tail": {"w": 8.0}, "pdn": {"w": 1.0, "ng": 1},
+                              "keepp": {"w": 0.5}, "bufp": {"w": 1.0}},
+}
+CAND_CORNERS = ("tt", "ss/-40", "ff/85")
+META_VOD = [0.1e-3, 0.2e-3, 0.5e-3]
+CAND_YAML = b.HERE / "study_candidates.yaml"
+
+
+def _drain_nets(text: str) -> list:
+    """The nets the dip/din reset PMOS (gate on clk) pull up, other than outp/outn: dip and din
+    (named by the extraction), as `xc.<node>` probes; [] when there is no such device."""
+    import re
+    nets = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if len(t) > 5 and t[0][:1] in "Xx" and t[5] == "sg13_lv_pmos" and t[2].split(".")[0] == "clk":
+            for n in (t[1], t[3]):
+                base = n.split(".")[0]
+                if base not in ("outp", "outn", "vdd") and n not in nets and not any(
+                        m.split(".")[0] == base for m in nets):
+                    nets.append(n)
+    return [f"xc.{re.sub(r'[^A-Za-z0-9_.]', '_', n)}" for n in nets]
+
+
+def reset_deck(corner: pdk.Corner, dut_text: str) -> str:
+    """Reset completeness: the input alternates ±10 mV (q toggles); outp/outn and the
+    input-pair drains (dip, din: the nets the clk-gated PMOS other than M7/M8 pull up) 5 ps
+    before the third clock edge, i.e. at the end of a reset phase that follows a decision."""
+    vdd = corner.vdd
+    probes = ["outp", "outn"] + _drain_nets(dut_text)
+    meas = "\n".join(f"meas tran r{i}_end find v({n}) at=2.495n" for i, n in enumerate(probes))
+    return (b.header(corner, dut_text, title="reset") + b.clock(vdd=vdd)
+            + b.ideal_inputs("Vd vd 0 pulse(-10m 10m 1.05n 20p 20p 0.98n 2n)")
+            + b.dut() + f".ic v(q)=0 v(qb)={vdd:g}\n.control\nset num_threads=1\ntran 1p 2.6n\n"
+            + meas + "\n.endc\n.end\n")
+
+
+def timeline_deck(corner: pdk.Corner, dut_text: str, center: float) -> str:
+    """The 10 mV decision deck with the intermediate instants (ps after the clock edge): the
+    output common mode 0.3 V below VDD (end of integration), outn at VDD/2 (regeneration),
+    qb at VDD/2 falling (SR set) and q at VDD/2 (t_dec)."""
+    v = corner.vdd
+    extra = (f"let ocm = (v(outp) + v(outn)) / 2\n"
+             f"meas tran t_cm when ocm={v - 0.3:g} fall=1\n"
+             f"meas tran t_on when v(outn)={v / 2:g} fall=1\n"
+             f"let tl_cm = t_cm - tclk\nlet tl_outn = t_on - tclk\n"
+             f"print tl_cm tl_outn\n")
+    return b.decision_deck(corner, 10e-3, dut_text, center).replace("let tdec = tq - tclk\n",
+                                                                     extra + "let tdec = tq - tclk\n")
+
+
+# template devices of the optional sizing keys (the patch in docs/comparator_closure.md): a
+# candidate that names one is refused when the template does not draw it (it would silently
+# be the base netlist)
+OPTIONAL = {"pushp": ("M21", "M22"), "eqint": ("M23", "M24")}
+
+
+def _cand_texts(ch: dict, tag: str, extract: bool = True) -> dict:
+    from ...verify import pex
+    from . import layout as lay
+    orig = b.sizing
+    sz = _variant(ch)
+    txt = nl.build(sizing=sz, per_finger=False).text
+    for key, devs in OPTIONAL.items():
+        if key in ch and not all(f"\nX{d} " in txt for d in devs):
+            raise SystemExit(f"candidate key {key!r} needs the template devices {devs}: apply the "
+                             "patch of docs/comparator_closure.md first")
+    t0 = time.time()
+    try:
+        b.sizing = lambda path=None, sz=sz: __import__("copy").deepcopy(sz)
+        sch = nl.build(sizing=sz).text
+        ext = pex.extract("sacomp", run_dir=OUT / "cand" / tag / "pex",
+                          cell=lay.build()).netlist.read_text() if extract else None
+    finally:
+        b.sizing = orig
+    return {"schematic": sch, "extracted": ext, "pex_s": round(time.time() - t0, 1)}
+
+
+def _cand_tag(name: str) -> str:
+    return "c_" + "".join(c if c.isalnum() else "_" for c in name)[:48]
+
+
+def candidates(workers: int, names=None, sources=("extracted",)) -> dict:
+    """Each candidate extracted (layout.py draws it, Magic extracts it; no DRC/LVS here: the
+    check does those on the one kept) at tt, ss/-40, ff/85 with the check's benches: offset_sys
+    (mean of the bisections from both held decisions), t_dec at 10 mV about it, v_meta from
+    0.1/0.2/0.5 mV (t = t0 - τ ln V at 500 ps), hysteresis (threshold after ±50 mV), energy per
+    decision (clock included; its clock part beside it) and the reset deck."""
+    cs = _corners()
+    names = names or list(CANDIDATES)
+    res = {}
+    for name in names:
+        ch = CANDIDATES[name]
+        tag = _cand_tag(name)
+        t0 = time.time()
+        texts = _cand_texts(ch, tag, "extracted" in sources)
+        out = {"changes": ch, "pex_s": texts["pex_s"]}
+        for src in sources:
+            t = texts[src]
+            crn = CAND_CORNERS
+            jobs = []
+            for cn in crn:
+                d = OUT / "cand" / tag / src / cs[cn].name
+                for q0 in (0, 1):
+                    jobs.append((b.offset_deck(cs[cn], None, t, q0=q0), d / f"vos_q{q0}", "vos"))
+                for pv in (-50e-3, 50e-3):
+                    jobs.append((b.memory_deck(cs[cn], pv, t), d / f"mem{pv:+g}", "mem"))
+                jobs.append((b.energy_deck(cs[cn], dut_text=t), d / "energy", "energy"))
+                jobs.append((reset_deck(cs[cn], t), d / "reset", "reset"))
+            _run(jobs, workers)
+            r, jobs = {}, []
+            for cn in crn:
+                d = OUT / "cand" / tag / src / cs[cn].name
+                v0, v1 = (_m(d / f"vos_q{q0}" / "vos.log", "vos") * 1e3 for q0 in (0, 1))
+                a, c2 = (_m(d / f"mem{pv:+g}" / "mem.log", "vth") * 1e3 for pv in (-50e-3, 50e-3))
+                lg, rl = d / "energy" / "energy.log", d / "reset" / "reset.log"
+                r[cn] = {"offset_sys_mV": (v0 + v1) / 2, "offset_q0_q1_mV": [v0, v1],
+                         "hysteresis_mV": abs(a - c2) / 2,
+                         "energy_fJ": _m(lg, "edec") * 1e15, "energy_clk_fJ": _m(lg, "eclk") * 1e15,
+                         "reset_end_V": [_m(rl, f"r{i}_end") for i in range(4)]}
+                vs = r[cn]["offset_sys_mV"] * 1e-3 if np.isfinite(r[cn]["offset_sys_mV"]) else 0.0
+                jobs.append((timeline_deck(cs[cn], t, vs), d / "tdec", "tdec"))
+                for v in META_VOD:
+                    jobs.append((b.decision_deck(cs[cn], v, t, vs), d / "vod" / f"{v:g}", "tdec"))
+            _run(jobs, workers)
+            for cn in crn:
+                d = OUT / "cand" / tag / src / cs[cn].name
+                r[cn]["t_dec_ps"] = _m(d / "tdec" / "tdec.log", "tdec") * 1e12
+                r[cn]["timeline_ps"] = {k: _m(d / "tdec" / "tdec.log", k) * 1e12
+                                        for k in ("tl_cm", "tl_outn", "tdecb", "tdec")}
+                tv = [_m(d / "vod" / f"{v:g}" / "tdec.log", "tdec") * 1e12 for v in META_VOD]
+                r[cn]["t_small_ps"] = tv
+                if all(np.isfinite(tv)):
+                    slope, icpt = np.polyfit(np.log(META_VOD), tv, 1)
+                    r[cn]["tau_ps"] = -slope
+                    r[cn]["v_meta_uV"] = float(np.exp((b.TCLK / 2 * 1e12 - icpt) / slope)) * 1e6
+                else:
+                    r[cn]["tau_ps"], r[cn]["v_meta_uV"] = float("nan"), float("nan")
+            out[src] = r
+        out["seconds"] = round(time.time() - t0, 1)
+        res[name] = out
+        _cand_save(name, out, workers)
+        for src in sources:
+            print(f"  {name} [{src}] {out['seconds']:.0f} s  " + "  ".join(
+                f"{cn}: t {v['t_dec_ps']:.0f} E {v['energy_fJ']:.0f} vm {v['v_meta_uV']:.3g} "
+                f"h {v['hysteresis_mV']:.3g} os {v['offset_sys_mV']:.3g}" for cn, v in out[src].items()),
+                flush=True)
+    return {"rows": res, "corners": list(CAND_CORNERS)}
+
+
+def _rnd(x):
+    if isinstance(x, dict):
+        return {k: _rnd(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_rnd(v) for v in x]
+    if isinstance(x, float):
+        return float(f"{x:.4g}") if np.isfinite(x) else None
+    return x
+
+
+def _cand_save(name: str, out: dict, workers: int) -> None:
+    """Write (or replace) one candidate in the study record study_candidates.yaml."""
+    import yaml
+    data = yaml.safe_load(CAND_YAML.read_text()) if CAND_YAML.is_file() else None
+    data = data or {"command": "python -m shuntpeak.blocks.comparator.study --part candidates "
+                               "[--cand NAME] [--schematic] --workers 2", "candidates": {}}
+    rec = _rnd(out)
+    rec["workers"] = workers
+    rec["date_utc"] = time.strftime("%Y-%m-%d %H:%M", time.gmtime())
+    data["candidates"].setdefault(name, {}).update(rec)
+    CAND_YAML.write_text(yaml.safe_dump(data, sort_keys=False, allow_unicode=True, width=100))
+
+
+def esplit(workers: int) -> dict:
+    """Where the energy goes (schematic, tt and ff/85): the energy deck with the PMOS sources
+    split over separate supplies: output stage (buffer and SR PMOS M12/M14/M18/M20), reset
+    (M7-M10, i.e. the recharge of outp/outn and dip/din), latch PMOS M5/M6; the clock part as
+    in the check (charge into the clk pin). The NMOS-only rest draws nothing from VDD."""
+    import re
+    grp = {12: "vddo", 14: "vddo", 18: "vddo", 20: "vddo", 21: "vddo", 22: "vddo",
+           7: "vddr", 8: "vddr", 9: "vddr", 10: "vddr", 23: "vddr", 24: "vddr", 5: "vddl", 6: "vddl"}
+    out = []
+    for ln in nl.build().text.splitlines():
+        m = re.match(r"^(XM(\d+)_f\d+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_pmos.*)$", ln)
+        if m:
+            ln = f"{m.group(1)} {m.group(3)} {m.group(4)} {grp[int(m.group(2))]} vdd {m.group(7)}"
+        out.append(ln)
+    hdr = ".subckt sacomp inp inn clk q qb outp outn vdd vss"
+    t2 = "\n".join(out).replace(hdr, hdr + " vddo vddr vddl") + "\n"
+    cs, jobs = _corners(), []
+    for cn in ("tt", "ff/85"):
+        c = cs[cn]
+        deck = b.energy_deck(c, dut_text=t2).replace(
+            "Xc inp inn clk q qb outp outn vdd 0 sacomp",
+            f"Xc inp inn clk q qb outp outn vdd 0 vddo vddr vddl sacomp\n"
+            f"Vo vddo 0 {c.vdd:g}\nVr vddr 0 {c.vdd:g}\nVl vddl 0 {c.vdd:g}")
+        deck = deck.replace("let ecore", "".join(
+            f"meas tran q{k} integ i(v{k}) from=1n to=9n\nlet e{k} = -q{k}*{c.vdd:g}/8\n" for k in "orl")
+            + "print eo er el\nlet ecore")
+        jobs.append((deck, OUT / "esplit" / c.name, "e"))
+    _run(jobs, workers)
+    res = {}
+    for cn in ("tt", "ff/85"):
+        r = spice.read_meas(OUT / "esplit" / cs[cn].name / "e.log")
+        res[cn] = {"clock_fJ": r["eclk"] * 1e15, "reset_fJ": r["er"] * 1e15,
+                   "latch_pmos_fJ": r["el"] * 1e15, "output_stage_fJ": r["eo"] * 1e15,
+                   "total_fJ": r["edec"] * 1e15 + (r["eo"] + r["er"] + r["el"]) * 1e15}
+    return {"rows": res}
+
+
+def cand_table(src: str = "extracted") -> str:
+    """Markdown table of study_candidates.yaml: per candidate and corner t_dec, energy (clock
+    part), v_meta, hysteresis and offset_sys of `src`."""
+    import yaml
+    data = yaml.safe_load(CAND_YAML.read_text())["candidates"]
+    f = lambda v, fmt: "n/a" if v is None else format(v, fmt)
+    rows = ["| candidate | corner | t_dec ps | energy fJ (clock) | v_meta µV | hysteresis mV | offset_sys mV |",
+            "|---|---|---|---|---|---|---|"]
+    for name, rec in data.items():
+        for cn, v in (rec.get(src) or {}).items():
+            rows.append(f"| {name} | {cn} | {f(v['t_dec_ps'], '.0f')} | {f(v['energy_fJ'], '.0f')} "
+                        f"({f(v['energy_clk_fJ'], '.0f')}) | {f(v['v_meta_uV'], '.3g')} | "
+                        f"{f(v['hysteresis_mV'], '.3g')} | {f(v['offset_sys_mV'], '.3g')} |")
+    return "\n".join(rows)
+
+
+def check_candidate(name: str, args: list) -> int:
+    """`shuntpeak check comparator ARGS` on candidate NAME's sizing, in this process (sizing.yaml
+    untouched: bench.sizing is replaced here only); results under build/comparator/study/check/."""
+    import copy
+    from ... import check
+    sz = _variant(CANDIDATES[name])
+    b.sizing = lambda path=None, sz=sz: copy.deepcopy(sz)
+    src = "extracted" if "extracted" in args else "schematic"
+    out = OUT / "check" / _cand_tag(name) / src
+    return check.main(["comparator", *args, "--out", str(out)])
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.comparator.study", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--part", action="append", choices=("fingers", "fault", "wiring", "resize"),
+    ap.add_argument("--part", action="append", choices=("fingers", "fault", "wiring", "resize", "candidates", "esplit"),
                     help="run only these parts (default all)")
     ap.add_argument("--seeds", type=int, default=60, help="seeds per form in `fingers` (default 60)")
     ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--cand", action="append", help="`candidates`: only these (default all)")
+    ap.add_argument("--schematic", action="store_true", help="`candidates`: also the schematic")
+    ap.add_argument("--no-extracted", action="store_true", help="`candidates`: the schematic only")
+    ap.add_argument("--check-cand", metavar="NAME",
+                    help="run `shuntpeak check comparator CHECK_ARGS` on candidate NAME's sizing")
+    ap.add_argument("--check-args", default="--corners tt --quick",
+                    help="arguments of that check (one string)")
+    ap.add_argument("--table", choices=("extracted", "schematic"),
+                    help="print the candidates' Markdown table from study_candidates.yaml")
     a = ap.parse_args(argv)
+    if a.table:
+        print(cand_table(a.table))
+        return 0
+    if a.check_cand:
+        return check_candidate(a.check_cand, a.check_args.split())
     data = json.loads(JSON.read_text()) if JSON.is_file() else {}
     for part in a.part or ["fingers", "fault", "wiring", "resize"]:
         t0 = time.time()
         r = {"fingers": lambda: fingers(a.seeds, a.workers), "fault": lambda: fault(a.workers),
-             "wiring": lambda: wiring(a.workers), "resize": lambda: resize(a.workers)}[part]()
+             "wiring": lambda: wiring(a.workers), "resize": lambda: resize(a.workers),
+             "esplit": lambda: esplit(a.workers),
+             "candidates": lambda: candidates(a.workers, a.cand,
+                                              ("schematic",) if a.no_extracted else
+                                              ("extracted", "schematic") if a.schematic else ("extracted",))}[part]()
         r["seconds"], r["workers"] = round(time.time() - t0, 1), a.workers
         r["sizing"] = b.sizing()["devices"]
         data[part] = r
