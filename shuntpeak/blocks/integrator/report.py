@@ -209,6 +209,26 @@ leak (droop row) is mostly the cascode's conductance gds_MC·gds_MI/gm_MC, then 
 the cascode node's lag sets the late-pulse capture row: MI at L = {sz['mos']['MI']['l']:g} µm (less drain
 capacitance than 0.26 µm at the same W/L) under MC at L = {sz['mos']['MC']['l']:g} µm is the compromise of the two.
 
+**Re-size for the supply corners (2026-12-16).** The sizing before this one (MC 80/0.26, MPF
+200/2.5, MS 16/0.13, CINT 370 fF, Cac 8 pF with Rb 100 kΩ) passed the full matrix at 1.2 V but
+missed two verdicts at ±5 %: droop 3.731 % at ff/bcs/bcs/85/1.14 V (limit 3.69) and noise
+110.9 µV at ss/wcs/bcs/85/1.14 V (limit 110); window gain (ss/wcs/wcs/85/1.14 V) and capture had
+< 0.1 of margin there. At ff/bcs/bcs/85/1.14 V the leak was 53 µS per output (op values): the
+cascode gds_MC·gds_MI/gm_MC ≈ 30 µS, MPF 17 µS, MPC 7 µS; the noise at ss/wcs/bcs/85/1.14 V split
+(per-device `.noise` contributions through the same window weight) into MPF 76 µV (its channel
+noise and, about as large, its induced gate noise: 500 µm² of gate), MI 63 µV, the coupling
+resistors 37 µV (2kT/Cac), MPC 29 µV, MC 18 µV. Window gain and droop trade one for the other
+through the output capacitance (gain ∝ gm/C, droop ∝ g_out/C), so the levers are those of gm/g_out,
+of the noise and of the cascode node's lag: a longer MC cuts the leak but slows the cascode node
+(L 0.35 µm: droop −0.24 points, capture −2.6 points at ss/wcs/wcs/85, noise +1.5 µV: rejected);
+a shorter MPF lowers its noise but raises the leak (120/1.5 µm: noise −7.6 µV, droop +1.0
+point: rejected). Taken: Cac 16 pF with Rb 50 kΩ (the same 800 ns high-pass; the resistors'
+share falls to 26 µV), MC 60 µm (the cascode node and the output lose capacitance: capture and
+gain up), MPF 192/3.0 µm (200/3.0 against 200/2.75 µm in the
+study: droop −0.09 points at ff/bcs/bcs/85/1.14 V, noise +0.4 µV), CINT 380 fF, and MS 8 µm (half
+its gate capacitance on the outputs; less CM loop gain: the re-size without it read 54.9° of CM
+phase margin at sf/bcs/bcs/−40/1.26 V, below the 55° limit). The figures over the matrix and the supply set are below.
+
 **Common-mode loop.** The CMFB loop (outputs → MS pairs → MPB → MPC → outputs) is measured by
 its loop gain: `bench.cm_loop_deck` opens it at the MPC gates in a bench copy of the subcircuit
 and closes it through a 0 V source (Middlebrook's double injection, voltage and current), so
@@ -280,7 +300,7 @@ above). These two integrator rows replace the comparator's kick_diff/kick_cm row
 {md_table(["fault", "what it changes"], [[k, v] for k, v in netlist.FAULTS.items()])}
 
 About half of an output's capacitance is device capacitance ({hd['c_par_ff']:.0f} fF of {hd['c_int_ff']:.0f} fF at tt, most
-of it the drains of the long PMOS current sources MPF, W/L = 80 for a 0.3 V overdrive in the
+of it the drains of the long PMOS current sources MPF, W/L = {sz['mos']['MPF']['w'] / sz['mos']['MPF']['l']:.0f} for a 0.3 V overdrive in the
 0.5 V left above the 0.7 V output): halving CINT raises A_I by about a third, which stays inside
 the system's window-gain range at tt and misses it at the high-gain corner. A fault that moves the
 gain by less is a fault the system tolerates (the limits are the chain's, not a tolerance of this
