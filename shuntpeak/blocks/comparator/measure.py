@@ -110,7 +110,12 @@ def probit_fit(x, k, n):
     dmu, dsig = -1 / sig, -z / sig
     info = np.array([[np.sum(wgt * dmu * dmu), np.sum(wgt * dmu * dsig)],
                      [np.sum(wgt * dmu * dsig), np.sum(wgt * dsig * dsig)]])
-    cov = np.linalg.inv(info)
+    try:
+        cov = np.linalg.inv(info)
+    except np.linalg.LinAlgError:
+        # a degenerate S-curve (every level decided the same way, e.g. decisions not resolved
+        # by the read instant): no information on μ, σ; the fit's σ still judges the row
+        return mu, sig, float("nan"), float("nan")
     return mu, sig, math.sqrt(cov[0, 0]), math.sqrt(cov[1, 1])
 
 

@@ -491,6 +491,12 @@ def check_candidate(name: str, args: list) -> int:
     from ... import check
     sz = _variant(CANDIDATES[name])
     b.sizing = lambda path=None, sz=sz: copy.deepcopy(sz)
+    if "--replay" in args:
+        # re-reduce a finished run's decks (same sizing, same decks; nothing is simulated):
+        # for a run whose reduction stopped after its simulations
+        from . import measure
+        args = [x for x in args if x != "--replay"]
+        measure._run = lambda jobs, workers, label="", progress=False: 0.0
     src = "extracted" if "extracted" in args else "schematic"
     out = OUT / "check" / _cand_tag(name) / src
     return check.main(["comparator", *args, "--out", str(out)])
@@ -509,7 +515,8 @@ def main(argv=None) -> int:
     ap.add_argument("--check-cand", metavar="NAME",
                     help="run `shuntpeak check comparator CHECK_ARGS` on candidate NAME's sizing")
     ap.add_argument("--check-args", default="--corners tt --quick",
-                    help="arguments of that check (one string)")
+                    help="arguments of that check (one string; `--replay` re-reduces a finished "
+                         "run's decks without simulating)")
     ap.add_argument("--table", choices=("extracted", "schematic"),
                     help="print the candidates' Markdown table from study_candidates.yaml")
     a = ap.parse_args(argv)

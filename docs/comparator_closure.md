@@ -167,6 +167,39 @@ What the candidates show (extracted unless said):
   energy) are the remaining levers.
 
 
+## Best trade-off found: `pp1, tail 8, SR small`, full check
+
+Sizing against sizing.yaml: tail 12 → 8 µm (2 fingers), bufp 2 → 1 µm, pdn 2 µm/2 fingers → 1 µm/1,
+keepp 1 → 0.5 µm, new `pushp: {type: p, w: 1.0, l: 0.13, ng: 1}` (M21/M22, needs the patch
+below). Not committed (sizing.yaml, template).
+
+`python -m shuntpeak.blocks.comparator.study --check-cand "pp1, tail 8, SR small" --check-args
+"--source extracted --corners tt,ss/typ/typ/-40,ff/typ/typ/85 --seeds 4 --quick --workers 2"`:
+layout to PEX 30 s (DRC clean 23.8 s, LVS MATCH 5.6 s; 50 devices, 507 R, 223 C), benches
+236 + 238 + 521 s on 2 processes (17 min 8 s wall). The reduction stopped at the end in
+`probit_fit` (singular Fisher matrix: the ss/−40 S-curve decided every level alike); fixed in
+measure.py (the fit's σ still judges the row, its std errors are NaN), then the same decks
+re-reduced without simulating (`--check-args "... --replay"`, 23 s):
+
+| row | tt | ss/−40 | ff/85 | limit |
+|---|---|---|---|---|
+| offset σ (4 seeds) | 5.67 | 5.37 | 6.48 | ≤ 8 mV |
+| offset_sys | 0.042 | 0.547 | −0.068 | ±1 mV |
+| offset mean (4 seeds) | −2.01 | 1.11 | −2.87 | ±4 mV |
+| kick_diff / kick_cm | 1.05 / 26.0 | 1.06 / 24.4 | 1.14 / 28.2 | ≤ 5 / ≤ 100 mV |
+| t_dec | **299.3** | 378.1 ✗ | 251.4 | ≤ 300 ps |
+| v_meta | 0.74 µV | 978 µV ✗ | 4.6e−6 µV | ≤ 10 µV |
+| noise σ | 0.197 | 117.5 ✗ (weighting decks unresolved) | 0.202 | ≤ 1 mV |
+| noise_agree | 1.05 | 0.0019 ✗ | 1.56 ✗ | 0.75–1.25 |
+| hysteresis | 0.256 | 1.80 ✗ | 0.594 ✗ | ≤ 0.5 mV |
+| energy (clock part) | 250.6 (48.2) ✗ by 0.6 | 232.1 (46.4) | 274.6 (50.2) ✗ | ≤ 250 fJ |
+
+Against the committed sizing's extracted record (tt / ss/−40 / ff/85): t_dec 322 → 299 / 405 → 378 ps,
+energy 287 → 251 / 266 → 232 / 316 → 275 fJ, v_meta 14.8 → 0.74 µV at tt; ss/−40 offset_sys
+passes (1.58 → 0.55 mV); hysteresis at ff/85 now misses (0.09 → 0.59 mV, the pull-ups' memory,
+which also inflates the S-curve there: history term 0.63 mV, noise_agree 1.56).
+
+
 ## The template/layout patch for `pushp` and `eqint` (not committed)
 
 Inert for the committed sizing (both are guarded by their sizing key). With `pushp` DRC is clean and LVS matches (`pp1`: DRC 97 s, LVS 11 s; `eq1, pp1`: DRC 82 s, LVS MATCH).
