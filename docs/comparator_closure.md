@@ -200,9 +200,29 @@ passes (1.58 → 0.55 mV); hysteresis at ff/85 now misses (0.09 → 0.59 mV, the
 which also inflates the S-curve there: history term 0.63 mV, noise_agree 1.56).
 
 
+Schematic of the same sizing at tt (`--check-cand "pp1, tail 8, SR small" --check-args "--corners tt
+--quick --workers 2"`, 10 seeds, benches 171 s, 2 min 53 s wall): offset σ 4.52 mV, offset_sys
+0.0000 mV, offset mean 0.99 mV, kick 1.16 / 26.5 mV, t_dec 194.2 ps, v_meta 2e−9 µV, noise σ
+0.207 mV, energy 181.0 fJ (clock 36.9) pass; **hysteresis 0.668 mV and noise_agree 1.705 miss**
+(thresholds −0.676 / +0.676 mV from the two held decisions; S-curve history term 0.77 mV).
+The schematic no longer passes at tt: the direct pull-ups' decision memory (the gate of M21 on
+outn, its channel state set by the held q) is larger without the wiring capacitance that
+dilutes it. This candidate is a trade-off, not a closure.
+
+**What blocks closure, in numbers.** (1) t_dec at tt needs the output stage shortened: every
+core lever costs time (tail 8 µm +11 ps) and only the direct pull-up takes q off the keeper
+chain (−38 ps at tt); at 1 µm it costs 0.67 mV of memory on the schematic (limit 0.5), at
+0.5 µm it keeps 6 ps of the speed. (2) energy at ff/85 must fall 25 fJ more from this
+candidate; the dip/din equaliser gave −12 fJ there and needs a mirror-symmetric drawing
+(its first layout: offset_sys −2.6 mV); the clock is 50 fJ of it with the tail at 8 µm.
+(3) ss/−40: t(0.5 mV) 526 ps and τ ≈ 40 ps after extraction; v_meta ≤ 10 µV asks for
+t(10 mV) ≲ 500 − 6.9·40 ≈ 225 ps there (measured 378 ps), and the hysteresis/offset/noise rows
+there need t(~0.2 mV) < 450 ps. The 11 fF of wiring on each of outp/outn sets that τ.
+
+
 ## The template/layout patch for `pushp` and `eqint` (not committed)
 
-Inert for the committed sizing (both are guarded by their sizing key). With `pushp` DRC is clean and LVS matches (`pp1`: DRC 97 s, LVS 11 s; `eq1, pp1`: DRC 82 s, LVS MATCH).
+Inert for the committed sizing (both are guarded by their sizing key; the committed sizing renders the same netlist and layout). Sizing of the best trade-off: tail `w: 8.0`, bufp `w: 1.0`, pdn `w: 1.0, ng: 1`, keepp `w: 0.5`, and `pushp: {type: p, w: 1.0, l: 0.13, ng: 1}`. With `pushp` DRC is clean and LVS matches (`pp1`: DRC 97 s, LVS 11 s; `eq1, pp1`: DRC 82 s, LVS MATCH).
 
 ```diff
 diff --git a/shuntpeak/blocks/comparator/comparator.spice.j2 b/shuntpeak/blocks/comparator/comparator.spice.j2
