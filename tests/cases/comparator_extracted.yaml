@@ -2,6 +2,8 @@
 # Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-16 16:36 UTC
 # from the measured.json of that `check comparator --source extracted --corners tt,extremes
 # --quick --seeds 20` run (benches 3638 s on 2 processes). Rows with pass: false are measured misses.
+# Rows kick_cm, kick_diff re-measured by `python -m shuntpeak.blocks.comparator.record --remeasure kick_cm,kick_diff` on 2026-12-16 18:03 UTC
+# (extraction flow and those benches at the corners above, 76 s).
 seeds:
 - 1
 - 2
@@ -42,13 +44,13 @@ corners:
         pass: true
         seedless: false
       kick_diff:
-        value: 1.026
-        margin: 3.97
+        value: 1.063
+        margin: 3.94
         pass: true
         seedless: true
       kick_cm:
-        value: 25.03
-        margin: 75.0
+        value: 26.13
+        margin: 73.9
         pass: true
         seedless: true
       t_dec:
@@ -99,8 +101,8 @@ corners:
         pass: true
         seedless: false
       kick_cm:
-        value: 27.2
-        margin: 72.8
+        value: 28.3
+        margin: 71.7
         pass: true
         seedless: true
       energy:
@@ -143,8 +145,8 @@ corners:
         pass: true
         seedless: false
       kick_diff:
-        value: 1.258
-        margin: 3.74
+        value: 1.3
+        margin: 3.7
         pass: true
         seedless: true
   ss/typ/typ/85:
