@@ -324,6 +324,47 @@ def _worst(block: str, rid: str, worst="max"):
     return vals[c], c
 
 
+def _pulse_bench_md() -> str:
+    """The measured sensitivity: the matrix ranking (blocks/system/worst.py) and the BER curves
+    (blocks/system/ber.py) of the last runs, with the pulse bench's plots."""
+    import json
+    from . import spice
+    base = spice.BUILD / "system"
+    wf = base / "worst" / "worst.json"
+    curves = [json.loads(p.read_text()) for p in sorted((base / "ber").glob("*/ber.json"))]
+    if not wf.exists() and not curves:
+        return ""
+    out = ["\n## Sensitivity measured at transistor level (the pulse bench)\n\n"]
+    pred = {}
+    if wf.exists():
+        w = json.loads(wf.read_text())
+        pred = {r["corner"]: r for r in w}
+        out.append(f"The chain's worst corners for sensitivity were searched over all {len(w)} corners of the "
+                   "matrix (`python -m shuntpeak.blocks.system.worst`): the chain's own `.noise` (NF) at each "
+                   "corner and the losses of `chain()` above from the squarer's and integrator's rows at that "
+                   "corner (their full-matrix checks). Predicted sensitivity, worst five and best:\n\n"
+                   "| corner | NF (dB) | losses (dB) | predicted sensitivity (dBm) | without the integrator's own noise (dBm) |\n"
+                   "|---|---|---|---|---|\n")
+        for r in w[:5] + w[-1:]:
+            out.append(f"| {r['corner']} | {r['nf_db']:.2f} | {r['loss_silicon_db']:.2f} | {r['sens_silicon_dbm']:.2f} | "
+                       f"{r['sens_bench_dbm']:.2f} |\n")
+    if curves:
+        out.append("\nBER curves (`python -m shuntpeak.blocks.system.ber --corners C`): sensitivity at BER 1e-3 "
+                   "against the energy-detector bound at the corner's NF, and the prediction (the transient bench "
+                   "carries no integrator noise: its column is the one to compare):\n\n"
+                   "| corner | NF (dB) | Eb/N0 at 1e-3 (dB) | implementation loss (dB) | sensitivity (dBm) | "
+                   "predicted, bench noise (dBm) | bits |\n|---|---|---|---|---|---|---|\n")
+        for c in curves:
+            pr = pred.get(c["corner"])
+            ptxt = "" if pr is None else f"{pr['sens_bench_dbm']:.1f}"
+            out.append(f"| {c['corner']} | {c['nf_db']:.2f} | {c['ebn0_req_db']:.2f} | {c['impl_loss_db']:.2f} | "
+                       f"{c['sens_dbm']:.1f} | {ptxt} | "
+                       f"{c['bits_simulated']} |\n")
+    out.append("\n![BER](img/pulse_ber.png)\n\n![pulse and spectrum](img/pulse_spectrum.png)\n\n"
+               "![waveforms](img/pulse_waves.png)\n")
+    return "".join(out)
+
+
 def _wander_text() -> str:
     w = baseline_wander()
     return (f"The coupling's time constant is {w['tau_ns']:.0f} ns. With random data the coupled baseline "
@@ -459,6 +500,7 @@ end's AGC loop on the noise-only windows. The squarer and integrator limits are 
         lines.append("(Run `python -m shuntpeak report squarer` and `report integrator` first for the measured plan.)\n")
     lines.append("\nThe whole chain at transistor level with Gaussian-monocycle pulses (BER, sensitivity "
                  "and implementation loss against this bound): `docs/pulse_bench.md`.\n")
+    lines.append(_pulse_bench_md())
     wg = _worst("squarer", "noise_win_uv")
     if wg[0] is not None:
         lines.append(f"\nWorst squarer output noise over the full matrix: {wg[0]:.1f} µV at {wg[1]}.\n")

@@ -502,10 +502,34 @@ def check_candidate(name: str, args: list) -> int:
     return check.main(["comparator", *args, "--out", str(out)])
 
 
+def kick(workers: int) -> dict:
+    """The kickback rows alone at every corner of the comparator's matrix (5 MOS x 3
+    temperatures): they run on the integrator's transistor-level output, so an integrator
+    re-size moves them without a change here. Prints the worst corner of each row as a
+    spec.yaml evidence line (the rest of the recorded extremes are unaffected)."""
+    from ... import spec as specmod
+    corners = [pdk.Corner(m, "typ", "typ", t) for m in pdk.MOS_CORNERS for t in pdk.TEMPS]
+    plan = meas.Plan.make(corners, quick=True, seeds=[1, 2], dut_text=nl.build().text)
+    plan.rows = {c.name: {"kick_diff", "kick_cm"} for c in corners}
+    plan.pvt, plan.workers = False, workers
+    meas._run.errors.clear()
+    got = meas.run_plan(plan, OUT / "kick")["rows"]
+    if meas._run.errors:
+        raise SystemExit(f"bench errors: {meas._run.errors[-1]}")
+    sp = specmod.load(Path(nl.__file__).with_name("spec.yaml"))
+    res = {"rows": {c.spec: got[c.name] for c in corners}, "worst": {}}
+    for rid in ("kick_diff", "kick_cm"):
+        c = max(corners, key=lambda c: got[c.name][rid])
+        v = got[c.name][rid]
+        res["worst"][rid] = {"corner": c.spec, "value": v, "margin": sp.row(rid).judge(v)[1]}
+        print(f"  {rid}: worst {v:.4g} mV at {c.spec} (margin {sp.row(rid).judge(v)[1]:+.3g})", flush=True)
+    return res
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.comparator.study", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--part", action="append", choices=("fingers", "fault", "wiring", "resize", "candidates", "esplit"),
+    ap.add_argument("--part", action="append", choices=("fingers", "fault", "wiring", "resize", "candidates", "esplit", "kick"),
                     help="run only these parts (default all)")
     ap.add_argument("--seeds", type=int, default=60, help="seeds per form in `fingers` (default 60)")
     ap.add_argument("--workers", type=int, default=2)
@@ -530,7 +554,7 @@ def main(argv=None) -> int:
         t0 = time.time()
         r = {"fingers": lambda: fingers(a.seeds, a.workers), "fault": lambda: fault(a.workers),
              "wiring": lambda: wiring(a.workers), "resize": lambda: resize(a.workers),
-             "esplit": lambda: esplit(a.workers),
+             "esplit": lambda: esplit(a.workers), "kick": lambda: kick(a.workers),
              "candidates": lambda: candidates(a.workers, a.cand,
                                               ("schematic",) if a.no_extracted else
                                               ("extracted", "schematic") if a.schematic else ("extracted",))}[part]()
