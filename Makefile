@@ -68,10 +68,12 @@ integrator: $(STAMP)
 	$(call check_or_record,integrator --corners tt$(COMMA)extremes --quick)
 	$(PY) -m shuntpeak report integrator
 
-# the pulse-detection bench: the chain at transistor level, CI form at tt, then its note
+# the pulse-detection bench: the chain at transistor level, CI form at tt and its recorded worst
+# corner, then its note (docs/pulse_bench.md) and the system frame (docs/system.md)
 system: $(STAMP)
-	$(call check_or_record,system --corners tt --quick)
+	$(call check_or_record,system --corners tt$(COMMA)extremes --quick)
 	$(PY) -m shuntpeak report system
+	$(PY) -m shuntpeak.system
 
 # long form of the pulse bench: the BER curve and the sensitivity at tt (CORNERS=... for more)
 CORNERS ?= tt

@@ -89,6 +89,20 @@ def test_spec_passes_at_tt(nominal):
     assert 50 < e["latency_ps"] < 600
 
 
+def test_spec_passes_at_the_recorded_worst_corners():
+    """The chain's CI form at the corners spec.yaml records as the worst for sensitivity (the
+    matrix ranking of blocks/system/worst.py): the strong stream decodes bit-exact and the
+    noise-only windows give no false one there too."""
+    corners = SPEC.extremes()
+    assert corners, "spec.yaml records no worst corner of the chain"
+    res = m.measure(netlist.build(), corners, Options(quick=True, out=OUT / "extremes"))
+    verdicts = specmod.evaluate(SPEC, {c.name: res[c.name] for c in corners})
+    print(specmod.table(verdicts))
+    assert len(verdicts) == len(corners) * len(SPEC.rows)
+    for v in verdicts:
+        assert v.passed, f"{v.corner}: {v.row.id} = {v.value} misses {v.row.limit}"
+
+
 def test_agc_lands_on_p0(nominal):
     """The AGC step scales the VGA gain by √(P0/P0_measured); the square law makes the detector
     output follow the gain squared, so the corrected gain must sit where K·σ² = P0."""
