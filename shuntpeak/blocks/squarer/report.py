@@ -48,7 +48,7 @@ def plots(res, extra, hd, pvt, pulse):
     fig, ax = plt.subplots(figsize=(6, 4))
     ax.plot(np.array(hd["f"]) / 1e9, hd["k_f"], "k-", label="hand (tt)")
     for c, r in res.items():
-        if "k_7g" in r:                   # the corners where the CI form measures the gain
+        if {"k_3g1", "k_7g", "k_10g6"} <= set(r):   # the corners where the CI form measures all three
             ax.plot([3.1, 7, 10.6], [r["k_3g1"], r["k_7g"], r["k_10g6"]], "o-", label=f"sim {c}")
     lim = specmod.load(SPEC).row("k_7g").limit["min"]
     ax.axhline(lim, color="r", ls="--", lw=1, label="limit (each frequency)")
@@ -348,6 +348,7 @@ dgm/dV = {hd['d2_ma_v2']:.2f} mA/V²; output {hd['r_out']:.0f} Ω × {hd['c_out_
 
 """
     text += spec_sections(sp, corners, res, pvt, "squarer")
+    text += vdd_section("squarer", sp)
     text += f"""## Square law, offset, noise, bandwidth (tt)
 
 Square-law range {r['range_mv']:.0f} mV (sine amplitude at the input, minimum over the swept
