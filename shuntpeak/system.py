@@ -353,7 +353,7 @@ def _pulse_bench_md() -> str:
                    "against the energy-detector bound at the corner's NF, and the prediction (the transient bench "
                    "carries no integrator noise: its column is the one to compare):\n\n"
                    "| corner | NF (dB) | Eb/N0 at 1e-3 (dB) | implementation loss (dB) | sensitivity (dBm) | "
-                   "predicted, bench noise (dBm) | bits |\n|---|---|---|---|---|---|---|\n")
+                   "predicted, bench noise (dBm) | bits simulated |\n|---|---|---|---|---|---|---|\n")
         for c in curves:
             pr = pred.get(c["corner"])
             ptxt = "" if pr is None else f"{pr['sens_bench_dbm']:.1f}"
