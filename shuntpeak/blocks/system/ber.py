@@ -93,6 +93,8 @@ def curve(nl, c: pdk.Corner, n_bits: int, points_db, workers: int, out: Path) ->
         v1 = np.array([v for v, bb in zip(r["vd"]["data"], bits) if bb])
         v0 = np.array([v for v, bb in zip(r["vd"]["data"], bits) if not bb] + r["vd"]["ref"])
         k = r["errors"]
+        print(f"  {c.spec}: Eb/N0 {bound['ebn0_db'] + e:.2f} dB done, {k}/{n_bits} errors "
+              f"({time.time() - t0:.0f} s since the corner's start)", flush=True)
         return {"ebn0_db": bound["ebn0_db"] + e, "amp_mv": amp * 1e3,
                 "e1_j": 2 * 10 ** ((bound["ebn0_db"] + e) / 10) * system.K_B * 290 * 10 ** (nf / 10),
                 "errors": k, "n": n_bits, "ber_count": k / n_bits, "ci_count": wilson(k, n_bits),

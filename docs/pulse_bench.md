@@ -66,6 +66,8 @@ makes errors. Run time at tt: 227 s (machine shared; five transients and one `.n
 | ss/wcs/wcs/85 | 5.08 | 14.80 | 2.50 | -74.1 | -76.6 | 0.658 mV, 0.780 aJ | -0.73, -7.62 | 280 bits, 1894 s |
 | tt/typ/typ/27 | 3.95 | 15.28 | 2.97 | -74.8 | -77.7 | 0.609 mV, 0.670 aJ | -0.78, -6.77 | 280 bits, 1960 s |
 
+Run time per simulated bit: ss/wcs/wcs/85 6.8 s, tt/typ/typ/27 7.0 s (wall, the points of a curve in parallel processes, each reporting when it ends). A curve simulates bits × (points + 1) + 8 × timing offsets bits (the calibration stream is the +1), each stream one transient whose length grows with its bits: the cost is linear in the bits and in the corners (one curve after another).
+
 | corner | Eb/N0 (dB) | pulse peak (mV) | counted errors / bits [95 %] | fitted BER [95 %] |
 |---|---|---|---|---|
 | ss/wcs/wcs/85 | 12.30 | 0.493 | 23/48 [3.4e-01, 6.2e-01] | 6.33e-02 [2.4e-02, 1.1e-01] |
