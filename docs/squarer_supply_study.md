@@ -216,7 +216,40 @@ measured here. Also needed with it: `hand.py` line 111 (`i_div = vdd/(Rtop+Rbot)
 describes the bias string (≈ (vdd − vb1)/Rtop, 13-19 µA); the device table and the bias text
 of docs/squarer.md (`report squarer`); spec.yaml notes/extremes.
 
+## cN over the 135-corner matrix at 1.2 V (added 20:25 UTC)
+
+Run after the study, with the same harness (`lib.full('cN', 'pvt', 5, 'cN_pvt')`: the block's
+CI-form benches through `measure.measure`, judged with `spec.evaluate`; 1714 s on 5 processes,
+machine shared with a CI run): **0 of 2025 verdicts fail** (135/135 corners). Worst corner per row:
+
+| row | worst | corner | margin |
+|---|---|---|---|
+| k_3g1 | 1.421 V/V² | ss/bcs/bcs/85 | +1.04 |
+| k_7g | 0.8942 V/V² | ss/wcs/bcs/85 | +0.512 |
+| k_10g6 | 0.5722 V/V² | ss/wcs/bcs/85 | +0.19 |
+| k_eff | 0.9655 V/V² | ss/wcs/bcs/85 | +0.202 |
+| range_mv | 180.2 mV | ss/bcs/wcs/-40 | +67.2 |
+| out_range_mv | 41.86 mV | ss/wcs/wcs/-40 | +3.86 |
+| noise_win_uv | 95.46 µV | ss/wcs/bcs/85 | +2.04 |
+| front_noise_nv | 3.099 nV/√Hz | ss/wcs/bcs/85 | +12.1 |
+| env_bw_ghz | 10.17 GHz | ss/wcs/bcs/-40 | +6.78 |
+| offset_sigma_mv | 3.828 mV | ss/wcs/typ/85 | +2.5 |
+| offset_sys_mv | -8.5e-06 mV | ff/bcs/typ/85 | +1 |
+| offset_drift_mv | 0.6814 mV | ss/wcs/typ/-40 | +1.22 |
+| vcm_out | 0.1899 V | ss/bcs/typ/85 | +0.0399 |
+| idd_ma | 3.313 mA | ff/bcs/typ/85 | +0.187 |
+| lna_gain_db | 18.49 dB | ss/wcs/bcs/85 | +6.49 |
+
+(Committed sizing, same matrix: out_range 39.13 mV +1.13, noise 95.83 µV +1.67, idd 3.329 mA
++0.171.) The supply set must then be re-run at cN's own extremes (the 33-corner run above used
+the committed sizing's recorded extremes).
+
 ## Open
+
+- Applying cN also moves the bias cell's isq rows: the bias benches load isq with a replica of
+  the squarer's MB from its sizing.yaml (4/0.13 µm, 2 fingers today, 8/0.13 µm, 4 fingers with
+  cN): re-run `check bias --corners pvt` and its tests, then the chain (`check system`, the
+  matrix ranking `system/worst.py`, the BER curves), which simulate this squarer.
 
 - The 135-corner matrix at 1.2 V on cN (the MS, tail-density and vb1 changes move every
   corner; a new worst corner is possible — ff/bcs/typ/85/1.14 became the out_range worst of the
