@@ -449,16 +449,22 @@ for _n, _l in ((3, 1.0), (3, 0.5), (2, 1.0), (2, 4.0), (6, 1.0)):
 VARIANTS["rt_rb1"] = ("kit: Rb1 drawn as rsil, RF1 rsil fraction 0.2", None, None, {}, dict(_rfk(0.2, 0.0), **_sil("Rb1")))
 VARIANTS["rt_rb1h"] = ("kit: Rb1 rsil fraction 0.5, RF1 rsil fraction 0.2", None, None, {},
                        dict(_rfk(0.2, 0.0), **_mixk(0.5, "Rb1")))
+def _m2_bulk_on_source(text: str, junction: str) -> str:
+    """M2's bulk moved from gnd to its source s2, and `junction` (the element that stands for the
+    isolated p-well's junction) added inside the LNA subcircuit."""
+    new, k = re.subn(r"^(XM2\s+d2 vdd s2) gnd ", r"\1 s2 ", text, flags=re.M)
+    if k != 1:
+        raise ValueError("M2 not found")
+    return new.replace(".ends lna", f"{junction}\n.ends lna", 1)
+
+
 def _m2_iso(w: float = 16.0, l: float = 8.0):
     """Hook: M2 in an isolated p-well (kit isolbox: nBuLay under an NWell ring, recognised by the
     kit's LVS as iso_pwell) with its bulk on its source s2: no body effect, so V_GS2 falls and M1's
     V_DS = V_g2 - V_GS2 rises at every supply; the isolbox's p-well/NWell junction (w x l um, NWell
     ring on vdd) loads s2."""
     def hook(text):
-        new, k = re.subn(r"^(XM2\s+d2 vdd s2) gnd ", r"\1 s2 ", text, flags=re.M)
-        if k != 1:
-            raise ValueError("M2 not found")
-        return new.replace(".ends lna", f"XISO2 s2 vdd gnd isolbox w={w}u l={l}u\n.ends lna", 1)
+        return _m2_bulk_on_source(text, f"XISO2 s2 vdd gnd isolbox w={w}u l={l}u")
     return hook
 
 
@@ -469,10 +475,7 @@ def _m2_iso_c(c: float = 76e-15):
     draws ~0.58 A from vdd in ngspice's op at 85 C (1.2 and 1.26 V; 1.14 V and -40/27 C are sane),
     so the hot corners cannot be run with it."""
     def hook(text):
-        new, k = re.subn(r"^(XM2\s+d2 vdd s2) gnd ", r"\1 s2 ", text, flags=re.M)
-        if k != 1:
-            raise ValueError("M2 not found")
-        return new.replace(".ends lna", f"CISO2 s2 vdd {c:.3e}\n.ends lna", 1)
+        return _m2_bulk_on_source(text, f"CISO2 s2 vdd {c:.3e}")
     return hook
 
 
