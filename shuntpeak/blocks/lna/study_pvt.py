@@ -449,6 +449,19 @@ for _n, _l in ((3, 1.0), (3, 0.5), (2, 1.0), (2, 4.0), (6, 1.0)):
 VARIANTS["rt_rb1"] = ("kit: Rb1 drawn as rsil, RF1 rsil fraction 0.2", None, None, {}, dict(_rfk(0.2, 0.0), **_sil("Rb1")))
 VARIANTS["rt_rb1h"] = ("kit: Rb1 rsil fraction 0.5, RF1 rsil fraction 0.2", None, None, {},
                        dict(_rfk(0.2, 0.0), **_mixk(0.5, "Rb1")))
+def _install_bias(f_bias) -> None:
+    """Point measure.bias_cell at a candidate's reference: a kit reference (KitRef), or the bias
+    cell with f_bias applied to a copy of its sizing; None leaves the cell as it is. The caller
+    restores measure.bias_cell."""
+    from ..bias import measure as bm, netlist as bn
+    if isinstance(f_bias, KitRef):
+        measure.bias_cell = f_bias.cell
+    elif f_bias:
+        b = copy.deepcopy(bn.load_sizing())
+        f_bias(b)
+        measure.bias_cell = lambda: bm.for_lna(bn.build(sizing=b))
+
+
 def _m2_bulk_on_source(text: str, junction: str) -> str:
     """M2's bulk moved from gnd to its source s2, and `junction` (the element that stands for the
     isolated p-well's junction) added inside the LNA subcircuit."""
@@ -488,7 +501,6 @@ VARIANTS["orc_b2+rt_rf"] = ("ORACLE b = 2 with RF1, RF2 drawn as rsil", None, _o
 
 
 def run_variant(name: str, out: Path) -> dict:
-    from ..bias import measure as bm, netlist as bn
     desc, f_lna, f_bias, ws, *kinds = VARIANTS[name]
     kinds = kinds[0] if kinds else {}
     s = copy.deepcopy(netlist.load_sizing())
@@ -500,14 +512,8 @@ def run_variant(name: str, out: Path) -> dict:
         netlist.SPIRAL_WS.update(ws)
         RETYPE.clear()
         RETYPE.update(kinds)
-        if isinstance(f_bias, tuple):
-            pass
-        elif isinstance(f_bias, KitRef):
-            measure.bias_cell = f_bias.cell
-        elif f_bias:
-            b = copy.deepcopy(bn.load_sizing())
-            f_bias(b)
-            measure.bias_cell = lambda: bm.for_lna(bn.build(sizing=b))
+        if not isinstance(f_bias, tuple):          # an oracle tuple keeps the cell
+            _install_bias(f_bias)
         t0 = time.time()
         rec = {"desc": desc, "corners": {}}
         for key, c in CORNERS.items():
@@ -550,7 +556,6 @@ def check_candidate(name: str, corner_set: str, workers: int, out: Path) -> dict
     verdict table's worst corner per row; writes <out>/summary.json."""
     from ... import spec as spec_mod
     from ...block import Options
-    from ..bias import measure as bm, netlist as bn
     desc, f_lna, f_bias, ws, *kinds = VARIANTS[name]
     if isinstance(f_bias, tuple):
         raise SystemExit(f"{name} holds an ideal element (ORACLE): not checked over the matrix")
@@ -582,12 +587,7 @@ def check_candidate(name: str, corner_set: str, workers: int, out: Path) -> dict
         netlist.SPIRAL_WS.update(ws)
         RETYPE.clear()
         RETYPE.update(kinds[0] if kinds else {})
-        if isinstance(f_bias, KitRef):
-            measure.bias_cell = f_bias.cell
-        elif f_bias:
-            b = copy.deepcopy(bn.load_sizing())
-            f_bias(b)
-            measure.bias_cell = lambda: bm.for_lna(bn.build(sizing=b))
+        _install_bias(f_bias)
         nl = build_candidate(s)
         (out / "candidate.cir").parent.mkdir(parents=True, exist_ok=True)
         (out / "candidate.cir").write_text(nl.text)
