@@ -521,8 +521,9 @@ def kick(workers: int) -> dict:
     for rid in ("kick_diff", "kick_cm"):
         c = max(corners, key=lambda c: got[c.name][rid])
         v = got[c.name][rid]
-        res["worst"][rid] = {"corner": c.spec, "value": v, "margin": sp.row(rid).judge(v)[1]}
-        print(f"  {rid}: worst {v:.4g} mV at {c.spec} (margin {sp.row(rid).judge(v)[1]:+.3g})", flush=True)
+        margin = sp.row(rid).judge(v)[1]
+        res["worst"][rid] = {"corner": c.spec, "value": v, "margin": margin}
+        print(f"  {rid}: worst {v:.4g} mV at {c.spec} (margin {margin:+.3g})", flush=True)
     return res
 
 
