@@ -1,0 +1,265 @@
+"""Extracted-LNA closure study (issue 10): the back-annotated re-size.
+
+The extracted netlist of one layout (Magic R and C of the wiring, route inductance, the
+closest spirals' mutual) is kept as a fixed set of parasitics; the devices in it are swapped
+for a candidate sizing's devices (`annotate`):
+
+- MOS: each finger instance gets the candidate's finger width (finger counts fixed: the
+  sizing's `--cont-w` convention); ad/as scale with the width, pd/ps move by 2·Δw;
+- rppd and cap_cmim: the candidate's w and l (netlist.build's geometry);
+- spirals: the candidate's lumped models replace the stitched ones (the coupled pair keeps its
+  coupling coefficient k).
+
+The wiring parasitics of the candidate's own layout differ (a bigger spiral moves the routes,
+a smaller MIM has a smaller bottom plate), so a candidate found here counts only after a real
+extraction of its own layout (`verify`: layout → DRC → LVS → PEX → benches).
+
+    python -m shuntpeak.blocks.lna.study_closure extract [--sizing FILE] [--tag NAME]
+        the real flow on a sizing, benches at tt (prints the rows; keeps the extracted netlist)
+    python -m shuntpeak.blocks.lna.study_closure annotate --base TAG --sizing FILE
+        a candidate on a base extraction's parasitics, benches at tt
+    python -m shuntpeak.blocks.lna.study_closure slp --base TAG [--start FILE] [--iters N]
+        sizing.slp on the back-annotated netlist (tt and --corners), best to build/lna_closure
+"""
+from __future__ import annotations
+
+import argparse
+import copy
+import json
+import math
+import re
+import time
+from pathlib import Path
+
+import yaml
+
+from ... import pdk, spice
+from . import layout as L
+from . import measure as M
+from . import netlist as N
+
+OUT = spice.BUILD / "lna_closure"
+ROWS = ("s21_min_db", "s21_max_db", "s21_flat_db", "nf_max_db", "s11_max_db", "s22_max_db",
+        "k_min", "mu_min", "idd_ma", "s21_10g_db")
+
+
+# MIM bottom-plate wiring capacitance (Metal5 plate to substrate and neighbours), fit to the
+# Magic extraction of Cc1 (62 fF, 74.8 µm square) and Cc3 (27 fF, 43.2 µm; CF1 and Cc2 within
+# 1 fF of the fit): fF per µm² and per µm of perimeter
+MIM_BP = True
+MIM_BP_AREA = 0.00649
+MIM_BP_PERIM = 0.0861
+
+
+def _base(n: str) -> str:
+    return n.split(".")[0].split("__r")[0]
+
+
+def _key(model: str, nets: list):
+    """A device's identity from its model and (base) nets, the same in the schematic and the
+    extracted netlist: MOS by gate and the unordered drain/source pair."""
+    nets = [_base(n) for n in nets]
+    if model.startswith("sg13_lv_"):
+        return (model, nets[1], frozenset((nets[0], nets[2])))
+    if model in ("rppd", "rsil"):
+        return (model, frozenset(nets[:2]))
+    if model == "cap_cmim":
+        return (model, frozenset(nets[:2]))
+    return None
+
+
+def _num(v: str) -> float:
+    m = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    v = v.lower()
+    return float(v[:-1]) * m[v[-1]] if v[-1] in m else float(v)
+
+
+def annotate(ext_text: str, cand) -> str:
+    """The extracted netlist `ext_text` with its devices and spiral models replaced by those of
+    the candidate netlist `cand` (block.Netlist of the same topology)."""
+    _, devs = L.parse(cand.text)
+    want = {}
+    for d in devs:
+        k = _key(d.model, d.nets)
+        if k is not None:
+            want[k] = d
+    out, cur, extra = [], None, []
+    for ln in ext_text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            cur = tok[1]
+        elif tok and tok[0].lower().startswith(".ends"):
+            if cur == "lna":
+                out += extra
+            cur = None
+        elif cur == "lna" and tok and tok[0][0] in "Xx":
+            plain = [t for t in tok[1:] if "=" not in t]
+            p = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+            k = _key(plain[-1], plain[:-1])
+            d = want.get(k)
+            if d is not None:
+                if plain[-1].startswith("sg13_lv_"):
+                    w0, w1 = _num(p["w"]) * 1e6, d.um("w")
+                    if abs(w1 - w0) > 1e-6:
+                        p["w"] = f"{w1:.6g}u"
+                        for a in ("ad", "as"):
+                            if a in p:
+                                p[a] = f"{_num(p[a]) * 1e12 * w1 / w0:.6g}p"
+                        for a in ("pd", "ps"):
+                            if a in p:
+                                p[a] = f"{_num(p[a]) * 1e6 + 2 * (w1 - w0):.6g}u"
+                else:
+                    if plain[-1] == "cap_cmim" and MIM_BP:
+                        # the bottom plate's own wiring C follows the plate (fit to Magic:
+                        # area and perimeter terms), a delta capacitor on its node
+                        w0, l0 = _num(p["w"]) * 1e6, _num(p["l"]) * 1e6
+                        w1, l1 = d.um("w"), d.um("l")
+                        dc = MIM_BP_AREA * (w1 * l1 - w0 * l0) + MIM_BP_PERIM * 2 * (w1 + l1 - w0 - l0)
+                        if abs(dc) > 1e-3 and _base(plain[1]) != "gnd":
+                            extra.append(f"Cbp_{tok[0]} {plain[1]} gnd {dc * 1e-15:.4g}")
+                    p["w"], p["l"] = d.p["w"], d.p["l"]
+                ln = " ".join([tok[0]] + plain + [f"{a}={b}" for a, b in p.items()])
+        out.append(ln)
+    text = "\n".join(out) + "\n"
+    # spiral models
+    for name, sp in cand.spirals.items():
+        new = sp.subckt().strip()
+        pat = re.compile(rf"^\.subckt {re.escape(sp.subckt_name)} .*?^\.ends[^\n]*$", re.M | re.S)
+        if pat.search(text):
+            text = pat.sub(lambda _m: _strip_comments(new), text, count=1)
+    # the coupled pair: rebuild from the candidate's two models with the same k
+    m = re.search(r"^\.subckt (spiral_pair_(\w+?)_(\w+)) .*?^\.ends[^\n]*$", text, re.M | re.S)
+    if m:
+        a, b = m.group(2), m.group(3)
+        k = float(re.search(r"^K_L0a_L0a \S+ \S+ (\S+)", m.group(0), re.M).group(1))
+        ba, bb = (_body(cand.spirals[n]) for n in (a, b))
+        lines = [f".subckt {m.group(1)} la1 lb1 sub1 la2 lb2 sub2"]
+        for sfx, body in (("1", ba), ("2", bb)):
+            for ln in body:
+                tok = ln.split()
+                nodes = [(x + sfx) if x in ("la", "lb", "sub") else f"{x}_{sfx}" for x in tok[1:3]]
+                lines.append(" ".join([tok[0] + "_" + sfx] + nodes + tok[3:]))
+        for e1 in ("L0a", "L0b"):
+            for e2 in ("L0a", "L0b"):
+                lines.append(f"K_{e1}_{e2} {e1}_1 {e2}_2 {k:.6g}")
+        lines.append(f".ends {m.group(1)}")
+        text = text.replace(m.group(0), "\n".join(lines))
+    return text
+
+
+def _strip_comments(sub: str) -> str:
+    return "\n".join(ln for ln in sub.splitlines() if not ln.startswith("*"))
+
+
+def _body(sp) -> list:
+    lines = [ln for ln in sp.subckt().splitlines() if ln.strip() and not ln.startswith("*")]
+    i = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    j = next(j for j, ln in enumerate(lines) if ln.lower().startswith(".ends"))
+    return lines[i + 1:j]
+
+
+def rows_tt(netlist, out: Path, corners=None) -> dict:
+    corners = corners or [pdk.TT]
+    return L.ext_rows(netlist, corners, out)
+
+
+def extract(sizing: dict | None, tag: str, drc: bool = True) -> tuple:
+    """The real flow on `sizing` (layout → DRC → LVS → geomcheck → PEX), the extracted
+    netlist kept as OUT/TAG/ext.cir; (netlist, extracted netlist, seconds)."""
+    from ...verify import flow
+    t0 = time.time()
+    nl = N.build(sizing=sizing)
+    ext = flow.extracted("lna", nl, OUT / tag / "flow", False)
+    (OUT / tag).mkdir(parents=True, exist_ok=True)
+    (OUT / tag / "ext.cir").write_text(ext.text)
+    (OUT / tag / "sizing.yaml").write_text(yaml.safe_dump(nl.sizing, sort_keys=False))
+    return nl, ext, time.time() - t0
+
+
+def fmt(r: dict) -> str:
+    return (f"S21 min {r['s21_min_db']:.2f} max {r['s21_max_db']:.2f} flat {r['s21_flat_db']:.2f} "
+            f"NF {r['nf_max_db']:.2f} S11 {r['s11_max_db']:.2f} S22 {r['s22_max_db']:.2f} "
+            f"K {r['k_min']:.2f} mu {r['mu_min']:.3f} I {r['idd_ma']:.2f} S21@10G {r['s21_10g_db']:.2f}")
+
+
+# --- back-annotated SLP --------------------------------------------------------------------
+BASE_TEXT: dict = {}
+
+
+def _evaluate_annotated(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
+    """sizing.evaluate on the back-annotated netlist: the quick benches of the candidate's
+    devices inside the base layout's parasitics; headroom and supply current from the
+    candidate's schematic op (the wiring moves them by a few mV / µA)."""
+    from ... import rfbench
+    nl0 = N.build(s)
+    text = annotate(BASE_TEXT["text"], nl0)
+    r = rfbench.measure(M.biased_text(text), "lna", corner, run_dir, M.IREF_BENCH, quick=True, iip3=False)
+    spice.run(M.op_deck(nl0, corner), Path(run_dir) / "op", "op")
+    op = M.read_op(Path(run_dir) / "op" / "op.txt")
+    r["hr_min_v"] = min(M.headroom(op).values())
+    r["idd_ma"] = op["v"]["ilna"] * 1e3
+    return r
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.lna.study_closure")
+    ap.add_argument("what", choices=("extract", "annotate", "slp"))
+    ap.add_argument("--sizing", help="sizing.yaml of the candidate (default: the block's)")
+    ap.add_argument("--tag", default="cand")
+    ap.add_argument("--base", default="base", help="tag of the extraction whose parasitics are kept")
+    ap.add_argument("--iters", type=int, default=8)
+    ap.add_argument("--margin", type=float, default=0.5)
+    ap.add_argument("--vars", default=None)
+    ap.add_argument("--corners", default=None, help="corners besides tt for slp (default none)")
+    ap.add_argument("--step", type=float, default=0.1)
+    ap.add_argument("--idd-max", type=float, default=None, help="slp: tt supply current at most (mA)")
+    ap.add_argument("--no-bench", action="store_true", help="extract: the flow only")
+    a = ap.parse_args(argv)
+    pdk.pdk_root()
+    sizing = yaml.safe_load(Path(a.sizing).read_text()) if a.sizing else None
+    t0 = time.time()
+    if a.what == "extract":
+        nl, ext, sec = extract(sizing, a.tag)
+        if a.no_bench:
+            print(f"{a.tag}: extracted in {sec:.0f} s: {OUT / a.tag / 'ext.cir'}")
+            return 0
+        r = rows_tt(ext, OUT / a.tag / "rows")[pdk.TT.name]
+        (OUT / a.tag / "rows_tt.json").write_text(json.dumps(r, indent=1))
+        print(f"{a.tag} extracted tt: {fmt(r)}  (flow {sec:.0f} s, total {time.time() - t0:.0f} s)")
+        return 0
+    base = (OUT / a.base / "ext.cir").read_text()
+    if a.what == "annotate":
+        nl = N.build(sizing=sizing)
+        text = annotate(base, nl)
+        (OUT / a.tag).mkdir(parents=True, exist_ok=True)
+        (OUT / a.tag / "annotated.cir").write_text(text)
+        r = rows_tt(nl.with_text(text, "extracted"), OUT / a.tag / "ann_rows")[pdk.TT.name]
+        print(f"{a.tag} annotated on {a.base} tt: {fmt(r)}  ({time.time() - t0:.0f} s)")
+        return 0
+    # slp on the annotated netlist
+    from . import sizing as S
+    BASE_TEXT["text"] = base
+    S.evaluate = _evaluate_annotated
+    S.CONT_W = True
+    if a.idd_max:
+        # tt's supply current capped: the current's worst corner (ff/bcs/typ/85) draws ~1.33x
+        # tt's, and the schematic is already at 10.19 mA there (limit 10)
+        S.SLP_LIMITS = dict(S.SLP_LIMITS, idd_ma=("max", a.idd_max + a.margin * 0.8))
+    S.SLP_ROWS = S.slp_rows(a.margin)
+    S.CORNERS = [] if not a.corners else [c for c in pdk.corner_set(a.corners, S.worst_corners()) if c != pdk.TT]
+    if a.vars:
+        want = a.vars.split(",")
+        S.VARS = [v for v in S.VARS if v[1] in want]
+    s0 = sizing or N.load_sizing()
+    run = OUT / f"slp_{a.tag}"
+    s, m, n = S.slp(s0, run, a.iters, 2.5, step=a.step)
+    S.write_sizing(s, path=run / "final_sizing.yaml",
+                   note=f"back-annotated slp on {a.base}: {n} evaluations, worst margin {m.min():+.3f}, "
+                        f"{time.time() - t0:.0f} s")
+    print(f"final worst margin {m.min():+.3f}; {run / 'final_sizing.yaml'}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
