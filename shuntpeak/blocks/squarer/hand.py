@@ -108,7 +108,7 @@ def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
     W = lambda k: m[k]["w"]
     i_t1 = iref * W("MT1") / W("MB")
     i_ts = iref * W("MTS") / W("MB")
-    i_div = corner.vdd / (R("Rtop") + R("Rbot"))
+    i_div = (corner.vdd - v["v(x1.g1a)"]) / R("Rtop")   # the vb1 string: Rtop from vdd into the MR diode + Rbot (g1a sits at vb1 in DC)
     idd = iref + i_t1 + 2 * i_ts + i_div
     # balun
     gm1, gds1 = g("m1a", "gm"), g("m1a", "gds")

@@ -325,7 +325,15 @@ sizing signed off on an ideal 50 µA (balun 48×, 4.17 mA on the real `isq` at f
 tail is 36× with M1 narrowed to 26 µm (its overdrive, hence its linear range, kept), its loads
 raised (RL1 400 → 560 Ω, the common-mode sense Rcm 1.0 → 1.35 kΩ, which also loads the balun
 differentially) to keep the output swing, and the core pair widened 24 → 36 µm (more K_core and
-gm per µA: lower output noise). The balun's gate level comes from an rppd divider from vdd.
+gm per µA: lower output noise). At ±5 % supply (docs/squarer_supply_study.md) the tails went to
+half their current density (MB 8/4, the mirror ratios unchanged: lower V_dsat keeps the balun tail
+saturated at the cold, 1.14 V corners), the core pair narrowed to 30.8 µm (more overdrive, hence
+square-law output range) with Rcm 1.3 kΩ (its noise reaches the output through the reference pair),
+and the balun's gate level vb1 comes from Rtop from vdd into a diode MR (6/0.4 µm) plus Rbot to
+gnd instead of a divider: vb1 ≈ V_GS(MR) + I·Rbot follows the balun's V_GS over process and
+temperature and takes ≈ 0.6 of a supply step (a divider: 0.71), so neither the slow cold corners
+(tail in triode) nor the fast hot ones (balun pair at the edge of triode, current budget) set the
+range at 1.14 V.
 
 ### Devices (sizing.yaml → netlist.py)
 

@@ -26,9 +26,11 @@ X{{ name }} {{ a }} {{ b }} cap_cmim w={{ c[key].w | sp }}u l={{ c[key].l | sp }
 * --- bias: iref into the diode MB; the three tails mirror it ---
 {{ mos('MB', 'iref', 'iref', 'gnd', 'gnd', 'MB') }}
 {{ cap('CB', 'iref', 'gnd', 'Cdec') }}
-* --- balun gate bias: divider from vdd, decoupled ---
+* --- balun gate bias: resistor from vdd into a diode + resistor, decoupled ---
 {{ res('RV1', 'vdd', 'vb1', 'Rtop') }}
-{{ res('RV2', 'vb1', 'gnd', 'Rbot') }}
+* (diode-referenced: vb1 = V_GS(MR) + I*Rbot, I = (vdd - vb1)/Rtop: tracks the balun's V_GS, less of vdd)
+{{ mos('MR', 'vb1', 'vb1', 'xr', 'gnd', 'MR') }}
+{{ res('RV2', 'xr', 'gnd', 'Rbot') }}
 {{ cap('CV1', 'vb1', 'gnd', 'Cdec') }}
 * --- active balun: single-ended in (RIN defines the input's DC level when a DC-blocked
 *     source such as the LNA drives it), g1b AC-grounded ---
