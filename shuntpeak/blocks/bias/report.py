@@ -217,6 +217,9 @@ def main(argv=None) -> int:
         st_md += ("\n\nThe same consumers on the current this cell gives at each of those corners "
                   "(interpolated in the table above; limits: K_eff ≥ 0.764, vcm_out ≥ 0.15 V, squarer "
                   "idd ≤ 3.5 mA, A_I 4.77–9.10, integrator idd ≤ 1.0 mA):\n\n" + "\n".join(on))
+        budget_md = _budget_text(st, isq_at("ff/bcs/typ/85"), iint_at("ff/bcs/typ/85"))
+    else:
+        budget_md = "(run the consumer study for the currents where each budget is reached)."
     vref = np.array([ex[c.name]["vref_v"] for c in corners])
     fault_md = ""
     for fname, fdesc in netlist.FAULTS.items():
@@ -321,16 +324,13 @@ without one (L = 2 µm).
   squarer's MB replica (pin {np.nanmin(vsq):.3f}–{np.nanmax(vsq):.3f} V), `iint` {iint.min():.1f}–{iint.max():.1f} µA
   ({ttr['iint_ua']:.1f} at tt) into the integrator's (pin {np.nanmin(vint):.3f}–{np.nanmax(vint):.3f} V).
   The outputs stay saturated while the pin is ≤ vdd − 0.25 V (margins in the headroom table).
-- **Current budgets (for the squarer's and integrator's owners).** Both blocks set their
-  supply-current budgets (system_spec.yaml current_budget_ma: 3.5 and 1.0 mA) with an ideal 50 µA
-  reference, and their currents are ≈ 58× and ≈ 15× iref. The consumer study below shows the
-  squarer reaching 3.5 mA at 55.8 µA and the integrator 1.0 mA at 61 µA at ff/bcs/typ/85, where this
-  cell gives {isq_at('ff/bcs/typ/85'):.1f} and {iint_at('ff/bcs/typ/85'):.1f} µA (a constant-gm current
-  follows 1/(µR²): the rppd corner alone moves it +22 / −16 % at tt, 27 °C). No untrimmed on-chip reference holds the
-  +9 % the squarer's budget leaves; those rows will miss on the real bias at the hot, low-R
-  corners unless the blocks' mirror ratios are set for the reference's maximum or the budgets
-  are revised (issue 13). The bias cell's rows bound what keeps the consumers working (gain,
-  headroom), not their budgets.
+- **Current budgets (for the squarer's and integrator's owners).** The squarer and the integrator
+  have supply-current budgets of 3.5 and 1.0 mA (system_spec.yaml current_budget_ma), and their
+  currents scale with iref. A constant-gm current follows 1/(µR²): the rppd corner alone moves it
+  +22 / −16 % at tt, 27 °C, and no untrimmed on-chip reference removes that. The blocks therefore
+  set their mirror ratios for this cell's maximum, not for its typical current: {budget_md}
+  The bias cell's rows bound what keeps the consumers working (gain, headroom); each consumer's
+  own idd row, checked over the matrix on this cell's netlist, holds its budget.
 
 ### How the consumers depend on iref (ideal source, their own benches)
 
@@ -390,3 +390,20 @@ squarer's pin is the higher one, so MPSQ has the smaller margin).
     DOC.write_text(text)
     print(f"wrote {DOC} and docs/img/bias_*.png")
     return 0
+
+
+def _budget_text(st: list, isq_max: float, iint_max: float, cs: str = "ff/bcs/typ/85") -> str:
+    """Where the consumer study (ideal iref, their own benches) puts each block at its budget,
+    at the corner of this cell's highest current, against what the cell gives there."""
+    pts = sorted((r for r in st if r["corner"] == cs), key=lambda r: r["iref_ua"])
+    xs = [r["iref_ua"] for r in pts]
+
+    def reach(key: str, budget: float) -> str:
+        ys = [r[key] for r in pts]
+        if ys[-1] < budget:
+            return f"> {xs[-1]:g}"
+        return f"{float(np.interp(budget, ys, xs)):.1f}"
+
+    return (f"at {cs}, the corner where this cell gives the most (isq {isq_max:.1f} µA, iint "
+            f"{iint_max:.1f} µA), the consumer study below puts the squarer at 3.5 mA only at "
+            f"{reach('sq_idd_ma', 3.5)} µA and the integrator at 1.0 mA at {reach('it_idd_ma', 1.0)} µA.")
