@@ -131,7 +131,7 @@ def test_hand_analysis_tracks_simulation(nominal):
     """The coded hand analysis on the PSP operating point against the benches (tt). Tolerances:
     conversion gain ±35 % (the hand model ignores the tail's capacitance, gate resistance and the
     balun's common-mode leak), bandwidth and noise within a factor 2 (single-pole and γ = 2/3
-    assumptions), current ±15 % (ideal mirror ratios; the short-L tails at lower V_DS give ~10 % less)."""
+    assumptions), current ±15 % (mirror ratios with one λ for the channel-length modulation, the diode's: 6 % low at tt)."""
     corners, res = nominal
     r = res[pdk.TT.name]
     h = hand.analyse(netlist.build(), pdk.TT, OUT / "hand")

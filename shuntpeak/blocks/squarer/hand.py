@@ -4,9 +4,10 @@ The device values (gm, gmb, gds, capacitances, and the curvature dgm/dVgs of a c
 ±5 mV step of a copy of it at the same VGS/VDS/VSB) come from one ngspice op; everything else is
 the small-signal algebra below. report.py sets these numbers beside the simulated rows.
 
-* Bias: the tails mirror iref by width (same L): I_T1 = iref·W_T1/W_MB, I_TS = iref·W_TS/W_MB.
-  (The tails sit at a lower V_DS than the diode; with L = 0.13 µm the short-channel mirror then
-  gives less than the ratio — the hand figure is high by that.)
+* Bias: the tails mirror iref by width (same L): I_T1 = iref·W_T1/W_MB, I_TS = iref·W_TS/W_MB,
+  times (1 + λ·V_DS)/(1 + λ·V_DS,MB) with λ = gds/I_D of the diode MB (≈ 1/V at L = 0.13 µm,
+  mostly DIBL): the tails sit 0.25-0.35 V below the diode's V_DS, which costs 15-20 % of the
+  ratio (the simulated tails: MT1 −17 %, MTS −7 % at tt; one λ is the hand model's limit).
 * Balun, per side: a_s(f) = (gm1/2)·|Z_d|, Z_d = (RL1 ∥ Rcm ∥ 1/gds1) ∥ 1/(jωC_d); the common-mode
   sense node is a virtual ground for the differential signal, so Rcm loads each output.
   C_d = cdd(M1) + cgg(MS) (the pair's source node is an AC ground for the differential drive).
@@ -106,8 +107,13 @@ def analyse(nl, corner: pdk.Corner = pdk.TT, out: Path | None = None) -> dict:
     R = lambda k: s["res"][k]["R"]
     # bias
     W = lambda k: m[k]["w"]
-    i_t1 = iref * W("MT1") / W("MB")
-    i_ts = iref * W("MTS") / W("MB")
+    # mirror by width, corrected for the tails' lower V_DS with the diode's own λ = gds/I_D
+    # (one λ for the mirror, taken where the diode is surely saturated):
+    # I = n·iref·(1 + λ·V_DS)/(1 + λ·V_DS,MB)
+    vds_b, lam = v["v(iref)"], g("mb", "gds") / g("mb", "ids")
+    clm = lambda vds: (1 + lam * vds) / (1 + lam * vds_b)  # noqa: E731
+    i_t1 = iref * W("MT1") / W("MB") * clm(v["v(x1.t1)"])
+    i_ts = iref * W("MTS") / W("MB") * clm(v["v(outn)"])
     i_div = (corner.vdd - v["v(x1.g1a)"]) / R("Rtop")   # the vb1 string: Rtop from vdd into the MR diode + Rbot (g1a sits at vb1 in DC)
     idd = iref + i_t1 + 2 * i_ts + i_div
     # balun

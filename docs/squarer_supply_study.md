@@ -1,5 +1,11 @@
 # Squarer at ±5 % supply: study of the out_range_mv misses at 1.14 V
 
+> **Applied** (8a9cfe9, 2026-12-16 21:2x UTC): cN is the committed sizing. Through the
+> repository's own commands: `check squarer --corners pvt --quick --workers 4` 135/135 (2025
+> verdicts, 1637 s), `--corners vdd` (tt and cN's own ten extremes at 1.14/1.26 V, 22 corners)
+> 330/330 (524 s), `--corners tt,extremes` 11/11 (285 s); bias cell re-checked on the new MB
+> replica (9028116). The text below is the study as it was run before that.
+
 Study only (2026-12-16, 19:09-20:00 UTC). Nothing under `shuntpeak/` was changed: every
 candidate was built from a sizing dict (and, for the structural ones, a copy of the template
 under /tmp rendered exactly as `netlist.build` renders the real one) and run through the block's
@@ -16,7 +22,7 @@ ss/wcs/bcs/85/1.26 (+1.97), vcm_out 0.1665 V at ss/bcs/bcs/85/1.14 (+0.0165), id
 at ff/bcs/typ/85/1.26 (+0.033). The change: all three tails at half the current density
 (MB 8/4, MT1 288/72, MTS 64/16: same ratios), the balun gate bias vb1 from a diode-referenced
 string instead of the vdd divider (one new kit device MR), MS 33 → 30.8 µm, Rcm 1350 → 1300 Ω.
-It has **not** been run over the 135-corner matrix; the exact diff is at the end.
+It had not been run over the 135-corner matrix then (see the section added at 20:25); the exact diff is at the end.
 
 ## Where the 1.14 V misses come from
 
