@@ -31,9 +31,13 @@ def _fmt(x: float) -> str:
 
 def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bool = False,
         gate_both: bool | None = None, bus_w: float | None = None, fault: str | None = None,
-        name: str | None = None, taps: bool = True) -> Cell:
+        name: str | None = None, taps: bool = True, strap: float = 0.0) -> Cell:
     """taps=False draws no body tie at all (no tap column, no ring, no B pin): the caller
-    ties the body, e.g. with its own guard ring around several devices (RF MOS)."""
+    ties the body, e.g. with its own guard ring around several devices (RF MOS).
+    strap=f (0 < f <= 1): every drain strip (and, with gate_both, every source strip) carries a
+    Via1 column under a Metal2 stub over the fraction f of its length next to its bus, instead
+    of one Via1 at its end (one Via1 is ~9 ohm in the kit's extraction: an RF device's drain
+    and source resistance; the stubs add drain-source sidewall capacitance as f grows)."""
     if kind not in ("n", "p"):
         raise LayoutError("kind must be 'n' or 'p'")
     if fault not in FAULTS:
@@ -128,7 +132,8 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
     drains = [s for j, s in enumerate(strips) if j % 2]
     sources = [s for j, s in enumerate(strips) if not j % 2]
     for s in drains:
-        vr = via(c, "Metal1", "Metal2", Rect(s.x0, s.y1 - v_h, s.x1, s.y1), min_area=False)
+        y0 = snap_down(min(s.y1 - v_h, s.y1 - strap * (s.y1 - s.y0))) if strap else s.y1 - v_h
+        vr = via(c, "Metal1", "Metal2", Rect(s.x0, y0, s.x1, s.y1), min_area=False)
         c.rect("Metal2", Rect(vr.x0, vr.y0, vr.x1, d_bus.y1))
     if fault == "open" and len(drains) > 1:
         cut_x = (drains[0].x1 + drains[1].x0) / 2
@@ -156,7 +161,8 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
         s_bus_y1 = snap_down(g_bot.y0 - m2_sp)
         s_bus = Rect(strips[0].x0, s_bus_y1 - bus_w, strips[-1].x1, s_bus_y1)
         for s in sources:
-            vr = via(c, "Metal1", "Metal2", Rect(s.x0, s.y0, s.x1, s.y0 + v_h), min_area=False)
+            y1 = snap_up(max(s.y0 + v_h, s.y0 + strap * (s.y1 - s.y0))) if strap else s.y0 + v_h
+            vr = via(c, "Metal1", "Metal2", Rect(s.x0, s.y0, s.x1, y1), min_area=False)
             c.rect("Metal2", Rect(vr.x0, s_bus.y0, vr.x1, vr.y1))
         c.rect("Metal2", s_bus)
         c.pin("S", "Metal2", s_bus)

@@ -70,7 +70,13 @@ SPIRAL_GAP = 20.0       # between the IND markers of neighbouring spirals
 IND_KEEPOUT = 10.0      # from an IND marker to any metal that is not the spiral's own lead
 SLOT_GAP = 3.0          # between device slots
 CHANNEL_MARGIN = 3.0    # channel edge to the nearest trunk
-RAIL_H = 16.0           # ground rail height (Metal1 + Metal2 + Metal3)
+RAIL_H = 16.0           # ground rail height (RAIL_METALS)
+# the rail's metals: Metal1-3 (0.032 ohm/sq) and, issue 10, Metal4 and Metal5 (0.018 ohm/sq):
+# M1's source was 2.5 ohm from the gnd pin at the rail's far (east) end, 1.6 ohm of it the rail
+RAIL_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+# RF MOS: a Via1 column along this fraction of every drain/source strip (mos(strap=)), issue 10
+MOS_STRAP = 0.5
+STRAP_JOIN = True       # MIM bottom-plate strap joined to the plate along its side (issue 10)
 TAP_W = 0.78            # substrate tie width (kit ptap_minLW)
 RING_W = 0.78           # RF MOS guard-ring width
 RAIL_PITCH = 20.0       # via patches and substrate ties along the rail
@@ -129,6 +135,10 @@ RF_ROUTE_MAX = 200.0    # no internal RF net longer than this (tested; the old r
 VDD_W = 3.0             # vdd routes: its tree carries 13.5 mA over ~0.9 mm; 3 µm halves its R
                         # against 2 µm and still lands inside a 4 µm pad on the 1 µm grid
 RF_W = 2.0              # RF route width (TopMetal2 minimum); more where the current needs it
+# issue 10: the low-impedance RF nets (the Lds pi-section, input and output) on wider routes:
+# TopMetal2 at 2 µm is 7 mohm/µm (s2 133 µm: 0.92 ohm), while 1 µm more of width adds
+# ~1 fF per 100 µm (3 µm: a route lands inside a 4 µm pad)
+RF_W_NET = {"d1": 3.0, "s2": 3.0, "in": 3.0, "n_cc": 3.0, "s4": 3.0, "out": 3.0}
 LEFT_PORTS, RIGHT_PORTS = ("in", "iref"), ("out", "vdd")
 GND = "gnd"
 
@@ -406,7 +416,7 @@ class Builder:
         width on TopMetal1 and TopMetal2 for the net's current, and a TopVia2 stack with the
         EM cut count fitting in the wire's square."""
         i = self.net_i.get(net, 0.0)
-        w = max(VDD_W if net == "vdd" else RF_W, route.em_width("TopMetal1", i),
+        w = max(VDD_W if net == "vdd" else RF_W_NET.get(net, RF_W), route.em_width("TopMetal1", i),
                 route.em_width("TopMetal2", i))
         return snap_up(w)
 
@@ -474,7 +484,7 @@ class Builder:
         # RF devices: gates contacted at both ends of the fingers (gate_both), as the kit's
         # model assumes (PSP ngcon=2), source bus on Metal2
         dc = mos(kind, wf * m, l, m, taps=not d.rf, bus_w=bus, gate_both=d.rf,
-                 name=f"lna_{d.name}_dev")
+                 name=f"lna_{d.name}_dev", strap=MOS_STRAP if d.rf else 0.0)
         bb = dc.bbox()
         m2sp = tech.metal_rules("Metal2")["wide_space"] + 0.1
         m1sp = tech.metal_rules("Metal1")["wide_space"] + 0.1
@@ -656,6 +666,11 @@ class Builder:
             y0 = snap_down(pT.y1 - max(PAD_H, wB) - 0.5)
             c.rect("Metal5", Rect(pB.x0, pB.y0, snap(bx + wB / 2), pB.y1))
             c.rect("Metal5", Rect(snap(bx - wB / 2), pB.y0, snap(bx + wB / 2), y0 + 0.5))
+            # the strap joined to the plate along its whole side (issue 10): the bottom plate
+            # is fed from its side, not from the tab at its far end through the strap
+            # (Cc1's bottom plate was 2.6 ohm from its pad, Co's 2.4 ohm, Cc3/Cc2/CF1 1.4-1.7)
+            if STRAP_JOIN:
+                c.rect("Metal5", Rect(snap_down(m5.x1 - 1.0), pB.y0, snap(bx - wB / 2) + 0.5, min(m5.y1, y0 + 0.5)))
             pads.append(self.pad(c, Bt, "Metal5", bx, y0, 0.0))
         else:
             # ground bottom plate (decoupling): Metal5 down to Metal1 along the tab
@@ -911,11 +926,11 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     bx1, by1 = float(math.ceil(ext.x1)), float(math.ceil(ext.y1))
     rx0 = snap_down(min([b.x0 for b in n_boxes + s_boxes]) - 2.0)
     rail = Rect(rx0, -RAIL_H, bx1, 0.0)
-    for m in ("Metal1", "Metal2", "Metal3"):
+    for m in RAIL_METALS:
         top.rect(m, rail)
     xv = rx0 + 3.0
     while xv + 3.0 < bx1 - 12.0:
-        via(top, "Metal1", "Metal3", Rect(xv, -RAIL_H + 6.0, xv + 2.0, -RAIL_H + 10.0), min_area=False)
+        via(top, "Metal1", RAIL_METALS[-1], Rect(xv, -RAIL_H + 3.0, xv + 2.0, -1.0), min_area=False)
         tie = Rect(xv - 1.0, -RAIL_H + 1.0, xv + 3.0, -RAIL_H + 1.0 + TAP_W)
         top.rect("Activ", tie)
         top.rect("pSD", tie.grow(rule("pSD_c1")))
@@ -952,7 +967,8 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
             h = net_params(net)[0] / 2          # the route's square lies inside the pad
             terms_of.setdefault(net, []).append(
                 maze.Term(B.pad_metal(net), pr.grow(-h), f"{s.dev.name}.{port}"))
-    base.append(("Metal3", rail, GND))
+    for m in RAIL_METALS[2:]:
+        base.append((m, rail, GND))
     for m in ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         base.append((m, gr, GND))
     for p in spirals.values():

@@ -197,6 +197,10 @@ def _evaluate_annotated(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
     spice.run(M.op_deck(nl0, corner), Path(run_dir) / "op", "op")
     op = M.read_op(Path(run_dir) / "op" / "op.txt")
     r["hr_min_v"] = min(M.headroom(op).values())
+    if abs(r["idd_ma"] - op["v"]["ilna"] * 1e3) > 1.0:
+        # the bench's operating point landed elsewhere (seen: 14.2 mA for a 7.8 mA block after a
+        # spiral-model-only change; the same text's plain op deck finds 7.8 mA): not a result
+        raise RuntimeError(f"bench op {r['idd_ma']:.2f} mA vs op deck {op['v']['ilna'] * 1e3:.2f} mA")
     r["idd_ma"] = op["v"]["ilna"] * 1e3
     return r
 
@@ -245,6 +249,7 @@ def main(argv=None) -> int:
         # tt's supply current capped: the current's worst corner (ff/bcs/typ/85) draws ~1.33x
         # tt's, and the schematic is already at 10.19 mA there (limit 10)
         S.SLP_LIMITS = dict(S.SLP_LIMITS, idd_ma=("max", a.idd_max + a.margin * 0.8))
+        S.SLP_UNIT = dict(S.SLP_UNIT, idd_ma=0.1)     # 0.1 mA over the cap weighs as 1 dB
     S.SLP_ROWS = S.slp_rows(a.margin)
     S.CORNERS = [] if not a.corners else [c for c in pdk.corner_set(a.corners, S.worst_corners()) if c != pdk.TT]
     if a.vars:
