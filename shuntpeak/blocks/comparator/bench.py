@@ -76,7 +76,8 @@ def decision_deck(corner: pdk.Corner, vod: float, dut_text=None, center: float =
     """q starts at 0 (the opposite decision, set by .ic after a clean reset); the input is
     center + vod; the time from the first clock edge (50 %) to q crossing VDD/2 is the decision
     time. The overdrive is taken about `center` (the systematic offset). A decision that has
-    not reached q 0.55 ns after the edge reads NaN."""
+    not reached q 0.55 ns after the edge reads NaN. tdec (q) and tdecb (qb) are printed
+    apart: a qb that has not fallen by the end of the run must not hide q's decision time."""
     return (header(corner, dut_text, title="decision time")
             + clock(vdd=corner.vdd)
             + ideal_inputs(f"Vd vd 0 dc {spice.fmt(center + vod)}")
@@ -88,8 +89,9 @@ meas tran tclk when v(clk)={corner.vdd / 2:g} rise=1
 meas tran tq when v(q)={corner.vdd / 2:g} rise=1
 meas tran tqb when v(qb)={corner.vdd / 2:g} fall=1
 let tdec = tq - tclk
+print tdec
 let tdecb = tqb - tclk
-print tdec tdecb
+print tdecb
 .endc
 .end
 """)

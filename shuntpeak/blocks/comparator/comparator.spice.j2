@@ -31,6 +31,39 @@ X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type
 {% else %}
 * (no reset on dip/din: they precharge through M3/M4 to VDD - VTN while outp/outn are reset)
 {% endif %}
+{% if 'eqser' in sz.devices %}
+* dip/din equaliser during reset, two PMOS in series through the mid node eqm (drawn as one
+* island centred on the axis, its own mirror image): dip and din settle equal at VDD - VTN
+{{ dev('M23', 'dip', 'clk', 'eqm', 'vdd', 'eqser') }}
+{{ dev('M24', 'din', 'clk', 'eqm', 'vdd', 'eqser') }}
+{% endif %}
+{% if 'eqint' in sz.devices %}
+* dip/din equaliser during reset (no charge from VDD: both settle at VDD - VTN, equal)
+{{ dev('M23', 'dip', 'clk', 'din', 'vdd', 'eqint') }}
+{{ dev('M24', 'din', 'clk', 'dip', 'vdd', 'eqint') }}
+{% endif %}
+{% if 'nandp' in sz.devices %}
+* NAND SR latch driven directly by the StrongARM outputs: q = NAND(outn, qb), qb = NAND(outp, q).
+* outn falling pulls q up at once (M12) and opens q's pull-down stack (M11 under M17); outp/outn
+* reset high = hold. The pull-down stacks have the outn/outp gate at the rail, so its drain
+* (xq/xqb) is at 0 in both held states.
+{{ dev('M11', 'xq', 'outn', 'vss', 'vss', 'nandn') }}
+{{ dev('M12', 'q', 'outn', 'vdd', 'vdd', 'nandp') }}
+{{ dev('M13', 'xqb', 'outp', 'vss', 'vss', 'nandn') }}
+{{ dev('M14', 'qb', 'outp', 'vdd', 'vdd', 'nandp') }}
+{{ dev('M17', 'q', 'qb', 'xq', 'vss', 'keepn') }}
+{{ dev('M18', 'q', 'qb', 'vdd', 'vdd', 'keepp') }}
+{{ dev('M19', 'qb', 'q', 'xqb', 'vss', 'keepn') }}
+{{ dev('M20', 'qb', 'q', 'vdd', 'vdd', 'keepp') }}
+{% if 'nandd' in sz.devices %}
+* state balance: the pull-up M12 loads outn with its saturated channel when q = 0 and its
+* linear one when q = 1; M25 (gate outn, source = drain = qb) adds a channel on outn only when
+* qb is high (q = 0). At a third of M12's width the two held states load outn alike (the
+* decision memory of the direct drive, 0.6-0.9 mV without it on the schematic).
+{{ dev('M25', 'qb', 'outn', 'qb', 'vdd', 'nandd') }}
+{{ dev('M26', 'q', 'outp', 'q', 'vdd', 'nandd') }}
+{% endif %}
+{% else %}
 * identical inverter buffers: each StrongARM output sees the same load whatever the latch state
 {{ dev('M11', 'sn', 'outn', 'vss', 'vss', 'bufn') }}
 {{ dev('M12', 'sn', 'outn', 'vdd', 'vdd', 'bufp') }}
@@ -39,10 +72,29 @@ X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type
 * SR latch: sn pulls qb down, sp pulls q down; a cross-coupled inverter pair holds the state
 {{ dev('M15', 'qb', 'sn', 'vss', 'vss', 'pdn') }}
 {{ dev('M16', 'q', 'sp', 'vss', 'vss', 'pdn') }}
-{{ dev('M17', 'q', 'qb', 'vss', 'vss', 'keepn') }}
+{% set kf = 'keepf' in sz.devices %}
+{{ dev('M17', 'q', 'qb', 'xq' if kf else 'vss', 'vss', 'keepn') }}
 {{ dev('M18', 'q', 'qb', 'vdd', 'vdd', 'keepp') }}
-{{ dev('M19', 'qb', 'q', 'vss', 'vss', 'keepn') }}
+{{ dev('M19', 'qb', 'q', 'xqb' if kf else 'vss', 'vss', 'keepn') }}
 {{ dev('M20', 'qb', 'q', 'vdd', 'vdd', 'keepp') }}
+{% if kf %}
+* keeper feet: outn falling opens the keeper NMOS under q (outp: under qb), so the direct
+* pull-up does not fight it; gate at the rail, drain at 0 in both held states
+{{ dev('M27', 'xq', 'outn', 'vss', 'vss', 'keepf') }}
+{{ dev('M28', 'xqb', 'outp', 'vss', 'vss', 'keepf') }}
+{% endif %}
+{% endif %}
+{% if 'pushp' in sz.devices %}
+* direct pull-ups: outn falling pulls q up at once (outp: qb), in parallel with the keepers;
+* the buffers and pull-downs still drive the opposite output low
+{{ dev('M21', 'q', 'outn', 'vdd', 'vdd', 'pushp') }}
+{{ dev('M22', 'qb', 'outp', 'vdd', 'vdd', 'pushp') }}
+{% if 'nandd' in sz.devices %}
+* state balance of the direct pull-ups (as M25/M26 of the NAND stage)
+{{ dev('M25', 'qb', 'outn', 'qb', 'vdd', 'nandd') }}
+{{ dev('M26', 'q', 'outp', 'q', 'vdd', 'nandd') }}
+{% endif %}
+{% endif %}
 * layout dummies (shuntpeak/blocks/comparator/layout.py): one finger at each end of every
 * matched array, gate and outer diffusion on the rail, inner diffusion shared with the array's
 * end column; finger width and length of the array they end. Listed last so that the

@@ -77,7 +77,7 @@ def _layout_md() -> str:
     from . import layout
     c = layout.build()
     bb = c.bbox()
-    rows = " · ".join(f"{r}" for r in layout.ORDER)
+    rows = " · ".join(f"{r}" for r in layout.ORDER if r in c.info["rows"])
     return (f"`shuntpeak/blocks/comparator/layout.py`, drawn from the simulated netlist: "
             f"**{bb.w:.2f} × {bb.h:.2f} µm = {bb.w * bb.h:.0f} µm²** (bounding box, guard rings "
             f"and well included); rows bottom to top {rows}; pins on {layout.PIN_METAL} at the "

@@ -31,6 +31,12 @@ and mirrored with inp<->inn, dip<->din, outp<->outn, sn<->sp, q<->qb and M1<->M2
   in its own rows above the latch; q/qb run on their own mirrored trunks.
 * Pins on Metal3 at the block edge: inp, inn, clk and vss at the bottom (inp/inn face the
   integrator), outp, outn, q, qb and vdd at the top.
+* Optional devices of the closure study (comparator.spice.j2, each guarded by its sizing key;
+  docs/comparator_closure.md): the direct pull-ups M21/M22 (`_logicp`), the NAND output stage
+  (`_logic_nand`), the buffered stage with keeper feet (`_logic_feet`), the parallel dip/din
+  equaliser in the reset row (`_rst_row`) and the series one in a row of its own (`eq`, one
+  island centred on the axis: dip | M23 | eqm | M24 | din). The committed sizing uses none of
+  them and is drawn as before.
 """
 from __future__ import annotations
 
@@ -44,7 +50,7 @@ from . import netlist as nlmod
 CELL = "sacomp"            # registry name the --source extracted flow uses (= subckt name)
 ALIAS = "comparator"       # the block's name on the command line
 SWAP = {"inp": "inn", "inn": "inp", "dip": "din", "din": "dip", "outp": "outn", "outn": "outp",
-        "sn": "sp", "sp": "sn", "q": "qb", "qb": "q"}
+        "sn": "sp", "sp": "sn", "q": "qb", "qb": "q", "xq": "xqb", "xqb": "xq"}
 PIN_METAL = "Metal3"
 FAULTS = {
     "wide": "latch NMOS M3 drawn 40 % wider in the layout only (LVS must fail)",
@@ -88,9 +94,28 @@ FLIP = {"logicp"}          # rows drawn upside down (gate lanes below the Activ)
 def trunks_for(devs: dict) -> list:
     """TRUNKS for this netlist: without the dip/din reset (M9/M10) the dip/din trunks end at
     the latch NMOS row."""
-    if "M9" in devs:
-        return TRUNKS
-    return [(n, s, [r for r in rows if not (n == "dip" and r == "rst")], e) for n, s, rows, e in TRUNKS]
+    tr = TRUNKS if "M9" in devs or "M23" in devs else \
+        [(n, s, [r for r in rows if not (n == "dip" and r == "rst")], e) for n, s, rows, e in TRUNKS]
+    if _nand(devs):
+        # the NAND output stage has no buffer nets sn/sp
+        tr = [t for t in tr if t[0] != "sn"]
+    if _eqser(devs):
+        # the series equaliser has a row of its own above the reset row: the dip/din trunks
+        # end there (not at the reset row, which then holds M7/M8 only), the clock trunk too
+        tr = [(n, s, [r for r in rows if r != "rst"] + ["eq"] if n == "dip" else
+               rows + ["eq"] if n == "clk" else rows, e) for n, s, rows, e in tr]
+    return tr
+
+
+def _eqser(devs: dict) -> bool:
+    """True with the series dip/din equaliser (sizing key `eqser`: M23 dip-eqm, M24 din-eqm)."""
+    return "M23" in devs and "eqm" in (devs["M23"].s, devs["M23"].d)
+
+
+def _nand(devs: dict) -> bool:
+    """True for the NAND output stage (comparator.spice.j2, sizing key `nandp`): M11 is the
+    pull-down under the keeper (drain xq), not a buffer."""
+    return devs["M11"].d == "xq"
 
 
 def reference():
@@ -143,7 +168,7 @@ def row_specs(devs: dict) -> dict:
     in2 = [D] + ["M2"] * h          # row 2: D M2..M2 | M1..M1 D
     if devs["M0"].ng % 2:
         raise LayoutError("tail M0 needs an even finger count (mirror-symmetric row)")
-    return {
+    rows = {
         # name: (section, kind, left half, S/D lanes, gate lanes)
         "tail": ("A", "n", _half(devs, "M0"), [["tail"], ["vss"]], [["clk"]]),
         "in1": ("A", "n", in1, [["tail"], ["dip", "din"], ["vss"]], [["inp", "inn"]]),
@@ -153,16 +178,78 @@ def row_specs(devs: dict) -> dict:
         "latp": ("B", "p", [D] + ["M5"] * devs["M5"].ng,
                  [["outn", "outp"], ["vdd"]], [["outp", "outn"]]),
         "rst": _rst_row(devs),
+    }
+    if _eqser(devs):
+        # one island, its own mirror image: dip | M23 | eqm | M24 | din
+        rows["eq"] = ("B", "p", ["M23"] * devs["M23"].ng, [["dip", "din"], ["eqm"]], [["clk"]])
+    if _nand(devs):
+        rows.update(_logic_nand(devs))
+    elif "M27" in devs:
+        rows.update(_logic_feet(devs))
+    else:
         # output stage: pairs of islands, the left half given outside-in, mirrored
         # (keepers next to the axis: the q/qb cross-connections stay short and local); the
         # keepers' q and qb gate lanes are one empty lane apart: q and qb switch in opposite
         # directions at the end of every decision, so their coupling counts twice (Miller)
-        "logicp": ("L", "p", [["M12"] * devs["M12"].ng, ["M20"] * devs["M20"].ng],
-                   [["qb", "q"], ["sn", "sp"], ["vdd"]], [["outn", "outp"], ["q"], [], ["qb"]]),
-        "logicn": ("L", "n", _logicn_islands(devs),
-                   [["sn", "sp"], ["qb", "q"], ["vss"]],
-                   [["outn", "outp"], ["sn", "sp"], ["qb"], [], ["q"]]),
+        rows["logicp"] = _logicp(devs)
+        rows["logicn"] = ("L", "n", _logicn_islands(devs),
+                          [["sn", "sp"], ["qb", "q"], ["vss"]],
+                          [["outn", "outp"], ["sn", "sp"], ["qb"], [], ["q"]])
+    return rows
+
+
+def _logic_nand(devs: dict) -> dict:
+    """Rows of the NAND output stage, each device an island of its own (the left half
+    outside-in; the right half its mirror image). PMOS: the pull-up M12 and the balance
+    device M25 (both gated by outn) outside, the keeper M18 (gate qb) next to the axis, where
+    the qb trunk is. NMOS: the outn-gated foot M11, then the keeper M17 on top of it (xq).
+    q and qb are S/D nets of both halves (M12/M18 drain q on the left, M25 is on qb): one
+    full-width lane each, q nearer the PMOS Activ and qb nearer the NMOS Activ, an empty lane
+    between qb and the PMOS row's vdd rail (beside it qb took 1.4 fF more than q from vdd;
+    so drawn q and qb differ by 0.2 fF, Magic); the gates pair up (outn/outp, qb/q)."""
+    isl_p = [["M12"] * devs["M12"].ng]
+    if "M25" in devs:
+        isl_p.append(["M25"] * devs["M25"].ng)
+    isl_p.append(["M18"] * devs["M18"].ng)
+    return {
+        "logicp": ("L", "p", isl_p, [["q"], ["qb"], [], ["vdd"]], [["outn", "outp"], ["qb", "q"]]),
+        "logicn": ("L", "n", [["M11"] * devs["M11"].ng, ["M17"] * devs["M17"].ng],
+                   [["xq", "xqb"], ["qb"], ["q"], ["vss"]], [["outn", "outp"], ["qb", "q"]]),
     }
+
+
+def _logic_feet(devs: dict) -> dict:
+    """Rows of the buffered SR stage with direct pull-ups and keeper feet (sizing keys pushp,
+    keepf, optional nandd), each device an island of its own, the left half outside-in.
+    PMOS: buffer M12 (sn), pull-up M21 (q), balance M25 (qb), keeper M18 (q, gate qb).
+    NMOS: buffer M11 (sn), pull-down M15 (qb, gate sn), foot M27 (xq, gate outn), keeper M17
+    (q, gate qb, on the foot). q and qb are S/D nets of both halves: full-width lanes, q
+    nearer the PMOS Activ and qb nearer the NMOS Activ, an empty lane before the vdd rail."""
+    isl_p = [["M12"] * devs["M12"].ng, ["M21"] * devs["M21"].ng]
+    if "M25" in devs:
+        isl_p.append(["M25"] * devs["M25"].ng)
+    isl_p.append(["M18"] * devs["M18"].ng)
+    isl_n = [["M11"] * devs["M11"].ng, ["M15"] * devs["M15"].ng, ["M27"] * devs["M27"].ng,
+             ["M17"] * devs["M17"].ng]
+    return {
+        "logicp": ("L", "p", isl_p, [["sn", "sp"], ["q"], ["qb"], [], ["vdd"]],
+                   [["outn", "outp"], ["qb", "q"]]),
+        "logicn": ("L", "n", isl_n, [["xq", "xqb"], ["sn", "sp"], ["qb"], ["q"], ["vss"]],
+                   [["outn", "outp"], ["sn", "sp"], ["qb", "q"]]),
+    }
+
+
+def _logicp(devs: dict):
+    """Output-stage PMOS row, left half outside-in. With the direct pull-ups M21/M22 (gate
+    outn/outp, drain q/qb) M21 sits between the buffer M12 and the keeper M20: its gate shares
+    the buffer's outn lane, and q and qb, drains in both halves, get one full-width lane each."""
+    isl = [["M12"] * devs["M12"].ng]
+    sd = [["qb", "q"], ["sn", "sp"], ["vdd"]]
+    if "M21" in devs:
+        isl.append(["M21"] * devs["M21"].ng)
+        sd = [["qb"], ["q"], ["sn", "sp"], ["vdd"]]
+    isl.append(["M20"] * devs["M20"].ng)
+    return ("L", "p", isl, sd, [["outn", "outp"], ["q"], [], ["qb"]])
 
 
 def _rst_row(devs: dict):
@@ -173,6 +260,11 @@ def _rst_row(devs: dict):
     islands, a dummy at both ends of each half (all-vdd)."""
     D = A.DUMMY
     sd = [["dip", "din"], ["outn", "outp"], ["vdd"]]
+    if "M23" in devs and "M9" not in devs and not _eqser(devs):
+        # dip/din equaliser M23 (dip -> din) and its mirror M24 (din -> dip) at the row ends;
+        # dip and din are S/D nets of both halves: a full-width lane each
+        return ("B", "p", [["M23"] * devs["M23"].ng, [D] + ["M7"] * devs["M7"].ng + [D]],
+                [["dip"], ["din"], ["outn", "outp"], ["vdd"]], [["clk"]])
     if "M9" not in devs:
         return ("B", "p", [D] + ["M7"] * devs["M7"].ng, [["outn", "outp"], ["vdd"]], [["clk"]])
     if devs["M9"].ng % 2 == 0:
@@ -193,7 +285,7 @@ def _logicn_islands(devs: dict) -> list:
 
 SECTIONS = {"A": ("p", "vss"), "B": ("n", "vdd")}      # ringed sections: tie kind, net
 RAIL = {"n": "vss", "p": "vdd"}
-ORDER = ["tail", "in1", "in2", "latn", "rst", "latp", "logicp", "logicn"]
+ORDER = ["tail", "in1", "in2", "latn", "rst", "eq", "latp", "logicp", "logicn"]   # rows present
 
 
 def _width_scale(nl, nom) -> dict:
@@ -246,7 +338,7 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     # --- draw the rows at their own origin -------------------------------------------
     parts = {}
     used = set()
-    for rname in ORDER:
+    for rname in [r for r in ORDER if r in specs]:
         sec, kind, left, sdl, gl = specs[rname]
         rail = RAIL[kind]
         if isinstance(left[0], list):          # pairs of islands, outside-in
@@ -306,7 +398,7 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     y = 0.0
     rings = {}
     for sec in ("A", "B"):
-        rows = [r for r in ORDER if specs[r][0] == sec]
+        rows = [r for r in ORDER if r in specs and specs[r][0] == sec]
         y_in0 = snap(y + tw)                         # inner edge of the ring's bottom side
         yy = snap(y_in0 + ring_gap)
         for r in rows:

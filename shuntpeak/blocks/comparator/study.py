@@ -18,10 +18,13 @@ report reads them; no figure is typed into the note).
   extracted-closure study (CANDIDATES), each drawn and extracted (Magic), at tt, ss/-40 and
   ff/85: offset_sys, t_dec at 10 mV with the instants of the decision (output common mode,
   outn, qb, q), v_meta (0.1/0.2/0.5 mV), hysteresis, energy (its clock part), the latch and
-  input-pair drain voltages at the end of reset; written to study_candidates.yaml beside this
-  file (`--table extracted|schematic` prints it as Markdown). Candidates with the optional
-  template devices (`pushp`: direct pull-ups M21/M22; `eqint`: dip/din equaliser M23/M24) need
-  the template/layout patch of docs/comparator_closure.md and are refused without it.
+  input-pair drain voltages at the end of reset, and the fall time of q for the opposite
+  decision (fall_deck); written to study_candidates.yaml beside this file (`--table
+  extracted|schematic` prints it as Markdown). The optional template devices (each guarded by
+  its sizing key; the committed sizing renders without them): `pushp` direct pull-ups M21/M22,
+  `eqint` parallel dip/din equaliser M23/M24, `eqser` series dip/din equaliser M23/M24 (own
+  row), `nandp`/`nandn` the NAND output stage (M11-M14 and the keepers M17-M20 re-wired),
+  `nandd` balance devices M25/M26, `keepf` keeper feet M27/M28 (docs/comparator_closure.md).
 * `esplit`: where the schematic's energy goes at tt and ff/85 (supply split by device group).
 * `--check-cand NAME --check-args "..."`: `shuntpeak check comparator ...` on a candidate's
   sizing in this process (sizing.yaml untouched), results under build/comparator/study/check/.
@@ -261,6 +264,66 @@ CANDIDATES = {
     "pp1, tail 8, SR small": {"pushp": PUSHP, "tail": {"w": 8.0}, "pdn": {"w": 1.0, "ng": 1},
                               "keepp": {"w": 0.5}, "bufp": {"w": 1.0}},
 }
+
+
+def NAND(p=2.0, n=1.0, kn=0.5, kp=0.5, d=0.65, **kw) -> dict:
+    """The NAND output stage (template key `nandp`: q = NAND(outn, qb), qb = NAND(outp, q),
+    driven directly by the StrongARM outputs; no buffers, so bufn/bufp/pdn go): pull-up M12/M14
+    p µm, outn/outp-gated foot M11/M13 n µm, keepers kn/kp µm, balance devices M25/M26 d µm
+    (None: without them); kw: further changes to the core."""
+    ch = {"nandp": {"type": "p", "w": p, "l": 0.13, "ng": 1},
+          "nandn": {"type": "n", "w": n, "l": 0.13, "ng": 1},
+          "keepn": {"w": kn}, "keepp": {"w": kp}, "bufn": None, "bufp": None, "pdn": None}
+    if d:
+        ch["nandd"] = {"type": "p", "w": d, "l": 0.13, "ng": 1}
+    ch.update(kw)
+    return ch
+
+
+def FEET(pp=2.0, d=0.65, kf=1.0, kn=0.5, kp=0.5, bp=1.0, bn=0.3, pd=1.0, **kw) -> dict:
+    """The buffered SR stage with direct pull-ups M21/M22 (pushp, pp µm), keeper feet M27/M28
+    (keepf: NMOS gated by outn/outp under the keeper NMOS, kf µm) and balance devices M25/M26
+    (nandd, d µm); buffers bp/bn, pull-downs pd (one finger); kw: further changes."""
+    ch = {"pushp": {"type": "p", "w": pp, "l": 0.13, "ng": 1},
+          "keepf": {"type": "n", "w": kf, "l": 0.13, "ng": 1}, "keepn": {"w": kn},
+          "keepp": {"w": kp}, "bufp": {"w": bp}, "bufn": {"w": bn}, "pdn": {"w": pd, "ng": 1}}
+    if d:
+        ch["nandd"] = {"type": "p", "w": d, "l": 0.13, "ng": 1}
+    ch.update(kw)
+    return ch
+
+
+# series dip/din equaliser (template key `eqser`: M23 dip-eqm, M24 din-eqm, gate clk), drawn as
+# one island centred on the axis in a row of its own; replaces the dip/din reset (rstint None)
+EQSER = {"type": "p", "w": 2.0, "l": 0.13, "ng": 1}
+
+CANDIDATES.update({
+    "nand p2 d0.65": NAND(),
+    "nand p2 d0.65, tail 8": NAND(tail={"w": 8.0}),
+    "nand p1.5 d0.5, tail 8": NAND(p=1.5, d=0.5, tail={"w": 8.0}),
+    "nand p2, no balance": NAND(d=None),
+    "nand p1 d0.33": NAND(p=1.0, d=0.33),
+    "nand p1 d0.33, latch P 4": NAND(p=1.0, d=0.33, latp={"w": 4.0}),
+    # after the q/qb lane balance of the NAND rows (layout.py _logic_nand)
+    "nand2 p2 d0.65": NAND(),
+    "nand2 p2 d0.5": NAND(d=0.5),
+    "nand2 p2 d0.4": NAND(d=0.4),
+    "nand p3 d0.5": NAND(p=3.0, d=0.5),
+    "nand p3 d0.5, tail 8, latch P 2, eqser 2": NAND(p=3.0, d=0.5, tail={"w": 8.0}, latp={"w": 2.0},
+                                                      rstint=None, eqser=EQSER),
+    "nand p3 d0.5 kn1 n1.5, tail 8, latch P 2, eqser 2": NAND(
+        p=3.0, d=0.5, kn=1.0, n=1.5, tail={"w": 8.0}, latp={"w": 2.0}, rstint=None, eqser=EQSER),
+    "nand p3 d0.65 kn1 n1.5, tail 8, latch P 2, eqser 2": NAND(
+        p=3.0, d=0.65, kn=1.0, n=1.5, tail={"w": 8.0}, latp={"w": 2.0}, rstint=None, eqser=EQSER),
+    "nand p3 d0.4 kn1 n1.5, tail 8, latch P 2, eqser 3": NAND(
+        p=3.0, d=0.4, kn=1.0, n=1.5, tail={"w": 8.0}, latp={"w": 2.0}, rstint=None,
+        eqser=dict(EQSER, w=3.0)),
+    "feet pp3 d1 bp2 bn0.5 pd2": FEET(pp=3.0, d=1.0, bp=2.0, bn=0.5, pd=2.0),
+    "feet pp3 d1 bp2 bn0.5 pd2, latch P 2, eqser 2": FEET(pp=3.0, d=1.0, bp=2.0, bn=0.5, pd=2.0,
+                                                          latp={"w": 2.0}, rstint=None, eqser=EQSER),
+    "feet pp2 d0.65, tail 8, latch P 2, eqser 2": FEET(tail={"w": 8.0}, latp={"w": 2.0},
+                                                        rstint=None, eqser=EQSER),
+})
 CAND_CORNERS = ("tt", "ss/-40", "ff/85")
 META_VOD = [0.1e-3, 0.2e-3, 0.5e-3]
 CAND_YAML = b.HERE / "study_candidates.yaml"
@@ -309,10 +372,24 @@ def timeline_deck(corner: pdk.Corner, dut_text: str, center: float) -> str:
                                                                      extra + "let tdec = tq - tclk\n")
 
 
-# template devices of the optional sizing keys (the patch in docs/comparator_closure.md): a
-# candidate that names one is refused when the template does not draw it (it would silently
-# be the base netlist)
-OPTIONAL = {"pushp": ("M21", "M22"), "eqint": ("M23", "M24")}
+def fall_deck(corner: pdk.Corner, dut_text: str, center: float, vod: float = 10e-3) -> str:
+    """The decision deck mirrored: q starts at 1 (.ic), the input is center - vod, and the time
+    from the clock edge to q falling through VDD/2 (tfall; tdec of the opposite decision).
+    With a direct-drive output stage q rises one stage after outn falls but falls only after
+    qb has risen: the bisections read q 470 ps after the edge, so a late fall biases the
+    threshold measured from q = 1."""
+    v = corner.vdd
+    return (b.decision_deck(corner, -vod, dut_text, center)
+            .replace(f".ic v(q)=0 v(qb)={v:g}", f".ic v(q)={v:g} v(qb)=0")
+            .replace(f"meas tran tq when v(q)={v / 2:g} rise=1", f"meas tran tq when v(q)={v / 2:g} fall=1")
+            .replace(f"meas tran tqb when v(qb)={v / 2:g} fall=1", f"meas tran tqb when v(qb)={v / 2:g} rise=1")
+            .replace("let tdec = tq - tclk\nprint tdec\n", "let tfall = tq - tclk\nprint tfall\n"))
+
+
+# template devices of the optional sizing keys: a candidate that names one is refused when the
+# template does not draw it (it would silently be the base netlist)
+OPTIONAL = {"pushp": ("M21", "M22"), "eqint": ("M23", "M24"), "nandp": ("M12", "M14"),
+            "nandd": ("M25", "M26"), "eqser": ("M23", "M24"), "keepf": ("M27", "M28")}
 
 
 def _cand_texts(ch: dict, tag: str, extract: bool = True) -> dict:
@@ -323,8 +400,8 @@ def _cand_texts(ch: dict, tag: str, extract: bool = True) -> dict:
     txt = nl.build(sizing=sz, per_finger=False).text
     for key, devs in OPTIONAL.items():
         if key in ch and not all(f"\nX{d} " in txt for d in devs):
-            raise SystemExit(f"candidate key {key!r} needs the template devices {devs}: apply the "
-                             "patch of docs/comparator_closure.md first")
+            raise SystemExit(f"candidate key {key!r} needs the template devices {devs}, which "
+                             "the template did not render for this sizing")
     t0 = time.time()
     try:
         b.sizing = lambda path=None, sz=sz: __import__("copy").deepcopy(sz)
@@ -380,6 +457,7 @@ def candidates(workers: int, names=None, sources=("extracted",)) -> dict:
                          "reset_end_V": [_m(rl, f"r{i}_end") for i in range(4)]}
                 vs = r[cn]["offset_sys_mV"] * 1e-3 if np.isfinite(r[cn]["offset_sys_mV"]) else 0.0
                 jobs.append((timeline_deck(cs[cn], t, vs), d / "tdec", "tdec"))
+                jobs.append((fall_deck(cs[cn], t, vs), d / "tfall", "tdec"))
                 for v in META_VOD:
                     jobs.append((b.decision_deck(cs[cn], v, t, vs), d / "vod" / f"{v:g}", "tdec"))
             _run(jobs, workers)
@@ -388,6 +466,7 @@ def candidates(workers: int, names=None, sources=("extracted",)) -> dict:
                 r[cn]["t_dec_ps"] = _m(d / "tdec" / "tdec.log", "tdec") * 1e12
                 r[cn]["timeline_ps"] = {k: _m(d / "tdec" / "tdec.log", k) * 1e12
                                         for k in ("tl_cm", "tl_outn", "tdecb", "tdec")}
+                r[cn]["t_fall_ps"] = _m(d / "tfall" / "tdec.log", "tfall") * 1e12
                 tv = [_m(d / "vod" / f"{v:g}" / "tdec.log", "tdec") * 1e12 for v in META_VOD]
                 r[cn]["t_small_ps"] = tv
                 if all(np.isfinite(tv)):
