@@ -220,96 +220,190 @@ t(10 mV) ≲ 500 − 6.9·40 ≈ 225 ps there (measured 378 ps), and the hystere
 there need t(~0.2 mV) < 450 ps. The 11 fF of wiring on each of outp/outn sets that τ.
 
 
-## The template/layout patch for `pushp` and `eqint` (not committed)
+## Second round: output stages driven by outp/outn directly (2026-12-16, 20:50–22:35 UTC)
 
-Inert for the committed sizing (both are guarded by their sizing key; the committed sizing renders the same netlist and layout). Sizing of the best trade-off: tail `w: 8.0`, bufp `w: 1.0`, pdn `w: 1.0, ng: 1`, keepp `w: 0.5`, and `pushp: {type: p, w: 1.0, l: 0.13, ng: 1}`. With `pushp` DRC is clean and LVS matches (`pp1`: DRC 97 s, LVS 11 s; `eq1, pp1`: DRC 82 s, LVS MATCH).
+Same tools and corners, 2 simulator processes (a candidate 62–123 s). The optional devices are
+now in the template and layout.py (next section); candidates in `study.py` (`NAND(...)`,
+`FEET(...)`, `EQSER`); every figure below is in `study_candidates.yaml` unless marked as a
+scratch measurement.
 
-```diff
-diff --git a/shuntpeak/blocks/comparator/comparator.spice.j2 b/shuntpeak/blocks/comparator/comparator.spice.j2
-index 3bb501f..dde4180 100644
---- a/shuntpeak/blocks/comparator/comparator.spice.j2
-+++ b/shuntpeak/blocks/comparator/comparator.spice.j2
-@@ -31,6 +31,11 @@ X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type
- {% else %}
- * (no reset on dip/din: they precharge through M3/M4 to VDD - VTN while outp/outn are reset)
- {% endif %}
-+{% if 'eqint' in sz.devices %}
-+* dip/din equaliser during reset (no charge from VDD: both settle at VDD - VTN, equal)
-+{{ dev('M23', 'dip', 'clk', 'din', 'vdd', 'eqint') }}
-+{{ dev('M24', 'din', 'clk', 'dip', 'vdd', 'eqint') }}
-+{% endif %}
- * identical inverter buffers: each StrongARM output sees the same load whatever the latch state
- {{ dev('M11', 'sn', 'outn', 'vss', 'vss', 'bufn') }}
- {{ dev('M12', 'sn', 'outn', 'vdd', 'vdd', 'bufp') }}
-@@ -43,6 +48,12 @@ X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type
- {{ dev('M18', 'q', 'qb', 'vdd', 'vdd', 'keepp') }}
- {{ dev('M19', 'qb', 'q', 'vss', 'vss', 'keepn') }}
- {{ dev('M20', 'qb', 'q', 'vdd', 'vdd', 'keepp') }}
-+{% if 'pushp' in sz.devices %}
-+* direct pull-ups: outn falling pulls q up at once (outp: qb), in parallel with the keepers;
-+* the buffers and pull-downs still drive the opposite output low
-+{{ dev('M21', 'q', 'outn', 'vdd', 'vdd', 'pushp') }}
-+{{ dev('M22', 'qb', 'outp', 'vdd', 'vdd', 'pushp') }}
-+{% endif %}
- * layout dummies (shuntpeak/blocks/comparator/layout.py): one finger at each end of every
- * matched array, gate and outer diffusion on the rail, inner diffusion shared with the array's
- * end column; finger width and length of the array they end. Listed last so that the
-diff --git a/shuntpeak/blocks/comparator/layout.py b/shuntpeak/blocks/comparator/layout.py
-index f686af8..7dd7f27 100644
---- a/shuntpeak/blocks/comparator/layout.py
-+++ b/shuntpeak/blocks/comparator/layout.py
-@@ -88,9 +88,9 @@ FLIP = {"logicp"}          # rows drawn upside down (gate lanes below the Activ)
- def trunks_for(devs: dict) -> list:
-     """TRUNKS for this netlist: without the dip/din reset (M9/M10) the dip/din trunks end at
-     the latch NMOS row."""
--    if "M9" in devs:
--        return TRUNKS
--    return [(n, s, [r for r in rows if not (n == "dip" and r == "rst")], e) for n, s, rows, e in TRUNKS]
-+    tr = TRUNKS if "M9" in devs or "M23" in devs else \
-+        [(n, s, [r for r in rows if not (n == "dip" and r == "rst")], e) for n, s, rows, e in TRUNKS]
-+    return tr
- 
- 
- def reference():
-@@ -157,14 +157,26 @@ def row_specs(devs: dict) -> dict:
-         # (keepers next to the axis: the q/qb cross-connections stay short and local); the
-         # keepers' q and qb gate lanes are one empty lane apart: q and qb switch in opposite
-         # directions at the end of every decision, so their coupling counts twice (Miller)
--        "logicp": ("L", "p", [["M12"] * devs["M12"].ng, ["M20"] * devs["M20"].ng],
--                   [["qb", "q"], ["sn", "sp"], ["vdd"]], [["outn", "outp"], ["q"], [], ["qb"]]),
-+        "logicp": _logicp(devs),
-         "logicn": ("L", "n", _logicn_islands(devs),
-                    [["sn", "sp"], ["qb", "q"], ["vss"]],
-                    [["outn", "outp"], ["sn", "sp"], ["qb"], [], ["q"]]),
-     }
- 
- 
-+def _logicp(devs: dict):
-+    """Output-stage PMOS row, left half outside-in. With the direct pull-ups M21/M22 (gate
-+    outn/outp, drain q/qb) M21 sits between the buffer M12 and the keeper M20: its gate shares
-+    the buffer's outn lane, and q and qb, drains in both halves, get one full-width lane each."""
-+    isl = [["M12"] * devs["M12"].ng]
-+    sd = [["qb", "q"], ["sn", "sp"], ["vdd"]]
-+    if "M21" in devs:
-+        isl.append(["M21"] * devs["M21"].ng)
-+        sd = [["qb"], ["q"], ["sn", "sp"], ["vdd"]]
-+    isl.append(["M20"] * devs["M20"].ng)
-+    return ("L", "p", isl, sd, [["outn", "outp"], ["q"], [], ["qb"]])
-+
-+
- def _rst_row(devs: dict):
-     """The reset row. M9 with an even finger count shares one island with M7 (`D M9.. M7.. |
-     M8.. M10.. D`: every end column on vdd, its dummies all-vdd). With an odd count M9 would
-@@ -173,6 +185,11 @@ def _rst_row(devs: dict):
-     islands, a dummy at both ends of each half (all-vdd)."""
-     D = A.DUMMY
-     sd = [["dip", "din"], ["outn", "outp"], ["vdd"]]
-+    if "M23" in devs and "M9" not in devs:
-+        # dip/din equaliser M23 (dip -> din) and its mirror M24 (din -> dip) at the row ends;
-+        # dip and din are S/D nets of both halves: a full-width lane each
-+        return ("B", "p", [["M23"] * devs["M23"].ng, [D] + ["M7"] * devs["M7"].ng + [D]],
-+                [["dip"], ["din"], ["outn", "outp"], ["vdd"]], [["clk"]])
-     if "M9" not in devs:
-         return ("B", "p", [D] + ["M7"] * devs["M7"].ng, [["outn", "outp"], ["vdd"]], [["clk"]])
-     if devs["M9"].ng % 2 == 0:
-```
+**Bench fix first.** `bench.decision_deck` printed `tdec tdecb` in one `print`: when qb had not
+crossed VDD/2 by the end of the run, ngspice dropped the whole line and q's decision time read
+NaN although q had decided. With a direct drive qb moves a stage after q, so this hid valid
+decisions (v_meta read n/a). They are now printed apart; the committed sizing's decks give the
+same numbers (tests below). `pp1, tail 8, SR small` re-run: its ss/−40 v_meta stays n/a, its
+0.1/0.2 mV decisions are really later than 550 ps (0.5 mV: 526 ps).
+
+### The NAND stage
+
+`nandp`/`nandn`: no buffers; q = NAND(outn, qb), qb = NAND(outp, q): the pull-up M12 (gate outn)
+drives q, the keeper NMOS M17 (gate qb) stands on a foot M11 (gate outn) that outn falling opens,
+so nothing fights the rise. q rises one stage after outn. Its cost is decision memory: M12 loads
+outn with its saturated channel when q = 0 and its linear one when q = 1. **Balance devices**
+M25/M26 (`nandd`: PMOS, gate outn, source = drain = qb; mirror on q) add channel on outn only
+when q = 0; at a third of M12's width the two states load outn alike. Schematic (`--no-extracted`):
+
+| candidate | corner | t_dec ps | energy fJ (clock) | v_meta µV | hysteresis mV | offset_sys mV (from q=0 / q=1) |
+|---|---|---|---|---|---|---|
+| nand p2 d0.65 | tt | 159 | 193 (48) | 3.04e-05 | 0.0583 | -0.00244 (-0.06 / 0.06) |
+| nand p2 d0.65 | ss/-40 | 207 | 177 (45) | 1.97 | 0.0796 | -0.127 (-0.20 / -0.06) |
+| nand p2 d0.65 | ff/85 | 133 | 213 (51) | n/a | 0.295 | 0 (0.30 / -0.30) |
+| nand p3 d0.5 | tt | 150 | 197 (48) | 2.97e-22 | 0.338 | -0.00488 (-0.35 / 0.34) |
+| nand p3 d0.5 | ss/-40 | 199 | 180 (45) | 0.000871 | 0.388 | -0.154 (-0.53 / 0.23) |
+| nand p3 d0.5 | ff/85 | 122 | 218 (51) | 9.43e-69 | 0.112 | 5e-08 (0.11 / -0.11) |
+| nand p3 d0.5, tail 8, latch P 2, eqser 2 | tt | 152 | 166 (38) | 2.26e-28 | 0.17 | -0.0171 (-0.20 / 0.16) |
+| nand p3 d0.5, tail 8, latch P 2, eqser 2 | ss/-40 | 199 | 147 (36) | 0.0102 | 0.321 | -0.242 (-0.51 / 0.02) |
+| nand p3 d0.5, tail 8, latch P 2, eqser 2 | ff/85 | 124 | 189 (41) | 1.17e-117 | 0.524 | -0.00244 (0.41 / -0.41) |
+| nand p2, no balance | tt | 151 | 190 (48) | 5.78e-25 | 0.831 | -0.00244 (-0.85 / 0.84) |
+| nand p2, no balance | ss/-40 | 199 | 174 (45) | 1.47e-05 | 0.592 | -0.0928 (-0.69 / 0.50) |
+| nand p2, no balance | ff/85 | 125 | 210 (51) | 2.76e-57 | 0.958 | 5e-08 (-0.97 / 0.97) |
+
+Memory without balance 0.83 / 0.59 / 0.96 mV (tt / ss/−40 / ff/85), with M25/M26 at 0.65 µm
+0.058 / 0.080 / 0.295 mV; t_dec 151 → 159 ps at tt. The schematic of `nand p2 d0.65` passes
+v_meta at ss/−40 (1.97 µV; the current sizing's schematic: 37 µV).
+
+Extracted (t_fall: the same deck mirrored, `study.fall_deck`: q starts at 1, −10 mV about
+offset_sys, q falling through VDD/2):
+
+| candidate | corner | t_dec ps (q falls) | energy fJ (clock) | v_meta µV | hysteresis mV | offset_sys mV (from q=0 / q=1) |
+|---|---|---|---|---|---|---|
+| current | tt | 322 (240) | 287 (60) | 14.8 | 0.0278 | 0.0977 (0.13 / 0.07) |
+| current | ss/-40 | 405 (326) | 266 (57) | 2.13e+03 | 2.21 | 1.57 (3.99 / -0.84) |
+| current | ff/85 | 265 (196) | 316 (62) | 3.69 | 0.092 | -0.0391 (-0.13 / 0.06) |
+| pp1, tail 8, SR small | tt | 299 (273) | 251 (48) | 0.739 | 0.256 | 0.0415 (-0.21 / 0.29) |
+| pp1, tail 8, SR small | ss/-40 | 378 (357) | 232 (46) | n/a | 1.8 | 0.547 (2.56 / -1.46) |
+| pp1, tail 8, SR small | ff/85 | 251 (228) | 275 (50) | 4.65e-06 | 0.594 | -0.0684 (-0.67 / 0.53) |
+| nand p2 d0.65 | tt | 240 | 262 (60) | n/a | 0.379 | -0.598 (-0.17 / -1.02) |
+| nand p2 d0.65 | ss/-40 | 358 | 243 (57) | n/a | 2.3 | -5.6 (0.66 / -11.85) |
+| nand p2 d0.65 | ff/85 | 199 | 284 (63) | 0.000189 | 0.0842 | -0.112 (-0.20 / -0.03) |
+| nand p2 d0.65, tail 8 | tt | 252 | 244 (48) | n/a | 0.563 | -0.786 (-0.15 / -1.42) |
+| nand p2 d0.65, tail 8 | ss/-40 | 397 | 228 (46) | n/a | 2.39 | -7.05 (0.88 / -14.97) |
+| nand p2 d0.65, tail 8 | ff/85 | 209 | 266 (50) | 0.00382 | 0.0586 | -0.122 (-0.18 / -0.07) |
+| nand p1 d0.33 | tt | 265 | 254 (60) | n/a | 0.925 | -1.09 (-0.07 / -2.11) |
+| nand p1 d0.33 | ss/-40 | 522 | 236 (57) | n/a | 2.5 | -9.55 (1.10 / -20.21) |
+| nand p1 d0.33 | ff/85 | 221 | 276 (63) | 1.53 | 0.0083 | -0.156 (-0.16 / -0.15) |
+| nand p1 d0.33, latch P 4 | tt | 272 | 259 (60) | n/a | 1.06 | -1.22 (-0.06 / -2.38) |
+| nand p1 d0.33, latch P 4 | ss/-40 | n/a | 240 (57) | n/a | 2.56 | -11.5 (1.21 / -24.14) |
+| nand p1 d0.33, latch P 4 | ff/85 | 227 | 282 (63) | 2.21 | 0.00293 | -0.169 (-0.17 / -0.17) |
+| nand2 p2 d0.65 | tt | 240 | 261 (60) | n/a | 0.335 | -0.557 (-0.18 / -0.93) |
+| nand2 p2 d0.65 | ss/-40 | 354 | 243 (57) | n/a | 2.3 | -5.29 (0.66 / -11.25) |
+| nand2 p2 d0.65 | ff/85 | 199 | 284 (63) | 0.000116 | 0.0957 | -0.11 (-0.21 / -0.01) |
+| nand2 p2 d0.5 | tt | 238 | 260 (60) | n/a | 0.206 | -0.522 (-0.28 / -0.76) |
+| nand2 p2 d0.5 | ss/-40 | 348 | 242 (57) | n/a | 2.25 | -5.05 (0.57 / -10.66) |
+| nand2 p2 d0.5 | ff/85 | 197 | 283 (63) | 1.16e-07 | 0.255 | -0.11 (-0.37 / 0.15) |
+| nand2 p2 d0.4 | tt | 236 | 260 (60) | n/a | 0.121 | -0.5 (-0.34 / -0.66) |
+| nand2 p2 d0.4 | ss/-40 | 345 | 242 (57) | n/a | 2.23 | -4.91 (0.51 / -10.32) |
+| nand2 p2 d0.4 | ff/85 | 196 | 282 (63) | 8.48e-10 | 0.364 | -0.107 (-0.48 / 0.26) |
+| nand p3 d0.5 | tt | 227 (372) | 266 (60) | 0.281 | 0.011 | -0.515 (-0.51 / -0.52) |
+| nand p3 d0.5 | ss/-40 | 337 (447) | 248 (57) | n/a | 2.11 | -5.07 (0.25 / -10.39) |
+| nand p3 d0.5 | ff/85 | 185 (313) | 289 (63) | 1.68e-26 | 0.444 | -0.127 (-0.58 / 0.32) |
+| nand p3 d0.5, tail 8, latch P 2, eqser 2 | tt | 234 (381) | 222 (47) | n/a | 0.356 | -0.925 (-0.62 / -1.23) |
+| nand p3 d0.5, tail 8, latch P 2, eqser 2 | ss/-40 | 354 (452) | 200 (45) | n/a | 1.52 | -5.86 (0.36 / -12.07) |
+| nand p3 d0.5, tail 8, latch P 2, eqser 2 | ff/85 | 190 (322) | 249 (50) | 2.75e-44 | 0.393 | -0.281 (-0.59 / 0.03) |
+| feet pp2 d0.65, tail 8, latch P 2, eqser 2 | tt | 272 (298) | 238 (47) | 24.3 | 0.925 | 0.146 (0.16 / 0.13) |
+| feet pp2 d0.65, tail 8, latch P 2, eqser 2 | ss/-40 | 349 (380) | 215 (45) | n/a | 0.0835 | -0.532 (1.92 / -2.98) |
+| feet pp2 d0.65, tail 8, latch P 2, eqser 2 | ff/85 | 230 (245) | 272 (50) | 2.52 | 0.317 | 0.00488 (-0.19 / 0.20) |
+| nand p3 d0.5 kn1 n1.5, tail 8, latch P 2, eqser 2 | tt | 243 | 228 (47) | 5.42 | 0.626 | -0.532 (-0.46 / -0.60) |
+| nand p3 d0.5 kn1 n1.5, tail 8, latch P 2, eqser 2 | ss/-40 | 333 | 206 (45) | n/a | 1.55 | -2.86 (0.67 / -6.39) |
+| nand p3 d0.5 kn1 n1.5, tail 8, latch P 2, eqser 2 | ff/85 | 201 | 256 (50) | 2.07e-18 | 0.3 | -0.195 (-0.42 / 0.03) |
+| nand p3 d0.65 kn1 n1.5, tail 8, latch P 2, eqser 2 | tt | 245 | 228 (47) | n/a | 0.55 | -0.547 (-0.39 / -0.71) |
+| nand p3 d0.65 kn1 n1.5, tail 8, latch P 2, eqser 2 | ss/-40 | 336 | 206 (45) | n/a | 1.58 | -2.94 (0.75 / -6.63) |
+| nand p3 d0.65 kn1 n1.5, tail 8, latch P 2, eqser 2 | ff/85 | 202 | 257 (50) | 1.74e-15 | 0.177 | -0.193 (-0.31 / -0.08) |
+| nand p3 d0.4 kn1 n1.5, tail 8, latch P 2, eqser 3 | tt | 245 | 233 (50) | 4.85 | 0.631 | -0.554 (-0.50 / -0.61) |
+| nand p3 d0.4 kn1 n1.5, tail 8, latch P 2, eqser 3 | ss/-40 | 335 | 211 (48) | n/a | 1.48 | -2.91 (0.67 / -6.50) |
+| nand p3 d0.4 kn1 n1.5, tail 8, latch P 2, eqser 3 | ff/85 | 202 | 263 (54) | 7.4e-19 | 0.344 | -0.2 (-0.48 / 0.08) |
+| feet pp3 d1 bp2 bn0.5 pd2 | tt | 270 | 304 (60) | 6.22 | 0.0637 | 0.227 (0.10 / 0.35) |
+| feet pp3 d1 bp2 bn0.5 pd2 | ss/-40 | 347 | 280 (57) | n/a | 1.88 | -0.0293 (1.91 / -1.97) |
+| feet pp3 d1 bp2 bn0.5 pd2 | ff/85 | 226 | 337 (62) | 0.74 | 0.281 | 0.0195 (-0.28 / 0.32) |
+| feet pp3 d1 bp2 bn0.5 pd2, latch P 2, eqser 2 | tt | 265 | 276 (58) | 12.7 | 2.05 | 0.554 (0.44 / 0.67) |
+| feet pp3 d1 bp2 bn0.5 pd2, latch P 2, eqser 2 | ss/-40 | 341 | 247 (56) | n/a | 2.15 | 0.0732 (2.01 / -1.87) |
+| feet pp3 d1 bp2 bn0.5 pd2, latch P 2, eqser 2 | ff/85 | 223 | 323 (62) | 0.61 | 0.598 | 0.139 (-0.21 / 0.49) |
+
+* **Speed.** `nand p3 d0.5`: t_dec 227 / 337 / 185 ps against 322 / 405 / 265 for the committed
+  sizing; the ss/−40 figure is taken about offset_sys = −5.07 mV (see below); about 0 it is 297 ps.
+  At tt and ff/85 it passes every row the study measures but energy (266 / 289 fJ; offset σ,
+  noise and kickback were not run on it).
+* **The fall is a stage late.** q falls only after qb has risen (M17 on its foot): 372 / 447 /
+  313 ps against the rise's 227 / 337 / 185 (committed sizing: rise 322, fall 240 at tt). The
+  bisections read q 470 ps after the edge, so from q = 1 every negative overdrive whose fall is
+  late counts as the held 1: at ss/−40 the two thresholds are +0.25 and −10.4 mV, offset_sys
+  −5.1 mV, and t_dec/v_meta, centred on it, read 337 ps / n/a. At tt the same skew splits
+  the thresholds when there is memory: `nand p3 d0.5, tail 8, latch P 2, eqser 2` has −0.62 /
+  −1.23 mV, offset_sys −0.93 mV, and 0.1 mV about offset_sys is below the q = 0 threshold, so
+  v_meta reads n/a although the decisions themselves are fast (q rises in 234 ps).
+* **Balance after extraction depends on the corner.** `nand2 p2` with M25/M26 0.65 / 0.5 /
+  0.4 µm: hysteresis 0.335 / 0.206 / 0.121 mV at tt but 0.096 / 0.255 / 0.364 mV at ff/85
+  (opposite trends); no single width nulls both, 0.5 µm keeps both under 0.26 mV.
+* **Energy.** The series equaliser `eqser` (M23 dip–eqm, M24 din–eqm, gate clk, 2 µm, instead
+  of the dip/din reset) with tail 8 µm and latch PMOS 2 µm brings the NAND stage to 222 / 200 /
+  249 fJ (clock 47 / 45 / 50): the first candidate at or under 250 fJ at ff/85. It equalises
+  (reset waveform, scratch probe at tt: dip 0.654 V, din 0.658 V 0.1 ns before the edge; the
+  floating eqm is lifted to 1.35 V by the clock edge during evaluation), but the tt memory of
+  these candidates is 0.36–0.63 mV and their thresholds split as above.
+* **Keeper feet on the buffered stage** (`feet`: direct pull-ups M21/M22, buffers and
+  pull-downs kept, keeper NMOS on an outn/outp-gated foot M27/M28, balance M25/M26): rise and
+  fall alike (272 / 298 ps at tt, offsets +0.16 / +0.13 mV), but slower than the NAND stage
+  (buffers on outp/outn) and, with `eqser`, 0.93 mV of memory at tt; with 2 µm buffers and
+  pull-downs 304 / 337 fJ.
+* DRC (kit deck, antenna on) clean and LVS MATCH for `nand p2 d0.65`, `nand p3 d0.5`,
+  `nand p3 d0.5, tail 8, latch P 2, eqser 2` and `feet pp2 d0.65, tail 8, latch P 2, eqser 2`
+  (DRC 21–27 s, LVS 5 s each, on the candidates' own GDS/CDL).
+
+### What the wiring costs at ss/−40
+
+Every wiring capacitance of `nand p3 d0.5`'s extracted netlist scaled by s (`study._scaled`,
+resistances kept; scratch run, decks of the study, overdrive about 0, ss/−40):
+
+| s | t_dec 10 mV ps | q fall 10 mV ps | t at 0.1 / 0.2 / 0.5 mV ps | v_meta µV |
+|---|---|---|---|---|
+| 0 | 214 | 318 | 335 / 328 / 314 | 0.0004 |
+| 0.25 | 234 | 356 | 372 / 365 / 347 | 0.032 |
+| 0.5 | 255 | 395 | 410 / 401 / 381 | 0.79 |
+| 0.75 | 276 | 434 | 449 / 438 / 415 | 9.2 |
+| 1 | 297 | 472 | 487 / 475 / 449 | 62 |
+
+v_meta ≤ 10 µV at ss/−40 needs this stage's wiring at ≤ ~75 % of the present layout's, and the
+offset and hysteresis rows there also need the fall (434 ps at s = 0.75) well inside 470 ps.
+Where this layout's wiring capacitance sits (Magic `.ext` of the committed layout, couplings
+per net pair): outn to substrate 2.17, to vdd (NWell, PMOS rows) 3.22, to outp 2.33, to dip 1.57,
+to sn 0.78, to qb 0.46 fF; the tail node to substrate 4.43, to clk 3.08, to dip 2.55 and din
+2.54 fF (parallel trunks at 0.65 µm pitch); dip to tail 2.55, outn 1.57, din 1.11, inp 0.98 fF;
+clk to tail 3.08 and vdd 2.78 fF. The parameter-level knobs move little (extraction alone,
+~1 s each): trunk pitch 0.65 → 1.0 µm gives clk 8.43 → 6.87 and tail 9.05 → 6.96 fF but outn
+11.02 → 12.24 fF (longer lanes); lane pitch 0.6 µm outn 10.78 fF; a 7 µm shorter block (tail in
+4 fingers, input pair in 8) clk −12 %, outn unchanged. A ~25 % cut of outp/outn, dip/din and
+tail capacitance needs a different floorplan (output stage beside the latch instead of above
+section B, critical trunks not side by side), not a parameter.
+
+### What limits closure (second round)
+
+1. **ss/−40 small-overdrive speed after extraction.** Best extracted t(0.1 mV) at ss/−40 is
+   487 ps about 0 (`nand p3 d0.5`; the committed sizing: 526 ps about offset_sys); v_meta needs ≲ 445 ps, the
+   schematic gives 325 ps. It closes with ~25 % less wiring capacitance (table above); the
+   layout knobs tried do not give it.
+2. **A direct drive needs both edges one stage from outp/outn.** The NAND stage's fall waits
+   for qb (+145 ps at tt, +110 ps at ss/−40); that skew turns into offset_sys at ss/−40 and, with
+   any memory, into the tt v_meta centring. A scratch variant with a PMOS pull-down on q (source
+   q, drain vss, gate outp; its mirror on qb), schematic at tt: fall 211 ps vs rise 160 ps,
+   memory 0.01 mV tt / 0.49 mV ff/85 (it also balances the pull-up's channel) — not drawn
+   (it needs a vss lane in the PMOS row).
+3. **Energy against memory.** Without the dip/din reset (eqser) the energy passes at ff/85
+   (249 fJ) but the memory at tt rises to 0.36–0.63 mV; with the reset the fastest NAND
+   candidate draws 266 / 289 fJ (tt / ff/85).
+
+No candidate passes all rows at the three corners; sizing.yaml is unchanged.
+
+Checks on the committed sizing with these template/layout/bench changes (same netlist, same GDS
+and CDL byte for byte): `pytest -q tests/test_comparator_layout.py tests/test_comparator.py`
+(one process pinned to 2 cores, so 2 simulator processes): 24 passed, 2 skipped (the long
+forms), 549 s.
+
+## The optional template devices (committed, inert for sizing.yaml)
+
+Each is guarded by its sizing key; the committed sizing renders the same netlist, GDS and CDL.
+`pushp` direct pull-ups M21/M22 (q ← gate outn); `eqint` parallel dip/din equaliser M23/M24 in
+the reset row (its first drawing puts dip and din on two full-width lanes: offset −2 mV);
+`eqser` series equaliser M23 (dip–eqm) / M24 (din–eqm) in a row `eq` of its own, one island
+centred on the axis, dip/din on one mirrored lane; `nandp`/`nandn` the NAND stage (M11–M14,
+keepers M17–M20 re-wired; rows `_logic_nand`, q and qb on full-width lanes balanced against
+the rails); `nandd` balance devices M25/M26; `keepf` keeper feet M27/M28 (rows `_logic_feet`).
