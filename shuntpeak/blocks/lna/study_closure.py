@@ -18,8 +18,16 @@ extraction of its own layout (`verify`: layout → DRC → LVS → PEX → bench
         the real flow on a sizing, benches at tt (prints the rows; keeps the extracted netlist)
     python -m shuntpeak.blocks.lna.study_closure annotate --base TAG --sizing FILE
         a candidate on a base extraction's parasitics, benches at tt
-    python -m shuntpeak.blocks.lna.study_closure slp --base TAG [--start FILE] [--iters N]
-        sizing.slp on the back-annotated netlist (tt and --corners), best to build/lna_closure
+    python -m shuntpeak.blocks.lna.study_closure slp --base TAG [--sizing FILE] [--iters N]
+            [--corners SET] [--idd-max MA] [--held]
+        sizing.slp on the back-annotated netlist (tt and --corners; --held: the extracted tt rows
+        and the schematic held at its worst corners), best to build/lna_closure/slp_TAG
+    python -m shuntpeak.blocks.lna.study_closure reff --base TAG [--nets g1,d1]
+        the wiring's DC resistance from each net's label to each device's terminals
+    python -m shuntpeak.blocks.lna.study_closure rshort --base TAG
+        tt benches with the wiring R of one group of nets shorted at a time
+    python -m shuntpeak.blocks.lna.study_closure scan --base TAG [--sizing FILE] [--vars A,B]
+        back-annotated sensitivities: each variable x0.8 and x1.25 at tt
 """
 from __future__ import annotations
 
@@ -205,9 +213,117 @@ def _evaluate_annotated(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
     return r
 
 
+# --- resistance analyses of an extracted netlist ----------------------------------------------
+def _lna_elements(text: str) -> list:
+    out, cur = [], None
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            cur = t[1]
+        elif t and t[0].lower().startswith(".ends"):
+            cur = None
+        elif cur == "lna" and t and not t[0].startswith(("*", ".")):
+            out.append(t)
+    return out
+
+
+def reff(text: str, net: str) -> dict:
+    """{device key: ohm}: the DC resistance of the wiring of `net` (Magic's resistors, route
+    inductors as shorts) from the node named `net` (its label) to all terminals of each device
+    group on that net, the other groups' terminals left open."""
+    import numpy as np
+    import scipy.sparse as sps
+    import scipy.sparse.linalg as spl
+    els = _lna_elements(text)
+    R = [(t[1], t[2], _num(t[3])) for t in els if t[0][0] in "Rr" and len(t) == 4]
+    R += [(t[1], t[2], 1e-6) for t in els if t[0].startswith("Lr")]
+    groups = {}
+    for t in els:
+        if t[0][0] not in "Xx":
+            continue
+        plain = [x for x in t[1:] if "=" not in x]
+        nodes, model = plain[:-1], plain[-1]
+        key = f"{model}:{','.join(_base(n) for n in nodes)}"
+        for k, n in enumerate(nodes):
+            if _base(n) == net and n != net:
+                groups.setdefault(f"{key} #{k}", set()).add(n)
+    out = {}
+    for key, sinks in sorted(groups.items()):
+        nodes = sorted({n for a, b, _ in R for n in (a, b) if _base(a) == net or _base(b) == net} | {net} | sinks)
+        idx = {n: i for i, n in enumerate(nodes)}
+        G = sps.lil_matrix((len(nodes), len(nodes)))
+        for a, b, r in R:
+            if a in idx and b in idx:
+                g, i, j = 1 / r, idx[a], idx[b]
+                G[i, i] += g; G[j, j] += g; G[i, j] -= g; G[j, i] -= g
+        keep = [i for n, i in idx.items() if n not in sinks]
+        I = np.zeros(len(keep))
+        I[keep.index(idx[net])] = 1.0
+        try:
+            v = spl.spsolve(G.tocsr()[keep][:, keep].tocsc(), I)
+            val = float(v[keep.index(idx[net])])
+            out[key] = val if val < 1e6 else float("inf")     # not joined by wiring R
+        except Exception:
+            out[key] = float("inf")
+    return out
+
+
+RSHORT_GROUPS = [("g1",), ("d1", "s2"), ("d2",), ("n_l1",), ("t1", "n_c3"), ("g3",), ("d3",), ("n_l4",),
+                 ("g4",), ("s4", "out"), ("n_f1", "n_f2"), ("in", "n_cc"), ("vdd",), ("gnd",)]
+
+
+def short_r(text: str, nets) -> str:
+    """The netlist with the wiring resistors of `nets` shorted (100 µΩ)."""
+    out, cur = [], None
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            cur = t[1]
+        elif t and t[0].lower().startswith(".ends"):
+            cur = None
+        elif cur == "lna" and t and t[0][0] in "Rr" and len(t) == 4 and (_base(t[1]) in nets or _base(t[2]) in nets):
+            ln = " ".join(t[:3] + ["1e-4"])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+# --held: the extracted rows at tt against their limits, the schematic at the rows' worst
+# corners held at the committed sizing's values (quick benches; "not worse than now"): a
+# candidate found so can be applied without re-opening issue 8's corners
+HELD = {  # corner: {row: (kind, limit)}; schematic, quick benches, committed a1c4a41 values
+    "ss/wcs/wcs/85": {"s21_min_db": ("min", 12.29), "nf_max_db": ("max", 5.34), "s11_max_db": ("max", -8.56)},
+    "ff/wcs/wcs/-40": {"s11_max_db": ("max", -8.62), "s21_flat_db": ("max", 1.57)},
+    "ff/bcs/typ/85": {"idd_ma": ("max", 10.19), "s21_min_db": ("min", 12.29)},
+    "ff/bcs/bcs/-40": {"mu_min": ("min", 1.046), "s11_max_db": ("max", -8.56)},
+}
+HELD_TT = {"s21_min_db": ("min", 12.0), "nf_max_db": ("max", 5.0), "s11_max_db": ("max", -9.0),
+           "s21_flat_db": ("max", 3.0), "s22_max_db": ("max", -10.0), "k_min": ("min", 1.0),
+           "mu_min": ("min", 1.0), "hr_min_v": ("min", 0.05), "idd_ma": ("max", 7.8)}
+HELD_UNIT = {"hr_min_v": 0.025, "idd_ma": 0.1, "mu_min": 0.01}
+
+
+def _held_margins(s: dict, run_dir: Path, margin: float = 0.0):
+    import numpy as np
+    from . import sizing as S
+    m, names = [], []
+    r = _evaluate_annotated(s, run_dir / "tt")
+    for k, (kind, lim) in HELD_TT.items():
+        lim_m = lim + (margin if kind == "min" else -margin) * (0 if k in HELD_UNIT else 1)
+        m.append((r[k] - lim_m if kind == "min" else lim_m - r[k]) / HELD_UNIT.get(k, 1.0))
+        names.append(("tt extracted", k))
+    for spec_, rows in HELD.items():
+        c = pdk.corner_set(spec_, [])[0]
+        rc = S._schematic_evaluate(s, run_dir / c.name, c)
+        for k, (kind, lim) in rows.items():
+            m.append((rc[k] - lim if kind == "min" else lim - rc[k]) / HELD_UNIT.get(k, 1.0))
+            names.append((c.name + " schematic", k))
+    return np.array(m), names
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.lna.study_closure")
-    ap.add_argument("what", choices=("extract", "annotate", "slp"))
+    ap.add_argument("what", choices=("extract", "annotate", "slp", "reff", "rshort", "scan"))
+    ap.add_argument("--nets", default=None, help="reff: comma list of nets")
     ap.add_argument("--sizing", help="sizing.yaml of the candidate (default: the block's)")
     ap.add_argument("--tag", default="cand")
     ap.add_argument("--base", default="base", help="tag of the extraction whose parasitics are kept")
@@ -217,6 +333,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default=None, help="corners besides tt for slp (default none)")
     ap.add_argument("--step", type=float, default=0.1)
     ap.add_argument("--idd-max", type=float, default=None, help="slp: tt supply current at most (mA)")
+    ap.add_argument("--held", action="store_true",
+                    help="slp: extracted tt rows + the schematic held at its worst corners (HELD)")
     ap.add_argument("--no-bench", action="store_true", help="extract: the flow only")
     a = ap.parse_args(argv)
     pdk.pdk_root()
@@ -232,6 +350,42 @@ def main(argv=None) -> int:
         print(f"{a.tag} extracted tt: {fmt(r)}  (flow {sec:.0f} s, total {time.time() - t0:.0f} s)")
         return 0
     base = (OUT / a.base / "ext.cir").read_text()
+    if a.what == "reff":
+        for net in (a.nets or "g1,d1,s2,d2,d3,s4,gnd,in,out,n_c3").split(","):
+            for k, v in reff(base, net).items():
+                print(f"{net:5s} {k:50s} {v:8.3f} ohm")
+        return 0
+    if a.what == "rshort":
+        nl = N.build(sizing=sizing)
+        for g in RSHORT_GROUPS:
+            r = rows_tt(nl.with_text(short_r(base, set(g)), "extracted"), OUT / a.tag / "rshort" / "_".join(g))[pdk.TT.name]
+            print(f"R shorted on {','.join(g):10s} {fmt(r)}", flush=True)
+        return 0
+    if a.what == "scan":
+        from . import sizing as S
+        S.CONT_W = True
+        s0 = sizing or N.load_sizing()
+
+        def ev(s, tag):
+            nl = N.build(s)
+            return rows_tt(nl.with_text(annotate(base, nl), "extracted"), OUT / a.tag / "scan" / tag)[pdk.TT.name]
+        r0 = ev(s0, "start")
+        print(f"start {fmt(r0)}", flush=True)
+        for sec, n, _ in S.VARS:
+            if a.vars and n not in a.vars.split(","):
+                continue
+            for f in (0.8, 1.25):
+                s1 = copy.deepcopy(s0)
+                S.put(s1, sec, n, S.get(s1, sec, n) * f)
+                try:
+                    r = ev(s1, f"{n}_{f}")
+                except Exception as e:
+                    print(f"{n} x{f}: failed ({str(e).splitlines()[0]})")
+                    continue
+                print(f"{n + ' x' + str(f):12s} " + " ".join(
+                    f"d{k.split('_')[0]}{'' if k != 's21_flat_db' else 'flat'} {r[k] - r0[k]:+.2f}"
+                    for k in ("s21_min_db", "nf_max_db", "s11_max_db", "s21_flat_db", "idd_ma")), flush=True)
+        return 0
     if a.what == "annotate":
         nl = N.build(sizing=sizing)
         text = annotate(base, nl)
@@ -243,7 +397,10 @@ def main(argv=None) -> int:
     # slp on the annotated netlist
     from . import sizing as S
     BASE_TEXT["text"] = base
+    S._schematic_evaluate = S.evaluate
     S.evaluate = _evaluate_annotated
+    if a.held:
+        S.margins = lambda s, run_dir: _held_margins(s, run_dir, a.margin)
     S.CONT_W = True
     if a.idd_max:
         # tt's supply current capped: the current's worst corner (ff/bcs/typ/85) draws ~1.33x

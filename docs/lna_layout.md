@@ -29,6 +29,15 @@ MIM bottom plates), set by the sizing. Taking *all* wiring capacitance out bring
 S21 back to 13.4 dB; the rows need the back-annotated re-size (section "What the re-size
 needs").
 
+**Second pass (issue 10, section "Closing the extracted gap"):** the series resistance was 2–3 Ω
+per node (real wiring, not an extraction artefact: single Via1 per finger strip, the MIM
+bottom-plate straps, the Metal1–3 rail); the committed layout (5b291a1) cuts it (M1's drain
+1.90 → 1.31 Ω, its source to the gnd pin 2.55 → 1.28 Ω, Cc1's bottom plate 2.58 → 1.34 Ω):
+extracted tt S21 min 7.56 → 8.43 dB, NF 5.25 → 4.99 dB (passes), S11 −5.04 → −4.39 dB. The
+back-annotated re-size r1 reaches S21 11.55 dB, NF 5.32 dB, S11 −8.46 dB, flatness 0.51 dB after
+a real extraction of its own layout, but its schematic is worse at the hot slow corners
+(S21 10.76 dB, NF 6.21 dB at ss/wcs/wcs/85): not applied; the sizing is unchanged.
+
 ## What is drawn, and from what
 
 Everything comes from `netlist.build()`: the generator parses the devices of `.subckt lna` in
@@ -310,6 +319,153 @@ floorplan removes:
   and the route inductances (route table) as fixed parasitics and re-optimise. Needed at the
   worst corners: S21 +6.9 dB, NF −1.35 dB, S11 −4.3 dB, S21 flatness −2.4 dB; S22 has 0.16 dB.
 
+## Closing the extracted gap (issue 10, second pass)
+
+Tooling: `shuntpeak/blocks/lna/study_closure.py` (`extract`: the real flow on a sizing, benches at
+tt; `annotate`: a candidate sizing on a base extraction's parasitics; `slp`: `sizing.slp` on the
+back-annotated netlist). Back-annotation keeps one layout's extracted netlist (wiring R and C,
+route inductance, the spiral pair's coupling) and swaps its devices for a candidate's: MOS finger
+widths (finger counts fixed, ad/as scaled, pd/ps moved by 2Δw), rppd and cap_cmim w/l, the spiral
+models (the pair keeps its k), and the MIM bottom plate's own wiring C scaled with the plate
+(0.00649 fF/µm² + 0.0861 fF/µm of perimeter, fit to Magic on Cc1 and Cc3; CF1 and Cc2 within
+1 fF). One tt evaluation is 4–5 s. Check on the candidate r1 below: back-annotated on the
+committed-sizing layout S21 min 11.52 dB, NF 5.31 dB, S11 −8.48 dB; its own layout, really
+extracted: 11.55 / 5.32 / −8.46 dB.
+
+### Series resistance: extracted against hand values
+
+Effective resistance (DC, Magic's R network, route inductors as shorts; `study_closure reff`)
+from the net's labelled node to the fingers / the device terminal; hand values from the drawn geometry and the kit's
+Magic extraction values (Metal1 110, Metal2–5 88, TopMetal1 18, TopMetal2 11 mΩ/sq; Cont 17 Ω,
+poly contact 15 Ω, Via1–4 9 Ω, TopVia1 2.2 Ω, TopVia2 1.1 Ω a cut; no poly or diffusion sheet
+resistance in the kit's `ngspice` extract style).
+
+| path | extracted (a1c4a41 layout) | hand | where it is | 5b291a1 |
+|---|---|---|---|---|
+| g1 → M1's 26 gates | 2.97 Ω | ≈ 2.5–3 Ω | two Metal1 gate straps (0.26 µm × ≈ 18 µm, fed from the right side bar: ≈ 1.1 Ω), the 1.2 µm Metal2 riser (≈ 0.7 Ω), pad stack, 134 µm TopMetal2 route (0.74 Ω) | unchanged |
+| d1 → M1's drains | 1.90 Ω | ≈ 1.6–1.9 Ω | one Via1 per drain strip (9 Ω / 13 = 0.69 Ω), contacts (0.12 Ω), 0.5 µm Metal2 bus, route 0.42 Ω | 1.31 Ω |
+| s2 → M2's sources | 2.9–3.0 Ω | | one Via1 per source strip, 133 µm route at 2 µm (0.92 Ω) | 2.04–2.10 Ω |
+| gnd pin → M1's sources | 2.55 Ω | ≈ 2.4 Ω | ≈ 1.6 Ω of it the 800 µm × 16 µm Metal1–3 rail (0.032 Ω/sq, 50 sq) to the pin at its east end | 1.28 Ω |
+| in → Cc1's bottom plate | 2.58 Ω | ≈ 1.9 Ω | 75 µm × 4 µm Metal5 strap joined to the plate only at its far tab (1.6 Ω) + stack | 1.34 Ω |
+| out → Co's bottom plate; n_c3 → Cc3's | 2.44; 1.69 Ω | | the same strap | 1.38; 1.01 Ω |
+
+Like-for-like: no resistance is counted twice beyond two small items. (1) MOS: the kit's rfmode=1
+model holds the poly gate (rshg 3 Ω/sq, ngcon=2) and rgo = 40 Ω a finger (48 Ω a finger, 1.85 Ω
+for M1's 26); Magic adds no poly resistance, only the poly contacts (15 Ω a cut, ≈ 100 on M1's
+straps: ≈ 0.15 Ω), so at most 0.15 Ω is counted twice if rgo holds the gate contact. The model
+has no source/drain sheet resistance (rsh = rshd = 0): the extracted contacts, strips and vias
+are the only S/D resistance. (2) rppd: the kit model carries its head resistance rzspec/w
+(35 Ω·µm/w a head) and subtracts rqrc/w (4.5 Ω·µm/w) only with `postsim=1`, the part the
+extraction is meant to supply; the extracted netlist runs with postsim=0 (Magic writes no flag),
+so 4.5 Ω a head is counted twice on the 1 µm RF1/RF2 (9 of 626/1117 Ω, < 1.5 %) and 0.75 Ω a
+head on Rd1 (1.5 of 63.6 Ω). postsim=1 also drops the body's area capacitance, which
+`drop_floating` already removes from Magic's side, so the flag cannot simply be set; left as
+is and stated. The 2–3 Ω per node are real wiring, not an extraction artefact.
+
+Which R costs what (tt, committed sizing, a1c4a41 layout; each group's wiring R shorted alone,
+`study_closure rshort`): gnd +1.03 dB S21 / −0.29 dB NF; d1,s2 +0.48 / −0.16; s4,out
++0.51 / −0.03; in,n_cc +0.25 / −0.24; g1 +0.17 / −0.14; every other net ≤ 0.1 dB. On the
+committed layout 5b291a1 what is left: gnd +0.48 / −0.14, d1,s2 +0.35 / −0.12, s4,out +0.34,
+g1 +0.18 / −0.15, in,n_cc +0.13 / −0.13 dB (S11 gets 0.3–0.4 dB worse with each: the
+resistance is part of the input's real part).
+
+### Layout levers (committed sizing, tt, sp + noise benches)
+
+| layout | S21 min dB | NF max dB | S11 max dB | S21 flat dB | wiring C, 14 internal RF nets |
+|---|---|---|---|---|---|
+| a1c4a41 layout | 7.56 | 5.25 | −5.04 | 4.81 | 439 fF |
+| + MIM bottom-plate strap joined to the plate along its side, rail on Metal1–5 with 2 × 12 µm via patches | 7.74 | 5.14 | −4.50 | 4.92 | 446 fF |
+| + a Via1 column over each whole drain/source strip of the RF MOS (Metal2 stub over it) | 8.66 | 5.00 | −4.48 | 4.40 | 537 fF |
+| + drain/source Metal2 buses and risers 1.5 µm (no change measured: reverted) | 8.67 | 5.00 | −4.48 | 4.40 | |
+| + d1, s2, in, n_cc, s4, out routes 3 µm (TopMetal2) | 8.73 | 4.98 | −4.50 | 4.37 | 538 fF |
+| **committed (5b291a1)**: Via1 columns over the half of each strip next to its bus (`mos(strap=0.5)`) | **8.43** | **4.99** | **−4.39** | **4.78** | 456 fF |
+
+The full-length stubs put 25 fF more on d1, 18 on s2, 17 on d2 and 22 on s4 (drain and source
+Metal2 stubs side by side at 0.25 µm) for the same resistance as the half-length ones (d1 1.29
+against 1.31 Ω, s2 2.10 against 2.04–2.10 Ω); on the committed sizing that capacitance peaks d2
+and buys 0.3 dB, but every re-size below wants less capacitance, so the half strap is committed.
+`check lna --source extracted --corners tt --quick --workers 2` on 5b291a1 (189 s, DRC clean
+53 s, LVS MATCH, 3807 R, 1056 C): S21 min 8.435 dB (−3.57), NF 4.987 dB (+0.013, passes),
+S11 −4.395 dB (−4.61), flatness 4.783 dB (−1.78); every other row passes. The CI record
+(`--record`) moves by +0.8…0.95 dB of S21, −0.24…−0.30 dB of NF and +0.6 dB (worse) of S11 at
+every recorded corner: S11 loses real part with the resistance.
+
+### Back-annotated re-size (candidates; none applied)
+
+Sensitivities on the half-strap layout (back-annotated, committed sizing, ×0.8 / ×1.25 each,
+`study_closure scan`): S21 min rises with L4 (+1.22 dB at ×1.25), L3 (+0.96, S11 −1.2),
+M3 (+0.99, +0.32 mA), M2 (+0.77, no current), Lg ×0.8 (+0.66, NF −0.24, S11 −0.9) and
+Mb ×0.8 (+1.27 dB for +1.37 mA); the DC blocks (Cc1, Cc2, Cc3, CF1, CF2) move every row by
+≤ 0.15 dB even with their bottom plates scaled.
+
+| candidate | how | extracted tt: S21 min / NF / S11 / flat (dB), I (mA) | schematic at tt and the ten extremes (quick benches) |
+|---|---|---|---|
+| committed a1c4a41 | | 8.43 / 4.99 / −4.39 / 4.78, 7.73 | worst S21 12.29 (ss/wcs/bcs/85), NF 5.34 (ss/wcs/wcs/85), S11 −8.56, I 10.19 (ff/bcs/typ/85) |
+| c1 | Lg ×0.8, L3, L4, M2, L1 ×1.25 (back-annotated) | 11.69 / 4.41 / −4.85 / 2.51, 7.80 | its schematic S11 at tt is already −7.62 dB |
+| r1 | SLP on the back-annotated netlist at tt only, margin 0.3, tt current capped at 7.8 mA (0.1 mA weighs as 1 dB), 371 evaluations, 1218 s | back-annotated 11.52 / 5.31 / −8.48 / 0.46; **its own layout extracted (DRC clean, LVS MATCH): 11.55 / 5.32 / −8.46 / 0.51, 7.89** | S21 10.76 (ss/wcs/wcs/85), NF 6.21, S11 −9.57 (every corner now ≤ −9.57: passes), I 10.46 |
+
+r1 (sizing in `shuntpeak/blocks/lna/study_closure.yaml`) closes most
+of the extracted gap at tt (S21 −0.45 dB, NF −0.32 dB, S11 −0.54 dB from their limits;
+flatness, S22 −12.5 dB, K, μ pass) but its schematic is worse at the hot slow corners (S21 −1.5 dB,
+NF +0.9 dB at ss/wcs/*/85; the supply current +0.27 mA at ff/bcs/typ/85), so by the task's rule
+it is not applied. Its moves: M2 71.8 → 109 µm, M3 36.6 → 48.0, M4 45.4 → 37.8, M1 108.9 → 111.2 and Mb 2.5 → 2.79 µm
+(mirror ratio 43.6 → 39.8), Rd1 63.6 → 40.0 Ω, RF1 626 → 405 Ω, RF2 1117 → 520 Ω,
+Rd2 428 → 346 Ω, Cc2 3.11 → 1.45 pF, Cc3 2.81 → 1.76 pF, CF1 1.98 → 1.29 pF, Lg 1.087 →
+0.908 nH, L1 4.87 → 4.19 nH, L3 1.81 → 2.17 nH, L4 1.865 → 2.52 nH, L2 0.327 → 0.392 nH.
+The first stage trades gain for match and bandwidth (lower Rd1, RF1, RF2), the gain comes back
+from M2/M3 and the peaking of L3/L4: at the hot slow corners that costs NF (M1's noise is less
+amplified ahead of the feedback resistors' and M3's noise).
+
+c2: the same SLP from r1 on r1's own extraction with the extracted rows at tt *and* at
+ss/wcs/wcs/85, ff/wcs/wcs/−40, ff/bcs/typ/85 (14 variables, margin 0; 67 evaluations, 666 s,
+stopped): worst margin −3.00 → −1.45, the extracted S21 min at ss/wcs/wcs/85 9.0 → 10.55 dB,
+S11 −7.8 dB at ss/wcs/wcs/85 and ff/bcs/typ/85, and the supply current at ff/bcs/typ/85
+11.24 mA (limit 10): it buys the hot corners' gain with current, and asks for Rd1 below 34 Ω,
+where the 6 µm rppd (its EM width) is shorter than the kit's 0.5 µm.
+
+h1: an apply-able candidate searched directly (`study_closure slp --held`): the extracted rows
+at tt against their limits (tt current ≤ 7.8 mA) and the *schematic* at ss/wcs/wcs/85,
+ff/wcs/wcs/−40, ff/bcs/typ/85 and ff/bcs/bcs/−40 held at the committed sizing's values
+(S21 ≥ 12.29 dB, NF ≤ 5.34 dB, S11 ≤ −8.56/−8.62 dB, flatness ≤ 1.57 dB, current ≤ 10.19 mA,
+μ ≥ 1.046), from the committed sizing on its layout (16 variables; 181 evaluations, 1066 s). It
+stalls at a worst margin of −1.55 with four rows within 0.1 of each other: the extracted S21 and
+S11 at tt, the schematic S21 at ss/wcs/wcs/85 and the current at ff/bcs/typ/85. Its own layout,
+extracted: S21 10.43 dB, NF 5.37 dB, S11 −7.22 dB, flatness 1.84 dB; schematic worst S21
+10.83 dB, NF 5.92 dB (ss/wcs/wcs/85), current 10.35 mA. Not applied.
+
+| candidate | extracted tt S21 / NF / S11 / flat | schematic worst S21 / NF / S11 / I (quick benches, tt + extremes) |
+|---|---|---|
+| committed (a1c4a41) on 5b291a1 | 8.43 / 4.99 / −4.39 / 4.78 | 12.29 / 5.34 / −8.56 / 10.19 |
+| r1 (own layout) | 11.55 / 5.32 / −8.46 / 0.51 | 10.76 / 6.21 / −9.57 / 10.46 |
+| c2 (on r1's layout) | 11.90 / 5.11 / −8.24 / 2.00 | 12.40 / 5.68 / −6.96 / 11.24 |
+| h1 (own layout) | 10.43 / 5.37 / −7.22 / 1.84 | 10.83 / 5.92 / −9.57 / 10.35 |
+
+The candidates' sizings and figures: `shuntpeak/blocks/lna/study_closure.yaml`.
+
+**What remains.** With this topology and the 1.2 V headroom, the parasitics of a real layout
+(≈ 450 fF and 1–2 Ω per node on the 14 internal RF nets, ≈ 120 pH of route inductance in the
+input loop) cost about 2 dB that the sizing can only buy back with the same currency the
+issue-8 corners are short of: the first stage's gain (Rd1, RF1/RF2, M1's current) for S11 and
+NF, the gain stage's current for S21 at the hot slow corners, and the supply current at
+ff/bcs/typ/85, which is already 0.19 mA over. Every search above ends with the extracted tt rows
+and the schematic hot corners ≈ 1.5 dB short together. Closing it needs a structural change
+(the issue-8 report's direction: a first stage that does not spend its V_DS on Rd1; both
+corner-aware searches push Rd1 below 34 Ω, the least a 6 µm wide rppd gives at the kit's
+0.5 µm minimum length, so the next step is a wider Rd1 or an inductive load alone), or less
+wiring capacitance than a two-dimensional floorplan of these device slots gives (the slots are
+≈ 75 % of it).
+
+### Noticed: the benches' operating point is not unique
+
+A back-annotated candidate whose text differed from another only in L2's lumped model (L2 ×0.85,
+2 turns either way) ran its S-parameter bench at 14.2 mA where a plain operating-point deck of
+the same text finds 7.8 mA (S21 min 3.7 dB instead of 11.7): the bench's `op` (gmin stepping,
+the bias cell's beta multiplier beside the block, port sources V1/V2) can land in another
+state. `study_closure` now refuses an evaluation whose bench current differs from the op
+deck's by more than 1 mA. The committed benches (`rfbench`, `bias`) are not this task's files:
+a `.nodeset` or a start-up check in the bench would make every check immune (for the
+coordinator).
+
 ## Left open, noticed
 
 - **Fill exclusion over the RF routes** is not drawn: with the kit's no-fill markers (x/23 of
@@ -336,4 +492,7 @@ floorplan removes:
     python -m shuntpeak.blocks.lna.layout --study          # the table above (tt) + pad capacitance
     python -m shuntpeak.blocks.lna.layout --record         # tests/cases/lna_extracted.json
     make lna-layout
+    python -m shuntpeak.blocks.lna.study_closure extract --sizing FILE --tag T   # real flow + tt benches
+    python -m shuntpeak.blocks.lna.study_closure annotate --base T --sizing FILE   # back-annotated, 5 s
+    python -m shuntpeak.blocks.lna.study_closure slp --base T [--held] [--corners SET] [--idd-max MA]
     .venv/bin/python -m pytest -q tests/test_lna_layout.py
