@@ -104,8 +104,8 @@ per connection its length and partial inductance.
 | net | layers | length µm | R Ω | connections (to: µm, pH) |
 |---|---|---|---|---|
 | g1 | TM2 | 134 | 0.74 | Rb1 30/14, Da_g1 25/11, CF2 8/3, Lg 33/16, CF1 38/20 |
-| d1 | TM2 | 76 | 0.42 | Lds 76/50 |
-| s2 | TM2 | 133 | 0.73 | Lds 133/102 |
+| d1 | TM2, 3 µm (5b291a1) | 77 | 0.28 | Lds 77/48 |
+| s2 | TM2, 3 µm (5b291a1) | 136 | 0.50 | Lds 136/100 |
 | d2 | TM2 | 130 | 0.72 | RF2 20/7, M2 41/20, Rd1 32/16, L2 37/24 |
 | n_l1 | TM2 | 46 | 0.25 | L1 46/32 |
 | t1 | TM2 | 126 | 0.69 | L3 126/112 |
@@ -114,10 +114,10 @@ per connection its length and partial inductance.
 | d3 | TM2 | 57 | 0.31 | Rd2 12/4, L4 45/31 |
 | n_l4 | TM2 | 20 | 0.11 | L4 20/8 |
 | g4 | TM2 | 53 | 0.29 | Rb2 34/18, M4 19/8 |
-| s4 | TM2 | 80 | 0.44 | M5 19/9, Co 61/38 |
+| s4 | TM2, 3 µm (5b291a1) | 81 | 0.30 | M5 20/8, Co 61/36 |
 | n_f1 / n_f2 | TM2 / TM1+TM2 | 30 / 79 | 0.17 / 0.47 | RF1 30/15 / RF2 79/45 |
-| n_cc, in, out | TM2 | 88, 72, 115 | 0.48, 0.40, 0.63 | Lg 88/68, Cc1 72/56, Co 115/100 |
-| vdd | TM1+TM2, 3 µm | 933 | 3.48 | decaps, Rb2, M4, Rd2, Rb5, M2 gate 253/179, L1 29/16 |
+| n_cc, in, out | TM2, 3 µm (5b291a1) | 90, 71, 114 | 0.33, 0.26, 0.42 | Lg 90/67, Cc1 71/52, Co 114/95 |
+| vdd | TM1+TM2, 3 µm | 933 (942 on 5b291a1) | 3.48 (3.51) | decaps, Rb2, M4, Rd2, Rb5, M2 gate 253/179, L1 29/16 (5b291a1: L1 258/206, M2 gate 33/16) |
 
 ### RF transistors, gate resistance (like-for-like)
 
@@ -201,23 +201,25 @@ Their effect at tt (sp + noise benches): taking the route inductances out moves 
 MOS finger strips, gate bars, risers, pad stacks, MIM plates and straps); "routes" is the
 rest.
 
-| net | old layout (one row) total | new total | slot | routes old → new |
-|---|---|---|---|---|
-| g1 | 77.3 | 48.5 | 36.7 | 40.6 → 11.8 |
-| d1 | 47.6 | 31.2 | 24.4 | 23.2 → 6.8 |
-| s2 | 30.0 | 35.2 | 22.8 | 7.2 → 12.4 |
-| d2 | 103.7 | 47.3 | 35.3 | 68.4 → 12.0 |
-| n_l1 | 16.2 | 11.9 | 6.9 | 9.3 → 5.0 |
-| t1 | 20.4 | 10.4 | 0 | 20.4 → 10.4 |
-| n_c3 | 36.0 | 39.2 | 27.1 | 8.9 → 12.1 |
-| g3 | 46.8 | 30.3 | 25.2 | 21.6 → 5.1 |
-| d3 | 34.4 | 18.4 | 13.9 | 20.5 → 4.5 |
-| n_l4 | 44.6 | 34.5 | 29.5 | 15.1 → 5.0 |
-| g4 | 45.3 | 32.5 | 27.1 | 18.2 → 5.4 |
-| s4 | 101.7 | 51.0 | 47.0 | 54.7 → 4.0 |
-| n_f1 / n_f2 | 37.5 / 13.2 | 31.1 / 17.9 | 24.6 / 8.2 | 12.9 → 6.5 / 5.0 → 9.7 |
-| **sum** | **655** | **439** | **329** | **326 → 111 (34 %)** |
+| net | old layout (one row) total | new total | slot | routes old → new | 5b291a1 total |
+|---|---|---|---|---|---|
+| g1 | 77.3 | 48.5 | 36.7 | 40.6 → 11.8 | 50.0 |
+| d1 | 47.6 | 31.2 | 24.4 | 23.2 → 6.8 | 34.2 |
+| s2 | 30.0 | 35.2 | 22.8 | 7.2 → 12.4 | 38.0 |
+| d2 | 103.7 | 47.3 | 35.3 | 68.4 → 12.0 | 49.2 |
+| n_l1 | 16.2 | 11.9 | 6.9 | 9.3 → 5.0 | 11.7 |
+| t1 | 20.4 | 10.4 | 0 | 20.4 → 10.4 | 11.3 |
+| n_c3 | 36.0 | 39.2 | 27.1 | 8.9 → 12.1 | 39.4 |
+| g3 | 46.8 | 30.3 | 25.2 | 21.6 → 5.1 | 30.0 |
+| d3 | 34.4 | 18.4 | 13.9 | 20.5 → 4.5 | 21.0 |
+| n_l4 | 44.6 | 34.5 | 29.5 | 15.1 → 5.0 | 36.9 |
+| g4 | 45.3 | 32.5 | 27.1 | 18.2 → 5.4 | 34.1 |
+| s4 | 101.7 | 51.0 | 47.0 | 54.7 → 4.0 | 51.1 |
+| n_f1 / n_f2 | 37.5 / 13.2 | 31.1 / 17.9 | 24.6 / 8.2 | 12.9 → 6.5 / 5.0 → 9.7 | 31.7 / 17.8 |
+| **sum** | **655** | **439** | **329** | **326 → 111 (34 %)** | **456** |
 
+(5b291a1: the committed sizing a1c4a41 on the layout with the Via1 half-strips, joined MIM
+straps, Metal1–5 rail and 3 µm low-impedance routes; totals of Magic's C per net.)
 (Measured on sizing 00137cc; old layout: the single-row generator at the same sizing, before
 this change, with the same extraction. On a1c4a41 the new totals are within 1.5 fF of these:
 routes 112 fF, slots 329 fF.) The largest slot contributions: M1's drain strips against its source
@@ -389,6 +391,32 @@ and buys 0.3 dB, but every re-size below wants less capacitance, so the half str
 S11 −4.395 dB (−4.61), flatness 4.783 dB (−1.78); every other row passes. The CI record
 (`--record`) moves by +0.8…0.95 dB of S21, −0.24…−0.30 dB of NF and +0.6 dB (worse) of S11 at
 every recorded corner: S11 loses real part with the resistance.
+
+Every row at tt and the recorded worst corners on 5b291a1 (`check lna --source extracted
+--corners tt,extremes --quick --workers 2`: 1469 s, DRC clean, LVS MATCH, 111 devices, 3807 R,
+1056 C, layout → PEX 58 s; against `check lna --corners tt,extremes --quick --workers 2`, 52 s,
+same 8 schematic misses as before; `layout --compare`):
+
+| corner | s21_min_db (dB) | nf_max_db (dB) | s11_max_db (dB) | k_min | idd_ma (mA) | delta_max | mu_min | s22_max_db (dB) | s12_max_db (dB) | s21_flat_db (dB) | nf_flat_db (dB) | iip3_dbm (dBm) | gd_spread_ps (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/typ/typ/27 | 14.9 → 8.43 ✗ | 4.24 → 4.99 | -10.1 → -4.39 ✗ | 2.74 → 9.68 | 7.69 → 7.56 | 0.859 → 0.853 | 1.07 → 1.07 | -15.5 → -12.8 | -39.4 → -44.8 | 0.82 → 4.78 ✗ | 0.472 → 0.884 | -18.7 → -17.2 | 15.9 → 18.8 |
+| ss/wcs/bcs/85 | 12.3 → 5.86 ✗ | 5.28 → 6.05 ✗ | -8.64 → -4.83 ✗ | 2.93 → 11 | 6.89 → 6.78 | 0.871 → 0.866 | 1.06 → 1.07 | -12.3 → -10.3 | -39.5 → -45.3 | 1.29 → 5.1 ✗ | 0.725 → 1.02 | -17.7 → -16.1 | 11.3 → 23.7 |
+| ss/wcs/wcs/85 | 12.4 → 5.88 ✗ | 5.34 → 6.07 ✗ | -8.56 → -4.83 ✗ | 2.88 → 10.7 | 6.89 → 6.78 | 0.825 → 0.819 | 1.09 → 1.1 | -12.4 → -10.5 | -39.4 → -45.2 | 1.2 → 5.11 ✗ | 0.766 → 1.04 | -17.5 → -16.1 | 11.5 → 23.2 |
+| ff/wcs/wcs/-40 | 14.4 → 7.84 ✗ | 3.62 → 4.36 | -8.62 → -4.27 ✗ | 2.57 → 9.01 | 6.48 → 6.38 | 0.836 → 0.829 | 1.07 → 1.08 | -16.8 → -13.5 | -39.4 → -44.9 | 1.48 → 5.43 ✗ | 0.503 → 0.911 | -19.2 → -17.7 | 12.9 → 22.8 |
+| ss/typ/wcs/-40 | 14.6 → 7.94 ✗ | 3.68 → 4.36 | -9.78 → -4.51 ✗ | 2.34 → 7.52 | 6.58 → 6.48 | 0.835 → 0.828 | 1.08 → 1.09 | -14.7 → -12.2 | -39.2 → -44.9 | 0.931 → 5.12 ✗ | 0.462 → 0.846 | -19.6 → -18.2 | 14.7 → 22.3 |
+| ff/bcs/typ/85 | 14.9 → 9.32 ✗ | 4.59 → 5.52 ✗ | -10.6 → -4.32 ✗ | 3.42 → 15.8 | 10.2 → 9.98 | 0.867 → 0.86 | 1.06 → 1.07 | -17.6 → -14.6 | -39.4 → -44.1 | 0.821 → 3.99 ✗ | 0.36 → 0.936 | -18 → -16.7 | 18.4 → 9.61 |
+| ff/bcs/bcs/-40 | 16.8 → 10.4 ✗ | 3.28 → 4 | -9.91 → -4.02 ✗ | 2.86 → 9.1 | 8.57 → 8.41 | 0.891 → 0.884 | 1.05 → 1.05 | -18.5 → -15.8 | -39.6 → -44.3 | 0.665 → 4.67 ✗ | 0.313 → 0.791 | -19.6 → -18.1 | 18.4 → 17.1 |
+| ss/bcs/wcs/85 | 13.4 → 7.72 ✗ | 5.09 → 5.95 ✗ | -9.95 → -4.66 ✗ | 3.17 → 11.7 | 9.25 → 9.07 | 0.838 → 0.831 | 1.08 → 1.09 | -14.5 → -12 | -39.2 → -44.5 | 1.11 → 4.39 ✗ | 0.525 → 0.996 | -17.6 → -16.2 | 16.2 → 17.1 |
+| ff/wcs/bcs/-40 | 14.4 → 7.83 ✗ | 3.57 → 4.34 | -8.62 → -4.27 ✗ | 2.62 → 9.28 | 6.48 → 6.38 | 0.879 → 0.874 | 1.05 → 1.05 | -16.4 → -13.3 | -39.5 → -45 | 1.57 → 5.42 ✗ | 0.473 → 0.9 | -19.3 → -17.6 | 12.6 → 23.4 |
+| ss/bcs/bcs/-40 | 15.5 → 9.22 ✗ | 3.45 → 4.19 | -10.7 → -4.36 ✗ | 2.51 → 7.58 | 7.71 → 7.58 | 0.885 → 0.879 | 1.05 → 1.06 | -15.6 → -13.1 | -39.4 → -44.6 | 0.784 → 4.74 ✗ | 0.306 → 0.794 | -19.8 → -18.4 | 17.3 → 20 |
+| ff/bcs/wcs/27 | 16.2 → 10.3 ✗ | 3.94 → 4.77 | -10.6 → -4.12 ✗ | 3.04 → 11.5 | 9.45 → 9.26 | 0.848 → 0.84 | 1.07 → 1.08 | -18.6 → -15.6 | -39.5 → -44.2 | 0.774 → 4.31 ✗ | 0.315 → 0.86 | -18.9 → -17.6 | 19.2 → 12.3 |
+
+37 misses (a1c4a41 layout: 39): S21 min, S11 and flatness at all 11 corners, NF at 4 (was 6;
+tt and ff/bcs/wcs/27 now pass). Worst per row: S21 5.86 dB at ss/wcs/bcs/85 (−6.14; was 5.08),
+NF 6.07 dB at ss/wcs/wcs/85 (−1.07; was 6.35), S11 −4.02 dB at ff/bcs/bcs/−40 (−4.98; was
+−4.68), flatness 5.43 dB at ff/wcs/wcs/−40 (−2.43). The less-degenerated first stage draws
+more: the current at ff/bcs/typ/85 is 9.98 mA (+0.02 mA; 9.77 on the a1c4a41 layout), S22
+−10.34 dB (+0.34), μ 1.050 (+0.050).
 
 ### Back-annotated re-size (candidates; none applied)
 
