@@ -55,6 +55,13 @@ X{{ name }} {{ d }} {{ rail }} {{ rail }} {{ rail }} sg13_lv_{{ 'nmos' if p.type
 {{ dev('M18', 'q', 'qb', 'vdd', 'vdd', 'keepp') }}
 {{ dev('M19', 'qb', 'q', 'xqb', 'vss', 'keepn') }}
 {{ dev('M20', 'qb', 'q', 'vdd', 'vdd', 'keepp') }}
+{% if 'nandq' in sz.devices %}
+* direct PMOS pull-downs: outp falling pulls q down at once (source q, drain vss; outn: qb), so
+* both edges of q are one stage from outp/outn; q = 0 gives M30 no channel, q = 1 a saturated
+* one: at half the pull-up's width they also balance M12's state-dependent load on outn
+{{ dev('M29', 'vss', 'outn', 'qb', 'vdd', 'nandq') }}
+{{ dev('M30', 'vss', 'outp', 'q', 'vdd', 'nandq') }}
+{% endif %}
 {% if 'nandd' in sz.devices %}
 * state balance: the pull-up M12 loads outn with its saturated channel when q = 0 and its
 * linear one when q = 1; M25 (gate outn, source = drain = qb) adds a channel on outn only when

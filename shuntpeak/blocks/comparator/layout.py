@@ -210,9 +210,15 @@ def _logic_nand(devs: dict) -> dict:
     isl_p = [["M12"] * devs["M12"].ng]
     if "M25" in devs:
         isl_p.append(["M25"] * devs["M25"].ng)
+    sd_p = [["q"], ["qb"], [], ["vdd"]]
+    if "M29" in devs:
+        # the PMOS pull-down of qb (gate outn, drain vss): a vss lane in the PMOS row, tapped
+        # by the vss straps (build: ext)
+        isl_p.append(["M29"] * devs["M29"].ng)
+        sd_p = sd_p + [["vss"]]
     isl_p.append(["M18"] * devs["M18"].ng)
     return {
-        "logicp": ("L", "p", isl_p, [["q"], ["qb"], [], ["vdd"]], [["outn", "outp"], ["qb", "q"]]),
+        "logicp": ("L", "p", isl_p, sd_p, [["outn", "outp"], ["qb", "q"]]),
         "logicn": ("L", "n", [["M11"] * devs["M11"].ng, ["M17"] * devs["M17"].ng],
                    [["xq", "xqb"], ["qb"], ["q"], ["vss"]], [["outn", "outp"], ["qb", "q"]]),
     }
@@ -334,6 +340,10 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
         for r in rows:
             for n, x in ((net, -xs(slot)), (SWAP.get(net, net), xs(slot))):
                 ext[r].setdefault(n, []).append(x)
+    for r, spec in specs.items():
+        # a vss lane in a PMOS row (the NAND stage's PMOS pull-downs) reaches both vss straps
+        if spec[1] == "p" and any("vss" in lane for lane in spec[3]):
+            ext[r].setdefault("vss", []).extend([-xs(VSS_SLOT), xs(VSS_SLOT)])
 
     # --- draw the rows at their own origin -------------------------------------------
     parts = {}

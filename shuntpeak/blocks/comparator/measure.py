@@ -116,7 +116,10 @@ def probit_fit(x, k, n):
         # a degenerate S-curve (every level decided the same way, e.g. decisions not resolved
         # by the read instant): no information on μ, σ; the fit's σ still judges the row
         return mu, sig, float("nan"), float("nan")
-    return mu, sig, math.sqrt(cov[0, 0]), math.sqrt(cov[1, 1])
+    # a nearly singular information matrix can invert to a negative variance (rounding):
+    # no usable std error then either
+    se = [math.sqrt(cov[i, i]) if cov[i, i] >= 0 else float("nan") for i in (0, 1)]
+    return mu, sig, se[0], se[1]
 
 
 def probit_hyst_fit(x, prev, cur):

@@ -266,7 +266,7 @@ CANDIDATES = {
 }
 
 
-def NAND(p=2.0, n=1.0, kn=0.5, kp=0.5, d=0.65, **kw) -> dict:
+def NAND(p=2.0, n=1.0, kn=0.5, kp=0.5, d=0.65, q=None, **kw) -> dict:
     """The NAND output stage (template key `nandp`: q = NAND(outn, qb), qb = NAND(outp, q),
     driven directly by the StrongARM outputs; no buffers, so bufn/bufp/pdn go): pull-up M12/M14
     p µm, outn/outp-gated foot M11/M13 n µm, keepers kn/kp µm, balance devices M25/M26 d µm
@@ -276,6 +276,8 @@ def NAND(p=2.0, n=1.0, kn=0.5, kp=0.5, d=0.65, **kw) -> dict:
           "keepn": {"w": kn}, "keepp": {"w": kp}, "bufn": None, "bufp": None, "pdn": None}
     if d:
         ch["nandd"] = {"type": "p", "w": d, "l": 0.13, "ng": 1}
+    if q:       # PMOS pull-downs M29/M30 (template key nandq), q µm
+        ch["nandq"] = {"type": "p", "w": q, "l": 0.13, "ng": 1}
     ch.update(kw)
     return ch
 
@@ -318,6 +320,18 @@ CANDIDATES.update({
     "nand p3 d0.4 kn1 n1.5, tail 8, latch P 2, eqser 3": NAND(
         p=3.0, d=0.4, kn=1.0, n=1.5, tail={"w": 8.0}, latp={"w": 2.0}, rstint=None,
         eqser=dict(EQSER, w=3.0)),
+    # NAND stage with PMOS pull-downs (both edges of q one stage from outp/outn)
+    "nandq p3 q1.5": NAND(p=3.0, d=None, q=1.5),
+    "nandq p3 q1": NAND(p=3.0, d=None, q=1.0),
+    "nandq p3 q1.5, tail 8, latch P 2, eqser 2": NAND(p=3.0, d=None, q=1.5, tail={"w": 8.0},
+                                                      latp={"w": 2.0}, rstint=None, eqser=EQSER),
+    "nandq p3 q1.5, latch P 2, eqser 2": NAND(p=3.0, d=None, q=1.5, latp={"w": 2.0}, rstint=None,
+                                              eqser=EQSER),
+    "nandq p3 q1.5, tail 8, latch P 2, eqser 4": NAND(p=3.0, d=None, q=1.5, tail={"w": 8.0},
+                                                      latp={"w": 2.0}, rstint=None,
+                                                      eqser=dict(EQSER, w=4.0)),
+    "nandq p3 q1.5, tail 8, latch P 2": NAND(p=3.0, d=None, q=1.5, tail={"w": 8.0},
+                                             latp={"w": 2.0}),
     "feet pp3 d1 bp2 bn0.5 pd2": FEET(pp=3.0, d=1.0, bp=2.0, bn=0.5, pd=2.0),
     "feet pp3 d1 bp2 bn0.5 pd2, latch P 2, eqser 2": FEET(pp=3.0, d=1.0, bp=2.0, bn=0.5, pd=2.0,
                                                           latp={"w": 2.0}, rstint=None, eqser=EQSER),
@@ -389,7 +403,8 @@ def fall_deck(corner: pdk.Corner, dut_text: str, center: float, vod: float = 10e
 # template devices of the optional sizing keys: a candidate that names one is refused when the
 # template does not draw it (it would silently be the base netlist)
 OPTIONAL = {"pushp": ("M21", "M22"), "eqint": ("M23", "M24"), "nandp": ("M12", "M14"),
-            "nandd": ("M25", "M26"), "eqser": ("M23", "M24"), "keepf": ("M27", "M28")}
+            "nandd": ("M25", "M26"), "eqser": ("M23", "M24"), "keepf": ("M27", "M28"),
+            "nandq": ("M29", "M30")}
 
 
 def _cand_texts(ch: dict, tag: str, extract: bool = True) -> dict:

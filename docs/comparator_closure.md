@@ -220,7 +220,7 @@ t(10 mV) ≲ 500 − 6.9·40 ≈ 225 ps there (measured 378 ps), and the hystere
 there need t(~0.2 mV) < 450 ps. The 11 fF of wiring on each of outp/outn sets that τ.
 
 
-## Second round: output stages driven by outp/outn directly (2026-12-16, 20:50–22:35 UTC)
+## Second round: output stages driven by outp/outn directly (2026-12-16, 20:50–23:10 UTC)
 
 Same tools and corners, 2 simulator processes (a candidate 62–123 s). The optional devices are
 now in the template and layout.py (next section); candidates in `study.py` (`NAND(...)`,
@@ -349,6 +349,60 @@ offset_sys, q falling through VDD/2):
   `nand p3 d0.5, tail 8, latch P 2, eqser 2` and `feet pp2 d0.65, tail 8, latch P 2, eqser 2`
   (DRC 21–27 s, LVS 5 s each, on the candidates' own GDS/CDL).
 
+### PMOS pull-downs (`nandq`): memory balanced at every corner, the first extracted pass at tt
+
+`nandq` adds to the NAND stage a PMOS pull-down on each output (M30: source q, drain vss, gate
+outp; M29 on qb, gate outn; a vss lane in the PMOS row, tapped by the vss straps). Both edges of
+q now start one stage from outp/outn, and the device balances the pull-up's state-dependent load
+(on outn M12 is saturated with q = 0 and linear with q = 1; M29, whose source is qb, adds a
+saturated channel with q = 0 and none with q = 1: at half M12's width outn sees the same load
+in both states), so the balance devices M25/M26 go. DRC clean (15 s), LVS MATCH.
+
+| candidate | corner | t_dec ps (q falls) | energy fJ (clock) | v_meta µV | hysteresis mV | offset_sys mV (from q=0 / q=1) |
+|---|---|---|---|---|---|---|
+| nandq p3 q1.5 | tt | 235 (321) | 271 (60) | 0.946 | 0.022 | -0.271 (-0.25 / -0.29) |
+| nandq p3 q1.5 | ss/-40 | 318 (398) | 251 (57) | n/a | 2.18 | -1.81 (0.54 / -4.16) |
+| nandq p3 q1.5 | ff/85 | 193 (273) | 297 (62) | 4.41e-14 | 0.0217 | -0.115 (-0.10 / -0.13) |
+| nandq p3 q1 | tt | 231 (325) | 269 (60) | 0.0159 | 0.111 | -0.281 (-0.39 / -0.17) |
+| nandq p3 q1 | ss/-40 | 315 (402) | 250 (57) | n/a | 2.17 | -1.96 (0.38 / -4.31) |
+| nandq p3 q1 | ff/85 | 189 (277) | 294 (62) | 1.31e-20 | 0.2 | -0.115 (-0.32 / 0.09) |
+| nandq p3 q1.5, tail 8, latch P 2, eqser 2 | tt | 242 (331) | 227 (47) | n/a | 0.473 | -0.554 (-0.39 / -0.72) |
+| nandq p3 q1.5, tail 8, latch P 2, eqser 2 | ss/-40 | 327 (405) | 204 (45) | n/a | 1.22 | -2.27 (0.69 / -5.24) |
+| nandq p3 q1.5, tail 8, latch P 2, eqser 2 | ff/85 | 197 (284) | 258 (50) | 1.31e-31 | 0.109 | -0.23 (-0.11 / -0.34) |
+| nandq p3 q1.5, latch P 2, eqser 2 | tt | 230 (321) | 243 (59) | 0.05 | 0.681 | -0.493 (-0.40 / -0.59) |
+| nandq p3 q1.5, latch P 2, eqser 2 | ss/-40 | 312 (394) | 219 (56) | n/a | 0.675 | -1.99 (0.49 / -4.46) |
+| nandq p3 q1.5, latch P 2, eqser 2 | ff/85 | 186 (276) | 276 (62) | 1.55e-41 | 0.119 | -0.22 (-0.09 / -0.35) |
+| nandq p3 q1.5, tail 8, latch P 2, eqser 4 | tt | 248 (336) | 239 (54) | n/a | 0.451 | -0.598 (-0.37 / -0.82) |
+| nandq p3 q1.5, tail 8, latch P 2, eqser 4 | ss/-40 | 334 (409) | 215 (51) | n/a | 1.02 | -2.41 (0.81 / -5.63) |
+| nandq p3 q1.5, tail 8, latch P 2, eqser 4 | ff/85 | 202 (288) | 272 (58) | 5.91e-27 | 0.136 | -0.242 (-0.14 / -0.34) |
+| nandq p3 q1.5, tail 8, latch P 2 | tt | 241 (329) | 249 (48) | 4.2 | 0.122 | -0.481 (-0.34 / -0.62) |
+| nandq p3 q1.5, tail 8, latch P 2 | ss/-40 | 327 (404) | 231 (46) | n/a | 2.3 | -2.16 (0.70 / -5.01) |
+| nandq p3 q1.5, tail 8, latch P 2 | ff/85 | 197 (282) | 273 (50) | 4.35e-29 | 0.0952 | -0.181 (-0.09 / -0.28) |
+
+* Memory 0.022 / 0.022 mV at tt / ff/85 with 1.5 µm (p3): balanced at both corners, where
+  M25/M26 had opposite trends. The thresholds from q = 0 and q = 1 agree within 0.04 mV at tt.
+* The fall is still 75–90 ps behind the rise (321 vs 235 ps at tt; 398 vs 318 at ss/−40): a PMOS
+  pulls q down slowly near VDD/2 (its VSG is q − outp). At ss/−40 the thresholds are now
+  +0.54 / −4.16 mV (NAND alone +0.25 / −10.4).
+* `nandq p3 q1.5, tail 8, latch P 2` (dip/din reset kept) is the first candidate whose extracted
+  netlist passes **every row at tt**: full check `--check-cand "nandq p3 q1.5, tail 8, latch P 2"
+  --check-args "--source extracted --corners tt --quick --workers 2"` (10 seeds, 384 s): offset σ
+  4.835 mV, offset_sys −0.481 mV, offset mean −2.214 mV, kick 0.829 / 25.98 mV, t_dec 241.3 ps,
+  v_meta 4.2 µV, noise σ 0.236 mV, noise_agree 0.904, hysteresis 0.122 mV, **energy 249.0 fJ
+  (margin +1.05 fJ)**. Its schematic at tt (`--corners tt --quick`, 192 s) passes too: offset σ
+  4.511 mV, offset_sys −0.015 mV, t_dec 158.5 ps, v_meta 3e−17 mV, noise σ 0.320 mV,
+  noise_agree 0.88, hysteresis 0.278 mV, energy 180.5 fJ. It misses energy at ff/85 (273 fJ)
+  and at ss/−40 t_dec (327 ps about offset_sys −2.16 mV), v_meta, hysteresis and offset_sys.
+* Full extracted check of `nand p3 d0.5` at the three corners (`--seeds 4 --quick`, benches
+  11 min 50 s on 2 processes, then `--replay` 21 s after the fix below): tt passes every row
+  but energy (266.1 fJ; noise_agree 1.237); ff/85 misses energy 289.4 fJ and noise_agree 1.373;
+  ss/−40 misses offset_sys −5.07, t_dec 337.4 ps, v_meta 4.79 mV, noise σ 117 mV (weighting
+  decks unresolved), noise_agree 0.003, hysteresis 2.11 mV; offset σ 6.56 / 5.90 / 7.33 mV and
+  kickback pass everywhere.
+* `measure.probit_fit` stopped that check on a nearly singular Fisher matrix whose inverse had a
+  negative diagonal (math domain error); such a fit now reports NaN standard errors, like the
+  singular case, and the fit's σ still judges the row.
+
 ### What the wiring costs at ss/−40
 
 Every wiring capacitance of `nand p3 d0.5`'s extracted netlist scaled by s (`study._scaled`,
@@ -381,22 +435,25 @@ section B, critical trunks not side by side), not a parameter.
    487 ps about 0 (`nand p3 d0.5`; the committed sizing: 526 ps about offset_sys); v_meta needs ≲ 445 ps, the
    schematic gives 325 ps. It closes with ~25 % less wiring capacitance (table above); the
    layout knobs tried do not give it.
-2. **A direct drive needs both edges one stage from outp/outn.** The NAND stage's fall waits
-   for qb (+145 ps at tt, +110 ps at ss/−40); that skew turns into offset_sys at ss/−40 and, with
-   any memory, into the tt v_meta centring. A scratch variant with a PMOS pull-down on q (source
-   q, drain vss, gate outp; its mirror on qb), schematic at tt: fall 211 ps vs rise 160 ps,
-   memory 0.01 mV tt / 0.49 mV ff/85 (it also balances the pull-up's channel) — not drawn
-   (it needs a vss lane in the PMOS row).
-3. **Energy against memory.** Without the dip/din reset (eqser) the energy passes at ff/85
-   (249 fJ) but the memory at tt rises to 0.36–0.63 mV; with the reset the fastest NAND
-   candidate draws 266 / 289 fJ (tt / ff/85).
+2. **A direct drive needs both edges one stage from outp/outn, and fast.** The NAND stage's
+   fall waits for qb (+145 ps at tt, +110 ps at ss/−40); the PMOS pull-downs (`nandq`) start it
+   at once but leave it 75–90 ps behind the rise; at ss/−40 the skew still splits the
+   thresholds (+0.5 / −4 to −5.6 mV), which is the offset_sys and hysteresis miss there.
+3. **Energy at ff/85.** The tt pass (`nandq p3 q1.5, tail 8, latch P 2`) draws 249 fJ at tt
+   and 273 fJ at ff/85. Without the dip/din reset (eqser) ff/85 comes to 258 fJ (with nandq)
+   or 249 fJ (NAND + M25/M26) but the tt memory rises to 0.36–0.68 mV; ~25 fJ more at ff/85
+   would have to come from the wiring (the extraction adds ~60 fJ).
 
-No candidate passes all rows at the three corners; sizing.yaml is unchanged.
+No candidate passes all rows at the three corners; sizing.yaml is unchanged. The candidate to
+start from is `nandq p3 q1.5, tail 8, latch P 2` (passes every row at tt, extracted and
+schematic; misses energy at ff/85 and the ss/−40 rows); it needs a floorplan with ~25 % less
+wiring capacitance on outp/outn, dip/din and the tail (ss/−40 speed and ff/85 energy) and a
+faster fall than a PMOS pull-down gives.
 
 Checks on the committed sizing with these template/layout/bench changes (same netlist, same GDS
 and CDL byte for byte): `pytest -q tests/test_comparator_layout.py tests/test_comparator.py`
 (one process pinned to 2 cores, so 2 simulator processes): 24 passed, 2 skipped (the long
-forms), 549 s.
+forms), 549 s; again after the `nandq`/`probit_fit` changes: 24 passed, 2 skipped, 677 s.
 
 ## The optional template devices (committed, inert for sizing.yaml)
 
@@ -406,4 +463,6 @@ the reset row (its first drawing puts dip and din on two full-width lanes: offse
 `eqser` series equaliser M23 (dip–eqm) / M24 (din–eqm) in a row `eq` of its own, one island
 centred on the axis, dip/din on one mirrored lane; `nandp`/`nandn` the NAND stage (M11–M14,
 keepers M17–M20 re-wired; rows `_logic_nand`, q and qb on full-width lanes balanced against
-the rails); `nandd` balance devices M25/M26; `keepf` keeper feet M27/M28 (rows `_logic_feet`).
+the rails); `nandd` balance devices M25/M26; `nandq` PMOS pull-downs M29/M30 of the NAND stage
+(a vss lane in the PMOS row, tapped by the vss straps); `keepf` keeper feet M27/M28 (rows
+`_logic_feet`).
