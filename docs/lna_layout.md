@@ -36,7 +36,9 @@ bottom-plate straps, the Metal1–3 rail); the committed layout (5b291a1) cuts i
 extracted tt S21 min 7.56 → 8.43 dB, NF 5.25 → 4.99 dB (passes), S11 −5.04 → −4.39 dB. The
 back-annotated re-size r1 reaches S21 11.55 dB, NF 5.32 dB, S11 −8.46 dB, flatness 0.51 dB after
 a real extraction of its own layout, but its schematic is worse at the hot slow corners
-(S21 10.76 dB, NF 6.21 dB at ss/wcs/wcs/85): not applied; the sizing is unchanged.
+(S21 10.76 dB, NF 6.21 dB at ss/wcs/wcs/85); the best balanced candidate h2 reaches 11.60 /
+5.16 / −8.51 dB extracted at tt with the schematic 0.4 dB worse at ss/wcs/wcs/85 (S21 11.89,
+NF 5.73 dB): none applied, the sizing is unchanged.
 
 ## What is drawn, and from what
 
@@ -467,6 +469,28 @@ extracted: S21 10.43 dB, NF 5.37 dB, S11 −7.22 dB, flatness 1.84 dB; schematic
 | r1 (own layout) | 11.55 / 5.32 / −8.46 / 0.51 | 10.76 / 6.21 / −9.57 / 10.46 |
 | c2 (on r1's layout) | 11.90 / 5.11 / −8.24 / 2.00 | 12.40 / 5.68 / −6.96 / 11.24 |
 | h1 (own layout) | 10.43 / 5.37 / −7.22 / 1.84 | 10.83 / 5.92 / −9.57 / 10.35 |
+| **h2** (own layout) | **11.60 / 5.16 / −8.51 / 1.30** | 11.89 / 5.73 / −8.52 / 10.23 |
+
+h2: the same held search started from r1 on r1's extraction (16 variables; stalled at a worst
+margin of −0.43 after 99 evaluations, 652 s: the extracted S21 and S11 at tt, the schematic S21
+at ss/wcs/wcs/85 and the current at ff/bcs/typ/85 within 0.03 of each other). Its own layout,
+extracted (DRC clean, LVS MATCH; 54 s): S21 min 11.60 dB (−0.40), NF 5.16 dB (−0.16), S11
+−8.51 dB (−0.49), flatness 1.30 dB, S22 −12.70 dB, 7.70 mA: the extracted LNA nearly passes at
+tt. Its schematic (quick benches, tt and the ten extremes): tt S21 14.08, NF 4.78, S11
+−10.62 dB; worst S21 11.89 dB at ss/wcs/wcs/85 (now 12.29–12.36: a new miss), NF 5.73 dB
+there (now 5.34), S11 −8.52 dB at ff/bcs/bcs/−40 (now −8.56), current 10.23 mA (now 10.19),
+flatness 1.20 dB (now 1.57), μ 1.046 (same). By the rule (the schematic at tt and the extremes
+not worse than now) it is not applied: it trades 0.4 dB of hot-corner S21 and NF in the
+schematic for ≈ 3 dB of extracted S21 and 4 dB of extracted S11 at tt. Its moves from a1c4a41:
+M1 108.9 → 125.1 µm, M2 71.8 → 124.4, M3 36.6 → 49.0, M4 45.4 → 43.1, M5 84.4 → 79.4,
+Mb 2.5 → 3.18 (mirror ratio 43.6 → 39.3), Rd1 63.6 → 35.0 Ω (the 6 µm rppd's floor is 34 Ω),
+RF1 626 → 446 Ω, RF2 1117 → 456 Ω, Rd2 428 → 383 Ω, Rb5 9230 → 7961 Ω, Cc2 3.11 → 1.45 pF,
+Cc3 2.81 → 1.76 pF, CF1 1.98 → 1.29 pF, Lg 1.087 → 0.908 nH, Lds 0.265 → 0.308 nH, L1 4.87 →
+4.19 nH, L3 1.81 → 2.52 nH, L4 1.865 → 2.44 nH, L2 0.327 → 0.392 nH (Rb1 7134 → 3322,
+Rb2 4937 → 7857 Ω, Cc1 8.40 → 7.39 pF: no effect). If the coordinator accepts the schematic
+trade (S21 at ss/wcs/*/85 then misses by 0.1 dB, where it passes by 0.24 now), h2 is the sizing
+to take; applying it re-opens the full-matrix record (spec.yaml extremes), the study_pvt
+record, tests/cases/lna_extracted.json and the system chain.
 
 The candidates' sizings and figures: `shuntpeak/blocks/lna/study_closure.yaml`.
 
@@ -476,9 +500,9 @@ input loop) cost about 2 dB that the sizing can only buy back with the same curr
 issue-8 corners are short of: the first stage's gain (Rd1, RF1/RF2, M1's current) for S11 and
 NF, the gain stage's current for S21 at the hot slow corners, and the supply current at
 ff/bcs/typ/85, which is already 0.19 mA over. Every search above ends with the extracted tt rows
-and the schematic hot corners ≈ 1.5 dB short together. Closing it needs a structural change
+and the schematic hot corners short together (h1 ≈ 1.5 dB, h2 ≈ 0.4 dB). Closing it needs a structural change
 (the issue-8 report's direction: a first stage that does not spend its V_DS on Rd1; both
-corner-aware searches push Rd1 below 34 Ω, the least a 6 µm wide rppd gives at the kit's
+corner-aware searches push Rd1 to or below 34 Ω, the least a 6 µm wide rppd gives at the kit's
 0.5 µm minimum length, so the next step is a wider Rd1 or an inductive load alone), or less
 wiring capacitance than a two-dimensional floorplan of these device slots gives (the slots are
 ≈ 75 % of it).
