@@ -335,9 +335,14 @@ def main(argv=None) -> int:
     ap.add_argument("--idd-max", type=float, default=None, help="slp: tt supply current at most (mA)")
     ap.add_argument("--held", action="store_true",
                     help="slp: extracted tt rows + the schematic held at its worst corners (HELD)")
+    ap.add_argument("--rd1-w", type=float, default=None, help="study Rd1 as an rppd this wide (µm)")
     ap.add_argument("--no-bench", action="store_true", help="extract: the flow only")
     a = ap.parse_args(argv)
     pdk.pdk_root()
+    if a.rd1_w:
+        # a study of the netlist with Rd1 drawn wider (netlist.RES_KIND): lower Rd1 than the
+        # 6 µm rppd's 34 ohm floor at the kit's 0.5 µm minimum length
+        N.RES_KIND["Rd1"] = ("rppd", a.rd1_w)
     sizing = yaml.safe_load(Path(a.sizing).read_text()) if a.sizing else None
     t0 = time.time()
     if a.what == "extract":

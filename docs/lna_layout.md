@@ -492,6 +492,10 @@ trade (S21 at ss/wcs/*/85 then misses by 0.1 dB, where it passes by 0.24 now), h
 to take; applying it re-opens the full-matrix record (spec.yaml extremes), the study_pvt
 record, tests/cases/lna_extracted.json and the system chain.
 
+h3: the held search from h2 on h2's extraction with Rd1 drawn 8 µm wide (`--rd1-w 8`, so that
+Rd1 may go below the 6 µm rppd's 34 Ω): stalls at −0.44 after 101 evaluations (620 s), the
+same four rows within 0.05 dB: the Rd1 floor is not what binds.
+
 The candidates' sizings and figures: `shuntpeak/blocks/lna/study_closure.yaml`.
 
 **What remains.** With this topology and the 1.2 V headroom, the parasitics of a real layout
