@@ -1298,22 +1298,35 @@ STUDY_NETS = [("g1",), ("d1", "s2"), ("d2",), ("n_l1",), ("t1", "n_c3"), ("g3",)
               ("n_l4",), ("g4",), ("s4", "out"), ("n_f1", "n_f2"), ("in", "n_cc"), ("vdd",)]
 
 
-def without(text: str, what: str, nets=()) -> str:
-    """The extracted netlist with one kind of parasitic taken out of `.subckt lna`: 'C' every
-    wiring capacitor (of `nets` only, if given), 'R' every wiring resistor shorted (100 µΩ),
-    'L' every inserted route inductance (1e-16 H)."""
-    base = lambda s: s.split(".")[0].split("__r")[0]
-    out, cur = [], None
+def net_base(n: str) -> str:
+    """The schematic net of an extracted node name (Magic's `net.n` and extresist's `net__rN`)."""
+    return n.split(".")[0].split("__r")[0]
+
+
+def cell_elements(text: str, cell: str = CELL):
+    """(line, tokens, inside) for every line of a netlist; `inside` is True for an element line
+    of `.subckt cell` (not a comment or a dot card)."""
+    cur = None
     for ln in text.splitlines():
         tok = ln.split()
         if tok and tok[0].lower() == ".subckt":
             cur = tok[1]
         elif tok and tok[0].lower().startswith(".ends"):
             cur = None
-        elif cur == CELL and tok and not tok[0].startswith(("*", ".")):
-            if what == "C" and tok[0][0] in "Cc" and (not nets or base(tok[1]) in nets or base(tok[2]) in nets):
+        yield ln, tok, bool(cur == cell and tok and not tok[0].startswith(("*", ".")))
+
+
+def without(text: str, what: str, nets=()) -> str:
+    """The extracted netlist with one kind of parasitic taken out of `.subckt lna`: 'C' every
+    wiring capacitor, 'R' every wiring resistor shorted (100 µΩ) (of `nets` only, if given),
+    'L' every inserted route inductance (1e-16 H)."""
+    on = lambda tok: not nets or net_base(tok[1]) in nets or net_base(tok[2]) in nets  # noqa: E731
+    out = []
+    for ln, tok, inside in cell_elements(text):
+        if inside:
+            if what == "C" and tok[0][0] in "Cc" and on(tok):
                 continue
-            if what == "R" and tok[0][0] in "Rr" and len(tok) == 4:
+            if what == "R" and tok[0][0] in "Rr" and len(tok) == 4 and on(tok):
                 ln = " ".join(tok[:3] + ["1e-4"])
             if what == "L" and tok[0].startswith("Lr"):
                 ln = " ".join(tok[:3] + ["1e-16"])
@@ -1629,6 +1642,21 @@ def spiral_mutual(cell, a: str, b: str) -> float:
     return nets[0].mutual(nets[1])
 
 
+def pair_subckt(name: str, body_a: list, body_b: list, k: float) -> list:
+    """Two spiral models (their element lines) in one subcircuit, ports la1 lb1 sub1 la2 lb2
+    sub2, with the coefficient k between every pair of their main inductors L0a/L0b."""
+    out = [f".subckt {name} la1 lb1 sub1 la2 lb2 sub2"]
+    for sfx, lines in (("1", body_a), ("2", body_b)):
+        for ln in lines:
+            tok = ln.split()
+            nodes = [(x + sfx) if x in ("la", "lb", "sub") else f"{x}_{sfx}" for x in tok[1:3]]
+            out.append(" ".join([tok[0] + "_" + sfx] + nodes + tok[3:]))
+    for e1 in ("L0a", "L0b"):
+        for e2 in ("L0a", "L0b"):
+            out.append(f"K_{e1}_{e2} {e1}_1 {e2}_2 {k:.6g}")
+    return out + [f".ends {name}"]
+
+
 def couple_spirals(text: str, a: str, b: str, M: float, spirals: dict) -> str:
     """Put the two stitched spiral models in one subcircuit with K elements between their
     main inductors (L0a, L0b of each), one coefficient for the four pairs chosen so that the
@@ -1648,17 +1676,7 @@ def couple_spirals(text: str, a: str, b: str, M: float, spirals: dict) -> str:
     if abs(k) >= 1:
         raise LayoutError(f"coupling {a}-{b}: k = {k} out of range")
     name = f"spiral_pair_{a}_{b}"
-    out = [f".subckt {name} la1 lb1 sub1 la2 lb2 sub2"]
-    for sfx, n in (("1", a), ("2", b)):
-        for ln in body[n]:
-            tok = ln.split()
-            nodes = [x if x in ("la", "lb", "sub") else x for x in tok[1:3]]
-            nodes = [(x + sfx) if x in ("la", "lb", "sub") else f"{x}_{sfx}" for x in tok[1:3]]
-            out.append(" ".join([tok[0] + "_" + sfx] + nodes + tok[3:]))
-    for e1 in ("L0a", "L0b"):
-        for e2 in ("L0a", "L0b"):
-            out.append(f"K_{e1}_{e2} {e1}_1 {e2}_2 {k:.6g}")
-    out.append(f".ends {name}")
+    out = pair_subckt(name, body[a], body[b], k)
     la = next(ln for ln in text.splitlines() if ln.startswith(f"XLX{a} ")).split()
     lb = next(ln for ln in text.splitlines() if ln.startswith(f"XLX{b} ")).split()
     text = text.replace(" ".join(la), f"XLpair_{a}_{b} {' '.join(la[1:4])} {' '.join(lb[1:4])} {name}")

@@ -59,8 +59,7 @@ MIM_BP_AREA = 0.00649
 MIM_BP_PERIM = 0.0861
 
 
-def _base(n: str) -> str:
-    return n.split(".")[0].split("__r")[0]
+_base = L.net_base
 
 
 def _key(model: str, nets: list):
@@ -141,17 +140,7 @@ def annotate(ext_text: str, cand) -> str:
         a, b = m.group(2), m.group(3)
         k = float(re.search(r"^K_L0a_L0a \S+ \S+ (\S+)", m.group(0), re.M).group(1))
         ba, bb = (_body(cand.spirals[n]) for n in (a, b))
-        lines = [f".subckt {m.group(1)} la1 lb1 sub1 la2 lb2 sub2"]
-        for sfx, body in (("1", ba), ("2", bb)):
-            for ln in body:
-                tok = ln.split()
-                nodes = [(x + sfx) if x in ("la", "lb", "sub") else f"{x}_{sfx}" for x in tok[1:3]]
-                lines.append(" ".join([tok[0] + "_" + sfx] + nodes + tok[3:]))
-        for e1 in ("L0a", "L0b"):
-            for e2 in ("L0a", "L0b"):
-                lines.append(f"K_{e1}_{e2} {e1}_1 {e2}_2 {k:.6g}")
-        lines.append(f".ends {m.group(1)}")
-        text = text.replace(m.group(0), "\n".join(lines))
+        text = text.replace(m.group(0), "\n".join(L.pair_subckt(m.group(1), ba, bb, k)))
     return text
 
 
@@ -215,16 +204,7 @@ def _evaluate_annotated(s: dict, run_dir: Path, corner=pdk.TT) -> dict:
 
 # --- resistance analyses of an extracted netlist ----------------------------------------------
 def _lna_elements(text: str) -> list:
-    out, cur = [], None
-    for ln in text.splitlines():
-        t = ln.split()
-        if t and t[0].lower() == ".subckt":
-            cur = t[1]
-        elif t and t[0].lower().startswith(".ends"):
-            cur = None
-        elif cur == "lna" and t and not t[0].startswith(("*", ".")):
-            out.append(t)
-    return out
+    return [tok for _, tok, inside in L.cell_elements(text) if inside]
 
 
 def reff(text: str, net: str) -> dict:
@@ -274,17 +254,7 @@ RSHORT_GROUPS = [("g1",), ("d1", "s2"), ("d2",), ("n_l1",), ("t1", "n_c3"), ("g3
 
 def short_r(text: str, nets) -> str:
     """The netlist with the wiring resistors of `nets` shorted (100 µΩ)."""
-    out, cur = [], None
-    for ln in text.splitlines():
-        t = ln.split()
-        if t and t[0].lower() == ".subckt":
-            cur = t[1]
-        elif t and t[0].lower().startswith(".ends"):
-            cur = None
-        elif cur == "lna" and t and t[0][0] in "Rr" and len(t) == 4 and (_base(t[1]) in nets or _base(t[2]) in nets):
-            ln = " ".join(t[:3] + ["1e-4"])
-        out.append(ln)
-    return "\n".join(out) + "\n"
+    return L.without(text, "R", nets)
 
 
 # --held: the extracted rows at tt against their limits, the schematic at the rows' worst
