@@ -76,9 +76,11 @@ system: $(STAMP)
 	$(PY) -m shuntpeak.system
 
 # long form of the pulse bench: the BER curve and the sensitivity at tt (CORNERS=... for more)
+# (BITS a point: 48 resolve the implementation loss to about ±1 dB, 128 to a few tenths)
 CORNERS ?= tt
+BITS ?= 64
 ber: $(STAMP)
-	$(PY) -m shuntpeak.blocks.system.ber --corners $(CORNERS)
+	$(PY) -m shuntpeak.blocks.system.ber --corners $(CORNERS) --bits $(BITS)
 	$(PY) -m shuntpeak report system
 
 # the chain's worst corners for sensitivity over the full matrix: the chain's .noise at every

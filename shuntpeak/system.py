@@ -335,6 +335,7 @@ def _pulse_bench_md() -> str:
     if not wf.exists() and not curves:
         return ""
     out = ["\n## Sensitivity measured at transistor level (the pulse bench)\n\n"]
+    budget = sum(spec()["loss_budget_db"].values())
     pred = {}
     if wf.exists():
         w = json.loads(wf.read_text())
@@ -352,14 +353,20 @@ def _pulse_bench_md() -> str:
         out.append("\nBER curves (`python -m shuntpeak.blocks.system.ber --corners C`): sensitivity at BER 1e-3 "
                    "against the energy-detector bound at the corner's NF, and the prediction (the transient bench "
                    "carries no integrator noise: its column is the one to compare):\n\n"
-                   "| corner | NF (dB) | Eb/N0 at 1e-3 (dB) | implementation loss (dB) | sensitivity (dBm) | "
-                   "predicted, bench noise (dBm) | bits simulated |\n|---|---|---|---|---|---|---|\n")
+                   "| corner | NF (dB) | Eb/N0 at 1e-3 (dB) | implementation loss (dB) | against the "
+                   f"{budget:g} dB loss budget | sensitivity (dBm) | "
+                   "predicted, bench noise (dBm) | bits simulated |\n|---|---|---|---|---|---|---|---|\n")
         for c in curves:
             pr = pred.get(c["corner"])
             ptxt = "" if pr is None else f"{pr['sens_bench_dbm']:.1f}"
+            d = c["impl_loss_db"] - budget
+            verdict = "within" if d <= 0 else f"**{d:.2f} dB over**"
             out.append(f"| {c['corner']} | {c['nf_db']:.2f} | {c['ebn0_req_db']:.2f} | {c['impl_loss_db']:.2f} | "
-                       f"{c['sens_dbm']:.1f} | {ptxt} | "
+                       f"{verdict} | {c['sens_dbm']:.1f} | {ptxt} | "
                        f"{c['bits_simulated']} |\n")
+        out.append("\nThe fitted BER at 48 bits a point leaves the loss uncertain by about ±1 dB (measured 2026-12-16: the earlier "
+                   "48-bit curve at ss/wcs/wcs/85 read 2.50 dB, the 128-bit one 3.70 dB; the squarer before its "
+                   "supply re-size read 3.49 dB at 128 bits there): run the worst corner with `--bits 128`.\n")
     out.append("\n![BER](img/pulse_ber.png)\n\n![pulse and spectrum](img/pulse_spectrum.png)\n\n"
                "![waveforms](img/pulse_waves.png)\n")
     return "".join(out)

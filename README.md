@@ -14,8 +14,8 @@ and the kit's DRC/LVS decks from `$PDK_ROOT` (default `/opt/pdk`).
 Monte Carlo, the full layout sweep); `make pvt BLOCK=lna` the matrix of one block.
 `make size-lna` re-derives the LNA sizing over tt and its recorded worst corners. `make ber` runs the
 pulse-detection bench's long form (BER curve and sensitivity of the whole chain at transistor
-level; `python -m shuntpeak.blocks.system.ber --help`; `make ber CORNERS=tt,extremes` for the
-chain's recorded worst corners). `make system-worst` ranks all 135 corners for the chain's
+level; `python -m shuntpeak.blocks.system.ber --help`; `make ber CORNERS=tt,extremes BITS=128` for the
+chain's recorded worst corners, 128 bits a point: about 50 min a corner on 5 processes). `make system-worst` ranks all 135 corners for the chain's
 sensitivity (its `.noise` and the squarer's and integrator's full-matrix rows). `make test`
 runs the test files in `TEST_PROCS` processes (default 2). `make kpex`
 installs klayout-pex, the second extraction engine. Everything generated goes to `build/`

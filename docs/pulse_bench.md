@@ -22,22 +22,22 @@ elements that are not blocks, each stated in the deck (`bench.py`):
   LNA's noise are one white EMF of the density the chain's `.noise` gives referred to the
   source (band average over 3.1–10.6 GHz; it includes the 50 Ω source: NF 3.95 dB at tt);
   the squarer's baseband output noise is a white source of the same window-averaged σ
-  (82.8 µV) between squarer and integrator; the comparator's noise is its
+  (82.6 µV) between squarer and integrator; the comparator's noise is its
   measured σ (0.30 mV) drawn once per window. All drawn by numpy from fixed seeds
   into PWL points, only around the windows (the integrator is in dump elsewhere).
   Validated against `.noise` on a static case: the in-band PSD of the transient at the
-  squarer input over the `.noise` prediction is **0.919** (row limit 0.85–1.15).
+  squarer input over the `.noise` prediction is **0.918** (row limit 0.85–1.15).
   Not modelled in the transient: the integrator's own noise, and the squarer's RF front noise
   (0.2 dB of the loss budget).
 * **VGA stand-in** between LNA and squarer (the proposed block of docs/system.md), an ideal
   gain set by one AGC step on a noise-only transient to P0 = 110 µV:
-  23.7 dB at tt (P0 measured 264 µV at the starting 27.5 dB).
+  23.6 dB at tt (P0 measured 268 µV at the starting 27.5 dB).
 * **Threshold**: CFAR — μ0 + 4σ0 of the integrator output in noise-only windows of a
-  calibration stream (μ0 = 0.777 mV, σ0 = 0.556 mV at tt), as an ideal
+  calibration stream (μ0 = 0.811 mV, σ0 = 0.597 mV at tt), as an ideal
   differential source between integrator and comparator (the back end's threshold DAC).
 * **Timing**: synchronised receiver — the integration windows, the dump (rst) and the
   comparator's clock are placed from the sent stream, delayed by the chain's latency from the
-  antenna to the squarer output (142 ps at tt, measured by `measure.latency`
+  antenna to the squarer output (144 ps at tt, measured by `measure.latency`
   on one pulse without noise): window 1 ns from 1 ns into
   each bit, the decision at its end, a noise-only reference window at 5 ns.
 
@@ -49,13 +49,13 @@ elements that are not blocks, each stated in the deck (`bench.py`):
 |---|---|---|---|---|---|---|
 | tt_typ_typ_27C | Bit errors in a PRBS stream at Eb/N0 = energy-detector bound + 10 dB | (none) | ≤ 0 bits | 0 bits | +0 | pass |
 | tt_typ_typ_27C | Ones decided in noise-only windows (an all-zero stream and the reference windows of the strong stream) | (none) | ≤ 0 decisions | 0 decisions | +0 | pass |
-| tt_typ_typ_27C | In-band PSD of the transient noise at the squarer input over the .noise prediction | (none) | ≥ 0.85 and ≤ 1.15 ratio | 0.9186 ratio | +0.0686 | pass |
+| tt_typ_typ_27C | In-band PSD of the transient noise at the squarer input over the .noise prediction | (none) | ≥ 0.85 and ≤ 1.15 ratio | 0.9184 ratio | +0.0684 | pass |
 
 The strong stream (Eb/N0 = bound + 10 dB, 1.37 mV peak at the antenna)
-decodes bit-exact; its ones sit 32 σ0 above the threshold. Planted faults
+decodes bit-exact; its ones sit 30 σ0 above the threshold. Planted faults
 (tests/test_system.py): the squarer's iref tied to ground (the receiver as calibrated on the
 healthy chain) loses every one; the comparator's clock 0.9 ns ahead of the window end
-makes errors. Run time at tt: 227 s (machine shared; five transients and one `.noise`).
+makes errors. Run time at tt: 173 s (machine shared; five transients and one `.noise`).
 
 ![waveforms](img/pulse_waves.png)
 
@@ -63,21 +63,21 @@ makes errors. Run time at tt: 227 s (machine shared; five transients and one `.n
 
 | corner | NF (dB) | Eb/N0 at BER 1e-3 (dB) | implementation loss (dB) | sensitivity (dBm) | bound (dBm) | pulse at sensitivity | timing ±0.5 ns (capture, dB) | run |
 |---|---|---|---|---|---|---|---|---|
-| ss/wcs/wcs/85 | 5.08 | 14.80 | 2.50 | -74.1 | -76.6 | 0.658 mV, 0.780 aJ | -0.73, -7.62 | 280 bits, 1894 s |
-| tt/typ/typ/27 | 3.95 | 15.28 | 2.97 | -74.8 | -77.7 | 0.609 mV, 0.670 aJ | -0.78, -6.77 | 280 bits, 1960 s |
+| ss/wcs/wcs/85 | 5.08 | 16.00 | 3.70 | -72.9 | -76.6 | 0.755 mV, 1.027 aJ | -0.76, -8.03 | 680 bits, 2781 s |
+| tt/typ/typ/27 | 3.95 | 15.24 | 2.93 | -74.8 | -77.7 | 0.607 mV, 0.664 aJ | -0.70, -7.33 | 280 bits, 1601 s |
 
-Run time per simulated bit: ss/wcs/wcs/85 6.8 s, tt/typ/typ/27 7.0 s (wall, the points of a curve in parallel processes, each reporting when it ends). A curve simulates bits × (points + 1) + 8 × timing offsets bits (the calibration stream is the +1), each stream one transient whose length grows with its bits: the cost is linear in the bits and in the corners (one curve after another).
+Run time per simulated bit: ss/wcs/wcs/85 4.1 s, tt/typ/typ/27 5.7 s (wall, the points of a curve in parallel processes, each reporting when it ends). A curve simulates bits × (points + 1) + 8 × timing offsets bits (the calibration stream is the +1), each stream one transient whose length grows with its bits: the cost is linear in the bits and in the corners (one curve after another).
 
 | corner | Eb/N0 (dB) | pulse peak (mV) | counted errors / bits [95 %] | fitted BER [95 %] |
 |---|---|---|---|---|
-| ss/wcs/wcs/85 | 12.30 | 0.493 | 23/48 [3.4e-01, 6.2e-01] | 6.33e-02 [2.4e-02, 1.1e-01] |
-| ss/wcs/wcs/85 | 14.30 | 0.621 | 5/48 [4.5e-02, 2.2e-01] | 1.61e-03 [2.1e-04, 4.5e-03] |
-| ss/wcs/wcs/85 | 16.30 | 0.782 | 0/48 [0.0e+00, 7.4e-02] | 2.39e-04 [5.4e-06, 1.5e-03] |
-| ss/wcs/wcs/85 | 18.30 | 0.984 | 0/48 [0.0e+00, 7.4e-02] | 8.37e-06 [1.2e-08, 1.6e-04] |
-| tt/typ/typ/27 | 12.30 | 0.433 | 20/48 [2.9e-01, 5.6e-01] | 7.22e-02 [3.5e-02, 1.1e-01] |
-| tt/typ/typ/27 | 14.30 | 0.545 | 3/48 [2.1e-02, 1.7e-01] | 2.52e-03 [1.3e-04, 1.0e-02] |
-| tt/typ/typ/27 | 16.30 | 0.686 | 0/48 [0.0e+00, 7.4e-02] | 3.77e-04 [1.7e-05, 1.7e-03] |
-| tt/typ/typ/27 | 18.30 | 0.863 | 0/48 [0.0e+00, 7.4e-02] | 4.20e-08 [6.2e-12, 2.2e-06] |
+| ss/wcs/wcs/85 | 12.30 | 0.493 | 47/128 [2.9e-01, 4.5e-01] | 5.39e-02 [3.3e-02, 7.5e-02] |
+| ss/wcs/wcs/85 | 14.30 | 0.621 | 20/128 [1.0e-01, 2.3e-01] | 2.35e-02 [1.2e-02, 4.0e-02] |
+| ss/wcs/wcs/85 | 16.30 | 0.782 | 0/128 [0.0e+00, 2.9e-02] | 5.67e-04 [9.5e-05, 1.6e-03] |
+| ss/wcs/wcs/85 | 18.30 | 0.984 | 0/128 [0.0e+00, 2.9e-02] | 2.33e-06 [3.2e-08, 3.1e-05] |
+| tt/typ/typ/27 | 12.30 | 0.433 | 20/48 [2.9e-01, 5.6e-01] | 7.15e-02 [3.5e-02, 1.1e-01] |
+| tt/typ/typ/27 | 14.30 | 0.545 | 4/48 [3.3e-02, 2.0e-01] | 2.81e-03 [1.6e-04, 1.1e-02] |
+| tt/typ/typ/27 | 16.30 | 0.686 | 0/48 [0.0e+00, 7.4e-02] | 3.07e-04 [1.2e-05, 1.4e-03] |
+| tt/typ/typ/27 | 18.30 | 0.863 | 0/48 [0.0e+00, 7.4e-02] | 1.89e-08 [1.8e-12, 1.2e-06] |
 
 ![BER](img/pulse_ber.png)
 

@@ -87,8 +87,8 @@ window gain 6.
 
 Measured at tt (the blocks' report runs): LNA voltage gain into the squarer's input
 20.6–22.5 dB over the band (band-average power gain 21.8 dB; into the
-balun's gate, not into 50 Ω, where the LNA's S21 is specified), squarer K_eff = 1.13 V/V²,
-output noise over the window 84.6 µV, square-law output range 49.2 mV;
+balun's gate, not into 50 Ω, where the LNA's S21 is specified), squarer K_eff = 1.11 V/V²,
+output noise over the window 84.4 µV, square-law output range 49.5 mV;
 integrator window gain 6.37, input-referred window noise 86.4 µV, output capacitance 664 fF;
 comparator noise 0.30 mV, offset σ 3.4 mV (its measured values).
 
@@ -96,19 +96,19 @@ comparator noise 0.30 mV, offset σ 3.4 mV (its measured values).
 |---|---|---|
 | antenna, noise kT0·F over W | 68.9 µV rms (incident wave, 50 Ω) | NF 5 dB |
 | LNA into the squarer | 21.8 dB (power average) | noise at the squarer input 0.85 mV rms |
-| **VGA (proposed block)** | **21.3 dB** at the AGC point | noise at the squarer input 9.87 mV rms |
-| squarer | K_eff = 1.13 V/V² | noise-only output P0 = 110 µV, σ_stat 80.3 µV |
+| **VGA (proposed block)** | **21.4 dB** at the AGC point | noise at the squarer input 9.94 mV rms |
+| squarer | K_eff = 1.11 V/V² | noise-only output P0 = 110 µV, σ_stat 80.3 µV |
 | integrator | A_I = 6.37 | σ of the statistic at the comparator 0.512 mV |
 | comparator | noise 0.30 mV | = 0.59 σ of the statistic |
 
 | chain | r parts (squarer, integrator, kT/C, comparator) | noise loss | compression | front | **sensitivity** |
 |---|---|---|---|---|---|
-| with the VGA (AGC at P0) | 1.05, 1.07, 0.24, 0.59 | 1.51 dB | 0.23 dB | 0.00 dB | **-74.9 dBm** (1.74 dB from the bound, plus capture and CFAR allowances) |
-| LNA straight into the squarer | 142, 145, 32, 79 | 20.3 dB | 0.00 dB | 0.29 dB | **-56.1 dBm** (20.5 dB from the bound) |
+| with the VGA (AGC at P0) | 1.05, 1.07, 0.24, 0.59 | 1.50 dB | 0.23 dB | 0.00 dB | **-74.9 dBm** (1.74 dB from the bound, plus capture and CFAR allowances) |
+| LNA straight into the squarer | 144, 148, 33, 80 | 20.3 dB | 0.00 dB | 0.29 dB | **-56.0 dBm** (20.6 dB from the bound) |
 
 **The chain needs about 21 dB more RF gain between the LNA and the squarer.** With the LNA alone,
-the noise the LNA delivers (0.85 mV rms) makes a detector output (K·σ² ≈ 0.82 µV)
-far below the squarer's own output noise over the window (85 µV) and the comparator's noise
+the noise the LNA delivers (0.85 mV rms) makes a detector output (K·σ² ≈ 0.80 µV)
+far below the squarer's own output noise over the window (84 µV) and the comparator's noise
 referred back: the receiver would sit 21 dB from the bound. The loss does not depend on T
 (r ∝ e·√W/(K·σ²)); only RF gain before the square law, or a squarer with far more K per unit of
 output noise than MOS square laws give on this process, closes it. Proposed: a VGA block
@@ -123,19 +123,21 @@ The chain's worst corners for sensitivity were searched over all 135 corners of 
 
 | corner | NF (dB) | losses (dB) | predicted sensitivity (dBm) | without the integrator's own noise (dBm) |
 |---|---|---|---|---|
-| ss/wcs/wcs/85 | 5.08 | 2.14 | -74.45 | -75.09 |
-| ss/wcs/typ/85 | 5.07 | 2.13 | -74.47 | -75.13 |
-| ss/wcs/bcs/85 | 5.06 | 2.12 | -74.50 | -75.16 |
-| sf/wcs/wcs/85 | 5.00 | 2.13 | -74.55 | -75.19 |
-| sf/wcs/typ/85 | 4.99 | 2.11 | -74.57 | -75.23 |
+| ss/wcs/wcs/85 | 5.08 | 2.13 | -74.46 | -75.10 |
+| ss/wcs/typ/85 | 5.07 | 2.12 | -74.48 | -75.14 |
+| ss/wcs/bcs/85 | 5.06 | 2.11 | -74.51 | -75.17 |
+| sf/wcs/wcs/85 | 5.00 | 2.11 | -74.57 | -75.21 |
+| sf/wcs/typ/85 | 4.99 | 2.10 | -74.59 | -75.25 |
 | ff/bcs/bcs/-40 | 2.60 | 1.37 | -77.70 | -78.09 |
 
 BER curves (`python -m shuntpeak.blocks.system.ber --corners C`): sensitivity at BER 1e-3 against the energy-detector bound at the corner's NF, and the prediction (the transient bench carries no integrator noise: its column is the one to compare):
 
-| corner | NF (dB) | Eb/N0 at 1e-3 (dB) | implementation loss (dB) | sensitivity (dBm) | predicted, bench noise (dBm) | bits simulated |
-|---|---|---|---|---|---|---|
-| ss/wcs/wcs/85 | 5.08 | 14.80 | 2.50 | -74.1 | -75.1 | 280 |
-| tt/typ/typ/27 | 3.95 | 15.28 | 2.97 | -74.8 | -76.5 | 280 |
+| corner | NF (dB) | Eb/N0 at 1e-3 (dB) | implementation loss (dB) | against the 3 dB loss budget | sensitivity (dBm) | predicted, bench noise (dBm) | bits simulated |
+|---|---|---|---|---|---|---|---|
+| ss/wcs/wcs/85 | 5.08 | 16.00 | 3.70 | **0.70 dB over** | -72.9 | -75.1 | 680 |
+| tt/typ/typ/27 | 3.95 | 15.24 | 2.93 | within | -74.8 | -76.5 | 280 |
+
+The fitted BER at 48 bits a point leaves the loss uncertain by about ±1 dB (measured 2026-12-16: the earlier 48-bit curve at ss/wcs/wcs/85 read 2.50 dB, the 128-bit one 3.70 dB; the squarer before its supply re-size read 3.49 dB at 128 bits there): run the worst corner with `--bits 128`.
 
 ![BER](img/pulse_ber.png)
 
@@ -143,4 +145,4 @@ BER curves (`python -m shuntpeak.blocks.system.ber --corners C`): sensitivity at
 
 ![waveforms](img/pulse_waves.png)
 
-Worst squarer output noise over the full matrix: 95.8 µV at ss/wcs/bcs/85.
+Worst squarer output noise over the full matrix: 95.5 µV at ss/wcs/bcs/85.
