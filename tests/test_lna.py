@@ -120,6 +120,23 @@ def test_benches_take_iref_from_the_bias_cell():
     assert 80e-6 < op["ids"]["mb"] < 120e-6
 
 
+def test_rf_benches_and_op_deck_are_one_dc_state(tmp_path):
+    """The RF benches and the op deck solve the circuit separately; the check refuses RF rows
+    whose bench sits in another DC state. At tt the bench's supply is the block's current plus
+    the bias cell's overhead (0.13-0.23 mA over the CI corners); the state seen in the issue-10
+    study (bench 14.2 mA, op deck 7.8 mA) is refused."""
+    from shuntpeak.block import Options
+    from shuntpeak.errors import CheckFailed
+    res = measure.measure(netlist.build(), [pdk.TT], Options(quick=True, workers=1, out=tmp_path))
+    r = res[pdk.TT.name]
+    lo, hi = measure.CELL_OVERHEAD_MA
+    assert lo < r["idd_bench_ma"] - r["idd_ma"] < 0.5 * hi
+    with pytest.raises(CheckFailed, match="second DC state"):
+        measure.same_state("tt", r["idd_ma"] + 6.4, r["idd_ma"])
+    with pytest.raises(CheckFailed):
+        measure.same_state("tt", r["idd_ma"] - 0.3, r["idd_ma"])
+
+
 def test_cascode_headroom_at_tt_and_the_worst_corners():
     """Every MOS stays out of triode (V_DS − V_dsat ≥ 15 mV, PSP's vdss) at tt and at every
     recorded worst corner, at 1.2 V and at 1.14 V: CF1 frees the cascode output from M1's gate

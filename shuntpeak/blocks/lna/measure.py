@@ -55,12 +55,33 @@ def measure(netlist, corners, opts) -> dict:
         r = res[c.name]
         r["idd_bench_ma"] = r["idd_ma"]
         r["idd_ma"] = op["v"]["ilna"] * 1e3
+        same_state(c.name, r["idd_bench_ma"], r["idd_ma"])
         r["pdc_mw"] = r["idd_ma"] * c.vdd
         r["hr_min_v"] = min(headroom(op).values())
         rows = out / c.name / "rows.json"
         if rows.exists():
             rows.write_text(json.dumps(r, indent=1))
     return res
+
+
+# The S-parameter/noise benches and the op deck solve the same circuit separately. The bench's
+# supply also carries the bias cell's own core and its squarer/integrator outputs: 0.13-0.23 mA
+# over tt and the recorded extremes (2026-12-16). A bench that lands in another DC state (seen in
+# the issue-10 study: 14.2 mA against 7.8 mA, its `op` in a second equilibrium of the block and
+# cell) would give RF rows of another circuit: refuse to report them.
+CELL_OVERHEAD_MA = (0.0, 1.0)
+
+
+def same_state(corner: str, idd_bench_ma: float, idd_block_ma: float) -> None:
+    """Raise CheckFailed unless the bench's supply current is the op deck's block current plus
+    the bias cell's overhead (CELL_OVERHEAD_MA): both must be the same DC state."""
+    from ...errors import CheckFailed
+    extra = idd_bench_ma - idd_block_ma
+    lo, hi = CELL_OVERHEAD_MA
+    if not lo <= extra <= hi:
+        raise CheckFailed(f"{corner}: the RF benches' operating point is not the op deck's (bench supply "
+                          f"{idd_bench_ma:.2f} mA, block {idd_block_ma:.2f} mA, the bias cell adds "
+                          f"{lo:g}-{hi:g} mA): a second DC state of the circuit; its RF rows are not reported")
 
 
 def mos_devices(text: str) -> list:
