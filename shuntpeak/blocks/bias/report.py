@@ -325,7 +325,7 @@ without one (L = 2 µm).
   ({ttr['iint_ua']:.1f} at tt) into the integrator's (pin {np.nanmin(vint):.3f}–{np.nanmax(vint):.3f} V).
   The outputs stay saturated while the pin is ≤ vdd − 0.25 V (margins in the headroom table).
 - **Current budgets (for the squarer's and integrator's owners).** The squarer and the integrator
-  have supply-current budgets of 3.5 and 1.0 mA (system_spec.yaml current_budget_ma), and their
+  have supply-current budgets (system_spec.yaml current_budget_ma), and their
   currents scale with iref. A constant-gm current follows 1/(µR²): the rppd corner alone moves it
   +22 / −16 % at tt, 27 °C, and no untrimmed on-chip reference removes that. The blocks therefore
   set their mirror ratios for this cell's maximum, not for its typical current: {budget_md}
@@ -404,6 +404,9 @@ def _budget_text(st: list, isq_max: float, iint_max: float, cs: str = "ff/bcs/ty
             return f"> {xs[-1]:g}"
         return f"{float(np.interp(budget, ys, xs)):.1f}"
 
+    from ... import system
+    bud = system.spec()["current_budget_ma"]
     return (f"at {cs}, the corner where this cell gives the most (isq {isq_max:.1f} µA, iint "
-            f"{iint_max:.1f} µA), the consumer study below puts the squarer at 3.5 mA only at "
-            f"{reach('sq_idd_ma', 3.5)} µA and the integrator at 1.0 mA at {reach('it_idd_ma', 1.0)} µA.")
+            f"{iint_max:.1f} µA), the consumer study below puts the squarer at {bud['squarer']:g} mA only at "
+            f"{reach('sq_idd_ma', bud['squarer'])} µA and the integrator at {bud['integrator']:g} mA at "
+            f"{reach('it_idd_ma', bud['integrator'])} µA.")

@@ -155,10 +155,10 @@ XMPIN iint pgf vdd vdd sg13_lv_pmos w=60.0u l=2.0u ng=10 m=1
   (51.8 at tt) into the integrator's (pin 0.274–0.451 V).
   The outputs stay saturated while the pin is ≤ vdd − 0.25 V (margins in the headroom table).
 - **Current budgets (for the squarer's and integrator's owners).** The squarer and the integrator
-  have supply-current budgets of 3.5 and 1.0 mA (system_spec.yaml current_budget_ma), and their
+  have supply-current budgets (system_spec.yaml current_budget_ma), and their
   currents scale with iref. A constant-gm current follows 1/(µR²): the rppd corner alone moves it
   +22 / −16 % at tt, 27 °C, and no untrimmed on-chip reference removes that. The blocks therefore
-  set their mirror ratios for this cell's maximum, not for its typical current: at ff/bcs/typ/85, the corner where this cell gives the most (isq 70.5 µA, iint 70.8 µA), the consumer study below puts the squarer at 3.5 mA only at 77.0 µA and the integrator at 1.0 mA at 75.7 µA.
+  set their mirror ratios for this cell's maximum, not for its typical current: at ff/bcs/typ/85, the corner where this cell gives the most (isq 70.5 µA, iint 70.8 µA), the consumer study below puts the squarer at 3.5 mA only at 77.0 µA and the integrator at 1 mA at 75.7 µA.
   The bias cell's rows bound what keeps the consumers working (gain, headroom); each consumer's
   own idd row, checked over the matrix on this cell's netlist, holds its budget.
 
