@@ -48,10 +48,12 @@ def klayout_tech_dir() -> Path:
 
 
 def tool_env() -> dict:
-    """Environment for ngspice/KLayout/Magic runs: PDK must name ihp-sg13g2."""
+    """Environment for ngspice/KLayout/Magic runs: PDK must name ihp-sg13g2; one OpenMP
+    thread per tool process (runs are parallel processes; see spice.ONE_THREAD)."""
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = PDK_NAME
+    env["OMP_NUM_THREADS"] = "1"
     return env
 
 

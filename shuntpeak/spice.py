@@ -44,16 +44,54 @@ def fmt(x: float) -> str:
 _env.filters["sp"] = fmt
 
 
+# One OpenMP thread per ngspice process: ngspice 45 reads the variable num_threads when an
+# analysis sets the circuit up (default 2 threads; OMP_NUM_THREADS does not override it), and
+# parallel decks run as parallel processes instead. Measured: max 2 threads without it, 1 with
+# it in .control or in .spiceinit.
+ONE_THREAD = "set num_threads=1"
+
+
+def cores() -> int:
+    """The CPUs this process may run on (its affinity mask, not the machine's core count):
+    the one source of every default worker count and pool size."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # no affinity call on this platform
+        return max(1, os.cpu_count() or 1)
+
+
+def one_thread(deck: str) -> str:
+    """deck with `set num_threads=1` first in every .control block that does not set it."""
+    lines = deck.splitlines(keepends=True)
+    out, i = [], 0
+    while i < len(lines):
+        out.append(lines[i])
+        if lines[i].strip().lower() == ".control":
+            j = i + 1
+            while j < len(lines) and lines[j].strip().lower() != ".endc":
+                j += 1
+            block = [" ".join(ln.lower().split()) for ln in lines[i + 1:j]]
+            if ONE_THREAD not in block:
+                out.append(ONE_THREAD + "\n")
+        i += 1
+    return "".join(out)
+
+
 def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600) -> Path:
     """Write deck to run_dir/name.cir and run ngspice in batch mode there.
 
+    Every ngspice run of the package goes through here: the deck gets `set num_threads=1`
+    in each .control block (and the run folder's .spiceinit, for a deck without one) and
+    the process OMP_NUM_THREADS=1 (pdk.tool_env).
     Returns run_dir. Raises SimError with the log tail on a failed run.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    pdk.lay_spiceinit(run_dir)
+    init = pdk.lay_spiceinit(run_dir)
+    with open(init, "a") as fh:
+        fh.write(f"\n{ONE_THREAD}\n")
     cir = run_dir / f"{name}.cir"
-    cir.write_text(deck)
+    cir.write_text(one_thread(deck))
     log = run_dir / f"{name}.log"
     t0 = time.time()
     with open(log, "w") as fh:
@@ -72,8 +110,7 @@ def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600) -> P
 
 def run_many(jobs, workers: int | None = None):
     """Run (deck, run_dir, name) jobs in parallel ngspice processes (one thread each)."""
-    import os
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), cores()))
     with ThreadPoolExecutor(workers) as ex:
         return list(ex.map(lambda j: run(*j), jobs))
 

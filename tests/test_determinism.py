@@ -1,0 +1,100 @@
+"""Deterministic runs (issue 18): one thread per ngspice process, set in one place
+(spice.run)."""
+import ast
+import os
+from pathlib import Path
+
+import pytest
+
+from shuntpeak import pdk, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = sorted(p for d in ("shuntpeak", "tests") for p in (ROOT / d).rglob("*.py"))
+RUNNER = ROOT / "shuntpeak" / "spice.py"
+RUN_CALLS = {"run", "Popen", "call", "check_call", "check_output", "system", "popen",
+             "execv", "execvp", "execlp", "spawnlp", "spawnvp", "create_subprocess_exec",
+             "create_subprocess_shell", "getoutput", "getstatusoutput"}
+
+
+def _name(func) -> str:
+    return func.attr if isinstance(func, ast.Attribute) else getattr(func, "id", "")
+
+
+def _is_ngspice(tok: str) -> bool:
+    return tok == "ngspice" or tok.endswith("/ngspice")
+
+
+def _ngspice_commands(tree):
+    """Line numbers where a string names the ngspice executable as a command: the first
+    element of a list/tuple, the first argument of a process call, or the first word of a
+    command string (plain or f-string). shutil.which("ngspice") is a lookup, not a run."""
+    hits = []
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.List, ast.Tuple)) and node.elts:
+            e = node.elts[0]
+            if isinstance(e, ast.Constant) and isinstance(e.value, str) and _is_ngspice(e.value.strip()):
+                hits.append(node.lineno)
+        elif isinstance(node, ast.Call) and _name(node.func) in RUN_CALLS and node.args:
+            a = node.args[0]
+            if isinstance(a, ast.JoinedStr) and a.values and isinstance(a.values[0], ast.Constant):
+                a = a.values[0]
+            if isinstance(a, ast.Constant) and isinstance(a.value, str) and a.value.split() \
+                    and _is_ngspice(a.value.split()[0]):
+                hits.append(node.lineno)
+        elif isinstance(node, ast.Constant) and isinstance(node.value, str):
+            tok = node.value.split()
+            if len(tok) > 1 and _is_ngspice(tok[0]) and tok[1].startswith("-"):
+                hits.append(node.lineno)
+    return sorted(set(hits))
+
+
+def test_ngspice_runs_only_through_the_runner():
+    """No module or test starts ngspice itself: spice.run is the one place that gives every
+    deck its one thread (and the kit's .spiceinit and tool environment)."""
+    bad = []
+    for p in SOURCES:
+        tree = ast.parse(p.read_text(), str(p))
+        hits = _ngspice_commands(tree)
+        if p == RUNNER:
+            assert hits, "the runner's own ngspice call is not recognised: the scan is blind"
+            continue
+        bad += [f"{p.relative_to(ROOT)}:{n}" for n in hits]
+        bad += [f"{p.relative_to(ROOT)}:{n.lineno} (libngspice)" for n in ast.walk(tree)
+                if p != Path(__file__).resolve() and isinstance(n, ast.Constant) and isinstance(n.value, str) and "libngspice" in n.value]
+    assert not bad, "ngspice started outside shuntpeak/spice.py: " + ", ".join(bad)
+
+
+def test_scan_catches_a_direct_call():
+    src = ("import subprocess, os\nsubprocess.run(['ngspice', '-b', 'x.cir'])\n"
+           "os.system(f'ngspice -b {d}')\ncmd = ('/usr/local/bin/ngspice', '-b')\n"
+           "import shutil\nshutil.which('ngspice')\nlabel = 'ngspice'\n")
+    assert _ngspice_commands(ast.parse(src)) == [2, 3, 4]
+
+
+def test_one_thread_goes_into_every_control_block():
+    deck = ("* t\n.control\nop\n.endc\n.control\n  set   num_threads=1\ntran 1n 2n\n.endc\n"
+            ".CONTROL\nac dec 1 1 10\n.ENDC\n.end\n")
+    lines = spice.one_thread(deck).splitlines()
+    assert lines == ["* t", ".control", "set num_threads=1", "op", ".endc",
+                     ".control", "  set   num_threads=1", "tran 1n 2n", ".endc",
+                     ".CONTROL", "set num_threads=1", "ac dec 1 1 10", ".ENDC", ".end"]
+    assert spice.one_thread("* no control\nR1 a 0 1\n.op\n.end\n") == "* no control\nR1 a 0 1\n.op\n.end\n"
+
+
+def test_tool_env_has_one_openmp_thread(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    env = pdk.tool_env()
+    assert env["OMP_NUM_THREADS"] == "1" and env["PDK"] == "ihp-sg13g2"
+
+
+def test_a_deck_run_through_the_runner_has_one_thread(tmp_path):
+    """The deck as run carries num_threads=1 (so does the folder's .spiceinit, for a deck
+    without .control), and ngspice itself sees num_threads=1 and OMP_NUM_THREADS=1."""
+    deck = ("* one thread\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho nthr = $num_threads\n"
+            "shell echo omp = $OMP_NUM_THREADS\n.endc\n.end\n")
+    spice.run(deck, tmp_path, "t")
+    assert "set num_threads=1" in (tmp_path / "t.cir").read_text().splitlines()
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text().splitlines()
+    m = spice.read_meas(tmp_path / "t.log")
+    assert m["nthr"] == 1 and m["omp"] == 1, m
+
