@@ -61,7 +61,8 @@ class Options:
         return cls(**kw)
 
     def n_workers(self) -> int:
-        return self.workers or len(os.sched_getaffinity(0)) or 1
+        from .spice import cores
+        return self.workers or cores()
 
 
 # Block folders in shuntpeak/blocks/ (a folder is a block when it has netlist.py and measure.py).

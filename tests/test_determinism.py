@@ -1,5 +1,5 @@
 """Deterministic runs (issue 18): one thread per ngspice process, set in one place
-(spice.run)."""
+(spice.run); worker counts from the affinity mask in one place (spice.cores)."""
 import ast
 import os
 from pathlib import Path
@@ -98,3 +98,31 @@ def test_a_deck_run_through_the_runner_has_one_thread(tmp_path):
     m = spice.read_meas(tmp_path / "t.log")
     assert m["nthr"] == 1 and m["omp"] == 1, m
 
+
+
+def test_worker_counts_come_from_the_affinity_mask():
+    """One function (spice.cores, the affinity mask) gives every default worker count: no
+    os.cpu_count() elsewhere (it counts the machine's cores, not those this run may use)."""
+    assert spice.cores() == len(os.sched_getaffinity(0))
+    bad = []
+    for p in SOURCES:
+        if p in (RUNNER, Path(__file__).resolve()):
+            continue
+        for n in ast.walk(ast.parse(p.read_text(), str(p))):
+            if isinstance(n, ast.Call) and _name(n.func) in ("cpu_count", "sched_getaffinity"):
+                bad.append(f"{p.relative_to(ROOT)}:{n.lineno}")
+    assert not bad, "worker count not from spice.cores(): " + ", ".join(bad)
+
+
+def test_kit_drc_runs_in_one_process(monkeypatch, tmp_path):
+    """The kit's DRC gets --mp=1 and one KLayout thread (--density_thr, default every core)."""
+    from shuntpeak.verify import drc
+    seen = []
+
+    def fake_run(cmd, **kw):
+        seen.append(cmd)
+        raise RuntimeError("stop")
+    monkeypatch.setattr(drc.subprocess, "run", fake_run)
+    with pytest.raises(RuntimeError, match="stop"):
+        drc.run_drc(tmp_path / "x.gds", tmp_path / "drc")
+    assert "--mp=1" in seen[0] and "--density_thr=1" in seen[0]

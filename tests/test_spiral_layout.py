@@ -19,7 +19,7 @@ import pytest
 
 from shuntpeak import pdk
 from shuntpeak.layout import spiral as L
-from shuntpeak.spice import BUILD
+from shuntpeak.spice import BUILD, cores
 from shuntpeak.spiral import GeometryError, Spiral
 from shuntpeak.verify import drc, geomcheck, lvs
 
@@ -119,7 +119,7 @@ def test_kit_drc_lvs_and_planted_fault():
     sizes = CASES["geometry"] if LONG else CASES["short"]
     jobs = [(k, *c, None) for c in sizes for k in ("drc", "lvs")]
     jobs.append(("lvs", 3, 4.0, 2.1, 60.0, "turn"))
-    with ThreadPoolExecutor(max(2, min(8, os.cpu_count() or 2))) as ex:
+    with ThreadPoolExecutor(max(2, min(8, cores()))) as ex:
         results = dict(ex.map(_tool_run, jobs))
     for job, res in results.items():
         kind, n, w, s, d, fault = job

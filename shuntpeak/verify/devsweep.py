@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ..spice import BUILD
+from ..spice import BUILD, cores
 
 # Sizes the blocks need (LNA sizing.yaml, comparator sizing.yaml) and the corners of each
 # generator's range.
@@ -94,7 +94,7 @@ def check_one(job):
 
 
 def workers() -> int:
-    n = int(os.environ.get("SHUNTPEAK_JOBS", "0")) or (os.cpu_count() or 2)
+    n = int(os.environ.get("SHUNTPEAK_JOBS", "0")) or cores()
     return max(1, n)
 
 

@@ -69,7 +69,10 @@ def run_drc(gds: Path, run_dir: Path, antenna: bool = True, density: bool = Fals
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     deck = pdk.klayout_tech_dir() / "tech" / "drc" / "run_drc.py"
-    cmd = [KLAYOUT_PY, str(deck), f"--path={gds}", f"--run_dir={run_dir}"]
+    # one process and one KLayout thread per run (--mp: deck parts run in parallel; the kit's
+    # --density_thr, default every core, is KLayout's thread count): runs go in parallel instead
+    cmd = [KLAYOUT_PY, str(deck), f"--path={gds}", f"--run_dir={run_dir}", "--mp=1",
+           "--density_thr=1"]
     if not density:
         cmd.append("--no_density")
     if antenna:

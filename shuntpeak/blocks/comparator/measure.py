@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,7 +58,7 @@ def _run(jobs, workers, label="", progress=False):
     become NaN (so the row fails) instead of stopping the whole check."""
     from concurrent.futures import ThreadPoolExecutor
     t0 = time.time()
-    workers = workers or len(os.sched_getaffinity(0)) or 1
+    workers = workers or spice.cores()
 
     done = [0]
     step = max(1, len(jobs) // 10)
@@ -346,7 +345,7 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
                      "fault": plan.fault, "scurve_levels": plan.scurve_levels,
                      "scurve_cycles": plan.scurve_cycles, "window_step": plan.window_step},
             "rows": res, "extra": extra, "pvt_tdec_ps": extra_pvt, "times": times,
-            "workers": plan.workers or len(os.sched_getaffinity(0))}
+            "workers": plan.workers or spice.cores()}
     root.mkdir(parents=True, exist_ok=True)
     (root / "measured.json").write_text(json.dumps(data, indent=1))
     return data
