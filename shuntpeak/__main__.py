@@ -9,6 +9,8 @@ usage: python -m shuntpeak COMMAND TARGET [options]      (COMMAND --help for its
   size BLOCK           re-derive the block's sizing (writes its sizing.yaml)
   drc CELL | lvs CELL | geomcheck CELL | pex CELL
                        physical verification of a layout cell of the registry
+  unmet [--strict]     the one list of unmet figures: every row that misses where it was
+                       measured, every item of the brief not built (shuntpeak/brief.yaml)
 
 Exit status: 0 pass, 1 a check ran and failed (spec, DRC, LVS, geomcheck), 2 a refusal
 (unknown block, cell, corner or fault, impossible geometry, missing kit, missing results).
@@ -57,10 +59,13 @@ def dispatch(argv) -> int:
         if not blk.has_part(b, BLOCK_PARTS[cmd]):
             raise blk.UsageError(f"block {b} has no `{cmd}` (no {BLOCK_PARTS[cmd]}.py)")
         return int(blk.module(b, BLOCK_PARTS[cmd]).main(rest[1:]) or 0)
+    if cmd == "unmet":
+        from . import unmet
+        return int(unmet.main(rest) or 0)
     if cmd in VERIFY:
         mod = importlib.import_module(f"shuntpeak.verify.{VERIFY[cmd]}")
         return int(mod.main(rest) or 0)
-    raise blk.UsageError(f"unknown command {cmd!r}; commands: check, report, size, "
+    raise blk.UsageError(f"unknown command {cmd!r}; commands: check, report, size, unmet, "
                          f"{', '.join(VERIFY)} (python -m shuntpeak --help)")
 
 

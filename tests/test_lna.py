@@ -167,6 +167,31 @@ def test_planted_faults_fail_the_named_rows(fault, rows):
     assert rows <= got, f"{fault}: failed rows {got}, expected at least {rows}"
 
 
+def _fault_records(block_name):
+    import yaml
+    from pathlib import Path
+    rec = yaml.safe_load((Path(__file__).parent / "cases" / "faults.yaml").read_text())
+    brief = {f["id"]: f for f in yaml.safe_load(
+        (Path(block.__file__).parent / "brief.yaml").read_text())["faults"]}
+    return [(k, v, brief[k]) for k, v in rec.items() if brief.get(k, {}).get("block") == block_name]
+
+
+@pytest.mark.parametrize("fid,rec,brief", _fault_records("lna"), ids=lambda x: x if isinstance(x, str) else "")
+def test_brief_faults_reproduce_their_record(fid, rec, brief, tmp_path):
+    """Each planted fault the brief names (shuntpeak/brief.yaml) is run through the real check
+    at the recorded corner; the rows it fails and its figures are the record's
+    (tests/cases/faults.yaml), which the list of unmet figures reads: a fault that fails less
+    than the brief names stays listed, and the record cannot claim what the check does not do."""
+    assert rec["test"].endswith("::test_brief_faults_reproduce_their_record")
+    out = tmp_path / fid
+    r = run_check("--corners", rec["corner"], "--quick", "--fault", brief["fault"], "--out", str(out))
+    assert r.returncode == (1 if rec["failed"] else 0), r.stdout + r.stderr
+    assert failed_rows(out) == set(rec["failed"])
+    got = {d["id"]: d["value"] for d in results(out)}
+    for rid, v in rec["values"].items():
+        assert got[rid] == pytest.approx(v, abs=0.02), rid
+
+
 def test_unknown_corner_is_one_clear_message():
     r = run_check("--corners", "xx/typ/typ/27")
     assert r.returncode == 2 and "unknown MOS corner" in r.stderr and "Traceback" not in r.stderr

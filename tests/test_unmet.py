@@ -1,0 +1,224 @@
+"""The one list of unmet figures (issue 18, shuntpeak/unmet.py): computed from the brief's
+checklist and the committed records, never typed. A planted record with a miss makes its item
+appear; `out of reach` needs the analysis file and three attempts; a view without its file stays
+listed; the list is empty only when every item passes; the brief's table holds the spec limits."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from shuntpeak import block, spec, unmet
+
+ROOT = Path(__file__).resolve().parents[1]
+BRIEF = unmet.load_brief()
+
+
+def _spec(rows, **meta):
+    """A spec of one or two rows (the LNA's S21 and the comparator's t_dec limits)."""
+    rr = [spec.Row(id=r, figure=r, unit=u, limit=lim, brief=lim) for r, u, lim in rows]
+    return spec.Spec(block="t", rows=rr, meta=meta)
+
+
+S21 = ("s21_min_db", "dB", {"min": 12})
+TDEC = ("t_dec", "ps", {"max": 300})
+
+
+def test_evidence_parser_reads_what_check_writes():
+    ev = "s21_min_db 12.24 dB (margin +0.24); s22_max_db -12.26 dB (margin +2.26); offset_sys -5e-09 mV (margin +1)"
+    assert unmet.parse_evidence(ev) == [("s21_min_db", 12.24), ("s22_max_db", -12.26), ("offset_sys", -5e-09)]
+    assert unmet.parse_evidence("predicted sensitivity -74.46 dBm") == []
+    # check's own writer (spec.extremes) and the parser agree, through YAML as committed
+    sp = _spec([S21, TDEC])
+    v = spec.evaluate(sp, {"ss/wcs/bcs/85": {"s21_min_db": 11.5, "t_dec": 301.0}})
+    ext = yaml.safe_load(yaml.safe_dump({"e": spec.extremes(v)}, width=60))["e"]
+    assert sorted(x for e in ext for x in unmet.parse_evidence(e["evidence"])) == [
+        ("s21_min_db", 11.5), ("t_dec", 301.0)]
+
+
+def test_corner_names_read_back():
+    assert unmet.corner_from_name("tt_typ_typ_27C") == "tt/typ/typ/27"
+    assert unmet.corner_from_name("ss_wcs_bcs_m40C_1p14V") == "ss/wcs/bcs/-40/1.14"
+
+
+@pytest.mark.parametrize("value,listed", [(12.0, False), (11.99, True), (12.01, False)])
+def test_a_recorded_miss_appears_and_a_pass_does_not(value, listed):
+    """Each recorded value is judged again against the limit in force, one step each side."""
+    sp = _spec([S21], extremes=[{"corner": "ss/wcs/bcs/85", "rows": ["s21_min_db"],
+                                 "evidence": f"s21_min_db {value} dB (margin +9)"}])   # a wrong margin is not trusted
+    items = unmet.row_misses("t", sp, unmet.spec_records(sp))
+    assert bool(items) == listed
+    if listed:
+        (it,) = items
+        assert it.state == unmet.MISS and "ss/wcs/bcs/85" in it.where and it.margin == pytest.approx(-0.01)
+
+
+def test_max_row_and_worst_corner_of_several():
+    sp = _spec([TDEC], supply={"corners": 22, "misses": {"t_dec": 2}, "evidence": [
+        {"corner": "tt/typ/typ/27/1.14", "evidence": "t_dec 310 ps (margin -10)"},
+        {"corner": "ss/typ/typ/-40/1.14", "evidence": "t_dec 350 ps (margin -50)"},
+        {"corner": "ff/typ/typ/-40/1.26", "evidence": "t_dec 200 ps (margin +100)"}]})
+    (it,) = unmet.row_misses("t", sp, unmet.spec_records(sp))
+    assert it.where.startswith("ss/typ/typ/-40/1.14") and "supply" in it.where
+    assert it.figure == "350 ps" and it.margin == pytest.approx(-50)
+    assert "2/22" in it.note and "tt/typ/typ/27/1.14" in it.note
+
+
+def test_extracted_records_are_judged(tmp_path, monkeypatch):
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    (tmp_path / "tests" / "cases" / "t_extracted.json").write_text(
+        '{"nominal": {"tt_typ_typ_27C": {"s21_min_db": 8.43}, "ss_wcs_bcs_85C": {"s21_min_db": 12.5}}}')
+    sp = _spec([S21])
+    (it,) = unmet.row_misses("t", sp, unmet.extracted_records("t"))
+    assert it.where == "tt/typ/typ/27 (extracted)" and it.figure == "8.43 dB"
+
+
+def _reach(tmp_path, monkeypatch, attempts, analysis=True):
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    if analysis:
+        (tmp_path / "docs").mkdir(exist_ok=True)
+        (tmp_path / "docs" / "why.md").write_text("analysis")
+    sp = _spec([S21], extremes=[{"corner": "tt/typ/typ/27", "evidence": "s21_min_db 11 dB"}],
+               out_of_reach=[{"row": "s21_min_db", "analysis": "docs/why.md",
+                              "attempts": [{"what": f"try {i}", "figure": f"{11 + i / 10} dB"}
+                                           for i in range(attempts)]}])
+    (it,) = unmet.row_misses("t", sp, unmet.spec_records(sp))
+    return it
+
+
+def test_out_of_reach_needs_analysis_and_three_attempts(tmp_path, monkeypatch):
+    assert _reach(tmp_path, monkeypatch, 3).state == unmet.OUT_OF_REACH
+    it = _reach(tmp_path, monkeypatch, 2)
+    assert it.state == unmet.MISS and "2 attempt(s)" in it.note
+    it = _reach(tmp_path / "none", monkeypatch, 3, analysis=False)
+    assert it.state == unmet.MISS and "analysis file" in it.note
+    # out of reach still prints the row with its figure
+    assert _reach(tmp_path, monkeypatch, 4).figure == "11 dB"
+
+
+def _mini(tmp_path, monkeypatch, value=12.5, files=("lef",), empty=()):
+    """A brief of one block whose every view is proved, in a tree of its own."""
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    paths = {k: f"v/{k}_{{block}}.txt" for k in ("netlist", "spec", "layout", "datasheet", "lef", "veriloga")}
+    paths["extracted"] = "tests/cases/{block}_extracted.*"
+    for k in paths:
+        if k == "extracted":
+            continue
+        p = tmp_path / paths[k].format(block="t")
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text("" if k in empty else "x")
+    for k in files:
+        assert k in paths
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    (tmp_path / "tests" / "cases" / "t_extracted.json").write_text(
+        '{"nominal": {"tt_typ_typ_27C": {"s21_min_db": %g}}}' % value)
+    sp = _spec([S21], extremes=[{"corner": "ss/wcs/bcs/85", "rows": ["s21_min_db"],
+                                 "evidence": "s21_min_db 12.2 dB (margin +0.2)"}],
+               supply={"corners": 22, "evidence": [{"corner": "tt/typ/typ/27/1.14",
+                                                    "evidence": "s21_min_db 12.4 dB"}]})
+    monkeypatch.setattr(unmet, "load_spec", lambda b: sp if b == "t" else None)
+    return {"table": [], "views": BRIEF["views"], "paths": paths,
+            "blocks": {"t": {"role": "block", "mc": ["s21_min_db"]}}, "faults": []}
+
+
+def test_the_list_is_empty_only_when_every_item_passes(tmp_path, monkeypatch):
+    brief = _mini(tmp_path, monkeypatch)
+    assert unmet.collect(brief) == []
+    assert "none" in unmet.render([])
+
+
+def test_one_extracted_miss_fills_the_list(tmp_path, monkeypatch):
+    brief = _mini(tmp_path, monkeypatch, value=11.9)
+    (it,) = unmet.collect(brief)
+    assert it.item == "t s21_min_db" and "extracted" in it.where
+
+
+@pytest.mark.parametrize("view", ["lef", "veriloga", "layout", "datasheet"])
+def test_a_view_without_its_file_stays_listed(tmp_path, monkeypatch, view):
+    """An empty file is no view: the item stays `not built`; with a layout gone, DRC, LVS and
+    the extracted check go with it."""
+    brief = _mini(tmp_path, monkeypatch, empty=(view,))
+    items = unmet.collect(brief)
+    assert f"t {view}" in {i.item for i in items}
+    assert all(i.state == unmet.NOT_BUILT for i in items)
+    if view == "layout":
+        assert {"t drc", "t lvs", "t extracted"} <= {i.item for i in items}
+
+
+def test_missing_records_are_not_built(tmp_path, monkeypatch):
+    brief = _mini(tmp_path, monkeypatch)
+    sp = unmet.load_spec("t")
+    sp.meta.pop("supply")
+    sp.meta["extremes"][0]["evidence"] = "predicted -74 dBm"     # the MC row has no figure now
+    got = {i.item: i for i in unmet.collect(brief)}
+    assert set(got) == {"t supply", "t mc"} and got["t mc"].state == unmet.NOT_BUILT
+
+
+def test_make_failed_checks_merge_into_the_list(tmp_path, monkeypatch):
+    brief = _mini(tmp_path, monkeypatch)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / ".failed").write_text("lna --corners tt,extremes\n")
+    (it,) = unmet.collect(brief)
+    assert it.item == "make: check lna --corners tt,extremes" and it.state == unmet.MISS
+
+
+def test_a_fault_that_fails_less_than_the_brief_names_is_listed(tmp_path, monkeypatch):
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    f = {"id": "x", "what": "w", "must_fail": ["s22_max_db", "s21_min_db"]}
+    brief = {"faults": [f]}
+    assert [i.state for i in unmet.fault_items(brief)] == [unmet.NOT_BUILT]      # no record
+    rec = tmp_path / "tests" / "cases" / "faults.yaml"
+    rec.write_text("x: {failed: [s22_max_db], values: {s21_min_db: 14.7}}\n")
+    (it,) = unmet.fault_items(brief)
+    assert it.state == unmet.MISS and "s21_min_db 14.7" in it.figure
+    rec.write_text("x: {failed: [s22_max_db, s21_min_db, nf_max_db]}\n")
+    assert unmet.fault_items(brief) == []
+
+
+def test_ideal_stand_in_is_listed_while_it_is_in_the_chain(tmp_path, monkeypatch):
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    (tmp_path / "bench.py").write_text('deck = "Evga sq_in 0 lna_out 0 12"\n')
+    brief = {"ideal_elements": [{"name": "Evga", "stands_for": "vga", "file": "bench.py", "pattern": r"Evga\s"}],
+             "options": [{"id": "o", "what": "w", "needs_absent": "Evga"}]}
+    assert [i.item for i in unmet.ideal_items(brief)] == ["ideal Evga"]
+    assert [i.item for i in unmet.option_items(brief)] == ["option o"]
+    (tmp_path / "bench.py").write_text('deck = "Xvga sq_in 0 lna_out vctl vga"\n')
+    assert unmet.ideal_items(brief) == [] and unmet.option_items(brief) == []
+
+
+def test_brief_table_holds_the_spec_limits():
+    """Every row of the brief's table is a spec row with the brief's limit in force and as its
+    `brief` figure (no limit eased); an eased limit would be listed as a miss."""
+    assert len(BRIEF["table"]) == 8
+    for t in BRIEF["table"]:
+        row = spec.load(block.spec_path(t["block"])).row(t["row"])
+        key = "min" if t["sense"] in (">=", ">") else "max"
+        assert row.limit[key] == t["limit"] and row.brief[key] == t["limit"], t
+    assert unmet.table_items(BRIEF) == []
+    eased = {**BRIEF, "table": [{**BRIEF["table"][0], "limit": 12.5}]}
+    (it,) = unmet.table_items(eased)
+    assert it.state == unmet.MISS and "not the brief's" in it.note
+
+
+def test_fault_records_name_real_tests():
+    rec = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
+    assert set(rec) == {f["id"] for f in BRIEF["faults"]}
+    for fid, r in rec.items():
+        path, _, name = r["test"].partition("::")
+        assert f"def {name}(" in (ROOT / path).read_text(), (fid, r["test"])
+
+
+def test_the_repository_list_holds_the_known_gaps():
+    """On this checkout: the LNA's matrix misses, the VGA not built, the Evga stand-in, the
+    m5_double_length fault; and `unmet` prints the table, exit 0, or 1 with --strict."""
+    items = {i.item: i for i in unmet.collect()}
+    assert items["lna nf_max_db"].state == unmet.MISS
+    assert items["vga netlist"].state == unmet.NOT_BUILT
+    assert "ideal Evga" in items and "fault lna_m5_double_length" in items
+    r = subprocess.run([sys.executable, "-m", "shuntpeak", "unmet"], capture_output=True, text=True)
+    assert r.returncode == 0 and r.stdout.startswith("Unmet figures:") and "lna nf_max_db" in r.stdout
+    r = subprocess.run([sys.executable, "-m", "shuntpeak", "unmet", "--strict"], capture_output=True, text=True)
+    assert r.returncode == 1
