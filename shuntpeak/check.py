@@ -14,6 +14,7 @@ vdd (tt and each extreme at 1.14 and 1.26 V), or single corners mos/res/cap/temp
 from __future__ import annotations
 
 import argparse
+import hashlib
 import time
 from pathlib import Path
 
@@ -68,7 +69,9 @@ def run_label(a) -> str:
     if a.seeds:
         parts.append(f"{a.seeds}seeds")
     label = "_".join(parts)
-    return label if len(label) < 80 else label[:60] + f"_{abs(hash(label)) % 10**8}"
+    # a long label keeps its first 60 characters and a digest of the whole (not hash(): str
+    # hashes are salted per process, so one check would land in another folder each run)
+    return label if len(label) < 80 else label[:60] + "_" + hashlib.sha1(label.encode()).hexdigest()[:8]
 
 
 def main(argv=None) -> int:

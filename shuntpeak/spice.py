@@ -6,7 +6,9 @@ reading them needs nothing but numpy.
 from __future__ import annotations
 
 import os
+import re
 import subprocess
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -77,14 +79,35 @@ def one_thread(deck: str) -> str:
     return "".join(out)
 
 
+# Random draws in a deck: the kit's mismatch and statistical sections (agauss per instance)
+# and trrandom sources. Unseeded, ngspice draws differently in every process (measured: the
+# drain current of one mos_tt_mismatch device was 19.5, 16.7, 23.6 uA in three runs).
+_DRAWS = re.compile(r"^\s*\.lib\s.*\s\w+_(mismatch|stat)\s*$|\btrrandom\s*\(", re.I | re.M)
+_SEED = re.compile(r"^\s*(\.options?\b.*\bseed\s*=\s*\d|setseed\s+\d)", re.I | re.M)
+_TRNOISE = re.compile(r"\btrnoise\s*\(", re.I)
+
+
+def check_seeded(deck: str) -> None:
+    """Refuse a deck whose random draws have no fixed seed (`.option seed=N` or `setseed N`),
+    and trnoise sources (seeded from the process id whatever the seed; trrandom follows it)."""
+    if _TRNOISE.search(deck):
+        raise SimError("deck uses trnoise(), which ngspice seeds from the process id: "
+                       "use trrandom() with `.option seed=N`")
+    if _DRAWS.search(deck) and not _SEED.search(deck):
+        raise SimError("deck draws random values (mismatch/stat section or trrandom) without a "
+                       "fixed seed: add `.option seed=N` (or `setseed N` before the analysis)")
+
+
 def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600) -> Path:
     """Write deck to run_dir/name.cir and run ngspice in batch mode there.
 
     Every ngspice run of the package goes through here: the deck gets `set num_threads=1`
     in each .control block (and the run folder's .spiceinit, for a deck without one) and
     the process OMP_NUM_THREADS=1 (pdk.tool_env).
+    A deck with random draws must fix its seed (check_seeded).
     Returns run_dir. Raises SimError with the log tail on a failed run.
     """
+    check_seeded(deck)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     init = pdk.lay_spiceinit(run_dir)
@@ -106,6 +129,22 @@ def run(deck: str, run_dir: Path, name: str = "deck", timeout: float = 600) -> P
         raise SimError(f"ngspice failed in {run_dir} ({name}, rc={proc.returncode}):\n{tail}")
     (run_dir / f"{name}.time").write_text(f"{time.time() - t0:.3f}\n")
     return run_dir
+
+
+def write_atomic(path: Path, text: str) -> Path:
+    """Write text to path through a temporary file in the same folder and os.replace, so a
+    reader in another process sees the old file or the whole new one (caches)."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
 
 
 def run_many(jobs, workers: int | None = None):

@@ -126,3 +126,65 @@ def test_kit_drc_runs_in_one_process(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="stop"):
         drc.run_drc(tmp_path / "x.gds", tmp_path / "drc")
     assert "--mp=1" in seen[0] and "--density_thr=1" in seen[0]
+
+
+# --- fixed seeds, names and caches the same in every process ---------------------------------
+def test_unseeded_random_draws_are_refused(tmp_path):
+    """A deck with the kit's mismatch or statistical sections, or a trrandom source, runs only
+    with a fixed seed; trnoise (seeded from the process id) not at all. Refused before ngspice."""
+    mm = pdk.TT.with_mismatch().lib_lines()
+    for deck in (mm, "V1 a 0 trrandom(2 1n 0 1m 0)", f".lib '{pdk.models_dir()}/cornerRES.lib' res_typ_stat",
+                 "V1 a 0 trnoise(1m 1n 0 0)\n.option seed=1"):
+        with pytest.raises(spice.SimError):
+            spice.run(deck, tmp_path / "r", "x")
+    assert not (tmp_path / "r").exists()
+    for deck in (mm + "\n.option seed=7", mm + "\n.control\nsetseed 7\nreset\nop\n.endc", pdk.TT.lib_lines()):
+        spice.check_seeded(deck)
+
+
+def test_a_seeded_mismatch_deck_draws_the_same_devices(tmp_path):
+    deck = (f"* one mismatch device\n{pdk.TT.with_mismatch().lib_lines()}\n.option seed=11\n"
+            "Vd d 0 0.6\nVg g 0 0.6\nX1 d g 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            ".control\nop\nlet id = -i(Vd)\nprint id\n.endc\n.end\n")
+    ids = [spice.read_meas(spice.run(deck, tmp_path / f"r{k}", "m") / "m.log")["id"] for k in (0, 1)]
+    assert ids[0] > 0 and ids[1] == ids[0]
+
+
+def test_no_unseeded_generator_in_the_package():
+    """Random numbers in the package come from generators given a seed (np.random.default_rng(seed),
+    differential_evolution(seed=)), never from the global numpy or random-module state."""
+    bad = []
+    for p in sorted((ROOT / "shuntpeak").rglob("*.py")):
+        for n in ast.walk(ast.parse(p.read_text(), str(p))):
+            if not isinstance(n, ast.Call) or not isinstance(n.func, ast.Attribute):
+                continue
+            owner = ast.unparse(n.func.value)
+            seeded = n.func.attr in ("default_rng", "RandomState", "Random") and (n.args or n.keywords)
+            if owner in ("np.random", "numpy.random", "random") and not seeded:
+                bad.append(f"{p.relative_to(ROOT)}:{n.lineno} {ast.unparse(n.func)}")
+    assert not bad, "unseeded random numbers: " + ", ".join(bad)
+
+
+def test_no_builtin_hash_in_the_package():
+    """hash() of a str is salted per process (PYTHONHASHSEED): no folder or cache name from it."""
+    bad = [f"{p.relative_to(ROOT)}:{n.lineno}" for p in sorted((ROOT / "shuntpeak").rglob("*.py"))
+           for n in ast.walk(ast.parse(p.read_text(), str(p)))
+           if isinstance(n, ast.Call) and isinstance(n.func, ast.Name) and n.func.id == "hash"]
+    assert not bad, "builtin hash() used: " + ", ".join(bad)
+
+
+def test_a_long_check_label_is_the_same_in_every_process():
+    import subprocess
+    import sys
+    code = ("import argparse; from shuntpeak import check; print(check.run_label(argparse.Namespace("
+            "fault=None, corners=','.join(['ss/wcs/bcs/85/1.14'] * 6), quick=True, seeds=None)))")
+    out = [subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT,
+                          env={**os.environ, "PYTHONHASHSEED": h}, check=True).stdout for h in ("1", "2")]
+    assert out[0] == out[1] and len(out[0].strip()) < 80
+
+
+def test_write_atomic_replaces_the_whole_file(tmp_path):
+    p = tmp_path / "c" / "x.json"
+    spice.write_atomic(p, "old")
+    spice.write_atomic(p, "new")
+    assert p.read_text() == "new" and [q.name for q in p.parent.iterdir()] == ["x.json"]

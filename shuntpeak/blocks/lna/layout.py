@@ -43,6 +43,7 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -228,8 +229,11 @@ def op_currents(text: str, devs, iref: float = 0.0, corners=None) -> dict:
             out[kind][name] = i
             out["corner"][f"{kind}:{name}"] = c.spec
 
+    # one run folder per call (two processes may miss the same cache entry at once)
+    (spice.BUILD / "layout").mkdir(parents=True, exist_ok=True)
+    runs = Path(tempfile.mkdtemp(prefix=f"lna_op_{key}_", dir=spice.BUILD / "layout"))
     for corner in corners:
-        run_dir = spice.BUILD / "layout" / f"lna_op_{key}" / corner.name
+        run_dir = runs / corner.name
         lines = [f"* LNA operating point for EM sizing ({corner.name}, iref from the bias cell)",
                  corner.lib_lines(), *dio, full,
                  f"Vdd vdd 0 {corner.vdd}", f"Iref vdd iref {iref:g}", "Vmdd vdd vdd_l 0",
@@ -276,8 +280,7 @@ def op_currents(text: str, devs, iref: float = 0.0, corners=None) -> dict:
         for k, i in net_i.items():
             keep("net", k, i, corner)
         out["v"][corner.spec] = v
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(out, indent=1))
+    spice.write_atomic(cache, json.dumps(out, indent=1))
     return out
 
 

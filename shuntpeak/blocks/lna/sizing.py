@@ -35,6 +35,7 @@ import argparse
 import copy
 import math
 import os
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -203,6 +204,7 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1,
     x0 = np.array([math.log(get(s0, sec, n)) for sec, n, _ in VARS])
     bounds = [(x - math.log(span), x + math.log(span)) for x in x0]
     counter = {"n": 0}
+    lock = threading.Lock()     # evaluations run in threads: one folder number each
 
     t0, best = time.time(), [math.inf]
     npop = popsize * len(VARS)
@@ -211,8 +213,10 @@ def optimise(s0: dict, run_dir: Path, maxiter: int, popsize: int, seed: int = 1,
         s = copy.deepcopy(s0)
         for (sec, n, _), xv in zip(VARS, x):
             put(s, sec, n, math.exp(xv))
-        counter["n"] += 1
-        rd = run_dir / f"eval_{os.getpid()}_{counter['n']}_{np.random.randint(1 << 30)}"
+        with lock:
+            counter["n"] += 1
+            k = counter["n"]
+        rd = run_dir / f"eval_{os.getpid()}_{k}"
         try:
             c = corner_cost(s, rd) if OBJECTIVE == "cost" else margin_objective(margins(s, rd)[0])
         except Exception:
