@@ -3,7 +3,6 @@ failed (exit 1); `--help` of every command prints help and runs nothing."""
 import os
 import subprocess
 import sys
-import time
 
 import pytest
 
@@ -73,6 +72,20 @@ def _tracked_mtimes():
     return {p: os.stat(REPO / p).st_mtime_ns for p in out if (REPO / p).exists()}
 
 
+# The CLI run under an audit hook that logs every process it starts (ngspice, KLayout, Magic,
+# git, ...) to the file $SHUNTPEAK_AUDIT_LOG: a count of runs instead of a stopwatch.
+_AUDITED = """import os, runpy, sys
+EVENTS = ("subprocess.Popen", "os.system", "os.exec", "os.posix_spawn", "os.spawn", "os.fork",
+          "os.forkpty", "os.startfile")
+def hook(event, args):
+    if event in EVENTS:
+        with open(os.environ["SHUNTPEAK_AUDIT_LOG"], "a") as fh:
+            fh.write(f"{event} {args!r}\\n")
+sys.addaudithook(hook)
+runpy.run_module("shuntpeak", run_name="__main__", alter_sys=True)
+"""
+
+
 @pytest.mark.parametrize("args", [
     ("check", "--help"), ("check", "lna", "--help"), ("report", "lna", "--help"),
     ("report", "lna_nc", "--help"), ("report", "comparator", "--help"), ("size", "lna", "--help"),
@@ -81,11 +94,15 @@ def _tracked_mtimes():
 ])
 def test_help_of_every_command_runs_nothing(args, tmp_path):
     before = _tracked_mtimes()
-    t0 = time.time()
-    r = cli(*args, env={"SHUNTPEAK_BUILD": str(tmp_path)})
+    log = tmp_path.parent / f"{tmp_path.name}_processes.log"
+    e = {**os.environ, "PDK": "ihp-sg13g2", "SHUNTPEAK_BUILD": str(tmp_path),
+         "SHUNTPEAK_AUDIT_LOG": str(log)}
+    r = subprocess.run([sys.executable, "-c", _AUDITED, *args], capture_output=True, text=True,
+                       env=e, cwd=str(REPO), timeout=300)
     assert r.returncode == 0, r.stderr
     assert "usage" in r.stdout.lower()
-    assert time.time() - t0 < 20
+    started = log.read_text().splitlines() if log.exists() else []
+    assert started == [], started                            # no simulator or tool started
     assert _tracked_mtimes() == before                      # no tracked file rewritten
     assert not any(tmp_path.iterdir())                       # nothing built
 
