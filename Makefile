@@ -10,13 +10,19 @@ export PDK_ROOT ?= /opt/pdk
 # Tools must see the IHP kit, whatever PDK the machine sets globally.
 export PDK := ihp-sg13g2
 export MPLBACKEND := Agg
+# Nothing is written to HOME (CI runs with an empty one): matplotlib's and pip's caches live in build/.
+export MPLCONFIGDIR := $(CURDIR)/build/.cache/matplotlib
+export PIP_CACHE_DIR := $(CURDIR)/build/.cache/pip
 
 .PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system system-worst ber bias squarer integrator lna-layout
 
 # Every block: its check at tt and its recorded worst corners, then its design note from
 # that check. A block that misses a row still gets its note (the verdict is in the note and
 # in build/BLOCK/BLOCK_datasheet.md); `make` ends non-zero if any check missed.
+# The run ends with the one list of unmet figures (python -m shuntpeak unmet), which takes in the
+# checks this run recorded as missed (build/.failed).
 all: lna_nc lna lna-layout comparator composite layout bias squarer integrator system
+	$(PY) -m shuntpeak unmet
 	@if [ -s build/.failed ]; then echo "checks that missed: $$(cat build/.failed)"; rm -f build/.failed; exit 1; fi
 
 $(STAMP): requirements.txt requirements-dev.txt pyproject.toml
@@ -107,21 +113,25 @@ size-lna: $(STAMP)
 # Short form of every bench (CI). The test files run in TEST_PROCS processes, one file per
 # process at a time (pytest-xdist --dist loadfile: a file's module fixtures are built once);
 # most of a file's time is one ngspice or KLayout process, so two files fill two cores.
+# Nothing is skipped: a missing tool stops the run with one line naming it (tests/conftest.py).
 TEST_PROCS ?= 2
-test: $(STAMP)
+test: $(STAMP) kpex
+	$(PY) -m shuntpeak tools
 	$(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile --durations=25 tests
 
-# Long form: the full PVT matrix of every block, full Monte Carlo, the full layout sweep.
-test-long: $(STAMP)
-	SHUNTPEAK_LONG=1 $(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile tests
+# Long form: the tests above in their long variants (SHUNTPEAK_LONG=1: the full PVT matrix, full
+# Monte Carlo, the full layout sweep) and the long-only tests of tests_long/.
+test-long: $(STAMP) kpex
+	$(PY) -m shuntpeak tools
+	SHUNTPEAK_LONG=1 $(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile tests tests_long
 
 # The full matrix of one block: make pvt BLOCK=lna
 pvt: $(STAMP)
 	$(PY) -m shuntpeak check $(BLOCK) --corners pvt
 
 # klayout-pex (second extraction engine: python -m shuntpeak pex CELL --engine kpex).
-# It needs Python >= 3.12, so it gets its own venv.
-KPEX_PY ?= /root/.pyenv/versions/3.12.1/bin/python
+# It needs Python >= 3.12, so it gets its own venv, from Debian's Python (3.13 on this kind).
+KPEX_PY ?= /usr/bin/python3
 KPEX_VENV := .venv-kpex
 $(KPEX_VENV)/.installed: requirements-kpex.txt
 	$(KPEX_PY) -m venv $(KPEX_VENV)

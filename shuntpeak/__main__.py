@@ -9,6 +9,7 @@ usage: python -m shuntpeak COMMAND TARGET [options]      (COMMAND --help for its
   size BLOCK           re-derive the block's sizing (writes its sizing.yaml)
   drc CELL | lvs CELL | geomcheck CELL | pex CELL
                        physical verification of a layout cell of the registry
+  tools                one line for each missing tool or kit file (exit 2), else exit 0
   unmet [--strict]     the one list of unmet figures: every row that misses where it was
                        measured, every item of the brief not built (shuntpeak/brief.yaml)
 
@@ -59,13 +60,22 @@ def dispatch(argv) -> int:
         if not blk.has_part(b, BLOCK_PARTS[cmd]):
             raise blk.UsageError(f"block {b} has no `{cmd}` (no {BLOCK_PARTS[cmd]}.py)")
         return int(blk.module(b, BLOCK_PARTS[cmd]).main(rest[1:]) or 0)
+    if cmd == "tools":
+        from . import pdk
+        missing = pdk.missing_tools()
+        for line in missing:
+            print(f"error: {line}", file=sys.stderr)
+        if not missing:
+            print(f"tools: ngspice, magic, klayout, pdftotext, {pdk.klayout_python()}, klayout-pex, "
+                  f"{pdk.kit_dir()}")
+        return 2 if missing else 0
     if cmd == "unmet":
         from . import unmet
         return int(unmet.main(rest) or 0)
     if cmd in VERIFY:
         mod = importlib.import_module(f"shuntpeak.verify.{VERIFY[cmd]}")
         return int(mod.main(rest) or 0)
-    raise blk.UsageError(f"unknown command {cmd!r}; commands: check, report, size, unmet, "
+    raise blk.UsageError(f"unknown command {cmd!r}; commands: check, report, size, tools, unmet, "
                          f"{', '.join(VERIFY)} (python -m shuntpeak --help)")
 
 

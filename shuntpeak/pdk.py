@@ -26,6 +26,10 @@ class PDKError(UsageError):
 
 
 def pdk_root() -> Path:
+    kit = os.environ.get("SHUNTPEAK_PDK", PDK_NAME)
+    if kit != PDK_NAME:
+        raise PDKError(f"kit {kit!r} is not supported: shuntpeak is drawn and verified on "
+                       f"{PDK_NAME} only (unset SHUNTPEAK_PDK or set it to {PDK_NAME})")
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     kit = root / PDK_NAME
     if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
@@ -65,6 +69,36 @@ def lay_spiceinit(run_dir: Path) -> Path:
     dst = run_dir / ".spiceinit"
     shutil.copyfile(src, dst)
     return dst
+
+
+def klayout_python() -> str:
+    """The Python with the klayout module that runs the kit's run_drc.py / run_lvs.py."""
+    return os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+
+
+def missing_tools() -> list[str]:
+    """One line for each tool or kit file the flow needs that is not on this machine (empty
+    when everything is there): the simulator, the extractors, the kit's KLayout decks, the
+    second extraction engine (`make kpex`) and pdftotext (the kit's process specification)."""
+    out = []
+    for exe, what in (("ngspice", "the simulator"), ("magic", "Magic, the extractor"),
+                      ("klayout", "KLayout"), ("pdftotext", "reads the kit's process specification; Debian package poppler-utils")):
+        if not shutil.which(exe):
+            out.append(f"missing tool: {exe} not on PATH ({what})")
+    if not Path(klayout_python()).is_file():
+        out.append(f"missing tool: {klayout_python()} ($PYTHON_EXE: the Python with klayout for the kit's DRC/LVS)")
+    kpex = Path(__file__).resolve().parents[1] / ".venv-kpex" / "bin" / "kpex"
+    if not kpex.is_file():
+        out.append(f"missing tool: {kpex} (klayout-pex, the second extraction engine: `make kpex`)")
+    try:
+        kit = kit_dir()
+        for f in ("libs.tech/klayout/tech/drc/run_drc.py", "libs.tech/klayout/tech/lvs/run_lvs.py",
+                  "libs.tech/magic/ihp-sg13g2.magicrc", "libs.tech/ngspice/.spiceinit"):
+            if not (kit / f).is_file():
+                out.append(f"missing kit file: {kit / f}")
+    except PDKError as e:
+        out.append(str(e))
+    return out
 
 
 VDD_NOM = 1.2

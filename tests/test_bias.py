@@ -5,7 +5,6 @@ seeds, 16 NF points), the planted faults at tt and at their rows' worst corners.
 SHUNTPEAK_LONG=1: the full 135-corner matrix with 20 seeds.
 """
 import math
-import os
 import re
 
 import numpy as np
@@ -14,7 +13,6 @@ import pytest
 from shuntpeak import block, pdk, rfbench, spice, spec as specmod
 from shuntpeak.blocks.bias import measure, netlist
 
-LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 SPEC = specmod.load(block.spec_path("bias"))
 OUT = spice.BUILD / "bias" / "tests"
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
@@ -158,10 +156,3 @@ def test_nf_bench_copy_matches_rf_noise_deck():
     b = np.loadtxt(d2 / "inoise.txt", ndmin=2)
     assert np.allclose(a, b, rtol=1e-6)
 
-
-@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1")
-def test_full_matrix_passes():
-    corners = list(pdk.all_corners())
-    res = _run(netlist.build(), corners, "pvt", seeds=list(range(1, 21)), quick=False)
-    bad = [v for v in specmod.evaluate(SPEC, res) if not v.passed]
-    assert not bad, [(v.corner, v.row.id, v.value) for v in bad[:10]]

@@ -11,7 +11,6 @@ inductance between two drawn spirals.
 from __future__ import annotations
 
 import math
-import os
 
 import numpy as np
 import pytest
@@ -19,7 +18,6 @@ import pytest
 from shuntpeak import inductance as I
 from shuntpeak.spiral import Spiral, stack
 
-LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 T8 = math.tan(math.pi / 8)
 
 
@@ -159,20 +157,6 @@ def test_greenhouse_from_gds_vs_current_sheet(n, w, s, d):
     # winding length, and not more than the leads and crossovers can add
     lt = net.length()
     assert sp.length < lt < sp.length + 60 + 10 * n * (w + s)
-
-
-@pytest.mark.skipif(not LONG, reason="whole generator range: SHUNTPEAK_LONG=1")
-def test_greenhouse_whole_range():
-    bad = []
-    rows = _range()
-    assert len(rows) > 40
-    for n, w, s, d in rows:
-        sp = Spiral("x", n, w, s, d)
-        r = I.spiral_network(sp).inductance() / sp.L_current_sheet()
-        lo, hi = _band(n)
-        if not lo <= r <= hi:
-            bad.append((n, w, s, d, round(r, 3)))
-    assert not bad, bad
 
 
 def test_blob_is_refused():

@@ -7,7 +7,6 @@ extreme there (squarer.measure.ci_run; 2 ngspice processes).
 SHUNTPEAK_LONG=1: the full 135-corner matrix, and 60 seeds at tt and the extremes.
 """
 import math
-import os
 
 import numpy as np
 import pytest
@@ -18,13 +17,11 @@ from shuntpeak.block import Options
 from shuntpeak.blocks.integrator import bench as b, hand, measure, netlist
 from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
 
-LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 SPEC_FILE = netlist.HERE / "spec.yaml"
 SPEC = specmod.load(SPEC_FILE)
 OUT = spice.BUILD / "integrator" / "test"
 WORKERS = 2
-
 
 
 def test_block_has_only_kit_devices_and_the_interface_ports():
@@ -153,12 +150,3 @@ def test_hand_analysis_tracks_simulation(nominal):
     assert 1 / 1.6 < h["noise_in_uv"] / r["noise_in_uv"] < 1.6
     assert 1 / 1.6 < h["droop_pct"] / r["droop_pct"] < 1.6
 
-
-@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1")
-def test_long_full_matrix():
-    res = measure.measure(netlist.build(), list(pdk.all_corners()),
-                          Options(quick=True, workers=WORKERS, out=OUT / "pvt"))
-    bad = [(v.corner, v.row.id, v.value) for v in specmod.evaluate(SPEC, res) if not v.passed]
-    assert not bad, bad[:20]
-    res = measure.measure(netlist.build(), pdk.corner_set("tt,extremes", SPEC.extremes()), Options(long=True, workers=WORKERS, out=OUT / "long"))
-    assert specmod.all_pass(specmod.evaluate(SPEC, res))

@@ -22,8 +22,6 @@ from shuntpeak.verify import devsweep, drc, lvs
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 NAMES = devsweep.LONG if LONG else devsweep.SHORT
-TOOLS = Path(drc.KLAYOUT_PY).exists()
-need_tools = pytest.mark.skipif(not TOOLS, reason=f"{drc.KLAYOUT_PY} (KLayout decks) not installed")
 
 
 # --- fast checks: data from the kit, names, geometry -------------------------------------
@@ -87,8 +85,6 @@ def test_illegal_sizes_refused(name):
 # --- physical verification ---------------------------------------------------------------
 @pytest.fixture(scope="module")
 def results():
-    if not TOOLS:
-        pytest.skip("KLayout decks not installed")
     jobs = [(n, ("drc", "lvs")) for n in NAMES] + [(v, ("drc",)) for v in devsweep.VIAS]
     have = set(NAMES)
     for f, check, _ in devsweep.FAULTS:
@@ -105,21 +101,18 @@ def results():
     return res
 
 
-@need_tools
 @pytest.mark.parametrize("name", NAMES)
 def test_drc_clean(results, name):
     d = results[name]["drc"]
     assert d["violations"] == {}, d["summary"]
 
 
-@need_tools
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_clean(results, name):
     r = results[name]["lvs"]
     assert r["match"], r["summary"]
 
 
-@need_tools
 @pytest.mark.parametrize("name", devsweep.VIAS)
 def test_via_stack_drc_clean(results, name):
     d = results[name]["drc"]
@@ -135,28 +128,24 @@ def _fault(results, kind, cell_part):
     return results[fault_cell][check], rule
 
 
-@need_tools
 def test_fault_short_across_resistor_fails_lvs(results):
     r, _ = _fault(results, "short", "rppd")
     assert not r["match"]
     assert any("A|B" in d or "ports" in d for d in r["differences"]), r["summary"]
 
 
-@need_tools
 @pytest.mark.parametrize("part", ["rppd", "nmos"])
 def test_fault_open_wire_fails_lvs(results, part):
     r, _ = _fault(results, "open", part)
     assert not r["match"], r["summary"]
 
 
-@need_tools
 def test_fault_missized_mos_fails_lvs(results):
     r, _ = _fault(results, "size", "nmos")
     assert not r["match"]
     assert any("W" in d and "4.4" in d for d in r["differences"]), r["summary"]
 
 
-@need_tools
 @pytest.mark.parametrize("part", ["rppd", "nmos"])
 def test_fault_spacing_reported_by_rule(results, part):
     r, rule = _fault(results, "space", part)

@@ -21,7 +21,6 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -35,8 +34,6 @@ from shuntpeak.spice import BUILD
 from shuntpeak.verify import drc, geomcheck, lvs
 
 OUT = BUILD / "test_lna_layout"
-TOOLS = Path(drc.KLAYOUT_PY).exists() and shutil.which("magic") and shutil.which("ngspice")
-need_tools = pytest.mark.skipif(not TOOLS, reason="KLayout decks, magic or ngspice missing")
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 
 
@@ -252,25 +249,21 @@ def runs(nl):
     return res
 
 
-@need_tools
 def test_drc_clean_on_the_simulated_netlist(runs, nl):
     assert "XDa_g1 gnd g1 dantenna" in nl.text       # the antenna diode Ant.b needs on M1's gates
     r = runs["drc"]
     assert r.clean, r.summary()
 
 
-@need_tools
 def test_lvs_matches_the_simulated_netlist(runs):
     assert runs["lvs"].match, runs["lvs"].summary()
 
 
-@need_tools
 def test_lvs_compares_rfmode(runs):
     # the same layout against the netlist without rfmode: the RF MOS do not match plain ones
     assert not runs["lvs_norf"].match
 
 
-@need_tools
 def test_geomcheck(runs):
     c = runs["cells"]["lna"]
     gds, cdl = runs["files"]["lna"]
@@ -278,7 +271,6 @@ def test_geomcheck(runs):
     assert ok and len(rows) == 6, geomcheck.report(rows)
 
 
-@need_tools
 def test_fault_turn_caught_by_geomcheck_and_lvs(runs):
     c = runs["cells"]["lna_turn"]
     gds, cdl = runs["files"]["lna_turn"]
@@ -289,23 +281,19 @@ def test_fault_turn_caught_by_geomcheck_and_lvs(runs):
     assert not runs["lvs_turn"].match
 
 
-@need_tools
 def test_fault_rf1short_caught_by_lvs(runs):
     assert runs["lvs"].match and not runs["lvs_rf1short"].match
 
 
-@need_tools
 def test_fault_fbopen_caught_by_lvs(runs):
     assert runs["lvs"].match and not runs["lvs_fbopen"].match
 
 
-@need_tools
 def test_fault_m1space_caught_by_drc(runs):
     assert runs["drc"].clean
     assert set(runs["drc_m1space"].violations) == {"M1.b"}, runs["drc_m1space"].summary()
 
 
-@need_tools
 def test_pex_like_for_like(nl):
     from shuntpeak import pdk, spice
     from shuntpeak.verify import pex
@@ -352,7 +340,6 @@ def extracted():
     return out
 
 
-@need_tools
 def test_extracted_netlist_holds_route_l_and_spiral_mutual(extracted):
     text = extracted["nominal"].text
     n_l = sum(1 for ln in text.splitlines() if ln.startswith("Lr"))
@@ -361,7 +348,6 @@ def test_extracted_netlist_holds_route_l_and_spiral_mutual(extracted):
     assert "rfmode=1" in text
 
 
-@need_tools
 def test_extracted_rows_at_tt_and_worst_corners(extracted):
     """The benches on the extracted netlist at tt and every recorded worst corner agree with
     the record (and every row that the record says misses still misses: no silent pass)."""
@@ -387,7 +373,6 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted):
             assert v.passed == rv.passed or abs(v.margin) < EXT_TOL[v.row.id], (v.corner, v.row.id)
 
 
-@need_tools
 def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted):
     """M1 at half width in the netlist AND the layout (the flow draws the netlist under check;
     DRC clean, LVS match, else flow.extracted raised): the extracted check misses S21 and S11

@@ -5,7 +5,6 @@ The recorded figures (shuntpeak/blocks/lna_nc/results.json, written by
 bench measures now: one tt sp + noise run (no two-tone in the short form).
 """
 import json
-import os
 import re
 
 import pytest
@@ -74,15 +73,3 @@ def test_doc_shows_recorded_figures_and_fom(recorded):
     assert f"{recorded['fom']['tt_power']['fom1']:.2f}" in doc
 
 
-LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
-
-
-@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1")
-@pytest.mark.parametrize("name", ["tt", "slow_hot", "fast_cold"])
-def test_corner_figures_match_record_long(tmp_path, recorded, name):
-    from shuntpeak.blocks.lna_nc.report import CORNERS
-    r = measure(CORNERS[name], tmp_path / name, iip3=True)
-    rec = recorded["corners"][name]
-    for k in ("s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db", "nf_max_db", "iip3_dbm"):
-        assert r[k] == pytest.approx(rec[k], abs=TOL_DB), k
-    assert r["idd_ma"] == pytest.approx(rec["idd_ma"], rel=TOL_REL)

@@ -11,7 +11,6 @@ its result must agree with Magic's (frequency within 1 %, gain within 0.5 dB).
 """
 from __future__ import annotations
 
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,8 +21,6 @@ from shuntpeak.spice import BUILD
 from shuntpeak.verify import drc, geomcheck, lvs, pex
 
 OUT = BUILD / "test_pex"
-TOOLS = Path(drc.KLAYOUT_PY).exists() and shutil.which("magic") and shutil.which("ngspice")
-need_tools = pytest.mark.skipif(not TOOLS, reason="KLayout decks, magic or ngspice missing")
 F_TOL, G_TOL_DB = 0.05, 1.0
 
 
@@ -83,7 +80,6 @@ def _phys(kind):
         return kind, (r, sch, ext)
 
 
-@need_tools
 def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement():
     with ThreadPoolExecutor(2) as ex:
         res = dict(ex.map(_phys, ("drc", "lvs", "geom", "pex")))
@@ -106,8 +102,6 @@ def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement():
     assert df < -0.005            # the extracted wiring capacitance lowers the peak
 
 
-@need_tools
-@pytest.mark.skipif(not pex.KPEX.is_file(), reason="klayout-pex not installed (make kpex)")
 def test_kpex_agrees_with_magic():
     rm = pex.extract("composite", OUT / "m")
     rk = pex.extract("composite", OUT / "k", engine="kpex")

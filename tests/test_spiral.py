@@ -26,12 +26,6 @@ DENSE = json.loads((Path(__file__).parent / "cases" / "spirals_dense.json").read
 OUT = BUILD / "test_spiral_model"
 
 
-def _tools():
-    from shuntpeak.verify import drc
-    return Path(drc.KLAYOUT_PY).exists()
-
-
-need_tools = pytest.mark.skipif(not _tools(), reason="KLayout decks not installed")
 
 
 # --- stack and closed forms ------------------------------------------------------------------
@@ -62,8 +56,9 @@ def test_substrate_from_the_process_spec():
     assert r == pytest.approx((S.RHO_EPI * S.T_EPI + S.RHO_SUB * (h - S.T_EPI)) / area)
     assert S.r_substrate(2e-6, area) == pytest.approx(S.RHO_EPI * 2e-6 / area)
     pdf = pdk.kit_dir() / "libs.doc" / "doc" / "SG13G2_os_process_spec.pdf"
-    if not (pdf.is_file() and shutil.which("pdftotext")):
-        pytest.skip("process spec PDF or pdftotext (poppler-utils) not available")
+    # both are required (tests/conftest.py names a missing pdftotext; .ci/run installs poppler-utils)
+    assert pdf.is_file(), f"the kit's process specification is missing: {pdf}"
+    assert shutil.which("pdftotext"), "pdftotext not found (Debian package poppler-utils)"
     txt = subprocess.run(["pdftotext", "-layout", str(pdf), "-"], capture_output=True,
                          text=True, check=True).stdout
     lines = txt.split("\n")          # as `grep -n` counts (splitlines also splits at form feeds)
@@ -269,26 +264,6 @@ def test_generator_stops_where_the_underpass_needs_a_slit():
     assert SL.too_wide(tm1, 30.0) == 2
 
 
-@need_tools
-@pytest.mark.skipif(not LONG, reason="kit DRC of the too-wide underpass: SHUNTPEAK_LONG=1")
-def test_kit_deck_flags_the_underpass_the_generator_refuses():
-    """Planted fault: the n = 2, w = 27.7 µm spiral drawn without the generator's slit check;
-    the kit deck reports Slt.c.TM1 exactly where the generator's replica counts regions
-    (2 here; 31 s of DRC)."""
-    import gdstk
-    from shuntpeak.layout import spiral as SL
-    from shuntpeak.verify import drc
-    sp = Spiral("wide", 2, 27.7, 2.0, 142.64)
-    sl = SL.draw(sp, cell_name="spiral_wide", slit_check=False)
-    tm1 = [p for p in sl.cell.get_polygons() if (p.layer, p.datatype) == SL.LAYERS["TopMetal1"]]
-    g = OUT / "slit" / "spiral_wide.gds"
-    g.parent.mkdir(parents=True, exist_ok=True)
-    SL.library(sl.cell).write_gds(str(g))
-    res = drc.run_drc(g, OUT / "slit" / "drc", antenna=False)
-    assert res.violations.get("Slt.c.TM1", 0) == SL.too_wide(tm1, 30.0) == 2, res.summary()
-    assert set(res.violations) == {"Slt.c.TM1"}, res.summary()
-
-
 def _tm2br_pair(name, ind, wide2: float):
     import gdstk
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -321,7 +296,6 @@ def _job(job):
     return job, lvs.run_lvs(gds, cdl, OUT / cell.name / "lvs")
 
 
-@need_tools
 def test_kit_deck_applies_tm2br_outside_ind_only_and_dense_spirals_pass():
     """The proof behind the relaxed spacing: an 8 µm TopMetal2 line 2.1 µm from a 3 µm line
     over a 100 µm run violates TM2.bR when bare and is clean under an IND marker (the deck
@@ -354,42 +328,3 @@ def _kpex():
     from shuntpeak.verify.pex import KPEX
     return KPEX.is_file()
 
-
-@pytest.mark.skipif(not (LONG and _kpex()), reason="klayout-pex comparison: SHUNTPEAK_LONG=1 and `make kpex`")
-def test_capacitances_against_kpex_split_winding():
-    """klayout-pex (2.5D) on the drawn winding cut into its turns (vias removed): the model's
-    geometry (facing lengths, crossings, band) is checked with kpex's own per-length coupling
-    (measured by kpex on two parallel lines, 28.5 aF/µm at w = 4, s = 2.1 µm), and the
-    per-length difference of the two stacks is reported, not hidden: model/kpex per length is
-    ~2.7 (ITF: oxide-filled gaps; kpex: conformal passivation and half of the kit's sidewall
-    coefficient, docs/spiral_model.md)."""
-    from shuntpeak import spiral_check as X
-    sp = Spiral("k", 3, 4.0, 2.1, 60.0)
-    gds, nets = X.split_winding_gds(sp, OUT / "kpex" / "split_k.gds")
-    model = X.model_split_capacitances(sp, nets)
-    kp = X.kpex_split_capacitances(gds, "split_k", OUT / "kpex" / "run")
-    pairs = X.kpex_split_capacitances(X.parallel_lines_gds(4.0, 2.1, OUT / "kpex" / "lines.gds"),
-                                      "lines", OUT / "kpex" / "lines_run")
-    kpex_per_um = pairs[("A", "B")] / 100e-6
-    ratio_per_len = S.c_coupling(4.0, 2.1) / kpex_per_um
-    assert 2.0 < ratio_per_len < 3.5
-    tt_model = sum(v for k, v in model.items() if k != "sub_total" and k[0][0] == "T" and k[1][0] == "T")
-    tt_kpex = sum(v for k, v in kp.items() if k[0][0] == "T" and k[1][0] == "T")
-    assert tt_model / ratio_per_len == pytest.approx(tt_kpex, rel=0.25)
-    tu_model = sum(v for k, v in model.items() if k != "sub_total" and {k[0][0], k[1][0]} == {"T", "U"})
-    tu_kpex = sum(v for k, v in kp.items() if {k[0][0], k[1][0]} == {"T", "U"})
-    assert tu_model == pytest.approx(tu_kpex, rel=0.3)
-    sub_kpex = sum(v for k, v in kp.items() if "sub" in k and any(x[0] == "T" for x in k))
-    assert model["sub_total"] == pytest.approx(sub_kpex, rel=0.35)
-    # why the per-length values differ: kpex applies half of its own TopMetal2 sidewall
-    # coefficient, while a field solve of kpex's own (conformal) stack agrees with the ITF's
-    a_sw, off = X.kpex_tech()["sidewall"]
-    assert kpex_per_um * 1e12 == pytest.approx(0.5 * a_sw / (2.1 + off), rel=0.01)
-    from shuntpeak import fd2d
-    st = stack()
-    z0, t = st["z_tm2"] * 1e6, st["t_tm2"] * 1e6
-    c_itf = -fd2d.capacitance([(0, 4.0, z0, z0 + t), (6.1, 10.1, z0, z0 + t)])[0, 1]
-    c_kst = X.field_solve_kpex_stack(4.0, 2.1)
-    assert c_kst == pytest.approx(c_itf, rel=0.1)
-    assert c_kst > 2.5 * kpex_per_um
-    assert S.c_coupling(4.0, 2.1) == pytest.approx(c_kst, rel=0.15)

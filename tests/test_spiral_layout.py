@@ -25,8 +25,6 @@ from shuntpeak.verify import drc, geomcheck, lvs
 
 CASES = json.loads((Path(__file__).parent / "cases" / "spirals.json").read_text())
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
-TOOLS = Path(drc.KLAYOUT_PY).exists()
-need_tools = pytest.mark.skipif(not TOOLS, reason="KLayout decks not installed")
 OUT = BUILD / "test_spiral"
 
 
@@ -114,7 +112,6 @@ def _tool_run(job):
     return job, lvs.run_lvs(gds, cdl, OUT / cell.name / "lvs")
 
 
-@need_tools
 def test_kit_drc_lvs_and_planted_fault():
     sizes = CASES["geometry"] if LONG else CASES["short"]
     jobs = [(k, *c, None) for c in sizes for k in ("drc", "lvs")]

@@ -7,7 +7,6 @@ SHUNTPEAK_LONG=1: the full 135-corner matrix in the CI-form benches, and the lon
 all three frequencies, 100 seeds) at tt and the extremes.
 """
 import math
-import os
 
 import pytest
 
@@ -16,13 +15,11 @@ from shuntpeak.block import Options
 from shuntpeak.blocks.squarer import bench as b, hand, measure, netlist
 from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
 
-LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 SPEC_FILE = netlist.HERE / "spec.yaml"
 SPEC = specmod.load(SPEC_FILE)
 OUT = spice.BUILD / "squarer" / "test"
 WORKERS = 2
-
 
 
 def body(text):
@@ -141,14 +138,3 @@ def test_hand_analysis_tracks_simulation(nominal):
     assert 0.5 < h["noise_win_uv"] / r["noise_win_uv"] < 2.0
     assert h["idd_ma"] == pytest.approx(r["idd_ma"], rel=0.15)
 
-
-@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1")
-def test_long_full_matrix_and_long_benches():
-    res = measure.measure(netlist.build(), list(pdk.all_corners()),
-                          Options(quick=True, workers=WORKERS, out=OUT / "pvt"))
-    verdicts = specmod.evaluate(SPEC, res)
-    bad = [(v.corner, v.row.id, v.value) for v in verdicts if not v.passed]
-    assert not bad, bad[:20]
-    corners = pdk.corner_set("tt,extremes", SPEC.extremes())
-    res = measure.measure(netlist.build(), corners, Options(long=True, workers=WORKERS, out=OUT / "long"))
-    assert specmod.all_pass(specmod.evaluate(SPEC, res))

@@ -21,7 +21,7 @@ from pathlib import Path
 from .. import pdk
 from ..spice import BUILD
 
-KLAYOUT_PY = "/opt/eda/bin/python"
+KLAYOUT_PY = pdk.klayout_python()
 
 
 @dataclass

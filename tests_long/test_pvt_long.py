@@ -1,6 +1,5 @@
-"""Long form (SHUNTPEAK_LONG=1, `make test-long`): every block over the full matrix, and each
+"""Long form (`make test-long`, tests_long/): every block over the full matrix, and each
 row's worst corner is the one recorded in its spec.yaml `extremes` (the set CI runs)."""
-import os
 import subprocess
 import sys
 
@@ -8,10 +7,7 @@ import pytest
 
 from shuntpeak import block, spec, spice
 
-LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 
-
-@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1 (make test-long)")
 @pytest.mark.parametrize("name", [b for b in block.blocks()
                                   if spec.load(block.spec_path(b)).meta.get("extremes")])
 def test_matrix_worst_corners_are_recorded(name):
