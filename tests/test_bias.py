@@ -85,14 +85,13 @@ def test_outputs_follow_the_mirror_ratios(nominal):
 def test_consumer_diode_replicas_match_the_consumers():
     # the bench loads isq/iint with the consumers' own iref diodes, written as those blocks write
     # them (one finger per instance); the integrator's W/L is a copy (no import), checked here
-    # against its sizing when the integrator is in the tree
+    # against its sizing
     import yaml
     deck = measure.mc_deck(netlist.build(), pdk.TT, 1)
     blocks = block.spec_path("bias").parents[1]
     for blk, inst in (("squarer", "XLs ns ns"), ("integrator", "XLi ni ni")):
         f = blocks / blk / "sizing.yaml"
-        if not f.exists():
-            continue
+        assert f.is_file(), f          # both consumers are in the tree: a lost sizing is an error
         mb = yaml.safe_load(f.read_text())["mos"]["MB"]
         want = f"{inst} 0 0 sg13_lv_nmos w={mb['w'] / mb['ng']:g}u l={mb['l']}u ng=1 m={mb['ng']}"
         assert want in deck.splitlines(), (blk, want)

@@ -60,6 +60,15 @@ def test_missing_pdk_is_refused(tmp_path):
         refused(cli(*args, env={"PDK_ROOT": str(tmp_path)}), "IHP SG13G2 not found")
 
 
+def test_another_kit_is_refused(tmp_path):
+    """A kit other than the one the blocks are drawn on (the made-up name `nokit`) is one line
+    and exit 2, before anything runs; so is a PDK_ROOT holding no kit, for `tools` as well."""
+    for args in (("check", "lna", "--quick"), ("drc", "composite"), ("tools",)):
+        refused(cli(*args, env={"SHUNTPEAK_PDK": "nokit"}, cwd=tmp_path), "'nokit' is not supported")
+    r = cli("tools", env={"PDK_ROOT": str(tmp_path)})
+    assert r.returncode == 2 and "IHP SG13G2 not found" in r.stderr and "Traceback" not in r.stderr
+
+
 def test_report_before_check_is_refused(tmp_path):
     """With an empty build folder there is nothing to report: the report says which check to run."""
     for b in ("lna", "lna_nc", "comparator"):

@@ -104,6 +104,26 @@ def test_geomcheck_catches_a_wrong_width(tmp_path):
     assert not ok
 
 
+def test_geomcheck_finding_nothing_fails_where_a_spiral_was_drawn(tmp_path):
+    """A check that finds no spiral passes only on a cell without one: the drawn spiral's IND
+    removed from the GDS and its inductor line from the CDL, geomcheck still knows from the
+    generator that a spiral was drawn and fails; a cell without spirals passes."""
+    import gdstk
+    cell, gds, cdl = _write(3, 4.0, 2.1, 60.0)
+    lib = gdstk.read_gds(str(gds))
+    for c in lib.cells:
+        c.filter([L.LAYERS["IND"]], remove=True)
+    no_ind = tmp_path / "no_ind.gds"
+    lib.write_gds(str(no_ind))
+    no_line = tmp_path / "no_line.cdl"
+    no_line.write_text("\n".join(l for l in cdl.read_text().splitlines() if " inductor " not in l))
+    assert geomcheck.measure(no_ind) == {} and not any(geomcheck.models_from_cdl(no_line.read_text()).values())
+    ok, rows = geomcheck.check_files(no_ind, no_line, geomcheck.spirals_of(cell))
+    assert not ok and "no IND cell" in " ".join(rows[0].problems)
+    ok, rows = geomcheck.check_files(no_ind, no_line, {})
+    assert ok and rows == []
+
+
 def _tool_run(job):
     kind, n, w, s, d, fault = job
     cell, gds, cdl = _write(n, w, s, d, fault)

@@ -215,7 +215,14 @@ def report(rows) -> str:
 
 
 def check_files(gds: Path, cdl: Path, spirals: dict | None = None):
+    """(ok, rows). Every spiral the generator drew (`spirals`, by cell name) must be found and
+    compared: one it drew that neither the GDS's IND cells nor the CDL's inductor lines hold
+    fails, so a check that found nothing can pass only on a cell that has no spiral."""
     rows = compare(measure(gds), models_from_cdl(Path(cdl).read_text()), spirals)
+    seen = {r.cell for r in rows}
+    for name in sorted(set(spirals or {}) - seen):
+        rows.append(Row(name, "?", None, {}, [f"the generator drew spiral {name}, but the GDS "
+                                              f"holds no IND cell and the CDL no inductor line for it"]))
     return all(r.ok for r in rows), rows
 
 
@@ -241,8 +248,9 @@ def main(argv=None) -> int:
             cdl = Path(a.cdl)
     ok, rows = check_files(gds, cdl, spirals)
     print(f"geomcheck {a.cell}: {gds}")
-    print(report(rows) if rows else "no spiral (IND) and no inductor model found")
-    print(("PASS" if rows else "PASS (no spiral to check)") if ok else "FAIL")
+    print(report(rows) if rows else "no spiral: the generator drew none, the GDS holds no IND and "
+          "the CDL no inductor line")
+    print(("PASS" if rows else "PASS (a cell without spirals)") if ok else "FAIL")
     return 0 if ok else 1
 
 

@@ -116,7 +116,7 @@ def plot_spirals(spirals, path):
 
 
 # paper 000 (Khavari et al.), Table 1 "This work"; FOM by its eqs (34)-(35) uses BW = 11.2 GHz
-PAPER_000 = {"tech": "180 nm, 1.8 V", "bw": "1–12.2", "bw_ghz": 11.2, "s21_db": 18.08, "s11": "< −9.1",
+PAPER_000 = {"tech": "the reference's process (000_4e540066421512f1.txt), 1.8 V", "bw": "1–12.2", "bw_ghz": 11.2, "s21_db": 18.08, "s11": "< −9.1",
              "nf": "3.6–4.1", "nf_min_db": 3.6, "pd_mw": 11.3, "iip3": "−9.2", "fom1": 6.3, "fom2": 3.5}
 
 
@@ -173,7 +173,7 @@ def comparison_md(res_tt: dict) -> str:
     p1 = nc.PAPER_001
     q1, q2 = nc.fom(p1["s21_mean_db"], p1["nf_min_db"], p1["pd_mw"])
     rows = [
-        ["process, supply", "SG13G2 130 nm, 1.2 V", "SG13G2 130 nm, 1.2 V", PAPER_000["tech"], "130 nm, 1.2 V"],
+        ["process, supply", "SG13G2 130 nm, 1.2 V", "SG13G2 130 nm, 1.2 V", PAPER_000["tech"], "the reference's process (001_cbd1c0b829f0c9de.txt), 1.2 V"],
         ["band measured (GHz)", "3.1–10.6", "3.1–10.6", PAPER_000["bw"], p1["bw"]],
         ["S21 (dB), min/mean in band", f"{res_tt['s21_min_db']:.2f} / {s21_mean:.2f}",
          f"{ncr['s21_min_db']:.2f} / {ncr['s21_mean_db']:.2f}", f"{PAPER_000['s21_db']} (max)", p1["s21"]],

@@ -26,7 +26,7 @@ KEYS = ["s21_min_db", "s21_max_db", "s21_mean_db", "s11_max_db", "s22_max_db", "
         "gd_spread_ps", "iip3_dbm"]
 VDD = 1.2
 # paper 001, Table 1 ("This work") and text
-PAPER_001 = {"tech_um": 0.13, "bw": "3.1-10.6", "bw_ghz": 7.5, "s21": "22.297 ± 1.487",
+PAPER_001 = {"bw": "3.1-10.6", "bw_ghz": 7.5, "s21": "22.297 ± 1.487",
              "s21_mean_db": 22.297, "s21_min_db": 20.81, "nf": "2.169 ± 0.448", "nf_mean_db": 2.169,
              "nf_min_db": 1.721, "pd_mw": 9.6, "fom_table": 14.9, "s11": "< -14.933", "s22": "< -16.151",
              "s12": "< -48.929", "k": "> 5.954"}
@@ -190,9 +190,9 @@ def write_doc(out: dict, s: dict | None = None) -> str:
     p = PAPER_001
     fo = out["fom"]
     tt = c["tt"]
-    cmp = ["| | this design, SG13G2 (tt, 27 °C) | paper 001, Table 1 (TSMC 0.13 um, ADS simulation) |",
+    cmp = ["| | this design, SG13G2 (tt, 27 °C) | paper 001, Table 1 (the reference's process, ADS simulation) |",
            "|---|---|---|",
-           f"| technology | IHP SG13G2 0.13 um, 1.2 V | {p['tech_um']} um, 1.2 V |",
+           f"| technology | IHP SG13G2 0.13 um, 1.2 V | the reference's process (001_cbd1c0b829f0c9de.txt), 1.2 V |",
            f"| BW (GHz) | 3.1-10.6 (band of the figures) | {p['bw']} |",
            f"| S21 (dB) | {fmt(tt['s21_mean_db'])} mean, {fmt(tt['s21_min_db'])}..{fmt(tt['s21_max_db'])} | {p['s21']} (> 20.81) |",
            f"| NF (dB) | {fmt(tt['nf_min_db'])}..{fmt(tt['nf_max_db'])} | {p['nf']} (NFmin 1.721) |",

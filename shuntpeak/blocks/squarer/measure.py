@@ -275,17 +275,21 @@ def ci_run(measure_fn, nl, spec, out: Path, workers: int):
 def spec_misses(spec, res: dict) -> list:
     """Every verdict of `res` against `spec` that is not a finite pass, as text (empty: all pass).
     A corner is judged on the rows measured there (ci_run measures every row at tt and the
-    recorded rows at each extreme); a row missing at tt, or at a corner that records it as an
-    extreme, is a miss too."""
+    recorded rows at each extreme); tt or a recorded extreme missing from the run, or a row
+    missing at tt or at a corner that records it as an extreme, is a miss too."""
     verdicts = [v for v in specmod.evaluate(spec, res) if v.row.id in res[v.corner]]
     print(specmod.table(verdicts))
     miss = []
-    if pdk.TT.name in res:
+    if pdk.TT.name not in res:
+        miss.append("tt not run")
+    else:
         miss += [f"row {r.id} not measured at tt" for r in spec.rows if r.id not in res[pdk.TT.name]]
     for e in spec.meta.get("extremes") or []:
         c = pdk.parse_corner(str(e["corner"])).name
-        miss += [f"row {rid} not measured at its extreme {c}" for rid in e["rows"]
-                 if c in res and rid not in res[c]]
+        if c not in res:
+            miss.append(f"recorded extreme {c} not run")
+            continue
+        miss += [f"row {rid} not measured at its extreme {c}" for rid in e["rows"] if rid not in res[c]]
     miss += [f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}" for v in verdicts
              if not (math.isfinite(v.value) and v.passed)]
     return miss

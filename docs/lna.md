@@ -381,7 +381,7 @@ FOM: |S21| as a linear voltage ratio (mean in band), BW = 7.5 GHz for the 3.1–
 
 |  | this LNA (000 topology) | lna_nc (001 topology) | paper 000 reported | paper 001 reported |
 |---|---|---|---|---|
-| process, supply | SG13G2 130 nm, 1.2 V | SG13G2 130 nm, 1.2 V | 180 nm, 1.8 V | 130 nm, 1.2 V |
+| process, supply | SG13G2 130 nm, 1.2 V | SG13G2 130 nm, 1.2 V | the reference's process (000_4e540066421512f1.txt), 1.8 V | the reference's process (001_cbd1c0b829f0c9de.txt), 1.2 V |
 | band measured (GHz) | 3.1–10.6 | 3.1–10.6 | 1–12.2 | 3.1-10.6 |
 | S21 (dB), min/mean in band | 14.86 / 15.42 | 2.03 / 13.78 | 18.08 (max) | 22.297 ± 1.487 |
 | S11 (dB), max in band | -10.06 | -8.33 | < −9.1 | < -14.933 |

@@ -150,9 +150,9 @@ FOM (its eq. 6) uses the *average* NF: 13.0·7.5/((1.647 − 1)·9.6) = 15.7 ≈
 voltage-ratio reading. The brief asks for the linear power gain, so both readings are given, each
 with NF_abs_min as eqs. (34)-(35) say, for both designs; compare like with like.
 
-| | this design, SG13G2 (tt, 27 °C) | paper 001, Table 1 (TSMC 0.13 um, ADS simulation) |
+| | this design, SG13G2 (tt, 27 °C) | paper 001, Table 1 (the reference's process, ADS simulation) |
 |---|---|---|
-| technology | IHP SG13G2 0.13 um, 1.2 V | 0.13 um, 1.2 V |
+| technology | IHP SG13G2 0.13 um, 1.2 V | the reference's process (001_cbd1c0b829f0c9de.txt), 1.2 V |
 | BW (GHz) | 3.1-10.6 (band of the figures) | 3.1-10.6 |
 | S21 (dB) | 13.75 mean, 2.01..18.03 | 22.297 ± 1.487 (> 20.81) |
 | NF (dB) | 3.53..6.31 | 2.169 ± 0.448 (NFmin 1.721) |
