@@ -14,7 +14,7 @@ export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(CURDIR)/build/.cache/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/.cache/pip
 
-.PHONY: all venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system system-worst ber bias squarer integrator lna-layout
+.PHONY: all sysdeps venv test test-long pvt lna lna_nc comparator composite layout size-lna clean kpex system system-worst ber bias squarer integrator lna-layout
 
 # Every block: its check at tt and its recorded worst corners, then its design note from
 # that check. A block that misses a row still gets its note (the verdict is in the note and
@@ -24,6 +24,14 @@ export PIP_CACHE_DIR := $(CURDIR)/build/.cache/pip
 all: lna_nc lna lna-layout comparator composite layout bias squarer integrator system
 	$(PY) -m shuntpeak unmet
 	@if [ -s build/.failed ]; then echo "checks that missed: $$(cat build/.failed)"; rm -f build/.failed; exit 1; fi
+
+# Debian packages the project uses beyond the machine's image: pdftotext (the kit's process
+# specification, tests/test_spiral.py) and the venv module of Debian's Python (klayout-pex's venv).
+# Installed once (as root, as on this kind of machine); .ci/run runs `apt-get update` first.
+APT_PKGS := poppler-utils python3-venv
+sysdeps:
+	@dpkg -s $(APT_PKGS) >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
+	  apt-get install -y -qq --no-install-recommends $(APT_PKGS) >/dev/null; }
 
 $(STAMP): requirements.txt requirements-dev.txt pyproject.toml
 	$(PY_BOOT) -m venv $(VENV)
@@ -115,13 +123,13 @@ size-lna: $(STAMP)
 # most of a file's time is one ngspice or KLayout process, so two files fill two cores.
 # Nothing is skipped: a missing tool stops the run with one line naming it (tests/conftest.py).
 TEST_PROCS ?= 2
-test: $(STAMP) kpex
+test: sysdeps $(STAMP) kpex
 	$(PY) -m shuntpeak tools
 	$(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile --durations=25 tests
 
 # Long form: the tests above in their long variants (SHUNTPEAK_LONG=1: the full PVT matrix, full
 # Monte Carlo, the full layout sweep) and the long-only tests of tests_long/.
-test-long: $(STAMP) kpex
+test-long: sysdeps $(STAMP) kpex
 	$(PY) -m shuntpeak tools
 	SHUNTPEAK_LONG=1 $(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile tests tests_long
 

@@ -10,8 +10,12 @@ and the kit's DRC/LVS decks from `$PDK_ROOT` (default `/opt/pdk`).
     make          # creates .venv, checks every block at tt and its worst corners, writes the design notes
     make test     # creates .venv, runs the tests (short form of every bench; this is CI)
 
-`make test-long` runs the long forms (every block over the full 135-corner matrix, full
-Monte Carlo, the full layout sweep); `make pvt BLOCK=lna` the matrix of one block.
+`make test` is what CI runs (`.ci/run`: it installs the Debian packages it uses, checks the
+tools with one line for each that is missing, runs the tests and prints the list of unmet
+figures). Nothing is skipped: a missing tool or kit stops the run with one line naming it.
+`make test-long` runs the long forms (tests/ with SHUNTPEAK_LONG=1 and the long-only tests of
+tests_long/: every block over the full 135-corner matrix, full Monte Carlo, the full layout
+sweep); `make pvt BLOCK=lna` the matrix of one block.
 `make size-lna` re-derives the LNA sizing over tt and its recorded worst corners. `make ber` runs the
 pulse-detection bench's long form (BER curve and sensitivity of the whole chain at transistor
 level; `python -m shuntpeak.blocks.system.ber --help`; `make ber CORNERS=tt,extremes BITS=128` for the
@@ -21,11 +25,28 @@ runs the test files in `TEST_PROCS` processes (default 2). `make kpex`
 installs klayout-pex, the second extraction engine. Everything generated goes to `build/`
 (git-ignored).
 
+## The list of unmet figures
+
+    shuntpeak unmet [--strict]      # printed at the end of every CI run and of `make`
+
+One table of every spec row that misses wherever it was measured (corner, schematic or
+extracted, worst figure, limit, margin) and every item of the brief that is not built yet (a
+block's view, the full front-end layout, a planted fault that does not fail what the brief
+names, an ideal element standing in for a block, an option). It is computed, never typed: the
+checklist `shuntpeak/brief.yaml` joined with the committed records of the last measurements
+(spec.yaml `extremes`, `matrix`, `also_missed`, `supply`, `ber`; `tests/cases/*_extracted.*`;
+`tests/cases/faults.yaml`) and with the checks `make` recorded as missed; every recorded value
+is judged again against its limit. A row is printed `out of reach` instead of `miss` only with a
+written analysis and three recorded attempts (spec.yaml `out_of_reach`). `--strict` exits 1
+while the list holds an item: no release, tag or sign-off claim before that.
+`check` writes each multi-corner run as such a record (`record.yaml` beside its results).
+
 ## One interface for every block
 
     shuntpeak check BLOCK [--corners SET] [--source schematic|extracted] [--quick]
                           [--fault NAME] [--seeds N] [--workers N]
     shuntpeak report BLOCK          # the design note, from the last check
+    shuntpeak tools                 # one line for each missing tool or kit file (exit 2)
     shuntpeak --help                # the blocks and the commands each supports
 
 (`shuntpeak` is the console script of `pyproject.toml`; `.venv/bin/python -m shuntpeak` is
@@ -36,7 +57,8 @@ and each extreme at 1.14 and 1.26 V. `--source extracted` lays the block out, ru
 against the netlist the benches simulate, the spiral geometry check and PEX, then the same
 benches on the extracted netlist; it refuses to simulate a layout that is not clean.
 Exit status: 0 pass, 1 a check ran and missed, 2 a refusal (one line: unknown block, corner,
-fault or cell, impossible spiral, missing kit, `report` before `check`).
+fault or cell, impossible spiral, missing kit or a kit other than ihp-sg13g2 in
+`SHUNTPEAK_PDK`, `report` before `check`).
 
 Each block folder `shuntpeak/blocks/BLOCK/` has the same parts: `netlist.py` (`build(fault)`,
 the one source of the simulated netlist and of the LVS reference), `measure.py`
@@ -64,6 +86,7 @@ min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` w
 - `shuntpeak/block.py`, `shuntpeak/check.py` — the block interface and the one check
 - `shuntpeak/spice.py` — jinja2 decks, ngspice runs, result reading
 - `shuntpeak/spec.py` — spec files, verdicts, worst corners, datasheets
+- `shuntpeak/brief.yaml`, `shuntpeak/unmet.py` — the brief as a checklist; the list of unmet figures
 - `shuntpeak/rfbench.py`, `shuntpeak/rfplots.py` — the RF benches (scikit-rf) and their plots
 - `shuntpeak/spiral.py` — lumped spiral model from drawn geometry
 - `shuntpeak/blocks/<block>/` — one folder per block (above)
