@@ -404,7 +404,7 @@ proposed VGA ({ch['plan']['vga_db']:.1f} dB) the measured squarer leaves {ch['pl
 ```
 .venv/bin/python -m shuntpeak report squarer          # this note (tt + extremes)
 .venv/bin/python -m pytest -q tests/test_squarer.py    # CI form
-SHUNTPEAK_LONG=1 .venv/bin/python -m pytest -q tests/test_squarer.py   # full matrix
+.venv/bin/python -m pytest -q tests_long/test_squarer_long.py   # full matrix (long form)
 ```
 """
     (DOCS / "squarer.md").write_text(text)

@@ -241,5 +241,5 @@ proposed VGA (21.4 dB) the measured squarer leaves 1.30 dB of the 3 dB.
 ```
 .venv/bin/python -m shuntpeak report squarer          # this note (tt + extremes)
 .venv/bin/python -m pytest -q tests/test_squarer.py    # CI form
-SHUNTPEAK_LONG=1 .venv/bin/python -m pytest -q tests/test_squarer.py   # full matrix
+.venv/bin/python -m pytest -q tests_long/test_squarer_long.py   # full matrix (long form)
 ```
