@@ -298,5 +298,5 @@ block). Measured through the same benches at tt and at the row's recorded worst 
 ```
 .venv/bin/python -m shuntpeak report integrator
 .venv/bin/python -m pytest -q tests/test_integrator.py
-SHUNTPEAK_LONG=1 .venv/bin/python -m pytest -q tests/test_integrator.py
+.venv/bin/python -m pytest -q tests_long/test_integrator_long.py   # long form
 ```
