@@ -98,10 +98,22 @@ print tdecb
 
 
 # ---------------------------------------------------------------- offset by bisection
+# Where a bench reads a decision. "q": the block's output against VDD/2 (what the next stage
+# gets). "latch": the sign of the StrongARM's own outputs, v(outp) - v(outn) (> 0: the decision
+# q = 1), where the decision is made; the output stage only carries it to q, and how fast is
+# judged by t_dec and v_meta. The noise benches read the latch: on a corner where q arrives
+# after the read instant (the extracted cell at ss/-40: q for 0.3-4 mV overdrives 470-660 ps
+# after the edge) a read on q sees the held previous decision, not the noise.
+# (ngspice's meas takes a vector, not v(a,b): the probe is a `let` vector of the tran plot)
+PROBES = {"q": ("v(q)", lambda vdd: vdd / 2), "latch": ("v(outp) - v(outn)", lambda vdd: 0.0)}
+
+
 def bisect_control(src: str, tstop: str, tmeas: str, span: float, steps: int, result: str,
-                   printline: str, vdd: float = VDD) -> str:
+                   printline: str, vdd: float = VDD, read: str = "q") -> str:
     """Control block: bisect the DC value of source `src` over ±span in `steps` one-cycle
-    transients, deciding on v(q) at `tmeas`; leaves the bracket midpoint in `result`."""
+    transients, deciding on the probe `read` (PROBES) at `tmeas`; leaves the bracket midpoint
+    in `result`."""
+    probe, level = PROBES[read]
     return f""".control
 set num_threads=1
 let lo = {-span}
@@ -111,8 +123,9 @@ while n < {steps}
   let mid = (lo + hi) / 2
   alter {src} dc = $&mid
   tran 2p {tstop}
-  meas tran dq find v(q) at={tmeas}
-  if dq > {vdd / 2:g}
+  let probe = {probe}
+  meas tran dq find probe at={tmeas}
+  if dq > {level(vdd):g}
     let hi = mid
   else
     let lo = mid
@@ -128,17 +141,18 @@ let {result} = (lo + hi) / 2
 
 
 def offset_deck(corner: pdk.Corner, seed: int | None, dut_text=None,
-                span: float = 0.04, steps: int = 14, q0: int = 0) -> str:
+                span: float = 0.04, steps: int = 14, q0: int = 0, read: str = "q") -> str:
     """One clock cycle per trial, bisection on the DC differential input: after `steps`
     trials the decision threshold is bracketed to 2*span/2**steps. The mismatch draws are
     made once when the deck is read (seeded), so every trial sees the same devices. q0: the
     held decision every trial starts from (.ic q = q0·VDD): the decision memory of the held
     output moves the threshold by ±h with it, so the systematic offset is the mean of the
-    thresholds from both histories (measure.py)."""
+    thresholds from both histories (measure.py). read="latch": the decision is read on the
+    StrongARM's outputs (PROBES), the threshold the noise benches centre on."""
     qi, qbi = (corner.vdd, 0) if q0 else (0, corner.vdd)
     return (header(corner, dut_text, seed=seed, title="offset")
             + clock(vdd=corner.vdd) + ideal_inputs("Vd vd 0 dc 0") + dut() + f".ic v(q)={qi:g} v(qb)={qbi:g}\n"
-            + bisect_control("vd", "0.98n", "0.97n", span, steps, "vos", "print vos lo hi", corner.vdd))
+            + bisect_control("vd", "0.98n", "0.97n", span, steps, "vos", "print vos lo hi", corner.vdd, read))
 
 
 # ---------------------------------------------------------------- kickback
@@ -228,7 +242,9 @@ wrdata {out} inoise_spectrum
 def scurve_deck(corner: pdk.Corner, vd: float, sigma_src: float, nt: float, ncyc: int,
                 seed: int, out: Path, dut_text=None) -> str:
     """Many decisions at a static differential input vd with a white noise source (sampled
-    Gaussian, step nt, σ = sigma_src) in series with inp; q is written for post-processing."""
+    Gaussian, step nt, σ = sigma_src) in series with inp; outp, outn and q are written for
+    post-processing (columns t, outp, t, outn, t, q): the decision is read on the latch
+    (PROBES["latch"]), q beside it (whether the output stage carried it in time)."""
     tstop = 0.5e-9 + ncyc * TCLK
     return (header(corner, dut_text, seed=seed, title="noise S-curve") + clock(vdd=corner.vdd)
             + f"Vd vd 0 dc {spice.fmt(vd)}\n"
@@ -238,8 +254,8 @@ def scurve_deck(corner: pdk.Corner, vd: float, sigma_src: float, nt: float, ncyc
 .control
 set num_threads=1
 tran {spice.fmt(nt)} {spice.fmt(tstop)} 0 {spice.fmt(nt)}
-linearize v(q) v(qb)
-wrdata {out} v(q) v(qb)
+linearize v(outp) v(outn) v(q)
+wrdata {out} v(outp) v(outn) v(q)
 .endc
 .end
 """)
@@ -285,7 +301,10 @@ def window_deck(corner: pdk.Corner, v0: float, t_on: float, width: float,
                 span: float = 0.2, steps: int = 12, dut_text=None) -> str:
     """Weighting function of the comparator at one instant: a DC input v0 (above threshold)
     plus a pulse of amplitude -a over [t_on, t_on + width] after the clock edge; bisection on
-    a finds the pulse that cancels v0. Linear time-varying view: w(t_on)·width = v0_eff / a."""
+    a finds the pulse that cancels v0. Linear time-varying view: w(t_on)·width = v0_eff / a.
+    The decision is read on the latch (PROBES["latch"]), where it is made: a read on q finds
+    the pulse that makes q arrive by the read instant instead, and where q is late (extracted
+    cell at ss/-40) no pulse at all (every trial reads the held q = 0)."""
     t_edge = 0.5e-9
     return (header(corner, dut_text, title="weighting function") + clock(vdd=corner.vdd)
             + "Vd vd 0 dc 0\nVamp amp 0 dc 0\n"
@@ -304,8 +323,9 @@ while n < {steps}
   let mid = (lo + hi) / 2
   alter vamp dc = $&mid
   tran 1p 0.98n 0 2p
-  meas tran dq find v(q) at=0.97n
-  if dq > {corner.vdd / 2:g}
+  let probe = {PROBES["latch"][0]}
+  meas tran dq find probe at=0.97n
+  if dq > {PROBES["latch"][1](corner.vdd):g}
     let lo = mid
   else
     let hi = mid

@@ -16,6 +16,14 @@ from . import bench as b
 
 OVERDRIVES = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3]
 KICK_VD = [1e-3, 10e-3]      # integrator outputs at the window end (where the decision is in doubt)
+# The weighting function of a comparator that decides linearly on its input integrates to 1
+# (a DC input is cancelled by itself). Measured 0.993-1.005 on the schematic and 0.956-0.975
+# after extraction (quick form): a step whose weight is below v0/span = 0.01 is out of the
+# cancelling pulse's reach and reads 0, and the extracted window has a longer tail. The bound
+# tells a weighting function from a bench that measured none (1065 at ss/-40 extracted with
+# the decision read on q): beyond it the noise rows are NaN, with the reason in extra. How
+# well the prediction holds is the noise_agree row's question, not this one's.
+WIN_INTEGRAL_TOL = 0.2
 
 
 @dataclass
@@ -205,6 +213,10 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
                 jobs.append((b.memory_deck(c, pv, fs), d / f"mem_{pv:+g}", "mem"))
         if plan.need(c, "noise_sigma", "noise_agree"):
             jobs.append((b.noise_deck(c, c.vdd - 0.2, d / "noise" / "psd.txt"), d / "noise", "noise"))
+            # the threshold of the decision as the latch makes it (bench.PROBES), from both held
+            # decisions: the centre of the weighting-function and S-curve benches
+            for q0 in (0, 1):
+                jobs.append((b.offset_deck(c, None, fs, q0=q0, read="latch"), d / f"vth_latch_q{q0}", "vos"))
     if plan.pvt:
         for m in pdk.MOS_CORNERS:
             for t in pdk.TEMPS:
@@ -236,6 +248,11 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
         r["hysteresis"] = abs(vm - vp) / 2
         if not plan.need(c, "noise_sigma", "noise_agree"):
             continue
+        l0, l1 = (_meas(d / f"vth_latch_q{q0}" / "vos.log", "vos") * 1e3 for q0 in (0, 1))
+        x["vth_latch_q0_q1_mV"], x["noise_centre_mV"] = [l0, l1], (l0 + l1) / 2
+        if not all(abs(v) < 39.9 for v in (l0, l1)):     # NaN, or stuck at the ±40 mV rail
+            x["noise_invalid"] = f"latch threshold not found (bisection from q = 0 / 1: {l0:.4g} / {l1:.4g} mV)"
+            x["noise_centre_mV"] = float("nan")
         psd = np.loadtxt(d / "noise" / "psd.txt", ndmin=2)
         f, sv = psd[:, 0], psd[:, 1]
         # ngspice writes inoise_spectrum in V²/Hz with `set sqrnoise`
@@ -253,8 +270,8 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     wts = np.arange(-40e-12, 200e-12 + 1e-15, plan.window_step)
     for c in plan.corners:
         d = root / c.name
-        v0 = res[c.name]["offset_sys"] * 1e-3 + 2e-3
-        if plan.need(c, "noise_sigma", "noise_agree"):
+        if plan.need(c, "noise_sigma", "noise_agree") and math.isfinite(extra[c.name]["noise_centre_mV"]):
+            v0 = extra[c.name]["noise_centre_mV"] * 1e-3 + 2e-3
             for i, tw in enumerate(wts):
                 jobs.append((b.window_deck(c, v0, tw, plan.window_step, dut_text=fs), d / "win" / f"w{i}", "win"))
         vs = res[c.name]["offset_sys"] * 1e-3
@@ -293,6 +310,14 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
         x["win_t_ps"], x["win_w"] = (wts * 1e12).tolist(), w.tolist()
         x["win_integral"] = float(np.sum(w) * plan.window_step)
         x["sigma_pred_mV"] = math.sqrt(x["S_white"] / 2 * np.sum(w ** 2) * plan.window_step) * 1e3
+        if "noise_invalid" in x:
+            x["sigma_pred_mV"] = float("nan")
+        elif not abs(x["win_integral"] - 1) <= WIN_INTEGRAL_TOL:
+            # not a weighting function (e.g. the decision not read where it is made: the
+            # extracted cell at ss/-40 gave 1065 on q, σ_pred 117 mV): no prediction
+            x["noise_invalid"] = (f"weighting function integrates to {x['win_integral']:.4g}, not 1 "
+                                  f"± {WIN_INTEGRAL_TOL:g}: no noise prediction")
+            x["sigma_pred_mV"] = float("nan")
         res[c.name]["noise_sigma"] = x["sigma_pred_mV"]
 
     # the noise source holds a Gaussian sample for nt = the weighting-function step, on the
@@ -303,9 +328,12 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
             continue
         d, x = root / c.name, extra[c.name]
         sp = x["sigma_pred_mV"] * 1e-3
+        if not math.isfinite(sp):
+            continue                   # no prediction to size the S-curve by (noise_invalid)
         x["sc_nt"] = nt
         x["sc_src_sigma_mV"] = math.sqrt(x["S_white"] / (2 * nt)) * 1e3
-        lv = res[c.name]["offset_sys"] * 1e-3 + np.linspace(-2.2, 2.2, plan.scurve_levels) * sp
+        # centred on the latch's threshold: the S-curve spans ±2.2 σ_pred about the transition
+        lv = x["noise_centre_mV"] * 1e-3 + np.linspace(-2.2, 2.2, plan.scurve_levels) * sp
         x["sc_vd_mV"] = (lv * 1e3).tolist()
         for i, v in enumerate(lv):
             jobs.append((b.scurve_deck(c, float(v), x["sc_src_sigma_mV"] * 1e-3, nt, plan.scurve_cycles,
@@ -315,20 +343,41 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
         if not plan.need(c, "noise_agree"):
             continue
         d, x = root / c.name, extra[c.name]
+        if "sc_vd_mV" not in x:
+            res[c.name]["noise_agree"] = float("nan")
+            continue
         ks, ns, X, P, C = [], [], [], [], []
+        late, small, n_all = 0, 0, 0
         for i in range(plan.scurve_levels):
             try:
                 a = np.loadtxt(d / "sc" / f"l{i}" / "q.txt", ndmin=2)
             except (FileNotFoundError, ValueError):
                 ks.append(0); ns.append(0)
                 continue
+            # read 0.45 ns after each clock edge (40 ps before the clock starts to fall): the decision
+            # is the sign of the latch's outputs (bench.PROBES); q beside it
             ts = 0.5e-9 + np.arange(0, plan.scurve_cycles) * b.TCLK + 0.45e-9
-            dec = (np.interp(ts, a[:, 0], a[:, 1]) > c.vdd / 2).astype(int)
+            dl = np.interp(ts, a[:, 0], a[:, 1]) - np.interp(ts, a[:, 2], a[:, 3])
+            dec = (dl > 0).astype(int)
+            q = (np.interp(ts, a[:, 4], a[:, 5]) > c.vdd / 2).astype(int)
+            late += int(np.sum(q[1:] != dec[1:])); small += int(np.sum(np.abs(dl[1:]) < c.vdd / 2))
+            n_all += len(dec) - 1
             prev = np.concatenate([[0], dec[:-1]])     # q starts at 0 (.ic)
             ks.append(int(dec[1:].sum())); ns.append(len(dec) - 1)
             X += [x["sc_vd_mV"][i]] * (len(dec) - 1); P += list(prev[1:]); C += list(dec[1:])
         x["sc_k"], x["sc_n"] = ks, ns
+        # how the output stage kept up (not part of the row; t_dec and v_meta judge it): the
+        # share of decisions q did not carry at the read instant, and of latch outputs not yet
+        # apart by VDD/2 there
+        x["sc_q_late_frac"] = late / n_all if n_all else float("nan")
+        x["sc_latch_small_frac"] = small / n_all if n_all else float("nan")
         if sum(ns) == 0:
+            x["noise_invalid"] = "no S-curve decision read (every S-curve deck failed)"
+            res[c.name]["noise_agree"] = float("nan")
+            continue
+        if sum(ks) in (0, sum(ns)):
+            x["noise_invalid"] = (f"S-curve: all {sum(ns)} decisions the same ({'1' if sum(ks) else '0'}): "
+                                  "no transition within the levels")
             res[c.name]["noise_agree"] = float("nan")
             continue
         mu0, sig0, _, esig0 = probit_fit(np.array(x["sc_vd_mV"]), np.array(ks), np.array(ns))
@@ -338,6 +387,13 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
         x["p_same_as_prev"] = float(np.mean(np.array(P) == np.array(C)))
         x["sc_hysteresis_mV"] = abs(h)
         res[c.name]["noise_agree"] = sig / x["sigma_pred_mV"]
+        lo_v, hi_v = min(x["sc_vd_mV"]), max(x["sc_vd_mV"])
+        if not lo_v <= mu <= hi_v:
+            # the fitted threshold outside the levels: the S-curve did not straddle its
+            # transition, σ is an extrapolation
+            x["noise_invalid"] = (f"S-curve threshold {mu:.4g} mV outside its levels "
+                                  f"{lo_v:.4g}..{hi_v:.4g} mV")
+            res[c.name]["noise_agree"] = float("nan")
     res = {c: {k: float(v) for k, v in r.items() if plan.rows is None or k in plan.rows.get(c, ())}
            for c, r in res.items()}
     times["total_s"] = times["phase1_s"] + times["phase2a_s"] + times["phase2b_s"]
