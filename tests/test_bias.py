@@ -14,12 +14,12 @@ from shuntpeak import block, pdk, rfbench, spice, spec as specmod
 from shuntpeak.blocks.bias import measure, netlist
 
 SPEC = specmod.load(block.spec_path("bias"))
-OUT = spice.BUILD / "bias" / "tests"
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 
 
-def _run(nl, corners, tag, seeds=None, quick=True):
-    opts = block.Options(quick=quick, long=False, seeds=seeds, workers=2, out=OUT / tag,
+def _run(nl, corners, out, seeds=None, quick=True):
+    """measure in the run folder out (a test's tmp_path; not a fixed build/ path)."""
+    opts = block.Options(quick=quick, long=False, seeds=seeds, workers=2, out=out,
                          progress=False)
     return measure.measure(nl, corners, opts)
 
@@ -29,9 +29,9 @@ def ci_corners():
 
 
 @pytest.fixture(scope="module")
-def nominal():
+def nominal(tmp_path_factory):
     corners = ci_corners()
-    return corners, _run(netlist.build(), corners, "ci")
+    return corners, _run(netlist.build(), corners, tmp_path_factory.mktemp("bias_ci"))
 
 
 def test_spec_records_worst_corners():
@@ -97,10 +97,10 @@ def test_consumer_diode_replicas_match_the_consumers():
         assert want in deck.splitlines(), (blk, want)
 
 
-def test_monte_carlo_draws_distinct_devices():
+def test_monte_carlo_draws_distinct_devices(tmp_path):
     c = pdk.TT
     nl = netlist.build()
-    jobs = [(measure.mc_deck(nl, c, s), OUT / "seeds" / f"s{k}", "mc")
+    jobs = [(measure.mc_deck(nl, c, s), tmp_path / f"s{k}", "mc")
             for k, s in enumerate((3, 3, 4))]
     spice.run_many(jobs, workers=2)
     v = [spice.read_meas(j[1] / "mc.log")["ilna"] for j in jobs]
@@ -108,11 +108,11 @@ def test_monte_carlo_draws_distinct_devices():
     assert abs(v[0] - v[2]) > 1e-3 * v[0]       # another seed, other devices
 
 
-def test_fault_mirror_w_fails_its_row():
+def test_fault_mirror_w_fails_its_row(tmp_path):
     # the LNA output mirror drawn at 0.7× width: gm·R of the LNA's bias falls ~18 %
     ex = [e for e in SPEC.meta["extremes"] if "gm_r_lna" in e["rows"]]
     corners = [pdk.TT] + [pdk.parse_corner(e["corner"]) for e in ex]
-    res = _run(netlist.build(fault="mirror_w"), corners, "fault_mirror_w", seeds=[1, 2])
+    res = _run(netlist.build(fault="mirror_w"), corners, tmp_path, seeds=[1, 2])
     verdicts = specmod.evaluate(SPEC, res)
     bad = {(v.corner, v.row.id) for v in verdicts if not v.passed}
     for c in corners:
@@ -120,9 +120,9 @@ def test_fault_mirror_w_fails_its_row():
     assert res[pdk.TT.name]["ilna_ua"] < 0.8 * 100.0
 
 
-def test_fault_sq_fingers_fails_its_row(nominal):
+def test_fault_sq_fingers_fails_its_row(nominal, tmp_path):
     # the squarer output drawn with half its fingers: isq falls to ≈ half, below the squarer's floor
-    res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], "fault_sq_fingers", seeds=[1, 2])
+    res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], tmp_path, seeds=[1, 2])
     bad = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, res) if not v.passed}
     assert (pdk.TT.name, "isq_ua") in bad
     ref, got = nominal[1][pdk.TT.name], res[pdk.TT.name]
@@ -140,13 +140,13 @@ def test_settle_time_flags_a_hung_start():
     assert math.isnan(ts)
 
 
-def test_nf_bench_copy_matches_rf_noise_deck():
+def test_nf_bench_copy_matches_rf_noise_deck(tmp_path):
     """The bias folder's copy of the LNA noise deck, with the ideal iref, gives the same NF as
     shuntpeak/rf/noise.cir.j2 (rfbench), so the NF difference measures the cell alone."""
     from shuntpeak.blocks.lna import netlist as lna_nl
     lna = lna_nl.build()
     c = pdk.TT
-    d1, d2 = (OUT / "nfcopy" / k for k in ("mine", "rf"))
+    d1, d2 = (tmp_path / k for k in ("mine", "rf"))
     mine = measure.nf_deck(None, c, d1, 16)
     ref = rfbench._deck("rf/noise.cir.j2", lna.text, lna.subckt, c, lna.sizing["iref"],
                         nf_pts=16, probes=(), out=d2)

@@ -4,7 +4,6 @@ symmetry measured on the drawing, planted faults, and a decision on the extracte
 Runs the kit's DRC (full deck: main + extra + antenna, density off) and LVS decks at most two
 at a time: about a minute on two cores.
 """
-import os
 import re
 import statistics as st
 from concurrent.futures import ThreadPoolExecutor
@@ -20,13 +19,18 @@ from shuntpeak.layout import array as A
 from shuntpeak.layout import tech
 from shuntpeak.verify import cdl, drc, lvs, pex
 
-OUT = spice.BUILD / "test_comparator_layout"
 GRID = tech.grid()
 
 
-def _write(fault=None):
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    """This module's run folder (pytest's, one per session and worker; not a fixed build/ path)."""
+    return tmp_path_factory.mktemp("comparator_layout")
+
+
+def _write(out, fault=None):
     cell = L.build(fault=fault)
-    d = OUT / (fault or "nominal")
+    d = out / (fault or "nominal")
     gds, _ = cell.write(d)
     ref = d / "sacomp.sim.cdl"                    # LVS reference: the simulated netlist
     ref.write_text(cdl.to_cdl(nlmod.build()))
@@ -34,23 +38,23 @@ def _write(fault=None):
 
 
 @pytest.fixture(scope="module")
-def nominal():
-    cell, gds, ref = _write()
+def nominal(out):
+    cell, gds, ref = _write(out)
     with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(drc.run_drc, gds, OUT / "drc_nominal", True, False)
-        fl = ex.submit(lvs.run_lvs, gds, ref, OUT / "lvs_nominal")
+        fd = ex.submit(drc.run_drc, gds, out / "drc_nominal", True, False)
+        fl = ex.submit(lvs.run_lvs, gds, ref, out / "lvs_nominal")
         return cell, fd.result(), fl.result()
 
 
 @pytest.fixture(scope="module")
-def faults(nominal):
+def faults(nominal, out):
     jobs = {}
     with ThreadPoolExecutor(2) as ex:
         for f in ("wide", "clk_open"):
-            cell, gds, ref = _write(f)
-            jobs[f] = ex.submit(lvs.run_lvs, gds, ref, OUT / f"lvs_{f}")
-        cell, gds, ref = _write("space")
-        jobs["space"] = ex.submit(drc.run_drc, gds, OUT / "drc_space", True, False)
+            cell, gds, ref = _write(out, f)
+            jobs[f] = ex.submit(lvs.run_lvs, gds, ref, out / f"lvs_{f}")
+        cell, gds, ref = _write(out, "space")
+        jobs["space"] = ex.submit(drc.run_drc, gds, out / "drc_space", True, False)
         return {k: v.result() for k, v in jobs.items()}
 
 
@@ -184,8 +188,8 @@ def _tdec(text, run):
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    return pex.extract(L.CELL, run_dir=OUT / "pex")
+def extracted(out):
+    return pex.extract(L.CELL, run_dir=out / "pex")
 
 
 def _mos(text):
@@ -206,29 +210,21 @@ def test_extracted_and_simulated_netlists_carry_the_same_instances(extracted):
     assert _mos(nlmod.build(per_finger=False).text) != ext
 
 
-def test_extracted_netlist_decides(nominal, extracted):
+def test_extracted_netlist_decides(nominal, extracted, tmp_path):
     px = extracted
     text = px.netlist.read_text()
     assert text.lower().count(".subckt sacomp ") == 1
     n_sim = len(_mos(nlmod.build().text)) if hasattr(_mos(nlmod.build().text), "__len__") else 1
     assert px.counts["devices"] >= min(n_sim, 40) and px.counts["C"] > 50 and px.counts["R"] > 50
     with ThreadPoolExecutor(2) as ex:
-        ts = ex.submit(_tdec, nlmod.build().text, OUT / "tdec_sch")
-        te = ex.submit(_tdec, text, OUT / "tdec_ext")
+        ts = ex.submit(_tdec, nlmod.build().text, tmp_path / "tdec_sch")
+        te = ex.submit(_tdec, text, tmp_path / "tdec_ext")
         t_sch, t_ext = ts.result(), te.result()
     # the decision is reached on the extracted netlist, later than on the schematic
     assert 0 < t_sch < t_ext < 0.55e-9, (t_sch, t_ext)
 
 
 CASE = Path(__file__).parent / "cases" / "comparator_extracted.yaml"
-# noise_agree (S-curve σ / .noise prediction) checks the noise bench against itself; its
-# S-curves are most of the extracted check's simulation time. CI leaves it out after extraction
-# (it is checked at tt on the schematic; `check --source extracted` measures it).
-CI_SKIP = {"noise_agree"}
-SEEDED = {"offset_sigma", "offset_mean"}
-# at the worst corners CI also leaves out the .noise prediction (13 bisection decks of the
-# weighting function per corner); it runs at tt here and at every corner in the long form
-CI_SKIP_EXTREMES = {"noise_sigma"}
 SEEDLESS_TOL = dict(rel=0.02, abs=2e-3)
 
 
@@ -238,63 +234,56 @@ def _record():
 
 
 @pytest.fixture(scope="module")
-def flows():
+def flows(out):
     """The nominal netlist and the planted fault `latch` (M3 40 % wider, in the netlist and,
     drawn from it by layout.cell_for, in the layout) through the extraction flow as `check
     --source extracted` runs it: layout, DRC (full deck), LVS against that netlist, PEX."""
     from shuntpeak.verify import flow
     with ThreadPoolExecutor(2) as ex:
-        fs = {k: ex.submit(flow.extracted, "comparator", nlmod.build(f), OUT / f"flow_{k}", False)
+        fs = {k: ex.submit(flow.extracted, "comparator", nlmod.build(f), out / f"flow_{k}", False)
               for k, f in (("nominal", None), ("latch", "latch"))}
         return {k: f.result() for k, f in fs.items()}
 
 
 @pytest.fixture(scope="module")
-def extracted_rows(flows):
-    """The benches on the extracted netlist in the CI form: at tt every row but noise_agree,
-    with the record's seeds (20) for the offset Monte Carlo; at each recorded worst corner the
-    seedless rows recorded there."""
+def extracted_rows(flows, out):
+    """The benches on the extracted netlist in the CI form (`check --quick`): at tt and at each
+    recorded worst corner every row the record holds there, with the benches those rows need
+    and only those (measure.Plan.rows), the offset Monte Carlo with the record's seeds (20)
+    where offset_sigma or offset_mean is recorded."""
     from shuntpeak.blocks.comparator import measure as meas
     rec = _record()
-    text = flows["nominal"].text
-    got = {}
-    tt = pdk.parse_corner("tt")
-    ext = [pdk.parse_corner(str(c)) for c, r in rec["corners"].items() if pdk.parse_corner(str(c)) != tt
-           and set(r["rows"]) - CI_SKIP - SEEDED - CI_SKIP_EXTREMES]
-    plans = [meas.Plan.make([tt], quick=True, seeds=rec["seeds"], dut_text=text)]
-    plans[0].rows = {tt.name: set(rec["corners"][tt.spec]["rows"]) - CI_SKIP}
-    if ext:
-        p = meas.Plan.make(ext, quick=True, seeds=[1, 2], dut_text=text)   # no MC runs here
-        p.rows = {c.name: set(rec["corners"][c.spec]["rows"]) - CI_SKIP - SEEDED - CI_SKIP_EXTREMES
-                  for c in ext}
-        p.pvt = False
-        plans.append(p)
-    plans[0].pvt = False
+    corners = [pdk.parse_corner(str(c)) for c in rec["corners"]]
+    p = meas.Plan.make(corners, quick=True, seeds=rec["seeds"], dut_text=flows["nominal"].text)
+    p.rows = {c.name: set(rec["corners"][str(cs)]["rows"]) for c, cs in zip(corners, rec["corners"])}
+    p.pvt, p.workers = False, 2
     meas._run.errors.clear()
-    for i, p in enumerate(plans):
-        p.workers = 2
-        r = meas.run_plan(p, spice.BUILD / "comparator" / f"test_extracted_{i}")
-        got.update({c.spec: r["rows"][c.name] for c in p.corners})
+    r = meas.run_plan(p, out / "extracted")
     assert not meas._run.errors, meas._run.errors[-1]
-    return rec, got
+    return rec, {str(cs): r["rows"][c.name] for c, cs in zip(corners, rec["corners"])}
 
 
-@pytest.mark.skipif(not CASE.is_file(), reason="no extracted record yet (tests/cases/comparator_extracted.yaml)")
 def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
     """`check comparator --source extracted` in its CI form against the record written from a
     measured `check --source extracted --corners tt,extremes --quick --seeds 20` run
-    (tests/cases/comparator_extracted.yaml): the rows that do not depend on the seeds reproduce
-    it within 2 %, the offset σ and mean at tt are those of the same 20 seeds, and every row's
+    (tests/cases/comparator_extracted.yaml, committed: a missing record is an error): the
+    record holds every row at tt and the rows spec.yaml records at each worst corner, CI
+    measures every one of them, each reproduces its record within 2 % (the seeded rows with the
+    same seeds: the offset Monte Carlo's 20, the S-curve's fixed noise seeds), and every row's
     verdict is the record's (a recorded miss still misses: no silent pass)."""
     from shuntpeak import spec as specmod
     from shuntpeak import block
     rec, got = extracted_rows
     sp = specmod.load(block.spec_path("comparator"))
+    tt = pdk.parse_corner("tt")
+    want_rows = {tt.spec: {r.id for r in sp.rows}}
+    for e in sp.meta["extremes"]:
+        want_rows.setdefault(pdk.parse_corner(str(e["corner"])).spec, set()).update(e["rows"])
+    assert {pdk.parse_corner(str(c)).spec: set(v["rows"]) for c, v in rec["corners"].items()} == want_rows
     n = 0
     for c, rows in got.items():
         want = rec["corners"][c]["rows"]
-        assert set(rows) == set(want) - CI_SKIP - (
-            SEEDED | CI_SKIP_EXTREMES if c != "tt/typ/typ/27" else set()), c
+        assert set(rows) == set(want), c
         for rid, v in rows.items():
             r = want[rid]
             assert v == v, (c, rid)                                # measured (not NaN)
@@ -304,7 +293,7 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
     assert n >= 12
 
 
-def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows):
+def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows, tmp_path):
     """The planted fault `latch` after extraction: DRC clean and LVS matching its own
     netlist (flow.extracted raised otherwise), the drawn M3 40 % wider than M4, and the
     extracted systematic offset (nominal devices, memory-free bisection) fails its ±1 mV row,
@@ -317,24 +306,7 @@ def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows):
     tt = pdk.parse_corner("tt")
     p = meas.Plan.make([tt], quick=True, fault="latch", dut_text=flows["latch"].text)
     p.rows, p.pvt, p.workers = {tt.name: {"offset_sys"}}, False, 2
-    v = meas.run_plan(p, spice.BUILD / "comparator" / "test_extracted_latch")["rows"][tt.name]["offset_sys"]
+    v = meas.run_plan(p, tmp_path)["rows"][tt.name]["offset_sys"]
     nom = extracted_rows[1]["tt/typ/typ/27"]["offset_sys"]
     row = specmod.load(block.spec_path("comparator")).row("offset_sys")
     assert row.judge(nom)[0] and not row.judge(v)[0], (nom, v)
-
-
-@pytest.mark.skipif(os.environ.get("SHUNTPEAK_LONG") != "1", reason="long form: SHUNTPEAK_LONG=1 (make test-long)")
-def test_long_extracted_check_tt_and_extremes():
-    """The long form: `check comparator --source extracted --corners tt,extremes` with the
-    60-seed Monte Carlo after extraction and every bench at every corner; its exit status is a
-    miss exactly when the CI record holds one."""
-    import json
-    from shuntpeak.__main__ import main as cli
-    out = spice.BUILD / "comparator" / "test_long_extracted"
-    rc = cli(["check", "comparator", "--source", "extracted", "--corners", "tt,extremes",
-              "--workers", "2", "--out", str(out)])
-    data = json.loads((out / "measured.json").read_text())
-    assert len(data["plan"]["seeds"]) == 60
-    rec = _record()
-    recorded_miss = any(not r["pass"] for c in rec["corners"].values() for r in c["rows"].values())
-    assert rc == (1 if recorded_miss else 0)

@@ -26,13 +26,16 @@ def _is_ngspice(tok: str) -> bool:
 
 def _ngspice_commands(tree):
     """Line numbers where a string names the ngspice executable as a command: the first
-    element of a list/tuple, the first argument of a process call, or the first word of a
-    command string (plain or f-string). shutil.which("ngspice") is a lookup, not a run."""
+    element of an argument list (a list, or a tuple with a flag or a computed argument), the
+    first argument of a process call, or the first word of a command string (plain or
+    f-string). shutil.which("ngspice") is a lookup and ("ngspice", "the simulator") data."""
     hits = []
     for node in ast.walk(tree):
         if isinstance(node, (ast.List, ast.Tuple)) and node.elts:
-            e = node.elts[0]
-            if isinstance(e, ast.Constant) and isinstance(e.value, str) and _is_ngspice(e.value.strip()):
+            e, rest = node.elts[0], node.elts[1:]
+            argv = isinstance(node, ast.List) or any(
+                not isinstance(x, ast.Constant) or str(x.value).startswith("-") for x in rest)
+            if isinstance(e, ast.Constant) and isinstance(e.value, str) and _is_ngspice(e.value.strip()) and argv:
                 hits.append(node.lineno)
         elif isinstance(node, ast.Call) and _name(node.func) in RUN_CALLS and node.args:
             a = node.args[0]
@@ -67,7 +70,7 @@ def test_ngspice_runs_only_through_the_runner():
 def test_scan_catches_a_direct_call():
     src = ("import subprocess, os\nsubprocess.run(['ngspice', '-b', 'x.cir'])\n"
            "os.system(f'ngspice -b {d}')\ncmd = ('/usr/local/bin/ngspice', '-b')\n"
-           "import shutil\nshutil.which('ngspice')\nlabel = 'ngspice'\n")
+           "import shutil\nshutil.which('ngspice')\nlabel = 'ngspice'\nneed = ('ngspice', 'the simulator')\n")
     assert _ngspice_commands(ast.parse(src)) == [2, 3, 4]
 
 
@@ -188,3 +191,18 @@ def test_write_atomic_replaces_the_whole_file(tmp_path):
     spice.write_atomic(p, "old")
     spice.write_atomic(p, "new")
     assert p.read_text() == "new" and [q.name for q in p.parent.iterdir()] == ["x.json"]
+
+
+def test_tests_write_under_their_own_folders():
+    """Tests run in parallel (xdist workers, and sessions side by side in one tree): each writes
+    under pytest's tmp_path (or tmp_path_factory), never a fixed path built from build/."""
+    bad = []
+    for d in ("tests", "tests_long"):
+        for p in sorted((ROOT / d).glob("*.py")):
+            for n in ast.walk(ast.parse(p.read_text(), str(p))):
+                if isinstance(n, ast.BinOp) and isinstance(n.op, ast.Div):
+                    left = n.left
+                    name = left.attr if isinstance(left, ast.Attribute) else getattr(left, "id", "")
+                    if name in ("BUILD", "LAYOUT_DIR"):
+                        bad.append(f"{p.relative_to(ROOT)}:{n.lineno}")
+    assert not bad, "fixed build/ paths in tests: " + ", ".join(bad)

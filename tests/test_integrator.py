@@ -20,7 +20,6 @@ from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 SPEC_FILE = netlist.HERE / "spec.yaml"
 SPEC = specmod.load(SPEC_FILE)
-OUT = spice.BUILD / "integrator" / "test"
 WORKERS = 2
 
 
@@ -51,20 +50,26 @@ def test_faults_change_only_device_sizes():
 
 
 @pytest.fixture(scope="module")
-def nominal():
-    return ci_run(measure.measure, netlist.build(), SPEC, OUT / "nominal", WORKERS)
+def out(tmp_path_factory):
+    """The nominal run's folder (pytest's, one per session and worker; not a fixed build/ path)."""
+    return tmp_path_factory.mktemp("integrator_nominal")
+
+
+@pytest.fixture(scope="module")
+def nominal(out):
+    return ci_run(measure.measure, netlist.build(), SPEC, out, WORKERS)
 
 
 def test_spec_passes_at_tt_and_worst_corners(nominal):
     assert not spec_misses(SPEC, nominal[1])
 
 
-def test_integration_is_an_integral(nominal):
+def test_integration_is_an_integral(nominal, out):
     """Output at the window end proportional to the input pulse's area, and the output before
     the window is the dump state (≈ 0 differential)."""
     corners, res = nominal
     import json
-    x = json.loads((OUT / "nominal" / pdk.TT.name / "extra.json").read_text())["extra"]
+    x = json.loads((out / pdk.TT.name / "extra.json").read_text())["extra"]
     a = np.array(x["amps_mv"][1:6]) * b.PW
     v = np.array(x["vout_mv"][1:6])
     k = np.polyfit(a, v, 1)
@@ -122,7 +127,7 @@ def extremes_of(row):
 
 
 @pytest.mark.parametrize("fault,row", [("cint_half", "window_gain"), ("mi1_double_width", "offset_sys_mv")])
-def test_planted_fault_fails_its_row(nominal, fault, row):
+def test_planted_fault_fails_its_row(nominal, fault, row, tmp_path):
     """The fault runs through the real benches at tt and at the row's recorded worst corners (the
     spec must hold over the matrix); the nominal block passes there, the faulty one misses.
     Halving CINT raises A_I by ~1/3 only (half of an output's capacitance is device
@@ -131,20 +136,20 @@ def test_planted_fault_fails_its_row(nominal, fault, row):
     corners = [pdk.TT] + [c for c in extremes_of(row) if c != pdk.TT]
     for c in corners:
         assert SPEC.row(row).judge(res[c.name][row])[0], (c.name, row)
-    r = measure.measure(netlist.build(fault=fault), corners, Options(quick=True, workers=WORKERS, out=OUT / fault),
+    r = measure.measure(netlist.build(fault=fault), corners, Options(quick=True, workers=WORKERS, out=tmp_path),
                         rows=[row])
     v = [x for x in specmod.evaluate(SPEC, r) if x.row.id == row]
     assert len(v) == len(corners) and all(math.isfinite(x.value) for x in v)
     assert not all(x.passed for x in v), f"{fault}: {row} still passes at {[c.name for c in corners]}"
 
 
-def test_hand_analysis_tracks_simulation(nominal):
+def test_hand_analysis_tracks_simulation(nominal, tmp_path):
     """Coded hand analysis against the benches (tt): window gain, output capacitance and current
     ±20 %; leak time constant and noise within a factor 1.6 (γ = 2/3, the output conductance
     read in the integrating op and not along the swing)."""
     corners, res = nominal
     r = res[pdk.TT.name]
-    h = hand.analyse(netlist.build(), pdk.TT, OUT / "hand")
+    h = hand.analyse(netlist.build(), pdk.TT, tmp_path)
     for k in ("window_gain", "c_int_ff", "idd_ma"):
         assert h[k] == pytest.approx(r[k], rel=0.2), k
     assert 1 / 1.6 < h["noise_in_uv"] / r["noise_in_uv"] < 1.6

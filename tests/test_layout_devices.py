@@ -84,7 +84,7 @@ def test_illegal_sizes_refused(name):
 
 # --- physical verification ---------------------------------------------------------------
 @pytest.fixture(scope="module")
-def results():
+def results(tmp_path_factory):
     jobs = [(n, ("drc", "lvs")) for n in NAMES] + [(v, ("drc",)) for v in devsweep.VIAS]
     have = set(NAMES)
     for f, check, _ in devsweep.FAULTS:
@@ -94,9 +94,8 @@ def results():
             have.add(devsweep.control(f))
     # biggest cells first so the pool's tail is short
     jobs.sort(key=lambda j: -("drc" in j[1]) - (("ng30" in j[0]) or ("w30" in j[0])))
-    res = devsweep.run(jobs)
-    out = devsweep.BUILD / "verify"
-    out.mkdir(parents=True, exist_ok=True)
+    out = tmp_path_factory.mktemp("layout_devices")       # not a fixed build/ path
+    res = devsweep.run(jobs, root=out)
     (out / "test_layout_devices.json").write_text(json.dumps(res, indent=1))
     return res
 

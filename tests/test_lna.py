@@ -79,19 +79,19 @@ def failed_rows(out_dir):
 SPEC = spec.load(block.spec_path("lna"))
 
 
-def test_check_lna_passes_at_tt():
-    out = spice.BUILD / "lna" / "test_tt"
+def test_check_lna_passes_at_tt(tmp_path):
+    out = tmp_path
     r = run_check("--corners", "tt", "--out", str(out), *([] if LONG else ["--quick"]))
     print(r.stdout)
     assert r.returncode == 0, r.stdout + r.stderr
     assert failed_rows(out) == set()
 
 
-def test_recorded_worst_corners_reproduce_their_evidence():
+def test_recorded_worst_corners_reproduce_their_evidence(tmp_path):
     """CI runs the LNA at every recorded worst corner (full sweeps: ~1.5 s a corner) and the
     measured worst values must be those recorded from the full matrix in spec.yaml. Where the
     record is a miss (the LNA is not yet signed off over PVT), the check must fail there too."""
-    out = spice.BUILD / "lna" / "test_extremes"
+    out = tmp_path
     r = run_check("--corners", "extremes", "--out", str(out))
     print(r.stdout)
     recs = results(out)
@@ -107,14 +107,14 @@ def test_recorded_worst_corners_reproduce_their_evidence():
     assert r.returncode == (1 if expect_fail else 0), r.stdout + r.stderr
 
 
-def test_benches_take_iref_from_the_bias_cell():
+def test_benches_take_iref_from_the_bias_cell(tmp_path):
     """Issue 8: no ideal source feeds the block in a signed-off result. The benches' ideal
     reference source is an open (0 A) and the bias cell's transistor-level netlist drives iref."""
     nl = measure.biased(netlist.build())
     assert nl.sizing["iref"] == 0.0
     assert "XBIAS vdd 0 iref bias_lna" in nl.text and ".subckt bias " in nl.text
     # the current that reaches iref is the cell's (≈ 100 µA at tt), not a bench value
-    rd = spice.BUILD / "lna" / "test_iref"
+    rd = tmp_path
     spice.run(measure.op_deck(netlist.build(), pdk.TT, extra_nodes=("d2",)), rd, "op")
     op = measure.read_op(rd / "op.txt")
     assert 80e-6 < op["ids"]["mb"] < 120e-6
@@ -137,7 +137,7 @@ def test_rf_benches_and_op_deck_are_one_dc_state(tmp_path):
         measure.same_state("tt", r["idd_ma"] - 0.3, r["idd_ma"])
 
 
-def test_cascode_headroom_at_tt_and_the_worst_corners():
+def test_cascode_headroom_at_tt_and_the_worst_corners(tmp_path):
     """Every MOS stays out of triode (V_DS − V_dsat ≥ 15 mV, PSP's vdss) at tt and at every
     recorded worst corner, at 1.2 V and at 1.14 V: CF1 frees the cascode output from M1's gate
     voltage and Rd1 leaves M2 its V_DS (docs/lna.md, Headroom)."""
@@ -145,7 +145,7 @@ def test_cascode_headroom_at_tt_and_the_worst_corners():
     corners += [pdk.Corner(c.mos, c.res, c.cap, c.temp, vdd=1.14) for c in corners]
     worst = {}
     for c in corners:
-        rd = spice.BUILD / "lna" / "test_headroom" / f"{c.name}"
+        rd = tmp_path / c.name
         spice.run(measure.op_deck(netlist.build(), c), rd, "op")
         for d, v in measure.headroom(measure.read_op(rd / "op.txt")).items():
             if v < worst.get(d, (1.0, ""))[0]:
@@ -158,9 +158,9 @@ def test_cascode_headroom_at_tt_and_the_worst_corners():
 
 @pytest.mark.parametrize("fault,rows", [("m1_half_width", {"nf_max_db", "s11_max_db"}),
                                         ("m5_quarter_width", {"s22_max_db"})])
-def test_planted_faults_fail_the_named_rows(fault, rows):
+def test_planted_faults_fail_the_named_rows(fault, rows, tmp_path):
     """The fault must fail `check lna` at tt (where the nominal design passes) on the named rows."""
-    out = spice.BUILD / "lna" / f"test_{fault}"
+    out = tmp_path
     r = run_check("--corners", "tt", "--quick", "--fault", fault, "--out", str(out))
     assert r.returncode == 1, r.stdout
     got = failed_rows(out)

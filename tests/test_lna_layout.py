@@ -30,10 +30,8 @@ from shuntpeak.blocks.lna import layout as L
 from shuntpeak.blocks.lna import netlist as N
 from shuntpeak.layout import route, tech
 from shuntpeak.layout.common import Rect
-from shuntpeak.spice import BUILD
 from shuntpeak.verify import drc, geomcheck, lvs
 
-OUT = BUILD / "test_lna_layout"
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 
 
@@ -213,38 +211,43 @@ def test_mark_rfmode_and_floating():
 
 
 # --- tools -----------------------------------------------------------------------------
-def _write(name, cell):
-    d = OUT / name
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    """This module's run folder (pytest's, one per session and worker; not a fixed build/ path)."""
+    return tmp_path_factory.mktemp("lna_layout")
+
+
+def _write(out, name, cell):
+    d = out / name
     d.mkdir(parents=True, exist_ok=True)
     cell.rename(name)
     return cell.write(d)
 
 
 @pytest.fixture(scope="module")
-def runs(nl):
+def runs(nl, out):
     """All DRC/LVS runs of this module, two at a time."""
-    OUT.mkdir(parents=True, exist_ok=True)
     cells = {"lna": L.build(netlist=nl),
              "lna_turn": L.build("turn", netlist=nl), "lna_rf1short": L.build("rf1short", netlist=nl),
              "lna_fbopen": L.build("fbopen", netlist=nl),
              "lna_m1space": L.build("m1space", netlist=nl)}
-    files = {k: _write(k, c) for k, c in cells.items()}
-    norf = OUT / "lna" / "lna_norf.cdl"
+    files = {k: _write(out, k, c) for k, c in cells.items()}
+    norf = out / "lna" / "lna_norf.cdl"
     norf.write_text(files["lna"][1].read_text().replace(" rfmode=1", ""))
     jobs = {
-        "drc": (drc.run_drc, files["lna"][0], OUT / "drc"),
-        "drc_m1space": (drc.run_drc, files["lna_m1space"][0], OUT / "drc_m1space"),
-        "lvs": (lvs.run_lvs, *files["lna"], OUT / "lvs"),
-        "lvs_norf": (lvs.run_lvs, files["lna"][0], norf, OUT / "lvs_norf"),
-        "lvs_turn": (lvs.run_lvs, *files["lna_turn"], OUT / "lvs_turn"),
-        "lvs_rf1short": (lvs.run_lvs, *files["lna_rf1short"], OUT / "lvs_rf1short"),
-        "lvs_fbopen": (lvs.run_lvs, *files["lna_fbopen"], OUT / "lvs_fbopen"),
+        "drc": (drc.run_drc, files["lna"][0], out / "drc"),
+        "drc_m1space": (drc.run_drc, files["lna_m1space"][0], out / "drc_m1space"),
+        "lvs": (lvs.run_lvs, *files["lna"], out / "lvs"),
+        "lvs_norf": (lvs.run_lvs, files["lna"][0], norf, out / "lvs_norf"),
+        "lvs_turn": (lvs.run_lvs, *files["lna_turn"], out / "lvs_turn"),
+        "lvs_rf1short": (lvs.run_lvs, *files["lna_rf1short"], out / "lvs_rf1short"),
+        "lvs_fbopen": (lvs.run_lvs, *files["lna_fbopen"], out / "lvs_fbopen"),
     }
     with ThreadPoolExecutor(int(os.environ.get("SHUNTPEAK_JOBS", "2"))) as ex:
         futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
     res["cells"], res["files"] = cells, files
-    (OUT / "times.json").write_text(json.dumps({k: round(v.seconds, 1) for k, v in res.items()
+    (out / "times.json").write_text(json.dumps({k: round(v.seconds, 1) for k, v in res.items()
                                                 if hasattr(v, "seconds")}, indent=1))
     return res
 
@@ -294,10 +297,10 @@ def test_fault_m1space_caught_by_drc(runs):
     assert set(runs["drc_m1space"].violations) == {"M1.b"}, runs["drc_m1space"].summary()
 
 
-def test_pex_like_for_like(nl):
+def test_pex_like_for_like(nl, tmp_path):
     from shuntpeak import pdk, spice
     from shuntpeak.verify import pex
-    r = pex.extract(L.CELL, run_dir=OUT / "pex")
+    r = pex.extract(L.CELL, run_dir=tmp_path / "pex")
     text, n = L.mark_rfmode(r.netlist.read_text(), nl.text)
     _, devs = L.parse(nl.text)
     fingers = lambda rf: sum(int(d.p.get("m", "1")) for d in devs
@@ -309,7 +312,7 @@ def test_pex_like_for_like(nl):
         deck = "\n".join([pdk.TT.lib_lines(), t, "Vdd vdd 0 1.2", f"Iref vdd iref {nl.sizing['iref']}",
                           "Xdut in out vdd 0 iref lna", "Rs in 0 50", "Rl out 0 50",
                           ".control", "op", "print i(Vdd) > i.txt", ".endc", ".end"])
-        d = OUT / f"op_{name}"
+        d = tmp_path / f"op_{name}"
         spice.run(deck, d, "op")
         cur[name] = abs(float((d / "i.txt").read_text().split("=")[1]))
     assert cur["ext"] == pytest.approx(cur["sch"], rel=0.10), cur
@@ -330,14 +333,14 @@ RECORD = Path(__file__).parent / "cases" / "lna_extracted.json"
 
 
 @pytest.fixture(scope="module")
-def extracted():
+def extracted(out):
     from shuntpeak.verify import flow
     nls = {"nominal": N.build(), "m1_half_width": N.build(fault="m1_half_width")}
     with ThreadPoolExecutor(2) as ex:
-        futs = {k: ex.submit(flow.extracted, "lna", nl, OUT / f"flow_{k}", False) for k, nl in nls.items()}
-        out = {k: f.result() for k, f in futs.items()}
-    out["nominal_netlist"] = nls["nominal"]
-    return out
+        futs = {k: ex.submit(flow.extracted, "lna", nl, out / f"flow_{k}", False) for k, nl in nls.items()}
+        res = {k: f.result() for k, f in futs.items()}
+    res["nominal_netlist"] = nls["nominal"]
+    return res
 
 
 def test_extracted_netlist_holds_route_l_and_spiral_mutual(extracted):
@@ -348,7 +351,7 @@ def test_extracted_netlist_holds_route_l_and_spiral_mutual(extracted):
     assert "rfmode=1" in text
 
 
-def test_extracted_rows_at_tt_and_worst_corners(extracted):
+def test_extracted_rows_at_tt_and_worst_corners(extracted, tmp_path):
     """The benches on the extracted netlist at tt and every recorded worst corner agree with
     the record (and every row that the record says misses still misses: no silent pass)."""
     from shuntpeak import spec
@@ -358,8 +361,8 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted):
         "the LNA netlist changed since the record: re-measure it (python -m shuntpeak.blocks.lna.layout --record)"
     sp = spec.load(Path(N.__file__).parent / "spec.yaml")
     corners = L.ext_corners()
-    got = L.ext_rows(extracted["nominal"], corners, OUT / "ext_rows")
-    (OUT / "ext_rows.json").write_text(json.dumps(got, indent=1))
+    got = L.ext_rows(extracted["nominal"], corners, tmp_path / "ext_rows")
+    (tmp_path / "ext_rows.json").write_text(json.dumps(got, indent=1))
     assert set(got) == set(rec["nominal"]), \
         "the recorded worst corners (spec.yaml extremes) changed since the record: re-measure it"
     for c, rows in got.items():
@@ -373,15 +376,15 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted):
             assert v.passed == rv.passed or abs(v.margin) < EXT_TOL[v.row.id], (v.corner, v.row.id)
 
 
-def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted):
+def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted, tmp_path):
     """M1 at half width in the netlist AND the layout (the flow draws the netlist under check;
     DRC clean, LVS match, else flow.extracted raised): the extracted check misses S21 and S11
     at tt, and S21 is well below the nominal layout's."""
     from shuntpeak import pdk, spec
     sp = spec.load(Path(N.__file__).parent / "spec.yaml")
     tt = [pdk.TT]
-    f = L.ext_rows(extracted["m1_half_width"], tt, OUT / "ext_fault")
-    n = L.ext_rows(extracted["nominal"], tt, OUT / "ext_nom_tt")
+    f = L.ext_rows(extracted["m1_half_width"], tt, tmp_path / "ext_fault")
+    n = L.ext_rows(extracted["nominal"], tt, tmp_path / "ext_nom_tt")
     v = {x.row.id: x for x in spec.evaluate(sp, f)}
     assert not v["s21_min_db"].passed and not v["s11_max_db"].passed
     c = pdk.TT.name

@@ -17,10 +17,8 @@ from pathlib import Path
 import pytest
 
 from shuntpeak.layout import cells, composite
-from shuntpeak.spice import BUILD
 from shuntpeak.verify import drc, geomcheck, lvs, pex
 
-OUT = BUILD / "test_pex"
 F_TOL, G_TOL_DB = 0.05, 1.0
 
 
@@ -59,30 +57,31 @@ def test_stitch_needs_labelled_nets():
         pex.stitch(net, "top", [], {}, ["a", "b", "c"])
 
 
-def test_pex_refuses_a_spiral_that_is_not_its_model():
+def test_pex_refuses_a_spiral_that_is_not_its_model(tmp_path):
     with pytest.raises(pex.PexError, match="geomcheck"):
-        pex.extract("spiral_n3_w4_s2.1_d60_fault-turn", OUT / "fault")
+        pex.extract("spiral_n3_w4_s2.1_d60_fault-turn", tmp_path)
 
 
-def _phys(kind):
+def _phys(out, kind):
+    out = out / kind
     cell = cells.build("composite")
-    gds, cdl = cell.write(OUT / f"composite_{kind}_in")
+    gds, cdl = cell.write(out / f"composite_{kind}_in")
     if kind == "drc":
-        return kind, drc.run_drc(gds, OUT / "composite_drc")
+        return kind, drc.run_drc(gds, out / "composite_drc")
     if kind == "lvs":
-        return kind, lvs.run_lvs(gds, cdl, OUT / "composite_lvs")
+        return kind, lvs.run_lvs(gds, cdl, out / "composite_lvs")
     if kind == "geom":
         return kind, geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
     if kind == "pex":
-        r = pex.extract("composite", OUT / "composite_pex")
-        sch = composite.ac_bench(composite.schematic(), OUT / "bench", "sch")
-        ext = composite.ac_bench(r.netlist.read_text(), OUT / "bench", "pex")
+        r = pex.extract("composite", out / "composite_pex")
+        sch = composite.ac_bench(composite.schematic(), out / "bench", "sch")
+        ext = composite.ac_bench(r.netlist.read_text(), out / "bench", "pex")
         return kind, (r, sch, ext)
 
 
-def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement():
+def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement(tmp_path):
     with ThreadPoolExecutor(2) as ex:
-        res = dict(ex.map(_phys, ("drc", "lvs", "geom", "pex")))
+        res = dict(ex.map(lambda k: _phys(tmp_path, k), ("drc", "lvs", "geom", "pex")))
     assert res["drc"].clean, res["drc"].summary()
     assert res["lvs"].match, res["lvs"].summary()
     ok, rows = res["geom"]
@@ -102,11 +101,11 @@ def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement():
     assert df < -0.005            # the extracted wiring capacitance lowers the peak
 
 
-def test_kpex_agrees_with_magic():
-    rm = pex.extract("composite", OUT / "m")
-    rk = pex.extract("composite", OUT / "k", engine="kpex")
-    m = composite.ac_bench(rm.netlist.read_text(), OUT / "bench", "m")
-    k = composite.ac_bench(rk.netlist.read_text(), OUT / "bench", "k")
+def test_kpex_agrees_with_magic(tmp_path):
+    rm = pex.extract("composite", tmp_path / "m")
+    rk = pex.extract("composite", tmp_path / "k", engine="kpex")
+    m = composite.ac_bench(rm.netlist.read_text(), tmp_path / "bench", "m")
+    k = composite.ac_bench(rk.netlist.read_text(), tmp_path / "bench", "k")
     assert abs(k["f_peak"] / m["f_peak"] - 1) <= 0.01
     assert abs(k["gain_db"] - m["gain_db"]) <= 0.5
 

@@ -19,11 +19,9 @@ import pytest
 
 from shuntpeak import spiral as S
 from shuntpeak.spiral import GeometryError, Spiral, design, stack
-from shuntpeak.spice import BUILD
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 DENSE = json.loads((Path(__file__).parent / "cases" / "spirals_dense.json").read_text())
-OUT = BUILD / "test_spiral_model"
 
 
 
@@ -164,11 +162,11 @@ def test_ladder_realises_the_solved_series_impedance():
     assert e["L0"] > 0 and all(r >= 0 for r in e["Rk"]) and all(l >= 0 for l in e["Lk"])
 
 
-def test_netlist_matches_the_models_closed_form():
+def test_netlist_matches_the_models_closed_form(tmp_path):
     """ngspice on Spiral.subckt() (the netlist the LNA includes) against the model's own
     z_oneport(): Z11, Q(5 GHz) and SRF agree."""
     sp = Spiral("t", 2, 12.0, 2.1, 200.0)
-    f, z = S.z_oneport_spice(sp, run_dir=OUT / "z11")
+    f, z = S.z_oneport_spice(sp, run_dir=tmp_path)
     zm = sp.z_oneport(f)
     assert np.max(np.abs(z - zm) / np.abs(zm)) < 1e-3
     x = z.imag
@@ -235,15 +233,15 @@ def test_impossible_geometry_rejected():
     Spiral("t", 3, 8.0, 2.1, 60)
 
 
-def test_one_turn_fewer_still_fails_geomcheck_dense():
+def test_one_turn_fewer_still_fails_geomcheck_dense(tmp_path):
     from shuntpeak.layout import cells
     from shuntpeak.verify import geomcheck
     cell = cells.build("spiral_n3_w8_s2.1_d80_fault-turn")
-    gds, cdl = cell.write(OUT / cell.name)
+    gds, cdl = cell.write(tmp_path / cell.name)
     ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
     assert not ok and "turns drawn 2 != model 3" in " ".join(rows[0].problems)
     cell = cells.build("spiral_n3_w8_s2.1_d80")
-    gds, cdl = cell.write(OUT / cell.name)
+    gds, cdl = cell.write(tmp_path / cell.name)
     ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
     assert ok, geomcheck.report(rows)
 
@@ -264,7 +262,7 @@ def test_generator_stops_where_the_underpass_needs_a_slit():
     assert SL.too_wide(tm1, 30.0) == 2
 
 
-def _tm2br_pair(name, ind, wide2: float):
+def _tm2br_pair(out, name, ind, wide2: float):
     import gdstk
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     c = lib.new_cell(name)
@@ -272,31 +270,32 @@ def _tm2br_pair(name, ind, wide2: float):
           gdstk.rectangle((0, 10.1), (100, 10.1 + wide2), layer=134))
     if ind:
         c.add(gdstk.rectangle((-10, -10), (110, 30), layer=27))
-    p = OUT / "tm2br" / f"{name}.gds"
+    p = out / "tm2br" / f"{name}.gds"
     p.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(p))
     return p
 
 
-def _job(job):
+def _job(out, job):
     from shuntpeak.layout import cells
     from shuntpeak.layout.spiral import min_d
     from shuntpeak.verify import drc, lvs
     kind, arg = job
     if kind == "ctl":
         name, ind = arg
-        g = _tm2br_pair(name, ind, 3.0)
-        return job, drc.run_drc(g, OUT / "tm2br" / name, antenna=False)
+        g = _tm2br_pair(out, name, ind, 3.0)
+        return job, drc.run_drc(g, out / "tm2br" / name, antenna=False)
     n, w, s, d = arg
     d = d if d is not None else min_d(n, w, s)
     cell = cells.build(f"spiral_n{n}_w{w:g}_s{s:g}_d{d:g}")
-    gds, cdl = cell.write(OUT / cell.name)
+    out = out / kind                # the drc and lvs jobs of one cell run at once: own folders
+    gds, cdl = cell.write(out / cell.name)
     if kind == "drc":
-        return job, drc.run_drc(gds, OUT / cell.name / "drc")
-    return job, lvs.run_lvs(gds, cdl, OUT / cell.name / "lvs")
+        return job, drc.run_drc(gds, out / cell.name / "drc")
+    return job, lvs.run_lvs(gds, cdl, out / cell.name / "lvs")
 
 
-def test_kit_deck_applies_tm2br_outside_ind_only_and_dense_spirals_pass():
+def test_kit_deck_applies_tm2br_outside_ind_only_and_dense_spirals_pass(tmp_path):
     """The proof behind the relaxed spacing: an 8 µm TopMetal2 line 2.1 µm from a 3 µm line
     over a 100 µm run violates TM2.bR when bare and is clean under an IND marker (the deck
     checks `topmetal2_drw.not(ind_drw)`); the new corners of the generator's range are DRC
@@ -306,7 +305,7 @@ def test_kit_deck_applies_tm2br_outside_ind_only_and_dense_spirals_pass():
     jobs = [("ctl", ("tm2br_bare", False)), ("ctl", ("tm2br_ind", True))]
     jobs += [(k, tuple(c)) for c in sizes for k in ("drc", "lvs")]
     with ThreadPoolExecutor(2) as ex:
-        results = dict(ex.map(_job, jobs))
+        results = dict(ex.map(lambda j: _job(tmp_path, j), jobs))
     bare, ind = results[jobs[0]], results[jobs[1]]
     assert "TM2.bR" in bare.violations, bare.summary()
     assert ind.clean, ind.summary()

@@ -19,23 +19,22 @@ import pytest
 
 from shuntpeak import pdk
 from shuntpeak.layout import spiral as L
-from shuntpeak.spice import BUILD, cores
+from shuntpeak.spice import cores
 from shuntpeak.spiral import GeometryError, Spiral
 from shuntpeak.verify import drc, geomcheck, lvs
 
 CASES = json.loads((Path(__file__).parent / "cases" / "spirals.json").read_text())
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
-OUT = BUILD / "test_spiral"
 
 
 def _name(n, w, s, d, fault=None):
     return f"spiral_n{n}_w{w:g}_s{s:g}_d{d:g}" + (f"_fault-{fault}" if fault else "")
 
 
-def _write(n, w, s, d, fault=None):
+def _write(out, n, w, s, d, fault=None):
     from shuntpeak.layout import cells
     cell = cells.build(_name(n, w, s, d, fault))
-    gds, cdl = cell.write(OUT / cell.name)
+    gds, cdl = cell.write(out / cell.name)
     return cell, gds, cdl
 
 
@@ -56,8 +55,8 @@ def test_layers_are_the_kits():
 
 
 @pytest.mark.parametrize("n,w,s,d", CASES["geometry"])
-def test_drawn_geometry_is_the_model(n, w, s, d):
-    cell, gds, cdl = _write(n, w, s, d)
+def test_drawn_geometry_is_the_model(n, w, s, d, tmp_path):
+    cell, gds, cdl = _write(tmp_path, n, w, s, d)
     ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
     assert len(rows) == 1 and ok, geomcheck.report(rows)
     dr = rows[0].drawn
@@ -79,8 +78,8 @@ def test_min_d_is_drawable_and_tight():
             L.draw(Spiral("x", n, w, s, round(d - 0.1, 2)))
 
 
-def test_geomcheck_catches_one_turn_fewer():
-    cell, gds, cdl = _write(3, 4.0, 2.1, 60.0, "turn")
+def test_geomcheck_catches_one_turn_fewer(tmp_path):
+    cell, gds, cdl = _write(tmp_path, 3, 4.0, 2.1, 60.0, "turn")
     ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
     assert not ok
     text = " ".join(rows[0].problems)
@@ -89,7 +88,7 @@ def test_geomcheck_catches_one_turn_fewer():
 
 def test_geomcheck_catches_a_wrong_width(tmp_path):
     """The CDL says w=4.5 while the drawing has w=4: the width check must fire alone."""
-    cell, gds, cdl = _write(3, 4.0, 2.1, 60.0)
+    cell, gds, cdl = _write(tmp_path, 3, 4.0, 2.1, 60.0)
     bad = tmp_path / "bad.cdl"
     bad.write_text(cdl.read_text().replace("w=4.0u", "w=4.5u"))
     ok, rows = geomcheck.check_files(gds, bad)
@@ -109,7 +108,7 @@ def test_geomcheck_finding_nothing_fails_where_a_spiral_was_drawn(tmp_path):
     removed from the GDS and its inductor line from the CDL, geomcheck still knows from the
     generator that a spiral was drawn and fails; a cell without spirals passes."""
     import gdstk
-    cell, gds, cdl = _write(3, 4.0, 2.1, 60.0)
+    cell, gds, cdl = _write(tmp_path, 3, 4.0, 2.1, 60.0)
     lib = gdstk.read_gds(str(gds))
     for c in lib.cells:
         c.filter([L.LAYERS["IND"]], remove=True)
@@ -124,20 +123,21 @@ def test_geomcheck_finding_nothing_fails_where_a_spiral_was_drawn(tmp_path):
     assert ok and rows == []
 
 
-def _tool_run(job):
+def _tool_run(out, job):
     kind, n, w, s, d, fault = job
-    cell, gds, cdl = _write(n, w, s, d, fault)
+    # the drc and lvs jobs of one cell run at once: each writes the cell in its own folder
+    cell, gds, cdl = _write(out / kind, n, w, s, d, fault)
     if kind == "drc":
-        return job, drc.run_drc(gds, OUT / cell.name / "drc")
-    return job, lvs.run_lvs(gds, cdl, OUT / cell.name / "lvs")
+        return job, drc.run_drc(gds, out / kind / cell.name / "drc")
+    return job, lvs.run_lvs(gds, cdl, out / kind / cell.name / "lvs")
 
 
-def test_kit_drc_lvs_and_planted_fault():
+def test_kit_drc_lvs_and_planted_fault(tmp_path):
     sizes = CASES["geometry"] if LONG else CASES["short"]
     jobs = [(k, *c, None) for c in sizes for k in ("drc", "lvs")]
     jobs.append(("lvs", 3, 4.0, 2.1, 60.0, "turn"))
     with ThreadPoolExecutor(max(2, min(8, cores()))) as ex:
-        results = dict(ex.map(_tool_run, jobs))
+        results = dict(ex.map(lambda j: _tool_run(tmp_path, j), jobs))
     for job, res in results.items():
         kind, n, w, s, d, fault = job
         if fault:

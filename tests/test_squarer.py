@@ -18,7 +18,6 @@ from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 SPEC_FILE = netlist.HERE / "spec.yaml"
 SPEC = specmod.load(SPEC_FILE)
-OUT = spice.BUILD / "squarer" / "test"
 WORKERS = 2
 
 
@@ -68,8 +67,14 @@ def test_square_law_range_reader():
 
 
 @pytest.fixture(scope="module")
-def nominal():
-    return ci_run(measure.measure, netlist.build(), SPEC, OUT / "nominal", WORKERS)
+def out(tmp_path_factory):
+    """The nominal run's folder (pytest's, one per session and worker; not a fixed build/ path)."""
+    return tmp_path_factory.mktemp("squarer_nominal")
+
+
+@pytest.fixture(scope="module")
+def nominal(out):
+    return ci_run(measure.measure, netlist.build(), SPEC, out, WORKERS)
 
 
 def test_spec_passes_at_tt_and_worst_corners(nominal):
@@ -115,23 +120,23 @@ def test_monte_carlo_draws_mismatch_and_is_reproducible(nominal, tmp_path):
 
 @pytest.mark.parametrize("fault,row", [("msa_double_width", "offset_sys_mv"),
                                        ("rcm_quadruple", "noise_win_uv")])
-def test_planted_fault_fails_its_row(nominal, fault, row):
+def test_planted_fault_fails_its_row(nominal, fault, row, tmp_path):
     corners, res = nominal
     assert SPEC.row(row).judge(res[pdk.TT.name][row])[0], "the nominal design must pass the row"
     r = measure.measure(netlist.build(fault=fault), [pdk.TT],
-                        Options(quick=True, workers=WORKERS, out=OUT / fault), rows=[row])
+                        Options(quick=True, workers=WORKERS, out=tmp_path), rows=[row])
     verdicts = {v.row.id: v for v in specmod.evaluate(SPEC, r)}
     assert not verdicts[row].passed, f"{fault}: {row} = {verdicts[row].value} still passes"
 
 
-def test_hand_analysis_tracks_simulation(nominal):
+def test_hand_analysis_tracks_simulation(nominal, tmp_path):
     """The coded hand analysis on the PSP operating point against the benches (tt). Tolerances:
     conversion gain ±35 % (the hand model ignores the tail's capacitance, gate resistance and the
     balun's common-mode leak), bandwidth and noise within a factor 2 (single-pole and γ = 2/3
     assumptions), current ±15 % (mirror ratios with one λ for the channel-length modulation, the diode's: 6 % low at tt)."""
     corners, res = nominal
     r = res[pdk.TT.name]
-    h = hand.analyse(netlist.build(), pdk.TT, OUT / "hand")
+    h = hand.analyse(netlist.build(), pdk.TT, tmp_path)
     for k in ("k_3g1", "k_7g", "k_10g6"):
         assert h[k] == pytest.approx(r[k], rel=0.35), k
     assert 0.5 < h["env_bw_ghz"] / r["env_bw_ghz"] < 2.0

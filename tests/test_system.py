@@ -19,7 +19,6 @@ from shuntpeak.blocks.system import bench as b, measure as m, netlist
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 SPEC = specmod.load(netlist.__file__.replace("netlist.py", "spec.yaml"))
-OUT = spice.BUILD / "system" / "test"
 
 
 def test_the_chain_is_the_blocks_own_netlists():
@@ -68,9 +67,10 @@ def test_noise_samples_have_the_stated_psd():
 
 
 @pytest.fixture(scope="module")
-def nominal():
-    res = m.measure(netlist.build(), [pdk.TT], Options(quick=True, out=OUT / "nominal"))
-    x = json.loads((OUT / "nominal" / pdk.TT.name / "extra.json").read_text())
+def nominal(tmp_path_factory):
+    out = tmp_path_factory.mktemp("system_nominal")
+    res = m.measure(netlist.build(), [pdk.TT], Options(quick=True, out=out))
+    x = json.loads((out / pdk.TT.name / "extra.json").read_text())
     return res, x
 
 
@@ -89,13 +89,13 @@ def test_spec_passes_at_tt(nominal):
     assert 50 < e["latency_ps"] < 600
 
 
-def test_spec_passes_at_the_recorded_worst_corners():
+def test_spec_passes_at_the_recorded_worst_corners(tmp_path):
     """The chain's CI form at the corners spec.yaml records as the worst for sensitivity (the
     matrix ranking of blocks/system/worst.py): the strong stream decodes bit-exact and the
     noise-only windows give no false one there too."""
     corners = SPEC.extremes()
     assert corners, "spec.yaml records no worst corner of the chain"
-    res = m.measure(netlist.build(), corners, Options(quick=True, out=OUT / "extremes"))
+    res = m.measure(netlist.build(), corners, Options(quick=True, out=tmp_path))
     verdicts = specmod.evaluate(SPEC, {c.name: res[c.name] for c in corners})
     print(specmod.table(verdicts))
     assert len(verdicts) == len(corners) * len(SPEC.rows)
@@ -123,16 +123,16 @@ def _strong_again(x, nl, out, **kw):
                     e["vth_mv"] * 1e-3, 301, out, **kw)
 
 
-def test_fault_squarer_unbiased_fails(nominal):
+def test_fault_squarer_unbiased_fails(nominal, tmp_path):
     _, x = nominal
-    r = _strong_again(x, netlist.build("sq_unbiased"), OUT / "fault_sq")
+    r = _strong_again(x, netlist.build("sq_unbiased"), tmp_path)
     assert r["errors"] == sum(r["bits"]) > 0          # every one is lost
 
 
-def test_fault_clock_ahead_of_the_window_fails(nominal):
+def test_fault_clock_ahead_of_the_window_fails(nominal, tmp_path):
     _, x = nominal
     # the comparator decides 0.9 ns early: the integrator has seen almost nothing of the pulse
-    r = _strong_again(x, netlist.build(), OUT / "fault_clk", clk_shift=-0.9e-9)
+    r = _strong_again(x, netlist.build(), tmp_path, clk_shift=-0.9e-9)
     assert r["errors"] > 0
 
 

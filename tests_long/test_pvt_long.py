@@ -5,14 +5,14 @@ import sys
 
 import pytest
 
-from shuntpeak import block, spec, spice
+from shuntpeak import block, spec
 
 
 @pytest.mark.parametrize("name", [b for b in block.blocks()
                                   if spec.load(block.spec_path(b)).meta.get("extremes")])
-def test_matrix_worst_corners_are_recorded(name):
+def test_matrix_worst_corners_are_recorded(name, tmp_path):
     sp = spec.load(block.spec_path(name))
-    out = spice.BUILD / name / "test_pvt"
+    out = tmp_path
     args = ["check", name, "--corners", "pvt", "--out", str(out)]
     if name == "comparator":
         args.append("--quick")          # 15 distinct simulations; the MC rows at 10 seeds

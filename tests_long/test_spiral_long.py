@@ -2,10 +2,10 @@
 Selected only by `make test-long` (pytest tests_long); CI (`make test`) runs tests/ only."""
 import pytest
 
-from test_spiral import OUT, S, Spiral, stack
+from test_spiral import S, Spiral, stack
 
 
-def test_kit_deck_flags_the_underpass_the_generator_refuses():
+def test_kit_deck_flags_the_underpass_the_generator_refuses(tmp_path):
     """Planted fault: the n = 2, w = 27.7 µm spiral drawn without the generator's slit check;
     the kit deck reports Slt.c.TM1 exactly where the generator's replica counts regions
     (2 here; 31 s of DRC)."""
@@ -15,15 +15,15 @@ def test_kit_deck_flags_the_underpass_the_generator_refuses():
     sp = Spiral("wide", 2, 27.7, 2.0, 142.64)
     sl = SL.draw(sp, cell_name="spiral_wide", slit_check=False)
     tm1 = [p for p in sl.cell.get_polygons() if (p.layer, p.datatype) == SL.LAYERS["TopMetal1"]]
-    g = OUT / "slit" / "spiral_wide.gds"
+    g = tmp_path / "spiral_wide.gds"
     g.parent.mkdir(parents=True, exist_ok=True)
     SL.library(sl.cell).write_gds(str(g))
-    res = drc.run_drc(g, OUT / "slit" / "drc", antenna=False)
+    res = drc.run_drc(g, tmp_path / "drc", antenna=False)
     assert res.violations.get("Slt.c.TM1", 0) == SL.too_wide(tm1, 30.0) == 2, res.summary()
     assert set(res.violations) == {"Slt.c.TM1"}, res.summary()
 
 
-def test_capacitances_against_kpex_split_winding():
+def test_capacitances_against_kpex_split_winding(tmp_path):
     """klayout-pex (2.5D) on the drawn winding cut into its turns (vias removed): the model's
     geometry (facing lengths, crossings, band) is checked with kpex's own per-length coupling
     (measured by kpex on two parallel lines, 28.5 aF/µm at w = 4, s = 2.1 µm), and the
@@ -32,11 +32,11 @@ def test_capacitances_against_kpex_split_winding():
     coefficient, docs/spiral_model.md)."""
     from shuntpeak import spiral_check as X
     sp = Spiral("k", 3, 4.0, 2.1, 60.0)
-    gds, nets = X.split_winding_gds(sp, OUT / "kpex" / "split_k.gds")
+    gds, nets = X.split_winding_gds(sp, tmp_path / "split_k.gds")
     model = X.model_split_capacitances(sp, nets)
-    kp = X.kpex_split_capacitances(gds, "split_k", OUT / "kpex" / "run")
-    pairs = X.kpex_split_capacitances(X.parallel_lines_gds(4.0, 2.1, OUT / "kpex" / "lines.gds"),
-                                      "lines", OUT / "kpex" / "lines_run")
+    kp = X.kpex_split_capacitances(gds, "split_k", tmp_path / "run")
+    pairs = X.kpex_split_capacitances(X.parallel_lines_gds(4.0, 2.1, tmp_path / "lines.gds"),
+                                      "lines", tmp_path / "lines_run")
     kpex_per_um = pairs[("A", "B")] / 100e-6
     ratio_per_len = S.c_coupling(4.0, 2.1) / kpex_per_um
     assert 2.0 < ratio_per_len < 3.5

@@ -75,19 +75,22 @@ def control(fault_cell: str) -> str:
 
 
 def check_one(job):
-    """Run the requested checks of one cell; returns a plain dict (picklable)."""
-    name, checks = job
+    """Run the requested checks of one cell; returns a plain dict (picklable).
+    job: (cell, checks[, root]): the cell, its DRC and LVS runs in root/layout, root/drc,
+    root/lvs (root default build/)."""
+    name, checks, *rest = job
+    root = Path(rest[0]) if rest else BUILD
     from . import drc, lvs
     from ..layout import cells
     out = {"cell": name}
     t0 = time.time()
-    gds, cdl = cells.write(name)
+    gds, cdl = cells.write(name, root / "layout")
     out["build_s"] = time.time() - t0
     if "drc" in checks:
-        r = drc.run_drc(gds, BUILD / "drc" / gds.stem)
+        r = drc.run_drc(gds, root / "drc" / gds.stem)
         out["drc"] = {"violations": r.violations, "seconds": r.seconds, "summary": r.summary()}
     if "lvs" in checks:
-        r = lvs.run_lvs(gds, cdl, BUILD / "lvs" / gds.stem)
+        r = lvs.run_lvs(gds, cdl, root / "lvs" / gds.stem)
         out["lvs"] = {"match": r.match, "seconds": r.seconds, "summary": r.summary(),
                       "differences": r.differences}
     return out
@@ -98,11 +101,13 @@ def workers() -> int:
     return max(1, n)
 
 
-def run(jobs, n: int | None = None) -> dict:
-    """jobs: [(cell, {"drc","lvs"})] -> {cell: result}; longest-first for a short tail."""
+def run(jobs, n: int | None = None, root: Path | None = None) -> dict:
+    """jobs: [(cell, {"drc","lvs"})] -> {cell: result}; longest-first for a short tail.
+    The runs go to root (default build/; a test gives its own folder)."""
     n = n or workers()
+    root = Path(root or BUILD)
     with ProcessPoolExecutor(min(n, len(jobs))) as ex:
-        return {r["cell"]: r for r in ex.map(check_one, jobs)}
+        return {r["cell"]: r for r in ex.map(check_one, [(c, k, root) for c, k in jobs])}
 
 
 def main(argv=None) -> int:
