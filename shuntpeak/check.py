@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import argparse
 import hashlib
+import sys
 import time
 from pathlib import Path
 
@@ -118,8 +119,20 @@ def main(argv=None) -> int:
         import yaml
         (out / "extremes.yaml").write_text(yaml.safe_dump({"extremes": ext}, sort_keys=False,
                                                           allow_unicode=True, width=100))
+        # the same run as a spec.yaml record of a corner set (`matrix` or `supply`: what
+        # shuntpeak.unmet reads): its size, the misses per row, the corners bounding each row
+        misses = {}
+        for v in verdicts:
+            if not v.passed:
+                misses[v.row.id] = misses.get(v.row.id, 0) + 1
+        (out / "record.yaml").write_text(yaml.safe_dump({
+            "command": "python -m shuntpeak check " + " ".join(argv if argv is not None else sys.argv[1:]),
+            "date": time.strftime("%Y-%m-%d", time.gmtime()), "source": a.source,
+            "corners": len(corners), "verdicts": len(verdicts),
+            "failed": sum(misses.values()), "misses": misses, "evidence": ext},
+            sort_keys=False, allow_unicode=True, width=100))
         print(f"  (the corners bounding each row, as a spec.yaml `extremes` record: "
-              f"{out / 'extremes.yaml'})")
+              f"{out / 'extremes.yaml'}; the run as a `matrix`/`supply` record: {out / 'record.yaml'})")
     js, md = spec.write_results(sp, verdicts, out, source=a.source)
     nmiss = sum(not v.passed for v in verdicts)
     ok = nmiss == 0
