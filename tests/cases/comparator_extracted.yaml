@@ -1,9 +1,7 @@
 # Extracted comparator, tt and the recorded worst corners (tests/test_comparator_layout.py).
-# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-16 16:36 UTC
+# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 04:39 UTC
 # from the measured.json of that `check comparator --source extracted --corners tt,extremes
-# --quick --seeds 20` run (benches 3638 s on 2 processes). Rows with pass: false are measured misses.
-# Rows kick_cm, kick_diff re-measured by `python -m shuntpeak.blocks.comparator.record --remeasure kick_cm,kick_diff` on 2026-12-16 18:03 UTC
-# (extraction flow and those benches at the corners above, 76 s).
+# --quick --seeds 20` run (benches 1244 s on 3 processes). Rows with pass: false are measured misses.
 seeds:
 - 1
 - 2
@@ -59,18 +57,18 @@ corners:
         pass: false
         seedless: true
       v_meta:
-        value: 0.01482
-        margin: -0.00482
+        value: 0.01481
+        margin: -0.00481
         pass: false
         seedless: true
       noise_sigma:
-        value: 0.2255
-        margin: 0.774
+        value: 0.2199
+        margin: 0.78
         pass: true
         seedless: true
       noise_agree:
-        value: 0.9873
-        margin: 0.237
+        value: 1.046
+        margin: 0.204
         pass: true
         seedless: false
       hysteresis:
@@ -127,11 +125,6 @@ corners:
         margin: -2.12
         pass: false
         seedless: true
-      noise_agree:
-        value: 0.000724
-        margin: -0.749
-        pass: false
-        seedless: false
       hysteresis:
         value: 2.215
         margin: -1.71
@@ -149,17 +142,24 @@ corners:
         margin: 3.7
         pass: true
         seedless: true
-  ss/typ/typ/85:
+  sf/typ/typ/85:
     rows:
       noise_sigma:
-        value: 0.9269
-        margin: 0.0731
+        value: 0.2528
+        margin: 0.747
         pass: true
         seedless: true
+  ff/typ/typ/-40:
+    rows:
+      noise_agree:
+        value: 0.9823
+        margin: 0.232
+        pass: true
+        seedless: false
   sf/typ/typ/27:
     rows:
       noise_agree:
-        value: 0.9967
-        margin: 0.247
+        value: 1.053
+        margin: 0.197
         pass: true
         seedless: false
