@@ -381,6 +381,10 @@ def collect(brief: dict | None = None) -> list[Item]:
             items += row_misses(b, sp, spec_records(sp))
             items += row_misses(b, sp, extracted_records(b))
         items += view_items(brief, b, info, sp)
+    for b in blk.blocks():              # a spec the brief does not list (the flow's test cell)
+        sp = load_spec(b) if b not in brief["blocks"] else None
+        if sp is not None:
+            items += row_misses(b, sp, spec_records(sp)) + row_misses(b, sp, extracted_records(b))
     items += item_items(brief)
     items += fault_items(brief)
     items += ideal_items(brief)
