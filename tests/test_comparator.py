@@ -1,12 +1,12 @@
 """StrongARM comparator (issue 4): the real benches, short form in CI.
 
 The CI form runs the whole check at tt (10 fixed Monte Carlo seeds, short S-curve), the
-planted fault at tt, and the rows recorded at each recorded worst corner (4 seeds);
-SHUNTPEAK_LONG=1 adds the full check (60 seeds) at tt and every recorded worst corner.
+planted fault at tt, and every row recorded at each recorded worst corner in a shorter form
+(EXTREME_SHORT: 4 seeds, 50-cycle S-curves); the long form (60 seeds, every bench at every
+recorded worst corner) is tests_long/test_comparator_long.py (`make test-long`).
 """
 import json
 import math
-import os
 
 import numpy as np
 import pytest
@@ -16,7 +16,6 @@ from shuntpeak import block
 from shuntpeak.__main__ import main as cli
 from shuntpeak.blocks.comparator import bench as b
 
-LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 SPEC = specmod.load(block.spec_path("comparator"))
 
 
@@ -175,39 +174,30 @@ def test_cli_reports_missing_pdk(tmp_path):
     assert r.returncode == 2 and "IHP SG13G2 not found" in r.stderr
 
 
-@pytest.mark.skipif(not LONG, reason="long form: SHUNTPEAK_LONG=1 (make test-long)")
-def test_long_check_all_corners(tmp_path):
-    out = tmp_path
-    rc = cli(["check", "comparator", "--corners", "tt,extremes", "--out", str(out)])
-    data = json.loads((out / "measured.json").read_text())
-    assert len(data["plan"]["seeds"]) == 60
-    # exit 1 exactly when spec.yaml records a miss at an extreme (v_meta at ss/85 on this sizing)
-    recorded_miss = any("margin -" in e["evidence"] for e in SPEC.meta["extremes"])
-    assert rc == (1 if recorded_miss else 0)
-
-
-# noise_agree (S-curve σ / .noise prediction) checks the noise bench against itself, not the
-# design: CI checks it at tt (test_noise_s_curve_agrees_with_noise_analysis); its S-curves at the
-# extremes (~60 % of the simulation time there) run in the long form only.
-CI_EXTREME_SKIP = {"noise_agree"}
+# CI's short form at the recorded worst corners: the quick benches with 4 Monte Carlo seeds
+# (quick: 10) and S-curves of 50 cycles per level (quick: 150; 7 x 49 decisions, a standard
+# error of σ of ~9 % against ~5 %). The rows they measure (offset σ and mean, noise_agree) are
+# judged against their limits here, the others reproduce their recorded values.
+EXTREME_SHORT = dict(seeds=4, scurve_cycles=50)
 
 
 def test_recorded_worst_corners(tmp_path):
-    """CI runs the comparator at its recorded worst corners (quick form, 4 seeds), each corner
-    with only the benches of the rows recorded there (measure.Plan.rows; the long form,
-    test_long_check_all_corners, runs every bench at every extreme): the rows that do not
-    depend on the seeds reproduce their recorded values, the recorded misses miss, the other
-    recorded rows pass."""
+    """CI runs the comparator at its recorded worst corners (quick form shortened,
+    EXTREME_SHORT), each corner with the benches of every row recorded there and only those
+    (measure.Plan.rows; the long form, tests_long/test_comparator_long.py, runs every bench at
+    every extreme): every recorded row is measured, the rows of benches the short form leaves
+    as they are reproduce their recorded values, the recorded misses miss, the other recorded
+    rows pass."""
     from shuntpeak.blocks.comparator import measure as meas
     from shuntpeak.blocks.comparator import netlist as nlmod
     out = tmp_path
     ext = SPEC.meta["extremes"]
     assert [pdk.parse_corner(str(e["corner"])) for e in ext] == SPEC.extremes()
-    ext = [e for e in ext if set(e["rows"]) - CI_EXTREME_SKIP]
     corners = [pdk.parse_corner(str(e["corner"])) for e in ext]
-    rows = {c.name: set(e["rows"]) - CI_EXTREME_SKIP for c, e in zip(corners, ext)}
-    plan = meas.Plan.make(corners, quick=True, seeds=range(1, 5), dut_text=nlmod.build().text)
-    plan.rows = rows
+    rows = {c.name: set(e["rows"]) for c, e in zip(corners, ext)}
+    plan = meas.Plan.make(corners, quick=True, seeds=range(1, EXTREME_SHORT["seeds"] + 1),
+                          dut_text=nlmod.build().text)
+    plan.rows, plan.scurve_cycles = rows, EXTREME_SHORT["scurve_cycles"]
     meas._run.errors.clear()
     got = meas.run_plan(plan, out)["rows"]
     assert not meas._run.errors, meas._run.errors[-1]
@@ -218,8 +208,6 @@ def test_recorded_worst_corners(tmp_path):
         assert set(got[c.name]) == rows[c.name], (e["corner"], set(got[c.name]) ^ rows[c.name])
         for part in e["evidence"].split("; "):
             rid, val = part.split()[0], float(part.split()[1])
-            if rid in CI_EXTREME_SKIP:
-                continue
             v = got[c.name][rid]
             assert math.isfinite(v), (e["corner"], rid)
             if rid in seedless:

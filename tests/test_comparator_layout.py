@@ -2,9 +2,10 @@
 symmetry measured on the drawing, planted faults, and a decision on the extracted netlist.
 
 Runs the kit's DRC (full deck: main + extra + antenna, density off) and LVS decks at most two
-at a time: about a minute on two cores.
+at a time (about a minute on two cores); most of the file's time is the benches on the
+extracted netlist at tt and the recorded worst corners (~14 min beside tests/test_comparator.py
+on two cores).
 """
-import os
 import re
 import statistics as st
 from concurrent.futures import ThreadPoolExecutor
@@ -226,15 +227,12 @@ def test_extracted_netlist_decides(nominal, extracted, tmp_path):
 
 
 CASE = Path(__file__).parent / "cases" / "comparator_extracted.yaml"
-# noise_agree (S-curve σ / .noise prediction) checks the noise bench against itself; its
-# S-curves are most of the extracted check's simulation time. CI leaves it out after extraction
-# (it is checked at tt on the schematic; `check --source extracted` measures it).
-CI_SKIP = {"noise_agree"}
-SEEDED = {"offset_sigma", "offset_mean"}
-# at the worst corners CI also leaves out the .noise prediction (13 bisection decks of the
-# weighting function per corner); it runs at tt here and at every corner in the long form
-CI_SKIP_EXTREMES = {"noise_sigma"}
 SEEDLESS_TOL = dict(rel=0.02, abs=2e-3)
+# CI's short form at the recorded worst corners (as tests/test_comparator.py): the quick benches
+# with the record's first 4 Monte Carlo seeds (of 20) and S-curves of 50 cycles per level (quick:
+# 150; 7 x 49 decisions, a standard error of σ of ~9 % against ~5 %). At tt the quick form as
+# recorded.
+EXTREME_SHORT = dict(seeds=4, scurve_cycles=50)
 
 
 def _record():
@@ -256,54 +254,59 @@ def flows(out):
 
 @pytest.fixture(scope="module")
 def extracted_rows(flows, out):
-    """The benches on the extracted netlist in the CI form: at tt every row but noise_agree,
-    with the record's seeds (20) for the offset Monte Carlo; at each recorded worst corner the
-    seedless rows recorded there."""
+    """The benches on the extracted netlist in the CI form: at tt and at each recorded worst
+    corner every row the record holds there, with the benches those rows need and only those
+    (measure.Plan.rows); at tt in the recorded form (`check --quick`, the record's 20 seeds), at
+    the worst corners in the short form (EXTREME_SHORT)."""
     from shuntpeak.blocks.comparator import measure as meas
     rec = _record()
     text = flows["nominal"].text
-    got = {}
     tt = pdk.parse_corner("tt")
-    ext = [pdk.parse_corner(str(c)) for c, r in rec["corners"].items() if pdk.parse_corner(str(c)) != tt
-           and set(r["rows"]) - CI_SKIP - SEEDED - CI_SKIP_EXTREMES]
-    plans = [meas.Plan.make([tt], quick=True, seeds=rec["seeds"], dut_text=text)]
-    plans[0].rows = {tt.name: set(rec["corners"][tt.spec]["rows"]) - CI_SKIP}
-    if ext:
-        p = meas.Plan.make(ext, quick=True, seeds=[1, 2], dut_text=text)   # no MC runs here
-        p.rows = {c.name: set(rec["corners"][c.spec]["rows"]) - CI_SKIP - SEEDED - CI_SKIP_EXTREMES
-                  for c in ext}
-        p.pvt = False
-        plans.append(p)
-    plans[0].pvt = False
+    got = {}
     meas._run.errors.clear()
-    for i, p in enumerate(plans):
-        p.workers = 2
+    for i, cs in enumerate(([c for c in rec["corners"] if pdk.parse_corner(str(c)) == tt],
+                            [c for c in rec["corners"] if pdk.parse_corner(str(c)) != tt])):
+        corners = [pdk.parse_corner(str(c)) for c in cs]
+        seeds = rec["seeds"] if i == 0 else rec["seeds"][:EXTREME_SHORT["seeds"]]
+        p = meas.Plan.make(corners, quick=True, seeds=seeds, dut_text=text)
+        p.rows = {c.name: set(rec["corners"][str(k)]["rows"]) for c, k in zip(corners, cs)}
+        if i:
+            p.scurve_cycles = EXTREME_SHORT["scurve_cycles"]
+        p.pvt, p.workers = False, 2
         r = meas.run_plan(p, out / f"extracted_{i}")
-        got.update({c.spec: r["rows"][c.name] for c in p.corners})
+        got.update({str(k): r["rows"][c.name] for c, k in zip(corners, cs)})
     assert not meas._run.errors, meas._run.errors[-1]
     return rec, got
 
 
-@pytest.mark.skipif(not CASE.is_file(), reason="no extracted record yet (tests/cases/comparator_extracted.yaml)")
 def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
     """`check comparator --source extracted` in its CI form against the record written from a
     measured `check --source extracted --corners tt,extremes --quick --seeds 20` run
-    (tests/cases/comparator_extracted.yaml): the rows that do not depend on the seeds reproduce
-    it within 2 %, the offset σ and mean at tt are those of the same 20 seeds, and every row's
-    verdict is the record's (a recorded miss still misses: no silent pass)."""
+    (tests/cases/comparator_extracted.yaml, committed: a missing record is an error): the
+    record holds every row at tt and the rows spec.yaml records at each worst corner, CI
+    measures every one of them, every row's verdict is the record's (a recorded miss still
+    misses: no silent pass), and each reproduces its recorded value within 2 % where CI runs
+    its bench as recorded: every row at tt (the offset Monte Carlo with the same 20 seeds, the
+    S-curve with its fixed noise seeds), the seedless rows at the worst corners (the short
+    form's offset Monte Carlo and S-curves are judged by their verdict there)."""
     from shuntpeak import spec as specmod
     from shuntpeak import block
     rec, got = extracted_rows
     sp = specmod.load(block.spec_path("comparator"))
+    tt = pdk.parse_corner("tt")
+    want_rows = {tt.spec: {r.id for r in sp.rows}}
+    for e in sp.meta["extremes"]:
+        want_rows.setdefault(pdk.parse_corner(str(e["corner"])).spec, set()).update(e["rows"])
+    assert {pdk.parse_corner(str(c)).spec: set(v["rows"]) for c, v in rec["corners"].items()} == want_rows
     n = 0
     for c, rows in got.items():
         want = rec["corners"][c]["rows"]
-        assert set(rows) == set(want) - CI_SKIP - (
-            SEEDED | CI_SKIP_EXTREMES if c != "tt/typ/typ/27" else set()), c
+        assert set(rows) == set(want), c
         for rid, v in rows.items():
             r = want[rid]
             assert v == v, (c, rid)                                # measured (not NaN)
-            assert v == pytest.approx(r["value"], **SEEDLESS_TOL), (c, rid, v, r["value"])
+            if pdk.parse_corner(c) == tt or r["seedless"]:
+                assert v == pytest.approx(r["value"], **SEEDLESS_TOL), (c, rid, v, r["value"])
             assert sp.row(rid).judge(v)[0] == r["pass"], (c, rid, v, r)
             n += 1
     assert n >= 12
@@ -326,20 +329,3 @@ def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows, tmp_p
     nom = extracted_rows[1]["tt/typ/typ/27"]["offset_sys"]
     row = specmod.load(block.spec_path("comparator")).row("offset_sys")
     assert row.judge(nom)[0] and not row.judge(v)[0], (nom, v)
-
-
-@pytest.mark.skipif(os.environ.get("SHUNTPEAK_LONG") != "1", reason="long form: SHUNTPEAK_LONG=1 (make test-long)")
-def test_long_extracted_check_tt_and_extremes(tmp_path):
-    """The long form: `check comparator --source extracted --corners tt,extremes` with the
-    60-seed Monte Carlo after extraction and every bench at every corner; its exit status is a
-    miss exactly when the CI record holds one."""
-    import json
-    from shuntpeak.__main__ import main as cli
-    out = tmp_path
-    rc = cli(["check", "comparator", "--source", "extracted", "--corners", "tt,extremes",
-              "--workers", "2", "--out", str(out)])
-    data = json.loads((out / "measured.json").read_text())
-    assert len(data["plan"]["seeds"]) == 60
-    rec = _record()
-    recorded_miss = any(not r["pass"] for c in rec["corners"].values() for r in c["rows"].values())
-    assert rc == (1 if recorded_miss else 0)
