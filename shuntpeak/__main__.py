@@ -66,8 +66,8 @@ def dispatch(argv) -> int:
         for line in missing:
             print(f"error: {line}", file=sys.stderr)
         if not missing:
-            print(f"tools: ngspice, magic, klayout, pdftotext, {pdk.klayout_python()}, klayout-pex, "
-                  f"{pdk.kit_dir()}")
+            print("tools: " + ", ".join([t for t, _ in pdk.TOOLS] + [pdk.klayout_python(),
+                                                                      str(pdk.KPEX), str(pdk.kit_dir())]))
         return 2 if missing else 0
     if cmd == "unmet":
         from . import unmet

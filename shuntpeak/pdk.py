@@ -76,20 +76,25 @@ def klayout_python() -> str:
     return os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 
 
+# klayout-pex, the second extraction engine, in its own venv (`make kpex`)
+KPEX = Path(__file__).resolve().parents[1] / ".venv-kpex" / "bin" / "kpex"
+# the executables the flow runs, each with what it is for
+TOOLS = (("ngspice", "the simulator"), ("magic", "Magic, the extractor"), ("klayout", "KLayout"),
+         ("pdftotext", "reads the kit's process specification; Debian package poppler-utils"))
+
+
 def missing_tools() -> list[str]:
     """One line for each tool or kit file the flow needs that is not on this machine (empty
     when everything is there): the simulator, the extractors, the kit's KLayout decks, the
     second extraction engine (`make kpex`) and pdftotext (the kit's process specification)."""
     out = []
-    for exe, what in (("ngspice", "the simulator"), ("magic", "Magic, the extractor"),
-                      ("klayout", "KLayout"), ("pdftotext", "reads the kit's process specification; Debian package poppler-utils")):
+    for exe, what in TOOLS:
         if not shutil.which(exe):
             out.append(f"missing tool: {exe} not on PATH ({what})")
     if not Path(klayout_python()).is_file():
         out.append(f"missing tool: {klayout_python()} ($PYTHON_EXE: the Python with klayout for the kit's DRC/LVS)")
-    kpex = Path(__file__).resolve().parents[1] / ".venv-kpex" / "bin" / "kpex"
-    if not kpex.is_file():
-        out.append(f"missing tool: {kpex} (klayout-pex, the second extraction engine: `make kpex`)")
+    if not KPEX.is_file():
+        out.append(f"missing tool: {KPEX} (klayout-pex, the second extraction engine: `make kpex`)")
     try:
         kit = kit_dir()
         for f in ("libs.tech/klayout/tech/drc/run_drc.py", "libs.tech/klayout/tech/lvs/run_lvs.py",

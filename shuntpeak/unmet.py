@@ -97,7 +97,8 @@ def corner_from_name(name: str) -> str:
 
 WHERE = {"extremes": "schematic, matrix", "also_missed": "schematic, matrix",
          "supply": "schematic, supply"}
-RUN_OF = {"extremes": "matrix", "also_missed": "matrix", "supply": "supply"}
+# the record of the whole run each kind of figure comes from (its size and misses per row)
+RUN_OF = {"schematic, matrix": "matrix", "schematic, supply": "supply"}
 
 
 def spec_records(spec: specmod.Spec) -> list[tuple[str, str, str, float]]:
@@ -119,8 +120,7 @@ def spec_records(spec: specmod.Spec) -> list[tuple[str, str, str, float]]:
 
 def run_counts(spec: specmod.Spec, where: str) -> tuple[dict, int | None]:
     """({row: corners missed}, corners run) of the run a record comes from, where recorded."""
-    key = next((k for k, w in WHERE.items() if w == where and isinstance(spec.meta.get(RUN_OF[k]), dict)), None)
-    rec = spec.meta.get(RUN_OF[key]) if key else None
+    rec = spec.meta.get(RUN_OF.get(where, ""))
     if not isinstance(rec, dict):
         return {}, None
     return rec.get("misses") or {}, rec.get("corners")

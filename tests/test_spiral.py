@@ -321,9 +321,3 @@ def test_kit_deck_applies_tm2br_outside_ind_only_and_dense_spirals_pass(tmp_path
             assert float(m.group(1)) == pytest.approx(w, rel=0.05)
             assert float(m.group(2)) == pytest.approx(s, rel=0.05)
 
-
-# --- klayout-pex on the split winding (long) ---------------------------------------------------------
-def _kpex():
-    from shuntpeak.verify.pex import KPEX
-    return KPEX.is_file()
-

@@ -98,7 +98,7 @@ def test_out_of_reach_needs_analysis_and_three_attempts(tmp_path, monkeypatch):
     assert _reach(tmp_path, monkeypatch, 4).figure == "11 dB"
 
 
-def _mini(tmp_path, monkeypatch, value=12.5, files=("lef",), empty=()):
+def _mini(tmp_path, monkeypatch, value=12.5, empty=()):
     """A brief of one block whose every view is proved, in a tree of its own."""
     monkeypatch.setattr(unmet, "ROOT", tmp_path)
     paths = {k: f"v/{k}_{{block}}.txt" for k in ("netlist", "spec", "layout", "datasheet", "lef", "veriloga")}
@@ -109,8 +109,6 @@ def _mini(tmp_path, monkeypatch, value=12.5, files=("lef",), empty=()):
         p = tmp_path / paths[k].format(block="t")
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text("" if k in empty else "x")
-    for k in files:
-        assert k in paths
     (tmp_path / "tests" / "cases").mkdir(parents=True)
     (tmp_path / "tests" / "cases" / "t_extracted.json").write_text(
         '{"nominal": {"tt_typ_typ_27C": {"s21_min_db": %g}}}' % value)

@@ -174,7 +174,7 @@ def run_magic(gds: Path, top: str, run_dir: Path, plain: bool = False) -> Path:
     return out
 
 
-KPEX = Path(__file__).resolve().parents[2] / ".venv-kpex" / "bin" / "kpex"
+KPEX = pdk.KPEX
 
 
 def run_kpex(gds: Path, top: str, run_dir: Path) -> Path:
