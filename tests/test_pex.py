@@ -112,15 +112,14 @@ def test_kpex_agrees_with_magic(tmp_path):
 
 def test_extracted_capacitance_counts_each_coupling_once(tmp_path):
     """Magic's extresist netlist writes each net's total capacitance to the substrate and the
-    couplings again; after pex's correction every resistor-split net carries the total of a
-    plain (no-resistance) extraction of the same layout, within 1 %."""
+    couplings again; pex takes every capacitance from the capacitance-only run (merge_rc), so
+    every net of the extracted composite carries the plain run's total within 1 %, and the
+    raw extresist netlist, which counts its couplings twice, is caught by the same check."""
     r = pex.extract("composite", run_dir=tmp_path / "x")
-    bb = next((tmp_path / "x").glob("*_bb.gds"))
-    plain = pex.run_magic(bb, "composite", tmp_path / "x", plain=True)
-    want = pex.cap_totals(plain.read_text())
-    raw = pex.cap_totals((tmp_path / "x" / "composite.magic.spice").read_text())
+    want = pex.cap_totals((tmp_path / "x" / "plain" / "composite.plain.spice").read_text())
+    raw = pex.cap_totals((tmp_path / "x" / "res" / "composite.magic.spice").read_text())
     got = pex.cap_totals(r.netlist.read_text())
     split = [n for n in ("in", "out", "vdd") if raw[n] > 1.02 * want[n]]
-    assert split, "no doubled net: the correction has nothing to prove here"
+    assert split, "no doubled net in the raw extresist netlist: the check has nothing to prove"
     for n in ("in", "out", "vdd"):
         assert got[n] == pytest.approx(want[n], rel=0.01), (n, raw[n], got[n], want[n])

@@ -30,6 +30,7 @@ Output: build/pex/CELL/CELL.pex.spice with `.subckt CELL <ports>`.
 from __future__ import annotations
 
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -139,6 +140,23 @@ quit -noprompt
 """
 
 
+def node_base(node: str) -> str:
+    """The net a node of a Magic netlist belongs to: resistor nodes `net.tK`/`net.nK`, our
+    extra-pin nodes `net.pK` and Magic's generated names `a_x_y#` reduce to `net`/`a_x_y`."""
+    return node.split(".")[0].rstrip("#")
+
+
+_SCALE_FF = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
+
+
+def cap_fF(v: str) -> float:
+    """A SPICE capacitance ('9.58f', '0.138p', '1e-15') in fF."""
+    v = v.lower()
+    if v[-1:] in _SCALE_FF:
+        return float(v[:-1]) * _SCALE_FF[v[-1]]
+    return float(v) * 1e15
+
+
 def cap_totals(spice_text: str) -> dict:
     """{net: total capacitance in fF (to the substrate plus every coupling)} of a Magic netlist,
     resistor nodes (net.nK) summed into their net."""
@@ -147,8 +165,8 @@ def cap_totals(spice_text: str) -> dict:
     tot = Counter()
     for ln in spice_text.splitlines():
         tok = ln.split()
-        if len(tok) >= 4 and tok[0][:1] in "Cc" and tok[3].endswith("f"):
-            a, b, v = tok[1].split(".")[0], tok[2].split(".")[0], float(tok[3][:-1])
+        if len(tok) >= 4 and tok[0][:1] in "Cc":
+            a, b, v = node_base(tok[1]), node_base(tok[2]), cap_fF(tok[3])
             if a == b:
                 continue
             for n in (a, b):
@@ -157,21 +175,320 @@ def cap_totals(spice_text: str) -> dict:
     return dict(tot)
 
 
-def run_magic(gds: Path, top: str, run_dir: Path, plain: bool = False) -> Path:
-    """Magic extraction; plain=True: no resistance extraction (the reference for capacitance)."""
+def cap_table(spice_text: str, sub: str | None = None, top: str | None = None
+              ) -> tuple[dict, dict, str]:
+    """({net: fF to the substrate}, {(net_a, net_b) sorted: fF coupling}, substrate net) of a
+    Magic netlist (of its subcircuit `top` only, when given), every node reduced to its net
+    (node_base)."""
+    from collections import defaultdict
+    sub = node_base(sub or substrate_net(spice_text) or "")
+    ground, coupling = defaultdict(float), defaultdict(float)
+    text = spice_text
+    if top is not None:
+        lines, i, j = _top_lines(spice_text, top)
+        text = "\n".join(lines[i:j])
+    for ln in text.splitlines():
+        tok = ln.split()
+        if len(tok) < 4 or tok[0][:1] not in "Cc":
+            continue
+        v = cap_fF(tok[3])
+        a, b = node_base(tok[1]), node_base(tok[2])
+        if a == b or v == 0:
+            continue
+        if sub in (a, b):
+            ground[b if a == sub else a] += v
+        else:
+            coupling[tuple(sorted((a, b)))] += v
+    return dict(ground), dict(coupling), sub
+
+
+def _magic(script: str, run_dir: Path, name: str) -> None:
     magicrc = pdk.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    out = run_dir / f"{top}.{'plain' if plain else 'magic'}.spice"
-    script = run_dir / ("plain.tcl" if plain else "extract.tcl")
-    script.write_text((PLAIN_SCRIPT if plain else MAGIC_SCRIPT).format(gds=gds.name, top=top, out=out.name))
-    log = run_dir / "magic.log"
+    (run_dir / f"{name}.tcl").write_text(script)
+    log = run_dir / f"{name}.log"
     with open(log, "w") as fh:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), f"{name}.tcl"],
                            cwd=run_dir, env=pdk.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
                            timeout=1200)
-    if p.returncode != 0 or not out.is_file():
+    if p.returncode != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise PexError(f"magic failed (rc={p.returncode}); see {log}\n{tail}")
+
+
+def run_magic(gds: Path, top: str, run_dir: Path, plain: bool = False) -> Path:
+    """Magic extraction in its own folder run_dir/plain or run_dir/res (each run writes its
+    own .ext files). plain=True: `extract all; ext2spice` only — the reference for every
+    capacitance; otherwise `extresist all` (tolerance 10) for the resistance networks, whose
+    .res.ext sits beside the netlist."""
+    sub = Path(run_dir) / ("plain" if plain else "res")
+    sub.mkdir(parents=True, exist_ok=True)
+    out = sub / f"{top}.{'plain' if plain else 'magic'}.spice"
+    script = (PLAIN_SCRIPT if plain else MAGIC_SCRIPT).format(gds=Path(gds).resolve(), top=top,
+                                                              out=out.name)
+    _magic(script, sub, "plain" if plain else "extract")
+    if not out.is_file():
+        raise PexError(f"magic wrote no {out}; see {sub}")
     return out
+
+
+PIN_CELL = "shuntpeak_xpin"
+
+
+def split_pins(gds_in: Path, gds_out: Path) -> dict:
+    """The copy extresist reads: every net keeps one pin label in the (flat) top cell, the first
+    by position (x, then y); each further pin of the same name becomes a child cell of its own
+    holding the pin's metal, pin shape and a port label `P`. extresist crashes (SIGSEGV) on a
+    net with two port labels of different names and writes no resistance between two of the
+    same name, but it takes a child cell's port as a drive point of the net: the network then
+    reaches every pin. Returns {child cell name: (net, k, x µm, y µm)}; in the merged netlist
+    that pin is the node `net.pK`."""
+    import klayout.db as db
+    from collections import defaultdict
+    from ..layout import tech
+    ly = db.Layout()
+    ly.read(str(gds_in))
+    top = ly.top_cell()
+    occ = defaultdict(list)
+    for metal in tech.METALS:
+        lt, lp = tech.layer(metal, "text"), tech.layer(metal, "pin")
+        li_t = ly.find_layer(*lt)
+        if li_t is None:
+            continue
+        for s in top.shapes(li_t).each():
+            if s.is_text():
+                occ[s.text_string].append((s.text_pos.x, s.text_pos.y, metal, li_t, s))
+    pins = {}
+    for name in sorted(occ):
+        if len(occ[name]) < 2:
+            continue
+        for k, (x, y, metal, li_t, s) in enumerate(sorted(occ[name], key=lambda o: o[:2])[1:], 1):
+            li_p = ly.layer(*tech.layer(metal, "pin"))
+            li_d = ly.layer(*tech.layer(metal, "drw"))
+            at = db.Box(x - 1, y - 1, x + 1, y + 1)
+            boxes = [p for p in top.shapes(li_p).each_overlapping(at) if p.is_box() or p.is_polygon()]
+            box = boxes[0].bbox() if boxes else db.Box(x - 50, y - 50, x + 50, y + 50)
+            for p in boxes:
+                top.shapes(li_p).erase(p)
+            child = ly.create_cell(f"{PIN_CELL}{len(pins) + 1}")
+            child.shapes(li_d).insert(box)
+            child.shapes(li_p).insert(box)
+            child.shapes(li_t).insert(db.Text("P", db.Trans(db.Point(x, y))))
+            top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+            top.shapes(li_t).erase(s)
+            pins[child.name] = (name, k, x * ly.dbu, y * ly.dbu)
+    ly.write(str(gds_out))
+    return pins
+
+
+@dataclass
+class ResNetworks:
+    """What Magic's extresist wrote (.res.ext): the resistor nodes {name: (C aF, x µm, y µm)},
+    the resistors [(a, b, ohm)] and the nodes it replaced by a network (killnode)."""
+    nodes: dict
+    resistors: list
+    killed: set
+
+
+# .res.ext coordinates are internal units: lambda (0.01 µm in the kit's magic tech) times the
+# scale line's third value
+LAMBDA_UM = 0.01
+
+
+def read_res_ext(path: Path, pins: dict | None = None) -> ResNetworks:
+    """Parse a .res.ext; nodes of the pin cells of split_pins are renamed net.pK."""
+    import shlex
+    pins = pins or {}
+    unit = LAMBDA_UM
+    ren = {}
+
+    def name(n):
+        if "/" in n:
+            cell = n.split("/")[0].rsplit("_", 1)[0]
+            if cell in pins:
+                net, k = pins[cell][:2]
+                ren[n] = f"{net}.p{k}"
+                return ren[n]
+        return n
+    nodes, res, killed = {}, [], set()
+    for ln in Path(path).read_text().splitlines():
+        tok = shlex.split(ln)
+        if not tok:
+            continue
+        if tok[0] == "scale":
+            unit = LAMBDA_UM * float(tok[3])
+        elif tok[0] == "rnode":
+            nodes[name(tok[1])] = (float(tok[3]) * 1e-3, float(tok[4]) * unit, float(tok[5]) * unit)
+        elif tok[0] == "resist":
+            res.append((name(tok[1]), name(tok[2]), float(tok[3])))
+        elif tok[0] == "killnode":
+            killed.add(tok[1])
+    return ResNetworks(nodes, res, killed)
+
+
+def _substrate_of(ext: Path, spice_text: str) -> str:
+    """The substrate node as ext2spice names it: the .ext `substrate` line's name ('sub!' is
+    written 'sub'), else the NMOS body net."""
+    words = set(spice_text.split())
+    for ln in Path(ext).read_text().splitlines():
+        if ln.startswith("substrate "):
+            n = ln.split('"')[1]
+            for cand in (n, n.rstrip("!"), n.rstrip("#")):
+                if cand in words:
+                    return cand
+    s = substrate_net(spice_text)
+    if s is None:
+        raise PexError(f"no substrate node found ({ext})")
+    return s
+
+
+def _top_lines(spice_text: str, top: str) -> tuple[list, int, int]:
+    lines = spice_text.splitlines()
+    try:
+        i = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} "))
+        j = next(j for j in range(i, len(lines)) if lines[j].lower().startswith(".ends"))
+    except StopIteration:
+        raise PexError(f"no .subckt {top} in the Magic netlist") from None
+    return lines, i, j
+
+
+D_COUPLE = 10.0     # µm: the reach of a coupling along a net (merge_rc)
+MIN_PIECE = 0.05    # a coupling's piece at one node: at least this share of its half
+
+
+def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
+             res_net: ResNetworks, pins: dict) -> tuple[str, dict]:
+    """One netlist from the two Magic runs: devices (with the resistor-node terminals) from the
+    extresist run, every resistor from its .res.ext, every capacitance from the plain run.
+
+    A net's capacitance to the substrate is spread over its resistor nodes in proportion to
+    the capacitance extresist gave each node (its share of the net's area; on a net extresist
+    left whole, its one node). A coupling between nets a and b is split in two halves: one
+    spread over a's nodes by those shares, each piece to b's node nearest to it, the other the
+    same way round; a node's share is weighted down by 1 / (1 + (d / D_COUPLE)²) with d its
+    distance to that nearest node, as a coupling lies where the nets run close. So every net's capacitance to the substrate and every coupling equals the
+    plain run's, to rounding. Each extra pin (split_pins) is joined to its net's port node by
+    1 mΩ: the parent connects every pin of a net."""
+    from collections import defaultdict
+    lines, i_sub, i_end = _top_lines(res_text, top)
+    head = lines[i_sub]
+    body = [l for l in lines[i_sub + 1:i_end] if l[:1] in "Xx"]
+    ground, coupling, _ = cap_table(plain_text, sub_p)
+    sub_b = node_base(sub_r)
+    # every node of the merged netlist, by net (X lines: nodes, model, parameters)
+    nodes = defaultdict(set)
+    for t in head.split()[2:]:
+        nodes[node_base(t)].add(t)
+    for l in body:
+        tok = l.split()
+        k = next(i for i, t in enumerate(tok) if "=" in t) if any("=" in t for t in tok) else len(tok)
+        for t in tok[1:k - 1]:
+            nodes[node_base(t)].add(t)
+    for l in lines[i_sub + 1:i_end]:       # nodes only capacitors touch (an rppd body)
+        tok = l.split()
+        if len(tok) >= 4 and tok[0][:1] in "CcRr":
+            for t in tok[1:3]:
+                nodes[node_base(t)].add(t)
+    for a, b, _ in res_net.resistors:
+        nodes[node_base(a)].add(a)
+        nodes[node_base(b)].add(b)
+    for n in res_net.nodes:
+        nodes[node_base(n)].add(n)
+    missing = sorted(n for n in set(ground) | {x for ab in coupling for x in ab}
+                     if n not in nodes and n != node_base(sub_p))
+    if missing:
+        raise PexError(f"nets of the capacitance-only run not in the resistance run: {missing[:10]}"
+                       f"{' …' if len(missing) > 10 else ''}")
+
+    def share(net):
+        """[(node, weight)] summing to 1."""
+        ns = sorted(nodes[net])
+        w = [(n, res_net.nodes[n][0]) for n in ns if n in res_net.nodes and res_net.nodes[n][0] > 0]
+        tot = sum(v for _, v in w)
+        if tot > 0:
+            return [(n, v / tot) for n, v in w]
+        # no node capacitance written (a net without couplings): its resistor nodes alike
+        rn = [n for n in ns if n in res_net.nodes]
+        if rn:
+            return [(n, 1.0 / len(rn)) for n in rn]
+        return [(ns[0], 1.0)]
+
+    def nearest(node, net):
+        cand = sorted(nodes[net])
+        if len(cand) == 1 or node not in res_net.nodes:
+            return share(net)[0][0] if len(cand) > 1 else cand[0]
+        _, x, y = res_net.nodes[node]
+        xy = [(n, res_net.nodes[n]) for n in cand if n in res_net.nodes]
+        if not xy:
+            return cand[0]
+        return min(xy, key=lambda t: ((t[1][1] - x) ** 2 + (t[1][2] - y) ** 2, t[0]))[0]
+    caps = defaultdict(float)
+    sub_node = sub_r
+    for net, g in ground.items():
+        if net == sub_b:
+            continue
+        for n, w in share(net):
+            caps[(n, sub_node)] += g * w
+    def dist(n, m):
+        if n not in res_net.nodes or m not in res_net.nodes:
+            return 0.0
+        return math.hypot(res_net.nodes[n][1] - res_net.nodes[m][1],
+                          res_net.nodes[n][2] - res_net.nodes[m][2])
+    for (a, b), c in coupling.items():
+        if sub_b in (a, b):
+            continue
+        for x, y in ((a, b), (b, a)):
+            # a coupling lies where the two nets are close: a node's share counts less the
+            # farther it is from the other net (1 / (1 + (d / D_COUPLE)^2))
+            part = [(n, m, w / (1 + (dist(n, m) / D_COUPLE) ** 2))
+                    for n, w in share(x) for m in [nearest(n, y)]]
+            tot = sum(p for _, _, p in part)
+            # pieces under MIN_PIECE of the half go to the others (the netlist stays small)
+            part = [t for t in part if t[2] >= MIN_PIECE * tot] or part
+            tot = sum(p for _, _, p in part)
+            for n, m, p in part:
+                caps[tuple(sorted((n, m)))] += 0.5 * c * p / tot
+    out = [head] + body
+    for k, (a, b, r) in enumerate(res_net.resistors):
+        out.append(f"R{k} {a} {b} {max(r, 1e-3):.6g}")
+    k = len(res_net.resistors)
+    joins = []
+    for cell, (net, kk, x, y) in sorted(pins.items(), key=lambda t: (t[1][0], t[1][1])):
+        n = f"{net}.p{kk}"
+        if n in res_net.nodes or n in nodes[net]:
+            out.append(f"Rpin{len(joins)} {net} {n} 1m")
+            joins.append(n)
+    for j, ((a, b), c) in enumerate(sorted(caps.items())):
+        if c > 0:
+            out.append(f"C{j} {a} {b} {c:.6g}f")
+    out.append(lines[i_end])
+    xy = [f"*xy {n} {x:.3f} {y:.3f}" for n, (_, x, y) in sorted(res_net.nodes.items())]
+    text = "\n".join(lines[:i_sub] + ["* resistor node positions (µm), from extresist's .res.ext"]
+                     + xy + out + lines[i_end + 1:]) + "\n"
+    return text, {"substrate": sub_node, "joins": joins,
+                  "ground_fF": sum(v for n, v in ground.items() if n != sub_b),
+                  "coupling_fF": sum(c for ab, c in coupling.items() if sub_b not in ab)}
+
+
+def extract_rc(gds: Path, top: str, run_dir: Path) -> tuple[Path, dict]:
+    """The merged Magic netlist of a flat layout (merge_rc): a capacitance-only run and an
+    extresist run on the copy of split_pins. Refuses a layout whose pins short two ports."""
+    run_dir = Path(run_dir)
+    plain = run_magic(gds, top, run_dir, plain=True)
+    ptext = plain.read_text()
+    res_gds = run_dir / f"{top}_res.gds"
+    pins = split_pins(gds, res_gds)
+    _, i, _ = _top_lines(ptext, top)
+    ports = ptext.splitlines()[i].split()[2:]
+    res = run_magic(res_gds, top, run_dir)
+    res_ext = res.parent / f"{top}.res.ext"
+    rn = read_res_ext(res_ext, pins) if res_ext.is_file() else ResNetworks({}, [], set())
+    rtext = res.read_text()
+    text, info = merge_rc(top, ptext, _substrate_of(plain.parent / f"{top}.ext", ptext),
+                          rtext, _substrate_of(res.parent / f"{top}.ext", rtext), rn, pins)
+    info["ports"] = ports
+    out = run_dir / f"{top}.rc.spice"
+    out.write_text(text)
+    return out, info
 
 
 KPEX = pdk.KPEX
@@ -374,12 +691,13 @@ def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic",
         raise PexError(f"spiral cells in the layout {sorted(emptied)} differ from the cells "
                        f"with a Spiral model {sorted(spirals)}")
     t2 = time.time()
-    mag = (run_magic if engine == "magic" else run_kpex)(bb, cell.name, run_dir)
+    if engine == "magic":
+        mag, _ = extract_rc(bb, cell.name, run_dir)
+    else:
+        mag = run_kpex(bb, cell.name, run_dir)
     t3 = time.time()
     calls = spiral_calls(cdl.read_text(), cell.name, emptied)
     raw = mag.read_text()
-    if engine == "magic":
-        raw, _ = undouble_coupling(raw)
     text, counts = stitch(raw, cell.name, calls, spirals, cell.ports,
                           diode_calls(cdl.read_text(), cell.name))
     out = run_dir / f"{cell.name}.pex.spice"
