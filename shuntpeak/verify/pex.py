@@ -11,10 +11,19 @@ layer. So every spiral is black-boxed and its lumped model stitched in:
    what lies outside its IND marker: the TopMetal2 lead stubs, which belong to the wiring;
    everything under IND (winding, underpasses, vias, markers, pins and texts) is removed.
    The copy is flattened.
-4. Magic (kit magicrc) extracts it: devices as X-calls of the kit models
-   (sg13_lv_nmos w= l= ad= as= pd= ps=, rppd, cap_cmim), `extresist` for the wiring
-   resistance (tolerance 10), and all capacitance to substrate and between nets
-   (`ext2spice cthresh 0`).
+4. Magic (kit magicrc) extracts it twice, and one netlist is merged from the two runs
+   (extract_rc, merge_rc; docs/extraction.md §3):
+   - a capacitance-only run (`extract all; ext2spice cthresh 0`): every net's capacitance to
+     the substrate and every coupling, on labelled and unlabelled nets alike — the reference;
+   - an `extresist` run (tolerance 10) on a copy in which each net keeps one pin label and
+     every further pin of the same name is a child cell's port (split_pins): its devices as
+     X-calls of the kit models (sg13_lv_nmos w= l= ad= as= pd= ps=, rppd, cap_cmim) with
+     resistor-node terminals, and, from its .res.ext, every resistor and the position and
+     capacitance share of every resistor node.
+   The merged netlist takes devices and resistors from the second run and every capacitance
+   from the first, spread over each net's resistor nodes. (extresist's own netlist writes each
+   net's couplings again as capacitance to ground, and drops the substrate capacitance of an
+   unlabelled net it splits; it writes no resistance between pins of one net.)
    Antenna diodes (the kit's dantenna/dpantenna, recognised by the diode layer) are taken
    out of the copy too: Magic's `extresist` crashes (SIGSEGV, measured on the LNA with its
    g1 diode) on a diode device. Only the recognition layer is removed: the diffusion stays,
@@ -475,6 +484,11 @@ def extract_rc(gds: Path, top: str, run_dir: Path) -> tuple[Path, dict]:
     run_dir = Path(run_dir)
     plain = run_magic(gds, top, run_dir, plain=True)
     ptext = plain.read_text()
+    shorts = re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted',
+                        (plain.parent / "plain.log").read_text(errors="replace"))
+    if shorts:
+        raise PexError("the layout shorts ports: " + ", ".join(dict.fromkeys(f"{a}-{b}" for a, b in shorts))
+                       + " (extresist would crash on it; LVS must fail too)")
     res_gds = run_dir / f"{top}_res.gds"
     pins = split_pins(gds, res_gds)
     _, i, _ = _top_lines(ptext, top)
@@ -561,61 +575,6 @@ def substrate_net(spice_text: str) -> str | None:
         if len(tok) > 5 and tok[0][:1] in "Xx" and tok[5] == "sg13_lv_nmos":
             bodies[tok[4].split(".")[0]] += 1
     return bodies.most_common(1)[0][0] if bodies else None
-
-
-def undouble_coupling(magic_spice: str) -> tuple[str, dict]:
-    """Magic's `extresist` netlist writes each net's total capacitance (to the substrate AND to
-    its neighbours) as capacitance to the substrate node, spread over the net's resistor
-    nodes, and then writes the coupling capacitors again: every coupling counts twice
-    (measured: the composite's `out` carries 21.70 + 1.60 fF to ground plus 1.64 fF of
-    couplings, where a plain extraction gives 21.66 fF to ground plus the same couplings; on
-    the comparator 19.8 fF against 12.8 fF on outn). Here each net's capacitors to the
-    substrate node are scaled so that they sum to their total less that net's couplings.
-    Only nets that extresist split into resistor nodes are corrected (measured: a net it left
-    whole carries Magic's plain capacitance). The substrate node
-    is the body net of the NMOS devices. Returns (text, {net: (before, after)})."""
-    import re
-    from collections import Counter, defaultdict
-    lines = magic_spice.splitlines()
-    caps = []
-    for i, ln in enumerate(lines):
-        tok = ln.split()
-        if len(tok) >= 4 and tok[0][:1] in "Cc" and not tok[0].startswith("*"):
-            m = re.fullmatch(r"([-+0-9.eE]+)f", tok[3])
-            if m:
-                caps.append((i, tok[1], tok[2], float(m.group(1))))
-    if not caps:
-        return magic_spice, {}
-    sub = substrate_net(magic_spice) or Counter(
-        n for _, a, b, _ in caps for n in (a, b)).most_common(1)[0][0]
-    base = lambda n: n.split(".")[0]
-    ground, coupling = defaultdict(float), defaultdict(float)
-    for _, a, b, v in caps:
-        if sub in (a, b):
-            n = b if a == sub else a
-            if base(n) != base(sub):
-                ground[base(n)] += v
-        elif base(a) != base(b):
-            coupling[base(a)] += v
-            coupling[base(b)] += v
-    # only the nets extresist split into resistor nodes (name.nK) carry the doubled total;
-    # a net it left whole keeps Magic's plain capacitance to the substrate
-    split = {base(n) for _, a, b, _ in caps for n in (a, b) if "." in n and base(n) != base(sub)}
-    scale, stats = {}, {}
-    for n, g in ground.items():
-        if n not in split:
-            continue
-        k = coupling.get(n, 0.0)
-        scale[n] = max(0.0, g - k) / g if g > 0 else 1.0
-        stats[n] = (g, g * scale[n])
-    for i, a, b, v in caps:
-        if sub in (a, b):
-            n = base(b if a == sub else a)
-            if n in scale and scale[n] != 1.0:
-                tok = lines[i].split()
-                tok[3] = f"{v * scale[n]:.5g}f"
-                lines[i] = " ".join(tok)
-    return "\n".join(lines) + "\n", stats
 
 
 def stitch(magic_spice: str, top: str, calls: list, spirals: dict,

@@ -203,3 +203,5 @@ nets, so couplings are counted twice (outn: 12.76 fF to ground in the flow netli
 total in the plain extraction, 12.78 fF, plus its couplings to vdd, outp, q, qb written
 again: 19.78 fF in all). The flow's t_dec is therefore pessimistic by about 40 ps; 312 ps
 (C only) still misses 300 ps.
+(Since issue 19 the flow's netlist takes every capacitance from the capacitance-only run and
+only devices and resistors from extresist: docs/extraction.md §3.1.)

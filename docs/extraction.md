@@ -135,13 +135,98 @@ Neither Magic nor klayout-pex extracts `inductor2` (see the flow notes). The flo
    name, so every net at a spiral port must be labelled (a pin); otherwise pex stops and
    says so. The subcircuit's ports are put in the cell's CDL order.
 
-Magic: `extract all`, `extresist all` (tolerance 10), `ext2spice lvs`, `cthresh 0`,
-`extresist on`, with the kit's magicrc. Its device lines are already X-calls of the kit's
-subcircuits (`sg13_lv_nmos … w= l= ad= as= pd= ps=`, `rppd … w= l=`, `cap_cmim … w= l=`), so
-no conversion is needed. kpex (`--2.5D --mode RC --blackbox True`, installed by `make kpex`
+Magic runs twice on the flat copy, with the kit's magicrc, and one netlist is merged from
+the two (§3.1). Its device lines are already X-calls of the kit's subcircuits
+(`sg13_lv_nmos … w= l= ad= as= pd= ps=`, `rppd … w= l=`, `cap_cmim … w= l=`), so no
+conversion is needed. kpex (`--2.5D --mode RC --blackbox True`, installed by `make kpex`
 into `.venv-kpex`, Python 3.12) in version 0.6.12 also writes X-calls with kit model names
 (`rppd … ps=0 b=0 m=1`, parameters the kit's rppd subcircuit accepts), so it needs no
 conversion either; `stitch` checks net and port names only.
+
+### 3.1 One netlist from two Magic runs: each capacitance once, resistance on every net
+
+Until issue 19 the flow used the netlist of Magic's `extresist` run as it came
+(`extract do resistance; extract all; ext2sim; extresist all; ext2spice extresist on`)
+with a correction of its ground capacitance. Compared with Magic's capacitance-only run of
+the same layout (`extract all; ext2spice cthresh 0`, no resistance), that netlist
+
+- **doubles** the couplings of every labelled net extresist leaves whole: it writes the
+  net's couplings again as capacitance to ground (two labelled Metal1 wires 0.5 × 50 µm at
+  0.2 µm: coupling 9.58 fF, right, but 12.65 fF to ground each instead of 3.07 fF);
+- **drops and grounds** on every unlabelled net it splits: Magic kills the net's original
+  node (`killnode` in the .res.ext), so ext2spice drops that node's capacitance to the
+  substrate and writes its couplings as capacitance to ground at both ends (two unlabelled
+  Metal2 wires 364 µm long, 0.21 µm apart, each joining two NMOS drains: the 82.9 fF
+  coupling disappears and each net's 16.0 fF to the substrate with it);
+- writes **no resistance between pins**: with one pin a wire without devices gets none,
+  with several pins of one name none either, and with two pin names on one net extresist
+  crashes (SIGSEGV).
+
+The old correction (scale the ground capacitance of each split net to its total less its
+couplings) fixed only the split labelled nets. Per net of the comparator (fF):
+
+| net | plain: to substrate | plain: couplings | old path: to substrate | old path: couplings | merged: to substrate | merged: couplings |
+|---|---|---|---|---|---|---|
+| clk | 0.89 | 7.54 | 5.08 | 3.35 | 0.89 | 7.54 |
+| inn | 3.38 | 3.21 | 4.96 | 1.63 | 3.38 | 3.21 |
+| inp | 3.44 | 3.14 | 4.95 | 1.63 | 3.44 | 3.14 |
+| outn | 2.17 | 8.85 | 4.75 | 6.27 | 2.17 | 8.85 |
+| outp | 2.18 | 8.86 | 4.69 | 6.35 | 2.18 | 8.86 |
+| q | 2.04 | 2.56 | 2.18 | 2.42 | 2.04 | 2.56 |
+| qb | 1.82 | 2.79 | 1.95 | 2.65 | 1.82 | 2.79 |
+| vdd | 10.69 | 13.90 | 13.57 | 11.02 | 10.69 | 13.90 |
+| (unlabelled, 5 nets) | 10.42 | 27.92 | 27.92 | 0.00 | 10.42 | 27.92 |
+
+(couplings counted at both nets; totals: capacitance-only run 37.03 fF to the substrate and
+39.38 fF of couplings, old path 70.05 and 17.67 fF, merged 37.03 and 39.38 fF.)
+
+On the LNA every labelled net is split by extresist and its unlabelled nets are not, so the
+old correction was already right there (ground 644.02 against 643.93 fF, couplings equal).
+
+**The flow now** (`pex.extract_rc`):
+
+1. **capacitance-only run** (`run_magic(plain=True)`, folder `plain/`): every net's
+   capacitance to the substrate and every coupling, labelled and unlabelled nets alike —
+   the reference;
+2. **resistance run** (`run_magic()`, folder `res/`) on a copy in which each net keeps one
+   pin label (the first by x, then y) and every further pin of the same name becomes a child
+   cell holding the pin's metal, pin shape and a port `P` (`split_pins`): extresist takes a
+   child cell's port as a drive point of the net, so its network reaches every pin (without
+   the crash); from it come the devices (terminals on resistor nodes `net.tK`) and, read from
+   its `.res.ext` (`read_res_ext`), every resistor, and each resistor node's position and the
+   capacitance extresist gave it;
+3. **merge** (`merge_rc`): devices and resistors from run 2; every capacitance from run 1. A
+   net's capacitance to the substrate is spread over its resistor nodes in proportion to the
+   capacitance extresist gave each node (its share of the net; nodes alike when it gave
+   none). A coupling between nets a and b is split in two halves, one spread over a's nodes,
+   each piece to b's nearest node, the other the same way round; a node's share is weighted
+   by 1 / (1 + (d / 10 µm)²), d its distance to that nearest node, since a coupling lies where
+   the nets run close, and pieces under 5 % of a half go to the others (the LNA: 1257
+   capacitors instead of 7883). Each extra pin is the node `net.pK`, joined to the port node
+   by a 1 mΩ resistor `Rpin…` (the parent connects every pin of a net; delete those lines to
+   see one pin drive the net). The positions of the resistor nodes are kept as comment lines
+   `*xy <node> <x µm> <y µm>` for the layouts' hooks (the LNA puts each route's inductance at
+   the device its route ends on by them).
+
+So each net's capacitance to the substrate and each coupling equal the capacitance-only
+run's by construction, and `merge_rc` refuses a net of run 1 it cannot find in run 2. A
+layout whose pins short two ports is refused before extresist runs (it crashes on it; LVS
+fails on it too).
+
+Checked in CI (`tests/test_extraction.py`) on structures drawn by our generators:
+
+| structure | what is checked | measured |
+|---|---|---|
+| two labelled Metal1 wires 0.5 × 50 µm, spacing 0.2 / 0.4 / 0.8 µm | each net's C to the substrate and the coupling = capacitance-only run (1 %); coupling against the kit's sidewall line (`defaultsidewall allm1 metal1 28.735 -0.057`, ihp-sg13g2-extract.tech, read at test time; C = value · length / (spacing + offset)) within 5 % | coupling 9.578 / 4.105 / 1.916 fF against 10.047 / 4.189 / 1.934 fF (−4.7 / −2.0 / −0.9 %: Magic cuts the offset to its 0.01 µm grid, −0.05 µm; with it the formula matches to 0.5 %); ground 3.07 fF each (the raw extresist netlist: 12.65 fF, refused by the same check) |
+| two unlabelled Metal2 wires 364 µm, 0.21 µm apart, each joining two NMOS drains | coupling and every net's C to the substrate = capacitance-only run (1 %); both nets have resistors | coupling 82.87 fF kept (the raw netlist loses it); 132.7 and 137.9 Ω along the wires |
+| Metal1 wire 1000 × 0.5 µm, three pins of one name | no crash; R between the end pins (Rpin joins left out) against `rsq('Metal1')` × squares (5 %) | 219.89 Ω against 219.89 Ω; 110.00 Ω to the middle pin |
+| Via1 arrays of 4 and 8 cuts between Metal1 and Metal2 pads | R less the pads' metal share against `r_cut('Via1') / n` (5 %); the two differ by 2 | 2.253 Ω against 2.250 Ω; 1.126 Ω against 1.125 Ω |
+| comparator (`sacomp`), LNA | every net's total (C to the substrate + couplings) = capacitance-only run (1 %) | 13 nets, worst 7e-7; 28 nets, worst 1.4e-6 (the raw netlist: 57–58 % off on its worst net) |
+
+A pin's place matters for resistance: extresist drives a port from the lower-left corner of
+its pin shape; a pin as tall as a via pad put that point in the 0.05 µm metal strip around
+the cuts and gave 1.37 Ω instead of 0.58 Ω for a column of 16 Via1 cuts. Pins of RF and
+supply ports belong where the current enters, not along a pad's edge.
 
 ### Measured on the composite (tt, 27 °C; ac gain v(out)/v(in), VG = 0.75 V, VDD = 1.2 V)
 
@@ -182,8 +267,8 @@ the more detailed of the two.
 
 What the extracted netlist contains: the devices with their drawn sizes (MOS S/D areas and
 perimeters); wiring resistance of every labelled and unlabelled net, contacts and vias
-included; capacitance of the wiring to substrate and between nets (every value, cthresh
-0); each spiral's lumped model (v2, docs/spiral_model.md: Greenhouse L and the filament-solved
+included, between every device terminal and every pin; capacitance of the wiring to
+substrate and between nets (every value, cthresh 0, each counted once, §3.1); each spiral's lumped model (v2, docs/spiral_model.md: Greenhouse L and the filament-solved
 R(f)/L(f) of the drawn polygons as a 2-π R–L ladder, energy-weighted turn-to-turn and underpass
 C, oxide and
 substrate RC) at its ports.

@@ -144,12 +144,12 @@ run after extraction, and refuses at the first step that fails:
    then the layout's own `prepare_extracted` hook if it has one (the LNA marks the fingers
    drawn as RF MOS with `rfmode=1` and drops capacitor-only rppd body nodes).
 
-Magic's `extresist` netlist writes each resistor-split net's total capacitance (to the
-substrate and to its neighbours) as capacitance to the substrate, then writes the couplings
-again. `pex.undouble_coupling` scales each such net's substrate capacitance to its total less
-its couplings; `tests/test_pex.py` checks the totals against a plain (no-resistance)
-extraction of the same layout (composite: `in` 6.94 → 6.30 fF, `out` 23.30 → 21.66 fF, the
-plain values; comparator `outn` 19.8 → 12.8 fF).
+The extracted netlist is merged from two Magic runs (`pex.extract_rc`, docs/extraction.md
+§3.1): every capacitance from the capacitance-only run, devices and resistors from the
+`extresist` run. (extresist's own netlist writes each net's couplings again as capacitance
+to ground, and on an unlabelled net it splits drops the substrate capacitance and grounds
+the couplings.) `tests/test_extraction.py` holds every net's totals of the extracted
+composite, comparator and LNA against the capacitance-only run, within 1 %.
 
 The composite cell carries the flow in CI: `check composite --source extracted --corners
 tt,extremes` (DRC clean, LVS MATCH, geomcheck, PEX; peak 7.90–8.7 GHz over the corners).
