@@ -4,7 +4,8 @@ Fast (no tools beyond Python): the CDL is the simulated netlist's devices one fo
 flag kept), the layout holds one slot per device and one spiral subcell per spiral, pins
 on TopMetal2 at the block edges, the spiral keep-outs hold, every wire meets the kit EM
 width for its DC current, the placement follows the sizing (a wider M1 moves the cells),
-the routing helpers compute what they say.
+the routing helpers compute what they say; the route inductance of identical devices
+(one model, w, l, nets) goes to each by its extracted terminal's position (*xy).
 
 With the tools (KLayout decks, ngspice, Magic), in parallel (2 workers):
   * DRC: the layout of the simulated netlist (it holds the antenna diode on g1) is clean on
@@ -16,6 +17,7 @@ With the tools (KLayout decks, ngspice, Magic), in parallel (2 workers):
     feedback branch open (LVS), a Metal1 space cut near M1 (DRC reports exactly M1.b);
   * PEX: the extracted netlist marks every RF finger rfmode=1 and the plain ones not, and
     simulates with the supply current within 10 % of the schematic's.
+  * extracted flow: each of the four decaps carries its own route's L only (issue 19).
 """
 from __future__ import annotations
 
@@ -196,6 +198,57 @@ def test_route_helpers():
     assert M == pytest.approx(exact, rel=0.01)
 
 
+def test_route_l_told_apart_by_position():
+    """insert_route_inductance on a small made-up netlist: two identical capacitors (one
+    model, w, l and nets) each get their own route's L only, by the `*xy` position of their
+    extracted terminal (the route end point nearest it); the two fingers of a MOS get 2·L
+    each; without the positions the two capacitors are refused, one capacitor alone is not."""
+    from types import SimpleNamespace
+    from shuntpeak.layout import maze
+    from shuntpeak.layout.common import LayoutError
+    sim = ".subckt lna in out vdd gnd iref\nXCa vdd gnd cap_cmim w=10u l=10u\n" \
+          "XCb vdd gnd cap_cmim w=10u l=10u\nXM1 d g gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=2\n.ends\n"
+    ext = "*xy vdd.t1 5.0 5.0\n*xy vdd.t2 105.0 5.0\n*xy vdd.t3 55.0 5.0\n" \
+          ".subckt lna in out vdd gnd iref\nX0 vdd.t2 gnd cap_cmim l=10u w=10u\n" \
+          "X1 vdd.t1 gnd cap_cmim l=10u w=10u\nX2 d.t1 g gnd gnd sg13_lv_nmos w=1u l=0.13u\n" \
+          "X3 d.t2 g gnd gnd sg13_lv_nmos w=1u l=0.13u\nR0 vdd.t3 vdd.t1 1\n.ends\n"
+    seg = lambda n: [("TopMetal2", (0.0, 0.0), (float(n), 0.0), 4.0)]
+    ca, cb = maze.Connection("Ca.0", "pin:vdd", seg(40)), maze.Connection("Cb.0", "Ca.0", seg(80))
+    cm = maze.Connection("M1.0", "Lds.LA", seg(50))
+    cell = SimpleNamespace(info={"netroutes": {
+        "vdd": maze.NetRoute("vdd", 4.0, [ca, cb], {"Ca.0": ("TopMetal2", 2.0, 2.0),
+                                                    "Cb.0": ("TopMetal2", 98.0, 3.0)}),
+        "d": maze.NetRoute("d", 4.0, [cm], {"M1.0": ("TopMetal2", 0.0, 20.0)})}})
+    nl = SimpleNamespace(text=sim)
+    out, rows = L.insert_route_inductance(ext, nl, cell)
+    assert [r[1] for r in rows] == ["Ca.0", "Cb.0", "M1.0"]
+    ls = {t[0]: t for t in (ln.split() for ln in out.splitlines()) if t and t[0].startswith("Lr")}
+    assert ls["Lr1_0"][1] == "vdd.t1" and float(ls["Lr1_0"][3]) == pytest.approx(ca.L, rel=1e-3)
+    assert ls["Lr2_0"][1] == "vdd.t2" and float(ls["Lr2_0"][3]) == pytest.approx(cb.L, rel=1e-3)
+    assert {ls[f"Lr3_{n}"][1] for n in (0, 1)} == {"d.t1", "d.t2"}
+    assert all(float(ls[f"Lr3_{n}"][3]) == pytest.approx(2 * cm.L, rel=1e-3) for n in (0, 1))
+    assert len(ls) == 4                         # one inductor a capacitor, one a finger
+    # the positions decide: swapped positions, swapped inductors
+    sw = ext.replace("vdd.t1 5.0", "vdd.t1 105.0").replace("vdd.t2 105.0", "vdd.t2 5.0")
+    out2, _ = L.insert_route_inductance(sw, nl, cell)
+    assert "Lr1_0 vdd.t2 " in out2 and "Lr2_0 vdd.t1 " in out2
+    # no positions: two identical capacitors are refused ...
+    bare = "".join(ln + "\n" for ln in ext.splitlines() if not ln.startswith("*xy "))
+    with pytest.raises(LayoutError, match=r"identical cap_cmim \(Ca, Cb\).*no \*xy position"):
+        L.insert_route_inductance(bare, nl, cell)
+    # ... and so is a position far from every route end point (another frame)
+    far = ext.replace("vdd.t1 5.0 5.0", "vdd.t1 5.0 905.0")
+    with pytest.raises(LayoutError, match="not in one frame"):
+        L.insert_route_inductance(far, nl, cell)
+    # one capacitor alone needs no position (nothing to tell apart)
+    one = SimpleNamespace(text=sim.replace("XCb vdd gnd cap_cmim w=10u l=10u\n", ""))
+    cell1 = SimpleNamespace(info={"netroutes": {"vdd": maze.NetRoute(
+        "vdd", 4.0, [ca], {"Ca.0": ("TopMetal2", 2.0, 2.0)})}})
+    out1, _ = L.insert_route_inductance(bare.replace("X0 vdd.t2 gnd cap_cmim l=10u w=10u\n", ""),
+                                        one, cell1)
+    assert "Lr1_0 vdd.t1 vdd__r1_0" in out1
+
+
 def test_mark_rfmode_and_floating():
     sim = ".subckt lna in out vdd gnd iref\nXM1 d g gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 m=2 rfmode=1\n" \
           "XMc e g gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n.ends lna\n"
@@ -349,6 +402,64 @@ def test_extracted_netlist_holds_route_l_and_spiral_mutual(extracted):
     assert n_l >= 20                                     # every RF route >= L_ROUTE_MIN
     assert "spiral_pair_" in text and "\nK_L0a_L0a " in text
     assert "rfmode=1" in text
+
+
+def test_extracted_decaps_each_get_their_own_route_l(extracted, out):
+    """The four decaps (one model, w, l and nets: their extracted lines look alike) each get
+    exactly one inductor in series, their own route's L (maze.Connection.L within 1 %; was
+    all four routes' in series, 4 x ~230 pH, before issue 19's fix). Own route: the one whose
+    end point lies on the drawn MIM plate that holds the decap's extracted terminal (*xy,
+    flattened top cell: the cell's frame). The same text without the *xy lines is refused."""
+    from shuntpeak.layout.common import LayoutError
+    nl = extracted["nominal_netlist"]
+    cell = L._cell_for(nl)                  # the cell the flow's hook used (cached)
+    text = extracted["nominal"].text
+    xy = L.xy_positions(text)
+    g = cell.gds.copy("flat_mim")
+    g.flatten()
+    ly, dt = tech.layer("MIM")
+    plates = [Rect(*p.bounding_box()[0], *p.bounding_box()[1]) for p in g.polygons
+              if (p.layer, p.datatype) == (ly, dt)]
+    on = lambda r, x, y: r.x0 <= x <= r.x1 and r.y0 <= y <= r.y1
+    conns = {c.to.split(".")[0]: c for c in cell.info["netroutes"]["vdd"].connections
+             if c.to.startswith("Cdec")}
+    ends = {n: cell.info["netroutes"]["vdd"].end_points[c.to][1:] for n, c in conns.items()}
+    assert sorted(conns) == ["Cdec1", "Cdec2", "Cdec3", "Cdec4"]
+    # the route numbers k of Lr<k>_<n>: insert_route_inductance again on the flow's PEX text
+    raw = (out / "flow_nominal" / "pex" / "lna.pex.spice").read_text()
+    xy_lines = [ln for ln in text.splitlines() if ln.startswith("*xy ")]
+    pre = "\n".join(xy_lines + [ln for ln in raw.splitlines() if not ln.startswith("*xy ")]) + "\n"
+    pre = L.drop_floating(L.mark_rfmode(pre, nl.text)[0])[0]
+    _, rows = L.insert_route_inductance(pre, nl, cell)
+    w_dec = next(d for d in L.parse(nl.text)[1] if d.name == "Cdec1").um("w")
+    lines = [ln.split() for ln in text.splitlines()]
+    ind = [t for t in lines if t and t[0].startswith("Lr")]
+    got, n_dec = {}, 0
+    for t in lines:
+        p = {a.split("=")[0]: a.split("=")[1] for a in t[4:] if "=" in a}
+        if len(t) > 3 and t[3] == "cap_cmim" and {L._base(x) for x in t[1:3]} == {"vdd", "gnd"} \
+                and abs(L._um(p["w"]) - w_dec) < 1e-3:
+            n_dec += 1
+            node = next(x for x in t[1:3] if L._base(x) == "vdd")
+            chain = []
+            while (e := next((e for e in ind if e[2] == node), None)) is not None:
+                chain.append(e)
+                node = e[1]
+            assert len(chain) == 1, (t, chain)          # exactly one inductor in series
+            assert node in xy, node                     # ... at the decap's extracted terminal
+            k = int(chain[0][0][2:].split("_")[0])
+            to = rows[k - 1][1]
+            plate = [r for r in plates if on(r, *xy[node])]
+            assert len(plate) == 1 and on(plate[0], *ends[to.split(".")[0]]), (t, to, xy[node])
+            got[to.split(".")[0]] = float(chain[0][3])
+    assert n_dec == 4 and sorted(got) == sorted(conns)  # each decap its own, once
+    for n, v in got.items():
+        assert v == pytest.approx(conns[n].L, rel=0.01), n
+        assert 40e-12 < v < 80e-12, n
+    # planted ambiguity: the same text without the node positions is refused
+    bare = "".join(ln + "\n" for ln in pre.splitlines() if not ln.startswith("*xy "))
+    with pytest.raises(LayoutError, match=r"4 identical cap_cmim \(Cdec1, Cdec2, Cdec3, Cdec4\)"):
+        L.insert_route_inductance(bare, nl, cell)
 
 
 def test_extracted_rows_at_tt_and_worst_corners(extracted, tmp_path):

@@ -1514,17 +1514,131 @@ def _cell_for(netlist):
     return _LAST[key]
 
 
+D_XY_MAX = 150.0        # µm: an extracted terminal farther than this from its route's end
+                        # point means the two are not in one frame (refused)
+
+
+def xy_positions(text: str) -> dict:
+    """{node: (x µm, y µm)} from the `*xy <node> <x> <y>` comment lines that pex writes for
+    every resistor node of extresist (the device terminals among them), in the flattened top
+    cell's coordinates: the layout cell's own frame (route end points are in it too)."""
+    out = {}
+    for ln in text.splitlines():
+        if ln.startswith("*xy "):
+            tok = ln.split()
+            out[tok[1]] = (float(tok[2]), float(tok[3]))
+    return out
+
+
+def _base(node: str) -> str:
+    """The net of an extracted node: Magic's `.tN` and this module's `__rK` suffixes off."""
+    return node.split(".")[0].split("__r")[0]
+
+
+def _um(v: str) -> float:
+    return float(v[:-1]) if v.endswith("u") else float(v) * 1e6
+
+
+def _match_key(d) -> tuple:
+    """What insert_route_inductance can tell of an extracted line of device d: model, w, l
+    (nm) and nets (MOS: gate and the drain/source pair; others: the first two nets).  Devices
+    with one key are indistinguishable but for their position."""
+    w, l = round(d.um("w") * 1e3), round(d.um("l") * 1e3)
+    if d.model.startswith("sg13_lv_"):
+        D, G, S = d.nets[:3]
+        return (d.model, w, l, G, frozenset((D, S)))
+    return (d.model, w, l, frozenset(d.nets[:2]))
+
+
+def _device_lines(lines: list, d, net: str) -> list:
+    """[(line index, token index of the terminal on `net`)] of the extracted X lines that
+    match device d (model, w, l, nets; every finger of a MOS)."""
+    cand = []
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if not tok or tok[0][:1] not in "Xx" or d.model not in tok:
+            continue
+        mi = tok.index(d.model)
+        p = {a.split("=")[0].lower(): a.split("=")[1] for a in tok[mi + 1:] if "=" in a}
+        if abs(_um(p["l"]) - d.um("l")) > 1e-3 or abs(_um(p["w"]) - d.um("w")) > 1e-3:
+            continue
+        nodes = tok[1:mi]
+        if d.model.startswith("sg13_lv_"):
+            D, G, S = d.nets[:3]
+            if _base(nodes[1]) != G or {_base(nodes[0]), _base(nodes[2])} != {D, S}:
+                continue
+            idx = [1] if net == G else [j for j in (0, 2) if _base(nodes[j]) == net][:1]
+        else:
+            if {_base(x) for x in nodes[:2]} != set(d.nets[:2]):
+                continue
+            idx = [j for j in (0, 1) if _base(nodes[j]) == net][:1]
+        cand.append((i, idx[0] + 1))
+    return cand
+
+
+def _assign_twins(lines, cand, twins, net, nr, xy) -> dict:
+    """{line index: device name}: the extracted lines `cand` of identical devices `twins`
+    (one _match_key) on `net`, each given to the device whose route end point on that net is
+    nearest (a minimum-total-distance assignment in which every device gets its m fingers:
+    nearest first, and no device left without its own line).  Refuses (LayoutError) what it
+    cannot tell: a terminal without a `*xy` position, a device of the set without a route on
+    the net, line counts that are not the devices' fingers, a terminal farther than D_XY_MAX
+    from its end point (extracted and drawn coordinates not in one frame)."""
+    import numpy as np
+    from scipy.optimize import linear_sum_assignment
+    names = sorted(t.name for t in twins)
+    what = f"{len(twins)} identical {twins[0].model} ({', '.join(names)}) on {net}"
+    nodes = [lines[i].split()[j] for i, j in cand]
+    no_xy = [n for n in nodes if n not in xy]
+    if no_xy:
+        raise LayoutError(f"{what}: no *xy position for extracted terminal(s) {no_xy[:4]}; "
+                          "cannot tell which extracted line is which device's (the extracted "
+                          "netlist must carry pex's `*xy <node> <x> <y>` lines)")
+    ends = {}
+    for c in nr.connections:
+        dev = c.to.split(".")[0]
+        if dev in names and c.to in nr.end_points:
+            ends[dev] = nr.end_points[c.to][1:]
+    if set(ends) != set(names):
+        raise LayoutError(f"{what}: {sorted(set(names) - set(ends))} has no route end point on "
+                          f"{net}; cannot tell its extracted lines from the others'")
+    fingers = {t.name: int(t.p.get("m", "1")) for t in twins}
+    if sum(fingers.values()) != len(cand):
+        raise LayoutError(f"{what}: {len(cand)} extracted lines for {sum(fingers.values())} "
+                          "fingers")
+    cols = [n for n in names for _ in range(fingers[n])]
+    dist = np.array([[math.hypot(xy[nd][0] - ends[n][0], xy[nd][1] - ends[n][1]) for n in cols]
+                     for nd in nodes])
+    rows, cc = linear_sum_assignment(dist)
+    far = [(nodes[r], cols[c], round(float(dist[r, c]), 1)) for r, c in zip(rows, cc)
+           if dist[r, c] > D_XY_MAX]
+    if far:
+        raise LayoutError(f"{what}: extracted terminal(s) farther than {D_XY_MAX} µm from their "
+                          f"route's end point {far[:4]}: extracted and drawn coordinates are "
+                          "not in one frame")
+    return {cand[r][0]: cols[c] for r, c in zip(rows, cc)}
+
+
 def insert_route_inductance(text: str, netlist, cell=None, l_min: float = L_ROUTE_MIN):
     """The extracted netlist with the partial inductance of every RF route connection of at
     least l_min µm (route.bar_inductance of its drawn segments, maze.Connection.L) in series
     at the terminal the connection leads to: a spiral port (the stitched model's node), a
     device terminal (every finger of a MOS gets m·L, so that the m in parallel give L) or a
-    port (between the pin and the net).  Returns (text, [(net, to, length µm, L pH)])."""
+    port (between the pin and the net).  Devices the extracted lines cannot tell apart (one
+    model, w, l and nets, e.g. the four decaps) are told apart by position: each line goes to
+    the device whose route end point is nearest its terminal's `*xy` position
+    (_assign_twins), so each gets its own route's L only.  Returns (text, [(net, to,
+    length µm, L pH)])."""
     cell = cell or _cell_for(netlist)
     _, devs = parse(netlist.text)
     byname = {d.name: d for d in devs}
+    keyed = {}
+    for d in devs:
+        if not d.model.startswith("spiral_"):
+            keyed.setdefault(_match_key(d), []).append(d)
+    xy = xy_positions(text)
     lines = text.splitlines()
-    base = lambda s: s.split(".")[0].split("__r")[0]
+    owner = {}              # (match key, net) -> {line index: device name}
     added, out_l = [], []
     k = 0
     for net, nr in cell.info["netroutes"].items():
@@ -1558,30 +1672,12 @@ def insert_route_inductance(text: str, netlist, cell=None, l_min: float = L_ROUT
                             added.append(f"Lr{k} {net} {new} {Lh:.4g}")
                             done = 1
                 else:
-                    cand = []
-                    for i, ln in enumerate(lines):
-                        tok = ln.split()
-                        if not tok or tok[0][:1] not in "Xx" or d.model not in tok:
-                            continue
-                        mi = tok.index(d.model)
-                        p = {a.split("=")[0].lower(): a.split("=")[1] for a in tok[mi + 1:] if "=" in a}
-                        um = lambda v: float(v[:-1]) if v.endswith("u") else float(v) * 1e6
-                        if abs(um(p["l"]) - d.um("l")) > 1e-3 or abs(um(p["w"]) - d.um("w")) > 1e-3:
-                            continue
-                        nodes = tok[1:mi]
-                        if d.model.startswith("sg13_lv_"):
-                            D, G, S = d.nets[:3]
-                            if base(nodes[1]) != G or {base(nodes[0]), base(nodes[2])} != {D, S}:
-                                continue
-                            if net == G:
-                                idx = [1]
-                            else:
-                                idx = [j for j in (0, 2) if base(nodes[j]) == net][:1]
-                        else:
-                            if {base(x) for x in nodes[:2]} != set(d.nets[:2]):
-                                continue
-                            idx = [j for j in (0, 1) if base(nodes[j]) == net][:1]
-                        cand.append((i, idx[0] + 1))
+                    cand = _device_lines(lines, d, net)
+                    key = _match_key(d)
+                    if len(keyed[key]) > 1 and cand:
+                        if (key, net) not in owner:     # before any of their nodes is renamed
+                            owner[(key, net)] = _assign_twins(lines, cand, keyed[key], net, nr, xy)
+                        cand = [t for t in cand if owner[(key, net)].get(t[0]) == name]
                     for n_, (i, j) in enumerate(cand):
                         tok = lines[i].split()
                         node = tok[j]
@@ -1593,7 +1689,6 @@ def insert_route_inductance(text: str, netlist, cell=None, l_min: float = L_ROUT
                 raise LayoutError(f"route {net} -> {to}: no element of the extracted netlist to "
                                   "put its inductance in series with")
             out_l.append((net, to, round(c.length, 1), round(Lh * 1e12, 1)))
-    i_end = max(i for i, ln in enumerate(lines) if ln.lower().startswith(".ends"))
     # the top subcircuit's .ends is the first .ends after its .subckt line
     i_sub = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt "))
     i_end = next(i for i in range(i_sub, len(lines)) if lines[i].lower().startswith(".ends"))

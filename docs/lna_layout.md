@@ -185,8 +185,18 @@ re-size or a new `extremes` record the test says so, and `python -m shuntpeak.bl
    `L_ROUTE_MIN` = 30 µm long** gets its partial inductance (`route.bar_inductance` summed over
    its straight segments, `maze.Connection.L`) in series at the terminal it leads to: at a
    spiral's stitched port, at a device terminal (each of a MOS's m fingers gets m·L, the m in
-   parallel being L), or between a port and its net. 28 connections, ≈ 76 inductors
-   (3–179 pH);
+   parallel being L), or between a port and its net. 28 connections of 14–206 pH, 64
+   inductors (a finger's m·L up to 376 pH). The extracted lines are found by model, w, l
+   and nets; devices those cannot tell apart (the four decaps Cdec1–4) are told apart by
+   position: each line goes to the device whose route end point is nearest its terminal's
+   `*xy <node> <x> <y>` position (extresist's resistor nodes, written by pex in the
+   flattened top cell's frame, the cell's own: on the LNA each decap's terminal is its MIM
+   plate's centre and its route ends on that plate; verify/flow.py copies the `*xy` lines
+   from pex's `.rc.spice` when the stitched netlist lacks them). Each decap now carries its
+   own route's 57–59 pH; before issue 19 every decap got all four routes in series (4·L of
+   each, ≈ 923 pH). S21 min at tt moved 8.40 → 8.51 dB, S11 max −4.33 → −4.21 dB (within
+   the record's tolerance). Without the positions two identical devices are refused
+   (LayoutError), one alone is not;
 3. the mutual inductance of the **closest spiral pair**, L1–L4, from
    the drawn strips of both spirals moved to their placements (`inductance.spiral_network`,
    Greenhouse/Neumann with signed port currents): **M = −68.9 pH, k = −0.021** (sizing
