@@ -70,15 +70,6 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
     # a layout may know what the extractor cannot write (e.g. which MOS are drawn as RF MOS,
     # which Magic nodes are rppd bodies held by capacitors only): it says so here
     if hasattr(lay, "prepare_extracted"):
-        # the `*xy <node> <x> <y>` positions of extresist's nodes (merge_rc writes them into
-        # the .rc.spice beside the netlist; stitch drops comment lines): the hook tells
-        # identical devices apart by them (LNA: the four decaps' route inductance)
-        rc = px.netlist.with_name(f"{cell.name}.rc.spice")
-        if not any(ln.startswith("*xy ") for ln in text.splitlines()) and rc.is_file():
-            xy = [ln for ln in rc.read_text().splitlines() if ln.startswith("*xy ")]
-            lines = text.splitlines()
-            i = next((k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt ")), 0)
-            text = "\n".join(lines[:i] + xy + lines[i:]) + "\n"
         text = lay.prepare_extracted(text, netlist)
     blk.progress(f"  pex: devices {px.counts['devices']}, R {px.counts['R']}, C {px.counts['C']}, "
                  f"spirals {px.counts['spirals']} ({time.time() - t0:.0f} s for layout to PEX)",

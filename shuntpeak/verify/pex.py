@@ -582,6 +582,7 @@ def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
     """Add the spiral models and the antenna diodes (kit models, cornerDIO.lib) to the Magic
     netlist (ports put in the cell's CDL order); count its elements."""
     lines = spice_lines(magic_spice)
+    xy = [l for l in magic_spice.splitlines() if l.startswith("*xy ")]   # merge_rc's positions
     try:
         i_sub = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} "))
         i_end = next(i for i in range(i_sub, len(lines)) if lines[i].lower().startswith(".ends"))
@@ -619,7 +620,7 @@ def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
     head = [f"* post-layout netlist of {top}: R and C of the wiring and",
             "* devices, spirals black-boxed and replaced by their lumped models (Spiral.subckt())"]
     lib = [f".lib '{pdk.models_dir()}/cornerDIO.lib' dio_tt"] if diodes else []
-    out = head + lib + lines[:i_end] + ["* spiral lumped models and antenna diodes stitched at "
+    out = head + lib + xy + lines[:i_end] + ["* spiral lumped models and antenna diodes stitched at "
                                         "their ports"] + add + lines[i_end:] + [""] + defs
     return "\n".join(out) + "\n", counts
 
