@@ -514,6 +514,7 @@ def run_kpex(gds: Path, top: str, run_dir: Path) -> Path:
     design; only its connectivity is used."""
     if not KPEX.is_file():
         raise PexError(f"klayout-pex not installed ({KPEX}); run `make kpex`")
+    run_dir, gds = Path(run_dir).resolve(), Path(gds).resolve()     # kpex runs in run_dir
     out_dir = run_dir / "kpex"
     log = run_dir / "kpex.log"
     with open(log, "w") as fh:

@@ -230,15 +230,21 @@ supply ports belong where the current enters, not along a pad's edge.
 
 ### Measured on the composite (tt, 27 °C; ac gain v(out)/v(in), VG = 0.75 V, VDD = 1.2 V)
 
+Re-measured 2026-12-17 with the merged netlist of §3.1 (`composite.ac_bench`
+on `schematic()`, `pex.extract("composite")` and `--engine kpex`; `tests/test_pex.py` holds the
+limits):
+
 | netlist | peak frequency | peak gain | elements |
 | --- | --- | --- | --- |
-| schematic (kit models + Spiral.subckt) | 8.654 GHz | +0.66 dB | 4 devices |
-| Magic extracted + stitched spiral | 8.312 GHz (−3.96 %) | −0.20 dB (−0.86 dB) | 10 X, 274 R, 91 C |
-| kpex extracted + stitched spiral | 8.344 GHz (−3.58 %) | −0.37 dB (−1.03 dB) | 10 X, 825 R, 847 C |
-| Magic, all R shorted | 8.324 GHz | +0.42 dB | |
-| Magic, all C removed | 8.616 GHz | −0.02 dB | |
+| schematic (kit models + Spiral.subckt) | 8.533 GHz | +2.45 dB | 4 devices |
+| Magic extracted (merged, §3.1) + stitched spiral | 8.239 GHz (−3.44 %) | +1.55 dB (−0.90 dB) | 10 X, 274 R, 104 C |
+| kpex extracted + stitched spiral | 8.252 GHz (−3.29 %) | +1.33 dB (−1.12 dB) | 10 X, 825 R, 847 C |
 
-Magic and kpex agree within 0.4 % in frequency and 0.18 dB in gain. The frequency shift is
+Before issue 19 (old path, older spiral model; schematic 8.654 GHz, +0.66 dB): Magic
+8.312 GHz (−3.96 %) −0.20 dB (−0.86 dB), kpex 8.344 GHz (−3.58 %) −0.37 dB (−1.03 dB); with
+all R shorted 8.324 GHz +0.42 dB, with all C removed 8.616 GHz −0.02 dB.
+
+Magic and kpex agree within 0.2 % in frequency and 0.22 dB in gain (before: 0.4 %, 0.18 dB). The frequency shift is
 the wiring capacitance on `out` (Magic: 21.7 fF to gnd, most of it the TopMetal2 hub and the
 lead stubs); the gain loss is mostly the resistance of the MOS source/drain strips and vias
 and of the body/substrate path.
@@ -246,8 +252,8 @@ and of the body/substrate path.
 Limits the test asserts (tests/test_pex.py): peak frequency within 5 %, peak gain within
 1 dB of the schematic, and the extracted peak lower than the schematic's by more than
 0.5 % (the parasitics must show). kpex vs Magic: 1 % and 0.5 dB. The margins are small:
-Magic's netlist meets the gain limit with 0.14 dB to spare, and kpex's netlist, 0.18 dB
-more pessimistic, misses it by 0.03 dB. The limits are for the chosen engine (Magic); a
+Magic's netlist meets the gain limit with 0.10 dB to spare, and kpex's netlist, 0.22 dB
+more pessimistic, misses it by 0.12 dB. The limits are for the chosen engine (Magic); a
 design that needs a sharper statement should reduce the MOS source/drain strip resistance
 (the largest single contribution, ~0.7 dB here) rather than widen the limit.
 
