@@ -1,7 +1,7 @@
 # Extracted comparator, tt and the recorded worst corners (tests/test_comparator_layout.py).
-# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 04:39 UTC
+# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 08:17 UTC
 # from the measured.json of that `check comparator --source extracted --corners tt,extremes
-# --quick --seeds 20` run (benches 1244 s on 3 processes). Rows with pass: false are measured misses.
+# --quick --seeds 20` run (benches 1877 s on 4 processes). Rows with pass: false are measured misses.
 seeds:
 - 1
 - 2
@@ -27,139 +27,139 @@ corners:
   tt/typ/typ/27:
     rows:
       offset_sigma:
-        value: 3.82
-        margin: 4.18
+        value: 3.841
+        margin: 4.16
         pass: true
         seedless: false
       offset_sys:
-        value: 0.09766
-        margin: 0.902
+        value: -0.8569
+        margin: 0.143
         pass: true
         seedless: true
       offset_mean:
-        value: -0.314
-        margin: 3.69
+        value: -1.248
+        margin: 2.75
         pass: true
         seedless: false
       kick_diff:
-        value: 1.063
-        margin: 3.94
+        value: 1.195
+        margin: 3.81
         pass: true
         seedless: true
       kick_cm:
-        value: 26.13
-        margin: 73.9
+        value: 28.97
+        margin: 71.0
         pass: true
         seedless: true
       t_dec:
-        value: 322.1
-        margin: -22.1
+        value: 335.3
+        margin: -35.3
         pass: false
         seedless: true
       v_meta:
-        value: 0.01481
-        margin: -0.00481
+        value: 0.0221
+        margin: -0.0121
         pass: false
         seedless: true
       noise_sigma:
-        value: 0.2199
-        margin: 0.78
+        value: 0.2297
+        margin: 0.77
         pass: true
         seedless: true
       noise_agree:
-        value: 1.046
-        margin: 0.204
+        value: 1.009
+        margin: 0.241
         pass: true
         seedless: false
       hysteresis:
-        value: 0.02783
-        margin: 0.472
+        value: 0.05176
+        margin: 0.448
         pass: true
         seedless: true
       energy:
-        value: 286.9
-        margin: -36.9
+        value: 288.9
+        margin: -38.9
         pass: false
         seedless: true
   ff/typ/typ/85:
     rows:
       offset_sigma:
-        value: 3.985
-        margin: 4.01
+        value: 4.047
+        margin: 3.95
         pass: true
         seedless: false
       offset_sys:
-        value: -0.03906
-        margin: 0.961
-        pass: true
+        value: -1.343
+        margin: -0.343
+        pass: false
         seedless: true
       offset_mean:
-        value: -0.5562
-        margin: 3.44
+        value: -1.854
+        margin: 2.15
         pass: true
         seedless: false
       kick_cm:
-        value: 28.3
-        margin: 71.7
+        value: 31.15
+        margin: 68.9
         pass: true
         seedless: true
       energy:
-        value: 315.9
-        margin: -65.9
+        value: 319.2
+        margin: -69.2
         pass: false
         seedless: true
   ss/typ/typ/-40:
     rows:
       offset_sys:
-        value: 1.575
-        margin: -0.575
+        value: 1.458
+        margin: -0.458
         pass: false
         seedless: true
       t_dec:
-        value: 404.9
-        margin: -105.0
+        value: 419.3
+        margin: -119.0
         pass: false
         seedless: true
       v_meta:
-        value: 2.131
-        margin: -2.12
+        value: 8.776
+        margin: -8.77
         pass: false
         seedless: true
       hysteresis:
-        value: 2.215
-        margin: -1.71
+        value: 2.896
+        margin: -2.4
         pass: false
         seedless: true
   sf/typ/typ/-40:
     rows:
       offset_mean:
-        value: -0.2144
-        margin: 3.79
+        value: -0.762
+        margin: 3.24
         pass: true
         seedless: false
       kick_diff:
-        value: 1.3
-        margin: 3.7
+        value: 1.438
+        margin: 3.56
         pass: true
         seedless: true
   sf/typ/typ/85:
     rows:
       noise_sigma:
-        value: 0.2528
-        margin: 0.747
+        value: 0.2639
+        margin: 0.736
         pass: true
         seedless: true
   ff/typ/typ/-40:
     rows:
       noise_agree:
-        value: 0.9823
-        margin: 0.232
+        value: 0.963
+        margin: 0.213
         pass: true
         seedless: false
   sf/typ/typ/27:
     rows:
       noise_agree:
-        value: 1.053
-        margin: 0.197
+        value: 1.01
+        margin: 0.24
         pass: true
         seedless: false
