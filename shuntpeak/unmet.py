@@ -144,6 +144,11 @@ def extracted_records(block: str) -> list[tuple[str, str, str, float]]:
                     val = r.get("value") if isinstance(r, dict) else r
                     out.append(("extracted", str(corner), rid,
                                 float("nan") if val is None else float(val)))
+            # every row the run measured elsewhere (comparator record's run_rows)
+            for corner, rows in (d.get("run_rows") or {}).items():
+                for rid, val in rows.items():
+                    out.append(("extracted", str(corner), rid,
+                                float("nan") if val is None else float(val)))
     return out
 
 

@@ -75,6 +75,20 @@ def test_extracted_records_are_judged(tmp_path, monkeypatch):
     assert it.where == "tt/typ/typ/27 (extracted)" and it.figure == "8.43 dB"
 
 
+@pytest.mark.parametrize("value,listed", [(11.99, True), (12.01, False)])
+def test_a_miss_among_the_run_rows_of_a_record_is_listed(tmp_path, monkeypatch, value, listed):
+    """A yaml record's `run_rows` (every row its run measured, not only those CI re-measures)
+    count: a miss there, just past the limit, is listed; just inside, it is not."""
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    (tmp_path / "tests" / "cases" / "t_extracted.yaml").write_text(
+        "corners:\n  tt/typ/typ/27:\n    rows:\n      s21_min_db: {value: 13.0}\n"
+        f"run_rows:\n  ss/typ/typ/-40:\n    s21_min_db: {value}\n")
+    items = unmet.row_misses("t", _spec([S21]), unmet.extracted_records("t"))
+    assert [(i.where, i.figure) for i in items] == (
+        [("ss/typ/typ/-40 (extracted)", f"{value:.4g} dB")] if listed else [])
+
+
 def _reach(tmp_path, monkeypatch, attempts, analysis=True):
     monkeypatch.setattr(unmet, "ROOT", tmp_path)
     if analysis:

@@ -1,7 +1,9 @@
 # Extracted comparator, tt and the recorded worst corners (tests/test_comparator_layout.py).
-# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 08:17 UTC
+# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 09:00 UTC
 # from the measured.json of that `check comparator --source extracted --corners tt,extremes
 # --quick --seeds 20` run (benches 1877 s on 4 processes). Rows with pass: false are measured misses.
+# run_rows: every row of the run at every corner (not re-measured in CI; read by
+# `python -m shuntpeak unmet`).
 seeds:
 - 1
 - 2
@@ -163,3 +165,88 @@ corners:
         margin: 0.24
         pass: true
         seedless: false
+run_rows:
+  tt/typ/typ/27:
+    offset_sys: -0.8569
+    offset_sigma: 3.841
+    offset_mean: -1.248
+    kick_diff: 1.195
+    kick_cm: 28.97
+    energy: 288.9
+    hysteresis: 0.05176
+    t_dec: 335.3
+    v_meta: 0.0221
+    noise_sigma: 0.2297
+    noise_agree: 1.009
+  ff/typ/typ/85:
+    offset_sys: -1.343
+    offset_sigma: 4.047
+    offset_mean: -1.854
+    kick_diff: 1.253
+    kick_cm: 31.15
+    energy: 319.2
+    hysteresis: 0.08227
+    t_dec: 275.2
+    v_meta: 0.005493
+    noise_sigma: 0.2611
+    noise_agree: 1.044
+  ss/typ/typ/-40:
+    offset_sys: 1.458
+    offset_sigma: 3.701
+    offset_mean: 4.384
+    kick_diff: 1.206
+    kick_cm: 27.39
+    energy: 267.1
+    hysteresis: 2.896
+    t_dec: 419.3
+    v_meta: 8.776
+    noise_sigma: 0.1828
+    noise_agree: 1.071
+  sf/typ/typ/-40:
+    offset_sys: -0.5347
+    offset_sigma: 3.674
+    offset_mean: -0.762
+    kick_diff: 1.438
+    kick_cm: 28.25
+    energy: 278.3
+    hysteresis: 0.2146
+    t_dec: 342.6
+    v_meta: 0.0392
+    noise_sigma: 0.1864
+    noise_agree: 1.02
+  sf/typ/typ/85:
+    offset_sys: -0.8984
+    offset_sigma: 3.841
+    offset_mean: -1.281
+    kick_diff: 1.344
+    kick_cm: 28.38
+    energy: 298.0
+    hysteresis: 0.04541
+    t_dec: 341.7
+    v_meta: 0.02301
+    noise_sigma: 0.2639
+    noise_agree: 1.043
+  ff/typ/typ/-40:
+    offset_sys: -0.9399
+    offset_sigma: 3.751
+    offset_mean: -1.397
+    kick_diff: 1.251
+    kick_cm: 30.92
+    energy: 295.9
+    hysteresis: 0.000244
+    t_dec: 267.6
+    v_meta: 0.004822
+    noise_sigma: 0.1911
+    noise_agree: 0.963
+  sf/typ/typ/27:
+    offset_sys: -0.7739
+    offset_sigma: 3.747
+    offset_mean: -1.133
+    kick_diff: 1.363
+    kick_cm: 28.33
+    energy: 287.0
+    hysteresis: 0.07666
+    t_dec: 339.9
+    v_meta: 0.02335
+    noise_sigma: 0.2288
+    noise_agree: 1.01

@@ -40,14 +40,24 @@ def write(run: Path, out: Path = CASE) -> Path:
             ok, margin = sp.row(rid).judge(v)
             corners[cs]["rows"][rid] = {"value": float(f"{v:.4g}"), "margin": float(f"{margin:.3g}"),
                                         "pass": bool(ok), "seedless": rid in SEEDLESS}
+    # every row the run measured at every corner: CI re-measures only `corners`; these are
+    # for the list of unmet figures (a row may miss where the schematic's worst corner is not)
+    from ...unmet import corner_from_name
+    run_rows = {}
+    for cname, rows in data["rows"].items():
+        cs = corner_from_name(cname)
+        run_rows[cs] = {rid: float(f"{v:.4g}") for rid, v in rows.items()
+                        if isinstance(v, (int, float)) and rid in {r.id for r in sp.rows}}
     head = ("# Extracted comparator, tt and the recorded worst corners (tests/test_comparator_layout.py).\n"
             f"# Written by `python -m shuntpeak.blocks.comparator.record {run}` on "
             f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}\n"
             "# from the measured.json of that `check comparator --source extracted --corners tt,extremes\n"
             f"# --quick --seeds {len(data['plan']['seeds'])}` run (benches {data['times']['total_s']:.0f} s on "
             f"{data['workers']} processes). Rows with pass: false are measured misses.\n")
-    out.write_text(head + yaml.safe_dump({"seeds": data["plan"]["seeds"], "corners": corners},
-                                         sort_keys=False))
+    head += ("# run_rows: every row of the run at every corner (not re-measured in CI; read by\n"
+             "# `python -m shuntpeak unmet`).\n")
+    out.write_text(head + yaml.safe_dump({"seeds": data["plan"]["seeds"], "corners": corners,
+                                          "run_rows": run_rows}, sort_keys=False))
     return out
 
 
