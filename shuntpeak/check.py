@@ -95,7 +95,15 @@ def main(argv=None) -> int:
         if a.fault:
             raise UsageError("a planted fault changes the schematic; the layout is drawn from "
                              "the nominal sizing: use --fault with --source schematic")
-        from .verify import flow
+        from .verify import flow, rc_corners
+        # each corner with the interconnect corner its MOS corner pairs with (spec.yaml
+        # rc_corners): the extracted wiring R and C are scaled by its factors (rc_r, rc_c);
+        # a block without a layout is refused by the flow
+        if blk.has_part(a.block, "layout"):
+            corners = rc_corners.paired(corners, sp)
+            print(f"{a.block}: interconnect corner by MOS corner (spec.yaml rc_corners): " + ", ".join(
+                f"{m} {rc} (R x{rc_corners.CORNERS[rc][0]:.3g}, C x{rc_corners.CORNERS[rc][1]:.3g})"
+                for m, rc in dict.fromkeys((c.mos, c.rc) for c in corners)), flush=True)
         print(f"{a.block}: layout, DRC, LVS, geomcheck, PEX ...", flush=True)
         nl = flow.extracted(a.block, nl, out / "flow")
     opts = blk.Options.from_env(quick=a.quick, fault=a.fault, workers=a.workers, out=out,
@@ -129,7 +137,8 @@ def main(argv=None) -> int:
             "command": "python -m shuntpeak check " + " ".join(argv if argv is not None else sys.argv[1:]),
             "date": time.strftime("%Y-%m-%d", time.gmtime()), "source": a.source,
             "corners": len(corners), "verdicts": len(verdicts),
-            "failed": sum(misses.values()), "misses": misses, "evidence": ext},
+            "failed": sum(misses.values()), "misses": misses, "evidence": ext,
+            **({"rc_corners": {c.mos: c.rc for c in corners}} if a.source == "extracted" else {})},
             sort_keys=False, allow_unicode=True, width=100))
         print(f"  (the corners bounding each row, as a spec.yaml `extremes` record: "
               f"{out / 'extremes.yaml'}; the run as a `matrix`/`supply` record: {out / 'record.yaml'})")

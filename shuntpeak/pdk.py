@@ -113,13 +113,18 @@ VDD_RANGE = (1.14, 1.26)      # ±5 % supply variation of the sign-off
 @dataclass(frozen=True)
 class Corner:
     """One PVT point: MOS/RES/CAP model sections, temperature (°C), supply (V); mismatch
-    loads the kit's mismatch sections (Monte Carlo, one seed per deck)."""
+    loads the kit's mismatch sections (Monte Carlo, one seed per deck). rc: the interconnect
+    corner of an extracted netlist (verify/rc_corners.py: 'typ', 'cmax_rmax', 'cmin_rmin';
+    `check --source extracted` sets it from the block's spec.yaml `rc_corners`), whose factors
+    lib_lines() sets as the deck parameters rc_r and rc_c; None for a schematic: an extracted
+    netlist simulated at a corner without one fails (rc_r undefined)."""
     mos: str = "tt"
     res: str = "typ"
     cap: str = "typ"
     temp: float = 27.0
     mismatch: bool = False
     vdd: float = VDD_NOM
+    rc: str | None = None
 
     def __post_init__(self):
         if self.mos not in MOS_CORNERS:
@@ -132,6 +137,10 @@ class Corner:
             raise PDKError(f"temperature {self.temp} °C outside the models' range")
         if not 0.9 <= self.vdd <= 1.5:
             raise PDKError(f"supply {self.vdd} V outside 0.9–1.5 V (1.2 V devices)")
+        if self.rc is not None:
+            from .verify import rc_corners
+            if self.rc not in rc_corners.CORNERS:
+                raise PDKError(f"unknown rc corner {self.rc!r}; known: {', '.join(rc_corners.CORNERS)}")
 
     @property
     def name(self) -> str:
@@ -157,15 +166,20 @@ class Corner:
         return replace(self, vdd=vdd)
 
     def lib_lines(self) -> str:
-        """The .lib lines that load this corner's model sections."""
+        """The .lib lines that load this corner's model sections (and, with an rc corner, the
+        .param line of its wiring factors rc_r, rc_c)."""
         m = models_dir()
         mos = f"mos_{self.mos}" + ("_mismatch" if self.mismatch else "")
-        return "\n".join([
+        lines = [
             f".lib '{m}/cornerMOSlv.lib' {mos}",
             f".lib '{m}/cornerRES.lib' res_{self.res}",
             f".lib '{m}/cornerCAP.lib' cap_{self.cap}",
             f".temp {self.temp:g}",
-        ])
+        ]
+        if self.rc is not None:
+            from .verify import rc_corners
+            lines.append(rc_corners.params(self.rc))
+        return "\n".join(lines)
 
 
 TT = Corner()

@@ -88,6 +88,10 @@ def load(path: Path) -> Spec:
     for r in rows:
         if not r.limit or not set(r.limit) <= {"min", "max"}:
             raise ValueError(f"{path}: row {r.id} needs a min and/or max limit")
+    if "rc_corners" in d:
+        # the interconnect corner paired with each MOS corner for extracted runs
+        from .verify import rc_corners
+        rc_corners.check_pairs(d["rc_corners"], str(path))
     return Spec(block=d["block"], rows=rows, notes=d.get("notes", ""),
                 meta={k: v for k, v in d.items() if k not in ("block", "rows", "notes")})
 

@@ -8,7 +8,9 @@
    against the generator's own CDL: what is compared is what is simulated.
 4. geomcheck: every drawn spiral is the geometry of its model (turns, w, s, d), and the drawn
    spirals are, as a set, the spirals of the simulated netlist.
-5. PEX (Magic, spirals black-boxed and their models stitched back, verify/pex.py).
+5. PEX (Magic, spirals black-boxed and their models stitched back, verify/pex.py); the
+   block's hook (layout.prepare_extracted), then the wiring R and C scaled by the deck
+   parameters of the interconnect corner (verify/rc_corners.py: `{110.2*rc_r}`), last.
 Any failure raises CheckFailed with the reason; nothing is simulated on a layout that is
 not clean and matching.
 """
@@ -21,7 +23,7 @@ from pathlib import Path
 from .. import block as blk
 from ..errors import CheckFailed, UsageError
 from ..spice import BUILD
-from . import cdl, drc, geomcheck, lvs, pex
+from . import cdl, drc, geomcheck, lvs, pex, rc_corners
 
 
 def extracted(block: str, netlist, out: Path | None = None, progress: bool = True):
@@ -74,4 +76,8 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
     blk.progress(f"  pex: devices {px.counts['devices']}, R {px.counts['R']}, C {px.counts['C']}, "
                  f"spirals {px.counts['spirals']} ({time.time() - t0:.0f} s for layout to PEX)",
                  progress)
+    # the last step: the wiring R and C of the top cell scaled by the interconnect corner's deck
+    # parameters rc_r, rc_c (rc_corners.parametrize; pdk.Corner.lib_lines sets them), after
+    # everything above has read the plain values
+    text, _ = rc_corners.parametrize(text, netlist.subckt)
     return netlist.with_text(text, "extracted")

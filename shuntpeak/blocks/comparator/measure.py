@@ -13,6 +13,7 @@ from scipy import optimize, stats
 
 from ... import pdk, spice
 from . import bench as b
+from ...verify import rc_corners
 
 OVERDRIVES = [0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3]
 KICK_VD = [1e-3, 10e-3]      # integrator outputs at the window end (where the decision is in doubt)
@@ -186,6 +187,11 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     """Returns {'rows': {corner: {row: value}}, 'extra': {...}, 'times': {...}}."""
     fs = plan.dut_text
     root = Path(out or b.BUILD / ("run_" + plan.fault))
+    # an extracted netlist (wiring scaled by rc_r, rc_c): every corner, the t_dec sweep's too,
+    # with the interconnect corner its MOS corner pairs with (spec.yaml rc_corners)
+    ext = bool(fs) and rc_corners.parametrized(fs)
+    rc = (lambda cs: rc_corners.paired(cs, "comparator")) if ext else (lambda cs: list(cs))
+    plan.corners = rc(plan.corners)
     times = {}
     res = {c.name: {} for c in plan.corners}
     extra = {c.name: {} for c in plan.corners}
@@ -220,7 +226,7 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     if plan.pvt:
         for m in pdk.MOS_CORNERS:
             for t in pdk.TEMPS:
-                c = pdk.Corner(m, "typ", "typ", t)
+                c = rc([pdk.Corner(m, "typ", "typ", t)])[0]
                 jobs.append((b.decision_deck(c, 10e-3, fs), root / "pvt" / c.name, "tdec"))
     times["phase1_s"] = _run(jobs, plan.workers, "phase 1 (offset MC, kickback, energy, memory, noise)", plan.progress)
     times["phase1_jobs"] = len(jobs)

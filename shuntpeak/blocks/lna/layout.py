@@ -1470,9 +1470,14 @@ def ext_corners() -> list:
 
 def ext_rows(netlist, corners, out: Path, iip3: bool = False) -> dict:
     """{corner name: rows} of the LNA benches (rfbench.measure, quick grids; the two-tone
-    bench only with iip3) on `netlist` behind the bias cell, two corners at a time."""
+    bench only with iip3) on `netlist` behind the bias cell, two corners at a time. An
+    extracted netlist (its wiring scaled by rc_r, rc_c) runs each corner with the interconnect
+    corner its MOS corner pairs with (spec.yaml rc_corners), as `check --source extracted` does."""
     from ... import rfbench
+    from ...verify import rc_corners
     from . import measure as M
+    if rc_corners.parametrized(netlist.text):
+        corners = rc_corners.paired(corners, "lna")
 
     def one(c):
         r = rfbench.measure(M.biased_text(netlist.text), netlist.subckt, c, Path(out) / c.name,
