@@ -50,12 +50,36 @@ def conformal_eps(rects, z_base: float, ox: tuple, nit: tuple, er_ox: float = 4.
     return eps
 
 
+def layer_z(layer: str) -> tuple:
+    """(z0, z1) µm of a layer of the kit's ITF stack: a conductor's bottom and top; a via or
+    contact (Via1, TopVia2, Cont, ContIntActiv) from the top of its FROM conductor to the
+    bottom of its TO conductor.  `Cont` is the kit's ITF name of the contact on GatPoly;
+    the contact on Activ (S/D) is `ContIntActiv`."""
+    from .inductance import itf
+    t = itf()
+    cond = t["conductors"]
+    if layer in cond:
+        return cond[layer]["z"], cond[layer]["z"] + cond[layer]["t"]
+    if layer in t["vias"]:
+        v = t["vias"][layer]
+        lo, hi = cond[v["from"]], cond[v["to"]]
+        return lo["z"] + lo["t"], hi["z"]
+    raise KeyError(f"{layer!r} is neither a conductor nor a via of the ITF stack "
+                   f"({', '.join(list(cond) + list(t['vias']))})")
+
+
 def capacitance(rects, x_span: float = 40.0, z_top: float = 30.0, h: float = 0.1,
-                eps=None) -> np.ndarray:
+                eps=None, drive=None) -> np.ndarray:
     """Maxwell capacitance matrix (F/m) of conductors given as (x0, x1, z0, z1) µm
     rectangles; row/column k is conductor k, the substrate (z = 0) is the reference.
     The domain is x ∈ [min x − x_span, max x + x_span], z ∈ [0, z_top]; `eps(X, Z)` gives
-    the relative permittivity (default: the ITF's planar layers, eps_of_z)."""
+    the relative permittivity (default: the ITF's planar layers, eps_of_z).
+    drive: the conductors whose columns are solved (default all; the other columns are
+    left 0).  A conductor's edges lie on grid nodes (x0 … x1 inclusive), so the gap between
+    two conductors is exact when their edges are multiples of h from the domain's left end
+    (min x − x_span) and from z = 0.  Touching or overlapping rectangles are allowed (a
+    later one owns the shared nodes); the charge one receives is then still its own, so
+    pieces of one net (a contact under its wire) can be told apart."""
     from scipy.sparse import coo_matrix
     from scipy.sparse.linalg import splu
     EPS0 = 8.8541878128e-12
@@ -103,20 +127,25 @@ def capacitance(rects, x_span: float = 40.0, z_top: float = 30.0, h: float = 0.1
                    shape=(nf, nf)).tocsc()
     lu = splu(A)
     C = np.zeros((len(rects), len(rects)))
-    for k in range(len(rects)):
+    # faces leaving a conductor: (its side, the other side, face permittivity, its index)
+    faces = []
+    for (di, dj) in ((1, 0), (0, 1)):
+        a = (slice(0, nx - di), slice(0, nz - dj))
+        b = (slice(di, nx), slice(dj, nz))
+        ef = 0.5 * (eps[a] + eps[b])
+        oa, ob = owner[a], owner[b]
+        ia, ib = np.nonzero(oa != ob)
+        pa = (ia, ib)
+        pb = (ia + di, ib + dj)
+        for own, here, there in ((oa[pa], pa, pb), (ob[pa], pb, pa)):
+            m = own >= 0
+            faces.append(((here[0][m], here[1][m]), (there[0][m], there[1][m]),
+                          ef[pa][m], own[m]))
+    for k in (range(len(rects)) if drive is None else drive):
         V = np.zeros((nx, nz))
         V[owner == k] = 1.0
         V[free] = lu.solve(rhs[:, k])
         # charge on each conductor j: faces from its nodes to non-members
-        for j in range(len(rects)):
-            q = 0.0
-            for (di, dj) in ((1, 0), (0, 1)):
-                a = (slice(0, nx - di), slice(0, nz - dj))
-                b = (slice(di, nx), slice(dj, nz))
-                ef = 0.5 * (eps[a] + eps[b])
-                oa, ob = owner[a], owner[b]
-                m1 = (oa == j) & (ob != j)
-                m2 = (ob == j) & (oa != j)
-                q += np.sum(ef[m1] * (V[a][m1] - V[b][m1])) + np.sum(ef[m2] * (V[b][m2] - V[a][m2]))
-            C[j, k] = EPS0 * q
+        for here, there, ef, own in faces:
+            C[:, k] += EPS0 * np.bincount(own, ef * (V[here] - V[there]), len(rects))
     return C
