@@ -365,7 +365,7 @@ MIN_PIECE = 0.05    # a coupling's piece at one node: at least this share of its
 
 
 def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
-             res_net: ResNetworks, pins: dict) -> tuple[str, dict]:
+             res_net: ResNetworks, pins: dict, corners: dict | None = None) -> tuple[str, dict]:
     """One netlist from the two Magic runs: devices (with the resistor-node terminals) from the
     extresist run, every resistor from its .res.ext, every capacitance from the plain run.
 
@@ -376,7 +376,14 @@ def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
     same way round; a node's share is weighted down by 1 / (1 + (d / D_COUPLE)²) with d its
     distance to that nearest node, as a coupling lies where the nets run close. So every net's capacitance to the substrate and every coupling equals the
     plain run's, to rounding. Each extra pin (split_pins) is joined to its net's port node by
-    1 mΩ: the parent connects every pin of a net."""
+    1 mΩ: the parent connects every pin of a net.
+
+    corners: {'hi': StyleTables, 'lo': StyleTables} of the kit's corner styles (extract_rc);
+    each R and C of the merged netlist then gets a line `*rc <name> <hi> <lo>`: a capacitor
+    piece to the substrate its net's ground C in the style's plain run over the typical plain
+    run's, a coupling piece its net pair's coupling ratio, a resistor its net's total
+    resistance in the style's .res.ext over the typical .res.ext's. A net or net pair the
+    typical runs have and a style's run lacks is refused (PexError). The Rpin joins get none."""
     from collections import defaultdict
     lines, i_sub, i_end = _top_lines(res_text, top)
     head = lines[i_sub]
@@ -431,12 +438,14 @@ def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
             return cand[0]
         return min(xy, key=lambda t: ((t[1][1] - x) ** 2 + (t[1][2] - y) ** 2, t[0]))[0]
     caps = defaultdict(float)
+    src = {}                # capacitor key -> ('g', net) or ('c', (net_a, net_b)): its corner ratio
     sub_node = sub_r
     for net, g in ground.items():
         if net == sub_b:
             continue
         for n, w in share(net):
             caps[(n, sub_node)] += g * w
+            src[(n, sub_node)] = ("g", net)
     def dist(n, m):
         if n not in res_net.nodes or m not in res_net.nodes:
             return 0.0
@@ -456,9 +465,36 @@ def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
             tot = sum(p for _, _, p in part)
             for n, m, p in part:
                 caps[tuple(sorted((n, m)))] += 0.5 * c * p / tot
+                src[tuple(sorted((n, m)))] = ("c", (a, b))
+    rc_lines = []
+    if corners is not None:
+        r_typ = defaultdict(float)
+        for a, _, r in res_net.resistors:
+            r_typ[node_base(a)] += r
+        typ = {"g": ground, "c": coupling, "r": r_typ}
+        memo = {}
+
+        def ratios(kind, key):
+            """(hi, lo): the key's value in each corner style over the typical runs'."""
+            if (kind, key) not in memo:
+                out_ = []
+                for side in ("hi", "lo"):
+                    t = corners[side]
+                    got = {"g": t.ground, "c": t.coupling, "r": t.r_net}[kind].get(key, 0.0)
+                    want = typ[kind].get(key, 0.0)
+                    if not (got > 0 and want > 0):
+                        what = {"g": "capacitance to the substrate of net", "c": "coupling of nets",
+                                "r": "total resistance of net"}[kind]
+                        raise PexError(f"corner style ngspice({t.style}): {what} {key} is {got:g} "
+                                       f"against {want:g} at typical: no factor for it")
+                    out_.append(got / want)
+                memo[(kind, key)] = tuple(out_)
+            return memo[(kind, key)]
     out = [head] + body
     for k, (a, b, r) in enumerate(res_net.resistors):
         out.append(f"R{k} {a} {b} {max(r, 1e-3):.6g}")
+        if corners is not None:
+            rc_lines.append((f"R{k}", ratios("r", node_base(a))))
     k = len(res_net.resistors)
     joins = []
     for cell, (net, kk, x, y) in sorted(pins.items(), key=lambda t: (t[1][0], t[1][1])):
@@ -469,20 +505,107 @@ def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
     for j, ((a, b), c) in enumerate(sorted(caps.items())):
         if c > 0:
             out.append(f"C{j} {a} {b} {c:.6g}f")
+            if corners is not None:
+                rc_lines.append((f"C{j}", ratios(*src[(a, b)])))
     out.append(lines[i_end])
     xy = [f"*xy {n} {x:.3f} {y:.3f}" for n, (_, x, y) in sorted(res_net.nodes.items())]
+    rc = []
+    if corners is not None:
+        rc = [f"* interconnect corner factor of each R and C (hi: Magic style ngspice"
+              f"({corners['hi'].style}), lo: ngspice({corners['lo'].style}); extract_rc)"]
+        rc += [f"{RC_TAG} {name} {hi:.6g} {lo:.6g}" for name, (hi, lo) in rc_lines]
     text = "\n".join(lines[:i_sub] + ["* resistor node positions (µm), from extresist's .res.ext"]
-                     + xy + out + lines[i_end + 1:]) + "\n"
+                     + xy + rc + out + lines[i_end + 1:]) + "\n"
     return text, {"substrate": sub_node, "joins": joins,
                   "ground_fF": sum(v for n, v in ground.items() if n != sub_b),
                   "coupling_fF": sum(c for ab, c in coupling.items() if sub_b not in ab)}
 
 
-def extract_rc(gds: Path, top: str, run_dir: Path) -> tuple[Path, dict]:
+# The kit's own interconnect corners: Magic's extraction styles of ihp-sg13g2-extract.tech
+# (`style ngspice variants (),(lvs),(hrhc),(lrhc),(hrlc),(lrlc)`): high R with high C and low R
+# with low C (metal sheet, contact and via resistances at the process specification's limits;
+# the capiche maximum / minimum capacitance tables)
+CORNER_STYLES = {"hi": "hrhc", "lo": "lrlc"}
+RC_TAG = "*rc"              # `*rc <element> <hi factor> <lo factor>` lines of the merged netlist
+MAGIC_JOBS = 3              # Magic runs of extract_rc at once (each is one process, one thread)
+
+
+@dataclass
+class StyleTables:
+    """What one corner style's two runs gave: {net: fF to the substrate}, {(a, b): fF
+    coupling} (plain run) and {net: sum of its resistors, Ω} (.res.ext)."""
+    style: str
+    ground: dict
+    coupling: dict
+    r_net: dict
+
+
+def ext_style(ext: Path) -> str:
+    """The extraction style a .ext file was written in (its `style` line, e.g. 'ngspice()')."""
+    for ln in Path(ext).read_text(errors="replace").splitlines()[:10]:
+        if ln.startswith("style "):
+            return ln.split(None, 1)[1].strip()
+    raise PexError(f"no style line in {ext}")
+
+
+def _in_style(script: str, style: str) -> str:
+    """A Magic script with `extract style ngspice(<style>)` before its extraction."""
+    anchor = "select top cell\n"
+    if anchor not in script:
+        raise PexError("the Magic script has no `select top cell` line to put the style after")
+    return script.replace(anchor, f"{anchor}extract style ngspice({style})\n", 1)
+
+
+def run_magic_style(gds: Path, top: str, run_dir: Path, style: str, plain: bool) -> Path:
+    """One Magic run in the kit's corner style ngspice(<style>), in run_dir/<style>/plain or
+    run_dir/<style>/res: plain, the capacitance-only run (returns its netlist); otherwise the
+    extresist run without ext2spice (returns its .res.ext). Refused when the .ext header does
+    not name the style (Magic ignores an unknown style with a message only)."""
+    d = Path(run_dir) / style / ("plain" if plain else "res")
+    d.mkdir(parents=True, exist_ok=True)
+    base = PLAIN_SCRIPT if plain else "".join(
+        ln + "\n" for ln in MAGIC_SCRIPT.splitlines() if not ln.startswith("ext2spice"))
+    out = d / f"{top}.plain.spice"
+    _magic(_in_style(base.format(gds=Path(gds).resolve(), top=top, out=out.name), style), d,
+           "plain" if plain else "extract")
+    got = ext_style(d / f"{top}.ext")
+    if got != f"ngspice({style})":
+        raise PexError(f"Magic extracted {d} in style {got!r}, not ngspice({style}); see its log")
+    res = out if plain else d / f"{top}.res.ext"
+    if not res.is_file():
+        raise PexError(f"magic wrote no {res}; see {d}")
+    return res
+
+
+def style_tables(style: str, top: str, plain: Path, res_ext: Path, pins: dict) -> StyleTables:
+    """StyleTables of one corner style from its plain netlist and its .res.ext."""
+    from collections import defaultdict
+    text = plain.read_text()
+    g, c, sub = cap_table(text, _substrate_of(plain.parent / f"{top}.ext", text))
+    r = defaultdict(float)
+    for a, _, v in read_res_ext(res_ext, pins).resistors:
+        r[node_base(a)] += v
+    return StyleTables(style, {n: v for n, v in g.items() if n != sub}, c, dict(r))
+
+
+def extract_rc(gds: Path, top: str, run_dir: Path, jobs: int | None = None) -> tuple[Path, dict]:
     """The merged Magic netlist of a flat layout (merge_rc): a capacitance-only run and an
-    extresist run on the copy of split_pins. Refuses a layout whose pins short two ports."""
+    extresist run on the copy of split_pins, both also in the kit's corner styles
+    (CORNER_STYLES: run_dir/hrhc/{plain,res}, run_dir/lrlc/{plain,res}), whose ratios to the
+    typical runs merge_rc writes as one `*rc <element> <hi> <lo>` line per R and C; the element
+    lines keep the typical values. `jobs` Magic runs at once (default MAGIC_JOBS). Refuses a
+    layout whose pins short two ports."""
+    from concurrent.futures import ThreadPoolExecutor
     run_dir = Path(run_dir)
-    plain = run_magic(gds, top, run_dir, plain=True)
+    t0 = time.time()
+    seconds = {}
+
+    def timed(key, f, *a, **k):
+        t = time.time()
+        r = f(*a, **k)
+        seconds[key] = time.time() - t
+        return r
+    plain = timed("plain", run_magic, gds, top, run_dir, plain=True)
     ptext = plain.read_text()
     shorts = re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted',
                         (plain.parent / "plain.log").read_text(errors="replace"))
@@ -493,13 +616,25 @@ def extract_rc(gds: Path, top: str, run_dir: Path) -> tuple[Path, dict]:
     pins = split_pins(gds, res_gds)
     _, i, _ = _top_lines(ptext, top)
     ports = ptext.splitlines()[i].split()[2:]
-    res = run_magic(res_gds, top, run_dir)
+    with ThreadPoolExecutor(max(1, jobs or MAGIC_JOBS)) as ex:
+        f_res = ex.submit(timed, "res", run_magic, res_gds, top, run_dir)
+        f_sty = {(st, pl): ex.submit(timed, f"{st}/{'plain' if pl else 'res'}", run_magic_style,
+                                     gds if pl else res_gds, top, run_dir, st, pl)
+                 for st in CORNER_STYLES.values() for pl in (False, True)}
+        res = f_res.result()
+        got = {k: f.result() for k, f in f_sty.items()}
+    for ext in (plain.parent / f"{top}.ext", res.parent / f"{top}.ext"):
+        if ext_style(ext) != "ngspice()":
+            raise PexError(f"the typical run {ext} is in style {ext_style(ext)!r}, not ngspice()")
     res_ext = res.parent / f"{top}.res.ext"
     rn = read_res_ext(res_ext, pins) if res_ext.is_file() else ResNetworks({}, [], set())
+    corners = {side: style_tables(st, top, got[(st, True)], got[(st, False)], pins)
+               for side, st in CORNER_STYLES.items()}
     rtext = res.read_text()
     text, info = merge_rc(top, ptext, _substrate_of(plain.parent / f"{top}.ext", ptext),
-                          rtext, _substrate_of(res.parent / f"{top}.ext", rtext), rn, pins)
+                          rtext, _substrate_of(res.parent / f"{top}.ext", rtext), rn, pins, corners)
     info["ports"] = ports
+    info["seconds"] = {**seconds, "total": time.time() - t0}
     out = run_dir / f"{top}.rc.spice"
     out.write_text(text)
     return out, info
@@ -583,7 +718,8 @@ def stitch(magic_spice: str, top: str, calls: list, spirals: dict,
     """Add the spiral models and the antenna diodes (kit models, cornerDIO.lib) to the Magic
     netlist (ports put in the cell's CDL order); count its elements."""
     lines = spice_lines(magic_spice)
-    xy = [l for l in magic_spice.splitlines() if l.startswith("*xy ")]   # merge_rc's positions
+    # merge_rc's node positions and corner factors (spice_lines drops every other comment)
+    xy = [l for l in magic_spice.splitlines() if l.startswith(("*xy ", RC_TAG + " "))]
     try:
         i_sub = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} "))
         i_end = next(i for i in range(i_sub, len(lines)) if lines[i].lower().startswith(".ends"))
