@@ -97,12 +97,12 @@ def main(argv=None) -> int:
                              "the nominal sizing: use --fault with --source schematic")
         from .verify import flow, rc_corners
         # each corner with the interconnect corner its MOS corner pairs with (spec.yaml
-        # rc_corners): the extracted wiring R and C are scaled by its factors (rc_r, rc_c);
-        # a block without a layout is refused by the flow
+        # rc_corners): each extracted wiring R and C takes its factor of the kit's style
+        # (rc_h, rc_l); a block without a layout is refused by the flow
         if blk.has_part(a.block, "layout"):
             corners = rc_corners.paired(corners, sp)
             print(f"{a.block}: interconnect corner by MOS corner (spec.yaml rc_corners): " + ", ".join(
-                f"{m} {rc} (R x{rc_corners.CORNERS[rc][0]:.3g}, C x{rc_corners.CORNERS[rc][1]:.3g})"
+                f"{m} {rc} ({rc_corners.STYLE_OF[rc]}, per element)"
                 for m, rc in dict.fromkeys((c.mos, c.rc) for c in corners)), flush=True)
         print(f"{a.block}: layout, DRC, LVS, geomcheck, PEX ...", flush=True)
         nl = flow.extracted(a.block, nl, out / "flow")

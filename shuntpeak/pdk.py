@@ -115,9 +115,10 @@ class Corner:
     """One PVT point: MOS/RES/CAP model sections, temperature (°C), supply (V); mismatch
     loads the kit's mismatch sections (Monte Carlo, one seed per deck). rc: the interconnect
     corner of an extracted netlist (verify/rc_corners.py: 'typ', 'cmax_rmax', 'cmin_rmin';
-    `check --source extracted` sets it from the block's spec.yaml `rc_corners`), whose factors
-    lib_lines() sets as the deck parameters rc_r and rc_c; None for a schematic: an extracted
-    netlist simulated at a corner without one fails (rc_r undefined)."""
+    `check --source extracted` sets it from the block's spec.yaml `rc_corners`), whose flags
+    lib_lines() sets as the deck parameters rc_h and rc_l (the kit's hrhc / lrlc factors of
+    each wiring element); None for a schematic: an extracted netlist simulated at a corner
+    without one fails (rc_h undefined)."""
     mos: str = "tt"
     res: str = "typ"
     cap: str = "typ"
@@ -167,7 +168,7 @@ class Corner:
 
     def lib_lines(self) -> str:
         """The .lib lines that load this corner's model sections (and, with an rc corner, the
-        .param line of its wiring factors rc_r, rc_c)."""
+        .param line of its flags rc_h, rc_l)."""
         m = models_dir()
         mos = f"mos_{self.mos}" + ("_mismatch" if self.mismatch else "")
         lines = [

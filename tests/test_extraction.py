@@ -23,6 +23,13 @@ the check catches the fault it guards against:
 5. the comparator (sacomp) and the LNA: every net's total capacitance (to the substrate and
    all couplings, top cell only) equals the plain run's (1 %); the raw extresist netlist
    misses it on some net.
+
+Both runs are repeated in the kit's corner styles ngspice(hrhc) and ngspice(lrlc) (run_dir/hrhc,
+run_dir/lrlc); merge_rc writes each R's and C's ratio of the two styles to typical as a
+`*rc <element> <hi> <lo>` line (interconnect RC corners, shuntpeak/verify/rc_corners.py). Test 1
+checks the pair's coupling factor against the kit's sidewall lines of those styles, test 5 every
+factor of both blocks against the kit's tables (rc_corners.check_element_factors), and that the
+factors reproduce each style's totals.
 """
 from __future__ import annotations
 
@@ -38,6 +45,7 @@ from shuntpeak.layout import route, tech
 from shuntpeak.layout.common import Cell, Rect, cut_array
 from shuntpeak.layout.mos import mos
 from shuntpeak.verify import pex
+from shuntpeak.verify import rc_corners as R
 
 REL_C = 0.01        # merged vs plain run, every capacitance
 REL_KIT = 0.05      # against a figure of the kit (sidewall coupling, sheet and via resistance)
@@ -251,6 +259,18 @@ def test_labelled_pair_counts_each_capacitance_once_and_matches_the_kit_sidewall
     assert close(cc, ref_magic, 0.005) or close(cc, ref, 0.005), (cc, ref_magic, ref)
     for wrong in (2 * cc, 0.5 * cc):            # a coupling counted twice, or half of it lost
         assert not close(wrong, ref, REL_KIT)
+    # the corner styles: each ran in its own style, and the coupling's factor is the ratio of
+    # the kit's sidewall lines of that style to the typical one (Magic's offsets), 0.5 %
+    fac = R.element_factors(ext.merged)
+    cname = next(ln.split()[0] for ln in ext.merged.splitlines()
+                 if ln[:1] == "C" and {pex.node_base(t) for t in ln.split()[1:3]} == {"a", "b"})
+    for k, variant in enumerate(("(hrhc)", "(lrlc)")):
+        assert pex.ext_style(ext.dir / variant[1:-1] / "plain" / "pair.ext") == "ngspice" + variant
+        kv = kit_sidewall(1, variant)
+        want = sidewall_fF(kv, PAIR_L, space, magic_offset(kv["offset_um"])) / ref_magic
+        got = float(fac[cname][k])
+        print(f"  {variant}: coupling x{got:.4f}, kit sidewall {kv['text']!r} x{want:.4f}")
+        assert close(got, want, 0.005), (variant, got, want)
 
 
 # --- 2. unlabelled drain pair --------------------------------------------------------------
@@ -441,16 +461,40 @@ def test_via_array_resistance_is_r_cut_over_n(tmp_path):
     assert close(vias[4] / vias[8], 2.0, REL_KIT)
 
 
+def test_corner_style_refusals(tmp_path):
+    """A style Magic does not know runs in its default style: refused by the .ext header check
+    (`nokit`); and merge_rc refuses a net that a corner style's run lacks."""
+    ext = Ext(pair_cell(0.4), tmp_path / "pair")
+    with pytest.raises(pex.PexError, match=r"not ngspice\(nokit\)"):
+        pex.run_magic_style(ext.dir / "pair_bb.gds", "pair", tmp_path / "bad", "nokit", plain=True)
+    st = {side: pex.style_tables(style, "pair", ext.dir / style / "plain" / "pair.plain.spice",
+                                 ext.dir / style / "res" / "pair.res.ext", {})
+          for side, style in pex.CORNER_STYLES.items()}
+    args = ("pair", ext.plain, ext.sub_plain, ext.raw, ext.sub_res,
+            pex.read_res_ext(ext.dir / "res" / "pair.res.ext"), {})
+    text, _ = pex.merge_rc(*args, st)
+    lines, i, j = pex._top_lines(text, "pair")
+    assert set(R.element_factors(text)) == {ln.split()[0] for ln in lines[i + 1:j] if ln[:1] in "RC"}
+    del st["lo"].ground["b"]
+    with pytest.raises(pex.PexError, match="ngspice\\(lrlc\\): capacitance to the substrate of net b"):
+        pex.merge_rc(*args, st)
+
+
 # --- 5. blocks -----------------------------------------------------------------------------
-@pytest.mark.parametrize("block", ["sacomp", "lna"])
-def test_block_net_totals_equal_the_plain_run(tmp_path, block):
+@pytest.fixture(scope="module", params=["sacomp", "lna"])
+def block_ext(request, tmp_path_factory):
+    """pex.extract of the block's layout cell, once per module."""
+    from shuntpeak.layout import cells
+    return Ext(cells.build(request.param), tmp_path_factory.mktemp(request.param))
+
+
+def test_block_net_totals_equal_the_plain_run(block_ext):
     """Every net of the block's top cell (cap_table with top=, so the stitched spiral
     subcircuits of the LNA are not counted): its capacitance to the substrate plus all its
     couplings, merged vs plain run, within 1 % (abs 1 aF), the same nets in both. The raw
     extresist netlist misses that on some net (it counts couplings twice into ground)."""
-    from shuntpeak.layout import cells
-    cell = cells.build(block)
-    ext = Ext(cell, tmp_path / block)
+    ext = block_ext
+    block = ext.cell
     t_m = totals(*ext.caps("merged"))
     t_p = totals(*ext.caps("plain"))
     t_r = totals(*ext.caps("raw"))
@@ -463,3 +507,47 @@ def test_block_net_totals_equal_the_plain_run(tmp_path, block):
           f"raw extresist worst {worst_raw:.2f}")
     assert not bad, bad
     assert any(not close(t_r.get(n, 0.0), t_p[n], REL_C) for n in t_p)
+
+
+def test_block_corner_factors_within_the_kit_tables(block_ext):
+    """Every R and C of the block's merged netlist has its *rc line, and every factor lies in
+    the kit's tables' bounds (rc_corners.check_element_factors: R between the metals' and the
+    cuts' limit ratios, C within the maximum / minimum tables' extremes + 2 %); the
+    distribution per kind is printed. The factors reproduce what each style's runs give: the
+    factor-weighted sum of the C to the substrate and of the couplings is the style's plain-run
+    total (1e-4), and of each net's R its .res.ext sum (1e-4). Cross-check with the scalar
+    envelope (rc_corners.CORNERS): the block's total C to the substrate and its couplings move
+    at least half as far as the scalar C factor and at most 2 points further."""
+    from collections import defaultdict
+    ext = block_ext
+    dist = R.check_element_factors(ext.merged, ext.cell)
+    for kind, d in dist.items():
+        print(f"{ext.cell} {kind:10s} n {d['n']:5d}  hrhc min/median/max "
+              + "/".join(f"{x:.4f}" for x in d["hi"]) + "  lrlc " + "/".join(f"{x:.4f}" for x in d["lo"]))
+    tab = R.element_table(ext.merged, ext.cell)
+    fac = R.element_factors(ext.merged)
+    assert len(fac) == sum(len(v) for v in tab.values())
+    lines, i, j = pex._top_lines(ext.merged, ext.cell)
+    val = {ln.split()[0]: ln.split() for ln in lines[i + 1:j] if ln[:1] in "RC"}
+    for k, style in enumerate(pex.CORNER_STYLES.values()):
+        st = pex.style_tables(style, ext.cell, ext.dir / style / "plain" / f"{ext.cell}.plain.spice",
+                              ext.dir / style / "res" / f"{ext.cell}.res.ext", {})
+        for kind, want in (("C ground", sum(st.ground.values())), ("C coupling", sum(st.coupling.values()))):
+            got = sum(pex.cap_fF(val[n][3]) * (hi, lo)[k] for n, hi, lo in tab[kind])
+            typ = sum(pex.cap_fF(val[n][3]) for n, _, _ in tab[kind])
+            print(f"  {style} {kind}: x{got / typ:.4f} (scalar x{R.CORNERS[('cmax_rmax', 'cmin_rmin')[k]][1]:.4f})")
+            assert got == pytest.approx(want, rel=1e-4), (style, kind)
+            # the scalar's move bounds the block's to 2 points, and the block moves at least
+            # half as far (measured: x1.082-1.117 / x0.882-0.917 against x1.111 / x0.891)
+            move, scalar = abs(got / typ - 1), abs(R.CORNERS[("cmax_rmax", "cmin_rmin")[k]][1] - 1)
+            assert 0.5 * scalar <= move <= scalar + 0.02, (style, kind, got / typ)
+        r_got, r_typ = defaultdict(float), defaultdict(float)
+        for n, hi, lo in tab["R"]:
+            v = spice_value(val[n][3])
+            r_got[pex.node_base(val[n][1])] += v * (hi, lo)[k]
+            r_typ[pex.node_base(val[n][1])] += v
+        ratio = {net: r_got[net] / r_typ[net] for net in r_typ}
+        print(f"  {style} R per net: " + ", ".join(f"{n} x{v:.3f}" for n, v in sorted(ratio.items())))
+        for net in r_typ:
+            if r_typ[net] > 0.01:       # the 1 mΩ floor of merge_rc aside
+                assert r_got[net] == pytest.approx(st.r_net[net], rel=1e-4), (style, net)

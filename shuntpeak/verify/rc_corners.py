@@ -1,13 +1,22 @@
 """Interconnect RC corners of the extracted netlists (issue 20, "RC corners").
 
-Magic extracts the wiring once, at typical; this module states what the wiring R and C become
-at the interconnect corners, which corner goes with which device corner, and applies it:
+The flow extracts the wiring at typical and in the kit's own corner styles (verify/pex.py,
+extract_rc: Magic's `ngspice(hrhc)` and `ngspice(lrlc)`); this module states which interconnect
+corner goes with which device corner, applies the extracted corners, and keeps the scalar
+factors as the envelope they are checked against:
 
-* `CORNERS` {name: (r_factor, c_factor)}: 'typ' (1, 1), 'cmax_rmax' and 'cmin_rmin', computed
-  by `factors()` from the numbers typed below with their citations;
-* `parametrize(text, top)`: the extracted netlist with every wiring R and C of its top subcircuit
-  scaled by the deck parameters rc_r and rc_c (`R12 a b {110.2*rc_r}`); `pdk.Corner.lib_lines()`
-  defines them for a corner that carries an rc name (`.param rc_r=… rc_c=…`);
+* `FLAGS` {name: (rc_h, rc_l)}: 'typ' (0, 0), 'cmax_rmax' (1, 0: the hrhc style), 'cmin_rmin'
+  (0, 1: lrlc); `pdk.Corner.lib_lines()` sets them for a corner that carries an rc name
+  (`.param rc_h=1 rc_l=0`);
+* `parametrize(text, top)`: each wiring R and C of the top subcircuit with the factors of its
+  `*rc <element> <hi> <lo>` line (pex.merge_rc: its net's or net pair's ratio hrhc/typical and
+  lrlc/typical) as `R12 a b {110.2*(1+rc_h*(1.88-1)+rc_l*(0.544-1))}`; an R or C without one
+  is refused;
+* `CORNERS` {name: (r_factor, c_factor)}: the scalar corner, one R and one C factor for all
+  the wiring, computed by `factors()` from the numbers typed below with their citations — no
+  longer applied: the envelope the per-element factors are compared with (docs/extraction.md
+  §5); `kit_c_bounds()` / `kit_r_bounds()`: the per-element factors' bounds from the kit's
+  tables;
 * `pairs(block)`: {MOS corner: rc corner} from the block's spec.yaml (`rc_corners`); `paired()`
   gives corners their rc name from it (check.py, for every `--source extracted` run).
 
@@ -24,16 +33,17 @@ it is the kit's, and it is the corner of the very extractor the flow runs.
 * Resistance: the kit's corners put every metal at the process specification's sheet-resistance
   limits and every contact and via at its limits (SPEC below, sections 2.13 and 2.14; the Magic
   lines KIT_R hold the same numbers, `resist` in mΩ/sq, `contact` in mΩ per cut). The wiring R
-  of our blocks is mostly cuts: with Magic's hrhc/lrlc styles on the comparator's and the LNA's
-  layouts the signal nets' resistance moved by ×1.44–2.16 / ×0.54–0.68, most by ×1.75–2.16
-  (metals alone: ×1.17–1.32 / ×0.68–0.83). One factor scales every wiring R; it is the
-  Via1–Via4 limit ratio (RVIA 5/9/20 Ω), 20/9 and 5/9, which bounds every net. Against the
-  kit's own corner extraction of the same layouts: the comparator's t_dec within 1.5 %, the
-  LNA's S21 at ss 0.95 dB lower (its wide-metal ground and RF routes move less than its vias).
+  of our blocks is mostly cuts: per net, the kit's styles move it by ×1.20–2.16 / ×0.54–0.76
+  (docs/extraction.md §5). The scalar envelope is the Via1–Via4 limit ratio (RVIA 5/9/20 Ω),
+  20/9 and 5/9, which bounds every net at R-max; applied to every wiring R it made the LNA's
+  S21 at ss 0.95 dB lower than the kit's own corner extraction (its wide-metal ground and RF
+  routes move less than its vias) — hence the per-element factors.
 * Capacitance: the kit's maximum/minimum tables of Metal1 and Metal2 (KIT_C: sidewall, area,
-  fringe, Metal2–Metal1 overlap) move by +5.5…+11.1 % / −5.9…−10.9 %; the factor is the largest
-  and the smallest of those ratios (1.111, 0.891). Measured with Magic's hrhc/lrlc styles on the
-  blocks: every wiring C of the comparator ×1.109 / ×0.886, of the LNA ×1.088 / ×0.913.
+  fringe, Metal2–Metal1 overlap) move by +5.5…+11.1 % / −5.9…−10.9 %; the scalar envelope is
+  the largest and the smallest of those ratios (1.111, 0.891). Per element the kit's styles
+  reach further: the TopMetal2 sidewall rule changes its offset with the corner (1.893 / 0.885 /
+  2.237 µm), so a TopMetal2 coupling at its minimum space moves ×1.207 / ×0.928
+  (kit_c_bounds()).
 * The process specification states no thickness tolerance (section 2.16 gives targets only,
   THICKNESS below). Its limits that bound the stack are the sheet resistances (a metal's
   thickness, if its resistivity is fixed), the line-width deltas and the area capacitances
@@ -43,8 +53,9 @@ it is the kit's, and it is the corner of the very extractor the flow runs.
   ±~10 % lies inside (docs/extraction.md, "RC corners", has the numbers).
 
 What is not scaled: the 1 mΩ pin joins (Rpin…), device lines (their own model sections), the
-route inductors the LNA's hook adds (L lines), and the stitched spiral models, whose R, L and C
-are computed from the drawn geometry on the typical stack (shuntpeak.spiral) and stay typical.
+MOS allowance's gate capacitors (Cpl_…, verify/allowance.py: device parasitics), the route
+inductors the LNA's hook adds (L lines), and the stitched spiral models, whose R, L and C are
+computed from the drawn geometry on the typical stack (shuntpeak.spiral) and stay typical.
 Temperature: the extracted R is the 27 °C value at every temperature (the metals' TC1 of
 3400–3800 ppm/K, section 2.13, is not applied).
 """
@@ -58,8 +69,12 @@ from functools import lru_cache
 
 from ..errors import UsageError
 
-PARAM_R, PARAM_C = "rc_r", "rc_c"
+PARAM_H, PARAM_L = "rc_h", "rc_l"      # 0/1: the kit's hrhc / lrlc style's factor applied
 TYP = "typ"
+RC_TAG = "*rc"                          # pex.merge_rc's `*rc <element> <hi> <lo>` lines
+# C lines of the top cell that are device parasitics, not wiring: verify/allowance.py's
+# gate-plug capacitors (Cpl_<instance>_d / _s)
+DEVICE_C_PREFIX = "Cpl_"
 
 
 class RcCornerError(UsageError, ValueError):
@@ -240,14 +255,94 @@ def check_factors(f: dict, rsheet=None, rcut=None, carea=None) -> dict:
 
 
 CORNERS = check_factors(factors())
+# the applied corners: which of the kit's styles each takes its per-element factors from
+FLAGS = {TYP: (0, 0), "cmax_rmax": (1, 0), "cmin_rmin": (0, 1)}
+STYLE_OF = {TYP: "typical", "cmax_rmax": "ngspice(hrhc)", "cmin_rmin": "ngspice(lrlc)"}
 
 
 def params(name: str) -> str:
-    """The deck line that sets the factors of rc corner `name`."""
-    if name not in CORNERS:
-        raise RcCornerError(f"unknown rc corner {name!r}; known: {', '.join(CORNERS)}")
-    r, c = CORNERS[name]
-    return f".param {PARAM_R}={r:.6g} {PARAM_C}={c:.6g}"
+    """The deck line that sets the flags of rc corner `name` (rc_h, rc_l)."""
+    if name not in FLAGS:
+        raise RcCornerError(f"unknown rc corner {name!r}; known: {', '.join(FLAGS)}")
+    h, l = FLAGS[name]
+    return f".param {PARAM_H}={h} {PARAM_L}={l}"
+
+
+# --- bounds of the per-element factors, from the kit's own tables --------------------------
+# sections of Magic's extraction rules (MAGIC_TECH): resistance (first line after each
+# `variants` line, up to the next) and capacitance; nominal, high, low
+_R_SECTIONS = ("(),(lvs)", "(hrhc),(hrlc)", "(lrhc),(lrlc)")
+_C_SECTIONS = ("()", "(hrhc),(lrhc)", "(hrlc),(lrlc)")
+# the layer of a sidewall rule -> its minimum space, µm (the kit's DRC rule table)
+_SIDEWALL_SPACE = {"allpoly": "Gat_b", "allm1": "Metal1", "allm2": "Metal2", "allm3": "Metal3",
+                   "allm4": "Metal4", "allm5": "Metal5", "allm6": "TopMetal1", "allm7": "TopMetal2"}
+
+
+def _sections(lines, names) -> list:
+    """For each variants name, the lines of the first section headed `variants <name>`."""
+    out = []
+    for name in names:
+        i = next((k for k, ln in enumerate(lines) if ln.split()[:2] == ["variants", name]), None)
+        if i is None:
+            raise RcCornerError(f"Magic's extraction rules have no section `variants {name}`")
+        j = next((k for k in range(i + 1, len(lines)) if lines[k].startswith("variants")), len(lines))
+        out.append(lines[i + 1:j])
+    return out
+
+
+def _rules(section) -> dict:
+    """{rule words: [numbers]} of the uncommented lines of one section."""
+    out = {}
+    for ln in section:
+        tok = ln.split()
+        if not tok or tok[0].startswith("#"):
+            continue
+        nums = [t for t in tok if re.fullmatch(r"-?\d+(\.\d*)?", t)]
+        words = " ".join(t for t in tok if t not in nums)
+        out[words] = [float(x) for x in nums]
+    return out
+
+
+def kit_r_bounds(lines=None) -> dict:
+    """{'hi': (lo, hi), 'lo': (lo, hi)}: where a net's total resistance can move in the kit's
+    hrhc / lrlc styles, from their `resist (allmN)/metalN` and `contact` lines: a net of metal
+    alone moves by its metal's ratio, one of cuts alone by its cut's; so R-max lies between the
+    smallest metal ratio and the largest cut ratio, R-min between the smallest cut ratio and
+    the largest metal ratio."""
+    lines = tech_lines() if lines is None else lines
+    nom, hi, lo = (_rules(s) for s in _sections(lines, _R_SECTIONS))
+    metal = [k for k in nom if k.startswith("resist (allm")]
+    cut = [k for k in nom if k.startswith("contact ")]
+    if not metal or not cut or any(k not in hi or k not in lo for k in metal + cut):
+        raise RcCornerError("Magic's resistance sections do not hold the same metal and contact rules")
+    r = lambda tab, ks: [tab[k][0] / nom[k][0] for k in ks]
+    return {"hi": (min(r(hi, metal)), max(r(hi, cut))), "lo": (min(r(lo, cut)), max(r(lo, metal)))}
+
+
+def kit_c_bounds(lines=None) -> dict:
+    """{'hi': (lo, hi), 'lo': (lo, hi)}: the extremes of the kit's maximum / minimum
+    capacitance tables over its nominal one, every rule held in all three sections: area,
+    perimeter, overlap and side-overlap by their value, a sidewall C = value / (space + offset)
+    at its layer's minimum space (the kit's DRC table) and at large space (its value ratio),
+    the extremes of that monotonic ratio."""
+    from ..layout import tech
+    lines = tech_lines() if lines is None else lines
+    nom, hi, lo = (_rules(s) for s in _sections(lines, _C_SECTIONS))
+    ratio = {"hi": [], "lo": []}
+    for k, n in nom.items():
+        if k not in hi or k not in lo or not k.startswith("default") or not n or n[0] == 0:
+            continue
+        for side, tab in (("hi", hi), ("lo", lo)):
+            v = tab[k]
+            ratio[side].append(v[0] / n[0])
+            if k.startswith("defaultsidewall"):
+                lay = k.split()[1]
+                if lay not in _SIDEWALL_SPACE:
+                    raise RcCornerError(f"no minimum space known for the sidewall rule {k!r}")
+                m = _SIDEWALL_SPACE[lay]
+                s_min = tech.rule(m) if "_" in m else tech.metal_rules(m)["space"]
+                ratio[side].append((v[0] / (s_min + v[1])) / (n[0] / (s_min + n[1])))
+    return {side: (min(v), max(v)) for side, v in ratio.items()}
 
 
 # --- the pairing of device and interconnect corners -------------------------------------------
@@ -308,29 +403,51 @@ def _top_span(lines, top: str) -> tuple:
 
 
 def parametrized(text: str) -> bool:
-    """True for a netlist whose wiring parametrize() has scaled."""
-    return f"*{PARAM_R}}}" in text or f"*{PARAM_C}}}" in text
+    """True for a netlist whose wiring parametrize() has rewritten."""
+    return f"*(1+{PARAM_H}*(" in text
 
 
 def is_pin_join(name: str) -> bool:
     return name.lower().startswith("rpin")
 
 
+def element_factors(text: str) -> dict:
+    """{element name: (hi, lo)} of the `*rc <element> <hi> <lo>` lines (pex.merge_rc) as
+    written (strings); a malformed or repeated line is refused."""
+    out = {}
+    for i, ln in enumerate(text.split("\n")):
+        if not ln.startswith(RC_TAG + " "):
+            continue
+        tok = ln.split()
+        if len(tok) != 4 or not all(re.fullmatch(r"\d+(\.\d*)?([eE][-+]?\d+)?", t) for t in tok[2:]):
+            raise RcCornerError(f"line {i + 1}: {ln!r} is not '*rc <element> <hi> <lo>'")
+        if tok[1] in out:
+            raise RcCornerError(f"line {i + 1}: a second *rc line for {tok[1]}")
+        out[tok[1]] = (tok[2], tok[3])
+    return out
+
+
 def parametrize(text: str, top: str) -> tuple:
-    """The extracted netlist with each wiring resistor and capacitor of subcircuit `top`
-    scaled by the deck parameters: `R12 a b 110.2` -> `R12 a b {110.2*rc_r}`, `C5 a b 9.58f`
-    -> `C5 a b {9.58f*rc_c}`. Left as they are: the pin joins (Rpin…), every other line of
-    `top` (devices, the LNA's route inductors), and every other subcircuit (the stitched
-    spiral models). Returns (text, {'R': n, 'C': n}); refuses a netlist already scaled, an
-    R/C line continued on a '+' line or one whose value is not a plain number."""
+    """The extracted netlist with each wiring resistor and capacitor of subcircuit `top` given
+    the factors of its `*rc` line: `R12 a b 110.2` with `*rc R12 1.88 0.544` ->
+    `R12 a b {110.2*(1+rc_h*(1.88-1)+rc_l*(0.544-1))}` (the value as pex wrote it). Left as they
+    are: the pin joins (Rpin…), the MOS allowance's capacitors (Cpl_…), every other line of
+    `top` (devices, the LNA's route inductors), and every other subcircuit (the stitched spiral
+    models). Returns (text, {'R': n, 'C': n, 'unused': n}) — unused: *rc lines of elements a
+    hook removed (the LNA's capacitor-only rppd body nodes). Refused: a netlist already
+    rewritten, an R or C without its *rc line, an R/C line continued on a '+' line or one
+    whose value is not a plain number."""
     if parametrized(text):
-        raise RcCornerError("the netlist's wiring is already scaled by rc_r/rc_c")
+        raise RcCornerError("the netlist's wiring already carries the rc corner parameters")
+    fac = element_factors(text)
     lines = text.split("\n")
     start, end = _top_span(lines, top)
     n = {"R": 0, "C": 0}
+    used = set()
     for i in range(start + 1, end):
         tok = lines[i].split()
-        if not tok or tok[0][:1] not in "RrCc" or (tok[0][:1] in "Rr" and is_pin_join(tok[0])):
+        if not tok or tok[0][:1] not in "RrCc" or (tok[0][:1] in "Rr" and is_pin_join(tok[0])) \
+                or tok[0].startswith(DEVICE_C_PREFIX):
             continue
         if len(tok) != 4:
             raise RcCornerError(f"line {i + 1}: {lines[i]!r}: an extracted R/C line is 'name a b value'")
@@ -338,11 +455,73 @@ def parametrize(text: str, top: str) -> tuple:
             raise RcCornerError(f"line {i + 1}: {lines[i]!r} is continued on the next line")
         if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*", tok[3]):
             raise RcCornerError(f"line {i + 1}: value {tok[3]!r} is not a number")
-        kind = "R" if tok[0][:1] in "Rr" else "C"
-        p = PARAM_R if kind == "R" else PARAM_C
-        lines[i] = f"{tok[0]} {tok[1]} {tok[2]} {{{tok[3]}*{p}}}"
-        n[kind] += 1
+        if tok[0] not in fac:
+            raise RcCornerError(f"line {i + 1}: {tok[0]} has no '{RC_TAG} {tok[0]} <hi> <lo>' line: "
+                                f"no interconnect corner for it (pex.extract_rc writes one for "
+                                f"every R and C it extracts)")
+        hi, lo = fac[tok[0]]
+        lines[i] = f"{tok[0]} {tok[1]} {tok[2]} {{{tok[3]}*(1+{PARAM_H}*({hi}-1)+{PARAM_L}*({lo}-1))}}"
+        used.add(tok[0])
+        n["R" if tok[0][:1] in "Rr" else "C"] += 1
+    n["unused"] = len(set(fac) - used)
     return "\n".join(lines), n
+
+
+MARGIN_C = 0.02     # beyond the kit tables' extremes: Magic shares a fringe between neighbours
+                    # (fringe shielding), so a net's C is not a plain sum of its rules' terms
+
+
+def element_table(text: str, top: str) -> dict:
+    """{'R': [(name, hi, lo)], 'C ground': [...], 'C coupling': [...]} of the wiring R and C of
+    subcircuit `top` with their *rc factors (floats); C ground: a capacitor to the substrate
+    net (the NMOS body net). Pin joins and the allowance's capacitors are not wiring; an R or
+    C without its *rc line is refused."""
+    from .pex import node_base, substrate_net
+    fac = element_factors(text)
+    lines = text.split("\n")
+    start, end = _top_span(lines, top)
+    sub = substrate_net(text)
+    sub = node_base(sub) if sub else None
+    out = {"R": [], "C ground": [], "C coupling": []}
+    for ln in lines[start + 1:end]:
+        tok = ln.split()
+        if not tok or tok[0][:1] not in "RrCc" or is_pin_join(tok[0]) or tok[0].startswith(DEVICE_C_PREFIX):
+            continue
+        if tok[0] not in fac:
+            raise RcCornerError(f"{tok[0]} has no {RC_TAG} line")
+        hi, lo = (float(x) for x in fac[tok[0]])
+        kind = "R" if tok[0][:1] in "Rr" else \
+            "C ground" if sub in (node_base(tok[1]), node_base(tok[2])) else "C coupling"
+        out[kind].append((tok[0], hi, lo))
+    return out
+
+
+def check_element_factors(text: str, top: str, r_bounds=None, c_bounds=None,
+                          margin_c: float = MARGIN_C) -> dict:
+    """Every wiring element's factors against the kit's tables: an R's hi within
+    kit_r_bounds()['hi'] and lo within ['lo'] (a net's R moves no less than its least-moving
+    metal and no more than its farthest cut; 1e-3 for the six digits written), a C's within
+    kit_c_bounds() widened by margin_c. Returns the distribution {kind: {'n': n, 'hi': (min,
+    median, max), 'lo': (...)}}; RcCornerError lists the elements outside."""
+    import statistics
+    rb = r_bounds or kit_r_bounds()
+    cb = c_bounds or kit_c_bounds()
+    tab = element_table(text, top)
+    bad, dist = [], {}
+    for kind, rows in tab.items():
+        b, m = (rb, 1e-3) if kind == "R" else (cb, margin_c)
+        for name, hi, lo in rows:
+            for side, v in (("hi", hi), ("lo", lo)):
+                if not b[side][0] - m <= v <= b[side][1] + m:
+                    bad.append(f"{name} ({kind}) {side} {v:g} outside [{b[side][0] - m:.4f}, {b[side][1] + m:.4f}]")
+        if rows:
+            dist[kind] = {"n": len(rows), **{side: (min(v), statistics.median(v), max(v))
+                                             for side, v in (("hi", [r[1] for r in rows]),
+                                                             ("lo", [r[2] for r in rows]))}}
+    if bad:
+        raise RcCornerError(f"{len(bad)} element factor(s) outside the kit's tables: "
+                            + "; ".join(bad[:10]) + (" …" if len(bad) > 10 else ""))
+    return dist
 
 
 # --- the specification's envelope, from the 2-D field solver ---------------------------------

@@ -187,7 +187,7 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     """Returns {'rows': {corner: {row: value}}, 'extra': {...}, 'times': {...}}."""
     fs = plan.dut_text
     root = Path(out or b.BUILD / ("run_" + plan.fault))
-    # an extracted netlist (wiring scaled by rc_r, rc_c): every corner, the t_dec sweep's too,
+    # an extracted netlist (wiring parametrized by rc_h, rc_l): every corner, the t_dec sweep's too,
     # with the interconnect corner its MOS corner pairs with (spec.yaml rc_corners)
     ext = bool(fs) and rc_corners.parametrized(fs)
     rc = (lambda cs: rc_corners.paired(cs, "comparator")) if ext else (lambda cs: list(cs))

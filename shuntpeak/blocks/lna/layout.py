@@ -1471,7 +1471,7 @@ def ext_corners() -> list:
 def ext_rows(netlist, corners, out: Path, iip3: bool = False) -> dict:
     """{corner name: rows} of the LNA benches (rfbench.measure, quick grids; the two-tone
     bench only with iip3) on `netlist` behind the bias cell, two corners at a time. An
-    extracted netlist (its wiring scaled by rc_r, rc_c) runs each corner with the interconnect
+    extracted netlist (its wiring parametrized by rc_h, rc_l) runs each corner with the interconnect
     corner its MOS corner pairs with (spec.yaml rc_corners), as `check --source extracted` does."""
     from ... import rfbench
     from ...verify import rc_corners
