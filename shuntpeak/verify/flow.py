@@ -23,7 +23,7 @@ from pathlib import Path
 from .. import block as blk
 from ..errors import CheckFailed, UsageError
 from ..spice import BUILD
-from . import cdl, drc, geomcheck, lvs, pex, rc_corners
+from . import allowance, cdl, drc, geomcheck, lvs, pex, rc_corners
 
 
 def extracted(block: str, netlist, out: Path | None = None, progress: bool = True):
@@ -73,6 +73,9 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
     # which Magic nodes are rppd bodies held by capacitors only): it says so here
     if hasattr(lay, "prepare_extracted"):
         text = lay.prepare_extracted(text, netlist)
+    # the MOS layout allowance, one rule for every block (verify/allowance.py): after the
+    # hook, which says which fingers are RF MOS
+    text, _ = allowance.apply(text, netlist.subckt)
     blk.progress(f"  pex: devices {px.counts['devices']}, R {px.counts['R']}, C {px.counts['C']}, "
                  f"spirals {px.counts['spirals']} ({time.time() - t0:.0f} s for layout to PEX)",
                  progress)
