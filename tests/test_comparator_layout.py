@@ -329,3 +329,14 @@ def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows, tmp_p
     nom = extracted_rows[1]["tt/typ/typ/27"]["offset_sys"]
     row = specmod.load(block.spec_path("comparator")).row("offset_sys")
     assert row.judge(nom)[0] and not row.judge(v)[0], (nom, v)
+
+
+def test_extracted_netlists_follow_the_allowance_rule(flows):
+    """Every MOS of the flow's extracted comparator (nominal and the planted fault) carries the
+    layout allowance rule (verify/allowance.py): pre_layout=0 and its two gate capacitors."""
+    from shuntpeak.verify import allowance
+    for k, ext in flows.items():
+        assert allowance.violations(ext.text, "sacomp") == [], k
+        mos = [l for l in ext.text.splitlines() if l.startswith("X") and " sg13_lv_" in l]
+        assert len(mos) >= 50 and all("pre_layout=0" in l for l in mos), k
+        assert sum(1 for l in ext.text.splitlines() if l.startswith("Cpl_")) == 2 * len(mos), k

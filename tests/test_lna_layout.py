@@ -509,3 +509,15 @@ def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted, tmp_path):
                 ws.add(float(next(x for x in tok if x.startswith("w="))[2:].rstrip("u")))
         return ws
     assert m1_w(extracted["m1_half_width"].text) == {m / 2 for m in m1_w(extracted["nominal"].text)}
+
+
+def test_extracted_netlists_follow_the_allowance_rule(extracted):
+    """Every MOS of the flow's extracted LNA follows the layout allowance rule
+    (verify/allowance.py): the RF NMOS fingers at pre_layout=1 without capacitors, every other
+    MOS at pre_layout=0 with its two gate capacitors."""
+    from shuntpeak.verify import allowance
+    for k in ("nominal", "m1_half_width"):
+        text = extracted[k].text
+        assert allowance.violations(text, "lna") == [], k
+        rf = [l for l in text.splitlines() if l.startswith("X") and "rfmode=1" in l]
+        assert rf and all("pre_layout=1" in l for l in rf), k
