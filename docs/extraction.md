@@ -208,6 +208,12 @@ old correction was already right there (ground 644.02 against 643.93 fF, couplin
    `*xy <node> <x µm> <y µm>` for the layouts' hooks (the LNA puts each route's inductance at
    the device its route ends on by them).
 
+4. **corner styles** (issue 20, §5): runs 1 and 2 again in the kit's Magic styles
+   `ngspice(hrhc)` and `ngspice(lrlc)` (folders `hrhc/{plain,res}`, `lrlc/{plain,res}`; the
+   corner res runs stop after extresist), up to three Magic runs at once; `merge_rc` writes
+   each R's and C's ratio of the style to typical as `*rc <element> <hi> <lo>`, the element
+   lines keep the typical values.
+
 So each net's capacitance to the substrate and each coupling equal the capacitance-only
 run's by construction, and `merge_rc` refuses a net of run 1 it cannot find in run 2. A
 layout whose pins short two ports is refused before extresist runs (it crashes on it; LVS
@@ -307,6 +313,9 @@ What it leaves out:
 | spiral_n6_w2_s2.1_d30 | <0.01 s | 20.2 s | 4.3 s | <0.01 s | 0.34 s | 5.2 s |
 | spiral_n4_w20_s5_d118.71 | 0.01 s | 21.7 s | 4.4 s | <0.01 s | 0.43 s | 5.5 s |
 
+(pex Magic as measured before issue 20 part 3; it now runs Magic six times, three at once, for
+the kit's corner styles (§5): composite 1.0–1.1 s before, 1.6–1.7 s after, on a machine at load 6.)
+
 As ratios to LVS (composite): DRC 4.7×, LVS 1, Magic pex 0.11×, kpex 2.4×, geomcheck
 0.04×; DRC is 42× a Magic extraction. One ac sweep (1–30 GHz, 400/decade) takes 0.2 s
 (schematic) to 0.4 s (kpex netlist).
@@ -318,9 +327,12 @@ together: 78 s restricted to 2 cores (`taskset -c 0,1`), 31 tests.
 
 ## 5. RC corners (issue 20): interconnect corners paired with the device corners
 
-Magic extracts the wiring once, at typical. `shuntpeak/verify/rc_corners.py` states what the
-wiring R and C become at the interconnect corners, which one goes with each device corner, and
-applies it; `tests/test_rc_corners.py` holds it.
+Magic extracts the wiring at typical and in the kit's own corner styles (high R with high C,
+low R with low C); each wiring R and C of the extracted netlist carries its own corner factor,
+and the device corner picks the style (`shuntpeak/verify/rc_corners.py`, `pex.extract_rc`;
+`tests/test_rc_corners.py`, `tests/test_extraction.py`). The scalar factors of commit ce942bf
+(every R ×2.222 / ×0.556, every C ×1.111 / ×0.891) are kept as the envelope the per-element
+factors are checked against; they are no longer applied.
 
 **What the kit has.** One interconnect stack only, typical (`libs.tech/parasitics/itf/sg13g2_typ.itf`).
 No cworst/rcworst/QRC/StarRC corner files. Its own corner data is in two places, with the same
@@ -373,8 +385,82 @@ Every limit at once is the widest corner the specification allows (minimum-space
 (the metal-to-metal overlaps by exactly ±10.0 %): inside that envelope, and inside the
 Metal1 pair's ground and coupling range both.
 
-**The factors** (`rc_corners.factors()`, one R and one C factor per corner, applied to every
-wiring R and C):
+**Per element, from the kit's corner styles** (`pex.extract_rc`, since issue 20 part 3). Both
+Magic runs of §3.1 run again in each corner style, the style set before the extraction:
+
+    gds read …; load <top>; select top cell
+    extract style ngspice(hrhc)        (and ngspice(lrlc))
+    extract all; ext2spice …                                   (capacitance-only run)
+    extract do resistance; extract all; ext2sim; extresist all (resistance run, no ext2spice)
+
+The style names are the tech file's (`style ngspice variants (),(lvs),(hrhc),(lrhc),(hrlc),(lrlc)`,
+ihp-sg13g2-extract.tech l. 24); Magic writes the style into every `.ext` header
+(`style ngspice(hrhc)`) and pex refuses a run whose header does not name the style it asked
+for (Magic ignores an unknown style with a message: tested with `nokit`), and typical runs not
+in `ngspice()`. From the four runs (`run_dir/hrhc/{plain,res}`, `run_dir/lrlc/{plain,res}`)
+`merge_rc` writes one line `*rc <element> <hi> <lo>` per R and C of the merged netlist
+(hi: hrhc / typical, lo: lrlc / typical):
+
+- a capacitor piece to the substrate: its net's capacitance to the substrate in the style's
+  capacitance-only run over the typical run's;
+- a coupling piece: its net pair's coupling, likewise;
+- a resistor: its net's total resistance (sum of the net's resistors in the style's `.res.ext`
+  over the typical `.res.ext`'s, nets by `pex.node_base`; extresist's topology differs between
+  the styles — on the LNA the same nodes and the same count per net, joined by other resistors
+  — hence per net).
+
+A net or net pair of the typical runs that a style's run lacks is refused. `pex.stitch` keeps
+the `*rc` lines like the `*xy` lines. The element lines keep the typical values (every parser of
+the PEX text reads them). `flow.extracted` ends with `rc_corners.parametrize`: each R and C
+of the top cell becomes `R12 a b {110.2*(1+rc_h*(1.88438-1)+rc_l*(0.544076-1))}` (the value as
+pex wrote it, the factors as its `*rc` line holds them), and an R or C without its `*rc` line is
+refused. The deck flags (`pdk.Corner.lib_lines`, for a corner that carries an rc name):
+
+| rc corner | deck line | each element |
+|---|---|---|
+| typ | `.param rc_h=0 rc_l=0` | its typical value |
+| cmax_rmax | `.param rc_h=1 rc_l=0` | × its hrhc factor |
+| cmin_rmin | `.param rc_h=0 rc_l=1` | × its lrlc factor |
+
+**The factors, measured** (`pex.extract` of the blocks' layout cells; min / median / max over the
+elements; `tests/test_extraction.py::test_block_corner_factors_within_the_kit_tables` prints
+them):
+
+| block | kind | elements | hrhc (cmax_rmax) | lrlc (cmin_rmin) |
+|---|---|---|---|---|
+| comparator (sacomp) | R | 518 | 1.238 / 1.238 / 2.024 | 0.544 / 0.759 / 0.759 |
+| | C to the substrate | 187 | 1.095 / 1.103 / 1.118 | 0.884 / 0.888 / 0.908 |
+| | C coupling | 523 | 1.032 / 1.113 / 1.145 | 0.857 / 0.878 / 0.956 |
+| LNA | R | 3807 | 1.200 / 1.200 / 2.162 | 0.551 / 0.759 / 0.759 |
+| | C to the substrate | 994 | 1.009 / 1.081 / 1.099 | 0.902 / 0.919 / 0.991 |
+| | C coupling | 263 | 1.018 / 1.114 / 1.198 | 0.863 / 0.894 / 0.982 |
+
+(The R medians are the supply nets': vss holds 322 of the comparator's 518 resistors, gnd 2293
+of the LNA's 3807.) Per net, R at hrhc / lrlc: comparator signal nets ×1.75–2.02 / ×0.54–0.59,
+vdd ×1.77 / ×0.56, vss ×1.24 / ×0.76; LNA device nets (d1–d3, g1–g4, s2, s4, n_f1, n_f2, n_l1,
+vdd) ×1.86–2.16 / ×0.55–0.57, the wide-metal RF and bias routes in, out, iref, n_c3, n_l4, vb5
+×1.44–1.65 / ×0.59–0.68, gnd ×1.20 / ×0.76. All C: comparator ×1.106 (to the substrate) and
+×1.113 (couplings) / ×0.891, ×0.882; LNA ×1.082, ×1.117 / ×0.917, ×0.892.
+
+**Bounds, checked in CI** (`rc_corners.check_element_factors`, read from the tech file at test
+time by `kit_r_bounds()` / `kit_c_bounds()`): an R's factor between the metals' and the cuts'
+limit ratios of the kit's `resist`/`contact` lines — hrhc 1.167 (TopMetal1 21/18) … 2.222
+(Via1–4 20/9), lrlc 0.455 (TopVia2 0.5/1.1) … 0.833 (TopMetal1 15/18) — and a C's within the
+extremes of the maximum / minimum capacitance tables plus 2 %: hrhc 0.895 … 1.207, lrlc
+0.868 … 1.010. Those reach beyond the scalar's Metal1/Metal2 1.111 / 0.891 because the
+TopMetal2 sidewall rule changes its offset with the corner (`227.323 1.893` typical, `203.404
+0.885` hrhc, `229.554 2.237` lrlc): C = value / (space + offset) moves ×1.207 / ×0.928 at the
+2 µm minimum space and ×0.895 / ×1.010 at large space. The LNA's largest coupling factors
+(×1.198 / ×0.930: n_c3–t1, d2–t1, g1–n_cc, 0.57–0.68 fF) are what that rule gives at about 2.1 µm;
+the comparator's largest (×1.145 / ×0.860, 0.16 fF, an unlabelled net to outp) lies beyond
+every single rule's value ratio (at most 1.132): Magic takes shielded fringe off one term and
+gives it to another, and such a difference can move further than its terms — hence the 2 %. The Metal1 pair of test 1
+(§3.1) gets exactly the kit's sidewall ratio, ×1.1108 / ×0.8911. The test also shows that the
+factors reproduce each style's own runs (factor-weighted totals of the C to the substrate and
+of the couplings = the style's capacitance-only run, each net's R = its `.res.ext` sum, 1e-4),
+and each check has a case just past it.
+
+**The scalar envelope** (`rc_corners.factors()`, `CORNERS`; not applied since issue 20 part 3):
 
 | corner | R factor | C factor | from |
 |---|---|---|---|
@@ -382,35 +468,41 @@ wiring R and C):
 | cmax_rmax | 2.222 | 1.111 | RVIA1 max/target 20/9; the largest max/nominal ratio of the kit's Metal1/Metal2 C rules (sidewall 31.919/28.735) |
 | cmin_rmin | 0.556 | 0.891 | RVIA1 min/target 5/9; the smallest min/nominal ratio (sidewall 25.605/28.735) |
 
-Why the via ratio for R, not the metals' sheet ratio (×1.17–1.32 / ×0.68–0.83): the blocks'
-wiring R is mostly contacts and vias. Magic with the kit's hrhc / lrlc styles on the blocks'
-own layouts (same flat copies as the flow's PEX), per net, sum of the resistors over the
-typical run:
+As a cross-check it still holds the blocks' totals: their C to the substrate and their couplings
+move at least half as far as the scalar C factor and at most 2 points further (measured
+×1.082–1.117 / ×0.882–0.917), and its R-max bounds every net (2.222 ≥ 2.162). Applied to every
+element it was too pessimistic where the wiring is wide metal: the LNA's ground and RF routes
+move ×1.20–1.65 in the kit's corner, not ×2.22. The study that chose it (the flow's netlist
+extracted whole in the kit's styles, the same benches, rc typ; the comparator's t_dec here from
+a 10 mV uncentred bench, not the check's):
 
-| block | signal nets, R at hrhc | at lrlc | supply/ground | all C at hrhc / lrlc (ground, coupling) |
+| figure, corner | typ RC | scalar cmax_rmax / cmin_rmin | Magic hrhc / lrlc, whole netlist | metals' Rsheet ratio instead |
 |---|---|---|---|---|
-| comparator | ×1.75–2.02 | ×0.54–0.59 | vss ×1.24 / ×0.76 | ×1.106, ×1.113 / ×0.891, ×0.882 |
-| LNA | ×1.44–2.16 (in, out, iref ×1.44–1.46) | ×0.55–0.68 | gnd ×1.20 / ×0.76 | ×1.082, ×1.117 / ×0.917, ×0.892 |
-
-The one factor bounds every net at R-max (2.222 ≥ 2.16) and is the lowest net's at R-min
-(0.556 against 0.544). Checked against the kit's own corner extraction (the flow's netlist
-extracted with `extract style ngspice(hrhc)` / `(lrlc)`, the same benches, rc typ):
-
-| figure, corner | typ RC | scalar cmax_rmax / cmin_rmin | Magic hrhc / lrlc | metals' Rsheet ratio instead |
-|---|---|---|---|---|
-| comparator t_dec, ss/typ/typ/−40 (10 mV, uncentred) | 427.3 ps | 473.4 ps | 466.3 ps | 447.7 ps |
+| comparator t_dec, ss/typ/typ/−40 | 427.3 ps | 473.4 ps | 466.3 ps | 447.7 ps |
 | comparator t_dec, ss/typ/typ/85/1.14 | 474.9 ps | 517.5 ps | 511.7 ps | 496.6 ps |
 | comparator t_dec, ff/typ/typ/85 | 272.1 ps | 255.4 ps | 255.4 ps | 259.3 ps |
-| comparator offset_sys, ss/typ/typ/−40 | 1.46 mV | 3.73 mV | 3.26 mV | 2.26 mV |
-| LNA S21 min, ss/wcs/wcs/85 | 5.94 dB | 3.88 dB | 4.83 dB | 5.26 dB |
-| LNA NF max, ss/wcs/wcs/85 | 6.05 dB | 6.89 dB | 6.45 dB | 6.26 dB |
 | LNA S21 min, ff/bcs/bcs/−40 | 10.49 dB | 11.49 dB | 11.29 dB | 11.19 dB |
 
-The scalar corner is the kit's within 1.5 % on the comparator (via-dominated nets) and bounds
-it; on the LNA it is 0.95 dB more pessimistic in S21 at ss (its ground and RF routes are wide
-metal, ×1.2–1.5 in the kit's corner, ×2.22 here). A per-net corner — the flow extracting the
-kit's hrhc and lrlc styles too (+2 Magic runs each, 22 s for the LNA) — would remove that; it
-needs a style argument in pex.extract.
+**New against the scalar, the same checks** (`python -m shuntpeak check lna --source extracted
+--corners ss/wcs/wcs/85 --quick --workers 2` and `check comparator --source extracted --corners
+ss/typ/typ/-40 --quick --workers 2`, each run once; the scalar's from the same commands on
+ce942bf, the typ RC and kit-style columns from the study before it):
+
+| figure, corner | typ RC | scalar (ce942bf) | per element (now) | Magic hrhc, whole netlist |
+|---|---|---|---|---|
+| LNA S21 min, ss/wcs/wcs/85 | 5.94 dB | 3.88 dB | **4.72 dB** | 4.83 dB |
+| LNA NF max, ss/wcs/wcs/85 | 6.05 dB | 6.89 dB | 6.55 dB | 6.45 dB |
+| LNA S11 max, ss/wcs/wcs/85 | −4.67 dB | −5.60 dB | −5.18 dB | |
+| LNA S22 max, ss/wcs/wcs/85 | | −9.91 dB (misses −10) | −10.11 dB (passes) | |
+| comparator t_dec, ss/typ/typ/−40 | 419.3 ps | 453.8 ps | **445.8 ps** | |
+| comparator offset_sys, ss/typ/typ/−40 | 1.46 mV | 3.73 mV | **3.00 mV** | 3.26 mV |
+| comparator hysteresis, ss/typ/typ/−40 | 2.90 mV | 3.45 mV | 3.30 mV | |
+| comparator offset_mean, ss/typ/typ/−40 | | 9.71 mV | 7.95 mV | |
+
+The per-element corner is within 0.11 dB (S21) and 0.26 mV (offset_sys) of the whole netlist
+extracted in the kit's style; the rest is the per-net R factor (inside a net the kit moves vias
+×2.2 and metal ×1.2, the factor is the net's mean). Wall time: LNA check 216 s (DRC 54 s,
+layout to PEX 81 s), comparator check 587 s, on a loaded machine (load 5–8 on 8 cores).
 
 **Pairing** (each laid-out block's spec.yaml, `rc_corners`, keyed by the MOS corner):
 `{tt: typ, ss: cmax_rmax, ff: cmin_rmin, sf: typ, fs: typ}` — slow devices with the slow
@@ -418,29 +510,41 @@ interconnect (the kit's hrhc: the largest R·C), fast with the fast (lrlc), typi
 corners with typical. Bounding, not a physical wafer: the kit's styles raise metal, cut and
 dielectric together. spec.load refuses an unknown rc name or a MOS corner left out.
 
-**Where it is applied.** `flow.extracted` ends with `rc_corners.parametrize(text, subckt)`: each
-R and C line of the block's top subcircuit becomes `R12 a b {110.2*rc_r}`, `C5 a b
-{9.58e-15*rc_c}` (the value as pex wrote it) — after the block's hook (the LNA's
-prepare_extracted reads the plain values) and after every parser of the PEX text. Not scaled:
-the 1 mΩ pin joins (`Rpin…`), device lines (their own model sections), the LNA's route
-inductors (`Lr…`), and the stitched spiral models, whose R, L and C are computed from the drawn
-geometry on the typical stack. `pdk.Corner` carries `rc` (None for a schematic); `lib_lines()`
-adds `.param rc_r=2.22222 rc_c=1.11081` for it. `check --source extracted` sets each corner's rc
-from the spec (and writes the pairs into record.yaml); `lna.layout.ext_rows` and the
-comparator's `run_plan` (its t_dec sweep over MOS × T too) pair the corners of an extracted
-netlist the same way. A deck with an extracted netlist at a corner without rc fails in ngspice
-(`Undefined parameter [rc_r]`): nothing silently runs at typical.
+**Where it is applied.** `flow.extracted` ends with `rc_corners.parametrize(text, subckt)`
+(above) — after the block's hook (the LNA's prepare_extracted reads the plain values; its
+drop_floating removes the rppd bodies' capacitors, whose `*rc` lines are then counted unused: 77
+on the LNA) and after every parser of the PEX text. Not rewritten: the 1 mΩ pin joins
+(`Rpin…`), device lines (their own model sections), the MOS allowance's gate capacitors
+(`Cpl_…`, verify/allowance.py), the LNA's route inductors (`Lr…`), and the stitched spiral
+models, whose R, L and C are computed from the drawn geometry on the typical stack.
+`pdk.Corner` carries `rc` (None for a schematic); `lib_lines()` adds the flags. `check --source
+extracted` sets each corner's rc from the spec (and writes the pairs into record.yaml);
+`lna.layout.ext_rows` and the comparator's `run_plan` (its t_dec sweep over MOS × T too) pair
+the corners of an extracted netlist the same way. A deck with an extracted netlist at a corner
+without rc fails in ngspice (`rc_h` undefined): nothing silently runs at typical. A kpex netlist
+has no `*rc` lines: the flow's engine is Magic.
 
-What it moved (the same extracted netlists, typ RC → the pair; tt unchanged):
+**Extraction time added** (`pex.extract` of the layout cell, Magic part; this machine, 8 cores,
+load 6 from other work, two or three runs each): LNA 11.0–16.5 s before, 12.4–14.0 s now with
+three Magic runs at once (`pex.MAGIC_JOBS`; process CPU 20 s before, 36–38 s now), 42–43 s one
+run at a time (45 s CPU); comparator 1.2 s before, 1.7–2.0 s now, 3.7–4.0 s one at a time. Restricting the corner resistance runs to the nets
+extresist splits saves nothing: Magic's `extresist include` takes the nets one at a time, and on
+the LNA every labelled net is split (gnd alone has 2293 of the 3807 resistors), the time being
+`extract do resistance; extract all` (~4.5 s) and extresist (~6 s) per style.
 
-| block, corner | pair | before → after |
+What it moved (the same extracted netlists, typ RC → the pair, per element now; the scalar's
+in brackets; tt unchanged):
+
+| block, corner | pair | typ RC → per element [scalar] |
 |---|---|---|
-| composite ss/wcs/wcs/85 | cmax_rmax | 7.897 → 7.864 GHz, −0.48 → −1.34 dB |
-| composite ff/bcs/bcs/−40 | cmin_rmin | 8.629 → 8.666 GHz, 3.21 → 3.53 dB |
-| LNA ss/wcs/wcs/85 | cmax_rmax | S21 min 5.94 → 3.88 dB, NF 6.05 → 6.89 dB, S11 −4.67 → −5.60 dB |
-| LNA ss/typ/wcs/−40 | cmax_rmax | S21 min 8.01 → 6.06 dB, NF 4.33 → 5.01 dB |
-| LNA ff/bcs/bcs/−40 | cmin_rmin | S21 min 10.49 → 11.49 dB, NF 3.98 → 3.73 dB |
-| comparator ss/typ/typ/−40 (check --quick) | cmax_rmax | t_dec 419.3 → 453.8 ps, offset_sys 1.46 → 3.73 mV, hysteresis 2.90 → 3.45 mV |
+| composite ss/wcs/wcs/85 | cmax_rmax | 7.897 → 7.875 GHz [7.864], −0.48 → −0.67 dB [−1.34] |
+| composite ff/bcs/bcs/−40 | cmin_rmin | 8.629 → 8.656 GHz [8.666], 3.21 → 3.27 dB [3.53] |
+| LNA ss/wcs/wcs/85 | cmax_rmax | S21 min 5.94 → 4.72 dB [3.88], NF 6.05 → 6.55 dB [6.89], S11 −4.67 → −5.18 dB [−5.60] |
+| LNA ss/typ/wcs/−40 | cmax_rmax | S21 min 8.01 → 6.90 dB [6.06], NF 4.33 → 4.73 dB [5.01] |
+| LNA ff/bcs/bcs/−40 | cmin_rmin | S21 min 10.49 → 11.29 dB [11.49], NF 3.98 → 3.77 dB [3.73] |
+| comparator ss/typ/typ/−40 (check --quick) | cmax_rmax | t_dec 419.3 → 445.8 ps [453.8], offset_sys 1.46 → 3.00 mV [3.73], hysteresis 2.90 → 3.30 mV [3.45] |
+
+(LNA ff/bcs/bcs/−40: 11.29 dB is also the whole netlist extracted in the kit's lrlc style.)
 
 Not covered: the wiring's temperature coefficient (TC1 of the metals 3400–3800 ppm/K, p. 14–15:
 the extracted R is its 27 °C value at −40 and 85 °C, −23 / +20 % on metal), and the typical
