@@ -8,9 +8,10 @@
    against the generator's own CDL: what is compared is what is simulated.
 4. geomcheck: every drawn spiral is the geometry of its model (turns, w, s, d), and the drawn
    spirals are, as a set, the spirals of the simulated netlist.
-5. PEX (Magic, spirals black-boxed and their models stitched back, verify/pex.py); the
-   block's hook (layout.prepare_extracted), then the wiring R and C scaled by the deck
-   parameters of the interconnect corner (verify/rc_corners.py: `{110.2*rc_r}`), last.
+5. PEX (Magic at typical and in the kit's corner styles hrhc/lrlc, spirals black-boxed and
+   their models stitched back, verify/pex.py); the block's hook (layout.prepare_extracted),
+   the MOS allowance, then each wiring R and C given its own corner factors under the deck
+   flags rc_h, rc_l (verify/rc_corners.py: `{110.2*(1+rc_h*(1.88-1)+rc_l*(0.544-1))}`), last.
 Any failure raises CheckFailed with the reason; nothing is simulated on a layout that is
 not clean and matching.
 """
@@ -79,8 +80,8 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
     blk.progress(f"  pex: devices {px.counts['devices']}, R {px.counts['R']}, C {px.counts['C']}, "
                  f"spirals {px.counts['spirals']} ({time.time() - t0:.0f} s for layout to PEX)",
                  progress)
-    # the last step: the wiring R and C of the top cell scaled by the interconnect corner's deck
-    # parameters rc_r, rc_c (rc_corners.parametrize; pdk.Corner.lib_lines sets them), after
-    # everything above has read the plain values
+    # the last step: each wiring R and C of the top cell with its *rc factors (the kit's hrhc /
+    # lrlc styles, pex.extract_rc) under the deck flags rc_h, rc_l (rc_corners.parametrize;
+    # pdk.Corner.lib_lines sets them), after everything above has read the plain values
     text, _ = rc_corners.parametrize(text, netlist.subckt)
     return netlist.with_text(text, "extracted")

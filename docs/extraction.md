@@ -485,8 +485,9 @@ a 10 mV uncentred bench, not the check's):
 
 **New against the scalar, the same checks** (`python -m shuntpeak check lna --source extracted
 --corners ss/wcs/wcs/85 --quick --workers 2` and `check comparator --source extracted --corners
-ss/typ/typ/-40 --quick --workers 2`, each run once; the scalar's from the same commands on
-ce942bf, the typ RC and kit-style columns from the study before it):
+ss/typ/typ/-40 --quick --workers 2`, each run once on eee3d2a, before the MOS allowance rule
+of 1f43966, so that only the RC corner differs; the scalar's from the same commands on ce942bf,
+the typ RC and kit-style columns from the study before it):
 
 | figure, corner | typ RC | scalar (ce942bf) | per element (now) | Magic hrhc, whole netlist |
 |---|---|---|---|---|
@@ -533,7 +534,7 @@ the LNA every labelled net is split (gnd alone has 2293 of the 3807 resistors), 
 `extract do resistance; extract all` (~4.5 s) and extresist (~6 s) per style.
 
 What it moved (the same extracted netlists, typ RC → the pair, per element now; the scalar's
-in brackets; tt unchanged):
+in brackets; tt unchanged; before the MOS allowance rule, as above):
 
 | block, corner | pair | typ RC → per element [scalar] |
 |---|---|---|
