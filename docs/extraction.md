@@ -550,3 +550,43 @@ in brackets; tt unchanged; before the MOS allowance rule, as above):
 Not covered: the wiring's temperature coefficient (TC1 of the metals 3400–3800 ppm/K, p. 14–15:
 the extracted R is its 27 °C value at −40 and 85 °C, −23 / +20 % on metal), and the typical
 line-width delta (Magic extracts drawn widths; a 0.16 µm Metal1 line is 0.136 µm at target).
+
+## 6. The MOS layout allowance (issue 20): each gate capacitance counted once
+
+The kit's MOS models take an instance parameter `pre_layout` (default 1,
+sg13g2_moslv_mod.lib:67). At 1 its expressions in sg13g2_moslv_parm.lib add an allowance for
+the layout: `dlq` (an intrinsic charge), `lov` (overlap) and, for rfmode=1 only, the fringe
+`cfrw`. An extracted netlist holds the layout's own capacitance, so the allowance may count it
+twice; Magic, on the other side, writes no contact-to-gate capacitance. `studies/allowance`
+(README.md there has every table; `python studies/allowance/study.py`) measured the three
+sides on our drawn fingers:
+
+| per µm of finger width, per side (aF/µm) | nmos 3/0.2, rfmode 0 | pmos 3/0.13, rfmode 0 | nmos 4.19/0.13, rfmode 1 (LNA) |
+|---|---|---|---|
+| what the drawn finger has between gate and S/D (3-D field solve, fd2d on the ITF: contact plugs 63.0 / 59.3, Metal1 1.7 / 0.9, Via1 + Metal2) | 59 | 55 | 59 + outer fringe 136 = 194 (147…212 with the dielectric) |
+| what Magic writes inside the device (gate–S/D) | 13 | 9 | 6 |
+| what `pre_layout=1` adds over 0 (.op, each part switched alone; sat … off) | 131–217 | 134–248 | 181–201 |
+| what the model has at `pre_layout=0` of the outer fringe | 199 | 100 | **1** |
+
+- rfmode 0: the allowance is 2–4.5 times all the layout capacitance there is (mostly overlap,
+  and in saturation 147 aF/µm of intrinsic Cgs from `dlq`, which no layout capacitance is).
+- the RF NMOS: at 0 its model has no outer fringe; the allowance stands for outer fringe plus
+  plug, and keeping 1 matches the field solve within −7…+4 %.
+
+**The rule** (`shuntpeak/verify/allowance.py`, applied in one place: `flow.extracted`, for every
+block, after the layout's hook — which marks the RF MOS — and before the RC corners):
+
+1. `sg13_lv_nmos` with `rfmode=1`: `pre_layout=1` written on the finger, nothing added;
+2. every other MOS: `pre_layout=0`, and per finger `Cpl_<inst>_d` (gate–drain) and
+   `Cpl_<inst>_s` (gate–source) of **46 aF/µm × w**: the solved plug + Metal1 + Via1/Metal2
+   less what Magic already writes inside the device (46.0 at L = 0.2 µm, 45.6 at 0.13 µm);
+   device parasitics, not wiring: the RC corners leave them alone;
+3. every finger: Magic writes the gate's area over the channel as poly capacitance to the
+   substrate (`defaultareacap allpoly active 87.433` aF/µm², read from the kit's
+   ihp-sg13g2-extract.tech), which the model's intrinsic charge already holds: the gate net's
+   capacitance to the substrate is reduced by W·L·87.433 aF/µm² per finger (1.24 fF on the
+   LNA's g1, 52 aF per comparator input finger).
+
+`allowance.violations(text, top)` lists every MOS that breaks the rule; `tests/test_allowance.py`
+(each break planted and caught, a value 2e-4 off too) and the comparator's and LNA's layout
+tests (every MOS of the flow's extracted netlists, nominal and planted fault) hold it.
