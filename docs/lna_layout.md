@@ -532,6 +532,39 @@ deck's by more than 1 mA. The committed benches (`rfbench`, `bias`) are not this
 a `.nodeset` or a start-up check in the bench would make every check immune (for the
 coordinator).
 
+## The extracted LNA after issues 19 and 20 (extraction fidelity, allowance, RC corners)
+
+The CI benches (`ext_rows`: rfbench quick grids, no two-tone) at tt and the recorded worst
+corners; `sch` the schematic, `before` the record after issue 19's merged extraction and
+per-decap route L (4e1a593), `allowance only` the MOS layout allowance rule (docs/extraction.md
+§6) with the interconnect at typical, `RC only` the RC corner paired per spec.yaml without the
+rule, `both` what `tests/cases/lna_extracted.json` now holds (`python -m shuntpeak.blocks.lna.layout
+--record`, 142 s; the attribution run agrees with it within 0.005). Issue 19's own change
+(merged capacitance, decap L) moved every corner by less than 0.2 dB (tt S21 min 8.43 → 8.51 dB,
+S11 −4.39 → −4.21 dB): on the LNA every labelled net was already split by extresist, and the old
+correction was right there.
+
+| corner (rc pair) | S21 min (≥ 12): sch / before / allowance only / RC only / both | S11 max (≤ −9): sch / before / allowance only / RC only / both | NF max (≤ 5): sch / before / allowance only / RC only / both | flatness (≤ 3): sch / before / allowance only / RC only / both | S22 max (≤ −10): sch / before / allowance only / RC only / both | I mA (≤ 10): sch / before / allowance only / RC only / both |
+|---|---|---|---|---|---|---|
+| tt_typ_typ_27C (typ) | 14.87 / 8.51 / 8.56 / 8.51 / **8.56** | -10.06 / -4.21 / -4.24 / -4.21 / **-4.24** | 4.24 / 4.96 / 4.95 / 4.96 / **4.95** | 0.82 / 4.74 / 4.69 / 4.74 / **4.69** | -15.52 / -12.89 / -12.93 / -12.89 / **-12.93** | 7.85 / 7.73 / 7.73 / 7.73 / **7.73** |
+| ss_wcs_bcs_85C (cmax_rmax) | 12.29 / 5.91 / 5.96 / 4.68 / **4.73** | -8.64 / -4.67 / -4.70 / -5.19 / **-5.23** | 5.28 / 6.02 / 6.00 / 6.53 / **6.51** | 1.29 / 5.07 / 5.03 / 5.51 / **5.48** | -12.26 / -10.39 / -10.42 / -9.97 / **-10.00** | 7.04 / 6.94 / 6.94 / 6.88 / **6.88** |
+| ss_wcs_wcs_85C (cmax_rmax) | 12.36 / 5.94 / 5.99 / 4.72 / **4.77** | -8.56 / -4.67 / -4.70 / -5.18 / **-5.21** | 5.34 / 6.05 / 6.03 / 6.55 / **6.54** | 1.20 / 5.06 / 5.02 / 5.51 / **5.47** | -12.44 / -10.54 / -10.57 / -10.11 / **-10.13** | 7.04 / 6.94 / 6.94 / 6.88 / **6.88** |
+| ff_wcs_wcs_m40C (cmin_rmin) | 14.41 / 7.91 / 7.96 / 8.64 / **8.69** | -8.62 / -4.10 / -4.12 / -3.85 / **-3.87** | 3.62 / 4.34 / 4.32 / 4.11 / **4.09** | 1.48 / 5.38 / 5.34 / 5.19 / **5.15** | -16.81 / -13.61 / -13.65 / -14.29 / **-14.34** | 6.61 / 6.51 / 6.51 / 6.54 / **6.54** |
+| ss_typ_wcs_m40C (cmax_rmax) | 14.56 / 8.01 / 8.06 / 6.90 / **6.95** | -9.78 / -4.33 / -4.36 / -4.78 / **-4.81** | 3.68 / 4.33 / 4.32 / 4.73 / **4.72** | 0.93 / 5.07 / 5.03 / 5.46 / **5.42** | -14.74 / -12.29 / -12.33 / -11.71 / **-11.74** | 6.72 / 6.63 / 6.63 / 6.58 / **6.58** |
+| ff_bcs_typ_85C (cmin_rmin) | 14.94 / 9.42 / 9.47 / 10.32 / **10.36** | -10.63 / -4.12 / -4.15 / -3.84 / **-3.87** | 4.59 / 5.49 / 5.48 / 5.21 / **5.20** | 0.82 / 3.93 / 3.88 / 3.65 / **3.61** | -17.61 / -14.73 / -14.79 / -15.68 / **-15.75** | 10.42 / 10.21 / 10.21 / 10.28 / **10.28** |
+| ff_bcs_bcs_m40C (cmin_rmin) | 16.82 / 10.49 / 10.54 / 11.29 / **11.34** | -9.91 / -3.81 / -3.83 / -3.58 / **-3.60** | 3.28 / 3.98 / 3.97 / 3.77 / **3.76** | 0.66 / 4.63 / 4.59 / 4.36 / **4.32** | -18.48 / -15.81 / -15.88 / -16.90 / **-16.92** | 8.75 / 8.60 / 8.60 / 8.64 / **8.64** |
+| ss_bcs_wcs_85C (cmax_rmax) | 13.41 / 7.80 / 7.85 / 6.45 / **6.50** | -9.95 / -4.48 / -4.51 / -4.98 / **-5.01** | 5.09 / 5.92 / 5.91 / 6.49 / **6.47** | 1.11 / 4.33 / 4.29 / 4.73 / **4.69** | -14.45 / -12.10 / -12.14 / -11.48 / **-11.52** | 9.47 / 9.29 / 9.29 / 9.18 / **9.18** |
+| ff_wcs_bcs_m40C (cmin_rmin) | 14.35 / 7.89 / 7.94 / 8.63 / **8.68** | -8.62 / -4.09 / -4.12 / -3.84 / **-3.86** | 3.57 / 4.31 / 4.30 / 4.08 / **4.07** | 1.57 / 5.38 / 5.35 / 5.19 / **5.14** | -16.42 / -13.37 / -13.41 / -14.04 / **-14.08** | 6.61 / 6.51 / 6.51 / 6.54 / **6.54** |
+| ss_bcs_bcs_m40C (cmax_rmax) | 15.53 / 9.29 / 9.34 / 8.14 / **8.19** | -10.73 / -4.17 / -4.19 / -4.61 / **-4.64** | 3.45 / 4.17 / 4.16 / 4.57 / **4.56** | 0.78 / 4.70 / 4.66 / 5.11 / **5.07** | -15.61 / -13.11 / -13.15 / -12.40 / **-12.44** | 7.88 / 7.75 / 7.75 / 7.69 / **7.69** |
+| ff_bcs_wcs_27C (cmin_rmin) | 16.23 / 10.41 / 10.46 / 11.25 / **11.30** | -10.60 / -3.92 / -3.94 / -3.68 / **-3.70** | 3.94 / 4.74 / 4.73 / 4.50 / **4.49** | 0.77 / 4.25 / 4.21 / 3.97 / **3.93** | -18.63 / -15.74 / -15.81 / -16.83 / **-16.85** | 9.65 / 9.47 / 9.47 / 9.53 / **9.53** |
+
+The allowance rule moves the LNA little (+0.05 dB of S21): its RF NMOS keep `pre_layout=1`,
+which the field solve supports (outer fringe plus plug); one plain MOS changes and the gate
+areas leave the gate nets. The RC corners move the slow corners by −1.2…−1.4 dB of S21 and
++0.4…+0.6 dB of NF (cmax_rmax: the kit's hrhc per element), the fast ones by +0.7…+0.9 dB
+(cmin_rmin). The gap to the schematic (6.3 dB of S21 at tt) is not the extraction's
+bookkeeping: issue 25.
+
 ## Left open, noticed
 
 - **Fill exclusion over the RF routes** is not drawn: with the kit's no-fill markers (x/23 of
