@@ -362,6 +362,7 @@ def _top_lines(spice_text: str, top: str) -> tuple[list, int, int]:
 
 D_COUPLE = 10.0     # µm: the reach of a coupling along a net (merge_rc)
 MIN_PIECE = 0.05    # a coupling's piece at one node: at least this share of its half
+MAX_PIECES = 1      # and at most this many pieces a half (the largest)
 
 
 def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
@@ -460,8 +461,11 @@ def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
             part = [(n, m, w / (1 + (dist(n, m) / D_COUPLE) ** 2))
                     for n, w in share(x) for m in [nearest(n, y)]]
             tot = sum(p for _, _, p in part)
-            # pieces under MIN_PIECE of the half go to the others (the netlist stays small)
-            part = [t for t in part if t[2] >= MIN_PIECE * tot] or part
+            # pieces under MIN_PIECE of the half go to the others, and at most MAX_PIECES
+            # are kept (the largest): each coupling capacitor couples two nets' matrix rows,
+            # so their number sets the transient's cost (the netlist stays small)
+            part = sorted((t for t in part if t[2] >= MIN_PIECE * tot), key=lambda t: (-t[2], t[0]))[:MAX_PIECES] \
+                or sorted(part, key=lambda t: (-t[2], t[0]))[:MAX_PIECES]
             tot = sum(p for _, _, p in part)
             for n, m, p in part:
                 caps[tuple(sorted((n, m)))] += 0.5 * c * p / tot
