@@ -198,11 +198,15 @@ old correction was already right there (ground 644.02 against 643.93 fF, couplin
 3. **merge** (`merge_rc`): devices and resistors from run 2; every capacitance from run 1. A
    net's capacitance to the substrate is spread over its resistor nodes in proportion to the
    capacitance extresist gave each node (its share of the net; nodes alike when it gave
-   none). A coupling between nets a and b is split in two halves, one spread over a's nodes,
-   each piece to b's nearest node, the other the same way round; a node's share is weighted
-   by 1 / (1 + (d / 10 µm)²), d its distance to that nearest node, since a coupling lies where
-   the nets run close, and pieces under 5 % of a half go to the others (the LNA: 1257
-   capacitors instead of 7883). Each extra pin is the node `net.pK`, joined to the port node
+   none). A coupling between nets a and b is split in two halves: one goes to the node of a
+   with the largest share, weighted by 1 / (1 + (d / 10 µm)²) with d its distance to b's
+   nearest node (a coupling lies where the nets run close), and from there to that nearest
+   node; the other half the same way round (`MAX_PIECES = 1`). Spreading each half over every
+   node of 5 % or more (the first version: the comparator's 523 coupling pieces instead of
+   ~110) changed t_dec, offset_sys and energy at tt and ss/−40 by at most 0.1 ps, 0.03 mV and
+   0.1 fJ, but every coupling piece ties two nets' rows of the matrix: the comparator's
+   40-cycle energy deck took 47.5 s with them, 34.5 s with one piece a half (the old extresist
+   netlist 31.9 s), and CI had grown past 60 min on 2 cores. Each extra pin is the node `net.pK`, joined to the port node
    by a 1 mΩ resistor `Rpin…` (the parent connects every pin of a net; delete those lines to
    see one pin drive the net). The positions of the resistor nodes are kept as comment lines
    `*xy <node> <x µm> <y µm>` for the layouts' hooks (the LNA puts each route's inductance at
