@@ -539,7 +539,8 @@ corners; `sch` the schematic, `before` the record after issue 19's merged extrac
 per-decap route L (4e1a593), `allowance only` the MOS layout allowance rule (docs/extraction.md
 §6) with the interconnect at typical, `RC only` the RC corner paired per spec.yaml without the
 rule, `both` what `tests/cases/lna_extracted.json` now holds (`python -m shuntpeak.blocks.lna.layout
---record`, 142 s; the attribution run agrees with it within 0.005). Issue 19's own change
+--record`; the attribution ran on the netlist before each coupling was placed at one node pair a
+half, docs/extraction.md §3.1: the record now differs from `both` by at most 0.01 dB). Issue 19's own change
 (merged capacitance, decap L) moved every corner by less than 0.2 dB (tt S21 min 8.43 → 8.51 dB,
 S11 −4.39 → −4.21 dB): on the LNA every labelled net was already split by extresist, and the old
 correction was right there.
