@@ -315,8 +315,10 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
 def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows, tmp_path):
     """The planted fault `latch` after extraction: DRC clean and LVS matching its own
     netlist (flow.extracted raised otherwise), the drawn M3 40 % wider than M4, and the
-    extracted systematic offset (nominal devices, memory-free bisection) fails its ±1 mV row,
-    where the nominal extracted cell passes it."""
+    extracted systematic offset (nominal devices, memory-free bisection) fails its ±1 mV row
+    and lies more than the row's whole width (2 mV) from the nominal extracted cell's. (The
+    nominal extracted cell itself misses the row by 0.08 mV since issue 19 counts its wiring
+    capacitance right: the drawn cell's asymmetry, listed among the unmet figures.)"""
     from shuntpeak import spec as specmod
     from shuntpeak import block
     from shuntpeak.blocks.comparator import measure as meas
@@ -328,7 +330,7 @@ def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows, tmp_p
     v = meas.run_plan(p, tmp_path)["rows"][tt.name]["offset_sys"]
     nom = extracted_rows[1]["tt/typ/typ/27"]["offset_sys"]
     row = specmod.load(block.spec_path("comparator")).row("offset_sys")
-    assert row.judge(nom)[0] and not row.judge(v)[0], (nom, v)
+    assert not row.judge(v)[0] and abs(v - nom) > 2.0, (nom, v)
 
 
 def test_extracted_netlists_follow_the_allowance_rule(flows):
