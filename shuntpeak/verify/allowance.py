@@ -35,7 +35,7 @@ from functools import lru_cache
 
 from .. import pdk
 from ..errors import CheckFailed
-from .pex import cap_fF, node_base, substrate_net
+from .pex import _top_lines as _top, cap_fF, node_base, substrate_net
 
 C_PLUG_AF_PER_UM = 46.0     # aF per µm of finger width, per side (studies/allowance)
 PREFIX = "Cpl_"
@@ -61,15 +61,6 @@ def _um(v: str) -> float:
     v = v.lower()
     scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
     return float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v) * 1e6
-
-
-def _top(text: str, top: str) -> tuple[list, int, int]:
-    lines = text.splitlines()
-    i = next((k for k, l in enumerate(lines) if l.lower().startswith(f".subckt {top.lower()} ")), None)
-    if i is None:
-        raise AllowanceError(f"no .subckt {top} in the netlist")
-    j = next(k for k in range(i, len(lines)) if lines[k].lower().startswith(".ends"))
-    return lines, i, j
 
 
 def _mos(tok: list) -> tuple[str, dict] | None:

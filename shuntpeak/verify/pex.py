@@ -297,6 +297,14 @@ class ResNetworks:
     resistors: list
     killed: set
 
+    def r_by_net(self) -> dict:
+        """{net: the sum of its resistors, Ω} (nets by node_base)."""
+        from collections import defaultdict
+        r = defaultdict(float)
+        for a, _, v in self.resistors:
+            r[node_base(a)] += v
+        return dict(r)
+
 
 # .res.ext coordinates are internal units: lambda (0.01 µm in the kit's magic tech) times the
 # scale line's third value
@@ -472,10 +480,7 @@ def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
                 src[tuple(sorted((n, m)))] = ("c", (a, b))
     rc_lines = []
     if corners is not None:
-        r_typ = defaultdict(float)
-        for a, _, r in res_net.resistors:
-            r_typ[node_base(a)] += r
-        typ = {"g": ground, "c": coupling, "r": r_typ}
+        typ = {"g": ground, "c": coupling, "r": res_net.r_by_net()}
         memo = {}
 
         def ratios(kind, key):
@@ -583,13 +588,10 @@ def run_magic_style(gds: Path, top: str, run_dir: Path, style: str, plain: bool)
 
 def style_tables(style: str, top: str, plain: Path, res_ext: Path, pins: dict) -> StyleTables:
     """StyleTables of one corner style from its plain netlist and its .res.ext."""
-    from collections import defaultdict
     text = plain.read_text()
     g, c, sub = cap_table(text, _substrate_of(plain.parent / f"{top}.ext", text))
-    r = defaultdict(float)
-    for a, _, v in read_res_ext(res_ext, pins).resistors:
-        r[node_base(a)] += v
-    return StyleTables(style, {n: v for n, v in g.items() if n != sub}, c, dict(r))
+    return StyleTables(style, {n: v for n, v in g.items() if n != sub}, c,
+                       read_res_ext(res_ext, pins).r_by_net())
 
 
 def extract_rc(gds: Path, top: str, run_dir: Path, jobs: int | None = None) -> tuple[Path, dict]:
