@@ -121,12 +121,12 @@ def test_fault_mirror_w_fails_its_row(tmp_path):
 
 
 def test_fault_sq_fingers_fails_its_row(nominal, tmp_path):
-    # the squarer output drawn with half its fingers: isq falls to ≈ half, below the squarer's floor
+    # the squarer output drawn with 4 of its 10 fingers: isq falls to ≈ 0.4×, below the squarer's floor
     res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], tmp_path, seeds=[1, 2])
     bad = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, res) if not v.passed}
     assert (pdk.TT.name, "isq_ua") in bad
     ref, got = nominal[1][pdk.TT.name], res[pdk.TT.name]
-    assert abs(got["isq_ua"] / ref["isq_ua"] - 0.5) < 0.05
+    assert abs(got["isq_ua"] / ref["isq_ua"] - 0.4) < 0.04
     assert abs(got["iint_ua"] / ref["iint_ua"] - 1) < 0.01      # the other output untouched
 
 

@@ -14,6 +14,13 @@ top and the bottom heads.  A ptap column on the left, labelled `sub`, names the 
 (the third terminal).  Pins A, B (Metal1), sub.
 CDL: one line per segment ``R<k> a b sub rppd w=… l=…`` (series nets n1, n2, …).
 
+dummies=True: one more segment of the same body at each end of the array, at the same pitch
+(the etch and implant surroundings of the end segments are those of the inner ones), both
+heads tied by Metal1 to a ptap column beside it (a second column on the right): a device
+shorted to the substrate, CDL ``RD1 sub sub sub …`` (the kit's LVS purges a device whose
+terminals are all one net, on both sides).
+info: heads [(bottom M1, top M1)] of the real segments, taps [M1 of each tap column].
+
 fault: "short" Metal1 strap from A to B across the resistor -> LVS must fail;
        "open"  the first series link cut (needs segments >= 2) -> LVS must fail;
        "space" the first link drawn one grid step closer than M1.b to the next head's
@@ -33,7 +40,7 @@ def _fmt(x):
 
 
 def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
-             fault: str | None = None, name: str | None = None) -> Cell:
+             fault: str | None = None, name: str | None = None, dummies: bool = False) -> Cell:
     if kind not in ("rppd", "rsil"):
         raise LayoutError("kind must be rppd or rsil")
     if fault not in FAULTS:
@@ -47,12 +54,16 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
         raise LayoutError("segments >= 1")
     if fault == "open" and s < 2 or fault == "space" and s < 3:
         raise LayoutError(f"fault {fault} needs more segments")
-    name = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_s{s}" + (f"_fault-{fault}" if fault else "")
+    name = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_s{s}" + ("_dummies" if dummies else "") + \
+        (f"_fault-{fault}" if fault else "")
     c = Cell(name, ports=["A", "B", "sub"])
     nets = ["A"] + [f"n{k}" for k in range(1, s)] + ["B"]
     for k in range(s):
         c.cdl_lines.append(f"R{k + 1} {nets[k]} {nets[k + 1]} sub {kind} w={_fmt(w)}u l={_fmt(l)}u")
-    c.info.update(kind=kind, w=w, l=l, s=s, fault=fault)
+    if dummies:
+        for k in (1, 2):
+            c.cdl_lines.append(f"RD{k} sub sub sub {kind} w={_fmt(w)}u l={_fmt(l)}u")
+    c.info.update(kind=kind, w=w, l=l, s=s, fault=fault, dummies=dummies)
 
     cs, cd = rule("Cnt_a"), rule("Cnt_d")
     m1_end = max(tech.cut_rules("Cont")["enc_above"])
@@ -73,8 +84,9 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
     gap = max(gap, snap_up(m1_sp))
     pitch = snap(w + gap)
 
-    heads_m1 = []   # (bottom M1, top M1) per segment
-    for k in range(s):
+    heads_m1 = []   # (bottom M1, top M1) per segment (dummies last)
+    order = list(range(s)) + ([-1, s] if dummies else [])
+    for k in order:
         x0 = k * pitch
         body = Rect(x0, 0, x0 + w, l)
         c.rect("PolyRes", body)
@@ -96,7 +108,10 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
             c.rect("SalBlock", Rect(x0 - rule("Sal_c"), 0, x0 + w + rule("Sal_c"), l))
         else:
             c.rect("RES", body)
-    allp = Rect(0, -head, (s - 1) * pitch + w, l + head)
+    dum_m1 = heads_m1[s:]
+    heads_m1 = heads_m1[:s]
+    nd = 1 if dummies else 0
+    allp = Rect(-nd * pitch, -head, (s - 1 + nd) * pitch + w, l + head)
     if kind == "rppd":
         c.rect("pSD", allp.grow(rule("Rppd_b")))
         c.rect("EXTBlock", allp.grow(ext))
@@ -104,7 +119,7 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
         c.rect("EXTBlock", allp.grow(ext))
 
     # Metal1: heads, series links, pins
-    for mb, mt in heads_m1:
+    for mb, mt in heads_m1 + dum_m1:
         c.rect("Metal1", mb)
         c.rect("Metal1", mt)
     for k in range(s - 1):
@@ -139,12 +154,20 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
         c.rect("Metal1", Rect(xr, min(b_m.y0, ytop), xr + sw, ytop + sw))  # down the right
         c.rect("Metal1", Rect(b_m.x0, b_m.y0, xr + sw, b_m.y1))           # into B
 
-    # substrate tie, left
+    # substrate tie, left (and right, with dummies)
     bb = c.bbox()
     tgap = snap_up(max(rule("pSD_b"), rule("Act_b"), m1_sp, rule("Sal_d"))) + 0.5
     tw = snap_up(2 * rule("Cnt_c") + cs)
-    t = Rect(bb.x0 - tgap - tw, -head, bb.x0 - tgap, max(l + head, -head + tech.param("ptap_minLW")))
-    tap(c, t, "p", net="sub")
+    ty1 = max(l + head, -head + tech.param("ptap_minLW"))
+    t = Rect(bb.x0 - tgap - tw, -head, bb.x0 - tgap, ty1)
+    taps = [tap(c, t, "p", net="sub")]
+    if dummies:
+        taps.append(tap(c, Rect(bb.x1 + tgap, -head, bb.x1 + tgap + tw, ty1), "p"))
+        # each dummy's heads joined to the tap column beside it
+        for (mb, mt), tm in zip(dum_m1, taps):
+            for m in (mb, mt):
+                c.rect("Metal1", Rect(min(m.x0, tm.x0), m.y0, max(m.x1, tm.x1), m.y1))
+    c.info.update(heads=heads_m1, taps=taps, pitch=pitch)
     return c
 
 

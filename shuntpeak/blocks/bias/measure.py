@@ -128,10 +128,17 @@ def _op_lines() -> str:
 
 
 def mos_devices(nl: Netlist) -> list[tuple[str, str]]:
-    """(instance, n|p) of the MOS calls in the cell's own subcircuit (for the headroom print;
-    an extracted netlist with other names simply prints nothing)."""
+    """(instance, n|p) of one instance per MOS of the cell's own subcircuit (its first finger,
+    `XMN1_f1`, when it is written per finger), for the headroom print; an extracted netlist
+    with other names simply prints nothing."""
     body = nl.text.split(f".subckt {nl.subckt} ")[-1].split(f".ends {nl.subckt}")[0]
-    return re.findall(r"^X(\w+) .*\bsg13_lv_(n|p)mos\b", body, re.M)
+    return [(d, t) for d, f, t in re.findall(r"^X(\w+?(_f\d+)?) .*\bsg13_lv_(n|p)mos\b", body, re.M)
+            if not f or f == "_f1"]
+
+
+def device_name(inst: str) -> str:
+    """The schematic device of an instance name (MN1_f1 -> MN1)."""
+    return re.sub(r"_f\d+$", "", inst)
 
 
 def _headroom_print(nl: Netlist, tag: str) -> str:
@@ -304,7 +311,7 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
         r["idd_ua"] = m.get("idd", nan) * 1e6
         r["gm_r_lna"] = m.get("gmb", nan) * m.get("rrep", nan) / gmr0
         for tag in ("nom", "low"):
-            x[f"headroom_{tag}_v"] = {d: m.get(f"hr_{tag}_{d.lower()}", nan) for d, _ in mos_devices(netlist)}
+            x[f"headroom_{tag}_v"] = {device_name(d): m.get(f"hr_{tag}_{d.lower()}", nan) for d, _ in mos_devices(netlist)}
         x["vref_v"], x["gmb_ms"], x["rrep_ohm"] = m.get("vref", nan), m.get("gmb", nan) * 1e3, m.get("rrep", nan)
         x["vsq_v"], x["vint_v"] = m.get("vsq", nan), m.get("vint", nan)
         ln = _load(d / "dc" / "line.txt")

@@ -1,17 +1,27 @@
-"""Bias cell netlist: sizing.yaml (electrical values) → device geometry → SPICE subcircuit.
+"""Bias cell netlist: sizing.yaml (electrical values) → device list → SPICE subcircuit.
+
+`devices()` is the one list of what the cell holds (name, model, nets, w, l, ng, m; resistors
+per drawn segment): the template writes every instance line from it and the layout
+(layout.py) draws it, so no size exists twice. MOS are then written one instance per finger
+(shuntpeak/fingers.py), as Magic extracts them: the Monte Carlo draws the same instances on
+the schematic and on the extracted netlist.
 
 Resistors are rppd (TC ≈ 170 ppm/K: the constant-gm current follows 1/(µ·Rs²), and gm follows
-1/Rs, so Rs must not drift with temperature); capacitors are square cap_cmim plates.
+1/Rs, so Rs must not drift with temperature) and rsil (Rt); a long resistor is drawn as
+`res_seg` equal segments in series, each written as its own instance (the segment length
+counts each segment's two heads, passives.res_geometry); capacitors are square cap_cmim plates.
 """
 from __future__ import annotations
 
 import copy
+from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
 from ... import spice
 from ...block import Netlist
+from ...fingers import expand_fingers
 from ...passives import cap_geometry, res_geometry
 
 HERE = Path(__file__).parent
@@ -19,6 +29,42 @@ SIZING = HERE / "sizing.yaml"
 SUBCKT = "bias"
 PORTS = ["vdd", "gnd", "ilna", "isq", "iint"]
 RES_KIND = {"Rs": "rppd", "Rt": "rsil", "Rc": "rppd", "Rf": "rppd"}
+# nets of every device: MOS (d, g, s, b), resistors (a, b, substrate), MIM (top plate, bottom)
+NETS = {
+    "MN1": ("n1", "n1", "gnd", "gnd"), "MN2": ("a2", "n1", "ns", "gnd"),
+    "MDN": ("ns", "gnd", "gnd", "gnd"), "MNC2": ("pg", "vcn", "a2", "gnd"),
+    "MP1": ("n1", "pg", "vdd", "vdd"), "MP2": ("pg", "pg", "vdd", "vdd"),
+    "MP3": ("vcn", "pg", "vdd", "vdd"), "MNB": ("nb", "nb", "gnd", "gnd"),
+    "MSP": ("x", "gnd", "vdd", "vdd"), "MSB": ("x", "n1", "gnd", "gnd"),
+    "MSC": ("pg", "x", "gnd", "gnd"),
+    "MPL": ("ilna", "pgf", "vdd", "vdd"), "MPSQ": ("isq", "pgf", "vdd", "vdd"),
+    "MPIN": ("iint", "pgf", "vdd", "vdd"),
+    "Rs": ("ns", "nt", "gnd"), "Rt": ("nt", "gnd", "gnd"), "Rc": ("vcn", "nb", "gnd"),
+    "Rf": ("pg", "pgf", "gnd"),
+    "Cf": ("pgf", "vdd"), "Co": ("ilna", "gnd"),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    """One instance of the cell. MOS: w total over ng fingers, m units; resistor: one segment
+    (name Rt_s3 …, `of` the resistor it belongs to); MIM: w × l plate."""
+    name: str
+    model: str
+    nets: tuple
+    w: float
+    l: float
+    ng: int = 1
+    m: int = 1
+    of: str = ""
+
+    @property
+    def line(self) -> str:
+        n = " ".join(self.nets)
+        if self.model.startswith("sg13_lv_"):
+            return (f"X{self.name} {n} {self.model} w={self.w:g}u l={self.l:g}u ng={self.ng} "
+                    f"m={self.m}")
+        return f"X{self.name} {n} {self.model} w={self.w:g}u l={self.l:g}u"
 
 
 def _mirror_w(s):
@@ -27,15 +73,17 @@ def _mirror_w(s):
 
 
 def _sq_fingers(s):
-    # the squarer output drawn with half its fingers (5 of 10): copies half the current
+    # the squarer output drawn with 4 of its 10 fingers (2 of its 5 drain-sharing pairs)
     d = s["mos"]["MPSQ"]
-    d["w"], d["ng"] = d["w"] / 2, d["ng"] // 2
+    wf = d["w"] / d["ng"]
+    d["ng"] = 4
+    d["w"] = round(wf * d["ng"], 6)
 
 
 # Planted faults: each changes the drawn circuit (a size), never a flag a check reads.
 FAULTS = {
     "mirror_w": "the LNA output mirror MPL drawn at 0.7× its unit width (copies 0.7× the reference)",
-    "sq_fingers": "the squarer output MPSQ drawn with 5 of its 10 fingers (sources half its current)",
+    "sq_fingers": "the squarer output MPSQ drawn with 4 of its 10 fingers (sources 0.4× its current)",
 }
 _FAULT_FN = {"mirror_w": _mirror_w, "sq_fingers": _sq_fingers}
 
@@ -44,18 +92,47 @@ def load_sizing(path: Path = SIZING) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
-def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
+def _sizing(fault, sizing):
     s = copy.deepcopy(sizing or load_sizing())
     if fault:
         if fault not in FAULTS:
             raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
         _FAULT_FN[fault](s)
+    return s
+
+
+def devices(fault: str | None = None, sizing: dict | None = None) -> dict:
+    """{name: [Device]}: every instance of the cell, grouped by schematic device (a resistor
+    has one Device per segment, series nodes <R>_1, <R>_2 …)."""
+    s = _sizing(fault, sizing)
+    out = {}
+    for k, v in s["mos"].items():
+        model = "sg13_lv_pmos" if NETS[k][3] == "vdd" else "sg13_lv_nmos"
+        out[k] = [Device(k, model, NETS[k], v["w"], v["l"], v["ng"], v["m"])]
+    for k, R in s["res"].items():
+        kind, nseg = RES_KIND[k], int(s.get("res_seg", {}).get(k, 1))
+        g = res_geometry(kind, R / nseg, s["res_w"][k])
+        a, b, sub = NETS[k]
+        nodes = [a] + [f"{k}_{i}" for i in range(1, nseg)] + [b]
+        out[k] = [Device(k if nseg == 1 else f"{k}_s{i + 1}", kind, (nodes[i], nodes[i + 1], sub),
+                         g["w"], g["l"], of=k) for i in range(nseg)]
+    for k, C in s["cap"].items():
+        g = cap_geometry(C)
+        out[k] = [Device(k, "cap_cmim", NETS[k], g["w"], g["l"])]
+    return out
+
+
+def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
+    s = _sizing(fault, sizing)
+    devs = devices(sizing=s)
     mos = {k: dict(v) for k, v in s["mos"].items()}
     for v in mos.values():
         v["wf"] = round(v["w"] / v["ng"], 4)
-    res = {k: res_geometry(RES_KIND[k], v, s["res_w"][k]) for k, v in s["res"].items()}
-    cap = {k: cap_geometry(v) for k, v in s["cap"].items()}
+    res = {k: {"w": ds[0].w, "l": ds[0].l, "kind": ds[0].model, "seg": len(ds)}
+           for k, ds in devs.items() if ds[0].of}
+    cap = {k: {"w": ds[0].w, "l": ds[0].l} for k, ds in devs.items() if ds[0].model == "cap_cmim"}
     i = {k: f"{v * 1e6:g} µA" for k, v in s["i"].items()}
     text = spice.render("blocks/bias/bias.cir.j2", sizing_file="shuntpeak/blocks/bias/sizing.yaml",
-                        m=mos, r=res, c=cap, i=i)
-    return Netlist(text, SUBCKT, list(PORTS), s, {}, {"mos": mos, "res": res, "cap": cap})
+                        m=mos, i=i, d={k: "\n".join(x.line for x in ds) for k, ds in devs.items()})
+    return Netlist(expand_fingers(text), SUBCKT, list(PORTS), s, {},
+                   {"mos": mos, "res": res, "cap": cap, "devices": devs})

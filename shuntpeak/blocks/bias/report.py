@@ -168,11 +168,12 @@ def main(argv=None) -> int:
             for d, v in ex[c.name].get(f"headroom_{tag}_v", {}).items():
                 if v is not None and math.isfinite(v) and v < hr[(d, tag)][0]:
                     hr[(d, tag)] = (v, c.spec)
-    devs = [d for d, _ in measure.mos_devices(nl)]
+    devs = [measure.device_name(d) for d, _ in measure.mos_devices(nl)]
     hrt = ["| device | role | min V_DS − V_dsat at vdd (V), corner | min at 1.08 V (V), corner |",
            "|---|---|---|---|"]
     roles = {"MSP": "start-up pull-up (triode by design)", "MSB": "start-up sense (triode by design)",
-             "MSC": "start-up injection (off)"}
+             "MSC": "start-up injection (off)",
+             "MDN": "array-end dummy (off)"}
     for d in devs:
         (v0, c0), (v1, c1) = hr[(d, "nom")], hr[(d, "low")]
         hrt.append(f"| {d} | {roles.get(d, 'saturation required')} | {v0:+.3f} ({c0}) | {v1:+.3f} ({c1}) |")

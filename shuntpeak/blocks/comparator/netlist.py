@@ -18,10 +18,10 @@ fingers at one node of each net's resistor network moved the systematic offset b
 """
 from __future__ import annotations
 
-import re
-
 from ...block import Netlist
 from ...errors import UsageError
+# the finger expansion lives in the core (shuntpeak/fingers.py); the names stay importable here
+from ...fingers import FINGER, WMIN, Z1, Z2, expand_fingers, junctions  # noqa: F401
 from . import bench
 
 SUBCKT = "sacomp"
@@ -30,43 +30,6 @@ FAULT_SCALE = 1.4
 FAULTS = {"latch": f"latch NMOS {bench.LATCH_NFET} drawn {round((FAULT_SCALE - 1) * 100)} % "
                    "wider than its twin (every finger)"}
 _FAULT_SCALE = {"latch": {bench.LATCH_NFET: FAULT_SCALE}}
-FINGER = "_f"          # XM1 -> XM1_f1 .. XM1_f<ng>
-Z1, Z2, WMIN = 0.34, 0.38, 0.15     # µm: the kit model's diffusion lengths (sg13_lv_nmos/pmos)
-
-
-def junctions(w: float, ng: int) -> dict:
-    """as, ad (µm²), ps, pd (µm) of an ng-finger kit MOS of total width w (µm), by the kit
-    model's formula (sg13g2_moslv_mod*.lib, `as = 0` branch)."""
-    wf = max(w / ng, WMIN)
-    if ng % 2:      # odd finger count: the kit gives source and drain the same share
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return {"as": a, "ad": a, "ps": p, "pd": p}
-    return {"as": wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2), "ad": wf * Z2 / 2 * ng,
-            "ps": 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2),
-            "pd": (wf + Z2) * ng}
-
-
-_MOS = re.compile(r"^(X\S+)\s+(\S+ \S+ \S+ \S+)\s+(sg13_lv_[np]mos)\s+w=([0-9.eE+-]+)u\s+"
-                  r"l=([0-9.eE+-]+)u\s+ng=(\d+)\s*$")
-
-
-def expand_fingers(text: str) -> str:
-    """Every `X… sg13_lv_* w= l= ng=N` line as N one-finger instances (see the module doc)."""
-    out = []
-    for ln in text.splitlines():
-        m = _MOS.match(ln)
-        if not m:
-            out.append(ln)
-            continue
-        name, nets, model, w, l, ng = m.groups()
-        w, ng = float(w), int(ng)
-        j = {k: v / ng for k, v in junctions(w, ng).items()}
-        for k in range(1, ng + 1):
-            out.append(f"{name}{FINGER}{k} {nets} {model} w={w / ng:.6g}u l={l}u ng=1 "
-                       f"as={j['as']:.6g}p ad={j['ad']:.6g}p ps={j['ps']:.6g}u pd={j['pd']:.6g}u")
-    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
-
 
 def build(fault: str | None = None, sizing: dict | None = None, per_finger: bool = True) -> Netlist:
     if fault not in (None, "none") and fault not in FAULTS:
