@@ -25,6 +25,7 @@ C0 in vss 1.0f
 C1 in.t0 vss 0.5f
 C2 g.t0 vss 2.0f
 C3 in out 0.3f
+C4 in.t1 vdd 0.1f
 .ends
 """
 
@@ -43,10 +44,11 @@ def test_rule_written_on_every_finger():
         assert "pre_layout=0" in next(l for l in text.splitlines() if l.startswith(inst + " "))
     assert _c(text, "Cpl_X0_d") == pytest.approx(0.046 * 3) and _c(text, "Cpl_X1_s") == pytest.approx(0.046 * 2)
     assert not any(l.startswith("Cpl_X2") for l in text.splitlines())
-    # the gate area leaves the gate nets' capacitance to the substrate, in proportion
+    # the gate area leaves the gate nets' capacitance to the substrate (NMOS) and to the
+    # PMOS's well (its body net, vdd), in proportion
     ga = al.gate_area_af_per_um2() * 1e-3
-    a_in = ga * (3 * 0.2 + 2 * 0.13)
-    assert _c(text, "C0") + _c(text, "C1") == pytest.approx(1.5 - a_in, rel=1e-5)
+    assert _c(text, "C0") + _c(text, "C1") == pytest.approx(1.5 - ga * 3 * 0.2, rel=1e-5)
+    assert _c(text, "C4") == pytest.approx(0.1 - ga * 2 * 0.13, rel=1e-5)
     assert _c(text, "C0") / _c(text, "C1") == pytest.approx(2.0, rel=1e-5)
     assert _c(text, "C2") == pytest.approx(2.0 - ga * 4.19 * 0.13, rel=1e-5)
     assert _c(text, "C3") == 0.3                       # a coupling is not the gate area
@@ -102,3 +104,50 @@ def test_extracted_composite_follows_the_rule(tmp_path):
     ext = flow.extracted("composite", nl, tmp_path / "flow", False)
     assert al.violations(ext.text, nl.subckt) == []
     assert sum(1 for l in ext.text.splitlines() if l.startswith("Cpl_")) == 2 * 8   # 8 fingers
+
+
+def test_pmos_gate_area_comes_off_its_well_not_the_substrate():
+    """A gate net driving PMOS only (the bias cell's pg): its gate area is taken from its
+    capacitance to the PMOS's body net; without enough of it the netlist is refused, however
+    much it has to the substrate."""
+    net = NET.replace("C4 in.t1 vdd 0.1f", "C4 in.t1 vdd 0.02f")
+    with pytest.raises(al.AllowanceError, match="gate net in has 0.02 fF to its PMOS well vdd"):
+        al.apply(net, "blk")
+    text, st = al.apply(NET, "blk")
+    assert st["gate_area_fF"]["in|vdd"] == pytest.approx(al.gate_area_af_per_um2() * 1e-3 * 0.26)
+    assert st["gate_area_fF"]["in|vss"] == pytest.approx(al.gate_area_af_per_um2() * 1e-3 * 0.6)
+
+
+RES_NET = NET.replace(".ends", "X5 in.t0 out.t3 vss.t8 rppd l=9.46u w=0.5u\n"
+                               "X6 out.t4 vss.t9 vss.t10 rsil l=40u w=0.5u postsim=0\n.ends")
+
+
+def test_kit_resistors_take_postsim_1():
+    """Every kit resistor of an extracted netlist at postsim=1 (the kit's post-layout switch:
+    the model leaves the heads' contact part to the extraction), a written postsim=0 too; a
+    resistor without it, or at 0, is caught."""
+    text, st = al.apply(RES_NET, "blk")
+    assert st["res"] == 2 and al.violations(text, "blk") == []
+    lines = {l.split()[0]: l for l in text.splitlines() if l.startswith(("X5 ", "X6 "))}
+    assert all(l.split().count("postsim=1") == 1 and "postsim=0" not in l for l in lines.values())
+    # rsil keeps RZ_KEEP of each head in its model (rqrc = rzspec - RZ_KEEP), rppd none
+    assert "rqrc=" not in lines["X5"] and lines["X6"].split()[-1] == "rqrc=3.5e-06"
+    assert any(b.startswith("X5: kit resistor with postsim=(kit default 0)")
+               for b in al.violations(text.replace(" postsim=1", "", 1), "blk"))
+    bad = al.violations(re.sub(r"^(X6 .*) postsim=1", r"\1 postsim=0", text, flags=re.M), "blk")
+    assert any(b.startswith("X6: kit resistor with postsim=0, rule 1") for b in bad), bad
+    for q, caught in (("3.5e-06", False), ("3.5003e-06", False), ("3.5004e-06", True), ("4.5e-06", True)):
+        bad = al.violations(text.replace("rqrc=3.5e-06", f"rqrc={q}"), "blk")
+        assert any(b.startswith("X6: rsil with rqrc=") for b in bad) == caught, (q, bad)
+    assert any(b.startswith("X6: rsil with no rqrc")
+               for b in al.violations(text.replace(" rqrc=3.5e-06", ""), "blk"))
+
+
+def test_kit_model_defines_postsim_as_the_heads_extraction_share():
+    """The rule rests on the kit's model text: rppd and rsil have postsim (default 0) and at 1
+    take rqrc/w off each head's rz."""
+    lib = (pdk.kit_dir() / "libs.tech" / "ngspice" / "models" / "resistors_mod.lib").read_text()
+    for name in ("rppd", "rsil"):
+        body = lib.split(f".subckt {name} ")[1].split(".ends")[0]
+        assert "+postsim=0" in body and "+rqrc=4.5e-6" in body
+        assert "+rz=rzspec/w-(postsim>0)*rqrc/w" in body

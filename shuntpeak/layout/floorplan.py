@@ -171,6 +171,7 @@ def route(top: Cell, landings: list, order: list, pins: dict, area: Rect,
     out = {}
     top.info["landed"] = []
     top.info["route_order"] = order
+    top.info["notch_fills"] = 0
     for net, nr, shapes, pin, landed in done:
         nr.draw(top)
         for layer, r in shapes:
@@ -179,7 +180,34 @@ def route(top: Cell, landings: list, order: list, pins: dict, area: Rect,
             top.pin(net, *pin)
         top.info["landed"].extend(landed)
         out[net] = nr
+        own = [(m, r) for m, r in nr.shapes() + shapes if m in ROUTE_LAYERS]
+        top.info["notch_fills"] += _fill_notches(top, own)
     return out
+
+
+def _fill_notches(top: Cell, shapes: list) -> int:
+    """Fill the notches and gaps under the metal space that one net's overlapping route, jog
+    and pad rectangles leave between them (a 0.05 µm step where a pad meets a wire): each
+    layer's shapes closed by half the space (grown, then shrunk back). What is filled lies
+    between the net's own metal, so it is no nearer any other net than that metal is."""
+    import klayout.db as kdb
+    n = 0
+    dbu = 0.001
+    for layer in ROUTE_LAYERS:
+        reg = kdb.Region()
+        for m, r in shapes:
+            if m == layer:
+                reg.insert(kdb.Box(round(r.x0 / dbu), round(r.y0 / dbu), round(r.x1 / dbu), round(r.y1 / dbu)))
+        if reg.is_empty():
+            continue
+        reg.merge()
+        d = round(snap_up(tech.metal_rules(layer)["space"] / 2 + 0.0) / dbu)
+        fill = reg.sized(d, d, 2).sized(-d, -d, 2) - reg
+        for poly in fill.each():
+            pts = [(p.x * dbu, p.y * dbu) for p in poly.each_point_hull()]
+            top.polygon(layer, pts)
+            n += 1
+    return n
 
 
 def _route_all(landings, order, pins, area, keepouts, obstacles, pin_metal, width):

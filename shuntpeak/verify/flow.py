@@ -9,7 +9,8 @@
 4. geomcheck: every drawn spiral is the geometry of its model (turns, w, s, d), and the drawn
    spirals are, as a set, the spirals of the simulated netlist.
 5. PEX (Magic at typical and in the kit's corner styles hrhc/lrlc, spirals black-boxed and
-   their models stitched back, verify/pex.py); the block's hook (layout.prepare_extracted),
+   their models stitched back, verify/pex.py); the capacitors of nodes only capacitors hold
+   dropped (a kit resistor's body: pex.drop_floating); the block's hook (layout.prepare_extracted),
    the MOS allowance, then each wiring R and C given its own corner factors under the deck
    flags rc_h, rc_l (verify/rc_corners.py: `{110.2*(1+rc_h*(1.88-1)+rc_l*(0.544-1))}`), last.
 Any failure raises CheckFailed with the reason; nothing is simulated on a layout that is
@@ -70,6 +71,8 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
 
     px = pex.extract(lay.CELL, run_dir=out / "pex", cell=cell)
     text = px.netlist.read_text()
+    # nodes only capacitors hold (a kit resistor's body, which its model already carries)
+    text, _ = pex.drop_floating(text)
     # a layout may know what the extractor cannot write (e.g. which MOS are drawn as RF MOS,
     # which Magic nodes are rppd bodies held by capacitors only): it says so here
     if hasattr(lay, "prepare_extracted"):

@@ -371,6 +371,11 @@ def _top_lines(spice_text: str, top: str) -> tuple[list, int, int]:
 D_COUPLE = 10.0     # µm: the reach of a coupling along a net (merge_rc)
 MIN_PIECE = 0.05    # a coupling's piece at one node: at least this share of its half
 MAX_PIECES = 1      # and at most this many pieces a half (the largest)
+# a capacitance this small (fF) that a corner style does not write (below that run's own
+# threshold) keeps its typical value at that corner: no factor is known, and its share of any
+# node's capacitance is below the styles' own rounding (issue 21: 0.001 fF between two
+# unlabelled nets of the bias cell, absent from the lrlc run)
+C_FLOOR = 0.01
 
 
 def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
@@ -491,6 +496,9 @@ def merge_rc(top: str, plain_text: str, sub_p: str, res_text: str, sub_r: str,
                     t = corners[side]
                     got = {"g": t.ground, "c": t.coupling, "r": t.r_net}[kind].get(key, 0.0)
                     want = typ[kind].get(key, 0.0)
+                    if kind in ("g", "c") and got == 0 and 0 < want < C_FLOOR:
+                        out_.append(1.0)
+                        continue
                     if not (got > 0 and want > 0):
                         what = {"g": "capacitance to the substrate of net", "c": "coupling of nets",
                                 "r": "total resistance of net"}[kind]
@@ -831,3 +839,29 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def drop_floating(pex_text: str) -> tuple[str, list]:
+    """Remove capacitors of nodes that only capacitors touch (Magic writes a kit resistor's
+    body as such a node, with its coupling to the wiring: the kit's resistor model already
+    carries the body's parasitics, and a node held by capacitors alone has no DC solution: the
+    LNA's noise deck with the extracted bias cell found its operating point only by chance,
+    issue 21). verify/flow.py applies it to every block. Returns (text, [removed nodes])."""
+    lines = pex_text.splitlines()
+    touched, cap_nodes = set(), set()
+    sub_ports = set()
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            sub_ports.update(tok[2:])
+            continue
+        if tok[0][:1] in "Cc":
+            cap_nodes.update(tok[1:3])
+        elif tok[0][:1] in "RrXxLlDdMmVvIi":
+            touched.update(t for t in tok[1:] if "=" not in t)
+    floating = sorted(cap_nodes - touched - sub_ports - {"0"})
+    fl = set(floating)
+    out = [ln for ln in lines if not (ln[:1] in "Cc" and set(ln.split()[1:3]) & fl)]
+    return "\n".join(out) + "\n", floating

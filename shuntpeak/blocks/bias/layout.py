@@ -7,7 +7,8 @@ is `verify.cdl.to_cdl` of that netlist. Nothing here repeats a size.
 Floorplan (FLOORPLAN, bottom to top; every array drawn about the block's axis x = 0):
 
   N  substrate guard ring (gnd): core array, 2 rows  | NMOS row MNC2 MNB MSB MSC
-  R  resistors Rs Rt Rc Rf, each with a dummy segment at both ends (tied to its ptap columns)
+  R  resistors: Rt and Rs in one chain (Rcore), Rc, Rf; each array with a dummy segment at
+     both ends (tied to its ptap columns)
   P  NWell, well-tie ring (vdd): PMOS mirror array, 2 rows | MSP
   C  Co Cf (MIM), each with its via stacks to Metal4
 
@@ -37,7 +38,7 @@ from ...layout import cells, tech
 from ...layout import floorplan as F
 from ...layout.cap import cmim
 from ...layout.common import Cell, LayoutError, Rect
-from ...layout.res import resistor
+from ...layout.res import chain, resistor
 from ...layout import route as rt
 from ...layout.tech import snap, snap_up
 from ...verify import cdl as cdlmod
@@ -53,11 +54,11 @@ FAULTS = {
 }
 LANE_PITCH = 0.5
 RAIL = {"n": "gnd", "p": "vdd"}
-ROUTE_ORDER = ["ns", "nt", "a2", "n1", "pg", "vcn", "nb", "x", "pgf", "ilna", "isq", "iint",
+ROUTE_ORDER = ["ns", "a2", "n1", "pg", "vcn", "nb", "x", "pgf", "ilna", "isq", "iint",
                "gnd", "vdd"]
 FLOORPLAN = F.Floorplan(sections=[
     F.Section("N", rows=[["core_a"], ["core_b"], ["naux"]], ring=("p", "gnd")),
-    F.Section("R", rows=[["Rs", "Rt", "Rc", "Rf"]], gap=3.0),
+    F.Section("R", rows=[["Rcore", "Rc", "Rf"]], gap=3.0),
     F.Section("P", rows=[["pmir_a"], ["pmir_b"], ["paux"]], ring=("n", "vdd")),
     F.Section("C", rows=[["Co", "Cf"]], gap=4.0),
 ], keepout_parts=["Co", "Cf"])
@@ -208,6 +209,29 @@ def _cap_part(name: str, dev) -> Cell:
     return c
 
 
+def _core_res_part(rs: list, rt: list) -> Cell:
+    """Rs and Rt as one chain, drawn from Rt's gnd end: Rt's segments, then Rs; Rt's gnd end
+    tied by Metal1 to the tap column (gnd) and Rs joined to Rt by a Metal1 link, so the core's
+    degeneration has no via or route in it but ns's (the extracted heads and routes add to
+    Rs + Rt: docs/bias.md)."""
+    segs = [(d.model, d.w, d.l) for d in reversed(rt)] + [(d.model, d.w, d.l) for d in rs]
+    c = chain(segs, name=f"{CELL}_Rcore", dummies=True)
+    a = c.info["heads"][0][0]
+    dm = c.info["dummy_heads"][0][0]
+    c.rect("Metal1", Rect(dm.x0, a.y0, a.x1, a.y1))
+    b = c.info["heads"][-1][1 if len(segs) % 2 else 0]
+    lands = [("B", "Metal2", rt_stack(c, b))]
+    for i, tm in enumerate(c.info["taps"]):
+        lands.append((f"sub{i}", "Metal2", rt_stack(c, Rect(tm.x0, snap(tm.cy - 0.4), tm.x1,
+                                                            snap(tm.cy + 0.4)))))
+    c.info["landings"] = lands
+    return _strip_pins(c)
+
+
+def rt_stack(c: Cell, r: Rect) -> Rect:
+    return rt.stack(c, "Metal1", "Metal2", r)
+
+
 def _res_part(name: str, segs: list) -> Cell:
     d = segs[0]
     c = resistor(d.model, d.w, d.l, len(segs), name=f"{CELL}_{name}", dummies=True)
@@ -255,7 +279,8 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     parts["pmir_a"] = _row(f"{name}_pmir_a", "p", [_pmos_fingers(prow[0])], ad, fs)
     parts["pmir_b"] = _row(f"{name}_pmir_b", "p", [_pmos_fingers(prow[1])], ad, fs)
     parts["paux"] = _row(f"{name}_paux", "p", [["MSP"] * ad["MSP"].ng], ad)
-    for r in ("Rs", "Rt", "Rc", "Rf"):
+    parts["Rcore"] = _core_res_part(devs["Rs"], devs["Rt"])
+    for r in ("Rc", "Rf"):
         parts[r] = _res_part(r, devs[r])
     for cname in ("Co", "Cf"):
         parts[cname] = _cap_part(cname, devs[cname][0])
@@ -273,9 +298,10 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
         for net, rs in parts[p].info["tracks"].items():
             for i, r in enumerate(rs):
                 lands.append(F.Landing(net, "Metal2", F.placed_rect(where, p, r), f"{p}.{net}.{i}"))
-    for r in ("Rs", "Rt", "Rc", "Rf"):
-        segs = devs[r]
-        pin_net = {"A": segs[0].nets[0], "B": segs[-1].nets[1]}
+    for r in ("Rcore", "Rc", "Rf"):
+        segs = devs["Rs"] if r == "Rcore" else devs[r]
+        pin_net = {"A": segs[0].nets[0], "B": segs[-1].nets[1]} if r != "Rcore" else \
+            {"B": devs["Rs"][0].nets[0]}
         for pin, metal, rect in parts[r].info["landings"]:
             net = pin_net.get(pin, segs[0].nets[2])
             lands.append(F.Landing(net, metal, F.placed_rect(where, r, rect), f"{r}.{pin}"))

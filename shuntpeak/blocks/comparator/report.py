@@ -22,36 +22,13 @@ from . import doc  # noqa: E402
 IMG = spice.REPO / "docs" / "img"
 
 
-_PNG_COLOURS = {"Activ": 0x00cc00, "GatPoly": 0xcc0000, "Metal1": 0x3355ff, "Metal2": 0x9999ff,
-                "Metal3": 0xff9900, "Metal4": 0x00cccc}
-
-
 def layout_png(png: Path = IMG / "comparator_layout.png", width: int = 500) -> Path:
     """The drawn cell (layout.build()) as KLayout's layout view renders it."""
-    import klayout.lay as lay
-    from ...layout import tech
+    from ...layout.render import render_png
     from . import layout
     gds, _ = layout.build().write(spice.BUILD / "comparator" / "layout_png")
-    lv = lay.LayoutView()
-    lv.load_layout(str(gds), True)
-    lv.max_hier()
-    want = {tech.layer(k): v for k, v in _PNG_COLOURS.items()}
-    it = lv.begin_layers()
-    while not it.at_end():
-        lp = it.current()
-        key = (lp.source_layer, lp.source_datatype)
-        lp.visible = key in want
-        if key in want:
-            lp.fill_color = lp.frame_color = want[key]
-            lp.dither_pattern = 5
-        lv.set_layer_properties(it, lp)
-        it.next()
-    bb = lv.cellview(0).layout().top_cell().dbbox().enlarged(1, 1)
-    lv.zoom_box(bb)
-    lv.set_config("grid-visible", "false")
-    lv.set_config("background-color", "#ffffff")
-    lv.save_image(str(png), width, int(width * bb.height() / max(bb.width(), 1e-9)))
-    return png
+    return render_png(gds, png, width, layers=("Activ", "GatPoly", "Metal1", "Metal2", "Metal3",
+                                               "Metal4"), margin=1.0, background="#ffffff", dither=5)
 
 
 def _last(block, source, prefs):

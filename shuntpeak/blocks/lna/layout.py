@@ -1161,28 +1161,9 @@ def mark_rfmode(pex_text: str, sim_text: str) -> tuple[str, dict]:
 
 
 def drop_floating(pex_text: str) -> tuple[str, list]:
-    """Remove capacitors of nodes that only capacitors touch (Magic writes the rppd body as
-    such a node, with its coupling to the wiring: the kit's rppd model already carries the
-    body's parasitics, and a node held by capacitors alone has no DC solution).
-    Returns (text, [removed nodes])."""
-    lines = pex_text.splitlines()
-    touched, cap_nodes = set(), set()
-    sub_ports = set()
-    for ln in lines:
-        tok = ln.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].lower() == ".subckt":
-            sub_ports.update(tok[2:])
-            continue
-        if tok[0][:1] in "Cc":
-            cap_nodes.update(tok[1:3])
-        elif tok[0][:1] in "RrXxLlDdMmVvIi":
-            touched.update(t for t in tok[1:] if "=" not in t)
-    floating = sorted(cap_nodes - touched - sub_ports - {"0"})
-    fl = set(floating)
-    out = [ln for ln in lines if not (ln[:1] in "Cc" and set(ln.split()[1:3]) & fl)]
-    return "\n".join(out) + "\n", floating
+    """verify.pex.drop_floating (the flow applies it to every block)."""
+    from ...verify.pex import drop_floating as _drop
+    return _drop(pex_text)
 
 
 def _row(wants, bbs, gap, x_min):
@@ -1240,34 +1221,10 @@ class _LnaCell(Cell):
         return self.cdl_text.replace(f".SUBCKT {CELL} ", f".SUBCKT {self.name} ")
 
 
-# colours of the design-note picture (GDS layer -> RGB)
-_PNG_COLOURS = {"Activ": 0x00cc00, "GatPoly": 0xcc0000, "Metal1": 0x3355ff, "Metal2": 0x9999ff,
-                "Metal3": 0xff9900, "Metal4": 0x00cccc, "Metal5": 0xcc00cc, "TopMetal1": 0xffcc00,
-                "TopMetal2": 0xff6666, "MIM": 0x888888, "IND": 0xaaaaaa}
-
-
 def render_png(gds: Path, png: Path, width: int = 1400) -> Path:
-    """A picture of the layout (KLayout's layout view, as `klayout -zz` renders it)."""
-    import klayout.lay as lay
-    lv = lay.LayoutView()
-    lv.load_layout(str(gds), True)
-    lv.max_hier()
-    want = {tech.layer(k): v for k, v in _PNG_COLOURS.items()}
-    it = lv.begin_layers()
-    while not it.at_end():
-        lp = it.current()
-        key = (lp.source_layer, lp.source_datatype)
-        lp.visible = key in want
-        if key in want:
-            lp.fill_color = lp.frame_color = want[key]
-            lp.dither_pattern = 5 if key in (tech.layer("TopMetal1"), tech.layer("TopMetal2")) else 1
-        lv.set_layer_properties(it, lp)
-        it.next()
-    bb = lv.cellview(0).layout().top_cell().dbbox().enlarged(10, 10)
-    lv.zoom_box(bb)
-    lv.set_config("grid-visible", "false")
-    lv.save_image(str(png), width, max(200, int(width * bb.height() / max(bb.width(), 1e-9))))
-    return Path(png)
+    """A picture of the layout (shuntpeak.layout.render)."""
+    from ...layout.render import render_png as _render
+    return _render(gds, png, width)
 
 
 def compare_table(sch_run: Path, ext_run: Path, spec_path: Path | None = None) -> str:
