@@ -92,9 +92,10 @@ def main(argv=None) -> int:
     out = Path(a.out or BUILD / a.block / a.source / run_label(a)).resolve()
     t0 = time.time()
     if a.source == "extracted":
-        if a.fault:
-            raise UsageError("a planted fault changes the schematic; the layout is drawn from "
-                             "the nominal sizing: use --fault with --source schematic")
+        if a.fault and not (blk.has_part(a.block, "layout")
+                            and hasattr(blk.module(a.block, "layout"), "cell_for")):
+            raise UsageError("a planted fault changes the schematic; this block's layout is drawn "
+                             "from the nominal sizing: use --fault with --source schematic")
         from .verify import flow, rc_corners
         # each corner with the interconnect corner its MOS corner pairs with (spec.yaml
         # rc_corners): each extracted wiring R and C takes its factor of the kit's style

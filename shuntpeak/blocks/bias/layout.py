@@ -336,6 +336,24 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
         top.rect("Metal1", Rect(a.x1 - 0.01, a.cy - 0.2, x1, a.cy + 0.2))
         top.info["fault_space_gap"] = round(b.x0 - x1, 4)
 
+    # what was drawn, for the tests: fingers per array part (x in the block), dummies,
+    # resistor segments per resistor, MIM plate sizes (read from the drawn MIM layer)
+    part_fingers = {p: [(f, snap(x + where[p][0]), wd, l) for f, x, wd, l in parts[p].info["fingers"]]
+                    for p in ("core_a", "core_b", "naux", "pmir_a", "pmir_b", "paux")}
+    rc_segs = parts["Rcore"].info["segments"]
+    n_rt = len(devs["Rt"])
+    res_segs = {"Rt": rc_segs[:n_rt], "Rs": rc_segs[n_rt:],
+                "Rc": parts["Rc"].info["segments"], "Rf": parts["Rf"].info["segments"]}
+    mim = tech.layer("MIM")
+    caps = {}
+    for cname in ("Co", "Cf"):
+        (x0, y0), (x1, y1) = [p for p in parts[cname].gds.polygons
+                              if (p.layer, p.datatype) == mim][0].bounding_box()
+        caps[cname] = (round(x1 - x0, 6), round(y1 - y0, 6))
+    top.info.update(part_fingers=part_fingers, res_segments=res_segs, caps=caps,
+                    dummies={"core": sum(f == A.DUMMY for p in ("core_a", "core_b")
+                                         for f, *_ in part_fingers[p])})
+
     text = cdlmod.to_cdl(nl)
     top.cdl_lines = [ln for ln in text.splitlines()
                      if ln and not ln.startswith(("*", ".SUBCKT", ".ENDS"))]

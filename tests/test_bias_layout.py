@@ -1,0 +1,250 @@
+"""Layout of the shared bias cell (issue 21): drawn from the simulated netlist's device list,
+matched arrays as stated, pins facing their consumers; DRC (full deck), LVS against the
+simulated netlist, the extracted check at tt and the recorded worst corners (held against
+tests/cases/bias_extracted.yaml), and the planted faults, each caught by the real check.
+
+Run time on two cores: the extracted check (layout, DRC, LVS, PEX, then the benches at 11
+corners, 10 Monte Carlo seeds) is most of it; the faults add one DRC, one LVS and one more
+extraction with a bench run at tt.
+"""
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+import yaml
+
+from shuntpeak import block, pdk, records, spec as specmod
+from shuntpeak.blocks.bias import layout as L
+from shuntpeak.blocks.bias import measure, netlist
+from shuntpeak.layout import array as A
+from shuntpeak.verify import allowance, cdl, drc, flow, lvs, rc_corners
+
+SPEC = specmod.load(block.spec_path("bias"))
+CASE = Path(__file__).parent / "cases" / "bias_extracted.yaml"
+# how far a re-measured extracted figure may lie from the record: the same netlist and decks
+# (a factor of two, a swapped sign or a lost row is far outside); the Monte Carlo rows run 10
+# seeds here against the record's 20 (σ of a 10-sample σ estimate ≈ 24 %)
+TOL_REL = 0.02
+TOL_MC = 0.6
+MC_ROWS = {"sigma_ilna_pct", "sigma_isq_pct", "sigma_iint_pct"}
+TOL_ABS = {"startup_slow_us": 5.0, "startup_fast_us": 0.1, "nf_delta_db": 0.01}
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    return tmp_path_factory.mktemp("bias_layout")
+
+
+def _write(out, fault=None, nl=None):
+    nl = nl or netlist.build()
+    cell = L.build(fault=fault, netlist=nl)
+    d = out / (fault or "nominal")
+    gds, _ = cell.write(d)
+    ref = d / "bias.sim.cdl"                       # LVS reference: the simulated netlist
+    ref.write_text(cdl.to_cdl(nl))
+    return cell, gds, ref
+
+
+@pytest.fixture(scope="module")
+def checks(out):
+    """DRC and LVS of the nominal cell and of the two layout faults."""
+    jobs = {}
+    with ThreadPoolExecutor(2) as ex:
+        cell, gds, ref = _write(out)
+        jobs["drc"] = ex.submit(drc.run_drc, gds, out / "drc_nominal", True, False)
+        jobs["lvs"] = ex.submit(lvs.run_lvs, gds, ref, out / "lvs_nominal")
+        _, gds_w, ref_w = _write(out, "wide")
+        jobs["wide"] = ex.submit(lvs.run_lvs, gds_w, ref_w, out / "lvs_wide")
+        _, gds_s, _ = _write(out, "space")
+        jobs["space"] = ex.submit(drc.run_drc, gds_s, out / "drc_space", True, False)
+        return cell, {k: v.result() for k, v in jobs.items()}
+
+
+def _corners():
+    return rc_corners.paired(pdk.corner_set("tt,extremes", SPEC.extremes()), SPEC)
+
+
+@pytest.fixture(scope="module")
+def extracted(out):
+    """The extracted netlist (flow: layout, DRC, LVS, PEX, allowance, RC corners) and the
+    benches' figures at tt and the recorded worst corners, CI form."""
+    nl = flow.extracted("bias", netlist.build(), out / "flow", progress=False)
+    corners = _corners()
+    opts = block.Options(quick=True, long=False, workers=2, out=out / "ext", progress=False)
+    res = measure.measure(nl, corners, opts)
+    return nl, corners, res
+
+
+# ------------------------------------------------------------------ drawn from the netlist
+def test_every_device_is_drawn_from_the_device_list():
+    devs = netlist.devices()
+    cell = L.build()
+    drawn = {}
+    for f, x, wd, l in [t for p in ("core_a", "core_b", "naux", "pmir_a", "pmir_b", "paux")
+                        for t in cell.info["part_fingers"][p]]:
+        if f != A.DUMMY:
+            n, w = drawn.get(f, (0, 0.0))
+            drawn[f] = (n + 1, round(w + wd, 6))
+    for name, ds in devs.items():
+        d = ds[0]
+        if not d.model.startswith("sg13_lv_"):
+            continue
+        if name == "MDN":                          # the core rows' end dummies
+            assert cell.info["dummies"]["core"] == d.ng * d.m == 4
+            continue
+        n, w = drawn[name]
+        assert n == d.ng * d.m and abs(w - d.w * d.m) < 1e-6, (name, drawn[name], d)
+    # resistors: every segment drawn as a segment of its length; the MIM plates their size
+    segs = cell.info["res_segments"]
+    for r in ("Rs", "Rt", "Rc", "Rf"):
+        assert sorted(segs[r]) == sorted((d.model, d.w, d.l) for d in devs[r]), r
+    for c in ("Cf", "Co"):
+        assert cell.info["caps"][c] == (devs[c][0].w, devs[c][0].l)
+    # the cell's CDL is the simulated netlist itself
+    ref = cdl.parse_netlist(cdl.to_cdl(netlist.build()))["bias"]["devices"]
+    own = cdl.parse_netlist(cell.cdl())["bias"]["devices"]
+    assert sorted(map(str, ref)) == sorted(map(str, own))
+
+
+def _centroid(fingers, dev):
+    xs = [x for f, x, _, _ in fingers if f == dev]
+    return sum(xs) / len(xs)
+
+
+def test_core_pair_is_common_centroid_with_dummies():
+    """MN1 and MN2 (1:4) in two equal rows, each its own mirror image about the axis x = 0:
+    both devices' centroids on the axis, in x and (equal rows) in y; a dummy at each row end."""
+    cell = L.build()
+    rows = cell.info["core_rows"]
+    assert rows[0] == rows[1]
+    for p in ("core_a", "core_b"):
+        fingers = cell.info["part_fingers"][p]
+        seq = [f for f, *_ in sorted(fingers, key=lambda t: t[1])]
+        assert seq[0] == seq[-1] == A.DUMMY and A.DUMMY not in seq[1:-1]
+        assert seq == seq[::-1]                   # the row is its own mirror image
+        for dev in ("MN1", "MN2"):
+            assert abs(_centroid(fingers, dev)) < 1e-6, (p, dev)
+
+
+def test_pmos_mirror_rows_are_mirror_images_with_the_core_mirror_together():
+    cell = L.build()
+    rows = cell.info["pmos_rows"]
+    for r in rows:
+        assert r == r[::-1]                        # each row its own mirror image
+    assert any("MP1" in r and "MP2" in r for r in rows)
+    for p in ("pmir_a", "pmir_b"):
+        fingers = cell.info["part_fingers"][p]
+        seq = [f for f, *_ in sorted(fingers, key=lambda t: t[1])]
+        assert seq[0] == seq[-1] == A.DUMMY
+        for dev in set(seq) - {A.DUMMY}:
+            assert abs(_centroid(fingers, dev)) < 1e-6, (p, dev)
+    # every output mirror is a set of unit fingers of the reference MP2's finger
+    devs = netlist.devices()
+    wf = {n: devs[n][0].w / devs[n][0].ng for n in ("MP1", "MP2", "MP3", "MPL", "MPSQ", "MPIN")}
+    assert len(set(wf.values())) == 1 and len({devs[n][0].l for n in wf}) == 1
+
+
+def test_pmos_rows_handle_a_fault_count():
+    """The planted sq_fingers netlist (MPSQ with 4 fingers) draws: the rows stay mirror images."""
+    cell = L.build(netlist=netlist.build(fault="sq_fingers"))
+    for r in cell.info["pmos_rows"]:
+        assert r == r[::-1]
+    assert sum(r.count("MPSQ") for r in cell.info["pmos_rows"]) == 2
+
+
+def test_pins_face_their_consumers_on_the_stated_metal():
+    cell = L.build()
+    area = cell.info["area"]
+    edge = {"west": lambda r: abs(r.x0 - area.x0) < 1e-6, "east": lambda r: abs(r.x1 - area.x1) < 1e-6,
+            "north": lambda r: abs(r.y1 - area.y1) < 1e-6, "south": lambda r: abs(r.y0 - area.y0) < 1e-6}
+    assert set(cell.pins) == set(netlist.PORTS)
+    for name, side in L.PINS.items():
+        p = cell.pins[name]
+        assert p.metal == L.PIN_METAL == "Metal4", name
+        assert edge[side](p.rect), (name, side, p.rect, area)
+    assert L.PINS["ilna"] == "west" and L.PINS["isq"] == L.PINS["iint"] == "east"
+
+
+def test_drc_clean_and_lvs_matches_the_simulated_netlist(checks):
+    _, r = checks
+    assert r["drc"].clean, r["drc"].violations
+    assert r["lvs"].match, r["lvs"].differences
+
+
+def test_layout_faults_are_caught(checks):
+    _, r = checks
+    assert not r["wide"].match                      # MPL wider in the layout only
+    v = r["space"].violations
+    assert set(v) == {"M1.b"} and v["M1.b"] == 1, v  # the spacing cut, named by its rule
+
+
+# ------------------------------------------------------------------ after extraction
+def test_extracted_netlist_follows_the_allowance(extracted):
+    nl, _, _ = extracted
+    assert nl.source == "extracted"
+    assert allowance.violations(nl.text, "bias") == []
+
+
+def test_extracted_rows_pass_at_tt_and_the_worst_corners(extracted):
+    _, corners, res = extracted
+    verdicts = specmod.evaluate(SPEC, res)
+    assert len(verdicts) == len(corners) * len(SPEC.rows)
+    bad = [f"{v.corner} {v.row.id} = {v.value:.4g} (limit {v.row.limit})" for v in verdicts
+           if not v.passed]
+    assert not bad, bad
+
+
+def test_extracted_figures_hold_the_record(extracted):
+    """Each row at each CI corner against tests/cases/bias_extracted.yaml (written from the
+    long run: python -m shuntpeak.records extracted bias RUN --ci RUN_CI)."""
+    _, corners, res = extracted
+    rec = yaml.safe_load(CASE.read_text())
+    names = {c.spec: c.name for c in corners}
+    assert set(rec["corners"]) == set(names), "the record's CI corners are not spec.yaml's"
+    for cs, c in rec["corners"].items():
+        for rid, r in c["rows"].items():
+            got, want = res[names[cs]][rid], r["value"]
+            tol = TOL_ABS.get(rid, (TOL_MC if rid in MC_ROWS else TOL_REL) * abs(want))
+            assert math.isfinite(got) and abs(got - want) <= tol, (cs, rid, got, want)
+    # the record's full-matrix rows: every row at every corner of the matrix, all passing
+    assert len(rec["run_rows"]) == 135
+    for cs, rows in rec["run_rows"].items():
+        assert set(rows) == {r.id for r in SPEC.rows}, cs
+        for rid, v in rows.items():
+            assert SPEC.row(rid).judge(v)[0], (cs, rid, v)
+
+
+def test_extracted_moves_the_currents_by_the_layout_only(extracted, out):
+    """The same benches on the schematic at tt: the extracted currents lie within 8 % of it
+    (the extracted heads and routes add to Rs + Rt), not a factor or a sign away."""
+    _, corners, res = extracted
+    tt = [c for c in corners if c.mos == "tt" and c.temp == 27 and c.res == "typ"]
+    sch = measure.measure(netlist.build(), tt, block.Options(quick=True, long=False, workers=2,
+                                                             out=out / "sch_tt", progress=False))
+    for rid in ("ilna_ua", "isq_ua", "iint_ua", "idd_ua"):
+        a, b = sch[tt[0].name][rid], res[tt[0].name][rid]
+        assert 0.92 < b / a < 1.08, (rid, a, b)
+
+
+def test_fault_sq_fingers_after_extraction_fails_its_row(out):
+    """MPSQ with 4 of its 10 fingers in netlist and layout: LVS matches (both changed), and
+    the squarer's current row fails after extraction at tt; the LNA's output is untouched."""
+    nl = flow.extracted("bias", netlist.build(fault="sq_fingers"), out / "flow_sq", progress=False)
+    corners = rc_corners.paired([pdk.TT], SPEC)
+    res = measure.measure(nl, corners, block.Options(quick=True, long=False, workers=2,
+                                                      out=out / "ext_sq", progress=False))
+    bad = {v.row.id for v in specmod.evaluate(SPEC, res) if not v.passed}
+    assert "isq_ua" in bad and "ilna_ua" not in bad
+    r = res[corners[0].name]
+    assert r["isq_ua"] < 30 and r["ilna_ua"] > 80
+
+
+def test_side_by_side_table_puts_both_runs_per_corner():
+    sch = {"tt/typ/typ/27": {"ilna_ua": 102.0, "isq_ua": 51.0}}
+    ext = {"tt/typ/typ/27": {"ilna_ua": 98.0, "isq_ua": 29.0}}
+    md = records.side_by_side_md(SPEC, sch, ext)
+    lines = [l for l in md.splitlines() if l.startswith("| ilna_ua") or l.startswith("| isq_ua")]
+    assert len(lines) == 2
+    assert "| 102 | 98 | -4 | 38 |" in lines[0]
+    assert lines[1].endswith("✗ |") and "| -22 |" in lines[1]     # 29 µA misses the 30 µA floor
