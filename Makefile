@@ -72,8 +72,12 @@ comparator: $(STAMP)
 	$(call check_or_record,comparator --corners tt$(COMMA)extremes)
 	$(PY) -m shuntpeak report comparator
 
+# The bias cell (issues 8, 21): its check at tt and the recorded worst corners, then its layout,
+# DRC, LVS, PEX and the same check on the extracted netlist (build/bias/bias_datasheet.md puts
+# the two side by side).
 bias: $(STAMP)
 	$(call check_or_record,bias --corners tt$(COMMA)extremes)
+	$(call check_or_record,bias --source extracted --corners tt$(COMMA)extremes)
 
 squarer: $(STAMP)
 	$(call check_or_record,squarer --corners tt$(COMMA)extremes --quick)

@@ -155,3 +155,22 @@ def test_nf_bench_copy_matches_rf_noise_deck(tmp_path):
     b = np.loadtxt(d2 / "inoise.txt", ndmin=2)
     assert np.allclose(a, b, rtol=1e-6)
 
+
+
+def test_consumers_compact_form_is_the_same_cell(tmp_path):
+    """The consumers' benches draw iref from netlist.build(per_finger=False) (one instance per
+    device): the same devices, so the same operating point as the per-finger netlist that is
+    laid out and run in Monte Carlo (to 1e-4), and the same CDL after LVS combines fingers."""
+    from shuntpeak.blocks.bias.measure import _head, _op_lines
+    jobs = []
+    for k, nl in (("finger", netlist.build()), ("compact", netlist.build(per_finger=False))):
+        deck = (_head(nl, pdk.TT, "op") + f"Vdd vdd 0 {pdk.TT.vdd}\n.control\nset num_threads=1\n"
+                + _op_lines() + ".endc\n.end\n")
+        jobs.append((deck, tmp_path / k, "op"))
+    spice.run_many(jobs, workers=2)
+    a, b = (spice.read_meas(j[1] / "op.log") for j in jobs)
+    for key in ("ilna", "isq", "iint", "idd"):
+        assert abs(a[key] / b[key] - 1) < 1e-4, (key, a[key], b[key])
+    n_f = sum(ln.startswith("X") for ln in netlist.build().text.splitlines())
+    n_c = sum(ln.startswith("X") for ln in netlist.build(per_finger=False).text.splitlines())
+    assert n_f > 4 * n_c                       # the per-finger form is what Magic extracts

@@ -122,7 +122,11 @@ def devices(fault: str | None = None, sizing: dict | None = None) -> dict:
     return out
 
 
-def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
+def build(fault: str | None = None, sizing: dict | None = None, per_finger: bool = True) -> Netlist:
+    """The cell as simulated and laid out. per_finger=False writes each MOS as one instance
+    (w, ng, m): the same devices (LVS combines the fingers) and the same DC operating point,
+    for the consumers' benches, which draw their reference current from this cell and run no
+    Monte Carlo on it (the LNA, squarer and system benches: 17 instances instead of 130)."""
     s = _sizing(fault, sizing)
     devs = devices(sizing=s)
     mos = {k: dict(v) for k, v in s["mos"].items()}
@@ -134,5 +138,5 @@ def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
     i = {k: f"{v * 1e6:g} µA" for k, v in s["i"].items()}
     text = spice.render("blocks/bias/bias.cir.j2", sizing_file="shuntpeak/blocks/bias/sizing.yaml",
                         m=mos, i=i, d={k: "\n".join(x.line for x in ds) for k, ds in devs.items()})
-    return Netlist(expand_fingers(text), SUBCKT, list(PORTS), s, {},
+    return Netlist(expand_fingers(text) if per_finger else text, SUBCKT, list(PORTS), s, {},
                    {"mos": mos, "res": res, "cap": cap, "devices": devs})

@@ -61,6 +61,8 @@ def main(argv=None) -> int:
     ap.add_argument("--run", default=None, help="a check run folder (default: the last nominal "
                                                   "schematic run over all 135 corners)")
     ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--ext-run", default=None, help="a `check bias --source extracted` run folder "
+                    "(default: the last nominal extracted run over all 135 corners)")
     a = ap.parse_args(argv)
     allc = list(pdk.all_corners())
     run = Path(a.run) if a.run else block.last_check("bias", corners=allc)
@@ -387,10 +389,103 @@ squarer's pin is the higher one, so MPSQ has the smaller margin).
 ## Planted faults
 
 {fault_md}
+
+{layout_section(sp, run, a.ext_run)}
 """
     DOC.write_text(text)
     print(f"wrote {DOC} and docs/img/bias_*.png")
     return 0
+
+
+def layout_section(sp, run: Path, ext_run=None) -> str:
+    """## Layout and extraction: the drawing (PNG, area, floorplan), the extracted run's
+    worst corner per row over its corners, and schematic against extracted per row at tt and
+    at each recorded worst corner (records.side_by_side_md)."""
+    from ...layout.render import render_png
+    from ... import records
+    from . import layout
+    cell = layout.build()
+    gds, _ = cell.write(spice.BUILD / "bias" / "layout_png")
+    render_png(gds, IMG / "bias_layout.png", 900, margin=2.0, background="#ffffff")
+    area = cell.info["area"]
+    allc = list(pdk.all_corners())
+    try:
+        ext = Path(ext_run) if ext_run else block.last_check("bias", "extracted", corners=allc)
+    except Exception:                       # noqa: BLE001  (no extracted run yet: say so)
+        ext = None
+    head = f"""## Layout and extraction (issue 21)
+
+![bias cell layout](img/bias_layout.png)
+
+Drawn by `shuntpeak/blocks/bias/layout.py` from `netlist.devices()` (the list the simulated
+netlist is written from): {area.w:.1f} × {area.h:.1f} µm = {area.w * area.h:.0f} µm² (routing
+area, pins at its edge). Floorplan, bottom to top: NMOS section in a substrate guard ring (core
+rows `{' '.join(_pat(r) for r in cell.info['core_rows'][0])}` twice, then MNC2 MNB MSB MSC),
+resistors (Rt's four rsil segments and Rs in one chain joined in Metal1, Rc, Rf; a dummy
+segment at each array end), PMOS section in its NWell with a well-tie ring (mirror rows
+`{_pat(cell.info['pmos_rows'][0])}` and `{_pat(cell.info['pmos_rows'][1])}`, one letter per
+drain-sharing finger pair: 1 = MP1, 2 = MP2, 3 = MP3, L = MPL, S = MPSQ, I = MPIN; a dummy finger
+at each row end; then MSP), the MIM plates Co and Cf on top. Every array row is its own mirror
+image about x = 0. Routes: maze, Metal3/Metal4, {layout.F.ROUTE_W} µm; pins on
+{layout.PIN_METAL}: ilna west (the LNA), isq and iint east (squarer, integrator), vdd north,
+gnd south.
+
+Checks: DRC (kit deck: main, extra rules, antenna; density off) clean; LVS matches the
+simulated netlist; PEX as for every block (docs/extraction.md: Magic typical + hrhc/lrlc
+styles, the allowance of verify/allowance.py, the RC corner paired with each MOS corner).
+"""
+    if ext is None:
+        return head + "\nNo extracted run over the full matrix yet: `SHUNTPEAK_LONG=1 python -m " \
+                      "shuntpeak check bias --source extracted --corners pvt`.\n"
+    ev = json.loads((ext / "bias_results.json").read_text())
+    by = defaultdict(list)
+    for x in ev:
+        by[x["id"]].append(x)
+    rows = ["| row | limit | worst extracted (corner) | margin | corners passing |", "|---|---|---|---|---|"]
+    for r in sp.rows:
+        xs = [x for x in by[r.id] if x["margin"] is not None]
+        w = min(xs, key=lambda x: x["margin"]) if xs else None
+        npass = sum(x["pass"] for x in by[r.id])
+        rows.append(f"| {r.id} | {r.limit_text(r.limit)} | "
+                    + (f"{w['value']:.4g} {r.unit} ({w['corner']}) | {w['margin']:+.3g}" if w else "— | —")
+                    + f" | {npass}/{len(by[r.id])} |")
+    sch_r, ext_r = records.results(run, "bias"), records.results(ext, "bias")
+    keep = set(records.ci_corners(sp))
+    table = records.side_by_side_md(sp, {c: v for c, v in sch_r.items() if c in keep},
+                                    {c: v for c, v in ext_r.items() if c in keep})
+    rec = ext / "record.yaml"
+    cmd = ""
+    if rec.is_file():
+        import yaml
+        r = yaml.safe_load(rec.read_text())
+        cmd = f"`{r.get('command', '')}` ({r.get('corners')} corners, {r.get('failed')} verdicts missed)"
+    t = ext / "measured.json"
+    secs = json.loads(t.read_text()).get("times", {}).get("total_s") if t.is_file() else None
+    return head + f"""
+### Extracted, full matrix
+
+Run: {cmd}{f', benches {secs:.0f} s' if secs else ''}; folder `{ext.name}`. Worst corner of each
+row over the run's corners (each corner with its RC corner: tt/sf/fs typical, ss C-max/R-max,
+ff C-min/R-min):
+
+{chr(10).join(rows)}
+
+### Schematic against extracted, tt and the recorded worst corners
+
+Schematic: `{run.name}`; extracted: `{ext.name}` (the same benches on both netlists; Monte Carlo
+on the same one-instance-per-finger devices). Δ = extracted − schematic; the margin is the
+extracted value's.
+
+{table}
+"""
+
+
+def _pat(r) -> str:
+    if r and isinstance(r[0], list):
+        return " | ".join(_pat(x) for x in r)
+    ab = {"MP1": "1", "MP2": "2", "MP3": "3", "MPL": "L", "MPSQ": "S", "MPIN": "I",
+          "MN1": "A", "MN2": "B", "D": "D"}
+    return "".join(ab.get(x, "?") for x in r)
 
 
 def _budget_text(st: list, isq_max: float, iint_max: float, cs: str = "ff/bcs/typ/85") -> str:

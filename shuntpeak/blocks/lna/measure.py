@@ -23,7 +23,7 @@ from ...block import Netlist
 def bias_cell() -> tuple[str, str]:
     """(text, subckt name) of the bias cell as `bias_lna vdd gnd iref`."""
     from ..bias import measure as bm, netlist as bn
-    return bm.for_lna(bn.build())
+    return bm.for_lna(bn.build(per_finger=False))
 
 
 def biased_text(text: str) -> str:

@@ -209,7 +209,7 @@ class KitRef:
             b["mos"]["MPL"].update(w=6.0 * self.cell_fingers / 5, ng=self.cell_fingers // 5 or 1, m=5)
             if self.cell_fingers % 5:
                 b["mos"]["MPL"].update(w=6.0 * self.cell_fingers, ng=self.cell_fingers, m=1)
-            ctext, cname = bm.for_lna(bn.build(sizing=b))
+            ctext, cname = bm.for_lna(bn.build(sizing=b, per_finger=False))
             lines = [ctext] + lines + [f"Xc vdd gnd iref {cname}"]
         lines.append(".ends lnaref_sum")
         return "\n".join(lines) + "\n", "lnaref_sum"
@@ -459,7 +459,7 @@ def _install_bias(f_bias) -> None:
     elif f_bias:
         b = copy.deepcopy(bn.load_sizing())
         f_bias(b)
-        measure.bias_cell = lambda: bm.for_lna(bn.build(sizing=b))
+        measure.bias_cell = lambda: bm.for_lna(bn.build(sizing=b, per_finger=False))
 
 
 def _m2_bulk_on_source(text: str, junction: str) -> str:

@@ -33,7 +33,7 @@ TOL = ".options reltol=1e-4 vntol=1e-7 abstol=1e-13"
 def bias_cell(pins: tuple = ("isq",)) -> tuple[str, str]:
     """(text, subckt) of the bias cell with `pins` as its outputs (bias.measure.for_consumers)."""
     from ..bias import measure as bm, netlist as bn
-    return bm.for_consumers(bn.build(), pins)
+    return bm.for_consumers(bn.build(per_finger=False), pins)
 
 
 def reference(iref, pin: str = "isq", node: str = "iref", tag: str = "") -> str:

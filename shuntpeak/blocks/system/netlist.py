@@ -39,7 +39,7 @@ FAULTS = {
 def build(fault: str | None = None) -> Netlist:
     if fault and fault not in FAULTS:
         raise UsageError(f"unknown fault {fault!r} for system; known: {', '.join(FAULTS)}")
-    blocks = {"bias": bias_nl.build(), "lna": lna_nl.build(), "squarer": sq_nl.build(),
+    blocks = {"bias": bias_nl.build(per_finger=False), "lna": lna_nl.build(), "squarer": sq_nl.build(),
               "integrator": int_nl.build(), "comparator": cmp_nl.build()}
     b = {k: v.subckt for k, v in blocks.items()}
     isq = "gnd" if fault == "sq_unbiased" else "i_sq"

@@ -140,9 +140,13 @@ run after extraction, and refuses at the first step that fails:
    antenna diodes, each spiral a call of a subcircuit holding the kit's `inductor` line);
 4. geomcheck: every drawn spiral is its model's geometry, and the drawn spirals are the
    netlist's spirals;
-5. Magic PEX with the spirals black-boxed and their models stitched back (`verify/pex.py`),
-   then the layout's own `prepare_extracted` hook if it has one (the LNA marks the fingers
-   drawn as RF MOS with `rfmode=1` and drops capacitor-only rppd body nodes).
+5. Magic PEX with the spirals black-boxed and their models stitched back (`verify/pex.py`);
+   the capacitors of nodes only capacitors hold dropped (`pex.drop_floating`: Magic writes a
+   kit resistor's body as such a node, which its model already carries, and a node without a
+   DC path let the LNA's noise deck with the extracted bias cell find its operating point
+   only by chance); then the layout's own `prepare_extracted` hook if it has one (the LNA
+   marks the fingers drawn as RF MOS with `rfmode=1`), the device allowance
+   (`verify/allowance.py`: MOS and kit resistors) and the RC corners.
 
 The extracted netlist is merged from two Magic runs (`pex.extract_rc`, docs/extraction.md
 §3.1): every capacitance from the capacitance-only run, devices and resistors from the
@@ -153,3 +157,28 @@ composite, comparator and LNA against the capacitance-only run, within 1 %.
 
 The composite cell carries the flow in CI: `check composite --source extracted --corners
 tt,extremes` (DRC clean, LVS MATCH, geomcheck, PEX; peak 7.90–8.7 GHz over the corners).
+
+## Block layouts from a floorplan held as data (issue 21)
+
+`shuntpeak/layout/floorplan.py` is what the bias cell's layout (`blocks/bias/layout.py`) is
+built from, and what the integrator's and squarer's layouts are meant to reuse:
+
+* `Floorplan(sections=[Section(name, rows=[[part, ...], ...], ring=('p'|'n', net)), ...])`:
+  sections stacked bottom to top, each a stack of rows of parts, left to right; a row of one
+  part keeps that part's x = 0 on the block's axis (arrays are drawn about their own x = 0,
+  so their mirror symmetry holds in the block); a section may have a guard ring (substrate
+  tie, or well tie with its NWell) around its rows. `place(top, parts, plan)` copies the parts
+  flat from their bounding boxes; no coordinate is typed.
+* `Landing(net, metal, rect)`: where a route may end on a net's metal (an array row's Metal2
+  track, a resistor head's or a MIM's via-stack pad). `route(top, landings, order, pins,
+  area, keepouts)` routes each net as one maze tree (`layout/maze.py`) on Metal3/Metal4, 0.3 µm
+  wide on a 0.5 µm grid with 0.3 µm beyond the metal space, ending at a grid point near each
+  landing with a jog, a minimum-area pad and the Via2 down to a Metal2 landing; a net that
+  finds no path moves to the front of the order and all nets are routed again; the notches a
+  pad leaves against its own wire are closed (grown and shrunk by half the space); pins are
+  drawn from the route's end to the named edge of the routing area.
+* `res.chain([(kind, w, l), ...], dummies=True)`: resistor segments of mixed kinds (rppd and
+  rsil) in one series chain with Metal1 links (the bias cell's Rt and Rs: no via in the
+  core's degeneration), a dummy segment at each end tied to its own ptap column (the kit's LVS
+  drops a device whose terminals are all one net from the layout, so no netlist lists it).
+* `layout/render.py`: the one PNG renderer of the design notes.
