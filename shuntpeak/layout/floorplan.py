@@ -147,10 +147,11 @@ class _Failed(Exception):
 
 def route(top: Cell, landings: list, order: list, pins: dict, area: Rect,
           keepouts: list = (), obstacles: list = (), pin_metal: str = "Metal4",
-          width: float = ROUTE_W, tries: int = 20) -> dict:
+          width: float = ROUTE_W, tries: int = 20, widths: dict | None = None) -> dict:
     """Route each net of `order` (all its landings, and its pin when `pins` names an edge)
     on Metal3/Metal4; draw routes, jogs, pads, cuts and pins into top. obstacles: [(metal,
-    Rect, net)] already drawn on the routing layers. A net that finds no path moves to the
+    Rect, net)] already drawn on the routing layers; widths: {net: µm} for the nets wider than
+    `width` (their landing pads as wide, with as many cuts as fit). A net that finds no path moves to the
     front of the order and all nets are routed again (at most `tries` orders, then the
     last failure is raised). Returns {net: maze.NetRoute}; top.info['route_order'] is the
     order that routed."""
@@ -158,7 +159,8 @@ def route(top: Cell, landings: list, order: list, pins: dict, area: Rect,
     seen = []
     for _ in range(tries):
         try:
-            done = _route_all(landings, order, pins, area, keepouts, obstacles, pin_metal, width)
+            done = _route_all(landings, order, pins, area, keepouts, obstacles, pin_metal, width,
+                              widths or {})
             break
         except _Failed as e:
             seen.append((e.net, str(e)))
@@ -183,6 +185,29 @@ def route(top: Cell, landings: list, order: list, pins: dict, area: Rect,
         own = [(m, r) for m, r in nr.shapes() + shapes if m in ROUTE_LAYERS]
         top.info["notch_fills"] += _fill_notches(top, own)
     return out
+
+
+def _cuts_under(lnd: Landing, pad: Rect, qx: float, qy: float) -> list:
+    """[(cut layer, Rect)] joining a landing (Metal2) to the route's pad above it: an array
+    over their common area when more than one fits, else one cut centred at (qx, qy)."""
+    from .common import cut_array
+    cut = tech.CUTS[tech.METALS.index(lnd.metal)]
+    cr = tech.cut_rules(cut)
+    vh = cr["size"] / 2
+    one = [(cut, Rect(qx - vh, qy - vh, qx + vh, qy + vh).snapped())]
+    r = lnd.rect
+    common = Rect(max(pad.x0, r.x0), max(pad.y0, r.y0), min(pad.x1, r.x1), min(pad.y1, r.y1)) \
+        if pad.x0 < r.x1 and r.x0 < pad.x1 and pad.y0 < r.y1 and r.y0 < pad.y1 else None
+    if common is None or max(common.w, common.h) < 2 * cr["size"] + cr["space"] + 0.1:
+        return one
+    e_long, e_short = max(cr["enc_below"]), min(cr["enc_below"])
+    enc = (e_long, e_short) if common.w >= common.h else (e_short, e_long)
+    tmp = Cell("cuts")
+    try:
+        got = cut_array(tmp, cut, common.snapped(), enc)
+    except LayoutError:
+        return one
+    return [(cut, c) for c in got] if len(got) > 1 else one
 
 
 def _fill_notches(top: Cell, shapes: list) -> int:
@@ -210,7 +235,7 @@ def _fill_notches(top: Cell, shapes: list) -> int:
     return n
 
 
-def _route_all(landings, order, pins, area, keepouts, obstacles, pin_metal, width):
+def _route_all(landings, order, pins, area, keepouts, obstacles, pin_metal, width0, widths):
     R = maze.Router(area, pitch=ROUTE_PITCH, margin=ROUTE_MARGIN)
     for m, r, n in obstacles:
         R.add(m, r, n)
@@ -219,6 +244,7 @@ def _route_all(landings, order, pins, area, keepouts, obstacles, pin_metal, widt
     g = ROUTE_PITCH / 2 + 0.01
     done = []
     for net in order:
+        width = widths.get(net, width0)
         lands = [lnd for lnd in landings if lnd.net == net]
         terms, regs = [], {}
         for i, lnd in enumerate(lands):
@@ -259,17 +285,17 @@ def _route_all(landings, order, pins, area, keepouts, obstacles, pin_metal, widt
             lnd, vr = regs[name]
             qx, qy = snap(_clamp(x, vr.x0, vr.x1)), snap(_clamp(y, vr.y0, vr.y1))
             jog = Rect(min(x, qx) - h, min(y, qy) - h, max(x, qx) + h, max(y, qy) + h).snapped()
-            pad = Rect(qx - PAD / 2, qy - PAD / 2, qx + PAD / 2, qy + PAD / 2).snapped()
+            ps = max(PAD, width) / 2
+            pad = Rect(qx - ps, qy - ps, qx + ps, qy + ps).snapped()
             for r in (jog, pad):
                 shapes.append((layer, r))
                 R.add(layer, r, net)
             if lnd.metal not in ROUTE_LAYERS:
-                # down to the landing's metal (Metal2): Via2 under the pad
-                cut = tech.CUTS[tech.METALS.index(lnd.metal)]
-                vh = tech.cut_rules(cut)["size"] / 2
-                c = Rect(qx - vh, qy - vh, qx + vh, qy + vh).snapped()
-                shapes.append((cut, c))
-                R.add(cut, c, net)
+                # down to the landing's metal (Metal2): Via2 under the pad, as many as the pad
+                # and the landing hold in common (a wide route: an array)
+                for c in _cuts_under(lnd, pad, qx, qy):
+                    shapes.append((c[0], c[1]))
+                    R.add(c[0], c[1], net)
             landed.append((net, name, layer, qx, qy))
         done.append((net, nr, shapes, pin, landed))
     return done

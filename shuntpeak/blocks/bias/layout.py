@@ -53,6 +53,13 @@ FAULTS = {
              "(DRC must fail on M1.b)",
 }
 LANE_PITCH = 0.5
+# landings per Metal2 track of the nets that carry DC current along it: MN2's sources (in series
+# with Rs + Rt: each 30 Ω there moves ilna by 1.4 % at tt, extracted) and the supplies
+SPLIT = {"ns": 3, "gnd": 3, "vdd": 3}
+SPLIT_MIN = 4.0         # µm of track per landing at least
+# wider routes: MN2's sources to Rs (the route is in series with Rs + Rt: 44 Ω of single vias
+# and 0.3 µm wire there lowered ilna by 1.3 % at tt)
+WIDTHS = {"ns": 1.0}
 RAIL = {"n": "gnd", "p": "vdd"}
 ROUTE_ORDER = ["ns", "a2", "n1", "pg", "vcn", "nb", "x", "pgf", "ilna", "isq", "iint",
                "gnd", "vdd"]
@@ -297,7 +304,14 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     for p in ("core_a", "core_b", "naux", "pmir_a", "pmir_b", "paux"):
         for net, rs in parts[p].info["tracks"].items():
             for i, r in enumerate(rs):
-                lands.append(F.Landing(net, "Metal2", F.placed_rect(where, p, r), f"{p}.{net}.{i}"))
+                # a net carrying the core's or the supply's current lands on its Metal2 track
+                # at several points, so that the track's own resistance is not in series
+                r = F.placed_rect(where, p, r)
+                k = max(1, min(SPLIT.get(net, 1), int(r.w // SPLIT_MIN)))
+                for j in range(k):
+                    x0 = snap(r.x0 + j * r.w / k)
+                    x1 = snap(r.x0 + (j + 1) * r.w / k) if j < k - 1 else r.x1
+                    lands.append(F.Landing(net, "Metal2", Rect(x0, r.y0, x1, r.y1), f"{p}.{net}.{i}.{j}"))
     for r in ("Rcore", "Rc", "Rf"):
         segs = devs["Rs"] if r == "Rcore" else devs[r]
         pin_net = {"A": segs[0].nets[0], "B": segs[-1].nets[1]} if r != "Rcore" else \
@@ -323,7 +337,7 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     bb = top.bbox()
     area = bb.grow(FLOORPLAN.margin).snapped()
     routes = F.route(top, lands, ROUTE_ORDER, PINS, area, keepouts=keep, obstacles=obstacles,
-                     pin_metal=PIN_METAL)
+                     pin_metal=PIN_METAL, widths=WIDTHS)
 
     if fault == "space":
         # inside core row a: a Metal1 tab on a middle S/D strip, one grid step closer to the
