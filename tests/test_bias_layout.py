@@ -36,6 +36,12 @@ def out(tmp_path_factory):
     return tmp_path_factory.mktemp("bias_layout")
 
 
+@pytest.fixture(scope="module")
+def cell():
+    """The nominal cell, drawn once for the geometry tests (routing takes a few seconds)."""
+    return L.build()
+
+
 def _write(out, fault=None, nl=None):
     nl = nl or netlist.build()
     cell = L.build(fault=fault, netlist=nl)
@@ -77,9 +83,8 @@ def extracted(out):
 
 
 # ------------------------------------------------------------------ drawn from the netlist
-def test_every_device_is_drawn_from_the_device_list():
+def test_every_device_is_drawn_from_the_device_list(cell):
     devs = netlist.devices()
-    cell = L.build()
     drawn = {}
     for f, x, wd, l in [t for p in ("core_a", "core_b", "naux", "pmir_a", "pmir_b", "paux")
                         for t in cell.info["part_fingers"][p]]:
@@ -112,10 +117,9 @@ def _centroid(fingers, dev):
     return sum(xs) / len(xs)
 
 
-def test_core_pair_is_common_centroid_with_dummies():
+def test_core_pair_is_common_centroid_with_dummies(cell):
     """MN1 and MN2 (1:4) in two equal rows, each its own mirror image about the axis x = 0:
     both devices' centroids on the axis, in x and (equal rows) in y; a dummy at each row end."""
-    cell = L.build()
     rows = cell.info["core_rows"]
     assert rows[0] == rows[1]
     for p in ("core_a", "core_b"):
@@ -127,8 +131,7 @@ def test_core_pair_is_common_centroid_with_dummies():
             assert abs(_centroid(fingers, dev)) < 1e-6, (p, dev)
 
 
-def test_pmos_mirror_rows_are_mirror_images_with_the_core_mirror_together():
-    cell = L.build()
+def test_pmos_mirror_rows_are_mirror_images_with_the_core_mirror_together(cell):
     rows = cell.info["pmos_rows"]
     for r in rows:
         assert r == r[::-1]                        # each row its own mirror image
@@ -153,8 +156,7 @@ def test_pmos_rows_handle_a_fault_count():
     assert sum(r.count("MPSQ") for r in cell.info["pmos_rows"]) == 2
 
 
-def test_pins_face_their_consumers_on_the_stated_metal():
-    cell = L.build()
+def test_pins_face_their_consumers_on_the_stated_metal(cell):
     area = cell.info["area"]
     edge = {"west": lambda r: abs(r.x0 - area.x0) < 1e-6, "east": lambda r: abs(r.x1 - area.x1) < 1e-6,
             "north": lambda r: abs(r.y1 - area.y1) < 1e-6, "south": lambda r: abs(r.y0 - area.y0) < 1e-6}
