@@ -78,6 +78,8 @@ comparator: $(STAMP)
 bias: $(STAMP)
 	$(call check_or_record,bias --corners tt$(COMMA)extremes)
 	$(call check_or_record,bias --source extracted --corners tt$(COMMA)extremes)
+	$(PY) -m shuntpeak.views lef bias
+	$(PY) -m shuntpeak.views veriloga bias
 
 squarer: $(STAMP)
 	$(call check_or_record,squarer --corners tt$(COMMA)extremes --quick)

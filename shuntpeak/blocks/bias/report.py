@@ -506,3 +506,78 @@ def _budget_text(st: list, isq_max: float, iint_max: float, cs: str = "ff/bcs/ty
             f"{iint_max:.1f} µA), the consumer study below puts the squarer at {bud['squarer']:g} mA only at "
             f"{reach('sq_idd_ma', bud['squarer'])} µA and the integrator at {bud['integrator']:g} mA at "
             f"{reach('it_idd_ma', bud['integrator'])} µA.")
+
+
+# ---------------------------------------------------------------- Verilog-A view (views/bias.va)
+VA_FIT_T = (-40.0, 27.0, 85.0)          # °C at 1.2 V, tt: the temperature law
+VA_FIT_V = (1.14, 1.26)                 # V at 27 °C, tt: the line law
+VA_MODULE = "bias_va"
+
+
+def op_points(nl, points, out: Path, workers: int = 2, pre: str = "") -> dict:
+    """{(temp, vdd): {ilna, isq, iint, idd}} (A) of the cell `nl` (a Netlist) at tt, loads as in
+    every bench; pre: lines at the start of .control (e.g. `pre_osdi` for a Verilog-A cell)."""
+    jobs = []
+    for t, v in points:
+        c = pdk.replace(TT, temp=t, vdd=v)
+        deck = (measure._head(nl, c, "op") + f"Vdd vdd 0 {v}\n.control\n{pre}set num_threads=1\n"
+                + measure._op_lines() + ".endc\n.end\n")
+        jobs.append((deck, Path(out) / f"op_{t:g}_{v:g}", "op"))
+    spice.run_many(jobs, workers=workers)
+    res = {}
+    for (t, v), j in zip(points, jobs):
+        m = spice.read_meas(j[1] / "op.log")
+        res[(t, v)] = {k: m[k] for k in ("ilna", "isq", "iint", "idd")}
+    return res
+
+
+def veriloga(out: Path | None = None) -> str:
+    """The cell's behavioural model: each output a current from vdd of the transistor-level
+    value at tt (27 °C, 1.2 V), times a quadratic law in temperature and a linear one in the
+    supply, both fitted here to the transistor-level cell at tt (VA_FIT_T, VA_FIT_V), and a
+    compliance factor tanh(V(vdd, out)/v_knee) (the PMOS output leaves saturation near
+    0.1 V); the cell's own supply current (iq = idd − ilna: the spec's idd holds ilna) likewise. Process corners
+    and mismatch are not modelled (the spec rows hold the transistor-level cell)."""
+    out = Path(out or spice.BUILD / "views" / "bias_fit")
+    pts = [(t, 1.2) for t in VA_FIT_T] + [(27.0, v) for v in VA_FIT_V]
+    r = op_points(netlist.build(per_finger=False), pts, out)
+    for x in r.values():
+        x["iq"] = x["idd"] - x["ilna"]          # the cell's own current (idd holds ilna)
+    par = {}
+    for k in ("ilna", "isq", "iint", "iq"):
+        i0 = r[(27.0, 1.2)][k]
+        # quadratic through the three temperatures: i(T)/i0 = 1 + a1 dT + a2 dT²
+        (t1, t2) = (VA_FIT_T[0] - 27.0, VA_FIT_T[2] - 27.0)
+        y1, y2 = r[(VA_FIT_T[0], 1.2)][k] / i0 - 1, r[(VA_FIT_T[2], 1.2)][k] / i0 - 1
+        a2 = (y2 / t2 - y1 / t1) / (t2 - t1)
+        a1 = y1 / t1 - a2 * t1
+        s = (r[(27.0, VA_FIT_V[1])][k] - r[(27.0, VA_FIT_V[0])][k]) / (VA_FIT_V[1] - VA_FIT_V[0]) / i0
+        par[k] = (i0, a1, a2, s)
+    lines = [
+        "// shuntpeak bias cell: behavioural model (views/bias.va), written by",
+        "// `python -m shuntpeak.views veriloga bias` from the transistor-level cell at tt",
+        f"// (fit: {', '.join(f'{t:g} °C' for t in VA_FIT_T)} at 1.2 V; {', '.join(f'{v:g} V' for v in VA_FIT_V)} at 27 °C).",
+        "// i(T, V) = i0 (1 + a1 dT + a2 dT^2)(1 + s (V(vdd, gnd) - 1.2)) tanh(V(vdd, out) / v_knee)",
+        '`include "disciplines.vams"', "",
+        f"module {VA_MODULE}(vdd, gnd, ilna, isq, iint);",
+        "  inout vdd, gnd, ilna, isq, iint;", "  electrical vdd, gnd, ilna, isq, iint;",
+        "  parameter real v_knee = 0.1;"]
+    for k, (i0, a1, a2, s) in par.items():
+        lines += [f"  parameter real {k}_i0 = {i0:.6e};", f"  parameter real {k}_a1 = {a1:.6e};",
+                  f"  parameter real {k}_a2 = {a2:.6e};", f"  parameter real {k}_s = {s:.6e};"]
+    lines += ["  real dt, vs;", "  analog begin",
+              "    dt = $temperature - 300.15;", "    vs = V(vdd, gnd) - 1.2;"]
+    for k in ("ilna", "isq", "iint"):
+        lines.append(f"    I(vdd, {k}) <+ {k}_i0 * (1 + {k}_a1 * dt + {k}_a2 * dt * dt) * (1 + {k}_s * vs)"
+                     f" * tanh(V(vdd, {k}) / v_knee);")
+    lines += ["    I(vdd, gnd) <+ iq_i0 * (1 + iq_a1 * dt + iq_a2 * dt * dt) * (1 + iq_s * vs)"
+              " * tanh(V(vdd, gnd) / v_knee);", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def va_netlist(osdi: Path):
+    """The Verilog-A model as a Netlist of the cell's ports (for the same benches)."""
+    from ...block import Netlist
+    text = (f".model {VA_MODULE}_m {VA_MODULE}\n.subckt {netlist.SUBCKT} {' '.join(netlist.PORTS)}\n"
+            f"N1 {' '.join(netlist.PORTS)} {VA_MODULE}_m\n.ends {netlist.SUBCKT}\n")
+    return Netlist(text, netlist.SUBCKT, list(netlist.PORTS)), f"pre_osdi {Path(osdi).resolve()}\n"
