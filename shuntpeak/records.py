@@ -79,15 +79,18 @@ def write_extracted(block: str, run: Path, ci_run: Path | None = None, out: Path
     return out
 
 
-def side_by_side_md(sp: specmod.Spec, sch: dict, ext: dict) -> str:
+def side_by_side_md(sp: specmod.Spec, sch: dict, ext: dict, pairs: dict | None = None) -> str:
     """Markdown: per row and per corner both runs measured, the schematic and the extracted
-    value, their difference and the extracted margin (✗ where the extracted value misses)."""
+    value, their difference and the extracted margin (✗ where the extracted value misses).
+    pairs: {corner: [rows]} to show only those (e.g. ci_corners: each corner's own rows)."""
     common = [c for c in ext if c in sch]
     out = ["| row | corner | schematic | extracted | Δ ext − sch | extracted margin |",
            "|---|---|---|---|---|---|"]
     fmt = lambda v: "—" if v is None or (isinstance(v, float) and math.isnan(v)) else f"{v:.4g}"  # noqa: E731
     for r in sp.rows:
         for c in common:
+            if pairs is not None and r.id not in pairs.get(c, []):
+                continue
             a, b = sch[c].get(r.id), ext[c].get(r.id)
             if a is None and b is None:
                 continue

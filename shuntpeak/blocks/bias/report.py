@@ -421,8 +421,8 @@ Drawn by `shuntpeak/blocks/bias/layout.py` from `netlist.devices()` (the list th
 netlist is written from): {area.w:.1f} × {area.h:.1f} µm = {area.w * area.h:.0f} µm² (routing
 area, pins at its edge). Floorplan, bottom to top: NMOS section in a substrate guard ring (core
 rows `{' '.join(_pat(r) for r in cell.info['core_rows'][0])}` twice, then MNC2 MNB MSB MSC),
-resistors (Rt's four rsil segments and Rs in one chain joined in Metal1, Rc, Rf; a dummy
-segment at each array end), PMOS section in its NWell with a well-tie ring (mirror rows
+resistors (Rt's {len(netlist.devices()['Rt'])} rsil segments and Rs in one chain joined in
+Metal1, Rc, Rf; a dummy segment at each array end), PMOS section in its NWell with a well-tie ring (mirror rows
 `{_pat(cell.info['pmos_rows'][0])}` and `{_pat(cell.info['pmos_rows'][1])}`, one letter per
 drain-sharing finger pair: 1 = MP1, 2 = MP2, 3 = MP3, L = MPL, S = MPSQ, I = MPIN; a dummy finger
 at each row end; then MSP), the MIM plates Co and Cf on top. Every array row is its own mirror
@@ -450,9 +450,8 @@ styles, the allowance of verify/allowance.py, the RC corner paired with each MOS
                     + (f"{w['value']:.4g} {r.unit} ({w['corner']}) | {w['margin']:+.3g}" if w else "— | —")
                     + f" | {npass}/{len(by[r.id])} |")
     sch_r, ext_r = records.results(run, "bias"), records.results(ext, "bias")
-    keep = set(records.ci_corners(sp))
-    table = records.side_by_side_md(sp, {c: v for c, v in sch_r.items() if c in keep},
-                                    {c: v for c, v in ext_r.items() if c in keep})
+    keep = records.ci_corners(sp)
+    table = records.side_by_side_md(sp, sch_r, ext_r, pairs=keep)
     rec = ext / "record.yaml"
     cmd = ""
     if rec.is_file():
@@ -471,6 +470,9 @@ ff C-min/R-min):
 {chr(10).join(rows)}
 
 ### Schematic against extracted, tt and the recorded worst corners
+
+Every row at tt; at each worst corner, the rows spec.yaml records there (the CI form runs
+these: tests/test_bias_layout.py).
 
 Schematic: `{run.name}`; extracted: `{ext.name}` (the same benches on both netlists; Monte Carlo
 on the same one-instance-per-finger devices). Δ = extracted − schematic; the margin is the
