@@ -348,8 +348,10 @@ def test_extracted_netlist_carries_the_parameters_and_nothing_else(composite_flo
     """The composite's PEX netlist holds one *rc line per R and C of its top cell (pin joins
     aside), each written by the flow as {value*(1+rc_h*(hi-1)+rc_l*(lo-1))} with the value as
     pex wrote it and its own line's factors; no other line mentions the flags (devices, the
-    stitched spiral model); each corner style ran in its own folder (hrhc/, lrlc/) in its
-    style (the .ext header), the typical runs in ngspice()."""
+    stitched spiral model); the only *rc lines left unused are those of the capacitors the flow
+    dropped (the node only capacitors touch: R1's rppd body, pex.drop_floating); each corner
+    style ran in its own folder (hrhc/, lrlc/) in its style (the .ext header), the typical runs
+    in ngspice()."""
     from shuntpeak.verify import pex
     nl, ext, out = composite_flow
     d = out / "flow" / "pex"
@@ -367,6 +369,7 @@ def test_extracted_netlist_carries_the_parameters_and_nothing_else(composite_flo
     i = next(k for k, ln in enumerate(lines) if ln.startswith(".subckt composite "))
     j = next(k for k in range(i, len(lines)) if lines[k].startswith(".ends"))
     n = {"R": 0, "C": 0}
+    used = set()
     for k, ln in enumerate(lines):
         tok = ln.split()
         wiring = i < k < j and tok and tok[0][:1] in "RC" and not tok[0].startswith(("Rpin", "Cpl_"))
@@ -384,10 +387,18 @@ def test_extracted_netlist_carries_the_parameters_and_nothing_else(composite_flo
             else:
                 assert m.group(1) == was[2], ln
             n[tok[0][0]] += 1
+            used.add(tok[0])
         elif not ln.startswith("*rc "):
             assert "rc_h" not in ln and "rc_l" not in ln, ln
     assert n["R"] > 100 and n["C"] > 50, n
-    assert n["R"] + n["C"] == len(fac)
+    assert n["R"] + n["C"] == len(used)
+    # the *rc lines the flow leaves unused: exactly the capacitors of the one node only
+    # capacitors touch (the composite's one kit resistor, R1: its rppd body), dropped
+    _, floating = pex.drop_floating(raw_text)
+    dropped = {ln.split()[0] for ln in raw_text.splitlines()
+               if ln[:1] in "Cc" and set(ln.split()[1:3]) & set(floating)}
+    assert len(floating) == 1 and dropped and not dropped & used, (floating, dropped)
+    assert set(fac) == used | dropped, sorted(set(fac) ^ (used | dropped))
     assert any(ln.startswith("XL") for ln in lines[i:j]) and ".subckt spiral_" in ext.text
 
 
