@@ -1,7 +1,7 @@
 # Extracted comparator, tt and the recorded worst corners (tests/test_comparator_layout.py).
-# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 11:20 UTC
+# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 14:59 UTC
 # from the measured.json of that `check comparator --source extracted --corners tt,extremes
-# --quick --seeds 20` run (benches 1127 s on 6 processes). Rows with pass: false are measured misses.
+# --quick --seeds 20` run (benches 1643 s on 3 processes). Rows with pass: false are measured misses.
 # run_rows: every row of the run at every corner (not re-measured in CI; read by
 # `python -m shuntpeak unmet`).
 seeds:
@@ -59,7 +59,7 @@ corners:
         pass: false
         seedless: true
       v_meta:
-        value: 0.007895
+        value: 0.007887
         margin: 0.00211
         pass: true
         seedless: true
@@ -86,7 +86,7 @@ corners:
   ff/typ/typ/85:
     rows:
       offset_sigma:
-        value: 4.06
+        value: 4.059
         margin: 3.94
         pass: true
         seedless: false
@@ -96,12 +96,12 @@ corners:
         pass: false
         seedless: true
       offset_mean:
-        value: -2.045
-        margin: 1.96
+        value: -2.046
+        margin: 1.95
         pass: true
         seedless: false
       kick_cm:
-        value: 26.83
+        value: 26.82
         margin: 73.2
         pass: true
         seedless: true
@@ -123,7 +123,7 @@ corners:
         pass: false
         seedless: true
       v_meta:
-        value: 3.236
+        value: 3.237
         margin: -3.23
         pass: false
         seedless: true
@@ -147,15 +147,15 @@ corners:
   sf/typ/typ/85:
     rows:
       noise_sigma:
-        value: 0.2728
-        margin: 0.727
+        value: 0.2737
+        margin: 0.726
         pass: true
         seedless: true
   ff/typ/typ/-40:
     rows:
       noise_agree:
-        value: 0.9753
-        margin: 0.225
+        value: 0.9683
+        margin: 0.218
         pass: true
         seedless: false
   sf/typ/typ/27:
@@ -175,21 +175,21 @@ run_rows:
     energy: 255.1
     hysteresis: 0.004885
     t_dec: 302.2
-    v_meta: 0.007895
+    v_meta: 0.007887
     noise_sigma: 0.2366
     noise_agree: 1.027
   ff/typ/typ/85:
     offset_sys: -1.509
-    offset_sigma: 4.06
-    offset_mean: -2.045
-    kick_diff: 0.956
-    kick_cm: 26.83
+    offset_sigma: 4.059
+    offset_mean: -2.046
+    kick_diff: 0.9562
+    kick_cm: 26.82
     energy: 270.6
-    hysteresis: 0.08349
+    hysteresis: 0.0835
     t_dec: 231.1
-    v_meta: 0.0004919
-    noise_sigma: 0.2783
-    noise_agree: 1.087
+    v_meta: 0.0004766
+    noise_sigma: 0.2782
+    noise_agree: 1.093
   ss/typ/typ/-40:
     offset_sys: 1.05
     offset_sigma: 3.705
@@ -199,8 +199,8 @@ run_rows:
     energy: 245.3
     hysteresis: 2.602
     t_dec: 413.3
-    v_meta: 3.236
-    noise_sigma: 0.1777
+    v_meta: 3.237
+    noise_sigma: 0.1778
     noise_agree: 1.075
   sf/typ/typ/-40:
     offset_sys: -0.7959
@@ -211,9 +211,9 @@ run_rows:
     energy: 245.6
     hysteresis: 0.03857
     t_dec: 308.7
-    v_meta: 0.01492
+    v_meta: 0.0149
     noise_sigma: 0.1931
-    noise_agree: 1.001
+    noise_agree: 0.9951
   sf/typ/typ/85:
     offset_sys: -1.177
     offset_sigma: 3.829
@@ -221,23 +221,23 @@ run_rows:
     kick_diff: 1.156
     kick_cm: 24.83
     energy: 263.4
-    hysteresis: 0.0188
+    hysteresis: 0.01855
     t_dec: 308.3
     v_meta: 0.01029
-    noise_sigma: 0.2728
+    noise_sigma: 0.2737
     noise_agree: 1.021
   ff/typ/typ/-40:
-    offset_sys: -1.05
+    offset_sys: -1.052
     offset_sigma: 3.748
-    offset_mean: -1.533
-    kick_diff: 0.9158
+    offset_mean: -1.534
+    kick_diff: 0.916
     kick_cm: 26.63
     energy: 250.3
-    hysteresis: 0.00342
+    hysteresis: 0.003415
     t_dec: 223.2
-    v_meta: 0.0003332
+    v_meta: 0.0003561
     noise_sigma: 0.2045
-    noise_agree: 0.9753
+    noise_agree: 0.9683
   sf/typ/typ/27:
     offset_sys: -0.9888
     offset_sigma: 3.741
@@ -245,8 +245,8 @@ run_rows:
     kick_diff: 1.166
     kick_cm: 24.79
     energy: 253.5
-    hysteresis: 0.01025
+    hysteresis: 0.01001
     t_dec: 306.3
-    v_meta: 0.00798
+    v_meta: 0.007971
     noise_sigma: 0.2363
     noise_agree: 1.02

@@ -224,20 +224,20 @@ shift of the mean, which σ does not see and a 10-seed mean cannot resolve.
 
 ## After extraction
 
-`check comparator --source extracted` run `/work/main/build/comparator/extracted/nominal_tt+extremes_quick_20seeds` (20 seeds; the schematic column is the run above, 30 seeds, so the σ and mean columns differ by sampling too). Benches 1127 s on 6 processes (layout, DRC, LVS and PEX before them, about a minute).
+`check comparator --source extracted` run `/work/main/build/comparator/extracted/nominal_tt+extremes_quick_20seeds` (20 seeds; the schematic column is the run above, 30 seeds, so the σ and mean columns differ by sampling too). Benches 1643 s on 3 processes (layout, DRC, LVS and PEX before them, about a minute).
 
 | row | limit | `tt_typ_typ_27C` schematic | `tt_typ_typ_27C` extracted | `ff_typ_typ_85C` schematic | `ff_typ_typ_85C` extracted | `ss_typ_typ_m40C` schematic | `ss_typ_typ_m40C` extracted | `sf_typ_typ_m40C` schematic | `sf_typ_typ_m40C` extracted | `sf_typ_typ_85C` schematic | `sf_typ_typ_85C` extracted | `ff_typ_typ_m40C` schematic | `ff_typ_typ_m40C` extracted | `sf_typ_typ_27C` schematic | `sf_typ_typ_27C` extracted |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Offset σ (Monte Carlo, mismatch) | ≤ 8 mV | 4.39 | 3.84 | 5.02 | 4.06 | 4.02 | 3.71 | 4.07 | 3.68 | 4.49 | 3.83 | 4.37 | 3.75 | 4.26 | 3.74 |
 | Systematic offset (nominal devices, mismatch off) | ≥ -1 and ≤ 1 mV | 0.00244 | -1.08 **FAIL** | -5e-09 | -1.51 **FAIL** | 0.0513 | 1.05 **FAIL** | 0.00488 | -0.796 | 0.00244 | -1.18 **FAIL** | 5e-09 | -1.05 **FAIL** | 0.00488 | -0.989 |
-| Offset mean over the Monte Carlo seeds | ≥ -4 and ≤ 4 mV | 0.197 | -1.55 | 0.249 | -2.04 | 0.271 | 3.41 | 0.185 | -1.21 | 0.235 | -1.65 | 0.194 | -1.53 | 0.208 | -1.43 |
+| Offset mean over the Monte Carlo seeds | ≥ -4 and ≤ 4 mV | 0.197 | -1.55 | 0.249 | -2.05 | 0.271 | 3.41 | 0.185 | -1.21 | 0.235 | -1.65 | 0.194 | -1.53 | 0.208 | -1.43 |
 | Kickback, differential error at the integrator output (peak over one period) | ≤ 5 mV | 1.17 | 1.02 | 1.26 | 0.956 | 1.19 | 1.02 | 1.43 | 1.22 | 1.33 | 1.16 | 1.27 | 0.916 | 1.35 | 1.17 |
 | Kickback, common-mode glitch at the integrator output (peak) | ≤ 100 mV | 26.7 | 25.3 | 28.9 | 26.8 | 25.2 | 24.1 | 26 | 24.7 | 26.1 | 24.8 | 28.7 | 26.6 | 26.1 | 24.8 |
 | Decision time, clock edge (50 %) to q crossing VDD/2, 10 mV overdrive | ≤ 300 ps | 217 | 302 **FAIL** | 178 | 231 | 278 | 413 **FAIL** | 221 | 309 **FAIL** | 222 | 308 **FAIL** | 172 | 223 | 220 | 306 **FAIL** |
-| Metastability-limited minimum overdrive at 1 GHz (q must settle within 0.5 ns) | ≤ 0.01 mV | 0.00419 | 0.00789 | 0.00045 | 0.000492 | 0.0374 **FAIL** | 3.24 **FAIL** | 0.00058 | 0.0149 **FAIL** | 0.00566 | 0.0103 **FAIL** | 0.000331 | 0.000333 | 0.00301 | 0.00798 |
-| Input-referred noise σ (.noise PSD × measured weighting function) | ≤ 1 mV | 0.283 | 0.237 | 0.311 | 0.278 | 0.229 | 0.178 | 0.231 | 0.193 | 0.327 | 0.273 | 0.226 | 0.204 | 0.282 | 0.236 |
-| Noise check, S-curve σ / .noise prediction | ≥ 0.75 and ≤ 1.25 | 1.03 | 1.03 | 0.977 | 1.09 | 0.979 | 1.07 | 0.97 | 1 | 0.985 | 1.02 | 0.97 | 0.975 | 0.974 | 1.02 |
-| Decision memory, threshold shift with the previous decision (±h) | ≤ 0.5 mV | 0.0317 | 0.00488 | 0.0349 | 0.0835 | 0.074 | 2.6 **FAIL** | 0.0269 | 0.0386 | 0.0322 | 0.0188 | 0.0408 | 0.00342 | 0.0315 | 0.0103 |
+| Metastability-limited minimum overdrive at 1 GHz (q must settle within 0.5 ns) | ≤ 0.01 mV | 0.00419 | 0.00789 | 0.00045 | 0.000477 | 0.0374 **FAIL** | 3.24 **FAIL** | 0.00058 | 0.0149 **FAIL** | 0.00566 | 0.0103 **FAIL** | 0.000331 | 0.000356 | 0.00301 | 0.00797 |
+| Input-referred noise σ (.noise PSD × measured weighting function) | ≤ 1 mV | 0.283 | 0.237 | 0.311 | 0.278 | 0.229 | 0.178 | 0.231 | 0.193 | 0.327 | 0.274 | 0.226 | 0.204 | 0.282 | 0.236 |
+| Noise check, S-curve σ / .noise prediction | ≥ 0.75 and ≤ 1.25 | 1.03 | 1.03 | 0.977 | 1.09 | 0.979 | 1.07 | 0.97 | 0.995 | 0.985 | 1.02 | 0.97 | 0.968 | 0.974 | 1.02 |
+| Decision memory, threshold shift with the previous decision (±h) | ≤ 0.5 mV | 0.0317 | 0.00488 | 0.0349 | 0.0835 | 0.074 | 2.6 **FAIL** | 0.0269 | 0.0386 | 0.0322 | 0.0186 | 0.0408 | 0.00342 | 0.0315 | 0.01 |
 | Energy per decision (inputs alternating ±10 mV, q toggling) | ≤ 250 fJ | 214 | 255 **FAIL** | 238 | 271 **FAIL** | 195 | 245 | 204 | 246 | 220 | 263 **FAIL** | 221 | 250 **FAIL** | 212 | 253 **FAIL** |
 
 Misses after extraction: energy at `ff_typ_typ_85C`, energy at `ff_typ_typ_m40C`, energy at `sf_typ_typ_27C`, energy at `sf_typ_typ_85C`, energy at `tt_typ_typ_27C`, hysteresis at `ss_typ_typ_m40C`, offset_sys at `ff_typ_typ_85C`, offset_sys at `ff_typ_typ_m40C`, offset_sys at `sf_typ_typ_85C`, offset_sys at `ss_typ_typ_m40C`, offset_sys at `tt_typ_typ_27C`, t_dec at `sf_typ_typ_27C`, t_dec at `sf_typ_typ_85C`, t_dec at `sf_typ_typ_m40C`, t_dec at `ss_typ_typ_m40C`, t_dec at `tt_typ_typ_27C`, v_meta at `sf_typ_typ_85C`, v_meta at `sf_typ_typ_m40C`, v_meta at `ss_typ_typ_m40C`.

@@ -589,8 +589,96 @@ block, after the layout's hook — which marks the RF MOS — and before the RC 
    substrate (`defaultareacap allpoly active 87.433` aF/µm², read from the kit's
    ihp-sg13g2-extract.tech), which the model's intrinsic charge already holds: the gate net's
    capacitance to the substrate is reduced by W·L·87.433 aF/µm² per finger (1.24 fF on the
-   LNA's g1, 52 aF per comparator input finger).
+   LNA's g1, 52 aF per comparator input finger). (An NMOS's; a PMOS's gate area comes off its
+   well since issue 21, below.)
 
 `allowance.violations(text, top)` lists every MOS that breaks the rule; `tests/test_allowance.py`
 (each break planted and caught, a value 2e-4 off too) and the comparator's and LNA's layout
 tests (every MOS of the flow's extracted netlists, nominal and planted fault) hold it.
+
+### Issue 21: PMOS gate area and kit resistor heads
+
+Two changes of the rule and one step of the flow (3d54302, found on the bias cell, whose `pg`
+drives PMOS gates only: 12.6 fF of gate area against 4.9 fF to the substrate and 24.6 fF to vdd):
+
+- **A PMOS's gate area comes off its well.** Magic writes a gate's area over the channel as
+  poly capacitance to what lies under it: the substrate for an NMOS (`defaultareacap allpoly
+  active 87.433`), the NWell for a PMOS (`defaultoverlap allpoly active nwell well`, the same
+  87.433 aF/µm²), i.e. the PMOS's body net. Rule 3 now takes W·L·87.433 aF/µm² off the gate
+  net's capacitance to the net under the gate: the substrate (NMOS) or the PMOS's body net
+  (`allowance.apply` reports it as `gate_area_fF['<gate>|<net under it>']`); a gate on that net
+  itself (a dummy) nothing. Before, a PMOS's share came off the gate net's substrate
+  capacitance, a PMOS dummy's (gate on vdd) off vdd's. On the comparator (20 PMOS fingers,
+  0.284 fF of PMOS gate area) clk 0.068, outp and outn 0.057 each, q and qb 0.011 each fF go
+  back to their capacitance to the substrate and leave their coupling to vdd; vdd's own dummy
+  gates (0.080 fF) no longer come off vdd's capacitance to the substrate. No signal net's total
+  capacitance changes (its share moves between the substrate and vdd, both AC ground).
+- **Kit resistors at `postsim=1`.** The kit's resistor models (resistors_mod.lib: rppd, rsil,
+  rhigh) take an instance parameter `postsim` (default 0), their own switch for a post-layout
+  netlist: at 1 the model leaves each head's contact share to the extraction (`rz = rzspec/w −
+  rqrc/w`, rqrc = 4.5e-6 Ω·m: 9 Ω a head at w = 0.5 µm) and the heads' area and perimeter
+  capacitance. Magic extracts the drawn heads (contacts and poly) as wiring resistance, so at
+  0 they counted twice. Every kit resistor of an extracted netlist now carries `postsim=1`;
+  rsil, whose rqrc is its whole rzspec, also `rqrc=3.5e-06` (`RZ_KEEP`: its r3_cmc model does not
+  converge at rc = 0), keeping 1e-6 Ω·m a head. The LNA's rppd at tt (ngspice, `postsim` 0 → 1):
+  Rd1 6/1.2 µm 63.56 → 62.06 Ω (−1.50, −2.4 %), RF1 622.4 → 613.4 Ω, RF2 1111.8 → 1102.8 Ω, Rd2
+  426.6 → 422.1 Ω, Rb1/Rb2/Rb3/Rb5 −18 Ω (−0.1…−0.4 %): exactly 2·rqrc/w each.
+- **Capacitor-only nodes dropped for every block** (`pex.drop_floating` in `flow.extracted`,
+  before the layout's hook): a kit resistor's body, which Magic writes as a node held by
+  capacitors only (§3, "What it leaves out"), whose parasitics the model carries. The LNA's hook
+  did this already (no change there), the comparator has no such node; the composite loses R1's
+  body (1.10 fF to gnd, 0.15 fF to out, 0.075 fF to vdd), and the four `*rc` lines of those
+  capacitors are left unused (`tests/test_rc_corners.py` holds that they are exactly those).
+
+**What it moved** (records re-measured on e629c3d: `python -m shuntpeak.blocks.lna.layout
+--record`, flow 84 s, benches 50 s; `python -m shuntpeak check comparator --source extracted
+--corners tt,extremes --quick --seeds 20 --workers 3`, benches 1643 s, then
+`python -m shuntpeak.blocks.comparator.record`). LNA (no PMOS: the resistor rule alone), old
+record (42b85c3) → new (Δ):
+
+| corner (rc pair) | S21 min dB (≥ 12) | S11 max dB (≤ −9) | NF max dB (≤ 5) | S22 max dB (≤ −10) | flatness dB (≤ 3) | I mA (≤ 10) |
+|---|---|---|---|---|---|---|
+| tt_typ_typ_27C (typ) | 8.558 → 8.503 (−0.055) | −4.237 → −4.251 (−0.014) | 4.944 → 4.961 (+0.017) | −12.927 → −12.937 (−0.009) | 4.693 → 4.734 (+0.042) | 7.728 → 7.735 (+0.007) |
+| ss_wcs_bcs_85C (cmax_rmax) | 4.737 → 4.716 (−0.021) | −5.221 → −5.232 (−0.011) | 6.507 → 6.521 (+0.014) | −9.992 → −9.993 (−0.000) | 5.470 → 5.500 (+0.030) | 6.883 → 6.894 (+0.011) |
+| ss_wcs_wcs_85C (cmax_rmax) | 4.774 → 4.753 (−0.022) | −5.208 → −5.219 (−0.011) | 6.530 → 6.545 (+0.015) | −10.131 → −10.131 (+0.000) | 5.460 → 5.489 (+0.029) | 6.883 → 6.894 (+0.011) |
+| ff_wcs_wcs_m40C (cmin_rmin) | 8.686 → 8.643 (−0.043) | −3.870 → −3.887 (−0.016) | 4.094 → 4.108 (+0.014) | −14.335 → −14.360 (−0.024) | 5.148 → 5.183 (+0.034) | 6.542 → 6.550 (+0.009) |
+| ss_typ_wcs_m40C (cmax_rmax) | 6.954 → 6.899 (−0.054) | −4.807 → −4.819 (−0.012) | 4.716 → 4.734 (+0.018) | −11.740 → −11.743 (−0.003) | 5.415 → 5.451 (+0.036) | 6.577 → 6.583 (+0.006) |
+| ff_bcs_typ_85C (cmin_rmin) | 10.365 → 10.341 (−0.024) | −3.864 → −3.870 (−0.006) | 5.197 → 5.211 (+0.014) | −15.746 → −15.755 (−0.008) | 3.610 → 3.657 (+0.047) | 10.277 → 10.302 (+0.024) |
+| ff_bcs_bcs_m40C (cmin_rmin) | 11.342 → 11.280 (−0.062) | −3.599 → −3.614 (−0.015) | 3.759 → 3.778 (+0.020) | −16.919 → −16.955 (−0.036) | 4.315 → 4.345 (+0.031) | 8.644 → 8.648 (+0.004) |
+| ss_bcs_wcs_85C (cmax_rmax) | 6.498 → 6.461 (−0.037) | −5.008 → −5.013 (−0.005) | 6.468 → 6.481 (+0.014) | −11.513 → −11.504 (+0.008) | 4.686 → 4.733 (+0.047) | 9.182 → 9.186 (+0.004) |
+| ff_wcs_bcs_m40C (cmin_rmin) | 8.678 → 8.635 (−0.042) | −3.857 → −3.873 (−0.016) | 4.067 → 4.081 (+0.014) | −14.080 → −14.105 (−0.025) | 5.144 → 5.177 (+0.034) | 6.542 → 6.550 (+0.009) |
+| ss_bcs_bcs_m40C (cmax_rmax) | 8.193 → 8.129 (−0.064) | −4.632 → −4.642 (−0.010) | 4.553 → 4.572 (+0.019) | −12.433 → −12.435 (−0.002) | 5.062 → 5.098 (+0.036) | 7.686 → 7.688 (+0.002) |
+| ff_bcs_wcs_27C (cmin_rmin) | 11.301 → 11.251 (−0.050) | −3.702 → −3.714 (−0.012) | 4.489 → 4.507 (+0.018) | −16.849 → −16.884 (−0.035) | 3.928 → 3.964 (+0.036) | 9.527 → 9.533 (+0.005) |
+
+The same extracted netlist without `postsim` (the rule before issue 21) reproduces the old record
+within 0.007 dB and 0.011 mA (the bias cell beside the block changed in issue 21 too), so the
+move is the rule's: Rd1's 1.5 Ω lower load, S21 min −0.03…−0.06 dB, NF +0.014…+0.018 dB. No
+verdict changes; the misses at ff/bcs/typ/85 grow a little (current 10.277 → 10.302 mA, NF
+5.197 → 5.211 dB) and S22 at ss/wcs/bcs/85 stays 0.007 dB short of −10 dB.
+
+Comparator (no kit resistor: the PMOS gate area alone), old record (0ab8dd9) → new, the rows the
+record holds for CI that moved (every other recorded row, t_dec, energy, offset_sys and the
+kickback at tt among them, is the same to its four recorded digits):
+
+| corner (rc pair) | row | old | new | Δ |
+|---|---|---|---|---|
+| tt/typ/typ/27 (typ) | v_meta (mV) | 0.007895 | 0.007887 | −8e−6 (−0.10 %) |
+| ff/typ/typ/85 (cmin_rmin) | offset_sigma (mV) | 4.06 | 4.059 | −0.001 (−0.02 %) |
+| ff/typ/typ/85 (cmin_rmin) | offset_mean (mV) | −2.045 | −2.046 | −0.001 (−0.05 %) |
+| ff/typ/typ/85 (cmin_rmin) | kick_cm (mV) | 26.83 | 26.82 | −0.01 (−0.04 %) |
+| ss/typ/typ/−40 (cmax_rmax) | v_meta (mV) | 3.236 | 3.237 | +0.001 (+0.03 %) |
+| sf/typ/typ/85 (typ) | noise_sigma (mV) | 0.2728 | 0.2737 | +0.0009 (+0.33 %) |
+| ff/typ/typ/−40 (cmin_rmin) | noise_agree | 0.9753 | 0.9683 | −0.007 (−0.72 %) |
+
+Of the 77 rows × corners the run measured (`run_rows`), 54 are the same to four digits; the
+largest relative moves are of figures near zero (v_meta 0.00049 → 0.00048 mV at ff/85 and
+0.00033 → 0.00036 mV at ff/−40, hysteresis 0.0103 → 0.0100 mV at sf/27), noise_agree moves
+by at most 0.007. No verdict changes. The record is the second of two such runs: the first ran
+before e629c3d drew the bias cell's Rt in two segments (the kickback benches run on the
+integrator it biases) and differed from it only in kick_diff at two corners, in the fourth digit.
+
+Composite (through `flow.extracted`, the rule alone on the same Magic netlist, R1 rppd 2/4 µm
+4.5 Ω lower and its body's capacitors dropped; `composite.ac_bench`, rc paired): tt 8.247 →
+8.253 GHz, +1.551 → +1.522 dB; ss/wcs/wcs/85 (cmax_rmax) 7.882 → 7.887 GHz, −0.679 → −0.700 dB;
+ff/bcs/bcs/−40 (cmin_rmin) 8.667 → 8.673 GHz, +3.280 → +3.240 dB. (§3's composite table and
+`tests/test_pex.py` take `pex.extract`'s netlist without the flow's steps: unchanged.)

@@ -538,9 +538,10 @@ The CI benches (`ext_rows`: rfbench quick grids, no two-tone) at tt and the reco
 corners; `sch` the schematic, `before` the record after issue 19's merged extraction and
 per-decap route L (4e1a593), `allowance only` the MOS layout allowance rule (docs/extraction.md
 §6) with the interconnect at typical, `RC only` the RC corner paired per spec.yaml without the
-rule, `both` what `tests/cases/lna_extracted.json` now holds (`python -m shuntpeak.blocks.lna.layout
+rule, `both` what `tests/cases/lna_extracted.json` held after issue 20 (`python -m shuntpeak.blocks.lna.layout
 --record`; the attribution ran on the netlist before each coupling was placed at one node pair a
-half, docs/extraction.md §3.1: the record now differs from `both` by at most 0.01 dB). Issue 19's own change
+half, docs/extraction.md §3.1: the record of 42b85c3 differed from `both` by at most 0.01 dB; issue 21's
+kit resistors at `postsim=1` moved it again by at most 0.064 dB, below the table). Issue 19's own change
 (merged capacitance, decap L) moved every corner by less than 0.2 dB (tt S21 min 8.43 → 8.51 dB,
 S11 −4.39 → −4.21 dB): on the LNA every labelled net was already split by extresist, and the old
 correction was right there.
@@ -565,6 +566,19 @@ areas leave the gate nets. The RC corners move the slow corners by −1.2…−1
 +0.4…+0.6 dB of NF (cmax_rmax: the kit's hrhc per element), the fast ones by +0.7…+0.9 dB
 (cmin_rmin). The gap to the schematic (6.3 dB of S21 at tt) is not the extraction's
 bookkeeping: issue 25.
+
+**Issue 21** (docs/extraction.md §6, "Issue 21: PMOS gate area and kit resistor heads"): every kit
+resistor of an extracted netlist now carries `postsim=1`, so the rppd model leaves each head's
+contact share (rqrc/w, 9 Ω a head at 0.5 µm) to the extraction, which holds the drawn heads. On the
+LNA (eight rppd, no PMOS; its hook already dropped the rppd bodies' capacitors) Rd1 loses 1.5 Ω
+of 63.6 (−2.4 %), RF1/RF2 9 Ω, Rd2 4.5 Ω, the bias resistors 18 Ω. Re-recorded on e629c3d
+(`--record`, flow 84 s, benches 50 s): S21 min −0.02…−0.06 dB, S11 max −0.005…−0.016 dB, NF max
++0.014…+0.020 dB, S22 max −0.036…+0.008 dB, flatness +0.03…+0.05 dB, current +0.002…+0.024 mA
+(tt S21 min 8.558 → 8.503 dB, ss/wcs/bcs/85 4.737 → 4.716 dB, ff/bcs/bcs/−40 11.342 → 11.280 dB).
+The same netlist without `postsim` reproduces the issue-20 record within 0.007 dB and 0.011 mA
+(the bias cell's own issue-21 changes beside the block), so the move is the resistor rule. No
+verdict changes; the misses at ff/bcs/typ/85 grow a little (current 10.277 → 10.302 mA, NF
+5.197 → 5.211 dB), S22 at ss/wcs/bcs/85 stays 0.007 dB short (−9.993 dB).
 
 ## Left open, noticed
 
