@@ -28,8 +28,11 @@ def test_the_chain_is_the_blocks_own_netlists():
     from shuntpeak.blocks.lna import netlist as lna
     from shuntpeak.blocks.squarer import netlist as sq
     nl = netlist.build()
-    for mod in (bias, lna, sq, integ, cmp_):
+    for mod in (lna, sq, integ, cmp_):
         assert mod.build().text in nl.text
+    # the bias cell in its compact form (one instance per device; the same operating point as
+    # the per-finger netlist that is laid out: tests/test_bias.py)
+    assert bias.build(per_finger=False).text in nl.text
     top = nl.text.split(f".subckt {nl.subckt} ")[1].split(f".ends {nl.subckt}")[0].splitlines()[1:]
     calls = [ln for ln in top if ln.strip() and not ln.startswith("*")]
     # nothing but the five blocks inside the chain: no ideal element
