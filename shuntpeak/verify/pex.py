@@ -818,29 +818,6 @@ def extract(cell_name: str, run_dir: Path | None = None, engine: str = "magic",
                                       engine: t3 - t2, "stitch": t4 - t3, "total": t4 - t0},
                      counts, [c[0] for c in calls])
 
-
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m shuntpeak pex")
-    ap.add_argument("cell")
-    ap.add_argument("--engine", choices=("magic", "kpex"), default="magic",
-                    help="magic (default) or kpex (klayout-pex 2.5D; `make kpex` installs it)")
-    a = ap.parse_args(argv)
-    try:
-        r = extract(a.cell, engine=a.engine)
-    except PexError as e:
-        print(f"pex {a.cell}: FAILED\n{e}", file=sys.stderr)
-        return 1
-    print(f"pex {r.cell}: {r.netlist}")
-    print(f"  devices {r.counts['devices']}, R {r.counts['R']}, C {r.counts['C']}, "
-          f"spirals stitched {r.counts['spirals']} ({', '.join(r.spirals) or '-'})")
-    print("  time: " + ", ".join(f"{k} {v:.1f} s" for k, v in r.seconds.items()))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
-
-
 def drop_floating(pex_text: str) -> tuple[str, list]:
     """Remove capacitors of nodes that only capacitors touch (Magic writes a kit resistor's
     body as such a node, with its coupling to the wiring: the kit's resistor model already
@@ -865,3 +842,26 @@ def drop_floating(pex_text: str) -> tuple[str, list]:
     fl = set(floating)
     out = [ln for ln in lines if not (ln[:1] in "Cc" and set(ln.split()[1:3]) & fl)]
     return "\n".join(out) + "\n", floating
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m shuntpeak pex")
+    ap.add_argument("cell")
+    ap.add_argument("--engine", choices=("magic", "kpex"), default="magic",
+                    help="magic (default) or kpex (klayout-pex 2.5D; `make kpex` installs it)")
+    a = ap.parse_args(argv)
+    try:
+        r = extract(a.cell, engine=a.engine)
+    except PexError as e:
+        print(f"pex {a.cell}: FAILED\n{e}", file=sys.stderr)
+        return 1
+    print(f"pex {r.cell}: {r.netlist}")
+    print(f"  devices {r.counts['devices']}, R {r.counts['R']}, C {r.counts['C']}, "
+          f"spirals stitched {r.counts['spirals']} ({', '.join(r.spirals) or '-'})")
+    print("  time: " + ", ".join(f"{k} {v:.1f} s" for k, v in r.seconds.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+

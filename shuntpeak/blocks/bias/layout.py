@@ -33,12 +33,14 @@ The netlist faults (netlist.FAULTS, e.g. sq_fingers) are drawn through `cell_for
 """
 from __future__ import annotations
 
+from dataclasses import replace
+
 from ...layout import array as A
 from ...layout import cells, tech
 from ...layout import floorplan as F
 from ...layout.cap import cmim
 from ...layout.common import Cell, LayoutError, Rect
-from ...layout.res import chain, resistor
+from ...layout.res import chain
 from ...layout import route as rt
 from ...layout.tech import snap, snap_up
 from ...verify import cdl as cdlmod
@@ -195,7 +197,8 @@ def _strip_pins(c: Cell) -> Cell:
 
 def _cap_part(name: str, dev) -> Cell:
     """A MIM with its landings: the Metal5 bottom plate's tab down to a Metal4 pad (Via4), the
-    TopMetal1 plate out over its top edge to a Metal4 → TopMetal1 stack beside the plate."""
+    TopMetal1 plate out over its top edge to a Metal4 → TopMetal1 stack beside the plate.
+    info['landings']: [(net, metal, rect)] (top plate dev.nets[0], bottom plate dev.nets[1])."""
     c = Cell(f"{CELL}_{name}")
     m = cmim(dev.w, dev.l, name=f"{CELL}_{name}_mim")
     t, bt = m.pins["T"].rect, m.pins["Bt"].rect
@@ -211,50 +214,45 @@ def _cap_part(name: str, dev) -> Cell:
     st = rt.stack_region("Metal4", "TopMetal1", 0.0, snap(t.cx), cy)
     rt.stack(c, "Metal4", "TopMetal1", st)
     c.rect("TopMetal1", Rect(st.x0, t.y1 - 1.0, st.x1, st.y1))
-    c.info["landings"] = [("T", "Metal4", st), ("Bt", "Metal4", pb)]
+    top_net, bottom_net = dev.nets
+    c.info["landings"] = [(top_net, "Metal4", st), (bottom_net, "Metal4", pb)]
     c.info["plate"] = m5
     return c
 
 
-def _core_res_part(rs: list, rt: list) -> Cell:
+def _res_part(name: str, segs: list, tie_a: bool = False) -> Cell:
+    """The segments (netlist Devices, in drawing order) as one chain with a dummy segment at
+    each end (res.chain). Its ends land on Metal2 pads (Metal1 → Metal2 over the chain's pins A
+    and B), its tap columns too; tie_a: end A is on the substrate net instead, joined by Metal1
+    to the dummy beside it and so to the tap column (no via in series).
+    info['landings']: [(net, metal, rect)]."""
+    c = chain([(d.model, d.w, d.l) for d in segs], name=f"{CELL}_{name}", dummies=True)
+    a_net, b_net, sub = segs[0].nets[0], segs[-1].nets[1], segs[0].nets[2]
+    lands = []
+    if tie_a:
+        a, dm = c.pins["A"].rect, c.info["dummy_heads"][0][0]
+        c.rect("Metal1", Rect(dm.x0, a.y0, a.x1, a.y1))
+    else:
+        lands.append((a_net, "Metal2", rt.stack(c, "Metal1", "Metal2", c.pins["A"].rect)))
+    lands.append((b_net, "Metal2", rt.stack(c, "Metal1", "Metal2", c.pins["B"].rect)))
+    for tm in c.info["taps"]:
+        reg = Rect(tm.x0, snap(tm.cy - 0.4), tm.x1, snap(tm.cy + 0.4))
+        lands.append((sub, "Metal2", rt.stack(c, "Metal1", "Metal2", reg)))
+    c.info["landings"] = lands
+    return _strip_pins(c)
+
+
+def _core_res_part(rs: list, rt_: list) -> Cell:
     """Rs and Rt as one chain, drawn from Rt's gnd end: Rt's segments, then Rs; Rt's gnd end
     tied by Metal1 to the tap column (gnd) and Rs joined to Rt by a Metal1 link, so the core's
     degeneration has no via or route in it but ns's (the extracted heads and routes add to
     Rs + Rt: docs/bias.md)."""
-    segs = [(d.model, d.w, d.l) for d in reversed(rt)] + [(d.model, d.w, d.l) for d in rs]
-    c = chain(segs, name=f"{CELL}_Rcore", dummies=True)
-    a = c.info["heads"][0][0]
-    dm = c.info["dummy_heads"][0][0]
-    c.rect("Metal1", Rect(dm.x0, a.y0, a.x1, a.y1))
-    b = c.info["heads"][-1][1 if len(segs) % 2 else 0]
-    lands = [("B", "Metal2", rt_stack(c, b))]
-    for i, tm in enumerate(c.info["taps"]):
-        lands.append((f"sub{i}", "Metal2", rt_stack(c, Rect(tm.x0, snap(tm.cy - 0.4), tm.x1,
-                                                            snap(tm.cy + 0.4)))))
-    c.info["landings"] = lands
-    return _strip_pins(c)
-
-
-def rt_stack(c: Cell, r: Rect) -> Rect:
-    return rt.stack(c, "Metal1", "Metal2", r)
-
-
-def _res_part(name: str, segs: list) -> Cell:
-    d = segs[0]
-    c = resistor(d.model, d.w, d.l, len(segs), name=f"{CELL}_{name}", dummies=True)
-    heads = c.info["heads"]
-    a_m = heads[0][0]
-    b_m = heads[-1][1 if len(segs) % 2 else 0]
-    lands = []
-    for pin, r in (("A", a_m), ("B", b_m)):
-        pad = rt.stack(c, "Metal1", "Metal2", r)
-        lands.append((pin, "Metal2", pad))
-    for i, tm in enumerate(c.info["taps"]):
-        reg = Rect(tm.x0, snap(tm.cy - 0.4), tm.x1, snap(tm.cy + 0.4))
-        pad = rt.stack(c, "Metal1", "Metal2", reg)
-        lands.append((f"sub{i}", "Metal2", pad))
-    c.info["landings"] = lands
-    return _strip_pins(c)
+    # drawn from gnd: each segment with its nets turned round, so that the chain's end A is
+    # Rt's gnd end and end B is Rs's ns end
+    segs = [replace(d, nets=(d.nets[1], d.nets[0], d.nets[2])) for d in reversed(rs + rt_)]
+    if segs[0].nets[0] != segs[0].nets[2]:
+        raise LayoutError(f"Rcore: Rt's end {segs[0].nets[0]} is not on the substrate net")
+    return _res_part("Rcore", segs, tie_a=True)
 
 
 def cell_for(netlist) -> Cell:
@@ -312,18 +310,9 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
                     x0 = snap(r.x0 + j * r.w / k)
                     x1 = snap(r.x0 + (j + 1) * r.w / k) if j < k - 1 else r.x1
                     lands.append(F.Landing(net, "Metal2", Rect(x0, r.y0, x1, r.y1), f"{p}.{net}.{i}.{j}"))
-    for r in ("Rcore", "Rc", "Rf"):
-        segs = devs["Rs"] if r == "Rcore" else devs[r]
-        pin_net = {"A": segs[0].nets[0], "B": segs[-1].nets[1]} if r != "Rcore" else \
-            {"B": devs["Rs"][0].nets[0]}
-        for pin, metal, rect in parts[r].info["landings"]:
-            net = pin_net.get(pin, segs[0].nets[2])
-            lands.append(F.Landing(net, metal, F.placed_rect(where, r, rect), f"{r}.{pin}"))
-    for cname in ("Co", "Cf"):
-        t_net, b_net = devs[cname][0].nets
-        for pin, metal, rect in parts[cname].info["landings"]:
-            lands.append(F.Landing(t_net if pin == "T" else b_net, metal,
-                                   F.placed_rect(where, cname, rect), f"{cname}.{pin}"))
+    for p in ("Rcore", "Rc", "Rf", "Co", "Cf"):
+        for i, (net, metal, rect) in enumerate(parts[p].info["landings"]):
+            lands.append(F.Landing(net, metal, F.placed_rect(where, p, rect), f"{p}.{i}"))
     obstacles = [(l.metal, l.rect, l.net) for l in lands if l.metal in F.ROUTE_LAYERS]
     for sname, (outer, rg) in top.info["sections"].items():
         if rg is None:

@@ -31,6 +31,7 @@ import numpy as np
 
 from ... import pdk, rfbench, spice
 from ...block import Netlist, Options, progress
+from ...fingers import FINGER
 
 # The integrator's iref diode MB (shuntpeak/blocks/integrator/sizing.yaml: w 16 µm total over
 # 2 fingers, l 0.26 µm), replicated here rather than imported (the integrator's benches will use
@@ -132,13 +133,13 @@ def mos_devices(nl: Netlist) -> list[tuple[str, str]]:
     `XMN1_f1`, when it is written per finger), for the headroom print; an extracted netlist
     with other names simply prints nothing."""
     body = nl.text.split(f".subckt {nl.subckt} ")[-1].split(f".ends {nl.subckt}")[0]
-    return [(d, t) for d, f, t in re.findall(r"^X(\w+?(_f\d+)?) .*\bsg13_lv_(n|p)mos\b", body, re.M)
-            if not f or f == "_f1"]
+    return [(d, t) for d, f, t in re.findall(rf"^X(\w+?({FINGER}\d+)?) .*\bsg13_lv_(n|p)mos\b", body, re.M)
+            if not f or f == f"{FINGER}1"]
 
 
 def device_name(inst: str) -> str:
     """The schematic device of an instance name (MN1_f1 -> MN1)."""
-    return re.sub(r"_f\d+$", "", inst)
+    return re.sub(rf"{FINGER}\d+$", "", inst)
 
 
 def _headroom_print(nl: Netlist, tag: str) -> str:

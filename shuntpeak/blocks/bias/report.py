@@ -411,7 +411,7 @@ def layout_section(sp, run: Path, ext_run=None) -> str:
     allc = list(pdk.all_corners())
     try:
         ext = Path(ext_run) if ext_run else block.last_check("bias", "extracted", corners=allc)
-    except Exception:                       # noqa: BLE001  (no extracted run yet: say so)
+    except block.UsageError:                # no extracted run yet: say so
         ext = None
     head = f"""## Layout and extraction (issue 21)
 

@@ -55,7 +55,9 @@ from ...layout.mos import mos
 from ...layout.res import resistor
 from ...layout.spiral import spiral_cell
 from ...layout.tech import rule, snap, snap_down, snap_up
+from ...layout.render import render_png  # noqa: F401  (the LNA's picture: main --png)
 from ...verify.cdl import to_cdl
+from ...verify.pex import drop_floating  # noqa: F401  (the flow applies it before the hook)
 from . import netlist as lna_netlist
 
 CELL = "lna"
@@ -1160,12 +1162,6 @@ def mark_rfmode(pex_text: str, sim_text: str) -> tuple[str, dict]:
     return "\n".join(out) + "\n", n
 
 
-def drop_floating(pex_text: str) -> tuple[str, list]:
-    """verify.pex.drop_floating (the flow applies it to every block)."""
-    from ...verify.pex import drop_floating as _drop
-    return _drop(pex_text)
-
-
 def _row(wants, bbs, gap, x_min):
     """Origins of cells in a row (in order, no overlap, gap between bounding boxes, left
     edge >= x_min) closest in the least-squares sense to the wished origins: isotonic
@@ -1219,12 +1215,6 @@ class _LnaCell(Cell):
     def cdl(self) -> str:
         # the top subcircuit carries the cell's (registry) name, e.g. lna_fault_turn
         return self.cdl_text.replace(f".SUBCKT {CELL} ", f".SUBCKT {self.name} ")
-
-
-def render_png(gds: Path, png: Path, width: int = 1400) -> Path:
-    """A picture of the layout (shuntpeak.layout.render)."""
-    from ...layout.render import render_png as _render
-    return _render(gds, png, width)
 
 
 def compare_table(sch_run: Path, ext_run: Path, spec_path: Path | None = None) -> str:
@@ -1745,12 +1735,11 @@ def couple_spirals(text: str, a: str, b: str, M: float, spirals: dict) -> str:
 
 
 def prepare_extracted(pex_text: str, netlist) -> str:
-    """The hook of verify/flow.py: rfmode=1 back on the fingers drawn as RF MOS, the
-    capacitor-only rppd body nodes removed (see mark_rfmode and drop_floating), the RF
+    """The hook of verify/flow.py: rfmode=1 back on the fingers drawn as RF MOS (mark_rfmode;
+    the capacitor-only rppd body nodes the flow has already dropped, pex.drop_floating), the RF
     routes' inductance in series (insert_route_inductance), and the mutual inductance of the
     closest spiral pair (spiral_mutual, couple_spirals)."""
     text, _ = mark_rfmode(pex_text, netlist.text)
-    text, _ = drop_floating(text)
     cell = _cell_for(netlist)
     text, _ = insert_route_inductance(text, netlist, cell)
     a, b, _gap = closest_spiral_pair(cell)
