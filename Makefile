@@ -125,19 +125,23 @@ size-lna: $(STAMP)
 	$(PY) -m shuntpeak size lna --from-hand
 
 # Short form of every bench (CI). The test files run in TEST_PROCS processes, one file per
-# process at a time (pytest-xdist --dist loadfile: a file's module fixtures are built once);
-# most of a file's time is one ngspice or KLayout process, so two files fill two cores.
-# Nothing is skipped: a missing tool stops the run with one line naming it (tests/conftest.py).
+# process at a time (pytest-xdist --dist loadfile: a file's module fixtures are built once),
+# longest file first by its measured cost (tests/costs.yaml; --no-loadscope-reorder keeps that
+# order); each design's extraction flow runs once per run, shared by every file and process
+# (tests/shared_flows.py). Every run ends with the time table (per file, per process, per
+# design against its budget); `python tests/costs.py update` takes the last run's seconds into
+# tests/costs.yaml. Nothing is skipped: a missing tool stops the run with one line naming it.
 TEST_PROCS ?= 2
+PYTEST_DIST := -n $(TEST_PROCS) --dist loadfile --no-loadscope-reorder
 test: sysdeps $(STAMP) kpex
 	$(PY) -m shuntpeak tools
-	$(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile --durations=25 tests
+	$(PY) -m pytest -q $(PYTEST_DIST) --durations=25 tests
 
 # Long form: the tests above in their long variants (SHUNTPEAK_LONG=1: the full PVT matrix, full
 # Monte Carlo, the full layout sweep) and the long-only tests of tests_long/.
 test-long: sysdeps $(STAMP) kpex
 	$(PY) -m shuntpeak tools
-	SHUNTPEAK_LONG=1 $(PY) -m pytest -q -n $(TEST_PROCS) --dist loadfile tests tests_long
+	SHUNTPEAK_LONG=1 $(PY) -m pytest -q $(PYTEST_DIST) tests tests_long
 
 # The full matrix of one block: make pvt BLOCK=lna
 pvt: $(STAMP)

@@ -97,11 +97,11 @@ def test_gate_area_larger_than_the_gate_nets_ground_c_is_refused():
         al.apply(NET.replace("C2 g.t0 vss 2.0f", "C2 g.t0 vss 0.01f"), "blk")
 
 
-def test_extracted_composite_follows_the_rule(tmp_path):
+def test_extracted_composite_follows_the_rule(tmp_path_factory):
+    import shared_flows
     from shuntpeak.blocks.composite import netlist as cn
-    from shuntpeak.verify import flow
     nl = cn.build()
-    ext = flow.extracted("composite", nl, tmp_path / "flow", False)
+    ext = shared_flows.flow(tmp_path_factory, "composite", nl).netlist   # once per test run
     assert al.violations(ext.text, nl.subckt) == []
     assert sum(1 for l in ext.text.splitlines() if l.startswith("Cpl_")) == 2 * 8   # 8 fingers
 

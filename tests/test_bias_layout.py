@@ -18,7 +18,9 @@ from shuntpeak import block, pdk, records, spec as specmod
 from shuntpeak.blocks.bias import layout as L
 from shuntpeak.blocks.bias import measure, netlist
 from shuntpeak.layout import array as A
-from shuntpeak.verify import allowance, cdl, drc, flow, lvs, rc_corners
+from shuntpeak.verify import allowance, cdl, drc, lvs, rc_corners
+
+import shared_flows
 
 SPEC = specmod.load(block.spec_path("bias"))
 CASE = Path(__file__).parent / "cases" / "bias_extracted.yaml"
@@ -53,18 +55,23 @@ def _write(out, fault=None, nl=None):
 
 
 @pytest.fixture(scope="module")
-def checks(out):
-    """DRC and LVS of the nominal cell and of the two layout faults."""
+def flow_nominal(tmp_path_factory):
+    """The nominal netlist through the extraction flow, once per test run (tests/shared_flows.py)."""
+    return shared_flows.flow(tmp_path_factory, "bias", netlist.build())
+
+
+@pytest.fixture(scope="module")
+def checks(out, flow_nominal):
+    """DRC and LVS of the nominal cell (the shared flow's own runs) and of the two layout faults."""
     jobs = {}
     with ThreadPoolExecutor(2) as ex:
-        cell, gds, ref = _write(out)
-        jobs["drc"] = ex.submit(drc.run_drc, gds, out / "drc_nominal", True, False)
-        jobs["lvs"] = ex.submit(lvs.run_lvs, gds, ref, out / "lvs_nominal")
         _, gds_w, ref_w = _write(out, "wide")
         jobs["wide"] = ex.submit(lvs.run_lvs, gds_w, ref_w, out / "lvs_wide")
         _, gds_s, _ = _write(out, "space")
         jobs["space"] = ex.submit(drc.run_drc, gds_s, out / "drc_space", True, False)
-        return cell, {k: v.result() for k, v in jobs.items()}
+        res = {k: v.result() for k, v in jobs.items()}
+    res["drc"], res["lvs"] = flow_nominal.steps["drc"], flow_nominal.steps["lvs"]
+    return None, res
 
 
 def _corners():
@@ -72,10 +79,10 @@ def _corners():
 
 
 @pytest.fixture(scope="module")
-def extracted(out):
+def extracted(out, flow_nominal):
     """The extracted netlist (flow: layout, DRC, LVS, PEX, allowance, RC corners) and the
     benches' figures at tt and the recorded worst corners, CI form."""
-    nl = flow.extracted("bias", netlist.build(), out / "flow", progress=False)
+    nl = flow_nominal.netlist
     corners = _corners()
     opts = block.Options(quick=True, long=False, workers=2, out=out / "ext", progress=False)
     res = measure.measure(nl, corners, opts)
@@ -229,10 +236,10 @@ def test_extracted_moves_the_currents_by_the_layout_only(extracted, out):
         assert 0.92 < b / a < 1.08, (rid, a, b)
 
 
-def test_fault_sq_fingers_after_extraction_fails_its_row(out):
+def test_fault_sq_fingers_after_extraction_fails_its_row(out, tmp_path_factory):
     """MPSQ with 4 of its 10 fingers in netlist and layout: LVS matches (both changed), and
     the squarer's current row fails after extraction at tt; the LNA's output is untouched."""
-    nl = flow.extracted("bias", netlist.build(fault="sq_fingers"), out / "flow_sq", progress=False)
+    nl = shared_flows.flow(tmp_path_factory, "bias", netlist.build(fault="sq_fingers"), "sq_fingers").netlist
     corners = rc_corners.paired([pdk.TT], SPEC)
     res = measure.measure(nl, corners, block.Options(quick=True, long=False, workers=2,
                                                       out=out / "ext_sq", progress=False))

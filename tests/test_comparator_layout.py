@@ -21,6 +21,8 @@ from shuntpeak.layout import array as A
 from shuntpeak.layout import tech
 from shuntpeak.verify import cdl, drc, lvs, pex
 
+import shared_flows
+
 GRID = tech.grid()
 
 
@@ -40,12 +42,23 @@ def _write(out, fault=None):
 
 
 @pytest.fixture(scope="module")
-def nominal(out):
-    cell, gds, ref = _write(out)
+def flows(tmp_path_factory):
+    """The nominal netlist and the planted fault `latch` (M3 40 % wider, in the netlist and,
+    drawn from it by layout.cell_for, in the layout) through the extraction flow as `check
+    --source extracted` runs it: layout, DRC (full deck), LVS against that netlist, PEX; each
+    once per test run, shared with every other test file (tests/shared_flows.py)."""
     with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(drc.run_drc, gds, out / "drc_nominal", True, False)
-        fl = ex.submit(lvs.run_lvs, gds, ref, out / "lvs_nominal")
-        return cell, fd.result(), fl.result()
+        fs = {k: ex.submit(shared_flows.flow, tmp_path_factory, "comparator", nlmod.build(f), k)
+              for k, f in (("nominal", None), ("latch", "latch"))}
+        return {k: f.result() for k, f in fs.items()}
+
+
+@pytest.fixture(scope="module")
+def nominal(flows):
+    """The nominal cell's DRC (full deck + antenna, density off) and LVS against the simulated
+    netlist: the shared flow's own runs."""
+    f = flows["nominal"]
+    return L.build(), f.steps["drc"], f.steps["lvs"]
 
 
 @pytest.fixture(scope="module")
@@ -190,8 +203,10 @@ def _tdec(text, run):
 
 
 @pytest.fixture(scope="module")
-def extracted(out):
-    return pex.extract(L.CELL, run_dir=out / "pex")
+def extracted(flows):
+    """The nominal flow's PEX step (pex.extract of the drawn cell, before the flow's hook,
+    allowance and RC corners)."""
+    return flows["nominal"].steps["pex"]
 
 
 def _mos(text):
@@ -238,18 +253,6 @@ EXTREME_SHORT = dict(seeds=4, scurve_cycles=50)
 def _record():
     import yaml
     return yaml.safe_load(CASE.read_text())
-
-
-@pytest.fixture(scope="module")
-def flows(out):
-    """The nominal netlist and the planted fault `latch` (M3 40 % wider, in the netlist and,
-    drawn from it by layout.cell_for, in the layout) through the extraction flow as `check
-    --source extracted` runs it: layout, DRC (full deck), LVS against that netlist, PEX."""
-    from shuntpeak.verify import flow
-    with ThreadPoolExecutor(2) as ex:
-        fs = {k: ex.submit(flow.extracted, "comparator", nlmod.build(f), out / f"flow_{k}", False)
-              for k, f in (("nominal", None), ("latch", "latch"))}
-        return {k: f.result() for k, f in fs.items()}
 
 
 @pytest.fixture(scope="module")

@@ -56,10 +56,11 @@ class Ext:
     """One pex.extract run: the merged netlist, the plain run's and the raw extresist
     netlist, each with its substrate node as ext2spice names it."""
 
-    def __init__(self, cell: Cell, run_dir: Path):
+    def __init__(self, cell: Cell, run_dir: Path, result: pex.PexResult | None = None):
+        """result: a pex.extract run already made into run_dir (a shared flow's PEX step)."""
         self.cell = cell.name
         self.dir = Path(run_dir)
-        self.result = pex.extract(cell.name, self.dir, cell=cell)
+        self.result = result or pex.extract(cell.name, self.dir, cell=cell)
         self.merged = self.result.netlist.read_text()
         self.plain = (self.dir / "plain" / f"{self.cell}.plain.spice").read_text()
         self.raw = (self.dir / "res" / f"{self.cell}.magic.spice").read_text()
@@ -481,11 +482,18 @@ def test_corner_style_refusals(tmp_path):
 
 
 # --- 5. blocks -----------------------------------------------------------------------------
-@pytest.fixture(scope="module", params=["sacomp", "lna"])
+@pytest.fixture(scope="module", params=[("sacomp", "comparator"), ("lna", "lna")],
+                ids=["sacomp", "lna"])
 def block_ext(request, tmp_path_factory):
-    """pex.extract of the block's layout cell, once per module."""
-    from shuntpeak.layout import cells
-    return Ext(cells.build(request.param), tmp_path_factory.mktemp(request.param))
+    """pex.extract of the block's layout cell: the PEX step of the block's nominal extraction
+    flow, which runs once per test run (tests/shared_flows.py)."""
+    import shared_flows
+    from shuntpeak import block
+    cell, name = request.param
+    f = shared_flows.flow(tmp_path_factory, name, block.module(name, "netlist").build())
+    px = f.steps["pex"]
+    assert px.cell == cell
+    return Ext(Cell(cell), px.netlist.parent, px)
 
 
 def test_block_net_totals_equal_the_plain_run(block_ext):

@@ -1,7 +1,9 @@
 """Device layout generators: DRC 0 and LVS clean over a sweep, and planted faults caught.
 
-The physical checks run the kit's KLayout DRC (full deck, antenna, no density) and LVS
-(deep) decks in parallel processes (SHUNTPEAK_JOBS, default all cores).  Short form:
+The physical checks run the kit's KLayout DRC (full deck, antenna, no density) once over all
+cells side by side (drc.run_drc_batch: each marker given to the cell whose frame holds it;
+one cell is also checked alone and must give the same markers) and the LVS (deep) decks in
+parallel processes (SHUNTPEAK_JOBS, default all cores).  Short form:
 shuntpeak.verify.devsweep.SHORT (the blocks' sizes and each generator's range corners);
 SHUNTPEAK_LONG=1 runs LONG.  Each planted fault is a generator parameter; its test also
 requires the same cell without the fault to pass, so the failure is the fault's.
@@ -95,9 +97,51 @@ def results(tmp_path_factory):
     # biggest cells first so the pool's tail is short
     jobs.sort(key=lambda j: -("drc" in j[1]) - (("ng30" in j[0]) or ("w30" in j[0])))
     out = tmp_path_factory.mktemp("layout_devices")       # not a fixed build/ path
-    res = devsweep.run(jobs, root=out)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:
+        # the batch's attribution held against one cell checked alone (a planted fault with markers)
+        alone = ex.submit(lambda: drc.run_drc(cells.write(ALONE, out / "alone")[0], out / "alone_drc"))
+        res = devsweep.run(jobs, root=out)
+        res["_alone"] = alone.result().violations
     (out / "test_layout_devices.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+ALONE = "rppd_w1_l5_s3_fault-space"
+
+
+def test_batched_drc_gives_each_cell_its_own_markers(results):
+    """The cell checked alone has the markers the batch gave it, and the batch gave no other
+    cell any marker but the planted faults."""
+    assert results["_alone"] == results[ALONE]["drc"]["violations"] and results["_alone"]
+    marked = {n for n, r in results.items() if not n.startswith("_") and r.get("drc", {}).get("violations")}
+    assert marked == {f for f, c, _ in devsweep.FAULTS if c == "drc"}, marked
+
+
+def test_batch_attribution_refuses_what_it_cannot_place():
+    frames = {"a": (0, 0, 10, 10), "b": (10, 0, 20, 10)}
+    got = drc.attribute([("M1.b", "drc_batch", [(1, 1), (3, 3)]), ("M1.a", "", [(15, 5)])], frames)
+    assert got == {"a": {"M1.b": 1}, "b": {"M1.a": 1}}
+    # the same markers in the other order give the same counts
+    got2 = drc.attribute([("M1.a", "", [(15, 5)]), ("M1.b", "drc_batch", [(1, 1), (3, 3)])], frames)
+    assert got2 == got
+    for bad, why in (([("M1.b", "", [(30, 5)])], "0 cell frames"),
+                     ([("M1.b", "", [(10, 5)])], "2 cell frames"),
+                     ([("M1.b", "", [])], "without coordinates"),
+                     ([("M1.b", "nmos_x", [(1, 1)])], "in cell 'nmos_x'")):
+        with pytest.raises(drc.BatchError, match=why):
+            drc.attribute(bad, frames)
+
+
+def test_batch_markers_are_read_from_a_report(tmp_path):
+    db = tmp_path / "r.lyrdb"
+    db.write_text("<report-database><items><item><category>'M1.b'</category><cell>drc_batch</cell>"
+                  "<values><value>edge-pair: (4.25,5.173;4.25,5.657)|(4.075,5.615;4.075,5.215)</value>"
+                  "</values></item><item><category>'Cnt.a'</category><cell>drc_batch</cell><values>"
+                  "<value>polygon: (1,2;3,2;3,-4e-1)</value></values></item></items></report-database>")
+    m = drc.lyrdb_markers(db)
+    assert m[0][0] == "M1.b" and m[0][2] == [(4.25, 5.173), (4.25, 5.657), (4.075, 5.615), (4.075, 5.215)]
+    assert m[1][0] == "Cnt.a" and m[1][2] == [(1, 2), (3, 2), (3, -0.4)]
 
 
 @pytest.mark.parametrize("name", NAMES)

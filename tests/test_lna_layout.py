@@ -34,6 +34,8 @@ from shuntpeak.layout import route, tech
 from shuntpeak.layout.common import Rect
 from shuntpeak.verify import drc, geomcheck, lvs
 
+import shared_flows
+
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 
 
@@ -278,19 +280,21 @@ def _write(out, name, cell):
 
 
 @pytest.fixture(scope="module")
-def runs(nl, out):
-    """All DRC/LVS runs of this module, two at a time."""
+def runs(nl, out, extracted):
+    """The DRC/LVS runs of this module, two at a time; the nominal cell's DRC and LVS are the
+    shared flow's own (tests/shared_flows.py: the flow draws the simulated netlist, runs the
+    full deck with antenna rules and LVS against the simulated netlist's CDL)."""
+    flow = extracted["flows"]["nominal"]
     cells = {"lna": L.build(netlist=nl),
              "lna_turn": L.build("turn", netlist=nl), "lna_rf1short": L.build("rf1short", netlist=nl),
              "lna_fbopen": L.build("fbopen", netlist=nl),
              "lna_m1space": L.build("m1space", netlist=nl)}
-    files = {k: _write(out, k, c) for k, c in cells.items()}
-    norf = out / "lna" / "lna_norf.cdl"
+    files = {k: _write(out, k, c) for k, c in cells.items() if k != "lna"}
+    files["lna"] = (flow.steps["gds"], flow.steps["cdl"])
+    norf = out / "lna_norf.cdl"
     norf.write_text(files["lna"][1].read_text().replace(" rfmode=1", ""))
     jobs = {
-        "drc": (drc.run_drc, files["lna"][0], out / "drc"),
         "drc_m1space": (drc.run_drc, files["lna_m1space"][0], out / "drc_m1space"),
-        "lvs": (lvs.run_lvs, *files["lna"], out / "lvs"),
         "lvs_norf": (lvs.run_lvs, files["lna"][0], norf, out / "lvs_norf"),
         "lvs_turn": (lvs.run_lvs, *files["lna_turn"], out / "lvs_turn"),
         "lvs_rf1short": (lvs.run_lvs, *files["lna_rf1short"], out / "lvs_rf1short"),
@@ -299,6 +303,7 @@ def runs(nl, out):
     with ThreadPoolExecutor(int(os.environ.get("SHUNTPEAK_JOBS", "2"))) as ex:
         futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
+    res["drc"], res["lvs"] = flow.steps["drc"], flow.steps["lvs"]
     res["cells"], res["files"] = cells, files
     (out / "times.json").write_text(json.dumps({k: round(v.seconds, 1) for k, v in res.items()
                                                 if hasattr(v, "seconds")}, indent=1))
@@ -350,10 +355,9 @@ def test_fault_m1space_caught_by_drc(runs):
     assert set(runs["drc_m1space"].violations) == {"M1.b"}, runs["drc_m1space"].summary()
 
 
-def test_pex_like_for_like(nl, tmp_path):
+def test_pex_like_for_like(nl, extracted, tmp_path):
     from shuntpeak import pdk, spice
-    from shuntpeak.verify import pex
-    r = pex.extract(L.CELL, run_dir=tmp_path / "pex")
+    r = extracted["flows"]["nominal"].steps["pex"]          # the shared flow's PEX step
     text, n = L.mark_rfmode(r.netlist.read_text(), nl.text)
     _, devs = L.parse(nl.text)
     fingers = lambda rf: sum(int(d.p.get("m", "1")) for d in devs
@@ -386,13 +390,15 @@ RECORD = Path(__file__).parent / "cases" / "lna_extracted.json"
 
 
 @pytest.fixture(scope="module")
-def extracted(out):
-    from shuntpeak.verify import flow
+def extracted(tmp_path_factory):
+    """The nominal netlist and the m1_half_width netlist through the extraction flow, each once
+    per test run (tests/shared_flows.py)."""
     nls = {"nominal": N.build(), "m1_half_width": N.build(fault="m1_half_width")}
     with ThreadPoolExecutor(2) as ex:
-        futs = {k: ex.submit(flow.extracted, "lna", nl, out / f"flow_{k}", False) for k, nl in nls.items()}
-        res = {k: f.result() for k, f in futs.items()}
-    res["nominal_netlist"] = nls["nominal"]
+        futs = {k: ex.submit(shared_flows.flow, tmp_path_factory, "lna", nl, k) for k, nl in nls.items()}
+        flows = {k: f.result() for k, f in futs.items()}
+    res = {k: f.netlist for k, f in flows.items()}
+    res["nominal_netlist"], res["flows"] = nls["nominal"], flows
     return res
 
 
@@ -426,7 +432,7 @@ def test_extracted_decaps_each_get_their_own_route_l(extracted, out):
     ends = {n: cell.info["netroutes"]["vdd"].end_points[c.to][1:] for n, c in conns.items()}
     assert sorted(conns) == ["Cdec1", "Cdec2", "Cdec3", "Cdec4"]
     # the route numbers k of Lr<k>_<n>: insert_route_inductance again on the flow's PEX text
-    raw = (out / "flow_nominal" / "pex" / "lna.pex.spice").read_text()
+    raw = extracted["flows"]["nominal"].steps["pex"].netlist.read_text()
     xy_lines = [ln for ln in text.splitlines() if ln.startswith("*xy ")]
     pre = "\n".join(xy_lines + [ln for ln in raw.splitlines() if not ln.startswith("*xy ")]) + "\n"
     pre = L.drop_floating(L.mark_rfmode(pre, nl.text)[0])[0]

@@ -62,26 +62,25 @@ def test_pex_refuses_a_spiral_that_is_not_its_model(tmp_path):
         pex.extract("spiral_n3_w4_s2.1_d60_fault-turn", tmp_path)
 
 
-def _phys(out, kind):
-    out = out / kind
-    cell = cells.build("composite")
-    gds, cdl = cell.write(out / f"composite_{kind}_in")
-    if kind == "drc":
-        return kind, drc.run_drc(gds, out / "composite_drc")
-    if kind == "lvs":
-        return kind, lvs.run_lvs(gds, cdl, out / "composite_lvs")
-    if kind == "geom":
-        return kind, geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
-    if kind == "pex":
-        r = pex.extract("composite", out / "composite_pex")
-        sch = composite.ac_bench(composite.schematic(), out / "bench", "sch")
-        ext = composite.ac_bench(r.netlist.read_text(), out / "bench", "pex")
-        return kind, (r, sch, ext)
+@pytest.fixture(scope="module")
+def composite_flow(tmp_path_factory):
+    """The composite's extraction flow (layout, DRC, LVS, geomcheck, PEX), once per test run
+    and shared with the other test files (tests/shared_flows.py)."""
+    import shared_flows
+    from shuntpeak.blocks.composite import netlist as nlmod
+    return shared_flows.flow(tmp_path_factory, "composite", nlmod.build())
 
 
-def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement(tmp_path):
+def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement(composite_flow, tmp_path):
+    f = composite_flow
+    gds, cdl = f.steps["gds"], f.steps["cdl"]
+    r = f.steps["pex"]
+    res = {"drc": f.steps["drc"], "lvs": f.steps["lvs"],
+           "geom": geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cells.build("composite")))}
     with ThreadPoolExecutor(2) as ex:
-        res = dict(ex.map(lambda k: _phys(tmp_path, k), ("drc", "lvs", "geom", "pex")))
+        a = ex.submit(composite.ac_bench, composite.schematic(), tmp_path / "bench_sch", "sch")
+        b = ex.submit(composite.ac_bench, r.netlist.read_text(), tmp_path / "bench_pex", "pex")
+        res["pex"] = (r, a.result(), b.result())
     assert res["drc"].clean, res["drc"].summary()
     assert res["lvs"].match, res["lvs"].summary()
     ok, rows = res["geom"]
@@ -101,8 +100,8 @@ def test_composite_drc_lvs_geomcheck_pex_and_ac_agreement(tmp_path):
     assert df < -0.005            # the extracted wiring capacitance lowers the peak
 
 
-def test_kpex_agrees_with_magic(tmp_path):
-    rm = pex.extract("composite", tmp_path / "m")
+def test_kpex_agrees_with_magic(composite_flow, tmp_path):
+    rm = composite_flow.steps["pex"]                 # Magic: the shared flow's PEX step
     rk = pex.extract("composite", tmp_path / "k", engine="kpex")
     m = composite.ac_bench(rm.netlist.read_text(), tmp_path / "bench", "m")
     k = composite.ac_bench(rk.netlist.read_text(), tmp_path / "bench", "k")
@@ -110,14 +109,15 @@ def test_kpex_agrees_with_magic(tmp_path):
     assert abs(k["gain_db"] - m["gain_db"]) <= 0.5
 
 
-def test_extracted_capacitance_counts_each_coupling_once(tmp_path):
+def test_extracted_capacitance_counts_each_coupling_once(composite_flow):
     """Magic's extresist netlist writes each net's total capacitance to the substrate and the
     couplings again; pex takes every capacitance from the capacitance-only run (merge_rc), so
     every net of the extracted composite carries the plain run's total within 1 %, and the
     raw extresist netlist, which counts its couplings twice, is caught by the same check."""
-    r = pex.extract("composite", run_dir=tmp_path / "x")
-    want = pex.cap_totals((tmp_path / "x" / "plain" / "composite.plain.spice").read_text())
-    raw = pex.cap_totals((tmp_path / "x" / "res" / "composite.magic.spice").read_text())
+    r = composite_flow.steps["pex"]                  # the shared flow's PEX step
+    x = r.netlist.parent
+    want = pex.cap_totals((x / "plain" / "composite.plain.spice").read_text())
+    raw = pex.cap_totals((x / "res" / "composite.magic.spice").read_text())
     got = pex.cap_totals(r.netlist.read_text())
     split = [n for n in ("in", "out", "vdd") if raw[n] > 1.02 * want[n]]
     assert split, "no doubled net in the raw extresist netlist: the check has nothing to prove"

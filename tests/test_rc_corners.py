@@ -337,11 +337,11 @@ def test_parametrize_gives_each_element_its_factors():
 def composite_flow(tmp_path_factory):
     """The composite through the extraction flow (layout, DRC, LVS, geomcheck, PEX, the
     corner parameters last), as `check composite --source extracted` runs it."""
+    import shared_flows
     from shuntpeak.blocks.composite import netlist as nlmod
-    from shuntpeak.verify import flow
-    out = tmp_path_factory.mktemp("rc_composite")
     nl = nlmod.build()
-    return nl, flow.extracted("composite", nl, out / "flow", False), out
+    f = shared_flows.flow(tmp_path_factory, "composite", nl)      # once per test run
+    return nl, f.netlist, f.dir.parent
 
 
 def test_extracted_netlist_carries_the_parameters_and_nothing_else(composite_flow):

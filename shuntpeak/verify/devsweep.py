@@ -1,4 +1,5 @@
-"""Device sweep: DRC and LVS of many registry cells in parallel processes, with timings.
+"""Device sweep: DRC and LVS of many registry cells, with timings: every cell's DRC in one
+KLayout run (drc.run_drc_batch), the LVS runs in parallel processes.
 
 Used by tests/test_layout_devices.py and to measure the flow's times
 (``python -m shuntpeak.verify.devsweep [--long]`` writes build/verify/devsweep.json).
@@ -74,40 +75,44 @@ def control(fault_cell: str) -> str:
     return fault_cell.split("_fault-")[0]
 
 
-def check_one(job):
-    """Run the requested checks of one cell; returns a plain dict (picklable).
-    job: (cell, checks[, root]): the cell, its DRC and LVS runs in root/layout, root/drc,
-    root/lvs (root default build/)."""
-    name, checks, *rest = job
-    root = Path(rest[0]) if rest else BUILD
-    from . import drc, lvs
-    from ..layout import cells
-    out = {"cell": name}
-    t0 = time.time()
-    gds, cdl = cells.write(name, root / "layout")
-    out["build_s"] = time.time() - t0
-    if "drc" in checks:
-        r = drc.run_drc(gds, root / "drc" / gds.stem)
-        out["drc"] = {"violations": r.violations, "seconds": r.seconds, "summary": r.summary()}
-    if "lvs" in checks:
-        r = lvs.run_lvs(gds, cdl, root / "lvs" / gds.stem)
-        out["lvs"] = {"match": r.match, "seconds": r.seconds, "summary": r.summary(),
-                      "differences": r.differences}
-    return out
-
-
 def workers() -> int:
     n = int(os.environ.get("SHUNTPEAK_JOBS", "0")) or cores()
     return max(1, n)
 
 
+def _lvs_one(job):
+    name, gds, cdl, root = job
+    from . import lvs
+    r = lvs.run_lvs(gds, cdl, Path(root) / "lvs" / Path(gds).stem)
+    return name, {"match": r.match, "seconds": r.seconds, "summary": r.summary(),
+                  "differences": r.differences}
+
+
 def run(jobs, n: int | None = None, root: Path | None = None) -> dict:
-    """jobs: [(cell, {"drc","lvs"})] -> {cell: result}; longest-first for a short tail.
+    """jobs: [(cell, {"drc","lvs"})] -> {cell: result}.
+    Every cell's DRC runs in one KLayout run (drc.run_drc_batch: the cells side by side, each
+    marker given to its cell), the LVS runs in parallel processes, longest first.
     The runs go to root (default build/; a test gives its own folder)."""
+    from . import drc
+    from ..layout import cells
     n = n or workers()
     root = Path(root or BUILD)
-    with ProcessPoolExecutor(min(n, len(jobs))) as ex:
-        return {r["cell"]: r for r in ex.map(check_one, [(c, k, root) for c, k in jobs])}
+    res, files = {}, {}
+    for c, checks in jobs:
+        t0 = time.time()
+        files[c] = cells.write(c, root / "layout")
+        res[c] = {"cell": c, "build_s": time.time() - t0}
+    want_drc = [c for c, k in jobs if "drc" in k]
+    want_lvs = [c for c, k in jobs if "lvs" in k]
+    lvs_jobs = [(c, *files[c], root) for c in want_lvs]
+    with ProcessPoolExecutor(max(1, min(n, len(lvs_jobs)))) as ex:
+        futs = ex.map(_lvs_one, lvs_jobs)
+        if want_drc:
+            for c, r in drc.run_drc_batch({c: files[c][0] for c in want_drc}, root / "drc_batch").items():
+                res[c]["drc"] = {"violations": r.violations, "seconds": r.seconds, "summary": r.summary()}
+        for c, r in futs:
+            res[c]["lvs"] = r
+    return res
 
 
 def main(argv=None) -> int:

@@ -9,6 +9,7 @@ status is 0 only when there are none.  CELL is a name of shuntpeak.layout.cells
 from __future__ import annotations
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -99,6 +100,112 @@ def run_drc(gds: Path, run_dir: Path, antenna: bool = True, density: bool = Fals
     res = DrcResult(gds.stem, dict(counts), {k: desc.get(k, "") for k in counts}, dt, run_dir)
     (run_dir / "time.txt").write_text(f"{dt:.2f}\n")
     return res
+
+
+# --- many small cells in one run ------------------------------------------------------------
+# The deck's fixed cost (reading the kit's rule files, ~15-20 s a run) dwarfs a device cell's
+# own checks, so a sweep of small cells runs as one layout: each cell flattened into one top
+# cell on a grid, BATCH_GAP apart (more than any spacing rule of the deck reaches, so no rule
+# sees two cells at once), and each marker given to the cell whose frame (its bounding box
+# grown by half the gap) holds it. A marker that no frame holds, or that has no coordinates,
+# stops the run (BatchError): it is never dropped.
+BATCH_GAP = 40.0          # µm between cells
+BATCH_TOP = "drc_batch"
+_NUM = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+class BatchError(RuntimeError):
+    pass
+
+
+def batch_layout(gds_files: dict, out: Path, gap: float = BATCH_GAP) -> dict:
+    """Write out (a .gds) holding every cell of gds_files ({name: path}; each file's top cell)
+    flattened into one top cell, on a grid `gap` apart. Returns {name: (x0, y0, x1, y1)}, the
+    frame of each cell in the top cell (its bounding box grown by gap / 2)."""
+    import gdstk
+    top = gdstk.Cell(BATCH_TOP)
+    frames, x, y, row_h, row_w = {}, 0.0, 0.0, 0.0, 600.0
+    for name, path in gds_files.items():
+        lib = gdstk.read_gds(str(path))
+        tops = lib.top_level()
+        if len(tops) != 1:
+            raise BatchError(f"{path}: {len(tops)} top cells, need one")
+        flat = tops[0].copy(f"flat_{name}").flatten()
+        (bx0, by0), (bx1, by1) = flat.bounding_box()
+        if x > 0 and x + (bx1 - bx0) > row_w:
+            x, y, row_h = 0.0, y + row_h + gap, 0.0
+        dx, dy = round(x - bx0, 3), round(y - by0, 3)
+        for pg in list(flat.polygons) + [q for path in flat.paths for q in path.to_polygons()]:
+            top.add(pg.copy().translate(dx, dy))
+        for lb in flat.labels:
+            top.add(gdstk.Label(lb.text, (lb.origin[0] + dx, lb.origin[1] + dy), layer=lb.layer,
+                                texttype=lb.texttype))
+        frames[name] = (x - gap / 2, y - gap / 2, x + (bx1 - bx0) + gap / 2, y + (by1 - by0) + gap / 2)
+        x += (bx1 - bx0) + gap
+        row_h = max(row_h, by1 - by0)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(top)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    return frames
+
+
+def lyrdb_markers(path: Path) -> list:
+    """[(rule, cell, [(x, y), ...])] of every marker of a report."""
+    root = ET.parse(path).getroot()
+    out = []
+    items = root.find("items")
+    for it in (items if items is not None else []):
+        rule = (it.findtext("category") or "").strip().strip("'")
+        cell = (it.findtext("cell") or "").strip()
+        pts = []
+        for v in it.iter("value"):
+            nums = [float(n) for n in _NUM.findall((v.text or "").split(":", 1)[-1])]
+            pts += list(zip(nums[0::2], nums[1::2]))
+        out.append((rule, cell, pts))
+    return out
+
+
+def attribute(markers: list, frames: dict) -> dict:
+    """{cell: Counter(rule)} from markers [(rule, cell, points)] by the frame that holds each
+    marker's centre; a marker without points, outside every frame, in two frames or reported
+    in another cell than the batch's top raises BatchError."""
+    per = {n: Counter() for n in frames}
+    for rule, cell, pts in markers:
+        if not pts:
+            raise BatchError(f"a {rule} marker without coordinates")
+        if cell not in ("", BATCH_TOP):
+            raise BatchError(f"a {rule} marker in cell {cell!r}, not in {BATCH_TOP}")
+        cx = sum(p[0] for p in pts) / len(pts)
+        cy = sum(p[1] for p in pts) / len(pts)
+        hit = [n for n, (x0, y0, x1, y1) in frames.items() if x0 <= cx <= x1 and y0 <= cy <= y1]
+        if len(hit) != 1:
+            raise BatchError(f"a {rule} marker at ({cx:.3f}, {cy:.3f}) lies in {len(hit)} "
+                             f"cell frames {hit}")
+        per[hit[0]][rule] += 1
+    return per
+
+
+def run_drc_batch(gds_files: dict, run_dir: Path, antenna: bool = True,
+                  density: bool = False) -> dict:
+    """One DRC run over many small cells ({name: gds}); {name: DrcResult} as if each had run
+    alone (its seconds: the run's, shared). Markers are given to cells by position."""
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    gds = run_dir / f"{BATCH_TOP}.gds"
+    frames = batch_layout(gds_files, gds)
+    r = run_drc(gds, run_dir / "drc", antenna=antenna, density=density)
+    dbs = sorted((run_dir / "drc").glob("*_full.lyrdb")) or sorted((run_dir / "drc").glob("*.lyrdb"))
+    markers = [m for db in dbs for m in lyrdb_markers(db)]
+    per = attribute(markers, frames)
+    n_markers = len(markers)
+    if n_markers != sum(r.violations.values()):
+        raise BatchError(f"{run_dir}: {n_markers} markers read, the report counts "
+                         f"{sum(r.violations.values())}")
+    return {n: DrcResult(n, dict(c), {k: r.descriptions.get(k, "") for k in c}, r.seconds, r.run_dir)
+            for n, c in per.items()}
 
 
 def drc_cell(name: str, antenna: bool = True, density: bool = False) -> DrcResult:

@@ -28,7 +28,11 @@ from ..spice import BUILD
 from . import allowance, cdl, drc, geomcheck, lvs, pex, rc_corners
 
 
-def extracted(block: str, netlist, out: Path | None = None, progress: bool = True):
+def extracted(block: str, netlist, out: Path | None = None, progress: bool = True,
+              steps: dict | None = None):
+    """steps: a dict that receives each step's result ("gds", "cdl", "drc", "lvs", "pex"), for
+    a caller that reads them too (the tests share one flow per design and run)."""
+    steps = {} if steps is None else steps
     if not blk.has_part(block, "layout"):
         raise UsageError(f"block {block} has no layout yet (blocks/{block}/layout.py): "
                          "--source extracted needs one")
@@ -43,9 +47,10 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
     if cell.name != netlist.subckt:
         raise UsageError(f"layout cell {cell.name!r} is not the netlist's subcircuit {netlist.subckt!r}")
     gds, own_cdl = cell.write(out / "layout")
+    steps.update(gds=gds, cdl=own_cdl)
     blk.progress(f"  layout {cell.name}: {gds}", progress)
 
-    d = drc.run_drc(gds, out / "drc", antenna=True, density=False)
+    d = steps["drc"] = drc.run_drc(gds, out / "drc", antenna=True, density=False)
     blk.progress(f"  {d.summary()}", progress)
     if not d.clean:
         raise CheckFailed(f"{block}: DRC is not clean ({sum(d.violations.values())} violations); "
@@ -53,7 +58,7 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
 
     ref = out / f"{netlist.subckt}.sim.cdl"
     ref.write_text(cdl.to_cdl(netlist))
-    lv = lvs.run_lvs(gds, ref, out / "lvs")
+    lv = steps["lvs"] = lvs.run_lvs(gds, ref, out / "lvs")
     blk.progress(f"  {lv.summary()}".replace("\n", "\n  "), progress)
     if not lv.match:
         raise CheckFailed(f"{block}: LVS does not match the simulated netlist; refusing to "
@@ -69,7 +74,7 @@ def extracted(block: str, netlist, out: Path | None = None, progress: bool = Tru
         raise CheckFailed(f"{block}: geomcheck failed\n{why}")
     blk.progress(f"  geomcheck: {len(rows)} spiral(s) drawn as modelled", progress)
 
-    px = pex.extract(lay.CELL, run_dir=out / "pex", cell=cell)
+    px = steps["pex"] = pex.extract(lay.CELL, run_dir=out / "pex", cell=cell)
     text = px.netlist.read_text()
     # nodes only capacitors hold (a kit resistor's body, which its model already carries)
     text, _ = pex.drop_floating(text)
