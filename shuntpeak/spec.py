@@ -296,3 +296,26 @@ def load_verdicts(spec: Spec, path: Path) -> list:
     return [Verdict(x["corner"], spec.row(x["id"]), nan if x["value"] is None else x["value"],
                     x["pass"], nan if x["margin"] is None else x["margin"])
             for x in json.loads(Path(path).read_text()) if x["id"] in ids]
+
+
+# --- Monte Carlo in the short form ------------------------------------------------------------
+SEED_CONFIDENCE = 0.95
+
+
+def seeds_to_separate(sigma: float, limit: float, conf: float = SEED_CONFIDENCE,
+                      n_max: int = 1000) -> int:
+    """The fewest Monte Carlo samples n whose σ estimate, at the recorded σ `sigma`, still
+    lies on the recorded side of `limit` with confidence `conf` (chi-square bound on the
+    sample variance, (n-1)·s²/σ² ~ χ²(n-1)): for a recorded pass (sigma < limit) the one-sided
+    upper bound sigma·sqrt((n-1)/χ²_{1-conf}(n-1)) lies below the limit; for a recorded miss
+    (sigma > limit) the lower bound sigma·sqrt((n-1)/χ²_{conf}(n-1)) lies above it."""
+    from scipy.stats import chi2
+    if not (sigma > 0 and limit > 0 and 0 < conf < 1) or sigma == limit:
+        raise ValueError(f"no seed count separates σ = {sigma} from the limit {limit} (conf {conf})")
+    for n in range(2, n_max + 1):
+        df = n - 1
+        if sigma < limit and sigma * math.sqrt(df / chi2.ppf(1 - conf, df)) < limit:
+            return n
+        if sigma > limit and sigma * math.sqrt(df / chi2.ppf(conf, df)) > limit:
+            return n
+    raise ValueError(f"σ = {sigma} and the limit {limit} need more than {n_max} seeds")

@@ -50,10 +50,14 @@ class Plan:
     @classmethod
     def make(cls, corners, quick=False, long=False, fault="none", workers=None, dut_text=None,
              seeds=None, progress=False):
+        """quick (the CI form) is sized by what it must catch: 10 Monte Carlo seeds (the
+        basis of offset_mean's limit; tests size theirs with spec.seeds_to_separate) and
+        S-curves of 50 cycles a level (7 x 49 decisions, a standard error of the fitted σ of
+        ~9 %, against noise_agree margins of 17 % or more at every recorded corner)."""
         if long:
             p = cls(corners, list(range(1, 61)), 11, 500, 20e-12, True, fault, workers)
         elif quick:
-            p = cls(corners, list(range(1, 11)), 7, 150, 20e-12, False, fault, workers)
+            p = cls(corners, list(range(1, 11)), 7, 50, 20e-12, False, fault, workers)
         else:
             p = cls(corners, list(range(1, 31)), 11, 300, 20e-12, True, fault, workers)
         if seeds is not None:
