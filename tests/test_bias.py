@@ -1,7 +1,8 @@
 """Shared bias cell (issue 8, block 5): every spec row through measure + spec.evaluate.
 
-CI form: tt plus the worst corners recorded in spec.yaml `extremes` (quick: 10 Monte Carlo
-seeds, 16 NF points), the planted faults at tt and at their rows' worst corners.
+CI form: every row at tt and, at each worst corner recorded in spec.yaml `extremes`, the rows
+recorded there with the benches they need (block.Options.rows; quick: 10 Monte Carlo seeds, 16
+NF points); the planted faults at tt and at their rows' worst corners.
 SHUNTPEAK_LONG=1: the full 135-corner matrix with 20 seeds.
 """
 import math
@@ -17,10 +18,10 @@ SPEC = specmod.load(block.spec_path("bias"))
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 
 
-def _run(nl, corners, out, seeds=None, quick=True):
+def _run(nl, corners, out, seeds=None, quick=True, rows=None):
     """measure in the run folder out (a test's tmp_path; not a fixed build/ path)."""
     opts = block.Options(quick=quick, long=False, seeds=seeds, workers=2, out=out,
-                         progress=False)
+                         progress=False, rows=rows)
     return measure.measure(nl, corners, opts)
 
 
@@ -28,10 +29,21 @@ def ci_corners():
     return pdk.corner_set("tt,extremes", SPEC.extremes())
 
 
+def ci_rows(corners, spec=SPEC):
+    """{corner name: rows}: every row at tt, the recorded rows at each recorded worst corner."""
+    rows = {pdk.TT.name: {r.id for r in spec.rows}}
+    for e in spec.meta["extremes"]:
+        c = next(c for c in corners if c.spec == pdk.parse_corner(str(e["corner"])).spec)
+        rows.setdefault(c.name, set()).update(e["rows"])
+    assert set(rows) == {c.name for c in corners}
+    return rows
+
+
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
     corners = ci_corners()
-    return corners, _run(netlist.build(), corners, tmp_path_factory.mktemp("bias_ci"))
+    return corners, _run(netlist.build(), corners, tmp_path_factory.mktemp("bias_ci"),
+                         rows=ci_rows(corners))
 
 
 def test_spec_records_worst_corners():
@@ -60,7 +72,9 @@ def test_netlist_is_kit_devices_only():
 def test_every_row_passes_at_ci_corners(nominal):
     corners, res = nominal
     verdicts = specmod.evaluate(SPEC, res)
-    assert len(verdicts) == len(corners) * len(SPEC.rows)
+    want = ci_rows(corners)
+    assert {(v.corner, v.row.id) for v in verdicts} == {(c, r) for c, rs in want.items() for r in rs}
+    assert len(verdicts) >= len(SPEC.rows) + len(SPEC.meta["extremes"])
     for v in verdicts:
         assert math.isfinite(v.value), f"{v.corner} {v.row.id} not measured"
         assert v.passed, f"{v.corner} {v.row.id} = {v.value:.4g} misses {v.row.limit}"
@@ -112,7 +126,8 @@ def test_fault_mirror_w_fails_its_row(tmp_path):
     # the LNA output mirror drawn at 0.7× width: gm·R of the LNA's bias falls ~18 %
     ex = [e for e in SPEC.meta["extremes"] if "gm_r_lna" in e["rows"]]
     corners = [pdk.TT] + [pdk.parse_corner(e["corner"]) for e in ex]
-    res = _run(netlist.build(fault="mirror_w"), corners, tmp_path, seeds=[1, 2])
+    res = _run(netlist.build(fault="mirror_w"), corners, tmp_path, seeds=[1, 2],
+               rows={c.name: {"gm_r_lna", "ilna_ua"} for c in corners})    # the rows it must fail
     verdicts = specmod.evaluate(SPEC, res)
     bad = {(v.corner, v.row.id) for v in verdicts if not v.passed}
     for c in corners:
@@ -122,7 +137,8 @@ def test_fault_mirror_w_fails_its_row(tmp_path):
 
 def test_fault_sq_fingers_fails_its_row(nominal, tmp_path):
     # the squarer output drawn with 4 of its 10 fingers: isq falls to ≈ 0.4×, below the squarer's floor
-    res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], tmp_path, seeds=[1, 2])
+    res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], tmp_path, seeds=[1, 2],
+               rows={pdk.TT.name: {"isq_ua", "iint_ua"}})                 # the rows it must move
     bad = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, res) if not v.passed}
     assert (pdk.TT.name, "isq_ua") in bad
     ref, got = nominal[1][pdk.TT.name], res[pdk.TT.name]

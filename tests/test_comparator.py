@@ -1,9 +1,12 @@
 """StrongARM comparator (issue 4): the real benches, short form in CI.
 
-The CI form runs the whole check at tt (10 fixed Monte Carlo seeds, short S-curve), the
-planted fault at tt, and every row recorded at each recorded worst corner in a shorter form
-(EXTREME_SHORT: 4 seeds, 50-cycle S-curves); the long form (60 seeds, every bench at every
-recorded worst corner) is tests_long/test_comparator_long.py (`make test-long`).
+The CI form runs the whole check at tt, the planted fault at tt, and every row recorded at
+each recorded worst corner with the benches those rows need. Sized by what it must catch:
+SEEDS Monte Carlo seeds, the fewest whose σ estimate keeps the worst recorded schematic σ
+(spec.yaml extremes) below the 8 mV limit with 95 % confidence (spec.seeds_to_separate,
+chi-square bound), and never fewer than the 10 of offset_mean's basis; S-curves of the quick
+form's 50 cycles a level. The long form (60 seeds, every bench at every recorded worst corner)
+is tests_long/test_comparator_long.py (`make test-long`).
 """
 import json
 import math
@@ -19,8 +22,21 @@ from shuntpeak.blocks.comparator import bench as b
 SPEC = specmod.load(block.spec_path("comparator"))
 
 
+def _worst_recorded(rid: str) -> float:
+    """The largest value of row rid in spec.yaml's worst-corner evidence."""
+    vals = [float(part.split()[1]) for e in SPEC.meta["extremes"] for part in e["evidence"].split("; ")
+            if part.split()[0] == rid]
+    assert vals, f"spec.yaml records no worst corner for {rid}"
+    return max(vals)
+
+
+SEEDS = max(specmod.seeds_to_separate(_worst_recorded("offset_sigma"),
+                                      SPEC.row("offset_sigma").limit["max"]), 10)
+
+
 def _run_check(out, *args):
-    rc = cli(["check", "comparator", "--corners", "tt", "--quick", "--out", str(out), *args])
+    rc = cli(["check", "comparator", "--corners", "tt", "--quick", "--seeds", str(SEEDS),
+              "--out", str(out), *args])
     data = json.loads((out / "measured.json").read_text())
     verdicts = json.loads((out / "comparator_results.json").read_text())
     return rc, data, verdicts
@@ -39,7 +55,8 @@ def faulty(tmp_path_factory):
     from shuntpeak.blocks.comparator import measure as meas
     from shuntpeak.blocks.comparator import netlist as nlmod
     tt = pdk.parse_corner("tt")
-    plan = meas.Plan.make([tt], quick=True, fault="latch", dut_text=nlmod.build("latch").text)
+    plan = meas.Plan.make([tt], quick=True, fault="latch", dut_text=nlmod.build("latch").text,
+                          seeds=range(1, SEEDS + 1))         # the nominal run's seeds (paired)
     plan.rows = {tt.name: {"offset_sys", "offset_sigma", "offset_mean"}}
     data = meas.run_plan(plan, tmp_path_factory.mktemp("comparator_fault"))
     verdicts = [{"id": v.row.id, "value": v.value, "pass": v.passed}
@@ -62,11 +79,22 @@ def test_check_passes_at_tt_with_every_row_measured(nominal):
         assert SPEC.row(rid).brief == {"max": lim}
 
 
+def test_seed_count_is_sized_by_the_chi_square_bound():
+    """SEEDS keeps the worst recorded σ (5.632 mV at ff/85 when this was written) below 8 mV at
+    95 %: its upper bound with SEEDS seeds lies below the limit, with one seed fewer not."""
+    from scipy.stats import chi2
+    s, lim = _worst_recorded("offset_sigma"), SPEC.row("offset_sigma").limit["max"]
+    n = specmod.seeds_to_separate(s, lim)
+    assert s * math.sqrt((n - 1) / chi2.ppf(0.05, n - 1)) < lim
+    assert s * math.sqrt((n - 2) / chi2.ppf(0.05, n - 2)) >= lim
+    assert SEEDS == max(n, 10)
+
+
 def test_monte_carlo_really_draws_mismatch(nominal):
     _, data, _ = nominal
     x = data["extra"]["tt_typ_typ_27C"]
     vos = np.array(x["mc_vos_mV"])
-    assert x["mc_seeds"] == list(range(1, 11))
+    assert x["mc_seeds"] == list(range(1, SEEDS + 1))
     assert len(set(np.round(vos, 4))) == len(vos)          # every seed its own devices
     assert 1.0 < np.std(vos, ddof=1) < 8.0                   # Pelgrom estimate ~3 mV
     assert np.all(np.abs(vos) < 39.0)                        # never stuck at the bisection rail
@@ -99,7 +127,7 @@ def test_noise_s_curve_agrees_with_noise_analysis(nominal):
     ratio = x["sc_sigma_mV"] / x["sigma_pred_mV"]
     lim = SPEC.row("noise_agree").limit
     assert lim["min"] <= ratio <= lim["max"]
-    assert sum(x["sc_n"]) >= 1000
+    assert sum(x["sc_n"]) >= 7 * 49                          # the quick form's 7 levels x 49
 
 
 def test_planted_latch_fault_fails_the_offset_limit(nominal, faulty):
@@ -174,16 +202,13 @@ def test_cli_reports_missing_pdk(tmp_path):
     assert r.returncode == 2 and "IHP SG13G2 not found" in r.stderr
 
 
-# CI's short form at the recorded worst corners: the quick benches with 4 Monte Carlo seeds
-# (quick: 10) and S-curves of 50 cycles per level (quick: 150; 7 x 49 decisions, a standard
-# error of σ of ~9 % against ~5 %). The rows they measure (offset σ and mean, noise_agree) are
-# judged against their limits here, the others reproduce their recorded values.
-EXTREME_SHORT = dict(seeds=4, scurve_cycles=50)
+# CI's form at the recorded worst corners: the quick benches (S-curves of 50 cycles a level)
+# with SEEDS Monte Carlo seeds. The rows they measure with seeds or noise (offset σ and mean,
+# noise_agree) are judged against their limits here, the others reproduce their recorded values.
 
 
 def test_recorded_worst_corners(tmp_path):
-    """CI runs the comparator at its recorded worst corners (quick form shortened,
-    EXTREME_SHORT), each corner with the benches of every row recorded there and only those
+    """CI runs the comparator at its recorded worst corners (quick form, SEEDS seeds), each corner with the benches of every row recorded there and only those
     (measure.Plan.rows; the long form, tests_long/test_comparator_long.py, runs every bench at
     every extreme): every recorded row is measured, the rows of benches the short form leaves
     as they are reproduce their recorded values, the recorded misses miss, the other recorded
@@ -195,9 +220,8 @@ def test_recorded_worst_corners(tmp_path):
     assert [pdk.parse_corner(str(e["corner"])) for e in ext] == SPEC.extremes()
     corners = [pdk.parse_corner(str(e["corner"])) for e in ext]
     rows = {c.name: set(e["rows"]) for c, e in zip(corners, ext)}
-    plan = meas.Plan.make(corners, quick=True, seeds=range(1, EXTREME_SHORT["seeds"] + 1),
-                          dut_text=nlmod.build().text)
-    plan.rows, plan.scurve_cycles = rows, EXTREME_SHORT["scurve_cycles"]
+    plan = meas.Plan.make(corners, quick=True, seeds=range(1, SEEDS + 1), dut_text=nlmod.build().text)
+    plan.rows = rows
     meas._run.errors.clear()
     got = meas.run_plan(plan, out)["rows"]
     assert not meas._run.errors, meas._run.errors[-1]

@@ -1,10 +1,10 @@
 """Layout of the StrongARM comparator (issue 11): DRC, LVS against the simulated netlist,
 symmetry measured on the drawing, planted faults, and a decision on the extracted netlist.
 
-Runs the kit's DRC (full deck: main + extra + antenna, density off) and LVS decks at most two
-at a time (about a minute on two cores); most of the file's time is the benches on the
-extracted netlist at tt and the recorded worst corners (~14 min beside tests/test_comparator.py
-on two cores).
+The nominal cell's DRC (full deck: main + extra + antenna, density off), LVS and extraction
+are the shared flow's (tests/shared_flows.py: once per test run); the layout faults add their
+own DRC and LVS runs. Most of the file's time is the benches on the extracted netlist at tt and
+the recorded worst corners (tests/costs.yaml holds the last measured seconds).
 """
 import re
 import statistics as st
@@ -242,12 +242,7 @@ def test_extracted_netlist_decides(nominal, extracted, tmp_path):
 
 
 CASE = Path(__file__).parent / "cases" / "comparator_extracted.yaml"
-SEEDLESS_TOL = dict(rel=0.02, abs=2e-3)
-# CI's short form at the recorded worst corners (as tests/test_comparator.py): the quick benches
-# with the record's first 4 Monte Carlo seeds (of 20) and S-curves of 50 cycles per level (quick:
-# 150; 7 x 49 decisions, a standard error of σ of ~9 % against ~5 %). At tt the quick form as
-# recorded.
-EXTREME_SHORT = dict(seeds=4, scurve_cycles=50)
+TOL = dict(rel=0.02, abs=2e-3)
 
 
 def _record():
@@ -257,41 +252,47 @@ def _record():
 
 @pytest.fixture(scope="module")
 def extracted_rows(flows, out):
-    """The benches on the extracted netlist in the CI form: at tt and at each recorded worst
-    corner every row the record holds there, with the benches those rows need and only those
-    (measure.Plan.rows); at tt in the recorded form (`check --quick`, the record's 20 seeds), at
-    the worst corners in the short form (EXTREME_SHORT)."""
+    """The benches on the extracted netlist in the CI form, which is the form the record was
+    measured in (`check --source extracted --corners tt,extremes --quick` with the record's
+    seeds: quick S-curves of 50 cycles a level, the record's Monte Carlo seeds): at tt and at
+    each recorded worst corner every row the record holds there, with the benches those rows
+    need and only those (measure.Plan.rows), all corners in one plan."""
     from shuntpeak.blocks.comparator import measure as meas
     rec = _record()
     text = flows["nominal"].text
-    tt = pdk.parse_corner("tt")
-    got = {}
+    cs = list(rec["corners"])
+    corners = [pdk.parse_corner(str(c)) for c in cs]
     meas._run.errors.clear()
-    for i, cs in enumerate(([c for c in rec["corners"] if pdk.parse_corner(str(c)) == tt],
-                            [c for c in rec["corners"] if pdk.parse_corner(str(c)) != tt])):
-        corners = [pdk.parse_corner(str(c)) for c in cs]
-        seeds = rec["seeds"] if i == 0 else rec["seeds"][:EXTREME_SHORT["seeds"]]
-        p = meas.Plan.make(corners, quick=True, seeds=seeds, dut_text=text)
-        p.rows = {c.name: set(rec["corners"][str(k)]["rows"]) for c, k in zip(corners, cs)}
-        if i:
-            p.scurve_cycles = EXTREME_SHORT["scurve_cycles"]
-        p.pvt, p.workers = False, 2
-        r = meas.run_plan(p, out / f"extracted_{i}")
-        got.update({str(k): r["rows"][c.name] for c, k in zip(corners, cs)})
+    p = meas.Plan.make(corners, quick=True, seeds=rec["seeds"], dut_text=text)
+    p.rows = {c.name: set(rec["corners"][str(k)]["rows"]) for c, k in zip(corners, cs)}
+    p.pvt, p.workers = False, 2
+    r = meas.run_plan(p, out / "extracted")
     assert not meas._run.errors, meas._run.errors[-1]
-    return rec, got
+    return rec, {str(k): r["rows"][c.name] for c, k in zip(corners, cs)}
+
+
+def test_record_seeds_are_sized_by_the_chi_square_bound():
+    """The record's seed count: the fewest whose σ estimate keeps the worst σ it recorded
+    after extraction below the 8 mV limit with 95 % confidence (spec.seeds_to_separate), and
+    never fewer than the 10 of offset_mean's basis."""
+    from shuntpeak import spec as specmod
+    from shuntpeak import block
+    rec = _record()
+    sp = specmod.load(block.spec_path("comparator"))
+    worst = max(v["rows"]["offset_sigma"]["value"] for v in rec["corners"].values()
+                if "offset_sigma" in v["rows"])
+    n = max(specmod.seeds_to_separate(worst, sp.row("offset_sigma").limit["max"]), 10)
+    assert rec["seeds"] == list(range(1, n + 1)), (worst, n, rec["seeds"])
 
 
 def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
     """`check comparator --source extracted` in its CI form against the record written from a
-    measured `check --source extracted --corners tt,extremes --quick --seeds 20` run
+    measured `check --source extracted --corners tt,extremes --quick` run with the same seeds
     (tests/cases/comparator_extracted.yaml, committed: a missing record is an error): the
     record holds every row at tt and the rows spec.yaml records at each worst corner, CI
     measures every one of them, every row's verdict is the record's (a recorded miss still
-    misses: no silent pass), and each reproduces its recorded value within 2 % where CI runs
-    its bench as recorded: every row at tt (the offset Monte Carlo with the same 20 seeds, the
-    S-curve with its fixed noise seeds), the seedless rows at the worst corners (the short
-    form's offset Monte Carlo and S-curves are judged by their verdict there)."""
+    misses: no silent pass), and every row reproduces its recorded value within 2 % (the same
+    netlist, benches, Monte Carlo seeds and S-curve noise seeds)."""
     from shuntpeak import spec as specmod
     from shuntpeak import block
     rec, got = extracted_rows
@@ -308,8 +309,7 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
         for rid, v in rows.items():
             r = want[rid]
             assert v == v, (c, rid)                                # measured (not NaN)
-            if pdk.parse_corner(c) == tt or r["seedless"]:
-                assert v == pytest.approx(r["value"], **SEEDLESS_TOL), (c, rid, v, r["value"])
+            assert v == pytest.approx(r["value"], **TOL), (c, rid, v, r["value"])
             assert sp.row(rid).judge(v)[0] == r["pass"], (c, rid, v, r)
             n += 1
     assert n >= 12

@@ -105,3 +105,25 @@ def test_shared_root_is_the_parent_of_each_workers_folder(tmp_path, monkeypatch)
     assert shared_flows.root(_Factory(w)) == tmp_path / "shared"
     monkeypatch.delenv("PYTEST_XDIST_WORKER")
     assert shared_flows.root(_Factory(w)) == w / "shared"
+
+
+def test_seed_count_separates_the_recorded_sigma_from_the_limit_on_either_side():
+    """spec.seeds_to_separate: a recorded pass needs its upper chi-square bound below the limit,
+    a recorded miss its lower bound above it; closer to the limit needs more seeds; a σ on the
+    limit cannot be separated."""
+    import math
+    from scipy.stats import chi2
+    from shuntpeak.spec import seeds_to_separate
+    n_far, n_near = seeds_to_separate(3.0, 8.0), seeds_to_separate(6.0, 8.0)
+    assert n_far < n_near
+    for s, lim in ((3.0, 8.0), (6.0, 8.0)):
+        n = seeds_to_separate(s, lim)
+        assert s * math.sqrt((n - 1) / chi2.ppf(0.05, n - 1)) < lim <= s * math.sqrt((n - 2) / chi2.ppf(0.05, n - 2))
+    for s, lim in ((12.0, 8.0), (9.0, 8.0)):          # recorded misses: the lower bound above
+        n = seeds_to_separate(s, lim)
+        assert s * math.sqrt((n - 1) / chi2.ppf(0.95, n - 1)) > lim
+    assert seeds_to_separate(12.0, 8.0) < seeds_to_separate(9.0, 8.0)
+    # a larger confidence needs more seeds
+    assert seeds_to_separate(6.0, 8.0, conf=0.99) > n_near
+    with pytest.raises(ValueError):
+        seeds_to_separate(8.0, 8.0)

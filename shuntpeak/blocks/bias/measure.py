@@ -274,29 +274,34 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
     nf_pts = 16 if opts.quick else 31
     errors: list = []
     jobs = []
+    need = opts.need
     for c in corners:
         d = out / c.name
         jobs.append((dc_deck(netlist, c, d / "dc"), d / "dc", "dc"))
         for ramp in RAMPS:
-            jobs.append((start_deck(netlist, c, ramp, d / f"start_{ramp}"), d / f"start_{ramp}", "start"))
-        for s in seeds:
-            jobs.append((mc_deck(netlist, c, s), d / "mc" / f"seed{s}", "mc"))
-        jobs.append((nf_deck(None, c, d / "nf_ideal100", nf_pts), d / "nf_ideal100", "nf"))
-        jobs.append((nf_deck(netlist, c, d / "nf_cell", nf_pts), d / "nf_cell", "nf"))
+            if need(c, f"startup_{ramp}_us"):
+                jobs.append((start_deck(netlist, c, ramp, d / f"start_{ramp}"), d / f"start_{ramp}", "start"))
+        if need(c, *(f"sigma_{o}_pct" for o in OUTS)):
+            for s in seeds:
+                jobs.append((mc_deck(netlist, c, s), d / "mc" / f"seed{s}", "mc"))
+        if need(c, "nf_delta_db"):
+            jobs.append((nf_deck(None, c, d / "nf_ideal100", nf_pts), d / "nf_ideal100", "nf"))
+            jobs.append((nf_deck(netlist, c, d / "nf_cell", nf_pts), d / "nf_cell", "nf"))
     progress(f"bias: {len(jobs)} decks over {len(corners)} corner(s), {len(seeds)} seeds, "
              f"{workers} processes", opts.progress)
-    # corner by corner so that progress is visible and a long run can be followed
-    per = len(jobs) // len(corners)
-    for k, c in enumerate(corners):
-        _run(jobs[k * per:(k + 1) * per], workers, errors)
-        # the noise reference: an ideal source of the current the cell gives the LNA at this
-        # corner, so that the NF difference is the cell's noise, not its bias point
+    # every corner's decks in one pool, the long ones (start-up transients) first
+    jobs.sort(key=lambda j: j[2] != "start")
+    _run(jobs, workers, errors)
+    # the noise reference: an ideal source of the current the cell gives the LNA at each
+    # corner, so that the NF difference is the cell's noise, not its bias point
+    ideal = []
+    for c in corners:
         d = out / c.name
         i_cell = _meas(d / "nf_cell" / "nf.log").get("i(vib)", float("nan"))
-        if math.isfinite(i_cell) and i_cell > 0:
-            _run([(nf_deck(None, c, d / "nf_ideal", nf_pts, iref=i_cell), d / "nf_ideal", "nf")],
-                 1, errors)
-        progress(f"  [{k + 1}/{len(corners)}] {c.spec} ({time.time() - t0:.0f} s)", opts.progress)
+        if need(c, "nf_delta_db") and math.isfinite(i_cell) and i_cell > 0:
+            ideal.append((nf_deck(None, c, d / "nf_ideal", nf_pts, iref=i_cell), d / "nf_ideal", "nf"))
+    _run(ideal, workers, errors)
+    progress(f"  {len(corners)} corner(s) ({time.time() - t0:.0f} s)", opts.progress)
     gmr0 = gm_r_design(out / "gm_r_design")
 
     rows, extra = {}, {}
@@ -386,7 +391,7 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
             x["nf_ideal100_db"] = nfs["ideal100"][1].tolist()
         x["lna_iref_v_cell"] = _meas(d / "nf_cell" / "nf.log").get("v(iref)", nan)
         x["lna_iref_a_cell"] = _meas(d / "nf_cell" / "nf.log").get("i(vib)", nan)
-        rows[c.name] = {k: float(v) for k, v in r.items()}
+        rows[c.name] = {k: float(v) for k, v in r.items() if need(c, k)}
         extra[c.name] = x
     data = {"rows": rows, "extra": extra, "errors": errors, "seeds": list(seeds),
             "corners": [c.spec for c in corners], "gm_r_design": gmr0,

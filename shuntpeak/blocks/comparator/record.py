@@ -1,9 +1,10 @@
 """`python -m shuntpeak.blocks.comparator.record RUN`: write the extracted record that
 tests/test_comparator_layout.py compares against (tests/cases/comparator_extracted.yaml) from a
-measured `check comparator --source extracted --corners tt,extremes --quick --seeds 20` run
-folder (its measured.json). Nothing is typed: every value is the run's. Per corner it keeps the
-rows the CI form measures there: every row at tt, the rows spec.yaml records at each worst
-corner elsewhere."""
+measured `check comparator --source extracted --corners tt,extremes --quick --seeds N` run
+folder (its measured.json), N the seed count CI runs (the fewest whose chi-square bound keeps
+the worst extracted σ below its limit, at least 10). Nothing is typed: every value is the
+run's. Per corner it keeps the rows the CI form measures there: every row at tt, the rows
+spec.yaml records at each worst corner elsewhere."""
 from __future__ import annotations
 
 import argparse
