@@ -1,12 +1,16 @@
 """Records of a block's measured runs, committed beside the tests that hold them.
 
     python -m shuntpeak.records extracted BLOCK RUN [--ci RUN_CI]
+    python -m shuntpeak.records ci BLOCK RUN_CI     # `corners` anew from a CI-form run
 
 writes tests/cases/<block>_extracted.yaml from `check <block> --source extracted` run folders
 (their <block>_results.json, record.yaml): `corners` holds every row at tt and at each worst
 corner spec.yaml records (the CI form re-measures these and holds them against the record),
 `run_rows` every row at every corner of the run (the full matrix in the long form), which
-`python -m shuntpeak unmet` reads. Nothing is typed: every value is the runs'.
+`python -m shuntpeak unmet` reads. `ci` writes `corners` anew from a run in the CI form (the
+form the tests re-measure, so that they hold it against a record of the same form) and keeps
+the record's `run_rows` and the header line naming their run. Nothing is typed: every value
+is the runs'.
 
 `side_by_side_md(spec, schematic, extracted)` puts a schematic and an extracted run row by row
 and corner by corner with the difference (the datasheet's per-corner table).
@@ -49,18 +53,7 @@ def write_extracted(block: str, run: Path, ci_run: Path | None = None, out: Path
     sp = specmod.load(blk.spec_path(block))
     full = results(run, block)
     ci = results(ci_run, block) if ci_run else full
-    corners = {}
-    for cs, ids in ci_corners(sp).items():
-        rows = ci.get(cs)
-        if rows is None:
-            raise SystemExit(f"{ci_run or run}: corner {cs} not in the run")
-        corners[cs] = {"rows": {}}
-        for rid in ids:
-            v = rows.get(rid)
-            v = math.nan if v is None else v
-            ok, margin = sp.row(rid).judge(v)
-            corners[cs]["rows"][rid] = {"value": float(f"{v:.4g}"), "margin": float(f"{margin:.3g}"),
-                                        "pass": bool(ok)}
+    corners = _ci_rows(sp, ci, str(ci_run or run))
     run_rows = {cs: {rid: (None if v is None else float(f"{v:.4g}")) for rid, v in rows.items()}
                 for cs, rows in full.items()}
     rec = yaml.safe_load((Path(run) / "record.yaml").read_text()) if (Path(run) / "record.yaml").is_file() else {}
@@ -76,6 +69,49 @@ def write_extracted(block: str, run: Path, ci_run: Path | None = None, out: Path
                    + "run_rows:\n" + "".join(
                        f"  {cs}: {json.dumps(rows, separators=(', ', ': '))}\n"
                        for cs, rows in sorted(run_rows.items())))
+    return out
+
+
+def _ci_rows(sp: specmod.Spec, ci: dict, where: str) -> dict:
+    corners = {}
+    for cs, ids in ci_corners(sp).items():
+        rows = ci.get(cs)
+        if rows is None:
+            raise SystemExit(f"{where}: corner {cs} not in the run")
+        corners[cs] = {"rows": {}}
+        for rid in ids:
+            v = rows.get(rid)
+            v = math.nan if v is None else v
+            ok, margin = sp.row(rid).judge(v)
+            corners[cs]["rows"][rid] = {"value": float(f"{v:.4g}"), "margin": float(f"{margin:.3g}"),
+                                        "pass": bool(ok)}
+    return corners
+
+
+def write_ci(block: str, ci_run: Path, out: Path | None = None) -> Path:
+    """Replace the record's `corners` by a CI-form run's (tt and the recorded worst corners),
+    keeping its run_rows and the line that names their run."""
+    sp = specmod.load(blk.spec_path(block))
+    out = Path(out or spice.REPO / "tests" / "cases" / f"{block}_extracted.yaml")
+    text = out.read_text()
+    old = yaml.safe_load(text)
+    if "run_rows" not in old:
+        raise SystemExit(f"{out}: no run_rows to keep")
+    corners = _ci_rows(sp, results(ci_run, block), str(ci_run))
+    rec = yaml.safe_load((Path(ci_run) / "record.yaml").read_text()) if (Path(ci_run) / "record.yaml").is_file() else {}
+    run_line = next((ln for ln in text.splitlines() if ln.startswith("# run: ")), "# run: ?")
+    head = (f"# Extracted {block}: `corners` = tt and the recorded worst corners in the CI form (the\n"
+            f"# form tests/test_{block}_layout.py re-measures), written by `python -m shuntpeak.records ci\n"
+            f"# {block} {ci_run}` on {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} from that run:\n"
+            f"# ci: {rec.get('command', '?')}\n"
+            f"# `run_rows` = every row at every corner of the run below (read by `python -m shuntpeak unmet`):\n"
+            f"{run_line}\n")
+    start = text.index("run_rows:")
+    m = Path(ci_run) / "measured.json"
+    seeds = json.loads(m.read_text()).get("seeds") if m.is_file() else None
+    body = {"seeds": seeds} if seeds else {}
+    body["corners"] = corners
+    out.write_text(head + yaml.safe_dump(body, sort_keys=False, allow_unicode=True) + text[start:])
     return out
 
 
@@ -109,8 +145,14 @@ def main(argv=None) -> int:
     e.add_argument("block")
     e.add_argument("run", help="check --source extracted run folder (its run_rows)")
     e.add_argument("--ci", default=None, help="run folder of the CI corners (default: run)")
+    c = sub.add_parser("ci")
+    c.add_argument("block")
+    c.add_argument("run", help="check --source extracted --corners tt,extremes run folder, CI form")
     a = ap.parse_args(argv)
-    print(write_extracted(a.block, Path(a.run), Path(a.ci) if a.ci else None))
+    if a.what == "ci":
+        print(write_ci(a.block, Path(a.run)))
+    else:
+        print(write_extracted(a.block, Path(a.run), Path(a.ci) if a.ci else None))
     return 0
 
 

@@ -72,6 +72,16 @@ class Spec:
                 out.append(c)
         return out
 
+    def recorded(self, rid: str) -> list:
+        """The values of row rid in the worst-corner evidence (`extremes`), as recorded."""
+        out = []
+        for e in self.meta.get("extremes") or []:
+            for part in str(e.get("evidence", "")).split("; "):
+                tok = part.split()
+                if len(tok) >= 2 and tok[0] == rid:
+                    out.append(float(tok[1]))
+        return out
+
 
 def load(path: Path) -> Spec:
     d = yaml.safe_load(Path(path).read_text())
@@ -300,6 +310,12 @@ def load_verdicts(spec: Spec, path: Path) -> list:
 
 # --- Monte Carlo in the short form ------------------------------------------------------------
 SEED_CONFIDENCE = 0.95
+
+
+def seeds_for(sp: Spec, values: dict, conf: float = SEED_CONFIDENCE) -> int:
+    """The seed count of a short form: the largest seeds_to_separate over the σ rows of
+    `values` ({row id: the worst σ recorded}), each against its row's max limit."""
+    return max(seeds_to_separate(v, sp.row(rid).limit["max"], conf) for rid, v in values.items())
 
 
 def seeds_to_separate(sigma: float, limit: float, conf: float = SEED_CONFIDENCE,

@@ -1,8 +1,9 @@
 """Shared bias cell (issue 8, block 5): every spec row through measure + spec.evaluate.
 
 CI form: every row at tt and, at each worst corner recorded in spec.yaml `extremes`, the rows
-recorded there with the benches they need (block.Options.rows; quick: 10 Monte Carlo seeds, 16
-NF points); the planted faults at tt and at their rows' worst corners.
+recorded there with the benches they need (block.Options.rows; quick: 16 NF points; SEEDS Monte
+Carlo seeds, sized by the chi-square bound); the planted faults at tt and at their rows' worst
+corners.
 SHUNTPEAK_LONG=1: the full 135-corner matrix with 20 seeds.
 """
 import math
@@ -18,9 +19,16 @@ SPEC = specmod.load(block.spec_path("bias"))
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 
 
+SIGMA_ROWS = ("sigma_ilna_pct", "sigma_isq_pct", "sigma_iint_pct")
+# the CI form's Monte Carlo: the fewest seeds whose σ estimates keep each σ row's worst recorded
+# value (spec.yaml extremes) below its limit with 95 % confidence (chi-square bound)
+SEEDS = list(range(1, specmod.seeds_for(SPEC, {r: max(SPEC.recorded(r)) for r in SIGMA_ROWS}) + 1))
+
+
 def _run(nl, corners, out, seeds=None, quick=True, rows=None):
-    """measure in the run folder out (a test's tmp_path; not a fixed build/ path)."""
-    opts = block.Options(quick=quick, long=False, seeds=seeds, workers=2, out=out,
+    """measure in the run folder out (a test's tmp_path; not a fixed build/ path); SEEDS by
+    default."""
+    opts = block.Options(quick=quick, long=False, seeds=seeds or SEEDS, workers=2, out=out,
                          progress=False, rows=rows)
     return measure.measure(nl, corners, opts)
 

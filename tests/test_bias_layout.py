@@ -24,12 +24,10 @@ import shared_flows
 
 SPEC = specmod.load(block.spec_path("bias"))
 CASE = Path(__file__).parent / "cases" / "bias_extracted.yaml"
-# how far a re-measured extracted figure may lie from the record: the same netlist and decks
-# (a factor of two, a swapped sign or a lost row is far outside); the Monte Carlo rows run 10
-# seeds here against the record's 20 (σ of a 10-sample σ estimate ≈ 24 %)
+# how far a re-measured extracted figure may lie from the record, which holds the CI form
+# itself (`records ci`: the same netlist, decks and Monte Carlo seeds; a factor of two, a swapped
+# sign or a lost row is far outside)
 TOL_REL = 0.02
-TOL_MC = 0.6
-MC_ROWS = {"sigma_ilna_pct", "sigma_isq_pct", "sigma_iint_pct"}
 TOL_ABS = {"startup_slow_us": 5.0, "startup_fast_us": 0.1, "nf_delta_db": 0.01}
 
 
@@ -84,9 +82,30 @@ def extracted(out, flow_nominal):
     benches' figures at tt and the recorded worst corners, CI form."""
     nl = flow_nominal.netlist
     corners = _corners()
-    opts = block.Options(quick=True, long=False, workers=2, out=out / "ext", progress=False)
+    opts = block.Options(quick=True, long=False, workers=2, out=out / "ext", progress=False,
+                         rows=_rows(corners), seeds=_seeds())
     res = measure.measure(nl, corners, opts)
     return nl, corners, res
+
+
+def _seeds():
+    """The CI form's Monte Carlo seeds: the fewest whose σ estimates keep each σ row's worst
+    value in the record's run (every corner of the extracted matrix) below its limit with 95 %
+    confidence (spec.seeds_for, chi-square bound)."""
+    rec = yaml.safe_load(CASE.read_text())
+    worst = {r: max(v[r] for v in rec["run_rows"].values()) for r in
+             ("sigma_ilna_pct", "sigma_isq_pct", "sigma_iint_pct")}
+    return list(range(1, specmod.seeds_for(SPEC, worst) + 1))
+
+
+def test_record_is_of_the_ci_forms_seeds():
+    assert yaml.safe_load(CASE.read_text())["seeds"] == _seeds()
+
+
+def _rows(corners):
+    """Every row at tt, the recorded rows at each recorded worst corner (records.ci_corners)."""
+    want = records.ci_corners(SPEC)
+    return {c.name: set(want[c.spec]) for c in corners}
 
 
 # ------------------------------------------------------------------ drawn from the netlist
@@ -198,24 +217,30 @@ def test_extracted_netlist_follows_the_allowance(extracted):
 def test_extracted_rows_pass_at_tt_and_the_worst_corners(extracted):
     _, corners, res = extracted
     verdicts = specmod.evaluate(SPEC, res)
-    assert len(verdicts) == len(corners) * len(SPEC.rows)
+    want = _rows(corners)
+    assert {(v.corner, v.row.id) for v in verdicts} == {(c, r) for c, rs in want.items() for r in rs}
     bad = [f"{v.corner} {v.row.id} = {v.value:.4g} (limit {v.row.limit})" for v in verdicts
            if not v.passed]
     assert not bad, bad
 
 
 def test_extracted_figures_hold_the_record(extracted):
-    """Each row at each CI corner against tests/cases/bias_extracted.yaml (written from the
-    long run: python -m shuntpeak.records extracted bias RUN --ci RUN_CI)."""
+    """Each row at each CI corner against tests/cases/bias_extracted.yaml, whose `corners` are
+    a run of this CI form (python -m shuntpeak.records ci bias RUN_CI): every row CI measures
+    there is in the record, and the record holds no row CI does not measure."""
     _, corners, res = extracted
     rec = yaml.safe_load(CASE.read_text())
     names = {c.spec: c.name for c in corners}
     assert set(rec["corners"]) == set(names), "the record's CI corners are not spec.yaml's"
+    n = 0
     for cs, c in rec["corners"].items():
+        assert set(c["rows"]) == set(res[names[cs]]), cs
         for rid, r in c["rows"].items():
             got, want = res[names[cs]][rid], r["value"]
-            tol = TOL_ABS.get(rid, (TOL_MC if rid in MC_ROWS else TOL_REL) * abs(want))
+            tol = TOL_ABS.get(rid, TOL_REL * abs(want))
             assert math.isfinite(got) and abs(got - want) <= tol, (cs, rid, got, want)
+            n += 1
+    assert n >= len(SPEC.rows) + len(SPEC.meta["extremes"])
     # the record's full-matrix rows: every row at every corner of the matrix, all passing
     assert len(rec["run_rows"]) == 135
     for cs, rows in rec["run_rows"].items():
@@ -229,8 +254,10 @@ def test_extracted_moves_the_currents_by_the_layout_only(extracted, out):
     (the extracted heads and routes add to Rs + Rt), not a factor or a sign away."""
     _, corners, res = extracted
     tt = [c for c in corners if c.mos == "tt" and c.temp == 27 and c.res == "typ"]
+    cur = {"ilna_ua", "isq_ua", "iint_ua", "idd_ua"}
     sch = measure.measure(netlist.build(), tt, block.Options(quick=True, long=False, workers=2,
-                                                             out=out / "sch_tt", progress=False))
+                                                             out=out / "sch_tt", progress=False,
+                                                             rows={tt[0].name: cur}))
     for rid in ("ilna_ua", "isq_ua", "iint_ua", "idd_ua"):
         a, b = sch[tt[0].name][rid], res[tt[0].name][rid]
         assert 0.92 < b / a < 1.08, (rid, a, b)
@@ -241,8 +268,10 @@ def test_fault_sq_fingers_after_extraction_fails_its_row(out, tmp_path_factory):
     the squarer's current row fails after extraction at tt; the LNA's output is untouched."""
     nl = shared_flows.flow(tmp_path_factory, "bias", netlist.build(fault="sq_fingers"), "sq_fingers").netlist
     corners = rc_corners.paired([pdk.TT], SPEC)
+    # the benches of the rows it must fail and must leave (the dc deck)
     res = measure.measure(nl, corners, block.Options(quick=True, long=False, workers=2,
-                                                      out=out / "ext_sq", progress=False))
+                                                      out=out / "ext_sq", progress=False,
+                                                      rows={corners[0].name: {"isq_ua", "ilna_ua"}}))
     bad = {v.row.id for v in specmod.evaluate(SPEC, res) if not v.passed}
     assert "isq_ua" in bad and "ilna_ua" not in bad
     r = res[corners[0].name]

@@ -24,14 +24,12 @@ SPEC = specmod.load(block.spec_path("comparator"))
 
 def _worst_recorded(rid: str) -> float:
     """The largest value of row rid in spec.yaml's worst-corner evidence."""
-    vals = [float(part.split()[1]) for e in SPEC.meta["extremes"] for part in e["evidence"].split("; ")
-            if part.split()[0] == rid]
+    vals = SPEC.recorded(rid)
     assert vals, f"spec.yaml records no worst corner for {rid}"
     return max(vals)
 
 
-SEEDS = max(specmod.seeds_to_separate(_worst_recorded("offset_sigma"),
-                                      SPEC.row("offset_sigma").limit["max"]), 10)
+SEEDS = max(specmod.seeds_for(SPEC, {"offset_sigma": _worst_recorded("offset_sigma")}), 10)
 
 
 def _run_check(out, *args):

@@ -117,10 +117,17 @@ def test_agc_lands_on_p0(nominal):
     assert e["gain"] == pytest.approx(a["g0"] * math.sqrt(m.SYS["p0_v"] / (e["p0_uv"] * 1e-6)), rel=1e-9)
 
 
+# The faults' streams: the strong stream's first FAULT_BITS bits (PRBS 1011: three ones and a
+# zero), enough to show a receiver that loses every one or decides too early, at 4/10 of the
+# strong stream's transient.
+FAULT_BITS = 4
+
+
 def _strong_again(x, nl, out, **kw):
     e = x["extra"]
     fn = {"s_bb": e["s_bb"]}
-    bits = e["strong"]["bits"]
+    bits = e["strong"]["bits"][:FAULT_BITS]
+    assert sum(bits) >= 3
     kw.setdefault("t_offset", -e["latency_ps"] * 1e-12)
     return m.stream(nl, pdk.TT, bits, e["strong"]["amp"], e["gain"], fn, e["agc"]["s_src"],
                     e["vth_mv"] * 1e-3, 301, out, **kw)

@@ -13,6 +13,12 @@ and the kit's DRC/LVS decks from `$PDK_ROOT` (default `/opt/pdk`).
 `make test` is what CI runs (`.ci/run`: it installs the Debian packages it uses, checks the
 tools with one line for each that is missing, runs the tests and prints the list of unmet
 figures). Nothing is skipped: a missing tool or kit stops the run with one line naming it.
+The tests run in two processes, longest file first by its measured cost (`tests/costs.yaml`);
+each design's extraction flow (layout, DRC, LVS, PEX) runs once per test run and is shared by
+every test file that needs it (`tests/shared_flows.py`). Every run prints a time table (per
+test file, per process, per design against its share of the 2 × 40 min budget) and writes it
+to `build/test_times.json`; `python tests/costs.py update` copies those seconds into
+`tests/costs.yaml`.
 `make test-long` runs the long forms (tests/ with SHUNTPEAK_LONG=1 and the long-only tests of
 tests_long/: every block over the full 135-corner matrix, full Monte Carlo, the full layout
 sweep); `make pvt BLOCK=lna` the matrix of one block.
