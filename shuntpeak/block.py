@@ -54,14 +54,6 @@ class Options:
     workers: int | None = None
     out: Path | None = None
     progress: bool = True
-    # {corner name: row ids}: at that corner run only the benches those rows need and report
-    # only those rows (the CI form at the recorded worst corners); None: every row everywhere.
-    # A block's measure honours it where it says so (bias); the others measure every row.
-    rows: dict | None = None
-
-    def need(self, corner, *ids) -> bool:
-        """Does any of the rows ids have to be measured at corner?"""
-        return self.rows is None or bool(set(ids) & set(self.rows.get(corner.name, ())))
 
     @classmethod
     def from_env(cls, **kw):

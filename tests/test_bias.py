@@ -29,8 +29,8 @@ def _run(nl, corners, out, seeds=None, quick=True, rows=None):
     """measure in the run folder out (a test's tmp_path; not a fixed build/ path); SEEDS by
     default."""
     opts = block.Options(quick=quick, long=False, seeds=seeds or SEEDS, workers=2, out=out,
-                         progress=False, rows=rows)
-    return measure.measure(nl, corners, opts)
+                         progress=False)
+    return measure.measure(nl, corners, opts, rows=rows)
 
 
 def ci_corners():
@@ -198,3 +198,18 @@ def test_consumers_compact_form_is_the_same_cell(tmp_path):
     n_f = sum(ln.startswith("X") for ln in netlist.build().text.splitlines())
     n_c = sum(ln.startswith("X") for ln in netlist.build(per_finger=False).text.splitlines())
     assert n_f > 4 * n_c                       # the per-finger form is what Magic extracts
+
+
+def test_rows_run_only_their_benches_and_give_the_full_runs_values(nominal, tmp_path):
+    """measure(rows=...) at tt with a dc row and a start-up row: only those rows come back,
+    their values are the full run's, and the benches no asked row needs (Monte Carlo, NF, the
+    other start-up ramp) did not run."""
+    want = {"ilna_ua", "startup_fast_us"}
+    res = _run(netlist.build(), [pdk.TT], tmp_path, rows={pdk.TT.name: want})
+    got, ref = res[pdk.TT.name], nominal[1][pdk.TT.name]
+    assert set(got) == want
+    for k in want:
+        assert got[k] == pytest.approx(ref[k], rel=1e-9), k
+    d = tmp_path / pdk.TT.name
+    assert (d / "dc").is_dir() and (d / "start_fast").is_dir()
+    assert not (d / "mc").exists() and not (d / "start_slow").exists() and not (d / "nf_cell").exists()

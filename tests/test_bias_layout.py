@@ -83,8 +83,8 @@ def extracted(out, flow_nominal):
     nl = flow_nominal.netlist
     corners = _corners()
     opts = block.Options(quick=True, long=False, workers=2, out=out / "ext", progress=False,
-                         rows=_rows(corners), seeds=_seeds())
-    res = measure.measure(nl, corners, opts)
+                         seeds=_seeds())
+    res = measure.measure(nl, corners, opts, rows=_rows(corners))
     return nl, corners, res
 
 
@@ -256,8 +256,8 @@ def test_extracted_moves_the_currents_by_the_layout_only(extracted, out):
     tt = [c for c in corners if c.mos == "tt" and c.temp == 27 and c.res == "typ"]
     cur = {"ilna_ua", "isq_ua", "iint_ua", "idd_ua"}
     sch = measure.measure(netlist.build(), tt, block.Options(quick=True, long=False, workers=2,
-                                                             out=out / "sch_tt", progress=False,
-                                                             rows={tt[0].name: cur}))
+                                                             out=out / "sch_tt", progress=False),
+                          rows={tt[0].name: cur})
     for rid in ("ilna_ua", "isq_ua", "iint_ua", "idd_ua"):
         a, b = sch[tt[0].name][rid], res[tt[0].name][rid]
         assert 0.92 < b / a < 1.08, (rid, a, b)
@@ -270,8 +270,8 @@ def test_fault_sq_fingers_after_extraction_fails_its_row(out, tmp_path_factory):
     corners = rc_corners.paired([pdk.TT], SPEC)
     # the benches of the rows it must fail and must leave (the dc deck)
     res = measure.measure(nl, corners, block.Options(quick=True, long=False, workers=2,
-                                                      out=out / "ext_sq", progress=False,
-                                                      rows={corners[0].name: {"isq_ua", "ilna_ua"}}))
+                                                      out=out / "ext_sq", progress=False),
+                          rows={corners[0].name: {"isq_ua", "ilna_ua"}})
     bad = {v.row.id for v in specmod.evaluate(SPEC, res) if not v.passed}
     assert "isq_ua" in bad and "ilna_ua" not in bad
     r = res[corners[0].name]

@@ -265,8 +265,11 @@ def gm_r_design(out: Path | None = None) -> float:
     return spice.read_meas(out / "gmr.log")["gmr"]
 
 
-def measure(netlist: Netlist, corners, opts: Options) -> dict:
-    """{corner.name: {row id: value}}; writes measured.json (rows, per-corner extras) to opts.out."""
+def measure(netlist: Netlist, corners, opts: Options, rows=None) -> dict:
+    """{corner.name: {row id: value}}; writes measured.json (rows, per-corner extras) to opts.out.
+    With `rows` (ids, or {corner name: ids or None}, as squarer.measure takes them) only the
+    benches those rows need run, and only those rows are in the result (the CI form at the
+    recorded worst corners, the planted faults)."""
     t0 = time.time()
     out = Path(opts.out or spice.BUILD / "bias" / "measure").resolve()
     workers = opts.n_workers()
@@ -274,7 +277,12 @@ def measure(netlist: Netlist, corners, opts: Options) -> dict:
     nf_pts = 16 if opts.quick else 31
     errors: list = []
     jobs = []
-    need = opts.need
+    want = rows              # (`rows` is the result's name below)
+    rows_of = (lambda c: want.get(c.name)) if isinstance(want, dict) else (lambda c: want)
+
+    def need(c, *ids):
+        rs = rows_of(c)
+        return not rs or bool(set(ids) & set(rs))
     for c in corners:
         d = out / c.name
         jobs.append((dc_deck(netlist, c, d / "dc"), d / "dc", "dc"))
