@@ -276,37 +276,33 @@ def _tm2br_pair(out, name, ind, wide2: float):
     return p
 
 
-def _job(out, job):
-    from shuntpeak.layout import cells
-    from shuntpeak.layout.spiral import min_d
-    from shuntpeak.verify import drc, lvs
-    kind, arg = job
-    if kind == "ctl":
-        name, ind = arg
-        g = _tm2br_pair(out, name, ind, 3.0)
-        return job, drc.run_drc(g, out / "tm2br" / name, antenna=False)
-    n, w, s, d = arg
-    d = d if d is not None else min_d(n, w, s)
-    cell = cells.build(f"spiral_n{n}_w{w:g}_s{s:g}_d{d:g}")
-    out = out / kind                # the drc and lvs jobs of one cell run at once: own folders
-    gds, cdl = cell.write(out / cell.name)
-    if kind == "drc":
-        return job, drc.run_drc(gds, out / cell.name / "drc")
-    return job, lvs.run_lvs(gds, cdl, out / cell.name / "lvs")
-
-
 def test_kit_deck_applies_tm2br_outside_ind_only_and_dense_spirals_pass(tmp_path):
     """The proof behind the relaxed spacing: an 8 µm TopMetal2 line 2.1 µm from a 3 µm line
     over a 100 µm run violates TM2.bR when bare and is clean under an IND marker (the deck
     checks `topmetal2_drw.not(ind_drw)`); the new corners of the generator's range are DRC
     clean (full deck, recommended rules on) and LVS-match with the extracted inductor2
-    parameters equal to the model's."""
+    parameters equal to the model's. The DRC of all of them is one run (drc.run_drc_batch,
+    each cell's markers its own), the LVS runs go beside it."""
+    from shuntpeak.layout import cells
+    from shuntpeak.layout.spiral import min_d
+    from shuntpeak.verify import drc, lvs
     sizes = DENSE["long"] if LONG else DENSE["ci"]
-    jobs = [("ctl", ("tm2br_bare", False)), ("ctl", ("tm2br_ind", True))]
-    jobs += [(k, tuple(c)) for c in sizes for k in ("drc", "lvs")]
+    files = {"tm2br_bare": _tm2br_pair(tmp_path, "tm2br_bare", False, 3.0),
+             "tm2br_ind": _tm2br_pair(tmp_path, "tm2br_ind", True, 3.0)}
+    built = {}
+    for c in sizes:
+        n, w, s, d = c
+        d = d if d is not None else min_d(n, w, s)
+        cell = cells.build(f"spiral_n{n}_w{w:g}_s{s:g}_d{d:g}")
+        built[tuple(c)] = (cell, *cell.write(tmp_path / "cells" / cell.name))
+        files[cell.name] = built[tuple(c)][1]
     with ThreadPoolExecutor(2) as ex:
-        results = dict(ex.map(lambda j: _job(tmp_path, j), jobs))
-    bare, ind = results[jobs[0]], results[jobs[1]]
+        lv = {k: ex.submit(lvs.run_lvs, g, cd, tmp_path / "lvs" / cell.name)
+              for k, (cell, g, cd) in built.items()}
+        dr = drc.run_drc_batch(files, tmp_path / "drc")
+        results = {("lvs", k): f.result() for k, f in lv.items()}
+    results.update({("drc", k): dr[built[k][0].name] for k in built})
+    bare, ind = dr["tm2br_bare"], dr["tm2br_ind"]
     assert "TM2.bR" in bare.violations, bare.summary()
     assert ind.clean, ind.summary()
     for (kind, arg), res in results.items():

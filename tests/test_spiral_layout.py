@@ -123,21 +123,22 @@ def test_geomcheck_finding_nothing_fails_where_a_spiral_was_drawn(tmp_path):
     assert ok and rows == []
 
 
-def _tool_run(out, job):
-    kind, n, w, s, d, fault = job
-    # the drc and lvs jobs of one cell run at once: each writes the cell in its own folder
-    cell, gds, cdl = _write(out / kind, n, w, s, d, fault)
-    if kind == "drc":
-        return job, drc.run_drc(gds, out / kind / cell.name / "drc")
-    return job, lvs.run_lvs(gds, cdl, out / kind / cell.name / "lvs")
-
-
 def test_kit_drc_lvs_and_planted_fault(tmp_path):
+    """Every size's DRC in one run (drc.run_drc_batch: each cell's markers its own), its LVS and
+    the one-turn-fewer fault's LVS beside it."""
     sizes = CASES["geometry"] if LONG else CASES["short"]
-    jobs = [(k, *c, None) for c in sizes for k in ("drc", "lvs")]
-    jobs.append(("lvs", 3, 4.0, 2.1, 60.0, "turn"))
+    built = {}
+    for c in sizes:
+        built[("lvs", *c, None)] = _write(tmp_path / "cells", *c)
+    built[("lvs", 3, 4.0, 2.1, 60.0, "turn")] = _write(tmp_path / "cells", 3, 4.0, 2.1, 60.0, "turn")
     with ThreadPoolExecutor(max(2, min(8, cores()))) as ex:
-        results = dict(ex.map(lambda j: _tool_run(tmp_path, j), jobs))
+        lv = {k: ex.submit(lvs.run_lvs, g, cd, tmp_path / "lvs" / cell.name)
+              for k, (cell, g, cd) in built.items()}
+        dr = drc.run_drc_batch({built[("lvs", *c, None)][0].name: built[("lvs", *c, None)][1]
+                                for c in sizes}, tmp_path / "drc")
+        results = {k: f.result() for k, f in lv.items()}
+    for c in sizes:
+        results[("drc", *c, None)] = dr[built[("lvs", *c, None)][0].name]
     for job, res in results.items():
         kind, n, w, s, d, fault = job
         if fault:
