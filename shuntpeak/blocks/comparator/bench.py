@@ -304,7 +304,11 @@ def window_deck(corner: pdk.Corner, v0: float, t_on: float, width: float,
     a finds the pulse that cancels v0. Linear time-varying view: w(t_on)·width = v0_eff / a.
     The decision is read on the latch (PROBES["latch"]), where it is made: a read on q finds
     the pulse that makes q arrive by the read instant instead, and where q is late (extracted
-    cell at ss/-40) no pulse at all (every trial reads the held q = 0)."""
+    cell at ss/-40) no pulse at all (every trial reads the held q = 0).
+    One trial at the full span comes first: where even that pulse does not cancel v0 (the
+    instant lies outside the window), the bisection could only end at the top of its bracket,
+    where the weight is read as zero (measure: a > 0.199), so the deck reports the span itself
+    and skips the other steps (the same weight, one transient instead of `steps`)."""
     t_edge = 0.5e-9
     return (header(corner, dut_text, title="weighting function") + clock(vdd=corner.vdd)
             + "Vd vd 0 dc 0\nVamp amp 0 dc 0\n"
@@ -319,6 +323,17 @@ alter vd dc = {spice.fmt(v0)}
 let lo = 0
 let hi = {span}
 let n = 0
+let full = 0
+alter vamp dc = {span}
+tran 1p 0.98n 0 2p
+let probe = {PROBES["latch"][0]}
+meas tran dq find probe at=0.97n
+let full = dq
+destroy all
+if full > {PROBES["latch"][1](corner.vdd):g}
+  let lo = {span}
+  let n = {steps}
+end
 while n < {steps}
   let mid = (lo + hi) / 2
   alter vamp dc = $&mid

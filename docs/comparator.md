@@ -11,7 +11,7 @@ all benches), `report.py` and `doc.py` (this note); tests in `tests/test_compara
 ```
 python -m shuntpeak check comparator                       # tt; 30 MC seeds
 python -m shuntpeak check comparator --corners tt,extremes # and the recorded worst corners
-python -m shuntpeak check comparator --quick               # CI form: 10 seeds, shorter S-curve
+python -m shuntpeak check comparator --quick               # quick form: 10 seeds, S-curves of 50 cycles a level
 SHUNTPEAK_LONG=1 python -m shuntpeak check comparator      # long MC: 60 seeds, 500-cycle S-curve
 python -m shuntpeak check comparator --fault latch         # planted fault
 python -m shuntpeak report comparator                      # this note, from the last check
