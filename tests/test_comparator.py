@@ -241,3 +241,21 @@ def test_recorded_worst_corners(tmp_path):
     failed = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, got)
               if v.row.id in rows[v.corner] and not v.passed}
     assert failed == misses, failed ^ misses
+
+
+def test_window_deck_skips_only_instants_outside_the_window(tmp_path):
+    """The weighting-function deck's first trial at the full span: inside the window (10 ps
+    after the edge) it bisects as the plain deck does (the same pulse to the last digit);
+    outside it (120 ps) it reports the span, which the plain bisection approaches from below,
+    and both read as a zero weight (measure: a > 0.199)."""
+    c = pdk.TT
+    jobs = [(b.window_deck(c, 2e-3, t, 20e-12, skip_outside=k), tmp_path / f"{k}_{t * 1e12:.0f}", "win")
+            for t in (10e-12, 120e-12) for k in (True, False)]
+    spice.run_many(jobs, workers=2)
+    a = {j[1].name: spice.read_meas(j[1] / "win.log")["acancel"] for j in jobs}
+    assert a["True_10"] == a["False_10"] and a["True_10"] < 0.1
+    assert a["True_120"] == 0.2 and 0.199 < a["False_120"] < 0.2
+    # transients run (ngspice logs one "Initial Transient Solution" each): 1 + 12 where it
+    # bisects, 1 where it skips
+    n = {j[1].name: (j[1] / "win.log").read_text().count("Initial Transient Solution") for j in jobs}
+    assert n == {"True_10": 13, "False_10": 13, "True_120": 1, "False_120": 13}, n

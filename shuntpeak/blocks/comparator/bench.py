@@ -298,7 +298,7 @@ print tint
 
 
 def window_deck(corner: pdk.Corner, v0: float, t_on: float, width: float,
-                span: float = 0.2, steps: int = 12, dut_text=None) -> str:
+                span: float = 0.2, steps: int = 12, dut_text=None, skip_outside: bool = True) -> str:
     """Weighting function of the comparator at one instant: a DC input v0 (above threshold)
     plus a pulse of amplitude -a over [t_on, t_on + width] after the clock edge; bisection on
     a finds the pulse that cancels v0. Linear time-varying view: w(t_on)·width = v0_eff / a.
@@ -308,7 +308,8 @@ def window_deck(corner: pdk.Corner, v0: float, t_on: float, width: float,
     One trial at the full span comes first: where even that pulse does not cancel v0 (the
     instant lies outside the window), the bisection could only end at the top of its bracket,
     where the weight is read as zero (measure: a > 0.199), so the deck reports the span itself
-    and skips the other steps (the same weight, one transient instead of `steps`)."""
+    and skips the other steps (the same weight, one transient instead of `steps`);
+    skip_outside=False runs the plain bisection (tests/test_comparator.py holds one to the other)."""
     t_edge = 0.5e-9
     return (header(corner, dut_text, title="weighting function") + clock(vdd=corner.vdd)
             + "Vd vd 0 dc 0\nVamp amp 0 dc 0\n"
@@ -331,8 +332,8 @@ meas tran dq find probe at=0.97n
 let full = dq
 destroy all
 if full > {PROBES["latch"][1](corner.vdd):g}
-  let lo = {span}
-  let n = {steps}
+  let lo = {span if skip_outside else 0}
+  let n = {steps if skip_outside else 0}
 end
 while n < {steps}
   let mid = (lo + hi) / 2
