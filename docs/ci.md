@@ -1,0 +1,46 @@
+# CI: what each short form must catch, and what it costs
+
+`make test` (= `.ci/run`) runs tests/ in two processes (pytest-xdist, one test file per process
+at a time, longest file first by its recorded cost in `tests/costs.yaml`). The long forms stay
+in `make test-long`. This page says, for each bench CI runs, what it must catch and how it is
+sized for that; the time table every run prints gives its cost.
+
+## Shared runs
+
+- **One extraction flow per design per run** (`tests/shared_flows.py`). Layout, DRC (full deck
+  with antenna rules), LVS against the simulated netlist, geomcheck and PEX of a netlist run
+  once per test run, in a folder shared by both processes, under a key that hashes the block,
+  the netlist text and the package's sources; a process asking for a flow another is running
+  waits on a file lock and reads its result; a failed flow fails every test that asks for it.
+  The nominal cells' DRC and LVS reports are the flow's own, so no test runs them again.
+  Designs: the comparator (nominal, and the `latch` fault), the LNA (nominal, `m1_half_width`),
+  the bias cell (nominal, `sq_fingers`), the composite. Before: the comparator's nominal cell
+  was extracted twice and its DRC/LVS run three times, the LNA's and the bias cell's DRC/LVS
+  twice, the composite extracted five times over four files.
+- **Many small cells in one DRC run** (`drc.run_drc_batch`). A KLayout run of the kit's deck
+  costs 15–20 s before it looks at a cell; the device sweep (13 cells, 3 via stacks, 2 faults)
+  and the spiral sizes (with the TM2.bR pair) are drawn side by side, 40 µm apart (more than any
+  spacing rule of the deck reaches), flattened into one top cell and checked in one run; each
+  marker goes to the cell whose frame holds it, and a marker no frame holds, or held by two,
+  stops the run. One cell (`rppd_w1_l5_s3_fault-space`) is also checked alone and must have the
+  markers the batch gave it.
+
+## Short forms sized by what they must catch
+
+| bench (test) | must catch | CI form | basis |
+|---|---|---|---|
+| comparator offset σ, mean (test_comparator) | σ over 8 mV at tt or at a recorded worst corner; a one-sided shift of a few mV | 17 seeds | the fewest seeds whose σ estimate keeps the worst recorded schematic σ (5.632 mV, ff/85) below 8 mV at 95 % (`spec.seeds_to_separate`, chi-square bound on the sample variance), and at least the 10 of offset_mean's stated basis |
+| comparator S-curve (noise_agree) | a noise prediction off by more than the row's ±25 % | 7 levels × 50 cycles (quick form) | standard error of the fitted σ ~9 %; the least recorded margin of the row is 17 % (0.9182 at ff/-40) |
+| comparator weighting function | the noise prediction's shape | 13 instants, each a 12-step bisection | an instant whose full-span pulse cannot cancel the input (outside the window) reports the span after one transient; the same zero weight as the bisection's (test_window_deck_skips_only_instants_outside_the_window) |
+| comparator after extraction (test_comparator_layout) | any row moving 2 % from its record, a verdict flipping, at tt and each recorded worst corner | the quick form with 10 seeds | σ: 7 seeds separate the worst extracted σ (4.06 mV) from 8 mV at 95 %, 10 for offset_mean; the record is a run of this very form, so every row is held within 2 % |
+| bias cell, schematic (test_bias) | a row's verdict at tt or at its recorded worst corner | every row at tt, at each worst corner the rows recorded there (`measure(rows=...)`), 6 seeds | the σ rows' worst recorded values (1.36–1.44 % against 3–5 %) need 6 seeds at 95 % |
+| bias cell, extracted (test_bias_layout) | a row moving 2 % from its record, a verdict flipping | as above, 13 seeds | σ(ilna) 1.952 % against 3 % (worst of the extracted matrix) needs 13; the record's `corners` are a run of this form (`records ci`) |
+| bias faults | the row each must fail | the benches of those rows only | |
+| system faults (test_system) | a receiver that loses every one, or decides too early | the strong stream's first 4 bits (three ones) | one lost one is an error; three show "every one" |
+| device cells, spirals | a DRC marker or an LVS mismatch in any cell; the planted faults | one batched DRC run, LVS per cell | see above |
+
+## Time
+
+The time table (per test file, process and design against its share of 2 × 40 min) is printed
+at the end of every run and written to `build/test_times.json`; `python tests/costs.py update`
+copies its seconds into `tests/costs.yaml`, which orders the next run.
