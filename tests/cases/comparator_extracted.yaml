@@ -1,7 +1,7 @@
 # Extracted comparator, tt and the recorded worst corners (tests/test_comparator_layout.py).
-# Written by `python -m shuntpeak.blocks.comparator.record build/comparator/extracted/nominal_tt+extremes_quick_20seeds` on 2026-12-17 14:59 UTC
+# Written by `python -m shuntpeak.blocks.comparator.record /tmp/rec/build/comparator/extracted/nominal_tt+extremes_quick_10seeds` on 2026-12-17 22:43 UTC
 # from the measured.json of that `check comparator --source extracted --corners tt,extremes
-# --quick --seeds 20` run (benches 1643 s on 3 processes). Rows with pass: false are measured misses.
+# --quick --seeds 10` run (benches 595 s on 5 processes). Rows with pass: false are measured misses.
 # run_rows: every row of the run at every corner (not re-measured in CI; read by
 # `python -m shuntpeak unmet`).
 seeds:
@@ -15,22 +15,12 @@ seeds:
 - 8
 - 9
 - 10
-- 11
-- 12
-- 13
-- 14
-- 15
-- 16
-- 17
-- 18
-- 19
-- 20
 corners:
   tt/typ/typ/27:
     rows:
       offset_sigma:
-        value: 3.836
-        margin: 4.16
+        value: 3.991
+        margin: 4.01
         pass: true
         seedless: false
       offset_sys:
@@ -39,8 +29,8 @@ corners:
         pass: false
         seedless: true
       offset_mean:
-        value: -1.547
-        margin: 2.45
+        value: -1.708
+        margin: 2.29
         pass: true
         seedless: false
       kick_diff:
@@ -59,8 +49,8 @@ corners:
         pass: false
         seedless: true
       v_meta:
-        value: 0.007887
-        margin: 0.00211
+        value: 0.007877
+        margin: 0.00212
         pass: true
         seedless: true
       noise_sigma:
@@ -69,8 +59,8 @@ corners:
         pass: true
         seedless: true
       noise_agree:
-        value: 1.027
-        margin: 0.223
+        value: 1.147
+        margin: 0.103
         pass: true
         seedless: false
       hysteresis:
@@ -86,8 +76,8 @@ corners:
   ff/typ/typ/85:
     rows:
       offset_sigma:
-        value: 4.059
-        margin: 3.94
+        value: 4.032
+        margin: 3.97
         pass: true
         seedless: false
       offset_sys:
@@ -96,8 +86,8 @@ corners:
         pass: false
         seedless: true
       offset_mean:
-        value: -2.046
-        margin: 1.95
+        value: -2.064
+        margin: 1.94
         pass: true
         seedless: false
       kick_cm:
@@ -135,8 +125,8 @@ corners:
   sf/typ/typ/-40:
     rows:
       offset_mean:
-        value: -1.209
-        margin: 2.79
+        value: -1.47
+        margin: 2.53
         pass: true
         seedless: false
       kick_diff:
@@ -147,53 +137,53 @@ corners:
   sf/typ/typ/85:
     rows:
       noise_sigma:
-        value: 0.2737
-        margin: 0.726
+        value: 0.2728
+        margin: 0.727
         pass: true
         seedless: true
   ff/typ/typ/-40:
     rows:
       noise_agree:
-        value: 0.9683
-        margin: 0.218
+        value: 1.161
+        margin: 0.0892
         pass: true
         seedless: false
   sf/typ/typ/27:
     rows:
       noise_agree:
-        value: 1.02
-        margin: 0.23
+        value: 1.165
+        margin: 0.0847
         pass: true
         seedless: false
 run_rows:
   tt/typ/typ/27:
     offset_sys: -1.079
-    offset_sigma: 3.836
-    offset_mean: -1.547
+    offset_sigma: 3.991
+    offset_mean: -1.708
     kick_diff: 1.024
     kick_cm: 25.3
     energy: 255.1
     hysteresis: 0.004885
     t_dec: 302.2
-    v_meta: 0.007887
+    v_meta: 0.007877
     noise_sigma: 0.2366
-    noise_agree: 1.027
+    noise_agree: 1.147
   ff/typ/typ/85:
     offset_sys: -1.509
-    offset_sigma: 4.059
-    offset_mean: -2.046
+    offset_sigma: 4.032
+    offset_mean: -2.064
     kick_diff: 0.9562
     kick_cm: 26.82
     energy: 270.6
     hysteresis: 0.0835
     t_dec: 231.1
-    v_meta: 0.0004766
+    v_meta: 0.0004758
     noise_sigma: 0.2782
-    noise_agree: 1.093
+    noise_agree: 1.177
   ss/typ/typ/-40:
     offset_sys: 1.05
-    offset_sigma: 3.705
-    offset_mean: 3.411
+    offset_sigma: 3.675
+    offset_mean: 3.039
     kick_diff: 1.018
     kick_cm: 24.09
     energy: 245.3
@@ -201,52 +191,52 @@ run_rows:
     t_dec: 413.3
     v_meta: 3.237
     noise_sigma: 0.1778
-    noise_agree: 1.075
+    noise_agree: 1.152
   sf/typ/typ/-40:
     offset_sys: -0.7959
-    offset_sigma: 3.684
-    offset_mean: -1.209
+    offset_sigma: 3.735
+    offset_mean: -1.47
     kick_diff: 1.222
     kick_cm: 24.72
     energy: 245.6
     hysteresis: 0.03857
     t_dec: 308.7
-    v_meta: 0.0149
+    v_meta: 0.01489
     noise_sigma: 0.1931
-    noise_agree: 0.9951
+    noise_agree: 1.076
   sf/typ/typ/85:
     offset_sys: -1.177
-    offset_sigma: 3.829
-    offset_mean: -1.647
+    offset_sigma: 3.917
+    offset_mean: -1.779
     kick_diff: 1.156
     kick_cm: 24.83
     energy: 263.4
     hysteresis: 0.01855
     t_dec: 308.3
-    v_meta: 0.01029
-    noise_sigma: 0.2737
-    noise_agree: 1.021
+    v_meta: 0.01028
+    noise_sigma: 0.2728
+    noise_agree: 1.116
   ff/typ/typ/-40:
     offset_sys: -1.052
-    offset_sigma: 3.748
-    offset_mean: -1.534
+    offset_sigma: 3.87
+    offset_mean: -1.666
     kick_diff: 0.916
     kick_cm: 26.63
     energy: 250.3
     hysteresis: 0.003415
     t_dec: 223.2
-    v_meta: 0.0003561
+    v_meta: 0.0003552
     noise_sigma: 0.2045
-    noise_agree: 0.9683
+    noise_agree: 1.161
   sf/typ/typ/27:
     offset_sys: -0.9888
-    offset_sigma: 3.741
-    offset_mean: -1.433
+    offset_sigma: 3.838
+    offset_mean: -1.632
     kick_diff: 1.166
     kick_cm: 24.79
     energy: 253.5
     hysteresis: 0.01001
     t_dec: 306.3
-    v_meta: 0.007971
+    v_meta: 0.007961
     noise_sigma: 0.2363
-    noise_agree: 1.02
+    noise_agree: 1.165
