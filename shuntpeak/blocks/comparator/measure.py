@@ -53,7 +53,9 @@ class Plan:
         """quick (the CI form) is sized by what it must catch: 10 Monte Carlo seeds (the
         basis of offset_mean's limit; tests size theirs with spec.seeds_to_separate) and
         S-curves of 50 cycles a level (7 x 49 decisions, a standard error of the fitted σ of
-        ~9 %, against noise_agree margins of 17 % or more at every recorded corner)."""
+        ~9 %): the one-sided 95 % interval of such an estimate stays inside noise_agree's ±25 %
+        wherever the 150-cycle runs recorded it (least margin 0.168 at 0.918, ff/-40, which 31
+        cycles would hold)."""
         if long:
             p = cls(corners, list(range(1, 61)), 11, 500, 20e-12, True, fault, workers)
         elif quick:

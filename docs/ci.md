@@ -30,7 +30,7 @@ sized for that; the time table every run prints gives its cost.
 | bench (test) | must catch | CI form | basis |
 |---|---|---|---|
 | comparator offset σ, mean (test_comparator) | σ over 8 mV at tt or at a recorded worst corner; a one-sided shift of a few mV | 17 seeds | the fewest seeds whose σ estimate keeps the worst recorded schematic σ (5.632 mV, ff/85) below 8 mV at 95 % (`spec.seeds_to_separate`, chi-square bound on the sample variance), and at least the 10 of offset_mean's stated basis |
-| comparator S-curve (noise_agree) | a noise prediction off by more than the row's ±25 % | 7 levels × 50 cycles (quick form) | standard error of the fitted σ ~9 %; the least recorded margin of the row is 17 % (0.9182 at ff/-40) |
+| comparator S-curve (noise_agree) | a noise prediction off by more than the row's ±25 % | 7 levels × 50 cycles (quick form) | standard error of the fitted σ ~9 %: its one-sided 95 % interval stays inside ±25 % wherever the 150-cycle runs recorded the row (least margin 0.168 at 0.918, ff/-40; 31 cycles would hold it). The 50-cycle draw reads 1.147–1.165 after extraction at tt, ff/-40 and sf/27 (150 cycles: 0.968–1.027): every level's noise seed is shared by all corners, so one draw, 1.5–2 standard errors high, sets all three; the record holds those values |
 | comparator weighting function | the noise prediction's shape | 13 instants, each a 12-step bisection | an instant whose full-span pulse cannot cancel the input (outside the window) reports the span after one transient; the same zero weight as the bisection's (test_window_deck_skips_only_instants_outside_the_window) |
 | comparator after extraction (test_comparator_layout) | any row moving 2 % from its record, a verdict flipping, at tt and each recorded worst corner | the quick form with 10 seeds | σ: 7 seeds separate the worst extracted σ (4.06 mV) from 8 mV at 95 %, 10 for offset_mean; the record is a run of this very form, so every row is held within 2 % |
 | bias cell, schematic (test_bias) | a row's verdict at tt or at its recorded worst corner | every row at tt, at each worst corner the rows recorded there (`measure(rows=...)`), 6 seeds | the σ rows' worst recorded values (1.36–1.44 % against 3–5 %) need 6 seeds at 95 % |
