@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 
 from shuntpeak.layout import cells, composite
-from shuntpeak.verify import drc, geomcheck, lvs, pex
+from shuntpeak.verify import geomcheck, pex
 
 F_TOL, G_TOL_DB = 0.05, 1.0
 
