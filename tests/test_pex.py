@@ -12,7 +12,6 @@ its result must agree with Magic's (frequency within 1 %, gain within 0.5 dB).
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
