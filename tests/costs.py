@@ -86,8 +86,11 @@ def update(times_path: Path = TIMES, path: Path = COSTS) -> None:
     head = [ln for ln in text.splitlines() if ln.startswith("#")]
     for f, s in times.items():
         data["files"].setdefault(_name(f), {"design": UNKNOWN})["seconds"] = round(s, 1)
-    body = yaml.safe_dump(data, sort_keys=False, allow_unicode=True)
-    path.write_text("\n".join(head) + "\n" + body)
+    body = [f"budget_s: {data['budget_s']}", f"processes: {data['processes']}", "designs:"]
+    body += [f"  {d}: {v}" for d, v in data["designs"].items()]
+    body += ["files:"] + [f"  {f}: {{design: {r['design']}, seconds: {r['seconds']}}}"
+                          for f, r in sorted(data["files"].items())]
+    path.write_text("\n".join(head + body) + "\n")
 
 
 def main(argv=None) -> int:
