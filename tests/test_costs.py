@@ -127,3 +127,20 @@ def test_seed_count_separates_the_recorded_sigma_from_the_limit_on_either_side()
     assert seeds_to_separate(6.0, 8.0, conf=0.99) > n_near
     with pytest.raises(ValueError):
         seeds_to_separate(8.0, 8.0)
+
+
+def test_update_takes_a_runs_seconds_and_keeps_designs_and_budgets(tmp_path):
+    import json
+    src = tmp_path / "costs.yaml"
+    src.write_text("# head\nbudget_s: 4800\nprocesses: 2\ndesigns:\n  a: 100\n  b: 300\nfiles:\n"
+                   "  test_a.py: {design: a, seconds: 10.0}\n  test_b.py: {design: b, seconds: 250.0}\n")
+    times = tmp_path / "t.json"
+    times.write_text(json.dumps({"files": {"tests/test_b.py": 12.34, "tests/test_n.py": 1.0},
+                                 "workers": {}, "wall_s": 13.0}))
+    costs.update(times, src)
+    d = costs.load(src)
+    assert src.read_text().startswith("# head\n")
+    assert d["designs"] == {"a": 100, "b": 300} and d["budget_s"] == 4800
+    assert d["files"]["test_a.py"] == {"design": "a", "seconds": 10.0}        # not in the run: kept
+    assert d["files"]["test_b.py"] == {"design": "b", "seconds": 12.3}
+    assert d["files"]["test_n.py"]["design"] == costs.UNKNOWN and d["files"]["test_n.py"]["seconds"] == 1.0
