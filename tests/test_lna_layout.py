@@ -468,7 +468,15 @@ def test_extracted_decaps_each_get_their_own_route_l(extracted, out):
         L.insert_route_inductance(bare, nl, cell)
 
 
-def test_extracted_rows_at_tt_and_worst_corners(extracted, tmp_path):
+@pytest.fixture(scope="module")
+def ext_rows(extracted, out):
+    """The benches on the nominal extracted netlist at tt and the recorded worst corners."""
+    got = L.ext_rows(extracted["nominal"], L.ext_corners(), out / "ext_rows")
+    (out / "ext_rows.json").write_text(json.dumps(got, indent=1))
+    return got
+
+
+def test_extracted_rows_at_tt_and_worst_corners(extracted, ext_rows):
     """The benches on the extracted netlist at tt and every recorded worst corner agree with
     the record (and every row that the record says misses still misses: no silent pass)."""
     from shuntpeak import spec
@@ -477,9 +485,7 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted, tmp_path):
     assert rec["netlist_sha1"] == hashlib.sha1(extracted["nominal_netlist"].text.encode()).hexdigest(), \
         "the LNA netlist changed since the record: re-measure it (python -m shuntpeak.blocks.lna.layout --record)"
     sp = spec.load(Path(N.__file__).parent / "spec.yaml")
-    corners = L.ext_corners()
-    got = L.ext_rows(extracted["nominal"], corners, tmp_path / "ext_rows")
-    (tmp_path / "ext_rows.json").write_text(json.dumps(got, indent=1))
+    got = ext_rows
     assert set(got) == set(rec["nominal"]), \
         "the recorded worst corners (spec.yaml extremes) changed since the record: re-measure it"
     for c, rows in got.items():
@@ -493,7 +499,7 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted, tmp_path):
             assert v.passed == rv.passed or abs(v.margin) < EXT_TOL[v.row.id], (v.corner, v.row.id)
 
 
-def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted, tmp_path):
+def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted, ext_rows, tmp_path):
     """M1 at half width in the netlist AND the layout (the flow draws the netlist under check;
     DRC clean, LVS match, else flow.extracted raised): the extracted check misses S21 and S11
     at tt, and S21 is well below the nominal layout's."""
@@ -501,7 +507,7 @@ def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted, tmp_path):
     sp = spec.load(Path(N.__file__).parent / "spec.yaml")
     tt = [pdk.TT]
     f = L.ext_rows(extracted["m1_half_width"], tt, tmp_path / "ext_fault")
-    n = L.ext_rows(extracted["nominal"], tt, tmp_path / "ext_nom_tt")
+    n = ext_rows                                  # the nominal extracted cell, tt among its corners
     v = {x.row.id: x for x in spec.evaluate(sp, f)}
     assert not v["s21_min_db"].passed and not v["s11_max_db"].passed
     c = pdk.TT.name
