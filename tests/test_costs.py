@@ -144,3 +144,13 @@ def test_update_takes_a_runs_seconds_and_keeps_designs_and_budgets(tmp_path):
     assert d["files"]["test_a.py"] == {"design": "a", "seconds": 10.0}        # not in the run: kept
     assert d["files"]["test_b.py"] == {"design": "b", "seconds": 12.3}
     assert d["files"]["test_n.py"]["design"] == costs.UNKNOWN and d["files"]["test_n.py"]["seconds"] == 1.0
+
+
+def test_seeds_for_takes_the_row_that_needs_the_most_seeds_in_either_order():
+    from shuntpeak import block, spec as specmod
+    sp = specmod.load(block.spec_path("bias"))     # sigma_ilna_pct max 3, sigma_isq_pct max 5
+    near, far = {"sigma_ilna_pct": 2.0}, {"sigma_isq_pct": 1.5}
+    want = specmod.seeds_to_separate(2.0, 3.0)
+    assert want > specmod.seeds_to_separate(1.5, 5.0)
+    assert specmod.seeds_for(sp, {**near, **far}) == want
+    assert specmod.seeds_for(sp, {**far, **near}) == want
