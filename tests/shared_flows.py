@@ -16,6 +16,7 @@ import fcntl
 import hashlib
 import os
 import pickle
+import threading
 import traceback
 from dataclasses import dataclass
 from functools import lru_cache
@@ -47,10 +48,16 @@ def source_hash() -> str:
     return h.hexdigest()
 
 
+_BASETEMP = threading.Lock()
+
+
 def root(tmp_path_factory) -> Path:
     """The folder every worker of this run shares (pytest's base temp, or its parent under
-    pytest-xdist, where each worker has a base temp folder of its own)."""
-    base = tmp_path_factory.getbasetemp()
+    pytest-xdist, where each worker has a base temp folder of its own). Threads of one process
+    may ask at once (fixtures that run two flows side by side): pytest makes its base temp on
+    the first call and is not thread-safe there, hence the lock."""
+    with _BASETEMP:
+        base = tmp_path_factory.getbasetemp()
     if os.environ.get("PYTEST_XDIST_WORKER"):
         base = base.parent
     d = base / "shared"

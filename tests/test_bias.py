@@ -79,9 +79,9 @@ def test_netlist_is_kit_devices_only():
 
 def test_every_row_passes_at_ci_corners(nominal):
     corners, res = nominal
-    verdicts = specmod.evaluate(SPEC, res)
     want = ci_rows(corners)
-    assert {(v.corner, v.row.id) for v in verdicts} == {(c, r) for c, rs in want.items() for r in rs}
+    assert {(c, r) for c, rows in res.items() for r in rows} == {(c, r) for c, rs in want.items() for r in rs}
+    verdicts = [v for v in specmod.evaluate(SPEC, res) if v.row.id in res[v.corner]]
     assert len(verdicts) >= len(SPEC.rows) + len(SPEC.meta["extremes"])
     for v in verdicts:
         assert math.isfinite(v.value), f"{v.corner} {v.row.id} not measured"
@@ -136,9 +136,10 @@ def test_fault_mirror_w_fails_its_row(tmp_path):
     corners = [pdk.TT] + [pdk.parse_corner(e["corner"]) for e in ex]
     res = _run(netlist.build(fault="mirror_w"), corners, tmp_path, seeds=[1, 2],
                rows={c.name: {"gm_r_lna", "ilna_ua"} for c in corners})    # the rows it must fail
-    verdicts = specmod.evaluate(SPEC, res)
+    verdicts = [v for v in specmod.evaluate(SPEC, res) if v.row.id in res[v.corner]]
     bad = {(v.corner, v.row.id) for v in verdicts if not v.passed}
     for c in corners:
+        assert set(res[c.name]) == {"gm_r_lna", "ilna_ua"} and math.isfinite(res[c.name]["gm_r_lna"])
         assert (c.name, "gm_r_lna") in bad
     assert res[pdk.TT.name]["ilna_ua"] < 0.8 * 100.0
 
@@ -147,7 +148,8 @@ def test_fault_sq_fingers_fails_its_row(nominal, tmp_path):
     # the squarer output drawn with 4 of its 10 fingers: isq falls to ≈ 0.4×, below the squarer's floor
     res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], tmp_path, seeds=[1, 2],
                rows={pdk.TT.name: {"isq_ua", "iint_ua"}})                 # the rows it must move
-    bad = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, res) if not v.passed}
+    bad = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, res)
+           if v.row.id in res[v.corner] and not v.passed}
     assert (pdk.TT.name, "isq_ua") in bad
     ref, got = nominal[1][pdk.TT.name], res[pdk.TT.name]
     assert abs(got["isq_ua"] / ref["isq_ua"] - 0.4) < 0.04

@@ -216,9 +216,9 @@ def test_extracted_netlist_follows_the_allowance(extracted):
 
 def test_extracted_rows_pass_at_tt_and_the_worst_corners(extracted):
     _, corners, res = extracted
-    verdicts = specmod.evaluate(SPEC, res)
     want = _rows(corners)
-    assert {(v.corner, v.row.id) for v in verdicts} == {(c, r) for c, rs in want.items() for r in rs}
+    assert {(c, r) for c, rows in res.items() for r in rows} == {(c, r) for c, rs in want.items() for r in rs}
+    verdicts = [v for v in specmod.evaluate(SPEC, res) if v.row.id in res[v.corner]]
     bad = [f"{v.corner} {v.row.id} = {v.value:.4g} (limit {v.row.limit})" for v in verdicts
            if not v.passed]
     assert not bad, bad
@@ -272,7 +272,7 @@ def test_fault_sq_fingers_after_extraction_fails_its_row(out, tmp_path_factory):
     res = measure.measure(nl, corners, block.Options(quick=True, long=False, workers=2,
                                                       out=out / "ext_sq", progress=False),
                           rows={corners[0].name: {"isq_ua", "ilna_ua"}})
-    bad = {v.row.id for v in specmod.evaluate(SPEC, res) if not v.passed}
+    bad = {v.row.id for v in specmod.evaluate(SPEC, res) if v.row.id in res[v.corner] and not v.passed}
     assert "isq_ua" in bad and "ilna_ua" not in bad
     r = res[corners[0].name]
     assert r["isq_ua"] < 30 and r["ilna_ua"] > 80
