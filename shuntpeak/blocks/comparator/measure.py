@@ -208,9 +208,11 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
     for c in plan.corners:
         d = root / c.name
         # systematic offset from both held decisions (q = 0 and q = 1): their mean is free of
-        # the decision memory; every bench centres on it
-        for q0 in (0, 1):
-            jobs.append((b.offset_deck(c, None, fs, q0=q0), d / f"vos_sys_q{q0}", "vos"))
+        # the decision memory; the decision-time benches centre on it (the noise benches on the
+        # latch's own threshold, vth_latch below)
+        if plan.need(c, "offset_sys", "t_dec", "v_meta"):
+            for q0 in (0, 1):
+                jobs.append((b.offset_deck(c, None, fs, q0=q0), d / f"vos_sys_q{q0}", "vos"))
         if plan.need(c, "offset_sigma", "offset_mean"):
             for s in plan.seeds:
                 jobs.append((b.offset_deck(c.with_mismatch(), s, fs), d / "mc" / f"seed{s}", "vos"))
