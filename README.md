@@ -85,6 +85,7 @@ min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` w
 - `docs/pulse_bench.md` — the pulse-detection bench: Gaussian monocycles through the five
   blocks at transistor level, BER and sensitivity (`check system`, `make ber`)
 - `docs/layout_flow.md`, `docs/extraction.md` — generators, DRC/LVS, spiral geometry check, PEX
+- `docs/ci.md` — what each CI short form must catch and how it is sized; shared flows, batched DRC
 
 ## Layout of the code
 

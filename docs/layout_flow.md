@@ -121,6 +121,12 @@ DRC/LVS ≈ 4–5. In parallel processes: 2 workers pinned to 2 cores, DRC 15–
 4–7 s per cell; 6 workers on a shared 8-core machine, DRC 35–80 s per cell.
 
 CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 51 tests, 126–166 s wall over three runs (13 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells, 3 DRC-only via stacks). Budget 6 min.
+Since issue 36 every cell's DRC is one KLayout run (`drc.run_drc_batch`: the 18 cells side by
+side, 40 µm apart, flattened into one top cell, each marker given to the cell whose frame holds
+it; one fault cell also checked alone must get the same markers): 13 s for all 18 on one core
+(against 11–16 s a cell), 24 s for the whole file on 4 cores, 88 s of the 33.8-min CI run on 2
+pinned cores beside the other process (`tests/costs.yaml`). The long form (`devsweep --long`)
+takes the same path.
 Long form (`python -m shuntpeak.verify.devsweep --long`, 6 workers): 114 jobs (105 cells
 DRC+LVS, 6 fault cells, 3 via stacks), all device cells DRC 0 and LVS match, faults caught;
 552 s wall; per job DRC 16–30 s (mean 23.7 s), LVS 4.1–9.5 s (mean 6.1 s). A first long run
