@@ -44,3 +44,35 @@ sized for that; the time table every run prints gives its cost.
 The time table (per test file, process and design against its share of 2 × 40 min) is printed
 at the end of every run and written to `build/test_times.json`; `python tests/costs.py update`
 copies its seconds into `tests/costs.yaml`, which orders the next run.
+
+Before and after issue 36, each a fresh clone with an empty HOME, `HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run` (2 pinned cores; the rest of the machine running other jobs part
+of the time). Seconds per test file (setup, call and teardown; one file runs in one process,
+beside the other process):
+
+| test file | before (9efa4c0) | after |
+|---|---|---|
+| test_comparator_layout.py | 1471 | 1009 |
+| test_comparator.py | 743 | 629 |
+| test_system.py | 569 | 749 |
+| test_bias_layout.py | 514 | 266 |
+| test_layout_devices.py | 389 | 72 |
+| test_lna_layout.py | 362 | 315 |
+| test_squarer.py | 244 | 188 |
+| test_bias.py | 161 | 29 |
+| test_lna.py | 146 | 157 |
+| test_integrator.py | 108 | 86 |
+| test_cli.py | 95 | 56 |
+| test_rc_corners.py, test_extraction.py, test_pex.py, test_allowance.py | 179 | 65 |
+| test_spiral.py, test_spiral_layout.py | 137 | 58 |
+| the other files | 41 | 27 |
+| **total (process-seconds)** | **5157** | **3705** |
+| **wall, tests** | **47.4 min** (pytest 2845 s) | **31.0 min** (pytest 1858 s; busy 1852.5 / 1852.9 s a process) |
+
+The "before" column is pytest-xdist's per-test durations of the same command on 9efa4c0
+(`--junitxml`), run on the 2 pinned cores of this machine while its other cores ran this
+issue's record runs; the issue that asked for this measured 87 min on the same commit with the
+rest of the machine busy. test_system.py grew because it now runs beside the comparator's
+extracted benches instead of after them (its own work fell: the two faults' streams are 4 bits,
+75 s against 163 s). Budgets per design and the room kept for the designs to come:
+`tests/costs.yaml`.
