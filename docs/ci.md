@@ -65,7 +65,7 @@ beside the other process):
 | test_cli.py | 95 | 56 |
 | test_rc_corners.py, test_extraction.py, test_pex.py, test_allowance.py | 179 | 65 |
 | test_spiral.py, test_spiral_layout.py | 137 | 58 |
-| the other files | 41 | 27 |
+| the other files | 42 | 27 |
 | **total (process-seconds)** | **5157** | **3705** |
 | **wall, tests** | **47.4 min** (pytest 2845 s) | **31.0 min** (pytest 1858 s; busy 1852.5 / 1852.9 s a process) |
 
