@@ -50,7 +50,7 @@ taskset -c 0,1 bash .ci/run` (2 pinned cores; the rest of the machine running ot
 of the time). Seconds per test file (setup, call and teardown; one file runs in one process,
 beside the other process):
 
-| test file | before (9efa4c0) | after |
+| test file | before (9efa4c0) | after (ab4444c) |
 |---|---|---|
 | test_comparator_layout.py | 1471 | 1009 |
 | test_comparator.py | 743 | 629 |
@@ -74,5 +74,6 @@ The "before" column is pytest-xdist's per-test durations of the same command on 
 issue's record runs; the issue that asked for this measured 87 min on the same commit with the
 rest of the machine busy. test_system.py grew because it now runs beside the comparator's
 extracted benches instead of after them (its own work fell: the two faults' streams are 4 bits,
-75 s against 163 s). Budgets per design and the room kept for the designs to come:
-`tests/costs.yaml`.
+75 s against 163 s). The same command on 9588e17 (the costs of the ab4444c run ordering it):
+30.2 min of tests (3611 process-seconds, busy 1803.9 / 1806.8 s a process), 31.0 min for all of
+`.ci/run`. Budgets per design and the room kept for the designs to come: `tests/costs.yaml`.
