@@ -14,9 +14,10 @@ sized for that; the time table every run prints gives its cost.
   waits on a file lock and reads its result; a failed flow fails every test that asks for it.
   The nominal cells' DRC and LVS reports are the flow's own, so no test runs them again.
   Designs: the comparator (nominal, and the `latch` fault), the LNA (nominal, `m1_half_width`),
-  the bias cell (nominal, `sq_fingers`), the composite. Before: the comparator's nominal cell
-  was extracted twice and its DRC/LVS run three times, the LNA's and the bias cell's DRC/LVS
-  twice, the composite extracted five times over four files.
+  the bias cell (nominal, `sq_fingers`), the composite. Before: the comparator's and the LNA's
+  nominal cells were each extracted three times (twice in their layout test file, once in
+  test_extraction) and their DRC and LVS run twice, the bias cell's DRC and LVS twice, the
+  composite extracted five times over three files.
 - **Many small cells in one DRC run** (`drc.run_drc_batch`). A KLayout run of the kit's deck
   costs 15–20 s before it looks at a cell; the device sweep (13 cells, 3 via stacks, 2 faults)
   and the spiral sizes (with the TM2.bR pair) are drawn side by side, 40 µm apart (more than any
