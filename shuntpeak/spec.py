@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -74,13 +75,22 @@ class Spec:
 
     def recorded(self, rid: str) -> list:
         """The values of row rid in the worst-corner evidence (`extremes`), as recorded."""
-        out = []
-        for e in self.meta.get("extremes") or []:
-            for part in str(e.get("evidence", "")).split("; "):
-                tok = part.split()
-                if len(tok) >= 2 and tok[0] == rid:
-                    out.append(float(tok[1]))
-        return out
+        return [v for e in self.meta.get("extremes") or []
+                for r, v in parse_evidence(e.get("evidence")) if r == rid]
+
+
+# one piece of an evidence string: "row value unit (margin +x)"
+_EVIDENCE = re.compile(r"^\s*([A-Za-z_][\w]*)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+def parse_evidence(text: str) -> list[tuple[str, float]]:
+    """[(row id, value)] from an evidence string "a 1.2 dB (margin +0.3); b -4 (margin -1)"."""
+    out = []
+    for part in str(text or "").split(";"):
+        m = _EVIDENCE.match(part)
+        if m:
+            out.append((m.group(1), float(m.group(2))))
+    return out
 
 
 def load(path: Path) -> Spec:

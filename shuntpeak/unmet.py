@@ -35,6 +35,7 @@ import yaml
 
 from . import block as blk
 from . import spec as specmod
+from .spec import parse_evidence  # noqa: F401 (unmet.parse_evidence: the list's reader)
 
 ROOT = Path(__file__).resolve().parents[1]
 BRIEF = Path(__file__).with_name("brief.yaml")
@@ -42,8 +43,6 @@ SYSTEM_SPEC = Path(__file__).with_name("system_spec.yaml")
 
 MISS, NOT_BUILT, OUT_OF_REACH = "miss", "not built", "out of reach"
 
-# one piece of an evidence string: "row value unit (margin +x)"
-_EVIDENCE = re.compile(r"^\s*([A-Za-z_][\w]*)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 # a corner's file-safe name (pdk.Corner.name): tt_typ_typ_27C, ss_wcs_bcs_m40C_1p14V
 _CORNER_NAME = re.compile(r"^(\w\w)(?:_mm)?_(\w+)_(\w+)_(m?[\d.]+)C(?:_([\dp]+)V)?$")
 
@@ -71,16 +70,6 @@ def load_spec(block: str) -> specmod.Spec | None:
     """The block's spec, or None where the block has no spec.yaml yet."""
     path = blk.spec_path(block)
     return specmod.load(path) if path.is_file() else None
-
-
-def parse_evidence(text: str) -> list[tuple[str, float]]:
-    """[(row id, value)] from an evidence string "a 1.2 dB (margin +0.3); b -4 (margin -1)"."""
-    out = []
-    for part in str(text or "").split(";"):
-        m = _EVIDENCE.match(part)
-        if m:
-            out.append((m.group(1), float(m.group(2))))
-    return out
 
 
 def corner_from_name(name: str) -> str:
