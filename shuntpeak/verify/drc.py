@@ -63,6 +63,11 @@ def parse_lyrdb(path: Path) -> tuple[dict, dict]:
     return dict(counts), desc
 
 
+def reports(run_dir: Path) -> list:
+    """The deck's report databases in a run folder (the merged *_full.lyrdb where written)."""
+    return sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+
+
 def run_drc(gds: Path, run_dir: Path, antenna: bool = True, density: bool = False,
             topcell: str | None = None, timeout: float = 3600) -> DrcResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
@@ -85,7 +90,7 @@ def run_drc(gds: Path, run_dir: Path, antenna: bool = True, density: bool = Fals
         proc = subprocess.run(cmd, env=pdk.tool_env(), stdout=fh, stderr=subprocess.STDOUT,
                               timeout=timeout, cwd=run_dir)
     dt = time.time() - t0
-    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    dbs = reports(run_dir)
     if not dbs:
         tail = "\n".join((run_dir / "run.log").read_text(errors="replace").splitlines()[-20:])
         raise RuntimeError(f"DRC produced no report (rc={proc.returncode}) in {run_dir}:\n{tail}")
@@ -197,8 +202,7 @@ def run_drc_batch(gds_files: dict, run_dir: Path, antenna: bool = True,
     gds = run_dir / f"{BATCH_TOP}.gds"
     frames = batch_layout(gds_files, gds)
     r = run_drc(gds, run_dir / "drc", antenna=antenna, density=density)
-    dbs = sorted((run_dir / "drc").glob("*_full.lyrdb")) or sorted((run_dir / "drc").glob("*.lyrdb"))
-    markers = [m for db in dbs for m in lyrdb_markers(db)]
+    markers = [m for db in reports(r.run_dir) for m in lyrdb_markers(db)]
     per = attribute(markers, frames)
     n_markers = len(markers)
     if n_markers != sum(r.violations.values()):
