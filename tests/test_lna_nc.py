@@ -1,4 +1,4 @@
-"""lna_nc (issue 2 comparison LNA, paper 001 topology): netlist rules and recorded figures.
+"""lna_nc (issue 2 comparison LNA, Zhao et al.'s topology): netlist rules and recorded figures.
 
 The recorded figures (shuntpeak/blocks/lna_nc/results.json, written by
 `python -m shuntpeak report lna_nc`, the numbers docs/lna_nc.md shows) must be what the

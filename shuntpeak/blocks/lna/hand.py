@@ -1,4 +1,4 @@
-"""The reference paper's hand analysis, coded (Khavari et al., 000_4e540066421512f1.txt).
+"""The reference paper's hand analysis, coded (Khavari et al., *A Broadband Low Power CMOS LNA for 3.1–10.6 GHz UWB Receivers*).
 
 Gain: buffer (1)–(2), middle stage (3), peaking network (4), pi-section (5), first stage and
 input impedance (6)–(9). Noise: induced gate, drain and feedback-resistor PSDs (10)–(12),

@@ -1,5 +1,5 @@
 * shuntpeak comparison LNA (issue 2): common-gate T-match input, current reuse, noise cancelling
-* after Zhao et al. (reference 001, Figs. 1-4), sized on IHP SG13G2 at 1.2 V.
+* after Zhao et al. (Figs. 1-4), sized on IHP SG13G2 at 1.2 V.
 * generated from shuntpeak/blocks/lna_nc/lna_nc.cir.j2 and {{ sizing_file }}
 * pins: in, out (50 ohm RF, both DC-blocked on chip), vdd, gnd,
 *       iref (reference current sunk into the block: diode-connected NMOS Mb0)

@@ -1,11 +1,11 @@
-"""Size the comparison LNA (reference 001): hand equations first, then simulation refinement.
+"""Size the comparison LNA (Zhao et al.): hand equations first, then simulation refinement.
 
     python -m shuntpeak size lna_nc [--start hand|current|PATH] [--method nm|de] [--evals N]
                                     [--corners SET] [--out PATH] [--no-refine]
 
 1. Characterise the unit device (sg13_lv_nmos, wf = 2 um, L = 0.13 um, rfmode=1) in ngspice:
    current density, gm and Cgg per um at the bias the mirrors set (iref into Mb0).
-2. Hand sizing from paper 001:
+2. Hand sizing from Zhao et al.:
    - eq. (2): CG input resistance R_M1 = (r0 + Z_L)/(1 + gm1 r0) ~ 1/gm1;
    - eqs. (3)-(4): T-match.  Ls resonates with the capacitance at the source node B at the
      band centre f0 = sqrt(3.1*10.6) GHz; Rp = Rs + (w0 Ls)^2/Rs is chosen so that
@@ -292,7 +292,7 @@ def plain(x):
 def write(s: dict, path: Path = SIZING):
     s = plain({k: v for k, v in s.items() if k != "hand"})
     head = ("# lna_nc sizing: electrical values. Written by `python -m shuntpeak size lna_nc`\n"
-            "# (shuntpeak/blocks/lna_nc/sizing.py: hand equations of paper 001, then scipy refinement\n"
+            "# (shuntpeak/blocks/lna_nc/sizing.py: hand equations of Zhao et al., then scipy refinement\n"
             "# against shuntpeak.rfbench). Units: wf, l in um (m = parallel fingers); R ohm; C F; L H; iref A.\n")
     Path(path).write_text(head + yaml.safe_dump(s, sort_keys=False))
 

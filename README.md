@@ -77,7 +77,7 @@ min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` w
 
 - `docs/lna.md` — the LNA: netlist, sizing, spirals, hand analysis vs ngspice, spec table
   with the brief's figures, tt and worst-corner results, the full-matrix table, comparison
-- `docs/lna_nc.md` — the comparison LNA (paper 001 topology on SG13G2)
+- `docs/lna_nc.md` — the comparison LNA (Zhao et al.'s topology on SG13G2)
 - `docs/comparator.md` — the clocked StrongARM comparator (generated from its last check)
 - `docs/bias.md` — the shared bias cell
 - `docs/integrator.md` — the gm-C integrate-and-dump; `docs/system.md` — the system frame
