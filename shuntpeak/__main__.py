@@ -2,7 +2,7 @@
 
 usage: python -m shuntpeak COMMAND TARGET [options]      (COMMAND --help for its options)
 
-  check BLOCK [--corners SET] [--source schematic|extracted] [--quick] [--fault NAME]
+  check BLOCK [--corners SET] [--source schematic|extracted] [--quick] [--rows ID,...]
               [--seeds N] [--workers N]
                        run the block's benches, judge its spec table; exit 1 on any miss
   report BLOCK         design note docs/BLOCK.md and plots from the last `check` results
@@ -14,7 +14,7 @@ usage: python -m shuntpeak COMMAND TARGET [options]      (COMMAND --help for its
                        measured, every item of the brief not built (shuntpeak/brief.yaml)
 
 Exit status: 0 pass, 1 a check ran and failed (spec, DRC, LVS, geomcheck), 2 a refusal
-(unknown block, cell, corner or fault, impossible geometry, missing kit, missing results).
+(unknown block, cell, corner or row, impossible geometry, missing kit, missing results).
 """
 from __future__ import annotations
 

@@ -2,10 +2,12 @@
 
 A block `shuntpeak/blocks/<name>/` holds:
 
-* `netlist.py`  — `build(fault=None) -> Netlist`: the one source of the simulated subcircuit,
-                  and the netlist LVS compares against; `FAULTS` {name: what it changes}.
-* `measure.py`  — `measure(netlist, corners, opts) -> {corner.name: {row id: value}}`: runs the
-                  block's benches on any Netlist (schematic or extracted) at those corners.
+* `netlist.py`  — `build() -> Netlist`: the one source of the simulated subcircuit, and the
+                  netlist LVS compares against. It holds the design and nothing else: a planted
+                  fault is a patch under tests/faults/, applied to a copy of the tree.
+* `measure.py`  — `measure(netlist, corners, opts[, rows]) -> {corner.name: {row id: value}}`:
+                  runs the block's benches on any Netlist (schematic or extracted) at those
+                  corners (with `rows`, only the benches those rows need: `check --rows`).
 * `spec.yaml`   — rows (min/typ/max limits, the brief's figure, reason, conditions), pins, and
                   `extremes`: the block's worst corners found from the full matrix.
 * `layout.py`   — (when it has one) `CELL`, the registry name of its layout cell, whose ports
@@ -49,7 +51,6 @@ class Options:
     """How much to run: quick = the CI form, long = SHUNTPEAK_LONG form."""
     quick: bool = False
     long: bool = False
-    fault: str | None = None
     seeds: list | None = None
     workers: int | None = None
     out: Path | None = None
@@ -99,7 +100,7 @@ def progress(msg: str, enabled: bool = True):
 
 
 def last_check(block: str, source: str = "schematic", corners=None) -> Path:
-    """The newest nominal (no planted fault) `check` run folder of a block, optionally one that
+    """The newest `check` run folder of a block, optionally one that
     ran all of `corners` (pdk.Corner list). A report reads its figures from there, so what it
     documents is what the check measured; none -> UsageError naming the command to run."""
     from .spice import BUILD

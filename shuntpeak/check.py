@@ -1,11 +1,13 @@
 """python -m shuntpeak check BLOCK [--corners SET] [--source schematic|extracted] [--quick]
-                                [--fault NAME] [--seeds N] [--workers N]
+                                [--rows ID,...] [--seeds N] [--workers N]
 
 One check for every block: build its netlist (blocks/BLOCK/netlist.py), or lay it out and
 extract it (--source extracted: DRC, LVS against the simulated netlist, geomcheck, PEX), run
 its benches (blocks/BLOCK/measure.py) at every corner of SET, judge each row of its
 spec.yaml, print the table, write JSON and the Markdown datasheet under build/BLOCK/, and
 exit 0 when every row passes at every corner, 1 when any misses, 2 on a refusal.
+`--rows` judges only those rows and runs only the benches they need (blocks whose measure.py
+takes `rows`; the others refuse it).
 
 Corner sets: tt, extremes (the block's recorded worst corners), pvt (the 135-corner matrix),
 vdd (tt and each extreme at 1.14 and 1.26 V), or single corners mos/res/cap/temp[/vdd].
@@ -15,6 +17,7 @@ from __future__ import annotations
 
 import argparse
 import hashlib
+import inspect
 import sys
 import time
 from pathlib import Path
@@ -32,7 +35,8 @@ def parser(block: str | None = None) -> argparse.ArgumentParser:
     ap.add_argument("--corners", default="tt", help=pdk.CORNER_HELP + " (default tt)")
     ap.add_argument("--source", choices=("schematic", "extracted"), default="schematic")
     ap.add_argument("--quick", action="store_true", help="the CI form of every bench")
-    ap.add_argument("--fault", default=None, help="a planted fault of the block (see its netlist.py)")
+    ap.add_argument("--rows", default=None,
+                    help="comma list of spec row ids: judge only these, run only their benches")
     ap.add_argument("--seeds", type=int, default=None,
                     help="Monte Carlo seeds 1..N where the block runs mismatch")
     ap.add_argument("--workers", type=int, default=None, help="parallel simulator processes")
@@ -64,7 +68,9 @@ def reduce_corners(sp, nl, corners) -> list:
 
 
 def run_label(a) -> str:
-    parts = [a.fault or "nominal", a.corners.replace("/", "-").replace(",", "+")]
+    parts = ["nominal", a.corners.replace("/", "-").replace(",", "+")]
+    if a.rows:
+        parts.append(a.rows.replace(",", "+"))
     if a.quick:
         parts.append("quick")
     if a.seeds:
@@ -82,20 +88,23 @@ def main(argv=None) -> int:
     sp = spec.load(blk.spec_path(a.block))
     corners = pdk.corner_set(a.corners, sp.extremes())
     nl_mod = blk.module(a.block, "netlist")
-    faults = getattr(nl_mod, "FAULTS", {})
-    if a.fault is not None and a.fault not in faults:
-        raise UsageError(f"unknown fault {a.fault!r} for {a.block}; known: "
-                         f"{', '.join(faults) or '(none)'}")
+    meas = blk.module(a.block, "measure")
+    rows = None
+    if a.rows is not None:
+        rows = [r.strip() for r in a.rows.split(",") if r.strip()]
+        known = [r.id for r in sp.rows]
+        bad = [r for r in rows if r not in known]
+        if bad or not rows:
+            raise UsageError(f"unknown row(s) {bad or a.rows!r} for {a.block}; rows: {', '.join(known)}")
+        if "rows" not in inspect.signature(meas.measure).parameters:
+            raise UsageError(f"{a.block}'s benches run all rows together (its measure.py takes "
+                             "no `rows`): drop --rows")
     pdk.pdk_root()
-    nl = nl_mod.build(fault=a.fault)
+    nl = nl_mod.build()
     corners = reduce_corners(sp, nl, corners)
     out = Path(a.out or BUILD / a.block / a.source / run_label(a)).resolve()
     t0 = time.time()
     if a.source == "extracted":
-        if a.fault and not (blk.has_part(a.block, "layout")
-                            and hasattr(blk.module(a.block, "layout"), "cell_for")):
-            raise UsageError("a planted fault changes the schematic; this block's layout is drawn "
-                             "from the nominal sizing: use --fault with --source schematic")
         from .verify import flow, rc_corners
         # each corner with the interconnect corner its MOS corner pairs with (spec.yaml
         # rc_corners): each extracted wiring R and C takes its factor of the kit's style
@@ -107,13 +116,15 @@ def main(argv=None) -> int:
                 for m, rc in dict.fromkeys((c.mos, c.rc) for c in corners)), flush=True)
         print(f"{a.block}: layout, DRC, LVS, geomcheck, PEX ...", flush=True)
         nl = flow.extracted(a.block, nl, out / "flow")
-    opts = blk.Options.from_env(quick=a.quick, fault=a.fault, workers=a.workers, out=out,
+    opts = blk.Options.from_env(quick=a.quick, workers=a.workers, out=out,
                                 seeds=list(range(1, a.seeds + 1)) if a.seeds else None)
     print(f"{a.block} ({a.source}): {len(corners)} corner(s), "
           f"{'quick' if a.quick else 'long' if opts.long else 'full'} form, "
           f"{opts.n_workers()} processes", flush=True)
-    results = blk.module(a.block, "measure").measure(nl, corners, opts)
+    results = meas.measure(nl, corners, opts, **({"rows": rows} if rows else {}))
     verdicts = spec.evaluate(sp, {c.name: results.get(c.name, {}) for c in corners})
+    if rows:
+        verdicts = [v for v in verdicts if v.row.id in rows]
     names = {c.name: c.spec for c in corners}
     for v in verdicts:
         v.corner = names.get(v.corner, v.corner)

@@ -1,6 +1,6 @@
 """One exception family for the whole package.
 
-* `UsageError` (and its subclasses): a refusal — unknown block, cell, corner or fault, an
+* `UsageError` (and its subclasses): a refusal — unknown block, cell, corner or row, an
   impossible spiral, a missing kit, `report` before `check`. The CLI prints one line and exits 2.
 * `CheckFailed`: the design was checked and missed (DRC, LVS, geomcheck or a spec row);
   the CLI prints one line and exits 1.

@@ -11,7 +11,8 @@ with the committed records of the last measurements:
 * spec.yaml `ber` (system) — the pulse bench's long form, judged against the system frame's
   loss budget (shuntpeak/system_spec.yaml loss_budget_db);
 * tests/cases/<block>_extracted.{json,yaml} — the extracted check at tt and the worst corners;
-* tests/cases/faults.yaml — what each planted fault of the brief failed when last run;
+* tests/faults/faults.yaml and build/faults/ — what each planted fault (a patch) must fail, and
+  what its test measured in this tree (tests/planted.py writes it);
 * spec.yaml `out_of_reach` — a row may be printed `out of reach` (not `miss`) only with a written
   analysis file and three recorded attempts, each with its figure;
 * build/.failed — the checks `make` ran that missed in this checkout.
@@ -42,6 +43,7 @@ BRIEF = Path(__file__).with_name("brief.yaml")
 SYSTEM_SPEC = Path(__file__).with_name("system_spec.yaml")
 
 MISS, NOT_BUILT, OUT_OF_REACH = "miss", "not built", "out of reach"
+NOT_MEASURED = "not measured"       # a planted fault whose test has not run in this tree
 
 # a corner's file-safe name (pdk.Corner.name): tt_typ_typ_27C, ss_wcs_bcs_m40C_1p14V
 _CORNER_NAME = re.compile(r"^(\w\w)(?:_mm)?_(\w+)_(\w+)_(m?[\d.]+)C(?:_([\dp]+)V)?$")
@@ -285,24 +287,48 @@ def table_items(brief: dict) -> list[Item]:
     return out
 
 
-def fault_items(brief: dict) -> list[Item]:
-    path = ROOT / "tests" / "cases" / "faults.yaml"
-    rec = yaml.safe_load(path.read_text()) if path.is_file() else {}
+PLANTED_LIST = ROOT / "tests" / "faults" / "faults.yaml"
+PLANTED_OUTCOMES = ROOT / "build" / "faults"
+
+
+def fault_items(brief: dict, listing: Path | None = None, outcomes: Path | None = None) -> list[Item]:
+    """The planted faults (tests/faults/<design>/<fault>.patch; what each must fail:
+    tests/faults/faults.yaml) against what their tests measured in this tree
+    (build/faults/<design>/<fault>/<kind>.json, written by tests/planted.py). Listed: a fault the
+    specification names without a patch (not built); a fault whose test shows it failing less
+    than it must (miss, with what it failed); the faults whose tests have not run in this tree
+    (one line: not measured)."""
+    listing = Path(listing or PLANTED_LIST)
+    done = Path(outcomes or PLANTED_OUTCOMES)
+    reg = (yaml.safe_load(listing.read_text()) if listing.is_file() else None) or {}
+    patches = listing.parent
     out = []
     for f in brief["faults"]:
-        r = (rec or {}).get(f["id"])
-        name = f"fault {f['id']}"
-        if not r:
-            out.append(Item(name, "tests/cases/faults.yaml", state=NOT_BUILT, note=f["what"]))
-            continue
-        failed = set(r.get("failed") or [])
-        lost = [x for x in f["must_fail"] if x not in failed]
-        if lost:
-            vals = r.get("values") or {}
-            fig = ", ".join(f"{k} {v:g}" for k, v in vals.items()) or "—"
-            out.append(Item(name, f"{r.get('corner', '')} ({r.get('source', 'schematic')})", fig,
-                            "fails " + ", ".join(f["must_fail"]), None, MISS,
-                            f"{f['what']}: fails {', '.join(sorted(failed)) or 'nothing'}"))
+        have = [p for p in f.get("patches", []) if (patches / f"{p}.patch").is_file() and p in reg]
+        if not have:
+            out.append(Item(f"fault {f['id']}", "tests/faults/", state=NOT_BUILT,
+                            note=f"{f['what']}: no patch"))
+    unmeasured = []
+    for name, entry in reg.items():
+        for kind, must in (entry.get("must_fail") or {}).items():
+            js = done / name / f"{kind}.json"
+            if not js.is_file():
+                unmeasured.append(f"{name} ({kind})")
+                continue
+            r = json.loads(js.read_text())
+            failed = set(r.get("failed") or [])
+            lost = [x for x in must if x not in failed]
+            if lost:
+                figs = r.get("figures") or {}
+                fig = ", ".join(f"{k} {v['value']:.4g}" for k, v in figs.items()
+                                if k in must and isinstance(v, dict) and v.get("value") is not None) or "—"
+                out.append(Item(f"fault {name} ({kind})", r.get("command", ""), fig,
+                                "fails " + ", ".join(must), None, MISS,
+                                f"{entry.get('why', '')}: fails {', '.join(sorted(failed)) or 'nothing'}"))
+    if unmeasured:
+        out.append(Item(f"planted faults: {len(unmeasured)} check(s) not measured in this tree",
+                        "build/faults/", state=NOT_MEASURED,
+                        note="their tests (make test) write the outcome: " + ", ".join(unmeasured)))
     return out
 
 
@@ -394,7 +420,7 @@ def render(items: list[Item]) -> str:
     lines = [hdr] + [i.cells() for i in items]
     widths = [min(max(len(str(r[k])) for r in lines), 48) for k in range(len(hdr) - 1)]
     fmt = "  ".join(f"{{:<{w}}}" for w in widths) + "  {}"
-    counts = {s: sum(i.state == s for i in items) for s in (MISS, NOT_BUILT, OUT_OF_REACH)}
+    counts = {s: sum(i.state == s for i in items) for s in (MISS, NOT_BUILT, OUT_OF_REACH, NOT_MEASURED)}
     out = [f"Unmet figures: {len(items)} item(s) — " + ", ".join(f"{n} {s}" for s, n in counts.items())]
     out += [fmt.format(*r) for r in lines]
     return "\n".join(out)

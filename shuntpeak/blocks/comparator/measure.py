@@ -36,19 +36,18 @@ class Plan:
     scurve_cycles: int = 300
     window_step: float = 10e-12
     pvt: bool = True
-    fault: str = "none"
     workers: int | None = None
     dut_text: str | None = None      # the netlist under test (schematic or extracted)
     progress: bool = False
-    # {corner name: row ids}: run at that corner only the benches those rows need (the CI form
-    # of the worst-corner test); None = every bench at every corner (the check)
+    # {corner name: row ids}, or row ids for every corner: run only the benches those rows need
+    # (the CI form of the worst-corner test, `check --rows`); None = every bench at every corner
     rows: dict | None = None
 
     def need(self, corner, *ids) -> bool:
         return self.rows is None or bool(set(ids) & set(self.rows.get(corner.name, ())))
 
     @classmethod
-    def make(cls, corners, quick=False, long=False, fault="none", workers=None, dut_text=None,
+    def make(cls, corners, quick=False, long=False, workers=None, dut_text=None,
              seeds=None, progress=False):
         """quick (the CI form) is sized by what it must catch: 10 Monte Carlo seeds (the
         basis of offset_mean's limit; tests size theirs with spec.seeds_to_separate) and
@@ -57,11 +56,11 @@ class Plan:
         wherever the 150-cycle runs recorded it (least margin 0.168 at 0.918, ff/-40, which 31
         cycles would hold)."""
         if long:
-            p = cls(corners, list(range(1, 61)), 11, 500, 20e-12, True, fault, workers)
+            p = cls(corners, list(range(1, 61)), 11, 500, 20e-12, True, workers)
         elif quick:
-            p = cls(corners, list(range(1, 11)), 7, 50, 20e-12, False, fault, workers)
+            p = cls(corners, list(range(1, 11)), 7, 50, 20e-12, False, workers)
         else:
-            p = cls(corners, list(range(1, 31)), 11, 300, 20e-12, True, fault, workers)
+            p = cls(corners, list(range(1, 31)), 11, 300, 20e-12, True, workers)
         if seeds is not None:
             p.seeds = list(seeds)
         p.dut_text, p.progress = dut_text, progress
@@ -180,24 +179,28 @@ def kick_reduce(d: Path, vds=KICK_VD):
     return kd, kc, wave
 
 
-def measure(netlist, corners, opts) -> dict:
-    """The block interface: every bench on `netlist` at `corners`; {corner: {row: value}}.
-    The full record (per-seed offsets, S-curve, t_dec over MOS × T) is in opts.out/measured.json."""
+def measure(netlist, corners, opts, rows=None) -> dict:
+    """The block interface: every bench on `netlist` at `corners` (with `rows`, a list of row
+    ids, only the benches those rows need); {corner: {row: value}}. The full record (per-seed
+    offsets, S-curve, t_dec over MOS × T) is in opts.out/measured.json."""
     plan = Plan.make(corners, quick=opts.quick and not opts.long, long=opts.long,
-                     fault=opts.fault or "none", workers=opts.workers, dut_text=netlist.text,
+                     workers=opts.workers, dut_text=netlist.text,
                      seeds=opts.seeds, progress=opts.progress)
+    plan.rows = list(rows) if rows else None
     return run_plan(plan, opts.out)["rows"]
 
 
 def run_plan(plan: Plan, out: Path | None = None) -> dict:
     """Returns {'rows': {corner: {row: value}}, 'extra': {...}, 'times': {...}}."""
     fs = plan.dut_text
-    root = Path(out or b.BUILD / ("run_" + plan.fault))
+    root = Path(out or b.BUILD / "run")
     # an extracted netlist (wiring parametrized by rc_h, rc_l): every corner, the t_dec sweep's too,
     # with the interconnect corner its MOS corner pairs with (spec.yaml rc_corners)
     ext = bool(fs) and rc_corners.parametrized(fs)
     rc = (lambda cs: rc_corners.paired(cs, "comparator")) if ext else (lambda cs: list(cs))
     plan.corners = rc(plan.corners)
+    if isinstance(plan.rows, (list, tuple, set)):          # the same rows at every corner
+        plan.rows = {c.name: list(plan.rows) for c in plan.corners}
     times = {}
     res = {c.name: {} for c in plan.corners}
     extra = {c.name: {} for c in plan.corners}
@@ -412,7 +415,7 @@ def run_plan(plan: Plan, out: Path | None = None) -> dict:
            for c, r in res.items()}
     times["total_s"] = times["phase1_s"] + times["phase2a_s"] + times["phase2b_s"]
     data = {"plan": {"corners": [c.name for c in plan.corners], "seeds": plan.seeds,
-                     "fault": plan.fault, "scurve_levels": plan.scurve_levels,
+                     "scurve_levels": plan.scurve_levels,
                      "scurve_cycles": plan.scurve_cycles, "window_step": plan.window_step},
             "rows": res, "extra": extra, "pvt_tdec_ps": extra_pvt, "times": times,
             "workers": plan.workers or spice.cores()}
