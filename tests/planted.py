@@ -111,8 +111,10 @@ def plant(tmp_path: Path, name: str, patch: Path | None = None) -> Path:
     return tree
 
 
-def run(tree: Path, *args: str, env: dict | None = None) -> subprocess.CompletedProcess:
-    """`python -m shuntpeak ARGS` in the copy (cwd and PYTHONPATH: the copy's package)."""
+def run(tree: Path, *args: str, env: dict | None = None, verdicts=(0, 1)) -> subprocess.CompletedProcess:
+    """`python -m shuntpeak ARGS` in the copy (cwd and PYTHONPATH: the copy's package). An exit
+    status outside `verdicts` (0 pass, 1 a check ran and failed; a test that expects the
+    command to refuse, exit 2, says so) fails the test."""
     e = dict(os.environ)
     e["PYTHONPATH"] = str(tree) + (os.pathsep + e["PYTHONPATH"] if e.get("PYTHONPATH") else "")
     e.update(env or {})
@@ -121,8 +123,8 @@ def run(tree: Path, *args: str, env: dict | None = None) -> subprocess.Completed
                        capture_output=True, text=True, env=e)
     r.seconds = time.time() - t0
     r.command = "python -m shuntpeak " + " ".join(map(str, args))
-    if r.returncode not in (0, 1):
-        # 2: a refusal; anything else: a crash. Neither is a verdict on the fault.
+    if r.returncode not in verdicts:
+        # 2: a refusal; anything else: a crash. Neither is a verdict on the fault unless asked.
         pytest.fail(f"`{r.command}` in the planted copy did not run to a verdict (exit "
                     f"{r.returncode}):\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}", pytrace=False)
     return r

@@ -180,7 +180,7 @@ def test_a_long_check_label_is_the_same_in_every_process():
     import subprocess
     import sys
     code = ("import argparse; from shuntpeak import check; print(check.run_label(argparse.Namespace("
-            "fault=None, corners=','.join(['ss/wcs/bcs/85/1.14'] * 6), quick=True, seeds=None)))")
+            "rows=None, corners=','.join(['ss/wcs/bcs/85/1.14'] * 6), quick=True, seeds=None)))")
     out = [subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT,
                           env={**os.environ, "PYTHONHASHSEED": h}, check=True).stdout for h in ("1", "2")]
     assert out[0] == out[1] and len(out[0].strip()) < 80
