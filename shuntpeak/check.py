@@ -68,9 +68,10 @@ def reduce_corners(sp, nl, corners) -> list:
 
 
 def run_label(a) -> str:
-    parts = ["nominal", a.corners.replace("/", "-").replace(",", "+")]
-    if a.rows:
-        parts.append(a.rows.replace(",", "+"))
+    # a run of some rows only is not a `nominal_*` run: the reports and datasheets, which read
+    # the newest nominal_* run of a block, never take it for the whole table
+    parts = ["rows-" + a.rows.replace(",", "+") if a.rows else "nominal",
+             a.corners.replace("/", "-").replace(",", "+")]
     if a.quick:
         parts.append("quick")
     if a.seeds:

@@ -190,7 +190,7 @@ def write_results(spec: Spec, verdicts, out_dir: Path, extra_md: str = "",
 
 
 def _latest(block_dir: Path, source: str, block: str):
-    """The newest nominal (no planted fault) result file of a source, or None."""
+    """The newest `check` result file (a nominal_* run folder) of a source, or None."""
     runs = [p for p in (block_dir / source).glob(f"nominal_*/{block}_results.json")]
     return max(runs, key=lambda p: p.stat().st_mtime) if runs else None
 

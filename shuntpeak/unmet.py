@@ -287,10 +287,6 @@ def table_items(brief: dict) -> list[Item]:
     return out
 
 
-PLANTED_LIST = ROOT / "tests" / "faults" / "faults.yaml"
-PLANTED_OUTCOMES = ROOT / "build" / "faults"
-
-
 def fault_items(brief: dict, listing: Path | None = None, outcomes: Path | None = None) -> list[Item]:
     """The planted faults (tests/faults/<design>/<fault>.patch; what each must fail:
     tests/faults/faults.yaml) against what their tests measured in this tree
@@ -298,8 +294,8 @@ def fault_items(brief: dict, listing: Path | None = None, outcomes: Path | None 
     specification names without a patch (not built); a fault whose test shows it failing less
     than it must (miss, with what it failed); the faults whose tests have not run in this tree
     (one line: not measured)."""
-    listing = Path(listing or PLANTED_LIST)
-    done = Path(outcomes or PLANTED_OUTCOMES)
+    listing = Path(listing or ROOT / "tests" / "faults" / "faults.yaml")
+    done = Path(outcomes or ROOT / "build" / "faults")
     reg = (yaml.safe_load(listing.read_text()) if listing.is_file() else None) or {}
     patches = listing.parent
     out = []
@@ -322,7 +318,8 @@ def fault_items(brief: dict, listing: Path | None = None, outcomes: Path | None 
                 figs = r.get("figures") or {}
                 fig = ", ".join(f"{k} {v['value']:.4g}" for k, v in figs.items()
                                 if k in must and isinstance(v, dict) and v.get("value") is not None) or "—"
-                out.append(Item(f"fault {name} ({kind})", r.get("command", ""), fig,
+                cmd = re.sub(r"\s--out\s+\S+", "", r.get("command", ""))   # the test's own folder
+                out.append(Item(f"fault {name} ({kind})", cmd, fig,
                                 "fails " + ", ".join(must), None, MISS,
                                 f"{entry.get('why', '')}: fails {', '.join(sorted(failed)) or 'nothing'}"))
     if unmeasured:

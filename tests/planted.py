@@ -117,12 +117,17 @@ def run(tree: Path, *args: str, env: dict | None = None, verdicts=(0, 1)) -> sub
     command to refuse, exit 2, says so) fails the test."""
     e = dict(os.environ)
     e["PYTHONPATH"] = str(tree) + (os.pathsep + e["PYTHONPATH"] if e.get("PYTHONPATH") else "")
+    e["SHUNTPEAK_BUILD"] = str(Path(tree) / "build")    # the copy's own (a set one is shared)
     e.update(env or {})
     t0 = time.time()
     r = subprocess.run([sys.executable, "-m", "shuntpeak", *map(str, args)], cwd=tree,
                        capture_output=True, text=True, env=e)
     r.seconds = time.time() - t0
     r.command = "python -m shuntpeak " + " ".join(map(str, args))
+    if "Traceback (most recent call last)" in r.stderr:
+        # an uncaught exception exits 1 like a failed check: it is a crash, never a verdict
+        pytest.fail(f"`{r.command}` in the planted copy crashed (exit {r.returncode}):\n"
+                    f"{r.stderr[-3000:]}", pytrace=False)
     if r.returncode not in verdicts:
         # 2: a refusal; anything else: a crash. Neither is a verdict on the fault unless asked.
         pytest.fail(f"`{r.command}` in the planted copy did not run to a verdict (exit "

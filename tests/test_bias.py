@@ -2,16 +2,20 @@
 
 CI form: every row at tt and, at each worst corner recorded in spec.yaml `extremes`, the rows
 recorded there with the benches they need (block.Options.rows; quick: 16 NF points; SEEDS Monte
-Carlo seeds, sized by the chi-square bound); the planted faults at tt and at their rows' worst
-corners.
+Carlo seeds, sized by the chi-square bound); the planted faults (patches under tests/faults/bias/,
+each applied to a copy of the tree and checked there by `check bias --rows ...`) at tt and at
+their rows' worst corners.
 SHUNTPEAK_LONG=1: the full 135-corner matrix with 20 seeds.
 """
+import json
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
+import planted
 from shuntpeak import block, pdk, rfbench, spice, spec as specmod
 from shuntpeak.blocks.bias import measure, netlist
 
@@ -130,30 +134,70 @@ def test_monte_carlo_draws_distinct_devices(tmp_path):
     assert abs(v[0] - v[2]) > 1e-3 * v[0]       # another seed, other devices
 
 
-def test_fault_mirror_w_fails_its_row(tmp_path):
-    # the LNA output mirror drawn at 0.7× width: gm·R of the LNA's bias falls ~18 %
+def _mirror_w_corners():
+    """tt and the recorded worst corners of gm_r_lna (the row the planted mirror_w must fail)."""
     ex = [e for e in SPEC.meta["extremes"] if "gm_r_lna" in e["rows"]]
-    corners = [pdk.TT] + [pdk.parse_corner(e["corner"]) for e in ex]
-    res = _run(netlist.build(fault="mirror_w"), corners, tmp_path, seeds=[1, 2],
-               rows={c.name: {"gm_r_lna", "ilna_ua"} for c in corners})    # the rows it must fail
-    verdicts = [v for v in specmod.evaluate(SPEC, res) if v.row.id in res[v.corner]]
-    bad = {(v.corner, v.row.id) for v in verdicts if not v.passed}
+    return [pdk.TT] + [pdk.parse_corner(e["corner"]) for e in ex]
+
+
+# the planted faults of the netlist (patches under tests/faults/bias/): the check each runs in
+# its copy, on the rows it must fail and the rows it must move or leave (their benches only)
+PLANTED = {
+    "bias/mirror_w": (",".join(c.spec for c in _mirror_w_corners()), "gm_r_lna,ilna_ua"),
+    "bias/sq_fingers": ("tt", "isq_ua,iint_ua"),
+}
+
+
+def _planted(tmp_path_factory, name):
+    tmp = tmp_path_factory.mktemp(name.replace("/", "_"))
+    tree = planted.plant(tmp, name)
+    out = tmp / "run"
+    corners, rows = PLANTED[name]
+    r = planted.run(tree, "check", "bias", "--corners", corners, "--quick", "--rows", rows,
+                    "--seeds", "2", "--workers", "1", "--out", out)
+    failed, figs = planted.check_failed_rows(tree, "bias", out)
+    missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds,
+                            figures=figs)
+    got = {}
+    for v in json.loads((out / "bias_results.json").read_text()):
+        got.setdefault(v["corner"], {})[v["id"]] = (v["value"], v["pass"])
+    return r, failed, missing, got
+
+
+@pytest.fixture(scope="module")
+def planted_runs(tmp_path_factory):
+    """Each planted netlist fault's check in its copy, two at a time (one process each)."""
+    with ThreadPoolExecutor(2) as ex:
+        fs = {k: ex.submit(_planted, tmp_path_factory, k) for k in PLANTED}
+        return {k: f.result() for k, f in fs.items()}
+
+
+def test_planted_mirror_w_fails_its_row(planted_runs):
+    # the LNA output mirror drawn at 0.7× width: gm·R of the LNA's bias falls ~18 %
+    name = "bias/mirror_w"
+    r, failed, missing, got = planted_runs[name]
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}"
+    assert r.returncode == 1
+    corners = _mirror_w_corners()
+    assert set(got) == {c.spec for c in corners}
     for c in corners:
-        assert set(res[c.name]) == {"gm_r_lna", "ilna_ua"} and math.isfinite(res[c.name]["gm_r_lna"])
-        assert (c.name, "gm_r_lna") in bad
-    assert res[pdk.TT.name]["ilna_ua"] < 0.8 * 100.0
+        rows = got[c.spec]
+        assert set(rows) == {"gm_r_lna", "ilna_ua"} and rows["gm_r_lna"][0] is not None
+        assert math.isfinite(rows["gm_r_lna"][0]) and not rows["gm_r_lna"][1], (c.spec, rows)
+    assert got[pdk.TT.spec]["ilna_ua"][0] < 0.8 * 100.0
 
 
-def test_fault_sq_fingers_fails_its_row(nominal, tmp_path):
+def test_planted_sq_fingers_fails_its_row(nominal, planted_runs):
     # the squarer output drawn with 4 of its 10 fingers: isq falls to ≈ 0.4×, below the squarer's floor
-    res = _run(netlist.build(fault="sq_fingers"), [pdk.TT], tmp_path, seeds=[1, 2],
-               rows={pdk.TT.name: {"isq_ua", "iint_ua"}})                 # the rows it must move
-    bad = {(v.corner, v.row.id) for v in specmod.evaluate(SPEC, res)
-           if v.row.id in res[v.corner] and not v.passed}
-    assert (pdk.TT.name, "isq_ua") in bad
-    ref, got = nominal[1][pdk.TT.name], res[pdk.TT.name]
-    assert abs(got["isq_ua"] / ref["isq_ua"] - 0.4) < 0.04
-    assert abs(got["iint_ua"] / ref["iint_ua"] - 1) < 0.01      # the other output untouched
+    name = "bias/sq_fingers"
+    r, failed, missing, got = planted_runs[name]
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}"
+    assert r.returncode == 1 and set(got) == {pdk.TT.spec}
+    g = got[pdk.TT.spec]
+    assert set(g) == {"isq_ua", "iint_ua"} and not g["isq_ua"][1]
+    ref = nominal[1][pdk.TT.name]
+    assert abs(g["isq_ua"][0] / ref["isq_ua"] - 0.4) < 0.04
+    assert abs(g["iint_ua"][0] / ref["iint_ua"] - 1) < 0.01      # the other output untouched
 
 
 def test_settle_time_flags_a_hung_start():

@@ -1,11 +1,12 @@
 """Layout of the shared bias cell (issue 21): drawn from the simulated netlist's device list,
 matched arrays as stated, pins facing their consumers; DRC (full deck), LVS against the
 simulated netlist, the extracted check at tt and the recorded worst corners (held against
-tests/cases/bias_extracted.yaml), and the planted faults, each caught by the real check.
+tests/cases/bias_extracted.yaml), and the planted faults (patches under tests/faults/bias/,
+each applied to a copy of the tree), each caught by the real command run in its copy.
 
 Run time on two cores: the extracted check (layout, DRC, LVS, PEX, then the benches at 11
 corners, 10 Monte Carlo seeds) is most of it; the faults add one DRC, one LVS and one more
-extraction with a bench run at tt.
+extraction with a bench run at tt (`drc bias`, `lvs bias`, `check bias --source extracted`).
 """
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -14,11 +15,12 @@ from pathlib import Path
 import pytest
 import yaml
 
+import planted
 from shuntpeak import block, pdk, records, spec as specmod
 from shuntpeak.blocks.bias import layout as L
 from shuntpeak.blocks.bias import measure, netlist
 from shuntpeak.layout import array as A
-from shuntpeak.verify import allowance, cdl, drc, lvs, rc_corners
+from shuntpeak.verify import allowance, cdl, rc_corners
 
 import shared_flows
 
@@ -42,31 +44,31 @@ def cell():
     return L.build()
 
 
-def _write(out, fault=None, nl=None):
-    nl = nl or netlist.build()
-    cell = L.build(fault=fault, netlist=nl)
-    d = out / (fault or "nominal")
-    gds, _ = cell.write(d)
-    ref = d / "bias.sim.cdl"                       # LVS reference: the simulated netlist
-    ref.write_text(cdl.to_cdl(nl))
-    return cell, gds, ref
-
-
 @pytest.fixture(scope="module")
 def flow_nominal(tmp_path_factory):
     """The nominal netlist through the extraction flow, once per test run (tests/shared_flows.py)."""
     return shared_flows.flow(tmp_path_factory, "bias", netlist.build())
 
 
+# the planted layout faults: each a patch applied to a copy of the tree, the real command there
+PLANTED_LAYOUT = {"bias/wide": ("lvs", planted.lvs_failed), "bias/space": ("drc", planted.drc_failed)}
+
+
+def _planted_layout(tmp_path_factory, name):
+    kind, reader = PLANTED_LAYOUT[name]
+    tree = planted.plant(tmp_path_factory.mktemp(name.replace("/", "_")), name)
+    r = planted.run(tree, kind, "bias")
+    failed, figs = reader(r)
+    missing = planted.judge(name, kind, failed, command=r.command, seconds=r.seconds, figures=figs)
+    return r, failed, figs, missing
+
+
 @pytest.fixture(scope="module")
-def checks(out, flow_nominal):
-    """DRC and LVS of the nominal cell (the shared flow's own runs) and of the two layout faults."""
-    jobs = {}
+def checks(tmp_path_factory, flow_nominal):
+    """DRC and LVS of the nominal cell (the shared flow's own runs) and the two planted layout
+    faults' commands in their copies (`lvs bias`, `drc bias`), side by side."""
     with ThreadPoolExecutor(2) as ex:
-        _, gds_w, ref_w = _write(out, "wide")
-        jobs["wide"] = ex.submit(lvs.run_lvs, gds_w, ref_w, out / "lvs_wide")
-        _, gds_s, _ = _write(out, "space")
-        jobs["space"] = ex.submit(drc.run_drc, gds_s, out / "drc_space", True, False)
+        jobs = {k: ex.submit(_planted_layout, tmp_path_factory, k) for k in PLANTED_LAYOUT}
         res = {k: v.result() for k, v in jobs.items()}
     res["drc"], res["lvs"] = flow_nominal.steps["drc"], flow_nominal.steps["lvs"]
     return None, res
@@ -174,12 +176,17 @@ def test_pmos_mirror_rows_are_mirror_images_with_the_core_mirror_together(cell):
     assert len(set(wf.values())) == 1 and len({devs[n][0].l for n in wf}) == 1
 
 
-def test_pmos_rows_handle_a_fault_count():
-    """The planted sq_fingers netlist (MPSQ with 4 fingers) draws: the rows stay mirror images."""
-    cell = L.build(netlist=netlist.build(fault="sq_fingers"))
-    for r in cell.info["pmos_rows"]:
+def test_pmos_rows_handle_another_finger_count():
+    """A netlist with MPSQ at 4 of its 10 fingers (the sizing of the planted fault sq_fingers,
+    tests/faults/bias/sq_fingers.patch) gets PMOS rows that stay mirror images (the rows the
+    layout draws, L.pmos_rows); that the cell is drawn from it, DRC clean and matching it in
+    LVS, is the planted fault's extracted check (test_planted_sq_fingers_after_extraction...)."""
+    sz = netlist.load_sizing()
+    sz["mos"]["MPSQ"].update(ng=4, w=round(sz["mos"]["MPSQ"]["w"] / sz["mos"]["MPSQ"]["ng"] * 4, 6))
+    rows = L.pmos_rows(L.array_devices(netlist.devices(sizing=sz)))
+    for r in rows:
         assert r == r[::-1]
-    assert sum(r.count("MPSQ") for r in cell.info["pmos_rows"]) == 2
+    assert sum(r.count("MPSQ") for r in rows) == 2
 
 
 def test_pins_face_their_consumers_on_the_stated_metal(cell):
@@ -200,11 +207,14 @@ def test_drc_clean_and_lvs_matches_the_simulated_netlist(checks):
     assert r["lvs"].match, r["lvs"].differences
 
 
-def test_layout_faults_are_caught(checks):
+def test_planted_layout_faults_are_caught(checks):
     _, r = checks
-    assert not r["wide"].match                      # MPL wider in the layout only
-    v = r["space"].violations
-    assert set(v) == {"M1.b"} and v["M1.b"] == 1, v  # the spacing cut, named by its rule
+    for name, (kind, _) in PLANTED_LAYOUT.items():
+        _, failed, _, missing = r[name]
+        assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, kind)}"
+    assert r["bias/wide"][1] == ["mismatch"]              # MPL wider in the layout only
+    v = r["bias/space"][2]["rules"]
+    assert set(v) == {"M1.b"} and v["M1.b"] == 1, v      # the spacing cut, named by its rule
 
 
 # ------------------------------------------------------------------ after extraction
@@ -263,19 +273,25 @@ def test_extracted_moves_the_currents_by_the_layout_only(extracted, out):
         assert 0.92 < b / a < 1.08, (rid, a, b)
 
 
-def test_fault_sq_fingers_after_extraction_fails_its_row(out, tmp_path_factory):
-    """MPSQ with 4 of its 10 fingers in netlist and layout: LVS matches (both changed), and
-    the squarer's current row fails after extraction at tt; the LNA's output is untouched."""
-    nl = shared_flows.flow(tmp_path_factory, "bias", netlist.build(fault="sq_fingers"), "sq_fingers").netlist
-    corners = rc_corners.paired([pdk.TT], SPEC)
+def test_planted_sq_fingers_after_extraction_fails_its_row(tmp_path_factory):
+    """MPSQ with 4 of its 10 fingers in netlist and layout (tests/faults/bias/sq_fingers.patch,
+    in a copy of the tree): `check bias --source extracted` there draws it, finds DRC clean
+    and LVS matching (both changed; the flow refuses to simulate otherwise), and the squarer's
+    current row fails after extraction at tt; the LNA's output is untouched."""
+    name = "bias/sq_fingers"
+    tmp = tmp_path_factory.mktemp("bias_sq_fingers_ext")
+    tree = planted.plant(tmp, name)
+    out = tmp / "run"
     # the benches of the rows it must fail and must leave (the dc deck)
-    res = measure.measure(nl, corners, block.Options(quick=True, long=False, workers=2,
-                                                      out=out / "ext_sq", progress=False),
-                          rows={corners[0].name: {"isq_ua", "ilna_ua"}})
-    bad = {v.row.id for v in specmod.evaluate(SPEC, res) if v.row.id in res[v.corner] and not v.passed}
-    assert "isq_ua" in bad and "ilna_ua" not in bad
-    r = res[corners[0].name]
-    assert r["isq_ua"] < 30 and r["ilna_ua"] > 80
+    r = planted.run(tree, "check", "bias", "--source", "extracted", "--corners", "tt", "--quick",
+                    "--rows", "isq_ua,ilna_ua", "--seeds", "2", "--out", out)
+    failed, figs = planted.check_failed_rows(tree, "bias", out)
+    missing = planted.judge(name, "extracted", failed, command=r.command, seconds=r.seconds,
+                            figures=figs)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'extracted')}"
+    assert "DRC bias: clean" in r.stdout and "LVS bias: MATCH" in r.stdout, r.stdout[-3000:]
+    assert "isq_ua" in failed and "ilna_ua" not in failed
+    assert figs["isq_ua"]["value"] < 30 and figs["ilna_ua"]["value"] > 80
 
 
 def test_side_by_side_table_puts_both_runs_per_corner():

@@ -8,6 +8,8 @@ import pytest
 
 from shuntpeak import block, spice
 
+import planted
+
 REPO = spice.REPO
 
 
@@ -44,8 +46,8 @@ def test_top_help_lists_blocks_and_their_commands():
     (("check", "lna", "--corners", "xx/typ/typ/27"), ("unknown MOS corner",)),
     (("check", "lna", "--corners", "hot"), ("unknown corner",)),
     (("check", "lna", "--corners", "tt/typ/typ/27/5"), ("supply",)),
-    (("check", "lna", "--fault", "nosuch"), ("unknown fault", "m1_half_width")),
-    (("check", "comparator", "--fault", "nosuch"), ("unknown fault", "latch")),
+    (("check", "lna", "--rows", "nosuch"), ("unknown row", "s21_min_db", "s11_max_db")),
+    (("check", "comparator", "--rows", "nosuch"), ("unknown row", "offset_sys")),
     (("check", "lna_nc", "--source", "extracted", "--corners", "tt"), ("no layout",)),
     (("drc", "nosuchcell"), ("unknown cell",)),
     (("lvs", "spiral_n3_w4_s2.1_d5"), ("inner diameter",)),  # impossible spiral
@@ -117,8 +119,16 @@ def test_help_of_every_command_runs_nothing(args, tmp_path):
 
 
 def test_failed_check_exits_1_not_2(tmp_path):
-    """A planted fault is a design that fails its table: exit 1, the table printed."""
-    r = cli("check", "lna", "--corners", "tt", "--quick", "--fault", "m5_quarter_width",
-            "--out", str(tmp_path / "f"))
+    """A planted fault is a design that fails its table: exit 1, the table printed. The fault
+    lna/m5_quarter_width (tests/faults/lna/m5_quarter_width.patch: the buffer's current source
+    at a quarter of its width in sizing.yaml) is applied to a copy of the tree, where the check
+    runs."""
+    name = "lna/m5_quarter_width"
+    tree = planted.plant(tmp_path, name)
+    out = tmp_path / "f"
+    r = planted.run(tree, "check", "lna", "--corners", "tt", "--quick", "--out", out)
+    failed, figs = planted.check_failed_rows(tree, "lna", out)
+    missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds, figures=figs)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}"
     assert r.returncode == 1
     assert "FAIL" in r.stdout and "S22" in r.stdout

@@ -1,7 +1,9 @@
 """StrongARM comparator (issue 4): the real benches, short form in CI.
 
-The CI form runs the whole check at tt, the planted fault at tt, and every row recorded at
-each recorded worst corner with the benches those rows need. Sized by what it must catch:
+The CI form runs the whole check at tt, the planted fault `latch` (tests/faults/comparator/
+latch.patch, applied to a copy of the tree, checked there by the real command) at tt with its
+offset rows, and every row recorded at each recorded worst corner with the benches those rows
+need. Sized by what it must catch:
 SEEDS Monte Carlo seeds, the fewest whose σ estimate keeps the worst recorded schematic σ
 (spec.yaml extremes) below the 8 mV limit with 95 % confidence (spec.seeds_to_separate,
 chi-square bound), and never fewer than the 10 of offset_mean's basis; S-curves of the quick
@@ -14,6 +16,7 @@ import math
 import numpy as np
 import pytest
 
+import planted
 from shuntpeak import pdk, spice, spec as specmod
 from shuntpeak import block
 from shuntpeak.__main__ import main as cli
@@ -45,22 +48,24 @@ def nominal(tmp_path_factory):
     return _run_check(tmp_path_factory.mktemp("comparator_nominal"))
 
 
+LATCH = "comparator/latch"
+OFFSET_ROWS = ("offset_sys", "offset_sigma", "offset_mean")
+
+
 @pytest.fixture(scope="module")
 def faulty(tmp_path_factory):
-    """The planted fault `latch` in the simulated netlist, at tt with the offset benches only
-    (the rows it must move; measure.Plan.rows): the netlist and decks of `check comparator
-    --fault latch --quick`, without its kickback, timing, noise and S-curve benches."""
-    from shuntpeak.blocks.comparator import measure as meas
-    from shuntpeak.blocks.comparator import netlist as nlmod
-    tt = pdk.parse_corner("tt")
-    plan = meas.Plan.make([tt], quick=True, fault="latch", dut_text=nlmod.build("latch").text,
-                          seeds=range(1, SEEDS + 1))         # the nominal run's seeds (paired)
-    plan.rows = {tt.name: {"offset_sys", "offset_sigma", "offset_mean"}}
-    data = meas.run_plan(plan, tmp_path_factory.mktemp("comparator_fault"))
-    verdicts = [{"id": v.row.id, "value": v.value, "pass": v.passed}
-                for v in specmod.evaluate(SPEC, data["rows"]) if v.row.id in plan.rows[tt.name]]
-    rc = 0 if all(v["pass"] for v in verdicts) else 1
-    return rc, data, verdicts
+    """The planted fault `latch` (tests/faults/comparator/latch.patch: the latch NMOS M3 40 %
+    wider than M4 in the template) in a copy of the tree, through the real check there at tt,
+    judged on the rows it must move with the benches they need and no other (`--rows`: the
+    offset bisections and the Monte Carlo), with the nominal run's seeds (paired)."""
+    tmp = tmp_path_factory.mktemp("comparator_latch")
+    tree = planted.plant(tmp, LATCH)
+    out = tmp / "run"
+    r = planted.run(tree, "check", "comparator", "--corners", "tt", "--quick", "--rows",
+                    ",".join(OFFSET_ROWS), "--seeds", str(SEEDS), "--out", out)
+    failed, figs = planted.check_failed_rows(tree, "comparator", out)
+    data = json.loads((out / "measured.json").read_text())
+    return r, out, failed, figs, data
 
 
 def test_check_passes_at_tt_with_every_row_measured(nominal):
@@ -128,31 +133,52 @@ def test_noise_s_curve_agrees_with_noise_analysis(nominal):
     assert sum(x["sc_n"]) >= 7 * 49                          # the quick form's 7 levels x 49
 
 
-def test_planted_latch_fault_fails_the_offset_limit(nominal, faulty):
-    rc, data, verdicts = faulty
-    # the fault is in the netlist the benches simulate: the latch NMOS is drawn 40 % wider
+def _finger_w(text, dev):
+    """Total width (µm) of a device's one-finger instances X<dev>_f1 … in a netlist text."""
+    ws = [float(l.split("w=")[1].split("u")[0]) for l in text.splitlines() if l.startswith(f"X{dev}_f")]
+    assert ws, f"no fingers of {dev}"
+    return sum(ws)
+
+
+def test_planted_latch_fails_the_offset_limit(nominal, faulty):
+    """`check comparator` in the planted copy fails the systematic offset row; the netlist it
+    simulated (read from a deck it wrote) holds M3 1.4 times M4, and only the offset benches
+    ran; paired Monte Carlo against the nominal run shows why σ alone cannot catch it."""
+    r, out, failed, figs, data = faulty
+    tt = pdk.parse_corner("tt")
+    nom = nominal[1]["rows"][tt.name]
+    flt = data["rows"][tt.name]
+    a = np.array(nominal[1]["extra"][tt.name]["mc_vos_mV"])
+    f = np.array(data["extra"][tt.name]["mc_vos_mV"])
+    shift = f - a
+    sys_shift = flt["offset_sys"] - nom["offset_sys"]
+    paired = {"corner": tt.spec, "seeds": SEEDS, "min_mV": float(shift.min()),
+              "max_mV": float(shift.max()), "mean_mV": float(shift.mean()),
+              "sys_shift_mV": sys_shift,
+              "sigma_shift_mV": abs(float(np.std(f, ddof=1) - np.std(a, ddof=1)))}
+    missing = planted.judge(LATCH, "schematic", failed, command=r.command, seconds=r.seconds,
+                            figures={**figs, "paired": paired})
+    assert not missing, f"{LATCH} fails {failed}, must fail {planted.must_fail(LATCH, 'schematic')}"
+    assert r.returncode == 1 and "offset_sys" in failed
+    # the fault is in the netlist the copy's benches simulated (one instance per finger: every
+    # finger of M3 is wider, M4 is untouched), read from the deck its check wrote
     from shuntpeak.blocks.comparator import netlist
-    # (one instance per finger: every finger of M3 is wider, M4 is untouched)
-    w = lambda t, d: sum(float(l.split("w=")[1].split("u")[0]) for l in t.splitlines()
-                         if l.startswith(f"X{d}_f"))
-    assert w(netlist.build("latch").text, b.LATCH_NFET) == pytest.approx(
-        netlist.FAULT_SCALE * w(netlist.build().text, b.LATCH_NFET))
-    assert w(netlist.build("latch").text, "M4") == pytest.approx(w(netlist.build().text, "M4"))
-    assert rc != 0
-    bad = {v["id"] for v in verdicts if not v["pass"]}
-    assert "offset_sys" in bad
-    nom = nominal[1]["rows"]["tt_typ_typ_27C"]
-    flt = data["rows"]["tt_typ_typ_27C"]
+    deck = (out / tt.name / "vos_sys_q0" / "vos.cir").read_text()
+    ref = netlist.build().text
+    assert _finger_w(deck, b.LATCH_NFET) == pytest.approx(1.4 * _finger_w(deck, "M4"))
+    assert _finger_w(deck, b.LATCH_NFET) == pytest.approx(1.4 * _finger_w(ref, b.LATCH_NFET))
+    assert _finger_w(deck, "M4") == pytest.approx(_finger_w(ref, "M4"))
+    # only the offset benches ran (the two bisections of the systematic offset, the seeds)
+    assert sorted(p.name for p in (out / tt.name).iterdir()) == ["mc", "vos_sys_q0", "vos_sys_q1"]
+    assert data["times"]["phase1_jobs"] == 2 + SEEDS and not (out / "pvt").exists()
+    assert set(flt) == set(OFFSET_ROWS)
     lim = SPEC.row("offset_sys").limit
-    assert abs(flt["offset_sys"] - nom["offset_sys"]) > lim["max"]  # the shift alone exceeds the budget
+    assert abs(sys_shift) > lim["max"]                  # the shift alone exceeds the budget
     # paired Monte Carlo: the same seeds shift the same way by about the systematic shift,
     # while σ barely moves -- which is why σ alone cannot catch a one-sided sizing error
-    a = np.array(nominal[1]["extra"]["tt_typ_typ_27C"]["mc_vos_mV"])
-    f = np.array(data["extra"]["tt_typ_typ_27C"]["mc_vos_mV"])
-    shift = f - a
-    assert np.all(np.sign(shift) == np.sign(flt["offset_sys"] - nom["offset_sys"]))
-    assert abs(np.mean(shift) - (flt["offset_sys"] - nom["offset_sys"])) < 1.0
-    assert abs(np.std(f, ddof=1) - np.std(a, ddof=1)) < 1.0
+    assert np.all(np.sign(shift) == np.sign(sys_shift))
+    assert abs(np.mean(shift) - sys_shift) < 1.0
+    assert paired["sigma_shift_mV"] < 1.0
 
 
 def test_netlist_finger_by_finger_is_the_device_form_split():

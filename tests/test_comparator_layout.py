@@ -2,9 +2,12 @@
 symmetry measured on the drawing, planted faults, and a decision on the extracted netlist.
 
 The nominal cell's DRC (full deck: main + extra + antenna, density off), LVS and extraction
-are the shared flow's (tests/shared_flows.py: once per test run); the layout faults add their
-own DRC and LVS runs. Most of the file's time is the benches on the extracted netlist at tt and
-the recorded worst corners (tests/costs.yaml holds the last measured seconds).
+are the shared flow's (tests/shared_flows.py: once per test run). The planted faults are
+patches (tests/faults/comparator/) applied to copies of the tree, where the real commands run:
+`lvs comparator` (wide, clk_open), `drc comparator` (space) and `check comparator --source
+extracted --corners tt --quick --rows offset_sys` (latch), two at a time beside the nominal
+flow. Most of the file's time is the benches on the extracted netlist at tt and the recorded
+worst corners (tests/costs.yaml holds the last measured seconds).
 """
 import re
 import statistics as st
@@ -13,13 +16,15 @@ from pathlib import Path
 
 import pytest
 
-from shuntpeak import pdk, spice
+import planted
+from shuntpeak import block, pdk, spice
+from shuntpeak import spec as specmod
 from shuntpeak.blocks.comparator import bench as b
 from shuntpeak.blocks.comparator import layout as L
 from shuntpeak.blocks.comparator import netlist as nlmod
 from shuntpeak.layout import array as A
 from shuntpeak.layout import tech
-from shuntpeak.verify import cdl, drc, lvs, pex
+from shuntpeak.verify import cdl
 
 import shared_flows
 
@@ -32,25 +37,37 @@ def out(tmp_path_factory):
     return tmp_path_factory.mktemp("comparator_layout")
 
 
-def _write(out, fault=None):
-    cell = L.build(fault=fault)
-    d = out / (fault or "nominal")
-    gds, _ = cell.write(d)
-    ref = d / "sacomp.sim.cdl"                    # LVS reference: the simulated netlist
-    ref.write_text(cdl.to_cdl(nlmod.build()))
-    return cell, gds, ref
+# the planted faults of the layout and of the extracted check, each a patch applied to a copy of
+# the tree, and the real command run there (tests/planted.py)
+PLANTED = {
+    "comparator/latch": ("check", "comparator", "--source", "extracted", "--corners", "tt",
+                         "--quick", "--rows", "offset_sys"),
+    "comparator/wide": ("lvs", "comparator"),
+    "comparator/clk_open": ("lvs", "comparator"),
+    "comparator/space": ("drc", "comparator"),
+}
+
+
+def _planted(tmp_path_factory, name):
+    """(copy, CompletedProcess, run folder) of one planted fault's command in its copy."""
+    tmp = tmp_path_factory.mktemp(name.replace("/", "_"))
+    tree = planted.plant(tmp, name)
+    args = PLANTED[name]
+    out = tmp / "run" if args[0] == "check" else None
+    r = planted.run(tree, *args, *(("--out", out) if out else ()))
+    return tree, r, out
 
 
 @pytest.fixture(scope="module")
 def flows(tmp_path_factory):
-    """The nominal netlist and the planted fault `latch` (M3 40 % wider, in the netlist and,
-    drawn from it by layout.cell_for, in the layout) through the extraction flow as `check
-    --source extracted` runs it: layout, DRC (full deck), LVS against that netlist, PEX; each
-    once per test run, shared with every other test file (tests/shared_flows.py)."""
+    """The nominal netlist through the extraction flow as `check --source extracted` runs it
+    (layout, DRC on the full deck, LVS against that netlist, PEX; once per test run, shared
+    with every other test file: tests/shared_flows.py), and beside it the planted faults'
+    commands in their copies, two processes at a time (the flow's thread and one other)."""
     with ThreadPoolExecutor(2) as ex:
-        fs = {k: ex.submit(shared_flows.flow, tmp_path_factory, "comparator", nlmod.build(f), k)
-              for k, f in (("nominal", None), ("latch", "latch"))}
-        return {k: f.result() for k, f in fs.items()}
+        nom = ex.submit(shared_flows.flow, tmp_path_factory, "comparator", nlmod.build())
+        runs = {k: ex.submit(_planted, tmp_path_factory, k) for k in PLANTED}
+        return {"nominal": nom.result(), "planted": {k: f.result() for k, f in runs.items()}}
 
 
 @pytest.fixture(scope="module")
@@ -59,18 +76,6 @@ def nominal(flows):
     netlist: the shared flow's own runs."""
     f = flows["nominal"]
     return L.build(), f.steps["drc"], f.steps["lvs"]
-
-
-@pytest.fixture(scope="module")
-def faults(nominal, out):
-    jobs = {}
-    with ThreadPoolExecutor(2) as ex:
-        for f in ("wide", "clk_open"):
-            cell, gds, ref = _write(out, f)
-            jobs[f] = ex.submit(lvs.run_lvs, gds, ref, out / f"lvs_{f}")
-        cell, gds, ref = _write(out, "space")
-        jobs["space"] = ex.submit(drc.run_drc, gds, out / "drc_space", True, False)
-        return {k: v.result() for k, v in jobs.items()}
 
 
 # ------------------------------------------------------------------ drawn from the netlist
@@ -176,22 +181,34 @@ def test_lvs_matches_the_simulated_netlist(nominal):
     assert v.match, v.summary()
 
 
-def test_fault_latch_device_wider_in_layout_only_fails_lvs(nominal, faults):
+def _judged(flows, name, kind, reader):
+    """Judge one planted layout fault's command (in its copy): what it failed, the outcome
+    written to build/faults/ (tests/planted.py), the test failing on what it did not fail."""
+    _, r, _ = flows["planted"][name]
+    failed, figs = reader(r)
+    missing = planted.judge(name, kind, failed, command=r.command, seconds=r.seconds, figures=figs)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, kind)}"
+    return r, failed, figs
+
+
+def test_planted_wide_latch_device_in_layout_only_fails_lvs(nominal, flows):
     assert nominal[2].match
-    r = faults["wide"]
-    assert not r.match
+    r, failed, _ = _judged(flows, "comparator/wide", "lvs", planted.lvs_failed)
+    assert failed == ["mismatch"]
     w = nlmod.build().sizing["devices"]["latn"]["w"]
-    assert any(f"'W', {round(w * 1.4, 4)}" in d for d in r.differences), r.differences
+    assert f"'W', {round(w * 1.4, 4)}" in r.stdout, r.stdout[-2000:]
 
 
-def test_fault_open_clock_fails_lvs(nominal, faults):
+def test_planted_clk_open_fails_lvs(nominal, flows):
     assert nominal[2].match
-    assert not faults["clk_open"].match
+    _, failed, _ = _judged(flows, "comparator/clk_open", "lvs", planted.lvs_failed)
+    assert failed == ["mismatch"]
 
 
-def test_fault_spacing_cut_in_input_pair_fails_drc_on_m1b(nominal, faults):
+def test_planted_space_in_input_pair_fails_drc_on_m1b(nominal, flows):
     assert nominal[1].clean
-    assert set(faults["space"].violations) == {"M1.b"}, faults["space"].summary()
+    _, failed, figs = _judged(flows, "comparator/space", "drc", planted.drc_failed)
+    assert failed == ["M1.b"], figs
 
 
 # ------------------------------------------------------------------ extracted netlist
@@ -315,33 +332,57 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted_rows):
     assert n >= 12
 
 
-def test_fault_latch_extracted_fails_the_offset_row(flows, extracted_rows, tmp_path):
-    """The planted fault `latch` after extraction: DRC clean and LVS matching its own
-    netlist (flow.extracted raised otherwise), the drawn M3 40 % wider than M4, and the
-    extracted systematic offset (nominal devices, memory-free bisection) fails its ±1 mV row
-    and lies more than the row's whole width (2 mV) from the nominal extracted cell's. (The
-    nominal extracted cell itself misses the row by 0.08 mV since issue 19 counts its wiring
-    capacitance right: the drawn cell's asymmetry, listed among the unmet figures.)"""
-    from shuntpeak import spec as specmod
-    from shuntpeak import block
-    from shuntpeak.blocks.comparator import measure as meas
-    drawn = L.cell_for(nlmod.build("latch")).info["devices"]
-    assert drawn["M3"][1] == pytest.approx(nlmod.FAULT_SCALE * drawn["M4"][1])
-    tt = pdk.parse_corner("tt")
-    p = meas.Plan.make([tt], quick=True, fault="latch", dut_text=flows["latch"].text)
-    p.rows, p.pvt, p.workers = {tt.name: {"offset_sys"}}, False, 2
-    v = meas.run_plan(p, tmp_path)["rows"][tt.name]["offset_sys"]
+def _latch_deck(flows):
+    """The extracted netlist the planted copy's check simulated: a deck its offset bench wrote
+    (the deck holds the netlist under test)."""
+    _, _, out = flows["planted"]["comparator/latch"]
+    decks = sorted(Path(out).glob("*/vos_sys_q0/vos.cir"))
+    assert len(decks) == 1, decks
+    return decks[0].read_text()
+
+
+def test_planted_latch_extracted_fails_the_offset_row(flows, extracted_rows):
+    """The planted fault `latch` (tests/faults/comparator/latch.patch) after extraction, by
+    `check comparator --source extracted --corners tt --quick --rows offset_sys` in its copy:
+    DRC clean and LVS matching its own netlist (the flow refuses to simulate otherwise, and
+    no results are written), the drawn M3 fingers 40 % wider than M4's (the extracted
+    instances), and the extracted systematic offset (nominal devices, memory-free bisection)
+    fails its ±1 mV row and lies more than the row's whole width (2 mV) from the nominal
+    extracted cell's. (The nominal extracted cell itself misses the row by 0.08 mV since issue
+    19 counts its wiring capacitance right: the drawn cell's asymmetry, listed among the
+    unmet figures.)"""
+    name = "comparator/latch"
+    tree, r, out = flows["planted"][name]
+    failed, figs = planted.check_failed_rows(tree, "comparator", out)
+    missing = planted.judge(name, "extracted", failed, command=r.command, seconds=r.seconds,
+                            figures=figs)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'extracted')}"
+    assert r.returncode == 1 and "DRC sacomp: clean" in r.stdout and "LVS sacomp: MATCH" in r.stdout, \
+        r.stdout[-3000:]
+    # drawn: the extracted instances are the nominal netlist's with M3's fingers (and only
+    # they, the latch finger count ng) at 1.4 times the latch finger width
+    lat = nlmod.build().sizing["devices"]["latn"]
+    wf, ng, ll = lat["w"] / lat["ng"], lat["ng"], lat["l"]
+    key = lambda w: ("sg13_lv_nmos", round(w, 4), round(ll, 4))      # noqa: E731
+    want = _mos(nlmod.build().text)
+    want[key(wf)] -= ng
+    want[key(wf * 1.4)] += ng
+    got = _mos(_latch_deck(flows))
+    assert +want == got, (want - got, got - want)
+    v = figs["offset_sys"]["value"]
     nom = extracted_rows[1]["tt/typ/typ/27"]["offset_sys"]
     row = specmod.load(block.spec_path("comparator")).row("offset_sys")
     assert not row.judge(v)[0] and abs(v - nom) > 2.0, (nom, v)
 
 
 def test_extracted_netlists_follow_the_allowance_rule(flows):
-    """Every MOS of the flow's extracted comparator (nominal and the planted fault) carries the
-    layout allowance rule (verify/allowance.py): pre_layout=0 and its two gate capacitors."""
+    """Every MOS of the flow's extracted comparator (nominal, and the planted fault's as its
+    copy's check simulated it) carries the layout allowance rule (verify/allowance.py):
+    pre_layout=0 and its two gate capacitors."""
     from shuntpeak.verify import allowance
-    for k, ext in flows.items():
-        assert allowance.violations(ext.text, "sacomp") == [], k
-        mos = [l for l in ext.text.splitlines() if l.startswith("X") and " sg13_lv_" in l]
+    for k, text in (("nominal", flows["nominal"].text), ("latch", _latch_deck(flows))):
+        assert allowance.violations(text, "sacomp") == [], k
+        body = re.search(r"^\.subckt sacomp .*?^\.ends", text, re.S | re.M | re.I).group(0)
+        mos = [l for l in body.splitlines() if l.startswith("X") and " sg13_lv_" in l]
         assert len(mos) >= 50 and all("pre_layout=0" in l for l in mos), k
-        assert sum(1 for l in ext.text.splitlines() if l.startswith("Cpl_")) == 2 * len(mos), k
+        assert sum(1 for l in body.splitlines() if l.startswith("Cpl_")) == 2 * len(mos), k

@@ -186,6 +186,15 @@ def test_a_long_check_label_is_the_same_in_every_process():
     assert out[0] == out[1] and len(out[0].strip()) < 80
 
 
+def test_a_run_of_some_rows_is_never_read_as_the_whole_table():
+    """`check --rows` writes to a rows-* folder: the reports and datasheets read nominal_* runs."""
+    import argparse
+    from shuntpeak import check
+    ns = lambda rows: argparse.Namespace(rows=rows, corners="tt", quick=True, seeds=None)
+    assert check.run_label(ns(None)) == "nominal_tt_quick"
+    assert check.run_label(ns("offset_sys,t_dec")) == "rows-offset_sys+t_dec_tt_quick"
+
+
 def test_write_atomic_replaces_the_whole_file(tmp_path):
     p = tmp_path / "c" / "x.json"
     spice.write_atomic(p, "old")

@@ -6,6 +6,7 @@ CI form: measure() with opts.quick, every row at tt and the rows recorded at eac
 extreme there (squarer.measure.ci_run; 2 ngspice processes).
 SHUNTPEAK_LONG=1: the full 135-corner matrix, and 60 seeds at tt and the extremes.
 """
+import json
 import math
 
 import numpy as np
@@ -13,9 +14,10 @@ import pytest
 import yaml
 
 from shuntpeak import pdk, spec as specmod, spice
-from shuntpeak.block import Options
 from shuntpeak.blocks.integrator import bench as b, hand, measure, netlist
 from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
+
+import planted
 
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 SPEC_FILE = netlist.HERE / "spec.yaml"
@@ -37,18 +39,6 @@ def test_block_has_only_kit_devices_and_the_interface_ports():
     assert n >= 30
 
 
-def test_faults_change_only_device_sizes():
-    base = netlist.build().text.splitlines()
-    for f in netlist.FAULTS:
-        t = netlist.build(fault=f).text.splitlines()
-        diff = [(a, c) for a, c in zip(base, t) if a != c]
-        assert len(t) == len(base) and diff, f
-        for a, c in diff:
-            # same instance, nets and model: only the size parameters (tokens with '=') differ
-            assert [t for t in a.split() if "=" not in t] == [t for t in c.split() if "=" not in t]
-            assert a.split()[0] in ("XCIP", "XCIN", "XMI1"), a
-
-
 @pytest.fixture(scope="module")
 def out(tmp_path_factory):
     """The nominal run's folder (pytest's, one per session and worker; not a fixed build/ path)."""
@@ -68,7 +58,6 @@ def test_integration_is_an_integral(nominal, out):
     """Output at the window end proportional to the input pulse's area, and the output before
     the window is the dump state (≈ 0 differential)."""
     corners, res = nominal
-    import json
     x = json.loads((out / pdk.TT.name / "extra.json").read_text())["extra"]
     a = np.array(x["amps_mv"][1:6]) * b.PW
     v = np.array(x["vout_mv"][1:6])
@@ -126,21 +115,81 @@ def extremes_of(row):
     return [pdk.parse_corner(e["corner"]) for e in d.get("extremes") or [] if row in e["rows"]]
 
 
-@pytest.mark.parametrize("fault,row", [("cint_half", "window_gain"), ("mi1_double_width", "offset_sys_mv")])
-def test_planted_fault_fails_its_row(nominal, fault, row, tmp_path):
-    """The fault runs through the real benches at tt and at the row's recorded worst corners (the
+# The planted faults (tests/faults/integrator/<fault>.patch) and the row each must fail
+# (tests/faults/faults.yaml): each runs through `check integrator --rows ROW` in a copy of the
+# tree at tt and at the row's recorded worst corners.
+FAULT_ROW = {"integrator/cint_half": "window_gain", "integrator/mi1_double_width": "offset_sys_mv"}
+
+
+def fault_corners(row):
+    return [pdk.TT] + [c for c in extremes_of(row) if c != pdk.TT]
+
+
+def subckt_lines(text):
+    """The lines of `.subckt integrator` .. `.ends integrator` in a netlist or deck."""
+    lines = text.splitlines()
+    a = next(i for i, ln in enumerate(lines) if ln.startswith(".subckt integrator "))
+    b = next(i for i, ln in enumerate(lines) if ln.startswith(".ends integrator"))
+    return lines[a:b + 1]
+
+
+@pytest.fixture(scope="module")
+def planted_check(tmp_path_factory):
+    """planted_check(name) -> (tree, out, command result, failed rows, figures): the fault's patch
+    applied to a copy of the tree and `python -m shuntpeak check integrator --corners tt,<the
+    row's worst corners> --quick --rows ROW` run there (once per module)."""
+    done = {}
+
+    def get(name):
+        if name not in done:
+            row = FAULT_ROW[name]
+            tmp = tmp_path_factory.mktemp(name.split("/")[1])
+            tree = planted.plant(tmp, name)
+            out = tmp / "run"
+            r = planted.run(tree, "check", "integrator", "--corners",
+                            ",".join(c.spec for c in fault_corners(row)), "--quick", "--rows", row,
+                            "--workers", WORKERS, "--out", out)
+            failed, figs = planted.check_failed_rows(tree, "integrator", out)
+            done[name] = (tree, out, r, failed, figs)
+        return done[name]
+    return get
+
+
+@pytest.mark.parametrize("name", list(FAULT_ROW))
+def test_planted_fault_fails_its_row(nominal, planted_check, name):
+    """The fault runs through the real check at tt and at the row's recorded worst corners (the
     spec must hold over the matrix); the nominal block passes there, the faulty one misses.
     Halving CINT raises A_I by ~1/3 only (half of an output's capacitance is device
     capacitance): inside the system's window-gain range at tt, outside it at the high-gain corner."""
+    row = FAULT_ROW[name]
     _, res = nominal
-    corners = [pdk.TT] + [c for c in extremes_of(row) if c != pdk.TT]
+    corners = fault_corners(row)
     for c in corners:
         assert SPEC.row(row).judge(res[c.name][row])[0], (c.name, row)
-    r = measure.measure(netlist.build(fault=fault), corners, Options(quick=True, workers=WORKERS, out=tmp_path),
-                        rows=[row])
-    v = [x for x in specmod.evaluate(SPEC, r) if x.row.id == row]
-    assert len(v) == len(corners) and all(math.isfinite(x.value) for x in v)
-    assert not all(x.passed for x in v), f"{fault}: {row} still passes at {[c.name for c in corners]}"
+    tree, out, r, failed, figs = planted_check(name)
+    got = [x for x in json.loads((out / "integrator_results.json").read_text()) if x["id"] == row]
+    values = {x["corner"]: x["value"] for x in got}
+    missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds,
+                            figures=dict(figs, corners=values))
+    assert sorted(values) == sorted(c.spec for c in corners), values
+    assert all(v is not None and math.isfinite(v) for v in values.values()), values
+    assert r.returncode == 1 and failed == [row], (r.returncode, failed)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}: {values}"
+
+
+def test_faults_change_only_device_sizes(planted_check):
+    """Each fault's netlist, as the check in the copy simulated it (its operating-point deck at
+    tt), differs from the checkout's netlist only in size parameters of the faulty devices."""
+    base = subckt_lines(netlist.build().text)
+    for name in FAULT_ROW:
+        tree, out, *_ = planted_check(name)
+        t = subckt_lines((out / pdk.TT.name / "op" / "op.cir").read_text())
+        diff = [(a, c) for a, c in zip(base, t) if a != c]
+        assert len(t) == len(base) and diff, name
+        for a, c in diff:
+            # same instance, nets and model: only the size parameters (tokens with '=') differ
+            assert [x for x in a.split() if "=" not in x] == [x for x in c.split() if "=" not in x], (a, c)
+            assert a.split()[0] in ("XCIP", "XCIN", "XMI1"), a
 
 
 def test_hand_analysis_tracks_simulation(nominal, tmp_path):

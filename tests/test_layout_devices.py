@@ -5,8 +5,15 @@ cells side by side (drc.run_drc_batch: each marker given to the cell whose frame
 one cell is also checked alone and must give the same markers) and the LVS (deep) decks in
 parallel processes (SHUNTPEAK_JOBS, default all cores).  Short form:
 shuntpeak.verify.devsweep.SHORT (the blocks' sizes and each generator's range corners);
-SHUNTPEAK_LONG=1 runs LONG.  Each planted fault is a generator parameter; its test also
-requires the same cell without the fault to pass, so the failure is the fault's.
+SHUNTPEAK_LONG=1 runs LONG.
+
+Planted faults: each is a patch of a generator (tests/faults/devices/<fault>.patch) applied
+to a copy of the tree (tests/planted.py), where the real command runs on the same cell name
+as the checkout's sweep (`python -m shuntpeak drc|lvs CELL`); two copies run at a time.
+Each fault's test requires the same cell to pass in the checkout's own sweep (its control),
+so the failure is the patch's. The batch-DRC attribution is held against the planted DRC
+runs: each faulty GDS written in its copy is checked again inside the checkout's batch and
+must get there exactly the markers its own run gave it, and no other cell any.
 """
 from __future__ import annotations
 
@@ -18,9 +25,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import planted
 from shuntpeak.layout import cells, tech
 from shuntpeak.layout.common import LayoutError
-from shuntpeak.verify import devsweep, drc, lvs
+from shuntpeak.verify import devsweep, drc
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 NAMES = devsweep.LONG if LONG else devsweep.SHORT
@@ -41,10 +49,13 @@ def test_rules_and_layers_come_from_kit_files():
 
 
 def test_name_parsing():
-    assert cells.parse_name("nmos_w10_l0.13_ng4_guard_fault-open") == (
-        "nmos", {"w": 10, "l": 0.13, "ng": 4, "guard": True, "fault": "open"})
+    assert cells.parse_name("nmos_w10_l0.13_ng4_guard") == (
+        "nmos", {"w": 10, "l": 0.13, "ng": 4, "guard": True})
     with pytest.raises(cells.UnknownCell):
         cells.build("nosuchthing_w1")
+    for name in ("nmos_w1_l0.13_ng1_bogus", "rppd_w1_l5_s3_colour-red"):
+        with pytest.raises(cells.UnknownCell, match="unexpected keyword"):   # no such parameter
+            cells.build(name)
 
 
 @pytest.mark.parametrize("name", ["nmos_w0.15_l0.13_ng1", "pmos_w60_l0.13_ng4_guard",
@@ -78,44 +89,80 @@ def test_cdl_lines():
 
 @pytest.mark.parametrize("name", ["nmos_w0.1_l0.13_ng1", "nmos_w1_l0.12_ng1", "nmos_w1_l0.13_ng3",
                                   "rppd_w0.4_l5_s1", "rsil_w1_l0.3_s1", "cmim_w1_l1",
-                                  "cmim_w80_l80", "nmos_w1_l0.13_ng1_fault-bogus"])
+                                  "cmim_w80_l80"])
 def test_illegal_sizes_refused(name):
     with pytest.raises(LayoutError):
         cells.build(name)
 
 
 # --- physical verification ---------------------------------------------------------------
+# planted faults: patch -> (the command run in its copy, the cell; the checkout's sweep holds
+# the same cell as the control)
+PLANTED = {
+    "devices/mos_space": ("drc", "nmos_w4_l1_ng4"),
+    "devices/res_space": ("drc", "rppd_w1_l5_s3"),
+    "devices/mos_size": ("lvs", "nmos_w4_l1_ng4"),
+    "devices/mos_open": ("lvs", "nmos_w4_l1_ng4"),
+    "devices/res_short": ("lvs", "rppd_w1_l5_s3"),
+    "devices/res_open": ("lvs", "rppd_w1_l5_s3"),
+}
+
+
+def _marked_key(name: str) -> str:
+    """The name under which a planted DRC fault's GDS joins the checkout's batch."""
+    return "planted_" + name.split("/")[1]
+
+
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
+def planted_runs(tmp_path_factory):
+    """{fault: (copy, CompletedProcess)}: each patch applied to its own copy of the tree and
+    its command run there, two copies at a time (the DRC ones first)."""
+    from concurrent.futures import ThreadPoolExecutor
+    dirs = {n: tmp_path_factory.mktemp(n.replace("/", "_")) for n in PLANTED}
+
+    def one(name):
+        check, cell = PLANTED[name]
+        tree = planted.plant(dirs[name], name)
+        return tree, planted.run(tree, check, cell)
+    with ThreadPoolExecutor(2) as ex:
+        futs = {n: ex.submit(one, n) for n in PLANTED}
+        return {n: f.result() for n, f in futs.items()}
+
+
+def _copy_gds(name, tree, r) -> Path:
+    """The GDS the `drc CELL` run wrote in the copy (build/layout/CELL.gds beside its
+    build/drc/CELL report folder)."""
+    d = planted.report_dir(r)
+    gds = d.parent.parent / "layout" / f"{d.name}.gds"
+    assert gds.is_file() and gds.resolve().is_relative_to(tree.resolve()), (name, gds)
+    return gds
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory, planted_runs):
+    """The checkout's sweep (devsweep.run): every cell's DRC in one batch (with the planted
+    DRC faults' GDS from their copies, under _marked_key), the LVS runs in parallel."""
     jobs = [(n, ("drc", "lvs")) for n in NAMES] + [(v, ("drc",)) for v in devsweep.VIAS]
-    have = set(NAMES)
-    for f, check, _ in devsweep.FAULTS:
-        jobs.append((f, (check,)))
-        if devsweep.control(f) not in have:
-            jobs.append((devsweep.control(f), ("drc", "lvs")))
-            have.add(devsweep.control(f))
     # biggest cells first so the pool's tail is short
     jobs.sort(key=lambda j: -("drc" in j[1]) - (("ng30" in j[0]) or ("w30" in j[0])))
+    marked = {_marked_key(n): _copy_gds(n, *planted_runs[n]) for n, (c, _) in PLANTED.items()
+              if c == "drc"}
     out = tmp_path_factory.mktemp("layout_devices")       # not a fixed build/ path
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(2) as ex:
-        # the batch's attribution held against one cell checked alone (a planted fault with markers)
-        alone = ex.submit(lambda: drc.run_drc(cells.write(ALONE, out / "alone")[0], out / "alone_drc"))
-        res = devsweep.run(jobs, root=out)
-        res["_alone"] = alone.result().violations
+    res = devsweep.run(jobs, root=out, gds=marked)
     (out / "test_layout_devices.json").write_text(json.dumps(res, indent=1))
     return res
 
 
-ALONE = "rppd_w1_l5_s3_fault-space"
-
-
-def test_batched_drc_gives_each_cell_its_own_markers(results):
-    """The cell checked alone has the markers the batch gave it, and the batch gave no other
-    cell any marker but the planted faults."""
-    assert results["_alone"] == results[ALONE]["drc"]["violations"] and results["_alone"]
-    marked = {n for n, r in results.items() if not n.startswith("_") and r.get("drc", {}).get("violations")}
-    assert marked == {f for f, c, _ in devsweep.FAULTS if c == "drc"}, marked
+def test_batched_drc_gives_each_cell_its_own_markers(results, planted_runs):
+    """Each planted DRC fault's GDS, checked alone in its copy, has the markers the batch
+    gave it, and the batch gave no other cell any marker."""
+    for name, (check, _) in PLANTED.items():
+        if check != "drc":
+            continue
+        alone = planted.drc_failed(planted_runs[name][1])[1]["rules"]
+        assert alone and results[_marked_key(name)]["drc"]["violations"] == alone, name
+    marked = {n for n, r in results.items() if r.get("drc", {}).get("violations")}
+    assert marked == {_marked_key(n) for n, (c, _) in PLANTED.items() if c == "drc"}, marked
 
 
 def test_batch_attribution_refuses_what_it_cannot_place():
@@ -162,34 +209,43 @@ def test_via_stack_drc_clean(results, name):
     assert d["violations"] == {}, d["summary"]
 
 
-def _fault(results, kind, cell_part):
-    rows = [f for f in devsweep.FAULTS if f"fault-{kind}" in f[0] and cell_part in f[0]]
-    assert rows, f"no planted fault {kind} on {cell_part}"
-    fault_cell, check, rule = rows[0]
-    ctl = results[devsweep.control(fault_cell)]
-    assert ctl["drc"]["violations"] == {} and ctl["lvs"]["match"], "control cell must pass"
-    return results[fault_cell][check], rule
+def _planted(planted_runs, results, name):
+    """Judge one planted fault's run in its copy (build/faults/<name>/) after its control:
+    the same cell clean in the checkout's sweep. Returns (run, failed, figures)."""
+    check, cell = PLANTED[name]
+    assert cell in NAMES, f"{name}: control {cell} is not a cell of the sweep"
+    ctl = results[cell]
+    assert ctl["drc"]["violations"] == {} and ctl["lvs"]["match"], \
+        f"{name}: control {cell} must pass in the checkout's sweep"
+    _, r = planted_runs[name]
+    failed, figs = (planted.drc_failed if check == "drc" else planted.lvs_failed)(r)
+    missing = planted.judge(name, check, failed, command=r.command, seconds=r.seconds, figures=figs)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, check)}:\n{r.stdout}"
+    return r, failed, figs
 
 
-def test_fault_short_across_resistor_fails_lvs(results):
-    r, _ = _fault(results, "short", "rppd")
-    assert not r["match"]
-    assert any("A|B" in d or "ports" in d for d in r["differences"]), r["summary"]
+def _differences(r) -> list[str]:
+    """The differences an `lvs CELL` run printed under its LVS line."""
+    return [ln.strip() for ln in r.stdout.splitlines() if ln.startswith("  ")]
 
 
-@pytest.mark.parametrize("part", ["rppd", "nmos"])
-def test_fault_open_wire_fails_lvs(results, part):
-    r, _ = _fault(results, "open", part)
-    assert not r["match"], r["summary"]
+def test_planted_res_short_fails_lvs(planted_runs, results):
+    r, _, _ = _planted(planted_runs, results, "devices/res_short")
+    assert any("A|B" in d or "ports" in d for d in _differences(r)), r.stdout
 
 
-def test_fault_missized_mos_fails_lvs(results):
-    r, _ = _fault(results, "size", "nmos")
-    assert not r["match"]
-    assert any("W" in d and "4.4" in d for d in r["differences"]), r["summary"]
+@pytest.mark.parametrize("name", ["devices/res_open", "devices/mos_open"])
+def test_planted_open_wire_fails_lvs(planted_runs, results, name):
+    r, failed, _ = _planted(planted_runs, results, name)
+    assert failed == ["mismatch"], r.stdout
 
 
-@pytest.mark.parametrize("part", ["rppd", "nmos"])
-def test_fault_spacing_reported_by_rule(results, part):
-    r, rule = _fault(results, "space", part)
-    assert set(r["violations"]) == {rule}, r["summary"]
+def test_planted_missized_mos_fails_lvs(planted_runs, results):
+    r, _, _ = _planted(planted_runs, results, "devices/mos_size")
+    assert any("W" in d and "4.4" in d for d in _differences(r)), r.stdout
+
+
+@pytest.mark.parametrize("name", ["devices/res_space", "devices/mos_space"])
+def test_planted_spacing_reported_by_rule(planted_runs, results, name):
+    r, failed, _ = _planted(planted_runs, results, name)
+    assert failed == ["M1.b"], r.stdout

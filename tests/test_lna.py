@@ -1,5 +1,6 @@
-"""LNA (issue 2): netlist rules, the spec check through the real benches, planted faults,
-hand analysis against simulation. Short forms; SHUNTPEAK_LONG=1 runs the long sweeps."""
+"""LNA (issue 2): netlist rules, the spec check through the real benches, planted faults
+(patches under tests/faults/lna/, each checked in a copy of the tree), hand analysis against
+simulation. Short forms; SHUNTPEAK_LONG=1 runs the long sweeps."""
 import json
 import math
 import os
@@ -11,6 +12,8 @@ import pytest
 
 from shuntpeak import block, passives, pdk, rfbench, spec, spice
 from shuntpeak.blocks.lna import measure, netlist, report
+
+import planted
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "dantenna"}
@@ -156,40 +159,41 @@ def test_cascode_headroom_at_tt_and_the_worst_corners(tmp_path):
     assert worst and all(v >= 0.015 for v, _ in worst.values()), worst
 
 
-@pytest.mark.parametrize("fault,rows", [("m1_half_width", {"nf_max_db", "s11_max_db"}),
-                                        ("m5_quarter_width", {"s22_max_db"})])
-def test_planted_faults_fail_the_named_rows(fault, rows, tmp_path):
-    """The fault must fail `check lna` at tt (where the nominal design passes) on the named rows."""
-    out = tmp_path
-    r = run_check("--corners", "tt", "--quick", "--fault", fault, "--out", str(out))
-    assert r.returncode == 1, r.stdout
-    got = failed_rows(out)
-    assert rows <= got, f"{fault}: failed rows {got}, expected at least {rows}"
+def _planted_check(tmp_path, name):
+    """`check lna --corners tt --quick` in a copy of the tree with the patch `name` applied
+    (tests/faults/lna/...): the rows it failed and their figures, its outcome written by
+    planted.judge; what it did not fail of its must_fail (tests/faults/faults.yaml)."""
+    tree = planted.plant(tmp_path, name)
+    out = tmp_path / "run"
+    r = planted.run(tree, "check", "lna", "--corners", "tt", "--quick", "--out", out)
+    failed, figs = planted.check_failed_rows(tree, "lna", out)
+    missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds, figures=figs)
+    if r.returncode != (1 if failed else 0):     # not an assertion: the xfail test must not hide it
+        pytest.fail(f"`{r.command}` exit {r.returncode} with failed rows {failed}:\n{r.stdout[-3000:]}")
+    return failed, figs, missing
 
 
-def _fault_records(block_name):
-    import yaml
-    from pathlib import Path
-    rec = yaml.safe_load((Path(__file__).parent / "cases" / "faults.yaml").read_text())
-    brief = {f["id"]: f for f in yaml.safe_load(
-        (Path(block.__file__).parent / "brief.yaml").read_text())["faults"]}
-    return [(k, v, brief[k]) for k, v in rec.items() if brief.get(k, {}).get("block") == block_name]
+def test_planted_m1_half_width_fails_s21_s11_and_nf(tmp_path):
+    """The specification's named fault: the input device M1 at half its width (sizing.yaml, in a
+    copy of the tree) fails S21 and S11 at tt, where the nominal design passes
+    (test_check_lna_passes_at_tt), and NF too."""
+    name = "lna/m1_half_width"
+    failed, figs, missing = _planted_check(tmp_path, name)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}"
+    assert {"nf_max_db", "s11_max_db"} <= set(failed), (failed, figs)
 
 
-@pytest.mark.parametrize("fid,rec,brief", _fault_records("lna"), ids=lambda x: x if isinstance(x, str) else "")
-def test_brief_faults_reproduce_their_record(fid, rec, brief, tmp_path):
-    """Each planted fault the brief names (shuntpeak/brief.yaml) is run through the real check
-    at the recorded corner; the rows it fails and its figures are the record's
-    (tests/cases/faults.yaml), which the list of unmet figures reads: a fault that fails less
-    than the brief names stays listed, and the record cannot claim what the check does not do."""
-    assert rec["test"].endswith("::test_brief_faults_reproduce_their_record")
-    out = tmp_path / fid
-    r = run_check("--corners", rec["corner"], "--quick", "--fault", brief["fault"], "--out", str(out))
-    assert r.returncode == (1 if rec["failed"] else 0), r.stdout + r.stderr
-    assert failed_rows(out) == set(rec["failed"])
-    got = {d["id"]: d["value"] for d in results(out)}
-    for rid, v in rec["values"].items():
-        assert got[rid] == pytest.approx(v, abs=0.02), rid
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the specification names this fault (the buffer's bias device M5 at double length must fail "
+    "S22 and S21); doubling its length lowers its current only from 1.54 to 1.31 mA at tt and "
+    "both rows pass: the outcome is written for `unmet`"))
+def test_planted_m5_double_length_fails_s22_and_s21(tmp_path):
+    """The specification's named fault: M5 at double length (sizing.yaml, in a copy) must fail S22
+    and S21 at tt. It fails less: the outcome goes to build/faults/ before the assertion, and
+    `python -m shuntpeak unmet` lists it."""
+    name = "lna/m5_double_length"
+    failed, figs, missing = _planted_check(tmp_path, name)
+    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}; {figs}"
 
 
 def test_unknown_corner_is_one_clear_message():

@@ -13,8 +13,10 @@ With the tools (KLayout decks, ngspice, Magic), in parallel (2 workers):
   * LVS: MATCH against the simulated netlist; the same layout against the netlist without
     the rfmode flag does NOT match (the RF MOS recognition is what the kit compares);
   * geomcheck: every spiral is its model;
-  * planted layout faults: Lg one turn short (geomcheck and LVS fail), RF1 shorted (LVS),
-    feedback branch open (LVS), a Metal1 space cut near M1 (DRC reports exactly M1.b);
+  * planted layout faults (patches of layout.py under tests/faults/lna/, each applied to a
+    copy of the tree, where the real command runs on the registry cell `lna`): Lg one turn
+    short (`geomcheck lna` and `lvs lna` fail), RF1 shorted (`lvs lna`), feedback branch open
+    (`lvs lna`), a Metal1 space cut near M1 (`drc lna` reports exactly M1.b);
   * PEX: the extracted netlist marks every RF finger rfmode=1 and the plain ones not, and
     simulates with the supply current within 10 % of the schematic's.
   * extracted flow: each of the four decaps carries its own route's L only (issue 19).
@@ -28,12 +30,15 @@ from pathlib import Path
 
 import pytest
 
+from shuntpeak import block, spec
 from shuntpeak.blocks.lna import layout as L
+from shuntpeak.blocks.lna import measure as M
 from shuntpeak.blocks.lna import netlist as N
 from shuntpeak.layout import route, tech
 from shuntpeak.layout.common import Rect
-from shuntpeak.verify import drc, geomcheck, lvs
+from shuntpeak.verify import geomcheck, lvs
 
+import planted
 import shared_flows
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
@@ -272,42 +277,70 @@ def out(tmp_path_factory):
     return tmp_path_factory.mktemp("lna_layout")
 
 
-def _write(out, name, cell):
-    d = out / name
-    d.mkdir(parents=True, exist_ok=True)
-    cell.rename(name)
-    return cell.write(d)
+# The planted layout faults (tests/faults/lna/<fault>.patch, patches of layout.py) and the
+# commands each copy runs on the registry cell `lna`, in this order.
+LAYOUT_FAULTS = {"turn": ("geomcheck", "lvs"), "rf1short": ("lvs",), "fbopen": ("lvs",),
+                 "m1space": ("drc",)}
+
+
+def _planted_commands(base: Path, fault: str, commands) -> dict:
+    """A copy of the tree with lna/<fault>.patch applied (under base), each command of
+    `commands` run there on the cell `lna`, one after the other; {command: CompletedProcess}.
+    The copy's build folder is its own (two copies run at once)."""
+    tree = planted.plant(base, f"lna/{fault}")
+    env = {"SHUNTPEAK_BUILD": str(tree / "build")}
+    return {cmd: planted.run(tree, cmd, "lna", env=env) for cmd in commands}
 
 
 @pytest.fixture(scope="module")
-def runs(nl, out, extracted):
-    """The DRC/LVS runs of this module, two at a time; the nominal cell's DRC and LVS are the
-    shared flow's own (tests/shared_flows.py: the flow draws the simulated netlist, runs the
-    full deck with antenna rules and LVS against the simulated netlist's CDL)."""
+def runs(nl, out, extracted, tmp_path_factory):
+    """The DRC/LVS runs of this module, two at a time: the nominal layout against the netlist
+    without rfmode, and the planted layout faults, each in its own copy of the tree. The nominal
+    cell's DRC and LVS are the shared flow's own (tests/shared_flows.py: the flow draws the
+    simulated netlist, runs the full deck with antenna rules and LVS against the simulated
+    netlist's CDL). A planted copy that cannot run (a stale patch, a crash) fails its own test,
+    when that test reads its result, not the others."""
     flow = extracted["flows"]["nominal"]
-    cells = {"lna": L.build(netlist=nl),
-             "lna_turn": L.build("turn", netlist=nl), "lna_rf1short": L.build("rf1short", netlist=nl),
-             "lna_fbopen": L.build("fbopen", netlist=nl),
-             "lna_m1space": L.build("m1space", netlist=nl)}
-    files = {k: _write(out, k, c) for k, c in cells.items() if k != "lna"}
-    files["lna"] = (flow.steps["gds"], flow.steps["cdl"])
+    cells = {"lna": L.build(netlist=nl)}
+    files = {"lna": (flow.steps["gds"], flow.steps["cdl"])}
     norf = out / "lna_norf.cdl"
     norf.write_text(files["lna"][1].read_text().replace(" rfmode=1", ""))
-    jobs = {
-        "drc_m1space": (drc.run_drc, files["lna_m1space"][0], out / "drc_m1space"),
-        "lvs_norf": (lvs.run_lvs, files["lna"][0], norf, out / "lvs_norf"),
-        "lvs_turn": (lvs.run_lvs, *files["lna_turn"], out / "lvs_turn"),
-        "lvs_rf1short": (lvs.run_lvs, *files["lna_rf1short"], out / "lvs_rf1short"),
-        "lvs_fbopen": (lvs.run_lvs, *files["lna_fbopen"], out / "lvs_fbopen"),
-    }
+    bases = {f: tmp_path_factory.mktemp(f"planted_{f}") for f in LAYOUT_FAULTS}
     with ThreadPoolExecutor(int(os.environ.get("SHUNTPEAK_JOBS", "2"))) as ex:
-        futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
-        res = {k: f.result() for k, f in futs.items()}
+        norf_run = ex.submit(lvs.run_lvs, files["lna"][0], norf, out / "lvs_norf")
+        res = {f"planted_{f}": ex.submit(_planted_commands, bases[f], f, cmds)
+               for f, cmds in LAYOUT_FAULTS.items()}
+        res["lvs_norf"] = norf_run.result()
     res["drc"], res["lvs"] = flow.steps["drc"], flow.steps["lvs"]
     res["cells"], res["files"] = cells, files
-    (out / "times.json").write_text(json.dumps({k: round(v.seconds, 1) for k, v in res.items()
-                                                if hasattr(v, "seconds")}, indent=1))
+    times = {k: round(v.seconds, 1) for k, v in res.items() if hasattr(v, "seconds")}
+    for f in LAYOUT_FAULTS:
+        if res[f"planted_{f}"].exception() is None:
+            times.update({f"{c}_{f}": round(r.seconds, 1) for c, r in res[f"planted_{f}"].result().items()})
+    (out / "times.json").write_text(json.dumps(times, indent=1))
     return res
+
+
+def _judge(name: str, kind: str, r) -> list[str]:
+    """The outcome of one command of a planted copy, written by planted.judge; what it failed
+    to fail."""
+    read = {"drc": planted.drc_failed, "lvs": planted.lvs_failed, "geomcheck": planted.geomcheck_failed}
+    failed, figs = read[kind](r)
+    return planted.judge(name, kind, failed, command=r.command, seconds=r.seconds, figures=figs)
+
+
+def _geomcheck_rows(stdout: str) -> dict:
+    """{spiral cell: [problems]} from the report `geomcheck CELL` prints (one row per model:
+    the cell's model line, its drawn line, then OK or FAIL: problems)."""
+    rows, cell = {}, None
+    for ln in stdout.splitlines():
+        tok = ln.split()
+        if len(tok) > 1 and not ln.startswith(" ") and tok[1] == "model":
+            cell = tok[0]
+        elif cell and ln.strip() in ("OK",) or cell and ln.strip().startswith("FAIL: "):
+            rows[cell] = [] if ln.strip() == "OK" else ln.strip()[len("FAIL: "):].split("; ")
+            cell = None
+    return rows
 
 
 def test_drc_clean_on_the_simulated_netlist(runs, nl):
@@ -333,26 +366,39 @@ def test_geomcheck(runs):
 
 
 def test_fault_turn_caught_by_geomcheck_and_lvs(runs):
-    c = runs["cells"]["lna_turn"]
-    gds, cdl = runs["files"]["lna_turn"]
-    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(c))
-    assert not ok
-    bad = [r for r in rows if not r.ok]
-    assert [r.cell for r in bad] == ["spiral_Lg"] and "turns drawn" in bad[0].problems[0]
-    assert not runs["lvs_turn"].match
+    """lna/turn: `geomcheck lna` fails on Lg alone (its turns), and `lvs lna` does not match;
+    the nominal cell passes both (test_geomcheck, test_lvs_matches_the_simulated_netlist)."""
+    name = "lna/turn"
+    r = runs["planted_turn"].result()
+    missing = _judge(name, "geomcheck", r["geomcheck"]) + _judge(name, "lvs", r["lvs"])
+    assert not missing, f"{name} did not fail {missing}:\n{r['geomcheck'].stdout}\n{r['lvs'].stdout}"
+    rows = _geomcheck_rows(r["geomcheck"].stdout)
+    assert len(rows) == 6, r["geomcheck"].stdout
+    bad = {c: p for c, p in rows.items() if p}
+    assert list(bad) == ["spiral_Lg"] and "turns drawn" in bad["spiral_Lg"][0], r["geomcheck"].stdout
 
 
 def test_fault_rf1short_caught_by_lvs(runs):
-    assert runs["lvs"].match and not runs["lvs_rf1short"].match
+    name = "lna/rf1short"
+    r = runs["planted_rf1short"].result()["lvs"]
+    assert runs["lvs"].match
+    assert not _judge(name, "lvs", r), f"{name}: `{r.command}` matched:\n{r.stdout}"
 
 
 def test_fault_fbopen_caught_by_lvs(runs):
-    assert runs["lvs"].match and not runs["lvs_fbopen"].match
+    name = "lna/fbopen"
+    r = runs["planted_fbopen"].result()["lvs"]
+    assert runs["lvs"].match
+    assert not _judge(name, "lvs", r), f"{name}: `{r.command}` matched:\n{r.stdout}"
 
 
 def test_fault_m1space_caught_by_drc(runs):
+    name = "lna/m1space"
+    r = runs["planted_m1space"].result()["drc"]
     assert runs["drc"].clean
-    assert set(runs["drc_m1space"].violations) == {"M1.b"}, runs["drc_m1space"].summary()
+    failed, figs = planted.drc_failed(r)
+    missing = planted.judge(name, "drc", failed, command=r.command, seconds=r.seconds, figures=figs)
+    assert not missing and failed == ["M1.b"], (failed, figs, r.stdout)
 
 
 def test_pex_like_for_like(nl, extracted, tmp_path):
@@ -377,29 +423,50 @@ def test_pex_like_for_like(nl, extracted, tmp_path):
 
 # --- extracted: the flow end to end, the benches on the extracted netlist, the fault ------
 # CI form: layout -> DRC (full deck + antenna) -> LVS against the simulated netlist ->
-# geomcheck -> PEX (+ rfmode, route inductance, spiral mutual) for the nominal netlist and
-# for the m1_half_width netlist (drawn at half width too); then the sp and noise benches
-# (rfbench.measure, quick grids, no two-tone: `check lna --source extracted` runs that too,
-# in the long form and `make lna-layout`) at tt and the recorded worst corners, against the
-# record tests/cases/lna_extracted.json (measured with the same code; `python -m
-# shuntpeak.blocks.lna.layout --record` rewrites it).
+# geomcheck -> PEX (+ rfmode, route inductance, spiral mutual) for the nominal netlist; then
+# the sp and noise benches (rfbench.measure, quick grids, no two-tone: `check lna --source
+# extracted` runs that too, in the long form and `make lna-layout`) at tt and the recorded
+# worst corners, against the record tests/cases/lna_extracted.json (measured with the same
+# code; `python -m shuntpeak.blocks.lna.layout --record` rewrites it). Beside it, the planted
+# fault lna/m1_half_width (tests/faults/lna/m1_half_width.patch: M1 at half width in
+# sizing.yaml, so drawn at half width too) in a copy of the tree: `check lna --source
+# extracted --corners tt --quick --rows ...` there, the same flow and the sp and noise benches
+# (--rows without the two-tone row: measure.py then runs no two-tone bench).
 EXT_ROWS = ("s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db", "nf_max_db", "idd_ma")
 EXT_TOL = {"s21_min_db": 0.5, "s21_max_db": 0.5, "s11_max_db": 0.5, "s22_max_db": 0.5,
            "nf_max_db": 0.3, "idd_ma": 0.2}
 RECORD = Path(__file__).parent / "cases" / "lna_extracted.json"
 
 
+SPEC = spec.load(block.spec_path("lna"))
+# the rows the extracted check of the planted fault judges: every row but the two-tone one
+FAULT_EXT_ROWS = [r.id for r in SPEC.rows if r.id not in M.TWO_TONE_ROWS]
+
+
+def _extracted_fault_check(base: Path):
+    """lna/m1_half_width planted in a copy of the tree (under base) and the extracted check
+    at tt run there: (tree, out folder, CompletedProcess)."""
+    tree = planted.plant(base, "lna/m1_half_width")
+    out = base / "run"
+    r = planted.run(tree, "check", "lna", "--source", "extracted", "--corners", "tt", "--quick",
+                    "--rows", ",".join(FAULT_EXT_ROWS), "--out", out,
+                    env={"SHUNTPEAK_BUILD": str(tree / "build")})
+    return tree, out, r
+
+
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """The nominal netlist and the m1_half_width netlist through the extraction flow, each once
-    per test run (tests/shared_flows.py)."""
-    nls = {"nominal": N.build(), "m1_half_width": N.build(fault="m1_half_width")}
+    """The nominal netlist through the extraction flow, once per test run
+    (tests/shared_flows.py), and beside it (2 at a time) the extracted check of the planted
+    fault lna/m1_half_width in a copy of the tree (its result a future: a copy that cannot run
+    fails its own test)."""
+    nl = N.build()
+    base = tmp_path_factory.mktemp("planted_m1_half_width")
     with ThreadPoolExecutor(2) as ex:
-        futs = {k: ex.submit(shared_flows.flow, tmp_path_factory, "lna", nl, k) for k, nl in nls.items()}
-        flows = {k: f.result() for k, f in futs.items()}
-    res = {k: f.netlist for k, f in flows.items()}
-    res["nominal_netlist"], res["flows"] = nls["nominal"], flows
-    return res
+        fault = ex.submit(_extracted_fault_check, base)
+        flow = shared_flows.flow(tmp_path_factory, "lna", nl, "nominal")
+    return {"nominal": flow.netlist, "nominal_netlist": nl, "flows": {"nominal": flow},
+            "m1_half_width": fault}
 
 
 def test_extracted_netlist_holds_route_l_and_spiral_mutual(extracted):
@@ -499,37 +566,52 @@ def test_extracted_rows_at_tt_and_worst_corners(extracted, ext_rows):
             assert v.passed == rv.passed or abs(v.margin) < EXT_TOL[v.row.id], (v.corner, v.row.id)
 
 
-def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted, ext_rows, tmp_path):
-    """M1 at half width in the netlist AND the layout (the flow draws the netlist under check;
-    DRC clean, LVS match, else flow.extracted raised): the extracted check misses S21 and S11
-    at tt, and S21 is well below the nominal layout's."""
-    from shuntpeak import pdk, spec
-    sp = spec.load(Path(N.__file__).parent / "spec.yaml")
-    tt = [pdk.TT]
-    f = L.ext_rows(extracted["m1_half_width"], tt, tmp_path / "ext_fault")
-    n = ext_rows                                  # the nominal extracted cell, tt among its corners
-    v = {x.row.id: x for x in spec.evaluate(sp, f)}
-    assert not v["s21_min_db"].passed and not v["s11_max_db"].passed
-    c = pdk.TT.name
-    assert f[c]["s21_min_db"] < n[c]["s21_min_db"] - 2.0, (f[c], n[c])
-    # the layout is the faulted one: M1's fingers (gate g1) extracted at half width
-    def m1_w(text):
-        ws = set()
-        for ln in text.splitlines():
-            tok = ln.split()
-            if len(tok) > 5 and tok[5] == "sg13_lv_nmos" and tok[2].split(".")[0].split("__r")[0] == "g1":
-                ws.add(float(next(x for x in tok if x.startswith("w="))[2:].rstrip("u")))
-        return ws
-    assert m1_w(extracted["m1_half_width"].text) == {m / 2 for m in m1_w(extracted["nominal"].text)}
+def _m1_w(text):
+    """The finger widths (µm) of M1 (gate g1) in an extracted netlist."""
+    ws = set()
+    for ln in text.splitlines():
+        tok = ln.split()
+        if len(tok) > 5 and tok[5] == "sg13_lv_nmos" and tok[2].split(".")[0].split("__r")[0] == "g1":
+            ws.add(float(next(x for x in tok if x.startswith("w="))[2:].rstrip("u")))
+    return ws
+
+
+def _allowance_ok(text, what):
+    from shuntpeak.verify import allowance
+    assert allowance.violations(text, "lna") == [], what
+    rf = [l for l in text.splitlines() if l.startswith("X") and "rfmode=1" in l]
+    assert rf and all("pre_layout=1" in l for l in rf), what
+
+
+def test_fault_m1_half_width_extracted_fails_s21_and_s11(extracted, ext_rows):
+    """lna/m1_half_width: M1 at half width in the netlist AND the layout (the flow draws the
+    netlist under check; DRC clean, LVS match, else the check in the copy stops before its
+    benches and leaves no results): `check lna --source extracted` at tt in the copy misses S21
+    and S11, and S21 is well below the nominal layout's (ext_rows, the same benches)."""
+    from shuntpeak import pdk
+    name = "lna/m1_half_width"
+    tree, out, r = extracted["m1_half_width"].result()
+    failed, figs = planted.check_failed_rows(tree, "lna", out)
+    missing = planted.judge(name, "extracted", failed, command=r.command, seconds=r.seconds, figures=figs)
+    assert not missing, f"{name} fails {failed} extracted, must fail {planted.must_fail(name, 'extracted')}"
+    assert r.returncode == 1 and "layout, DRC, LVS, geomcheck, PEX" in r.stdout, r.stdout[-3000:]
+    assert {f["corner"] for f in figs.values()} == {pdk.TT.spec}, figs
+    n = ext_rows[pdk.TT.name]                   # the nominal extracted cell, tt among its corners
+    assert figs["s21_min_db"]["value"] < n["s21_min_db"] - 2.0, (figs["s21_min_db"], n["s21_min_db"])
+    # the layout is the faulted one: M1's fingers (gate g1) extracted at half width (the copy's
+    # PEX netlist, in the flow folder of its check, against the nominal flow's)
+    ext = (out / "flow" / "pex" / "lna.pex.spice").read_text()
+    nominal = extracted["flows"]["nominal"].steps["pex"].netlist.read_text()
+    assert _m1_w(nominal) and _m1_w(ext) == {m / 2 for m in _m1_w(nominal)}
+    # and the netlist its benches simulated (the tt sp deck) follows the allowance rule
+    decks = list(out.glob("*/sp/sp.cir"))
+    assert len(decks) == 1, decks
+    _allowance_ok(decks[0].read_text(), name)
 
 
 def test_extracted_netlists_follow_the_allowance_rule(extracted):
     """Every MOS of the flow's extracted LNA follows the layout allowance rule
     (verify/allowance.py): the RF NMOS fingers at pre_layout=1 without capacitors, every other
-    MOS at pre_layout=0 with its two gate capacitors."""
-    from shuntpeak.verify import allowance
-    for k in ("nominal", "m1_half_width"):
-        text = extracted[k].text
-        assert allowance.violations(text, "lna") == [], k
-        rf = [l for l in text.splitlines() if l.startswith("X") and "rfmode=1" in l]
-        assert rf and all("pre_layout=1" in l for l in rf), k
+    MOS at pre_layout=0 with its two gate capacitors. (The planted fault's extracted netlist:
+    in its test.)"""
+    _allowance_ok(extracted["nominal"].text, "nominal")

@@ -1,7 +1,8 @@
 """Post-layout extraction with black-boxed spirals, on the composite tuned CS stage.
 
 Fast: the black-boxed copy has nothing left under IND and only top-level labels; stitching
-refuses an unlabelled spiral net; pex refuses a spiral whose drawing is not its model.
+refuses an unlabelled spiral net. (That pex refuses a spiral whose drawing is not its model is
+shown on the planted fault spiral/turn, in tests/test_spiral_layout.py.)
 With the tools (KLayout decks, Magic, ngspice): the composite passes DRC, LVS and
 geomcheck; its extracted netlist (Magic) holds devices, R, C and the stitched spiral
 model; the ac gain peak of the extracted netlist agrees with the schematic's within the
@@ -54,11 +55,6 @@ def test_stitch_needs_labelled_nets():
         pex.stitch(net, "top", [("X1", "a", "nolabel", "a", "s")], {"s": sp}, ["a", "b"])
     with pytest.raises(pex.PexError, match="ports"):
         pex.stitch(net, "top", [], {}, ["a", "b", "c"])
-
-
-def test_pex_refuses_a_spiral_that_is_not_its_model(tmp_path):
-    with pytest.raises(pex.PexError, match="geomcheck"):
-        pex.extract("spiral_n3_w4_s2.1_d60_fault-turn", tmp_path)
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,8 @@ unlabelled patch fails its test.
 How the scan works (`switches`): every Python file under shuntpeak/ is parsed (ast) and these
 are reported: a function or lambda parameter, a call keyword, a module- or class-level name
 (tables, dataclass fields) or an attribute whose identifier holds "fault" (not "default") or
-one of the former switch names (SWITCH_NAMES); a string constant that is a fault option or
+one of the former switch names (SWITCH_NAMES: parameters that existed only to plant a
+fault); a string constant that is a fault option or
 cell token ("--fault...", "fault", "..._fault-...", "fault-..."). Every template and netlist
 source (*.j2, *.cir, *.sp, *.spice) is read as text: the word "fault" may not appear. The scan
 itself is shown to find each kind on a planted source (test_the_scan_finds_each_kind_of_switch).
@@ -27,7 +28,7 @@ import planted
 ROOT = planted.ROOT
 PKG = ROOT / "shuntpeak"
 FAULT = re.compile(r"(?<![dD][eE])fault", re.I)
-SWITCH_NAMES = ("clk_shift", "finger_scale")
+SWITCH_NAMES = ("clk_shift", "finger_scale", "turns_drawn", "slit_check")
 TEXT_SUFFIXES = (".j2", ".cir", ".sp", ".spice")
 
 
@@ -232,6 +233,15 @@ def test_a_command_that_does_not_reach_a_verdict_fails(tmp_path):
     tree = planted.copy_tree(tmp_path / "tree")
     with pytest.raises(pytest.fail.Exception, match="did not run to a verdict"):
         planted.run(tree, "check", "nosuchblock")
+
+
+def test_a_crash_that_exits_1_is_no_verdict(tmp_path):
+    """An uncaught exception in the copy exits 1, as a failed check does: run() tells them
+    apart by the traceback and fails the test (a patch that breaks the import here)."""
+    tree = planted.copy_tree(tmp_path / "tree")
+    (tree / "shuntpeak" / "verify" / "lvs.py").write_text("raise RuntimeError('broken copy')\n")
+    with pytest.raises(pytest.fail.Exception, match="crashed"):
+        planted.run(tree, "lvs", "nmos_w1_l0.13_ng1")
 
 
 def test_judge_writes_the_outcome_and_returns_what_was_not_failed(tmp_path, monkeypatch):

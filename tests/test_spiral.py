@@ -233,19 +233,6 @@ def test_impossible_geometry_rejected():
     Spiral("t", 3, 8.0, 2.1, 60)
 
 
-def test_one_turn_fewer_still_fails_geomcheck_dense(tmp_path):
-    from shuntpeak.layout import cells
-    from shuntpeak.verify import geomcheck
-    cell = cells.build("spiral_n3_w8_s2.1_d80_fault-turn")
-    gds, cdl = cell.write(tmp_path / cell.name)
-    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
-    assert not ok and "turns drawn 2 != model 3" in " ".join(rows[0].problems)
-    cell = cells.build("spiral_n3_w8_s2.1_d80")
-    gds, cdl = cell.write(tmp_path / cell.name)
-    ok, rows = geomcheck.check_files(gds, cdl, geomcheck.spirals_of(cell))
-    assert ok, geomcheck.report(rows)
-
-
 def test_generator_stops_where_the_underpass_needs_a_slit():
     """The TopMetal1 underpass, joined at 45° to two ring flats, is wider than w: at n ≥ 2 the
     generator refuses widths whose underpass exceeds Slt.c (30 µm, no slits drawn), which
@@ -257,9 +244,12 @@ def test_generator_stops_where_the_underpass_needs_a_slit():
         design("t", 2e-9, w=26.0, s=2.0, n_max=3)                    # n = 2, 3 too wide
     SL.draw(Spiral("t", 2, 25.6, 2.0, SL.min_d(2, 25.6, 2.0)))
     SL.draw(Spiral("t", 1, 27.7, 2.0, 100.0))
-    sl = SL.draw(Spiral("t", 2, 27.7, 2.0, 142.64), slit_check=False)
+    with pytest.raises(SL.SlitError) as refused:        # the refusal carries the drawing
+        SL.draw(Spiral("t", 2, 27.7, 2.0, 142.64))
+    sl = refused.value.layout
     tm1 = [p for p in sl.cell.get_polygons() if (p.layer, p.datatype) == SL.LAYERS["TopMetal1"]]
-    assert SL.too_wide(tm1, 30.0) == 2
+    assert SL.too_wide(tm1, 30.0) == 2 == refused.value.regions["TopMetal1"]
+    assert refused.value.regions["TopMetal2"] == 0
 
 
 def _tm2br_pair(out, name, ind, wide2: float):

@@ -11,9 +11,10 @@ import math
 import pytest
 
 from shuntpeak import pdk, spec as specmod, spice
-from shuntpeak.block import Options
 from shuntpeak.blocks.squarer import bench as b, hand, measure, netlist
 from shuntpeak.blocks.squarer.measure import ci_run, spec_misses
+
+import planted
 
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
 SPEC_FILE = netlist.HERE / "spec.yaml"
@@ -38,19 +39,6 @@ def test_block_has_only_kit_devices_and_the_interface_ports():
         assert model in KIT, line
         n += 1
     assert n >= 20
-
-
-def test_faults_change_only_device_sizes():
-    base = netlist.build().text.splitlines()
-    for f in netlist.FAULTS:
-        t = netlist.build(fault=f).text.splitlines()
-        assert len(t) == len(base)
-        diff = [(a, c) for a, c in zip(base, t) if a != c]
-        assert diff, f
-        for a, c in diff:        # same instance, same nodes, other w/l/m only
-            assert a.split()[:5] == c.split()[:5]
-    with pytest.raises(ValueError):
-        netlist.build(fault="nope")
 
 
 def test_square_law_range_reader():
@@ -118,15 +106,58 @@ def test_monte_carlo_draws_mismatch_and_is_reproducible(nominal, tmp_path):
     assert spice.read_meas(tmp_path / "c" / "s.log")["vos"] == pytest.approx(a["vos_7_0"], rel=1e-5)
 
 
-@pytest.mark.parametrize("fault,row", [("msa_double_width", "offset_sys_mv"),
-                                       ("rcm_quadruple", "noise_win_uv")])
-def test_planted_fault_fails_its_row(nominal, fault, row, tmp_path):
+# The planted faults (tests/faults/squarer/<fault>.patch), the row each must fail
+# (tests/faults/faults.yaml) and the instances each patch changes: each runs through
+# `check squarer --corners tt --rows ROW` in a copy of the tree.
+FAULT_ROW = {"squarer/msa_double_width": "offset_sys_mv", "squarer/rcm_quadruple": "noise_win_uv"}
+FAULT_DEVICES = {"squarer/msa_double_width": {"XMSA"}, "squarer/rcm_quadruple": {"XRCMA", "XRCMB"}}
+
+
+@pytest.fixture(scope="module")
+def planted_check(tmp_path_factory):
+    """planted_check(name) -> (tree, out, command result, failed rows, figures): the fault's patch
+    applied to a copy of the tree and `python -m shuntpeak check squarer --corners tt --quick
+    --rows ROW` run there (once per module)."""
+    done = {}
+
+    def get(name):
+        if name not in done:
+            tmp = tmp_path_factory.mktemp(name.split("/")[1])
+            tree = planted.plant(tmp, name)
+            out = tmp / "run"
+            r = planted.run(tree, "check", "squarer", "--corners", "tt", "--quick", "--rows",
+                            FAULT_ROW[name], "--workers", WORKERS, "--out", out)
+            failed, figs = planted.check_failed_rows(tree, "squarer", out)
+            done[name] = (tree, out, r, failed, figs)
+        return done[name]
+    return get
+
+
+@pytest.mark.parametrize("name", list(FAULT_ROW))
+def test_planted_fault_fails_its_row(nominal, planted_check, name):
+    row = FAULT_ROW[name]
     corners, res = nominal
     assert SPEC.row(row).judge(res[pdk.TT.name][row])[0], "the nominal design must pass the row"
-    r = measure.measure(netlist.build(fault=fault), [pdk.TT],
-                        Options(quick=True, workers=WORKERS, out=tmp_path), rows=[row])
-    verdicts = {v.row.id: v for v in specmod.evaluate(SPEC, r)}
-    assert not verdicts[row].passed, f"{fault}: {row} = {verdicts[row].value} still passes"
+    tree, out, r, failed, figs = planted_check(name)
+    missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds,
+                            figures=figs)
+    assert r.returncode == 1 and failed == [row], (r.returncode, failed)
+    assert not missing, f"{name}: {row} = {figs[row]['value']} still passes"
+
+
+def test_faults_change_only_device_sizes(planted_check):
+    """Each fault's netlist, as the check in the copy simulated it (its operating-point deck at
+    tt), differs from the checkout's netlist only in the sizes of the faulty devices."""
+    base = body(netlist.build().text)
+    for name in FAULT_ROW:
+        tree, out, *_ = planted_check(name)
+        t = body((out / pdk.TT.name / "op" / "op.cir").read_text())
+        assert len(t) == len(base), name
+        diff = [(a, c) for a, c in zip(base, t) if a != c]
+        assert diff, name
+        for a, c in diff:        # same instance, same nodes, other w/l/m only
+            assert a.split()[:5] == c.split()[:5]
+        assert {a.split()[0] for a, _ in diff} == FAULT_DEVICES[name], (name, diff)
 
 
 def test_hand_analysis_tracks_simulation(nominal, tmp_path):

@@ -2,13 +2,16 @@
 
 CI form: `measure` at tt, quick (10 bits a stream): the transient noise matches `.noise`, the
 AGC step lands on P0, a strong PRBS stream decodes bit-exact, the noise-only windows give no
-false one; a planted fault (the squarer unbiased, the rest of the receiver as calibrated on
-the healthy chain) makes the strong stream fail; the comparator's clock moved ahead of the
-window makes it fail too. Long form (SHUNTPEAK_LONG=1): the BER curve (report).
+false one. Planted faults (patches tests/faults/system/*.patch, each applied to a copy of the tree
+where `check system --corners tt --quick --rows errors_strong` runs): the squarer's iref tied to
+ground (the AGC finds no detector output, the strong-stream row fails) and the comparator's clock
+0.9 ns ahead of each window's end (the strong stream makes errors). Long form
+(SHUNTPEAK_LONG=1): the BER curve (report).
 """
 import json
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -16,6 +19,8 @@ import pytest
 from shuntpeak import pdk, pulse, spec as specmod, spice
 from shuntpeak.block import Options
 from shuntpeak.blocks.system import bench as b, measure as m, netlist
+
+import planted
 
 LONG = os.environ.get("SHUNTPEAK_LONG") == "1"
 SPEC = specmod.load(netlist.__file__.replace("netlist.py", "spec.yaml"))
@@ -39,7 +44,6 @@ def test_the_chain_is_the_blocks_own_netlists():
     assert sorted(ln.split()[-1] for ln in calls) == sorted(
         ["bias", "lna", "squarer", "integrator", "sacomp"])
     assert "XSQ sq_in sq_outp sq_outn vdd gnd i_sq squarer" in nl.text
-    assert "gnd i_sq squarer" not in netlist.build("sq_unbiased").text
 
 
 def test_stream_deck_is_reproducible_and_seeded():
@@ -69,8 +73,37 @@ def test_noise_samples_have_the_stated_psd():
     assert np.mean(p[band]) / np.mean(pred) == pytest.approx(1.0, abs=0.05)
 
 
+# The planted faults (tests/faults/system/<fault>.patch). Each runs through `check system
+# --corners tt --quick --rows errors_strong` in a copy of the tree: the .noise, the AGC, the
+# latency, the calibration and the strong stream of the faulty chain (not the all-zero stream).
+PLANTED = ("system/sq_unbiased", "system/clk_ahead")
+
+
+def planted_check(tmp_path, name):
+    """(tree, out, command result, failed rows, figures, extra.json's extra) of one fault's check."""
+    tree = planted.plant(tmp_path, name)
+    out = tmp_path / "run"
+    r = planted.run(tree, "check", "system", "--corners", "tt", "--quick", "--rows", "errors_strong",
+                    "--out", out)
+    failed, figs = planted.check_failed_rows(tree, "system", out)
+    extra = json.loads((out / pdk.TT.name / "extra.json").read_text())["extra"]
+    return tree, out, r, failed, figs, extra
+
+
 @pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
+def planted_runs(tmp_path_factory):
+    """Both faults' checks, started together in the background (two copies, a thread pool of 2;
+    each check runs one ngspice process most of the time): {name: future}. The nominal runs
+    below start them first, so that the copies use the core the chain's single-process steps
+    (the AGC transient, the calibration) leave free."""
+    ex = ThreadPoolExecutor(2)
+    runs = {n: ex.submit(planted_check, tmp_path_factory.mktemp(n.split("/")[1]), n) for n in PLANTED}
+    yield runs
+    ex.shutdown(wait=True)
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory, planted_runs):
     out = tmp_path_factory.mktemp("system_nominal")
     res = m.measure(netlist.build(), [pdk.TT], Options(quick=True, out=out))
     x = json.loads((out / pdk.TT.name / "extra.json").read_text())
@@ -117,33 +150,43 @@ def test_agc_lands_on_p0(nominal):
     assert e["gain"] == pytest.approx(a["g0"] * math.sqrt(m.SYS["p0_v"] / (e["p0_uv"] * 1e-6)), rel=1e-9)
 
 
-# The faults' streams: the strong stream's first FAULT_BITS bits (PRBS 1011: three ones and a
-# zero), enough to show a receiver that loses every one or decides too early, at 4/10 of the
-# strong stream's transient.
-FAULT_BITS = 4
+def judged(planted_runs, name):
+    tree, out, r, failed, figs, e = planted_runs[name].result()
+    missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds,
+                            figures=figs)
+    return out, r, failed, e, missing
 
 
-def _strong_again(x, nl, out, **kw):
-    e = x["extra"]
-    fn = {"s_bb": e["s_bb"]}
-    bits = e["strong"]["bits"][:FAULT_BITS]
-    assert sum(bits) >= 3
-    kw.setdefault("t_offset", -e["latency_ps"] * 1e-12)
-    return m.stream(nl, pdk.TT, bits, e["strong"]["amp"], e["gain"], fn, e["agc"]["s_src"],
-                    e["vth_mv"] * 1e-3, 301, out, **kw)
+def test_planted_squarer_unbiased_fails(nominal, planted_runs):
+    """The squarer's iref tied to ground in the chain (the squarer off): the chain the check in the
+    copy simulated holds the faulty connection, its AGC finds no detector output (so no stream
+    can run), and the strong-stream row fails; the nominal chain passes it."""
+    res, _ = nominal
+    assert SPEC.row("errors_strong").judge(res[pdk.TT.name]["errors_strong"])[0]
+    name = "system/sq_unbiased"
+    out, r, failed, e, missing = judged(planted_runs, name)
+    deck = (out / pdk.TT.name / "noise" / "noise.cir").read_text()
+    assert "XSQ sq_in sq_outp sq_outn vdd gnd gnd squarer" in deck
+    assert "gnd i_sq squarer" not in deck
+    assert e["p0_uv"] <= 0 and not math.isfinite(e["gain"]), (e["p0_uv"], e["gain"])
+    assert r.returncode == 1 and failed == ["errors_strong"], (r.returncode, failed)
+    assert not missing, f"{name} fails {failed}"
 
 
-def test_fault_squarer_unbiased_fails(nominal, tmp_path):
-    _, x = nominal
-    r = _strong_again(x, netlist.build("sq_unbiased"), tmp_path)
-    assert r["errors"] == sum(r["bits"]) > 0          # every one is lost
-
-
-def test_fault_clock_ahead_of_the_window_fails(nominal, tmp_path):
-    _, x = nominal
-    # the comparator decides 0.9 ns early: the integrator has seen almost nothing of the pulse
-    r = _strong_again(x, netlist.build(), tmp_path, clk_shift=-0.9e-9)
-    assert r["errors"] > 0
+def test_planted_clock_ahead_of_the_window_fails(nominal, planted_runs):
+    """The comparator's clock 0.9 ns ahead of each window's end (it decides when the integrator
+    has seen almost nothing of the pulse): the check in the copy decides that early, its strong
+    stream makes errors; the nominal chain's makes none."""
+    res, _ = nominal
+    assert SPEC.row("errors_strong").judge(res[pdk.TT.name]["errors_strong"])[0]
+    name = "system/clk_ahead"
+    out, r, failed, e, missing = judged(planted_runs, name)
+    deck = (out / pdk.TT.name / "strong" / "chain.cir").read_text()
+    first = b.windows(1)[0][3]                     # the first data window's end
+    assert f"meas tran vd_d0 find vd at={spice.fmt(first - 0.9e-9)}" in deck
+    assert r.returncode == 1 and failed == ["errors_strong"], (r.returncode, failed)
+    assert e["strong"]["errors"] > 0
+    assert not missing, f"{name} fails {failed}"
 
 
 def test_worst_corner_ranking_follows_the_chain_noise(tmp_path, monkeypatch):

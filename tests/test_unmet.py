@@ -2,6 +2,7 @@
 checklist and the committed records, never typed. A planted record with a miss makes its item
 appear; `out of reach` needs the analysis file and three attempts; a view without its file stays
 listed; the list is empty only when every item passes; the brief's table holds the spec limits."""
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -176,18 +177,46 @@ def test_make_failed_checks_merge_into_the_list(tmp_path, monkeypatch):
     assert it.item == "make: check lna --corners tt,extremes" and it.state == unmet.MISS
 
 
-def test_a_fault_that_fails_less_than_the_brief_names_is_listed(tmp_path, monkeypatch):
-    monkeypatch.setattr(unmet, "ROOT", tmp_path)
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    f = {"id": "x", "what": "w", "must_fail": ["s22_max_db", "s21_min_db"]}
-    brief = {"faults": [f]}
-    assert [i.state for i in unmet.fault_items(brief)] == [unmet.NOT_BUILT]      # no record
-    rec = tmp_path / "tests" / "cases" / "faults.yaml"
-    rec.write_text("x: {failed: [s22_max_db], values: {s21_min_db: 14.7}}\n")
-    (it,) = unmet.fault_items(brief)
-    assert it.state == unmet.MISS and "s21_min_db 14.7" in it.figure
-    rec.write_text("x: {failed: [s22_max_db, s21_min_db, nf_max_db]}\n")
-    assert unmet.fault_items(brief) == []
+def _faults(tmp_path, reg: dict, outcomes: dict, patches=("d/f",)):
+    lst = tmp_path / "faults" / "faults.yaml"
+    lst.parent.mkdir(parents=True, exist_ok=True)
+    lst.write_text(yaml.safe_dump(reg))
+    for p in patches:
+        (lst.parent / f"{p}.patch").parent.mkdir(parents=True, exist_ok=True)
+        (lst.parent / f"{p}.patch").write_text("# Deliberate test bug: x\n")
+    done = tmp_path / "outcomes"
+    for (name, kind), r in outcomes.items():
+        (done / name).mkdir(parents=True, exist_ok=True)
+        (done / name / f"{kind}.json").write_text(json.dumps(r))
+    return lst, done
+
+
+def test_a_fault_that_fails_less_than_it_must_is_listed(tmp_path):
+    """From the outcome its test wrote: a fault that fails all it must is not listed; one that
+    fails one row less is a miss with its figures; one kind not measured is one line; a named
+    fault without a patch is not built."""
+    reg = {"d/f": {"why": "w", "must_fail": {"schematic": ["s22_max_db", "s21_min_db"], "lvs": ["mismatch"]}}}
+    brief = {"faults": [{"id": "x", "what": "w", "must_fail": ["s22_max_db"], "patches": ["d/f"]},
+                        {"id": "y", "what": "v", "must_fail": ["lvs"], "patches": ["d/none"]}]}
+    full = {"failed": ["nf_max_db", "s21_min_db", "s22_max_db"], "command": "c"}
+    lst, done = _faults(tmp_path, reg, {("d/f", "schematic"): full, ("d/f", "lvs"): {"failed": ["mismatch"]}})
+    (it,) = unmet.fault_items(brief, lst, done)
+    assert it.item == "fault y" and it.state == unmet.NOT_BUILT
+    brief["faults"].pop()
+    assert unmet.fault_items(brief, lst, done) == []
+    short = {"failed": ["s22_max_db"], "command": "c", "figures": {"s21_min_db": {"value": 14.7}}}
+    lst, done = _faults(tmp_path, reg, {("d/f", "schematic"): short})
+    (it,) = unmet.fault_items(brief, lst, done)
+    assert it.state == unmet.MISS and it.item == "fault d/f (schematic)" and "s21_min_db 14.7" in it.figure
+    assert "fails s22_max_db" in it.note
+    (done / "d/f/lvs.json").unlink()
+    items = unmet.fault_items(brief, lst, done)
+    assert [i.state for i in items] == [unmet.MISS, unmet.NOT_MEASURED] and "d/f (lvs)" in items[1].note
+    # the other order of the same rows: the same verdict (a set, not a sequence)
+    lst, done = _faults(tmp_path, reg, {("d/f", "schematic"): {**full, "failed": full["failed"][::-1]},
+                                        ("d/f", "lvs"): {"failed": []}})
+    (it,) = unmet.fault_items(brief, lst, done)
+    assert it.item == "fault d/f (lvs)" and it.state == unmet.MISS and "fails nothing" in it.note
 
 
 def test_ideal_stand_in_is_listed_while_it_is_in_the_chain(tmp_path, monkeypatch):
@@ -215,21 +244,16 @@ def test_brief_table_holds_the_spec_limits():
     assert it.state == unmet.MISS and "not the brief's" in it.note
 
 
-def test_fault_records_name_real_tests():
-    rec = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
-    assert set(rec) == {f["id"] for f in BRIEF["faults"]}
-    for fid, r in rec.items():
-        path, _, name = r["test"].partition("::")
-        assert f"def {name}(" in (ROOT / path).read_text(), (fid, r["test"])
-
-
 def test_the_repository_list_holds_the_known_gaps():
-    """On this checkout: the LNA's matrix misses, the VGA not built, the Evga stand-in, the
-    m5_double_length fault; and `unmet` prints the table, exit 0, or 1 with --strict."""
+    """On this checkout: the LNA's matrix misses, the VGA not built, the Evga stand-in; the
+    planted faults either measured (build/faults/) or listed as not measured; and `unmet`
+    prints the table, exit 0, or 1 with --strict."""
     items = {i.item: i for i in unmet.collect()}
     assert items["lna nf_max_db"].state == unmet.MISS
     assert items["vga netlist"].state == unmet.NOT_BUILT
-    assert "ideal Evga" in items and "fault lna_m5_double_length" in items
+    assert "ideal Evga" in items
+    planted = [i for i in items if i.startswith("planted faults:") or i.startswith("fault ")]
+    assert planted, "neither a fault outcome nor the not-measured line"
     r = subprocess.run([sys.executable, "-m", "shuntpeak", "unmet"], capture_output=True, text=True)
     assert r.returncode == 0 and r.stdout.startswith("Unmet figures:") and "lna nf_max_db" in r.stdout
     r = subprocess.run([sys.executable, "-m", "shuntpeak", "unmet", "--strict"], capture_output=True, text=True)

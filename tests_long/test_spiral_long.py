@@ -1,4 +1,4 @@
-"""Long form of tests/test_spiral.py (`make test-long`, SHUNTPEAK_LONG=1): the kit deck on the too-wide underpass (planted fault), and klayout-pex on the split winding.
+"""Long form of tests/test_spiral.py (`make test-long`, SHUNTPEAK_LONG=1): the kit deck on the too-wide underpass the generator refuses, and klayout-pex on the split winding.
 Selected only by `make test-long` (pytest tests_long); CI (`make test`) runs tests/ only."""
 import pytest
 
@@ -6,14 +6,16 @@ from test_spiral import S, Spiral, stack
 
 
 def test_kit_deck_flags_the_underpass_the_generator_refuses(tmp_path):
-    """Planted fault: the n = 2, w = 27.7 µm spiral drawn without the generator's slit check;
+    """The n = 2, w = 27.7 µm spiral the generator refuses (the drawing its SlitError carries):
     the kit deck reports Slt.c.TM1 exactly where the generator's replica counts regions
     (2 here; 31 s of DRC)."""
     import gdstk
     from shuntpeak.layout import spiral as SL
     from shuntpeak.verify import drc
     sp = Spiral("wide", 2, 27.7, 2.0, 142.64)
-    sl = SL.draw(sp, cell_name="spiral_wide", slit_check=False)
+    with pytest.raises(SL.SlitError) as refused:
+        SL.draw(sp, cell_name="spiral_wide")
+    sl = refused.value.layout
     tm1 = [p for p in sl.cell.get_polygons() if (p.layer, p.datatype) == SL.LAYERS["TopMetal1"]]
     g = tmp_path / "spiral_wide.gds"
     g.parent.mkdir(parents=True, exist_ok=True)

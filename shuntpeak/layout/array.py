@@ -85,12 +85,16 @@ class Device:
 
 
 def swap_devices(devs: dict, swap: dict) -> dict:
-    """Device name -> its mirror device (terminals with nets swapped); self if symmetric."""
+    """Device name -> its mirror device (terminals with nets swapped); self if symmetric.
+    The mirror device has the same length and finger count, and the same width where one
+    such device has it; a netlist that gives the two devices of a pair different widths
+    still pairs them (each is drawn at its own width: Island)."""
     sw = lambda n: swap.get(n, n)
     out = {}
     for a in devs.values():
-        key = (a.kind, sw(a.d), sw(a.g), sw(a.s), sw(a.b), a.w, a.l, a.ng)
-        m = [b.name for b in devs.values() if (b.kind, b.d, b.g, b.s, b.b, b.w, b.l, b.ng) == key]
+        key = (a.kind, sw(a.d), sw(a.g), sw(a.s), sw(a.b), a.l, a.ng)
+        m = [b.name for b in devs.values() if (b.kind, b.d, b.g, b.s, b.b, b.l, b.ng) == key]
+        m = [n for n in m if devs[n].w == a.w] or m
         if not m:
             raise LayoutError(f"device {a.name} has no mirror device under the net swap {swap}")
         out[a.name] = m[0]
@@ -167,6 +171,7 @@ class Island:
     wf: float
     l: float
     gates: list = field(default_factory=list)   # gate net of each finger
+    wds: dict = field(default_factory=dict)     # device -> finger width where it is not wf
 
     @classmethod
     def symmetric(cls, left: list, devs: dict, swap: dict, dswap: dict, rail: str,
@@ -189,15 +194,28 @@ class Island:
 
     @classmethod
     def make(cls, fingers, cols, devs, rail, wf=None, l=None) -> "Island":
+        """The fingers share one length. Their widths may differ by device, as the netlist
+        gives them: the island's Activ (and its dummies) has the narrowest finger width (wf,
+        or the one given), and a device with wider fingers is drawn at its own width (`wds`;
+        row() widens its channel downwards)."""
         real = [devs[f] for f in fingers if f != DUMMY]
         wfs = {d.wf for d in real} | ({wf} if wf else set())
         ls = {d.l for d in real} | ({l} if l else set())
-        if len(wfs) != 1 or len(ls) != 1:
-            raise LayoutError(f"island {fingers}: finger widths {wfs} / lengths {ls} differ")
+        if len(ls) != 1:
+            raise LayoutError(f"island {fingers}: finger lengths {ls} differ")
+        base = wf or min(wfs)
+        narrow = sorted({d.name for d in real if d.wf < base})
+        if narrow:
+            raise LayoutError(f"island {fingers}: {narrow} narrower than the island's {base} µm")
         gates = [rail if f == DUMMY else devs[f].g for f in fingers]
-        isl = cls(list(fingers), list(cols), wfs.pop(), ls.pop(), gates)
+        isl = cls(list(fingers), list(cols), base, ls.pop(), gates,
+                  {d.name: d.wf for d in real if d.wf != base})
         isl.check(devs, rail)
         return isl
+
+    def wd(self, finger: str) -> float:
+        """The drawn width of one finger (a device's own, else the island's)."""
+        return self.wds.get(finger, self.wf)
 
     def check(self, devs, rail):
         if len(self.cols) != len(self.fingers) + 1:
@@ -225,13 +243,13 @@ def island_width(isl: Island) -> float:
 
 def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
         extend: dict | None = None, gap: float | None = None, rail: str | None = None,
-        finger_scale: dict | None = None, lane_pitch: float | None = None) -> Cell:
+        lane_pitch: float | None = None) -> Cell:
     """Draw a row of islands centred on x = 0, Activ tops at y = 0.
 
     sd_lanes / gate_lanes: lists of lanes, each a list of nets sharing that lane (their
     tracks must not overlap), lane 0 nearest the Activ.  extend: net -> x positions its
     track must reach (trunks).  rail: the net of the dummies' gates (the body net).
-    finger_scale: device -> factor on its drawn finger width (planted faults only).
+    A device whose fingers are wider than its island's (Island.wds) gets them at its width.
     lane_pitch: centre distance of the lanes (default: minimum track width + space); an
     empty lane ([]) keeps its place and separates its neighbours.
 
@@ -239,7 +257,6 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
     fingers [(device, x centre, drawn wf, l)], tags."""
     c = k()
     extend = extend or {}
-    finger_scale = finger_scale or {}
     cell = Cell(name)
     cell.info.update(tags=[], tracks={}, devices={}, fingers=[], kind=kind)
     gap = gap if gap is not None else snap_up(max(rule("Act_b"), 0.6))
@@ -260,24 +277,22 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
         p = _pitch(isl.l)
         xc = [x + c["cc"] + c["cs"] / 2 + j * p for j in range(len(isl.cols))]
         gx = [xc[i] + c["cs"] / 2 + c["cf"] for i in range(len(isl.fingers))]
-        # Activ: the drawn finger width may differ per device only in a planted fault;
-        # the island's Activ is then the envelope and the fault device's fingers get a
-        # wider Activ tongue
+        # Activ: the island's finger width; the fingers of a device the netlist draws wider
+        # (Island.wds) get a wider Activ tongue
         act = Rect(x, -isl.wf, x + w, 0)
         cell.rect("Activ", act)
         act_rects.append(act)
         for i, f in enumerate(isl.fingers):
-            sc = finger_scale.get(f, 1.0)
-            if sc != 1.0:
-                wd = snap(isl.wf * sc)
+            if f in isl.wds:
+                wd = snap(isl.wd(f))
                 # widen this finger's channel region downwards (gate and both columns); where
                 # the neighbour finger has another width the tongue's step stays Gat.d away
                 # from the neighbour's gate (a full column reaches within cf - cc = 0.04 µm)
                 x0 = xc[i] - c["cs"] / 2 - c["cc"]
                 x1 = xc[i + 1] + c["cs"] / 2 + c["cc"]
-                if i > 0 and finger_scale.get(isl.fingers[i - 1], 1.0) != sc:
+                if i > 0 and isl.wd(isl.fingers[i - 1]) != isl.wd(f):
                     x0 = max(x0, snap_up(gx[i - 1] + isl.l + rule("Gat_d")))
-                if i + 1 < len(isl.fingers) and finger_scale.get(isl.fingers[i + 1], 1.0) != sc:
+                if i + 1 < len(isl.fingers) and isl.wd(isl.fingers[i + 1]) != isl.wd(f):
                     x1 = min(x1, snap(gx[i + 1] - rule("Gat_d")))
                 cell.rect("Activ", Rect(x0, -wd, x1, 0))
         # S/D contacts and M1 strips
@@ -294,7 +309,7 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
                 runs[-1][1].append(i)
             else:
                 runs.append((gnet, [i], isl.fingers[i] == DUMMY))
-        y_bot = -max(isl.wf, *[snap(isl.wf * finger_scale.get(f, 1.0)) for f in isl.fingers])
+        y_bot = -max(isl.wf, *[snap(isl.wd(f)) for f in isl.fingers])
         y_low = min(y_low, y_bot)
         bar_y0 = c["gc"]
         for gnet, idx, dummy in runs:
@@ -302,7 +317,7 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
                 tag(cell, gnet, "GatPoly", Rect(gx[i], y_bot - c["gc"], gx[i] + isl.l,
                                                 bar_y0 + c["bar_h"]))
                 dev = isl.fingers[i]
-                wd = snap(isl.wf * finger_scale.get(dev, 1.0))
+                wd = snap(isl.wd(dev))
                 cell.info["fingers"].append((dev, snap(gx[i] + isl.l / 2), wd, isl.l))
                 if dev != DUMMY:
                     dv = cell.info["devices"].setdefault(dev, [0, 0.0])
@@ -333,8 +348,8 @@ def row(name: str, kind: str, islands: list, sd_lanes: list, gate_lanes: list,
         for n in lane:
             lane_of_g[n] = li
     y_sd0 = snap(-wmax - c["track_w"] / 2 - 0.05)
-    if finger_scale:
-        y_sd0 = snap(y_sd0 - max(0.0, max(snap(i.wf * finger_scale.get(f, 1.0)) - i.wf
+    if any(i.wds for i in islands):
+        y_sd0 = snap(y_sd0 - max(0.0, max(snap(i.wd(f)) - i.wf
                                           for i in islands for f in i.fingers)))
     lp = snap(lane_pitch or c["pitch2"])
     if lp < c["pitch2"] - 1e-9:

@@ -16,15 +16,13 @@ def _fmt(x):
     return f"{x:.6g}"
 
 
-def cmim(w: float = 10.0, l: float = 10.0, fault: str | None = None, name: str | None = None) -> Cell:
+def cmim(w: float = 10.0, l: float = 10.0, name: str | None = None) -> Cell:
     wmin = tech.param("cmim_minLW")
     for v in (w, l):
         if not tech.on_grid(v) or v < wmin - 1e-9:
             raise LayoutError(f"cmim: {v:g} µm must be on grid and >= {wmin:g} µm")
     if w * l > rule("Mim_g"):
         raise LayoutError(f"cmim: area {w * l:g} µm² above MIM.g {rule('Mim_g')}")
-    if fault not in (None,):
-        raise LayoutError(f"unknown fault {fault!r}")
     name = name or f"cmim_w{_fmt(w)}_l{_fmt(l)}"
     c = Cell(name, ports=["T", "Bt"])
     c.cdl_lines.append(f"C1 T Bt cap_cmim w={_fmt(w)}u l={_fmt(l)}u")

@@ -3,9 +3,10 @@
 Two kinds of names:
 
 * parametric families, ``<family>_<token>_<token>...`` where a token is
-  ``<key><number>`` (w10, l0.13, ng4), ``<key>-<word>`` (fault-short) or a bare flag word
-  (guard).  Examples: ``nmos_w10_l0.13_ng4``, ``pmos_w0.15_l0.13_ng1_guard``,
-  ``rppd_w1_l10_s3``, ``rsil_w0.5_l2_s1``, ``cmim_w10_l10``, ``nmos_w2_l0.13_ng1_fault-space``.
+  ``<key><number>`` (w10, l0.13, ng4) or a bare flag word (guard); a token the family's
+  generator takes no parameter for is refused (UnknownCell).  Examples:
+  ``nmos_w10_l0.13_ng4``, ``pmos_w0.15_l0.13_ng1_guard``, ``rppd_w1_l10_s3``,
+  ``rsil_w0.5_l2_s1``, ``cmim_w10_l10``.
 * fixed names registered with ``register(name, fn)`` (e.g. ``composite``).
 
 API for other generators::
@@ -36,7 +37,7 @@ _FAMILIES: dict[str, Callable] = {}
 # Modules imported (if present) before a name is looked up; each may call register*.
 PROVIDERS = ["shuntpeak.layout.devices_registry", "shuntpeak.layout.spiral",
              "shuntpeak.layout.composite", "shuntpeak.blocks.comparator.layout",
-             "shuntpeak.blocks.lna.layout"]
+             "shuntpeak.blocks.lna.layout", "shuntpeak.blocks.bias.layout"]
 
 
 class UnknownCell(UsageError, KeyError):
@@ -73,9 +74,6 @@ def parse_name(name: str) -> tuple[str, dict]:
         if m:
             v = float(m.group(2))
             params[m.group(1)] = int(v) if re.fullmatch(r"-?\d+", m.group(2)) else v
-        elif "-" in tok:
-            k, v = tok.split("-", 1)
-            params[k] = v
         elif tok:
             params[tok] = True
     return prefix, params
@@ -111,7 +109,12 @@ def build(name: str):
         if prefix not in _FAMILIES:
             errs = "".join(f"\n  provider {m} failed: {e}" for m, e in PROVIDER_ERRORS.items())
             raise UnknownCell(f"unknown cell {name!r}; known: {', '.join(names())}{errs}")
-        cell = _FAMILIES[prefix](**params)
+        try:
+            cell = _FAMILIES[prefix](**params)
+        except TypeError as e:      # a token the family's generator takes no parameter for
+            if "unexpected keyword argument" not in str(e):
+                raise
+            raise UnknownCell(f"cell {name!r}: {e}") from None
     cell.rename(name)
     return cell
 

@@ -1,8 +1,8 @@
 """Registers the device generators (mos, res, cap) as cell families.
 
 Name tokens: nmos/pmos  w<µm> l<µm> ng<n> [guard] [gb0|gb1: gate contacted on one/both
-sides; default both when W/ng >= 5 µm] [fault-space|size|open];
-rppd/rsil w<µm> l<µm> s<segments> [fault-short|open|space]; cmim w<µm> l<µm>.
+sides; default both when W/ng >= 5 µm];
+rppd/rsil w<µm> l<µm> s<segments> [dummies]; cmim w<µm> l<µm>.
 """
 from . import cap, cells, mos, res
 

@@ -10,11 +10,9 @@ gate_both, Metal2 stubs down to a Metal2 source bus.  Body: a tap column at the 
 
 Pins D G S B; CDL line ``M1 D G S B sg13_lv_nmos W=… L=… ng=… m=1``.
 
-fault (planted faults for testing the checks; None for a real cell):
-  "space"  drain/source Metal1 strips drawn one grid step closer to the gate strap than
-           rule M1.b allows  -> DRC must report M1.b
-  "size"   the Activ drawn 10 % wider than the CDL's W  -> LVS must fail
-  "open"   the drain bus cut between the first and the other drain fingers -> LVS fails
+The planted faults of this generator (a spacing below M1.b, a finger drawn wider than the
+CDL, a cut drain bus) are patches under tests/faults/devices/, applied by the tests to a copy
+of the tree; the generator itself draws only real cells.
 """
 from __future__ import annotations
 
@@ -22,15 +20,13 @@ from . import tech
 from .common import Cell, LayoutError, Rect, contacts, cut_array, tap, via
 from .tech import rule, snap, snap_down, snap_up
 
-FAULTS = (None, "space", "size", "open")
-
 
 def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
 def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bool = False,
-        gate_both: bool | None = None, bus_w: float | None = None, fault: str | None = None,
+        gate_both: bool | None = None, bus_w: float | None = None,
         name: str | None = None, taps: bool = True, strap: float = 0.0) -> Cell:
     """taps=False draws no body tie at all (no tap column, no ring, no B pin): the caller
     ties the body, e.g. with its own guard ring around several devices (RF MOS).
@@ -40,11 +36,7 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
     and source resistance; the stubs add drain-source sidewall capacitance as f grows)."""
     if kind not in ("n", "p"):
         raise LayoutError("kind must be 'n' or 'p'")
-    if fault not in FAULTS:
-        raise LayoutError(f"unknown fault {fault!r}; known: {FAULTS[1:]}")
     ng = int(ng)
-    if fault == "open" and ng < 3:
-        raise LayoutError("fault 'open' cuts the drain bus between drain fingers: needs ng >= 3")
     model = f"sg13_lv_{kind}mos"
     pre = "nmos" if kind == "n" else "pmos"
     wmin, lmin = tech.param(f"{pre}_minW"), tech.param(f"{pre}_minL")
@@ -56,13 +48,12 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
         raise LayoutError(f"L = {l:g} µm must be on grid and >= {lmin:g} µm")
     if gate_both is None:
         gate_both = wf >= 5.0  # wide fingers: halve the gate poly resistance
-    name = name or f"{pre}_w{_fmt(w)}_l{_fmt(l)}_ng{ng}" + ("_guard" if guard else "") + \
-        (f"_fault-{fault}" if fault else "")
+    name = name or f"{pre}_w{_fmt(w)}_l{_fmt(l)}_ng{ng}" + ("_guard" if guard else "")
     c = Cell(name, ports=["D", "G", "S", "B"])
     c.cdl_lines.append(f"M1 D G S B {model} W={_fmt(w)}u L={_fmt(l)}u ng={ng} m=1")
-    c.info.update(kind=kind, w=w, l=l, ng=ng, fault=fault)
+    c.info.update(kind=kind, w=w, l=l, ng=ng)
 
-    wf_draw = snap_up(wf * 1.1) if fault == "size" else snap(wf)
+    wf_draw = snap(wf)
 
     cs, cc, cf = rule("Cnt_a"), rule("Cnt_c"), rule("Cnt_f")
     m1_end = max(tech.cut_rules("Cont")["enc_above"])
@@ -116,10 +107,8 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
         h_min = max(v_h, rule("M1_d") / (cs + 2 * m1_end))
         if y1 - y0 < h_min:
             y0 = snap_down(y1 - h_min - 1e-9)
-        if fault == "space":
-            y1 = g_top.y0 - (m1_sp - tech.grid())
         strips.append(Rect(x - cs / 2 - m1_end, y0, x + cs / 2 + m1_end, y1).snapped())
-    if max(s.y1 for s in strips) > g_top.y0 - m1_sp + 1e-9 and fault != "space":
+    if max(s.y1 for s in strips) > g_top.y0 - m1_sp + 1e-9:
         raise LayoutError(f"{name}: S/D strips too close to the gate strap")
 
     # --- drain: Via1 + Metal2 stubs to a Metal2 bus above ---------------------------------
@@ -135,16 +124,8 @@ def mos(kind: str = "n", w: float = 1.0, l: float = 0.13, ng: int = 1, guard: bo
         y0 = snap_down(min(s.y1 - v_h, s.y1 - strap * (s.y1 - s.y0))) if strap else s.y1 - v_h
         vr = via(c, "Metal1", "Metal2", Rect(s.x0, y0, s.x1, s.y1), min_area=False)
         c.rect("Metal2", Rect(vr.x0, vr.y0, vr.x1, d_bus.y1))
-    if fault == "open" and len(drains) > 1:
-        cut_x = (drains[0].x1 + drains[1].x0) / 2
-        sp = tech.metal_rules("Metal2")["space"]
-        c.rect("Metal2", Rect(d_bus.x0, d_bus.y0, snap_down(cut_x - sp / 2), d_bus.y1))
-        c.rect("Metal2", Rect(snap_up(cut_x + sp / 2), d_bus.y0, d_bus.x1, d_bus.y1))
-        d_pin = Rect(snap_up(cut_x + sp / 2), d_bus.y0, d_bus.x1, d_bus.y1)
-    else:
-        c.rect("Metal2", d_bus)
-        d_pin = d_bus
-    c.pin("D", "Metal2", d_pin)
+    c.rect("Metal2", d_bus)
+    c.pin("D", "Metal2", d_bus)
 
     # --- source ------------------------------------------------------------------------------
     if not gate_both:

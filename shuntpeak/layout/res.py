@@ -22,18 +22,15 @@ on one net; a reference listing it does not match: measured, issue 21), so the C
 simulated netlist do not list it.
 info: heads [(bottom M1, top M1)] of the real segments, taps [M1 of each tap column].
 
-fault: "short" Metal1 strap from A to B across the resistor -> LVS must fail;
-       "open"  the first series link cut (needs segments >= 2) -> LVS must fail;
-       "space" the first link drawn one grid step closer than M1.b to the next head's
-               Metal1 -> DRC must report M1.b (needs segments >= 3).
+The planted faults of this generator (a Metal1 strap from A to B, a missing series link, a
+link closer than M1.b to a head) are patches under tests/faults/devices/, applied by the tests
+to a copy of the tree; the generator itself draws only real cells.
 """
 from __future__ import annotations
 
 from . import tech
 from .common import Cell, LayoutError, Rect, contacts, tap
-from .tech import rule, snap, snap_down, snap_up
-
-FAULTS = (None, "short", "open", "space")
+from .tech import rule, snap, snap_up
 
 
 def _fmt(x):
@@ -62,27 +59,23 @@ def _mixed_gap() -> float:
 
 
 def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, s: int = 1,
-             fault: str | None = None, name: str | None = None, dummies: bool = False) -> Cell:
+             name: str | None = None, dummies: bool = False) -> Cell:
     if kind not in ("rppd", "rsil"):
         raise LayoutError("kind must be rppd or rsil")
     s = int(s)
     if s < 1:
         raise LayoutError("segments >= 1")
-    name = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_s{s}" + ("_dummies" if dummies else "") + \
-        (f"_fault-{fault}" if fault else "")
-    return chain([(kind, w, l)] * s, fault=fault, name=name, dummies=dummies)
+    name = name or f"{kind}_w{_fmt(w)}_l{_fmt(l)}_s{s}" + ("_dummies" if dummies else "")
+    return chain([(kind, w, l)] * s, name=name, dummies=dummies)
 
 
-def chain(segments: list, fault: str | None = None, name: str | None = None,
-          dummies: bool = False) -> Cell:
+def chain(segments: list, name: str | None = None, dummies: bool = False) -> Cell:
     """Segments [(kind, w, l), ...] side by side, left to right, joined in series (links
     alternately at the top and the bottom heads, the first at the top); bodies bottom-aligned
     at y = 0, so a link between two segments of different lengths is a straight one only at
     the bottom (a top link between them runs up the gap to the taller head). Each kind keeps
     its own layers (rppd: PolyRes, SalBlock, pSD, EXTBlock; rsil: PolyRes, RES, EXTBlock).
     dummies: a segment like each end one beyond it, tied to a tap column (module doc)."""
-    if fault not in FAULTS:
-        raise LayoutError(f"unknown fault {fault!r}")
     segs = [(k, float(w), float(l)) for k, w, l in segments]
     s = len(segs)
     if s < 1:
@@ -94,15 +87,13 @@ def chain(segments: list, fault: str | None = None, name: str | None = None,
         for v, vmin, nm in ((w, wmin, "w"), (l, lmin, "l")):
             if not tech.on_grid(v) or v < vmin - 1e-9:
                 raise LayoutError(f"{kind}: {nm} = {v:g} µm must be on grid and >= {vmin:g} µm")
-    if fault == "open" and s < 2 or fault == "space" and s < 3:
-        raise LayoutError(f"fault {fault} needs more segments")
     name = name or "res_" + "_".join(f"{k}_w{_fmt(w)}_l{_fmt(l)}" for k, w, l in segs)
     c = Cell(name, ports=["A", "B", "sub"])
     nets = ["A"] + [f"n{k}" for k in range(1, s)] + ["B"]
     for k, (kind, w, l) in enumerate(segs):
         c.cdl_lines.append(f"R{k + 1} {nets[k]} {nets[k + 1]} sub {kind} w={_fmt(w)}u l={_fmt(l)}u")
     kind0, w0, l0 = segs[0]
-    c.info.update(kind=kind0, w=w0, l=l0, s=s, fault=fault, dummies=dummies, segments=segs)
+    c.info.update(kind=kind0, w=w0, l=l0, s=s, dummies=dummies, segments=segs)
 
     cs, cd = rule("Cnt_a"), rule("Cnt_d")
     m1_end = max(tech.cut_rules("Cont")["enc_above"])
@@ -162,13 +153,6 @@ def chain(segments: list, fault: str | None = None, name: str | None = None,
         top = (k % 2 == 0)   # segment k's top joins k+1's top, then bottoms, ...
         a = heads_m1[k][1 if top else 0]
         b = heads_m1[k + 1][1 if top else 0]
-        if fault == "open" and k == 0:
-            continue
-        if fault == "space" and k == 0:
-            # link over a taller span on the outside so it reaches towards head k+2
-            r = Rect(a.x0, a.y0, heads_m1[k + 2][1].x0 - (m1_sp - tech.grid()), a.y1)
-            c.rect("Metal1", r)
-            continue
         if abs(a.y0 - b.y0) < 1e-9 and abs(a.y1 - b.y1) < 1e-9:
             c.rect("Metal1", Rect(a.x0, a.y0, b.x1, a.y1))
         else:
@@ -184,19 +168,6 @@ def chain(segments: list, fault: str | None = None, name: str | None = None,
     b_m = heads_m1[-1][1 if last_top else 0]
     c.pin("A", "Metal1", a_m)
     c.pin("B", "Metal1", b_m)
-    if fault == "short":
-        # a Metal1 strap from A round the outside of the resistor into B
-        mr = tech.metal_rules("Metal1")
-        sw = snap_up(2 * mr["width"])
-        sp = mr["wide_space"] if sw > mr["wide_w"] else m1_sp   # M1.e for a wide strap
-        xl = snap_down(a_m.x0 - sp - sw)
-        xr = snap_up(b_m.x1 + sp)
-        ytop = snap_up(max(m.y1 for _, m in heads_m1) + sp)
-        c.rect("Metal1", Rect(xl, a_m.y0, a_m.x1, a_m.y1))                # A westwards
-        c.rect("Metal1", Rect(xl, a_m.y0, xl + sw, ytop + sw))            # up the left
-        c.rect("Metal1", Rect(xl, ytop, xr + sw, ytop + sw))              # over the top
-        c.rect("Metal1", Rect(xr, min(b_m.y0, ytop), xr + sw, ytop + sw))  # down the right
-        c.rect("Metal1", Rect(b_m.x0, b_m.y0, xr + sw, b_m.y1))           # into B
 
     # substrate tie, left (and right, with dummies)
     bb = c.bbox()

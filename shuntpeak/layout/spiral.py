@@ -114,13 +114,22 @@ def ring_half_sizes(sp: Spiral):
     return rings[::-1]
 
 
-def draw(sp: Spiral, cell_name: str | None = None, turns_drawn: int | None = None,
-         lead: float = 10.0, margin: float | None = None, slit_check: bool = True) -> SpiralLayout:
-    """Draw `sp` in a new gdstk cell. `turns_drawn` overrides the number of rings drawn
-    (for planted-fault tests only: the CDL/model still says sp.n); slit_check=False draws
-    shapes wider than Slt.c (for the test that shows the kit deck flagging them)."""
+class SlitError(GeometryError):
+    """A drawing with TopMetal1/2 regions wider than the kit's Slt.c (no slits are drawn):
+    refused. `layout` is the refused drawing (SpiralLayout), `regions` {layer: count} what
+    too_wide() found in it (the tests hold it against the kit deck)."""
+
+    def __init__(self, msg: str, layout: "SpiralLayout", regions: dict):
+        super().__init__(msg)
+        self.layout, self.regions = layout, regions
+
+
+def draw(sp: Spiral, cell_name: str | None = None, lead: float = 10.0,
+         margin: float | None = None) -> SpiralLayout:
+    """Draw `sp` in a new gdstk cell. A drawing with a TopMetal1/2 region wider than Slt.c
+    is refused with SlitError, which carries the drawing."""
     kr = _kit_rules()
-    n = sp.n if turns_drawn is None else turns_drawn
+    n = sp.n
     geo = Spiral(sp.name, n, sp.w, sp.s, sp.d)
     w, s = geo.w, geo.s
     for v, what in ((w, "w"), (s, "s"), (sp.d, "d")):
@@ -233,14 +242,6 @@ def draw(sp: Spiral, cell_name: str | None = None, turns_drawn: int | None = Non
                                    layer=LAYERS["TopMetal2"][0], datatype=0))
     tm2 = _bool(tm2, [], "or", "TopMetal2")
     tm1 = _bool(tm1, [], "or", "TopMetal1")
-    # no slits are drawn: every TopMetal1/2 shape must stay within Slt.c (the TopMetal1
-    # underpass, joined to two ring flats at 45°, is wider than w: at s = 2 µm it exceeds 30 µm
-    # from w ≈ 25.5 µm on; measured against the kit deck, docs/spiral_model.md)
-    for lay, polys in (("TopMetal1", tm1), ("TopMetal2", tm2)) if slit_check else ():
-        k = too_wide(polys, kr["slt_c"])
-        if k:
-            raise GeometryError(f"{sp.name}: {k} {lay} region(s) wider than the kit's Slt.c "
-                                f"{kr['slt_c']} µm without a slit (w={w}, s={s} µm)")
     cell.add(*tm2, *tm1, *vias)
 
     ind = octagon(a_ind, up(a_ind * T8))
@@ -257,7 +258,18 @@ def draw(sp: Spiral, cell_name: str | None = None, turns_drawn: int | None = Non
         for lay in ("IND.text", "TopMetal2.text"):
             l, dt = LAYERS[lay]
             cell.add(gdstk.Label(name, (snap(xc), snap(yb)), layer=l, texttype=dt))
-    return SpiralLayout(sp=sp, cell=cell, ind_bottom=yb, port_x=port_x, d_out=d_out)
+    out = SpiralLayout(sp=sp, cell=cell, ind_bottom=yb, port_x=port_x, d_out=d_out)
+    # no slits are drawn: every TopMetal1/2 shape must stay within Slt.c (the TopMetal1
+    # underpass, joined to two ring flats at 45°, is wider than w: at s = 2 µm it exceeds 30 µm
+    # from w ≈ 25.5 µm on; measured against the kit deck, docs/spiral_model.md)
+    for lay, polys in (("TopMetal1", tm1), ("TopMetal2", tm2)):
+        k = too_wide(polys, kr["slt_c"])
+        if k:
+            raise SlitError(f"{sp.name}: {k} {lay} region(s) wider than the kit's Slt.c "
+                            f"{kr['slt_c']} µm without a slit (w={w}, s={s} µm)", out,
+                            {"TopMetal1": too_wide(tm1, kr["slt_c"]),
+                             "TopMetal2": too_wide(tm2, kr["slt_c"])})
+    return out
 
 
 def _fill_vias(region, enc, va, vb):
@@ -325,13 +337,13 @@ def min_d(n: int, w: float, s: float) -> float:
 
 
 # --- cells in the project's Cell framework (shuntpeak.layout.common) -----------------------
-def spiral_cell(sp: Spiral, turns_drawn: int | None = None, name: str | None = None):
+def spiral_cell(sp: Spiral, name: str | None = None):
     """The spiral as its own common.Cell: ports LA LB sub, CDL = the kit `inductor` line,
     pins LA/LB on the TopMetal2 leads just outside IND (for the parent to wire to).
     info['spiral'] is the model the CDL and the SPICE netlist use; info['layout'] the
     drawn geometry."""
     from .common import Cell, Pin, Rect
-    sl = draw(sp, cell_name=name or f"spiral_{sp.name}", turns_drawn=turns_drawn)
+    sl = draw(sp, cell_name=name or f"spiral_{sp.name}")
     c = Cell(sl.cell.name, ports=["LA", "LB", "sub"])
     c.gds.add(*sl.cell.polygons, *sl.cell.labels)
     c.cdl_lines.append(sp.cdl("L1", "LA", "LB", "sub"))
@@ -339,24 +351,17 @@ def spiral_cell(sp: Spiral, turns_drawn: int | None = None, name: str | None = N
     for pname, xc in zip(("LA", "LB"), sl.port_x):
         c.pins[pname] = Pin(pname, "TopMetal2", Rect(snap(xc - sp.w / 2), snap(yb - 10.0),
                                                     snap(xc + sp.w / 2), snap(yb - 1.0)))
-    c.info.update(spiral=sp, layout=sl, turns_drawn=turns_drawn or sp.n)
+    c.info.update(spiral=sp, layout=sl)
     return c
 
 
-def spiral_top(n, w, s, d, fault=None, name="spiral"):
-    """Family `spiral_n<N>_w<W>_s<S>_d<D>[_fault-turn]`: a top cell holding the spiral
-    subcell, TopMetal2 pins LA/LB on its leads and a substrate tie `sub`.
-    fault='turn' draws one turn fewer than the model and CDL say (planted fault)."""
+def spiral_top(n, w, s, d, name="spiral"):
+    """Family `spiral_n<N>_w<W>_s<S>_d<D>`: a top cell holding the spiral subcell, TopMetal2
+    pins LA/LB on its leads and a substrate tie `sub`. (The planted fault, a spiral drawn with
+    one turn fewer than its model and CDL line say, is a patch: tests/faults/spiral/turn.patch.)"""
     from .common import Cell, Rect, tap
     sp = Spiral("L1", int(n), float(w), float(s), float(d))
-    td = None
-    if fault == "turn":
-        if sp.n < 2:
-            raise GeometryError("fault-turn needs n >= 2")
-        td = sp.n - 1
-    elif fault is not None:
-        raise GeometryError(f"unknown spiral fault {fault!r} (known: turn)")
-    child = spiral_cell(sp, turns_drawn=td, name=f"{name}_L1")
+    child = spiral_cell(sp, name=f"{name}_L1")
     top = Cell(name, ports=["LA", "LB", "sub"])
     top.place(child, 0, 0, inst="X1", nets={"LA": "LA", "LB": "LB", "sub": "sub"})
     for pname in ("LA", "LB"):

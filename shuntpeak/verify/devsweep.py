@@ -3,7 +3,9 @@ KLayout run (drc.run_drc_batch), the LVS runs in parallel processes.
 
 Used by tests/test_layout_devices.py and to measure the flow's times
 (``python -m shuntpeak.verify.devsweep [--long]`` writes build/verify/devsweep.json).
-Each job is (cell, checks) with checks a subset of {"drc", "lvs"}.
+Each job is (cell, checks) with checks a subset of {"drc", "lvs"}. The sweep checks real
+cells only; the planted faults of the device generators are patches under
+tests/faults/devices/, which tests/test_layout_devices.py applies to copies of the tree.
 """
 from __future__ import annotations
 
@@ -59,21 +61,6 @@ def _long():
 
 LONG = sorted(set(_long()) | set(SHORT))
 
-# Planted faults: (cell, check that must catch it, what it must say)
-FAULTS = [
-    ("rppd_w1_l5_s3_fault-short", "lvs", None),     # metal strap across the resistor
-    ("rppd_w1_l5_s3_fault-open", "lvs", None),      # series link cut
-    ("nmos_w4_l1_ng4_fault-open", "lvs", None),     # drain bus cut
-    ("nmos_w4_l1_ng4_fault-size", "lvs", None),     # W drawn 10 % larger than the CDL
-    ("nmos_w4_l1_ng4_fault-space", "drc", "M1.b"),  # strips one grid step too close
-    ("rppd_w1_l5_s3_fault-space", "drc", "M1.b"),   # link too close to a head
-]
-
-
-def control(fault_cell: str) -> str:
-    """The same cell without its fault (must pass: the fault alone makes the check fail)."""
-    return fault_cell.split("_fault-")[0]
-
 
 def workers() -> int:
     n = int(os.environ.get("SHUNTPEAK_JOBS", "0")) or cores()
@@ -88,10 +75,12 @@ def _lvs_one(job):
                   "differences": r.differences}
 
 
-def run(jobs, n: int | None = None, root: Path | None = None) -> dict:
+def run(jobs, n: int | None = None, root: Path | None = None, gds: dict | None = None) -> dict:
     """jobs: [(cell, {"drc","lvs"})] -> {cell: result}.
     Every cell's DRC runs in one KLayout run (drc.run_drc_batch: the cells side by side, each
     marker given to its cell), the LVS runs in parallel processes, longest first.
+    gds: {name: path} of layouts written elsewhere (not built from the registry here) whose
+    DRC runs in the same batch, under that name.
     The runs go to root (default build/; a test gives its own folder)."""
     from . import drc
     from ..layout import cells
@@ -102,7 +91,12 @@ def run(jobs, n: int | None = None, root: Path | None = None) -> dict:
         t0 = time.time()
         files[c] = cells.write(c, root / "layout")
         res[c] = {"cell": c, "build_s": time.time() - t0}
-    want_drc = [c for c, k in jobs if "drc" in k]
+    for c, path in (gds or {}).items():
+        if c in files:
+            raise ValueError(f"{c}: both a registry job and a written layout")
+        files[c] = (Path(path), None)
+        res[c] = {"cell": c, "gds": str(path)}
+    want_drc = [c for c, k in jobs if "drc" in k] + list(gds or {})
     want_lvs = [c for c, k in jobs if "lvs" in k]
     lvs_jobs = [(c, *files[c], root) for c in want_lvs]
     with ProcessPoolExecutor(max(1, min(n, len(lvs_jobs)))) as ex:
@@ -119,30 +113,22 @@ def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     names = LONG if "--long" in argv else SHORT
     t0 = time.time()
-    res = run([(n, ("drc", "lvs")) for n in names] + [(f, (c,)) for f, c, _ in FAULTS]
-              + [(v, ("drc",)) for v in VIAS])
+    res = run([(n, ("drc", "lvs")) for n in names] + [(v, ("drc",)) for v in VIAS])
     wall = time.time() - t0
     out = BUILD / "verify"
     out.mkdir(parents=True, exist_ok=True)
     (out / "devsweep.json").write_text(json.dumps({"wall_s": wall, "workers": workers(),
                                                    "results": res}, indent=1))
     bad = 0
-    faults = {f: (c, rule) for f, c, rule in FAULTS}
     for n, r in res.items():
         d, l = r.get("drc"), r.get("lvs")
-        if n in faults:        # the planted fault must be caught by its check (and rule)
-            c, rule = faults[n]
-            caught = (not r["lvs"]["match"]) if c == "lvs" else \
-                (bool(r["drc"]["violations"]) and (rule is None or rule in r["drc"]["violations"]))
-            bad += not caught
-        else:
-            bad += bool(d and d["violations"]) + bool(l and not l["match"])
+        bad += bool(d and d["violations"]) + bool(l and not l["match"])
         ds = f"{'clean' if d and not d['violations'] else d['violations'] if d else '-'}"
         ls = f"{('match' if l['match'] else 'MISMATCH') if l else '-'}"
         print(f"{n:34s} DRC {ds!s:24s} {d['seconds'] if d else 0:6.1f} s   "
               f"LVS {ls:8s} {l['seconds'] if l else 0:5.1f} s")
     print(f"{len(res)} cells, {workers()} workers, wall {wall:.0f} s; "
-          f"{'all as expected' if not bad else f'{bad} unexpected result(s)'}")
+          f"{'all clean' if not bad else f'{bad} failed check(s)'}")
     return 1 if bad else 0
 
 

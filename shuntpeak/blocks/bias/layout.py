@@ -27,9 +27,9 @@ Floorplan (FLOORPLAN, bottom to top; every array drawn about the block's axis x 
 * Pins on Metal4 at the block edge, facing their consumers: ilna west (the LNA), isq and iint
   east (the squarer and the integrator downstream), vdd north, gnd south.
 
-Faults (layout only, for the checks): `wide` MPL's fingers drawn 20 % wider (LVS fails);
-`space` a Metal1 tab inside the core array one grid step closer than M1.b (DRC fails).
-The netlist faults (netlist.FAULTS, e.g. sq_fingers) are drawn through `cell_for(netlist)`.
+The layout draws the netlist it is given (`cell_for(netlist)`: verify/flow.py draws the one
+under check). The planted faults are patches kept with the tests (tests/faults/bias/), applied
+to a copy of the tree.
 """
 from __future__ import annotations
 
@@ -49,11 +49,6 @@ from . import netlist as nlmod
 CELL = "bias"
 PIN_METAL = "Metal4"
 PINS = {"ilna": "west", "isq": "east", "iint": "east", "vdd": "north", "gnd": "south"}
-FAULTS = {
-    "wide": "the LNA output mirror MPL drawn with fingers 20 % wider in the layout only (LVS must fail)",
-    "space": "a Metal1 tab inside the core array one grid step closer than M1.b to its neighbour "
-             "(DRC must fail on M1.b)",
-}
 LANE_PITCH = 0.5
 # landings per Metal2 track of the nets that carry DC current along it: MN2's sources (in series
 # with Rs + Rt: each 30 Ω there moves ilna by 1.4 % at tt, extracted) and the supplies
@@ -168,15 +163,14 @@ def _lanes(islands: list, rail: str) -> tuple:
     return [[n] for n in sd], [[g] for g in gates]
 
 
-def _row(name, kind, seqs, ad, finger_scale=None):
+def _row(name, kind, seqs, ad):
     rail = RAIL[kind]
     isls = []
     for fingers in seqs:
         cols = A.solve_columns(fingers, ad, rail)
         isls.append(A.Island.make(fingers, cols, ad, rail))
     sd, gl = _lanes(isls, rail)
-    return A.row(name, kind, isls, sd, gl, rail=rail, finger_scale=finger_scale,
-                 lane_pitch=LANE_PITCH)
+    return A.row(name, kind, isls, sd, gl, rail=rail, lane_pitch=LANE_PITCH)
 
 
 def _pmos_fingers(pairs: list) -> list:
@@ -257,13 +251,11 @@ def _core_res_part(rs: list, rt_: list) -> Cell:
 
 def cell_for(netlist) -> Cell:
     """The layout of `netlist` (the one under check; verify/flow.py draws it): its device
-    list (netlist.geometry['devices']), so a planted netlist fault is drawn too."""
+    list (netlist.geometry['devices']), each device at the size that netlist gives it."""
     return build(netlist=netlist)
 
 
-def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
-    if fault not in (None, *FAULTS):
-        raise LayoutError(f"unknown layout fault {fault!r}; known: {', '.join(FAULTS)}")
+def build(name: str = CELL, netlist=None) -> Cell:
     nl = netlist if netlist is not None else reference()
     devs = nl.geometry.get("devices")
     if not devs:
@@ -280,9 +272,8 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
            ["MSC"] * ad["MSC"].ng]
     parts["naux"] = _row(f"{name}_naux", "n", aux, ad)
     prow = pmos_rows(ad)
-    fs = {"MPL": 1.2} if fault == "wide" else None
-    parts["pmir_a"] = _row(f"{name}_pmir_a", "p", [_pmos_fingers(prow[0])], ad, fs)
-    parts["pmir_b"] = _row(f"{name}_pmir_b", "p", [_pmos_fingers(prow[1])], ad, fs)
+    parts["pmir_a"] = _row(f"{name}_pmir_a", "p", [_pmos_fingers(prow[0])], ad)
+    parts["pmir_b"] = _row(f"{name}_pmir_b", "p", [_pmos_fingers(prow[1])], ad)
     parts["paux"] = _row(f"{name}_paux", "p", [["MSP"] * ad["MSP"].ng], ad)
     parts["Rcore"] = _core_res_part(devs["Rs"], devs["Rt"])
     for r in ("Rc", "Rf"):
@@ -327,17 +318,6 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     area = bb.grow(FLOORPLAN.margin).snapped()
     routes = F.route(top, lands, ROUTE_ORDER, PINS, area, keepouts=keep, obstacles=obstacles,
                      pin_metal=PIN_METAL, widths=WIDTHS)
-
-    if fault == "space":
-        # inside core row a: a Metal1 tab on a middle S/D strip, one grid step closer to the
-        # next strip than M1.b allows
-        st = sorted((F.placed_rect(where, "core_a", r) for n, r in parts["core_a"].info["strips"]),
-                    key=lambda r: r.x0)
-        i = len(st) // 2
-        a, b = st[i], st[i + 1]
-        x1 = snap(b.x0 - (tech.rule("M1_b") - tech.grid()))
-        top.rect("Metal1", Rect(a.x1 - 0.01, a.cy - 0.2, x1, a.cy + 0.2))
-        top.info["fault_space_gap"] = round(b.x0 - x1, 4)
 
     # what was drawn, for the tests: fingers per array part (x in the block), dummies,
     # resistor segments per resistor, MIM plate sizes (read from the drawn MIM layer)

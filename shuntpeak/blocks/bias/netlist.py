@@ -10,6 +10,8 @@ Resistors are rppd (TC ≈ 170 ppm/K: the constant-gm current follows 1/(µ·Rs�
 1/Rs, so Rs must not drift with temperature) and rsil (Rt); a long resistor is drawn as
 `res_seg` equal segments in series, each written as its own instance (the segment length
 counts each segment's two heads, passives.res_geometry); capacitors are square cap_cmim plates.
+(The planted faults are patches kept with the tests, tests/faults/bias/, applied to a copy of
+the tree.)
 """
 from __future__ import annotations
 
@@ -67,44 +69,18 @@ class Device:
         return f"X{self.name} {n} {self.model} w={self.w:g}u l={self.l:g}u"
 
 
-def _mirror_w(s):
-    # the LNA output mirror's unit device drawn at 0.7× the width of its reference MP2
-    s["mos"]["MPL"]["w"] = round(s["mos"]["MPL"]["w"] * 0.7, 3)
-
-
-def _sq_fingers(s):
-    # the squarer output drawn with 4 of its 10 fingers (2 of its 5 drain-sharing pairs)
-    d = s["mos"]["MPSQ"]
-    wf = d["w"] / d["ng"]
-    d["ng"] = 4
-    d["w"] = round(wf * d["ng"], 6)
-
-
-# Planted faults: each changes the drawn circuit (a size), never a flag a check reads.
-FAULTS = {
-    "mirror_w": "the LNA output mirror MPL drawn at 0.7× its unit width (copies 0.7× the reference)",
-    "sq_fingers": "the squarer output MPSQ drawn with 4 of its 10 fingers (sources 0.4× its current)",
-}
-_FAULT_FN = {"mirror_w": _mirror_w, "sq_fingers": _sq_fingers}
-
-
 def load_sizing(path: Path = SIZING) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
-def _sizing(fault, sizing):
-    s = copy.deepcopy(sizing or load_sizing())
-    if fault:
-        if fault not in FAULTS:
-            raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
-        _FAULT_FN[fault](s)
-    return s
+def _sizing(sizing):
+    return copy.deepcopy(sizing or load_sizing())
 
 
-def devices(fault: str | None = None, sizing: dict | None = None) -> dict:
+def devices(sizing: dict | None = None) -> dict:
     """{name: [Device]}: every instance of the cell, grouped by schematic device (a resistor
     has one Device per segment, series nodes <R>_1, <R>_2 …)."""
-    s = _sizing(fault, sizing)
+    s = _sizing(sizing)
     out = {}
     for k, v in s["mos"].items():
         model = "sg13_lv_pmos" if NETS[k][3] == "vdd" else "sg13_lv_nmos"
@@ -122,12 +98,12 @@ def devices(fault: str | None = None, sizing: dict | None = None) -> dict:
     return out
 
 
-def build(fault: str | None = None, sizing: dict | None = None, per_finger: bool = True) -> Netlist:
+def build(sizing: dict | None = None, per_finger: bool = True) -> Netlist:
     """The cell as simulated and laid out. per_finger=False writes each MOS as one instance
     (w, ng, m): the same devices (LVS combines the fingers) and the same DC operating point,
     for the consumers' benches, which draw their reference current from this cell and run no
     Monte Carlo on it (the LNA, squarer and system benches: 17 instances instead of 130)."""
-    s = _sizing(fault, sizing)
+    s = _sizing(sizing)
     devs = devices(sizing=s)
     mos = {k: dict(v) for k, v in s["mos"].items()}
     for v in mos.values():

@@ -1,7 +1,7 @@
 """`python -m shuntpeak report bias [--run DIR]`: docs/bias.md and docs/img/bias_*.png, every
 figure from the last full-matrix `check bias --corners pvt` run (its measured.json), plus the
 ideal-source reference (gm·R of the LNA's bias diode on an ideal 100 µA source, measured here
-over the same corners) and the planted-fault run when there is one."""
+over the same corners) and what the planted faults' tests measured in this tree (planted_md)."""
 from __future__ import annotations
 
 import argparse
@@ -54,6 +54,45 @@ def _fmt(v, unit=""):
     if v is None or (isinstance(v, float) and not math.isfinite(v)):
         return "NaN"
     return f"{v:.4g}{(' ' + unit) if unit else ''}"
+
+
+# The block's planted faults: patches under tests/faults/bias/, listed with what each must fail
+# in tests/faults/faults.yaml; their tests apply each to a copy of the tree, run the real command
+# there and write the outcome to build/faults/<name>/<kind>.json (tests/planted.py)
+PLANTED = spice.REPO / "tests" / "faults" / "faults.yaml"
+OUTCOMES = spice.REPO / "build" / "faults"
+PLANTED_TESTS = {"schematic": "tests/test_bias.py", "extracted": "tests/test_bias_layout.py",
+                 "lvs": "tests/test_bias_layout.py", "drc": "tests/test_bias_layout.py"}
+
+
+def planted_md() -> str:
+    """One paragraph per planted fault of the block and kind of check: what its test measured
+    in this tree, or that it has not run here."""
+    import re
+
+    import yaml
+    reg = yaml.safe_load(PLANTED.read_text()) or {}
+    out = []
+    for name, entry in reg.items():
+        if not name.startswith("bias/"):
+            continue
+        for kind, must in (entry.get("must_fail") or {}).items():
+            head = f"`tests/faults/{name}.patch` ({entry.get('why', '').strip()}), {kind}:"
+            js = OUTCOMES / name / f"{kind}.json"
+            if not js.is_file():
+                out.append(f"{head} not measured in this tree ({PLANTED_TESTS.get(kind, 'its test')} "
+                           f"applies the patch to a copy of the tree and writes `build/faults/{name}/"
+                           f"{kind}.json`); what it must fail: {', '.join(must)}.")
+                continue
+            r = json.loads(js.read_text())
+            figs = r.get("figures") or {}
+            vals = "; ".join(f"{k} {_fmt(v['value'])} at {v.get('corner')}" for k, v in figs.items()
+                             if isinstance(v, dict) and "value" in v and k in must)
+            cmd = re.sub(r" --out \S+", "", r["command"])      # the test's scratch folder
+            out.append(f"{head} `{cmd}` in the copy ({r['date']}, {r['seconds']:.0f} s) "
+                       f"fails {', '.join(r['failed']) or 'nothing'} (what it must fail: {', '.join(must)})"
+                       + (f"; {vals}" if vals else "") + ".")
+    return "\n\n".join(out) or "No planted fault of this block is listed in tests/faults/faults.yaml."
 
 
 def main(argv=None) -> int:
@@ -224,20 +263,6 @@ def main(argv=None) -> int:
     else:
         budget_md = "(run the consumer study for the currents where each budget is reached)."
     vref = np.array([ex[c.name]["vref_v"] for c in corners])
-    fault_md = ""
-    for fname, fdesc in netlist.FAULTS.items():
-        fruns = sorted((spice.BUILD / "bias" / "schematic").glob(f"{fname}_*/bias_results.json"),
-                       key=lambda p: p.stat().st_mtime)
-        if not fruns:
-            fault_md += f"Planted fault `{fname}` ({fdesc}): no `check bias --fault {fname}` run found; tests/test_bias.py runs it.\n\n"
-            continue
-        fv = json.loads(fruns[-1].read_text())
-        bad = [v for v in fv if not v["pass"]]
-        fault_md += (f"Planted fault `{fname}` ({fdesc}), last run "
-                     f"`{fruns[-1].parent.name}`: {len(bad)} miss(es) over "
-                     f"{len({v['corner'] for v in fv})} corner(s):\n\n| corner | row | value | limit |\n|---|---|---|---|\n"
-                     + "\n".join(f"| {v['corner']} | {v['id']} | {_fmt(v['value'], v['unit'])} | {v['limit']} |"
-                                  for v in bad) + "\n\n")
     rng = lambda a: f"{a.max() / a.min():.3f}"   # noqa: E731
     text = f"""# Shared bias cell (block 5)
 
@@ -388,7 +413,7 @@ squarer's pin is the higher one, so MPSQ has the smaller margin).
 
 ## Planted faults
 
-{fault_md}
+{planted_md()}
 
 {layout_section(sp, run, a.ext_run)}
 """

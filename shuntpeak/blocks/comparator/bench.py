@@ -22,17 +22,16 @@ TCLK = 1.0 / FCLK
 TR = 20e-12         # clock edge 10-90 %
 CLOAD = 5e-15       # load on q and qb (next digital stage)
 # Kickback: measured on the gm-C integrator's transistor-level output (kickback_decks).
-LATCH_NFET = "M3"   # the device the planted fault enlarges
+LATCH_NFET = "M3"   # the latch NMOS whose width study.py's `m3_width` part scales
 
 
 def sizing(path: Path | None = None) -> dict:
     return yaml.safe_load(Path(path or HERE / "sizing.yaml").read_text())
 
 
-def core(fault_scale: dict | None = None, sz: dict | None = None) -> str:
+def core(sz: dict | None = None) -> str:
     """The subcircuit text (netlist.build() is the interface; this renders it)."""
-    return spice.render("blocks/comparator/comparator.spice.j2", sz=sz or sizing(),
-                        fault_scale=fault_scale or {})
+    return spice.render("blocks/comparator/comparator.spice.j2", sz=sz or sizing())
 
 
 def header(corner: pdk.Corner, dut_text: str | None = None, seed: int | None = None,

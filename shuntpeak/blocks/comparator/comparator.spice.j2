@@ -6,7 +6,7 @@
 *   q/qb hold the decision from one evaluation to the next (full clock period).
 {% macro dev(name, d, g, s, b, key, extra='') -%}
 {% set p = sz.devices[key] -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ 'nmos' if p.type == 'n' else 'pmos' }} w={{ (p.w * (fault_scale[name] if name in fault_scale else 1.0)) | sp }}u l={{ p.l | sp }}u ng={{ p.ng }}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ 'nmos' if p.type == 'n' else 'pmos' }} w={{ p.w | sp }}u l={{ p.l | sp }}u ng={{ p.ng }}
 {%- endmacro %}
 {% macro dummy(name, d, rail, key, nf) -%}
 {% set p = sz.devices[key] -%}

@@ -3,10 +3,11 @@ it comes from the run or from the sizing and spec files, none is typed here."""
 from __future__ import annotations
 
 import math
+import re
 
 import numpy as np
 
-from ... import block, spec as specmod, spice
+from ... import block, pdk, spec as specmod, spice
 from . import bench as b
 from . import netlist
 
@@ -113,7 +114,7 @@ def _fingers_md(st) -> str:
               "instances carry it once per finger, the ng form once per device.")
 
 
-def _fault_md_sens(st) -> str:
+def _m3_width_md(st) -> str:
     if not st:
         return ""
     stale = "" if st.get("sizing") == b.sizing()["devices"] else " (**measured on an earlier sizing**)"
@@ -121,13 +122,56 @@ def _fault_md_sens(st) -> str:
     rows = [[f"{float(k):g}×"] + [f"{v[c]:+.2f}" for c in cs] for k, v in st["offset_sys_mV"].items()]
     k14 = st["offset_sys_mV"].get("1.4", {})
     sent = (f" A latch NMOS 40 % wide gives {k14['tt']:+.2f} mV at tt" if "tt" in k14 else "")
-    return ("\n\nSensitivity (`study --part fault`, systematic offset by bisection, nominal "
+    lim = specmod.load(block.spec_path("comparator")).row("offset_sys").limit["max"]
+    over = [c for c in cs if c in k14 and abs(k14[c]) > lim]
+    keeps = (f"The planted fault keeps 40 %: there the ±{lim:g} mV row fails at "
+             + (", ".join(over) if over else "none of these corners") + ".")
+    return ("\n\nSensitivity (`study --part m3_width`, systematic offset by bisection, nominal "
             f"devices, {st['device']} k× wider in every finger){stale}:\n\n"
             + _table(["M3 width"] + [f"{c} (mV)" for c in cs], rows)
             + f"\n\n{sent}. The shift is not monotonic at tt: a wider M3 pulls outn down harder "
               "(the threshold moves negative) and loads outn and dip with more capacitance (it "
-              "moves back); at ff/85 °C the first wins, at ss/-40 °C the second. The planted fault "
-              "keeps 40 %: it fails the ±1 mV row at tt, and at both other corners by more.")
+              "moves back); at ff/85 °C the first wins, at ss/-40 °C the second. " + keeps)
+
+
+# the planted fault `latch` (tests/faults/comparator/latch.patch): what its test measured in a
+# copy of the tree (tests/planted.py writes it; tests/test_comparator.py runs it)
+PLANTED = spice.REPO / "build" / "faults" / "comparator" / "latch" / "schematic.json"
+
+
+def _planted_md(got: dict | None, rows: dict) -> str:
+    """The planted fault's section from its test's outcome (None: not measured in this tree)."""
+    if not got:
+        return ("Not measured in this tree: tests/test_comparator.py applies the patch "
+                "`tests/faults/comparator/latch.patch` (the latch NMOS M3 drawn 40 % wider than "
+                "its twin M4, in the template) to a copy of the tree and runs `python -m shuntpeak "
+                "check comparator --corners tt --quick --rows offset_sys,offset_sigma,offset_mean "
+                "--seeds N` there (N: the seeds of its nominal run); its outcome goes to "
+                "`build/faults/comparator/latch/schematic.json`, which this section reads.")
+    figs = got.get("figures") or {}
+    frows = []
+    for rid, f in figs.items():
+        if not (isinstance(f, dict) and "value" in f):
+            continue
+        nom = (rows.get(pdk.parse_corner(f["corner"]).name) or {}).get(rid)
+        frows.append([rid, f"`{f['corner']}`", f"{_f(f['value'])}" + ("" if f["margin"] is None or
+                      f["margin"] >= 0 else " **FAIL**"), _f(f["margin"]), _f(nom)])
+    paired = figs.get("paired") or {}
+    shift = ""
+    if paired:
+        shift = (f"\n\nPaired comparison at `{paired['corner']}` (the same {paired['seeds']} seeds "
+                 f"as the nominal run of that test): every seed moves by {paired['min_mV']:+.2f}…"
+                 f"{paired['max_mV']:+.2f} mV (mean {paired['mean_mV']:+.2f} mV; the systematic "
+                 f"shift {paired['sys_shift_mV']:+.2f} mV), while σ moves by "
+                 f"{paired['sigma_shift_mV']:.2f} mV.")
+    failed = ", ".join(got.get("failed") or []) or "nothing"
+    cmd = re.sub(r" --out \S+", "", got["command"])           # the test's scratch folder
+    return (f"`tests/faults/comparator/latch.patch` (the latch NMOS M3 drawn 40 % wider than its "
+            f"twin M4, in the template), applied to a copy of the tree by tests/test_comparator.py, "
+            f"which ran `{cmd}` there ({got['date']}, {got['seconds']:.0f} s): it fails "
+            f"{failed} (it must fail {', '.join(got['must_fail'])}); nominal beside it from the "
+            "run above where that run has the corner:\n\n"
+            + _table(["row", "corner", "planted fault", "margin", "nominal"], frows) + shift)
 
 
 def _resize_md(st) -> str:
@@ -163,7 +207,7 @@ def _wiring_md(st) -> str:
             + "\n\nLimits: t_dec ≤ 300 ps, energy ≤ 250 fJ.")
 
 
-def write(data: dict, run, fault: dict | None = None, ext: dict | None = None, ext_run=None,
+def write(data: dict, run, planted: dict | None = None, ext: dict | None = None, ext_run=None,
           study: dict | None = None):
     study = study or {}
     open_ext = ""
@@ -224,30 +268,6 @@ def write(data: dict, run, fault: dict | None = None, ext: dict | None = None, e
     times = (f"{t['total_s']:.0f} s on {data['workers']} processes (phase 1 {t['phase1_s']:.0f} s for "
              f"{t['phase1_jobs']} decks, weighting function and decision sweeps {t['phase2a_s']:.0f} s, "
              f"S-curves {t['phase2b_s']:.0f} s)")
-    fault_md = "No `check comparator --fault latch` run found: run it to fill this section."
-    if fault:
-        fr, frx = fault["rows"], fault["extra"]
-        frows = []
-        for c in fr:
-            sys_lim = sp.row("offset_sys").limit["max"]
-            flag = " **FAIL**" if abs(fr[c]["offset_sys"]) > sys_lim else ""
-            nom = rows.get(c)
-            frows.append([f"`{c}`", f"{fr[c]['offset_sys']:+.2f} mV{flag}"
-                          + (f" (nominal {nom['offset_sys']:+.3f})" if nom else ""),
-                          f"{fr[c]['offset_sigma']:.2f} mV" + (f" (nominal {nom['offset_sigma']:.2f})" if nom else ""),
-                          f"{fr[c]['offset_mean']:+.2f} mV" + (f" (nominal {nom['offset_mean']:+.2f})" if nom else "")])
-        shift = ""
-        c0 = next((c for c in fr if c in ex), None)
-        if c0 and frx[c0]["mc_seeds"] == ex[c0]["mc_seeds"]:
-            d = np.array(frx[c0]["mc_vos_mV"]) - np.array(ex[c0]["mc_vos_mV"])
-            shift = (f"\n\nPaired comparison at `{c0}` (same seeds): every seed moves by "
-                     f"{d.min():+.2f}…{d.max():+.2f} mV (mean {d.mean():+.2f} mV; the systematic shift "
-                     f"{fr[c0]['offset_sys'] - rows[c0]['offset_sys']:+.2f} mV), while σ moves by "
-                     f"{abs(np.std(frx[c0]['mc_vos_mV'], ddof=1) - np.std(ex[c0]['mc_vos_mV'], ddof=1)):.2f} mV.")
-        fault_md = (f"`check comparator --fault latch` ({netlist.FAULTS['latch']}), "
-                    f"{len(fault['plan']['seeds'])} seeds:\n\n"
-                    + _table(["corner", "systematic offset (limit ±1 mV)", "offset σ", "MC mean"], frows)
-                    + shift)
     text = f"""# Comparator: clocked StrongARM latch
 
 Generated by `python -m shuntpeak report comparator` from the `check comparator` run
@@ -263,7 +283,7 @@ python -m shuntpeak check comparator                       # tt; 30 MC seeds
 python -m shuntpeak check comparator --corners tt,extremes # and the recorded worst corners
 python -m shuntpeak check comparator --quick               # quick form: 10 seeds, S-curves of 50 cycles a level
 SHUNTPEAK_LONG=1 python -m shuntpeak check comparator      # long MC: 60 seeds, 500-cycle S-curve
-python -m shuntpeak check comparator --fault latch         # planted fault
+python -m pytest tests/test_comparator.py -k planted_latch # the planted fault (a patch, in a copy)
 python -m shuntpeak report comparator                      # this note, from the last check
 ```
 
@@ -360,7 +380,7 @@ checks it (probit fit with a history term). {noise}.
 
 ## Planted fault
 
-{fault_md}{_fault_md_sens(study.get("fault"))}
+{_planted_md(planted, rows)}{_m3_width_md(study.get("m3_width"))}
 
 The systematic offset row is the test for a one-sided sizing error: it is a deterministic
 shift of the mean, which σ does not see and a 10-seed mean cannot resolve.

@@ -52,12 +52,6 @@ ALIAS = "comparator"       # the block's name on the command line
 SWAP = {"inp": "inn", "inn": "inp", "dip": "din", "din": "dip", "outp": "outn", "outn": "outp",
         "sn": "sp", "sp": "sn", "q": "qb", "qb": "q", "xq": "xqb", "xqb": "xq"}
 PIN_METAL = "Metal3"
-FAULTS = {
-    "wide": "latch NMOS M3 drawn 40 % wider in the layout only (LVS must fail)",
-    "clk_open": "clock trunk cut between the reset row and the tail switch (LVS must fail)",
-    "space": "a Metal1 strip of the input pair widened to one grid step inside M1.b (DRC must "
-             "fail on M1.b)",
-}
 
 # Trunk slots: net of the left trunk, slot (x = ±slot·TRUNK_PITCH), rows it joins, pin edge.
 # The mirror net's trunk is at +slot.  Nets whose rows do not overlap in y share a slot.
@@ -294,36 +288,16 @@ RAIL = {"n": "vss", "p": "vdd"}
 ORDER = ["tail", "in1", "in2", "latn", "rst", "eq", "latp", "logicp", "logicn"]   # rows present
 
 
-def _width_scale(nl, nom) -> dict:
-    """{device: drawn-width factor} of a netlist whose devices differ from the nominal
-    netlist's in finger width only (a planted netlist fault such as `latch`); anything else
-    differing is refused."""
-    got, ref = devices(nl.text, nl.subckt), devices(nom.text, nom.subckt)
-    if set(got) != set(ref):
-        raise LayoutError(f"netlist devices {sorted(set(got) ^ set(ref))} differ from the nominal's")
-    scale = {}
-    for n, d in got.items():
-        r = ref[n]
-        if (d.kind, d.d, d.g, d.s, d.b, d.l, d.ng) != (r.kind, r.d, r.g, r.s, r.b, r.l, r.ng):
-            raise LayoutError(f"{n}: only a finger width may differ from the nominal netlist ({d} vs {r})")
-        if abs(d.w - r.w) > 1e-9:
-            scale[n] = d.w / r.w
-    return scale
-
-
 def cell_for(netlist) -> Cell:
-    """The layout of `netlist` (the one under check; verify/flow.py draws it): the nominal
-    floorplan with the fingers of any device whose width the netlist changes drawn at that
-    width (a planted netlist fault such as `latch` is then in the layout too), and that
-    netlist as the LVS reference."""
+    """The layout of `netlist` (the one under check; verify/flow.py draws it): every device
+    at the size that netlist gives it (a device whose fingers are wider than the others of
+    its island is drawn with them at that width, array.Island), and that netlist as the LVS
+    reference."""
     return build(netlist=netlist)
 
 
-def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
-    if fault not in (None, *FAULTS):
-        raise LayoutError(f"unknown layout fault {fault!r}; known: {', '.join(FAULTS)}")
-    nl = reference()
-    scale = _width_scale(netlist, nl) if netlist is not None else {}
+def build(name: str = CELL, netlist=None) -> Cell:
+    nl = netlist if netlist is not None else reference()
     devs = devices(nl.text, nl.subckt)
     dswap = A.swap_devices(devs, SWAP)
     specs = row_specs(devs)
@@ -356,12 +330,8 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
             isls = [p[0] for p in pairs] + [p[1] for p in reversed(pairs)]
         else:                                  # one island, its own mirror image
             isls = [A.Island.symmetric(left, devs, SWAP, dswap, rail)]
-        fs = dict(scale)
-        if fault == "wide":
-            fs["M3"] = 1.4
-        fs = fs or None
         parts[rname] = A.row(f"{name}_{rname}", kind, isls, sdl, gl, extend=ext[rname],
-                             rail=rail, finger_scale=fs, lane_pitch=LANE_PITCH)
+                             rail=rail, lane_pitch=LANE_PITCH)
         for isl in isls:
             used.update(f for f in isl.fingers if f != A.DUMMY)
     missing = set(devs) - used - {d for d in devs if d.startswith("MD")}
@@ -487,13 +457,6 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
                 y0 = y_bot
             elif edge == "top":
                 y1 = y_top
-            if fault == "clk_open" and n == "clk":
-                # an open in the clock trunk between the tail switch and the input rows: the
-                # tail's gate lane keeps only a stub from the pin
-                yc = snap(A.placed_bbox(parts["in1"], "in1" in FLIP).y0 + where["in1"][0])
-                sp = tech.metal_rules(PIN_METAL)["space"]
-                trunks[(n, x, "stub")] = A.trunk(top, n, x, y0, snap(yc - sp))
-                y0 = yc
             trunks[(n, x)] = A.trunk(top, n, x, y0, y1)
             if edge:
                 py0, py1 = (y_bot, y_bot + 0.6) if edge == "bottom" else (y_top - 0.6, y_top)
@@ -531,18 +494,8 @@ def build(fault: str | None = None, name: str = CELL, netlist=None) -> Cell:
     rd = trunks[("vdd", xs(VDD_SLOT))]
     top.pin("vdd", PIN_METAL, Rect(rd.x0, y_top - 0.6, rd.x1, y_top))
 
-    if fault == "space":
-        # inside input row 1: a Metal1 tab on the middle tail strip, reaching one grid step
-        # closer to the next strip than rule M1.b allows
-        st = sorted((at("in1", r) for n, r in parts["in1"].info["strips"]), key=lambda r: r.x0)
-        i = len(st) // 2
-        a, b = st[i], st[i + 1]
-        x1 = snap(b.x0 - (tech.rule("M1_b") - tech.grid()))
-        top.rect("Metal1", Rect(a.x1 - 0.01, a.cy - 0.2, x1, a.cy + 0.2))
-        top.info["fault_space_gap"] = round(b.x0 - x1, 4)
-
     # CDL: the simulated netlist itself (verify.cdl.to_cdl), device lines only
-    text = cdlmod.to_cdl(netlist if netlist is not None else nl)
+    text = cdlmod.to_cdl(nl)
     top.cdl_lines = [ln for ln in text.splitlines()
                      if ln and not ln.startswith(("*", ".SUBCKT", ".ENDS"))]
     top.info["rings"] = rings

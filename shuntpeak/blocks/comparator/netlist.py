@@ -1,7 +1,7 @@
 """The StrongARM comparator's netlist: sizing.yaml -> comparator.spice.j2 -> `.subckt sacomp`.
 
-The one source of the simulated netlist and of the LVS reference. A planted fault changes a
-drawn size (never a flag the check reads).
+The one source of the simulated netlist and of the LVS reference. (The planted faults are
+patches kept with the tests, tests/faults/comparator/, applied to a copy of the tree.)
 
 Finger by finger (issue 11, like-for-like Monte Carlo): the kit's mismatch model draws once
 per instance (ΔVT and Δμ scaled by 1/√(W·L) of the instance, ΔW and ΔL absolute), and Magic
@@ -19,23 +19,17 @@ fingers at one node of each net's resistor network moved the systematic offset b
 from __future__ import annotations
 
 from ...block import Netlist
-from ...errors import UsageError
 # the finger expansion lives in the core (shuntpeak/fingers.py); the names stay importable here
 from ...fingers import FINGER, WMIN, Z1, Z2, expand_fingers, junctions  # noqa: F401
 from . import bench
 
 SUBCKT = "sacomp"
 PORTS = ["inp", "inn", "clk", "q", "qb", "outp", "outn", "vdd", "vss"]
-FAULT_SCALE = 1.4
-FAULTS = {"latch": f"latch NMOS {bench.LATCH_NFET} drawn {round((FAULT_SCALE - 1) * 100)} % "
-                   "wider than its twin (every finger)"}
-_FAULT_SCALE = {"latch": {bench.LATCH_NFET: FAULT_SCALE}}
 
-def build(fault: str | None = None, sizing: dict | None = None, per_finger: bool = True) -> Netlist:
-    if fault not in (None, "none") and fault not in FAULTS:
-        raise UsageError(f"unknown fault {fault!r} for comparator; known: {', '.join(FAULTS)}")
+
+def build(sizing: dict | None = None, per_finger: bool = True) -> Netlist:
     sz = sizing or bench.sizing()
-    text = bench.core(fault_scale=_FAULT_SCALE.get(fault), sz=sz)
+    text = bench.core(sz=sz)
     if per_finger:
         text = expand_fingers(text)
     return Netlist(text, SUBCKT, list(PORTS), sz)

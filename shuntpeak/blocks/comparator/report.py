@@ -1,7 +1,8 @@
 """`python -m shuntpeak report comparator [--run DIR]`: docs/comparator.md and its plots, all
 figures from the last `check comparator` run (its measured.json): MC histogram, decision time vs
 overdrive, noise S-curve, weighting function, kickback waveform, per-corner tables, and the
-planted-fault table from the last `check comparator --fault latch` run when there is one."""
+planted fault's section from what its test measured (build/faults/comparator/latch/, written by
+tests/test_comparator.py) when it has run in this tree."""
 from __future__ import annotations
 
 import argparse
@@ -102,9 +103,7 @@ def main(argv=None) -> int:
         ax.set_xlabel("time after the clock edge (ps)"); ax.legend(fontsize=7); ax.grid(lw=0.3)
         ax.set_title(f"Kickback at the integrator's outputs (clocked − reset), {c0}, vd = 10 mV", fontsize=9)
         fig.tight_layout(); fig.savefig(IMG / "comparator_kickback.png", dpi=90); plt.close(fig)
-    fault_runs = sorted((spice.BUILD / "comparator" / "schematic").glob("latch_*/measured.json"),
-                        key=lambda q: q.stat().st_mtime)
-    fault = json.loads(fault_runs[-1].read_text()) if fault_runs else None
+    planted = json.loads(doc.PLANTED.read_text()) if doc.PLANTED.is_file() else None
     ext, ext_run = None, None
     try:
         ext_run = _last(block, "extracted", [[pdk.TT] + sp.extremes(), [pdk.TT]])
@@ -114,6 +113,6 @@ def main(argv=None) -> int:
     from . import study as st
     study = json.loads(st.JSON.read_text()) if st.JSON.is_file() else {}
     layout_png()
-    path = doc.write(data, run, fault, ext, ext_run, study)
+    path = doc.write(data, run, planted, ext, ext_run, study)
     print(f"plots in {IMG}; wrote {path} (from {run})")
     return 0

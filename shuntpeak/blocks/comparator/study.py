@@ -6,9 +6,10 @@ report reads them; no figure is typed into the note).
   form, netlist.expand_fingers) and with one instance per device (the template's ng form),
   seeds 1..N each, and the nominal rows that the form changes (decision time, kickback,
   energy at tt): what the like-for-like choice of issue 11 changes.
-* `fault`: systematic offset (nominal devices, bisection) with the latch NMOS M3 drawn k times
-  wider than M4 (every finger), k = 1 … 2, at tt, ss/-40 and ff/85: the sensitivity behind the
-  planted fault `latch`.
+* `m3_width`: systematic offset (nominal devices, bisection) with the latch NMOS M3 drawn k
+  times wider than M4 (every finger; its width scaled in the rendered netlist text), k = 1 … 2,
+  at tt, ss/-40 and ff/85: how far a one-sided sizing error of the latch moves the offset (the
+  planted fault tests/faults/comparator/latch.patch draws M3 1.4 times wider).
 * `resize`: the sizing variants of the issue-11 re-size (RESIZE), schematic and extracted:
   t_dec at tt and ss/-40, energy (clock charge included) at ff/85, decision memory at ss/-40.
 * `wiring`: the last extracted run's netlist (build/comparator/extracted/*/flow/pex) with every
@@ -33,6 +34,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -46,7 +48,7 @@ from . import netlist as nl
 
 OUT = b.BUILD / "study"
 JSON = b.BUILD / "study.json"
-FAULT_K = [1.0, 1.1, 1.2, 1.4, 1.7, 2.0]
+M3_K = [1.0, 1.1, 1.2, 1.4, 1.7, 2.0]
 WIRE_S = [0.0, 0.25, 0.5, 0.75, 1.0]
 
 
@@ -104,20 +106,33 @@ def fingers(seeds: int, workers: int) -> dict:
     return out
 
 
-def fault(workers: int) -> dict:
+def _wider(text: str, dev: str, k: float) -> str:
+    """The one-line-per-device netlist text with device `dev`'s width times k."""
+    out, n = [], 0
+    for ln in text.splitlines():
+        if ln.startswith(f"X{dev} "):
+            head, w, tail = re.match(r"(.* w=)([0-9.eE+-]+)(u .*)", ln).groups()
+            ln, n = f"{head}{spice.fmt(float(w) * k)}{tail}", n + 1
+        out.append(ln)
+    if n != 1:
+        raise SystemExit(f"{dev}: {n} lines in the template's netlist, expected one")
+    return "\n".join(out) + "\n"
+
+
+def m3_width(workers: int) -> dict:
     cs = {k: v for k, v in _corners().items() if k != "sf/-40"}
     jobs, keys = [], []
-    for k in FAULT_K:
-        txt = nl.expand_fingers(b.core(fault_scale={b.LATCH_NFET: k}))
+    for k in M3_K:
+        txt = nl.expand_fingers(_wider(b.core(), b.LATCH_NFET, k))
         for cn, c in cs.items():
-            d = OUT / "fault" / f"k{k:g}_{c.name}"
+            d = OUT / "m3_width" / f"k{k:g}_{c.name}"
             jobs.append((b.offset_deck(c, None, txt), d, "vos"))
             keys.append((k, cn, d))
     _run(jobs, workers)
     res = {}
     for k, cn, d in keys:
         res.setdefault(f"{k:g}", {})[cn] = _m(d / "vos.log", "vos") * 1e3
-    return {"k": FAULT_K, "offset_sys_mV": res, "device": b.LATCH_NFET}
+    return {"k": M3_K, "offset_sys_mV": res, "device": b.LATCH_NFET}
 
 
 def _scaled(text: str, s: float) -> str:
@@ -624,7 +639,7 @@ def kick(workers: int) -> dict:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m shuntpeak.blocks.comparator.study", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--part", action="append", choices=("fingers", "fault", "wiring", "resize", "candidates", "esplit", "kick"),
+    ap.add_argument("--part", action="append", choices=("fingers", "m3_width", "wiring", "resize", "candidates", "esplit", "kick"),
                     help="run only these parts (default all)")
     ap.add_argument("--seeds", type=int, default=60, help="seeds per form in `fingers` (default 60)")
     ap.add_argument("--workers", type=int, default=2)
@@ -645,9 +660,9 @@ def main(argv=None) -> int:
     if a.check_cand:
         return check_candidate(a.check_cand, a.check_args.split())
     data = json.loads(JSON.read_text()) if JSON.is_file() else {}
-    for part in a.part or ["fingers", "fault", "wiring", "resize"]:
+    for part in a.part or ["fingers", "m3_width", "wiring", "resize"]:
         t0 = time.time()
-        r = {"fingers": lambda: fingers(a.seeds, a.workers), "fault": lambda: fault(a.workers),
+        r = {"fingers": lambda: fingers(a.seeds, a.workers), "m3_width": lambda: m3_width(a.workers),
              "wiring": lambda: wiring(a.workers), "resize": lambda: resize(a.workers),
              "esplit": lambda: esplit(a.workers), "kick": lambda: kick(a.workers),
              "candidates": lambda: candidates(a.workers, a.cand,

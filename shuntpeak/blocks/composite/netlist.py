@@ -4,15 +4,10 @@ its layout generator draws (shuntpeak/layout/composite.py)."""
 from __future__ import annotations
 
 from ...block import Netlist
-from ...errors import UsageError
 from ...layout import composite as comp
 
-FAULTS: dict = {}
 
-
-def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
-    if fault:
-        raise UsageError(f"unknown fault {fault!r} for composite; it has none")
+def build(sizing: dict | None = None) -> Netlist:
     return Netlist(comp.schematic(), "composite", ["in", "out", "vdd", "gnd"],
                    {"mos": comp.MOS, "res": comp.RES, "cap": comp.CAP},
                    {"L1": comp.SPIRAL})

@@ -43,7 +43,7 @@ X{{ name }} {{ a }} {{ b }} cap_cmim w={{ c[key].w | sp }}u l={{ c[key].l | sp }
 {{ res('RBP', 'vbi', 'gp', 'Rb') }}
 {{ res('RBN', 'vbi', 'gn', 'Rb') }}
 * --- pseudo-differential transconductor with cascodes: inp up -> outn down ---
-{{ mos('MI1', 'dp', 'gp', 'gnd', 'gnd', 'MI1') }}
+{{ mos('MI1', 'dp', 'gp', 'gnd', 'gnd', 'MI') }}
 {{ mos('MI2', 'dn', 'gn', 'gnd', 'gnd', 'MI') }}
 {{ mos('MC1', 'outn', 'vcas', 'dp', 'gnd', 'MC') }}
 {{ mos('MC2', 'outp', 'vcas', 'dn', 'gnd', 'MC') }}

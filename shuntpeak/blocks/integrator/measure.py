@@ -107,7 +107,7 @@ def measure(nl, corners, opts: Options | None = None, cmp_core: str | None = Non
     out = Path(opts.out or BUILD / "measure").resolve()
     seeds = seeds_for(opts)
     iref = b.BIAS_CELL          # every signed-off deck takes its reference from the bias cell
-    if cmp_core is None:
+    if cmp_core is None and any("kick" in need_of(c) for c in corners):
         # the comparator exactly as its own check simulates it (netlist.build(): one instance
         # per finger)
         from ..comparator import netlist as cnl

@@ -20,30 +20,16 @@ SIZING = HERE / "sizing.yaml"
 SUBCKT = "integrator"
 PORTS = ["inp", "inn", "outp", "outn", "rst", "vdd", "gnd", "iref"]
 
-# Planted faults: each changes the drawn circuit (a device size), never a flag a check reads.
-FAULTS = {
-    "cint_half": "integrating capacitors CIP/CIN drawn at half the capacitance (about half of "
-                 "an output's capacitance is device capacitance, so A_I rises by about a third: "
-                 "the window-gain row fails at its high-gain corner)",
-    "mi1_double_width": "input device MI1 drawn at twice its width and fingers "
-                        "(one-sided: the systematic output offset row fails)",
-}
-
 
 def load_sizing(path: Path = SIZING) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
-def build(fault: str | None = None, sizing: dict | None = None) -> Netlist:
+def build(sizing: dict | None = None) -> Netlist:
+    """The block's netlist from the sizing file (or a sizing dict). Planted faults are patches
+    of the sizing file or the template (tests/faults/integrator/), not switches here."""
     s = copy.deepcopy(sizing or load_sizing())
-    if fault and fault not in FAULTS:
-        raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
-    if fault == "cint_half":
-        s["cap"]["Cint"] = s["cap"]["Cint"] / 2
     g = geometry(s)
-    g["mos"]["MI1"] = dict(g["mos"]["MI"])
-    if fault == "mi1_double_width":
-        g["mos"]["MI1"].update(w=g["mos"]["MI"]["w"] * 2, ng=g["mos"]["MI"]["ng"] * 2)
     text = spice.render("blocks/integrator/integrator.cir.j2",
                         sizing_file="shuntpeak/blocks/integrator/sizing.yaml",
                         m=g["mos"], r=g["res"], c=g["cap"])

@@ -12,18 +12,16 @@ import time
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from ... import pdk, spec as specmod, spice, system
-from ...block import Options
-from ..squarer.report import bench_run, check_rows, md_table, pvt_grid, spec_sections, vdd_section
+from ..squarer.report import (bench_run, check_rows, md_table, planted_bugs, planted_table, pvt_grid,
+                              spec_sections, vdd_section)
 from . import bench as b, hand, measure, netlist
 
 HERE = Path(__file__).parent
 DOCS = spice.REPO / "docs"
 IMG = DOCS / "img"
 SPEC = HERE / "spec.yaml"
-FAULT_ROW = {"cint_half": "window_gain", "mi1_double_width": "offset_sys_mv"}   # as tests/test_integrator.py
 
 
 
@@ -140,20 +138,24 @@ def main(argv=None) -> int:
     brk = measure.offset_breakdown(nl, pdk.TT, list(range(1, n_mc + 1)), out / "offset_breakdown", a.workers)
     brk_rows = [[g, f"{v:.2f}", f"{v / r['window_gain']:.3f}", f"{100 * v * v / brk['all devices'] ** 2:.0f} %"]
                 for g, v in brk.items()]
-    # planted faults through the real benches: tt and the recorded worst corners of their row
-    fault_rows = []
-    ext = yaml.safe_load(SPEC.read_text()).get("extremes") or []
-    for f, rid in FAULT_ROW.items():
-        fc = [pdk.TT] + [pdk.parse_corner(e["corner"]) for e in ext if rid in e["rows"]]
-        fc = list({c.name: c for c in fc}.values())
-        fr = measure.measure(netlist.build(fault=f), fc, Options(quick=True, workers=a.workers, out=out / f),
-                             rows=[rid])
-        nom = {c.name: res.get(c.name, {}).get(rid, float("nan")) for c in fc}
-        cells = []
-        for c in fc:
-            ok = sp.row(rid).judge(fr[c.name][rid])[0]
-            cells.append(f"{c.spec}: {nom[c.name]:.3g} / {fr[c.name][rid]:.3g} ({'pass' if ok else 'FAIL'})")
-        fault_rows.append([f, rid, sp.row(rid).limit_text(sp.row(rid).limit), "; ".join(cells)])
+    # the planted bugs (patches under tests/faults/integrator/): the outcomes their tests wrote
+    # (build/faults/integrator/), each row's nominal value at the same corners from this run
+    planted_rows = []
+    for f in planted_bugs("integrator"):
+        o = f["outcome"]
+        for rid in f["must"]:
+            lim = sp.row(rid).limit_text(sp.row(rid).limit)
+            if o is None:
+                planted_rows.append([f["name"], rid, lim, "not measured in this tree "
+                                     "(tests/test_integrator.py measures it)"])
+                continue
+            cells = []
+            for cs, v in ((o.get("figures") or {}).get("corners") or {}).items():
+                nom = res.get(pdk.parse_corner(cs).name, {}).get(rid, float("nan"))
+                ok = v is not None and sp.row(rid).judge(v)[0]
+                cells.append(f"{cs}: {nom:.3g} / {float('nan') if v is None else v:.3g} "
+                             f"({'pass' if ok else 'FAIL'})")
+            planted_rows.append([f["name"], rid, lim, "; ".join(cells) + f" ({o['date']})"])
     r_out_k = 1 / (hd["g_out_us"] * 1e-6) / 1e3
     pm_old = "39-46° at tt and the vcm/supply extremes on the real bias cell"      # bench run 2026-12-16 on the previous sizing
     text = f"""# gm-C integrate-and-dump (issue 12, block 3)
@@ -297,18 +299,22 @@ above). These two integrator rows replace the comparator's kick_diff/kick_cm row
 
 ## Planted faults
 
-{md_table(["fault", "what it changes"], [[k, v] for k, v in netlist.FAULTS.items()])}
+Each is a patch under `tests/faults/integrator/` (of the sizing file or the template), applied by
+`tests/test_integrator.py` to a copy of the tree, where it runs `python -m shuntpeak check
+integrator --corners tt,<the row's recorded worst corners> --quick --rows ROW` and asserts the row
+fails (and that the nominal block passes it there):
+
+{planted_table("integrator", "tests/test_integrator.py")}
 
 About half of an output's capacitance is device capacitance ({hd['c_par_ff']:.0f} fF of {hd['c_int_ff']:.0f} fF at tt, most
 of it the drains of the long PMOS current sources MPF, W/L = {sz['mos']['MPF']['w'] / sz['mos']['MPF']['l']:.0f} for a 0.3 V overdrive in the
 0.5 V left above the 0.7 V output): halving CINT raises A_I by about a third, which stays inside
 the system's window-gain range at tt and misses it at the high-gain corner. A fault that moves the
 gain by less is a fault the system tolerates (the limits are the chain's, not a tolerance of this
-block). Measured through the same benches at tt and at the row's recorded worst corners (this report's run):
+block). Nominal values from this report's run, faulty ones from the tests' runs in this tree
+(build/faults/integrator/):
 
-{md_table(["fault", "row", "limit", "nominal / faulty (corner: value)"], fault_rows)}
-
-`tests/test_integrator.py` runs each through `measure` and the spec and asserts its row fails.
+{md_table(["patch", "row", "limit", "nominal / faulty (corner: value)"], planted_rows)}
 
 ## Reproduce
 

@@ -32,11 +32,9 @@ The CDL that LVS compares is written from the same netlist text: MOS as M lines 
 finger, m fingers, rfmode kept), rppd/cap_cmim as R/C lines, each spiral as an X-call of its
 subcell whose body is the kit's `inductor` line (hierarchical, as the kit deck needs).
 
-Faults (registry names `lna_fault-<name>`; planted in the layout only, for the checks):
-  turn      Lg drawn with one turn fewer than its model     -> geomcheck and LVS fail
-  rf1short  Metal1 strap across RF1 (its two pads joined)   -> LVS fails
-  fbopen    RF2's pad not joined to the d2 trunk (open)      -> LVS fails
-  m1space   a floating Metal1 shape one grid step inside M1.b of M1's gate via -> DRC M1.b
+The planted layout bugs of the block (Lg one turn short, RF1 shorted, the feedback branch
+open, a Metal1 space below M1.b) are patches of this file under tests/faults/lna/, applied by
+their tests to a copy of the tree (tests/test_lna_layout.py).
 """
 from __future__ import annotations
 
@@ -61,12 +59,6 @@ from ...verify.pex import drop_floating  # noqa: F401  (the flow applies it befo
 from . import netlist as lna_netlist
 
 CELL = "lna"
-FAULTS = {
-    "turn": "Lg drawn with one turn fewer than its model (geomcheck, LVS nr_r)",
-    "rf1short": "Metal1 strap across RF1 (LVS)",
-    "fbopen": "RF2 not joined to the d2 trunk: the feedback branch is open (LVS)",
-    "m1space": "a floating Metal1 shape one grid step inside M1.b of M1's gate via (DRC M1.b)",
-}
 
 # --- stated layout constants (µm) ---------------------------------------------------------
 SPIRAL_GAP = 20.0       # between the IND markers of neighbouring spirals
@@ -375,10 +367,8 @@ def _m1_gnd(c: Cell, r: Rect, y_bottom: float = 0.0):
 class Builder:
     """Holds the sizing-dependent data while the LNA is drawn."""
 
-    def __init__(self, nl, fault: str | None = None):
-        if fault is not None and fault not in FAULTS:
-            raise LayoutError(f"unknown LNA layout fault {fault!r}; known: {', '.join(FAULTS)}")
-        self.nl, self.fault = nl, fault
+    def __init__(self, nl):
+        self.nl = nl
         self.ports, self.devs = parse(nl.text)
         self.byname = {d.name: d for d in self.devs}
         self.op = op_currents(nl.text, self.devs)
@@ -547,10 +537,6 @@ class Builder:
             route.stack(c, "Metal1", "Metal2", gvr)
         c.rect("Metal2", Rect(snap(xG - wG / 2), gvr.y0, snap(xG + wG / 2), pad_y0 + 0.5))
         pads.append(self.pad(c, G, "Metal2", xG, pad_y0, 0.0))
-        if self.fault == "m1space" and d.name == "M1":
-            sp = rule("M1_b") - tech.grid()
-            # short (0.5 µm) so that the parallel-run rule M1.e does not apply: M1.b only
-            c.rect("Metal1", Rect(gvr.x1 + sp, snap(gvr.cy - 0.25), gvr.x1 + sp + 0.3, snap(gvr.cy + 0.25)))
         # source riser: Via1 array along the source bus, Metal2 plate to the riser
         if src_riser:
             if dc.pins["S"].metal == "Metal1":
@@ -637,12 +623,6 @@ class Builder:
         c.rect("Metal2", Rect(va.x0, ya0, snap(ax + wm / 2), va.y1))
         c.rect("Metal2", Rect(snap(ax - wm / 2), ya0, snap(ax + wm / 2), pad_y0 + 0.5))
         pads.append(self.pad(c, A, "Metal2", ax, pad_y0, i))
-        if self.fault == "rf1short" and d.name == "RF1":
-            # Metal1 strap from head A to head B, round the body on the right
-            xr = snap(bb.x1 + ox + 0.4)
-            c.rect("Metal1", Rect(A_.x0, A_.y0, xr + 0.3, A_.y1))
-            c.rect("Metal1", Rect(xr, A_.y0, xr + 0.3, B_.y1))
-            c.rect("Metal1", Rect(B_.x0, B_.y0, xr + 0.3, B_.y1))
         return Slot(d, c, pads)
 
     def cap_slot(self, d: Dev) -> Slot:
@@ -766,10 +746,10 @@ ROUTE_LAYERS_DC = ("Metal3", "Metal4")
 OBST_LAYERS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2", "Via3", "TopVia2")
 
 
-def build(fault: str | None = None, sizing: dict | None = None, netlist=None) -> Cell:
+def build(sizing: dict | None = None, netlist=None) -> Cell:
     """The LNA layout cell from `netlist` (default: netlist.build(sizing))."""
     nl = netlist if netlist is not None else lna_netlist.build(sizing=sizing)
-    B = Builder(nl, fault)
+    B = Builder(nl)
     top = _LnaCell(CELL, ports=list(B.ports))
     top.cdl_text = to_cdl(nl)       # the LVS reference: the simulated netlist (verify/cdl.py)
 
@@ -778,9 +758,8 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
     spirals = {}
     for d in sp_devs:
         sp = B.spirals[d.name]
-        td = sp.n - 1 if (fault == "turn" and d.name == "Lg") else None
         side = SIDE.get(d.name, "S")
-        spirals[d.name] = Placed(d, spiral_cell(sp, turns_drawn=td, name=sp.subckt_name), side)
+        spirals[d.name] = Placed(d, spiral_cell(sp, name=sp.subckt_name), side)
     west = [p for p in spirals.values() if p.side == "W"]
     if len(west) != 1:
         raise LayoutError("the floorplan needs exactly one spiral on the west side (the input)")
@@ -1006,8 +985,6 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
         hold = (PIN_W + 2.0, ("Metal4", "Metal5", "TopMetal1", "TopMetal2")) if dc else (0.0, ())
         terms_of.setdefault(net, []).insert(0, maze.Term("Metal4" if dc else "TopMetal2", strip,
                                                          f"pin:{net}", *hold, whole=False))
-    if fault == "fbopen":
-        terms_of["d2"] = [t for t in terms_of["d2"] if not t.name.startswith("RF2.")]
 
     def pin_shapes(net, nr, w):
         """The port pin at the route's end on the block edge: [(layer, Rect, kind)]."""
@@ -1084,8 +1061,7 @@ def build(fault: str | None = None, sizing: dict | None = None, netlist=None) ->
                     netroutes=routes, op=B.op)
     bb = top.bbox()
     top.info["area_um"] = (round(bb.w, 2), round(bb.h, 2))
-    if fault is None:
-        _remember(nl, top)
+    _remember(nl, top)
     return top
 
 
@@ -1213,7 +1189,7 @@ class _LnaCell(Cell):
     cdl_text: str = ""
 
     def cdl(self) -> str:
-        # the top subcircuit carries the cell's (registry) name, e.g. lna_fault_turn
+        # the top subcircuit carries the cell's name (a renamed copy: its own)
         return self.cdl_text.replace(f".SUBCKT {CELL} ", f".SUBCKT {self.name} ")
 
 
@@ -1442,12 +1418,7 @@ def cell_for(netlist) -> Cell:
     return build(netlist=netlist)
 
 
-def _family(fault: str | None = None):
-    return build(fault=fault)
-
-
 cells.register(CELL, build)
-cells.register_family(CELL, _family)
 
 
 

@@ -42,12 +42,21 @@ def biased(netlist: Netlist) -> Netlist:
                    netlist.spirals, netlist.geometry, netlist.source)
 
 
-def measure(netlist, corners, opts) -> dict:
+TWO_TONE_ROWS = ("iip3_dbm",)     # the rows only the two-tone bench measures
+
+
+def measure(netlist, corners, opts, rows=None) -> dict:
+    """Every row at each corner; `rows` (check --rows): the rows asked for, and without any of
+    TWO_TONE_ROWS among them the two-tone bench (≈ 3 min a corner on the extracted netlist) is
+    not run: its rows are then missing from the result, which the check does not judge."""
     import json
     from pathlib import Path
     from ... import spice
-    res = rfbench.measure_corners(biased(netlist), corners, opts)
     out = Path(opts.out or spice.BUILD / netlist.subckt / "check").resolve()
+    if rows is None or set(rows) & set(TWO_TONE_ROWS):
+        res = rfbench.measure_corners(biased(netlist), corners, opts)
+    else:
+        res = _sp_noise_corners(biased(netlist), corners, opts, out)
     jobs = [(op_deck(netlist, c), out / c.name / "op", "op") for c in corners]
     spice.run_many(jobs, workers=min(3, len(jobs)))
     for c in corners:
@@ -58,10 +67,30 @@ def measure(netlist, corners, opts) -> dict:
         same_state(c.name, r["idd_bench_ma"], r["idd_ma"])
         r["pdc_mw"] = r["idd_ma"] * c.vdd
         r["hr_min_v"] = min(headroom(op).values())
-        rows = out / c.name / "rows.json"
-        if rows.exists():
-            rows.write_text(json.dumps(r, indent=1))
+        js = out / c.name / "rows.json"
+        if js.exists():
+            js.write_text(json.dumps(r, indent=1))
     return res
+
+
+def _sp_noise_corners(nb: Netlist, corners, opts, out) -> dict:
+    """rfbench.measure_corners without the two-tone bench: the sp and noise benches at each
+    corner (corners in parallel, two ngspice processes each), Touchstone, arrays and rows.json
+    per corner under `out`, as measure_corners writes them."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(c):
+        r = rfbench.measure(nb.text, nb.subckt, c, out / c.name, nb.sizing["iref"],
+                            quick=opts.quick, iip3=False)
+        rfbench.touchstone(r, out / c.name / f"{nb.subckt}_{c.name}.s2p", nb.subckt)
+        rfbench.save_arrays(r, out / c.name / "arrays.npz")
+        vals = {k: v for k, v in r.items() if k != "arrays"}
+        (out / c.name / "rows.json").write_text(json.dumps(vals, indent=1))
+        return c.name, vals
+
+    with ThreadPoolExecutor(min(max(1, opts.n_workers() // 2), len(corners))) as ex:
+        return dict(ex.map(one, corners))
 
 
 # The S-parameter/noise benches and the op deck solve the same circuit separately. The bench's

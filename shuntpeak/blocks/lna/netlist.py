@@ -3,6 +3,9 @@
 Resistors become rppd/rsil w×l from the kit's sheet and head resistances; capacitors
 become square cap_cmim plates from the kit's area and perimeter capacitance; inductors
 become drawn spirals (shuntpeak.spiral) whose lumped model is included.
+
+The planted faults of the block (a device mis-sized in sizing.yaml) are patches under
+tests/faults/lna/, applied by their tests to a copy of the tree.
 """
 from __future__ import annotations
 
@@ -15,7 +18,6 @@ import yaml
 
 from ... import pdk, spice
 from ...block import Netlist
-from ...errors import UsageError
 from ...passives import cap_geometry, res_geometry, snap
 
 HERE = Path(__file__).parent
@@ -47,18 +49,6 @@ DIODE = {"w": 0.78, "l": 0.78}
 N_DEC = 4
 L_VDD_TRUNK = 0.2e-9    # vdd trunk from the pin to the decaps (docs/lna_layout.md), H
 
-# Planted faults (issue 2): each changes the drawn circuit, never a flag the check reads.
-FAULTS = {
-    "m1_half_width": lambda s: s["mos"]["M1"].update(w=s["mos"]["M1"]["w"] / 2),
-    "m5_double_length": lambda s: s["mos"]["M5"].update(l=s["mos"]["M5"]["l"] * 2),
-    # the buffer's current source at a quarter of its fingers: M4's current and gm fall ×4
-    # (at L = 0.3 µm a doubled M5 length no longer fails S22: Vth falls with L in this kit and
-    # offsets much of the W/L loss)
-    "m5_quarter_width": lambda s: s["mos"]["M5"].update(w=s["mos"]["M5"]["w"] / 4,
-                                                        ng=max(1, s["mos"]["M5"]["ng"] // 4)),
-}
-
-
 def load_sizing(path: Path = SIZING) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
@@ -78,12 +68,8 @@ def spirals_for(sizing: dict) -> dict:
             for name, L in sizing["ind"].items()}
 
 
-def build(sizing: dict | None = None, fault: str | None = None, rfmode: bool = True) -> Netlist:
+def build(sizing: dict | None = None, rfmode: bool = True) -> Netlist:
     s = copy.deepcopy(sizing or load_sizing())
-    if fault:
-        if fault not in FAULTS:
-            raise UsageError(f"unknown fault {fault!r} for lna; known: {', '.join(FAULTS)}")
-        FAULTS[fault](s)
     spir = spirals_for(s)
     res = {k: res_geometry(RES_KIND[k][0], v, RES_KIND[k][1]) for k, v in s["res"].items()}
     cap = {k: cap_geometry(v) for k, v in s["cap"].items()}

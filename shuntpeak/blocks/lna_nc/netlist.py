@@ -15,7 +15,6 @@ import yaml
 
 from ... import passives, spice
 from ...block import Netlist
-from ...errors import UsageError
 from ...passives import cap_geometry, res_geometry
 
 HERE = Path(__file__).parent
@@ -37,8 +36,6 @@ def load_sizing(path: Path = SIZING) -> dict:
 
 
 PORTS = ["in", "out", "vdd", "gnd", "iref"]
-# Planted fault: each changes the drawn circuit, never a flag the check reads.
-FAULTS = {"m1_half_width": "the common-gate input device M1 at half its finger count"}
 
 
 def spirals_for(sizing: dict) -> dict:
@@ -47,12 +44,8 @@ def spirals_for(sizing: dict) -> dict:
     return passives.spirals_for(sizing, SPIRAL_WS)
 
 
-def build(sizing: dict | None = None, rfmode: bool = True, fault: str | None = None) -> Netlist:
+def build(sizing: dict | None = None, rfmode: bool = True) -> Netlist:
     s = copy.deepcopy(sizing or load_sizing())
-    if fault:
-        if fault not in FAULTS:
-            raise UsageError(f"unknown fault {fault!r} for lna_nc; known: {', '.join(FAULTS)}")
-        s["mos"]["M1"]["m"] = max(1, int(s["mos"]["M1"]["m"]) // 2)
     spir = spirals_for(s)
     res = {k: res_geometry(RES_KIND[k][0], v, RES_KIND[k][1]) for k, v in s["res"].items()}
     cap = {k: cap_geometry(v) for k, v in s["cap"].items()}

@@ -122,8 +122,8 @@ def measure(nl, corners, opts: Options | None = None, lna_text: str | None = Non
     # the CI form sweeps the amplitude there only, the others get the small-signal points
     range_freqs = freqs[:1] if opts.quick else freqs
     amps_of = {f: amps_full if f in range_freqs else amps_small for f in freqs}
-    if lna_text is None:
-        from ..lna import netlist as lna_netlist
+    if lna_text is None and any("lna" in need_of(c) for c in corners):
+        from ..lna import netlist as lna_netlist     # (its spirals' models take seconds: only when used)
         lna_text = lna_netlist.build().text
     t0 = time.time()
     jobs = []

@@ -10,6 +10,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 import time
 from pathlib import Path
 
@@ -125,6 +126,47 @@ def md_table(hdr, rows):
     out = ["| " + " | ".join(hdr) + " |", "|" + "---|" * len(hdr)]
     out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
     return "\n".join(out)
+
+
+PLANTED = spice.REPO / "tests" / "faults"          # the planted bugs: patches and their list
+PLANTED_OUT = spice.REPO / "build" / "faults"      # what their tests measured (tests/planted.py)
+
+
+def planted_bugs(design: str, kind: str = "schematic") -> list[dict]:
+    """The design's planted bugs, each a patch tests/faults/<design>/<name>.patch applied by its
+    test to a copy of the tree: {'name', 'what' (the patch's first line), 'must' (what
+    tests/faults/faults.yaml says it must fail in `kind`), 'outcome' (the measured outcome its
+    test wrote, build/faults/<design>/<name>/<kind>.json; None where that test has not run in
+    this tree)}."""
+    import yaml
+    listing = yaml.safe_load((PLANTED / "faults.yaml").read_text()) or {}
+    out = []
+    for patch in sorted((PLANTED / design).glob("*.patch")):
+        name = f"{design}/{patch.stem}"
+        first = patch.read_text().splitlines()[0]
+        js = PLANTED_OUT / name / f"{kind}.json"
+        out.append({"name": name, "what": first.split(":", 1)[1].strip() if ":" in first else first,
+                    "must": ((listing.get(name) or {}).get("must_fail") or {}).get(kind, []),
+                    "outcome": json.loads(js.read_text()) if js.is_file() else None})
+    return out
+
+
+def planted_table(design: str, test: str) -> str:
+    """The design's planted bugs as a Markdown table: what each plants, what it must fail and
+    what its test measured (or that the test has not run in this tree)."""
+    rows = []
+    for f in planted_bugs(design):
+        o = f["outcome"]
+        if o is None:
+            got = f"not measured in this tree (`{test}` measures it)"
+        else:
+            figs = ", ".join(f"{k} {v['value']:.4g} at {v['corner']}" for k, v in (o.get("figures") or {}).items()
+                             if k in f["must"] and isinstance(v, dict) and v.get("value") is not None)
+            cmd = re.sub(r" --out \S+", "", o["command"])        # (the test's temporary folder)
+            got = (f"fails {', '.join(o['failed']) or 'nothing'}" + (f" ({figs})" if figs else "")
+                   + f"; `{cmd}` in the copy, {o['seconds']:.0f} s, {o['date']}")
+        rows.append([f["name"], f["what"], ", ".join(f["must"]), got])
+    return md_table(["patch (tests/faults/)", "what it plants", "must fail", "measured"], rows)
 
 
 def pvt_grid(pvt, sp, title, path, dpi):
@@ -283,7 +325,7 @@ runs it makes; do not edit by hand. Runtime of this report: {time.time() - t0:.0
 (benches {t_meas:.0f} s, {a.workers} ngspice processes).
 
 Files: `shuntpeak/blocks/squarer/` — `squarer.cir.j2` (netlist template), `sizing.yaml`,
-`netlist.py` (`build(fault, sizing)`, `FAULTS`), `bench.py` (decks), `measure.py`
+`netlist.py` (`build(sizing)`), `bench.py` (decks), `measure.py`
 (`measure(netlist, corners, opts)`), `hand.py` (coded hand analysis), `spec.yaml`, this report.
 Tests: `tests/test_squarer.py`. System frame: `docs/system.md`.
 
@@ -394,10 +436,13 @@ proposed VGA ({ch['plan']['vga_db']:.1f} dB) the measured squarer leaves {ch['pl
 
 ## Planted faults
 
-{md_table(["fault", "what it changes"], [[k, v] for k, v in netlist.FAULTS.items()])}
+Each is a patch of the sizing file or the template under `tests/faults/squarer/`, applied by
+`tests/test_squarer.py` to a copy of the tree, where it runs `python -m shuntpeak check squarer
+--corners tt --quick --rows ROW` and asserts the named row fails (and that the nominal design
+passes the same row). The measured outcomes are those the tests wrote in this tree
+(build/faults/squarer/):
 
-`tests/test_squarer.py` runs each through `measure` and the spec and asserts the named row fails
-(and that the nominal design passes the same rows).
+{planted_table("squarer", "tests/test_squarer.py")}
 
 ## Reproduce
 

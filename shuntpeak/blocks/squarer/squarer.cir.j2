@@ -48,7 +48,7 @@ X{{ name }} {{ a }} {{ b }} cap_cmim w={{ c[key].w | sp }}u l={{ c[key].l | sp }
 {{ res('RCMA', 'd1a', 'cm', 'Rcm') }}
 {{ res('RCMB', 'd1b', 'cm', 'Rcm') }}
 * --- squaring pair: DC-coupled to the balun; its source node is outn ---
-{{ mos('MSA', 'vdd', 'd1a', 'outn', 'gnd', 'MSA', True) }}
+{{ mos('MSA', 'vdd', 'd1a', 'outn', 'gnd', 'MS', True) }}
 {{ mos('MSB', 'vdd', 'd1b', 'outn', 'gnd', 'MS', True) }}
 {{ mos('MTS', 'outn', 'iref', 'gnd', 'gnd', 'MTS') }}
 * --- reference pair: same devices and tail, both gates at the common mode ---

@@ -73,9 +73,16 @@ def logic_pwl(name: str, node: str, vdd: float, highs) -> str:
     return f"{name} {node} 0 pwl({body})\n"
 
 
-def rst_and_clk(n_bits: int, vdd: float, clk_shift: float = 0.0) -> str:
-    """rst high except over each window and its hold; clk high for the hold after each window
-    (clk_shift moves the clock against the windows: the planted timing fault)."""
+def clock_edges(n_bits: int) -> list:
+    """The comparator's decision instant of every window (windows() order): its clock edge, at
+    the window's end. The clock source and the deck's reads of vd and q take their times from
+    here."""
+    return [b for _, _, _, b in windows(n_bits)]
+
+
+def rst_and_clk(n_bits: int, vdd: float) -> str:
+    """rst high except over each window and its hold; clk high for the hold from each
+    decision instant (clock_edges)."""
     w = windows(n_bits)
     t_end = t_stop(n_bits)
     lows = [(a, b + T_HOLD) for _, _, a, b in w]
@@ -84,7 +91,7 @@ def rst_and_clk(n_bits: int, vdd: float, clk_shift: float = 0.0) -> str:
         highs.append((max(t, TR), a))
         t = b
     highs.append((t, t_end + 1e-9))
-    clk = [(b + clk_shift, b + clk_shift + T_HOLD) for _, _, _, b in w]
+    clk = [(e, e + T_HOLD) for e in clock_edges(n_bits)]
     return logic_pwl("Vrst", "rst", vdd, highs) + logic_pwl("Vclk", "clk", vdd, clk)
 
 
@@ -162,7 +169,7 @@ def sigma_for(s: float, nt: float) -> float:
 
 def chain_deck(nl, corner: pdk.Corner, *, bits, pulse_src: pulse.Monocycle, gain: float | None,
                s_emf: float, s_bb: float, sigma_cmp: float, vth: float, seed: int,
-               t_offset: float = 0.0, clk_shift: float = 0.0, wave=None) -> str:
+               t_offset: float = 0.0, wave=None) -> str:
     """The chain's transient over the bit stream. s_emf: one-sided PSD of the EMF noise (V²/Hz,
     source + LNA); s_bb: of the squarer-output noise (V²/Hz, differential); sigma_cmp: the
     comparator's input-referred noise σ (V); vth: decision threshold on v(int_outp, int_outn).
@@ -195,14 +202,14 @@ def chain_deck(nl, corner: pdk.Corner, *, bits, pulse_src: pulse.Monocycle, gain
              f"Vthp cmp_inp xnc dc {spice.fmt(-vth / 2)}\n",
              pulse.pwl_lines("Vnc", "xnc", "int_outp", np.array(tc_), np.array(vc)),
              f"Vthn cmp_inn int_outn dc {spice.fmt(vth / 2)}\n",
-             rst_and_clk(n, corner.vdd, clk_shift),
+             rst_and_clk(n, corner.vdd),
              ".control\nset num_threads=1\n",
              f"tran 2p {spice.fmt(ts)} 0 50p\n",
              "let vd = v(int_outp) - v(int_outn)\n"]
-    for kind, k, a, b in windows(n):
+    for (kind, k, _, _), e in zip(windows(n), clock_edges(n)):
         tag = f"{kind[0]}{k}"
-        lines.append(f"meas tran vd_{tag} find vd at={spice.fmt(b + clk_shift)}\n")
-        lines.append(f"meas tran q_{tag} find v(q) at={spice.fmt(b + clk_shift + T_SAMPLE_Q)}\n")
+        lines.append(f"meas tran vd_{tag} find vd at={spice.fmt(e)}\n")
+        lines.append(f"meas tran q_{tag} find v(q) at={spice.fmt(e + T_SAMPLE_Q)}\n")
     if wave:
         lines.append(f"wrdata {wave} v(ant) v(sq_in) v(sq_outn) v(sq_outp) vd v(q) v(clk) v(rst)\n")
     lines.append(".endc\n.end\n")

@@ -13,6 +13,9 @@ Per corner, in order (each step uses the one before):
    instants (data and reference windows) gives μ0, σ0; the threshold is μ0 + Z_CFAR·σ0.
 4. A strong stream (Eb/N0 = the bound + STRONG_DB) of PRBS bits: bit errors (must be 0).
 5. An all-zero stream with another seed: false ones (must be 0).
+`measure(..., rows=[...])` (`check system --rows`) runs only the steps those rows need: 1-2 for
+noise_psd_ratio, 1-4 for errors_strong, all for false_ones. When the AGC finds no detector output
+(P0 <= 0) no gain can be set: the streams do not run and their rows have no value (they fail).
 The long form adds the BER curve (`ber_curve`).
 """
 from __future__ import annotations
@@ -104,14 +107,13 @@ def agc(nl, c, fn: dict, seed: int, t_len: float, d: Path) -> dict:
             "sig_sq_in_mv": float(np.std(v)) * 1e3, "p0": p0["noisy"] - p0["quiet"]}
 
 
-def stream(nl, c, bits, amp, gain, fn, s_src, vth, seed, d: Path, clk_shift=0.0, t_offset=0.0,
+def stream(nl, c, bits, amp, gain, fn, s_src, vth, seed, d: Path, t_offset=0.0,
            wave=None) -> dict:
     """One stream; t_offset moves the pulses against the windows (the chain's latency is
     compensated by the caller: t_offset = -latency + timing error)."""
     m = dataclasses.replace(pulse.fit(), amp=amp)
     deck = b.chain_deck(nl, c, bits=bits, pulse_src=m, gain=gain, s_emf=s_src, s_bb=fn["s_bb"],
-                        sigma_cmp=CMP_SIGMA, vth=vth, seed=seed, t_offset=t_offset,
-                        clk_shift=clk_shift, wave=wave)
+                        sigma_cmp=CMP_SIGMA, vth=vth, seed=seed, t_offset=t_offset, wave=wave)
     r = _run(deck, d, "chain")
     n = len(bits)
     vd = {k: [r.get(f"vd_{k[0]}{i}", float("nan")) for i in range(n)] for k in ("data", "ref")}
@@ -151,11 +153,24 @@ def nf_of(fn: dict) -> float:
     return 10 * math.log10(fn["s_emf"] / (4 * system.K_B * 290.0 * b.R0))
 
 
-def measure(nl, corners, opts: Options | None = None) -> dict:
+# which steps each row needs beyond the .noise and the AGC (measure(..., rows=...) runs only
+# those): the streams need the latency and the calibration; false_ones reads the strong stream's
+# reference windows too
+NEEDS = {"noise_psd_ratio": set(), "errors_strong": {"strong"}, "false_ones": {"strong", "zeros"}}
+
+
+def measure(nl, corners, opts: Options | None = None, rows=None) -> dict:
+    """All rows at every corner; with `rows` (ids), only the steps those rows need (the
+    result holds what those steps measured)."""
     opts = opts or Options()
     form = _form(opts)
     out = Path(opts.out or BUILD / "measure").resolve()
     n_bits = N_BITS[form]
+    want = list(rows) if rows else list(NEEDS)
+    unknown = [r for r in want if r not in NEEDS]
+    if unknown:
+        raise ValueError(f"system measure: unknown row(s) {unknown}; rows: {', '.join(NEEDS)}")
+    need = set().union(*(NEEDS[r] for r in want))
     res = {}
     bound = system.bound()
     for c in corners:
@@ -174,31 +189,44 @@ def measure(nl, corners, opts: Options | None = None) -> dict:
                  f"{r['vga_db']:.1f} dB; tran/.noise PSD {a['psd_ratio']:.3f}", opts.progress)
         nf = nf_of(fn)
         amp = amplitude_for(bound["ebn0_db"] + STRONG_DB, nf)
-        zeros = np.zeros(n_bits, dtype=int)
-        runs = _parallel({
-            "lat": lambda: latency(nl, c, amp, gain, fn, d / "latency"),
-            "cal": lambda: stream(nl, c, zeros, 0.0, gain, fn, a["s_src"], 0.0, 201, d / "cal")})
-        lat, cal = runs["lat"], runs["cal"]
-        v0 = np.array(cal["vd"]["data"] + cal["vd"]["ref"])
-        mu0, sig0 = float(np.mean(v0)), float(np.std(v0, ddof=1))
-        vth = mu0 + Z_CFAR * sig0
-        bits = pulse.prbs(n_bits, seed=PRBS_SEED)
-        runs = _parallel({
-            "strong": lambda: stream(nl, c, bits, amp, gain, fn, a["s_src"], vth, 301, d / "strong",
-                                     t_offset=-lat),
-            "zeros": lambda: stream(nl, c, zeros, 0.0, gain, fn, a["s_src"], vth, 401, d / "zeros")})
-        st, zz = runs["strong"], runs["zeros"]
-        v1 = np.array([v for v, bit in zip(st["vd"]["data"], bits) if bit])
-        r["errors_strong"] = st["errors"]
-        r["false_ones"] = int(sum(zz["dec"]["data"]) + sum(zz["dec"]["ref"]) + st["false_ref"])
-        r["eye_sigmas"] = float((np.min(v1) - vth) / sig0) if len(v1) else float("nan")
         x.update({"fn_f": list(fn["f"]), "fn_s_in": list(fn["s_in"]), "fn_g2": list(fn["g2"]),
                   "nf_db": nf, "s_bb": fn["s_bb"], "sig_win_bb_uv": fn["sig_win_bb_uv"], "agc": a,
-                  "p0_uv": p0 * 1e6, "gain": gain, "latency_ps": lat * 1e12, "mu0_mv": mu0 * 1e3, "sig0_mv": sig0 * 1e3,
-                  "vth_mv": vth * 1e3, "amp_strong_mv": amp * 1e3, "cal": cal, "strong": st,
-                  "zeros": zz, "n_bits": n_bits, "seconds": time.time() - t0})
+                  "p0_uv": p0 * 1e6, "gain": gain, "amp_strong_mv": amp * 1e3, "n_bits": n_bits})
+        if need and not math.isfinite(gain):
+            # the AGC found no detector output (P0 <= 0): the receiver cannot set its gain, so
+            # no stream can run; the stream rows have no value and fail
+            r.update(errors_strong=float("nan"), false_ones=float("nan"), eye_sigmas=float("nan"))
+            progress(f"  {c.spec}: AGC P0 {p0 * 1e6:.3g} uV: no detector output, the streams "
+                     "cannot run (their rows fail)", opts.progress)
+        elif need:
+            zeros = np.zeros(n_bits, dtype=int)
+            runs = _parallel({
+                "lat": lambda: latency(nl, c, amp, gain, fn, d / "latency"),
+                "cal": lambda: stream(nl, c, zeros, 0.0, gain, fn, a["s_src"], 0.0, 201, d / "cal")})
+            lat, cal = runs["lat"], runs["cal"]
+            v0 = np.array(cal["vd"]["data"] + cal["vd"]["ref"])
+            mu0, sig0 = float(np.mean(v0)), float(np.std(v0, ddof=1))
+            vth = mu0 + Z_CFAR * sig0
+            bits = pulse.prbs(n_bits, seed=PRBS_SEED)
+            jobs = {"strong": lambda: stream(nl, c, bits, amp, gain, fn, a["s_src"], vth, 301,
+                                             d / "strong", t_offset=-lat)}
+            if "zeros" in need:
+                jobs["zeros"] = lambda: stream(nl, c, zeros, 0.0, gain, fn, a["s_src"], vth, 401, d / "zeros")
+            runs = _parallel(jobs)
+            st, zz = runs["strong"], runs.get("zeros")
+            v1 = np.array([v for v, bit in zip(st["vd"]["data"], bits) if bit])
+            r["errors_strong"] = st["errors"]
+            if zz is not None:
+                r["false_ones"] = int(sum(zz["dec"]["data"]) + sum(zz["dec"]["ref"]) + st["false_ref"])
+            r["eye_sigmas"] = float((np.min(v1) - vth) / sig0) if len(v1) else float("nan")
+            x.update({"latency_ps": lat * 1e12, "mu0_mv": mu0 * 1e3, "sig0_mv": sig0 * 1e3,
+                      "vth_mv": vth * 1e3, "cal": cal, "strong": st, "zeros": zz})
+            progress(f"  {c.spec}: errors {st['errors']}/{n_bits}, false ones {r.get('false_ones', '-')}, "
+                     f"eye {r['eye_sigmas']:.1f} sigma0", opts.progress)
+        x["seconds"] = time.time() - t0
         res[c.name] = r
+        d.mkdir(parents=True, exist_ok=True)
         (d / "extra.json").write_text(json.dumps({"rows": r, "extra": x}, indent=1, default=float))
-        progress(f"  {c.spec}: errors {st['errors']}/{n_bits}, false ones {r['false_ones']}, "
-                 f"eye {r['eye_sigmas']:.1f} sigma0 ({time.time() - t0:.0f} s)", opts.progress)
+        progress(f"  {c.spec}: {', '.join(f'{k} {v:.4g}' for k, v in r.items())} "
+                 f"({time.time() - t0:.0f} s)", opts.progress)
     return res

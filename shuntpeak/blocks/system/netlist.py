@@ -18,7 +18,6 @@ threshold.
 from __future__ import annotations
 
 from ...block import Netlist
-from ...errors import UsageError
 from ..bias import netlist as bias_nl
 from ..comparator import netlist as cmp_nl
 from ..integrator import netlist as int_nl
@@ -29,26 +28,17 @@ SUBCKT = "rx"
 PORTS = ["ant", "lna_out", "sq_in", "sq_outp", "sq_outn", "int_inp", "int_inn", "int_outp",
          "int_outn", "cmp_inp", "cmp_inn", "rst", "clk", "q", "qb", "vdd", "gnd"]
 
-# Planted faults: each changes the drawn circuit, never a flag a check reads.
-FAULTS = {
-    "sq_unbiased": "the squarer's iref pin tied to ground instead of the bias cell's isq output "
-                   "(the squarer is off: no pulse reaches the integrator)",
-}
 
-
-def build(fault: str | None = None) -> Netlist:
-    if fault and fault not in FAULTS:
-        raise UsageError(f"unknown fault {fault!r} for system; known: {', '.join(FAULTS)}")
+def build() -> Netlist:
     blocks = {"bias": bias_nl.build(per_finger=False), "lna": lna_nl.build(), "squarer": sq_nl.build(),
               "integrator": int_nl.build(), "comparator": cmp_nl.build()}
     b = {k: v.subckt for k, v in blocks.items()}
-    isq = "gnd" if fault == "sq_unbiased" else "i_sq"
     top = f"""
 * --- the receive chain: every block as its own block simulates it ---
 .subckt {SUBCKT} {' '.join(PORTS)}
 XBIAS vdd gnd i_lna i_sq i_int {b['bias']}
 XLNA ant lna_out vdd gnd i_lna {b['lna']}
-XSQ sq_in sq_outp sq_outn vdd gnd {isq} {b['squarer']}
+XSQ sq_in sq_outp sq_outn vdd gnd i_sq {b['squarer']}
 XINT int_inp int_inn int_outp int_outn rst vdd gnd i_int {b['integrator']}
 XCMP cmp_inp cmp_inn clk q qb cmp_outp cmp_outn vdd gnd {b['comparator']}
 .ends {SUBCKT}

@@ -16,6 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ... import block, pdk, pulse, spec as specmod, spice, system  # noqa: E402
+from ...errors import UsageError  # noqa: E402
+from ..squarer.report import planted_table  # noqa: E402
 from . import bench as b, measure as m, netlist  # noqa: E402
 
 IMG = spice.REPO / "docs" / "img"
@@ -106,6 +108,11 @@ def main(argv=None) -> int:
     run = Path(a.run) if a.run else block.last_check("system", corners=[pdk.TT])
     x = json.loads((run / pdk.TT.name / "extra.json").read_text())
     rows, e = x["rows"], x["extra"]
+    sp = specmod.load(Path(netlist.__file__).with_name("spec.yaml"))
+    lacking = [r.id for r in sp.rows if r.id not in rows]
+    if lacking:
+        raise UsageError(f"{run}: a check of some rows only (it lacks {', '.join(lacking)}): run "
+                         "`python -m shuntpeak check system --corners tt` (every row) first")
     IMG.mkdir(parents=True, exist_ok=True)
     plot_pulse(IMG / "pulse_spectrum.png", e["amp_strong_mv"] * 1e-3)
     # waveforms: 4 bits with the check's gain and threshold
@@ -119,7 +126,6 @@ def main(argv=None) -> int:
     curves = [json.loads(p.read_text()) for p in sorted((m.BUILD / "ber").glob("*/ber.json"))]
     if curves:
         plot_ber(IMG / "pulse_ber.png", curves)
-    sp = specmod.load(Path(netlist.__file__).with_name("spec.yaml"))
     verdicts = specmod.evaluate(sp, {pdk.TT.name: rows})
     mono = pulse.fit()
     bound = system.bound()
@@ -196,10 +202,15 @@ elements that are not blocks, each stated in the deck (`bench.py`):
 {specmod.table(verdicts, 'md')}
 
 The strong stream (Eb/N0 = bound + {m.STRONG_DB:g} dB, {e['amp_strong_mv']:.2f} mV peak at the antenna)
-decodes bit-exact; its ones sit {rows['eye_sigmas']:.0f} σ0 above the threshold. Planted faults
-(tests/test_system.py): the squarer's iref tied to ground (the receiver as calibrated on the
-healthy chain) loses every one; the comparator's clock 0.9 ns ahead of the window end
-makes errors. Run time at tt: {e['seconds']:.0f} s (machine shared; five transients and one `.noise`).
+decodes bit-exact; its ones sit {rows['eye_sigmas']:.0f} σ0 above the threshold. Run time at tt:
+{e['seconds']:.0f} s (machine shared; five transients and one `.noise`).
+
+Planted faults: patches under `tests/faults/system/`, each applied by `tests/test_system.py` to a
+copy of the tree, where it runs `python -m shuntpeak check system --corners tt --quick --rows
+errors_strong` (the whole calibration of the faulty chain, then the strong stream; not the
+all-zero stream) and asserts that the strong stream fails:
+
+{planted_table("system", "tests/test_system.py")}
 
 ![waveforms](img/pulse_waves.png)
 

@@ -37,11 +37,12 @@ installs klayout-pex, the second extraction engine. Everything generated goes to
 
 One table of every spec row that misses wherever it was measured (corner, schematic or
 extracted, worst figure, limit, margin) and every item of the brief that is not built yet (a
-block's view, the full front-end layout, a planted fault that does not fail what the brief
-names, an ideal element standing in for a block, an option). It is computed, never typed: the
+block's view, the full front-end layout, a planted fault that fails less than it must, an
+ideal element standing in for a block, an option). It is computed, never typed: the
 checklist `shuntpeak/brief.yaml` joined with the committed records of the last measurements
-(spec.yaml `extremes`, `matrix`, `also_missed`, `supply`, `ber`; `tests/cases/*_extracted.*`;
-`tests/cases/faults.yaml`) and with the checks `make` recorded as missed; every recorded value
+(spec.yaml `extremes`, `matrix`, `also_missed`, `supply`, `ber`; `tests/cases/*_extracted.*`),
+with what the planted faults' tests measured in this tree (`build/faults/`, below) and with the
+checks `make` recorded as missed; every recorded value
 is judged again against its limit. A row is printed `out of reach` instead of `miss` only with a
 written analysis and three recorded attempts (spec.yaml `out_of_reach`). `--strict` exits 1
 while the list holds an item: no release, tag or sign-off claim before that.
@@ -50,7 +51,7 @@ while the list holds an item: no release, tag or sign-off claim before that.
 ## One interface for every block
 
     shuntpeak check BLOCK [--corners SET] [--source schematic|extracted] [--quick]
-                          [--fault NAME] [--seeds N] [--workers N]
+                          [--rows ID,...] [--seeds N] [--workers N]
     shuntpeak report BLOCK          # the design note, from the last check
     shuntpeak tools                 # one line for each missing tool or kit file (exit 2)
     shuntpeak --help                # the blocks and the commands each supports
@@ -62,16 +63,33 @@ recorded with their evidence in its `spec.yaml`; `pvt`, all 135 corners at 1.2 V
 and each extreme at 1.14 and 1.26 V. `--source extracted` lays the block out, runs DRC, LVS
 against the netlist the benches simulate, the spiral geometry check and PEX, then the same
 benches on the extracted netlist; it refuses to simulate a layout that is not clean.
+`--rows` judges only the rows named and runs only the benches they need (blocks whose
+`measure` takes `rows`).
 Exit status: 0 pass, 1 a check ran and missed, 2 a refusal (one line: unknown block, corner,
-fault or cell, impossible spiral, missing kit or a kit other than ihp-sg13g2 in
+row or cell, impossible spiral, missing kit or a kit other than ihp-sg13g2 in
 `SHUNTPEAK_PDK`, `report` before `check`).
 
-Each block folder `shuntpeak/blocks/BLOCK/` has the same parts: `netlist.py` (`build(fault)`,
-the one source of the simulated netlist and of the LVS reference), `measure.py`
+Each block folder `shuntpeak/blocks/BLOCK/` has the same parts: `netlist.py` (`build()`,
+the one source of the simulated netlist and of the LVS reference; it holds the design and
+nothing else), `measure.py`
 (`measure(netlist, corners, opts)`: its benches on any netlist), `spec.yaml` (rows with
 min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` when it has one,
 `report.py`. Results and a datasheet (schematic and extracted side by side) go to
 `build/BLOCK/`.
+
+## Planted faults
+
+A planted fault is a deliberate bug kept with the tests, never a switch in the product: a patch
+`tests/faults/<design>/<fault>.patch` (its first line says that it is a deliberate test bug and
+what it breaks). Its test (`tests/planted.py`) copies the tree, applies the patch (`git apply
+--check` first: a patch that no longer applies fails its test, named), and runs the real command
+in the copy (`python -m shuntpeak check|drc|lvs|geomcheck ...`, the copy importing its own
+package). `tests/faults/faults.yaml` holds what each must fail and why, never a result; each test
+writes what it measured to `build/faults/`, and `shuntpeak unmet` lists a fault that fails less
+than it must. `tests/test_planted.py` scans the package for fault switches (parameters,
+keywords, tables, options, cell-name tokens, template text). To write a new one: copy the file,
+plant the bug in the copy, `python tests/faults/mkpatch.py DESIGN/FAULT "what it breaks"
+PATH=COPY`.
 
 ## Design notes
 

@@ -384,11 +384,15 @@ squarer's pin is the higher one, so MPSQ has the smaller margin).
 
 ## Planted faults
 
-Planted fault `mirror_w` (the LNA output mirror MPL drawn at 0.7× its unit width (copies 0.7× the reference)): no `check bias --fault mirror_w` run found; tests/test_bias.py runs it.
+`tests/faults/bias/mirror_w.patch` (the LNA output mirror MPL at 0.7 times its unit width copies 0.7 times the reference, so gm·R of the LNA's bias falls), schematic: not measured in this tree (tests/test_bias.py applies the patch to a copy of the tree and writes `build/faults/bias/mirror_w/schematic.json`); what it must fail: gm_r_lna.
 
-Planted fault `sq_fingers` (the squarer output MPSQ drawn with 4 of its 10 fingers (sources 0.4× its current)): no `check bias --fault sq_fingers` run found; tests/test_bias.py runs it.
+`tests/faults/bias/sq_fingers.patch` (the squarer output MPSQ with 4 of its 10 fingers sources 0.4 times its current, below the squarer's floor; the layout draws the same netlist), schematic: not measured in this tree (tests/test_bias.py applies the patch to a copy of the tree and writes `build/faults/bias/sq_fingers/schematic.json`); what it must fail: isq_ua.
 
+`tests/faults/bias/sq_fingers.patch` (the squarer output MPSQ with 4 of its 10 fingers sources 0.4 times its current, below the squarer's floor; the layout draws the same netlist), extracted: not measured in this tree (tests/test_bias_layout.py applies the patch to a copy of the tree and writes `build/faults/bias/sq_fingers/extracted.json`); what it must fail: isq_ua.
 
+`tests/faults/bias/wide.patch` (the layout draws MPL's fingers 20 % wider than the netlist says), lvs: not measured in this tree (tests/test_bias_layout.py applies the patch to a copy of the tree and writes `build/faults/bias/wide/lvs.json`); what it must fail: mismatch.
+
+`tests/faults/bias/space.patch` (the layout adds a Metal1 tab inside the core array one grid step closer than M1.b), drc: not measured in this tree (tests/test_bias_layout.py applies the patch to a copy of the tree and writes `build/faults/bias/space/drc.json`); what it must fail: M1.b.
 
 ## Layout and extraction (issue 21)
 

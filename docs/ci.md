@@ -13,7 +13,8 @@ sized for that; the time table every run prints gives its cost.
   the netlist text and the package's sources; a process asking for a flow another is running
   waits on a file lock and reads its result; a failed flow fails every test that asks for it.
   The nominal cells' DRC and LVS reports are the flow's own, so no test runs them again.
-  Designs: the comparator (nominal, and the `latch` fault), the LNA (nominal, `m1_half_width`),
+  Designs: the comparator (nominal, and the `latch` fault), the LNA (nominal; its planted
+  fault `lna/m1_half_width` runs its own extracted check in a copy of the tree),
   the bias cell (nominal, `sq_fingers`), the composite. Before: the comparator's and the LNA's
   nominal cells were each extracted three times (twice in their layout test file, once in
   test_extraction) and their DRC and LVS run twice, the bias cell's DRC and LVS twice, the
@@ -23,8 +24,10 @@ sized for that; the time table every run prints gives its cost.
   and the spiral sizes (with the TM2.bR pair) are drawn side by side, 40 µm apart (more than any
   spacing rule of the deck reaches), flattened into one top cell and checked in one run; each
   marker goes to the cell whose frame holds it, and a marker no frame holds, or held by two,
-  stops the run. One cell (`rppd_w1_l5_s3_fault-space`) is also checked alone and must have the
-  markers the batch gave it.
+  stops the run. The planted faults `devices/mos_space` and `devices/res_space` (patches run
+  in copies of the tree, `tests/test_layout_devices.py`) are each checked alone in their copy;
+  their faulty GDS joins the checkout's batch and must have there the markers its own run gave
+  it.
 
 ## Short forms sized by what they must catch
 
@@ -37,7 +40,7 @@ sized for that; the time table every run prints gives its cost.
 | bias cell, schematic (test_bias) | a row's verdict at tt or at its recorded worst corner | every row at tt, at each worst corner the rows recorded there (`measure(rows=...)`), 6 seeds | the σ rows' worst recorded values (1.36–1.44 % against 3–5 %) need 6 seeds at 95 % |
 | bias cell, extracted (test_bias_layout) | a row moving 2 % from its record, a verdict flipping | as above, 13 seeds | σ(ilna) 1.952 % against 3 % (worst of the extracted matrix) needs 13; the record's `corners` are a run of this form (`records ci`) |
 | bias faults | the row each must fail | the benches of those rows only | |
-| system faults (test_system) | a receiver that loses every one, or decides too early | the strong stream's first 4 bits (three ones) | one lost one is an error; three show "every one" |
+| system faults (test_system) | a receiver whose squarer is off, or that decides too early | `check system --corners tt --quick --rows errors_strong` in a copy of the tree with the patch: the faulty chain's own AGC and calibration, then the 10-bit strong stream (no all-zero stream) | the strong-stream row's own check; with the squarer off the AGC finds no detector output, so no stream runs and the row fails |
 | device cells, spirals | a DRC marker or an LVS mismatch in any cell; the planted faults | one batched DRC run, LVS per cell | see above |
 
 ## Time

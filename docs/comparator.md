@@ -13,7 +13,7 @@ python -m shuntpeak check comparator                       # tt; 30 MC seeds
 python -m shuntpeak check comparator --corners tt,extremes # and the recorded worst corners
 python -m shuntpeak check comparator --quick               # quick form: 10 seeds, S-curves of 50 cycles a level
 SHUNTPEAK_LONG=1 python -m shuntpeak check comparator      # long MC: 60 seeds, 500-cycle S-curve
-python -m shuntpeak check comparator --fault latch         # planted fault
+python -m pytest tests/test_comparator.py -k planted_latch # the planted fault (a patch, in a copy)
 python -m shuntpeak report comparator                      # this note, from the last check
 ```
 
@@ -211,7 +211,7 @@ checks it (probit fit with a history term). `tt_typ_typ_27C`: S = 7.23e-18 V²/H
 
 ## Planted fault
 
-No `check comparator --fault latch` run found: run it to fill this section.
+Not measured in this tree: tests/test_comparator.py applies the patch `tests/faults/comparator/latch.patch` (the latch NMOS M3 drawn 40 % wider than its twin M4, in the template) to a copy of the tree and runs `python -m shuntpeak check comparator --corners tt --quick --rows offset_sys,offset_sigma,offset_mean --seeds N` there (N: the seeds of its nominal run); its outcome goes to `build/faults/comparator/latch/schematic.json`, which this section reads.
 
 The systematic offset row is the test for a one-sided sizing error: it is a deterministic
 shift of the mean, which σ does not see and a 10-seed mean cannot resolve.

@@ -99,11 +99,14 @@ q, qb and vdd at the top edge.
 | PEX, Magic (R and C) | 66 devices, 510 R, 222 C | 1 s |
 | `pytest tests/test_comparator_layout.py` on 2 cores (`taskset -c 0,1`) | 11 passed | 36 s |
 
-Planted faults in the tests, each with the nominal cell passing the same check:
-M3 drawn 40 % wider in the layout only → LVS fails (`W 8.4` only in the layout); the clock
-trunk cut between the tail switch and the input rows → LVS fails; a Metal1 tab in input
-row 1 one grid step inside M1.b → DRC fails on exactly {M1.b}. A geometric test also shows
-that the symmetry measure fails when one dip trunk is drawn 0.5 µm longer.
+Planted faults in the tests (patches under `tests/faults/comparator/`, each applied to a copy
+of the tree by tests/test_comparator_layout.py, which runs the real command there), each with
+the nominal cell passing the same check: M3 drawn 40 % wider in the layout only (`wide`, `lvs
+comparator`) → LVS fails (M3's W 1.4 times the netlist's, in the layout only); the clock trunk
+cut between the tail switch and the input rows (`clk_open`, `lvs comparator`) → LVS fails; a
+Metal1 tab in input row 1 one grid step inside M1.b (`space`, `drc comparator`) → DRC fails on
+exactly {M1.b}. A geometric test also shows that the symmetry measure fails when one dip trunk
+is drawn 0.5 µm longer.
 
 ### History: netlist change for the dummies (milestone-1 sizing, tt, `check comparator --quick`)
 
@@ -136,11 +139,14 @@ array, so this is an upper bound). No row changes materially.
   reset row's ends; in one island with M7 the dummy's inner column would be dip, a PMOS the
   netlist does not hold (LVS mismatch, measured). The M7/M8 array has an all-vdd dummy at
   both ends of each half.
-- **Netlist faults drawn** (`layout.cell_for(netlist)`, used by `verify/flow.py`): a netlist
-  whose devices differ from the nominal only in finger width (the planted fault `latch`,
-  M3 40 % wider) is drawn on the nominal floorplan with those fingers at that width, and LVS
-  compares it with that netlist; so the fault is extracted and simulated after layout
-  (tests/test_comparator_layout.py).
+- **The netlist under check drawn** (`layout.cell_for(netlist)`, used by `verify/flow.py`):
+  every device at the size that netlist gives it; a device whose fingers are wider than the
+  others of its island (its mirror twin's, e.g. the planted fault `latch`,
+  `tests/faults/comparator/latch.patch`: M3 40 % wider in the template) is drawn with those
+  fingers at that width (`array.Island`), and LVS compares the drawing with that netlist; so
+  the fault is extracted and simulated after layout (tests/test_comparator_layout.py runs
+  `check comparator --source extracted --corners tt --quick --rows offset_sys` in the
+  patched copy).
 - Layout parameters tried on the milestone-2 sizing, extracted t_dec at ss/−40 °C (387 ps
   before): trunk pitch 0.9 µm 389 ps, lane pitch 0.6 µm 382 ps, rings 0.3/0.3 µm 387 ps;
   wider fingers of the pair and tail (8 fingers each) 392 ps. None is worth its area.

@@ -8,8 +8,9 @@ Commands (all runs go to `build/`):
 | `python -m shuntpeak geomcheck CELL` | every drawn spiral against the model its netlist uses |
 | `python -m shuntpeak pex CELL [--engine magic\|kpex]` | post-layout netlist, spirals black-boxed and their lumped models stitched in |
 
-Spiral cells: `spiral_n<N>_w<W>_s<S>_d<D>` (add `_fault-turn` for the planted fault: drawn
-with one turn fewer than its model and CDL say). Composite: `composite`.
+Spiral cells: `spiral_n<N>_w<W>_s<S>_d<D>` (the planted fault, a spiral drawn with one turn
+fewer than its model and CDL say, is a patch: `tests/faults/spiral/turn.patch`). Composite:
+`composite`.
 
 ## 1. How a spiral is drawn (shuntpeak/layout/spiral.py)
 
@@ -110,11 +111,15 @@ without a drawn spiral, fails.
 Tolerances: turns exact; every width and every spacing within 10 nm of w and s; d and
 d_out within 20 nm. (Drawn flats are exact; 10/20 nm allows grid rounding only.)
 
-Planted faults (tests/test_spiral_layout.py):
+Faults caught (tests/test_spiral_layout.py):
 
-- one turn fewer drawn (`spiral_n3_w4_s2.1_d60_fault-turn`): geomcheck fails with
-  `turns drawn 2 != model 3; outer diameter 80.2 vs model 92.400`. **Kit LVS catches it
-  too**: it extracts `nr_r=2` (and d=60) against the CDL's nr_r=3 → mismatch.
+- one turn fewer drawn (planted fault `spiral/turn`: `tests/faults/spiral/turn.patch` applied
+  to a copy of the tree, where `python -m shuntpeak geomcheck spiral_n3_w4_s2.1_d60` runs):
+  geomcheck fails with `turns drawn 2 != model 3; outer diameter 80.2 vs model 92.400`, and
+  on `spiral_n3_w8_s2.1_d80` too. **Kit LVS catches it too** (`lvs spiral_n3_w4_s2.1_d60` in
+  the copy): it extracts `nr_r=2` (and d=60) against the CDL's nr_r=3 → mismatch. `pex` of
+  the same cell in the copy refuses it (its geomcheck fails). The same cells pass in the
+  checkout.
 - CDL width 4.5 µm against a 4 µm drawing: geomcheck fails on widths only (kit LVS would
   also fail here, 12.5 % > 5 %). What only geomcheck catches: per-ring deviations (the kit
   takes the minimum width/space, so a wider outer ring passes LVS), any deviation under 5 %
@@ -325,7 +330,8 @@ As ratios to LVS (composite): DRC 4.7×, LVS 1, Magic pex 0.11×, kpex 2.4×, ge
 (schematic) to 0.4 s (kpex netlist).
 
 CI: `tests/test_spiral_layout.py` (geometry matrix, refusals, faults, kit DRC+LVS of three
-spirals and the fault LVS, in parallel) and `tests/test_pex.py` (composite DRC, LVS,
+spirals in parallel; since issue 37 the one-turn-fewer fault's geomcheck, LVS and pex run in a
+patched copy of the tree) and `tests/test_pex.py` (composite DRC, LVS,
 geomcheck, Magic pex and the ac comparison; kpex vs Magic when `make kpex` was run)
 together: 78 s restricted to 2 cores (`taskset -c 0,1`), 31 tests.
 

@@ -274,24 +274,28 @@ above). These two integrator rows replace the comparator's kick_diff/kick_cm row
 
 ## Planted faults
 
-| fault | what it changes |
-|---|---|
-| cint_half | integrating capacitors CIP/CIN drawn at half the capacitance (about half of an output's capacitance is device capacitance, so A_I rises by about a third: the window-gain row fails at its high-gain corner) |
-| mi1_double_width | input device MI1 drawn at twice its width and fingers (one-sided: the systematic output offset row fails) |
+Each is a patch under `tests/faults/integrator/` (of the sizing file or the template), applied by
+`tests/test_integrator.py` to a copy of the tree, where it runs `python -m shuntpeak check
+integrator --corners tt,<the row's recorded worst corners> --quick --rows ROW` and asserts the row
+fails (and that the nominal block passes it there):
+
+| patch (tests/faults/) | what it plants | must fail | measured |
+|---|---|---|---|
+| integrator/cint_half | the integrating capacitors CIP/CIN at half their capacitance (sizing.yaml Cint), so the window gain rises by about a third and misses its limit at its high-gain corner | window_gain | fails window_gain (window_gain 11.27 at ff/bcs/bcs/-40); `python -m shuntpeak check integrator --corners tt/typ/typ/27,ss/wcs/wcs/85,ff/bcs/bcs/-40 --quick --rows window_gain --workers 2` in the copy, 12 s, 2026-12-18 |
+| integrator/mi1_double_width | the input device MI1 drawn with twice the fingers of MI2 (twice its width), so the pseudo-differential pair is unbalanced one way and the systematic output offset fails | offset_sys_mv | fails offset_sys_mv (offset_sys_mv 36.79 at tt/typ/typ/27); `python -m shuntpeak check integrator --corners tt/typ/typ/27 --quick --rows offset_sys_mv --workers 2` in the copy, 7 s, 2026-12-18 |
 
 About half of an output's capacitance is device capacitance (296 fF of 676 fF at tt, most
 of it the drains of the long PMOS current sources MPF, W/L = 64 for a 0.3 V overdrive in the
 0.5 V left above the 0.7 V output): halving CINT raises A_I by about a third, which stays inside
 the system's window-gain range at tt and misses it at the high-gain corner. A fault that moves the
 gain by less is a fault the system tolerates (the limits are the chain's, not a tolerance of this
-block). Measured through the same benches at tt and at the row's recorded worst corners (this report's run):
+block). Nominal values from this report's run, faulty ones from the tests' runs in this tree
+(build/faults/integrator/):
 
-| fault | row | limit | nominal / faulty (corner: value) |
+| patch | row | limit | nominal / faulty (corner: value) |
 |---|---|---|---|
-| cint_half | window_gain | ≥ 4.77 and ≤ 9.1 V/V | tt/typ/typ/27: 6.37 / 8.74 (pass); ss/wcs/wcs/85: 5.03 / 6.97 (pass); ff/bcs/bcs/-40: 8.34 / 11.3 (FAIL) |
-| mi1_double_width | offset_sys_mv | ≥ -0.5 and ≤ 0.5 mV | tt/typ/typ/27: -5.78e-09 / 36.8 (FAIL) |
-
-`tests/test_integrator.py` runs each through `measure` and the spec and asserts its row fails.
+| integrator/cint_half | window_gain | ≥ 4.77 and ≤ 9.1 V/V | tt/typ/typ/27: 6.37 / 8.74 (pass); ss/wcs/wcs/85: 5.03 / 6.98 (pass); ff/bcs/bcs/-40: 8.34 / 11.3 (FAIL) (2026-12-18) |
+| integrator/mi1_double_width | offset_sys_mv | ≥ -0.5 and ≤ 0.5 mV | tt/typ/typ/27: -5.78e-09 / 36.8 (FAIL) (2026-12-18) |
 
 ## Reproduce
 

@@ -14,8 +14,8 @@ deck reads) and device limits from `sg13g2_tech.json` (`techParams`). Everything
 
 | generator | device | CDL line | pins |
 |---|---|---|---|
-| `mos.mos("n"/"p", w, l, ng, guard, gate_both, fault)` | sg13_lv_nmos / sg13_lv_pmos | `M1 D G S B sg13_lv_nmos W=…u L=…u ng=… m=1` | D (Metal2 bus), G (Metal1), S (Metal1 bus, or Metal2 with gate_both), B (tap Metal1) |
-| `res.resistor("rppd"/"rsil", w, l, s, fault)` | rppd / rsil, s segments in series | `R<k> a b sub rppd w=…u l=…u` per segment | A, B, sub (ptap) |
+| `mos.mos("n"/"p", w, l, ng, guard, gate_both)` | sg13_lv_nmos / sg13_lv_pmos | `M1 D G S B sg13_lv_nmos W=…u L=…u ng=… m=1` | D (Metal2 bus), G (Metal1), S (Metal1 bus, or Metal2 with gate_both), B (tap Metal1) |
+| `res.resistor("rppd"/"rsil", w, l, s)` | rppd / rsil, s segments in series | `R<k> a b sub rppd w=…u l=…u` per segment | A, B, sub (ptap) |
 | `cap.cmim(w, l)` | cap_cmim | `C1 T Bt cap_cmim w=…u l=…u` | T (TopMetal1), Bt (Metal5 tab) |
 
 MOS: vertical fingers, S/D contact columns alternate S,D,S…; minimum-width fingers
@@ -59,7 +59,7 @@ work; a provider that fails to import is reported, not fatal for other cells.
 `python -m shuntpeak drc CELL`, `python -m shuntpeak lvs CELL`. CELL is a registry name
 (`shuntpeak/layout/cells.py`): a family with tokens, e.g. `nmos_w10_l0.13_ng4`,
 `pmos_w60_l0.13_ng4_guard`, `nmos_w4_l0.13_ng1_gb1`, `rppd_w1_l5_s3`, `rsil_w0.5_l2_s1`,
-`cmim_w30_l30`, `nmos_w4_l1_ng4_fault-size`; or a fixed name registered with
+`cmim_w30_l30`; or a fixed name registered with
 `cells.register(name, fn)`. Files go to `build/layout/<cell>.gds/.cdl` (cell name with
 `.`→`p`), runs to `build/drc/<cell>/` and `build/lvs/<cell>/`.
 
@@ -79,7 +79,7 @@ work; a provider that fails to import is reported, not fatal for other cells.
 - Fast: rule values and layer numbers equal the kit files; name parsing; every port has a
   pin shape and a /25 text; all vertices on grid; CDL lines; illegal sizes refused
   (W < 0.15, L < 0.13, W/ng off grid, rppd w < 0.5, rsil l < 0.5, cmim < 1.14 µm or above
-  MIM.g area, unknown fault).
+  MIM.g area; a name token the generator takes no parameter for).
 - Sweep (DRC 0 and LVS match per cell), short form `devsweep.SHORT` (12 cells: minimum
   nmos/pmos, guard ring, comparator input pair 16/0.2 ng8 and latch PMOS 3/0.13 ng2, LNA M1
   120/0.13 ng30, 60/0.13 ng4 (15 µm fingers, gate on both sides), long L 4/1 ng4,
@@ -90,15 +90,23 @@ work; a provider that fails to import is reported, not fatal for other cells.
   `devsweep.LONG`, 105 cells (nmos/pmos W 0.15–120 µm, ng 1–30, L 0.13/1, with rings; every
   LNA and comparator size; rppd/rsil w 0.5/1/2 × l 3 values × 1/3 segments; cmim 5×5 to
   30×30, 5×30 and 59×59 for the LNA's 5.2 pF).
-- Planted faults (generator parameters; each test also requires the same cell without the
-  fault to pass DRC and LVS, so the failure is the fault's):
-  1. `rppd_w1_l5_s3_fault-short` Metal1 strap A→B round the resistor: LVS fails (ports A|B merged).
-  2. `rppd_w1_l5_s3_fault-open` series link cut, `nmos_w4_l1_ng4_fault-open` drain bus cut: LVS fails.
-  3. `nmos_w4_l1_ng4_fault-space` S/D strips one grid step inside M1.b of the gate strap,
-     `rppd_w1_l5_s3_fault-space` a link one grid step inside M1.b of the next head:
-     DRC fails and reports exactly {M1.b}.
-  4. `nmos_w4_l1_ng4_fault-size` Activ drawn 10 % wider than the CDL's W: LVS fails
-     (W 4.4 vs 4.0 listed).
+- Planted faults: patches of the generators, `tests/faults/devices/<fault>.patch`, each
+  applied by the test to a copy of the tree (`tests/planted.py`), where the real command runs
+  on the cell the checkout's sweep also checks (two copies at a time); each test also
+  requires that same cell to pass DRC and LVS in the checkout's sweep, so the failure is the
+  patch's. The product holds no fault switch (`tests/test_planted.py` scans it).
+  1. `devices/res_short`: Metal1 strap A→B round the resistor; `python -m shuntpeak lvs
+     rppd_w1_l5_s3` in the copy fails (ports A|B merged).
+  2. `devices/res_open`: first series link left out (`lvs rppd_w1_l5_s3`), `devices/mos_open`:
+     drain bus cut (`lvs nmos_w4_l1_ng4`): LVS fails.
+  3. `devices/mos_space`: S/D strips one grid step inside M1.b of the gate strap
+     (`drc nmos_w4_l1_ng4`), `devices/res_space`: a link one grid step inside M1.b of the
+     next head (`drc rppd_w1_l5_s3`): DRC fails and reports exactly {M1.b}.
+  4. `devices/mos_size`: Activ drawn 10 % wider than the CDL's W (`lvs nmos_w4_l1_ng4`): LVS
+     fails (W 4.4 vs 4.0 listed).
+  The batch DRC's attribution is held against the two planted DRC runs: each faulty GDS
+  written in its copy joins the checkout's batch and must get there exactly the markers its
+  own run gave it, and no other cell any.
 
 ## Measured times (this machine, 8 cores, KLayout decks from PDK 0.3.0)
 
@@ -120,15 +128,20 @@ categories with extra + antenna rules); the device size hardly matters. LVS is �
 DRC/LVS ≈ 4–5. In parallel processes: 2 workers pinned to 2 cores, DRC 15–23 s and LVS
 4–7 s per cell; 6 workers on a shared 8-core machine, DRC 35–80 s per cell.
 
-CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 51 tests, 126–166 s wall over three runs (13 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells, 3 DRC-only via stacks). Budget 6 min.
+CI (short form, 2 cores, `SHUNTPEAK_JOBS=2 taskset -c 0,1 pytest tests/test_layout_devices.py`): 51 tests, 126–166 s wall over three runs (13 cells DRC+LVS, 2 DRC-only and 4 LVS-only fault cells, 3 DRC-only via stacks; the faults were generator parameters then). Budget 6 min.
+Since issue 37 (planted faults as patches): 53 tests, 60 s wall on 2 pinned cores, one run
+(the six patched copies, two at a time: DRC 15–16 s, LVS 4–5 s each in its copy; then the
+sweep of the 13 cells, 3 via stacks and the two copies' faulty GDS).
 Since issue 36 every cell's DRC is one KLayout run (`drc.run_drc_batch`: the 18 cells side by
 side, 40 µm apart, flattened into one top cell, each marker given to the cell whose frame holds
-it; one fault cell also checked alone must get the same markers): 13 s for all 18 on one core
+it; one fault cell also checked alone must get the same markers; since issue 37 the two
+planted DRC faults' GDS from their copies, each checked alone there): 13 s for all 18 on one core
 (against 11–16 s a cell), 24 s for the whole file on 4 cores, 88 s of the 33.8-min CI run on 2
 pinned cores beside the other process (`tests/costs.yaml`). The long form (`devsweep --long`)
 takes the same path.
 Long form (`python -m shuntpeak.verify.devsweep --long`, 6 workers): 114 jobs (105 cells
-DRC+LVS, 6 fault cells, 3 via stacks), all device cells DRC 0 and LVS match, faults caught;
+DRC+LVS, 6 fault cells — the sweep held them then; it checks real cells only since issue 37 —,
+3 via stacks), all device cells DRC 0 and LVS match, faults caught;
 552 s wall; per job DRC 16–30 s (mean 23.7 s), LVS 4.1–9.5 s (mean 6.1 s). A first long run
 on a busier machine took 1283 s and found LU.a on four wide pmos with L = 1 µm (one tap
 column more than 20 µm from the far diffusion): fixed by the second tap column / ring.

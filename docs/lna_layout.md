@@ -155,21 +155,24 @@ the gate bar on by the extraction.
 | geomcheck | **PASS**, 6 spirals exactly their models | `python -m shuntpeak geomcheck lna` | < 2 s |
 | PEX (Magic, spirals stitched, + rfmode, route L, spiral mutual) | 111–113 devices, ≈ 3550 R, ≈ 1050 C, ≈ 76 route inductors, 1 coupled spiral pair | `python -m shuntpeak pex lna` / the flow | layout → PEX 73–120 s in the flow |
 
-Planted layout faults (CI, `tests/test_lna_layout.py`, each against the same cell without the fault):
+Planted faults (CI, `tests/test_lna_layout.py`, each against the same cell without the fault):
+each is a patch, `tests/faults/lna/<fault>.patch`, that the test applies to a copy of the tree,
+where the real command runs on the registry cell `lna` (tests/planted.py).
 
-| fault | caught by |
-| --- | --- |
-| `lna_fault-turn`: Lg drawn with one turn fewer | geomcheck (`turns drawn`) and LVS (nr_r) |
-| `lna_fault-rf1short`: Metal1 strap across RF1 | LVS |
-| `lna_fault-fbopen`: RF2's d2 pad left unrouted (feedback open) | LVS |
-| `lna_fault-m1space`: Metal1 one grid step inside M1.b of M1's gate via | DRC, exactly {M1.b} |
-| netlist fault `m1_half_width`, drawn too (layout and netlist at half width) | the extracted benches at tt: S21 and S11 miss, S21 ≥ 2 dB below the nominal layout's (measured on 00137cc: 0.96 against 3.76 dB) |
+| fault (patch) | command in the copy | caught by |
+| --- | --- | --- |
+| `lna/turn` (layout.py): Lg drawn with one turn fewer | `geomcheck lna`, `lvs lna` | geomcheck (`turns drawn`, Lg alone) and LVS (nr_r) |
+| `lna/rf1short` (layout.py): Metal1 strap across RF1 | `lvs lna` | LVS |
+| `lna/fbopen` (layout.py): RF2's d2 pad left unrouted (feedback open) | `lvs lna` | LVS |
+| `lna/m1space` (layout.py): Metal1 one grid step inside M1.b of M1's gate via | `drc lna` | DRC, exactly {M1.b} |
+| `lna/m1_half_width` (sizing.yaml), drawn too (layout and netlist at half width) | `check lna --source extracted --corners tt --quick --rows` (every row but IIP3: no two-tone bench) | S21 and S11 miss at tt, S21 ≥ 2 dB below the nominal layout's, M1's fingers extracted at half width (measured: S21 4.67 against 8.50 dB; the nominal extracted cell misses S11 at tt as well, −4.25 dB, so S21 is what tells the fault apart) |
 
 CI (`tests/test_lna_layout.py`, 21 tests): the fast ones (CDL, slots and subcells, pins on the
 edges, keep-outs, EM widths, routes and their R/L, placement follows the sizing, route
-helpers, rfmode marking), DRC/LVS of the cell and the four layout faults (2 workers), the
-extracted flow for the nominal and the `m1_half_width` netlists (route L and spiral mutual in
-the netlist, M1's fingers at half width in the faulted one), and the CI benches (sp + noise,
+helpers, rfmode marking), DRC/LVS of the cell and the four planted layout faults (2 at a
+time, each in its copy of the tree), the extracted flow for the nominal netlist (route L and
+spiral mutual in the netlist) beside the extracted check of the planted `lna/m1_half_width` in
+its copy (M1's fingers at half width there), and the CI benches (sp + noise,
 quick grids; the two-tone bench is in `check` and `make lna-layout`) at tt and every recorded
 worst corner against `tests/cases/lna_extracted.json` (S21/S11/S22 within 0.5 dB, NF 0.3 dB,
 current 0.2 mA, same verdicts). The record carries the netlist's sha1 and its corners: after a
@@ -587,10 +590,6 @@ verdict changes; the misses at ff/bcs/typ/85 grow a little (current 10.277 → 1
   anonymous node in place of vdd; measured, reverted). The spirals carry their markers (the
   extraction drops everything under IND). The tile must keep fill off the routes, or
   `verify/pex.py` must strip the markers before Magic.
-- `check lna --source extracted --fault NAME` is still refused by `check.py` (not this task's
-  file); the faulted extracted check runs through `flow.extracted` (which now draws the netlist
-  under check, `layout.cell_for`) and the same benches in the test. Allowing it in `check.py`
-  when the block's layout has `cell_for` is a one-line change.
 - CI runs the sp and noise benches on the extracted netlist; the two-tone bench costs ≈ 3 min
   per corner on the extracted netlist (≈ 3500 resistors), so the full `check --source
   extracted` (35 min for 11 corners) is in `make lna-layout`, not in CI.

@@ -52,10 +52,18 @@ elements that are not blocks, each stated in the deck (`bench.py`):
 | tt_typ_typ_27C | In-band PSD of the transient noise at the squarer input over the .noise prediction | (none) | ≥ 0.85 and ≤ 1.15 ratio | 0.9184 ratio | +0.0684 | pass |
 
 The strong stream (Eb/N0 = bound + 10 dB, 1.37 mV peak at the antenna)
-decodes bit-exact; its ones sit 30 σ0 above the threshold. Planted faults
-(tests/test_system.py): the squarer's iref tied to ground (the receiver as calibrated on the
-healthy chain) loses every one; the comparator's clock 0.9 ns ahead of the window end
-makes errors. Run time at tt: 173 s (machine shared; five transients and one `.noise`).
+decodes bit-exact; its ones sit 30 σ0 above the threshold. Run time at tt:
+173 s (machine shared; five transients and one `.noise`).
+
+Planted faults: patches under `tests/faults/system/`, each applied by `tests/test_system.py` to a
+copy of the tree, where it runs `python -m shuntpeak check system --corners tt --quick --rows
+errors_strong` (the whole calibration of the faulty chain, then the strong stream; not the
+all-zero stream) and asserts that the strong stream fails:
+
+| patch (tests/faults/) | what it plants | must fail | measured |
+|---|---|---|---|
+| system/clk_ahead | the pulse bench's comparator clock (and the deck's reads of vd and q with it) 0.9 ns ahead of each window's end, so the comparator decides when the integrator has seen little of the pulse: the strong stream makes errors | errors_strong | fails errors_strong (errors_strong 5 at tt/typ/typ/27); `python -m shuntpeak check system --corners tt --quick --rows errors_strong` in the copy, 362 s, 2026-12-18 |
+| system/sq_unbiased | the squarer's iref pin tied to ground instead of the bias cell's isq output in the receive chain, so the squarer is off: the AGC finds no detector output, no stream can run and the strong-stream row fails | errors_strong | fails errors_strong; `python -m shuntpeak check system --corners tt --quick --rows errors_strong` in the copy, 72 s, 2026-12-18 |
 
 ![waveforms](img/pulse_waves.png)
 

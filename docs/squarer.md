@@ -5,7 +5,7 @@ runs it makes; do not edit by hand. Runtime of this report: 115 s
 (benches 106 s, 2 ngspice processes).
 
 Files: `shuntpeak/blocks/squarer/` — `squarer.cir.j2` (netlist template), `sizing.yaml`,
-`netlist.py` (`build(fault, sizing)`, `FAULTS`), `bench.py` (decks), `measure.py`
+`netlist.py` (`build(sizing)`), `bench.py` (decks), `measure.py`
 (`measure(netlist, corners, opts)`), `hand.py` (coded hand analysis), `spec.yaml`, this report.
 Tests: `tests/test_squarer.py`. System frame: `docs/system.md`.
 
@@ -228,13 +228,16 @@ proposed VGA (21.4 dB) the measured squarer leaves 1.30 dB of the 3 dB.
 
 ## Planted faults
 
-| fault | what it changes |
-|---|---|
-| msa_double_width | squaring device MSA drawn at twice its width and fingers (one-sided: the systematic output offset row fails) |
-| rcm_quadruple | common-mode sense resistors RCMA/RCMB drawn 4x longer (their noise reaches the reference pair's gates: the output noise row fails) |
+Each is a patch of the sizing file or the template under `tests/faults/squarer/`, applied by
+`tests/test_squarer.py` to a copy of the tree, where it runs `python -m shuntpeak check squarer
+--corners tt --quick --rows ROW` and asserts the named row fails (and that the nominal design
+passes the same row). The measured outcomes are those the tests wrote in this tree
+(build/faults/squarer/):
 
-`tests/test_squarer.py` runs each through `measure` and the spec and asserts the named row fails
-(and that the nominal design passes the same rows).
+| patch (tests/faults/) | what it plants | must fail | measured |
+|---|---|---|---|
+| squarer/msa_double_width | the squaring device MSA drawn with twice the fingers of MSB (twice its width), so the squaring pair is unbalanced one way and the systematic output offset fails | offset_sys_mv | fails offset_sys_mv (offset_sys_mv 21.26 at tt/typ/typ/27); `python -m shuntpeak check squarer --corners tt --quick --rows offset_sys_mv --workers 2` in the copy, 2 s, 2026-12-18 |
+| squarer/rcm_quadruple | the common-mode sense resistors RCMA/RCMB at 4 times their resistance (sizing.yaml Rcm; drawn 9.85 instead of 2.26 µm long), so their noise on the reference pair's gates makes the output noise fail | noise_win_uv | fails noise_win_uv (noise_win_uv 130.8 at tt/typ/typ/27); `python -m shuntpeak check squarer --corners tt --quick --rows noise_win_uv --workers 2` in the copy, 2 s, 2026-12-18 |
 
 ## Reproduce
 
