@@ -160,10 +160,11 @@ def load_arrays(path: Path) -> dict:
         return {k: z[k] for k in z.files}
 
 
-def measure_corners(netlist, corners, opts, post=None) -> dict:
+def measure_corners(netlist, corners, opts, post=None, iip3: bool = True) -> dict:
     """The block-interface `measure` for any LNA-like block (pins in out vdd gnd iref):
-    sp, noise and two-tone benches at each corner (corners in parallel, three ngspice
-    processes each), Touchstone per corner under opts.out; {corner name: {row: value}}.
+    sp, noise and (iip3) two-tone benches at each corner (corners in parallel, three ngspice
+    processes each, two without the two-tone bench), Touchstone per corner under opts.out;
+    {corner name: {row: value}}.
 
     post(res) may add block-specific rows from the arrays before they are dropped."""
     from concurrent.futures import ThreadPoolExecutor
@@ -173,7 +174,7 @@ def measure_corners(netlist, corners, opts, post=None) -> dict:
     t0, done = time.time(), []
 
     def one(c):
-        r = measure(netlist.text, netlist.subckt, c, out / c.name, iref, quick=opts.quick)
+        r = measure(netlist.text, netlist.subckt, c, out / c.name, iref, quick=opts.quick, iip3=iip3)
         touchstone(r, out / c.name / f"{netlist.subckt}_{c.name}.s2p", netlist.subckt)
         if post:
             post(r)
@@ -187,6 +188,6 @@ def measure_corners(netlist, corners, opts, post=None) -> dict:
                   f"{r['idd_ma']:5.2f} mA  ({time.time() - t0:.0f} s)", flush=True)
         return c.name, {k: v for k, v in r.items() if k != "arrays"}
 
-    workers = max(1, opts.n_workers() // 3)
+    workers = max(1, opts.n_workers() // (3 if iip3 else 2))
     with ThreadPoolExecutor(min(workers, len(corners))) as ex:
         return dict(ex.map(one, corners))

@@ -53,10 +53,8 @@ def measure(netlist, corners, opts, rows=None) -> dict:
     from pathlib import Path
     from ... import spice
     out = Path(opts.out or spice.BUILD / netlist.subckt / "check").resolve()
-    if rows is None or set(rows) & set(TWO_TONE_ROWS):
-        res = rfbench.measure_corners(biased(netlist), corners, opts)
-    else:
-        res = _sp_noise_corners(biased(netlist), corners, opts, out)
+    res = rfbench.measure_corners(biased(netlist), corners, opts,
+                                  iip3=rows is None or bool(set(rows) & set(TWO_TONE_ROWS)))
     jobs = [(op_deck(netlist, c), out / c.name / "op", "op") for c in corners]
     spice.run_many(jobs, workers=min(3, len(jobs)))
     for c in corners:
@@ -71,26 +69,6 @@ def measure(netlist, corners, opts, rows=None) -> dict:
         if js.exists():
             js.write_text(json.dumps(r, indent=1))
     return res
-
-
-def _sp_noise_corners(nb: Netlist, corners, opts, out) -> dict:
-    """rfbench.measure_corners without the two-tone bench: the sp and noise benches at each
-    corner (corners in parallel, two ngspice processes each), Touchstone, arrays and rows.json
-    per corner under `out`, as measure_corners writes them."""
-    import json
-    from concurrent.futures import ThreadPoolExecutor
-
-    def one(c):
-        r = rfbench.measure(nb.text, nb.subckt, c, out / c.name, nb.sizing["iref"],
-                            quick=opts.quick, iip3=False)
-        rfbench.touchstone(r, out / c.name / f"{nb.subckt}_{c.name}.s2p", nb.subckt)
-        rfbench.save_arrays(r, out / c.name / "arrays.npz")
-        vals = {k: v for k, v in r.items() if k != "arrays"}
-        (out / c.name / "rows.json").write_text(json.dumps(vals, indent=1))
-        return c.name, vals
-
-    with ThreadPoolExecutor(min(max(1, opts.n_workers() // 2), len(corners))) as ex:
-        return dict(ex.map(one, corners))
 
 
 # The S-parameter/noise benches and the op deck solve the same circuit separately. The bench's
