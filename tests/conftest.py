@@ -22,6 +22,7 @@ import pytest
 from shuntpeak import pdk
 
 import costs
+import planted
 
 _times = defaultdict(float)          # test file -> seconds (setup + call + teardown)
 _workers = defaultdict(float)        # process -> busy seconds
@@ -58,6 +59,12 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     terminalreporter.write_sep("=", "time table (this run; printed, never asserted)")
     for ln in lines:
         terminalreporter.write_line(ln)
+    faults = planted.outcome_table(since=_t0[0])
+    if faults:
+        terminalreporter.write_sep("=", "planted faults measured in this run (build/faults/; seconds "
+                                   "of the command in its copy)")
+        for ln in faults:
+            terminalreporter.write_line(ln)
     out = Path(__file__).resolve().parents[1] / "build" / "test_times.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"files": {k: round(v, 1) for k, v in _times.items()},

@@ -237,3 +237,23 @@ def geomcheck_failed(r: subprocess.CompletedProcess) -> tuple[list[str], dict]:
     if (r.returncode == 1) != (last == "FAIL") or last not in ("FAIL", "PASS", "PASS (a cell without spirals)"):
         pytest.fail(f"`{r.command}`: exit {r.returncode}, last line {last!r}", pytrace=False)
     return (["fail"] if r.returncode == 1 else []), {"report": r.stdout.strip().splitlines()[-12:]}
+
+
+def outcome_table(since: float = 0.0, root: Path | None = None) -> list[str]:
+    """The outcomes written at or after `since` (build/faults/), one line each: fault, kind,
+    what it failed, what it must fail, the command's seconds in its copy. Printed by
+    tests/conftest.py after every run (never asserted: the tests assert)."""
+    base = Path(root or OUTCOMES)
+    rows = []
+    for js in sorted(base.glob("*/*/*.json")):
+        if js.stat().st_mtime < since:
+            continue
+        r = json.loads(js.read_text())
+        state = "fails less" if r["missing"] else "caught"
+        rows.append((f"{r['fault']} ({r['kind']})", ", ".join(r["failed"]) or "nothing",
+                     ", ".join(r["must_fail"]), f"{r['seconds']:.1f}", state))
+    if not rows:
+        return []
+    w = [max(len(x[k]) for x in rows + [("fault (kind)", "failed", "must fail", "s", "")]) for k in range(4)]
+    fmt = f"{{:<{w[0]}}}  {{:<{w[1]}}}  {{:<{w[2]}}}  {{:>{w[3]}}}  {{}}"
+    return [fmt.format("fault (kind)", "failed", "must fail", "s", "")] + [fmt.format(*x) for x in rows]

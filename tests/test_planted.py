@@ -258,3 +258,21 @@ def test_judge_writes_the_outcome_and_returns_what_was_not_failed(tmp_path, monk
         planted.judge("x/y", "drc", [], command="c", seconds=1)
     with pytest.raises(pytest.fail.Exception, match="not in"):
         planted.judge("x/z", "lvs", [], command="c", seconds=1)
+
+
+def test_the_printed_table_holds_this_runs_outcomes(tmp_path, monkeypatch):
+    import json
+    import os
+    monkeypatch.setattr(planted, "OUTCOMES", tmp_path)
+    monkeypatch.setattr(planted, "registry", lambda: {"x/y": {"why": "w" * 30, "must_fail": {
+        "schematic": ["a", "b"], "lvs": ["mismatch"]}}, "x/old": {"why": "w" * 30, "must_fail": {"drc": ["M1.b"]}}})
+    planted.judge("x/old", "drc", ["M1.b"], command="c", seconds=3)
+    os.utime(tmp_path / "x/old/drc.json", (1000, 1000))          # an earlier run's outcome
+    planted.judge("x/y", "schematic", ["a"], command="c", seconds=12.34)
+    planted.judge("x/y", "lvs", ["mismatch"], command="c", seconds=4)
+    lines = planted.outcome_table(since=2000)
+    assert len(lines) == 3 and lines[0].startswith("fault (kind)")
+    by = {ln.split()[0] + " " + ln.split()[1]: ln for ln in lines[1:]}
+    assert by["x/y (schematic)"].endswith("12.3  fails less") and by["x/y (lvs)"].endswith("caught")
+    assert json.loads((tmp_path / "x/y/lvs.json").read_text())["missing"] == []
+    assert len(planted.outcome_table(since=0)) == 4
