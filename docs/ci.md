@@ -13,9 +13,9 @@ sized for that; the time table every run prints gives its cost.
   the netlist text and the package's sources; a process asking for a flow another is running
   waits on a file lock and reads its result; a failed flow fails every test that asks for it.
   The nominal cells' DRC and LVS reports are the flow's own, so no test runs them again.
-  Designs: the comparator (nominal, and the `latch` fault), the LNA (nominal; its planted
-  fault `lna/m1_half_width` runs its own extracted check in a copy of the tree),
-  the bias cell (nominal, `sq_fingers`), the composite. Before: the comparator's and the LNA's
+  Designs: the comparator, the LNA, the bias cell and the composite, each nominal; the planted
+  faults that change a netlist (`comparator/latch`, `lna/m1_half_width`, `bias/sq_fingers`) run
+  their own extracted check in a copy of the tree (below). Before: the comparator's and the LNA's
   nominal cells were each extracted three times (twice in their layout test file, once in
   test_extraction) and their DRC and LVS run twice, the bias cell's DRC and LVS twice, the
   composite extracted five times over three files.
@@ -39,9 +39,71 @@ sized for that; the time table every run prints gives its cost.
 | comparator after extraction (test_comparator_layout) | any row moving 2 % from its record, a verdict flipping, at tt and each recorded worst corner | the quick form with 10 seeds | σ: 7 seeds separate the worst extracted σ (4.06 mV) from 8 mV at 95 %, 10 for offset_mean; the record is a run of this very form, so every row is held within 2 % |
 | bias cell, schematic (test_bias) | a row's verdict at tt or at its recorded worst corner | every row at tt, at each worst corner the rows recorded there (`measure(rows=...)`), 6 seeds | the σ rows' worst recorded values (1.36–1.44 % against 3–5 %) need 6 seeds at 95 % |
 | bias cell, extracted (test_bias_layout) | a row moving 2 % from its record, a verdict flipping | as above, 13 seeds | σ(ilna) 1.952 % against 3 % (worst of the extracted matrix) needs 13; the record's `corners` are a run of this form (`records ci`) |
-| bias faults | the row each must fail | the benches of those rows only | |
+| bias faults | the row each must fail | `check bias --rows` of those rows in a copy of the tree with the patch | |
 | system faults (test_system) | a receiver whose squarer is off, or that decides too early | `check system --corners tt --quick --rows errors_strong` in a copy of the tree with the patch: the faulty chain's own AGC and calibration, then the 10-bit strong stream (no all-zero stream) | the strong-stream row's own check; with the squarer off the AGC finds no detector output, so no stream runs and the row fails |
 | device cells, spirals | a DRC marker or an LVS mismatch in any cell; the planted faults | one batched DRC run, LVS per cell | see above |
+
+## Planted faults
+
+Every planted fault is a patch, `tests/faults/<design>/<fault>.patch`, applied to a copy of the
+tree by its test (`tests/planted.py`: the tracked files copied, `git apply --check` then `git
+apply`, the command run with the copy as working directory and first on `PYTHONPATH`, the copy's
+own build folder). What each must fail and why: `tests/faults/faults.yaml`; what it failed: the
+outcome its test writes to `build/faults/`, printed at the end of every run and read by
+`shuntpeak unmet`. Each runs the cheapest real command that proves it: DRC or LVS alone for a
+layout fault, the check with `--rows` (only those rows' benches) for a mis-sized device, one
+extraction for the faults that must also fail after extraction. The nominal control of each is
+the run other tests already make in the checkout (the shared flows' DRC and LVS, the device
+sweep, the nominal checks at tt), never run again in a copy.
+
+The fault run of CI on 95a52b5 (fresh clone, empty HOME, 2 pinned cores; seconds of the command
+in its copy, beside the rest of the suite):
+
+| design / fault | check (in the copy) | failed | must fail | s |
+|---|---|---|---|---|
+| devices/mos_space | `drc nmos_w4_l1_ng4` | M1.b | M1.b | 24.1 |
+| devices/mos_size | `lvs nmos_w4_l1_ng4` | mismatch | mismatch | 8.1 |
+| devices/mos_open | `lvs nmos_w4_l1_ng4` | mismatch | mismatch | 5.8 |
+| devices/res_short | `lvs rppd_w1_l5_s3` | mismatch | mismatch | 8.3 |
+| devices/res_open | `lvs rppd_w1_l5_s3` | mismatch | mismatch | 6.8 |
+| devices/res_space | `drc rppd_w1_l5_s3` | M1.b | M1.b | 25.1 |
+| spiral/turn | `geomcheck spiral_n3_w4_s2.1_d60`, `…_w8_s2.1_d80`; `lvs spiral_n3_w4_s2.1_d60` | fail; mismatch | fail; mismatch | 1.6 + 6.1 |
+| lna/m1_half_width | `check lna --corners tt --quick` | S21, S11, NF | S21, S11 | 28.6 |
+| lna/m1_half_width | `check lna --source extracted --corners tt --quick --rows` (every row but IIP3) | S21, S11, NF, S21 flatness | S21, S11 | 179.5 |
+| lna/m5_double_length | `check lna --corners tt --quick` | nothing | S22, S21 | 16.7 (fails less: listed) |
+| lna/m5_quarter_width | `check lna --corners tt --quick` (test_cli) | IIP3, S21, S22 | S22, S21 | 16.2 |
+| lna/turn | `geomcheck lna`; `lvs lna` | fail; mismatch | fail; mismatch | 28.5 + 22.8 |
+| lna/rf1short | `lvs lna` | mismatch | mismatch | 40.3 |
+| lna/fbopen | `lvs lna` | mismatch | mismatch | 45.0 |
+| lna/m1space | `drc lna` | M1.b | M1.b | 96.9 |
+| comparator/latch | `check comparator --corners tt --quick --rows offset_sys,offset_sigma,offset_mean --seeds 17` | offset_sys | offset_sys | 71.0 |
+| comparator/latch | `check comparator --source extracted --corners tt --quick --rows offset_sys` | offset_sys | offset_sys | 89.6 |
+| comparator/wide | `lvs comparator` | mismatch | mismatch | 17.7 |
+| comparator/clk_open | `lvs comparator` | mismatch | mismatch | 10.9 |
+| comparator/space | `drc comparator` | M1.b | M1.b | 50.8 |
+| bias/mirror_w | `check bias --corners tt,ss/wcs/typ/-40,ff/bcs/typ/27 --quick --rows gm_r_lna,ilna_ua --seeds 2` | gm_r_lna, ilna_ua | gm_r_lna | 5.3 |
+| bias/sq_fingers | `check bias --corners tt --quick --rows isq_ua,iint_ua --seeds 2` | isq_ua | isq_ua | 2.6 |
+| bias/sq_fingers | `check bias --source extracted --corners tt --quick --rows isq_ua,ilna_ua --seeds 2` | isq_ua | isq_ua | 60.0 |
+| bias/wide | `lvs bias` | mismatch | mismatch | 22.9 |
+| bias/space | `drc bias` | M1.b | M1.b | 52.3 |
+| squarer/msa_double_width | `check squarer --corners tt --quick --rows offset_sys_mv` | offset_sys_mv | offset_sys_mv | 1.5 |
+| squarer/rcm_quadruple | `check squarer --corners tt --quick --rows noise_win_uv` | noise_win_uv | noise_win_uv | 1.5 |
+| integrator/cint_half | `check integrator --corners tt,ss/wcs/wcs/85,ff/bcs/bcs/-40 --quick --rows window_gain` | window_gain | window_gain | 14.0 |
+| integrator/mi1_double_width | `check integrator --corners tt --quick --rows offset_sys_mv` | offset_sys_mv | offset_sys_mv | 6.2 |
+| system/sq_unbiased | `check system --corners tt --quick --rows errors_strong` | errors_strong | errors_strong | 190.4 |
+| system/clk_ahead | `check system --corners tt --quick --rows errors_strong` | errors_strong | errors_strong | 565.2 |
+
+The five faults the specification names are among them: `lna/m1_half_width`, `lna/rf1short`,
+`comparator/latch`, `lna/m5_double_length` (fails nothing today: an expected failure in CI and a
+line of the list of unmet figures) and `spiral/turn` with `lna/turn`.
+
+Cost (the same command on 9588e17, issue 36's last CI run, and on 95a52b5): tests 30.2 → 35.4
+min wall (3611 → 4238 process-seconds), all of `.ci/run` 31.0 → 36.1 min, within the 40 min.
+Most of the 627 s: the system's two faults run the whole check of their chain (AGC, calibration,
+latency, strong stream; 756 s of copy commands where the old test ran 4 bits of the healthy
+chain's stream, 75 s), test_system.py 749 → 943 s; the comparator's files 1638 → 1878 s (their
+copies add 4 layout checks and 2 benches, and run beside the system's copies); the LNA's layout
+file 315 → 397 s (each command in a copy draws the LNA again, about 10 s).
 
 ## Time
 
