@@ -189,6 +189,14 @@ def judge(name: str, kind: str, failed, *, command: str, seconds: float,
     return missing
 
 
+def listed(name: str, kind: str):
+    """The line the list of unmet figures (`shuntpeak unmet`) prints for this fault's outcome
+    (a fault that fails less than it must), or None when it prints none."""
+    from shuntpeak import unmet
+    items = unmet.fault_items(unmet.load_brief(), LIST, OUTCOMES)
+    return next((i for i in items if i.item == f"fault {name} ({kind})"), None)
+
+
 def report_dir(r: subprocess.CompletedProcess) -> Path:
     """The `report: DIR` line a drc or lvs command prints (missing: the test fails)."""
     lines = [ln for ln in r.stdout.splitlines() if ln.startswith("report: ")]

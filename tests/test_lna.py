@@ -168,8 +168,7 @@ def _planted_check(tmp_path, name):
     r = planted.run(tree, "check", "lna", "--corners", "tt", "--quick", "--out", out)
     failed, figs = planted.check_failed_rows(tree, "lna", out)
     missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds, figures=figs)
-    if r.returncode != (1 if failed else 0):     # not an assertion: the xfail test must not hide it
-        pytest.fail(f"`{r.command}` exit {r.returncode} with failed rows {failed}:\n{r.stdout[-3000:]}")
+    assert r.returncode == (1 if failed else 0), f"exit {r.returncode}, failed rows {failed}:\n{r.stdout[-3000:]}"
     return failed, figs, missing
 
 
@@ -183,17 +182,20 @@ def test_planted_m1_half_width_fails_s21_s11_and_nf(tmp_path):
     assert {"nf_max_db", "s11_max_db"} <= set(failed), (failed, figs)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the specification names this fault (the buffer's bias device M5 at double length must fail "
-    "S22 and S21); doubling its length lowers its current only from 1.54 to 1.31 mA at tt and "
-    "both rows pass: the outcome is written for `unmet`"))
-def test_planted_m5_double_length_fails_s22_and_s21(tmp_path):
+def test_planted_m5_double_length_is_caught_or_listed(tmp_path):
     """The specification's named fault: M5 at double length (sizing.yaml, in a copy) must fail S22
-    and S21 at tt. It fails less: the outcome goes to build/faults/ before the assertion, and
-    `python -m shuntpeak unmet` lists it."""
+    and S21 at tt. Today it fails neither (its current falls only from 1.54 to 1.31 mA at tt): a
+    fault that fails less is not a CI failure but a line of the list of unmet figures, so the
+    test holds that the list prints it, with the rows it must fail and the figures measured."""
     name = "lna/m5_double_length"
     failed, figs, missing = _planted_check(tmp_path, name)
-    assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}; {figs}"
+    item = planted.listed(name, "schematic")
+    if not missing:
+        assert item is None, item
+        return
+    assert item is not None and item.state == "miss", (name, failed, item)
+    assert all(m in item.limit for m in missing), (item.limit, missing)
+    assert all(f"{m} {figs[m]['value']:.4g}" in item.figure for m in missing), (item.figure, figs)
 
 
 def test_unknown_corner_is_one_clear_message():

@@ -94,8 +94,8 @@ in its copy, beside the rest of the suite):
 | system/clk_ahead | `check system --corners tt --quick --rows errors_strong` | errors_strong | errors_strong | 565.2 |
 
 The five faults the specification names are among them: `lna/m1_half_width`, `lna/rf1short`,
-`comparator/latch`, `lna/m5_double_length` (fails nothing today: an expected failure in CI and a
-line of the list of unmet figures) and `spiral/turn` with `lna/turn`.
+`comparator/latch`, `lna/m5_double_length` (fails nothing today: its test holds that the list of unmet figures
+prints it, with the rows it must fail and the figures measured) and `spiral/turn` with `lna/turn`.
 
 Cost (the same command on 9588e17, issue 36's last CI run, and on 95a52b5): tests 30.2 → 35.4
 min wall (3611 → 4238 process-seconds), all of `.ci/run` 31.0 → 36.1 min, within the 40 min.
