@@ -116,7 +116,7 @@ def plot_spirals(spirals, path):
 
 
 # Khavari et al., §6, Table 1 "This work"; FOM by its eqs (34)-(35) uses BW = 11.2 GHz
-PAPER_000 = {"tech": "the reference's process (Khavari et al.), 1.8 V", "bw": "1–12.2", "bw_ghz": 11.2, "s21_db": 18.08, "s11": "< −9.1",
+KHAVARI_REPORTED = {"tech": "the reference's process (Khavari et al.), 1.8 V", "bw": "1–12.2", "bw_ghz": 11.2, "s21_db": 18.08, "s11": "< −9.1",
              "nf": "3.6–4.1", "nf_min_db": 3.6, "pd_mw": 11.3, "iip3": "−9.2", "fom1": 6.3, "fom2": 3.5}
 
 
@@ -170,22 +170,22 @@ def comparison_md(res_tt: dict) -> str:
     f1, f2 = nc.fom(s21_mean, res_tt["nf_min_db"], res_tt["pdc_mw"])
     ncr = json.loads(nc.RESULTS.read_text())["corners"]["tt"]
     g1, g2 = nc.fom(ncr["s21_mean_db"], ncr["nf_min_db"], ncr["pdc_mw"])
-    p1 = nc.PAPER_001
+    p1 = nc.ZHAO_REPORTED
     q1, q2 = nc.fom(p1["s21_mean_db"], p1["nf_min_db"], p1["pd_mw"])
     rows = [
-        ["process, supply", "SG13G2 130 nm, 1.2 V", "SG13G2 130 nm, 1.2 V", PAPER_000["tech"], "the reference's process (Zhao et al.), 1.2 V"],
-        ["band measured (GHz)", "3.1–10.6", "3.1–10.6", PAPER_000["bw"], p1["bw"]],
+        ["process, supply", "SG13G2 130 nm, 1.2 V", "SG13G2 130 nm, 1.2 V", KHAVARI_REPORTED["tech"], "the reference's process (Zhao et al.), 1.2 V"],
+        ["band measured (GHz)", "3.1–10.6", "3.1–10.6", KHAVARI_REPORTED["bw"], p1["bw"]],
         ["S21 (dB), min/mean in band", f"{res_tt['s21_min_db']:.2f} / {s21_mean:.2f}",
-         f"{ncr['s21_min_db']:.2f} / {ncr['s21_mean_db']:.2f}", f"{PAPER_000['s21_db']} (max)", p1["s21"]],
-        ["S11 (dB), max in band", f"{res_tt['s11_max_db']:.2f}", f"{ncr['s11_max_db']:.2f}", PAPER_000["s11"], p1["s11"]],
+         f"{ncr['s21_min_db']:.2f} / {ncr['s21_mean_db']:.2f}", f"{KHAVARI_REPORTED['s21_db']} (max)", p1["s21"]],
+        ["S11 (dB), max in band", f"{res_tt['s11_max_db']:.2f}", f"{ncr['s11_max_db']:.2f}", KHAVARI_REPORTED["s11"], p1["s11"]],
         ["S22 (dB), max in band", f"{res_tt['s22_max_db']:.2f}", f"{ncr['s22_max_db']:.2f}", "−10.8 to −12.6", p1["s22"]],
         ["NF (dB), min–max (.noise)", f"{res_tt['nf_min_db']:.2f}–{res_tt['nf_max_db']:.2f}",
-         f"{ncr['nf_min_db']:.2f}–{ncr['nf_max_db']:.2f}", PAPER_000["nf"], p1["nf"]],
-        ["P_D (mW), incl. buffer", f"{res_tt['pdc_mw']:.2f}", f"{ncr['pdc_mw']:.2f}", f"{PAPER_000['pd_mw']} (no buffer)", p1["pd_mw"]],
-        ["IIP3 (dBm) @ 4 GHz", f"{res_tt['iip3_dbm']:.1f}", f"{ncr['iip3_dbm']:.1f}", PAPER_000["iip3"], "—"],
+         f"{ncr['nf_min_db']:.2f}–{ncr['nf_max_db']:.2f}", KHAVARI_REPORTED["nf"], p1["nf"]],
+        ["P_D (mW), incl. buffer", f"{res_tt['pdc_mw']:.2f}", f"{ncr['pdc_mw']:.2f}", f"{KHAVARI_REPORTED['pd_mw']} (no buffer)", p1["pd_mw"]],
+        ["IIP3 (dBm) @ 4 GHz", f"{res_tt['iip3_dbm']:.1f}", f"{ncr['iip3_dbm']:.1f}", KHAVARI_REPORTED["iip3"], "—"],
         ["K, min", f"{res_tt['k_min']:.1f}", f"{ncr['k_min']:.1f}", "—", p1["k"]],
-        ["FOM I (GHz/mW), eq. (34)", f"{f1:.2f}", f"{g1:.2f}", f"{PAPER_000['fom1']} (table)", f"{q1:.2f} (table 14.9)"],
-        ["FOM II (GHz/(V·mW)), eq. (35)", f"{f2:.2f}", f"{g2:.2f}", f"{PAPER_000['fom2']} (table)", f"{q2:.2f}"],
+        ["FOM I (GHz/mW), eq. (34)", f"{f1:.2f}", f"{g1:.2f}", f"{KHAVARI_REPORTED['fom1']} (table)", f"{q1:.2f} (table 14.9)"],
+        ["FOM II (GHz/(V·mW)), eq. (35)", f"{f2:.2f}", f"{g2:.2f}", f"{KHAVARI_REPORTED['fom2']} (table)", f"{q2:.2f}"],
     ]
     return ("FOM: |S21| as a linear voltage ratio (mean in band), BW = 7.5 GHz for the 3.1–10.6 GHz designs, "
             "NF_abs_min from the lowest in-band NF, P_D from 1.2 V including the output buffer and iref "

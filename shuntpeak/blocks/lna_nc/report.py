@@ -26,7 +26,7 @@ KEYS = ["s21_min_db", "s21_max_db", "s21_mean_db", "s11_max_db", "s22_max_db", "
         "gd_spread_ps", "iip3_dbm"]
 VDD = 1.2
 # Zhao et al., Table 1 ("This work") and text
-PAPER_001 = {"bw": "3.1-10.6", "bw_ghz": 7.5, "s21": "22.297 ± 1.487",
+ZHAO_REPORTED = {"bw": "3.1-10.6", "bw_ghz": 7.5, "s21": "22.297 ± 1.487",
              "s21_mean_db": 22.297, "s21_min_db": 20.81, "nf": "2.169 ± 0.448", "nf_mean_db": 2.169,
              "nf_min_db": 1.721, "pd_mw": 9.6, "fom_table": 14.9, "s11": "< -14.933", "s22": "< -16.151",
              "s12": "< -48.929", "k": "> 5.954"}
@@ -114,10 +114,10 @@ def main(argv=None) -> int:
         for gain in ("amplitude", "power"):
             f1, f2 = fom(fg["s21_mean_db"], fg["nf_min_db"], fg["pdc_mw"], gain=gain)
             out["fom"][f"{cname}_{gain}"] = {"fom1": round(f1, 3), "fom2": round(f2, 3)}
-    p = PAPER_001
+    p = ZHAO_REPORTED
     for gain in ("amplitude", "power"):
         f1, f2 = fom(p["s21_mean_db"], p["nf_min_db"], p["pd_mw"], gain=gain)
-        out["fom"][f"paper001_{gain}"] = {"fom1": round(f1, 3), "fom2": round(f2, 3)}
+        out["fom"][f"zhao_{gain}"] = {"fom1": round(f1, 3), "fom2": round(f2, 3)}
     RESULTS.write_text(json.dumps(out, indent=1) + "\n")
     plot(out, arrays)
     write_doc(out)
@@ -187,7 +187,7 @@ def write_doc(out: dict, s: dict | None = None) -> str:
     aims = ["≥ 12", "", "≤ −9", "", "", "≤ 5", "> 1", "≤ 10 mA", "", ""]
     for (label, fn), aim in zip(rows, aims):
         tab.append(f"| {label} | {aim} | " + " | ".join(fn(c[k]) for k in cols) + " |")
-    p = PAPER_001
+    p = ZHAO_REPORTED
     fo = out["fom"]
     tt = c["tt"]
     cmp = ["| | this design, SG13G2 (tt, 27 °C) | Zhao et al., Table 1 (the reference's process, ADS simulation) |",
@@ -201,10 +201,10 @@ def write_doc(out: dict, s: dict | None = None) -> str:
            f"| S12 (dB) | < {fmt(tt['s12_max_db'])} | {p['s12']} |",
            f"| K | > {fmt(tt['k_min'])} | {p['k']} |",
            f"| P_D (mW) | {fmt(tt['pdc_mw'])} (with buffer and bias) | 9.6 with buffer (1.548 without) |",
-           f"| FOM I, \\|S21\\| as power gain (GHz/mW) | {fo['tt_power']['fom1']:.2f} | {fo['paper001_power']['fom1']:.2f} |",
-           f"| FOM II, \\|S21\\| as power gain (GHz/(V·mW)) | {fo['tt_power']['fom2']:.2f} | {fo['paper001_power']['fom2']:.2f} |",
-           f"| FOM I, \\|S21\\| as voltage ratio (GHz/mW) | {fo['tt_amplitude']['fom1']:.2f} | {fo['paper001_amplitude']['fom1']:.2f} (its Table 1: 14.9) |",
-           f"| FOM II, \\|S21\\| as voltage ratio (GHz/(V·mW)) | {fo['tt_amplitude']['fom2']:.2f} | {fo['paper001_amplitude']['fom2']:.2f} |"]
+           f"| FOM I, \\|S21\\| as power gain (GHz/mW) | {fo['tt_power']['fom1']:.2f} | {fo['zhao_power']['fom1']:.2f} |",
+           f"| FOM II, \\|S21\\| as power gain (GHz/(V·mW)) | {fo['tt_power']['fom2']:.2f} | {fo['zhao_power']['fom2']:.2f} |",
+           f"| FOM I, \\|S21\\| as voltage ratio (GHz/mW) | {fo['tt_amplitude']['fom1']:.2f} | {fo['zhao_amplitude']['fom1']:.2f} (its Table 1: 14.9) |",
+           f"| FOM II, \\|S21\\| as voltage ratio (GHz/(V·mW)) | {fo['tt_amplitude']['fom2']:.2f} | {fo['zhao_amplitude']['fom2']:.2f} |"]
     corner_fom = ["| corner | FOM I (power) | FOM II (power) | FOM I (voltage ratio) | FOM II (voltage ratio) |",
                   "|---|---|---|---|---|"]
     for k in cols:
