@@ -135,6 +135,36 @@ def run(tree: Path, *args: str, env: dict | None = None, verdicts=(0, 1)) -> sub
     return r
 
 
+def check(tmp: Path, name: str, block: str, *args) -> tuple:
+    """The patch `name` planted in a copy under tmp and `python -m shuntpeak check BLOCK ARGS
+    --out tmp/run` run there: (tree, out, command result, rows failed, figures)."""
+    tree = plant(tmp, name)
+    out = Path(tmp) / "run"
+    r = run(tree, "check", block, *args, "--out", out)
+    failed, figs = check_failed_rows(tree, block, out)
+    return tree, out, r, failed, figs
+
+
+def size_changes(base_text: str, copy_text: str, subckt: str) -> list[tuple[str, str]]:
+    """The lines of `.subckt SUBCKT` .. `.ends` that differ between the checkout's netlist and a
+    deck the copy simulated, each (checkout line, copy line). Fails the test unless the two hold
+    the same number of lines and each changed line keeps its instance, nets and model (only
+    `key=value` size parameters differ)."""
+    def body(text):
+        lines = text.splitlines()
+        a = next(i for i, ln in enumerate(lines) if ln.startswith(f".subckt {subckt} "))
+        b = next(i for i, ln in enumerate(lines) if ln.startswith(f".ends {subckt}"))
+        return lines[a:b + 1]
+    base, got = body(base_text), body(copy_text)
+    if len(base) != len(got):
+        pytest.fail(f"{subckt}: {len(base)} lines in the checkout, {len(got)} in the copy", pytrace=False)
+    diff = [(a, c) for a, c in zip(base, got) if a != c]
+    for a, c in diff:
+        if [x for x in a.split() if "=" not in x] != [x for x in c.split() if "=" not in x]:
+            pytest.fail(f"{subckt}: more than a size changed:\n  {a}\n  {c}", pytrace=False)
+    return diff
+
+
 def check_failed_rows(tree: Path, block: str, out: Path) -> tuple[list[str], dict]:
     """The rows a `check BLOCK --out OUT` run in the copy failed (any corner) and each row's
     worst value, read from its results JSON (missing or unparsed: the test fails)."""

@@ -149,13 +149,10 @@ PLANTED = {
 
 
 def _planted(tmp_path_factory, name):
-    tmp = tmp_path_factory.mktemp(name.replace("/", "_"))
-    tree = planted.plant(tmp, name)
-    out = tmp / "run"
     corners, rows = PLANTED[name]
-    r = planted.run(tree, "check", "bias", "--corners", corners, "--quick", "--rows", rows,
-                    "--seeds", "2", "--workers", "1", "--out", out)
-    failed, figs = planted.check_failed_rows(tree, "bias", out)
+    tree, out, r, failed, figs = planted.check(
+        tmp_path_factory.mktemp(name.replace("/", "_")), name, "bias", "--corners", corners,
+        "--quick", "--rows", rows, "--seeds", "2", "--workers", "1")
     missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds,
                             figures=figs)
     got = {}

@@ -279,13 +279,10 @@ def test_planted_sq_fingers_after_extraction_fails_its_row(tmp_path_factory):
     and LVS matching (both changed; the flow refuses to simulate otherwise), and the squarer's
     current row fails after extraction at tt; the LNA's output is untouched."""
     name = "bias/sq_fingers"
-    tmp = tmp_path_factory.mktemp("bias_sq_fingers_ext")
-    tree = planted.plant(tmp, name)
-    out = tmp / "run"
     # the benches of the rows it must fail and must leave (the dc deck)
-    r = planted.run(tree, "check", "bias", "--source", "extracted", "--corners", "tt", "--quick",
-                    "--rows", "isq_ua,ilna_ua", "--seeds", "2", "--out", out)
-    failed, figs = planted.check_failed_rows(tree, "bias", out)
+    tree, out, r, failed, figs = planted.check(
+        tmp_path_factory.mktemp("bias_sq_fingers_ext"), name, "bias", "--source", "extracted",
+        "--corners", "tt", "--quick", "--rows", "isq_ua,ilna_ua", "--seeds", "2")
     missing = planted.judge(name, "extracted", failed, command=r.command, seconds=r.seconds,
                             figures=figs)
     assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'extracted')}"

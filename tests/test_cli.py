@@ -124,10 +124,7 @@ def test_failed_check_exits_1_not_2(tmp_path):
     at a quarter of its width in sizing.yaml) is applied to a copy of the tree, where the check
     runs."""
     name = "lna/m5_quarter_width"
-    tree = planted.plant(tmp_path, name)
-    out = tmp_path / "f"
-    r = planted.run(tree, "check", "lna", "--corners", "tt", "--quick", "--out", out)
-    failed, figs = planted.check_failed_rows(tree, "lna", out)
+    tree, out, r, failed, figs = planted.check(tmp_path, name, "lna", "--corners", "tt", "--quick")
     missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds, figures=figs)
     assert not missing, f"{name} fails {failed}, must fail {planted.must_fail(name, 'schematic')}"
     assert r.returncode == 1

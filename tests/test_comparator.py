@@ -58,12 +58,9 @@ def faulty(tmp_path_factory):
     wider than M4 in the template) in a copy of the tree, through the real check there at tt,
     judged on the rows it must move with the benches they need and no other (`--rows`: the
     offset bisections and the Monte Carlo), with the nominal run's seeds (paired)."""
-    tmp = tmp_path_factory.mktemp("comparator_latch")
-    tree = planted.plant(tmp, LATCH)
-    out = tmp / "run"
-    r = planted.run(tree, "check", "comparator", "--corners", "tt", "--quick", "--rows",
-                    ",".join(OFFSET_ROWS), "--seeds", str(SEEDS), "--out", out)
-    failed, figs = planted.check_failed_rows(tree, "comparator", out)
+    tree, out, r, failed, figs = planted.check(
+        tmp_path_factory.mktemp("comparator_latch"), LATCH, "comparator", "--corners", "tt",
+        "--quick", "--rows", ",".join(OFFSET_ROWS), "--seeds", str(SEEDS))
     data = json.loads((out / "measured.json").read_text())
     return r, out, failed, figs, data
 

@@ -125,14 +125,6 @@ def fault_corners(row):
     return [pdk.TT] + [c for c in extremes_of(row) if c != pdk.TT]
 
 
-def subckt_lines(text):
-    """The lines of `.subckt integrator` .. `.ends integrator` in a netlist or deck."""
-    lines = text.splitlines()
-    a = next(i for i, ln in enumerate(lines) if ln.startswith(".subckt integrator "))
-    b = next(i for i, ln in enumerate(lines) if ln.startswith(".ends integrator"))
-    return lines[a:b + 1]
-
-
 @pytest.fixture(scope="module")
 def planted_check(tmp_path_factory):
     """planted_check(name) -> (tree, out, command result, failed rows, figures): the fault's patch
@@ -143,14 +135,10 @@ def planted_check(tmp_path_factory):
     def get(name):
         if name not in done:
             row = FAULT_ROW[name]
-            tmp = tmp_path_factory.mktemp(name.split("/")[1])
-            tree = planted.plant(tmp, name)
-            out = tmp / "run"
-            r = planted.run(tree, "check", "integrator", "--corners",
-                            ",".join(c.spec for c in fault_corners(row)), "--quick", "--rows", row,
-                            "--workers", WORKERS, "--out", out)
-            failed, figs = planted.check_failed_rows(tree, "integrator", out)
-            done[name] = (tree, out, r, failed, figs)
+            done[name] = planted.check(
+                tmp_path_factory.mktemp(name.split("/")[1]), name, "integrator", "--corners",
+                ",".join(c.spec for c in fault_corners(row)), "--quick", "--rows", row,
+                "--workers", WORKERS)
         return done[name]
     return get
 
@@ -180,15 +168,13 @@ def test_planted_fault_fails_its_row(nominal, planted_check, name):
 def test_faults_change_only_device_sizes(planted_check):
     """Each fault's netlist, as the check in the copy simulated it (its operating-point deck at
     tt), differs from the checkout's netlist only in size parameters of the faulty devices."""
-    base = subckt_lines(netlist.build().text)
+    base = netlist.build().text
     for name in FAULT_ROW:
         tree, out, *_ = planted_check(name)
-        t = subckt_lines((out / pdk.TT.name / "op" / "op.cir").read_text())
-        diff = [(a, c) for a, c in zip(base, t) if a != c]
-        assert len(t) == len(base) and diff, name
+        # same instance, nets and model: only the size parameters (tokens with '=') differ
+        diff = planted.size_changes(base, (out / pdk.TT.name / "op" / "op.cir").read_text(), "integrator")
+        assert diff, name
         for a, c in diff:
-            # same instance, nets and model: only the size parameters (tokens with '=') differ
-            assert [x for x in a.split() if "=" not in x] == [x for x in c.split() if "=" not in x], (a, c)
             assert a.split()[0] in ("XCIP", "XCIN", "XMI1"), a
 
 

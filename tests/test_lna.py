@@ -163,10 +163,7 @@ def _planted_check(tmp_path, name):
     """`check lna --corners tt --quick` in a copy of the tree with the patch `name` applied
     (tests/faults/lna/...): the rows it failed and their figures, its outcome written by
     planted.judge; what it did not fail of its must_fail (tests/faults/faults.yaml)."""
-    tree = planted.plant(tmp_path, name)
-    out = tmp_path / "run"
-    r = planted.run(tree, "check", "lna", "--corners", "tt", "--quick", "--out", out)
-    failed, figs = planted.check_failed_rows(tree, "lna", out)
+    tree, out, r, failed, figs = planted.check(tmp_path, name, "lna", "--corners", "tt", "--quick")
     missing = planted.judge(name, "schematic", failed, command=r.command, seconds=r.seconds, figures=figs)
     assert r.returncode == (1 if failed else 0), f"exit {r.returncode}, failed rows {failed}:\n{r.stdout[-3000:]}"
     return failed, figs, missing

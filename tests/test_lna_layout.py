@@ -449,8 +449,7 @@ def _extracted_fault_check(base: Path):
     tree = planted.plant(base, "lna/m1_half_width")
     out = base / "run"
     r = planted.run(tree, "check", "lna", "--source", "extracted", "--corners", "tt", "--quick",
-                    "--rows", ",".join(FAULT_EXT_ROWS), "--out", out,
-                    env={"SHUNTPEAK_BUILD": str(tree / "build")})
+                    "--rows", ",".join(FAULT_EXT_ROWS), "--out", out)
     return tree, out, r
 
 

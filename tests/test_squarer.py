@@ -122,13 +122,9 @@ def planted_check(tmp_path_factory):
 
     def get(name):
         if name not in done:
-            tmp = tmp_path_factory.mktemp(name.split("/")[1])
-            tree = planted.plant(tmp, name)
-            out = tmp / "run"
-            r = planted.run(tree, "check", "squarer", "--corners", "tt", "--quick", "--rows",
-                            FAULT_ROW[name], "--workers", WORKERS, "--out", out)
-            failed, figs = planted.check_failed_rows(tree, "squarer", out)
-            done[name] = (tree, out, r, failed, figs)
+            done[name] = planted.check(
+                tmp_path_factory.mktemp(name.split("/")[1]), name, "squarer", "--corners", "tt",
+                "--quick", "--rows", FAULT_ROW[name], "--workers", WORKERS)
         return done[name]
     return get
 
@@ -148,15 +144,12 @@ def test_planted_fault_fails_its_row(nominal, planted_check, name):
 def test_faults_change_only_device_sizes(planted_check):
     """Each fault's netlist, as the check in the copy simulated it (its operating-point deck at
     tt), differs from the checkout's netlist only in the sizes of the faulty devices."""
-    base = body(netlist.build().text)
+    base = netlist.build().text
     for name in FAULT_ROW:
         tree, out, *_ = planted_check(name)
-        t = body((out / pdk.TT.name / "op" / "op.cir").read_text())
-        assert len(t) == len(base), name
-        diff = [(a, c) for a, c in zip(base, t) if a != c]
+        # same instance, nodes and model, other w/l/m only
+        diff = planted.size_changes(base, (out / pdk.TT.name / "op" / "op.cir").read_text(), "squarer")
         assert diff, name
-        for a, c in diff:        # same instance, same nodes, other w/l/m only
-            assert a.split()[:5] == c.split()[:5]
         assert {a.split()[0] for a, _ in diff} == FAULT_DEVICES[name], (name, diff)
 
 

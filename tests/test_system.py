@@ -81,11 +81,8 @@ PLANTED = ("system/sq_unbiased", "system/clk_ahead")
 
 def planted_check(tmp_path, name):
     """(tree, out, command result, failed rows, figures, extra.json's extra) of one fault's check."""
-    tree = planted.plant(tmp_path, name)
-    out = tmp_path / "run"
-    r = planted.run(tree, "check", "system", "--corners", "tt", "--quick", "--rows", "errors_strong",
-                    "--out", out)
-    failed, figs = planted.check_failed_rows(tree, "system", out)
+    tree, out, r, failed, figs = planted.check(tmp_path, name, "system", "--corners", "tt",
+                                               "--quick", "--rows", "errors_strong")
     extra = json.loads((out / pdk.TT.name / "extra.json").read_text())["extra"]
     return tree, out, r, failed, figs, extra
 
