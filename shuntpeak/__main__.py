@@ -11,7 +11,7 @@ usage: python -m shuntpeak COMMAND TARGET [options]      (COMMAND --help for its
                        physical verification of a layout cell of the registry
   tools                one line for each missing tool or kit file (exit 2), else exit 0
   unmet [--strict]     the one list of unmet figures: every row that misses where it was
-                       measured, every item of the brief not built (shuntpeak/brief.yaml)
+                       measured, every item of the specification not built (shuntpeak/checklist.yaml)
 
 Exit status: 0 pass, 1 a check ran and failed (spec, DRC, LVS, geomcheck), 2 a refusal
 (unknown block, cell, corner or row, impossible geometry, missing kit, missing results).

@@ -8,7 +8,7 @@ A block `shuntpeak/blocks/<name>/` holds:
 * `measure.py`  — `measure(netlist, corners, opts[, rows]) -> {corner.name: {row id: value}}`:
                   runs the block's benches on any Netlist (schematic or extracted) at those
                   corners (with `rows`, only the benches those rows need: `check --rows`).
-* `spec.yaml`   — rows (min/typ/max limits, the brief's figure, reason, conditions), pins, and
+* `spec.yaml`   — rows (min/typ/max limits, the specification's figure, reason, conditions), pins, and
                   `extremes`: the block's worst corners found from the full matrix.
 * `layout.py`   — (when it has one) `CELL`, the registry name of its layout cell, whose ports
                   and subcircuit name equal the Netlist's.

@@ -1,6 +1,6 @@
 """Spec files (one YAML per block, CACE-like) and the check against measured results.
 
-A row has an id, a figure, a unit, the brief's limit (`brief`), the limit in force
+A row has an id, a figure, a unit, the specification's limit (`specification`), the limit in force
 (`limit`, min and/or max), the reason for any revision, and conditions. A measured
 value passes when min <= value <= max. Margin is the distance to the nearest limit,
 positive when passing.
@@ -22,7 +22,7 @@ class Row:
     figure: str
     unit: str
     limit: dict
-    brief: dict | None = None
+    specification: dict | None = None
     reason: str = ""
     conditions: str = ""
     typ: float | None = None
@@ -100,7 +100,7 @@ def load(path: Path) -> Spec:
         other = yaml.safe_load((Path(path).parent.parent / d["rows_from"] / "spec.yaml").read_text())
         d["rows"] = other["rows"] + d.get("rows", [])
     rows = [Row(id=r["id"], figure=r["figure"], unit=r.get("unit", ""), limit=r["limit"],
-                brief=r.get("brief"), reason=r.get("reason", ""),
+                specification=r.get("specification"), reason=r.get("reason", ""),
                 conditions=r.get("conditions", ""), typ=r.get("typ")) for r in d["rows"]]
     ids = [r.id for r in rows]
     if len(set(ids)) != len(ids):
@@ -141,12 +141,12 @@ def all_pass(verdicts) -> bool:
 
 
 def table(verdicts, fmt: str = "text") -> str:
-    """The spec table: figure, brief's limit, limit in force, value, margin, pass/fail."""
-    hdr = ["corner", "figure", "brief", "limit", "measured", "margin", ""]
+    """The spec table: figure, specification's limit, limit in force, value, margin, pass/fail."""
+    hdr = ["corner", "figure", "specification", "limit", "measured", "margin", ""]
     lines = []
     for v in verdicts:
         r = v.row
-        lines.append([v.corner, r.figure, r.limit_text(r.brief), r.limit_text(r.limit),
+        lines.append([v.corner, r.figure, r.limit_text(r.specification), r.limit_text(r.limit),
                       f"{v.value:.4g} {r.unit}".strip(), f"{v.margin:+.3g}",
                       "pass" if v.passed else "FAIL"])
     if fmt == "md":
@@ -159,10 +159,10 @@ def table(verdicts, fmt: str = "text") -> str:
 
 
 def limits_table_md(spec: Spec) -> str:
-    """The revised spec table with the brief's figure beside each limit and the reason."""
-    out = ["| id | figure | brief | limit in force | conditions | reason |", "|---|---|---|---|---|---|"]
+    """The revised spec table with the specification's figure beside each limit and the reason."""
+    out = ["| id | figure | specification | limit in force | conditions | reason |", "|---|---|---|---|---|---|"]
     for r in spec.rows:
-        out.append(f"| {r.id} | {r.figure} | {r.limit_text(r.brief)} | {r.limit_text(r.limit)} | "
+        out.append(f"| {r.id} | {r.figure} | {r.limit_text(r.specification)} | {r.limit_text(r.limit)} | "
                    f"{r.conditions.strip()} | {r.reason.strip()} |")
     return "\n".join(out)
 
@@ -178,7 +178,7 @@ def write_results(spec: Spec, verdicts, out_dir: Path, extra_md: str = "",
     js.write_text(json.dumps([
         {"corner": v.corner, "id": v.row.id, "figure": v.row.figure, "unit": v.row.unit,
          "value": None if math.isnan(v.value) else v.value, "limit": v.row.limit,
-         "brief": v.row.brief, "margin": None if math.isnan(v.margin) else v.margin,
+         "specification": v.row.specification, "margin": None if math.isnan(v.margin) else v.margin,
          "pass": v.passed, "source": source} for v in verdicts], indent=1))
     md = out_dir / f"{spec.block}_datasheet.md"
     md.write_text(f"# {spec.block} — {source} run (generated from measured results)\n\n"
@@ -196,7 +196,7 @@ def _latest(block_dir: Path, source: str, block: str):
 
 
 def datasheet(spec: Spec, block_dir: Path) -> Path | None:
-    """build/<block>/<block>_datasheet.md/.json: limits with the brief's figure, then per row
+    """build/<block>/<block>_datasheet.md/.json: limits with the specification's figure, then per row
     the worst value over the latest schematic and extracted runs side by side, with the
     difference (extracted − schematic) where both ran at the same corners."""
     runs = {src: _latest(block_dir, src, spec.block) for src in ("schematic", "extracted")}
@@ -206,7 +206,7 @@ def datasheet(spec: Spec, block_dir: Path) -> Path | None:
     data = {k: json.loads(v.read_text()) for k, v in runs.items()}
     rows = []
     for r in spec.rows:
-        row = {"id": r.id, "figure": r.figure, "unit": r.unit, "brief": r.brief,
+        row = {"id": r.id, "figure": r.figure, "unit": r.unit, "specification": r.specification,
                "limit": r.limit, "typ": r.typ}
         for src, recs in data.items():
             rr = [x for x in recs if x["id"] == r.id]
@@ -218,7 +218,7 @@ def datasheet(spec: Spec, block_dir: Path) -> Path | None:
                         "passed": all(x["pass"] for x in rr) and bool(rr), "run": str(runs[src])}
         rows.append(row)
     fmt = lambda v: "—" if v is None else f"{v:.4g}"
-    hdr = "| row | brief | limit | " + " | ".join(
+    hdr = "| row | specification | limit | " + " | ".join(
         f"{src}: worst (corner) | margin" for src in data) +         (" | Δ extracted − schematic |" if len(data) == 2 else " |")
     out = [f"# {spec.block} datasheet (generated from measured results)", "",
            spec.meta.get("conditions", "").strip(), "",
@@ -227,7 +227,7 @@ def datasheet(spec: Spec, block_dir: Path) -> Path | None:
            hdr, "|" + "---|" * (hdr.count("|") - 1)]
     for row in rows:
         r = spec.row(row["id"])
-        cells = [r.figure, r.limit_text(r.brief), r.limit_text(r.limit)]
+        cells = [r.figure, r.limit_text(r.specification), r.limit_text(r.limit)]
         for src in data:
             x = row[src]
             flag = "" if x["passed"] else " **FAIL**"
@@ -298,12 +298,12 @@ def summary_md(verdicts, names: dict | None = None) -> str:
     by_row = {}
     for v in verdicts:
         by_row.setdefault(v.row.id, []).append(v)
-    out = ["| row | brief | limit | worst | at corner | margin | pass |", "|---|---|---|---|---|---|---|"]
+    out = ["| row | specification | limit | worst | at corner | margin | pass |", "|---|---|---|---|---|---|---|"]
     for rid, vs in by_row.items():
         w = worst_corners(vs)[rid]
         r = w.row
         npass = sum(x.passed for x in vs)
-        out.append(f"| {r.figure} | {r.limit_text(r.brief)} | {r.limit_text(r.limit)} | "
+        out.append(f"| {r.figure} | {r.limit_text(r.specification)} | {r.limit_text(r.limit)} | "
                    f"{w.value:.4g} {r.unit} | {names.get(w.corner, w.corner)} | {w.margin:+.3g} | "
                    f"{npass}/{len(vs)} |")
     return "\n".join(out)

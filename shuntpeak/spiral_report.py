@@ -700,15 +700,15 @@ def note(st, gh, thin, fd, ov, rr, lna, kp, mg, proof, ex, ex_v1, secs, chk) -> 
             "committed (not re-sized here), with `SHUNTPEAK_SPIRAL_MODEL=v1` "
             f"({secs_c['v1']:.0f} s, exit {rcs['v1']}) and `=v2` ({secs_c['v2']:.0f} s, exit "
             f"{rcs['v2']}); every row at every corner, value (margin), ✗ a miss. Rows whose "
-            "limit is the brief's are the spec; the others are the block's own.\n")
+            "limit is the specification's are the spec; the others are the block's own.\n")
         v1r = {(r["corner"], r["id"]): r for r in res["v1"]}
         v2r = {(r["corner"], r["id"]): r for r in res["v2"]}
         ids = list(dict.fromkeys(r["id"] for r in res["v2"]))
         fig = {r["id"]: (r["figure"].split(" (")[0], r["unit"]) for r in res["v2"]}
         corners = list(dict.fromkeys(r["corner"] for r in res["v2"]))
-        main_ids = [i for i in ids if any(v2r[(c, i)].get("brief") for c in corners
+        main_ids = [i for i in ids if any(v2r[(c, i)].get("specification") for c in corners
                                           if (c, i) in v2r)]
-        for group, title in ((main_ids, "Spec rows (limits from the brief)"),
+        for group, title in ((main_ids, "Spec rows (limits from the specification)"),
                              ([i for i in ids if i not in main_ids], "The block's other rows")):
             add(f"**{title}**\n")
             add("| corner | model | " + " | ".join(f"{fig[i][0]} ({fig[i][1]})" for i in group)

@@ -1,7 +1,7 @@
 """The one list of unmet figures (issue 18): every spec row that misses anywhere it was measured,
-and every item of the brief that is not built yet.
+and every item of the specification that is not built yet.
 
-Nothing here is typed as a state. The checklist (shuntpeak/brief.yaml: the brief's table, the
+Nothing here is typed as a state. The checklist (shuntpeak/checklist.yaml: the specification's table, the
 views every block must have, the items, ideal elements, options and planted faults) is joined
 with the committed records of the last measurements:
 
@@ -39,7 +39,7 @@ from . import spec as specmod
 from .spec import parse_evidence  # noqa: F401 (unmet.parse_evidence: the list's reader)
 
 ROOT = Path(__file__).resolve().parents[1]
-BRIEF = Path(__file__).with_name("brief.yaml")
+CHECKLIST = Path(__file__).with_name("checklist.yaml")
 SYSTEM_SPEC = Path(__file__).with_name("system_spec.yaml")
 
 MISS, NOT_BUILT, OUT_OF_REACH = "miss", "not built", "out of reach"
@@ -64,7 +64,7 @@ class Item:
         return [self.item, self.where, self.figure, self.limit, m, self.state, self.note]
 
 
-def load_brief(path: Path = BRIEF) -> dict:
+def load_checklist(path: Path = CHECKLIST) -> dict:
     return yaml.safe_load(Path(path).read_text())
 
 
@@ -206,8 +206,8 @@ def out_of_reach(spec: specmod.Spec) -> dict:
 
 # --------------------------------------------------------------------------- views
 
-def _path(brief: dict, view: str, block: str) -> str:
-    return brief["paths"][view].format(block=block)
+def _path(checklist: dict, view: str, block: str) -> str:
+    return checklist["paths"][view].format(block=block)
 
 
 def _exists(pattern: str) -> bool:
@@ -215,9 +215,9 @@ def _exists(pattern: str) -> bool:
                for p in glob.glob(str(ROOT / pattern)))
 
 
-def view_items(brief: dict, block: str, info: dict, spec: specmod.Spec | None) -> list[Item]:
+def view_items(checklist: dict, block: str, info: dict, spec: specmod.Spec | None) -> list[Item]:
     """The views of one block that are not built, each proved by a file or a record."""
-    views = info.get("views") or brief["views"]
+    views = info.get("views") or checklist["views"]
     out = []
 
     def missing(view, where, note=""):
@@ -226,12 +226,12 @@ def view_items(brief: dict, block: str, info: dict, spec: specmod.Spec | None) -
     rows = [r.id for r in spec.rows] if spec else []
     for view in views:
         if view in ("netlist", "spec", "layout", "datasheet", "lef", "veriloga"):
-            p = _path(brief, view, block)
+            p = _path(checklist, view, block)
             if not _exists(p):
                 missing(view, p)
             continue
         if spec is None:
-            missing(view, _path(brief, "spec", block), "no spec")
+            missing(view, _path(checklist, "spec", block), "no spec")
             continue
         if view == "matrix":
             seen = {rid for e in spec.meta.get("extremes") or [] for rid in e.get("rows", [])}
@@ -254,40 +254,40 @@ def view_items(brief: dict, block: str, info: dict, spec: specmod.Spec | None) -
         elif view in ("drc", "lvs", "extracted"):
             # the extraction flow refuses a layout that is not DRC clean and LVS matched
             # (verify/flow.py), so a committed extracted record proves all three
-            if not _exists(_path(brief, "layout", block)):
-                missing(view, _path(brief, "layout", block), "no layout")
-            elif not _exists(_path(brief, "extracted", block)):
-                missing(view, _path(brief, "extracted", block), "no extracted record")
+            if not _exists(_path(checklist, "layout", block)):
+                missing(view, _path(checklist, "layout", block), "no layout")
+            elif not _exists(_path(checklist, "extracted", block)):
+                missing(view, _path(checklist, "extracted", block), "no extracted record")
             elif view == "extracted":
                 got = {rid for _, _, rid, _ in extracted_records(block)}
                 lost = [r for r in rows if r not in got]
                 if lost:
-                    missing("extracted", _path(brief, "extracted", block),
+                    missing("extracted", _path(checklist, "extracted", block),
                             "rows not measured after extraction: " + ", ".join(lost))
     return out
 
 
 # --------------------------------------------------------------------------- the rest
 
-def table_items(brief: dict) -> list[Item]:
-    """A spec limit that differs from the brief's (or its sense) is a miss: no limit is eased."""
+def table_items(checklist: dict) -> list[Item]:
+    """A spec limit that differs from the specification's (or its sense) is a miss: no limit is eased."""
     out = []
-    for t in brief["table"]:
+    for t in checklist["table"]:
         try:
             row = load_spec(t["block"]).row(t["row"])
         except (KeyError, AttributeError):
             out.append(Item(f"{t['block']} {t['row']}", "spec.yaml", state=NOT_BUILT,
-                            note=f"the brief's row ({t['figure']} {t['sense']} {t['limit']}) has no spec row"))
+                            note=f"the specification's row ({t['figure']} {t['sense']} {t['limit']}) has no spec row"))
             continue
         key = "min" if t["sense"] in (">=", ">") else "max"
-        if row.limit.get(key) != t["limit"] or (row.brief or {}).get(key) != t["limit"]:
+        if row.limit.get(key) != t["limit"] or (row.specification or {}).get(key) != t["limit"]:
             out.append(Item(f"{t['block']} {t['row']}", "spec.yaml", row.limit_text(row.limit),
                             f"{t['sense']} {t['limit']} {t['unit']}".strip(), None, MISS,
-                            "the limit in force is not the brief's"))
+                            "the limit in force is not the specification's"))
     return out
 
 
-def fault_items(brief: dict, listing: Path | None = None, outcomes: Path | None = None) -> list[Item]:
+def fault_items(checklist: dict, listing: Path | None = None, outcomes: Path | None = None) -> list[Item]:
     """The planted faults (tests/faults/<design>/<fault>.patch; what each must fail:
     tests/faults/faults.yaml) against what their tests measured in this tree
     (build/faults/<design>/<fault>/<kind>.json, written by tests/planted.py). Listed: a fault the
@@ -299,7 +299,7 @@ def fault_items(brief: dict, listing: Path | None = None, outcomes: Path | None 
     reg = (yaml.safe_load(listing.read_text()) if listing.is_file() else None) or {}
     patches = listing.parent
     out = []
-    for f in brief["faults"]:
+    for f in checklist["faults"]:
         have = [p for p in f.get("patches", []) if (patches / f"{p}.patch").is_file() and p in reg]
         if not have:
             out.append(Item(f"fault {f['id']}", "tests/faults/", state=NOT_BUILT,
@@ -329,9 +329,9 @@ def fault_items(brief: dict, listing: Path | None = None, outcomes: Path | None 
     return out
 
 
-def ideal_items(brief: dict) -> list[Item]:
+def ideal_items(checklist: dict) -> list[Item]:
     out = []
-    for e in brief.get("ideal_elements") or []:
+    for e in checklist.get("ideal_elements") or []:
         p = ROOT / e["file"]
         if p.is_file() and re.search(e["pattern"], p.read_text()):
             out.append(Item(f"ideal {e['name']}", e["file"], state=NOT_BUILT,
@@ -339,10 +339,10 @@ def ideal_items(brief: dict) -> list[Item]:
     return out
 
 
-def option_items(brief: dict) -> list[Item]:
-    ideal = {i.item.split()[1] for i in ideal_items(brief)}
+def option_items(checklist: dict) -> list[Item]:
+    ideal = {i.item.split()[1] for i in ideal_items(checklist)}
     out = []
-    for o in brief.get("options") or []:
+    for o in checklist.get("options") or []:
         if "needs_absent" in o and o["needs_absent"] in ideal:
             out.append(Item(f"option {o['id']}", f"{o['needs_absent']} still in the chain",
                             state=NOT_BUILT, note=o["what"]))
@@ -370,9 +370,9 @@ def ber_items() -> list[Item]:
                  f"sensitivity {worst['sensitivity_dbm']:.1f} dBm at BER 1e-3; budget: system_spec.yaml loss_budget_db")]
 
 
-def item_items(brief: dict) -> list[Item]:
+def item_items(checklist: dict) -> list[Item]:
     out = []
-    for it in brief.get("items") or []:
+    for it in checklist.get("items") or []:
         if it.get("record") == "ber":
             out += ber_items()
         elif "path" in it and not _exists(it["path"]):
@@ -389,23 +389,23 @@ def make_failed() -> list[Item]:
             for ln in p.read_text().splitlines() if ln.strip()]
 
 
-def collect(brief: dict | None = None) -> list[Item]:
-    brief = brief or load_brief()
-    items = table_items(brief)
-    for b, info in brief["blocks"].items():
+def collect(checklist: dict | None = None) -> list[Item]:
+    checklist = checklist or load_checklist()
+    items = table_items(checklist)
+    for b, info in checklist["blocks"].items():
         sp = load_spec(b)
         if sp is not None:
             items += row_misses(b, sp, spec_records(sp))
             items += row_misses(b, sp, extracted_records(b))
-        items += view_items(brief, b, info, sp)
-    for b in blk.blocks():              # a spec the brief does not list (the flow's test cell)
-        sp = load_spec(b) if b not in brief["blocks"] else None
+        items += view_items(checklist, b, info, sp)
+    for b in blk.blocks():              # a spec the checklist does not list (the flow's test cell)
+        sp = load_spec(b) if b not in checklist["blocks"] else None
         if sp is not None:
             items += row_misses(b, sp, spec_records(sp)) + row_misses(b, sp, extracted_records(b))
-    items += item_items(brief)
-    items += fault_items(brief)
-    items += ideal_items(brief)
-    items += option_items(brief)
+    items += item_items(checklist)
+    items += fault_items(checklist)
+    items += ideal_items(checklist)
+    items += option_items(checklist)
     items += make_failed()
     return items
 

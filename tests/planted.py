@@ -223,7 +223,7 @@ def listed(name: str, kind: str):
     """The line the list of unmet figures (`shuntpeak unmet`) prints for this fault's outcome
     (a fault that fails less than it must), or None when it prints none."""
     from shuntpeak import unmet
-    items = unmet.fault_items(unmet.load_brief(), LIST, OUTCOMES)
+    items = unmet.fault_items(unmet.load_checklist(), LIST, OUTCOMES)
     return next((i for i in items if i.item == f"fault {name} ({kind})"), None)
 
 

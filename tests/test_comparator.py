@@ -74,9 +74,9 @@ def test_check_passes_at_tt_with_every_row_measured(nominal):
         assert v["value"] is not None and math.isfinite(v["value"]), v
         assert v["pass"], f"{v['id']} = {v['value']} {v['unit']} misses {v['limit']}"
     assert rc == 0
-    # the brief's three rows are present with the brief's figures beside them
+    # the specification's three rows are present with the specification's figures beside them
     for rid, lim in (("offset_sigma", 8), ("kick_diff", 5), ("t_dec", 300)):
-        assert SPEC.row(rid).brief == {"max": lim}
+        assert SPEC.row(rid).specification == {"max": lim}
 
 
 def test_seed_count_is_sized_by_the_chi_square_bound():

@@ -172,11 +172,11 @@ def test_every_fault_has_a_test():
 
 
 def test_the_specifications_faults_are_patches():
-    """Each planted fault the specification names (shuntpeak/brief.yaml) is realised by listed
+    """Each planted fault the specification names (shuntpeak/checklist.yaml) is realised by listed
     patches whose must_fail holds the specification's."""
-    brief = yaml.safe_load((PKG / "brief.yaml").read_text())
+    checklist = yaml.safe_load((PKG / "checklist.yaml").read_text())
     reg = planted.registry()
-    for f in brief["faults"]:
+    for f in checklist["faults"]:
         assert f["patches"], f["id"]
         for p in f["patches"]:
             assert p in reg, (f["id"], p)

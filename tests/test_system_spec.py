@@ -108,9 +108,9 @@ def test_block_limits_are_the_derived_ones(block, path):
         assert "system" in reasons[rid], f"{block}.{rid}: reason must say the limit is system-derived"
 
 
-def test_every_row_has_a_reason_and_brief_is_null():
+def test_every_row_has_a_reason_and_no_specification_figure():
     for path in (snl.HERE / "spec.yaml", inl.HERE / "spec.yaml"):
         d = yaml.safe_load(path.read_text())
         for r in d["rows"]:
             assert r.get("reason", "").strip(), (path, r["id"])
-            assert r.get("brief") is None, (path, r["id"])
+            assert r.get("specification") is None, (path, r["id"])

@@ -1,7 +1,7 @@
-"""The one list of unmet figures (issue 18, shuntpeak/unmet.py): computed from the brief's
+"""The one list of unmet figures (issue 18, shuntpeak/unmet.py): computed from the specification's
 checklist and the committed records, never typed. A planted record with a miss makes its item
 appear; `out of reach` needs the analysis file and three attempts; a view without its file stays
-listed; the list is empty only when every item passes; the brief's table holds the spec limits."""
+listed; the list is empty only when every item passes; the specification's table holds the spec limits."""
 import json
 import subprocess
 import sys
@@ -13,12 +13,12 @@ import yaml
 from shuntpeak import block, spec, unmet
 
 ROOT = Path(__file__).resolve().parents[1]
-BRIEF = unmet.load_brief()
+CHECKLIST = unmet.load_checklist()
 
 
 def _spec(rows, **meta):
     """A spec of one or two rows (the LNA's S21 and the comparator's t_dec limits)."""
-    rr = [spec.Row(id=r, figure=r, unit=u, limit=lim, brief=lim) for r, u, lim in rows]
+    rr = [spec.Row(id=r, figure=r, unit=u, limit=lim, specification=lim) for r, u, lim in rows]
     return spec.Spec(block="t", rows=rr, meta=meta)
 
 
@@ -114,7 +114,7 @@ def test_out_of_reach_needs_analysis_and_three_attempts(tmp_path, monkeypatch):
 
 
 def _mini(tmp_path, monkeypatch, value=12.5, empty=()):
-    """A brief of one block whose every view is proved, in a tree of its own."""
+    """A checklist of one block whose every view is proved, in a tree of its own."""
     monkeypatch.setattr(unmet, "ROOT", tmp_path)
     paths = {k: f"v/{k}_{{block}}.txt" for k in ("netlist", "spec", "layout", "datasheet", "lef", "veriloga")}
     paths["extracted"] = "tests/cases/{block}_extracted.*"
@@ -132,19 +132,19 @@ def _mini(tmp_path, monkeypatch, value=12.5, empty=()):
                supply={"corners": 22, "evidence": [{"corner": "tt/typ/typ/27/1.14",
                                                     "evidence": "s21_min_db 12.4 dB"}]})
     monkeypatch.setattr(unmet, "load_spec", lambda b: sp if b == "t" else None)
-    return {"table": [], "views": BRIEF["views"], "paths": paths,
+    return {"table": [], "views": CHECKLIST["views"], "paths": paths,
             "blocks": {"t": {"role": "block", "mc": ["s21_min_db"]}}, "faults": []}
 
 
 def test_the_list_is_empty_only_when_every_item_passes(tmp_path, monkeypatch):
-    brief = _mini(tmp_path, monkeypatch)
-    assert unmet.collect(brief) == []
+    checklist = _mini(tmp_path, monkeypatch)
+    assert unmet.collect(checklist) == []
     assert "none" in unmet.render([])
 
 
 def test_one_extracted_miss_fills_the_list(tmp_path, monkeypatch):
-    brief = _mini(tmp_path, monkeypatch, value=11.9)
-    (it,) = unmet.collect(brief)
+    checklist = _mini(tmp_path, monkeypatch, value=11.9)
+    (it,) = unmet.collect(checklist)
     assert it.item == "t s21_min_db" and "extracted" in it.where
 
 
@@ -152,8 +152,8 @@ def test_one_extracted_miss_fills_the_list(tmp_path, monkeypatch):
 def test_a_view_without_its_file_stays_listed(tmp_path, monkeypatch, view):
     """An empty file is no view: the item stays `not built`; with a layout gone, DRC, LVS and
     the extracted check go with it."""
-    brief = _mini(tmp_path, monkeypatch, empty=(view,))
-    items = unmet.collect(brief)
+    checklist = _mini(tmp_path, monkeypatch, empty=(view,))
+    items = unmet.collect(checklist)
     assert f"t {view}" in {i.item for i in items}
     assert all(i.state == unmet.NOT_BUILT for i in items)
     if view == "layout":
@@ -161,19 +161,19 @@ def test_a_view_without_its_file_stays_listed(tmp_path, monkeypatch, view):
 
 
 def test_missing_records_are_not_built(tmp_path, monkeypatch):
-    brief = _mini(tmp_path, monkeypatch)
+    checklist = _mini(tmp_path, monkeypatch)
     sp = unmet.load_spec("t")
     sp.meta.pop("supply")
     sp.meta["extremes"][0]["evidence"] = "predicted -74 dBm"     # the MC row has no figure now
-    got = {i.item: i for i in unmet.collect(brief)}
+    got = {i.item: i for i in unmet.collect(checklist)}
     assert set(got) == {"t supply", "t mc"} and got["t mc"].state == unmet.NOT_BUILT
 
 
 def test_make_failed_checks_merge_into_the_list(tmp_path, monkeypatch):
-    brief = _mini(tmp_path, monkeypatch)
+    checklist = _mini(tmp_path, monkeypatch)
     (tmp_path / "build").mkdir()
     (tmp_path / "build" / ".failed").write_text("lna --corners tt,extremes\n")
-    (it,) = unmet.collect(brief)
+    (it,) = unmet.collect(checklist)
     assert it.item == "make: check lna --corners tt,extremes" and it.state == unmet.MISS
 
 
@@ -196,52 +196,52 @@ def test_a_fault_that_fails_less_than_it_must_is_listed(tmp_path):
     fails one row less is a miss with its figures; one kind not measured is one line; a named
     fault without a patch is not built."""
     reg = {"d/f": {"why": "w", "must_fail": {"schematic": ["s22_max_db", "s21_min_db"], "lvs": ["mismatch"]}}}
-    brief = {"faults": [{"id": "x", "what": "w", "must_fail": ["s22_max_db"], "patches": ["d/f"]},
+    checklist = {"faults": [{"id": "x", "what": "w", "must_fail": ["s22_max_db"], "patches": ["d/f"]},
                         {"id": "y", "what": "v", "must_fail": ["lvs"], "patches": ["d/none"]}]}
     full = {"failed": ["nf_max_db", "s21_min_db", "s22_max_db"], "command": "c"}
     lst, done = _faults(tmp_path, reg, {("d/f", "schematic"): full, ("d/f", "lvs"): {"failed": ["mismatch"]}})
-    (it,) = unmet.fault_items(brief, lst, done)
+    (it,) = unmet.fault_items(checklist, lst, done)
     assert it.item == "fault y" and it.state == unmet.NOT_BUILT
-    brief["faults"].pop()
-    assert unmet.fault_items(brief, lst, done) == []
+    checklist["faults"].pop()
+    assert unmet.fault_items(checklist, lst, done) == []
     short = {"failed": ["s22_max_db"], "command": "c", "figures": {"s21_min_db": {"value": 14.7}}}
     lst, done = _faults(tmp_path, reg, {("d/f", "schematic"): short})
-    (it,) = unmet.fault_items(brief, lst, done)
+    (it,) = unmet.fault_items(checklist, lst, done)
     assert it.state == unmet.MISS and it.item == "fault d/f (schematic)" and "s21_min_db 14.7" in it.figure
     assert "fails s22_max_db" in it.note
     (done / "d/f/lvs.json").unlink()
-    items = unmet.fault_items(brief, lst, done)
+    items = unmet.fault_items(checklist, lst, done)
     assert [i.state for i in items] == [unmet.MISS, unmet.NOT_MEASURED] and "d/f (lvs)" in items[1].note
     # the other order of the same rows: the same verdict (a set, not a sequence)
     lst, done = _faults(tmp_path, reg, {("d/f", "schematic"): {**full, "failed": full["failed"][::-1]},
                                         ("d/f", "lvs"): {"failed": []}})
-    (it,) = unmet.fault_items(brief, lst, done)
+    (it,) = unmet.fault_items(checklist, lst, done)
     assert it.item == "fault d/f (lvs)" and it.state == unmet.MISS and "fails nothing" in it.note
 
 
 def test_ideal_stand_in_is_listed_while_it_is_in_the_chain(tmp_path, monkeypatch):
     monkeypatch.setattr(unmet, "ROOT", tmp_path)
     (tmp_path / "bench.py").write_text('deck = "Evga sq_in 0 lna_out 0 12"\n')
-    brief = {"ideal_elements": [{"name": "Evga", "stands_for": "vga", "file": "bench.py", "pattern": r"Evga\s"}],
+    checklist = {"ideal_elements": [{"name": "Evga", "stands_for": "vga", "file": "bench.py", "pattern": r"Evga\s"}],
              "options": [{"id": "o", "what": "w", "needs_absent": "Evga"}]}
-    assert [i.item for i in unmet.ideal_items(brief)] == ["ideal Evga"]
-    assert [i.item for i in unmet.option_items(brief)] == ["option o"]
+    assert [i.item for i in unmet.ideal_items(checklist)] == ["ideal Evga"]
+    assert [i.item for i in unmet.option_items(checklist)] == ["option o"]
     (tmp_path / "bench.py").write_text('deck = "Xvga sq_in 0 lna_out vctl vga"\n')
-    assert unmet.ideal_items(brief) == [] and unmet.option_items(brief) == []
+    assert unmet.ideal_items(checklist) == [] and unmet.option_items(checklist) == []
 
 
-def test_brief_table_holds_the_spec_limits():
-    """Every row of the brief's table is a spec row with the brief's limit in force and as its
-    `brief` figure (no limit eased); an eased limit would be listed as a miss."""
-    assert len(BRIEF["table"]) == 8
-    for t in BRIEF["table"]:
+def test_specification_table_holds_the_spec_limits():
+    """Every row of the specification's table is a spec row with the specification's limit in force and as its
+    `specification` figure (no limit eased); an eased limit would be listed as a miss."""
+    assert len(CHECKLIST["table"]) == 8
+    for t in CHECKLIST["table"]:
         row = spec.load(block.spec_path(t["block"])).row(t["row"])
         key = "min" if t["sense"] in (">=", ">") else "max"
-        assert row.limit[key] == t["limit"] and row.brief[key] == t["limit"], t
-    assert unmet.table_items(BRIEF) == []
-    eased = {**BRIEF, "table": [{**BRIEF["table"][0], "limit": 12.5}]}
+        assert row.limit[key] == t["limit"] and row.specification[key] == t["limit"], t
+    assert unmet.table_items(CHECKLIST) == []
+    eased = {**CHECKLIST, "table": [{**CHECKLIST["table"][0], "limit": 12.5}]}
     (it,) = unmet.table_items(eased)
-    assert it.state == unmet.MISS and "not the brief's" in it.note
+    assert it.state == unmet.MISS and "not the specification's" in it.note
 
 
 def test_the_repository_list_holds_the_known_gaps():

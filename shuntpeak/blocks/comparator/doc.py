@@ -234,8 +234,8 @@ def write(data: dict, run, planted: dict | None = None, ext: dict | None = None,
         v = next(x for x in verdicts if x.corner == c and x.row.id == rid)
         return f"{_f(v.value)}{'' if v.passed else ' **FAIL**'}"
 
-    res_tab = _table(["row", "limit (brief)"] + [f"`{c}`" for c in corners] + ["worst margin"],
-                     [[r.figure, f"{r.limit_text(r.limit)} ({r.limit_text(r.brief)})"]
+    res_tab = _table(["row", "limit (specification)"] + [f"`{c}`" for c in corners] + ["worst margin"],
+                     [[r.figure, f"{r.limit_text(r.limit)} ({r.limit_text(r.specification)})"]
                       + [cell(c, r.id) for c in corners]
                       + [_f(min(x.margin for x in verdicts if x.row.id == r.id))] for r in sp.rows])
     size_tab = _table(["device", "W/L (µm), fingers", "reason"],
@@ -319,7 +319,7 @@ extraction (below: like-for-like Monte Carlo).
 
 {size_tab}
 
-## Spec and limits (brief's figure beside each limit)
+## Spec and limits (specification's figure beside each limit)
 
 {specmod.limits_table_md(sp)}
 

@@ -179,7 +179,7 @@ class Hand:
         """eq. (7), simplified form: 1/(jω(C_gb1 + C_gs1)) ‖ R_F1/(1 + g_m1/g_m2).
 
         R_F1/(1 + g_m1/g_m2) is the Miller-divided R_F1 of a resistor returned to M1's own
-        drain (gain −g_m1/g_m2). Our RF1 returns from the cascode output, as the brief draws it,
+        drain (gain −g_m1/g_m2). Our RF1 returns from the cascode output, as the specification draws it,
         so here (extension) the Miller factor is (1 − A_vc), the treatment eq. (6) gives R_F2."""
         rf1 = self.R["RF1"] / (1 - self.avc(w))
         return par(1 / (1j * w * self.cg("M1")), rf1)

@@ -434,7 +434,7 @@ Where they differ, and why:
   admittance a real, positive part, a conductance at g3 that damps it, and the error falls to
   {errs['vg3/vd2']:.2f} dB.
 - vd2/vin (eqs 5–8) is within ≈ 2 dB in band once the feedback resistors also load d2 and RF1
-  is Miller-divided by (1 − A_vc): our RF1 returns from the cascode output as the brief draws
+  is Miller-divided by (1 − A_vc): our RF1 returns from the cascode output as the specification draws
   it, where eq. (7)'s R_F1/(1 + g_m1/g_m2) is the form for a resistor returned to M1's own drain.
 - S11 by eq. (8): below ≈ 5 GHz the hand input impedance is real and near 50 Ω as simulated;
   above, it turns inductive (≈ +90 j Ω at 7 GHz against ≈ +5 j Ω simulated) because the one
@@ -448,7 +448,7 @@ Where they differ, and why:
 
 ## Specification and measured results
 
-Every row of the brief stays; the brief's figure is printed beside the limit in force.
+Every row of the specification stays; the specification's figure is printed beside the limit in force.
 
 {spec.limits_table_md(sp)}
 

@@ -1,4 +1,4 @@
-"""Issue 8 PVT study: which structural change inside the brief's architecture closes the LNA's
+"""Issue 8 PVT study: which structural change inside the specification's architecture closes the LNA's
 last rows (NF at ss/wcs/wcs/85, S11 at ff/wcs/wcs/-40, current at ff/bcs/typ/85, S21 at
 ss/wcs/bcs/85/1.14)?
 

@@ -339,7 +339,7 @@ Units check: Khavari et al. do not say whether |S21| is a voltage ratio or a pow
 Table 1 entry (18.08 dB, 1-12.2 GHz, NF 3.6 dB, 11.3 mW → 6.3) is reproduced only with |S21| as a
 *voltage* ratio (8.02·11.2/(1.29·11.3) = 6.2); as a power ratio it would be 49. Zhao et al.'s own
 FOM (its eq. 6) uses the *average* NF: 13.0·7.5/((1.647 − 1)·9.6) = 15.7 ≈ its 14.9, again the
-voltage-ratio reading. The brief asks for the linear power gain, so both readings are given, each
+voltage-ratio reading. The specification asks for the linear power gain, so both readings are given, each
 with NF_abs_min as eqs. (34)-(35) say, for both designs; compare like with like.
 
 {compare}

@@ -36,10 +36,10 @@ installs klayout-pex, the second extraction engine. Everything generated goes to
     shuntpeak unmet [--strict]      # printed at the end of every CI run and of `make`
 
 One table of every spec row that misses wherever it was measured (corner, schematic or
-extracted, worst figure, limit, margin) and every item of the brief that is not built yet (a
+extracted, worst figure, limit, margin) and every item of the specification that is not built yet (a
 block's view, the full front-end layout, a planted fault that fails less than it must, an
 ideal element standing in for a block, an option). It is computed, never typed: the
-checklist `shuntpeak/brief.yaml` joined with the committed records of the last measurements
+checklist `shuntpeak/checklist.yaml` joined with the committed records of the last measurements
 (spec.yaml `extremes`, `matrix`, `also_missed`, `supply`, `ber`; `tests/cases/*_extracted.*`),
 with what the planted faults' tests measured in this tree (`build/faults/`, below) and with the
 checks `make` recorded as missed; every recorded value
@@ -73,7 +73,7 @@ Each block folder `shuntpeak/blocks/BLOCK/` has the same parts: `netlist.py` (`b
 the one source of the simulated netlist and of the LVS reference; it holds the design and
 nothing else), `measure.py`
 (`measure(netlist, corners, opts)`: its benches on any netlist), `spec.yaml` (rows with
-min/typ/max, the brief's figure and the reason, pins, `extremes`), `layout.py` when it has one,
+min/typ/max, the specification's figure and the reason, pins, `extremes`), `layout.py` when it has one,
 `report.py`. Results and a datasheet (schematic and extracted side by side) go to
 `build/BLOCK/`.
 
@@ -94,7 +94,7 @@ PATH=COPY`.
 ## Design notes
 
 - `docs/lna.md` — the LNA: netlist, sizing, spirals, hand analysis vs ngspice, spec table
-  with the brief's figures, tt and worst-corner results, the full-matrix table, comparison
+  with the specification's figures, tt and worst-corner results, the full-matrix table, comparison
 - `docs/lna_nc.md` — the comparison LNA (Zhao et al.'s topology on SG13G2)
 - `docs/comparator.md` — the clocked StrongARM comparator (generated from its last check)
 - `docs/bias.md` — the shared bias cell
@@ -111,7 +111,7 @@ PATH=COPY`.
 - `shuntpeak/block.py`, `shuntpeak/check.py` — the block interface and the one check
 - `shuntpeak/spice.py` — jinja2 decks, ngspice runs, result reading
 - `shuntpeak/spec.py` — spec files, verdicts, worst corners, datasheets
-- `shuntpeak/brief.yaml`, `shuntpeak/unmet.py` — the brief as a checklist; the list of unmet figures
+- `shuntpeak/checklist.yaml`, `shuntpeak/unmet.py` — the specification as a checklist; the list of unmet figures
 - `shuntpeak/rfbench.py`, `shuntpeak/rfplots.py` — the RF benches (scikit-rf) and their plots
 - `shuntpeak/spiral.py` — lumped spiral model from drawn geometry
 - `shuntpeak/blocks/<block>/` — one folder per block (above)

@@ -286,7 +286,7 @@ at a few reference currents and corners (the basis of the isq/iint limits in spe
 
 ## Spec (limits and reasons)
 
-| id | figure | brief | limit in force | conditions | reason |
+| id | figure | specification | limit in force | conditions | reason |
 |---|---|---|---|---|---|
 | ilna_ua | LNA output current into the LNA's iref diode (replica of Mb) | (none) | ≥ 60 and ≤ 150 µA | op, corner supply | The LNA's need is constant gm·R (row gm_r_lna), which makes the current move with temperature and the rppd corner by design. Bounds: below 60 µA the LNA's bias diode's gm is ≥ 27 % under its design value even at tt devices (gm ∝ I^0.62 for the 2/0.13 µm Mb, measured), more than the LNA's S21 margin; above 150 µA the LNA's own supply current rises ≥ 13 % (measured at tt: 8.02 / 8.81 / 9.78 mA at 70 / 100 / 140 µA), which its 10 mA row cannot carry. The output also stays in saturation only while the LNA's diode voltage leaves it ≥ 0.2 V at 1.08 V. |
 | isq_ua | Squarer output current into a replica of the squarer's iref diode MB | (none) | ≥ 30 and ≤ 75 µA | op, load = squarer MB replica | The squarer sinks iref into MB and mirrors it into its tails (its supply current ≈ 58× iref); its conversion gain rises with it (K_eff ∝ I^0.8 at tt) and its tails leave saturation when the output level vcm_out falls below 0.15 V. A constant-gm copy is high at hot, low-R corners, where the squarer's K per µA is lowest, and low at cold, high-R corners, where it is highest; on this cell's current the squarer's K_eff spans ≈ 1.1–1.6 V/V² over the studied corners against 0.91–1.83 on an ideal 50 µA. Each bound is the squarer's need at the corner where the cell sits at that bound. Min 30 µA: at tt the squarer keeps K_eff ≥ 0.764 (system) down to 27 µA (0.832 at 30 µA), and at the cold, slow, high-R corner (ss/wcs/−40, the cell's lowest) down to 18 µA (0.835 at 20 µA). Max 75 µA: at the cell's highest corner (ff/bcs/85) the squarer's vcm_out reaches 0.15 V at ≈ 78 µA (0.196 V at 70, 0.138 at 80), and K_eff has peaked (1.17 at 70 µA, falling beyond). The squarer's 3.5 mA current budget is not one of these bounds: set at an ideal 50 µA it is reached at 55.8 µA at ff/bcs/85, inside any untrimmed reference's spread (docs/bias.md, for issue 13). |

@@ -105,9 +105,9 @@ extraction (below: like-for-like Monte Carlo).
 | M17/M19 keeper N | 0.3/0.13, 1 | holds q/qb low through reset; never fought, so minimal |
 | M18/M20 keeper P | 1/0.13, 1 | raises q once qb falls (the last stage of the decision); weak enough for the pull-downs |
 
-## Spec and limits (brief's figure beside each limit)
+## Spec and limits (specification's figure beside each limit)
 
-| id | figure | brief | limit in force | conditions | reason |
+| id | figure | specification | limit in force | conditions | reason |
 |---|---|---|---|---|---|
 | offset_sigma | Offset σ (Monte Carlo, mismatch) | ≤ 8 mV | ≤ 8 mV | mos_<corner>_mismatch, fixed seeds, bisection to 5 µV per seed |  |
 | offset_sys | Systematic offset (nominal devices, mismatch off) | (none) | ≥ -1 and ≤ 1 mV | plain mos_<corner>, bisection (14 one-cycle trials) once from each held decision (q = 0 and q = 1 before every trial); the row is their mean, free of the decision memory of the held output (half their difference is reported beside it) | New row. A symmetric schematic has ~0 systematic offset; a one-sided sizing error shows here and not in σ. 1 mV = 1/8 of the σ limit, so it adds < 1 % to the 3σ threshold error. |
@@ -118,12 +118,12 @@ extraction (below: like-for-like Monte Carlo).
 | v_meta | Metastability-limited minimum overdrive at 1 GHz (q must settle within 0.5 ns) | (none) | ≤ 0.01 mV | extrapolated from t_dec at the three smallest overdrives that resolve (t = t0 - τ·ln V) | New row. Below this overdrive the decision is not on q by the end of evaluation. It must be far below the input-referred noise σ (≈ 0.2 mV) so that metastable events are rarer than noise errors: 10 µV is < 1/20 σ_noise (P < 4 % of the noise-limited band). |
 | noise_sigma | Input-referred noise σ (.noise PSD × measured weighting function) | (none) | ≤ 1 mV | .noise of the input stage in the amplification phase, drains at VDD - 0.2 V; weighting function by cancelling pulses, the decision read on the latch (sign of outp - outn) | New row. Noise must be well below the offset σ limit (1/8). |
 | noise_agree | Noise check, S-curve σ / .noise prediction | (none) | ≥ 0.75 and ≤ 1.25 | trrandom source σ = sqrt(S/(2·NT)), NT = 20 ps; decisions read on the latch (sign of outp - outn 0.45 ns after the clock edge), levels ±2.2 σ_pred about its threshold; probit fit with a history term | New row. Tolerance ±25 %: the prediction uses the .noise white level (1-10 GHz) and a weighting function sampled at 20 ps; the S-curve fit has a ~5-10 % standard error. |
-| hysteresis | Decision memory, threshold shift with the previous decision (±h) | (none) | ≤ 0.5 mV | threshold (bisection) of the decision after a first decision at -50 mV and at +50 mV; h = half their difference (the S-curve fit's history term is reported beside it) | New row. The held decision must not bias the next one (the brief's equal-loading rule); the bound is 1/16 of the offset σ limit. |
+| hysteresis | Decision memory, threshold shift with the previous decision (±h) | (none) | ≤ 0.5 mV | threshold (bisection) of the decision after a first decision at -50 mV and at +50 mV; h = half their difference (the S-curve fit's history term is reported beside it) | New row. The held decision must not bias the next one (the specification's equal-loading rule); the bound is 1/16 of the offset σ limit. |
 | energy | Energy per decision (inputs alternating ±10 mV, q toggling) | (none) | ≤ 250 fJ | VDD × (supply charge + the charge the clock pin draws from its driver) over 8 periods / 8 | New row. Receiver budget 0.25 mW for the comparator at 1 GHz. |
 
 ## Results per corner
 
-| row | limit (brief) | `tt_typ_typ_27C` | `ff_typ_typ_85C` | `ss_typ_typ_m40C` | `sf_typ_typ_m40C` | `sf_typ_typ_85C` | `ff_typ_typ_m40C` | `sf_typ_typ_27C` | worst margin |
+| row | limit (specification) | `tt_typ_typ_27C` | `ff_typ_typ_85C` | `ss_typ_typ_m40C` | `sf_typ_typ_m40C` | `sf_typ_typ_85C` | `ff_typ_typ_m40C` | `sf_typ_typ_27C` | worst margin |
 |---|---|---|---|---|---|---|---|---|---|
 | Offset σ (Monte Carlo, mismatch) | ≤ 8 mV (≤ 8 mV) | 4.39 | 5.02 | 4.02 | 4.07 | 4.49 | 4.37 | 4.26 | 2.98 |
 | Systematic offset (nominal devices, mismatch off) | ≥ -1 and ≤ 1 mV ((none)) | 0.00244 | -5e-09 | 0.0513 | 0.00488 | 0.00244 | 5e-09 | 0.00488 | 0.949 |

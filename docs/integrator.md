@@ -137,7 +137,7 @@ conductance 34.9 µS, cascode-node lag 41 ps, dump switch 110 Ω.
 
 ## Spec table
 
-| id | figure | brief | limit in force | conditions | reason |
+| id | figure | specification | limit in force | conditions | reason |
 |---|---|---|---|---|---|
 | window_gain | Window gain A_I = G_i·T (output at the window end per input volt held over the 1 ns window; from 2 and 5 mV pulses) | (none) | ≥ 4.77 and ≤ 9.1 V/V | 0.2 ns pulses of 2 and 5 mV centred in the window; G_i = Δv_out/Δ(area) | system: min — the comparator's noise (0.30 mV, its worst corner) stays within its share of the post-squarer noise budget (≤ 0.783 σ of the statistic); max — the mean statistic at the target sensitivity (1.99 mV per unit A_I) plus a 3σ input offset of 3 mV × A_I fits the comparator's ±100 mV. |
 | lin_err_pct | Linearity of the integral, largest error against the small-signal gain for outputs up to ±50 mV | (none) | ≤ 2 % | pulses 2-200 mV, 0.2 ns, centred | The "1" statistic at the target sensitivity sits near 12 mV (1.99 mV × A_I); a compressive error of 2 % up to 50 mV (4 × that level) costs ≤ 0.09 dB. A monotonic error beyond it does not change decisions: the CFAR threshold is set on the same compressed statistic. |
@@ -152,7 +152,7 @@ conductance 34.9 µS, cascode-node lag 41 ps, dump switch 110 Ω.
 | noise_in_uv | Input-referred noise over the window (σ, after the 0.2 MHz coupling; coupling resistors included) | (none) | ≤ 110 µV | .noise of v(outp,outn) in the integrating state, input-referred; ∫ S_in·sinc²(fT)·|HP|² df | system: the integrator's share (46 %) of the post-squarer noise budget: ≤ 1.372 σ of the statistic at the squarer output (80.3 µV). |
 | c_int_ff | Capacitance at an output (integrating cap and device capacitance; from |Z| at 1 GHz) | (none) | ≥ 173 fF | ac current into outp, integrating state | system: the reset's kT/C (2kT/C differential, at 85 °C) within its share (≤ 0.350 σ of the statistic at the comparator at the planned A_I = 6). |
 | idd_ma | Current from vdd in the integrating state (iref included) | (none) | ≤ 1 mA | op, rst low | system current budget (system_spec.yaml current_budget_ma). |
-| kick_diff_mv | Kickback of the StrongARM comparator on this output, differential (peak over the evaluation, worst of 1 and 10 mV outputs) | (none) | ≤ 5 mV | comparator from shuntpeak/blocks/comparator (template), clock rising at the window end; difference of runs with and without it | The comparator's own kick_diff limit (its brief's 5 mV), re-measured on the integrator's transistor-level output instead of the 300 fF / 20 kΩ model its spec assumed. |
+| kick_diff_mv | Kickback of the StrongARM comparator on this output, differential (peak over the evaluation, worst of 1 and 10 mV outputs) | (none) | ≤ 5 mV | comparator from shuntpeak/blocks/comparator (template), clock rising at the window end; difference of runs with and without it | The comparator's own kick_diff limit (its specification's 5 mV), re-measured on the integrator's transistor-level output instead of the 300 fF / 20 kΩ model its spec assumed. |
 | kick_cm_mv | Kickback, common-mode glitch on this output (peak) | (none) | ≤ 100 mV | as kick_diff_mv | The comparator's own kick_cm limit, re-measured on this output. |
 | cm_pm_deg | Phase margin of the common-mode feedback loop (integrating state) | (none) | ≥ 55 deg | ac, rst low, inputs at 0.26 V; the loop opened at the gates of MPC1/MPC2 (bench copy of the subcircuit with that wire brought out, bench.cm_loop_netlist) and closed through a 0 V source; Middlebrook's double injection (voltage and current) gives T(f); PM = 180° + ∠T where |T| = 1 | The rst edges and the comparator's kickback put common-mode steps on the outputs at the window's start and end; the CM loop must settle them without ringing into the window and the decision. A second-order loop at 55° overshoots a step by ≈ 15 % and settles in about two periods of its unity-gain frequency (≈ 20 ns⁻¹ here); at the ≈ 40° of the previous sizing a 20 µA, 0.2 ns common-mode pulse came back with a 28-34 % undershoot and took 3.6-4.6 ns to settle within 10 % (measured 2026-12-16), longer than the hold. |
 

@@ -248,7 +248,7 @@ Where they differ, and why:
   admittance a real, positive part, a conductance at g3 that damps it, and the error falls to
   1.46 dB.
 - vd2/vin (eqs 5–8) is within ≈ 2 dB in band once the feedback resistors also load d2 and RF1
-  is Miller-divided by (1 − A_vc): our RF1 returns from the cascode output as the brief draws
+  is Miller-divided by (1 − A_vc): our RF1 returns from the cascode output as the specification draws
   it, where eq. (7)'s R_F1/(1 + g_m1/g_m2) is the form for a resistor returned to M1's own drain.
 - S11 by eq. (8): below ≈ 5 GHz the hand input impedance is real and near 50 Ω as simulated;
   above, it turns inductive (≈ +90 j Ω at 7 GHz against ≈ +5 j Ω simulated) because the one
@@ -262,9 +262,9 @@ Where they differ, and why:
 
 ## Specification and measured results
 
-Every row of the brief stays; the brief's figure is printed beside the limit in force.
+Every row of the specification stays; the specification's figure is printed beside the limit in force.
 
-| id | figure | brief | limit in force | conditions | reason |
+| id | figure | specification | limit in force | conditions | reason |
 |---|---|---|---|---|---|
 | s21_min_db | S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB |  | Confirmed. The product of the coded stage gains (eqs 2–8, PSP operating point) gives 19.9–20.9 dB across the band at 8.8 mA from 1.2 V; each stage's hand value is high by 0.5–2 dB (docs/lna.md), so ≈ 15 dB is the expectation and 12 dB leaves room for the slow-hot corner. The squaring detector needs ≥ 12 dB ahead of it so that its own noise stays below the LNA's output noise. |
 | nf_max_db | NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB |  | Confirmed. Eq. (25) for the first stage gives 2.2–4.3 dB across the band at 27 °C; the rest (Rd1, M2, M3, bias resistors, the Lg spiral's loss) adds up to ≈ 1.5 dB at the low end, and 85 °C adds ≈ 0.9 dB more, so 5 dB is reachable only with the first stage sized for noise first (the sizing's NF weight). |
@@ -302,7 +302,7 @@ tt,extremes`, value (pass/fail, margin)):
 Over the full matrix (5 MOS × 3 RES × 3 CAP × −40/27/85 °C at 1.2 V, `check lna --corners pvt`),
 worst corner per row:
 
-| row | brief | limit | worst | at corner | margin | pass |
+| row | specification | limit | worst | at corner | margin | pass |
 |---|---|---|---|---|---|---|
 | S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB | 12.24 dB | ss/wcs/bcs/85 | +0.24 | 135/135 |
 | NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB | 5.336 dB | ss/wcs/wcs/85 | -0.336 | 116/135 |
@@ -321,7 +321,7 @@ worst corner per row:
 At 1.14 V and 1.26 V, tt and each recorded worst corner (`check lna --corners vdd`), worst corner
 per row:
 
-| row | brief | limit | worst | at corner | margin | pass |
+| row | specification | limit | worst | at corner | margin | pass |
 |---|---|---|---|---|---|---|
 | S21 across band (minimum over 3.1–10.6 GHz) | ≥ 12 dB | ≥ 12 dB | 11.41 dB | ss/wcs/bcs/85/1.14 | -0.586 | 20/22 |
 | NF from .noise (maximum over band) | ≤ 5 dB | ≤ 5 dB | 5.496 dB | ss/wcs/wcs/85/1.14 | -0.496 | 17/22 |

@@ -45,7 +45,7 @@ elements that are not blocks, each stated in the deck (`bench.py`):
 
 ## CI form (tt, 10 bits a stream)
 
-| corner | figure | brief | limit | measured | margin |  |
+| corner | figure | specification | limit | measured | margin |  |
 |---|---|---|---|---|---|---|
 | tt_typ_typ_27C | Bit errors in a PRBS stream at Eb/N0 = energy-detector bound + 10 dB | (none) | ≤ 0 bits | 0 bits | +0 | pass |
 | tt_typ_typ_27C | Ones decided in noise-only windows (an all-zero stream and the reference windows of the strong stream) | (none) | ≤ 0 decisions | 0 decisions | +0 | pass |

@@ -188,9 +188,9 @@ Reading: on the same drawing v1 states +7 to +21 % more inductance than the Gree
 
 ### The LNA on v1 and on v2
 
-`python -m shuntpeak check lna --corners tt,extremes --workers 2`, the LNA as committed (not re-sized here), with `SHUNTPEAK_SPIRAL_MODEL=v1` (73 s, exit 1) and `=v2` (83 s, exit 1); every row at every corner, value (margin), ✗ a miss. Rows whose limit is the brief's are the spec; the others are the block's own.
+`python -m shuntpeak check lna --corners tt,extremes --workers 2`, the LNA as committed (not re-sized here), with `SHUNTPEAK_SPIRAL_MODEL=v1` (73 s, exit 1) and `=v2` (83 s, exit 1); every row at every corner, value (margin), ✗ a miss. Rows whose limit is the specification's are the spec; the others are the block's own.
 
-**Spec rows (limits from the brief)**
+**Spec rows (limits from the specification)**
 
 | corner | model | S21 across band (dB) | NF from .noise (dB) | S11 (dB) | Rollett stability factor K from .sp () | Current from 1.2 V (mA) |
 |---|---|---|---|---|---|---|

@@ -105,7 +105,7 @@ dgm/dV = 24.83 mA/V²; output 152 Ω × 133 fF.
 
 ## Spec table
 
-| id | figure | brief | limit in force | conditions | reason |
+| id | figure | specification | limit in force | conditions | reason |
 |---|---|---|---|---|---|
 | k_3g1 | Conversion gain at 3.1 GHz (Δv(outn,outp)/A², sine, A = 10 mV) | (none) | ≥ 0.382 V/V² | tone from 0.5 ns, output averaged over whole RF periods in 1.5-3.5 ns, offset (A = 0) subtracted | system: half the needed band average k_eff (no frequency more than 3 dB below it, so the detector's spectral weighting keeps the effective bandwidth). The absolute level only sets the VGA gain: the AGC holds the detector output, not the squarer input. |
 | k_7g | Conversion gain at 7 GHz | (none) | ≥ 0.382 V/V² | as k_3g1 | system, as k_3g1. |
