@@ -129,16 +129,14 @@ def draw(sp: Spiral, cell_name: str | None = None, lead: float = 10.0,
     """Draw `sp` in a new gdstk cell. A drawing with a TopMetal1/2 region wider than Slt.c
     is refused with SlitError, which carries the drawing."""
     kr = _kit_rules()
-    n = sp.n
-    geo = Spiral(sp.name, n, sp.w, sp.s, sp.d)
-    w, s = geo.w, geo.s
+    n, w, s = sp.n, sp.w, sp.s
     for v, what in ((w, "w"), (s, "s"), (sp.d, "d")):
         if abs(v / GRID - round(v / GRID)) > 1e-6 or (what == "d" and abs(v / (2 * GRID) - round(v / (2 * GRID))) > 1e-6):
             raise GeometryError(f"{sp.name}: {what}={v} µm is off the {GRID*1e3:.0f} nm grid"
                                 f"{' (d/2 must be on grid)' if what == 'd' else ''}")
     if w < kr["tm1_a"]:
         raise GeometryError(f"{sp.name}: width {w} below TopMetal1 rule TM1.a for the underpass")
-    rings = ring_half_sizes(geo)
+    rings = ring_half_sizes(sp)
     cell = gdstk.Cell(cell_name or f"spiral_{sp.name}")
 
     # crossover geometry in the local frame (A = inner ring's inner flat, y outward)
@@ -262,13 +260,11 @@ def draw(sp: Spiral, cell_name: str | None = None, lead: float = 10.0,
     # no slits are drawn: every TopMetal1/2 shape must stay within Slt.c (the TopMetal1
     # underpass, joined to two ring flats at 45°, is wider than w: at s = 2 µm it exceeds 30 µm
     # from w ≈ 25.5 µm on; measured against the kit deck, docs/spiral_model.md)
-    for lay, polys in (("TopMetal1", tm1), ("TopMetal2", tm2)):
-        k = too_wide(polys, kr["slt_c"])
+    regions = {"TopMetal1": too_wide(tm1, kr["slt_c"]), "TopMetal2": too_wide(tm2, kr["slt_c"])}
+    for lay, k in regions.items():
         if k:
             raise SlitError(f"{sp.name}: {k} {lay} region(s) wider than the kit's Slt.c "
-                            f"{kr['slt_c']} µm without a slit (w={w}, s={s} µm)", out,
-                            {"TopMetal1": too_wide(tm1, kr["slt_c"]),
-                             "TopMetal2": too_wide(tm2, kr["slt_c"])})
+                            f"{kr['slt_c']} µm without a slit (w={w}, s={s} µm)", out, regions)
     return out
 
 
