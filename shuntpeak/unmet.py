@@ -287,41 +287,57 @@ def table_items(checklist: dict) -> list[Item]:
     return out
 
 
-def fault_items(checklist: dict, listing: Path | None = None, outcomes: Path | None = None) -> list[Item]:
-    """The planted faults (tests/faults/<design>/<fault>.patch; what each must fail:
-    tests/faults/faults.yaml) against what their tests measured in this tree
-    (build/faults/<design>/<fault>/<kind>.json, written by tests/planted.py). Listed: a fault the
-    specification names without a patch (not built); a fault whose test shows it failing less
-    than it must (miss, with what it failed); the faults whose tests have not run in this tree
-    (one line: not measured)."""
+def planted(listing: Path | None = None, outcomes: Path | None = None) -> list[dict]:
+    """Every planted fault of tests/faults/faults.yaml and each kind of check it must fail:
+    {'name', 'why', 'kind', 'must', 'outcome'}. outcome: what its test measured in this tree
+    (build/faults/<name>/<kind>.json, written by tests/planted.py; its command without the
+    test's own --out folder), None where that test has not run here. The list of unmet figures
+    and the block reports read the faults through this one reader."""
     listing = Path(listing or ROOT / "tests" / "faults" / "faults.yaml")
     done = Path(outcomes or ROOT / "build" / "faults")
     reg = (yaml.safe_load(listing.read_text()) if listing.is_file() else None) or {}
-    patches = listing.parent
+    out = []
+    for name, entry in reg.items():
+        for kind, must in (entry.get("must_fail") or {}).items():
+            js = done / name / f"{kind}.json"
+            o = json.loads(js.read_text()) if js.is_file() else None
+            if o is not None:
+                o["command"] = re.sub(r"\s--out\s+\S+", "", o.get("command", ""))
+            out.append({"name": name, "why": entry.get("why", ""), "kind": kind,
+                        "must": list(must), "outcome": o})
+    return out
+
+
+def fault_items(checklist: dict, listing: Path | None = None, outcomes: Path | None = None) -> list[Item]:
+    """The planted faults (tests/faults/<design>/<fault>.patch; what each must fail:
+    tests/faults/faults.yaml) against what their tests measured in this tree (`planted`).
+    Listed: a fault the specification names without a patch (not built); a fault whose test
+    shows it failing less than it must (miss, with what it failed); the faults whose tests have
+    not run in this tree (one line: not measured)."""
+    listing = Path(listing or ROOT / "tests" / "faults" / "faults.yaml")
+    faults = planted(listing, outcomes)
+    listed = {f["name"] for f in faults}
     out = []
     for f in checklist["faults"]:
-        have = [p for p in f.get("patches", []) if (patches / f"{p}.patch").is_file() and p in reg]
+        have = [p for p in f.get("patches", []) if (listing.parent / f"{p}.patch").is_file() and p in listed]
         if not have:
             out.append(Item(f"fault {f['id']}", "tests/faults/", state=NOT_BUILT,
                             note=f"{f['what']}: no patch"))
     unmeasured = []
-    for name, entry in reg.items():
-        for kind, must in (entry.get("must_fail") or {}).items():
-            js = done / name / f"{kind}.json"
-            if not js.is_file():
-                unmeasured.append(f"{name} ({kind})")
-                continue
-            r = json.loads(js.read_text())
-            failed = set(r.get("failed") or [])
-            lost = [x for x in must if x not in failed]
-            if lost:
-                figs = r.get("figures") or {}
-                fig = ", ".join(f"{k} {v['value']:.4g}" for k, v in figs.items()
-                                if k in must and isinstance(v, dict) and v.get("value") is not None) or "—"
-                cmd = re.sub(r"\s--out\s+\S+", "", r.get("command", ""))   # the test's own folder
-                out.append(Item(f"fault {name} ({kind})", cmd, fig,
-                                "fails " + ", ".join(must), None, MISS,
-                                f"{entry.get('why', '')}: fails {', '.join(sorted(failed)) or 'nothing'}"))
+    for f in faults:
+        name, kind, must, r = f["name"], f["kind"], f["must"], f["outcome"]
+        if r is None:
+            unmeasured.append(f"{name} ({kind})")
+            continue
+        failed = set(r.get("failed") or [])
+        lost = [x for x in must if x not in failed]
+        if lost:
+            figs = r.get("figures") or {}
+            fig = ", ".join(f"{k} {v['value']:.4g}" for k, v in figs.items()
+                            if k in must and isinstance(v, dict) and v.get("value") is not None) or "—"
+            out.append(Item(f"fault {name} ({kind})", r["command"], fig,
+                            "fails " + ", ".join(must), None, MISS,
+                            f"{f['why']}: fails {', '.join(sorted(failed)) or 'nothing'}"))
     if unmeasured:
         out.append(Item(f"planted faults: {len(unmeasured)} check(s) not measured in this tree",
                         "build/faults/", state=NOT_MEASURED,

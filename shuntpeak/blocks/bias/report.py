@@ -58,9 +58,8 @@ def _fmt(v, unit=""):
 
 # The block's planted faults: patches under tests/faults/bias/, listed with what each must fail
 # in tests/faults/faults.yaml; their tests apply each to a copy of the tree, run the real command
-# there and write the outcome to build/faults/<name>/<kind>.json (tests/planted.py)
-PLANTED = spice.REPO / "tests" / "faults" / "faults.yaml"
-OUTCOMES = spice.REPO / "build" / "faults"
+# there and write the outcome to build/faults/<name>/<kind>.json (tests/planted.py; read here
+# through unmet.planted)
 PLANTED_TESTS = {"schematic": "tests/test_bias.py", "extracted": "tests/test_bias_layout.py",
                  "lvs": "tests/test_bias_layout.py", "drc": "tests/test_bias_layout.py"}
 
@@ -68,30 +67,24 @@ PLANTED_TESTS = {"schematic": "tests/test_bias.py", "extracted": "tests/test_bia
 def planted_md() -> str:
     """One paragraph per planted fault of the block and kind of check: what its test measured
     in this tree, or that it has not run here."""
-    import re
-
-    import yaml
-    reg = yaml.safe_load(PLANTED.read_text()) or {}
+    from ...unmet import planted
     out = []
-    for name, entry in reg.items():
+    for f in planted():
+        name, kind, must, r = f["name"], f["kind"], f["must"], f["outcome"]
         if not name.startswith("bias/"):
             continue
-        for kind, must in (entry.get("must_fail") or {}).items():
-            head = f"`tests/faults/{name}.patch` ({entry.get('why', '').strip()}), {kind}:"
-            js = OUTCOMES / name / f"{kind}.json"
-            if not js.is_file():
-                out.append(f"{head} not measured in this tree ({PLANTED_TESTS.get(kind, 'its test')} "
-                           f"applies the patch to a copy of the tree and writes `build/faults/{name}/"
-                           f"{kind}.json`); what it must fail: {', '.join(must)}.")
-                continue
-            r = json.loads(js.read_text())
-            figs = r.get("figures") or {}
-            vals = "; ".join(f"{k} {_fmt(v['value'])} at {v.get('corner')}" for k, v in figs.items()
-                             if isinstance(v, dict) and "value" in v and k in must)
-            cmd = re.sub(r" --out \S+", "", r["command"])      # the test's scratch folder
-            out.append(f"{head} `{cmd}` in the copy ({r['date']}, {r['seconds']:.0f} s) "
-                       f"fails {', '.join(r['failed']) or 'nothing'} (what it must fail: {', '.join(must)})"
-                       + (f"; {vals}" if vals else "") + ".")
+        head = f"`tests/faults/{name}.patch` ({f['why'].strip()}), {kind}:"
+        if r is None:
+            out.append(f"{head} not measured in this tree ({PLANTED_TESTS.get(kind, 'its test')} "
+                       f"applies the patch to a copy of the tree and writes `build/faults/{name}/"
+                       f"{kind}.json`); what it must fail: {', '.join(must)}.")
+            continue
+        figs = r.get("figures") or {}
+        vals = "; ".join(f"{k} {_fmt(v['value'])} at {v.get('corner')}" for k, v in figs.items()
+                         if isinstance(v, dict) and "value" in v and k in must)
+        out.append(f"{head} `{r['command']}` in the copy ({r['date']}, {r['seconds']:.0f} s) "
+                   f"fails {', '.join(r['failed']) or 'nothing'} (what it must fail: {', '.join(must)})"
+                   + (f"; {vals}" if vals else "") + ".")
     return "\n\n".join(out) or "No planted fault of this block is listed in tests/faults/faults.yaml."
 
 

@@ -10,7 +10,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import re
 import time
 from pathlib import Path
 
@@ -129,25 +128,21 @@ def md_table(hdr, rows):
 
 
 PLANTED = spice.REPO / "tests" / "faults"          # the planted bugs: patches and their list
-PLANTED_OUT = spice.REPO / "build" / "faults"      # what their tests measured (tests/planted.py)
 
 
 def planted_bugs(design: str, kind: str = "schematic") -> list[dict]:
     """The design's planted bugs, each a patch tests/faults/<design>/<name>.patch applied by its
     test to a copy of the tree: {'name', 'what' (the patch's first line), 'must' (what
-    tests/faults/faults.yaml says it must fail in `kind`), 'outcome' (the measured outcome its
-    test wrote, build/faults/<design>/<name>/<kind>.json; None where that test has not run in
-    this tree)}."""
-    import yaml
-    listing = yaml.safe_load((PLANTED / "faults.yaml").read_text()) or {}
+    tests/faults/faults.yaml says it must fail in `kind`), 'outcome' (what its test measured in
+    this tree, unmet.planted; None where that test has not run here)}."""
+    from ...unmet import planted
     out = []
-    for patch in sorted((PLANTED / design).glob("*.patch")):
-        name = f"{design}/{patch.stem}"
-        first = patch.read_text().splitlines()[0]
-        js = PLANTED_OUT / name / f"{kind}.json"
-        out.append({"name": name, "what": first.split(":", 1)[1].strip() if ":" in first else first,
-                    "must": ((listing.get(name) or {}).get("must_fail") or {}).get(kind, []),
-                    "outcome": json.loads(js.read_text()) if js.is_file() else None})
+    for f in sorted(planted(), key=lambda f: f["name"]):
+        if not f["name"].startswith(f"{design}/") or f["kind"] != kind:
+            continue
+        first = (PLANTED / f"{f['name']}.patch").read_text().splitlines()[0]
+        out.append({"name": f["name"], "what": first.split(":", 1)[1].strip() if ":" in first else first,
+                    "must": f["must"], "outcome": f["outcome"]})
     return out
 
 
@@ -162,9 +157,8 @@ def planted_table(design: str, test: str) -> str:
         else:
             figs = ", ".join(f"{k} {v['value']:.4g} at {v['corner']}" for k, v in (o.get("figures") or {}).items()
                              if k in f["must"] and isinstance(v, dict) and v.get("value") is not None)
-            cmd = re.sub(r" --out \S+", "", o["command"])        # (the test's temporary folder)
             got = (f"fails {', '.join(o['failed']) or 'nothing'}" + (f" ({figs})" if figs else "")
-                   + f"; `{cmd}` in the copy, {o['seconds']:.0f} s, {o['date']}")
+                   + f"; `{o['command']}` in the copy, {o['seconds']:.0f} s, {o['date']}")
         rows.append([f["name"], f["what"], ", ".join(f["must"]), got])
     return md_table(["patch (tests/faults/)", "what it plants", "must fail", "measured"], rows)
 
